@@ -1,0 +1,67 @@
+# yerlock: make targets. Every bench runs through `signoff sim` at one corner (it supplies the corner's models and
+# the leaves); `signoff run` judges the whole configuration.
+CORNER ?= tt
+CONFIG := signoff/yerlock.toml
+PYTHON ?= python3
+SIM := signoff sim $(CONFIG)
+BUILD := build
+
+.PHONY: all loop loop-full dco-bench tdc-bench div-bench obuf-bench bias-bench idac-bench tables test \
+        test-py test-rtl lint synth signoff clean
+
+all: test
+
+# the loop bench at 1.0 GHz (N = 20), logic in d_cosim: a settling run with the behavioural oscillator and dividers,
+# then the whole loop on transistors from the settled codes (benches/loop.py)
+loop:
+	$(SIM) loop --corner $(CORNER)
+
+# the whole loop on transistors to lock, 80 cycles and a step (hours a corner; recorded in the README, not in CI)
+loop-full:
+	$(SIM) loop_full --corner $(CORNER)
+
+dco-bench:
+	$(SIM) dco --corner $(CORNER)
+
+tdc-bench:
+	$(SIM) tdc --corner $(CORNER)
+
+div-bench:
+	$(SIM) div --corner $(CORNER)
+
+obuf-bench:
+	$(SIM) obuf --corner $(CORNER)
+
+bias-bench:
+	$(SIM) bias --corner $(CORNER)
+
+idac-bench:
+	$(SIM) idac --corner $(CORNER)
+
+# sizing tables: gm/ID of the devices and gate delays, swept by ngspice at tt
+tables:
+	$(SIM) gmid --corner tt
+	$(SIM) delay --corner tt
+	mkdir -p $(BUILD)/tables
+	cp build/signoff/*.sim.gmid/spec/gmid/tt/*.csv build/signoff/*.sim.delay/spec/delay/tt/*.csv $(BUILD)/tables/
+
+# the project's own tests: measurement code (pytest) and the logic's unit benches (Icarus), lint and synthesis
+test: test-py test-rtl lint synth
+
+test-py:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl:
+	$(MAKE) -C tb test
+
+lint:
+	$(MAKE) -C tb lint
+
+synth:
+	$(MAKE) -C tb synth
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,69 @@
+yerlock bias bench: yl_bias start-up on a 10 us supply ramp, its current, and power-down
+* vdda and vddd ramp from 0 to vdd in 10 us (from 1 us to 11 us) behind 1 nH + 1 ohm; pd is low through its kit
+* buf_2 until 30 us, then high. yl_bias feeds yl_idac (its next stage, codes at 0) and a probe: a copy of the DAC's
+* input unit (2 um x 16 / 1 um nfet_01v8 on vbn) whose drain current, sensed by a 0 V source, is the reference.
+* Prints ibias_ua (at 29 us), start_us (from vdda at 90% of vdd to the current staying within 5% of its final
+* value), vbn_pd_mv (vbn 8 us after pd rises). A reference that does not start prints no figure.
+* Maximum step 20 ns (trap): the start-up and the DAC's filter settle over microseconds.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+Vsupa sa 0 pwl(0 0 1u 0 11u {vdd})
+Lsupa sa sa1 1n
+Rsupa sa1 vdda 1
+Xdeca vdda 0 yl_decap c_pf=10
+Vsupd sd 0 pwl(0 0 1u 0 11u {vdd})
+Lsupd sd sd1 1n
+Rsupd sd1 vddd 1
+Xdecd vddd 0 yl_decap c_pf=5
+* the probe: the DAC's input unit, its drain at vdda through a 0 V sense source
+Vsense vdda dm 0
+XMprobe dm vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vpd pds 0 pwl(0 0 30u 0 30.001u {vdd})
+Rpd pds pdi 50
+Xbpd pdi 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
+Cw_pd pd 0 2f ; pd: 10 um from its driver, estimated
+Xbias vdda 0 pd vbn yl_bias
+Cw_vbn vbn 0 5f ; vbn to the DAC: 40 um, estimated
+* next stage: the DAC, codes at 0 (tied to vss), its outputs into its own diodes
+Xdac vdda 0 vbn 0 0 0 0 0 0 0 0 0 vsn vsp yl_idac
+Cw_vsn vsn 0 5f ; vsn: 40 um, estimated
+Cw_vsp vsp 0 5f ; vsp: 40 um, estimated
+
+.tran 20n 38u 0 20n
+.control
+set num_threads=1
+run
+let ib = i(vsense)
+meas tran ifin find i(vsense) at=29u
+meas tran vpd find v(vbn) at=38u
+* last time the current is outside +-5% of its final value, from 90% of the ramp (10 us) to 29 us
+let t = time
+let n = length(t)
+let k = 0
+let tlast = 10e-6
+while k < n
+  if t[k] > 10e-6
+    if t[k] < 29e-6
+      if abs(ib[k] - ifin) > 0.05*abs(ifin)
+        let tlast = t[k]
+      end
+    end
+  end
+  let k = k + 1
+end
+let ibias_ua = ifin*1e6
+let start_us = (tlast - 10e-6)*1e6
+let vbn_pd_mv = vpd*1e3
+if ibias_ua < 5
+  echo "bias: the reference did not start (current $&ibias_ua uA at 29 us): no figure"
+else
+  if tlast > 28e-6
+    echo "bias: the current has not settled by 29 us: no figure"
+  else
+    echo "ibias_ua = $&ibias_ua"
+    echo "start_us = $&start_us"
+    echo "vbn_pd_mv = $&vbn_pd_mv"
+  end
+end
+.endc
+.end

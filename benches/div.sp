@@ -1,0 +1,180 @@
+div: yl_div (yl_div2 then yl_divn) counting, first edge after reset, delay and toggle limit
+* Five runs: the corner's fast clock (2.0 GHz, 1.7 GHz where the supply is that of ss) with M = 6 and 10, then
+* 1.0 GHz (the loop's top) with M = 6, 8 and 10. Each run holds rst high over the first clk edges, releases it
+* half-way between two clk edges, and checks the first five out rising edges: out edge j must follow clk rising
+* edge 2 M - 1 + 2 M (j - 1) after rst falls, with the same delay each time (within T/4), and exactly five out rising
+* edges may lie between rst falling and M clk periods after the fifth. A measure that fails voids the run.
+* Prints fmax_ok (fast runs), count_ok and first_edge_ok (1 GHz runs), delay_ns (worst steady clk-to-out delay of
+* the 1 GHz runs), delay_spread_ps (its spread over M), f_fast_ghz and power_mw (yl_div alone, 1 GHz, M = 10).
+.include $ROOT/blocks/yl_div.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param fsel=0 mb0=0 mb1=1 mb2=0 mb3=1
+.param per = {fsel > 0.5 ? (vdd < 1.75 ? 1/1.7e9 : 1/2.0e9) : 1n}
+.param trst = {0.5n + 8.5*per - 0.15n}
+
+* supply: ideal source behind the package (1 nH, 1 ohm) and the IP's vddd decoupling
+vsup vs 0 {vdd}
+lsup vs vl 1n
+rsup vl vddd 1
+Xdec vddd 0 yl_decap
+vmeter vddd vddd_d 0                                 ; meter for yl_div's own supply current
+
+* the ring's out: a clock through 50 ohm with 60 ps edges
+vclk cs 0 pulse(0 {vdd} 0.5n 60p 60p {per/2-60p} {per})
+rclk cs clk 50
+
+* m and rst from the logic: sources through 50 ohm into kit buf_2 cells on vddd, as in the IP
+vm0 am0 0 {mb0*vdd}
+vm1 am1 0 {mb1*vdd}
+vm2 am2 0 {mb2*vdd}
+vm3 am3 0 {mb3*vdd}
+rm0 am0 bm0 50
+rm1 am1 bm1 50
+rm2 am2 bm2 50
+rm3 am3 bm3 50
+vrs ars 0 pwl(0 {vdd} {trst} {vdd} {trst+100p} 0)
+rrs ars brs 50
+xbm0 bm0 0 0 vddd vddd m0 sky130_fd_sc_hd__buf_2
+xbm1 bm1 0 0 vddd vddd m1 sky130_fd_sc_hd__buf_2
+xbm2 bm2 0 0 vddd vddd m2 sky130_fd_sc_hd__buf_2
+xbm3 bm3 0 0 vddd vddd m3 sky130_fd_sc_hd__buf_2
+xbrs brs 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
+
+* the divider
+xdut vddd_d 0 clk m0 m1 m2 m3 rst out yl_div
+
+* its load: yl_pfd's div input until the PFD is drawn, 10 fF of wire and an inverter of 1 um / 2 um
+cout out 0 10f
+XMLN pfd out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLP pfd out vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cpfd pfd 0 2f
+* wire loads of the bench's nets at the block's pins
+cclk clk 0 5f
+cm0 m0 0 2f
+cm1 m1 0 2f
+cm2 m2 0 2f
+cm3 m3 0 2f
+crst rst 0 2f
+
+.option method=trap
+.control
+set num_threads=1
+* runs 1 and 2: fast clock with M = 6 and 10; runs 3, 4, 5: 1 GHz with M = 6, 8 and 10. Each run makes its own
+* plot (tran1 .. tran5), so a measure that fails leaves its name undefined there and the figures below can't form.
+foreach run 1 2 3 4 5
+  if $run = 1
+    alterparam fsel=1
+    alterparam mb0=0
+    alterparam mb1=1
+    alterparam mb2=1
+    alterparam mb3=0
+    set mm = 6
+    set tstop = 45n
+    set tmax = 10p
+  end
+  if $run = 2
+    alterparam fsel=1
+    alterparam mb0=0
+    alterparam mb1=1
+    alterparam mb2=0
+    alterparam mb3=1
+    set mm = 10
+    set tstop = 72n
+    set tmax = 10p
+  end
+  if $run = 3
+    alterparam fsel=0
+    alterparam mb0=0
+    alterparam mb1=1
+    alterparam mb2=1
+    alterparam mb3=0
+    set mm = 6
+    set tstop = 78n
+    set tmax = 20p
+  end
+  if $run = 4
+    alterparam fsel=0
+    alterparam mb0=0
+    alterparam mb1=0
+    alterparam mb2=0
+    alterparam mb3=1
+    set mm = 8
+    set tstop = 100n
+    set tmax = 20p
+  end
+  if $run = 5
+    alterparam fsel=0
+    alterparam mb0=0
+    alterparam mb1=1
+    alterparam mb2=0
+    alterparam mb3=1
+    set mm = 10
+    set tstop = 120n
+    set tmax = 20p
+  end
+  reset
+  tran 1p $tstop 0 $tmax
+  let vh = v(vs)[0]/2
+  let m = $mm
+  meas tran trf when v(rst)=$&vh fall=1
+  meas tran tca when v(clk)=$&vh rise=1 td=$&trf
+  meas tran tcb when v(clk)=$&vh rise=11 td=$&trf
+  let t = (tcb - tca)/10
+  * clk rising edge numbers (from rst falling) that out edges 1..5 must follow
+  let k1 = 2*m - 1
+  let k2 = k1 + 2*m
+  let k3 = k2 + 2*m
+  let k4 = k3 + 2*m
+  let k5 = k4 + 2*m
+  meas tran tk1 when v(clk)=$&vh rise=$&k1 td=$&trf
+  meas tran tk2 when v(clk)=$&vh rise=$&k2 td=$&trf
+  meas tran tk3 when v(clk)=$&vh rise=$&k3 td=$&trf
+  meas tran tk4 when v(clk)=$&vh rise=$&k4 td=$&trf
+  meas tran tk5 when v(clk)=$&vh rise=$&k5 td=$&trf
+  meas tran to1 when v(out)=$&vh rise=1
+  meas tran to2 when v(out)=$&vh rise=2
+  meas tran to3 when v(out)=$&vh rise=3
+  meas tran to4 when v(out)=$&vh rise=4
+  meas tran to5 when v(out)=$&vh rise=5
+  let d1 = to1 - tk1
+  let d2 = to2 - tk2
+  let d3 = to3 - tk3
+  let d4 = to4 - tk4
+  let d5 = to5 - tk5
+  * out rising edges between rst falling and M clk periods after the fifth
+  let tw = tk5 + m*t
+  let dout = v(out) gt vh
+  let np = length(dout)
+  let up = dout[1,np-1] gt dout[0,np-2]
+  let tp = time[1,np-1]
+  let win = (tp gt trf) and (tp lt tw)
+  let nedge = mean(up*win)*length(up)
+  let same = (abs(d2-d1) lt t/4) and (abs(d3-d1) lt t/4) and (abs(d4-d1) lt t/4) and (abs(d5-d1) lt t/4)
+  let okc = (abs(nedge - 5) lt 0.5) and same
+  let okf = (d1 gt 0) and (d1 lt 2*t) and okc
+  * yl_div's own supply power over two whole output periods
+  meas tran iavg avg i(vmeter) from=$&tk2 to=$&tk4
+  let pmw = 2*vh*iavg*1e3
+  echo "run $run: M = $&m, T = $&t s, first delay $&d1 s, steady $&d3 s, edges in window $&nedge, $&pmw mW"
+end
+* every figure rests on all five runs' out measures: where one failed, allrun can't form, and neither can they
+let allrun = 0*(tran1.okf + tran2.okf + tran3.okf + tran4.okf + tran5.okf)
+let fmax_ok = (tran1.okf and tran2.okf) + allrun
+let f_fast_ghz = 1e-9/tran1.t + allrun
+let count_ok = (tran3.okc and tran4.okc and tran5.okc) + allrun
+let first_edge_ok = (tran3.okf and tran4.okf and tran5.okf) + allrun
+let dmax = max(max(tran3.d3, tran4.d3), tran5.d3)
+let dmin = min(min(tran3.d3, tran4.d3), tran5.d3)
+let delay_ns = dmax*1e9 + allrun
+let delay_spread_ps = (dmax - dmin)*1e12 + allrun
+let power_mw = tran5.pmw + allrun
+echo "fmax_ok = $&fmax_ok"
+echo "f_fast_ghz = $&f_fast_ghz"
+echo "count_ok = $&count_ok"
+echo "first_edge_ok = $&first_edge_ok"
+echo "delay_ns = $&delay_ns"
+echo "delay_spread_ps = $&delay_spread_ps"
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,777 @@
+#!/usr/bin/env python3
+"""yerlock loop bench: the PLL's loop at N = 20 (1.0 GHz), with the logic (rtl/) in ngspice's d_cosim.
+
+Run by signoff as the command bench `loop` (signoff/yerlock.toml), once a corner, in $SIGNOFF_DIR, with the corner's
+models in $SIGNOFF_HEADER and the leaves in $SIGNOFF_NETLIST. The whole loop on transistors, run until lock, 80
+cycles and a step, takes far over 30 minutes a corner here (docs/design-notes.md), so the specification's two runs
+serve in its place, each figure naming its run:
+
+1. Characterisation on transistors, each a plain ngspice run in the run folder: dco_char (yl_dco on yl_bias, loaded
+   as in the loop: the range, band and fine code for 1.0 GHz and K_DCO there), tdc_char (yl_tdc at two constant
+   intervals: its LSB), div_char (yl_div's delay and first edge after a restart).
+2. Settling run (settle_*): the oscillator and dividers behavioural (behav/yl_dcodiv_behav.spice, fitted to step 1
+   at this corner); reference buffer, PFD, gated ring, counter and the logic's edge cells on transistors; the logic
+   in MANUAL from the measured codes with a fine-code error, Kp = alpha / G, Ki = rho / G (G = T_ref (df/f per
+   fine LSB) / LSB); the dividers restart from a reference edge. It runs to lock, 80 cycles more, a +300 ps
+   reference step and 20 cycles; settle_locked when the detector rose and held and the divider counted 64 edges
+   over the 64 cycles before the step.
+3. Transistor run (tr_*): every analog block on transistors (yl_analog), started in lock from the settled codes
+   (the fine code's mean over the 40 cycles before the step); the logic restarts the TDC and dividers, and the run
+   goes on 36 reference cycles: tr_count_ok when divider and output count 10 and 200 edges over the last 10 cycles,
+   tr_correction_ok when the phase error shrinks and the fine code first moves with its sign. tie_pp_ps, spur_dbc,
+   spur_max_dbc and power_mw come from these last 10 cycles.
+
+locked = settle_locked and tr_count_ok and tr_correction_ok. With --full (make loop-full, not in CI) the whole
+loop on transistors runs to lock, 80 cycles and a step, and its figures come from the 40 cycles before the step.
+A step that fails (an ngspice error, a measure that finds nothing, a missing file) ends the script with a non-zero
+exit and prints no figure but the run times; a loop that does not lock prints locked = 0.
+"""
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+F_REF = 50e6          # Hz, the crystal
+T_REF = 1 / F_REF
+N_DIV = 20            # the loop runs at 1.0 GHz
+F_TARGET = N_DIV * F_REF
+ALPHA = 0.16          # normalised proportional gain (architecture.md, R1)
+RHO = ALPHA ** 2 / 4  # normalised integral gain
+PHOFF = 4             # TDC LSB: the locked offset of div after ref
+FINE_ERROR = 2        # fine LSB: the preset's error from the code measured for 1.0 GHz
+N_CYCLES = 220        # reference cycles of the sources; the run ends 20 cycles after the step
+SETTLE_CYCLES = 80    # cycles from the lock detector's rise to the +300 ps reference step (R6)
+AFTER_CYCLES = 20     # cycles after the step
+STEP_PS = 300
+T_REF_START = 1e-9    # the first reference edge
+SETTLE_STEP = "40p"   # the settling run's largest step: no 1 GHz node is left; 1 TDC LSB
+TR_CYCLES = 36        # the transistor run: 7 cycles of restart, about 18 to correct the restart's error, then
+TR_MEAS = 10          # the last 10 cycles, over which counts, TIE, spur and power are read
+
+
+class BenchError(RuntimeError):
+    """A step of the bench failed; no figure is printed."""
+
+
+def corner_env():
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise BenchError("not run by signoff: missing " + ", ".join(missing))
+    return {k: os.environ[k] for k in need}
+
+
+def run_ngspice(deck, rundir, name, timeout_s):
+    """Write and run one deck in batch mode; return its log text. Any ngspice error fails the bench."""
+    path = rundir / f"{name}.sp"
+    path.write_text(deck)
+    log = rundir / f"{name}.log"
+    t0 = time.time()
+    try:
+        proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=rundir,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError(f"{name}: ngspice ran past {timeout_s} s") from exc
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += proc.stdout.decode(errors="replace")
+    if proc.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {proc.returncode}; see {log}")
+    bad = [ln for ln in text.splitlines()
+           if re.search(r"\berror\b", ln, re.I) and "simulation(s) aborted" not in ln]
+    if bad:
+        raise BenchError(f"{name}: ngspice reported: {bad[0].strip()}")
+    print(f"# {name}: {time.time() - t0:.0f} s", flush=True)
+    return text
+
+
+def parse_values(text, key):
+    """Lines 'key a=1 b=2 ...' printed by a deck's echo; a missing key fails."""
+    rows = []
+    for ln in text.splitlines():
+        if ln.startswith(key + " "):
+            row = {}
+            for tok in ln.split()[1:]:
+                k, _, v = tok.partition("=")
+                try:
+                    row[k] = float(v)
+                except ValueError as exc:
+                    raise BenchError(f"unreadable value in: {ln.strip()}") from exc
+            rows.append(row)
+    if not rows:
+        raise BenchError(f"no '{key}' line in the log")
+    return rows
+
+
+def header(env, extra=""):
+    """The corner's models, the leaves, the kit cells at the logic's edge and the levels."""
+    return "\n".join([
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {KIT_CELLS}",
+        extra,
+    ])
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in range(width)]
+
+
+# ------------------------------------------------------------------------------------------------ characterisation
+DCO_CHAR = """dco_char: yl_dco on yl_bias at listed codes, loaded by the divider and output buffer
+{header}
+.include {root}/blocks/yl_dco.spice
+.include {root}/blocks/yl_div.spice
+Vdda vdda_s 0 {{vdd}}
+Lpa vdda_s vdda_p 1n
+Rpa vdda_p vdda 1
+Vddd vddd 0 {{vdd}}
+Xbias vdda 0 pd vbn yl_bias
+Vpd pdin 0 0
+Xpd pdin 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
+Cw_vbn vbn 0 3f
+{code_sources}
+Xdco vdda 0 vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 en dco yl_dco
+Cw_dco dco 0 5f
+Xobuf vddd 0 dco clk_out yl_obuf
+Cout clk_out 0 50f
+Xdiv vddd 0 dco m0 m1 m2 m3 drst div yl_div
+Vm0 m0 0 0
+Vm1 m1 0 {{vdd}}
+Vm2 m2 0 0
+Vm3 m3 0 {{vdd}}
+Vdrst drst 0 {{vdd}}
+Cw_div div 0 5f
+.options method=trap
+.control
+set num_threads=1
+{runs}
+.endc
+.end
+"""
+
+CODE_NAMES = ["r0", "r1", "f0", "f1", "f2", "f3", "f4", "f5", "f6", "b0", "b1", "b2", "b3", "en"]
+
+
+def code_vector(rng, band, fine):
+    return dict(zip(CODE_NAMES, bits(rng, 2) + bits(fine, 7) + bits(band, 4) + [1]))
+
+
+def dco_char(env, rundir, codes, name):
+    """Frequency (Hz) of the ring's output at each (range, band, fine) in codes: 40 ns runs at 20 ps steps (50
+    points a cycle at 1 GHz), the mean period over 8 cycles after 2 have passed (down to about 300 MHz)."""
+    src = []
+    for n in CODE_NAMES:
+        src.append(f"V{n} {n}_d 0 0")
+        src.append(f"X{n} {n}_d 0 0 vddd vddd {n} sky130_fd_sc_hd__buf_2")
+    runs = []
+    vth = float(env["SIGNOFF_VDD"]) / 2
+    for i, (rng, band, fine) in enumerate(codes):
+        for n, v in code_vector(rng, band, fine).items():
+            runs.append(f"alter V{n} dc = {float(env['SIGNOFF_VDD']) * v}")
+        runs.append("tran 20p 40n")
+        runs.append(f"meas tran ta when v(dco)={vth:.4f} rise=3")
+        runs.append(f"meas tran tb when v(dco)={vth:.4f} rise=11")
+        runs.append("let fhz = 8/(tb-ta)")
+        runs.append(f"echo \"fdco i={i} r={rng} b={band} f={fine} hz=$&fhz\"")
+        runs.append("let ta = 0")
+        runs.append("let tb = 0")
+        runs.append("destroy all")
+    deck = DCO_CHAR.format(header=header(env), root=ROOT, code_sources="\n".join(src), runs="\n".join(runs))
+    rows = parse_values(run_ngspice(deck, rundir, name, 1200), "fdco")
+    if len(rows) != len(codes):
+        raise BenchError(f"{name}: {len(rows)} of {len(codes)} frequencies measured")
+    out = {}
+    for row in rows:
+        if not (1e8 < row["hz"] < 5e9):
+            raise BenchError(f"{name}: implausible frequency {row['hz']:.4g} Hz at code {row}")
+        out[(int(row["r"]), int(row["b"]), int(row["f"]))] = row["hz"]
+    return out
+
+
+def find_code(env, rundir):
+    """Range, band and fine for 1.0 GHz, and K_DCO there; the logic's band search does this in a later issue."""
+    f1 = dco_char(env, rundir, [(r, b, 64) for r in range(4) for b in (0, 15)], "dco_char_ranges")
+    # the range whose bands at mid fine bracket 1.0 GHz most centrally (geometric)
+    best = None
+    for r in range(4):
+        hi, lo = f1[(r, 0, 64)], f1[(r, 15, 64)]
+        if lo < F_TARGET < hi:
+            margin = min(math.log(hi / F_TARGET), math.log(F_TARGET / lo))
+            if best is None or margin > best[0]:
+                best = (margin, r)
+    if best is None:
+        raise BenchError("no range brackets 1.0 GHz at mid fine: " + repr(f1))
+    rng = best[1]
+    # 1/f is near linear in the band's capacitance: estimate the band, then measure it and its neighbours
+    inv0, inv15 = 1 / f1[(rng, 0, 64)], 1 / f1[(rng, 15, 64)]
+    b_est = round(15 * (1 / F_TARGET - inv0) / (inv15 - inv0))
+    near = sorted({min(15, max(0, b_est + d)) for d in (-1, 0, 1)})
+    f2 = dco_char(env, rundir, [(rng, b, 64) for b in near], "dco_char_bands")
+    f2.update({k: v for k, v in f1.items() if k[0] == rng})
+    band = min(near, key=lambda b: abs(f2[(rng, b, 64)] - F_TARGET))
+    f3 = dco_char(env, rundir, [(rng, band, 48), (rng, band, 80)], "dco_char_fine")
+    k_hz = (f3[(rng, band, 80)] - f3[(rng, band, 48)]) / 32
+    if k_hz <= 0:
+        raise BenchError(f"fine code does not raise the frequency: K = {k_hz:.4g} Hz/LSB")
+    fine = round(64 + (F_TARGET - f2[(rng, band, 64)]) / k_hz)
+    if not 8 <= fine <= 119:
+        raise BenchError(f"1.0 GHz needs fine {fine} in range {rng} band {band}: too near the end")
+    return {"range": rng, "band": band, "fine": fine, "kdco_hz": k_hz, "f_mid_hz": f2[(rng, band, 64)],
+            "band_span_hz": (f1[(rng, 0, 64)], f1[(rng, 15, 64)]), "ranges_hz": [f1[(r, 0, 64)] for r in range(4)]}
+
+
+TDC_CHAR = """tdc_char: yl_tdc with constant intervals, loaded by the logic's input cells
+{header}
+.include {root}/blocks/yl_tdc.spice
+Vddd vddd 0 {{vdd}}
+Vref refs 0 pulse(0 {{vdd}} 1n 100p 100p 9.9n 20n)
+Rref refs ref 50
+Vdiv divs 0 pwl({div_pwl})
+Rdiv divs div 50
+Vrst rsts 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0)
+Xrst rsts 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
+Xtdc vddd 0 ref div rst en st sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_tdc
+{loads}
+.options method=trap
+.tran 20p {tstop}
+.control
+set num_threads=1
+run
+{reads}
+.endc
+.end
+"""
+
+TDC_OUTS = ["sign"] + [f"ph{i}" for i in range(7)] + [f"c{i}" for i in range(6)] + ["h"]
+
+
+def tdc_char(env, rundir):
+    """TDC LSB (s): the gated ring's decoded pulse length at two constant intervals, 2 ns and 8 ns (two readings
+    each, after a first one), read 19 ns after each reference edge; LSB = 6 ns / (D(8 ns) - D(2 ns))."""
+    from measure import tdc as tdcdec
+    intervals = [2e-9, 2e-9, 2e-9, 8e-9, 8e-9]
+    pwl = ["0 0"]
+    for k, dt in enumerate(intervals):
+        t = 1e-9 + k * T_REF + dt
+        pwl += [f"{t:.4e} 0", f"{t + 100e-12:.4e} {{vdd}}", f"{t + 9.9e-9:.4e} {{vdd}}", f"{t + 10e-9:.4e} 0"]
+    loads = "\n".join(f"Xl{n} {n} 0 0 vddd vddd {n}_l sky130_fd_sc_hd__inv_1" for n in TDC_OUTS)
+    reads = []
+    for k in range(len(intervals)):
+        t = 1e-9 + k * T_REF + 19e-9
+        for n in TDC_OUTS:
+            reads.append(f"meas tran m_{n} find v({n}) at={t:.4e}")
+        reads.append(f"echo \"tdcread k={k} " + " ".join(f"{n}=$&m_{n}" for n in TDC_OUTS) + "\"")
+    deck = TDC_CHAR.format(header=header(env), root=ROOT, div_pwl=" ".join(pwl), loads=loads,
+                           tstop=f"{1e-9 + len(intervals) * T_REF:.4e}", reads="\n".join(reads))
+    rows = parse_values(run_ngspice(deck, rundir, "tdc_char", 1200), "tdcread")
+    vdd = float(env["SIGNOFF_VDD"])
+    phases = []
+    for row in rows:
+        b = {n: int(row[n] > vdd / 2) for n in TDC_OUTS}
+        if not b["sign"]:
+            raise BenchError(f"tdc_char: reading {int(row['k'])} has sign 0 with the reference first")
+        try:
+            phases.append(tdcdec.phase([b[f"ph{i}"] for i in range(7)], [b[f"c{i}"] for i in range(6)], b["h"]))
+        except tdcdec.TdcError as exc:
+            raise BenchError(f"tdc_char: reading {int(row['k'])} does not decode: {exc}") from exc
+    d = tdcdec.pulse_lengths(phases)     # D[k - 1] is the pulse of cycle k, k = 1..4
+    d_short, d_long = (d[0] + d[1]) / 2, (d[2] + d[3]) / 2
+    if not d_long > d_short > 0:
+        raise BenchError(f"tdc_char: pulse lengths {list(d)} do not grow with the interval")
+    return (intervals[3] - intervals[1]) / (d_long - d_short)
+
+
+# ------------------------------------------------------------------------------------------------------ divider
+DIV_CHAR = """div_char: yl_div from a 1 GHz clock through 50 ohm, M = 10, released before the first clock edge
+{header}
+.include {root}/blocks/yl_div.spice
+Vddd vddd 0 {{vdd}}
+Vclk clks 0 pulse(0 {{vdd}} 2n 60p 60p 0.44n 1n)
+Rclk clks clk 50
+Xdiv vddd 0 clk m0 m1 m2 m3 rst out yl_div
+Vm0 m0 0 0
+Vm1 m1 0 {{vdd}}
+Vm2 m2 0 0
+Vm3 m3 0 {{vdd}}
+Vrst rsts 0 pwl(0 {{vdd}} 1.4n {{vdd}} 1.5n 0)
+Xrst rsts 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
+Cw_out out 0 5f
+Xl out 0 0 vddd vddd outl sky130_fd_sc_hd__inv_1
+.options method=trap
+.tran 20p 45n
+.control
+set num_threads=1
+run
+meas tran td1 trig v(clk) val={vth} rise=19 targ v(out) val={vth} rise=1
+meas tran td2 trig v(clk) val={vth} rise=39 targ v(out) val={vth} rise=2
+echo "divchar td1=$&td1 td2=$&td2"
+.endc
+.end
+"""
+
+
+def div_char(env, rundir):
+    """The divider's delay (s) from the DCO edge that makes its output edge; its first edge after the restart comes
+    on clock edge 2 M - 1 and the next 2 M later (blocks/yl_div.spice): both are measured and must agree."""
+    vth = float(env["SIGNOFF_VDD"]) / 2
+    deck = DIV_CHAR.format(header=header(env), root=ROOT, vth=f"{vth:.4f}")
+    row = parse_values(run_ngspice(deck, rundir, "div_char", 900), "divchar")[0]
+    td1, td2 = row["td1"], row["td2"]
+    if not (0 < td1 < 1.5e-9 and abs(td2 - td1) < 20e-12):
+        raise BenchError(f"div_char: delays {td1:.4g} s and {td2:.4g} s: the first edge is not on clock edge 19")
+    return td1
+
+
+# ------------------------------------------------------------------------------------------------ the logic's edge
+# the logic's vectors (tb/yl_cosim.sv: the first node in a bracket is the vector's top bit)
+COS_IN = ["clk", "ph6", "ph5", "ph4", "ph3", "ph2", "ph1", "ph0", "c5", "c4", "c3", "c2", "c1", "c0", "h", "sign"]
+COS_OUT = ["r1", "r0", "b3", "b2", "b1", "b0", "f6", "f5", "f4", "f3", "f2", "f1", "f0", "m3", "m2", "m1", "m0",
+           "pd", "ring_en", "tdc_rst", "div_rst", "lock", "lol", "e_valid",
+           "e7", "e6", "e5", "e4", "e3", "e2", "e1", "e0"]
+TO_ANALOG = COS_OUT[:21]            # inputs of the analog part, each driven by a kit inv_1 on vddd
+OBSERVED = COS_OUT[21:]             # lock, lol and e: observed only (bridged to nodes named NAME_o)
+FROM_ANALOG = COS_IN[1:]            # outputs of the analog part, each loaded by a kit inv_1 on vddd
+
+
+def compile_logic(rundir):
+    """Icarus build of the co-simulation top for d_cosim (ivlng)."""
+    vvp = rundir / "yl_cosim.vvp"
+    srcs = [str(ROOT / "tb" / "yl_cosim.sv")] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    proc = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "yl_cosim", "-o", str(vvp)] + srcs,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if proc.returncode != 0 or not vvp.exists():
+        raise BenchError("iverilog failed: " + proc.stdout.decode(errors="replace")[-2000:])
+    return vvp
+
+
+def logic_edge(vdd, vvp, preset):
+    """The logic in d_cosim behind XSPICE bridges, with its edge cells: the clock inverter (inv_2), an inv_1 loading
+    each analog output and an inv_1 driving each analog input (the logic's own first and last gates); the digital
+    side inverts once more so that the co-simulated top sees and drives the true levels."""
+    lines = ["Xclk refo vss vss vddd vddd clk sky130_fd_sc_hd__inv_2",
+             "Cw_clk clk vss 5f                 ; wire: 40 um to the logic's clock pin"]
+    lines += [f"Xi_{n} {n} vss vss vddd vddd {n}_k sky130_fd_sc_hd__inv_1" for n in FROM_ANALOG]
+    lines += [f"Xo_{n} {n}_l vss vss vddd vddd {n} sky130_fd_sc_hd__inv_1" for n in TO_ANALOG]
+    adc_in = ["clk"] + [f"{n}_k" for n in FROM_ANALOG]
+    adc_out = ["d_clk"] + [f"dn_{n}" for n in FROM_ANALOG]
+    lines.append(f"aadc [{' '.join(adc_in)}] [{' '.join(adc_out)}] adc_in")
+    lines.append(f".model adc_in adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=10p fall_delay=10p)")
+    lines += [f"ai_{n} dn_{n} d_{n} dinv" for n in FROM_ANALOG]
+    lines += [f"ao_{n} d_{n} dn_{n} dinv" for n in TO_ANALOG]
+    lines.append(".model dinv d_inverter(rise_delay=1p fall_delay=1p)")
+    args = [str(vvp)] + [f"+{k}={v}" for k, v in preset.items()]
+    lines.append(f"acos [{' '.join('d_' + n for n in COS_IN)}] [{' '.join('d_' + n for n in COS_OUT)}] logic")
+    lines.append(".model logic d_cosim simulation=\"ivlng\" delay=400p sim_args=["
+                 + " ".join(f'"{a}"' for a in args) + "]")
+    dac_in = [f"dn_{n}" for n in TO_ANALOG] + [f"d_{n}" for n in OBSERVED]
+    dac_out = [f"{n}_l" for n in TO_ANALOG] + [f"{n}_o" for n in OBSERVED]
+    lines.append(f"adac [{' '.join(dac_in)}] [{' '.join(dac_out)}] dac_out")
+    lines.append(f".model dac_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)")
+    return "\n".join(lines)
+
+
+def preset_args(code, fine, frac, kp, ki):
+    return {"range": code["range"], "band": code["band"], "fine": fine, "frac": frac, "sdm": 0, "sdm_en": 1,
+            "kp": kp, "ki": ki, "phoff": PHOFF, "m": N_DIV // 2, "boot": 1}
+
+
+# --------------------------------------------------------------------------------------------------------- decks
+SUPPLIES = """* supplies: ideal sources behind the package, 1 nH and 1 ohm on each pin (vdda, vddd, vss)
+Vdda_s vdda_s 0 {vdd}
+Lpa vdda_s vdda_p 1n
+Rpa vdda_p vdda 1
+Vddd_s vddd_s 0 {vdd}
+Lpd vddd_s vddd_p 1n
+Rpd vddd_p vddd 1
+Lps 0 vss_p 1n
+Rps vss_p vss 1"""
+
+REF_STEPPED = """* reference: the crystal oscillator's CMOS clock, 50 ohm, 1 ns edges; the bench switches from ra to rb (every edge
+* {step_ps} ps later) while both are low, {settle_cycles} cycles after the lock detector rises: a +{step_ps} ps step
+Vra ra 0 pwl({ra})
+Vrb rb 0 pwl({rb})
+Vsel sel 0 0
+Bref refs 0 V = v(sel) > 0.5 ? v(rb) : v(ra)
+Rref refs ref_in 50"""
+
+REF_PLAIN = """* reference: the crystal oscillator's CMOS clock, 50 ohm, 1 ns edges
+Vra refs 0 pwl({ra})
+Rref refs ref_in 50"""
+
+CONTROL_TO_LOCK = """.control
+set num_threads=1
+set xtrtol=7
+set filetype=binary
+* run to lock; then {settle_cycles} cycles more to a point where both references are low; step; {after_cycles} cycles
+stop when v(lock_o) > {vth}
+run
+let tnow = time[length(time) - 1]
+if tnow < {tstop_lock}
+  echo "loop_event lock_s=$&tnow"
+  let tsw = {t0} + {tref} * ceil((tnow + {settle_cycles} * {tref} - {t0} - {t_quiet}) / {tref}) + {t_quiet}
+  let tend = tsw + {after_cycles} * {tref} + 0.5 * {tref}
+  echo "loop_event switch_s=$&tsw end_s=$&tend"
+  delete all
+  stop when time > tsw
+  resume
+  alter vsel dc = 1
+  delete all
+  stop when time > tend
+  resume
+else
+  echo "loop_event no_lock_s=$&tnow"
+end
+write loop.raw
+.endc"""
+
+CONTROL_FIXED = """.control
+set num_threads=1
+set xtrtol=7
+set filetype=binary
+run
+write loop.raw
+.endc"""
+
+# trap, at most {tstep} a step; KLU; the SPICE default trtol = 7 in place of the 1 that XSPICE sets by default (the
+# step is bounded anyway, and edges are read from interpolated crossings)
+TRAN = """.options method=trap klu
+.tran {tstep} {tstop} 0 {tstep}
+.save {saves}"""
+
+FULL_DECK = """yerlock loop: the whole PLL on transistors at N = {n_div} ({corner}), logic in d_cosim
+{header}
+{includes}
+{supplies}
+{ref}
+* the IP; clk_out drives the SoC's 50 fF
+Xip vdda vddd vss ref_in clk_out refo pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 m0 m1 m2 m3 tdc_rst div_rst
++ sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_analog
+Cload clk_out 0 50f
+{edge}
+{tran}
+{control}
+.end
+"""
+
+SETTLE_DECK = """yerlock loop, settling run ({corner}): behavioural oscillator and dividers fitted at the corner; reference buffer,
+* PFD, gated ring, counter and the logic's edge cells on transistors; logic in d_cosim
+{header}
+.include {root}/blocks/yl_tdc.spice
+.include {dcodiv}
+{supplies}
+{ref}
+Xref vddd vss ref_in refo yl_refbuf
+Cw_ref refo vss 6f
+Xosc vdda vss r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 ring_en div_rst div yl_dcodiv
+Cw_div div vss 5f
+Xtdc vddd vss refo div tdc_rst en st sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_tdc
+* the bias and DAC inputs (pd, m) are driven as in the loop and load their kit cells only
+Cpd pd vss 2f
+Cm0 m0 vss 2f
+Cm1 m1 vss 2f
+Cm2 m2 vss 2f
+Cm3 m3 vss 2f
+{edge}
+{tran}
+{control}
+.end
+"""
+
+
+def ref_pwl(vdd, n_cycles, shift_s=0.0):
+    pts = ["0 0"]
+    for k in range(n_cycles + 1):
+        t = T_REF_START + k * T_REF + shift_s
+        pts += [f"{t:.6e} 0", f"{t + 1e-9:.6e} {vdd}", f"{t + 10e-9:.6e} {vdd}", f"{t + 11e-9:.6e} 0"]
+    return " ".join(pts)
+
+
+def saves_for(full):
+    sv = ["v(ref_in)", "v(refo)", "v(div)" if not full else "v(xip.div)", "v(clk)", "v(vdda_s)", "v(vddd_s)",
+          "i(vdda_s)", "i(vddd_s)", "v(vdda)", "v(vddd)"]
+    sv += ["v(xip.en)", "v(xip.st)", "v(xip.dco)", "v(clk_out)"] if full else ["v(en)", "v(st)"]
+    sv += [f"v({n}_o)" for n in OBSERVED] + [f"v({n})" for n in TO_ANALOG[:13] + FROM_ANALOG]
+    return " ".join(sv)
+
+
+def to_lock_control(vdd):
+    return CONTROL_TO_LOCK.format(
+        settle_cycles=SETTLE_CYCLES, after_cycles=AFTER_CYCLES, vth=f"{vdd / 2:.4f}", t0=f"{T_REF_START:.6e}",
+        tref=f"{T_REF:.6e}", t_quiet="15e-9",
+        tstop_lock=f"{T_REF_START + (N_CYCLES - SETTLE_CYCLES - AFTER_CYCLES - 2) * T_REF:.6e}")
+
+
+def stepped_ref(vdd):
+    return REF_STEPPED.format(step_ps=STEP_PS, settle_cycles=SETTLE_CYCLES, ra=ref_pwl(vdd, N_CYCLES),
+                              rb=ref_pwl(vdd, N_CYCLES, STEP_PS * 1e-12))
+
+
+def full_deck(env, vvp, preset, n_cycles=None):
+    """The whole loop on transistors: to lock and on (n_cycles None), or a fixed number of reference cycles."""
+    vdd = float(env["SIGNOFF_VDD"])
+    includes = "\n".join(f".include {ROOT}/blocks/{lv}.spice" for lv in ("yl_dco", "yl_tdc", "yl_div", "yl_analog"))
+    if n_cycles is None:
+        ref, control, tstop = stepped_ref(vdd), to_lock_control(vdd), T_REF_START + N_CYCLES * T_REF
+    else:
+        ref, control = REF_PLAIN.format(ra=ref_pwl(vdd, n_cycles + 1)), CONTROL_FIXED
+        tstop = T_REF_START + n_cycles * T_REF + 15e-9
+    return FULL_DECK.format(
+        n_div=N_DIV, corner=env["SIGNOFF_CORNER"], header=header(env), includes=includes,
+        supplies=SUPPLIES.format(vdd=vdd), ref=ref, edge=logic_edge(vdd, vvp, preset),
+        tran=TRAN.format(tstep="20p", tstop=f"{tstop:.6e}", saves=saves_for(True)), control=control)
+
+
+def settle_deck(env, vvp, preset, dcodiv):
+    vdd = float(env["SIGNOFF_VDD"])
+    return SETTLE_DECK.format(
+        corner=env["SIGNOFF_CORNER"], header=header(env), root=ROOT, dcodiv=dcodiv, supplies=SUPPLIES.format(vdd=vdd),
+        ref=stepped_ref(vdd), edge=logic_edge(vdd, vvp, preset),
+        tran=TRAN.format(tstep=SETTLE_STEP, tstop=f"{T_REF_START + N_CYCLES * T_REF:.6e}", saves=saves_for(False)),
+        control=to_lock_control(vdd))
+
+
+def dcodiv_file(rundir, code, t_div, vdd):
+    """behav/yl_dcodiv_behav.spice with its defaults set to this corner's fit: the law through the measured range
+    ratios, the band span of the chosen range, and f and K_DCO at the chosen band; the divider's measured delay."""
+    r, b = code["range"], code["band"]
+    k = code["kdco_hz"]
+    a = code["f_mid_hz"] - 64 * k            # f = a (1 + kf fine) in the chosen band
+    f_b0, f_b15 = code["band_span_hz"]
+    kb = (f_b0 / f_b15 - 1) / 15
+    rm = [code["ranges_hz"][i] / code["ranges_hz"][0] for i in range(4)]
+    fit = {"fzero": a * (1 + kb * b) / rm[r], "kb": kb, "kf": k / a, "rm1": rm[1], "rm2": rm[2], "rm3": rm[3],
+           "ndiv": N_DIV, "tdiv": t_div, "vhi": vdd}
+    text = (ROOT / "behav" / "yl_dcodiv_behav.spice").read_text()
+    for key, val in fit.items():
+        text, n = re.subn(rf"(\b{key}=)[^\s]+", rf"\g<1>{val:.6g}", text, count=1)
+        if n != 1:
+            raise BenchError(f"behav/yl_dcodiv_behav.spice has no parameter {key}")
+    path = rundir / "yl_dcodiv_fit.spice"
+    path.write_text(text)
+    return path, fit
+
+
+# ------------------------------------------------------------------------------------------------------- figures
+def loop_events(log_text):
+    """The lock, switch and end times that a deck's control block echoed."""
+    ev = {}
+    for ln in log_text.splitlines():
+        if ln.startswith("loop_event "):
+            for tok in ln.split()[1:]:
+                k, _, v = tok.partition("=")
+                try:
+                    ev[k] = float(v)
+                except ValueError as exc:
+                    raise BenchError(f"unreadable loop event: {ln.strip()}") from exc
+    if not ("no_lock_s" in ev or {"lock_s", "switch_s", "end_s"} <= ev.keys()):
+        raise BenchError(f"the deck's events are incomplete: {ev}")
+    return ev
+
+
+def read_codes(plot, t_s, vth):
+    """fine code and e at the given times (the logic's outputs, read 2 ns after its clock edge)."""
+    idx = np.searchsorted(plot.time, t_s)
+    fine = sum((plot.vector(f"v(f{i})")[idx] > vth).astype(int) << i for i in range(7))
+    e = sum((plot.vector(f"v(e{i}_o)")[idx] > vth).astype(int) << i for i in range(8))
+    valid = plot.vector("v(e_valid_o)")[idx] > vth
+    return fine, np.where(e > 127, e - 256, e), valid
+
+
+def to_lock_figures(plot, vdd, ev, div_name, out_name=None):
+    """Lock, edge counts and (with an output) TIE, spur and power of a run that went to lock, 80 cycles and a step.
+    locked = 1 when the lock detector rose, held to the step, and the divider (and output) counted 64 (and 1280)
+    edges over the last 64 reference cycles before the step."""
+    from measure import edges, tie, spur, lockcount, power
+    t = plot.time
+    vth = vdd / 2
+    res = {}
+    if "no_lock_s" in ev:
+        return {"locked": 0, "lock_cycle": -1}, None
+    ref = edges.edge_times(t, plot.vector("v(refo)"), vth, "rising", hysteresis=0.2 * vdd)
+    div = edges.edge_times(t, plot.vector(div_name), vth, "rising", hysteresis=0.2 * vdd)
+    t_lock, t_sw = ev["lock_s"], ev["switch_s"]
+    ks = int(np.searchsorted(ref, t_sw))               # the first stepped reference edge
+    if ks < 64 or ks >= len(ref):
+        raise BenchError(f"the step at {t_sw:.4g} s has {ks} reference edges before it")
+    res["lock_cycle"] = int(round((t_lock - ref[0]) / T_REF))
+    res["step_cycle"] = ks
+    fell = edges.edge_times(t, plot.vector("v(lock_o)"), vth, "falling")
+    held = not any(t_lock < f < t_sw for f in fell)
+    if out_name:
+        out = edges.edge_times(t, plot.vector(out_name), vth, "rising", hysteresis=0.2 * vdd)
+    else:
+        out = np.arange(div[0] - 0.25 * T_REF, t[-1], T_REF / N_DIV)  # no output in this run: not counted
+    lc = lockcount.lock_count(ref[ks - 64:ks + 1], div, out, N_DIV, 64)
+    res["div_count"] = lc.div_count
+    if out_name:
+        res["out_count"] = lc.out_count
+        ok = lc.passed
+    else:
+        ok = lc.div_count == 64
+    res["locked"] = int(bool(held and ok))
+    if out_name:
+        w0 = ref[ks - 40] - 0.5e-9
+        w1 = w0 + 40 * T_REF
+        win = out[(out >= w0) & (out < w1)]
+        if len(win) != 40 * N_DIV:
+            raise BenchError(f"{len(win)} output edges in the last 40 cycles before the step, not {40 * N_DIV}")
+        res["tie_pp_ps"] = tie.tie_fit(win, 40 * N_DIV).tie_pp_s * 1e12
+        res["spur_dbc"] = spur.spur_dbc(win, F_TARGET, F_REF)
+        fm, level = spur.largest_spur(win, F_TARGET, 25e6)
+        res["spur_max_dbc"] = level
+        res["spur_max_mhz"] = fm / 1e6
+        res["power_mw"] = power.power_from_raw(plot, [("v(vdda_s)", "i(vdda_s)"), ("v(vddd_s)", "i(vddd_s)")],
+                                               w0, w1)
+    return res, ref
+
+
+def settled_codes(plot, vdd, ref, ks):
+    """The fine code's mean over the 40 cycles before the step, as the transistor run's preset (fine, frac)."""
+    clk_t = np.array(ref[ks - 40:ks]) + 0.5 * T_REF + 2e-9
+    fine, _, _ = read_codes(plot, clk_t, vdd / 2)
+    mean = float(np.mean(fine))
+    whole = int(np.floor(mean))
+    return whole, int(round((mean - whole) * 65535)), mean
+
+
+def transistor_figures(plot, vdd, n_cycles, n_meas):
+    """The fallback's transistor run: it starts in lock (settled codes) and restarts its dividers, so it shows the
+    right counts and a correction of the right sign; TIE, spur and power over its last n_meas cycles."""
+    from measure import edges, tie, spur, lockcount, power
+    t = plot.time
+    vth = vdd / 2
+    ref = edges.edge_times(t, plot.vector("v(refo)"), vth, "rising", hysteresis=0.2 * vdd)
+    div = edges.edge_times(t, plot.vector("v(xip.div)"), vth, "rising", hysteresis=0.2 * vdd)
+    out = edges.edge_times(t, plot.vector("v(clk_out)"), vth, "rising", hysteresis=0.2 * vdd)
+    if len(ref) < n_cycles or len(div) < 2:
+        raise BenchError(f"transistor run: {len(ref)} reference and {len(div)} divider edges")
+    res = {}
+    k = int(np.argmin(np.abs(ref - div[0])))
+    res["tr_start_error_ns"] = (div[0] - ref[k]) * 1e9
+    kend = len(ref) - 1
+    k0 = kend - n_meas
+    lc = lockcount.lock_count(ref[k0:kend + 1], div, out, N_DIV, n_meas)
+    res["tr_div_count"] = lc.div_count
+    res["tr_out_count"] = lc.out_count
+    # correction: the logic's e over the valid readings: the error shrinks, and fine first moves with e's sign
+    clk_t = np.array(ref[:kend]) + 0.5 * T_REF + 2e-9
+    fine, e, valid = read_codes(plot, clk_t, vth)
+    ev, fv = e[valid], fine[valid]
+    if len(ev) < 12:
+        raise BenchError(f"transistor run: only {len(ev)} valid readings")
+    first, last = float(np.mean(np.abs(ev[:3]))), float(np.mean(np.abs(ev[-8:])))
+    res["tr_e_first"] = float(ev[0])
+    res["tr_e_last_mean_abs"] = last
+    shrinks = last < first or last <= 4
+    moves = True
+    if abs(ev[0]) > 4:                          # the code moves with e: up for a late divider, down for an early one
+        moves = np.sign(float(np.mean(fv[1:4])) - float(fine[valid.argmax() - 1] if valid.argmax() else fv[0])) \
+            == np.sign(ev[0])
+    res["tr_correction_ok"] = int(bool(shrinks and moves))
+    res["tr_count_ok"] = int(bool(lc.passed))
+    w0 = ref[k0] - 0.5e-9
+    w1 = w0 + n_meas * T_REF
+    win = out[(out >= w0) & (out < w1)]
+    if len(win) != n_meas * N_DIV:
+        raise BenchError(f"transistor run: {len(win)} output edges in its last {n_meas} cycles")
+    res["tie_pp_ps"] = tie.tie_fit(win, n_meas * N_DIV).tie_pp_s * 1e12
+    res["spur_dbc"] = spur.spur_dbc(win, F_TARGET, F_REF)
+    fm, level = spur.largest_spur(win, F_TARGET, 25e6)
+    res["spur_max_dbc"] = level
+    res["spur_max_mhz"] = fm / 1e6
+    res["power_mw"] = power.power_from_raw(plot, [("v(vdda_s)", "i(vdda_s)"), ("v(vddd_s)", "i(vddd_s)")], w0, w1)
+    return res
+
+
+# ---------------------------------------------------------------------------------------------------------- main
+def characterise(env, rundir):
+    code = find_code(env, rundir)
+    lsb = tdc_char(env, rundir)
+    g = T_REF * (code["kdco_hz"] / F_TARGET) / lsb           # TDC LSB per cycle per fine LSB
+    kp = round(ALPHA / g * 256)
+    ki = round(RHO / g * 65536)
+    print(f"# code for 1.0 GHz: range {code['range']} band {code['band']} fine {code['fine']}, "
+          f"K_DCO {code['kdco_hz'] / 1e6:.3f} MHz/LSB, TDC LSB {lsb * 1e12:.1f} ps, G {g:.3f}, "
+          f"Kp {kp}/256, Ki {ki}/65536", flush=True)
+    return code, lsb, g, kp, ki
+
+
+def print_figures(res):
+    for k, v in res.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--full", action="store_true",
+                    help="the whole loop on transistors to lock, 80 cycles and a step (make loop-full)")
+    args = ap.parse_args()
+    t0 = time.time()
+    out = {}
+    try:
+        from measure import raw
+        env = corner_env()
+        rundir = pathlib.Path(env["SIGNOFF_DIR"])
+        vdd = float(env["SIGNOFF_VDD"])
+        code, lsb, g, kp, ki = characterise(env, rundir)
+        out.update({"kdco_mhz": code["kdco_hz"] / 1e6, "tdc_lsb_ps": lsb * 1e12, "loop_gain": g})
+        vvp = compile_logic(rundir)
+        if args.full:
+            t1 = time.time()
+            log = run_ngspice(full_deck(env, vvp, preset_args(code, code["fine"] + FINE_ERROR, 0, kp, ki)),
+                              rundir, "loop", 6 * 3600)
+            res, _ = to_lock_figures(raw.read_raw(rundir / "loop.raw"), vdd, loop_events(log), "v(xip.div)",
+                                     "v(clk_out)")
+            out.update(res)
+            out["loop_minutes"] = (time.time() - t1) / 60
+        else:
+            # run 1: settling, behavioural oscillator and dividers fitted at this corner
+            t_div = div_char(env, rundir)
+            dcodiv, fit = dcodiv_file(rundir, code, t_div, vdd)
+            out["div_delay_ns"] = t_div * 1e9
+            t1 = time.time()
+            log = run_ngspice(settle_deck(env, vvp, preset_args(code, code["fine"] + FINE_ERROR, 0, kp, ki),
+                                          dcodiv), rundir, "settle", 3600)
+            (rundir / "loop.raw").rename(rundir / "settle.raw")
+            splot = raw.read_raw(rundir / "settle.raw")
+            sres, sref = to_lock_figures(splot, vdd, loop_events(log), "v(div)")
+            out["settle_minutes"] = (time.time() - t1) / 60
+            out.update({"settle_" + k: v for k, v in sres.items()})
+            if not sres["locked"]:
+                out["locked"] = 0                 # measured, not a failure to run: printed as the figure
+                out["bench_minutes"] = (time.time() - t0) / 60
+                print_figures(out)
+                return 0
+            fine, frac, mean = settled_codes(splot, vdd, sref, sres["step_cycle"])
+            out["settle_fine_mean"] = mean
+            # run 2: the whole loop on transistors from the settled codes
+            t2 = time.time()
+            run_ngspice(full_deck(env, vvp, preset_args(code, fine, frac, kp, ki), TR_CYCLES), rundir, "loop",
+                        3600)
+            tres = transistor_figures(raw.read_raw(rundir / "loop.raw"), vdd, TR_CYCLES, TR_MEAS)
+            out["tr_minutes"] = (time.time() - t2) / 60
+            out.update(tres)
+            out["locked"] = int(bool(sres["locked"] and tres["tr_count_ok"] and tres["tr_correction_ok"]))
+    except BenchError as exc:
+        print(f"loop bench failed: {exc}", file=sys.stderr)
+        print_figures({k: v for k, v in out.items() if k == "locked" or k.endswith("_minutes")})
+        return 1
+    out["bench_minutes"] = (time.time() - t0) / 60
+    print_figures(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

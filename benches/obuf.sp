@@ -1,0 +1,105 @@
+obuf: yl_obuf into 50 fF at 1 GHz from a ring-like stage, and yl_refbuf at 50 MHz from a 1 ns edge
+* yl_obuf's input comes from a copy of the ring's output inverter (1 um / 2 um on vdda) driven by a 1 GHz source
+* through 50 ohm with 80 ps edges; that net also clocks a yl_div2, as in the IP. yl_obuf drives the 50 fF pad wire.
+* yl_refbuf takes the 50 MHz reference from 50 ohm with 1 ns edges and drives yl_pfd's ref (10 fF and an inverter of
+* 1 um / 2 um, until the PFD is drawn) and the logic's clock inverter (kit inv_2).
+* Prints duty_pct, rise_ps, fall_ps (10 to 90%) and power_mw of yl_obuf, in_duty_pct at its input, and refbuf_delay_ns
+* (the slower edge), refbuf_rise_ps, refbuf_fall_ps, refbuf_duty_pct and refbuf_power_uw of yl_refbuf. yl_obuf is
+* measured on its 21st cycle (after 20 ns of settling), yl_refbuf on its second reference cycle.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies: ideal sources behind the package (1 nH, 1 ohm) and the IP's decoupling
+vsupa vsa 0 {vdd}
+lsupa vsa vla 1n
+rsupa vla vdda 1
+Xdeca vdda 0 yl_decap
+vsupd vsd 0 {vdd}
+lsupd vsd vld 1n
+rsupd vld vddd 1
+Xdecd vddd 0 yl_decap
+vmo vddd vddd_o 0                                  ; meter for yl_obuf's supply current
+vmr vddd vddd_r 0                                  ; meter for yl_refbuf's supply current
+
+* ring-like input: 1 GHz through 50 ohm, 80 ps edges, into a copy of the ring's output inverter on vdda
+vring rs 0 pulse(0 {vdd} 0.3n 80p 80p 420p 1n)
+rring rs rg 50
+XMDN ring rg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDP ring rg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+crg rg 0 2f
+cring ring 0 5f                                    ; the ring's out wire to yl_obuf and yl_div2
+* the ring's out also clocks yl_div2, running (rst low through 50 ohm), q loaded as by yl_divn
+vrst0 r0 0 0
+rrst0 r0 d2rst 50
+xd2 vddd 0 ring d2rst d2q yl_div2
+cd2q d2q 0 8f
+
+* the block and its load: the pad wire of clk_out
+xob vddd_o 0 ring clk_out yl_obuf
+cload clk_out 0 50f
+
+* reference: 50 MHz, 1 ns edges, from 50 ohm
+vref rfs 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
+rref rfs refin 50
+xrb vddd_r 0 refin ref yl_refbuf
+* its loads: yl_pfd's ref (10 fF of wire and an inverter of 1 um / 2 um) and the logic's clock inverter
+cref ref 0 10f
+XMLN pref ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLP pref ref vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cpref pref 0 2f
+xclkinv ref 0 0 vddd vddd lclk sky130_fd_sc_hd__inv_2
+clclk lclk 0 5f
+
+.option method=trap
+.control
+set num_threads=1
+* 5 ps steps: 200 a 1 GHz cycle
+tran 1p 43n 0 5p
+let vh = v(vsd)[0]/2
+let vlo = 0.2*vh
+let vhi = 1.8*vh
+* yl_obuf, cycle 21
+meas tran or1 when v(clk_out)=$&vh rise=21
+meas tran of1 when v(clk_out)=$&vh fall=1 td=$&or1
+meas tran or2 when v(clk_out)=$&vh rise=1 td=$&of1
+meas tran ir1 when v(ring)=$&vh rise=21
+meas tran if1 when v(ring)=$&vh fall=1 td=$&ir1
+meas tran ir2 when v(ring)=$&vh rise=1 td=$&if1
+meas tran r10 when v(clk_out)=$&vlo rise=1 td=$&of1
+meas tran r90 when v(clk_out)=$&vhi rise=1 td=$&r10
+meas tran f90 when v(clk_out)=$&vhi fall=1 td=$&or2
+meas tran f10 when v(clk_out)=$&vlo fall=1 td=$&f90
+let oend = or1 + 10n
+meas tran io avg i(vmo) from=$&or1 to=$&oend
+let duty_pct = 100*(of1 - or1)/(or2 - or1)
+let in_duty_pct = 100*(if1 - ir1)/(ir2 - ir1)
+let rise_ps = (r90 - r10)*1e12
+let fall_ps = (f10 - f90)*1e12
+let power_mw = 2*vh*io*1e3
+* yl_refbuf, second reference cycle (rising at 25 ns, falling at 35 ns)
+meas tran tir when v(refin)=$&vh rise=2
+meas tran tor when v(ref)=$&vh rise=1 td=$&tir
+meas tran tif when v(refin)=$&vh fall=1 td=$&tir
+meas tran tof when v(ref)=$&vh fall=1 td=$&tif
+meas tran b10 when v(ref)=$&vlo rise=1 td=$&tir
+meas tran b90 when v(ref)=$&vhi rise=1 td=$&b10
+meas tran c90 when v(ref)=$&vhi fall=1 td=$&tif
+meas tran c10 when v(ref)=$&vlo fall=1 td=$&c90
+let refbuf_delay_ns = max(tor - tir, tof - tif)*1e9
+let refbuf_rise_ps = (b90 - b10)*1e12
+let refbuf_fall_ps = (c10 - c90)*1e12
+let refbuf_duty_pct = 100*(tof - tor)/20n
+let rend = tir + 20n
+meas tran ir avg i(vmr) from=$&tir to=$&rend
+let refbuf_power_uw = 2*vh*ir*1e6
+echo "duty_pct = $&duty_pct"
+echo "in_duty_pct = $&in_duty_pct"
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+echo "power_mw = $&power_mw"
+echo "refbuf_delay_ns = $&refbuf_delay_ns"
+echo "refbuf_rise_ps = $&refbuf_rise_ps"
+echo "refbuf_fall_ps = $&refbuf_fall_ps"
+echo "refbuf_duty_pct = $&refbuf_duty_pct"
+echo "refbuf_power_uw = $&refbuf_power_uw"
+.endc
+.end

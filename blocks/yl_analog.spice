@@ -1,0 +1,28 @@
+* yl_analog: the whole analog part of yerlock; a level that only connects leaves and the levels yl_dco, yl_tdc and
+* yl_div (docs/blocks.md). Decks .include it with the levels; the leaves come from the configuration.
+* Ports: supplies vdda vddd vss; ref_in (50 MHz from the crystal oscillator); clk_out (to the SoC, 50 fF);
+* refo (the squared reference, to the logic's clock inverter); from the logic: pd, ring_en, r0 r1 (range),
+* f0..f6 (fine), b0..b3 (band), m0..m3 (M = N/2), tdc_rst, div_rst; to the logic: sign, ph0..ph6, c0..c5, h.
+* Nets between blocks carry estimated wire loads until the IP is drawn (lengths from a floorplan of about
+* 150 x 100 um: bias and DAC beside the ring, dividers and TDC on the other side of the ring's output).
+.subckt yl_analog vdda vddd vss ref_in clk_out refo
++ pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 m0 m1 m2 m3 tdc_rst div_rst
++ sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h
+* reference buffer: drives the PFD's ref and the logic's clock inverter
+Xref vddd vss ref_in refo yl_refbuf
+Cw_ref refo vss 6f            ; wire: 60 um from the reference pad side to the PFD and the clock inverter
+* bias and DCO on vdda
+Xbias vdda vss pd vbn yl_bias
+Cw_vbn vbn vss 3f             ; wire: 30 um from the bias to the DAC's filter
+Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 ring_en dco yl_dco
+Cw_dco dco vss 5f             ; wire: 40 um from the ring's buffer to the divider and the output buffer
+* output buffer and feedback divider on vddd
+Xobuf vddd vss dco clk_out yl_obuf
+Xdiv vddd vss dco m0 m1 m2 m3 div_rst div yl_div
+Cw_div div vss 5f             ; wire: 50 um from the divider's retiming flip-flop to the PFD
+* TDC: PFD, gated ring and counter; en and st stay inside
+Xtdc vddd vss refo div tdc_rst en st sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_tdc
+* on-chip MIM decoupling, one cell on each supply (architecture.md: >= 10 pF on vdda, >= 5 pF on vddd)
+Xdeca vdda vss yl_decap
+Xdecd vddd vss yl_decap
+.ends yl_analog

@@ -1,0 +1,12 @@
+* yl_div: the feedback divider, N = 2 M. Level: connects yl_div2 then yl_divn, the same rst to both.
+* Ports: vddd vss, clk (yl_ring's out), m0..m3 (M = 6..10, from kit buf_2 cells), rst (kit buf_2, 1 holds both),
+* out (to yl_pfd's div).
+* After rst falls, q's first rising edge comes on the first clk rising edge and out's first rising edge on yl_divn's
+* M-th, i.e. on clk rising edge 2 M - 1; then one out rising edge every 2 M clk rising edges, high for 4 clk cycles.
+* rst must fall at least 0.2 ns (tt) before a clk rising edge for it to count as the first; otherwise the count
+* starts from the next one (clk edge 2 M), and within a few ps of that point it may start either way.
+* clk rising to out rising: 0.41 ns at tt, 0.53 ns at ss, 0.32 ns at ff, the same for every M (benches/div.sp).
+.subckt yl_div vddd vss clk m0 m1 m2 m3 rst out
+Xd2 vddd vss clk rst q yl_div2
+Xdn vddd vss q m0 m1 m2 m3 rst out yl_divn
+.ends yl_div

@@ -1,0 +1,71 @@
+# The logic's unit benches (Icarus, self-checking), lint, synthesis check and the d_cosim build and smoke run.
+# Called from the top Makefile as `make -C tb TARGET`; paths are relative to tb/.
+ROOT   := ..
+BUILD  := $(ROOT)/build/rtl
+RTL    := $(addprefix $(ROOT)/rtl/,yl_tdc_decode.sv yl_pi.sv yl_sdm.sv yl_lockdet.sv yl_ctrl.sv)
+IVL    := iverilog -g2012 -Wall -Wno-timescale
+# a bench passes when its last line is "N passed, 0 failed" with N > 0
+CHECK  = tail -n 1 $(BUILD)/$(1).log | grep -Eq '^[1-9][0-9]* passed, 0 failed$$' || \
+         { echo "$(1): FAILED"; tail -n 20 $(BUILD)/$(1).log; exit 1; }
+
+BENCHES := yl_tdc_decode_tb yl_pi_sdm_tb yl_lockdet_tb yl_ctrl_tb yl_ctrl_tb_pipe yl_ctrl_reset_tb
+
+.PHONY: test reset-test lint synth cosim smoke $(BENCHES)
+
+test: $(BENCHES)
+
+$(BUILD):
+	mkdir -p $(BUILD)
+
+yl_tdc_decode_tb: | $(BUILD)
+	$(IVL) -o $(BUILD)/$@.vvp -s $@ $@.sv $(ROOT)/rtl/yl_tdc_decode.sv
+	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
+	@tail -n 1 $(BUILD)/$@.log
+
+yl_pi_sdm_tb: | $(BUILD)
+	$(IVL) -o $(BUILD)/$@.vvp -s $@ $@.sv $(ROOT)/rtl/yl_pi.sv $(ROOT)/rtl/yl_sdm.sv
+	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
+	@tail -n 1 $(BUILD)/$@.log
+
+yl_lockdet_tb: | $(BUILD)
+	$(IVL) -o $(BUILD)/$@.vvp -s $@ $@.sv $(ROOT)/rtl/yl_lockdet.sv
+	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
+	@tail -n 1 $(BUILD)/$@.log
+
+yl_ctrl_tb: | $(BUILD)
+	$(IVL) -o $(BUILD)/$@.vvp -s yl_ctrl_tb yl_ctrl_tb.sv $(RTL)
+	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
+	@tail -n 2 $(BUILD)/$@.log
+
+# the same bench with the TDC reading registered first (yl_ctrl's TDC_PIPE = 1)
+yl_ctrl_tb_pipe: | $(BUILD)
+	$(IVL) -P yl_ctrl_tb.PIPE=1 -o $(BUILD)/$@.vvp -s yl_ctrl_tb yl_ctrl_tb.sv $(RTL)
+	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
+	@tail -n 2 $(BUILD)/$@.log
+
+# the reset test: fails on any unknown output
+yl_ctrl_reset_tb: | $(BUILD)
+	$(IVL) -o $(BUILD)/$@.vvp -s $@ $@.sv $(RTL)
+	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
+	@tail -n 1 $(BUILD)/$@.log
+
+reset-test: yl_ctrl_reset_tb
+
+lint:
+	verilator --lint-only -Wall --top-module yl_ctrl $(RTL)
+	verilator --lint-only -Wall --top-module yl_ctrl -GTDC_PIPE=1 $(RTL)
+
+# synthesis check: generic cells, no latch anywhere
+synth: | $(BUILD)
+	yosys -q -l $(BUILD)/yosys.log -p "read_slang $(RTL) --top yl_ctrl; synth -top yl_ctrl; \
+	  select -assert-none t:\$$dlatch t:\$$_DLATCH_*; check -assert; stat"
+	@grep -A3 "Number of cells\|cells$$" $(BUILD)/yosys.log | head -n 4
+
+# the co-simulation top for ngspice's d_cosim (Icarus through ivlng)
+cosim: | $(BUILD)
+	$(IVL) -o $(BUILD)/yl_cosim.vvp -s yl_cosim yl_cosim.sv $(RTL)
+
+# a tiny ngspice deck (no transistors) that runs yl_cosim and shows the codes change; from the project root
+smoke: cosim
+	cd $(ROOT) && ngspice -b tb/cosim_smoke.sp > build/rtl/cosim_smoke.log 2>&1; \
+	  sed -n '/smoke figures/,$$p' build/rtl/cosim_smoke.log

@@ -1,0 +1,157 @@
+// yl_cosim: yl_ctrl wrapped for ngspice's d_cosim (Icarus through ivlng). Not synthesised.
+//
+// One input vector and one output vector (Verilator's vlnggen reorders ports; Icarus keeps them). The ivlng shim
+// maps a vector big-endian: the first node in the instance's bracket is the vector's MSB. So list the nodes from
+// the top bit down, as below.
+//
+// in_i[15:0], in the bracket from first to last:
+//   [15]    clk      reference inverted through a kit cell (rises 10 ns after ref)
+//   [14:8]  ph6..ph0 gated ring's phase latches (yl_gro)
+//   [7:2]   c5..c0   turn count (yl_gcnt)
+//   [1]     h        half-turn toggle bit (yl_gcnt)
+//   [0]     sign     1 when ref came first (yl_pfd)
+//
+// out_o[31:0], in the bracket from first to last:
+//   [31:30] r1 r0          DAC coarse range
+//   [29:26] b3..b0         ring band
+//   [25:19] f6..f0         DAC fine code
+//   [18:15] m3..m0         divider modulus M = N / 2
+//   [14]    pd             1: bias powered down
+//   [13]    ring_en        1: DCO ring runs
+//   [12]    tdc_rst        1: gated ring and counter held in reset
+//   [11]    div_rst        1: dividers held (changes on clk falling, the reference's rising edge)
+//   [10]    lock
+//   [9]     lol            sticky
+//   [8]     e_valid        e holds a phase error
+//   [7:0]   e7..e0         phase error e[k] of the last edge, two's complement, TDC LSB
+// (32 bits: the ivlng shim carries at most 32 bits a port.)
+//
+// Presets, read once at time 0 from plusargs (sim_args after the .vvp file), decimal; a missing one takes the
+// default shown and says so on stdout:
+//   +range= (0)  +band= (8)  +fine= (64)  +frac= (0: the integrator's 16 fraction bits below fine)
+//   +sdm= (0: sigma-delta accumulator)  +sdm_en= (1)  +kp= (82)  +ki= (839)  +phoff= (4)  +m= (10)
+//   +boot= (1: the clk rising edge, counted from 1 after time 0, at which start is taken)
+// Reset is asserted at time 0 and released 1 ps later; start is high until the boot-th clk rising edge.
+`timescale 1ps / 1ps
+
+module yl_cosim #(
+  parameter bit TDC_PIPE = 1'b0  // yl_ctrl's TDC_PIPE (iverilog -P yl_cosim.TDC_PIPE=1)
+) (
+  input  logic [15:0] in_i,   // from the analog part through adc_bridge (bit order above)
+  output logic [31:0] out_o   // to the analog part through dac_bridge (bit order above)
+);
+
+  logic        clk;
+  logic        rst_n;
+  logic        start;
+  logic [7:0]  edges_q;
+
+  // presets
+  logic [1:0]  range_p;
+  logic [3:0]  band_p;
+  logic [6:0]  fine_p;
+  logic [15:0] frac_p;
+  logic [7:0]  sdm_p;
+  logic        sdm_en_p;
+  logic [11:0] kp_p;
+  logic [15:0] ki_p;
+  logic [5:0]  phoff_p;
+  logic [3:0]  m_p;
+  logic [7:0]  boot_p;
+
+  function automatic int unsigned arg(input string name, input int unsigned dflt, input int unsigned max);
+    int unsigned v;
+    if ($value$plusargs({name, "=%d"}, v)) begin
+      if (v > max) begin
+        $display("yl_cosim: ERROR +%s=%0d is above %0d; %0d taken", name, v, max, max);
+        v = max;
+      end
+    end else begin
+      $display("yl_cosim: +%s not given, default %0d", name, dflt);
+      v = dflt;
+    end
+    return v;
+  endfunction
+
+  initial begin
+    range_p  = 2'(arg("range", 0, 3));
+    band_p   = 4'(arg("band", 8, 15));
+    fine_p   = 7'(arg("fine", 64, 127));
+    frac_p   = 16'(arg("frac", 0, 65535));
+    sdm_p    = 8'(arg("sdm", 0, 255));
+    sdm_en_p = 1'(arg("sdm_en", 1, 1));
+    kp_p     = 12'(arg("kp", 82, 4095));
+    ki_p     = 16'(arg("ki", 839, 65535));
+    phoff_p  = 6'(arg("phoff", 4, 63));
+    m_p      = 4'(arg("m", 10, 15));
+    boot_p   = 8'(arg("boot", 1, 255));
+    if (m_p < 4'd6 || m_p > 4'd10) begin
+      $display("yl_cosim: ERROR +m=%0d is outside 6..10 (N = 12..20)", m_p);
+    end
+    if (boot_p == 8'd0) begin
+      $display("yl_cosim: ERROR +boot=0; 1 taken");
+      boot_p = 8'd1;
+    end
+    $display("yl_cosim: range=%0d band=%0d fine=%0d frac=%0d sdm=%0d sdm_en=%0d kp=%0d ki=%0d phoff=%0d m=%0d boot=%0d",
+             range_p, band_p, fine_p, frac_p, sdm_p, sdm_en_p, kp_p, ki_p, phoff_p, m_p, boot_p);
+    rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+  end
+
+  assign clk = in_i[15];
+
+  // clk rising edges after time 0 (the bridge's first value at time 0 is not an edge)
+  initial edges_q = 8'd0;
+  always @(posedge clk) begin
+    if ($time > 0 && edges_q != 8'hff) begin
+      edges_q <= edges_q + 8'd1;
+    end
+  end
+
+  assign start = (edges_q == boot_p - 8'd1);
+
+  logic [1:0]        r;
+  logic [3:0]        b;
+  logic [6:0]        f;
+  logic [3:0]        m;
+  logic              pd, ring_en, tdc_rst, div_rst, lock, lol, e_valid;
+  logic signed [7:0] e;
+  logic [3:0]        state;
+
+  yl_ctrl #(.TDC_PIPE(TDC_PIPE)) u_ctrl (
+    .clk_i    (clk),
+    .rst_ni   (rst_n),
+    .en_i     (1'b1),
+    .start_i  (start),
+    .lol_clr_i(1'b0),
+    .ph_i     (in_i[14:8]),
+    .c_i      (in_i[7:2]),
+    .h_i      (in_i[1]),
+    .sign_i   (in_i[0]),
+    .range_i  (range_p),
+    .band_i   (band_p),
+    .integ_i  ({fine_p, frac_p}),
+    .sdm_acc_i(sdm_p),
+    .sdm_en_i (sdm_en_p),
+    .kp_i     (kp_p),
+    .ki_i     (ki_p),
+    .phoff_i  (phoff_p),
+    .m_i      (m_p),
+    .r_o      (r),
+    .b_o      (b),
+    .f_o      (f),
+    .m_o      (m),
+    .pd_o     (pd),
+    .ring_en_o(ring_en),
+    .tdc_rst_o(tdc_rst),
+    .div_rst_o(div_rst),
+    .lock_o   (lock),
+    .lol_o    (lol),
+    .e_o      (e),
+    .e_valid_o(e_valid),
+    .state_o  (state)
+  );
+
+  assign out_o = {r, b, f, m, pd, ring_en, tdc_rst, div_rst, lock, lol, e_valid, e};
+
+endmodule

@@ -1,0 +1,244 @@
+// yl_ctrl_tb: self-checking Icarus bench of yl_ctrl in MANUAL.
+// 1. The restart sequence, counted in clk rising edges from the start edge k0: presets on the outputs at k0,
+//    tdc_rst falls at k0+2, div_rst at the clk falling edge after k0+4, the first valid e at k0+7 (k0+8 with
+//    PIPE = 1, run with iverilog -P yl_ctrl_tb.PIPE=1); div_rst changes
+//    only on clk falling edges, every other output only on clk rising edges; en = 0 returns to IDLE.
+// 2. A closed loop around a behavioural plant in TDC LSB (not the project's model): the divider edge sits x
+//    after the reference edge; x[k+1] = x[k] - G ((f[k-1] + f[k]) / 2 - f0), the code updated half a cycle after
+//    the reference edge; the PFD pulse |x| advances the gated ring, read through the latches, the counter and h
+//    as docs/blocks.md gives them. It must lock, settle at x = PHOFF with the mean code at f0, and raise lol
+//    after a phase step only once locked.
+// Last line: "N passed, N failed".
+`timescale 1ns / 1ps
+
+module yl_ctrl_tb #(
+  parameter bit PIPE = 1'b0  // yl_ctrl's TDC_PIPE: the reading registered, codes one cycle later
+);
+
+  logic              clk;
+  logic              rst_n;
+  logic              en;
+  logic              start;
+  logic              lol_clr;
+  logic [6:0]        ph;
+  logic [5:0]        c;
+  logic              h;
+  logic              sign;
+  logic [1:0]        range_p;
+  logic [3:0]        band_p;
+  logic [22:0]       integ_p;
+  logic [7:0]        acc_p;
+  logic              sdm_en;
+  logic [11:0]       kp;
+  logic [15:0]       ki;
+  logic [5:0]        phoff;
+  logic [3:0]        m_p;
+
+  logic [1:0]        r;
+  logic [3:0]        b;
+  logic [6:0]        f;
+  logic [3:0]        m;
+  logic              pd, ring_en, tdc_rst, div_rst, lock, lol, e_valid;
+  logic signed [7:0] e;
+  logic [3:0]        state;
+
+  int n_pass = 0;
+  int n_fail = 0;
+
+  yl_ctrl #(.TDC_PIPE(PIPE)) dut (
+    .clk_i    (clk),
+    .rst_ni   (rst_n),
+    .en_i     (en),
+    .start_i  (start),
+    .lol_clr_i(lol_clr),
+    .ph_i     (ph),
+    .c_i      (c),
+    .h_i      (h),
+    .sign_i   (sign),
+    .range_i  (range_p),
+    .band_i   (band_p),
+    .integ_i  (integ_p),
+    .sdm_acc_i(acc_p),
+    .sdm_en_i (sdm_en),
+    .kp_i     (kp),
+    .ki_i     (ki),
+    .phoff_i  (phoff),
+    .m_i      (m_p),
+    .r_o      (r),
+    .b_o      (b),
+    .f_o      (f),
+    .m_o      (m),
+    .pd_o     (pd),
+    .ring_en_o(ring_en),
+    .tdc_rst_o(tdc_rst),
+    .div_rst_o(div_rst),
+    .lock_o   (lock),
+    .lol_o    (lol),
+    .e_o      (e),
+    .e_valid_o(e_valid),
+    .state_o  (state)
+  );
+
+  task automatic check(input bit ok, input string what);
+    if (ok) begin
+      n_pass++;
+    end else begin
+      n_fail++;
+      $display("FAIL: %s", what);
+    end
+  endtask
+
+  // ---- clock: the reference rises at 20 k ns, clk (reference inverted) at 20 k + 10 ns ----------------------
+  int edge_n = 0;  // clk rising edges so far
+  initial clk = 1'b1;
+  always #10 clk = ~clk;
+  always @(posedge clk) edge_n <= edge_n + 1;
+
+  // ---- which outputs change on which clk edge -------------------------------------------------------------
+  logic [39:0] rise_outs, rise_outs_d;
+  logic        div_rst_d;
+  assign rise_outs = {r, b, f, m, pd, ring_en, tdc_rst, lock, lol, e_valid, e, state};
+  int bad_rise = 0;
+  int bad_fall = 0;
+  always @(negedge clk) begin
+    rise_outs_d = rise_outs;
+    #9;  // just before the next rising edge
+    if (rise_outs !== rise_outs_d) bad_rise++;
+  end
+  always @(posedge clk) begin
+    div_rst_d = div_rst;
+    #9;
+    if (div_rst !== div_rst_d) bad_fall++;
+  end
+
+  // ---- the gated ring at absolute phase pa (docs/blocks.md) -----------------------------------------------
+  task automatic ring_read(input longint pa);
+    longint cc, ss;
+    logic [6:0] q;
+    cc = (pa - 1) / 14;
+    ss = pa - 14 * cc;
+    q = '0;
+    if (ss <= 7) begin
+      for (int k = 0; k < ss; k++) q[k] = 1'b1;
+    end else begin
+      for (int k = 32'(ss) - 7; k < 7; k++) q[k] = 1'b1;
+    end
+    ph = q ^ 7'b0101010;
+    h  = (ss <= 7) ? cc[0] : ~cc[0];
+    c  = 6'(cc % 64);
+  endtask
+
+  // ---- the plant ----------------------------------------------------------------------------------------
+  real    g_lsb = 0.5;    // G: TDC LSB of divider drift per cycle per fine LSB
+  real    f0    = 70.3;   // the code that matches the reference
+  real    x;              // divider edge after the reference edge, TDC LSB
+  real    ring_ph;        // gated ring's phase since reset, states
+  real    f_prev;         // code during the first half of the cycle
+  bit     plant_on = 0;
+
+  // at each reference edge (clk falling): the PFD pulse |x| runs the ring; the latches read 5 ns later
+  always @(negedge clk) begin
+    if (plant_on) begin
+      ring_ph = ring_ph + ((x > 0.0) ? x : -x);
+      #5;
+      ring_read(longint'($floor(ring_ph)) + 4);
+      sign = (x > 0.0);
+    end
+  end
+  // half a cycle after it (clk rising) the logic updates the code; the next divider edge moves by the mean
+  // code over the cycle
+  always @(posedge clk) begin
+    if (plant_on) begin
+      #1;
+      x = x - g_lsb * ((f_prev + real'(f)) / 2.0 - f0);
+      f_prev = real'(f);
+    end
+  end
+
+  // ---- the test ------------------------------------------------------------------------------------------
+  int k0, t_tdc, t_div, t_valid, t_lock, k_lol;
+  real fsum, xs;
+
+  initial begin
+    rst_n = 0; en = 1; start = 0; lol_clr = 0;
+    ring_read(4); sign = 1;
+    range_p = 2'd2; band_p = 4'd11; integ_p = 23'(64 * 65536 + 32768); acc_p = 8'd0; sdm_en = 1;
+    kp = 12'd82; ki = 16'd839; phoff = 6'd4; m_p = 4'd9;  // alpha = 0.16, rho = 0.0064 at G = 0.5
+    @(negedge clk); @(negedge clk);
+    rst_n = 1;
+    @(negedge clk);
+    check(state == 4'd0 && !pd && ring_en && tdc_rst && div_rst, "idle after reset: bias and ring on while enabled");
+
+    // ---- 1. restart sequence ------------------------------------------------------------------------------
+    x = 12.0; ring_ph = 0.0; f_prev = 64.5; plant_on = 1;
+    start = 1;
+    @(posedge clk); k0 = edge_n + 1;  // the NBA of this edge has not run yet
+    #1 start = 0;
+    check(r == 2'd2 && b == 4'd11 && m == 4'd9 && !pd && ring_en && tdc_rst && div_rst,
+          $sformatf("presets at k0: r=%0d b=%0d m=%0d pd=%b ring_en=%b", r, b, m, pd, ring_en));
+    t_tdc = -1; t_div = -1; t_valid = -1;
+    for (int k = 1; k <= 10; k++) begin
+      @(posedge clk); #1;
+      if (t_tdc < 0 && !tdc_rst) t_tdc = edge_n - k0;
+      if (t_valid < 0 && e_valid) t_valid = edge_n - k0;
+      @(negedge clk); #1;
+      if (t_div < 0 && !div_rst) t_div = edge_n - k0;  // counted as the edge before this falling edge
+    end
+    check(t_tdc == 2, $sformatf("tdc_rst falls at k0+2 (got k0+%0d)", t_tdc));
+    check(t_div == 4, $sformatf("div_rst falls at the falling edge after k0+4 (got after k0+%0d)", t_div));
+    check(t_valid == 7 + int'(PIPE), $sformatf("first valid e at k0+%0d (got k0+%0d)", 7 + int'(PIPE), t_valid));
+
+    // ---- 2. closed loop: lock, settle, mean code ------------------------------------------------------------
+    t_lock = -1;
+    for (int k = 0; k < 400 && t_lock < 0; k++) begin
+      @(posedge clk); #2;
+      if (lock) t_lock = edge_n - k0;
+    end
+    check(t_lock > 0 && t_lock < 250, $sformatf("locks from x = 12 LSB and a 6 LSB code error (edge k0+%0d)", t_lock));
+    check(!lol, "no lol during acquisition");
+    fsum = 0.0; xs = 0.0;
+    for (int k = 0; k < 256; k++) begin
+      @(posedge clk); #2;
+      fsum += real'(f);
+      xs = xs + ((x - 4.0) * (x - 4.0));
+    end
+    check(lock && !lol, "holds lock for 256 cycles");
+    check(fsum / 256.0 > f0 - 0.05 && fsum / 256.0 < f0 + 0.05,
+          $sformatf("mean code over 256 cycles %0.3f at f0 = %0.3f", fsum / 256.0, f0));
+    $display("yl_ctrl_tb (PIPE=%0d): lock at k0+%0d; over 256 cycles after it: mean code %0.3f (f0 %0.3f), rms x - PHOFF %0.3f LSB",
+             PIPE, t_lock, fsum / 256.0, f0, $sqrt(xs / 256.0));
+    check($sqrt(xs / 256.0) < 1.0, $sformatf("rms of x - PHOFF over 256 cycles %0.3f LSB", $sqrt(xs / 256.0)));
+
+    // ---- a phase step of 60 LSB: lol after 4 bad readings, then relock; lol sticky ------------------------
+    x = x + 60.0;
+    k_lol = -1;
+    for (int k = 0; k < 12; k++) begin
+      @(posedge clk); #2;
+      if (k_lol < 0 && lol) k_lol = k;
+    end
+    // k counts the readings after the step from 0: lol rises at the edge of the 4th (k = 3), one edge later
+    // when the reading is registered first
+    check(k_lol == 3 + int'(PIPE), $sformatf("lol at the 4th reading after a 60 LSB step (edge %0d after it)", k_lol + 1));
+    check(!lock, "lock falls with lol");
+    for (int k = 0; k < 300; k++) @(posedge clk);
+    #2;
+    check(lock && lol, "relocks; lol stays until cleared");
+    @(negedge clk) lol_clr = 1;
+    @(negedge clk) lol_clr = 0;
+    check(!lol, "lol_clr clears lol");
+
+    // ---- en = 0: back to IDLE ----------------------------------------------------------------------------
+    @(posedge clk) #1 en = 0;  // the enable is a register: it changes just after clk rising
+    @(posedge clk); #1;
+    check(state == 4'd0 && pd && !ring_en && tdc_rst && !lock, "en = 0: idle at the next rising edge");
+    @(negedge clk); #1;
+    check(div_rst, "en = 0: div_rst at the next falling edge");
+
+    check(bad_rise == 0, $sformatf("outputs other than div_rst change only on clk rising (%0d misses)", bad_rise));
+    check(bad_fall == 0, $sformatf("div_rst changes only on clk falling (%0d misses)", bad_fall));
+
+    $display("%0d passed, %0d failed", n_pass, n_fail);
+    $finish(0);
+  end
+
+endmodule

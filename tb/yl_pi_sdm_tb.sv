@@ -1,0 +1,196 @@
+// yl_pi_sdm_tb: self-checking Icarus bench of the PI filter and the sigma-delta, chained as in yl_ctrl.
+// - a constant e gives the integrator's known ramp, I[k] = I[0] + k Ki e, exactly, rising and falling;
+// - u[k] = I[k-1] + Kp e[k] exactly (the integral reaches u one cycle after the proportional term), and an
+//   invalid reading leaves I and drops the proportional term;
+// - the mean of fine over 256 cycles is u within 1/256 LSB, for several fractions and accumulator starts;
+// - with the sigma-delta off, fine is u rounded;
+// - saturation: I and u pinned at 0 and at 127.0, fine at 0 and 127, and no wind-up past either end.
+// Last line: "N passed, N failed".
+`timescale 1ns / 1ps
+
+module yl_pi_sdm_tb;
+
+  logic              clk;
+  logic              rst_n;
+  logic              load;
+  logic [22:0]       integ_p;
+  logic signed [7:0] e;
+  logic              valid;
+  logic [11:0]       kp;
+  logic [15:0]       ki;
+  logic [14:0]       u;
+  logic [22:0]       integ;
+  logic              sdm_en;
+  logic [7:0]        acc_p;
+  logic [6:0]        fine;
+  logic [7:0]        acc;
+
+  int n_pass = 0;
+  int n_fail = 0;
+
+  yl_pi #(.EW(8), .KPW(12), .KIW(16), .FW(7)) u_pi (
+    .clk_i  (clk),
+    .rst_ni (rst_n),
+    .load_i (load),
+    .integ_i(integ_p),
+    .e_i    (e),
+    .valid_i(valid),
+    .kp_i   (kp),
+    .ki_i   (ki),
+    .u_o    (u),
+    .integ_o(integ)
+  );
+
+  yl_sdm #(.FW(7)) u_sdm (
+    .clk_i (clk),
+    .rst_ni(rst_n),
+    .en_i  (sdm_en),
+    .load_i(load),
+    .acc_i (acc_p),
+    .u_i   (u),
+    .fine_o(fine),
+    .acc_o (acc)
+  );
+
+  task automatic check(input bit ok, input string what);
+    if (ok) begin
+      n_pass++;
+    end else begin
+      n_fail++;
+      $display("FAIL: %s", what);
+    end
+  endtask
+
+  task automatic tick;
+    #5 clk = 1'b1;
+    #5 clk = 1'b0;
+  endtask
+
+  // load I (16 fraction bits) and the accumulator at one edge
+  task automatic preset(input int i16, input int a);
+    integ_p = 23'(i16);
+    acc_p = 8'(a);
+    load = 1'b1;
+    tick;
+    load = 1'b0;
+  endtask
+
+  int want_i, want_u, sum, k;
+  int fracs[6] = '{0, 1, 77, 128, 200, 255};
+
+  initial begin
+    clk = 0; rst_n = 0; load = 0; integ_p = '0; e = '0; valid = 0; kp = '0; ki = '0; sdm_en = 1; acc_p = '0;
+    #2;
+    check(integ == 23'(64 * 65536) && fine == 7'd64 && acc == 8'd0, "reset: I = 64.0, fine = 64, acc = 0");
+    rst_n = 1;
+
+    // ---- the integrator's ramp, e = +3, Ki = 4096 (1/16): +3/16 LSB a cycle ----------------------------
+    preset(40 * 65536, 0);
+    check(integ == 23'(40 * 65536), "preset I = 40.0");
+    kp = 12'd0; ki = 16'd4096; e = 8'sd3; valid = 1;
+    for (k = 1; k <= 40; k++) begin
+      want_i = 40 * 65536 + k * 3 * 4096;
+      want_u = (40 * 65536 + (k - 1) * 3 * 4096) / 256;  // u[k] carries I[k-1]
+      #1;
+      check(u == 15'(want_u), $sformatf("ramp up k=%0d: u=%0d want %0d", k, u, want_u));
+      tick;
+      check(integ == 23'(want_i), $sformatf("ramp up k=%0d: I=%0d want %0d", k, integ, want_i));
+    end
+
+    // ---- falling ramp, e = -5, Ki = 2000: -10000/65536 a cycle, with Kp = 100: u = I + 100 e / 256 -----
+    preset(90 * 65536 + 12345, 0);
+    kp = 12'd100; ki = 16'd2000; e = -8'sd5;
+    for (k = 1; k <= 40; k++) begin
+      want_i = 90 * 65536 + 12345 - k * 10000;
+      want_u = (90 * 65536 + 12345 - (k - 1) * 10000) / 256 - 500;  // I[k-1] >> 8, then Kp e = -500/256
+      #1;
+      check(u == 15'(want_u), $sformatf("ramp down k=%0d: u=%0d want %0d", k, u, want_u));
+      tick;
+      check(integ == 23'(want_i), $sformatf("ramp down k=%0d: I=%0d want %0d", k, integ, want_i));
+    end
+
+    // ---- an invalid reading: I holds, no proportional term --------------------------------------------
+    preset(50 * 65536, 0);
+    valid = 0; e = 8'sd40; kp = 12'd256; ki = 16'd65535;
+    #1;
+    check(u == 15'(50 * 256), $sformatf("invalid e: u = I (u=%0d)", u));
+    tick;
+    check(integ == 23'(50 * 65536), "invalid e: I holds");
+    valid = 1;
+
+    // ---- mean of fine over 256 cycles = u within 1/256, several fractions and accumulator starts ---------
+    kp = 12'd0; ki = 16'd0; e = 8'sd0; sdm_en = 1;
+    foreach (fracs[i]) begin
+      for (int a0 = 0; a0 < 256; a0 += 85) begin
+        preset((37 * 256 + fracs[i]) * 256, a0);  // u = 37 + frac/256; the load edge gives fine too
+        sum = fine;
+        for (k = 1; k < 256; k++) begin
+          tick;
+          sum += fine;
+        end
+        // mean - u in units of 1/256/256: |256 sum - 256 (37 256 + frac)| <= 256
+        check((sum * 256 - 256 * (37 * 256 + fracs[i]) <= 256) && (sum * 256 - 256 * (37 * 256 + fracs[i]) >= -256),
+              $sformatf("mean of fine, u = 37 + %0d/256, acc0 = %0d: sum = %0d (want %0d)", fracs[i], a0, sum,
+                        37 * 256 + fracs[i]));
+      end
+    end
+
+    // a non-zero Kp e with a constant e: u = I + Kp e, the mean follows u
+    preset(20 * 65536, 0);
+    kp = 12'd300; ki = 16'd0; e = 8'sd7;  // u = 20 + 2100/256 = 28 + 52/256
+    sum = 0;
+    for (k = 0; k < 256; k++) begin
+      #1;
+      check(u == 15'(20 * 256 + 2100), $sformatf("u = I + Kp e (u=%0d)", u));
+      tick;
+      sum += fine;
+    end
+    check(sum == 20 * 256 + 2100 || sum == 20 * 256 + 2100 - 1, $sformatf("mean with Kp e: sum=%0d want %0d", sum, 20 * 256 + 2100));
+
+    // ---- sigma-delta off: rounded --------------------------------------------------------------------
+    sdm_en = 0; kp = 12'd0; e = 8'sd0;
+    preset((37 * 256 + 127) * 256, 0); tick;
+    check(fine == 7'd37, $sformatf("off: 37 + 127/256 rounds to 37 (got %0d)", fine));
+    preset((37 * 256 + 128) * 256, 0); tick;
+    check(fine == 7'd38, $sformatf("off: 37 + 128/256 rounds to 38 (got %0d)", fine));
+    sdm_en = 1;
+
+    // ---- saturation -------------------------------------------------------------------------------------
+    preset(3 * 65536, 0);
+    kp = 12'd4095; ki = 16'd65535; e = -8'sd64;
+    #1;
+    check(u == 15'd0, $sformatf("large negative Kp e: u pinned at 0 (u=%0d)", u));
+    for (k = 0; k < 8; k++) tick;
+    check(integ == 23'd0 && fine == 7'd0 && u == 15'd0, $sformatf("low end: I=%0d fine=%0d u=%0d", integ, fine, u));
+    // no wind-up below 0: one small positive step moves I off 0 at once
+    kp = 12'd0; ki = 16'd256; e = 8'sd1;
+    tick;
+    check(integ == 23'd256, $sformatf("no wind-up at 0: I = 256 after one step (I=%0d)", integ));
+
+    preset(124 * 65536, 0);
+    kp = 12'd4095; ki = 16'd65535; e = 8'sd64;
+    #1;
+    check(u == 15'(127 * 256), $sformatf("large positive Kp e: u pinned at 127.0 (u=%0d)", u));
+    for (k = 0; k < 8; k++) begin
+      tick;
+      check(fine <= 7'd127, "fine stays within 0..127");
+    end
+    check(integ == 23'(127 * 65536) && fine == 7'd127, $sformatf("high end: I=%0d fine=%0d", integ, fine));
+    kp = 12'd0; ki = 16'd256; e = -8'sd1;
+    tick;
+    check(integ == 23'(127 * 65536 - 256), $sformatf("no wind-up at 127: I falls at once (I=%0d)", integ));
+    // 256 cycles at u = 127.0: fine is 127 every cycle (no carry past the top)
+    preset(127 * 65536, 200);
+    kp = 12'd0; ki = 16'd0; e = 8'sd0;
+    sum = fine;
+    for (k = 1; k < 256; k++) begin
+      tick;
+      sum += fine;
+    end
+    check(sum == 127 * 256, $sformatf("u = 127.0: fine = 127 throughout (sum=%0d)", sum));
+
+    $display("%0d passed, %0d failed", n_pass, n_fail);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,132 @@
+"""Tests of the dco bench's measurement (the .control block of benches/dco.sp).
+
+The block runs unchanged against a behavioural stand-in for the DCO whose frequency law is known:
+f(r, b, c) = F0 * R[r] * (1 + S[r] * c / 127) / (1 + D * b), with r, b, c read from the bench's own code
+sources. The expected figures follow from the law by the bench's definitions. The stand-in is a test fixture,
+written here; it is not the DCO.
+"""
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "dco.sp"
+VDD = 1.8
+F0 = 400e6
+RANGE = [1.0, 1.5, 2.25, 3.375]
+D = 0.05
+P_W = VDD * VDD / 1800.0  # the supply's load: 1.8 kohm
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def control_block():
+    text = BENCH.read_text()
+    start = text.index("\n.control\n") + 1
+    return text[start:]
+
+
+def bit(name, k):
+    return "(v({}{}s) > {})".format(name, k, VDD / 2)
+
+
+def law(spans, dead=None):
+    """B-source expression of the frequency law; dead = (r, b, c) gives 0 Hz (a ring that does not run)."""
+    r = "({} + 2*{})".format(bit("r", 0), bit("r", 1))
+    b = "(" + " + ".join("{}*{}".format(2 ** k, bit("b", k)) for k in range(4)) + ")"
+    c = "(" + " + ".join("{}*{}".format(2 ** k, bit("f", k)) for k in range(7)) + ")"
+    gain = "({}*({}<0.5) + {}*({}>0.5)*({}<1.5) + {}*({}>1.5)*({}<2.5) + {}*({}>2.5))".format(
+        RANGE[0], r, RANGE[1], r, r, RANGE[2], r, r, RANGE[3], r)
+    span = "({}*({}<0.5) + {}*({}>0.5)*({}<1.5) + {}*({}>1.5)*({}<2.5) + {}*({}>2.5))".format(
+        spans[0], r, spans[1], r, r, spans[2], r, r, spans[3], r)
+    f = "{}*{}*(1 + {}*{}/127)/(1 + {}*{})".format(F0, gain, span, c, D, b)
+    if dead is not None:
+        f += "*(1 - (abs({} - {}) < 0.5)*(abs({} - {}) < 0.5)*(abs({} - {}) < 0.5))".format(
+            r, dead[0], b, dead[1], c, dead[2])
+    return f
+
+
+def fixture_deck(spans, dead=None):
+    lines = ["dco measurement test: behavioural frequency law", "Vsupa sa 0 {}".format(VDD), "Rload sa 0 1800"]
+    for name, n in (("r", 2), ("f", 7), ("b", 4)):
+        for k in range(n):
+            lines.append("V{0}{1} {0}{1}s 0 0".format(name, k))
+            lines.append("R{0}{1} {0}{1}s 0 1meg".format(name, k))
+    lines.append("Bfreq fhz 0 V = {}".format(law(spans, dead)))
+    lines.append("Rfreq fhz 0 1meg")
+    # out: a square-ish wave of the law's frequency, rising through vdd/2 at whole cycles of f * time
+    # soft edges (tanh of 3 sin) so that the bench's 50 points a cycle resolve them; no law, no wave (0.2 V)
+    lines.append("Bout out 0 V = (v(fhz) > 1) ? {0} + {0}*tanh(3*sin(6.283185307*v(fhz)*time)) : 0.2".format(VDD / 2))
+    lines.append("Rout out 0 1meg")
+    return "\n".join(lines) + "\n" + control_block()
+
+
+def run(deck_text, tmp_path):
+    deck = tmp_path / "t.sp"
+    deck.write_text(deck_text)
+    res = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=900)
+    out = res.stdout + res.stderr
+    figs = dict((m.group(1), float(m.group(2))) for m in re.finditer(r"^(\w+) = (\S+)\s*$", out, re.M))
+    return figs, out
+
+
+def freq(r, b, c, spans):
+    return F0 * RANGE[r] * (1 + spans[r] * c / 127) / (1 + D * b)
+
+
+def expected(spans):
+    fz = {(r, b): freq(r, b, 0, spans) for r in range(4) for b in range(16)}
+    ft = {(r, b): freq(r, b, 127, spans) for r in range(4) for b in range(16)}
+    ovl = min((ft[r, b + 1] - fz[r, b]) / fz[r, b] for r in range(4) for b in range(15))
+    gap = min((ft[r, 0] - fz[r + 1, 15]) / fz[r + 1, 15] for r in range(3))
+    # the band that holds 1 GHz with most margin, and the code nearest 1 GHz on it
+    best = max(fz, key=lambda k: min((1e9 - fz[k]) / fz[k], (ft[k] - 1e9) / ft[k]))
+    code = round((1e9 / fz[best] - 1) * 127 / spans[best[0]])
+    return {
+        "f_min_mhz": min(fz.values()) / 1e6,
+        "f_max_mhz": max(ft.values()) / 1e6,
+        "overlap_min_pct": 100 * ovl,
+        "range_gap_pct": 100 * gap,
+        "fine_span_pct": 100 * min(spans),
+        "kdco_lsb_pct": 100 * max(spans) / 127,
+        "f_1g_range": best[0],
+        "f_1g_band": best[1],
+        "f_1g_fine": code,
+        "f_1g_mhz": freq(best[0], best[1], code, spans) / 1e6,
+        "kdco_1g_mhz": fz[best] * spans[best[0]] / 127 / 1e6,
+        "power_mw": P_W * 1e3,
+    }
+
+
+# the narrowest fine span (the worst overlap) in range 0, then in range 3
+@pytest.mark.parametrize("spans", [[0.13, 0.14, 0.15, 0.16], [0.16, 0.15, 0.14, 0.13]])
+def test_known_law(spans, tmp_path):
+    figs, out = run(fixture_deck(spans), tmp_path)
+    exp = expected(spans)
+    for name, value in exp.items():
+        assert name in figs, "{} not printed\n{}".format(name, out[-2000:])
+        if name in ("f_1g_range", "f_1g_band"):
+            assert figs[name] == value, name
+        elif name == "f_1g_fine":
+            # the nearest code from measured curve points: the exact one, or its neighbour at a half-way point
+            assert abs(figs[name] - value) <= 1, name
+        elif name == "f_1g_mhz":
+            code = int(figs["f_1g_fine"])
+            assert figs[name] == pytest.approx(freq(exp["f_1g_range"], exp["f_1g_band"], code, spans) / 1e6,
+                                               rel=2e-3), name
+        elif name.endswith("_pct"):
+            assert figs[name] == pytest.approx(value, abs=0.02), name
+        else:
+            assert figs[name] == pytest.approx(value, rel=2e-3), name
+
+
+def test_dead_code_prints_no_figure(tmp_path):
+    # range 2, band 7 at fine 127 does not run: the bench must print no figure at all
+    figs, out = run(fixture_deck([0.13, 0.14, 0.15, 0.16], dead=(2, 7, 127)), tmp_path)
+    for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "range_gap_pct", "power_mw"):
+        assert name not in figs
+    assert "no figures" in out

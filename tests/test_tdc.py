@@ -1,0 +1,311 @@
+"""measure.tdc: the decode of docs/blocks.md on hand-made readings, and the 16-cycle mean error.
+
+Readings are built from a known total phase P = 14 c + s: the ring nodes of state s (along a turn n0 rises at
+s = 1, n1 falls at 2, ..., n6 falls at 14), the true count c and the turn bit h of that count.
+"""
+
+import numpy as np
+import pytest
+
+from measure.tdc import (MODULUS, TdcError, bits_from_levels, mean16_error, parity_ok, phase, pulse_lengths,
+                         state)
+
+
+def nodes(s):
+    """ph0..ph6 of ring state s in 1..14, written out by walking the turn from s = 14 (ph(k) = k odd)."""
+    ph = [k & 1 for k in range(7)]
+    for j in range(s % 14):
+        ph[j % 7] ^= 1
+    return ph
+
+
+def count_bits(c):
+    return [(c >> k) & 1 for k in range(6)]
+
+
+def reading(p, count_error=0):
+    """ph, c, h of total phase p; count_error moves the counter's reading (a torn count) but not h."""
+    c_true, s = divmod(p - 1, 14)
+    s += 1
+    h = c_true & 1 if s <= 7 else 1 - (c_true & 1)
+    return nodes(s), count_bits((c_true + count_error) % 64), h
+
+
+# --- the ring state -----------------------------------------------------------------------------------------
+
+def test_reset_state_is_four():
+    assert state([1, 0, 1, 0, 0, 1, 0]) == 4  # docs/blocks.md: the reset state
+
+
+def test_every_state_of_a_turn():
+    assert [state(nodes(s)) for s in range(1, 15)] == list(range(1, 15))
+    assert state([0, 1, 0, 1, 0, 1, 0]) == 14  # normalised all zeros
+    assert state([1, 0, 1, 0, 1, 0, 1]) == 7  # normalised all ones
+
+
+@pytest.mark.parametrize("ph", [[1, 0, 1, 0, 0, 1], [1, 0, 1, 0, 0, 1, 0, 1], []])
+def test_wrong_length_raises(ph):
+    with pytest.raises(TdcError):
+        state(ph)
+
+
+@pytest.mark.parametrize("ph", [[1, 1, 1, 0, 0, 1, 0],  # a bubble: normalised 1 0 1 1 0 0 0
+                                [0, 0, 0, 1, 0, 1, 0],  # normalised 0 1 0 0 0 0 0
+                                [1, 0, 0, 0, 1, 1, 0]])  # normalised 1 1 0 1 1 0 0
+def test_non_thermometer_raises(ph):
+    with pytest.raises(TdcError):
+        state(ph)
+
+
+def test_bit_that_is_not_a_bit_raises():
+    with pytest.raises(TdcError):
+        state([1, 0, 2, 0, 0, 1, 0])
+    with pytest.raises(TdcError):
+        phase(nodes(4), [0, 0, 0, 0, 0, 0], 0.5)
+    with pytest.raises(TdcError):
+        phase(nodes(4), [0, 0, 0, 0, 0], 0)  # 5 count bits
+
+
+# --- the phase and the turn bit -----------------------------------------------------------------------------
+
+def test_phase_of_clean_readings():
+    for p in range(1, MODULUS):
+        assert phase(*reading(p)) == p
+    assert phase(*reading(MODULUS)) == 0  # 14 x 64: the count wraps
+
+
+def test_parity_rule():
+    assert parity_ok(4, 0, 0) and not parity_ok(4, 0, 1)  # the reset state: c = 0, h = 0
+    assert parity_ok(8, 0, 1) and parity_ok(14, 3, 0) and parity_ok(1, 3, 1)
+
+
+@pytest.mark.parametrize("boundary", [14, 14 * 5, 14 * 37, 14 * 64])
+def test_turn_boundary_both_ways(boundary):
+    """Across the count edge (s 14 -> 1) in both directions, in steps of one state."""
+    ps = list(range(boundary - 4, boundary + 5))
+    got = [phase(*reading(p)) for p in ps]
+    assert got == [p % MODULUS for p in ps]
+    assert list(pulse_lengths(got)) == [1] * 8
+    back = [phase(*reading(p)) for p in reversed(ps)]
+    assert list(pulse_lengths(back)) == [MODULUS - 1] * 8  # D wraps modulo 896: -1 state
+
+
+@pytest.mark.parametrize("s", [12, 13, 14])
+def test_count_torn_early_is_corrected(s):
+    """The counter counted the tap edge, the latches had not reached it: c one high, h right."""
+    p = 14 * 9 + s
+    assert phase(*reading(p, count_error=+1)) == p
+
+
+@pytest.mark.parametrize("s", [1, 2, 3])
+def test_count_torn_late_is_corrected(s):
+    """The latches passed the count edge, the counter did not count it yet: c one low, h right."""
+    p = 14 * 10 + s
+    assert phase(*reading(p, count_error=-1)) == p
+
+
+def test_count_torn_at_zero_wraps():
+    assert phase(*reading(14 * 64 - 1, count_error=+1)) == 14 * 64 - 1  # c read 0, true 63
+    assert phase(*reading(14 * 64 + 2, count_error=-1)) == 2  # c read 63, true 64 = 0
+
+
+def test_count_far_from_the_edge_is_taken_as_it_is():
+    """Away from the count edge the count is not corrected: a wrong c there shows as a wrong P."""
+    p = 14 * 9 + 7
+    assert phase(*reading(p, count_error=+1)) == p + 14
+
+
+def test_pulse_lengths_need_two_readings_and_valid_phases():
+    with pytest.raises(TdcError):
+        pulse_lengths([5])
+    with pytest.raises(TdcError):
+        pulse_lengths([5, 896])
+
+
+# --- the 16-cycle mean ------------------------------------------------------------------------------------
+
+def shaped_readings(t_ps, lsb_ps, offset_states, n=17, start=0.37):
+    """A first-order shaped TDC: the ring advances (t / lsb + offset) states a pulse and holds its residue."""
+    x = start + np.arange(n) * (t_ps / lsb_ps + offset_states)
+    return np.diff(np.floor(x))
+
+
+def test_mean16_of_an_ideal_shaped_tdc():
+    """16 readings of a first-order shaped quantiser: the mean's error is at most one state / 16."""
+    lsb, sweep = 40.0, [180.0 + 5.0 * i for i in range(9)]
+    fit = mean16_error(sweep, [shaped_readings(t, lsb, 3.0) for t in sweep])
+    assert fit.lsb_ps == pytest.approx(lsb, rel=0.03)
+    assert fit.err_ps < lsb / 16
+    assert fit.offset_states == pytest.approx(3.0, abs=0.2)
+
+
+def test_mean16_known_error():
+    """9 exact points but the middle one, 0.25 state high: the fit keeps its slope (the error is symmetric) and
+    rises by 0.25 / 9; residuals 2/9 state there and -1/36 elsewhere: rms = sqrt((4/81 + 8/1296) / 9) state,
+    3.928 ps at a 50 ps step."""
+    lsb, sweep = 50.0, [200.0 + 6.0 * i for i in range(9)]
+    readings = [np.full(16, t / lsb + 2.0) for t in sweep]
+    readings[4] = readings[4] + 0.25
+    fit = mean16_error(sweep, readings)
+    assert fit.err_ps == pytest.approx(3.928, abs=0.002)
+    assert fit.lsb_ps == pytest.approx(lsb, rel=1e-9)
+    assert fit.offset_states == pytest.approx(2.0 + 0.25 / 9, abs=1e-9)
+    assert fit.point_err_ps[4] == pytest.approx(50.0 * 2 / 9, abs=1e-6)
+    assert fit.point_err_ps[0] == pytest.approx(-50.0 / 36, abs=1e-6)
+
+
+def test_mean16_uses_the_first_16_and_needs_16():
+    sweep = [100.0, 110.0, 120.0]
+    good = [np.append(np.full(16, t / 10), 999.0) for t in sweep]  # a 17th reading far off is not used
+    assert mean16_error(sweep, good).err_ps == pytest.approx(0.0, abs=1e-9)
+    short = [np.full(16, 10.0), np.full(15, 11.0), np.full(16, 12.0)]
+    with pytest.raises(TdcError):
+        mean16_error(sweep, short)
+
+
+def test_mean16_refuses_a_falling_or_flat_sweep():
+    sweep = [100.0, 110.0, 120.0]
+    with pytest.raises(TdcError):
+        mean16_error(sweep, [np.full(16, 12.0 - t / 10) for t in sweep])  # swapped sign
+    with pytest.raises(TdcError):
+        mean16_error([100.0, 100.0, 100.0], [np.full(16, 10.0)] * 3)
+    with pytest.raises(TdcError):
+        mean16_error(sweep, [np.full(16, 10.0)] * 2)  # a point missing
+
+
+# --- levels -------------------------------------------------------------------------------------------------
+
+def test_levels():
+    assert bits_from_levels([1.79, 0.01, 1.5, 0.3], 1.8) == [1, 0, 1, 0]
+    with pytest.raises(TdcError):
+        bits_from_levels([0.9], 1.8)  # mid-rail: no bit
+    with pytest.raises(TdcError):
+        bits_from_levels([float("nan")], 1.8)
+    with pytest.raises(TdcError):
+        bits_from_levels([1.0], 0.0)
+
+
+# --- the bench's post-processing (benches/tdc_post.py) -------------------------------------------------------
+
+def _post():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "tdc_post.py"
+    spec = importlib.util.spec_from_file_location("tdc_post", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_deck_pwl_follows_the_schedule():
+    """benches/tdc.sp's div and rst sources are the PWL that the schedule writes, point for point."""
+    from pathlib import Path
+    post = _post()
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "tdc.sp").read_text()
+    for block in post.pwl_lines().split("\nv"):
+        name = block.split()[0].lstrip("v")
+        points = " ".join(block.replace("\n+", " ").split("pwl(", 1)[1].rstrip(")").split())
+        start = deck.index(f"v{name} a{name} 0 pwl(")
+        text = deck[start:deck.index(")", start)].replace("\n+", " ")
+        assert " ".join(text.split("pwl(", 1)[1].split()) == points
+
+
+def test_post_fails_without_data(tmp_path, monkeypatch, capsys):
+    post = _post()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tdc_post.py"]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_post_fails_on_a_short_run(tmp_path, monkeypatch, capsys):
+    from measure.raw import write_raw
+    post = _post()
+    t = np.linspace(0, 200e-9, 2001)
+    vectors = {"time": t}
+    for name in ["ref", "div", "en", "st", "rst", "vddd_t"] + ["b" + n for n in post.OUTPUTS]:
+        vectors[f"v({name})"] = np.full_like(t, 1.8)
+    vectors["i(vmeter)"] = np.full_like(t, 1e-4)
+    write_raw(tmp_path / "tdc.raw", vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tdc_post.py"]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_post_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
+    post = _post()
+    (tmp_path / "tdc.raw").write_text("Title: not a raw file\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tdc_post.py"]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def _bench_run(folder, post, lsb_ps=45.0, offset_ps=90.0, flip_h=False):
+    """A run of the tdc bench by an ideal gated ring: each pulse runs it |T| + offset, rst puts it at P = 4 (c = 0,
+    h = 0); its readings appear on the outputs 0.3 ns after st. Written as tdc.raw on a 50 ps grid."""
+    from measure.raw import write_raw
+    n = len(post.SCHEDULE)
+    t = np.arange(0.0, post.T_STOP_NS * 1e-9 + 1e-12, 50e-12)
+    ramp = 200e-12
+
+    def step(times, levels, start):
+        """A waveform from `start` that moves to levels[j] at times[j], each with a linear 200 ps ramp."""
+        tp, vp = [0.0], [start]
+        for when, level in zip(times, levels):
+            tp += [when - ramp / 2, when + ramp / 2]
+            vp += [vp[-1], level]
+        return np.interp(t, tp + [t[-1] + 1e-9], vp + [vp[-1]])
+
+    ref_t, div_t, en_t, st_t, out_t = [], [], [], [], []
+    x = 4.0
+    readings = []
+    for k, (_, t_ps, rst) in enumerate(post.SCHEDULE):
+        t0 = (post.T_REF0_NS + post.PERIOD_NS * k) * 1e-9
+        td = t0 + t_ps * 1e-12
+        first, last = min(t0, td), max(t0, td)
+        ref_t += [(t0, 1.8), (t0 + 10e-9, 0.0)]
+        div_t += [(td, 1.8), (td + 10e-9, 0.0)]
+        en_on, en_off = first + 270e-12, last + 360e-12
+        en_t += [(en_on, 1.8), (en_off, 0.0)]
+        st_t += [(en_off + 3.5e-9, 1.8), (en_off + 5.4e-9, 0.0)]
+        x = 4.0 if rst else x + (abs(t_ps) + offset_ps) / lsb_ps
+        p = int(np.floor(x))
+        c_true, s = divmod(p - 1, 14)
+        s += 1
+        h = c_true & 1 if s <= 7 else 1 - (c_true & 1)
+        if flip_h and not rst:
+            h = 1 - h
+        ph = nodes(s)
+        bits = ph + count_bits(c_true % 64) + [h, int(t_ps > 0)]
+        out_t.append((en_off + 3.8e-9, bits))
+    vectors = {"time": t}
+    for name, events in (("ref", ref_t), ("div", div_t), ("en", en_t), ("st", st_t)):
+        vectors[f"v({name})"] = step([e[0] for e in events], [e[1] for e in events], 0.0)
+    for j, name in enumerate(post.OUTPUTS):
+        vectors[f"v(b{name})"] = step([e[0] for e in out_t], [1.8 * e[1][j] for e in out_t], 0.0)
+    vectors["v(rst)"] = np.zeros_like(t)
+    vectors["v(vddd_t)"] = np.full_like(t, 1.8)
+    vectors["i(vmeter)"] = np.full_like(t, 100e-6)
+    write_raw(folder / "tdc.raw", vectors, binary=True)
+
+
+def test_post_on_an_ideal_ring(tmp_path):
+    """An ideal shaped TDC of 45 ps with 2 states of gating offset: the figures it must give."""
+    post = _post()
+    _bench_run(tmp_path, post)
+    f = post.analyse(tmp_path / "tdc.raw")
+    assert f["lsb_ps"] == pytest.approx(45.0, rel=0.02)
+    assert f["offset_states"] == pytest.approx(2.0, abs=0.2)
+    assert f["mean16_err_ps"] < 45.0 / 16
+    assert f["torn"] == 0 and f["reset_errors"] == 0 and f["sign_errors"] == 0 and f["parity_errors"] == 0
+    assert f["held_states"] == 14 and f["count_edges"] >= 2
+    assert f["st_delay_min_ns"] == pytest.approx(3.5, abs=0.05)
+    assert f["en_stretch_ps"] == pytest.approx(90.0, abs=3.0)
+    assert f["power_uw"] == pytest.approx(180.0, rel=1e-3)
+
+
+def test_post_catches_a_wrong_turn_bit(tmp_path):
+    """h of the wrong parity (the power-up fault that rst cures): the decode takes wrong turns near the count edge."""
+    post = _post()
+    _bench_run(tmp_path, post, flip_h=True)
+    f = post.analyse(tmp_path / "tdc.raw")
+    assert f["torn"] > 0 and f["reset_errors"] > 0 and f["parity_errors"] > 0

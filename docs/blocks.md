@@ -1,0 +1,61 @@
+# yerlock blocks: ports, levels and conventions
+
+This is the contract between the leaves, the levels above them, the logic and the benches. The plan is
+`architecture.md` in the specification set; this file fixes the details that the plan leaves open. A change here is
+a change to every block that uses it.
+
+## Supplies, levels, loads
+- vdda: bias, DAC and ring. vddd: every other analog block and the kit cells at the logic's edge. One ground, vss.
+- Every signal between blocks swings rail to rail (0 V to its supply). Digital inputs of analog blocks are driven
+  by kit cells on vddd, the logic's own output gates (`sky130_fd_sc_hd__inv_1` in the loop deck, `buf_2` in the
+  block benches); analog outputs read by the logic are loaded by a kit input cell (`inv_1` in the loop, `buf_1` in
+  the benches) and then an XSPICE adc_bridge at vddd/2. The loop deck uses inverters because its run time grows
+  with every MOSFET (docs/design-notes.md); the logic's side of the bridge inverts once more.
+- Every MOSFET carries ad, as, pd, ps (diffusion 0.29 um long each side of a finger); every net carries an estimated
+  wire load: at least 2 fF, ring and GRO nodes at least 5 fF, written as a capacitor beside the net with its length.
+- Device models: the kit's (`sky130_fd_pr__...`), resistors `sky130_fd_pr__res_high_po_*`, capacitors
+  `sky130_fd_pr__cap_mim_m3_1`. No ideal source, switch, delay or amplifier inside or between the blocks.
+
+## Leaves (blocks/NAME.spice, one .subckt each, ports in this order)
+
+| cell | ports (in order) | notes |
+|---|---|---|
+| yl_refbuf | vddd vss in out | in: 50 MHz, 1 ns edges, from 50 ohm; out: square reference, non-inverting |
+| yl_bias | vdda vss pd vbn | pd = 1 powers down (vbn to 0 V); vbn: nfet gate of a 20 uA diode reference |
+| yl_idac | vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 vsn vsp | r: coarse range (x1, x1.5, x2.25, x3.4 for r = 0..3); f: fine, f0 the LSB, higher code = more current = higher frequency; vsn/vsp: gates of the ring's starving nfets and pfets |
+| yl_ring | vdda vss vsn vsp b0 b1 b2 b3 en out | b: band, binary, b0 the LSB, higher code = more capacitance = lower frequency; en = 1 runs; out: buffered rail-to-rail on vdda |
+| yl_obuf | vddd vss in out | drives 50 fF, 45 to 55% duty |
+| yl_div2 | vddd vss clk rst q | TSPC divide by 2; rst = 1 holds q low |
+| yl_divn | vddd vss clk m0 m1 m2 m3 rst out | divide by M = m (6 to 10), one rising output edge per M clk edges; rst = 1 holds it; the first rising out edge after rst falls comes M clk rising edges later |
+| yl_pfd | vddd vss ref div en st sign | en = UP xor DN; st rises at least 2.5 ns after en falls (a pulse of at least 1 ns); sign = 1 when ref came first, valid when st rises |
+| yl_gro | vddd vss en st rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 tap tapb | 7-stage gated ring; rst = 1 forces the reset state (below); ph latched on st rising |
+| yl_gcnt | vddd vss tap tapb st rst c0 c1 c2 c3 c4 c5 h | counts rising edges of tap (through a regenerating stage); h toggles on each rising edge of tapb; c and h latched on st rising; rst = 1 clears count, h and latches |
+| yl_decap | vdd vss | MIM decoupling; instanced at least 10 pF on vdda, 5 pF on vddd |
+
+## Levels (blocks/, they only connect leaves; decks .include them)
+- yl_dco: vdda vss vbn r0 r1 f0..f6 b0..b3 en out (yl_idac and yl_ring)
+- yl_tdc: vddd vss ref div rst en st sign ph0..ph6 c0..c5 h (yl_pfd, yl_gro, yl_gcnt)
+- yl_div: vddd vss clk m0..m3 rst out (yl_div2 then yl_divn: N = 2 M)
+- yl_analog: the whole analog part, with yl_refbuf, yl_bias, yl_obuf and yl_decap
+
+## The gated ring's states and the TDC code (shared by yl_gro, yl_gcnt, the logic and the tdc bench)
+- Nodes n0..n6; stage k drives n(k) from n(k-1), stage 0 drives n0 from n6; every stage inverts; ph(k) is n(k)
+  latched, not inverted.
+- A turn has 14 states. Normalise: q(k) = ph(k) xor (k odd). The state s in 1..14 is the number of ones of q
+  when q(0) = 1, and 14 minus that number when q(0) = 0 (all zeros: s = 14). Along a turn n0 rises (s becomes 1),
+  n1 falls (2), n2 rises (3), ... n6 rises (7), n0 falls (8), ... n6 falls (14).
+- tap is n0 (buffered inside yl_gro): gcnt counts its rising edges, so c steps where s goes from 14 to 1.
+- tapb rises half a turn from tap, where s goes from 7 to 8 (n0 falling, inverted inside yl_gro): h toggles there.
+- Reset state: rst = 1 holds the ring at s = 4 (n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 0, n5 = 1, n6 = 0) with
+  c = 0 and h = 0. From that state the turn's parity is known at every later reading: for s in 8..14, h = 1 - (c
+  mod 2) of the true count c; for s in 1..7, h = c mod 2.
+- Decode: total phase P = 14 c + s. Where s lies in 12..14 or 1..3 (within 3 states of the count edge) the count
+  is taken from h: if c mod 2 disagrees with h as above, c is corrected by -1 for s in 12..14 (counted early) and by
+  +1 for s in 1..3 (not yet counted). D[k] = P[k] - P[k-1] modulo 14 x 64 = 896: the pulse length in ring states,
+  first-order shaped. e[k] = (sign ? D : -D) - PHOFF.
+
+## The logic's pins at the analog edge (tb/yl_cosim.sv packs them in one vector each way)
+- in: clk (reference through a kit inverter: rises 10 ns after ref), ph[6:0], c[5:0], h, sign
+- out: r[1:0], b[3:0], f[6:0], m[3:0], pd, ring_en, tdc_rst, div_rst, lock, lol
+- div_rst is registered on the falling edge of clk (the reference's rising edge), so the dividers restart from a
+  reference edge; every other output changes on clk rising.

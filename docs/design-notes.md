@@ -1,0 +1,241 @@
+
+## measure/spur.py: the straight-line fit ate low-frequency spurs
+- Symptom: a 10 ps sine-phase tone on the first bin of an 800-edge window (1.25 MHz) read 8 dB low (0.39 of its
+  amplitude) from the DFT of the fitted TIE, A = (2/n)|sum x_n exp(-j 2 pi fm t_n)|; 4 % low on bin 4.
+- Cause: the straight line fitted to edge time against index (the TIE's period and phase) takes the part of a
+  tone that correlates with a ramp with it, 6 / (pi^2 k^2) of a tone on bin k.
+- Fix: the tone's amplitude comes from a least-squares fit of the TIE by a line plus a cosine and a sine at fm
+  together: exact for a tone on a bin, equal to the DFT sum when there is no line; on the 50 MHz bin of a 40-cycle
+  window both agree to 0.04 %. Test: tests/test_measure_spur.py, the first-bin case.
+
+## measure/spur.py: one line fitted with every bin at once made spurs out of the reference tone
+- Symptom: a clean 1 GHz clock with a 10 ps tone at 50 MHz only read a -38.8 dBc spur at 1.25 MHz, falling as 1/k
+  over the bins up to 25 MHz.
+- Cause: a straight line over the window is a sawtooth, the sum of those bins' sines: with the line and all the
+  bins in one fit the problem is near-singular, and the part of the 50 MHz tone that correlates with the line was
+  spread over the low bins.
+- Fix: each bin is fitted on its own with the line (four unknowns). The 50 MHz tone then shows on bin 1 at up to
+  1.5 / 40 of itself (-61 dBc for 10 ps). Test: tests/test_measure_settling.py, the settled clock.
+
+## measure/lockcount.py: output edges counted between reference edges miscount a locked clock
+- Symptom: a locked 1 GHz output with an edge 1 ps after each reference edge and +-3 ps of jitter counted 799 or
+  801 edges in some 40-cycle windows bounded by the reference edges.
+- Cause: a boundary that falls on an output edge lets the jitter move that edge in or out at either end.
+- Fix: output edges are counted over K reference periods from half an output period before the output edge
+  nearest the first reference edge, divider edges over the window moved half a reference period earlier; both
+  ends then sit half a period from any edge. Test: tests/test_measure_lockcount.py, all 15 window starts.
+
+## rtl/yl_ctrl.sv: the code update at the sampling edge does not fit between the strobe and clk
+- Symptom: a pre-placement estimate of yl_ctrl (yosys with the flow's Kogge-Stone adders, Booth multipliers and
+  ABC speed script, then OpenROAD repair_timing, no wire parasitics; not the project's flow) puts the path from the
+  TDC pins to the fine-code register at 11.3 ns at tt_025C_1v80 and 21.7 ns at ss_100C_1v60. In lock the TDC bits
+  settle about 3.5 ns after the reference edge and clk rises at 10 ns: about 6.5 ns are there.
+- Cause: decode, Kp e, the add to the integral, the clamps and the sigma-delta are one combinational path, as the
+  half-cycle update asks. In ngspice's d_cosim the logic has no delay, so no simulation shows it.
+- Fix so far: the path was shortened. The decode registers the previous reading raw and needs D only up to 127
+  (9-bit arithmetic; 896 = 7 x 128 gives the wrap from the top bits); the integral enters u one cycle late,
+  u[k] = I[k-1] + Kp e[k], so Ki e and Kp e sit side by side. yl_ctrl's parameter TDC_PIPE = 1 registers the
+  reading first and updates the codes one cycle later (1.5 cycles of latency): the path then starts at a
+  register, 11.7 ns at tt and 22.7 ns at ss in the same estimate, still over 19 ns (20 ns less 5%) at ss. Open:
+  the latency (alpha near 0.14 gives 2.0 MHz and 1.6 dB peaking with the extra cycle in a plain z-domain check of
+  the linear loop, not the project's model) and the flow's own numbers decide; a second register stage is next.
+
+## rtl/yl_ctrl.sv: the first reading after the divider restart is the whole hold
+- Symptom: with tdc_rst released two cycles before the dividers, the PFD's UP stays high while no divider edge
+  comes, so the gated ring turns from the release of tdc_rst to the first divider edge, about 3.5 reference cycles
+  (near 1750 states at 40 ps), more than the 896 states that D can tell apart.
+- Cause: the restart order (TDC, then dividers on a reference edge) that the plan asks for.
+- Fix: every reading up to clk edge k0+6 (the divider release is at k0+4.5, the first divider edge about one
+  reference cycle later) only sets the previous phase; the first e that acts is read at k0+7. A divider that
+  starts more than about 7 ns late is read one cycle later than that and gives one saturated e (+64).
+
+## tb/cosim_smoke.sp: a second run in the same ngspice gave all-zero codes
+- Symptom: `reset` and `run` again in one .control block: "This VVP simulation has already run and can not be
+  reused", d_cosim warns of 0 co-simulator ports and every output stays 0.
+- Cause: libvvp runs one simulation per process; ivlng loads it once.
+- Fix: one transient a process for any deck with yl_cosim; a sweep runs ngspice once per point.
+
+## yl_ring: the first ring ran at 270 MHz where 800 MHz was the aim
+- Symptom: range 0, band 0, fine 0 at tt ran at 270 MHz (scratch run of yl_bias + yl_idac + yl_ring); with the
+  starving gates at the rails the same ring ran at only 647 MHz.
+- Cause: every device at L = 0.35 um, a 30 fF fixed MIM on each node and a stack of three nfets (inverter, en,
+  starving): the node held about 70 fF against inverters that could not switch it fast even unstarved.
+- Fix: inverter and en devices at L = 0.15 um (the starving devices keep 0.35 um for flicker), fixed MIM cut to
+  5.4 fF (the devices and wire give the rest of the >= 40 fF that the 7% band step needs): unstarved 1.6 GHz at
+  W 2/4 um, and the chosen W 4/8 um.
+
+## yl_ring: wide starving pfets made the ring hardly starved
+- Symptom: with starving devices of 12 / 36 um (the DAC's diodes scaled to keep the ratio M = 4) range 0 ran at
+  1.69 GHz and range 3 at 1.87 GHz, and more fine current lowered the frequency.
+- Cause: the drain node between the starving pfet and the inverter pfet (about 30 fF of junction at 36 um) charges
+  to vdda while the stage is low and dumps onto the output when it switches: the edge is no longer set by the
+  starving current.
+- Fix: starving devices of 6 / 12 um (nfet_01v8_lvt / pfet_01v8, L = 0.35 um), diodes of 1.5 / 3 um in the DAC.
+
+## yl_idac: a fixed fine share lost the fine span in the top coarse range
+- Symptom: with the fine DAC a fixed 14.9% of the base current, the fine span was 9-12% of f in range 0 but 2.6-6.7%
+  in range 3, and the band overlap of range 3 fell to -0.3% at ss, 125 C (scratch runs at the nine points).
+- Cause: the starved ring's f(I) compresses near its unstarved speed: f goes as I^0.7 at range 0 and as I^0.3 to
+  I^0.5 at range 3 (ideal-current runs of the ring alone, ss -40 C to ff 125 C), worst hot, where the bias current
+  is highest.
+- Fix: the fine reference has its own range segments on the filtered bias (5, 10, 18 and 36 units of 1.25 uA for
+  r = 0..3 against a base of 16, 24, 36, 54 units), so the fine share grows with the range. The smallest overlap at
+  ss, 125 C rose to 3.7% (scratch). The cost: the fine LSB reaches 0.15-0.2% of f in range 3 at -40 C.
+
+## yl_divn: a load decoded from the count came a cycle late at 1 GHz
+- Symptom: scratch run of yl_div at tt, 2 GHz clock (yl_divn clocked at 1 GHz): every output period was M + 1
+  clk cycles of yl_divn; the state sequence read 10, 9, ..., 2, 1, 0, 10.
+- Cause: the load term L = nor3(s3, s2, s1) drove four mux gates through three series pfets; entering s = 1 it rose
+  too late for the flops, so s = 1 decremented to 0 and the load happened one cycle later.
+- Fix: L is registered: a flop samples !(s = 2) on the same edge as the count, so L comes straight from a flop
+  (and an inverter) in the cycle where s = 1, and is 1 in reset. benches/div.sp count_ok at tt, ss and ff.
+
+## yl_divn: the static flip-flops' slave could not settle in half a cycle at ss
+- Symptom: scratch run at ss (1.71 V, 125 C), 1.7 GHz clock: the count went 10, 9, 8, 1, 0, 1, 0, ...
+- Cause: the slave's storage node (behind a 0.42 um pass gate) also drove five gates of the count logic; it rose
+  to only 1.3 V in the 0.59 ns clock-high phase and the keeper pulled it back. The clock inverters (2x unit,
+  about 30 fF each) added 0.21 ns.
+- Fix: the loads moved to the flop's gated output q, the storage node carries only its own gate and keeper; data
+  pass gates 0.84 um, clock inverters 4x unit; the state flops hold !s (asynchronous set) and take the and-or-invert
+  outputs directly, one gate less. yl_div then counts to 2.1 GHz at ss, 2.6 GHz at tt and 3.5 GHz at ff.
+
+## benches/div.sp: alterparam takes one parameter a command
+- Symptom: the first bench run gave M = 10 in every run although the runs set M = 6, 8 and 10.
+- Cause: `alterparam fsel=0 mb0=0 mb1=1 ...` on one line changed fsel only.
+- Fix: one alterparam line per parameter. Also, the edge count from a vector mean (5 * (1 - 1e-16)) failed
+  `eq 5`; it is compared within 0.5. tests/test_div_benches.py runs the bench's control block on synthetic
+  dividers with a known ratio, first edge and delay.
+
+## yl_div2: reset released close to a clk edge can stretch q's first pulse
+- Symptom: scratch sweep at tt, 1 GHz, rst falling from 300 ps before to 40 ps after a clk rising edge: where rst
+  fell 170 to 175 ps before the edge, q rose on that edge, sagged to 0.93 V and stayed high through the next edge;
+  the first out edge came on clk edge 2 M instead of 2 M - 1. Nearer the edge, q waits for the next one cleanly.
+- Cause: x is released asynchronously; if it falls while clk rises, y is partly discharged and z settles slowly
+  (the usual TSPC hazard of an asynchronous input).
+- Fix: none in the cell: the count after it stayed regular in every case swept, and the logic releases rst from a
+  reference edge only at start-up, where the loop acquires phase anyway. Stated in blocks/yl_div.spice; the bench
+  releases rst half-way between clk edges.
+
+## yl_gro: a gated stage with its switches at the output ran at 93 ps a stage
+- Symptom: the first gated ring (each stage an inverter whose pull-up and pull-down pass through switches placed
+  next to the output node) ran at 106 ps a stage at tt with W = 1.5/3 um, and still at 77 to 92 ps with 3/6 um and
+  lvt inputs (scratch runs, schematic, tt): the LSB must be 30 to 60 ps at tt and at most 80 ps at ss.
+- Cause: a switch next to the output puts its junction and its gate-drain charge on the ring node, and its series
+  resistance sits between the input device and the load; the self-loaded stacked stage has about twice an
+  inverter's delay, and wider devices only add their own load.
+- Fix: switches at the rails (2x the input devices, nfet lvt), input devices at the output: 46 ps at tt, 60 ps at
+  ss and 35 ps at ff in the same scratch ring. A held node still sees only its own stage's stack joints (2 fF).
+
+## yl_pfd: the st delay line took 8.7 ns, so st came every other cycle
+- Symptom: st rose 8.7 ns after en fell at tt; the one-shot (set, delay, clear, delay back) outlasted the 20 ns
+  reference period, so every other pulse was never latched (scratch run of yl_tdc, tt).
+- Cause: the long-channel inverters (L = 1 um) into 32 fF of MIM gave 2.2 ns a stage, four times the estimate.
+- Fix: three stages into 4.8 um2 of MIM: st 3.5 ns after en falls at tt, 1.9 ns long, the line back at rest 12 ns
+  after the pulse.
+
+## yl_pfd: a balanced XOR that could not swing
+- Symptom: en = OAI22 (upb, dn, dnb, up), meant to give the pulse without the AOI22's 90 ps stretch, reached only
+  0.62 V on a 200 ps interval; the ring never ran (scratch run, tt). An AOI22 fed by the flip-flops' early
+  complement n (the NAND inside, one gate before q) cut every pulse by 75 ps instead.
+- Cause: the OAI22's rising edge waits for upb (one inverter after up) and then charges en through three series
+  pfets; the window before dn rises was 80 ps. The early complement leads q by the AOI21's slow rise, 75 ps.
+- Fix: kept the AOI22 of up, dnb, upb, dn and its driver: the pulse is 90 ps longer than the interval, a fixed
+  gating offset that the decode's PHOFF absorbs (benches/tdc.sp prints it as offset_states).
+
+## yl_gro: a held n0 counted twice at ss (a torn reading)
+- Symptom: the tdc bench at ss (schematic) read two sweep pulses as 20 states where 5 to 6 were due (torn = 1,
+  mean16_err_ps = 16.4): at the reading before, the ring was held at s = 14 with the count already stepped; at the
+  next both c and h had stepped once more than the ring had turned. tt read clean (torn = 0, 3.0 ps).
+- Cause: the rail switches were nfet_01v8_lvt. At 125 C the stack of lvt devices leaks enough to move a node held
+  mid-swing over the 20 ns hold; n0 held at the count edge drifted back across the Schmitt thresholds, so tap fell
+  and rose again (a second count) and tapb rose (a second toggle of h).
+- Fix: standard-Vt rail switches (the ring's LSB is unchanged in the scratch ring: 46 ps tt, 61 ps ss, 35 ps ff);
+  the input devices stay lvt. Rerun of the tdc bench at ss: see the datasheet figures.
+
+## benches/tdc.sp: the first schedule did not finish in signoff's 30 minutes
+- Symptom: 173 reference cycles at a 100 ps maximum step timed out at tt after 30 minutes.
+- Cause: about 600 MOSFETs and 450 time points a reference cycle, a third of them from the 1 nH supply ringing
+  after each edge: 10 s a cycle on this machine under load.
+- Fix: 141 cycles (two reset cases of 6 cycles, the 8-point sweep of 16 cycles; the sweep's held phase already
+  crosses every turn boundary, so the separate walk went) and a 200 ps maximum step: 21 to 23 minutes a corner on
+  this loaded machine, still over the brief's 10 minutes.
+
+## yl_bias: a PTAT-like reference put the DCO window out of reach at hot corners
+- Symptom: the first DCO (beta multiplier alone) missed three rows of benches/dco.sp at the nine points:
+  f_min 654 MHz at ff, 125 C (row: <= 600), band overlap 0.67% at ss, 125 C, 2.1% at tt, 125 C and 2.7% at ff,
+  125 C (row: >= 3%). Cold points were fine (ss, -40 C: f_max 1162 MHz, overlap 4.6%).
+- Cause: the multiplier's current rose about 1.5x from -40 to 125 C (moderate inversion: nearly n UT ln K / R), and
+  with the res-low corner at ff the ring ran 25% faster hot than cold. Hot, the higher current also drove the ring
+  into the compressed part of its f(I), shrinking the fine span below the band step. Scratch runs had hidden the ff
+  problem: the kit's ff and ss library sections keep nominal resistors and capacitors, while the project's corners
+  move them with the process.
+- Fix: yl_bias adds a VGS / R branch (an lvt nfet's VGS across 43 kohm of high-po, CTAT) and outputs I_p / 2 + I_c:
+  20 uA within 2% from -40 to 125 C at each corner. Scratch runs now use the corners' own resistor and capacitor
+  files.
+
+## yl_ring: at ff, 125 C the ring stopped at range 0, band 0, fine 0
+- Symptom: with the flat bias, the lowest-current, lowest-capacitance code at ff, 125 C started with a partial
+  swing (0.2 to 1.6 V) that decayed over 12 ns to a static 0.87 V on every node; the bench read the decaying wave
+  as 1.5-1.8 GHz.
+- Cause: the 12 um starving pfets, at a |VGS| of about 1.1 V from their 3 um diode, ran in triode at the ring's
+  mid-point: the pull-up was a resistor rather than a current source, and the stage gain at the static point fell
+  below what a three-stage ring needs to start.
+- Fix: starving pfets of 8 um and a vsp diode of 2 um (still 4:1): every code at the nine points swings rail to
+  rail (scratch check of the last 2 ns of each run). Widening them instead (24 um) stopped the ring sooner.
+
+## yl_ring: the band bank was not binary once its switch nodes were loaded
+- Symptom: benches/dco.sp at tt put the smallest band overlap at the 7 -> 8 transition (4.2% at 27 C, 4.0% at
+  -40 C) instead of band 0 -> 1; a scratch sweep of range 3 at tt, 27 C gave band steps of 3.3% (0 -> 1), 5.1%,
+  3.1%, 7.1% (3 -> 4) and 8.6% (7 -> 8), over the 7% budget.
+- Cause: an off bit's MIM stays in series with its switch node, 2 fF of estimated wire plus about 0.5 fF of
+  junction per unit. That node is the same 2 fF for one unit as for eight, so the off state keeps 46% of b0's MIM
+  but 22% of b3's: the effective weights were 1.4, 3.6, 8.1, 17.6 fF, not binary.
+- Fix: b0..b2 use larger units (3.5, 2 x 3.1, 4 x 2.8 fF; b3 keeps 8 x 2.65 fF) so that on minus off is 2.1, 4.1,
+  8.3, 16.5 fF. The same scratch sweep gives steps of 4.9, 5.1, 4.6, 5.1% and 4.6% at 7 -> 8.
+
+## yl_gcnt: the first count bit toggled twice at ff
+- Symptom: the tdc bench at ff (schematic) read c = 41 after c = 39 on a pulse that crossed the count edge once;
+  from then on h had the wrong parity against c, and the decode took wrong turns near the count edge (torn = 128,
+  parity_errors = 26). A scratch run of yl_gro and yl_gcnt alone at ff (40 pulses of 280 ps) counted right.
+- Cause: in the toggle flip-flop ckb comes from ck through a gate, so both pass gates conduct for a gate's delay
+  on each clock edge; the toggle loop (d = s through the master's pass gate, NAND and the slave's pass gate) is
+  about as fast at ff, and now and then ran round twice.
+- Fix: the toggle input is d = not q, two gates after s: the loop is about twice the overlap at ff. The run after
+  the fix: see the report of the tdc bench at ff.
+
+## The whole loop on transistors runs far over 30 minutes a corner
+- Symptom: the first transistor loop deck (about 1,020 MOSFETs: TDC 597, divider 222, DCO and bias 116, kit edge
+  cells 190) took 7.5 minutes for 240 ns at tt; 20 ns of it took 1,136 accepted time points, 3.6 Newton
+  iterations a point and 8 ms an iteration (ngspice's rusage, KLU, on this 8-core machine with five other
+  simulations running). A run to lock, 80 cycles and a step (about 3 us, 150,000 points at 50 points a DCO cycle)
+  would take one to two hours.
+- Cause: ngspice evaluates every MOSFET at every iteration, whatever its block is doing: the cost is points x
+  iterations x MOSFETs x about 4 to 7 us, and the 1 GHz ring sets 50 points a nanosecond for the whole run. The
+  plan's estimate (3 ms a point) assumed a few hundred devices.
+- Fix: three measures. (1) The loop bench runs the specification's two runs in place of the whole run: a settling
+  run with the oscillator and dividers behavioural, fitted at the corner (behav/yl_dcodiv_behav.spice; no 1 GHz
+  node, so its step follows the TDC), and a run of every block on transistors started in lock from the settled
+  codes, which shows the counts and the correction's sign and gives TIE, spur and power; the whole run stays as
+  `make loop-full`, recorded. (2) Device budgets: the TDC and the divider were redesigned smaller (TSPC and C2MOS
+  flip-flops where a static one did nothing more at these rates), and the logic's edge cells in the loop are
+  kit inverters (inv_1) rather than buffers. (3) KLU, and the SPICE default trtol = 7 in place of the 1 that XSPICE
+  sets; the 20 ps step bound stays.
+- Also: d_cosim's Icarus shim serves one instance a process ("This VVP simulation has already run"), and a
+  Verilator instance beside an Icarus one crashed ngspice: the behavioural stand-ins are XSPICE models, not Verilog.
+
+## yl_ctrl: the bias was powered down until the MANUAL start
+- Symptom: in the first transistor loop run the DCO drifted from 920 to 810 MHz over the first 100 ns, and the
+  first divider edges came 6 ns late, saturating e for four readings.
+- Cause: pd_o and ring_en_o were registered from the start pulse, so from reset to the start edge (11 ns) the bias
+  was off and the DAC's filtered gate restarted from zero.
+- Fix: pd_o = not en_i and ring_en_o = en_i: the bias and ring run while the IP is enabled (the enable register is a
+  flip-flop clocked on clk rising); tb/yl_ctrl_tb.sv checks them after reset.
+
+## benches/dco.sp: a crossing just after the measure's td read up to one time step early
+- Symptom: tests/test_dco_measure.py (a behavioural DCO of known frequency) read 1511.6 MHz for 1525.5 MHz
+  (-0.9%) when the time step was 1/31 of the period, and 1525.5 MHz when it was 1/500.
+- Cause: ngspice's `meas ... when v(out)=x rise=1 td=T` returned 2.603 ns for a crossing at 2.622 ns when T
+  (2.608 ns) fell in the step before the crossing: the interpolation started from the sample before td.
+- Fix: the bench sets td half an expected cycle after the settling time and measures from the second rising
+  crossing after it. The nine-point run of the final DCO (build/signoff/dco_final) was made before this fix; its
+  frequencies may read up to one time step (1/50 of a cycle) per 3 cycles low, about 0.7%.
