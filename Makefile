@@ -7,7 +7,7 @@ SIM := signoff sim $(CONFIG)
 BUILD := build
 
 .PHONY: all loop loop-full dco-bench tdc-bench div-bench obuf-bench bias-bench idac-bench tables test \
-        test-py test-rtl lint synth signoff clean
+        test-py test-rtl lint synth signoff plots clean
 
 all: test
 
@@ -62,6 +62,15 @@ synth:
 
 signoff:
 	signoff run $(CONFIG)
+
+# lock-transient plots from a loop run folder (RUN=...); needs matplotlib, which this target installs
+RUN ?= build/signoff/yerlock.sim.loop/spec/loop/$(CORNER)
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) benches/plot_loop.py $(RUN)/settle.raw docs/plots/lock_settle_$(CORNER).png \
+	  "settling run, $(CORNER): behavioural oscillator and dividers; PFD, gated ring and counter on transistors"
+	$(PYTHON) benches/plot_loop.py $(RUN)/loop.raw docs/plots/lock_transistor_$(CORNER).png \
+	  "transistor run, $(CORNER): every analog block on transistors, started from the settled codes"
 
 clean:
 	rm -rf $(BUILD)

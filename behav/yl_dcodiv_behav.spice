@@ -20,13 +20,21 @@ Bctl ctl vss V = (v(en) > 0.9) * {fzero} * 1e-9
 + * (1 + {kf} * v(fc)) / (1 + {kb} * v(b)) + 1e-9
 aosc ctl dq osc
 .model osc d_osc(cntl_array=[0 10] freq_array=[1 10e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
-* the divider counts only while rst is low (rst holds its count); i_count = 2 puts its first rising output edge on
-* the N-1-th counted edge, as the transistor divider's
+* the divider counts only once rst has fallen (armed: a flip-flop set by rst falling and cleared while rst is high),
+* so no oscillator edge before the first restart is counted; i_count = 2 puts its first rising output edge on the
+* N-1-th counted edge, as the transistor divider's. (d_fdiv has no reset: a second restart keeps its count.)
 ain [rst] [drst] bin
 .model bin adc_bridge(in_low=0.85 in_high=0.85 rise_delay=1p fall_delay=1p)
 anrst drst nrst inv
 .model inv d_inverter(rise_delay=1p fall_delay=1p)
-agate [dq nrst] gclk and2
+aone one hi
+.model hi d_pullup
+aarm one nrst null drst armed null arm
+.model arm d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+* armed is taken on the oscillator's rising edge: the gate opens with that edge (1 ps late), which is the first one
+* counted, as the transistor divider counts the first DCO edge after rst falls
+aarm2 armed dq null drst armed2 null arm
+agate [dq armed2] gclk and2
 .model and2 d_and(rise_delay=1p fall_delay=1p)
 adiv gclk dd fdiv
 .model fdiv d_fdiv(div_factor={ndiv} high_cycles=4 i_count=2 rise_delay={tdiv} fall_delay={tdiv})

@@ -1,5 +1,5 @@
 div: yl_div (yl_div2 then yl_divn) counting, first edge after reset, delay and toggle limit
-* Five runs: the corner's fast clock (2.0 GHz, 1.7 GHz where the supply is that of ss) with M = 6 and 10, then
+* Five runs: the corner's fast clock with M = 6 and 10, then
 * 1.0 GHz (the loop's top) with M = 6, 8 and 10. Each run holds rst high over the first clk edges, releases it
 * half-way between two clk edges, and checks the first five out rising edges: out edge j must follow clk rising
 * edge 2 M - 1 + 2 M (j - 1) after rst falls, with the same delay each time (within T/4), and exactly five out rising
@@ -10,7 +10,9 @@ div: yl_div (yl_div2 then yl_divn) counting, first edge after reset, delay and t
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param fsel=0 mb0=0 mb1=1 mb2=0 mb3=1
-.param per = {fsel > 0.5 ? (vdd < 1.75 ? 1/1.7e9 : 1/2.0e9) : 1n}
+* fast clock: 1.2 x the highest frequency the DCO reaches at the corner's process (benches/dco.sp: 1.10 GHz at ss,
+* 1.50 at tt, 2.15 at ff), rounded up: 1.7 GHz at the ss supply, 2.6 GHz at the ff supply, 2.0 GHz at tt (R3)
+.param per = {fsel > 0.5 ? (vdd < 1.75 ? 1/1.7e9 : (vdd > 1.85 ? 1/2.6e9 : 1/2.0e9)) : 1n}
 .param trst = {0.5n + 8.5*per - 0.15n}
 
 * supply: ideal source behind the package (1 nH, 1 ohm) and the IP's vddd decoupling

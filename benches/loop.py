@@ -49,7 +49,7 @@ N_DIV = 20            # the loop runs at 1.0 GHz
 F_TARGET = N_DIV * F_REF
 ALPHA = 0.16          # normalised proportional gain (architecture.md, R1)
 RHO = ALPHA ** 2 / 4  # normalised integral gain
-PHOFF = 4             # TDC LSB: the locked offset of div after ref
+PHOFF = 10            # TDC LSB: the PFD's stretch (about 5.5 states, 7.4 at ss) plus 4 (docs/blocks.md)
 FINE_ERROR = 2        # fine LSB: the preset's error from the code measured for 1.0 GHz
 N_CYCLES = 220        # reference cycles of the sources; the run ends 20 cycles after the step
 SETTLE_CYCLES = 80    # cycles from the lock detector's rise to the +300 ps reference step (R6)
@@ -696,16 +696,23 @@ def transistor_figures(plot, vdd, n_cycles, n_meas):
 
 
 # ---------------------------------------------------------------------------------------------------------- main
-def characterise(env, rundir):
-    code = find_code(env, rundir)
-    lsb = tdc_char(env, rundir)
+def characterise(env, rundir, with_div):
+    """Steps of the characterisation, the TDC's and divider's runs beside the DCO's (separate ngspice processes, one
+    thread each)."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tdc_job = pool.submit(tdc_char, env, rundir)
+        div_job = pool.submit(div_char, env, rundir) if with_div else None
+        code = find_code(env, rundir)
+        lsb = tdc_job.result()
+        t_div = div_job.result() if div_job else None
     g = T_REF * (code["kdco_hz"] / F_TARGET) / lsb           # TDC LSB per cycle per fine LSB
     kp = round(ALPHA / g * 256)
     ki = round(RHO / g * 65536)
     print(f"# code for 1.0 GHz: range {code['range']} band {code['band']} fine {code['fine']}, "
           f"K_DCO {code['kdco_hz'] / 1e6:.3f} MHz/LSB, TDC LSB {lsb * 1e12:.1f} ps, G {g:.3f}, "
           f"Kp {kp}/256, Ki {ki}/65536", flush=True)
-    return code, lsb, g, kp, ki
+    return code, lsb, g, kp, ki, t_div
 
 
 def print_figures(res):
@@ -725,7 +732,7 @@ def main():
         env = corner_env()
         rundir = pathlib.Path(env["SIGNOFF_DIR"])
         vdd = float(env["SIGNOFF_VDD"])
-        code, lsb, g, kp, ki = characterise(env, rundir)
+        code, lsb, g, kp, ki, t_div = characterise(env, rundir, not args.full)
         out.update({"kdco_mhz": code["kdco_hz"] / 1e6, "tdc_lsb_ps": lsb * 1e12, "loop_gain": g})
         vvp = compile_logic(rundir)
         if args.full:
@@ -738,7 +745,6 @@ def main():
             out["loop_minutes"] = (time.time() - t1) / 60
         else:
             # run 1: settling, behavioural oscillator and dividers fitted at this corner
-            t_div = div_char(env, rundir)
             dcodiv, fit = dcodiv_file(rundir, code, t_div, vdd)
             out["div_delay_ns"] = t_div * 1e9
             t1 = time.time()

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Plot a loop run: fine code, phase error e, and the TDC's decoded pulse length D and held ring state s at each
-reference cycle, from the loop bench's raw file (benches/loop.py writes loop.raw in its run folder).
+reference cycle, from a raw file of the loop bench (benches/loop.py writes settle.raw and loop.raw in its run folder).
 
-    python3 benches/plot_loop.py RUN_FOLDER OUT.png [TITLE]
+    python3 benches/plot_loop.py RAW_FILE OUT.png [TITLE]
 
 The TDC values are decoded with measure/tdc.py from the latched outputs (ph, c, h) sampled 1 ns before each clk
 rising edge, as the logic reads them. Needs matplotlib (make plots installs it); not part of CI.
@@ -26,9 +26,9 @@ def sample_bits(plot, names, t_s, vth):
 def main():
     if len(sys.argv) < 3:
         sys.exit(__doc__)
-    run, out = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
-    title = sys.argv[3] if len(sys.argv) > 3 else str(run)
-    plot = raw.read_raw(run / "loop.raw")
+    rawfile, out = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
+    title = sys.argv[3] if len(sys.argv) > 3 else str(rawfile)
+    plot = raw.read_raw(rawfile)
     vdd = float(np.max(plot.vector("v(vddd_s)")))
     vth = vdd / 2
     clk = edges.edge_times(plot.time, plot.vector("v(clk)"), vth, "rising")

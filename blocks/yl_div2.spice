@@ -1,6 +1,6 @@
 * yl_div2: TSPC divide by 2 (Yuan-Svensson true single-phase flip-flop with its inverted output fed back).
 * Ports: vddd vss, clk (yl_ring's buffered out, rail to rail), rst (kit buf_2 from the logic; 1 holds q low),
-* q (to yl_divn's clk: its clock inverter, about 8 fF of gate, and 3 fF of wire).
+* q (to yl_divn's clk: the clocked devices of its three TSPC flops, about 16 fF of gate, and 3 fF of wire).
 * Meets: toggles to 1.2 x the DCO's highest frequency (2.0 GHz at tt and ff, 1.7 GHz at ss), benches/div.sp fmax_ok.
 * Operation: x = !z while clk is low; on clk rising y = !x and z = !y, so z (= D) toggles each rising edge; q = !z.
 * Reset: rstb = 0 forces x and z high (no path fights it: x = 1 discharges y, which cuts stage 3's pull-down), so
@@ -36,7 +36,7 @@ XM3NC z clk n3 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.3
 XM3NY n3 y vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38              ; 2-stack pull-down, a match for the pull-up
 XM3PR z rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      ; reset pull-up: static hold only, minimum load on z
 * output inverter: isolates z from yl_divn's clock wire
-XM4N q z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26            ; drives about 11 fF (yl_divn clock inverter and wire)
+XM4N q z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26            ; drives about 19 fF (yl_divn's clocked gates and wire): 0.12 ns rise at tt
 XM4P q z vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94          ; 2x nfet: equal edges
 * wire loads, estimated
 C1 clk vss 3f                                                                                          ; 15 um: clk to 5 gates

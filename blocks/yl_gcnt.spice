@@ -1,123 +1,130 @@
-* yl_gcnt: edge counter of the gated ring's turns: 6-bit ripple count of tap, toggle bit h of tapb, both latched by st.
-* Ports: tap, tapb (from yl_gro: n0 buffered and inverted), st (from yl_pfd: latch on its rising edge), rst (from the
-*   logic: 1 clears count, h and the latched outputs), c0..c5, h (to the logic: each loaded by a
-*   sky130_fd_sc_hd__buf_1); vddd vss.
-* Meets: review R5 (a held mid-rail tap counts once; the ripple settles before st, <= 1.2 ns at ss against st's
-*   >= 2.5 ns) with docs/blocks.md's turn decode; proven by benches/tdc.sp (torn = 0, reset_errors = 0).
+* yl_gcnt: edge counter of the gated ring's turns: 6-bit ripple count of tap, toggle bit h of tapb, both latched.
+* Ports: tap, tapb (from yl_gro: n0 buffered and inverted), st (from yl_pfd: the latches take the count on its
+*   pulse), rst (from the logic: 1 clears count and h and opens the latches, so c and h read 0), c0..c5, h (to the
+*   logic: each loaded by a sky130_fd_sc_hd__buf_1); vddd vss.
+* Meets: review R5 (a held mid-rail tap counts once; the ripple settles in well under 1 ns at ss, before st) with
+*   docs/blocks.md's turn decode; proven by the tdc bench (torn = 0, reset_errors = 0).
+* MOSFETs: 136 (Schmitt stages 2 x 6, count bits 6 x 11, h 10, latches 7 x 6, latch clock 6).
 * Each tap passes a Schmitt trigger (the regenerating stage): a tap held anywhere between its thresholds leaves the
-*   counter's clock where it was, so a ring stopped mid-swing of n0 is counted once, when it resumes.
+*   flip-flop's clock where it was, so a ring stopped mid-swing of n0 is counted once, when it resumes.
+* The bits are falling-edge TSPC toggle flip-flops (9 devices; z is the bit): bit 0 is clocked by the Schmitt output
+*   of tap (falls as tap rises), bit k by z of bit k-1 (falls as that bit goes 1 to 0), h by the Schmitt output of
+*   tapb (falls as tapb rises). Their dynamic nodes hold for less than a ring turn while the ring runs and stay put
+*   when it stops (a held node only moves at the next pulse, within 20 ns).
+* Reset: in the reset state (s = 4: n0 = 1, tap = 1, tapb = 0) the count bits' clocks sit low: there a bit is cleared
+*   by x = 0 alone (x low makes y high, which pulls z low), so each count bit has 2 reset devices: an nfet on x and
+*   a pfet that cuts x's pull-up (no fight). h's clock sits high in reset: there an nfet on z alone clears it.
 
 * Schmitt inverter: out = not in, thresholds about 0.6 and 1.2 V at tt (hysteresis from the feedback devices).
 .subckt yl_gcnt_st in out vdd vss
 XM1 pa in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; pull-up stack: 2x the nfets for equal edges
-XM2 out in pa vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ;   at the 2.5 GHz turn rate of ff
-XM3 out in na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; pull-down stack
-XM4 na in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; partner of the device above: same W
+XM2 out in pa vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ;   at the 2 GHz turn rate of ff
+XM3 out in na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; pull-down stack: drives a flip-flop's 4 clock
+XM4 na in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ;   gates (3 um) + 3 fF
 XM5 na out vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; feedback: raises the rising threshold (hysteresis)
 XM6 pa out vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; feedback: lowers the falling threshold
-C1 pa vss 2f                                                    ; wire load, estimated: 3 um
-C2 na vss 2f                                                    ; wire load, estimated: 3 um
+C1 pa vss 2f                                                    ; wire load, estimated: stack joint, 3 um
+C2 na vss 2f                                                    ; wire load, estimated: stack joint, 3 um
 .ends yl_gcnt_st
 
-* Toggle flip-flop, rising edge of ck (ckb its complement): q toggles; s = not q feeds the next bit's clock.
-*   rst forces q = 0 (output NOR) and the master to the state that keeps it there (NAND), at any clock level.
-*   The toggle input is d = not q, two gates after s: while ck and ckb overlap (one gate, as ckb comes from ck
-*   through a gate) both pass gates conduct, and the loop must be slower than the overlap or the bit toggles twice
-*   (it did with d = s at ff: see docs/design-notes.md).
-.subckt yl_gcnt_tff ck ckb rst rstb q s vdd vss
-XM1 d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; master pass gate (d = not q: toggle), open while ck = 0
-XM2 d ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ;   minimum: one gate load behind it
-XM3 mb m ma vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; mb = NAND (m, rstb): n 2x for the stack
-XM4 ma rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; partner of the device above: same W
-XM5 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; pull-up, equal edges with the n stack
-XM6 mb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; reset: mb = 1
-XM7 fa mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; master keeper, on while ck = 1: minimum (weak)
-XM8 m ckb fa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM9 m ck fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM10 fb mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM11 mb ck s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slave pass gate, open while ck = 1
-XM12 mb ckb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM13 q s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; q = NOR (s, rst): drives the output latch and the
-XM14 q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ;   next bit's clock (about 6 fF)
-XM15 qa rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; series pull-up, 4x: the rising q clocks the next bit
-XM16 q s qa vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; partner of the device above: same W
-XM17 ga q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slave keeper, on while ck = 0: minimum (weak)
-XM18 s ck ga vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM19 s ckb gb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM20 gb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM21 d q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; d = not q: minimum, it only slows the toggle loop
-XM22 d q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum
-C5 d vss 2f                                                     ; wire load, estimated: 5 um
-C1 m vss 2f                                                     ; wire load, estimated: 6 um
-C2 mb vss 2f                                                    ; wire load, estimated: 6 um
-C3 s vss 3f                                                     ; wire load, estimated: 12 um, to the next bit
-C4 q vss 3f                                                     ; wire load, estimated: 12 um, to the next bit and latch
-.ends yl_gcnt_tff
+* Falling-edge TSPC toggle flip-flop with reset (count bit): while ck = 1, x = not z and y = 0; on ck falling
+*   y = not x and z = not y, so z toggles; z holds while ck = 1. rst = 1: x = 0 (pull-up cut), then y = 1, z = 0.
+*   Each dynamic node has its clocked device next to it, so a stack joint (2 fF) cannot share charge with it while
+*   it holds. Races on a slow clock edge (a ripple clock is the previous bit's z, about 80 ps): x's pull-down and
+*   y's clear are slowed by long channels (lx, ly), so x and y move only after the clock has crossed the other
+*   stage's threshold; each still completes within the clock's high time (half a ring turn for bit 0: 245 ps at ff,
+*   a whole turn or more for the others).
+.subckt yl_gcnt_bit ck rst z vdd vss lx=0.5 ly=1
+XM1 pc rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; reset cut of x's pull-up: 2-stack, 1 um
+XM2 x z pc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; stage 1 pull-up (x may only rise while ck = 0)
+XM3 x ck na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; stage 1 pull-down, clocked, next to x: minimum
+XM4 na z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lx} ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long channel: x falls about 100 ps after ck rises
+XM5 x rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; reset: x = 0, static, minimum
+XM6 pb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; stage 2 evaluate on ck falling: 2-stack,
+XM7 y x pb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ;   0.84 um: about 40 ps into 4 fF
+XM8 y ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ly} ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; clear while ck = 1, long channel: y falls slowly,
+*                                                                 after stage 3's clocked pfet is off
+XM9 pd y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; stage 3: z is the next bit's clock (about 12 fF):
+XM10 z ck pd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ;   2-stack of 2 um, edges of about 80 ps
+XM11 z y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; pull-down, half the stacked pfets
+C1 pc vss 2f                                                    ; wire load, estimated: stack joint, 2 um
+C2 x vss 2f                                                     ; wire load, estimated: 4 um
+C3 na vss 2f                                                    ; wire load, estimated: stack joint, 2 um
+C4 pb vss 2f                                                    ; wire load, estimated: stack joint, 2 um
+C5 y vss 2f                                                     ; wire load, estimated: 4 um
+C6 pd vss 2f                                                    ; wire load, estimated: stack joint, 2 um
+C7 z vss 3f                                                     ; wire load, estimated: 12 um to the next bit and the latch
+.ends yl_gcnt_bit
 
-* Output latch, rising edge of ck: q = d; rst forces q = 0.
-.subckt yl_gcnt_lat d q ck ckb rst vdd vss
-XM1 d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; master pass gate, open while ck = 0: minimum
-XM2 d ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM3 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; master inverter: minimum
-XM4 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM5 fa mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; master keeper, on while ck = 1
-XM6 m ckb fa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM7 m ck fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM8 fb mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM9 mb ck s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slave pass gate, open while ck = 1
-XM10 mb ckb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM11 q s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; q = NOR (s, rst): drives buf_1 (2.5 fF) + 6 fF wire
-XM12 q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM13 qa rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; series pull-up, 2x for the stack
-XM14 q s qa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; partner of the device above: same W
-XM15 ga q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; slave keeper, on while ck = 0
-XM16 s ck ga vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM17 s ckb gb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-XM18 gb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; partner of the device above: same W
-C1 m vss 2f                                                     ; wire load, estimated: 6 um
-C2 mb vss 2f                                                    ; wire load, estimated: 6 um
-C3 s vss 2f                                                     ; wire load, estimated: 6 um
+* The toggle flip-flop of h: as yl_gcnt_bit (clock from a Schmitt stage: fast edges, shorter channels), but its
+*   clock sits high in reset, so a reset nfet on z clears it.
+.subckt yl_gcnt_hbit ck rst z vdd vss
+XM2 x z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; stage 1 pull-up (x may only rise while ck = 0)
+XM3 x ck na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; stage 1 pull-down, clocked, next to x: minimum
+XM4 na z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; L = 0.3: x falls after ck's edge (see yl_gcnt_bit)
+XM6 pb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; stage 2, as the count bits
+XM7 y x pb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; partner: same W
+XM8 y ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; clear, L = 0.5 (see yl_gcnt_bit)
+XM9 pd y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; stage 3: z drives its latch and its own
+XM10 z ck pd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ;   stage 1 only (about 7 fF): 2-stack, 2x
+XM11 z y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; pull-down: minimum
+XM12 z rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset: z = 0 (ck = 1: nothing drives z), minimum
+C2 x vss 2f                                                     ; wire load, estimated: 4 um
+C3 na vss 2f                                                    ; wire load, estimated: stack joint, 2 um
+C4 pb vss 2f                                                    ; wire load, estimated: stack joint, 2 um
+C5 y vss 2f                                                     ; wire load, estimated: 4 um
+C6 pd vss 2f                                                    ; wire load, estimated: stack joint, 2 um
+C7 z vss 2f                                                     ; wire load, estimated: 8 um to the latch
+.ends yl_gcnt_hbit
+
+* Output latch: m = not d while ck = 1 (ckb = 0), held while ck = 0; q = not m = d. 6 devices.
+.subckt yl_gcnt_lat d q ck ckb vdd vss
+XM1 pa d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; clocked inverter: 2-stack pfets 2x the nfets
+XM2 m ckb pa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; clock device at m
+XM3 m ck na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; clock device at m: minimum
+XM4 na d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; data device: minimum
+XM5 q m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; output: buf_1 (2.5 fF) + 6 fF wire, about 60 ps
+XM6 q m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 2x for equal edges
+C1 pa vss 2f                                                    ; wire load, estimated: stack joint, 2 um
+C2 na vss 2f                                                    ; wire load, estimated: stack joint, 2 um
+C3 m vss 2f                                                     ; wire load, estimated: 5 um
 .ends yl_gcnt_lat
 
 .subckt yl_gcnt vddd vss tap tapb st rst c0 c1 c2 c3 c4 c5 h
-XM1 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; rst is static: minimum
-XM2 rstb rst vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; p side: 2x the nfet for equal edges
-C1 rstb vss 4f                                                  ; wire load, estimated: 20 um
-C2 rst vss 4f                                                   ; wire load, estimated: 20 um along 14 flip-flops
-* regenerating stages: ck0 = tap after the Schmitt trigger and an inverter, ckb0 its complement
-XS1 tap ckb0 vddd vss yl_gcnt_st
-XM3 ck0 ckb0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; drives bit 0's 4 clock gates + 3 fF: 2.5 GHz at ff
-XM4 ck0 ckb0 vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; 2x for equal edges
-XS2 tapb ckbh vddd vss yl_gcnt_st
-XM5 ckh ckbh vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; the same for h
-XM6 ckh ckbh vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; p side: 2x the nfet for equal edges
-C3 ckb0 vss 3f                                                  ; wire load, estimated: 12 um
-C4 ck0 vss 3f                                                   ; wire load, estimated: 12 um
-C5 ckbh vss 3f                                                  ; wire load, estimated: 12 um
-C6 ckh vss 3f                                                   ; wire load, estimated: 12 um
-* ripple count: bit k toggles when bit k-1 falls (its s rises)
-XB0 ck0 ckb0 rst rstb q0 s0 vddd vss yl_gcnt_tff
-XB1 s0 q0 rst rstb q1 s1 vddd vss yl_gcnt_tff
-XB2 s1 q1 rst rstb q2 s2 vddd vss yl_gcnt_tff
-XB3 s2 q2 rst rstb q3 s3 vddd vss yl_gcnt_tff
-XB4 s3 q3 rst rstb q4 s4 vddd vss yl_gcnt_tff
-XB5 s4 q4 rst rstb q5 s5 vddd vss yl_gcnt_tff
-XBH ckh ckbh rst rstb qh sh vddd vss yl_gcnt_tff
-* st buffers: ck and ckb for the 7 output latches
-XM7 stb st vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; fan-out 4 from the st line
-XM8 stb st vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; p side: 2x the nfet for equal edges
-XM9 sti stb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; drives 14 gates + 15 fF: edge about 60 ps
-XM10 sti stb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; p side: 2x the nfet for equal edges
-C7 st vss 3f                                                    ; wire load, estimated: 10 um inside the cell
-C8 stb vss 15f                                                  ; wire load, estimated: 70 um along the latches
-C9 sti vss 15f                                                  ; wire load, estimated: 70 um along the latches
-XL0 q0 c0 sti stb rst vddd vss yl_gcnt_lat
-XL1 q1 c1 sti stb rst vddd vss yl_gcnt_lat
-XL2 q2 c2 sti stb rst vddd vss yl_gcnt_lat
-XL3 q3 c3 sti stb rst vddd vss yl_gcnt_lat
-XL4 q4 c4 sti stb rst vddd vss yl_gcnt_lat
-XL5 q5 c5 sti stb rst vddd vss yl_gcnt_lat
-XLH qh h sti stb rst vddd vss yl_gcnt_lat
+C1 rst vss 4f                                                   ; wire load, estimated: 20 um along 7 flip-flops
+C2 tap vss 2f                                                   ; wire load, estimated: 5 um inside the cell
+C3 tapb vss 2f                                                  ; wire load, estimated: 5 um inside the cell
+* regenerating stages: k0 falls as tap rises, kh falls as tapb rises
+XS1 tap k0 vddd vss yl_gcnt_st
+XS2 tapb kh vddd vss yl_gcnt_st
+C4 k0 vss 3f                                                    ; wire load, estimated: 12 um
+C5 kh vss 3f                                                    ; wire load, estimated: 12 um
+* ripple count: bit k toggles as bit k-1 falls
+XB0 k0 rst z0 vddd vss yl_gcnt_bit lx=0.3 ly=0.5    ; bit 0: fast Schmitt clock, half-turn high time
+XB1 z0 rst z1 vddd vss yl_gcnt_bit
+XB2 z1 rst z2 vddd vss yl_gcnt_bit
+XB3 z2 rst z3 vddd vss yl_gcnt_bit
+XB4 z3 rst z4 vddd vss yl_gcnt_bit
+XB5 z4 rst z5 vddd vss yl_gcnt_bit
+XBH kh rst zh vddd vss yl_gcnt_hbit
+* latch clock: lk = st or rst, lkb its complement, for the 7 latches
+XM1 lkb st vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; nor (st, rst): drives 7 pfet clocks (6 um)
+XM2 lkb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rst is static: minimum
+XM3 lp rst vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ;   and the inverter: edges of about 80 ps,
+XM4 lkb st lp vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   ;   plenty within the 1.6 ns pulse
+XM5 lk lkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; drives 7 nfet clocks (3 um) + 15 fF
+XM6 lk lkb vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 2x for equal edges
+C6 st vss 3f                                                    ; wire load, estimated: 10 um inside the cell
+C7 lkb vss 15f                                                  ; wire load, estimated: 70 um along the latches
+C8 lk vss 15f                                                   ; wire load, estimated: 70 um along the latches
+C9 lp vss 2f                                                    ; wire load, estimated: stack joint, 2 um
+XL0 z0 c0 lk lkb vddd vss yl_gcnt_lat
+XL1 z1 c1 lk lkb vddd vss yl_gcnt_lat
+XL2 z2 c2 lk lkb vddd vss yl_gcnt_lat
+XL3 z3 c3 lk lkb vddd vss yl_gcnt_lat
+XL4 z4 c4 lk lkb vddd vss yl_gcnt_lat
+XL5 z5 c5 lk lkb vddd vss yl_gcnt_lat
+XLH zh h lk lkb vddd vss yl_gcnt_lat
 C10 c0 vss 6f                                                   ; wire load, estimated: 30 um to the logic's input cell
 C11 c1 vss 6f                                                   ; wire load, estimated: 30 um
 C12 c2 vss 6f                                                   ; wire load, estimated: 30 um

@@ -22,6 +22,14 @@
 // pd_o and ring_en_o follow en_i (the enable register): the bias and the ring run while the IP is enabled, so that a
 // MANUAL start finds them settled. Every other output changes on clk rising except div_rst_o (clk falling).
 // en_i = 0 returns to IDLE at once.
+// Later states (next issue; the state enum leaves room for them): PD -> BIAS -> RANGE -> BAND -> FLL -> GAIN ->
+// TRACK -> LOCKED, LOST, FAIL, and the APB register block that drives the preset ports. Rules they must keep, from
+// the reviews (docs/review.md, doc/design_review.rst):
+//   - each FLL and GAIN window starts with the PFD's pulse ended and the dividers restarted from a reference edge,
+//     so that no window crosses the PFD's range or reads a pulse that ends after the sample (C3);
+//   - after FLL, a fine code below 16 or above 111 counts as saturated: move one band and repeat FLL before GAIN (C5);
+//   - after LOST, an FLL that saturates falls back to the range search, not only to the band search (C4);
+//   - the band search keeps the nearer of the two bracketing bands (R4); DIVN written while enabled is refused (R8).
 module yl_ctrl #(
   parameter int unsigned EW  = 8,   // width of e (signed), TDC LSB
   parameter int unsigned KPW = 12,  // width of Kp (1/256 fine LSB per TDC LSB)
@@ -73,7 +81,7 @@ module yl_ctrl #(
   // Sequencer states. MANUAL uses IDLE, RESTART and TRACK. The next issue adds, with these names:
   // BIAS (1 us after pd falls), RANGE, BAND, FLL, GAIN, LOCKED, LOST, FAIL, and the APB register block.
   typedef enum logic [3:0] {
-    StIdle    = 4'd0,  // disabled: pd, ring off, TDC and dividers held, codes at reset values
+    StIdle    = 4'd0,  // idle: TDC and dividers held, codes at reset values (pd, ring_en follow en_i)
     StRestart = 4'd1,  // presets loaded; TDC, then dividers released; readings not valid
     StTrack   = 4'd2   // PI tracking
   } state_e;

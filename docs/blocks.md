@@ -27,7 +27,7 @@ a change to every block that uses it.
 | yl_obuf | vddd vss in out | drives 50 fF, 45 to 55% duty |
 | yl_div2 | vddd vss clk rst q | TSPC divide by 2; rst = 1 holds q low |
 | yl_divn | vddd vss clk m0 m1 m2 m3 rst out | divide by M = m (6 to 10), one rising output edge per M clk edges; rst = 1 holds it; the first rising out edge after rst falls comes M clk rising edges later |
-| yl_pfd | vddd vss ref div en st sign | en = UP xor DN; st rises at least 2.5 ns after en falls (a pulse of at least 1 ns); sign = 1 when ref came first, valid when st rises |
+| yl_pfd | vddd vss ref div en st sign | en = UP or DN: from the first edge to the PFD's reset, so that the ring turns for every interval, down to zero (an xor swallowed intervals under 110 ps at ss); the ring's reading is the interval plus a fixed stretch of about 5.5 states (7.4 at ss), which PHOFF takes out; st rises at least 2.5 ns after en falls (a pulse of at least 1 ns); sign = 1 when ref came first, valid when st rises |
 | yl_gro | vddd vss en st rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 tap tapb | 7-stage gated ring; rst = 1 forces the reset state (below); ph latched on st rising |
 | yl_gcnt | vddd vss tap tapb st rst c0 c1 c2 c3 c4 c5 h | counts rising edges of tap (through a regenerating stage); h toggles on each rising edge of tapb; c and h latched on st rising; rst = 1 clears count, h and latches |
 | yl_decap | vdd vss | MIM decoupling; instanced at least 10 pF on vdda, 5 pF on vddd |
@@ -52,7 +52,8 @@ a change to every block that uses it.
 - Decode: total phase P = 14 c + s. Where s lies in 12..14 or 1..3 (within 3 states of the count edge) the count
   is taken from h: if c mod 2 disagrees with h as above, c is corrected by -1 for s in 12..14 (counted early) and by
   +1 for s in 1..3 (not yet counted). D[k] = P[k] - P[k-1] modulo 14 x 64 = 896: the pulse length in ring states,
-  first-order shaped. e[k] = (sign ? D : -D) - PHOFF.
+  first-order shaped. e[k] = (sign ? D : -D) - PHOFF. With en = UP or DN, D is the interval plus the stretch, so
+  PHOFF = stretch + 4 (10 in the loop bench) keeps the locked interval at about 4 LSB of one sign.
 
 ## The logic's pins at the analog edge (tb/yl_cosim.sv packs them in one vector each way)
 - in: clk (reference through a kit inverter: rises 10 ns after ref), ph[6:0], c[5:0], h, sign

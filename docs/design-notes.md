@@ -1,3 +1,8 @@
+# yerlock design notes
+
+Each design failure met on the way: symptom, cause, fix. Figures come from the schematic unless an entry says
+otherwise.
+
 
 ## measure/spur.py: the straight-line fit ate low-frequency spurs
 - Symptom: a 10 ps sine-phase tone on the first bin of an 800-edge window (1.25 MHz) read 8 dB low (0.39 of its
@@ -239,3 +244,104 @@
 - Fix: the bench sets td half an expected cycle after the settling time and measures from the second rising
   crossing after it. The nine-point run of the final DCO (build/signoff/dco_final) was made before this fix; its
   frequencies may read up to one time step (1/50 of a cycle) per 3 cycles low, about 0.7%.
+- Fix tried and withdrawn: d = not q (two gates after s) made it worse: the tdc bench at tt then lost the parity of
+  h against c 35 times (mean16_err_ps = 32). yl_gcnt is back to d = s, which read clean at tt and ss; the ff
+  double toggle is open. Next step: non-overlapping ck and ckb for each toggle flip-flop (ckb through an always-on
+  pass gate beside ck's inverter, as yl_gro makes g and gb), checked at ff before the bench.
+
+## The TDC redesigned within 280 MOSFETs (yl_pfd, yl_gro, yl_gcnt)
+- Symptom: the first TDC (597 MOSFETs, static flip-flops throughout) made the loop deck too slow to run, counted
+  a turn twice at ff (its flip-flop's clock phases overlapped for one gate delay), and gave st 2.35 ns after en
+  at ff.
+- Cause: static flip-flops with keepers where the latches hold for under 20 ns; an xor for en that swallowed
+  short pulses at ss.
+- Fix: TSPC count bits, pulse latches of a clocked inverter and an inverter, an RC one-shot for st, en = UP or DN;
+  275 MOSFETs. The entries below are from that redesign; its scratch runs (ngspice directly, a copy of
+  benches/tdc.sp with the corner's models) are summarised at the end.
+
+## yl_gcnt: a TSPC count bit read 8 turns where about 3 had passed
+- Symptom: scratch run of yl_tdc at tt (schematic): after a 1.17 ns pulse the latched count read 8 where about 3
+  turns had passed; the count bits' z nodes sat at 0.3 to 0.8 V between pulses.
+- Cause: the first count bit had its stage-1 pull-down ordered with the data device (gate z) next to x: when z rose,
+  x shared its charge with the 2 fF stack joint below and fell to 1.2 V, and stage 2 then drifted up; stage 3 had
+  the same order. With ripple clocks of about 80 ps edges, y's clear and x's pull-down also raced the clock's
+  other stage.
+- Fix: in every TSPC stage the clocked device sits next to the dynamic node (a joint can't share charge with it
+  while it holds); x's pull-down and y's clear have long channels (L = 0.5 and 1 um; 0.3 and 0.5 um for bit 0 and
+  h, whose clocks come from Schmitt stages), so they move only after the clock has crossed. Re-run: reset_errors
+  = 0, torn = 0 at tt and ss.
+
+## yl_gro: the ring ran 4 states when rst fell
+- Symptom: scratch run at tt: after rst fell (en = 0) n0 fell 0.4 ns later, so the ring left the reset state s = 4
+  for s = 8 just as the counter was released: the first reading's count and h disagreed.
+- Cause: stage 4's pull-up cut (the reset device) let go at once, while the gating nor and its three inverters
+  took about 0.3 ns to turn the ring's switches off: stage 4, pending in s = 4, ran.
+- Fix: stage 4's reset devices take rst through 0.35 x 80 um of res_high_po into their 27 fF of gate (about 2 ns):
+  the ring is gated off before stage 4's pull-up returns. No MOSFET added.
+
+## yl_pfd: the st one-shot came 5.6 ns after en fell, not 3.3
+- Symptom: scratch run at tt: st rose 5.6 ns after en fell and lasted 2.5 ns.
+- Cause: the RC was estimated from 0.93 kohm/um of res_high_po_0p35 and the inverter's threshold at vddd / 2;
+  the delay came out 1.7 times the estimate.
+- Fix: resistors cut to 64 and 70 um: st 3.65 ns after en at tt, 4.3 at ss, 3.0 at ff, 1.4 to 1.6 ns long.
+
+## yl_pfd: en = UP xor DN never reached the ring below a 110 ps interval at ss
+- Symptom: scratch run at ss: intervals of 110 ps and less (en up to 157 ps at the PFD) left the ring where it was
+  (g never rose); at ff the limit was 70 ps. A stronger gating nor (8 um on en) moved the limit to 150 ps at ss,
+  because the AOI22 that made en could not drive it.
+- Cause: the gating path (nor, two inverters, then 60 fF on g and 130 fF on gb) eats pulses shorter than about
+  170 ps at ss; xor ends en at the later edge, so en is only the interval plus one gate.
+- Fix: en = UP or DN (a nor and a 2/4 um driver, 6 devices where the xor took 8): en lasts until both flip-flops
+  are reset, the interval plus about 400 ps at ss, 250 ps at ff. Every interval down to 0 ps (both signs) now
+  turns the ring at ss and ff. The cost: a fixed gating offset of about 6 to 8 states (the bench's offset_states),
+  so the loop's PHOFF must exceed it (about offset + 4) for the lock pulse to stay one-signed.
+
+## yl_pfd: the sign read 1 for div first by 100 ps at ss
+- Symptom: scratch run at ss: intervals of -100 and -70 ps gave sign = 1.
+- Cause: hold time of the sign TSPC flip-flop: up rose 100 ps after its clock dn and pulled stage 1 down before
+  stage 2 (minimum devices) had evaluated.
+- Fix: stage 2 at 1 um, stage 1's data pull-down at L = 0.5 um: sign right down to -10 ps at ss and ff.
+
+### Runs behind the figures of the TDC redesign (schematic, ngspice 45 directly, one thread; not yet under signoff)
+- tdc bench: benches/tdc.sp copied with the lean leaves included and the corner's .lib, .temp and vdd
+  (a scratch script), figures from benches/tdc_post.py run in that folder, unchanged. 141 cycles, about
+  7.7 minutes a corner (464 s tt, 465 s ss, 498 s ff, two runs at once on the shared machine).
+- resets: scratch decks (not committed), 36 cycles, 7 resets from earlier ring states plus power-up, tt, ss, ff.
+- shortest pulse: scratch decks (not committed), intervals 200 down to 0 ps and -150 to -10 ps, tt, ss, ff.
+
+## yl_divn: the static counter cost the loop's run time
+- Symptom: yl_divn had 202 MOSFETs (flattened), a third of the roughly 600 that the transistor loop's 30 minutes a
+  corner allow (the loop's wall time goes as the MOSFET count).
+- Cause: static master-slave flip-flops of 20 to 22 devices each (six of them), a 4-bit down counter with a parallel
+  load (an and-or-invert mux a bit) and clock inverters for two phases.
+- Fix: a ripple up-counter of four TSPC toggles (12 devices each with the reset), cleared to u = 2 through a
+  registered terminal flag D = (u has every 1 of m), which needs no load mux; a second TSPC flop times out with
+  r_next = D + r cr. 98 MOSFETs; benches/div.sp passes at tt, ss and ff at both temperature ends, clk to out
+  0.37 ns at tt (was 0.41), yl_div 0.14 mW at 1 GHz tt (was 0.31).
+
+## yl_divn: a terminal flag from one AOI2222 rose too late at 1 GHz
+- Symptom: scratch run of yl_div at tt, 2 GHz DCO: no out edge; the flag reached 1.27 V by the clk edge, and
+  rose only about 0.3 ns after the ripple settled.
+- Cause: nor(!u0 m0, !u1 m1, !u2 m2, !u3 m3) as one gate has a pull-up of four series pairs of parallel pfets,
+  with the pairs' junctions on every inner node.
+- Fix: two AOI22 (2-stacks) and the nand of their outputs in stage 1 of flop cr. With faster ripple stages
+  the worst case (M = 8, a 4-bit ripple) counts right to 2.5 GHz at tt and 1.92 GHz at ss -40 C (scratch).
+
+## yl_divn: charge sharing into a TSPC stage-1 node gave an early out edge
+- Symptom: benches/div.sp at ff, 125 C: first_edge_ok = 0; in the 1 GHz runs with M = 6 and 10, out rose
+  one DCO cycle early (first delay -0.71 ns): r crept up while clk was high.
+- Cause: in flops cr and r the clock pfet of stage 1 sat at the supply, above the logic's pfets. When D rose
+  while clk was high, the logic pfet joined the charged inner node to x, which rose to 0.74 V and partly
+  discharged y through the evaluate nfet.
+- Fix: the clock pfet sits next to x in both flops, as in the toggles and yl_div2.
+
+## yl_divn: a TSPC output that stays 1 dips on every clk edge
+- Symptom: scratch run at ff, 125 C, 500 MHz DCO, M = 10: the count went 9, 2 instead of 9, 10. crb (the
+  counter's reset line, 1 while counting) dipped to 1.2 V on each clk edge; bit 3's floating stage-1 node rose
+  through the reset pfets, and bit 3 flipped.
+- Cause: y is precharged while clk is low, so on a clk edge that keeps z = 1 the clocked pull-down of z conducts
+  until y has discharged. Smaller pull-down nfets only made the dip smaller (0.3 V).
+- Fix: flop cr precharges y only when x = 0 or crb = 0. With x = 0 alone, y floated high while crb = 0 and leaked
+  through the clock nfet, and crb crept to 0.9 V within 2.5 ns at a 400 MHz DCO (scratch); the crb term keeps y
+  static there. Flop r keeps the plain stage with minimum pull-down nfets: its one dip a period (r to 1.3 V at
+  ff 125 C) moves out by under 40 mV. The same runs count right down to a 286 MHz DCO at ff 125 C.
