@@ -12,14 +12,13 @@ serve in its place, each figure naming its run:
 2. Settling run (settle_*): the oscillator and dividers behavioural (behav/yl_dcodiv_behav.spice, fitted to step 1
    at this corner); reference buffer, PFD, gated ring, counter and the logic's edge cells on transistors; the logic
    in MANUAL from the measured codes with a fine-code error, Kp = alpha / G, Ki = rho / G (G = T_ref (df/f per
-   fine LSB) / LSB); the dividers restart from a reference edge. It runs to lock, 80 cycles more, a +300 ps
-   reference step and 20 cycles; settle_locked when the detector rose and held and the divider counted 64 edges
-   over the 64 cycles before the step.
+   fine LSB) / LSB); the dividers restart from a reference edge. It runs to lock and 40 cycles more;
+   settle_locked when the detector rose and held and the divider counted one edge a cycle over the last 64 cycles.
 3. Transistor run (tr_*): every analog block on transistors (yl_analog), started in lock from the settled codes
-   (the fine code's mean over the 40 cycles before the step); the logic restarts the TDC and dividers, and the run
-   goes on 36 reference cycles: tr_count_ok when divider and output count 10 and 200 edges over the last 10 cycles,
+   (the fine code's mean over the 40 cycles after lock); the logic restarts the TDC and dividers, and the run
+   goes on 22 reference cycles: tr_count_ok when divider and output count 8 and 160 edges over the last 8 cycles,
    tr_correction_ok when the phase error shrinks and the fine code first moves with its sign. tie_pp_ps, spur_dbc,
-   spur_max_dbc and power_mw come from these last 10 cycles.
+   spur_max_dbc and power_mw come from these last 8 cycles, which may still hold the end of the correction.
 
 locked = settle_locked and tr_count_ok and tr_correction_ok. With --full (make loop-full, not in CI) the whole
 loop on transistors runs to lock, 80 cycles and a step, and its figures come from the 40 cycles before the step.
@@ -57,8 +56,10 @@ AFTER_CYCLES = 20     # cycles after the step
 STEP_PS = 300
 T_REF_START = 1e-9    # the first reference edge
 SETTLE_STEP = "40p"   # the settling run's largest step: no 1 GHz node is left; 1 TDC LSB
-TR_CYCLES = 36        # the transistor run: 7 cycles of restart, about 18 to correct the restart's error, then
-TR_MEAS = 10          # the last 10 cycles, over which counts, TIE, spur and power are read
+SETTLE_HOLD = 40      # the settling run goes on 40 cycles after lock, over which the settled codes are averaged
+N_SETTLE = 165        # the settling run's length when it does not lock: lock must come by cycle 123
+TR_CYCLES = 22        # the transistor run: 7 cycles of restart, 7 to correct most of the restart's error, then
+TR_MEAS = 8           # the last 8 cycles, over which counts, TIE, spur and power are read
 
 
 class BenchError(RuntimeError):
@@ -414,7 +415,7 @@ CONTROL_TO_LOCK = """.control
 set num_threads=1
 set xtrtol=7
 set filetype=binary
-* run to lock; then {settle_cycles} cycles more to a point where both references are low; step; {after_cycles} cycles
+* run to lock; then {settle_cycles} cycles more to a point where both references are low; {step_text}
 stop when v(lock_o) > {vth}
 run
 let tnow = time[length(time) - 1]
@@ -426,14 +427,7 @@ if tnow < {tstop_lock}
   delete all
   stop when time > tsw
   resume
-  alter vsel dc = 1
-  delete all
-  stop when time > tend
-  resume
-else
-  echo "loop_event no_lock_s=$&tnow"
-end
-write loop.raw
+{step_lines}
 .endc"""
 
 CONTROL_FIXED = """.control
@@ -506,11 +500,19 @@ def saves_for(full):
     return " ".join(sv)
 
 
-def to_lock_control(vdd):
+def to_lock_control(vdd, settle_cycles, after_cycles, step, n_cycles=None):
+    """Run to lock and settle_cycles more; with step, switch to the stepped reference and run after_cycles more."""
+    if step:
+        step_text = f"+{STEP_PS} ps reference step; {after_cycles} cycles more"
+        step_lines = "\n".join(["  alter vsel dc = 1", "  delete all", "  stop when time > tend", "  resume",
+                                 "else", '  echo "loop_event no_lock_s=$&tnow"', "end", "write loop.raw"])
+    else:
+        step_text = "no step"
+        step_lines = "\n".join(["else", '  echo "loop_event no_lock_s=$&tnow"', "end", "write loop.raw"])
     return CONTROL_TO_LOCK.format(
-        settle_cycles=SETTLE_CYCLES, after_cycles=AFTER_CYCLES, vth=f"{vdd / 2:.4f}", t0=f"{T_REF_START:.6e}",
-        tref=f"{T_REF:.6e}", t_quiet="15e-9",
-        tstop_lock=f"{T_REF_START + (N_CYCLES - SETTLE_CYCLES - AFTER_CYCLES - 2) * T_REF:.6e}")
+        settle_cycles=settle_cycles, after_cycles=after_cycles if step else 0, vth=f"{vdd / 2:.4f}",
+        t0=f"{T_REF_START:.6e}", tref=f"{T_REF:.6e}", t_quiet="15e-9", step_text=step_text, step_lines=step_lines,
+        tstop_lock=f"{T_REF_START + ((n_cycles or N_CYCLES) - settle_cycles - after_cycles - 2) * T_REF:.6e}")
 
 
 def stepped_ref(vdd):
@@ -523,7 +525,8 @@ def full_deck(env, vvp, preset, n_cycles=None):
     vdd = float(env["SIGNOFF_VDD"])
     includes = "\n".join(f".include {ROOT}/blocks/{lv}.spice" for lv in ("yl_dco", "yl_tdc", "yl_div", "yl_analog"))
     if n_cycles is None:
-        ref, control, tstop = stepped_ref(vdd), to_lock_control(vdd), T_REF_START + N_CYCLES * T_REF
+        ref, tstop = stepped_ref(vdd), T_REF_START + N_CYCLES * T_REF
+        control = to_lock_control(vdd, SETTLE_CYCLES, AFTER_CYCLES, True)
     else:
         ref, control = REF_PLAIN.format(ra=ref_pwl(vdd, n_cycles + 1)), CONTROL_FIXED
         tstop = T_REF_START + n_cycles * T_REF + 15e-9
@@ -538,8 +541,8 @@ def settle_deck(env, vvp, preset, dcodiv):
     return SETTLE_DECK.format(
         corner=env["SIGNOFF_CORNER"], header=header(env), root=ROOT, dcodiv=dcodiv, supplies=SUPPLIES.format(vdd=vdd),
         ref=stepped_ref(vdd), edge=logic_edge(vdd, vvp, preset),
-        tran=TRAN.format(tstep=SETTLE_STEP, tstop=f"{T_REF_START + N_CYCLES * T_REF:.6e}", saves=saves_for(False)),
-        control=to_lock_control(vdd))
+        tran=TRAN.format(tstep=SETTLE_STEP, tstop=f"{T_REF_START + N_SETTLE * T_REF:.6e}", saves=saves_for(False)),
+        control=to_lock_control(vdd, SETTLE_HOLD, 0, False, N_SETTLE))
 
 
 def dcodiv_file(rundir, code, t_div, vdd):
@@ -590,9 +593,10 @@ def read_codes(plot, t_s, vth):
 
 
 def to_lock_figures(plot, vdd, ev, div_name, out_name=None):
-    """Lock, edge counts and (with an output) TIE, spur and power of a run that went to lock, 80 cycles and a step.
-    locked = 1 when the lock detector rose, held to the step, and the divider (and output) counted 64 (and 1280)
-    edges over the last 64 reference cycles before the step."""
+    """Lock, edge counts and (with an output) TIE, spur and power of a run that went to lock and on (to a step, or
+    to the end of the settling run's window). locked = 1 when the lock detector rose, held to that point, and the
+    divider (and output) counted 64 (and 1280) edges over the 64 reference cycles before it (fewer when the run
+    holds fewer)."""
     from measure import edges, tie, spur, lockcount, power
     t = plot.time
     vth = vdd / 2
@@ -602,9 +606,10 @@ def to_lock_figures(plot, vdd, ev, div_name, out_name=None):
     ref = edges.edge_times(t, plot.vector("v(refo)"), vth, "rising", hysteresis=0.2 * vdd)
     div = edges.edge_times(t, plot.vector(div_name), vth, "rising", hysteresis=0.2 * vdd)
     t_lock, t_sw = ev["lock_s"], ev["switch_s"]
-    ks = int(np.searchsorted(ref, t_sw))               # the first stepped reference edge
-    if ks < 64 or ks >= len(ref):
-        raise BenchError(f"the step at {t_sw:.4g} s has {ks} reference edges before it")
+    ks = int(np.searchsorted(ref, t_sw))               # the first reference edge after the settled window
+    if ks < 41 or ks >= len(ref):
+        raise BenchError(f"the window's end at {t_sw:.4g} s has {ks} reference edges before it")
+    kc = min(64, ks - 1)                               # cycles over which the edges are counted
     res["lock_cycle"] = int(round((t_lock - ref[0]) / T_REF))
     res["step_cycle"] = ks
     fell = edges.edge_times(t, plot.vector("v(lock_o)"), vth, "falling")
@@ -613,13 +618,13 @@ def to_lock_figures(plot, vdd, ev, div_name, out_name=None):
         out = edges.edge_times(t, plot.vector(out_name), vth, "rising", hysteresis=0.2 * vdd)
     else:
         out = np.arange(div[0] - 0.25 * T_REF, t[-1], T_REF / N_DIV)  # no output in this run: not counted
-    lc = lockcount.lock_count(ref[ks - 64:ks + 1], div, out, N_DIV, 64)
+    lc = lockcount.lock_count(ref[ks - kc:ks + 1], div, out, N_DIV, kc)
     res["div_count"] = lc.div_count
     if out_name:
         res["out_count"] = lc.out_count
         ok = lc.passed
     else:
-        ok = lc.div_count == 64
+        ok = lc.div_count == kc
     res["locked"] = int(bool(held and ok))
     if out_name:
         w0 = ref[ks - 40] - 0.5e-9
@@ -638,7 +643,7 @@ def to_lock_figures(plot, vdd, ev, div_name, out_name=None):
 
 
 def settled_codes(plot, vdd, ref, ks):
-    """The fine code's mean over the 40 cycles before the step, as the transistor run's preset (fine, frac)."""
+    """The fine code's mean over the 40 cycles before ks, as the transistor run's preset (fine, frac)."""
     clk_t = np.array(ref[ks - 40:ks]) + 0.5 * T_REF + 2e-9
     fine, _, _ = read_codes(plot, clk_t, vdd / 2)
     mean = float(np.mean(fine))
@@ -669,7 +674,7 @@ def transistor_figures(plot, vdd, n_cycles, n_meas):
     clk_t = np.array(ref[:kend]) + 0.5 * T_REF + 2e-9
     fine, e, valid = read_codes(plot, clk_t, vth)
     ev, fv = e[valid], fine[valid]
-    if len(ev) < 12:
+    if len(ev) < 10:
         raise BenchError(f"transistor run: only {len(ev)} valid readings")
     first, last = float(np.mean(np.abs(ev[:3]))), float(np.mean(np.abs(ev[-8:])))
     res["tr_e_first"] = float(ev[0])

@@ -2,10 +2,11 @@
 *   en = UP or DN, the strobe st (an RC one-shot on kit resistors and MIM) and the sign (a TSPC flip-flop).
 * Ports: ref (from yl_refbuf), div (from yl_divn), en (to yl_gro: the ring runs while en = 1), st (to yl_gro and
 *   yl_gcnt: a pulse of 1.4 to 1.6 ns rising 3.3 ns after en falls at tt, 3.9 at ss, 3.0 at ff), sign (to the
-*   logic: 1 when ref came first, valid when st rises; loaded by a sky130_fd_sc_hd__buf_1); vddd vss.
+*   logic: 1 when ref came first, valid when st rises; loaded by a sky130_fd_sc_hd__buf_1), rst (from the logic,
+*   with the ring's reset: 1 holds both flip-flops cleared and en low); vddd vss.
 * Meets: no dead zone (the reset waits for UP and DN at the rails), the 4-LSB lock pulse passed to the ring, st after
 *   the counter's ripple (review R5); proven by the tdc bench (docs/design-notes.md names the runs).
-* MOSFETs: 47 (flip-flops 2 x 8, en 6, reset 6, sign 11, st 8). The dynamic nodes (X, Y, the sign stages) hold
+* MOSFETs: 49 (flip-flops 2 x 8, en 6, reset 8, sign 11, st 8). The dynamic nodes (X, Y, the sign stages) hold
 *   for at most one reference period (20 ns): leakage at 125 C moves a 5 fF node by a few mV in that time.
 * Sizes: delay table benches/tables/delay.sp (inverter rows, tt): the figures beside the devices.
 
@@ -27,7 +28,7 @@ C4 b vss 2f                                                     ; wire load, est
 C5 q vss 3f                                                     ; wire load, estimated: 12 um
 .ends yl_pfd_ff
 
-.subckt yl_pfd vddd vss ref div en st sign
+.subckt yl_pfd vddd vss ref div en st sign rst
 XFU ref rp up yu vddd vss yl_pfd_ff
 XFD div rp dn yd vddd vss yl_pfd_ff
 C1 ref vss 3f                                                   ; wire load, estimated: 12 um inside the cell
@@ -52,8 +53,13 @@ C7 xc vss 2f                                                    ; wire load, est
 *   shortest UP or DN pulse is a full-swing pulse of about 120 ps (no dead zone)
 XM9 rpb up na vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; nand, 2-stack: 1 um
 XM10 na dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; partner: same W
-XM11 rpb up vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; parallel pull-ups: 1 um (rpb rising ends rp)
-XM12 rpb dn vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; partner: same W
+XM11 rpb up pr vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; parallel pull-ups: 1 um (rpb rising ends rp)
+XM12 rpb dn pr vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; partner: same W
+* rst (from the logic, with the ring's reset) holds rp high: both flip-flops cleared, en low, so that the first edges
+*   after the release are read in their true order (the dividers restart while rst is high; docs/design-notes.md)
+XM36 pr rst vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; series pull-up: 2x the pair, so rpb rises as before
+XM37 rpb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rst pulls rpb down: static, minimum
+C23 pr vss 2f                                                   ; wire load, estimated: stack joint, 2 um
 XM13 rp rpb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; rp drives 4 um of flip-flop gates, the one-shot's
 XM14 rp rpb vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ;   3 um nfet and 4 fF: about 30 ps
 C8 rpb vss 2f                                                   ; wire load, estimated: 5 um

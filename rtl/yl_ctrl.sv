@@ -11,11 +11,13 @@
 // later, and the dividers two cycles after that on a reference edge, then tracks:
 //
 //   edge  k0    start seen: codes and gains loaded                                  (state RESTART)
-//   edge  k0+2  tdc_rst_o falls: the ring leaves its reset state
-//   edge  k0+4  the divider release is requested; div_rst_o falls at the next clk falling edge (k0+4.5),
+//   edge  k0+2  the divider release is requested; div_rst_o falls at the next clk falling edge (k0+2.5),
 //               the reference's rising edge, so that the dividers restart from a reference edge
-//   edges k0+1..k0+6: readings only set P[k-1] (e not valid): while the dividers are held the PFD's UP stays
-//               high, so the first pulse after the release is as long as the hold and its reading is no error
+//   edge  k0+3  tdc_rst_o falls: PFD, ring and counter leave their reset state half a cycle after the dividers, so
+//               that the PFD meets the dividers' first edge (near the next reference edge) from its reset state
+//               and reads the pair in their true order
+//   edges k0+1..k0+6: readings only set P[k-1] (e not valid): the latches hold the state of before the reset
+//               until the first strobe after it
 //   edge  k0+6  state TRACK; edge k0+7 is the first reading that drives the PI and the lock detector (its code
 //               comes out at k0+7, or at k0+8 with TDC_PIPE = 1)
 //
@@ -86,8 +88,8 @@ module yl_ctrl #(
     StTrack   = 4'd2   // PI tracking
   } state_e;
 
-  localparam logic [2:0] SEQ_TDC_GO = 3'd1;  // at the edge seq = 1 (k0+2) tdc_rst falls
-  localparam logic [2:0] SEQ_DIV_GO = 3'd3;  // at the edge seq = 3 (k0+4) the divider release is requested
+  localparam logic [2:0] SEQ_DIV_GO = 3'd1;  // at the edge seq = 1 (k0+2) the divider release is requested
+  localparam logic [2:0] SEQ_TDC_GO = 3'd2;  // at the edge seq = 2 (k0+3) tdc_rst falls (PFD, ring, counter)
   localparam logic [2:0] SEQ_TRACK  = 3'd5;  // at the edge seq = 5 (k0+6) TRACK begins
 
   state_e        state_q;

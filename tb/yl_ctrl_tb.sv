@@ -1,6 +1,6 @@
 // yl_ctrl_tb: self-checking Icarus bench of yl_ctrl in MANUAL.
 // 1. The restart sequence, counted in clk rising edges from the start edge k0: presets on the outputs at k0,
-//    tdc_rst falls at k0+2, div_rst at the clk falling edge after k0+4, the first valid e at k0+7 (k0+8 with
+//    div_rst falls at the clk falling edge after k0+2, tdc_rst at k0+3, the first valid e at k0+7 (k0+8 with
 //    PIPE = 1, run with iverilog -P yl_ctrl_tb.PIPE=1); div_rst changes
 //    only on clk falling edges, every other output only on clk rising edges; en = 0 returns to IDLE.
 // 2. A closed loop around a behavioural plant in TDC LSB (not the project's model): the divider edge sits x
@@ -184,8 +184,8 @@ module yl_ctrl_tb #(
       @(negedge clk); #1;
       if (t_div < 0 && !div_rst) t_div = edge_n - k0;  // counted as the edge before this falling edge
     end
-    check(t_tdc == 2, $sformatf("tdc_rst falls at k0+2 (got k0+%0d)", t_tdc));
-    check(t_div == 4, $sformatf("div_rst falls at the falling edge after k0+4 (got after k0+%0d)", t_div));
+    check(t_tdc == 3, $sformatf("tdc_rst falls at k0+3 (got k0+%0d)", t_tdc));
+    check(t_div == 2, $sformatf("div_rst falls at the falling edge after k0+2 (got after k0+%0d)", t_div));
     check(t_valid == 7 + int'(PIPE), $sformatf("first valid e at k0+%0d (got k0+%0d)", 7 + int'(PIPE), t_valid));
 
     // ---- 2. closed loop: lock, settle, mean code ------------------------------------------------------------

@@ -27,14 +27,14 @@ a change to every block that uses it.
 | yl_obuf | vddd vss in out | drives 50 fF, 45 to 55% duty |
 | yl_div2 | vddd vss clk rst q | TSPC divide by 2; rst = 1 holds q low |
 | yl_divn | vddd vss clk m0 m1 m2 m3 rst out | divide by M = m (6 to 10), one rising output edge per M clk edges; rst = 1 holds it; the first rising out edge after rst falls comes M clk rising edges later |
-| yl_pfd | vddd vss ref div en st sign | en = UP or DN: from the first edge to the PFD's reset, so that the ring turns for every interval, down to zero (an xor swallowed intervals under 110 ps at ss); the ring's reading is the interval plus a fixed stretch of about 5.5 states (7.4 at ss), which PHOFF takes out; st rises at least 2.5 ns after en falls (a pulse of at least 1 ns); sign = 1 when ref came first, valid when st rises |
+| yl_pfd | vddd vss ref div en st sign rst | rst = 1 clears both flip-flops and holds en low (the logic releases it after the dividers' restart, so the first edges are read in their true order);  en = UP or DN: from the first edge to the PFD's reset, so that the ring turns for every interval, down to zero (an xor swallowed intervals under 110 ps at ss); the ring's reading is the interval plus a fixed stretch of about 5.5 states (7.4 at ss), which PHOFF takes out; st rises at least 2.5 ns after en falls (a pulse of at least 1 ns); sign = 1 when ref came first, valid when st rises |
 | yl_gro | vddd vss en st rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 tap tapb | 7-stage gated ring; rst = 1 forces the reset state (below); ph latched on st rising |
 | yl_gcnt | vddd vss tap tapb st rst c0 c1 c2 c3 c4 c5 h | counts rising edges of tap (through a regenerating stage); h toggles on each rising edge of tapb; c and h latched on st rising; rst = 1 clears count, h and latches |
 | yl_decap | vdd vss | MIM decoupling; instanced at least 10 pF on vdda, 5 pF on vddd |
 
 ## Levels (blocks/, they only connect leaves; decks .include them)
 - yl_dco: vdda vss vbn r0 r1 f0..f6 b0..b3 en out (yl_idac and yl_ring)
-- yl_tdc: vddd vss ref div rst en st sign ph0..ph6 c0..c5 h (yl_pfd, yl_gro, yl_gcnt)
+- yl_tdc: vddd vss ref div rst en st sign ph0..ph6 c0..c5 h (yl_pfd, yl_gro, yl_gcnt; rst to all three)
 - yl_div: vddd vss clk m0..m3 rst out (yl_div2 then yl_divn: N = 2 M)
 - yl_analog: the whole analog part, with yl_refbuf, yl_bias, yl_obuf and yl_decap
 
@@ -59,4 +59,5 @@ a change to every block that uses it.
 - in: clk (reference through a kit inverter: rises 10 ns after ref), ph[6:0], c[5:0], h, sign
 - out: r[1:0], b[3:0], f[6:0], m[3:0], pd, ring_en, tdc_rst, div_rst, lock, lol
 - div_rst is registered on the falling edge of clk (the reference's rising edge), so the dividers restart from a
-  reference edge; every other output changes on clk rising.
+  reference edge; every other output changes on clk rising. The restart releases div_rst first and tdc_rst (PFD,
+  ring, counter) half a cycle later, so that the PFD meets the first divider edge from its reset state.
