@@ -43,7 +43,7 @@ tables:
 	$(SIM) gmid --corner tt
 	$(SIM) delay --corner tt
 	mkdir -p $(BUILD)/tables
-	cp build/signoff/*.sim.gmid/spec/gmid/tt/*.csv build/signoff/*.sim.delay/spec/delay/tt/*.csv $(BUILD)/tables/
+	cp build/signoff/yerlock.sim.gmid/spec/gmid/tt/gmid_*.txt build/signoff/yerlock.sim.delay/spec/delay/tt/*.csv $(BUILD)/tables/
 
 # the project's own tests: measurement code (pytest) and the logic's unit benches (Icarus), lint and synthesis
 test: test-py test-rtl lint synth

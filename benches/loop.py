@@ -170,8 +170,9 @@ def code_vector(rng, band, fine):
 
 
 def dco_char(env, rundir, codes, name):
-    """Frequency (Hz) of the ring's output at each (range, band, fine) in codes: 40 ns runs at 20 ps steps (50
-    points a cycle at 1 GHz), the mean period over 8 cycles after 2 have passed (down to about 300 MHz)."""
+    """Frequency (Hz) of the ring's output at each (range, band, fine) in codes: 50 ns runs at 20 ps steps (50
+    points a cycle at 1 GHz), the mean period over 6 cycles after 2 have passed (down to about 200 MHz: the slowest
+    range and band at ss, 125 C run near 250 MHz)."""
     src = []
     for n in CODE_NAMES:
         src.append(f"V{n} {n}_d 0 0")
@@ -181,10 +182,10 @@ def dco_char(env, rundir, codes, name):
     for i, (rng, band, fine) in enumerate(codes):
         for n, v in code_vector(rng, band, fine).items():
             runs.append(f"alter V{n} dc = {float(env['SIGNOFF_VDD']) * v}")
-        runs.append("tran 20p 40n")
+        runs.append("tran 20p 50n")
         runs.append(f"meas tran ta when v(dco)={vth:.4f} rise=3")
-        runs.append(f"meas tran tb when v(dco)={vth:.4f} rise=11")
-        runs.append("let fhz = 8/(tb-ta)")
+        runs.append(f"meas tran tb when v(dco)={vth:.4f} rise=9")
+        runs.append("let fhz = 6/(tb-ta)")
         runs.append(f"echo \"fdco i={i} r={rng} b={band} f={fine} hz=$&fhz\"")
         runs.append("let ta = 0")
         runs.append("let tb = 0")
@@ -568,16 +569,10 @@ def dcodiv_file(rundir, code, t_div, vdd):
 
 # ------------------------------------------------------------------------------------------------------- figures
 def loop_events(log_text):
-    """The lock, switch and end times that a deck's control block echoed."""
+    """The lock, switch and end times that a deck's control block echoed (lines 'loop_event k=v ...')."""
     ev = {}
-    for ln in log_text.splitlines():
-        if ln.startswith("loop_event "):
-            for tok in ln.split()[1:]:
-                k, _, v = tok.partition("=")
-                try:
-                    ev[k] = float(v)
-                except ValueError as exc:
-                    raise BenchError(f"unreadable loop event: {ln.strip()}") from exc
+    for row in parse_values(log_text, "loop_event"):
+        ev.update(row)
     if not ("no_lock_s" in ev or {"lock_s", "switch_s", "end_s"} <= ev.keys()):
         raise BenchError(f"the deck's events are incomplete: {ev}")
     return ev
@@ -606,8 +601,9 @@ def to_lock_figures(plot, vdd, ev, div_name, out_name=None):
     ref = edges.edge_times(t, plot.vector("v(refo)"), vth, "rising", hysteresis=0.2 * vdd)
     div = edges.edge_times(t, plot.vector(div_name), vth, "rising", hysteresis=0.2 * vdd)
     t_lock, t_sw = ev["lock_s"], ev["switch_s"]
-    ks = int(np.searchsorted(ref, t_sw))               # the first reference edge after the settled window
-    if ks < 41 or ks >= len(ref):
+    # the first reference edge after the step, or (a run that ends with its window) the last edge of the run
+    ks = min(int(np.searchsorted(ref, t_sw)), len(ref) - 1)
+    if ks < 41:
         raise BenchError(f"the window's end at {t_sw:.4g} s has {ks} reference edges before it")
     kc = min(64, ks - 1)                               # cycles over which the edges are counted
     res["lock_cycle"] = int(round((t_lock - ref[0]) / T_REF))

@@ -1,0 +1,164 @@
+"""Tests of the loop bench's own figures (benches/loop.py): lock, counts, settled codes and the correction's sign,
+on small raw files written here with known answers, and its log parsing on good and garbled lines."""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from measure import raw  # noqa: E402
+
+VDD = 1.8
+DT = 10e-12
+
+
+def clock(t, first, period, high, ramp=20e-12):
+    """A rail-to-rail clock with linear edges: rising at first + k period, high for `high`."""
+    ph = np.mod(t - first, period)
+    v = np.where(ph < high, 1.0, 0.0)
+    v = np.where(ph < ramp, ph / ramp, v)
+    v = np.where((ph >= high) & (ph < high + ramp), 1 - (ph - high) / ramp, v)
+    return np.where(t < first, 0.0, v) * VDD
+
+
+def bits(values, width, t, t_change):
+    """Vectors of a code that takes values[k] from t_change[k] on (the logic's outputs)."""
+    idx = np.searchsorted(t_change, t, side="right") - 1
+    code = np.asarray(values)[np.clip(idx, 0, len(values) - 1)] & ((1 << width) - 1)
+    return [((code >> i) & 1) * VDD for i in range(width)]
+
+
+def write_loop(path, n_cycles, div_shift=0.1e-9, lock_at=None, lock_off=None, drop_div=None,
+               fine=None, e=None, valid_from=7, i_ma=(1.0, 2.0)):
+    t = np.arange(0, loop.T_REF_START + n_cycles * loop.T_REF + 15e-9, DT)
+    vec = {"time": t, "v(refo)": clock(t, loop.T_REF_START, loop.T_REF, 10e-9)}
+    div = clock(t, loop.T_REF_START + div_shift, loop.T_REF, 4e-9)
+    if drop_div is not None:                      # one divider edge missing: a slip
+        k0 = loop.T_REF_START + drop_div * loop.T_REF + div_shift
+        div = np.where((t > k0 - 1e-9) & (t < k0 + 5e-9), 0.0, div)
+    vec["v(div)"] = div
+    vec["v(xip.div)"] = div
+    vec["v(clk_out)"] = clock(t, loop.T_REF_START + 0.05e-9, loop.T_REF / loop.N_DIV, 0.5e-9)
+    lock = np.zeros_like(t)
+    if lock_at is not None:
+        lock = np.where(t > lock_at, VDD, 0.0)
+        if lock_off is not None:
+            lock = np.where((t > lock_off[0]) & (t < lock_off[1]), 0.0, lock)
+    vec["v(lock_o)"] = lock
+    t_code = loop.T_REF_START + 10e-9 + 0.45e-9 + loop.T_REF * np.arange(n_cycles + 1)   # after each clk edge
+    fine = fine if fine is not None else [64] * (n_cycles + 1)
+    e = e if e is not None else [0] * (n_cycles + 1)
+    for i, v in enumerate(bits(fine, 7, t, t_code)):
+        vec[f"v(f{i})"] = v
+    for i, v in enumerate(bits([x & 0xFF for x in e], 8, t, t_code)):
+        vec[f"v(e{i}_o)"] = v
+    vec["v(e_valid_o)"] = bits([int(k >= valid_from) for k in range(n_cycles + 1)], 1, t, t_code)[0]
+    vec["v(vdda_s)"] = np.full_like(t, VDD)
+    vec["v(vddd_s)"] = np.full_like(t, VDD)
+    vec["i(vdda_s)"] = np.full_like(t, -i_ma[0] * 1e-3)
+    vec["i(vddd_s)"] = np.full_like(t, -i_ma[1] * 1e-3)
+    raw.write_raw(path, vec, binary=True)
+    return raw.read_raw(path)
+
+
+def test_events_parse_and_refuse():
+    ev = loop.loop_events("x\nloop_event lock_s=1e-06\nloop_event switch_s=2e-06 end_s=3e-06\n")
+    assert ev == {"lock_s": 1e-6, "switch_s": 2e-6, "end_s": 3e-6}
+    assert loop.loop_events("loop_event no_lock_s=4e-06")["no_lock_s"] == 4e-6
+    with pytest.raises(loop.BenchError):
+        loop.loop_events("no events here")
+    with pytest.raises(loop.BenchError):
+        loop.loop_events("loop_event lock_s=1e-06\n")                 # incomplete
+    with pytest.raises(loop.BenchError):
+        loop.loop_events("loop_event lock_s=abc switch_s=1 end_s=2")  # garbled
+
+
+def test_settled_run_locks_counts_and_power(tmp_path):
+    n = 110
+    p = write_loop(tmp_path / "a.raw", n, lock_at=0.4e-6)
+    ev = {"lock_s": 0.4e-6, "switch_s": loop.T_REF_START + 100 * loop.T_REF - 5e-9, "end_s": 2.2e-6}
+    res, ref = loop.to_lock_figures(p, VDD, ev, "v(xip.div)", "v(clk_out)")
+    assert res["locked"] == 1 and res["div_count"] == 64 and res["out_count"] == 64 * loop.N_DIV
+    assert res["step_cycle"] == 100
+    assert res["tie_pp_ps"] < 1.0                                    # an ideal clock
+    assert res["power_mw"] == pytest.approx(VDD * 3.0, rel=1e-3)   # 1 mA and 2 mA from 1.8 V: 5.4 mW, not 2x
+    assert res["spur_dbc"] < -80
+
+
+@pytest.mark.parametrize("case", ["lock_falls", "div_slips"])
+def test_settled_run_not_locked(tmp_path, case):
+    n = 110
+    kw = {"lock_off": (1.0e-6, 1.05e-6)} if case == "lock_falls" else {"drop_div": 80}
+    p = write_loop(tmp_path / "b.raw", n, lock_at=0.4e-6, **kw)
+    ev = {"lock_s": 0.4e-6, "switch_s": loop.T_REF_START + 100 * loop.T_REF - 5e-9, "end_s": 2.2e-6}
+    res, _ = loop.to_lock_figures(p, VDD, ev, "v(xip.div)", "v(clk_out)")
+    assert res["locked"] == 0
+
+
+def test_no_lock_prints_zero(tmp_path):
+    p = write_loop(tmp_path / "c.raw", 20)
+    res, _ = loop.to_lock_figures(p, VDD, {"no_lock_s": 3e-6}, "v(div)")
+    assert res == {"locked": 0, "lock_cycle": -1}
+
+
+def test_settled_codes_mean(tmp_path):
+    n = 60
+    fine = [70 + (k % 2) for k in range(n + 1)]          # 70, 71, ...: mean 70.5
+    p = write_loop(tmp_path / "d.raw", n, fine=fine)
+    ref = np.array([loop.T_REF_START + k * loop.T_REF for k in range(n + 1)])
+    whole, frac, mean = loop.settled_codes(p, VDD, ref, 50)
+    assert whole == 70 and mean == pytest.approx(70.5) and frac == pytest.approx(32768, abs=1)
+
+
+def correction_run(tmp_path, name, fine, e):
+    n = loop.TR_CYCLES
+    p = write_loop(tmp_path / name, n, fine=fine, e=e)
+    return loop.transistor_figures(p, VDD, n, loop.TR_MEAS)
+
+
+def test_correction_right_sign(tmp_path):
+    n = loop.TR_CYCLES
+    e = [0] * 7 + [-20 + 2 * k for k in range(n - 6)]              # an early divider: e < 0, shrinking
+    fine = [64] * 7 + [60 - k // 4 for k in range(n - 6)]          # the code first moves down, with e
+    res = correction_run(tmp_path, "e.raw", fine, e)
+    assert res["tr_correction_ok"] == 1 and res["tr_count_ok"] == 1
+    assert res["tr_div_count"] == loop.TR_MEAS and res["tr_out_count"] == loop.TR_MEAS * loop.N_DIV
+
+
+def test_correction_wrong_sign_fails(tmp_path):
+    n = loop.TR_CYCLES
+    e = [0] * 7 + [-20 + 2 * k for k in range(n - 6)]
+    fine = [64] * 7 + [68 + k // 4 for k in range(n - 6)]          # the code moves up while e says slow down
+    assert correction_run(tmp_path, "f.raw", fine, e)["tr_correction_ok"] == 0
+
+
+def test_correction_growing_error_fails(tmp_path):
+    n = loop.TR_CYCLES
+    e = [0] * 7 + [-6 - 2 * k for k in range(n - 6)]               # the error grows
+    fine = [64] * 7 + [60] * (n - 6)
+    assert correction_run(tmp_path, "g.raw", fine, e)["tr_correction_ok"] == 0
+
+
+def test_missing_vector_fails(tmp_path):
+    p = write_loop(tmp_path / "h.raw", 20)
+    vec = {k: p.vector(k) for k in p.names if k != "v(clk_out)"}
+    vec["time"] = p.time
+    raw.write_raw(tmp_path / "i.raw", vec, binary=True)
+    with pytest.raises(raw.RawError):
+        loop.transistor_figures(raw.read_raw(tmp_path / "i.raw"), VDD, 20, 8)
+
+
+def test_run_that_ends_with_its_window(tmp_path):
+    """The settling run stops where its window ends: no reference edge comes after it (the CI run that found this
+    stopped with 'the window's end has 91 reference edges before it')."""
+    n = 90
+    p = write_loop(tmp_path / "j.raw", n, lock_at=1.0e-6)
+    t_end = loop.T_REF_START + n * loop.T_REF + 14e-9
+    ev = {"lock_s": 1.0e-6, "switch_s": t_end - 1e-9, "end_s": t_end}
+    res, ref = loop.to_lock_figures(p, VDD, ev, "v(div)")
+    assert res["locked"] == 1 and res["step_cycle"] == len(ref) - 1 and res["div_count"] == 64

@@ -30,6 +30,18 @@ synthesisable SystemVerilog, run in ngspice's d_cosim (Icarus) in the loop bench
 
 RESULTS_TABLE
 
+How the loop is judged. The whole loop on transistors, run until lock, 80 cycles and a step, takes one to two hours
+a corner on this machine (about 600 MOSFETs at 50 time points a DCO cycle; docs/design-notes.md), so, as the
+specification allows where that run would take over 30 minutes, the `loop` bench makes two runs in its place and
+each figure names its run: a **settling run** (`settle_*`) with the oscillator and dividers behavioural
+(behav/yl_dcodiv_behav.spice, fitted at the corner to the transistor DCO and divider) and the reference buffer, PFD,
+gated ring, counter and the logic's edge cells on transistors; then a **transistor run** (`tr_*`) of every analog
+block on transistors, started from the settled codes, whose logic restarts the TDC and dividers and which shows the
+counts and a correction of the right sign over 22 reference cycles. TIE, spur and power come from the transistor
+run's last 8 cycles, which may still hold the end of the restart's correction: they are pessimistic. The whole run
+stays as `make loop-full` (not in CI). Random jitter and phase noise are not given here: ngspice's devices are silent
+in transient, and the estimate from the ring's impulse sensitivity and .noise comes with the model (next issue).
+
 ## Using it
 
 Tools the project needs: ngspice 45 (with XSPICE and d_cosim's Icarus shim), Icarus Verilog, Verilator, Yosys,
@@ -41,12 +53,13 @@ is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 | command | what it runs |
 |---|---|
 | `make test` | the project's tests: measurement code (pytest), the logic's unit benches in Icarus, Verilator lint, Yosys synthesis (the test command CI runs) |
-| `make loop CORNER=tt` | the whole loop on transistors at 1.0 GHz (N = 20), logic in d_cosim (`signoff sim ... loop`) |
-| `make loop-behav CORNER=tt` | the same loop with the behavioural DCO, TDC and divider of behav/ fitted at that corner |
+| `make loop CORNER=tt` | the loop bench at 1.0 GHz (N = 20), logic in d_cosim: characterisation, settling run and transistor run (`signoff sim ... loop`; 25 to 45 minutes) |
+| `make loop-full CORNER=tt` | the whole loop on transistors to lock, 80 cycles and a +300 ps step (one to two hours a corner; not in CI) |
+| `make plots RUN=<loop run folder>` | the lock-transient PNGs of docs/plots from a loop run (installs matplotlib) |
 | `make dco-bench CORNER=ff` | the DCO bench: every range and band at fine 0 and 127, fine curves |
 | `make tdc-bench CORNER=tt` | the TDC bench: mean-of-16 error, LSB, torn and reset readings |
 | `make div-bench`, `make obuf-bench`, `make bias-bench`, `make idac-bench` | the other block benches |
-| `make tables` | the gm/ID and delay tables the circuits are sized from |
+| `make tables` | the gm/ID and delay tables the circuits are sized from (benches/tables/) |
 | `make signoff` | `signoff run signoff/yerlock.toml`, whole (minutes; CI runs it) |
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints `signoff/pending` and runs `signoff run` whole on
@@ -57,4 +70,6 @@ each configuration in `signoff/`.
 blocks/ (one leaf a file, and the levels yl_dco, yl_tdc, yl_div, yl_analog that only connect them), behav/ (the
 behavioural stand-ins of the fallback run, never the product), benches/ (decks, the loop script, tables/), rtl/,
 tb/ (unit benches, the co-simulation top), measure/ (edges, TIE, spur, lock count, power, TDC decode) with tests in
-tests/, docs/ (blocks.md: the ports and the TDC code; design-notes.md; review.md; plots), signoff/.
+tests/ (cases/ holds inputs the project wrote), docs/ (blocks.md: the ports and the TDC code; design-notes.md;
+review.md, the review table; plots/), doc/design_review.rst (the second review's cases), signoff/ (the configuration,
+the locked limits copied unchanged, and pending).

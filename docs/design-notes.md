@@ -345,3 +345,23 @@ otherwise.
   through the clock nfet, and crb crept to 0.9 V within 2.5 ns at a 400 MHz DCO (scratch); the crb term keeps y
   static there. Flop r keeps the plain stage with minimum pull-down nfets: its one dip a period (r to 1.3 V at
   ff 125 C) moves out by under 40 mV. The same runs count right down to a 286 MHz DCO at ff 125 C.
+
+## The restart: the PFD read an early first divider edge as a late one
+- Symptom: in the transistor run started from the settled codes (tt, schematic), the dividers' first edge came
+  1.4 ns before the reference edge, e sat at +64 for 16 cycles, the fine code ran from 78 to 117 and back to 63:
+  an acquisition, not a start in lock. The settling run's behavioural divider counted one edge too many at its
+  release and did the same.
+- Cause: while the dividers were held, the PFD's UP flip-flop stayed set from a reference edge; the first divider
+  edge reset it, the next reference edge set it again, and from then on the PFD read every divider edge as 18.6 ns
+  late (the tri-state PFD keeps the order it first saw). The restart puts the first divider edge within a DCO period
+  of the next reference edge (2 M - 1 DCO edges after a release just after a reference edge), on either side.
+- Fix: yl_pfd takes the TDC's rst (rp = up and dn, or rst), and yl_ctrl releases the dividers first (k0+2.5, a
+  reference edge) and the TDC half a cycle later (k0+3): the PFD meets the first divider edge from its reset state and
+  reads the pair in their true order. The behavioural divider now counts only from a flip-flop armed by rst's fall
+  and taken on the oscillator's rising edge. tb/yl_ctrl_tb.sv checks the new order.
+
+## The loop bench's DCO characterisation missed the slowest codes at ss
+- Symptom: the CI run's loop bench at ss stopped in dco_char_ranges: "measure tb when(WHEN): out of interval".
+- Cause: each code ran 40 ns and the frequency was read over edges 3 to 11; range 0, band 15 runs near 255 MHz at ss,
+  125 C, whose 11th edge comes after 40 ns.
+- Fix: 50 ns runs and edges 3 to 9 (down to about 200 MHz).
