@@ -13,8 +13,9 @@ samples at 10 ns). measure/tdc.py decodes them. Prints, as `name = number`:
     d_err_max_states  the largest |D - fit| over the sweep (states)
     held_states     distinct held states s seen in the sweep (of 14); count_edges: sweep readings whose pulse
                     crossed the count edge (the held phase walks 4 to 5 states a cycle across every turn boundary)
-    reset_errors    after each reset: a reset reading other than s = 4, c = 0, h = 0, a later D off by half a
-                    turn or more, or c and h of the wrong parity away from both edges
+    reset_errors    after each reset: a later D (counted from the reset state s = 4, c = 0, h = 0) off by half a
+                    turn or more, or c and h of the wrong parity away from both edges. rst also holds the PFD
+                    cleared, so a cycle under rst has no pulse and no strobe: its reading is not decoded
     sign_errors     readings whose sign is not that of the interval
     parity_errors   readings anywhere (after the first reset) with c and h of the wrong parity away from both edges
     st_delay_min_ns, st_delay_max_ns   st rising after en falling, over all readings
@@ -135,7 +136,7 @@ def analyse(path: Path) -> dict:
     ref_up = ref_up[:n]
 
     readings, intervals = [], []
-    for k, (section, t_ps, _) in enumerate(SCHEDULE):
+    for k, (section, t_ps, in_reset) in enumerate(SCHEDULE):
         t0 = ref_up[k]
         if abs(t0 - (T_REF0_NS + PERIOD_NS * k) * 1e-9) > 0.2e-9:
             raise BenchError(f"cycle {k}: ref at {t0 * 1e9:.3f} ns, off its schedule")
@@ -147,6 +148,11 @@ def analyse(path: Path) -> dict:
             raise BenchError(f"cycle {k}: interval {interval:.1f} ps, scheduled {t_ps:.1f} ps")
         intervals.append(interval)
         at = t0 + SAMPLE_NS * 1e-9
+        if in_reset:
+            # rst holds the PFD cleared (no pulse, no strobe), the ring at s = 4 and the counter at 0: the latches
+            # are not written in this cycle, so the logic discards its reading; the next reading counts from there
+            readings.append(dict(section=section, s=4, c=0, h=0, sign=None, p=4, en_end=None, st=None))
+            continue
         levels = {name: float(np.interp(at, t, wave)) for name, wave in outs.items()}
         try:
             bits = dict(zip(OUTPUTS, bits_from_levels([levels[name] for name in OUTPUTS], vdd)))
@@ -192,9 +198,7 @@ def analyse(path: Path) -> dict:
     for k in range(n):
         section = SCHEDULE[k][0]
         r = readings[k]
-        if SCHEDULE[k][2]:
-            reset_errors += (r["s"], r["c"], r["h"]) != (4, 0, 0)
-        elif section == "after":
+        if section == "after":
             reset_errors += abs(d[k] - expected(k)) >= STATES / 2
             reset_errors += _far_from_edges(r["s"]) and not parity_ok(r["s"], r["c"], r["h"])
     parity_errors = sum(1 for k in range(first_reset, n)
@@ -203,8 +207,9 @@ def analyse(path: Path) -> dict:
     sign_errors = sum(1 for k in range(n) if not SCHEDULE[k][2] and readings[k]["sign"] != (intervals[k] > 0))
 
     st_delays = [r["st"] - r["en_end"] for r in readings[1:] if r["st"] is not None and r["en_end"] is not None]
-    if len(st_delays) < n - 1:
-        raise BenchError(f"st or the end of en was found in only {len(st_delays)} of {n - 1} cycles")
+    strobed = sum(1 for k in range(1, n) if not SCHEDULE[k][2])      # cycles under rst have no pulse and no st
+    if len(st_delays) < strobed:
+        raise BenchError(f"st or the end of en was found in only {len(st_delays)} of {strobed} cycles")
     stretch = []
     for k in sweep:
         ups = en_up[(en_up > ref_up[k] - 0.1e-9) & (en_up < ref_up[k] + 3e-9)]

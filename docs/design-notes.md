@@ -365,3 +365,12 @@ otherwise.
 - Cause: each code ran 40 ns and the frequency was read over edges 3 to 11; range 0, band 15 runs near 255 MHz at ss,
   125 C, whose 11th edge comes after 40 ns.
 - Fix: 50 ns runs and edges 3 to 9 (down to about 200 MHz).
+
+## The tdc bench read the ring in a cycle with no strobe
+- Symptom: after the PFD took the TDC's rst, the CI run's tdc bench stopped at its power-up cycle: "ph = [0, 0, 0, 0,
+  0, 0, 0] is not a state of the ring".
+- Cause: the bench expected the latched reset state in each cycle under rst; with the PFD cleared by rst there is no
+  pulse and no strobe in such a cycle, so the pulse latches keep what they held (nothing, at power-up).
+- Fix: benches/tdc_post.py takes a cycle under rst as the reset state (s = 4, c = 0, h = 0) without decoding it, as
+  the logic discards its reading, and judges the reset by the readings after it (reset_errors); st is required in
+  every other cycle.
