@@ -242,7 +242,7 @@ Vref refs 0 pulse(0 {{vdd}} 1n 100p 100p 9.9n 20n)
 Rref refs ref 50
 Vdiv divs 0 pwl({div_pwl})
 Rdiv divs div 50
-Vrst rsts 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0)
+Vrst rsts 0 pwl(0 {{vdd}} 0.1n {{vdd}} 0.2n 0)
 Xrst rsts 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 Xtdc vddd 0 ref div rst en st sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_tdc
 {loads}

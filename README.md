@@ -28,7 +28,44 @@ synthesisable SystemVerilog, run in ngspice's d_cosim (Icarus) in the loop bench
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) unless it says model; none from an extracted
+layout. "CI run" is `.ci/run` on a clean clone of commit 07750e2 on 2026-12-20 (11:06 to 11:49 UTC, 43 minutes on
+8 cores); "session runs" are `signoff sim` runs of the named bench at one corner during the same session.
+
+| figure (row) | limit | value | where | run | state |
+|---|---|---|---|---|---|
+| lowest frequency any code reaches (dco_range_low) | ≤ 600 MHz | 518.5 MHz | ff, 27 °C (worst of 9 points) | dco bench, CI run | met |
+| highest frequency any code reaches (dco_range_high) | ≥ 1000 MHz | 1034.1 MHz | ss, −40 °C | dco bench, CI run | met |
+| adjacent band overlap (dco_band_overlap) | ≥ 3 % | 3.16 % | ss, 125 °C | dco bench, CI run | met |
+| band overlap, 8 mismatch samples (dco_band_overlap_mismatch) | ≥ 3 % | 4.82 % | tt, sample 7 | dco bench, CI run | met |
+| TDC 16-cycle mean error (tdc_mean16_error) | ≤ 12 ps at ss after extraction | 3.23 ps (LSB 66 ps from long pulses; fitted step 82.8 ps over the 63 ps sweep) | ss, schematic (not extracted: the gated ring is not drawn yet) | tdc bench, session run after the CI run (commit 7ee0af3) | met on the schematic; the extracted figure waits for the layout (pending) |
+| TDC mean error, 8 mismatch samples (tdc_mean16_error_mismatch) | ≤ 12 ps | TDC_MM | tt | tdc bench, session run | TDC_MM_STATE |
+| closed loop locks at tt (lock_typical) | locked = 1 | 0 | tt | loop bench (settling run locks at cycle 51; transistor run counts 158 of 160 output edges) | not met, pending |
+| closed loop locks at every corner (lock_corners) | locked = 1 | 0 at tt; ff and ss below | tt, ss, ff | loop bench | not met, pending |
+| reference spur, deterministic jitter, power (reference_spur, deterministic_jitter, power) | ≤ −32 dBc, ≤ 50 ps, ≤ 22 mW | no figure: the transistor run stops at its count | tt | loop bench | pending |
+| bandwidth, peaking, cold lock, integrated jitter, model agreement | spec | not built (model) | | | pending |
+| logic bench, reset unknowns, bring-up, flow rows | spec | not built | | | pending |
+| coarse ranges overlap (own_dco_range_gap) | ≥ 0 % | 47.3 % | ff, 27 °C | dco bench, CI run | met |
+| divider at 1.2 × the DCO's top (own_div_fmax, _count, _first_edge) | 1 | 1, 1, 1 | tt 2.0 GHz, ss 1.7 GHz, ff 2.6 GHz | div bench, CI run | met |
+| clk_out duty into 50 fF (own_obuf_duty) | 45 to 55 % | 46.3 to 49.8 % | 9 points | obuf bench, CI run | met |
+| bias start after a 10 µs ramp (own_bias_start) | ≤ 1 µs | 0.43 µs | ss, −40 °C | bias bench, CI run | met |
+| DAC settling (own_idac_settle) | ≤ 2 ns | 2.3 to 6.4 ns | tt, ss, ff | idac bench, CI run | not met, pending |
+| largest fine step (own_dco_fine_lsb) | ≤ 0.1 % | 0.133 to 0.184 % | 9 points | dco bench, CI run | not met, pending |
+| smallest fine span (own_dco_fine_span) | ≥ 12.5 % | 9.05 to 14.15 % | 9 points | dco bench, CI run | not met, pending |
+| TDC torn readings, reset errors, st after en (own_tdc_*) | 0, 0, ≥ 2.5 ns | 0, 0, 4.87 ns | ss | tdc bench, session run (commit 7ee0af3) | met |
+
+Loop bench runs (CI run and session runs, schematic): at tt the characterisation found range 2, band 5, fine 79 for
+1.0 GHz, K_DCO 0.982 MHz a fine LSB, TDC LSB 46.7 ps, loop gain G = 0.421 (Kp 97/256, Ki 997/65536); the settling
+run locked at cycle 51 and took 787 s; the transistor run of 22 cycles took 437 s (session run, continued from the
+CI run's settling run, because the CI run's bench stopped on a fault since fixed: docs/design-notes.md). At ff:
+range 1, band 7, fine 54, K_DCO 1.219 MHz, LSB 35.4 ps, G = 0.689; the settling run locked at cycle 77 in 952 s.
+FF_TR At ss the CI run stopped in the DCO characterisation (fixed since; not run again to the end in this session).
+The whole loop on transistors (`make loop-full`) was not run to the end: a 240 ns piece of it took 7.5 minutes.
+
+Lock transient at tt (schematic, made by `benches/plot_loop.py` from the session runs above): the settling run, whose
+PFD, gated ring and counter are transistors, shows the ring's held state stepping about 10 states a cycle and the
+decoded pulse length D settling at PHOFF = 10 (first-order shaped: the held phase walks through every state):
+`docs/plots/lock_settle_tt.png`; the transistor run: `docs/plots/lock_transistor_tt.png`.
 
 How the loop is judged. The whole loop on transistors, run until lock, 80 cycles and a step, takes one to two hours
 a corner on this machine (about 600 MOSFETs at 50 time points a DCO cycle; docs/design-notes.md), so, as the

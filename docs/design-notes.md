@@ -374,3 +374,15 @@ otherwise.
 - Fix: benches/tdc_post.py takes a cycle under rst as the reset state (s = 4, c = 0, h = 0) without decoding it, as
   the logic discards its reading, and judges the reset by the readings after it (reset_errors); st is required in
   every other cycle.
+
+## Open: the DCO ran 3% fast after the restart in the transistor run
+- Symptom: the loop bench's transistor run at tt (from the CI run's settled codes: range 2, band 5, fine 77.65)
+  measured the ring at 997.5 MHz over 20-40 ns, 1027.9 MHz over 60-80 ns, then 1018.6, 1001.0 and 993.5 MHz at
+  140, 200 and 300 ns; e sat at -64 from the first valid reading while the loop pulled the code down, and the last
+  8 of 22 cycles counted 158 output edges, not 160 (locked = 0). The settling run, whose oscillator follows the
+  same codes with a law fitted to dco_char, locked at cycle 51.
+- Cause: not found yet. The jump comes when the dividers (51 ns) and the TDC (61 ns) leave reset and decays over
+  about 300 ns, close to the time constant of the RC filter on the DAC's bias gate; the candidates are the shared
+  ground pin (1 nH, 1 ohm) and coupling from vddd's blocks into the filtered node.
+- Next: probe vbn, vsn, vsp and vss over the restart in the transistor run; if the filter is disturbed, take its
+  capacitor to vdda or its own quiet ground and start the dividers with the filter settled.
