@@ -386,3 +386,13 @@ otherwise.
   ground pin (1 nH, 1 ohm) and coupling from vddd's blocks into the filtered node.
 - Next: probe vbn, vsn, vsp and vss over the restart in the transistor run; if the filter is disturbed, take its
   capacitor to vdda or its own quiet ground and start the dividers with the filter settled.
+
+## Open: the TDC tears and bubbles under mismatch
+- Symptom: the tdc bench's fixed-seed mismatch samples at tt (session run after the CI run): samples 1 and 2 give a
+  16-cycle mean error of 2.3 and 2.4 ps with no torn reading, but sample 3 latched ph = 1011110 (a bubble: no state
+  of the ring) in the sweep, and sample 4 tore 112 readings by a turn or more (18.3 ps); the nominal run gives 2.8 ps.
+- Cause: not analysed yet. Candidates: a phase latch whose input is mid-swing when st closes (the held node of a
+  stage cut from both rails sits near its threshold under mismatch), and a count bit whose TSPC stage toggles twice
+  from the Schmitt-regenerated tap (the failure the first TDC showed at ff).
+- Next: find which node the bad readings come from in samples 3 and 4, then size the gated stages' cut-off so that a
+  held node rests at a rail, and give the count's first bit a margin that survives 3 sigma of mismatch.
