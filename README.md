@@ -39,7 +39,7 @@ layout. "CI run" is `.ci/run` on a clean clone of commit 07750e2 on 2026-12-20 (
 | adjacent band overlap (dco_band_overlap) | ≥ 3 % | 3.16 % | ss, 125 °C | dco bench, CI run | met |
 | band overlap, 8 mismatch samples (dco_band_overlap_mismatch) | ≥ 3 % | 4.82 % | tt, sample 7 | dco bench, CI run | met |
 | TDC 16-cycle mean error (tdc_mean16_error) | ≤ 12 ps at ss after extraction | 3.23 ps (LSB 66 ps from long pulses; fitted step 82.8 ps over the 63 ps sweep) | ss, schematic (not extracted: the gated ring is not drawn yet) | tdc bench, session run after the CI run (commit 7ee0af3) | met on the schematic; the extracted figure waits for the layout (pending) |
-| TDC mean error, 8 mismatch samples (tdc_mean16_error_mismatch) | ≤ 12 ps | TDC_MM | tt | tdc bench, session run | TDC_MM_STATE |
+| TDC mean error, 8 mismatch samples (tdc_mean16_error_mismatch) | ≤ 12 ps | samples 1, 2, 5, 7, 8: 2.28, 2.39, 2.32, 3.17, 1.55 ps; samples 3 and 6: a latched phase with a bubble (no figure); sample 4: 18.3 ps, 112 torn readings; nominal 2.83 ps | tt | tdc bench, session run (commit 7ee0af3) | not met, pending |
 | closed loop locks at tt (lock_typical) | locked = 1 | 0 | tt | loop bench (settling run locks at cycle 51; transistor run counts 158 of 160 output edges) | not met, pending |
 | closed loop locks at every corner (lock_corners) | locked = 1 | 0 at tt; ff and ss below | tt, ss, ff | loop bench | not met, pending |
 | reference spur, deterministic jitter, power (reference_spur, deterministic_jitter, power) | ≤ −32 dBc, ≤ 50 ps, ≤ 22 mW | no figure: the transistor run stops at its count | tt | loop bench | pending |
@@ -59,7 +59,7 @@ Loop bench runs (CI run and session runs, schematic): at tt the characterisation
 run locked at cycle 51 and took 787 s; the transistor run of 22 cycles took 437 s (session run, continued from the
 CI run's settling run, because the CI run's bench stopped on a fault since fixed: docs/design-notes.md). At ff:
 range 1, band 7, fine 54, K_DCO 1.219 MHz, LSB 35.4 ps, G = 0.689; the settling run locked at cycle 77 in 952 s.
-FF_TR At ss the CI run stopped in the DCO characterisation (fixed since; not run again to the end in this session).
+Its transistor run did not finish within the session. At ss the CI run stopped in the DCO characterisation (fixed since; not run again to the end in this session).
 The whole loop on transistors (`make loop-full`) was not run to the end: a 240 ns piece of it took 7.5 minutes.
 
 Lock transient at tt (schematic, made by `benches/plot_loop.py` from the session runs above): the settling run, whose

@@ -388,9 +388,10 @@ otherwise.
   capacitor to vdda or its own quiet ground and start the dividers with the filter settled.
 
 ## Open: the TDC tears and bubbles under mismatch
-- Symptom: the tdc bench's fixed-seed mismatch samples at tt (session run after the CI run): samples 1 and 2 give a
-  16-cycle mean error of 2.3 and 2.4 ps with no torn reading, but sample 3 latched ph = 1011110 (a bubble: no state
-  of the ring) in the sweep, and sample 4 tore 112 readings by a turn or more (18.3 ps); the nominal run gives 2.8 ps.
+- Symptom: the tdc bench's fixed-seed mismatch samples at tt (session run after the CI run): samples 1, 2, 5, 7 and 8
+  give a 16-cycle mean error of 1.6 to 3.2 ps with no torn reading, but samples 3 and 6 latched ph = 1011110 (a
+  bubble at node 3: no state of the ring) in the sweep, and sample 4 tore 112 readings by a turn or more (18.3 ps);
+  the nominal run gives 2.8 ps.
 - Cause: not analysed yet. Candidates: a phase latch whose input is mid-swing when st closes (the held node of a
   stage cut from both rails sits near its threshold under mismatch), and a count bit whose TSPC stage toggles twice
   from the Schmitt-regenerated tap (the failure the first TDC showed at ff).
