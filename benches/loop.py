@@ -676,12 +676,15 @@ def transistor_figures(plot, vdd, n_cycles, n_meas):
     res["tr_e_first"] = float(ev[0])
     res["tr_e_last_mean_abs"] = last
     shrinks = last < first or last <= 4
+    k1 = int(np.argmax(valid))                  # the first valid reading; the code before it is the preset
+    preset = float(fine[k1 - 1]) if k1 > 0 else float(fv[0])
     moves = True
     if abs(ev[0]) > 4:                          # the code moves with e: up for a late divider, down for an early one
-        moves = np.sign(float(np.mean(fv[1:4])) - float(fine[valid.argmax() - 1] if valid.argmax() else fv[0])) \
-            == np.sign(ev[0])
+        moves = np.sign(float(np.mean(fv[1:4])) - preset) == np.sign(ev[0])
     res["tr_correction_ok"] = int(bool(shrinks and moves))
     res["tr_count_ok"] = int(bool(lc.passed))
+    if not lc.passed:                           # not locked: a measured result (locked = 0), with no TIE, spur, power
+        return res
     w0 = ref[k0] - 0.5e-9
     w1 = w0 + n_meas * T_REF
     win = out[(out >= w0) & (out < w1)]

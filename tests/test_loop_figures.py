@@ -162,3 +162,12 @@ def test_run_that_ends_with_its_window(tmp_path):
     ev = {"lock_s": 1.0e-6, "switch_s": t_end - 1e-9, "end_s": t_end}
     res, ref = loop.to_lock_figures(p, VDD, ev, "v(div)")
     assert res["locked"] == 1 and res["step_cycle"] == len(ref) - 1 and res["div_count"] == 64
+
+
+def test_wrong_count_gives_figures_not_an_error(tmp_path):
+    """A transistor run whose output misses edges is a loop that is not locked: counted, with no TIE or spur."""
+    n = loop.TR_CYCLES
+    p = write_loop(tmp_path / "k.raw", n, drop_div=n - 3)
+    res = loop.transistor_figures(p, VDD, n, loop.TR_MEAS)
+    assert res["tr_count_ok"] == 0 and res["tr_div_count"] == loop.TR_MEAS - 1
+    assert "tie_pp_ps" not in res and "spur_dbc" not in res

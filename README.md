@@ -42,7 +42,7 @@ layout. "CI run" is `.ci/run` on a clean clone of commit 07750e2 on 2026-12-20 (
 | TDC mean error, 8 mismatch samples (tdc_mean16_error_mismatch) | ≤ 12 ps | samples 1, 2, 5, 7, 8: 2.28, 2.39, 2.32, 3.17, 1.55 ps; samples 3 and 6: a latched phase with a bubble (no figure); sample 4: 18.3 ps, 112 torn readings; nominal 2.83 ps | tt | tdc bench, session run (commit 7ee0af3) | not met, pending |
 | closed loop locks at tt (lock_typical) | locked = 1 | 0 | tt | loop bench (settling run locks at cycle 51; transistor run counts 158 of 160 output edges) | not met, pending |
 | closed loop locks at every corner (lock_corners) | locked = 1 | 0 at tt; ff and ss below | tt, ss, ff | loop bench | not met, pending |
-| reference spur, deterministic jitter, power (reference_spur, deterministic_jitter, power) | ≤ −32 dBc, ≤ 50 ps, ≤ 22 mW | no figure: the transistor run stops at its count | tt | loop bench | pending |
+| reference spur, deterministic jitter, power (reference_spur, deterministic_jitter, power) | ≤ −32 dBc, ≤ 50 ps, ≤ 22 mW | no figure: the transistor run gives none when its count is wrong | tt | loop bench | pending |
 | bandwidth, peaking, cold lock, integrated jitter, model agreement | spec | not built (model) | | | pending |
 | logic bench, reset unknowns, bring-up, flow rows | spec | not built | | | pending |
 | coarse ranges overlap (own_dco_range_gap) | ≥ 0 % | 47.3 % | ff, 27 °C | dco bench, CI run | met |
