@@ -7,21 +7,30 @@ cycles and a step, takes far over 30 minutes a corner here (docs/design-notes.md
 serve in its place, each figure naming its run:
 
 1. Characterisation on transistors, each a plain ngspice run in the run folder: dco_char (yl_dco on yl_bias, loaded
-   as in the loop: the range, band and fine code for 1.0 GHz and K_DCO there), tdc_char (yl_tdc at two constant
+   as in the loop, short runs on plain supplies: the range and band for 1.0 GHz), dco_char_loop (two runs in loop
+   conditions, R12: the package and the product's decoupling, the divider running, the code in force from the
+   operating point, read from 60 ns on: the fine code for 1.0 GHz and K_DCO there), tdc_char (yl_tdc at two constant
    intervals: its LSB), div_char (yl_div's delay and first edge after a restart).
 2. Settling run (settle_*): the oscillator and dividers behavioural (behav/yl_dcodiv_behav.spice, fitted to step 1
    at this corner); reference buffer, PFD, gated ring, counter and the logic's edge cells on transistors; the logic
-   in MANUAL from the measured codes with a fine-code error, Kp = alpha / G, Ki = rho / G (G = T_ref (df/f per
-   fine LSB) / LSB); the dividers restart from a reference edge. It runs to lock and 40 cycles more;
-   settle_locked when the detector rose and held and the divider counted one edge a cycle over the last 64 cycles.
-3. Transistor run (tr_*): every analog block on transistors (yl_analog), started in lock from the settled codes
-   (the fine code's mean over the 40 cycles after lock); the logic restarts the TDC and dividers, and the run
-   goes on 22 reference cycles: tr_count_ok when divider and output count 8 and 160 edges over the last 8 cycles,
-   tr_correction_ok when the phase error shrinks and the fine code first moves with its sign. tie_pp_ps, spur_dbc,
-   spur_max_dbc and power_mw come from these last 8 cycles, which may still hold the end of the correction.
+   in MANUAL from the measured codes with a fine-code error of FINE_ERROR LSB, Kp = alpha / G, Ki = rho / G
+   (G = T_ref (df/f per fine LSB) / LSB); the dividers restart from a reference edge. It runs to lock and
+   SETTLE_HOLD cycles more; settle_locked when the detector rose and held and the divider counted one edge a cycle
+   over the last 64 cycles.
+3. Transistor run (tr_*): every analog block on transistors (yl_analog), started in lock: the settled codes (the
+   fine code's mean over the SETTLE_HOLD cycles after lock, as the integrator with its fraction) are the logic's
+   MANUAL presets and in force from the operating point on (R9), so no code changes when the logic starts; the
+   logic releases the dividers on the first reference edges and the TDC half a cycle later, from its reset state
+   (ring and counter consistent), and nothing restarts after that. The phase error that the release leaves (the
+   first divider edge within about one DCO period of its locked place) is printed (tr_start_error_ns). The run goes
+   on TR_CYCLES reference cycles: tr_count_ok when divider and output count 40 and 800 edges over the last
+   TR_MEAS = 40 cycles, tr_correction_ok when the phase error shrinks and the fine code first moves with its sign,
+   tr_in_lock when every reading over those cycles is within the lock detector's |e| <= 4. tie_pp_ps, spur_dbc,
+   spur_max_dbc and power_mw come from those 40 cycles in lock (R16).
 
-locked = settle_locked and tr_count_ok and tr_correction_ok. With --full (make loop-full, not in CI) the whole
-loop on transistors runs to lock, 80 cycles and a step, and its figures come from the 40 cycles before the step.
+locked = settle_locked and tr_count_ok and tr_correction_ok and tr_in_lock. With --full (make loop-full, not in
+CI) the whole loop on transistors runs to lock, 80 cycles and a step, and its figures come from the 40 cycles
+before the step.
 A step that fails (an ngspice error, a measure that finds nothing, a missing file) ends the script with a non-zero
 exit and prints no figure but the run times; a loop that does not lock prints locked = 0.
 """
@@ -56,10 +65,15 @@ AFTER_CYCLES = 20     # cycles after the step
 STEP_PS = 300
 T_REF_START = 1e-9    # the first reference edge
 SETTLE_STEP = "40p"   # the settling run's largest step: no 1 GHz node is left; 1 TDC LSB
-SETTLE_HOLD = 40      # the settling run goes on 40 cycles after lock, over which the settled codes are averaged
+SETTLE_HOLD = 24      # the settling run goes on 24 cycles after lock, over which the settled codes are averaged
 N_SETTLE = 165        # the settling run's length when it does not lock: lock must come by cycle 123
-TR_CYCLES = 22        # the transistor run: 7 cycles of restart, 7 to correct most of the restart's error, then
-TR_MEAS = 8           # the last 8 cycles, over which counts, TIE, spur and power are read
+TR_CYCLES = 62        # the transistor run: 7 cycles of restart, 15 to correct the restart's phase error, then
+TR_MEAS = 40          # the last 40 cycles, in lock, over which counts, TIE, spur and power are read (R16)
+LOCK_E = 4            # TDC LSB: the lock detector's |e| bound (rtl/yl_lockdet.sv); in lock over the window
+CHAR_SPAN = 12        # fine LSB either side of the estimated 1.0 GHz code, where K_DCO is measured
+CHAR_SETTLE_S = 60e-9  # loop-condition runs read the frequency from this time on (the DAC settles in about 60 ns;
+                       # the first half of the window differs from the second by 0.011% at tt: char_drift_pct)
+CHAR_CYCLES = 100     # ... over this many cycles
 
 
 class BenchError(RuntimeError):
@@ -130,30 +144,65 @@ def bits(value, width):
 
 
 # ------------------------------------------------------------------------------------------------ characterisation
-DCO_CHAR = """dco_char: yl_dco on yl_bias at listed codes, loaded by the divider and output buffer
+DCO_CHAR = """dco_char: yl_dco on yl_bias at listed codes, for the range and band choice: on plain supplies, the divider held
 {header}
 .include {root}/blocks/yl_dco.spice
 .include {root}/blocks/yl_div.spice
-Vdda vdda_s 0 {{vdd}}
-Lpa vdda_s vdda_p 1n
-Rpa vdda_p vdda 1
+Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vdd}}
-Xbias vdda 0 pd vbn yl_bias
+Vss vss 0 0
+Xbias vdda vss pd vbn yl_bias
 Vpd pdin 0 0
-Xpd pdin 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
-Cw_vbn vbn 0 3f
+Xpd pdin vss vss vddd vddd pd sky130_fd_sc_hd__buf_2
+Cw_vbn vbn vss 3f
 {code_sources}
-Xdco vdda 0 vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 en dco yl_dco
-Cw_dco dco 0 5f
-Xobuf vddd 0 dco clk_out yl_obuf
-Cout clk_out 0 50f
-Xdiv vddd 0 dco m0 m1 m2 m3 drst div yl_div
+Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 en dco yl_dco
+Cw_dco dco vss 5f
+Xobuf vddd vss dco clk_out yl_obuf
+Cout clk_out vss 50f
+Xdiv vddd vss dco m0 m1 m2 m3 drst div yl_div
 Vm0 m0 0 0
 Vm1 m1 0 {{vdd}}
 Vm2 m2 0 0
 Vm3 m3 0 {{vdd}}
 Vdrst drst 0 {{vdd}}
-Cw_div div 0 5f
+Cw_div div vss 5f
+.options method=trap
+.control
+set num_threads=1
+{runs}
+.endc
+.end
+"""
+
+DCO_CHAR_LOOP = """dco_char_loop: yl_dco on yl_bias at one code in loop conditions: the package and the product's decoupling on
+* every supply pin, the code in force from the operating point, the divider running at M = 10 into the PFD's input
+* and the output buffer loaded by 50 fF
+{header}
+.include {root}/blocks/yl_dco.spice
+.include {root}/blocks/yl_div.spice
+{supplies}
+{decaps}
+Xbias vdda vss pd vbn yl_bias
+Vpd pdin 0 0
+Xpd pdin vss vss vddd vddd pd sky130_fd_sc_hd__buf_2
+Cw_vbn vbn vss 3f
+{code_sources}
+Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 en dco yl_dco
+Cw_dco dco vss 5f
+Xobuf vddd vss dco clk_out yl_obuf
+Cout clk_out vss 50f
+Xdiv vddd vss dco m0 m1 m2 m3 drst div yl_div
+Vm0 m0 0 0
+Vm1 m1 0 {{vdd}}
+Vm2 m2 0 0
+Vm3 m3 0 {{vdd}}
+* the divider is held through the operating point (a running TSPC divider has no DC state: the operating point
+* fails at ff, -40 C) and released at 5 ns
+Vdrst drsts 0 pwl(0 {{vdd}} 5n {{vdd}} 5.1n 0)
+Xdrst drsts vss vss vddd vddd drst sky130_fd_sc_hd__buf_2
+Cw_div div vss 5f
+Xldiv div vss vss vddd vddd divl sky130_fd_sc_hd__inv_1
 .options method=trap
 .control
 set num_threads=1
@@ -169,29 +218,55 @@ def code_vector(rng, band, fine):
     return dict(zip(CODE_NAMES, bits(rng, 2) + bits(fine, 7) + bits(band, 4) + [1]))
 
 
-def dco_char(env, rundir, codes, name):
-    """Frequency (Hz) of the ring's output at each (range, band, fine) in codes: 50 ns runs at 20 ps steps (50
-    points a cycle at 1 GHz), the mean period over 6 cycles after 2 have passed (down to about 200 MHz: the slowest
-    range and band at ss, 125 C run near 250 MHz)."""
+def code_sources(vdd):
+    """Each code bit from a source through a kit buf_2 on vddd, as the logic's cells drive them."""
     src = []
     for n in CODE_NAMES:
         src.append(f"V{n} {n}_d 0 0")
-        src.append(f"X{n} {n}_d 0 0 vddd vddd {n} sky130_fd_sc_hd__buf_2")
+        src.append(f"X{n} {n}_d vss vss vddd vddd {n} sky130_fd_sc_hd__buf_2")
+    return "\n".join(src)
+
+
+def product_decaps():
+    """The decoupling instances of blocks/yl_analog.spice, copied as they stand: one network in the product and in
+    the characterisation (a missing instance fails)."""
+    lines = [ln.split(";")[0].strip() for ln in (ROOT / "blocks" / "yl_analog.spice").read_text().splitlines()
+             if ln.startswith(("Xdeca ", "Xdecd "))]
+    if len(lines) != 2:
+        raise BenchError(f"blocks/yl_analog.spice: {len(lines)} decoupling instances (Xdeca, Xdecd), not 2")
+    return "\n".join(lines)
+
+
+def dco_deck(env, runs, loop_conditions=False):
+    vdd = float(env["SIGNOFF_VDD"])
+    if loop_conditions:
+        return DCO_CHAR_LOOP.format(header=header(env), root=ROOT, supplies=SUPPLIES.format(vdd=vdd),
+                                    decaps=product_decaps(), code_sources=code_sources(vdd), runs=runs)
+    return DCO_CHAR.format(header=header(env), root=ROOT, code_sources=code_sources(vdd), runs=runs)
+
+
+def dco_char(env, rundir, codes, name):
+    """Frequency (Hz) of the ring's output at each (range, band, fine) in codes, for the range and band choice: 34 ns
+    runs at 20 ps steps (50 points a cycle at 1 GHz), the mean period over 4 cycles after the first (down to about
+    200 MHz: the slowest range and band at ss, 125 C run near 250 MHz). Read this early, the DAC and the supplies
+    have not settled (0.5% at tt, up to about 1.5%: the review's R12): the loop's code comes from dco_char_loop."""
     runs = []
-    vth = float(env["SIGNOFF_VDD"]) / 2
+    vdd = float(env["SIGNOFF_VDD"])
+    vth = vdd / 2
     for i, (rng, band, fine) in enumerate(codes):
         for n, v in code_vector(rng, band, fine).items():
-            runs.append(f"alter V{n} dc = {float(env['SIGNOFF_VDD']) * v}")
-        runs.append("tran 20p 50n")
-        runs.append(f"meas tran ta when v(dco)={vth:.4f} rise=3")
-        runs.append(f"meas tran tb when v(dco)={vth:.4f} rise=9")
-        runs.append("let fhz = 6/(tb-ta)")
+            runs.append(f"alter V{n} dc = {vdd * v}")
+        runs.append("tran 20p 34n")
+        runs.append(f"meas tran ta{i} when v(dco)={vth:.4f} rise=2")
+        runs.append(f"meas tran tb{i} when v(dco)={vth:.4f} rise=6")
+        runs.append(f"let fhz = 4/(tb{i}-ta{i})")
         runs.append(f"echo \"fdco i={i} r={rng} b={band} f={fine} hz=$&fhz\"")
-        runs.append("let ta = 0")
-        runs.append("let tb = 0")
         runs.append("destroy all")
-    deck = DCO_CHAR.format(header=header(env), root=ROOT, code_sources="\n".join(src), runs="\n".join(runs))
-    rows = parse_values(run_ngspice(deck, rundir, name, 1200), "fdco")
+    rows = parse_values(run_ngspice(dco_deck(env, "\n".join(runs)), rundir, name, 1200), "fdco")
+    return freq_rows(rows, codes, name)
+
+
+def freq_rows(rows, codes, name):
     if len(rows) != len(codes):
         raise BenchError(f"{name}: {len(rows)} of {len(codes)} frequencies measured")
     out = {}
@@ -202,8 +277,61 @@ def dco_char(env, rundir, codes, name):
     return out
 
 
+def dco_char_loop(env, rundir, code, name, state=False):
+    """Frequency (Hz) at one (range, band, fine) in loop conditions (R12): the code in force from the operating point,
+    the divider running, the package and decoupling; the mean over CHAR_CYCLES cycles that start CHAR_SETTLE_S after
+    the start, when the DAC, the bias filter and the supplies have settled; also the drift between the first and the
+    second half of those cycles, in % (trap, 20 ps steps, crossings interpolated)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    vth = vdd / 2
+    rng, band, fine = code
+    half = CHAR_CYCLES // 2
+    runs = [f"alter V{n} dc = {vdd * v}" for n, v in code_vector(rng, band, fine).items()]
+    t_end = CHAR_SETTLE_S + 1.15 * CHAR_CYCLES / F_TARGET
+    runs += [f"tran 20p {t_end:.4e}",
+             f"meas tran tca when v(dco)={vth:.4f} rise=2 td={CHAR_SETTLE_S:.4e}",
+             f"meas tran tcm when v(dco)={vth:.4f} rise={half + 2} td={CHAR_SETTLE_S:.4e}",
+             f"meas tran tcb when v(dco)={vth:.4f} rise={2 * half + 2} td={CHAR_SETTLE_S:.4e}",
+             f"let fhz = {2 * half}/(tcb-tca)",
+             "let drift = 100*((tcm-tca)/(tcb-tcm)-1)",
+             f"echo \"fdco i=0 r={rng} b={band} f={fine} hz=$&fhz drift=$&drift\""]
+    if state:
+        runs += ["set filetype=binary", f"write {name}.raw"]
+    rows = parse_values(run_ngspice(dco_deck(env, "\n".join(runs), True), rundir, name, 1800), "fdco")
+    if not state:
+        return freq_rows(rows, [code], name)[code], rows[0]["drift"]
+    return freq_rows(rows, [code], name)[code], rows[0]["drift"], run_state(rundir / f"{name}.raw")
+
+
+STATE_PREFIXES = ("xbias.", "xdco.", "xdeca.", "xdecd.")    # blocks whose state the transistor run starts from
+STATE_TOP = ("vdda", "vddd", "vss", "vdda_p", "vddd_p", "vss_p")  # top-level nodes in both decks
+STATE_NETS = ("vbn",)                 # top-level in the characterisation deck, inside yl_analog in the loop deck
+
+
+def run_state(raw_path):
+    """The node voltages at the end of a loop-condition run, for the blocks that the transistor run starts from:
+    bias, DAC and ring (their filter's 0.5 us would otherwise take the run), decoupling and supplies."""
+    from measure import raw
+    plot = raw.read_raw(raw_path)
+    state = {}
+    for name in plot.names[1:]:
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        node = node.lower()
+        if "#" in node:
+            continue
+        if node.startswith(STATE_PREFIXES) or node in STATE_TOP or node in STATE_NETS:
+            state[node] = float(plot.vector(name)[-1])
+    missing = [n for n in ("xdco.xdac.vbf", "xdco.vsn", "vbn", "vdda") if n not in state]
+    if missing:
+        raise BenchError(f"{raw_path}: no final voltage of {', '.join(missing)}")
+    return state
+
+
 def find_code(env, rundir):
-    """Range, band and fine for 1.0 GHz, and K_DCO there; the logic's band search does this in a later issue."""
+    """Range, band and fine for 1.0 GHz, and K_DCO there; the logic's band search does this in a later issue. Range
+    and band from short runs (dco_char); the fine code and K_DCO from two runs in loop conditions (dco_char_loop)
+    CHAR_SPAN fine LSB either side of the estimate, run side by side (two ngspice processes, one thread each)."""
+    from concurrent.futures import ThreadPoolExecutor
     f1 = dco_char(env, rundir, [(r, b, 64) for r in range(4) for b in (0, 15)], "dco_char_ranges")
     # the range whose bands at mid fine bracket 1.0 GHz most centrally (geometric)
     best = None
@@ -220,17 +348,30 @@ def find_code(env, rundir):
     inv0, inv15 = 1 / f1[(rng, 0, 64)], 1 / f1[(rng, 15, 64)]
     b_est = round(15 * (1 / F_TARGET - inv0) / (inv15 - inv0))
     near = sorted({min(15, max(0, b_est + d)) for d in (-1, 0, 1)})
-    f2 = dco_char(env, rundir, [(rng, b, 64) for b in near], "dco_char_bands")
+    f2 = dco_char(env, rundir, [(rng, b, 64) for b in near] + [(rng, b, 64 + CHAR_SPAN) for b in near],
+                  "dco_char_bands")
     f2.update({k: v for k, v in f1.items() if k[0] == rng})
     band = min(near, key=lambda b: abs(f2[(rng, b, 64)] - F_TARGET))
-    f3 = dco_char(env, rundir, [(rng, band, 48), (rng, band, 80)], "dco_char_fine")
-    k_hz = (f3[(rng, band, 80)] - f3[(rng, band, 48)]) / 32
+    k_est = (f2[(rng, band, 64 + CHAR_SPAN)] - f2[(rng, band, 64)]) / CHAR_SPAN
+    if k_est <= 0:
+        raise BenchError(f"fine code does not raise the frequency: K = {k_est:.4g} Hz/LSB (short runs)")
+    f_est = round(64 + (F_TARGET - f2[(rng, band, 64)]) / k_est)
+    lo, hi = f_est - CHAR_SPAN, f_est + CHAR_SPAN
+    if lo < 0 or hi > 127:
+        raise BenchError(f"1.0 GHz needs fine near {f_est} in range {rng} band {band}: too near the end")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(dco_char_loop, env, rundir, (rng, band, lo), f"dco_char_loop_{lo}", True),
+                pool.submit(dco_char_loop, env, rundir, (rng, band, hi), f"dco_char_loop_{hi}")]
+        (f_lo, d_lo, state), (f_hi, d_hi) = (j.result() for j in jobs)
+    k_hz = (f_hi - f_lo) / (hi - lo)
     if k_hz <= 0:
-        raise BenchError(f"fine code does not raise the frequency: K = {k_hz:.4g} Hz/LSB")
-    fine = round(64 + (F_TARGET - f2[(rng, band, 64)]) / k_hz)
+        raise BenchError(f"fine code does not raise the frequency: K = {k_hz:.4g} Hz/LSB (loop conditions)")
+    fine = round(lo + (F_TARGET - f_lo) / k_hz)
     if not 8 <= fine <= 119:
         raise BenchError(f"1.0 GHz needs fine {fine} in range {rng} band {band}: too near the end")
-    return {"range": rng, "band": band, "fine": fine, "kdco_hz": k_hz, "f_mid_hz": f2[(rng, band, 64)],
+    return {"range": rng, "band": band, "fine": fine, "kdco_hz": k_hz, "f_lo_hz": f_lo, "fine_lo": lo,
+            "short_error_pct": 100 * (f2[(rng, band, 64)] + k_hz * (lo - 64) - f_lo) / f_lo,
+            "drift_pct": max(abs(d_lo), abs(d_hi)), "state": state,
             "band_span_hz": (f1[(rng, 0, 64)], f1[(rng, 15, 64)]), "ranges_hz": [f1[(r, 0, 64)] for r in range(4)]}
 
 
@@ -442,7 +583,7 @@ write loop.raw
 # trap, at most {tstep} a step; KLU; the SPICE default trtol = 7 in place of the 1 that XSPICE sets by default (the
 # step is bounded anyway, and edges are read from interpolated crossings)
 TRAN = """.options method=trap klu
-.tran {tstep} {tstop} 0 {tstep}
+.tran {tstep} {tstop} 0 {tstep}{uic}
 .save {saves}"""
 
 FULL_DECK = """yerlock loop: the whole PLL on transistors at N = {n_div} ({corner}), logic in d_cosim
@@ -521,8 +662,24 @@ def stepped_ref(vdd):
                               rb=ref_pwl(vdd, N_CYCLES, STEP_PS * 1e-12))
 
 
-def full_deck(env, vvp, preset, n_cycles=None):
-    """The whole loop on transistors: to lock and on (n_cycles None), or a fixed number of reference cycles."""
+def start_state(state, preset, vdd):
+    """.ic lines of the transistor run's stated start: the bias, DAC, ring and decoupling nodes and the supplies as a
+    loop-condition run at this corner left them (dco_char_loop), and the code nets at the preset code's levels.
+    Every other node starts at 0 V and settles under the logic's reset (dividers, PFD, gated ring and counter held)
+    long before the dividers are released."""
+    lines = []
+    for node, v in sorted(state.items()):
+        lines.append(f".ic v({node if node in STATE_TOP else 'xip.' + node})={v:.6g}")
+    code = code_vector(preset["range"], preset["band"], preset["fine"])
+    for n in CODE_NAMES[:-1]:
+        lines.append(f".ic v({n})={vdd * code[n]:.4g}")
+    return "\n".join(lines)
+
+
+def full_deck(env, vvp, preset, n_cycles=None, state=None):
+    """The whole loop on transistors: to lock and on (n_cycles None), or a fixed number of reference cycles. With a
+    state (run_state), the run starts from it (uic) instead of from an operating point: the operating point of the
+    whole deck does not converge at ff, -40 C (gmin and source stepping fail; docs/design-notes.md)."""
     vdd = float(env["SIGNOFF_VDD"])
     includes = "\n".join(f".include {ROOT}/blocks/{lv}.spice" for lv in ("yl_dco", "yl_tdc", "yl_div", "yl_analog"))
     if n_cycles is None:
@@ -531,10 +688,12 @@ def full_deck(env, vvp, preset, n_cycles=None):
     else:
         ref, control = REF_PLAIN.format(ra=ref_pwl(vdd, n_cycles + 1)), CONTROL_FIXED
         tstop = T_REF_START + n_cycles * T_REF + 15e-9
+    tran = TRAN.format(tstep="20p", tstop=f"{tstop:.6e}", uic=" uic" if state else "", saves=saves_for(True))
+    if state:
+        tran = start_state(state, preset, vdd) + "\n" + tran
     return FULL_DECK.format(
         n_div=N_DIV, corner=env["SIGNOFF_CORNER"], header=header(env), includes=includes,
-        supplies=SUPPLIES.format(vdd=vdd), ref=ref, edge=logic_edge(vdd, vvp, preset),
-        tran=TRAN.format(tstep="20p", tstop=f"{tstop:.6e}", saves=saves_for(True)), control=control)
+        supplies=SUPPLIES.format(vdd=vdd), ref=ref, edge=logic_edge(vdd, vvp, preset), tran=tran, control=control)
 
 
 def settle_deck(env, vvp, preset, dcodiv):
@@ -542,7 +701,8 @@ def settle_deck(env, vvp, preset, dcodiv):
     return SETTLE_DECK.format(
         corner=env["SIGNOFF_CORNER"], header=header(env), root=ROOT, dcodiv=dcodiv, supplies=SUPPLIES.format(vdd=vdd),
         ref=stepped_ref(vdd), edge=logic_edge(vdd, vvp, preset),
-        tran=TRAN.format(tstep=SETTLE_STEP, tstop=f"{T_REF_START + N_SETTLE * T_REF:.6e}", saves=saves_for(False)),
+        tran=TRAN.format(tstep=SETTLE_STEP, tstop=f"{T_REF_START + N_SETTLE * T_REF:.6e}", uic="",
+                         saves=saves_for(False)),
         control=to_lock_control(vdd, SETTLE_HOLD, 0, False, N_SETTLE))
 
 
@@ -551,7 +711,7 @@ def dcodiv_file(rundir, code, t_div, vdd):
     ratios, the band span of the chosen range, and f and K_DCO at the chosen band; the divider's measured delay."""
     r, b = code["range"], code["band"]
     k = code["kdco_hz"]
-    a = code["f_mid_hz"] - 64 * k            # f = a (1 + kf fine) in the chosen band
+    a = code["f_lo_hz"] - code["fine_lo"] * k  # f = a (1 + kf fine) in the chosen band, through the loop-condition runs
     f_b0, f_b15 = code["band_span_hz"]
     kb = (f_b0 / f_b15 - 1) / 15
     rm = [code["ranges_hz"][i] / code["ranges_hz"][0] for i in range(4)]
@@ -683,6 +843,13 @@ def transistor_figures(plot, vdd, n_cycles, n_meas):
         moves = np.sign(float(np.mean(fv[1:4])) - preset) == np.sign(ev[0])
     res["tr_correction_ok"] = int(bool(shrinks and moves))
     res["tr_count_ok"] = int(bool(lc.passed))
+    # in lock over the window: every valid reading read in its cycles within the lock detector's |e| <= 4
+    in_win = valid & (clk_t > ref[k0])
+    if not np.any(in_win):
+        raise BenchError("transistor run: no valid reading in its last cycles")
+    res["tr_e_window_max_abs"] = int(np.max(np.abs(e[in_win])))
+    res["tr_in_lock"] = int(res["tr_e_window_max_abs"] <= LOCK_E)
+    res["tr_lock_detector"] = int(plot.vector("v(lock_o)")[-1] > vth)
     if not lc.passed:                           # not locked: a measured result (locked = 0), with no TIE, spur, power
         return res
     w0 = ref[k0] - 0.5e-9
@@ -737,7 +904,8 @@ def main():
         rundir = pathlib.Path(env["SIGNOFF_DIR"])
         vdd = float(env["SIGNOFF_VDD"])
         code, lsb, g, kp, ki, t_div = characterise(env, rundir, not args.full)
-        out.update({"kdco_mhz": code["kdco_hz"] / 1e6, "tdc_lsb_ps": lsb * 1e12, "loop_gain": g})
+        out.update({"kdco_mhz": code["kdco_hz"] / 1e6, "tdc_lsb_ps": lsb * 1e12, "loop_gain": g,
+                    "char_short_error_pct": code["short_error_pct"], "char_drift_pct": code["drift_pct"]})
         vvp = compile_logic(rundir)
         if args.full:
             t1 = time.time()
@@ -768,12 +936,13 @@ def main():
             out["settle_fine_mean"] = mean
             # run 2: the whole loop on transistors from the settled codes
             t2 = time.time()
-            run_ngspice(full_deck(env, vvp, preset_args(code, fine, frac, kp, ki), TR_CYCLES), rundir, "loop",
-                        3600)
+            run_ngspice(full_deck(env, vvp, preset_args(code, fine, frac, kp, ki), TR_CYCLES, code["state"]),
+                        rundir, "loop", 3600)
             tres = transistor_figures(raw.read_raw(rundir / "loop.raw"), vdd, TR_CYCLES, TR_MEAS)
             out["tr_minutes"] = (time.time() - t2) / 60
             out.update(tres)
-            out["locked"] = int(bool(sres["locked"] and tres["tr_count_ok"] and tres["tr_correction_ok"]))
+            out["locked"] = int(bool(sres["locked"] and tres["tr_count_ok"] and tres["tr_correction_ok"]
+                                     and tres["tr_in_lock"]))
     except BenchError as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         print_figures({k: v for k, v in out.items() if k == "locked" or k.endswith("_minutes")})

@@ -22,7 +22,11 @@
 //               comes out at k0+7, or at k0+8 with TDC_PIPE = 1)
 //
 // pd_o and ring_en_o follow en_i (the enable register): the bias and the ring run while the IP is enabled, so that a
-// MANUAL start finds them settled. Every other output changes on clk rising except div_rst_o (clk falling).
+// MANUAL start finds them settled. With manual_i = 1 the codes (range, band, fine, M) follow the preset ports while
+// IDLE, so that the preset codes are in force from reset on: the DAC and ring settle before the start, and the start
+// loads the same values, so no code changes when the loop starts (the review's R9: a code change at the start kicked
+// the DAC's filtered bias). With manual_i = 0 IDLE holds the reset values. Every other output changes on clk rising
+// except div_rst_o (clk falling).
 // en_i = 0 returns to IDLE at once.
 // Later states (next issue; the state enum leaves room for them): PD -> BIAS -> RANGE -> BAND -> FLL -> GAIN ->
 // TRACK -> LOCKED, LOST, FAIL, and the APB register block that drives the preset ports. Rules they must keep, from
@@ -48,6 +52,7 @@ module yl_ctrl #(
   input  logic                 en_i,         // 1: enabled; 0: powered down, back to IDLE
   input  logic                 start_i,      // 1 in IDLE with en_i: load the presets and start
   input  logic                 lol_clr_i,    // 1: clear the sticky loss-of-lock flag
+  input  logic                 manual_i,     // 1: MANUAL; while IDLE the codes follow the preset ports
   // TDC reading (analog edge, latched by st)
   input  logic [6:0]           ph_i,         // gated ring's phase latches (yl_gro)
   input  logic [5:0]           c_i,          // turn count (yl_gcnt)
@@ -185,6 +190,7 @@ module yl_ctrl #(
   logic signed [EW-1:0] e;
   logic                 e_valid;
   logic [FW+7:0]        u;
+  logic [FW-1:0]        fine_sdm;  // the sigma-delta's fine code
 
   assign tracking = (state_q == StTrack) && en_i;
 
@@ -281,7 +287,7 @@ module yl_ctrl #(
     .load_i(go),
     .acc_i (sdm_acc_i),
     .u_i   (u),
-    .fine_o(f_o),
+    .fine_o(fine_sdm),
     .acc_o (unused_acc)
   );
 
@@ -313,9 +319,15 @@ module yl_ctrl #(
     end
   end
 
-  assign r_o       = r_q;
-  assign b_o       = b_q;
-  assign m_o       = m_q;
+  // while IDLE in MANUAL the preset codes drive the analog part directly (in force from reset); from the start on, the
+  // registers loaded from the same ports
+  logic idle_manual;
+  assign idle_manual = (state_q == StIdle) && manual_i;
+
+  assign r_o       = idle_manual ? range_i : r_q;
+  assign b_o       = idle_manual ? band_i : b_q;
+  assign f_o       = idle_manual ? integ_i[FW+15:16] : fine_sdm;
+  assign m_o       = idle_manual ? m_i : m_q;
   assign pd_o      = ~en_i;
   assign ring_en_o = en_i;
   assign tdc_rst_o = tdc_rst_q;

@@ -124,6 +124,7 @@ module yl_cosim #(
     .en_i     (1'b1),
     .start_i  (start),
     .lol_clr_i(1'b0),
+    .manual_i (1'b1),     // MANUAL: the presets are the codes from reset on (in force at the operating point)
     .ph_i     (in_i[14:8]),
     .c_i      (in_i[7:2]),
     .h_i      (in_i[1]),

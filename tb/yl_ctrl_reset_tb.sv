@@ -42,6 +42,7 @@ module yl_ctrl_reset_tb;
     .en_i     (en),
     .start_i  (start),
     .lol_clr_i(lol_clr),
+    .manual_i (1'b0),
     .ph_i     (ph),
     .c_i      (c),
     .h_i      (h),

@@ -8,6 +8,8 @@
 //    the reference edge; the PFD pulse |x| advances the gated ring, read through the latches, the counter and h
 //    as docs/blocks.md gives them. It must lock, settle at x = PHOFF with the mean code at f0, and raise lol
 //    after a phase step only once locked.
+// 3. MANUAL from reset (manual = 1): while IDLE the codes are the preset ports' values, and the start changes none of
+//    range, band and M, and fine by at most the sigma-delta's one LSB, up to the first reading that acts.
 // Last line: "N passed, N failed".
 `timescale 1ns / 1ps
 
@@ -20,6 +22,7 @@ module yl_ctrl_tb #(
   logic              en;
   logic              start;
   logic              lol_clr;
+  logic              manual;
   logic [6:0]        ph;
   logic [5:0]        c;
   logic              h;
@@ -51,6 +54,7 @@ module yl_ctrl_tb #(
     .en_i     (en),
     .start_i  (start),
     .lol_clr_i(lol_clr),
+    .manual_i (manual),
     .ph_i     (ph),
     .c_i      (c),
     .h_i      (h),
@@ -156,11 +160,11 @@ module yl_ctrl_tb #(
   end
 
   // ---- the test ------------------------------------------------------------------------------------------
-  int k0, t_tdc, t_div, t_valid, t_lock, k_lol;
+  int k0, t_tdc, t_div, t_valid, t_lock, k_lol, code_moves;
   real fsum, xs;
 
   initial begin
-    rst_n = 0; en = 1; start = 0; lol_clr = 0;
+    rst_n = 0; en = 1; start = 0; lol_clr = 0; manual = 0;
     ring_read(4); sign = 1;
     range_p = 2'd2; band_p = 4'd11; integ_p = 23'(64 * 65536 + 32768); acc_p = 8'd0; sdm_en = 1;
     kp = 12'd82; ki = 16'd839; phoff = 6'd4; m_p = 4'd9;  // alpha = 0.16, rho = 0.0064 at G = 0.5
@@ -233,6 +237,26 @@ module yl_ctrl_tb #(
     check(state == 4'd0 && pd && !ring_en && tdc_rst && !lock, "en = 0: idle at the next rising edge");
     @(negedge clk); #1;
     check(div_rst, "en = 0: div_rst at the next falling edge");
+
+    // ---- 3. MANUAL from reset: the preset codes in force while IDLE, unchanged by the start ------------------
+    plant_on = 0;
+    range_p = 2'd1; band_p = 4'd5; integ_p = 23'(77 * 65536 + 40000); m_p = 4'd10;
+    @(posedge clk) #1 begin en = 1; manual = 1; end
+    @(negedge clk); #1;
+    check(state == 4'd0 && r == 2'd1 && b == 4'd5 && f == 7'd77 && m == 4'd10,
+          $sformatf("MANUAL, idle: codes are the presets (r=%0d b=%0d f=%0d m=%0d)", r, b, f, m));
+    manual = 0;
+    #1 check(r == 2'd2 && b == 4'd11 && m == 4'd9, $sformatf("not MANUAL, idle: the registers' codes (r=%0d b=%0d m=%0d)", r, b, m));
+    manual = 1;
+    @(posedge clk) #1 start = 1;
+    code_moves = 0;
+    for (int k = 0; k <= 6; k++) begin  // k0 to k0+6: up to the edge before the first reading that acts
+      @(posedge clk); #1;
+      start = 0;
+      if (r != 2'd1 || b != 4'd5 || m != 4'd10 || f < 7'd77 || f > 7'd78) code_moves++;
+    end
+    check(state == 4'd2 && code_moves == 0,
+          $sformatf("MANUAL start: in TRACK with range, band, M unchanged and fine 77 or 78 (%0d misses)", code_moves));
 
     check(bad_rise == 0, $sformatf("outputs other than div_rst change only on clk rising (%0d misses)", bad_rise));
     check(bad_fall == 0, $sformatf("div_rst changes only on clk falling (%0d misses)", bad_fall));

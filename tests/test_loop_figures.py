@@ -121,25 +121,43 @@ def correction_run(tmp_path, name, fine, e):
     return loop.transistor_figures(p, VDD, n, loop.TR_MEAS)
 
 
+def settling(n, e0, tail):
+    """e from e0, halving each cycle towards 0, then `tail` for the last cycles (valid from cycle 7)."""
+    e = [0] * 7 + [int(e0 / 2 ** k) for k in range(n - 6)]
+    return e[:n + 1 - len(tail)] + list(tail)
+
+
 def test_correction_right_sign(tmp_path):
     n = loop.TR_CYCLES
-    e = [0] * 7 + [-20 + 2 * k for k in range(n - 6)]              # an early divider: e < 0, shrinking
-    fine = [64] * 7 + [60 - k // 4 for k in range(n - 6)]          # the code first moves down, with e
+    e = settling(n, -20, [])                                        # an early divider: e < 0, shrinking
+    fine = [64] * 7 + [60 - min(k, 8) // 4 for k in range(n - 6)]  # the code first moves down, with e
     res = correction_run(tmp_path, "e.raw", fine, e)
-    assert res["tr_correction_ok"] == 1 and res["tr_count_ok"] == 1
+    assert res["tr_correction_ok"] == 1 and res["tr_count_ok"] == 1 and res["tr_in_lock"] == 1
     assert res["tr_div_count"] == loop.TR_MEAS and res["tr_out_count"] == loop.TR_MEAS * loop.N_DIV
+    assert res["tr_e_window_max_abs"] == 0
+
+
+@pytest.mark.parametrize("late", [5, -5])
+def test_not_in_lock_over_the_window(tmp_path, late):
+    """One reading of |e| = 5 (either sign) in the last cycles is out of lock; 4 is in."""
+    n = loop.TR_CYCLES
+    fine = [64] * 7 + [60] * (n - 6)
+    res = correction_run(tmp_path, "l.raw", fine, settling(n, -20, [0, late, 0]))
+    assert res["tr_in_lock"] == 0 and res["tr_e_window_max_abs"] == 5
+    res = correction_run(tmp_path, "m.raw", fine, settling(n, -20, [0, 4 if late > 0 else -4, 0]))
+    assert res["tr_in_lock"] == 1 and res["tr_e_window_max_abs"] == 4
 
 
 def test_correction_wrong_sign_fails(tmp_path):
     n = loop.TR_CYCLES
-    e = [0] * 7 + [-20 + 2 * k for k in range(n - 6)]
-    fine = [64] * 7 + [68 + k // 4 for k in range(n - 6)]          # the code moves up while e says slow down
+    e = settling(n, -20, [])
+    fine = [64] * 7 + [68 + min(k, 8) // 4 for k in range(n - 6)]  # the code moves up while e says slow down
     assert correction_run(tmp_path, "f.raw", fine, e)["tr_correction_ok"] == 0
 
 
 def test_correction_growing_error_fails(tmp_path):
     n = loop.TR_CYCLES
-    e = [0] * 7 + [-6 - 2 * k for k in range(n - 6)]               # the error grows
+    e = [0] * 7 + [-6 - k for k in range(n - 6)]                   # the error grows
     fine = [64] * 7 + [60] * (n - 6)
     assert correction_run(tmp_path, "g.raw", fine, e)["tr_correction_ok"] == 0
 
@@ -171,3 +189,43 @@ def test_wrong_count_gives_figures_not_an_error(tmp_path):
     res = loop.transistor_figures(p, VDD, n, loop.TR_MEAS)
     assert res["tr_count_ok"] == 0 and res["tr_div_count"] == loop.TR_MEAS - 1
     assert "tie_pp_ps" not in res and "spur_dbc" not in res
+
+
+def state_raw(path, drop=None):
+    """A loop-condition run's raw file: bias, DAC, ring and supply nodes ramping to known final values."""
+    t = np.linspace(0, 100e-9, 11)
+    final = {"xdco.xdac.vbf": 0.6321, "xdco.vsn": 0.95, "xdco.xring.y0": 1.7, "vbn": 0.6323, "vdda": 1.79,
+             "xbias.vbi": 0.55, "xdeca.mid": 1.2, "dco": 0.9, "xdiv.x1.q": 1.8}
+    vec = {"time": t}
+    for node, v in final.items():
+        if node != drop:
+            vec[f"v({node})"] = v * t / t[-1]
+    vec["i(vdda_s)"] = -1e-3 * np.ones_like(t)
+    raw.write_raw(path, vec, binary=True)
+    return final
+
+
+def test_run_state_takes_the_last_values_of_the_stated_blocks(tmp_path):
+    final = state_raw(tmp_path / "s.raw")
+    st = loop.run_state(tmp_path / "s.raw")
+    assert st["xdco.xdac.vbf"] == pytest.approx(final["xdco.xdac.vbf"])   # the last point, not the first or a mean
+    assert st["vdda"] == pytest.approx(1.79) and st["xbias.vbi"] == pytest.approx(0.55)
+    assert "dco" not in st and "xdiv.x1.q" not in st                      # the divider and output start from reset
+    lines = loop.start_state(st, {"range": 2, "band": 5, "fine": 73}, 1.8).splitlines()
+    assert ".ic v(xip.xdco.xdac.vbf)=0.6321" in lines and ".ic v(vdda)=1.79" in lines
+    assert ".ic v(xip.vbn)=0.6323" in lines and ".ic v(vbn)=0.6323" not in lines   # vbn lies inside yl_analog
+    # the code nets at the preset: range 2 = r1, band 5 = b0 b2, fine 73 = 1001001
+    assert ".ic v(r1)=1.8" in lines and ".ic v(r0)=0" in lines and ".ic v(b2)=1.8" in lines and ".ic v(b1)=0" in lines
+    assert ".ic v(f0)=1.8" in lines and ".ic v(f1)=0" in lines and ".ic v(f6)=1.8" in lines
+
+
+def test_run_state_missing_filter_node_fails(tmp_path):
+    state_raw(tmp_path / "t.raw", drop="xdco.xdac.vbf")
+    with pytest.raises(loop.BenchError):
+        loop.run_state(tmp_path / "t.raw")
+
+
+def test_run_state_garbled_file_fails(tmp_path):
+    (tmp_path / "u.raw").write_text("Title: x\nNo. Variables: two\n")
+    with pytest.raises(raw.RawError):
+        loop.run_state(tmp_path / "u.raw")
