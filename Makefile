@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
 
-.PHONY: all loop loop-full dco-bench tdc-bench div-bench obuf-bench bias-bench idac-bench tables test \
+.PHONY: all loop loop-full dco-bench tdc-bench tdc-seeds2 div-bench obuf-bench bias-bench idac-bench supply-bench tables test \
         test-py test-rtl lint synth signoff plots clean
 
 all: test
@@ -26,6 +26,11 @@ dco-bench:
 tdc-bench:
 	$(SIM) tdc --corner $(CORNER)
 
+# the TDC's second set of 8 fixed-seed mismatch samples at tt, drawn apart from CI's (--seed 2), 3 runs at a time;
+# recorded in the README, not in CI
+tdc-seeds2:
+	$(SIM) tdc --corner tt --samples 8 --seed 2 -j 3 --out $(BUILD)/signoff/tdc-seeds2
+
 div-bench:
 	$(SIM) div --corner $(CORNER)
 
@@ -37,6 +42,10 @@ bias-bench:
 
 idac-bench:
 	$(SIM) idac --corner $(CORNER)
+
+# the impedance of the supplies with the package and the product's decoupling, 10 MHz to 2 GHz (R13)
+supply-bench:
+	$(SIM) supply --corner $(CORNER)
 
 # sizing tables: gm/ID of the devices and gate delays, swept by ngspice at tt
 tables:

@@ -2,7 +2,10 @@ yerlock dco bench: every range and band at fine 0 and 127, fine curves of two ba
 * The DCO (yl_dco = yl_idac + yl_ring) biased by yl_bias, vdda through 1 nH + 1 ohm with its yl_decap, code bits
 * through kit buf_2 cells on vddd (the logic's drivers), out loaded as yl_div2's clk and yl_obuf's in.
 * Prints: f_min_mhz f_max_mhz overlap_min_pct (with its range and band) range_gap_pct fine_span_pct (with its range
-*         and band) kdco_lsb_pct f_1g_range f_1g_band f_1g_fine f_1g_mhz kdco_1g_mhz power_mw.
+*         and band) kdco_lsb_pct f_1g_range f_1g_band f_1g_fine f_1g_mhz kdco_1g_mhz power_mw, and the fine code's
+*         linear range about the 1 GHz code: f_1g_margin_codes (codes to the nearer end), kdco_m16_pct and
+*         kdco_p16_pct (slope of the 8-code curve segment 16 codes below and above, against the segment that holds
+*         the 1 GHz code, in %).
 * Frequency of out from rising crossings of vdd/2: 3 cycles after 1 ns and 1.5 cycles of settling in the sweep,
 * 12 cycles around mid-scale and at the 1 GHz code; trap with the maximum step 1/50 of the expected period.
 * The fine curves: the band that holds 1.0 GHz with most margin, and the band with the widest fine span (codes
@@ -15,11 +18,11 @@ yerlock dco bench: every range and band at fine 0 and 127, fine curves of two ba
 Vsupa sa 0 {vdd}
 Lsupa sa sa1 1n
 Rsupa sa1 vdda 1
-Xdeca vdda 0 yl_decap c_pf=10
+Xdeca vdda 0 yl_decap c_pf=80
 Vsupd sd 0 {vdd}
 Lsupd sd sd1 1n
 Rsupd sd1 vddd 1
-Xdecd vddd 0 yl_decap c_pf=5
+Xdecd vddd 0 yl_decap c_pf=80
 
 * --- bias: yl_bias on vdda, powered up (pd low through its buf_2)
 Vpd pds 0 0
@@ -395,6 +398,45 @@ end
 if jf[j1] = 127
   let kd = (jfr[127 + ncc] - jfr[126 + ncc])/(jf[127 + ncc] - jf[126 + ncc])
 end
+* linear range around the 1 GHz code: the slopes of the curve's 8-code segments (its codes 0, 8, ..., 120, 127;
+* the codes 62, 63 and 65 are skipped: one code is too short a base for a slope to 1%) that hold the code 16 below
+* it, the code itself and the code 16 above it (printed when 16 <= code <= 111)
+let c1 = jf[j1]
+let km16 = 0
+let kc16 = 0
+let kp16 = 0
+let lin_ok = 0
+if c1 >= 16
+  if c1 <= 111
+    let lin_ok = 1
+  end
+end
+let n = 0
+let na = 0
+while n < ncc - 1
+  let n = n + 1
+  let cn = jf[128 + n]
+  if cn - 8*floor(cn/8) = 0 | cn = 127
+    let ca = jf[128 + na]
+    let ks = (jfr[128 + n] - jfr[128 + na])/(cn - ca)
+    if ca <= c1 - 16
+      if cn > c1 - 16
+        let km16 = ks
+      end
+    end
+    if ca <= c1
+      if cn > c1
+        let kc16 = ks
+      end
+    end
+    if ca <= c1 + 16
+      if cn > c1 + 16
+        let kp16 = ks
+      end
+    end
+    let na = n
+  end
+end
 * the sweep itself, in MHz, for the datasheet's tuning curves (not figures: no '=')
 let fzm = fz/1e6
 let ftm = ft/1e6
@@ -437,6 +479,23 @@ else
   echo "f_1g_mhz = $&out_f1g"
   echo "kdco_1g_mhz = $&out_kd"
   echo "power_mw = $&out_pw"
+  let out_marg = c1
+  if 127 - c1 < c1
+    let out_marg = 127 - c1
+  end
+  echo "f_1g_margin_codes = $&out_marg"
+  if lin_ok = 0
+    echo "dco: the 1 GHz code lies within 16 codes of an end of the fine range: no kdco_m16_pct, kdco_p16_pct"
+  else
+    if kc16 <= 0
+      echo "dco: no slope at the 1 GHz code: no kdco_m16_pct, kdco_p16_pct"
+    else
+      let out_km = 100*(km16/kc16 - 1)
+      let out_kp = 100*(kp16/kc16 - 1)
+      echo "kdco_m16_pct = $&out_km"
+      echo "kdco_p16_pct = $&out_kp"
+    end
+  end
 end
 .endc
 .end

@@ -15,16 +15,34 @@ div: yl_div (yl_div2 then yl_divn) counting, first edge after reset, delay and t
 .param per = {fsel > 0.5 ? (vdd < 1.75 ? 1/1.7e9 : (vdd > 1.85 ? 1/2.6e9 : 1/2.0e9)) : 1n}
 .param trst = {0.5n + 8.5*per - 0.15n}
 
-* supply: ideal source behind the package (1 nH, 1 ohm) and the IP's vddd decoupling
+* supplies: ideal sources behind the package (1 nH + 1 ohm on vdda, vddd and the shared vss, as in the loop bench)
+* and the IP's decoupling on each (yl_analog's: 80 pF)
 vsup vs 0 {vdd}
 lsup vs vl 1n
 rsup vl vddd 1
-Xdec vddd 0 yl_decap
+Xdec vddd vss yl_decap c_pf=80
+vsupa vsa 0 {vdd}
+lsupa vsa vla 1n
+rsupa vla vdda 1
+Xdeca vdda vss yl_decap c_pf=80
+lsups 0 vsl 1n
+rsups vsl vss 1
 vmeter vddd vddd_d 0                                 ; meter for yl_div's own supply current
 
-* the ring's out: a clock through 50 ohm with 60 ps edges
+* clk, the ring's out: a source (through 50 ohm, 60 ps edges) into a copy of yl_ring's output stage on vdda, the
+* two inverters that drive clk in the IP, with their sizes (yl_ring XBP0/XBN0, XBP1/XBN1) and node loads
 vclk cs 0 pulse(0 {vdd} 0.5n 60p 60p {per/2-60p} {per})
-rclk cs clk 50
+rclk cs y2 50
+cy2 y2 vss 6f                                        ; the ring node's wire (yl_ring Cy2)
+XBP0 o1 y2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98     ; yl_ring's first buffer
+XBN0 o1 y2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78   ; yl_ring's first buffer
+co1 o1 vss 2f                                        ; yl_ring Co1
+XBP1 clk o1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; yl_ring's out driver
+XBN1 clk o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; yl_ring's out driver
+cclk clk vss 8f                                      ; out: 15 um in yl_ring (3 fF) and 40 um to the divider and the output buffer (yl_analog, 5 fF)
+* clk's other load in the IP: yl_obuf, driving the SoC's 50 fF
+xob vddd vss clk clk_out yl_obuf
+cob clk_out 0 50f
 
 * m and rst from the logic: sources through 50 ohm into kit buf_2 cells on vddd, as in the IP
 vm0 am0 0 {mb0*vdd}
@@ -37,27 +55,22 @@ rm2 am2 bm2 50
 rm3 am3 bm3 50
 vrs ars 0 pwl(0 {vdd} {trst} {vdd} {trst+100p} 0)
 rrs ars brs 50
-xbm0 bm0 0 0 vddd vddd m0 sky130_fd_sc_hd__buf_2
-xbm1 bm1 0 0 vddd vddd m1 sky130_fd_sc_hd__buf_2
-xbm2 bm2 0 0 vddd vddd m2 sky130_fd_sc_hd__buf_2
-xbm3 bm3 0 0 vddd vddd m3 sky130_fd_sc_hd__buf_2
-xbrs brs 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
+xbm0 bm0 vss vss vddd vddd m0 sky130_fd_sc_hd__buf_2
+xbm1 bm1 vss vss vddd vddd m1 sky130_fd_sc_hd__buf_2
+xbm2 bm2 vss vss vddd vddd m2 sky130_fd_sc_hd__buf_2
+xbm3 bm3 vss vss vddd vddd m3 sky130_fd_sc_hd__buf_2
+xbrs brs vss vss vddd vddd rst sky130_fd_sc_hd__buf_2
 
-* the divider
-xdut vddd_d 0 clk m0 m1 m2 m3 rst out yl_div
+* the divider (its level carries the m, rst and q wires)
+xdut vddd_d vss clk m0 m1 m2 m3 rst out yl_div
 
-* its load: yl_pfd's div input until the PFD is drawn, 10 fF of wire and an inverter of 1 um / 2 um
-cout out 0 10f
-XMLN pfd out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLP pfd out vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cpfd pfd 0 2f
-* wire loads of the bench's nets at the block's pins
-cclk clk 0 5f
-cm0 m0 0 2f
-cm1 m1 0 2f
-cm2 m2 0 2f
-cm3 m3 0 2f
-crst rst 0 2f
+* its load: yl_pfd's div input (the PFD held in reset by its rst, ref low) and 50 um of wire (yl_analog's Cw_div)
+cout out vss 5f
+vtr trs 0 {vdd}
+rtr trs trst 50
+vpr prs 0 0
+rpr prs pref 50
+xpfd vddd vss pref out pen pst psign trst yl_pfd
 
 .option method=trap
 .control

@@ -1,12 +1,22 @@
-yerlock idac bench: settling of the DCO frequency after the largest fine steps, the DAC loaded by the ring
-* yl_bias -> yl_dco (yl_idac driving yl_ring) at range 2, band 2 (near 1 GHz at tt), code bits through kit buf_2
-* cells on vddd, vdda and vddd through 1 nH + 1 ohm, out loaded as in the dco bench. Two runs: fine 63 -> 64
-* (every bit switches) and 0 -> 127, the code changing at 15 ns. The frequency of each ring cycle comes from the
-* rising crossings of out at vdd/2 (30 crossings from 5 ns; trap, 5 ps maximum step: 200 points a cycle at 1 GHz). The step time t0 is
-* the crossing of the switching buf_2 output (f6 for 63 -> 64, f0 for 0 -> 127). Settled: every later cycle's
-* period within 1% of the 0 -> 127 step (about 1.3 fine LSB) of the final period (mean of the last 5 cycles);
-* the time is from t0 to the end of the last cycle outside that band.
-* Prints settle_mid_ns, settle_full_ns and settle_ns (the worst), step_full_pct (the 0 -> 127 step in % of f).
+yerlock idac bench: settling of the DCO frequency after fine, range and band steps, the DAC loaded by the ring
+* yl_bias -> yl_dco (yl_idac driving yl_ring), code bits through kit buf_2 cells on vddd, vdda and vddd through
+* 1 nH + 1 ohm, out loaded as in the dco bench. Every code bit is a PWL from its 'before' to its 'after' level at
+* tsw with a 50 ps edge (set between runs).
+* Fine steps (range 2, band 2, near 1 GHz at tt): fine 0 -> 127 and 63 -> 64 (every bit switches), the code changing
+* at 15 ns. The frequency of each ring cycle comes from the rising crossings of out at vdd/2 (24 crossings from
+* 5 ns, a run of 40 ns; trap, 10 ps maximum step: 100 points a cycle at 1 GHz). The step time t0 is the crossing of the switching
+* buf_2 output (f6 for 63 -> 64, f0 for 0 -> 127). Settled: every later cycle's period within 1% of the 0 -> 127
+* step (about 1.3 fine LSB) of the final period (mean of the last 5 cycles), and at least 6 settled crossings before
+* the run ends; the time is from t0 to the end of the last cycle outside that band. Prints settle_mid_ns, settle_full_ns and settle_ns (the worst), step_full_pct.
+* Range and band steps (R9; fine 64): range 0 -> 2 and 2 -> 3 at band 4, band 8 -> 4 at range 2, the code changing
+* at tsw = 10 ns; t0 is the middle of the code's edge at the buf_2 inputs, so the drivers' delay counts as settling.
+* The final frequency is that of the 'after' code started from its operating point (a reference run of 40 ns, the
+* mean of the cycles after 12 ns): the operating point is the state the step relaxes to (vbf = vbn, every node at
+* rest), which a run of several of the filter's 0.5 us time constants would otherwise have to reach. Step runs:
+* the maximum step 1/50 of the final period; the mean frequency of each window of 8 cycles from the first crossing
+* after t0. Settled: every later window within 0.1% of the final frequency, and at least 4 such windows (32 cycles)
+* before the run ends, else no figure. The time is from t0 to the end of the last window outside that band.
+* Prints range02_settle_ns, range23_settle_ns, range_settle_ns (the worse), band_settle_ns.
 .include $ROOT/blocks/yl_dco.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -24,27 +34,38 @@ Rpd pds pdi 50
 Xbpd pdi 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 Xbias vdda 0 pd vbn yl_bias
 
-* range 2 (r1 = 1), band 2 (b1 = 1): static levels through buf_2
-Vhi hs 0 {vdd}
-Vlo ls 0 0
-Rhi hs hi 50
-Rlo ls lo 50
-Xdr0 lo 0 0 vddd vddd r0 sky130_fd_sc_hd__buf_2
-Xdr1 hi 0 0 vddd vddd r1 sky130_fd_sc_hd__buf_2
-Xdb0 lo 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
-Xdb1 hi 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
-Xdb2 lo 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
-Xdb3 lo 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
-* fine bits: each a PWL from its 'before' to its 'after' level at 15 ns with a 50 ps edge (set between runs)
+* code bits: each a PWL from its 'before' level (fa, ra, ba) to its 'after' level (fb, rz, bz) at tsw with a 50 ps
+* edge (set between runs), through 50 ohm into buf_2 cells on vddd
+.param tsw=15n
+.param ra0=0 ra1=1 rz0=0 rz1=1
+.param ba0=0 ba1=1 ba2=0 ba3=0 bz0=0 bz1=1 bz2=0 bz3=0
 .param fa0=1 fa1=1 fa2=1 fa3=1 fa4=1 fa5=1 fa6=0
 .param fb0=0 fb1=0 fb2=0 fb3=0 fb4=0 fb5=0 fb6=1
-Vf0 f0s 0 pwl(0 {vdd*fa0} 15n {vdd*fa0} 15.05n {vdd*fb0})
-Vf1 f1s 0 pwl(0 {vdd*fa1} 15n {vdd*fa1} 15.05n {vdd*fb1})
-Vf2 f2s 0 pwl(0 {vdd*fa2} 15n {vdd*fa2} 15.05n {vdd*fb2})
-Vf3 f3s 0 pwl(0 {vdd*fa3} 15n {vdd*fa3} 15.05n {vdd*fb3})
-Vf4 f4s 0 pwl(0 {vdd*fa4} 15n {vdd*fa4} 15.05n {vdd*fb4})
-Vf5 f5s 0 pwl(0 {vdd*fa5} 15n {vdd*fa5} 15.05n {vdd*fb5})
-Vf6 f6s 0 pwl(0 {vdd*fa6} 15n {vdd*fa6} 15.05n {vdd*fb6})
+Vr0 r0s 0 pwl(0 {vdd*ra0} {tsw} {vdd*ra0} {tsw+50p} {vdd*rz0})
+Vr1 r1s 0 pwl(0 {vdd*ra1} {tsw} {vdd*ra1} {tsw+50p} {vdd*rz1})
+Vb0 b0s 0 pwl(0 {vdd*ba0} {tsw} {vdd*ba0} {tsw+50p} {vdd*bz0})
+Vb1 b1s 0 pwl(0 {vdd*ba1} {tsw} {vdd*ba1} {tsw+50p} {vdd*bz1})
+Vb2 b2s 0 pwl(0 {vdd*ba2} {tsw} {vdd*ba2} {tsw+50p} {vdd*bz2})
+Vb3 b3s 0 pwl(0 {vdd*ba3} {tsw} {vdd*ba3} {tsw+50p} {vdd*bz3})
+Rr0 r0s r0i 50
+Rr1 r1s r1i 50
+Rb0 b0s b0i 50
+Rb1 b1s b1i 50
+Rb2 b2s b2i 50
+Rb3 b3s b3i 50
+Xdr0 r0i 0 0 vddd vddd r0 sky130_fd_sc_hd__buf_2
+Xdr1 r1i 0 0 vddd vddd r1 sky130_fd_sc_hd__buf_2
+Xdb0 b0i 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
+Xdb1 b1i 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
+Xdb2 b2i 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
+Xdb3 b3i 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
+Vf0 f0s 0 pwl(0 {vdd*fa0} {tsw} {vdd*fa0} {tsw+50p} {vdd*fb0})
+Vf1 f1s 0 pwl(0 {vdd*fa1} {tsw} {vdd*fa1} {tsw+50p} {vdd*fb1})
+Vf2 f2s 0 pwl(0 {vdd*fa2} {tsw} {vdd*fa2} {tsw+50p} {vdd*fb2})
+Vf3 f3s 0 pwl(0 {vdd*fa3} {tsw} {vdd*fa3} {tsw+50p} {vdd*fb3})
+Vf4 f4s 0 pwl(0 {vdd*fa4} {tsw} {vdd*fa4} {tsw+50p} {vdd*fb4})
+Vf5 f5s 0 pwl(0 {vdd*fa5} {tsw} {vdd*fa5} {tsw+50p} {vdd*fb5})
+Vf6 f6s 0 pwl(0 {vdd*fa6} {tsw} {vdd*fa6} {tsw+50p} {vdd*fb6})
 Rf0 f0s f0i 50
 Rf1 f1s f1i 50
 Rf2 f2s f2i 50
@@ -92,7 +113,7 @@ set num_threads=1
 let vsup = @vsupd[dc]
 let vmid = vsup/2
 setplot const
-let nc = 30
+let nc = 24
 let stl = vector(2)*0
 let band = 0
 let bad = 0
@@ -132,7 +153,7 @@ while q < 2
     alterparam fb6 = 1
   end
   reset
-  tran 5p 50n 0 5p
+  tran 10p 40n 0 10p
   let t0 = -1
   if q = 0
     meas tran t0 when v(f0)=$&vmid rise=1 td=14n
@@ -140,7 +161,7 @@ while q < 2
     meas tran t0 when v(f6)=$&vmid rise=1 td=14n
   end
 * rising crossings of out from 5 ns on
-  let tc = vector(30)*0 - 1
+  let tc = vector(24)*0 - 1
   let k = 1
   while k <= nc
     let tk = -1
@@ -160,13 +181,13 @@ while q < 2
     let bad = bad + 1
   end
 * periods; final = mean of the last 5; initial = mean of the cycles that end in the 6 ns before t0
-  let pk = vector(29)*0
+  let pk = vector(23)*0
   let k = 0
   while k < nc - 1
     let pk[k] = tc[k+1] - tc[k]
     let k = k + 1
   end
-  let pf = (pk[24] + pk[25] + pk[26] + pk[27] + pk[28])/5
+  let pf = (pk[18] + pk[19] + pk[20] + pk[21] + pk[22])/5
   let pa = 0
   let na = 0
   let k = 0
@@ -199,7 +220,7 @@ while q < 2
     end
     let k = k + 1
   end
-  if tlast > tc[23]
+  if tlast > tc[17]
     let bad = bad + 1
   end
   let stl[q] = tlast - t0
@@ -215,6 +236,225 @@ else
   echo "settle_full_ns = $&settle_full_ns"
   echo "settle_ns = $&settle_ns"
   echo "step_full_pct = $&step_full_pct"
+end
+* ---- range and band steps (R9), fine code 64. Each step is read against a reference run of its 'after' code from
+*      the operating point, over the same times: the ring's own slow start-up drift (its off band-bit nodes pump
+*      up over microseconds after the ring starts) is then common to both and cancels, and what remains is the
+*      settling that the code change causes. Jobs 0 and 1 are the references (range 2 and 3 at band 4), jobs 2 to 4
+*      the steps: range 0 -> 2 (reference 0), range 2 -> 3 (reference 1), band 8 -> 4 at range 2 (reference 0).
+*      Runs of 170 ns (range 0 -> 2 and reference 0), 120 ns (range 2 -> 3 and reference 1) and 80 ns (band): a
+*      range step settles in under 100 ns and needs 4 windows (32 cycles) after it. Every run: the code changes at
+*      tsw = 10 ns; trap with a 32 ps maximum step (25 points a cycle at 1.25 GHz), the same in a step and its
+*      reference, so its error is common to both and cancels in the comparison; frequencies are means over 8 cycles.
+let njb = 5
+let jra = vector(5)*0
+let jrz = vector(5)*0
+let jba = vector(5)*0 + 4
+let jbz = vector(5)*0 + 4
+let jrf = vector(5)*0
+let jts = vector(5)*0 + 170e-9
+let jra[0] = 2
+let jrz[0] = 2
+let jra[1] = 3
+let jrz[1] = 3
+let jts[1] = 120e-9
+let jra[2] = 0
+let jrz[2] = 2
+let jra[3] = 2
+let jrz[3] = 3
+let jrf[3] = 1
+let jts[3] = 120e-9
+let jra[4] = 2
+let jrz[4] = 2
+let jba[4] = 8
+let jts[4] = 80e-9
+* reference windows: job 0 at 0..63, job 1 at 64..127 (mid-time, mean frequency); their counts
+let rfm = vector(128)*0
+let rff = vector(128)*0
+let rfn = vector(2)*0
+let pfin = vector(2)*0 - 1
+let sstl = vector(5)*0 - 1
+let bad2 = 0
+let badb = 0
+let nw8 = 8
+let ts0 = 10e-9 + 25e-12
+alterparam fa0 = 0
+alterparam fa1 = 0
+alterparam fa2 = 0
+alterparam fa3 = 0
+alterparam fa4 = 0
+alterparam fa5 = 0
+alterparam fa6 = 1
+alterparam fb0 = 0
+alterparam fb1 = 0
+alterparam fb2 = 0
+alterparam fb3 = 0
+alterparam fb4 = 0
+alterparam fb5 = 0
+alterparam fb6 = 1
+alterparam tsw = 10n
+let j = 0
+while j < njb
+  let x = jra[j]
+  let v0 = x - 2*floor(x/2)
+  let v1 = floor(x/2)
+  alterparam ra0 = $&v0
+  alterparam ra1 = $&v1
+  let x = jrz[j]
+  let v0 = x - 2*floor(x/2)
+  let v1 = floor(x/2)
+  alterparam rz0 = $&v0
+  alterparam rz1 = $&v1
+  let x = jba[j]
+  let v0 = x - 2*floor(x/2)
+  let x = floor(x/2)
+  let v1 = x - 2*floor(x/2)
+  let x = floor(x/2)
+  let v2 = x - 2*floor(x/2)
+  let v3 = floor(x/2)
+  alterparam ba0 = $&v0
+  alterparam ba1 = $&v1
+  alterparam ba2 = $&v2
+  alterparam ba3 = $&v3
+  let x = jbz[j]
+  let v0 = x - 2*floor(x/2)
+  let x = floor(x/2)
+  let v1 = x - 2*floor(x/2)
+  let x = floor(x/2)
+  let v2 = x - 2*floor(x/2)
+  let v3 = floor(x/2)
+  alterparam bz0 = $&v0
+  alterparam bz1 = $&v1
+  alterparam bz2 = $&v2
+  alterparam bz3 = $&v3
+  reset
+  let tstop = jts[j]
+  tran 32p $&tstop 0 32p
+* the period near the start (2nd to 10th crossing after t0; the first after td is not read reliably), then the
+* window edges: every 8th rising crossing from the second after t0. A reference fills 9/10 of its run with
+* windows at its own period, a step 4/5 of it at its reference's period (a step starts slower or faster)
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(out)=$&vmid rise=2 td=$&ts0
+  meas tran tb when v(out)=$&vmid rise=10 td=$&ts0
+  let nw = 0
+  if j < 2
+    if tb > ta
+      let nw = floor(0.9*(tstop - ts0)/(tb - ta))
+    end
+  else
+    let ir = jrf[j]
+    let nw = floor(0.8*(tstop - ts0)/(nw8*pfin[ir]))
+  end
+  if nw > 63
+    let nw = 63
+  end
+  if nw < 6
+    let nw = 6
+  end
+  let cw = vector(nw + 1)*0 - 1
+  let k = 0
+  while k <= nw
+    let rk = 2 + nw8*k
+    let tk = -1
+    meas tran tk when v(out)=$&vmid rise=$&rk td=$&ts0
+    let cw[k] = tk
+    let k = k + 1
+  end
+  set thisplot = $curplot
+  setplot const
+  let nw = {$thisplot}.nw
+  let cw = {$thisplot}.cw
+  let ta = {$thisplot}.ta
+  let tb = {$thisplot}.tb
+  destroy $thisplot
+  if ta < 0
+    let bad2 = bad2 + 1
+  end
+  if tb <= ta
+    let bad2 = bad2 + 1
+  end
+  if vecmin(cw) < 0
+    let bad2 = bad2 + 1
+  end
+  if j < 2
+* reference: its windows' mid-times and mean frequencies; its period
+    let pfin[j] = (cw[nw] - cw[0])/(nw*nw8)
+    let rfn[j] = nw
+    let k = 0
+    while k < nw
+      let rfm[64*j + k] = (cw[k] + cw[k+1])/2
+      let rff[64*j + k] = nw8/(cw[k+1] - cw[k])
+      let k = k + 1
+    end
+  else
+* step: each window's mean frequency against the reference's, interpolated at the window's mid-time
+    let ir = jrf[j]
+    let o = 64*ir
+    let nr = rfn[ir]
+    let tlast = cw[0]
+    let k = 0
+    while k < nw
+      let tm = (cw[k] + cw[k+1])/2
+      let fw = nw8/(cw[k+1] - cw[k])
+      if tm > rfm[o + nr - 1]
+        let bad2 = bad2 + 1
+      end
+      let fr = rff[o]
+      let m = 0
+      while m < nr - 1
+        if rfm[o + m] <= tm
+          if rfm[o + m + 1] > tm
+            let fr = rff[o + m] + (rff[o + m + 1] - rff[o + m])*(tm - rfm[o + m])/(rfm[o + m + 1] - rfm[o + m])
+          end
+        end
+        let m = m + 1
+      end
+      if abs(fw - fr) > 1e-3*fr
+        let tlast = cw[k+1]
+      end
+      let k = k + 1
+    end
+    if tlast > cw[nw - 4]
+      if j = 4
+        let badb = badb + 1
+      else
+        let bad2 = bad2 + 1
+      end
+    end
+    let sstl[j] = tlast - ts0
+  end
+  let j = j + 1
+end
+* a step left unmeasured (an arithmetic error leaves its -1) voids the figures too; a failed reference or range
+* measurement voids every figure here, a band step that does not settle voids band_settle_ns only
+if vecmin(sstl[2,3]) < 0
+  let bad2 = bad2 + 1
+end
+if sstl[4] < 0
+  let badb = badb + 1
+end
+if vecmin(pfin) <= 0
+  let bad2 = bad2 + 1
+end
+if bad2 > 0
+  echo "idac: $&bad2 range measurements failed or did not settle within the run: no figure"
+else
+  let range02_settle_ns = sstl[2]*1e9
+  let range23_settle_ns = sstl[3]*1e9
+  let range_settle_ns = range02_settle_ns
+  if sstl[3] > sstl[2]
+    let range_settle_ns = range23_settle_ns
+  end
+  echo "range02_settle_ns = $&range02_settle_ns"
+  echo "range23_settle_ns = $&range23_settle_ns"
+  echo "range_settle_ns = $&range_settle_ns"
+  if badb > 0
+    echo "idac: the band step failed or did not settle within the run: no figure"
+  else
+    let band_settle_ns = sstl[4]*1e9
+    echo "band_settle_ns = $&band_settle_ns"
+  end
 end
 .endc
 .end

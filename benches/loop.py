@@ -9,7 +9,7 @@ serve in its place, each figure naming its run:
 1. Characterisation on transistors, each a plain ngspice run in the run folder: dco_char (yl_dco on yl_bias, loaded
    as in the loop, short runs on plain supplies: the range and band for 1.0 GHz), dco_char_loop (two runs in loop
    conditions, R12: the package and the product's decoupling, the divider running, the code in force from the
-   operating point, read from 60 ns on: the fine code for 1.0 GHz and K_DCO there), tdc_char (yl_tdc at two constant
+   operating point, read from 40 ns on: the fine code for 1.0 GHz and K_DCO there), tdc_char (yl_tdc at two constant
    intervals: its LSB), div_char (yl_div's delay and first edge after a restart).
 2. Settling run (settle_*): the oscillator and dividers behavioural (behav/yl_dcodiv_behav.spice, fitted to step 1
    at this corner); reference buffer, PFD, gated ring, counter and the logic's edge cells on transistors; the logic
@@ -19,14 +19,18 @@ serve in its place, each figure naming its run:
    over the last 64 cycles.
 3. Transistor run (tr_*): every analog block on transistors (yl_analog), started in lock: the settled codes (the
    fine code's mean over the SETTLE_HOLD cycles after lock, as the integrator with its fraction) are the logic's
-   MANUAL presets and in force from the operating point on (R9), so no code changes when the logic starts; the
-   logic releases the dividers on the first reference edges and the TDC half a cycle later, from its reset state
-   (ring and counter consistent), and nothing restarts after that. The phase error that the release leaves (the
-   first divider edge within about one DCO period of its locked place) is printed (tr_start_error_ns). The run goes
-   on TR_CYCLES reference cycles: tr_count_ok when divider and output count 40 and 800 edges over the last
-   TR_MEAS = 40 cycles, tr_correction_ok when the phase error shrinks and the fine code first moves with its sign,
-   tr_in_lock when every reading over those cycles is within the lock detector's |e| <= 4. tie_pp_ps, spur_dbc,
-   spur_max_dbc and power_mw come from those 40 cycles in lock (R16).
+   MANUAL presets, so no code changes when the logic starts (R9). It starts from stated initial conditions (uic:
+   the whole deck's operating point does not converge at ff, -40 C): the bias, DAC, ring and decoupling nodes and
+   the supplies as the loop-condition run at this corner left them, the code nets at the preset; every other node
+   from 0 V under the logic's reset. The logic releases the dividers on a reference edge and the TDC half a cycle
+   later, from its reset state (ring and counter consistent), and nothing restarts after that. The dividers' first
+   edge lands wherever the ring's phase puts it (up to a DCO period from its place); the bench then shifts the
+   reference once, while it is high and before any reading acts, so that the following edges meet the divider
+   TR_PHASE_ERROR_LSB TDC LSB late of the settling run's locked place: the stated phase error
+   (tr_ref_shift_ns is the shift). The run goes on TR_CYCLES reference cycles: tr_count_ok when divider and output
+   count 40 and 800 edges over the last TR_MEAS = 40 cycles, tr_correction_ok when the phase error shrinks and the
+   fine code first moves with its sign, tr_in_lock when every reading over those cycles is within the lock
+   detector's |e| <= 4. tie_pp_ps, spur_dbc, spur_max_dbc and power_mw come from those 40 cycles in lock (R16).
 
 locked = settle_locked and tr_count_ok and tr_correction_ok and tr_in_lock. With --full (make loop-full, not in
 CI) the whole loop on transistors runs to lock, 80 cycles and a step, and its figures come from the 40 cycles
@@ -65,15 +69,21 @@ AFTER_CYCLES = 20     # cycles after the step
 STEP_PS = 300
 T_REF_START = 1e-9    # the first reference edge
 SETTLE_STEP = "40p"   # the settling run's largest step: no 1 GHz node is left; 1 TDC LSB
-SETTLE_HOLD = 24      # the settling run goes on 24 cycles after lock, over which the settled codes are averaged
+SETTLE_HOLD = 16      # the settling run goes on 16 cycles after lock, over which the settled codes are averaged
 N_SETTLE = 165        # the settling run's length when it does not lock: lock must come by cycle 123
-TR_CYCLES = 62        # the transistor run: 7 cycles of restart, 15 to correct the restart's phase error, then
+TR_CYCLES = 52        # the transistor run: 7 cycles of restart, 5 to correct the stated phase error, then
 TR_MEAS = 40          # the last 40 cycles, in lock, over which counts, TIE, spur and power are read (R16)
 LOCK_E = 4            # TDC LSB: the lock detector's |e| bound (rtl/yl_lockdet.sv); in lock over the window
+TR_PHASE_ERROR_LSB = 5  # the transistor run's stated start: the divider this many TDC LSB late of its settled place
+TR_RELEASE_PS = 5000  # the transistor run holds the logic in reset for 5 ns: its stated start settles (the first
+                      # picoseconds move every node), and no glitch on clk counts as an edge of the start sequence
+TR_ALIGN_AT = 87e-9   # the reference's shift is applied here: reference high (81-91 ns), after the dividers' first
+                      # edge (near 81 ns) and before any reading acts (151 ns)
 CHAR_SPAN = 12        # fine LSB either side of the estimated 1.0 GHz code, where K_DCO is measured
-CHAR_SETTLE_S = 60e-9  # loop-condition runs read the frequency from this time on (the DAC settles in about 60 ns;
-                       # the first half of the window differs from the second by 0.011% at tt: char_drift_pct)
-CHAR_CYCLES = 100     # ... over this many cycles
+CHAR_SETTLE_S = 40e-9  # loop-condition runs read the frequency from this time on (the code is in force from the
+                       # operating point; the first half of the window differs from the second by 0.01 to 0.04% in
+                       # scratch runs at tt and ff: printed as char_drift_pct)
+CHAR_CYCLES = 80      # ... over this many cycles
 
 
 class BenchError(RuntimeError):
@@ -246,9 +256,10 @@ def dco_deck(env, runs, loop_conditions=False):
 
 
 def dco_char(env, rundir, codes, name):
-    """Frequency (Hz) of the ring's output at each (range, band, fine) in codes, for the range and band choice: 34 ns
-    runs at 20 ps steps (50 points a cycle at 1 GHz), the mean period over 4 cycles after the first (down to about
-    200 MHz: the slowest range and band at ss, 125 C run near 250 MHz). Read this early, the DAC and the supplies
+    """Frequency (Hz) of the ring's output at each (range, band, fine) in codes, for the range and band choice: 44 ns
+    runs at 40 ps steps (25 points a cycle at 1 GHz, crossings interpolated: a choice of range and band, not a
+    frequency that the loop uses), the mean period over 4 cycles after the first (down to about
+    150 MHz: the slowest range and band at ss, 125 C run near 200 MHz; 34 ns was too short there). Read this early, the DAC and the supplies
     have not settled (0.5% at tt, up to about 1.5%: the review's R12): the loop's code comes from dco_char_loop."""
     runs = []
     vdd = float(env["SIGNOFF_VDD"])
@@ -256,7 +267,7 @@ def dco_char(env, rundir, codes, name):
     for i, (rng, band, fine) in enumerate(codes):
         for n, v in code_vector(rng, band, fine).items():
             runs.append(f"alter V{n} dc = {vdd * v}")
-        runs.append("tran 20p 34n")
+        runs.append("tran 40p 44n 0 40p")
         runs.append(f"meas tran ta{i} when v(dco)={vth:.4f} rise=2")
         runs.append(f"meas tran tb{i} when v(dco)={vth:.4f} rise=6")
         runs.append(f"let fhz = 4/(tb{i}-ta{i})")
@@ -348,11 +359,12 @@ def find_code(env, rundir):
     inv0, inv15 = 1 / f1[(rng, 0, 64)], 1 / f1[(rng, 15, 64)]
     b_est = round(15 * (1 / F_TARGET - inv0) / (inv15 - inv0))
     near = sorted({min(15, max(0, b_est + d)) for d in (-1, 0, 1)})
-    f2 = dco_char(env, rundir, [(rng, b, 64) for b in near] + [(rng, b, 64 + CHAR_SPAN) for b in near],
+    f2 = dco_char(env, rundir, [(rng, b, 64) for b in near] + [(rng, near[len(near) // 2], 64 + CHAR_SPAN)],
                   "dco_char_bands")
     f2.update({k: v for k, v in f1.items() if k[0] == rng})
     band = min(near, key=lambda b: abs(f2[(rng, b, 64)] - F_TARGET))
-    k_est = (f2[(rng, band, 64 + CHAR_SPAN)] - f2[(rng, band, 64)]) / CHAR_SPAN
+    mid = near[len(near) // 2]             # K from the middle band, scaled to the chosen one (K ~ f)
+    k_est = (f2[(rng, mid, 64 + CHAR_SPAN)] - f2[(rng, mid, 64)]) / CHAR_SPAN * f2[(rng, band, 64)] / f2[(rng, mid, 64)]
     if k_est <= 0:
         raise BenchError(f"fine code does not raise the frequency: K = {k_est:.4g} Hz/LSB (short runs)")
     f_est = round(64 + (F_TARGET - f2[(rng, band, 64)]) / k_est)
@@ -375,14 +387,19 @@ def find_code(env, rundir):
             "band_span_hz": (f1[(rng, 0, 64)], f1[(rng, 15, 64)]), "ranges_hz": [f1[(r, 0, 64)] for r in range(4)]}
 
 
-TDC_CHAR = """tdc_char: yl_tdc with constant intervals, loaded by the logic's input cells
+TDC_CHAR = """tdc_char: yl_tdc with constant intervals, ref through yl_refbuf from the crystal's 1 ns edges, div through a kit
+* buf_2 (a stage like the divider's output flop), loaded by the logic's input cells
 {header}
 .include {root}/blocks/yl_tdc.spice
 Vddd vddd 0 {{vdd}}
-Vref refs 0 pulse(0 {{vdd}} 1n 100p 100p 9.9n 20n)
-Rref refs ref 50
+Vref refs 0 pulse(0 {{vdd}} 1n 1n 1n 9n 20n)
+Rref refs ref_in 50
+Xrefbuf vddd 0 ref_in ref yl_refbuf
+Cw_ref ref 0 6f
 Vdiv divs 0 pwl({div_pwl})
-Rdiv divs div 50
+Rdiv divs divi 50
+Xdivbuf divi 0 0 vddd vddd div sky130_fd_sc_hd__buf_2
+Cw_div div 0 5f
 Vrst rsts 0 pwl(0 {{vdd}} 0.1n {{vdd}} 0.2n 0)
 Xrst rsts 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 Xtdc vddd 0 ref div rst en st sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_tdc
@@ -414,8 +431,8 @@ def tdc_char(env, rundir):
     for k in range(len(intervals)):
         t = 1e-9 + k * T_REF + 19e-9
         for n in TDC_OUTS:
-            reads.append(f"meas tran m_{n} find v({n}) at={t:.4e}")
-        reads.append(f"echo \"tdcread k={k} " + " ".join(f"{n}=$&m_{n}" for n in TDC_OUTS) + "\"")
+            reads.append(f"meas tran m{k}_{n} find v({n}) at={t:.4e}")   # one name a reading: none reused
+        reads.append(f"echo \"tdcread k={k} " + " ".join(f"{n}=$&m{k}_{n}" for n in TDC_OUTS) + "\"")
     deck = TDC_CHAR.format(header=header(env), root=ROOT, div_pwl=" ".join(pwl), loads=loads,
                            tstop=f"{1e-9 + len(intervals) * T_REF:.4e}", reads="\n".join(reads))
     rows = parse_values(run_ngspice(deck, rundir, "tdc_char", 1200), "tdcread")
@@ -525,9 +542,9 @@ def logic_edge(vdd, vvp, preset):
     return "\n".join(lines)
 
 
-def preset_args(code, fine, frac, kp, ki):
+def preset_args(code, fine, frac, kp, ki, release_ps=1):
     return {"range": code["range"], "band": code["band"], "fine": fine, "frac": frac, "sdm": 0, "sdm_en": 1,
-            "kp": kp, "ki": ki, "phoff": PHOFF, "m": N_DIV // 2, "boot": 1}
+            "kp": kp, "ki": ki, "phoff": PHOFF, "m": N_DIV // 2, "boot": 1, "release": release_ps}
 
 
 # --------------------------------------------------------------------------------------------------------- decks
@@ -572,6 +589,37 @@ if tnow < {tstop_lock}
 {step_lines}
 .endc"""
 
+REF_ALIGNED = """* reference: the crystal oscillator's CMOS clock, 50 ohm, 1 ns edges, every edge at t0 + k T + v(sh) ns; the bench
+* sets sh once, while the reference is high and before any reading acts, so that the edges after it meet the divider
+* TR_PHASE_ERROR_LSB TDC LSB early of its settled place (see CONTROL_ALIGN)
+Vsh sh 0 0
+Bref refs 0 V = {vdd} * u({x}) * max(0, min(1, min(({ph}) / 1n, (11n - ({ph})) / 1n)))
+Rref refs ref_in 50"""
+
+# the transistor run: to TR_ALIGN_AT; the dividers' first edge after their release (the first rising crossing after
+# 52 ns: the logic leaves reset at 5 ns, takes its start at the next clk edge near 11 ns and releases the dividers
+# at the reference edge near 61 ns) and the reference edge nearest it; the reference's shift; then to the end
+CONTROL_ALIGN = """.control
+set num_threads=1
+set xtrtol=7
+set filetype=binary
+stop when time > {t_alter}
+run
+meas tran t1 when v(xip.div)={vth} rise=1 td=52n
+let tdr = t1 - 10n
+meas tran tref1 when v(refo)={vth} rise=1 td=$&tdr
+let shv = (t1 - tref1 - ({target})) * 1e9
+echo "loop_event first_div_s=$&t1 ref_s=$&tref1 shift_ns=$&shv"
+if abs(shv) > 2
+  echo "loop_event bad_shift_ns=$&shv"
+  let shv = 0
+end
+alter vsh dc = $&shv
+delete all
+resume
+write loop.raw
+.endc"""
+
 CONTROL_FIXED = """.control
 set num_threads=1
 set xtrtol=7
@@ -607,6 +655,7 @@ SETTLE_DECK = """yerlock loop, settling run ({corner}): behavioural oscillator a
 .include {root}/blocks/yl_tdc.spice
 .include {dcodiv}
 {supplies}
+{decaps}
 {ref}
 Xref vddd vss ref_in refo yl_refbuf
 Cw_ref refo vss 6f
@@ -673,18 +722,36 @@ def start_state(state, preset, vdd):
     code = code_vector(preset["range"], preset["band"], preset["fine"])
     for n in CODE_NAMES[:-1]:
         lines.append(f".ic v({n})={vdd * code[n]:.4g}")
+    # the logic's control nets at their reset levels: bias on, ring on, TDC and dividers held, M = N / 2
+    held = {"pd": 0, "ring_en": 1, "tdc_rst": 1, "div_rst": 1}
+    held.update({f"m{i}": b for i, b in enumerate(bits(preset["m"], 4))})
+    for n, b in held.items():
+        lines.append(f".ic v({n})={vdd * b:.4g}")
     return "\n".join(lines)
 
 
-def full_deck(env, vvp, preset, n_cycles=None, state=None):
+def aligned_ref(vdd):
+    x = f"(time - v(sh) * 1e-9 - {T_REF_START:.4e})"
+    ph = f"({x} - {T_REF:.4e} * floor({x} / {T_REF:.4e}))"
+    return REF_ALIGNED.format(vdd=vdd, x=x, ph=ph)
+
+
+def full_deck(env, vvp, preset, n_cycles=None, state=None, target_s=None):
     """The whole loop on transistors: to lock and on (n_cycles None), or a fixed number of reference cycles. With a
     state (run_state), the run starts from it (uic) instead of from an operating point: the operating point of the
-    whole deck does not converge at ff, -40 C (gmin and source stepping fail; docs/design-notes.md)."""
+    whole deck does not converge at ff, -40 C (gmin and source stepping fail; docs/design-notes.md). With target_s
+    (divider edge minus reference edge, s), the reference is shifted once after the dividers' first edge so that
+    the edges after it meet the divider at target_s (CONTROL_ALIGN)."""
     vdd = float(env["SIGNOFF_VDD"])
+    vth = f"{vdd / 2:.4f}"
     includes = "\n".join(f".include {ROOT}/blocks/{lv}.spice" for lv in ("yl_dco", "yl_tdc", "yl_div", "yl_analog"))
     if n_cycles is None:
         ref, tstop = stepped_ref(vdd), T_REF_START + N_CYCLES * T_REF
         control = to_lock_control(vdd, SETTLE_CYCLES, AFTER_CYCLES, True)
+    elif target_s is not None:
+        ref = aligned_ref(vdd)
+        control = CONTROL_ALIGN.format(vth=vth, target=f"{target_s:.5e}", t_alter=f"{TR_ALIGN_AT:.4e}")
+        tstop = T_REF_START + n_cycles * T_REF + 15e-9
     else:
         ref, control = REF_PLAIN.format(ra=ref_pwl(vdd, n_cycles + 1)), CONTROL_FIXED
         tstop = T_REF_START + n_cycles * T_REF + 15e-9
@@ -700,6 +767,7 @@ def settle_deck(env, vvp, preset, dcodiv):
     vdd = float(env["SIGNOFF_VDD"])
     return SETTLE_DECK.format(
         corner=env["SIGNOFF_CORNER"], header=header(env), root=ROOT, dcodiv=dcodiv, supplies=SUPPLIES.format(vdd=vdd),
+        decaps=product_decaps(),
         ref=stepped_ref(vdd), edge=logic_edge(vdd, vvp, preset),
         tran=TRAN.format(tstep=SETTLE_STEP, tstop=f"{T_REF_START + N_SETTLE * T_REF:.6e}", uic="",
                          saves=saves_for(False)),
@@ -728,12 +796,16 @@ def dcodiv_file(rundir, code, t_div, vdd):
 
 
 # ------------------------------------------------------------------------------------------------------- figures
-def loop_events(log_text):
-    """The lock, switch and end times that a deck's control block echoed (lines 'loop_event k=v ...')."""
+def loop_events(log_text, need=None):
+    """The events that a deck's control block echoed (lines 'loop_event k=v ...'): by default the lock, switch and
+    end times of a run to lock; else the keys in need."""
     ev = {}
     for row in parse_values(log_text, "loop_event"):
         ev.update(row)
-    if not ("no_lock_s" in ev or {"lock_s", "switch_s", "end_s"} <= ev.keys()):
+    if need is not None:
+        if not set(need) <= ev.keys():
+            raise BenchError(f"the deck's events are incomplete: {ev}")
+    elif not ("no_lock_s" in ev or {"lock_s", "switch_s", "end_s"} <= ev.keys()):
         raise BenchError(f"the deck's events are incomplete: {ev}")
     return ev
 
@@ -799,12 +871,26 @@ def to_lock_figures(plot, vdd, ev, div_name, out_name=None):
 
 
 def settled_codes(plot, vdd, ref, ks):
-    """The fine code's mean over the 40 cycles before ks, as the transistor run's preset (fine, frac)."""
-    clk_t = np.array(ref[ks - 40:ks]) + 0.5 * T_REF + 2e-9
+    """The fine code's mean over the SETTLE_HOLD cycles before ks, as the transistor run's preset (fine, frac)."""
+    clk_t = np.array(ref[ks - SETTLE_HOLD:ks]) + 0.5 * T_REF + 2e-9
     fine, _, _ = read_codes(plot, clk_t, vdd / 2)
     mean = float(np.mean(fine))
     whole = int(np.floor(mean))
     return whole, int(round((mean - whole) * 65535)), mean
+
+
+def settled_offset(plot, vdd, ref, ks, div_name="v(div)"):
+    """The locked place of the divider edge: the mean of (divider edge - reference edge) over the SETTLE_HOLD cycles
+    before ks, in s (the PFD's inputs: refo and div)."""
+    from measure import edges
+    div = edges.edge_times(plot.time, plot.vector(div_name), vdd / 2, "rising", hysteresis=0.2 * vdd)
+    off = []
+    for r in ref[ks - SETTLE_HOLD:ks]:
+        d = div[np.abs(div - r) < 0.5 * T_REF]
+        if len(d) != 1:
+            raise BenchError(f"settling run: {len(d)} divider edges within half a cycle of the reference edge at {r:.4g} s")
+        off.append(d[0] - r)
+    return float(np.mean(off))
 
 
 def transistor_figures(plot, vdd, n_cycles, n_meas):
@@ -933,11 +1019,17 @@ def main():
                 print_figures(out)
                 return 0
             fine, frac, mean = settled_codes(splot, vdd, sref, sres["step_cycle"])
+            offset = settled_offset(splot, vdd, sref, sres["step_cycle"])
             out["settle_fine_mean"] = mean
+            out["settle_offset_ps"] = offset * 1e12
             # run 2: the whole loop on transistors from the settled codes
             t2 = time.time()
-            run_ngspice(full_deck(env, vvp, preset_args(code, fine, frac, kp, ki), TR_CYCLES, code["state"]),
-                        rundir, "loop", 3600)
+            log = run_ngspice(full_deck(env, vvp, preset_args(code, fine, frac, kp, ki, TR_RELEASE_PS), TR_CYCLES,
+                                        code["state"], offset + TR_PHASE_ERROR_LSB * lsb), rundir, "loop", 3600)
+            ev = loop_events(log, ("first_div_s", "ref_s", "shift_ns"))
+            if "bad_shift_ns" in ev:
+                raise BenchError(f"transistor run: the dividers' first edge asked a shift of {ev['bad_shift_ns']:.3g} ns")
+            out["tr_ref_shift_ns"] = ev["shift_ns"]
             tres = transistor_figures(raw.read_raw(rundir / "loop.raw"), vdd, TR_CYCLES, TR_MEAS)
             out["tr_minutes"] = (time.time() - t2) / 60
             out.update(tres)

@@ -1,51 +1,64 @@
-obuf: yl_obuf into 50 fF at 1 GHz from a ring-like stage, and yl_refbuf at 50 MHz from a 1 ns edge
-* yl_obuf's input comes from a copy of the ring's output inverter (1 um / 2 um on vdda) driven by a 1 GHz source
-* through 50 ohm with 80 ps edges; that net also clocks a yl_div2, as in the IP. yl_obuf drives the 50 fF pad wire.
-* yl_refbuf takes the 50 MHz reference from 50 ohm with 1 ns edges and drives yl_pfd's ref (10 fF and an inverter of
-* 1 um / 2 um, until the PFD is drawn) and the logic's clock inverter (kit inv_2).
+obuf: yl_obuf into 50 fF at 1 GHz from the ring's output stage, and yl_refbuf at 50 MHz from a 1 ns edge
+* yl_obuf's input is the ring's out: a copy of yl_ring's output stage (its two inverters on vdda, XBP0/XBN0 and
+* XBP1/XBN1, with their sizes and node loads) whose first inverter takes a 1 GHz source through 50 ohm with 80 ps
+* edges in place of the ring node y2; that net also clocks yl_div (running, M = 10), as in the IP, and carries the
+* level's 40 um of wire. yl_obuf drives the 50 fF pad wire.
+* yl_refbuf takes the 50 MHz reference from 50 ohm with 1 ns edges (the crystal oscillator's clock, as in the loop
+* bench) and drives yl_pfd's ref (the PFD itself, held in reset, with yl_analog's 60 um of wire) and the logic's
+* clock inverter (kit inv_2).
+* Supplies as in the loop bench: 1 nH + 1 ohm on vdda, vddd and the shared vss, the IP's decoupling on each.
 * Prints duty_pct, rise_ps, fall_ps (10 to 90%) and power_mw of yl_obuf, in_duty_pct at its input, and refbuf_delay_ns
 * (the slower edge), refbuf_rise_ps, refbuf_fall_ps, refbuf_duty_pct and refbuf_power_uw of yl_refbuf. yl_obuf is
 * measured on its 21st cycle (after 20 ns of settling), yl_refbuf on its second reference cycle.
+.include $ROOT/blocks/yl_div.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supplies: ideal sources behind the package (1 nH, 1 ohm) and the IP's decoupling
+* supplies: ideal sources behind the package (1 nH, 1 ohm on each pin) and the IP's decoupling (yl_analog's: 80 pF)
 vsupa vsa 0 {vdd}
 lsupa vsa vla 1n
 rsupa vla vdda 1
-Xdeca vdda 0 yl_decap
+Xdeca vdda vss yl_decap c_pf=80
 vsupd vsd 0 {vdd}
 lsupd vsd vld 1n
 rsupd vld vddd 1
-Xdecd vddd 0 yl_decap
+Xdecd vddd vss yl_decap c_pf=80
+lsups 0 vsl 1n
+rsups vsl vss 1
 vmo vddd vddd_o 0                                  ; meter for yl_obuf's supply current
 vmr vddd vddd_r 0                                  ; meter for yl_refbuf's supply current
 
-* ring-like input: 1 GHz through 50 ohm, 80 ps edges, into a copy of the ring's output inverter on vdda
+* the ring's out: 1 GHz through 50 ohm, 80 ps edges, into a copy of yl_ring's output stage on vdda
 vring rs 0 pulse(0 {vdd} 0.3n 80p 80p 420p 1n)
 rring rs rg 50
-XMDN ring rg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDP ring rg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-crg rg 0 2f
-cring ring 0 5f                                    ; the ring's out wire to yl_obuf and yl_div2
-* the ring's out also clocks yl_div2, running (rst low through 50 ohm), q loaded as by yl_divn
-vrst0 r0 0 0
-rrst0 r0 d2rst 50
-xd2 vddd 0 ring d2rst d2q yl_div2
-cd2q d2q 0 8f
+crg rg vss 6f                                      ; the ring node's wire (yl_ring Cy2)
+XBP0 o1 rg vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98     ; yl_ring's first buffer
+XBN0 o1 rg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78   ; yl_ring's first buffer
+co1 o1 vss 2f                                      ; yl_ring Co1
+XBP1 ring o1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; yl_ring's out driver
+XBN1 ring o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; yl_ring's out driver
+cring ring vss 8f                                  ; out: 15 um in yl_ring (3 fF), 40 um to yl_div and yl_obuf (yl_analog, 5 fF)
+* the ring's out also clocks yl_div, running at M = 10 (m and rst static from the logic's buf_2 cells), its out
+* loaded by 50 um of wire to the PFD
+vlo los 0 0
+vhi his 0 {vdd}
+rlo los lo 50
+rhi his hi 50
+xblo lo vss vss vddd vddd dlo sky130_fd_sc_hd__buf_2
+xbhi hi vss vss vddd vddd dhi sky130_fd_sc_hd__buf_2
+xdiv vddd vss ring dlo dhi dlo dhi dlo dout yl_div
+cdout dout vss 5f
 
 * the block and its load: the pad wire of clk_out
-xob vddd_o 0 ring clk_out yl_obuf
+xob vddd_o vss ring clk_out yl_obuf
 cload clk_out 0 50f
 
 * reference: 50 MHz, 1 ns edges, from 50 ohm
 vref rfs 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
 rref rfs refin 50
-xrb vddd_r 0 refin ref yl_refbuf
-* its loads: yl_pfd's ref (10 fF of wire and an inverter of 1 um / 2 um) and the logic's clock inverter
-cref ref 0 10f
-XMLN pref ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLP pref ref vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cpref pref 0 2f
+xrb vddd_r vss refin ref yl_refbuf
+* its loads: yl_pfd's ref (the PFD held in reset, div low) with 60 um of wire, and the logic's clock inverter
+cref ref vss 6f
+xpfd vddd vss ref dlo pen pst psign dhi yl_pfd
 xclkinv ref 0 0 vddd vddd lclk sky130_fd_sc_hd__inv_2
 clclk lclk 0 5f
 

@@ -1,21 +1,24 @@
 tdc: the TDC (yl_pfd, yl_gro, yl_gcnt) on ref and div at 50 MHz: 16-cycle mean error, torn readings, reset
 * What it runs (the schedule is SCHEDULE in benches/tdc_post.py, which writes the div and rst PWL below and checks
 * every measured interval against it): 1 cycle under rst from power-up; twice: 2 pulses of odd lengths (0.33 to
-* 1.17 ns) that leave the ring, count and h anywhere, one cycle under rst, 3 readings (one with div first); then the
-* sweep: div - ref = 180 to 243 ps in 9 ps steps (one LSB at ss; about 4 LSB of offset as in lock), 16 cycles each,
-* in which the held phase moves 4 to 5 states a cycle across every turn boundary. 141 reference cycles, 2.82 us.
+* 1.17 ns) that leave the ring, count and h anywhere, one cycle under rst, 3 readings (one with div first); then
+* the sweep: div - ref = 180 to 243 ps in 9 ps steps (one LSB at ss; about 4 LSB of offset as in lock), 16 cycles
+* each, in which the held phase moves 4 to 5 states a cycle across every turn boundary; then 16 readings at 60 ps and
+* 16 at 460 ps, which trim gain and offset apart from the swept points (review R15).
+* 173 reference cycles, 3.46 us.
 * Sources: ref and div through 50 ohm with 100 ps edges (the reference buffer's and divider's), rst from the logic
-* through a kit buf_2. Loads: every output on a kit buf_1 (the logic's input cell). Supply: ideal behind 1 nH and
-* 1 ohm, with the IP's vddd decoupling; the TDC's own current through a meter.
+* through a kit buf_2. Loads: every output on a kit buf_1 (the logic's input cell). Supply: an ideal source behind
+* 1 ohm (the package's resistance; its 1 nH is left out: this row is not a supply test, and its ringing after every
+* edge cost a third of the run's time points) with the IP's vddd decoupling; the TDC's own current through a meter.
 * Writes tdc.raw; benches/tdc_post.py (run after the deck, in the run folder) decodes the readings with
-* measure/tdc.py and prints mean16_err_ps, lsb_ps, torn, reset_errors and the rest.
+* measure/tdc.py and prints mean16_err_ps (trimmed from the two outer intervals, R15), mean16_err_local_ps,
+* lsb_ps, lsb_lock_ps, torn, reset_errors and the rest.
 .include $ROOT/blocks/yl_tdc.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply: ideal source behind the package (1 nH, 1 ohm) and the IP's vddd decoupling
+* supply: ideal source behind the package's 1 ohm, and the IP's vddd decoupling (yl_decap as yl_analog has it)
 vsup vs 0 {vdd}
-lsup vs vl 1n
-rsup vl vddd 1
+rsup vs vddd 1
 xdec vddd 0 yl_decap
 vmeter vddd vddd_t 0                                   ; meter for the TDC's own supply current
 
@@ -90,7 +93,23 @@ vdiv adiv 0 pwl(0 0 2150p 0 2250p {vdd} 12150p {vdd} 12250p 0 22380p 0 22480p {v
 + 2672193p {vdd} 2672293p 0 2682193p 0 2682293p {vdd} 2692193p {vdd} 2692293p 0 2702193p 0 2702293p {vdd}
 + 2712193p {vdd} 2712293p 0 2722193p 0 2722293p {vdd} 2732193p {vdd} 2732293p 0 2742193p 0 2742293p {vdd}
 + 2752193p {vdd} 2752293p 0 2762193p 0 2762293p {vdd} 2772193p {vdd} 2772293p 0 2782193p 0 2782293p {vdd}
-+ 2792193p {vdd} 2792293p 0 2802193p 0 2802293p {vdd} 2812193p {vdd} 2812293p 0)
++ 2792193p {vdd} 2792293p 0 2802193p 0 2802293p {vdd} 2812193p {vdd} 2812293p 0 2822010p 0 2822110p {vdd}
++ 2832010p {vdd} 2832110p 0 2842010p 0 2842110p {vdd} 2852010p {vdd} 2852110p 0 2862010p 0 2862110p {vdd}
++ 2872010p {vdd} 2872110p 0 2882010p 0 2882110p {vdd} 2892010p {vdd} 2892110p 0 2902010p 0 2902110p {vdd}
++ 2912010p {vdd} 2912110p 0 2922010p 0 2922110p {vdd} 2932010p {vdd} 2932110p 0 2942010p 0 2942110p {vdd}
++ 2952010p {vdd} 2952110p 0 2962010p 0 2962110p {vdd} 2972010p {vdd} 2972110p 0 2982010p 0 2982110p {vdd}
++ 2992010p {vdd} 2992110p 0 3002010p 0 3002110p {vdd} 3012010p {vdd} 3012110p 0 3022010p 0 3022110p {vdd}
++ 3032010p {vdd} 3032110p 0 3042010p 0 3042110p {vdd} 3052010p {vdd} 3052110p 0 3062010p 0 3062110p {vdd}
++ 3072010p {vdd} 3072110p 0 3082010p 0 3082110p {vdd} 3092010p {vdd} 3092110p 0 3102010p 0 3102110p {vdd}
++ 3112010p {vdd} 3112110p 0 3122010p 0 3122110p {vdd} 3132010p {vdd} 3132110p 0 3142410p 0 3142510p {vdd}
++ 3152410p {vdd} 3152510p 0 3162410p 0 3162510p {vdd} 3172410p {vdd} 3172510p 0 3182410p 0 3182510p {vdd}
++ 3192410p {vdd} 3192510p 0 3202410p 0 3202510p {vdd} 3212410p {vdd} 3212510p 0 3222410p 0 3222510p {vdd}
++ 3232410p {vdd} 3232510p 0 3242410p 0 3242510p {vdd} 3252410p {vdd} 3252510p 0 3262410p 0 3262510p {vdd}
++ 3272410p {vdd} 3272510p 0 3282410p 0 3282510p {vdd} 3292410p {vdd} 3292510p 0 3302410p 0 3302510p {vdd}
++ 3312410p {vdd} 3312510p 0 3322410p 0 3322510p {vdd} 3332410p {vdd} 3332510p 0 3342410p 0 3342510p {vdd}
++ 3352410p {vdd} 3352510p 0 3362410p 0 3362510p {vdd} 3372410p {vdd} 3372510p 0 3382410p 0 3382510p {vdd}
++ 3392410p {vdd} 3392510p 0 3402410p 0 3402510p {vdd} 3412410p {vdd} 3412510p 0 3422410p 0 3422510p {vdd}
++ 3432410p {vdd} 3432510p 0 3442410p 0 3442510p {vdd} 3452410p {vdd} 3452510p 0)
 rdiv adiv div 50
 * rst: from the logic, changing on its clock (10 ns after ref), through 50 ohm into a kit buf_2 on vddd
 vrst arst 0 pwl(0 {vdd} 11950p {vdd} 12050p 0 51950p 0 52050p {vdd} 71950p {vdd} 72050p 0 171950p 0
@@ -140,9 +159,10 @@ crst rst 0 3f
 .option method=trap
 .control
 set num_threads=1
-* max step 200 ps between events: 10 points a ring turn when nothing moves; the solver's error control takes steps of
-* a few ps on every edge and while the ring runs. Printed step 0.5 ns
-tran 0.5n 2822n 0 200p
+* max step 500 ps (printed step 0.5 ns): the solver's error control takes steps of a few ps on every edge and while
+* the ring runs; between events only the st one-shot's RC ramps move, and 500 ps keeps st's timing within about
+* 0.1 ns (st_delay). The earlier 200 ps cap with the package's 1 nH took 236 points a cycle at ss, this 118
+tran 0.5n 3462n 0 500p
 write tdc.raw v(ref) v(div) v(en) v(st) v(rst) v(bph0) v(bph1) v(bph2) v(bph3) v(bph4) v(bph5) v(bph6) v(bc0) v(bc1) v(bc2) v(bc3) v(bc4) v(bc5) v(bh) v(bsign) i(vmeter) v(vddd_t)
 .endc
 .end

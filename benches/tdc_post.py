@@ -6,15 +6,23 @@ The bench's reference cycles follow SCHEDULE below; the deck's div source is wri
 Each reading is the logic's view: the buf_1 outputs of ph, c, h and sign sampled 9.8 ns after ref rises (the logic
 samples at 10 ns). measure/tdc.py decodes them. Prints, as `name = number`:
 
-    mean16_err_ps   rms over the sweep of the error of the 16-reading mean after offset and gain trim (ps)
-    lsb_ps          the fitted step (ps per ring state)
+    mean16_err_ps   rms over the sweep of the error of the 16-reading mean, with offset and gain trimmed from two
+                    other intervals, one below and one above the sweep (EXT_PS, 16 readings each), not from the swept
+                    points (review R15): the figure the specification's row reads (ps)
+    mean16_err_local_ps  as mean16_err_ps with offset and gain fitted to the sweep's own 8 points (a local fit, which
+                    hides a gain error over the step: the figure the rows read before R15) (ps)
+    lsb_ps          the step fitted to the sweep (ps per ring state)
     offset_states   the fitted mean D at a zero interval: the gating offset (en and the ring's gate stretch the pulse)
-    torn            readings whose D differs from the fitted pulse length by a turn (14 states) or more
-    d_err_max_states  the largest |D - fit| over the sweep (states)
+    lsb_lock_ps     the step between those two intervals, whose pulses (about 8 and 14 states at ss) bracket the locked
+                    pulse of about 10 states: the step the loop's gain trim sees near lock (ps per ring state)
+    offset_ext_states  the mean D at a zero interval from those two intervals
+    torn            readings (sweep and the two trim intervals) whose D differs from the trim line by a turn (14 states)
+                    or more
+    d_err_max_states  the largest |D - line| over those readings (states)
     held_states     distinct held states s seen in the sweep (of 14); count_edges: sweep readings whose pulse
                     crossed the count edge (the held phase walks 4 to 5 states a cycle across every turn boundary)
-    reset_errors    after each reset: a later D (counted from the reset state s = 4, c = 0, h = 0) off by half a
-                    turn or more, or c and h of the wrong parity away from both edges. rst also holds the PFD
+    reset_errors    after each reset: a later D (counted from the reset state s = 4, c = 0, h = 0) off the trim line by
+                    half a turn or more, or c and h of the wrong parity away from both edges. rst also holds the PFD
                     cleared, so a cycle under rst has no pulse and no strobe: its reading is not decoded
     sign_errors     readings whose sign is not that of the interval
     parity_errors   readings anywhere (after the first reset) with c and h of the wrong parity away from both edges
@@ -53,9 +61,12 @@ for pre, after in (((430, 1170), (620, -310, 480)),
     SCHEDULE += [("pre", float(t), False) for t in pre] + [("reset", 200.0, True)]
     SCHEDULE += [("after", float(t), False) for t in after]
 SWEEP_PS = [180.0 + 9.0 * i for i in range(8)]  # 63 ps: one LSB at ss, 1.4 at tt, 1.8 at ff
+EXT_PS = (60.0, 460.0)  # trim points outside the sweep (R15): pulses of about 8 and 14 states at ss, 8 and 16 at tt
 PER_POINT = 16
 for t in SWEEP_PS:
     SCHEDULE += [("sweep", t, False)] * PER_POINT
+for t in EXT_PS:  # after the sweep, so that the sweep's readings follow the reset cases as they always have
+    SCHEDULE += [("ext", t, False)] * PER_POINT
 T_STOP_NS = T_REF0_NS + PERIOD_NS * len(SCHEDULE)
 
 OUTPUTS = [f"ph{k}" for k in range(7)] + [f"c{k}" for k in range(6)] + ["h", "sign"]
@@ -176,21 +187,33 @@ def analyse(path: Path) -> dict:
     for k in range(1, n):
         d[k] = (readings[k]["p"] - readings[k - 1]["p"]) % MODULUS
 
-    # (1) the sweep: 16 readings at each interval
+    # (1) the sweep: 16 readings at each interval, trimmed on its own points (the row's figure)
     sweep = [k for k in range(n) if SCHEDULE[k][0] == "sweep"]
     points = [[k for k in sweep if SCHEDULE[k][1] == t_ps] for t_ps in SWEEP_PS]
     fit = mean16_error([intervals[ks].mean() for ks in points], [d[ks] for ks in points], PER_POINT)
-    slope, offset = 1 / fit.lsb_ps, fit.offset_states
+
+    # (1b) the same sweep trimmed from the two intervals outside it (R15): a line through their 16-reading means
+    ext = [[k for k in range(n) if SCHEDULE[k] == ("ext", t_ps, False)] for t_ps in EXT_PS]
+    if any(len(ks) != PER_POINT for ks in ext):
+        raise BenchError(f"the trim intervals have {[len(ks) for ks in ext]} readings, not {PER_POINT} each")
+    t_ext = [float(intervals[ks].mean()) for ks in ext]
+    m_ext = [float(d[ks].mean()) for ks in ext]
+    slope = (m_ext[1] - m_ext[0]) / (t_ext[1] - t_ext[0])
+    if not slope > 0:
+        raise BenchError(f"mean D does not rise from {t_ext[0]:.0f} to {t_ext[1]:.0f} ps (slope {slope:g})")
+    offset = m_ext[0] - slope * t_ext[0]
+    err_ext = [(d[ks].mean() - offset - slope * intervals[ks].mean()) / slope for ks in points]
+    ext_rms = float(np.sqrt(np.mean(np.square(err_ext))))
 
     def expected(k):
         return offset + slope * abs(intervals[k])
 
-    # (2) torn readings over the sweep, the states they held and the count edges they crossed
-    judged = [k for k in range(n) if SCHEDULE[k][0] == "sweep"]
+    # (2) torn readings over the sweep and the trim intervals, the states they held and the count edges they crossed
+    judged = [k for k in range(n) if SCHEDULE[k][0] in ("sweep", "ext")]
     err = np.array([d[k] - expected(k) for k in judged])
     torn = int(np.sum(np.abs(err) >= STATES))
-    held = {readings[k]["s"] for k in judged}
-    crossings = sum(1 for k in judged if readings[k]["c"] != readings[k - 1]["c"])
+    held = {readings[k]["s"] for k in sweep}
+    crossings = sum(1 for k in sweep if readings[k]["c"] != readings[k - 1]["c"])
 
     # (3) after each reset
     reset_errors = 0
@@ -228,9 +251,12 @@ def analyse(path: Path) -> dict:
         raise BenchError(f"the TDC's supply power reads {power:g} W: a wrong sign or an idle supply")
 
     return {
-        "mean16_err_ps": fit.err_ps,
+        "mean16_err_ps": ext_rms,
+        "mean16_err_local_ps": fit.err_ps,
         "lsb_ps": fit.lsb_ps,
         "offset_states": fit.offset_states,
+        "lsb_lock_ps": 1 / slope,
+        "offset_ext_states": offset,
         "torn": torn,
         "d_err_max_states": float(np.max(np.abs(err))),
         "held_states": len(held),

@@ -13,6 +13,7 @@ Xref vddd vss ref_in refo yl_refbuf
 Cw_ref refo vss 6f            ; wire: 60 um from the reference pad side to the PFD and the clock inverter
 * bias and DCO on vdda
 Xbias vdda vss pd vbn yl_bias
+Cw_pd pd vss 3f               ; wire: 30 um from the IP's edge (the logic's kit cell) to the bias
 Cw_vbn vbn vss 3f             ; wire: 30 um from the bias to the DAC's filter
 Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 ring_en dco yl_dco
 Cw_dco dco vss 5f             ; wire: 40 um from the ring's buffer to the divider and the output buffer
@@ -22,7 +23,13 @@ Xdiv vddd vss dco m0 m1 m2 m3 div_rst div yl_div
 Cw_div div vss 5f             ; wire: 50 um from the divider's retiming flip-flop to the PFD
 * TDC: PFD, gated ring and counter; en and st stay inside
 Xtdc vddd vss refo div tdc_rst en st sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_tdc
-* on-chip MIM decoupling, one cell on each supply (architecture.md: >= 10 pF on vdda, >= 5 pF on vddd)
-Xdeca vdda vss yl_decap
-Xdecd vddd vss yl_decap
+Cw_trst tdc_rst vss 5f        ; wire: 50 um from the IP's edge (the logic's kit cell) to the TDC (its outputs carry 30 um each inside the leaves)
+* on-chip MIM decoupling, one cell on each supply (architecture.md: >= 10 pF on vdda, >= 5 pF on vddd, no resonance
+* with Q > 2 in 0.5-1.2 GHz with the package: R13). 80 pF on each, three quarters damped (yl_decap): with 1 nH + 1 ohm
+* on vdda, vddd and the shared vss the supplies resonate near 330 MHz with Q under 1 (benches/supply.sp). vddd gets
+* as much as vdda: with less, its own resonance rises into the band (40 pF: about 780 MHz, a hand estimate of the
+* lumped network, not a run) and its bursts reach
+* the ring through the shared vss pin. Every bench uses these two instances' values.
+Xdeca vdda vss yl_decap c_pf=80
+Xdecd vddd vss yl_decap c_pf=80
 .ends yl_analog

@@ -2,18 +2,22 @@
 * Ports: tap, tapb (from yl_gro: n0 buffered and inverted), st (from yl_pfd: the latches take the count on its
 *   pulse), rst (from the logic: 1 clears count and h and opens the latches, so c and h read 0), c0..c5, h (to the
 *   logic: each loaded by a sky130_fd_sc_hd__buf_1); vddd vss.
-* Meets: review R5 (a held mid-rail tap counts once; the ripple settles in well under 1 ns at ss, before st) with
-*   docs/blocks.md's turn decode; proven by the tdc bench (torn = 0, reset_errors = 0).
-* MOSFETs: 136 (Schmitt stages 2 x 6, count bits 6 x 11, h 10, latches 7 x 6, latch clock 6).
+* Meets: review R5 (a held mid-rail tap counts once; the ripple settles in well under 1 ns at ss, before st) and
+*   R11 (no count bit above bit 0 holds on a dynamic node; each regenerates its ripple clock) with docs/blocks.md's
+*   turn decode; proven by the tdc bench (torn = 0, reset_errors = 0 at ss and ff, and in the mismatch samples).
+* MOSFETs: 176 (Schmitt stages 2 x 6, bit 0 11, bits 1 to 5 5 x 19, h 10, latches 7 x 6, latch clock 6).
 * Each tap passes a Schmitt trigger (the regenerating stage): a tap held anywhere between its thresholds leaves the
-*   flip-flop's clock where it was, so a ring stopped mid-swing of n0 is counted once, when it resumes.
-* The bits are falling-edge TSPC toggle flip-flops (9 devices; z is the bit): bit 0 is clocked by the Schmitt output
-*   of tap (falls as tap rises), bit k by z of bit k-1 (falls as that bit goes 1 to 0), h by the Schmitt output of
-*   tapb (falls as tapb rises). Their dynamic nodes hold for less than a ring turn while the ring runs and stay put
-*   when it stops (a held node only moves at the next pulse, within 20 ns).
-* Reset: in the reset state (s = 4: n0 = 1, tap = 1, tapb = 0) the count bits' clocks sit low: there a bit is cleared
-*   by x = 0 alone (x low makes y high, which pulls z low), so each count bit has 2 reset devices: an nfet on x and
-*   a pfet that cuts x's pull-up (no fight). h's clock sits high in reset: there an nfet on z alone clears it.
+*   flip-flop's clock where it was, so a ring stopped mid-swing of n0 is counted once, when it resumes (yl_gro
+*   freezes tap and tapb while the ring is held, so the held level does not creep across a threshold).
+* Bit 0 and h are falling-edge TSPC toggle flip-flops (z is the bit), clocked by the Schmitt outputs: bit 0 by that
+*   of tap (falls as tap rises), h by that of tapb (falls as tapb rises). Their clocks toggle every ring turn, and
+*   their dynamic nodes hold for at most the 20 ns between two pulses. Bits 1 to 5 are static master-slave toggles
+*   (yl_gcnt_sbit), bit k clocked by z of bit k-1 through its own two-inverter clock buffer (toggles as that bit
+*   goes 1 to 0): bit 5 may hold for 32 turns, about 1 us in lock, which no dynamic node would survive at 125 C.
+* Reset: in the reset state (s = 4: n0 = 1, tap = 1, tapb = 0) bit 0's clock sits low: there it is cleared by x = 0
+*   alone (x low makes y high, which pulls z low): an nfet on x and a pfet that cuts x's pull-up (no fight). h's
+*   clock sits high in reset: there an nfet on z alone clears it. Bits 1 to 5: an nfet on the master's node (see
+*   yl_gcnt_sbit); their clocks fall as the bits below clear.
 
 * Schmitt inverter: out = not in, thresholds about 0.6 and 1.2 V at tt (hysteresis from the feedback devices).
 .subckt yl_gcnt_st in out vdd vss
@@ -27,7 +31,7 @@ C1 pa vss 2f                                                    ; wire load, est
 C2 na vss 2f                                                    ; wire load, estimated: stack joint, 3 um
 .ends yl_gcnt_st
 
-* Falling-edge TSPC toggle flip-flop with reset (count bit): while ck = 1, x = not z and y = 0; on ck falling
+* Falling-edge TSPC toggle flip-flop with reset (count bit 0): while ck = 1, x = not z and y = 0; on ck falling
 *   y = not x and z = not y, so z toggles; z holds while ck = 1. rst = 1: x = 0 (pull-up cut), then y = 1, z = 0.
 *   Each dynamic node has its clocked device next to it, so a stack joint (2 fF) cannot share charge with it while
 *   it holds. Races on a slow clock edge (a ripple clock is the previous bit's z, about 80 ps): x's pull-down and
@@ -55,6 +59,48 @@ C5 y vss 2f                                                     ; wire load, est
 C6 pd vss 2f                                                    ; wire load, estimated: stack joint, 2 um
 C7 z vss 3f                                                     ; wire load, estimated: 12 um to the next bit and the latch
 .ends yl_gcnt_bit
+
+* Static count bit (bits 1 to 5): a master-slave toggle flip-flop of two static latches on a buffered clock (19 devices).
+*   cb = not a, cd = not cb: the ripple clock regenerated in the bit, full-swing edges whatever drives a.
+*   Master, transparent while a = 1: m = d through a pass gate, mb = not m, a weak inverter from mb keeps m.
+*   Slave, transparent while a = 0: s = mb through a pass gate, z = not s, a weak inverter from z keeps s.
+*   d = not z (= s): as a falls the slave takes mb = not s, so z toggles; as a rises the master takes d.
+*   Races: at each clock edge the two pass gates are both partly on for one inverter's delay (cb moves before cd),
+*   the rising edge through their pfets only. Through the slave and back to the master's gate the loop takes two
+*   inverters (z, d); through the master on to the slave's gate it takes the mb inverter, and the slave's pfet passes
+*   a falling mb only down to its threshold: neither loop runs round (scratch unit runs, three bits counting 0 to 8
+*   on 80 ps clock edges: right at tt, ss and ff).
+*   Every node is driven or kept at all times, so a bit holds for any time (no dynamic node, review R11).
+*   Reset: rst = 1 holds m at 0, against m's keeper only: in reset the lower bits are cleared, so a = 0 and the
+*   master is opaque; the slave follows mb = 1, so s = 1 and z = 0. Nothing races the clear: it is static.
+.subckt yl_gcnt_sbit a rst z vdd vss
+XM1 cb a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; clock buffer: drives 2 pass-gate gates and
+XM2 cb a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ;   the second inverter (about 5 fF): minimum
+XM3 cd cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; second clock phase: the same load
+XM4 cd cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; 2x for equal edges
+XM5 d cd m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; master pass gate (a = 1): minimum nfet,
+XM6 d cb m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       ;   2x pfet: either way 3x or more m's keeper
+XM7 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; mb = not m: drives the slave gate and m's
+XM8 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ;   keeper (about 4 fF): minimum, 2x pfet
+XM9 m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      ; m's keeper: L = 1, a seventh of a minimum
+XM10 m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ;   device, so the pass gate and the reset win
+XM11 mb cb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; slave pass gate (a = 0): as the master's
+XM12 mb cd s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; partner: 2x
+XM13 z s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; z: drives the next bit's clock buffer, the latch,
+XM14 z s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94     ;   d and s's keeper (about 9 fF): 2x minimum
+XM15 s z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      ; s's keeper: L = 1, as m's
+XM16 s z vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      ; partner: same size
+XM17 d z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; d = not z: the master's input, minimum
+XM18 d z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; 2x for equal edges
+XM19 m rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; reset: m = 0, against the keeper only: minimum
+C1 cb vss 2f                                                    ; wire load, estimated: 5 um
+C2 cd vss 2f                                                    ; wire load, estimated: 5 um
+C3 m vss 2f                                                     ; wire load, estimated: 4 um
+C4 mb vss 2f                                                    ; wire load, estimated: 4 um
+C5 s vss 2f                                                     ; wire load, estimated: 4 um
+C6 d vss 2f                                                     ; wire load, estimated: 4 um
+C7 z vss 3f                                                     ; wire load, estimated: 12 um to the next bit and the latch
+.ends yl_gcnt_sbit
 
 * The toggle flip-flop of h: as yl_gcnt_bit (clock from a Schmitt stage: fast edges, shorter channels), but its
 *   clock sits high in reset, so a reset nfet on z clears it.
@@ -101,11 +147,11 @@ C4 k0 vss 3f                                                    ; wire load, est
 C5 kh vss 3f                                                    ; wire load, estimated: 12 um
 * ripple count: bit k toggles as bit k-1 falls
 XB0 k0 rst z0 vddd vss yl_gcnt_bit lx=0.3 ly=0.5    ; bit 0: fast Schmitt clock, half-turn high time
-XB1 z0 rst z1 vddd vss yl_gcnt_bit
-XB2 z1 rst z2 vddd vss yl_gcnt_bit
-XB3 z2 rst z3 vddd vss yl_gcnt_bit
-XB4 z3 rst z4 vddd vss yl_gcnt_bit
-XB5 z4 rst z5 vddd vss yl_gcnt_bit
+XB1 z0 rst z1 vddd vss yl_gcnt_sbit                 ; bits 1 to 5: static, each on its own clock buffer (R11)
+XB2 z1 rst z2 vddd vss yl_gcnt_sbit
+XB3 z2 rst z3 vddd vss yl_gcnt_sbit
+XB4 z3 rst z4 vddd vss yl_gcnt_sbit
+XB5 z4 rst z5 vddd vss yl_gcnt_sbit
 XBH kh rst zh vddd vss yl_gcnt_hbit
 * latch clock: lk = st or rst, lkb its complement, for the 7 latches
 XM1 lkb st vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; nor (st, rst): drives 7 pfet clocks (6 um)

@@ -5,16 +5,18 @@
 *   tap (n0 buffered) and tapb (n0 inverted), both to yl_gcnt; vddd vss.
 * Meets: TDC LSB (one stage delay) 30 to 60 ps at tt on the schematic, <= 80 ps at ss (architecture.md, leaf table);
 *   the held phase between pulses gives first-order shaping; proven by the tdc bench.
-* MOSFETs: 92 (ring 28 + reset 2, gating 12, latches 7 x 6, latch clock 4, taps 4).
+* MOSFETs: 103 (ring 28, reset 7 + its inverter 2, gating 12, latches 7 x 6, latch clock 4, taps 6 + 2 + 2).
 * States (docs/blocks.md): stage k drives n(k) from n(k-1), stage 0 drives n0 from n6; every stage inverts.
 * Each stage is an inverter whose pull-up and pull-down reach the rails through switches (g, gb): with en = 0 the
 *   node is cut from both rails and holds its phase on its own capacitance (about 20 fF) for the 20 ns to the next
 *   pulse; it shares charge only with its own stage's stack joints. Stage sizes as the delay table's gro rows
 *   (benches/tables/delay.sp, tt): input nfet_01v8_lvt 2 um and pfet 4 um, rail switches 2x: one stage (the
 *   LSB, from pulses of 0.3 to 1.7 ns) 48 ps at tt, 66 ps at ss, 36 ps at ff.
-* Reset: rst = 1 turns the ring's switches on and (through an RC) cuts stage 4's pull-up, while a small nfet holds n4 low: the
-*   other six stages then settle as a chain to n5 = 1, n6 = 0, n0 = 1, n1 = 0, n2 = 1, n3 = 0, which is s = 4.
-*   The counter (yl_gcnt, same rst) is cleared meanwhile. Only stage 4 carries reset devices (2, not 7).
+* Reset: rst = 1 holds the ring's switches off (g = en and not rst; the PFD also holds en low) and sets each node
+*   through one minimum device to its value in s = 4: n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 0, n5 = 1, n6 = 0 (pfets
+*   on rstb at n0, n2, n5; nfets on rst at the others). No stage drives in reset, so nothing fights, and when rst
+*   falls the ring is already off: it stays at s = 4. Every node carries one such device: all seven stages are alike
+*   (review R10). The counter (yl_gcnt, same rst) is cleared meanwhile.
 * Latches: each is a clocked inverter (C2MOS) and an inverter: transparent while st is 1, holding otherwise.
 *   st is a pulse of about 1.6 ns that comes about 3 ns after the ring stops, so the latch takes the held ring
 *   (the ring does not move during the pulse); ph = the node itself (two inversions). A node held mid-swing gives a
@@ -32,22 +34,6 @@ C1 xp vss 2f                                                   ; wire load, esti
 C2 xn vss 2f                                                   ; wire load, estimated: stack joint, 3 um
 .ends yl_gro_stage
 
-* Stage 4: as yl_gro_stage with a second pull-up switch, off while rst = 1, and a reset nfet on the output. The two
-*   series switches are 4x the input device each (the same series resistance as one 2x switch), so the stage keeps
-*   the others' delay.
-.subckt yl_gro_stage4 in out g gb rst vdd vss
-XM1 out in xp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; input pull-up, as the other stages
-XM2 xp rst xr vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; reset cut of the pull-up: 4x, see above
-XM3 xr gb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; rail switch: 4x, see above
-XM4 xn g vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; rail switch, as the other stages
-XM5 out in xn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; input pull-down, as the other stages
-XM6 out rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds n4 low in reset (no fight: the
-*                                                                 pull-up is cut); minimum: 0.2 fF on the ring node
-C1 xp vss 2f                                                   ; wire load, estimated: stack joint, 3 um
-C2 xr vss 2f                                                   ; wire load, estimated: stack joint, 3 um
-C3 xn vss 2f                                                   ; wire load, estimated: stack joint, 3 um
-.ends yl_gro_stage4
-
 * Phase latch: m = not d while ck = 1 (ckb = 0), held while ck = 0; q = not m. 6 devices.
 .subckt yl_gro_lat d q ck ckb vdd vss
 XM1 pa d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; data pull-up at the rail: the ring node sees
@@ -62,12 +48,15 @@ C3 m vss 2f                                                     ; wire load, est
 .ends yl_gro_lat
 
 .subckt yl_gro vddd vss en st rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 tap tapb
-* gating: g = en or rst, gb its complement. ga = nor (en, rst), gc = not (not ga): gc drives the g inverter and,
-*   through an always-on pass gate of about one inverter's delay, gb, so g and gb switch together
-XM1 ga en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; nor: en sees 5.5 um of gate (yl_pfd drives it)
-XM2 ga rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rst is static: minimum
-XM3 gp rst vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; series pull-up, 2.7x the nfet: ga rises about as
-XM4 ga en gp vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ;   fast as it falls, so a short en is not eaten
+* gating: g = en and not rst, gb its complement. ga = nand (en, rstb), gc = not (not ga): gc drives the g inverter
+*   and, through an always-on pass gate of about one inverter's delay, gb, so g and gb switch together
+XM1 ga en na vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58        ; nand: series pull-downs 2x (as one 1.5 um nfet);
+XM2 na rstb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     ;   en sees 5 um of gate (yl_pfd drives it)
+XM3 ga rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rstb is static: minimum
+XM4 ga en vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; ga rises about as fast as it falls, so a short
+*                                                                 en is not eaten
+XM40 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rstb = not rst: static, drives the nand and three
+XM41 rstb rst vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ;   reset pfets (3 um of gate): minimum
 XM5 gd ga vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; taper of 3 a stage (delay table: 25 ps a stage)
 XM6 gd ga vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 2x for equal edges
 XM7 gc gd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58      ; gc drives the g inverter and, through the pass
@@ -77,23 +66,29 @@ XM10 g gc vddd vddd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58
 XM11 gb vddd gc vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; gb = gc through an always-on pass gate: the same
 XM12 gb vss gc vddd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  ;   depth as g, so a stage's two switches act together
 C1 ga vss 2f                                                    ; wire load, estimated: 5 um
-C2 gp vss 2f                                                    ; wire load, estimated: stack joint, 2 um
+C2 na vss 2f                                                    ; wire load, estimated: stack joint, 2 um
 C3 gd vss 2f                                                    ; wire load, estimated: 5 um
 C4 gc vss 4f                                                    ; wire load, estimated: 15 um
 C5 g vss 10f                                                    ; wire load, estimated: 50 um along the 7 stages
 C6 gb vss 10f                                                   ; wire load, estimated: 50 um along the 7 stages
 C7 en vss 3f                                                    ; wire load, estimated: 10 um inside the cell
-C8 rst vss 4f                                                   ; wire load, estimated: 20 um to the gating and stage 4
-* stage 4's reset devices see rst through an RC (the resistor and their 27 fF of gate, about 2 ns): when rst falls the
-*   gating turns the ring off first (about 0.2 ns), and only then stage 4's pull-up returns, so the ring stays at s = 4
-XR1 rst rst4 vss sky130_fd_pr__res_high_po_0p35 l=80                  ; 0.35 x 80 um of res_high_po into the devices' gates
-C9 rst4 vss 2f                                                  ; wire load, estimated: 8 um
+C8 rst vss 4f                                                   ; wire load, estimated: 20 um to the inverter and the reset nfets
+C9 rstb vss 4f                                                  ; wire load, estimated: 20 um to the gating and the reset pfets
+* reset: each ring node to its value in s = 4 through one minimum device (held off while rst = 0: 0.1 fF of junction
+*   on a 20 fF node, alike at every node)
+XQ0 n0 rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; n0 = 1: only leakage to fight, minimum
+XQ1 n1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; n1 = 0
+XQ2 n2 rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; n2 = 1
+XQ3 n3 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; n3 = 0
+XQ4 n4 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; n4 = 0: stage 4's rise is the pending one
+XQ5 n5 rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; n5 = 1
+XQ6 n6 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; n6 = 0
 * the ring: stage k drives n(k) from n(k-1); nodes carry 5 fF of wire each (25 um, the drawn ring's pitch)
 XS0 n6 n0 g gb vddd vss yl_gro_stage
 XS1 n0 n1 g gb vddd vss yl_gro_stage
 XS2 n1 n2 g gb vddd vss yl_gro_stage
 XS3 n2 n3 g gb vddd vss yl_gro_stage
-XS4 n3 n4 g gb rst4 vddd vss yl_gro_stage4
+XS4 n3 n4 g gb vddd vss yl_gro_stage
 XS5 n4 n5 g gb vddd vss yl_gro_stage
 XS6 n5 n6 g gb vddd vss yl_gro_stage
 C10 n0 vss 5f                                                   ; wire load, estimated: 25 um
@@ -126,12 +121,25 @@ C43 ph3 vss 6f                                                  ; wire load, est
 C44 ph4 vss 6f                                                  ; wire load, estimated: 30 um
 C45 ph5 vss 6f                                                  ; wire load, estimated: 30 um
 C46 ph6 vss 6f                                                  ; wire load, estimated: 30 um
-* taps: tapb = not n0 (a minimum inverter: 1.3 um more gate on n0 than on the other nodes, about 2 fF of its 20),
-*   tap = not tapb
-XT1 tapb n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum: light load on the ring
-XT2 tapb n0 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x for equal edges
-XT3 tap tapb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; drives yl_gcnt's Schmitt stage + 5 fF at
-XT4 tap tapb vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ;   2 GHz (ff): fan-out 3
+* taps: xs = not n0 through a minimum Schmitt inverter, tap = not xs, tapb = not tap. The ring can stop with n0
+*   anywhere in its swing; a plain inverter on a held mid-rail n0 sat at its own threshold, and its output crept for
+*   several ns until the counter's Schmitt stage took it, so the count rippled while st was open (a torn reading,
+*   mismatch sample 4 at tt, docs/design-notes.md). The Schmitt stage on n0 itself decides at once and holds its
+*   decision while n0 is held anywhere between its thresholds (about 0.6 and 1.2 V at tt, as yl_gcnt's), so tap and
+*   tapb are always at a rail. It drives only the tap inverter (about 6 fF), so it follows a 245 ps half-turn (ff).
+XT1 pt n0 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; pull-up stack, 2x the nfets: 2.5 um of gate
+XT2 xs n0 pt vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ;   on n0 (about 3 fF of its 20)
+XT5 xs n0 nt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; pull-down stack: minimum
+XT6 nt n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; partner: same W
+XT7 nt xs vddd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; feedback, L = 0.3: half a stack nfet, a quarter
+XT8 pt xs vss vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ;   of a stack pfet, the ratios of yl_gcnt's stage
+XT3 tap xs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; tap drives yl_gcnt's Schmitt stage, the tapb
+XT4 tap xs vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ;   inverter and 7 fF at 2 GHz (ff): fan-out 4
+XT9 tapb tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; tapb drives yl_gcnt's other Schmitt stage
+XT10 tapb tap vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ;   and 7 fF: fan-out 3
+C52 pt vss 2f                                                   ; wire load, estimated: stack joint, 2 um
+C53 nt vss 2f                                                   ; wire load, estimated: stack joint, 2 um
+C54 xs vss 2f                                                   ; wire load, estimated: 5 um
 C50 tap vss 5f                                                  ; wire load, estimated: 25 um to yl_gcnt
 C51 tapb vss 5f                                                 ; wire load, estimated: 25 um to yl_gcnt
 .ends yl_gro

@@ -38,45 +38,69 @@ XH2 y2 vdda vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 *     7 -> 8 step was 8.6% and the 0 -> 1 step 3.3% (design notes). The units of b0..b2 are enlarged so that the
 *     steps (on minus off) are binary: 2.1, 4.1, 8.3, 16.5 fF. With about 45 fF of devices, wire and fixed MIM on
 *     the node every band step is 4.5-5.1% in f at tt (under the 7% budget); 15 steps span about 1.8x in f.
+*     Each switch node also carries a tie XTkb (lvt 0.42 / 0.5 um, gate on vt) to vss. Without it an off node floated
+*     (only junctions on it): it swung 1.4 V through its MIM, its drain junction rectified the negative peaks and
+*     its mean crept up over microseconds, and the ring's f with it (+0.19% over 0.9 us at constant code, tt; the
+*     DAC settled while the band step did not, at ss). The tie settles the node within a few cycles: above about
+*     0.1 V it sinks its 1/4 share of the vt branch (a current source, so it adds no conductance to the node);
+*     below vss its drain turns source at VGS = vt and it clamps the node at about -0.1 V, before the junction
+*     would conduct. An on bit holds its node at 0 V, where the tie carries nothing. Scratch runs, schematic, range 2,
+*     band 4, fine 64: f moves under 0.002% from 20 ns to 0.92 us at tt and at ss, 125 C; the idac bench's band step
+*     settles in 12.8 ns at ss; the dco bench at tt (-40, 27, 125 C) gives band steps of 2.8 to 6.8%.
 XCF0 y0 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 ; fixed 5.4 fF: with devices (about 30 fF) and wire, about 45 fF on the node
 XC00 y0 c00 sky130_fd_pr__cap_mim_m3_1 w=1.18 l=1.18 m=1 ; b0: one 3.5 fF unit, larger than b3's 2.65 fF: its 2 fF switch node and 0.5 fF of switch junction leave 2.1 fF of step
 XS00 c00 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
 Cc00 c00 vss 2f ; switch node: 5 um, estimated
+XT00 c00 vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off-state tie (see the bank's notes): minimum W, least junction on the switch node; L = 0.5 um, a quarter of XTD: about 0.55 uA at tt, 0.4 uA at ss
 XC01 y0 c01 sky130_fd_pr__cap_mim_m3_1 w=1.09 l=1.09 m=2 ; b1: two 3.1 fF units: 4.1 fF of step past its 3 fF off-state node
 XS01 c01 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
 Cc01 c01 vss 2f ; switch node: 10 um, estimated
+XT01 c01 vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off-state tie (see the bank's notes): minimum W, least junction on the switch node; L = 0.5 um, a quarter of XTD: about 0.55 uA at tt, 0.4 uA at ss
 XC02 y0 c02 sky130_fd_pr__cap_mim_m3_1 w=1.034 l=1.034 m=4 ; b2: four 2.8 fF units: 8.3 fF of step
 XS02 c02 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
 Cc02 c02 vss 2f ; switch node: 15 um, estimated
+XT02 c02 vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off-state tie (see the bank's notes): minimum W, least junction on the switch node; L = 0.5 um, a quarter of XTD: about 0.55 uA at tt, 0.4 uA at ss
 XC03 y0 c03 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 ; b3: eight 2.65 fF units (1 x 1 um): 16.5 fF of step
 XS03 c03 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
 Cc03 c03 vss 2f ; switch node: 20 um, estimated
+XT03 c03 vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off-state tie (see the bank's notes): minimum W, least junction on the switch node; L = 0.5 um, a quarter of XTD: about 0.55 uA at tt, 0.4 uA at ss
 XCF1 y1 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 ; fixed 5.4 fF: with devices (about 30 fF) and wire, about 45 fF on the node
 XC10 y1 c10 sky130_fd_pr__cap_mim_m3_1 w=1.18 l=1.18 m=1 ; b0: one 3.5 fF unit, larger than b3's 2.65 fF: its 2 fF switch node and 0.5 fF of switch junction leave 2.1 fF of step
 XS10 c10 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
 Cc10 c10 vss 2f ; switch node: 5 um, estimated
+XT10 c10 vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off-state tie (see the bank's notes): minimum W, least junction on the switch node; L = 0.5 um, a quarter of XTD: about 0.55 uA at tt, 0.4 uA at ss
 XC11 y1 c11 sky130_fd_pr__cap_mim_m3_1 w=1.09 l=1.09 m=2 ; b1: two 3.1 fF units: 4.1 fF of step past its 3 fF off-state node
 XS11 c11 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
 Cc11 c11 vss 2f ; switch node: 10 um, estimated
+XT11 c11 vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off-state tie (see the bank's notes): minimum W, least junction on the switch node; L = 0.5 um, a quarter of XTD: about 0.55 uA at tt, 0.4 uA at ss
 XC12 y1 c12 sky130_fd_pr__cap_mim_m3_1 w=1.034 l=1.034 m=4 ; b2: four 2.8 fF units: 8.3 fF of step
 XS12 c12 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
 Cc12 c12 vss 2f ; switch node: 15 um, estimated
+XT12 c12 vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off-state tie (see the bank's notes): minimum W, least junction on the switch node; L = 0.5 um, a quarter of XTD: about 0.55 uA at tt, 0.4 uA at ss
 XC13 y1 c13 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 ; b3: eight 2.65 fF units (1 x 1 um): 16.5 fF of step
 XS13 c13 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
 Cc13 c13 vss 2f ; switch node: 20 um, estimated
+XT13 c13 vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off-state tie (see the bank's notes): minimum W, least junction on the switch node; L = 0.5 um, a quarter of XTD: about 0.55 uA at tt, 0.4 uA at ss
 XCF2 y2 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 ; fixed 5.4 fF: with devices (about 30 fF) and wire, about 45 fF on the node
 XC20 y2 c20 sky130_fd_pr__cap_mim_m3_1 w=1.18 l=1.18 m=1 ; b0: one 3.5 fF unit, larger than b3's 2.65 fF: its 2 fF switch node and 0.5 fF of switch junction leave 2.1 fF of step
 XS20 c20 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
 Cc20 c20 vss 2f ; switch node: 5 um, estimated
+XT20 c20 vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off-state tie (see the bank's notes): minimum W, least junction on the switch node; L = 0.5 um, a quarter of XTD: about 0.55 uA at tt, 0.4 uA at ss
 XC21 y2 c21 sky130_fd_pr__cap_mim_m3_1 w=1.09 l=1.09 m=2 ; b1: two 3.1 fF units: 4.1 fF of step past its 3 fF off-state node
 XS21 c21 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
 Cc21 c21 vss 2f ; switch node: 10 um, estimated
+XT21 c21 vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off-state tie (see the bank's notes): minimum W, least junction on the switch node; L = 0.5 um, a quarter of XTD: about 0.55 uA at tt, 0.4 uA at ss
 XC22 y2 c22 sky130_fd_pr__cap_mim_m3_1 w=1.034 l=1.034 m=4 ; b2: four 2.8 fF units: 8.3 fF of step
 XS22 c22 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
 Cc22 c22 vss 2f ; switch node: 15 um, estimated
+XT22 c22 vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off-state tie (see the bank's notes): minimum W, least junction on the switch node; L = 0.5 um, a quarter of XTD: about 0.55 uA at tt, 0.4 uA at ss
 XC23 y2 c23 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 ; b3: eight 2.65 fF units (1 x 1 um): 16.5 fF of step
 XS23 c23 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
 Cc23 c23 vss 2f ; switch node: 20 um, estimated
+XT23 c23 vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off-state tie (see the bank's notes): minimum W, least junction on the switch node; L = 0.5 um, a quarter of XTD: about 0.55 uA at tt, 0.4 uA at ss
+XTP vt vss vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; tie bias: a long pfet held on, 2.3 uA at tt, 1.7 uA at ss (scratch op); gate on vss, not on the DAC's vsp, so the DAC's fine steps see no added load
+XTD vt vt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; tie diode: four units of the tie device, so each tie carries 1/4 of XTP's current
+Cvt vt vss 5f  ; vt to the twelve ties along the three banks: 40 um, estimated
 Cb0 b0 vss 5f  ; b0 to the three banks: 40 um, estimated
 Cb1 b1 vss 5f  ; b1: 40 um
 Cb2 b2 vss 5f  ; b2: 40 um

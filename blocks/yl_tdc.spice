@@ -2,7 +2,7 @@
 * Ports: ref, div (in: the reference and the divided clock), rst (in: from the logic, resets PFD, ring, count, latches),
 *   en, st (out: the ring's gate and the strobe, ports so that benches and the loop can watch them), sign, ph0..ph6,
 *   c0..c5, h (out: to the logic, each loaded by a sky130_fd_sc_hd__buf_1 outside); vddd vss.
-* MOSFETs: 277 flattened (yl_pfd 49, yl_gro 92, yl_gcnt 136).
+* MOSFETs: 328 flattened (yl_pfd 49, yl_gro 103, yl_gcnt 176).
 * Decode of ph, c, h and sign: docs/blocks.md, "The gated ring's states and the TDC code"; measure/tdc.py.
 .subckt yl_tdc vddd vss ref div rst en st sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h
 XPFD vddd vss ref div en st sign rst yl_pfd

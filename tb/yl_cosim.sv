@@ -30,8 +30,10 @@
 // default shown and says so on stdout:
 //   +range= (0)  +band= (8)  +fine= (64)  +frac= (0: the integrator's 16 fraction bits below fine)
 //   +sdm= (0: sigma-delta accumulator)  +sdm_en= (1)  +kp= (82)  +ki= (839)  +phoff= (4)  +m= (10)
-//   +boot= (1: the clk rising edge, counted from 1 after time 0, at which start is taken)
-// Reset is asserted at time 0 and released 1 ps later; start is high until the boot-th clk rising edge.
+//   +boot= (1: the clk rising edge, counted from 1 after reset, at which start is taken)
+//   +release= (1: the time in ps at which reset is released; a run that starts from stated initial conditions holds
+//   reset until its supplies and nets have settled, so that no start-up glitch on clk counts as an edge)
+// Reset is asserted at time 0 and released at +release; start is high until the boot-th clk rising edge after it.
 `timescale 1ps / 1ps
 
 module yl_cosim #(
@@ -58,6 +60,7 @@ module yl_cosim #(
   logic [5:0]  phoff_p;
   logic [3:0]  m_p;
   logic [7:0]  boot_p;
+  int unsigned release_ps;
 
   function automatic int unsigned arg(input string name, input int unsigned dflt, input int unsigned max);
     int unsigned v;
@@ -85,6 +88,11 @@ module yl_cosim #(
     phoff_p  = 6'(arg("phoff", 4, 63));
     m_p      = 4'(arg("m", 10, 15));
     boot_p   = 8'(arg("boot", 1, 255));
+    release_ps = arg("release", 1, 1000000);
+    if (release_ps == 0) begin
+      $display("yl_cosim: ERROR +release=0; 1 taken");
+      release_ps = 1;
+    end
     if (m_p < 4'd6 || m_p > 4'd10) begin
       $display("yl_cosim: ERROR +m=%0d is outside 6..10 (N = 12..20)", m_p);
     end
@@ -92,18 +100,18 @@ module yl_cosim #(
       $display("yl_cosim: ERROR +boot=0; 1 taken");
       boot_p = 8'd1;
     end
-    $display("yl_cosim: range=%0d band=%0d fine=%0d frac=%0d sdm=%0d sdm_en=%0d kp=%0d ki=%0d phoff=%0d m=%0d boot=%0d",
-             range_p, band_p, fine_p, frac_p, sdm_p, sdm_en_p, kp_p, ki_p, phoff_p, m_p, boot_p);
+    $display("yl_cosim: range=%0d band=%0d fine=%0d frac=%0d sdm=%0d sdm_en=%0d kp=%0d ki=%0d phoff=%0d m=%0d boot=%0d release=%0d",
+             range_p, band_p, fine_p, frac_p, sdm_p, sdm_en_p, kp_p, ki_p, phoff_p, m_p, boot_p, release_ps);
     rst_n = 1'b0;
-    #1 rst_n = 1'b1;
+    #(release_ps) rst_n = 1'b1;
   end
 
   assign clk = in_i[15];
 
-  // clk rising edges after time 0 (the bridge's first value at time 0 is not an edge)
+  // clk rising edges after reset (the bridge's first value at time 0 is not an edge)
   initial edges_q = 8'd0;
   always @(posedge clk) begin
-    if ($time > 0 && edges_q != 8'hff) begin
+    if (rst_n && edges_q != 8'hff) begin
       edges_q <= edges_q + 8'd1;
     end
   end

@@ -34,7 +34,7 @@ def bit(name, k):
     return "(v({}{}s) > {})".format(name, k, VDD / 2)
 
 
-def law(spans, dead=None):
+def law(spans, dead=None, q=0.0):
     """B-source expression of the frequency law; dead = (r, b, c) gives 0 Hz (a ring that does not run)."""
     r = "({} + 2*{})".format(bit("r", 0), bit("r", 1))
     b = "(" + " + ".join("{}*{}".format(2 ** k, bit("b", k)) for k in range(4)) + ")"
@@ -43,20 +43,20 @@ def law(spans, dead=None):
         RANGE[0], r, RANGE[1], r, r, RANGE[2], r, r, RANGE[3], r)
     span = "({}*({}<0.5) + {}*({}>0.5)*({}<1.5) + {}*({}>1.5)*({}<2.5) + {}*({}>2.5))".format(
         spans[0], r, spans[1], r, r, spans[2], r, r, spans[3], r)
-    f = "{}*{}*(1 + {}*{}/127)/(1 + {}*{})".format(F0, gain, span, c, D, b)
+    f = "{}*{}*(1 + {}*{}/127 + {}*({}/127)*({}/127))/(1 + {}*{})".format(F0, gain, span, c, q, c, c, D, b)
     if dead is not None:
         f += "*(1 - (abs({} - {}) < 0.5)*(abs({} - {}) < 0.5)*(abs({} - {}) < 0.5))".format(
             r, dead[0], b, dead[1], c, dead[2])
     return f
 
 
-def fixture_deck(spans, dead=None):
+def fixture_deck(spans, dead=None, q=0.0):
     lines = ["dco measurement test: behavioural frequency law", "Vsupa sa 0 {}".format(VDD), "Rload sa 0 1800"]
     for name, n in (("r", 2), ("f", 7), ("b", 4)):
         for k in range(n):
             lines.append("V{0}{1} {0}{1}s 0 0".format(name, k))
             lines.append("R{0}{1} {0}{1}s 0 1meg".format(name, k))
-    lines.append("Bfreq fhz 0 V = {}".format(law(spans, dead)))
+    lines.append("Bfreq fhz 0 V = {}".format(law(spans, dead, q)))
     lines.append("Rfreq fhz 0 1meg")
     # out: a square-ish wave of the law's frequency, rising through vdd/2 at whole cycles of f * time
     # soft edges (tanh of 3 sin) so that the bench's 50 points a cycle resolve them; no law, no wave (0.2 V)
@@ -74,8 +74,22 @@ def run(deck_text, tmp_path):
     return figs, out
 
 
-def freq(r, b, c, spans):
-    return F0 * RANGE[r] * (1 + spans[r] * c / 127) / (1 + D * b)
+def freq(r, b, c, spans, q=0.0):
+    return F0 * RANGE[r] * (1 + spans[r] * c / 127 + q * (c / 127) ** 2) / (1 + D * b)
+
+
+CURVE = [0, 8, 16, 24, 32, 40, 48, 56, 62, 63, 64, 65, 72, 80, 88, 96, 104, 112, 120, 127]
+
+
+GRID = [c for c in CURVE if c % 8 == 0 or c == 127]
+
+
+def segment_slope(r, b, x, spans, q, codes=CURVE):
+    """Slope of the bench's curve segment (between consecutive codes of codes) that holds code x."""
+    for ca, cb in zip(codes, codes[1:]):
+        if ca <= x < cb:
+            return (freq(r, b, cb, spans, q) - freq(r, b, ca, spans, q)) / (cb - ca)
+    raise ValueError(x)
 
 
 def expected(spans):
@@ -122,6 +136,26 @@ def test_known_law(spans, tmp_path):
             assert figs[name] == pytest.approx(value, abs=0.02), name
         else:
             assert figs[name] == pytest.approx(value, rel=2e-3), name
+
+
+# the linear range about the 1 GHz code: a curve that bends up (q > 0) or down (q < 0)
+@pytest.mark.parametrize("q", [0.03, -0.03])
+def test_linear_range_about_1g_code(q, tmp_path):
+    spans = [0.13, 0.14, 0.15, 0.16]
+    figs, out = run(fixture_deck(spans, q=q), tmp_path)
+    assert "kdco_m16_pct" in figs, out[-2000:]
+    r, b, c1 = int(figs["f_1g_range"]), int(figs["f_1g_band"]), int(figs["f_1g_fine"])
+    assert 16 <= c1 <= 111
+    kc = segment_slope(r, b, c1, spans, q, GRID)
+    km = segment_slope(r, b, c1 - 16, spans, q, GRID)
+    kp = segment_slope(r, b, c1 + 16, spans, q, GRID)
+    # 8-code slopes from 3-period readings: about 0.6% of a slope
+    assert figs["kdco_m16_pct"] == pytest.approx(100 * (km / kc - 1), abs=1.0)
+    assert figs["kdco_p16_pct"] == pytest.approx(100 * (kp / kc - 1), abs=1.0)
+    # the sign follows the bend: below the code the slope is smaller when the curve bends up
+    assert (figs["kdco_m16_pct"] < 0) == (q > 0)
+    assert (figs["kdco_p16_pct"] > 0) == (q > 0)
+    assert figs["f_1g_margin_codes"] == min(c1, 127 - c1)
 
 
 def test_dead_code_prints_no_figure(tmp_path):

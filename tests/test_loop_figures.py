@@ -229,3 +229,28 @@ def test_run_state_garbled_file_fails(tmp_path):
     (tmp_path / "u.raw").write_text("Title: x\nNo. Variables: two\n")
     with pytest.raises(raw.RawError):
         loop.run_state(tmp_path / "u.raw")
+
+
+@pytest.mark.parametrize("shift", [0.15e-9, -0.4e-9])
+def test_settled_offset_known_answer(tmp_path, shift):
+    """The divider edge's place after the reference edge, either sign: the clock() edges cross vdd/2 half a ramp
+    (10 ps) after their start on both, so the offset is the shift itself."""
+    n = 40
+    p = write_loop(tmp_path / "o.raw", n, div_shift=shift)
+    ref = np.array([loop.T_REF_START + k * loop.T_REF for k in range(n + 1)]) + 10e-12
+    assert loop.settled_offset(p, VDD, ref, 35) == pytest.approx(shift, abs=2e-12)
+
+
+def test_settled_offset_missing_edge_fails(tmp_path):
+    n = 40
+    p = write_loop(tmp_path / "q.raw", n, drop_div=30)
+    ref = np.array([loop.T_REF_START + k * loop.T_REF for k in range(n + 1)]) + 10e-12
+    with pytest.raises(loop.BenchError):
+        loop.settled_offset(p, VDD, ref, 35)
+
+
+def test_loop_events_needed_keys():
+    ev = loop.loop_events("loop_event first_div_s=8.1e-08 ref_s=8.13e-08 shift_ns=-0.75", ("first_div_s", "shift_ns"))
+    assert ev["shift_ns"] == pytest.approx(-0.75)
+    with pytest.raises(loop.BenchError):
+        loop.loop_events("loop_event first_div_s=8.1e-08", ("first_div_s", "shift_ns"))

@@ -239,9 +239,10 @@ def test_post_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-def _bench_run(folder, post, lsb_ps=45.0, offset_ps=90.0, flip_h=False):
+def _bench_run(folder, post, lsb_ps=45.0, offset_ps=90.0, flip_h=False, ext_extra_ps=(0.0, 0.0)):
     """A run of the tdc bench by an ideal gated ring: each pulse runs it |T| + offset, rst puts it at P = 4 (c = 0,
-    h = 0); its readings appear on the outputs 0.3 ns after st. Written as tdc.raw on a 50 ps grid."""
+    h = 0); its readings appear on the outputs 0.3 ns after st. Written as tdc.raw on a 50 ps grid.
+    ext_extra_ps lengthens the pulses of the low and the high trim interval (EXT_PS) by that much."""
     from measure.raw import write_raw
     n = len(post.SCHEDULE)
     t = np.arange(0.0, post.T_STOP_NS * 1e-9 + 1e-12, 50e-12)
@@ -267,7 +268,8 @@ def _bench_run(folder, post, lsb_ps=45.0, offset_ps=90.0, flip_h=False):
         en_on, en_off = first + 270e-12, last + 360e-12
         en_t += [(en_on, 1.8), (en_off, 0.0)]
         st_t += [(en_off + 3.5e-9, 1.8), (en_off + 5.4e-9, 0.0)]
-        x = 4.0 if rst else x + (abs(t_ps) + offset_ps) / lsb_ps
+        extra = ext_extra_ps[post.EXT_PS.index(t_ps)] if post.SCHEDULE[k][0] == "ext" else 0.0
+        x = 4.0 if rst else x + (abs(t_ps) + offset_ps + extra) / lsb_ps
         p = int(np.floor(x))
         c_true, s = divmod(p - 1, 14)
         s += 1
@@ -295,7 +297,10 @@ def test_post_on_an_ideal_ring(tmp_path):
     f = post.analyse(tmp_path / "tdc.raw")
     assert f["lsb_ps"] == pytest.approx(45.0, rel=0.02)
     assert f["offset_states"] == pytest.approx(2.0, abs=0.2)
-    assert f["mean16_err_ps"] < 45.0 / 16
+    assert f["mean16_err_local_ps"] < 45.0 / 16
+    assert f["lsb_lock_ps"] == pytest.approx(45.0, rel=0.02)
+    assert f["offset_ext_states"] == pytest.approx(2.0, abs=0.2)
+    assert f["mean16_err_ps"] < 45.0 / 8      # the row's figure: trimmed from the two outer intervals (R15)
     assert f["torn"] == 0 and f["reset_errors"] == 0 and f["sign_errors"] == 0 and f["parity_errors"] == 0
     assert f["held_states"] == 14 and f["count_edges"] >= 2
     assert f["st_delay_min_ns"] == pytest.approx(3.5, abs=0.05)
@@ -307,5 +312,38 @@ def test_post_catches_a_wrong_turn_bit(tmp_path):
     """h of the wrong parity (the power-up fault that rst cures): the decode takes wrong turns near the count edge."""
     post = _post()
     _bench_run(tmp_path, post, flip_h=True)
-    f = post.analyse(tmp_path / "tdc.raw")
+    try:
+        f = post.analyse(tmp_path / "tdc.raw")
+    except (TdcError, post.BenchError):
+        return  # the wrong turns bend the sweep so far that no line fits: no figure, the bench fails
     assert f["torn"] > 0 and f["reset_errors"] > 0 and f["parity_errors"] > 0
+
+
+def test_post_trims_from_the_outer_intervals(tmp_path):
+    """Trim intervals whose pulses run long: the local fit does not see it, the outer trim (the row's figure) does.
+    Both 45 ps long (one state): the outer line sits a state high, so every sweep point reads about -45 ps.
+    Only the high one 90 ps long: the outer step is 400 / (400 / 45 + 2) = 36.7 ps, and the sweep points read
+    short by 0.5 to 1.2 states, growing towards the low end."""
+    post = _post()
+    assert post.EXT_PS[0] < min(post.SWEEP_PS) and post.EXT_PS[1] > max(post.SWEEP_PS)
+    _bench_run(tmp_path, post, ext_extra_ps=(45.0, 45.0))
+    f = post.analyse(tmp_path / "tdc.raw")
+    assert f["mean16_err_local_ps"] < 45.0 / 16
+    assert f["mean16_err_ps"] == pytest.approx(45.0, abs=45.0 / 8)
+    assert f["lsb_lock_ps"] == pytest.approx(45.0, rel=0.03)
+    assert f["offset_ext_states"] == pytest.approx(3.0, abs=0.2)
+    _bench_run(tmp_path, post, ext_extra_ps=(0.0, 90.0))
+    f = post.analyse(tmp_path / "tdc.raw")
+    span = post.EXT_PS[1] - post.EXT_PS[0]
+    assert f["lsb_lock_ps"] == pytest.approx(span / (span / 45.0 + 2.0), rel=0.03)
+    assert 0.5 * 36.7 < f["mean16_err_ps"] < 1.3 * 36.7
+    assert f["mean16_err_local_ps"] < 45.0 / 16
+
+
+def test_post_fails_without_the_trim_intervals(tmp_path, monkeypatch):
+    """A schedule whose trim intervals are missing cannot give the outer-trim figure: it fails, not zero."""
+    post = _post()
+    _bench_run(tmp_path, post)
+    monkeypatch.setattr(post, "SCHEDULE", [(("x" if sec == "ext" else sec), t, r) for sec, t, r in post.SCHEDULE])
+    with pytest.raises(post.BenchError):
+        post.analyse(tmp_path / "tdc.raw")

@@ -1,0 +1,115 @@
+yerlock supply bench: the impedance of vdda and vddd seen by the blocks, with the package and the IP's own network
+* What it runs: the whole analog IP (yl_analog, every leaf on transistors, its decoupling as the product has it) at
+* its operating point, powered through the package: 1 nH + 1 ohm on each pin, vdda, vddd and the one vss, as in the
+* loop bench. Four ac runs, 10 MHz to 2 GHz, 200 points a decade, each with 1 A of ac current pushed into one supply
+* and out of vss at the IP's pins (the ring's and the DAC's supply nets are these nets: the levels carry no grid):
+*   1. into vdda: za = v(vdda) - v(vss), what the ring sees;  2. into vddd: zd, and zx = v(vdda) - v(vss), vddd's
+*   bursts as the ring sees them through the shared vss pin;  3 and 4. with the package's inductors altered to 1 H
+*   (the operating point is the same; the pins carry no ac current): the on-chip capacitance of vddd and vdda.
+* The operating point: bias on (pd low), the ring stopped (ring_en low: a running ring has no operating point; its
+* node capacitance is then that of a stopped ring), codes near 1.0 GHz at tt (range 2, band 2, fine 64), M = 10,
+* dividers and TDC held in reset, reference low. Logic inputs are static levels through 50 ohm in place of the kit
+* buf_2 cells that drive them on vddd (about 20 cells; their few fF each of supply capacitance is left out);
+* outputs to the logic are loaded as by its kit buf_1 (2 fF of pin, estimated); clk_out drives the SoC's 50 fF.
+* Writes supply_ac.txt; benches/supply_post.py (run after the deck, in the run folder) prints the resonance
+* frequencies, their Q, |Z| at 1.0 GHz and 50 MHz, q_band (the largest Q of a resonance in 0.5-1.2 GHz) and the
+* on-chip capacitance of each supply.
+.include $ROOT/blocks/yl_dco.spice
+.include $ROOT/blocks/yl_tdc.spice
+.include $ROOT/blocks/yl_div.spice
+.include $ROOT/blocks/yl_analog.spice
+
+* supplies: ideal sources behind the package, 1 nH and 1 ohm on each pin (vdda, vddd, vss): the loop bench's
+Vdda_s vdda_s 0 {vdd}
+Lpa vdda_s vdda_p 1n
+Rpa vdda_p vdda 1
+Vddd_s vddd_s 0 {vdd}
+Lpd vddd_s vddd_p 1n
+Rpd vddd_p vddd 1
+Lps 0 vss_p 1n
+Rps vss_p vss 1
+* the ac probes: 1 A into a supply and out of vss at the IP's pins (altered between the runs)
+Ia vss vdda dc 0 ac 1
+Id vss vddd dc 0 ac 0
+
+* static logic levels through 50 ohm
+Vlo los 0 0
+Vhi his 0 {vdd}
+Rpd_l los pd 50
+Ren_l los ring_en 50
+Rr0 los r0 50
+Rr1 his r1 50
+Rf0 los f0 50
+Rf1 los f1 50
+Rf2 los f2 50
+Rf3 los f3 50
+Rf4 los f4 50
+Rf5 los f5 50
+Rf6 his f6 50
+Rb0 los b0 50
+Rb1 his b1 50
+Rb2 los b2 50
+Rb3 los b3 50
+Rm0 los m0 50
+Rm1 his m1 50
+Rm2 los m2 50
+Rm3 his m3 50
+Rtr his tdc_rst 50
+Rdr his div_rst 50
+Rref los ref_in 50
+
+* the IP
+Xip vdda vddd vss ref_in clk_out refo pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 m0 m1 m2 m3 tdc_rst div_rst
++ sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_analog
+Cload clk_out 0 50f
+Crefo refo 0 2f
+Csign sign 0 2f
+Cph0 ph0 0 2f
+Cph1 ph1 0 2f
+Cph2 ph2 0 2f
+Cph3 ph3 0 2f
+Cph4 ph4 0 2f
+Cph5 ph5 0 2f
+Cph6 ph6 0 2f
+Cc0 c0 0 2f
+Cc1 c1 0 2f
+Cc2 c2 0 2f
+Cc3 c3 0 2f
+Cc4 c4 0 2f
+Cc5 c5 0 2f
+Ch h 0 2f
+
+.control
+set num_threads=1
+op
+let iop_vdda_ma = -i(vdda_s)*1e3
+let iop_vddd_ma = -i(vddd_s)*1e3
+echo "operating point: vdda draws $&iop_vdda_ma mA, vddd $&iop_vddd_ma mA"
+* 1: 1 A into vdda
+ac dec 200 10meg 2g
+let za = v(vdda) - v(vss)
+* 2: 1 A into vddd
+alter ia acmag=0
+alter id acmag=1
+ac dec 200 10meg 2g
+let zd = v(vddd) - v(vss)
+let zx = v(vdda) - v(vss)
+* 3 and 4: the pins opened for ac (1 H), into vddd, then into vdda
+alter lpa=1
+alter lpd=1
+alter lps=1
+ac dec 200 10meg 2g
+let zod = v(vddd) - v(vss)
+alter ia acmag=1
+alter id acmag=0
+ac dec 200 10meg 2g
+let zoa = v(vdda) - v(vss)
+let za = ac1.za
+let zd = ac2.zd
+let zx = ac2.zx
+let zod = ac3.zod
+set wr_singlescale
+set wr_vecnames
+wrdata supply_ac.txt za zd zx zoa zod
+.endc
+.end

@@ -375,25 +375,206 @@ otherwise.
   the logic discards its reading, and judges the reset by the readings after it (reset_errors); st is required in
   every other cycle.
 
-## Open: the DCO ran 3% fast after the restart in the transistor run
-- Symptom: the loop bench's transistor run at tt (from the CI run's settled codes: range 2, band 5, fine 77.65)
-  measured the ring at 997.5 MHz over 20-40 ns, 1027.9 MHz over 60-80 ns, then 1018.6, 1001.0 and 993.5 MHz at
-  140, 200 and 300 ns; e sat at -64 from the first valid reading while the loop pulled the code down, and the last
-  8 of 22 cycles counted 158 output edges, not 160 (locked = 0). The settling run, whose oscillator follows the
-  same codes with a law fitted to dco_char, locked at cycle 51.
-- Cause: not found yet. The jump comes when the dividers (51 ns) and the TDC (61 ns) leave reset and decays over
-  about 300 ns, close to the time constant of the RC filter on the DAC's bias gate; the candidates are the shared
-  ground pin (1 nH, 1 ohm) and coupling from vddd's blocks into the filtered node.
-- Next: probe vbn, vsn, vsp and vss over the restart in the transistor run; if the filter is disturbed, take its
-  capacitor to vdda or its own quiet ground and start the dividers with the filter settled.
+## Closed: the DCO ran 3% fast after the restart in the transistor run
+- Found since (the review's R9 and this list's later entries): a change of range at the start kicked the DAC's filtered
+  bias. See "The transistor run's DCO ran 3% fast after the restart (the review's R9)" and the yl_idac R9 entry below.
 
-## Open: the TDC tears and bubbles under mismatch
-- Symptom: the tdc bench's fixed-seed mismatch samples at tt (session run after the CI run): samples 1, 2, 5, 7 and 8
-  give a 16-cycle mean error of 1.6 to 3.2 ps with no torn reading, but samples 3 and 6 latched ph = 1011110 (a
-  bubble at node 3: no state of the ring) in the sweep, and sample 4 tore 112 readings by a turn or more (18.3 ps);
-  the nominal run gives 2.8 ps.
-- Cause: not analysed yet. Candidates: a phase latch whose input is mid-swing when st closes (the held node of a
-  stage cut from both rails sits near its threshold under mismatch), and a count bit whose TSPC stage toggles twice
-  from the Schmitt-regenerated tap (the failure the first TDC showed at ff).
-- Next: find which node the bad readings come from in samples 3 and 4, then size the gated stages' cut-off so that a
-  held node rests at a rail, and give the count's first bit a margin that survives 3 sigma of mismatch.
+## Closed: the TDC tears and bubbles under mismatch
+- Found since: see the yl_gro and yl_gcnt entries of the mismatch repair below (R10, R11).
+
+## yl_decap: the supply network resonated inside the DCO band (R13)
+- Symptom: benches/supply.sp (ac, 10 MHz to 2 GHz, the whole yl_analog at its operating point behind 1 nH + 1 ohm
+  on vdda, vddd and the shared vss) with 10 pF of bare MIM on each supply, scratch run at tt, schematic: the
+  supplies resonated at 884 MHz (Q 4.9, both supplies together against the vss pin) and 1.52 GHz (Q 7.4, one
+  against the other); |Z| between vdda and vss 24 ohm at 1.0 GHz, 45 ohm at the peak; vddd's current reached the
+  ring's vdda - vss at 32 ohm at 1.0 GHz through the shared vss pin. yl_analog gave vddd 10 pF, the benches 5 pF.
+- Cause: 10 pF against 2 nH of loop inductance (supply pin + vss pin) resonates near 1.1 GHz, and only the
+  package's 2 ohm damps it (Q = sqrt(L/C) / R = 7); vddd's decoupling on the same vss pin splits it into two modes.
+  A resonance below 0.5 GHz needs more than 50 pF on each supply.
+- Fix: yl_decap is 80 pF on each supply (yl_analog passes c_pf = 80 to both instances), a quarter bare and three
+  quarters as 1.265 pF units each with its own 5.73 x 1.22 um res_high_po (142 ohm, 180 ps; 3 ohm for the 60 pF
+  bank, near sqrt(2 nH / 80 pF) = 5 ohm). Area: 63 units of 25 x 25 um a supply, about 215 x 215 um of metal 3/4
+  each, 0.09 mm2 for both, against the 150 x 100 um IP (over the logic or beside it). supply bench, schematic:
+  resonance 336 MHz, Q 0.67 at tt; 331 MHz, Q 0.52 at ss; 349 MHz, Q 0.85 at ff; none in 0.5-1.2 GHz; |Z| at
+  1.0 GHz 3.5 / 3.6 / 3.6 ohm, at 50 MHz 2.1 ohm (the package's resistance: more MIM does not move it); vddd to
+  vdda 0.66 ohm at 1.0 GHz; on-chip capacitance 83 / 92 / 74 pF on vdda (the blocks add about 3 pF at tt). Rows
+  own_supply_q, own_supply_c_vdda, own_supply_c_vddd. A second vss pin was not needed. The div, obuf, bias and supply
+  benches use this network; the dco, idac and tdc benches still had 10 / 5 pF and no vss pin when this was
+  written. |Z| between each supply and vss at tt, schematic (ohm):
+
+  | f (MHz) | vdda, 10 pF bare | vdda, 80 pF damped | vddd, before | vddd, after | vddd current to vdda - vss, before | after |
+  |---|---|---|---|---|---|---|
+  | 50 | 2.1 | 2.1 | 2.1 | 2.1 | 1.1 | 1.1 |
+  | 200 | 3.3 | 4.0 | 3.4 | 4.0 | 1.7 | 2.3 |
+  | 335 | 5.3 | 5.7 | 5.3 | 5.7 | 2.8 | 4.2 |
+  | 500 | 8.9 | 4.8 | 9.0 | 4.8 | 5.3 | 3.4 |
+  | 700 | 19.1 | 4.6 | 19.3 | 4.6 | 13.8 | 1.8 |
+  | 884 | 44.8 | 3.9 | 46.0 | 3.9 | 43.9 | 0.9 |
+  | 1000 | 24.4 | 3.5 | 25.6 | 3.5 | 32.3 | 0.7 |
+  | 1200 | 6.9 | 3.1 | 7.5 | 3.1 | 22.0 | 0.4 |
+  | 1520 | 41.4 | 2.7 | 38.1 | 2.7 | 41.3 | 0.2 |
+  | 2000 | 14.1 | 2.3 | 13.5 | 2.3 | 4.5 | 0.1 |
+
+- Found on the way: the kit's fixed-width wrapper sky130_fd_pr__res_high_po_5p73 with m = 47 reads 3.0 ohm at the
+  operating point but 142 ohm (m dropped) in ngspice-45's ac analysis; the base res_high_po with w = 5.73 and m
+  reads 3.0 ohm in both. yl_decap uses the base device.
+
+## benches/obuf.sp: the ring's output stage in the bench was not the ring's
+- Symptom: the obuf bench drove yl_obuf from one inverter of 1 / 2 um (nfet_01v8), where yl_ring's out comes from
+  two inverters (1.2 / 0.6 um, then 4 / 2 um, nfet_01v8_lvt); the div bench drove clk from an ideal source.
+- Cause: the bench's copy was written before the ring's output stage was sized.
+- Fix: both benches drive clk through a copy of yl_ring's two output inverters on vdda with their node loads, and
+  load it with yl_div, yl_obuf and the level's 40 um of wire; the divider's output and the reference buffer load a
+  yl_pfd (held in reset). obuf bench at tt, schematic: duty 52.5 / 52.0 / 51.3 % at -40 / 27 / 125 C (ring stage
+  50.6-51.6 %); div bench at tt: every count and first-edge check met at 2.0 and 1.0 GHz, delay 0.377 ns.
+- Open: the copy is fed a 50 % source where the ring's y2 is not 50 %. Scratch runs of yl_obuf driven by yl_dco
+  itself (bias, DAC and ring, the loop's 1.0 GHz code, package and decoupling; 30 ns from the operating point with
+  en rising at 0.5 ns; schematic): tt (range 2, band 5, fine 79; 982-1014 MHz) ring out 45.1 / 45.6 / 46.2 %,
+  clk_out 46.1 / 46.5 / 46.9 % at -40 / 27 / 125 C; ff (range 1, band 7, fine 54; 1004-1014 MHz) clk_out 47.8 /
+  48.2 / 48.6 %; ss not run (no 1.0 GHz code known). The source-driven bench reads 5.5 points high at tt; the row
+  should be read from the ring itself. A run takes about 40 s at tt and 10 minutes at ff -40 C, where the
+  operating point fails and ngspice falls back to a transient one.
+
+## The transistor run's DCO ran 3% fast after the restart (the review's R9)
+- Symptom: the loop bench's transistor run at tt (commit 6df5c94) measured the ring at 997.5 MHz over 20-40 ns and
+  1027.9 MHz over 60-80 ns, relaxing over about 300 ns; the last 8 of 22 cycles counted 158 output edges, not 160.
+- Cause (found by the review's two probed runs of the loop deck): the logic's reset codes (range 0, band 8) were
+  in force at the operating point and the MANUAL presets came at the start edge near 11 ns. The change of range
+  took yl_idac's range segments from triode (drain at vss when switched out) to saturation, and their channel
+  charge and Cgd moved the filtered bias vbf from 631.9 to 637.3 mV, which relaxes with 100 kohm x 5 pF.
+- Fix, logic: yl_ctrl takes manual_i; in MANUAL, while IDLE, the codes follow the preset ports, so the preset
+  codes are in force from reset on (at the operating point), and the start loads the same values: no code changes
+  when the loop starts (tb/yl_ctrl_tb.sv, part 3). The transistor run now starts in lock from the settled codes
+  with the dividers and TDC released in its first three reference cycles, and nothing restarts after that.
+- Found on the way (scratch runs of the loop deck, tt and ff): d_cosim's outputs are 0 at the operating point, not
+  the logic's reset values: an op of the deck reads every code net, ring_en and tdc_rst at 0 V. So even with the
+  presets as the reset values, the transistor run from an operating point started at range 0 and switched to
+  range 2 in its first picoseconds: the ring ran at 1025 MHz at fine 73 over cycles 1 to 6 and the frequency at a
+  given code then fell by about 2% over the 1.2 us run (the integrator's code rose from 47 to 68 at a constant
+  999 MHz); the run started 1.1 ns early, e sat at -64 for 9 cycles and the last 40 cycles read |e| up to 32 LSB
+  and 798 output edges of 800 (locked = 0; transistor run at tt, schematic, first leaves). The transistor run now
+  starts from stated initial conditions (next entry), the code nets at the preset's levels.
+- Fix, circuit: see the yl_idac entry on the range segments (every RANGE or BAND step of the calibration would
+  otherwise do the same).
+
+## The loop's DCO characterisation read the ring before it settled (the review's R12)
+- Symptom: at ss the transistor DCO ran at 1015 MHz at the fine code where the characterisation put 1000 MHz
+  (44 fine LSB at ss's 0.34 MHz a LSB); at tt the short runs put fine 66 at 988.3 MHz where the loop-condition
+  run measures 992.8 MHz (-0.45%; scratch run of benches/loop.py, tt, schematic).
+- Cause: the characterisation read edges 3 to 9 of a 50 ns run from the operating point, on ideal supplies with the
+  divider held: the ring's first cycles after the operating point and a DAC that settles for about 60 ns.
+- Fix: the range and band still come from short runs (34 ns, edges 2 to 6: a choice, not a frequency the loop
+  uses); the fine code and K_DCO come from two runs in loop conditions, 12 fine LSB either side of the estimate:
+  the package (1 nH + 1 ohm a pin) and the product's decoupling, the code in force from the operating point, the
+  divider running into a PFD-like load, read over 100 cycles from 60 ns on. The first and second halves of that
+  window differ by 0.011% at tt (printed as char_drift_pct); the bench prints the short runs' error as
+  char_short_error_pct.
+
+## The whole transistor deck's operating point does not converge at ff, -40 C
+- Symptom: the loop deck's transient at ff: dynamic and true gmin stepping and source stepping fail, then
+  ngspice's transient operating point runs past the bench's time (the review's CI run, and again in this
+  session's scratch runs with the preset codes in force from reset).
+- What was tried (scratch runs at ff, one each): without KLU; rshunt = 1e12; itl1 = 1000 with 50 gmin and source
+  steps; .nodeset of every node from the same deck's operating point at 27 C (which converges through true gmin
+  stepping); .ic holding every bias, DAC and ring node at its value from a loop-condition run: all fail. Removing
+  one block at a time left floating inputs and proved nothing. The cause is not found: it lies outside the bias,
+  DAC and ring (holding those did not help), in the TDC, dividers, reference buffer or the logic's edge cells,
+  whose dynamic nodes have almost no DC path at -40 C. The loop-condition characterisation deck (bias, DAC, ring,
+  divider, output buffer, package and decoupling) showed the same at ff for one code of two (fine 43) while its
+  divider ran, and converged at once with the divider held in reset: a free-running TSPC divider has no DC state.
+  That deck now holds the divider through the operating point and releases it at 5 ns.
+- Fix (a stated start, at every corner): the transistor run starts with uic from stated initial conditions: every
+  node of the bias, DAC, ring and decoupling and the supplies as the loop-condition characterisation run at the same
+  corner left them (that run's operating point converges), the code nets at the preset's levels; every other node
+  starts at 0 V and settles under the logic's reset (dividers, PFD, gated ring and counter held) within the first
+  nanoseconds, long before the dividers are released. The first picoseconds jump (vss swings by 1.5 V for about 100 ps) and
+  vbf - vss then sits within 0.2 mV of the characterisation run's value; the ring ran at 1000.6 MHz over 5-30 ns
+  where the characterisation predicts 1000.3 MHz (ff, scratch run, 30 ns).
+
+## The transistor run started its logic on start-up glitches
+- Symptom: the transistor run from its stated start (tt, scratch run, first leaves) read its first valid e at the
+  reference edge near 61 ns, before the bench's reference shift at 87 ns, and the dividers ran from 2 ns on: e
+  started at -28, the run read 160 ps p-p of TIE over its last 40 cycles, still on the integrator's tail.
+- Cause: from uic every node moves in the first picoseconds (vss swings by 1.5 V for about 100 ps); the clk bridge
+  saw edges there, which yl_cosim counted towards its start, and the divider's rst net started at 0 V.
+- Fix: yl_cosim takes +release= (ps): the transistor run holds the logic in reset for 5 ns and counts clk edges only
+  after it; the stated start also sets the logic's control nets (div_rst, tdc_rst, ring_en, pd, M) to their reset
+  levels.
+
+## yl_idac: a range change kicked the filtered bias (R9)
+- Symptom: range 0 -> 2 lifted vbf by 5.2 mV for the whole run (scratch probe, tt, schematic).
+- Cause: the switched segments left triode and dumped their channel charge into vbf; the steps of vpr and vpf also
+  reached vbf through the always-on segments' drains (a dummy-diode fix tried first left -0.17 mV, 0.12 % in f).
+- Fix: every segment conducts under a cascode (vcas about 0.83 V); make-before-break pairs steer it into vpr or vpf
+  or into vdda; r0 and r1 are decoded on vdda. vbf now dips 0.4 mV and is back within 0.01 mV by 180 ns. idac bench
+  (own rows own_idac_range_settle and own_idac_band_settle, 200 ns, the sequencer's wait): range 0 -> 2 and 2 -> 3
+  within 0.1 % after 44.1 ns at tt and 48.2 ns at ss; at ff the 2 -> 3 step is still 0.11 % off at 120 ns (open).
+
+## yl_idac: slow fine steps and compressed top bits (R14)
+- Symptom: fine-step settling 3.9 / 5.7 / 2.6 ns at tt / ss / ff; at range 3 bit 6's drain sat at 1.63 V (its source
+  in triode): the top bits compressed, and at ss the loop's code sat on a fine curve far from linear (fine 29:
+  979 MHz, 60: 1005 MHz, 84: 1009 MHz, 127: 1036 MHz; loop bench's transistor run at ss, session run, first DAC).
+- Cause: 0.42 um steering switches for up to 43 uA; dumping into vss put each bit's drain 0.2 to 0.3 V from its
+  steered state, so every toggle moved it; the 1:4 diode gave vsn too little gm.
+- Fix: switches sized at 13 uA/um; the dump goes into vsd, a copy of the vsn diode that also carries a copy of the
+  base current; cross-coupled NOR drivers on vdda (one gate of each pair always under 0.08 V: make-before-break, f
+  and fb from one supply); 1:2 diodes; 1/2 um fine units. Settling 1.37 / 2.36 / 1.12 ns (idac bench, session runs).
+- Attempts on what stays open: own_idac_settle at ss: (1) sized switches, vsd dump, 1:2 diodes: 2.86 ns (scratch,
+  ideal bias); (2) 1/2 um fine units: 2.31 ns; (3) the vsp branch at 1:1: no gain, not kept. The second cycle
+  after the step is about 1.06 ps off against a 1.18 ps band; the ring's own drift takes half of it.
+  own_dco_fine_span at ss, 125 C: (1) 11.08 % as first sized; (2) fine reference currents 6 / 11 / 27 / 75 units:
+  12.36 %; (3) 6 / 11 / 29 / 75 units: 12.37 %; at range 3, fine 127 the bit-6 source has no headroom left.
+  own_dco_fine_lsb: 0.16 to 0.22 %; 127 x 0.1 % = 12.7 % leaves 0.2 % for the span's spread and the curve's bend, and
+  the steepest step is about 1.4 x the mean: out of reach as the budget is written.
+- Headroom at range 3, fine 127 (operating point; V_SD / V_dsat in V): bit-6 source 0.318 / 0.317 at ss, 0.511 /
+  0.261 at tt, 0.660 / 0.218 at ff, -40 C; base pfet 0.394 / 0.361, 0.610 / 0.307, 0.802 / 0.264; range segment
+  V_DS / V_dsat 0.213 / 0.107, 0.164 / 0.083, 0.131 / 0.065; drop across bit 6's switch 71, 95, 137 mV.
+
+## yl_ring: an off band bit's switch node floated and the ring's frequency crept
+- Symptom: the idac bench gave no band_settle_ns at ss (band 8 -> 4 at range 2: f stayed 0.13 % low while the DAC's
+  nodes matched the reference); a constant-code scratch run at tt (range 2, band 4, fine 64, schematic) rose
+  +0.19 % in f over 0.9 us, the off node c03 from a mean of 230 to 353 mV (its minimum from -429 to -289 mV).
+- Cause: an off bit's switch node had only junctions on it. It swings 1.4 V through its MIM, the switch's drain
+  junction rectified the negative peaks, and only the off switch's leakage opposed it: the node reached its level
+  over microseconds, and the ring's f followed.
+- Fix: a tie on each switch node (lvt 0.42 / 0.5 um to vss, gate on vt from a 0.42 / 5 um pfet held on into four tie
+  units, 2.3 uA at tt): it sinks about 0.5 uA above 0.1 V and clamps the node at -0.1 V from below. Scratch runs: f
+  moves -0.001 % (tt) and -0.0004 % (ss, 125 C) from 0.1 to 0.92 us; band_settle_ns 12.8 ns at ss (idac bench);
+  band steps 2.8 to 6.8 % at tt, -40 / 27 / 125 C (dco bench). The DAC's fine-step settling at ss went from 2.31 to
+  2.40 ns (A/B scratch runs).
+
+## yl_gro: a torn count under mismatch (R11)
+- Symptom: fixed-seed sample 4 at tt tore 45 readings in a session probe (the CI run's sample 4: 112).
+- Cause (probed): at reading 139 the ring stopped with n0 at 0.89 V; the plain inverter on it let tapb creep from 1.6
+  to 0.75 V over 6 ns, and tap crossed yl_gcnt's Schmitt threshold 0.7 ns after st opened: the count was latched
+  mid-ripple.
+- Fix: a minimum Schmitt stage on n0 drives tap, and tapb = not tap (taps gated with the ring, tried first, were too
+  slow to follow a half-turn at ss and missed every other turn). Torn readings 0 in all 16 samples of both seed
+  sets.
+
+## yl_gro: stage 4 differed from the others (R10)
+- Cause (read in the review): stage 4's pull-up ran through two series 16 um pfets whose joints carried about 4 x a
+  normal stage's junction, charged to vddd while n4 was low and dumped into the held n4 before st.
+- Fix: all seven stages alike; rst turns the ring off and sets each node to its reset state through one minimum
+  device; stage 4's pfets and its RC delay are gone. The bubble of samples 3 and 6 was not reproduced in the session's
+  probes (they ran clean, 2.13 and 2.56 ps), so this fix follows the review's reading, not a probed run.
+
+## yl_gcnt: count bits held by leakage and racing their clear (R11)
+- Fix: bits 1 to 5 are static master-slave flip-flops with their own clock buffers and weak keepers (L = 1 um); the
+  first try (d = s, L = 0.5 um keepers) counted nothing: a keeper fight, and the loop ran round during the clock
+  overlap. The counter counts 0 to 8 right at tt, ss and ff in scratch unit runs; torn and reset_errors are 0 at ss
+  and ff (own rows, now at both corners).
+
+## benches/tdc.sp: over CI's budget
+- Symptom: 8 minutes a run at ss (about 460 CPU-s; 236 points a reference cycle), 9 runs in CI.
+- Cause: the 200 ps maximum step and the ringing of the 1 nH supply after every edge.
+- Fix: the supply behind 1 ohm and the IP's decoupling (no 1 nH: the row is no supply test), a 500 ps maximum step:
+  118 points a cycle, 4 min 52 s at ss with the new leaves (271 CPU-s), 2 x 16 trim readings added (R15). A 1 ns step
+  was tried and rejected: st's timing scattered by 0.3 ns.
+
+## benches/tdc_post.py: the row's figure was a local fit (R15)
+- Symptom: offset and gain were fitted to the sweep's own 8 points, so 3.2 ps at ss was the residual of a local fit;
+  the step fitted there (82.8 ps) differed from the long-pulse step (66 ps).
+- Fix: mean16_err_ps (the row's figure) is now trimmed from two other intervals, 60 and 460 ps, 16 readings each;
+  the local fit is printed as mean16_err_local_ps. At ss, session run with the new leaves: 10.30 ps (local fit
+  6.86 ps), lsb_lock_ps 66.0; tt 4.67, ff 4.93 ps; the first leaves read 19.8 ps at ss by the new trim.
