@@ -211,12 +211,15 @@ def test_run_state_takes_the_last_values_of_the_stated_blocks(tmp_path):
     assert st["xdco.xdac.vbf"] == pytest.approx(final["xdco.xdac.vbf"])   # the last point, not the first or a mean
     assert st["vdda"] == pytest.approx(1.79) and st["xbias.vbi"] == pytest.approx(0.55)
     assert "dco" not in st and "xdiv.x1.q" not in st                      # the divider and output start from reset
-    lines = loop.start_state(st, {"range": 2, "band": 5, "fine": 73}, 1.8).splitlines()
+    lines = loop.start_state(st, {"range": 2, "band": 5, "fine": 73, "m": 10}, 1.8).splitlines()
     assert ".ic v(xip.xdco.xdac.vbf)=0.6321" in lines and ".ic v(vdda)=1.79" in lines
     assert ".ic v(xip.vbn)=0.6323" in lines and ".ic v(vbn)=0.6323" not in lines   # vbn lies inside yl_analog
     # the code nets at the preset: range 2 = r1, band 5 = b0 b2, fine 73 = 1001001
     assert ".ic v(r1)=1.8" in lines and ".ic v(r0)=0" in lines and ".ic v(b2)=1.8" in lines and ".ic v(b1)=0" in lines
     assert ".ic v(f0)=1.8" in lines and ".ic v(f1)=0" in lines and ".ic v(f6)=1.8" in lines
+    # the logic's control nets at their reset levels: dividers and TDC held, ring on, bias on, M = 10 = m1 m3
+    assert ".ic v(div_rst)=1.8" in lines and ".ic v(tdc_rst)=1.8" in lines and ".ic v(pd)=0" in lines
+    assert ".ic v(m1)=1.8" in lines and ".ic v(m3)=1.8" in lines and ".ic v(m0)=0" in lines
 
 
 def test_run_state_missing_filter_node_fails(tmp_path):
