@@ -154,13 +154,11 @@ def bits(value, width):
 
 
 # ------------------------------------------------------------------------------------------------ characterisation
-DCO_CHAR = """dco_char: yl_dco on yl_bias at listed codes, for the range and band choice: on plain supplies, the divider held
+DCO_CHAR = """{title}
 {header}
 .include {root}/blocks/yl_dco.spice
 .include {root}/blocks/yl_div.spice
-Vdda vdda 0 {{vdd}}
-Vddd vddd 0 {{vdd}}
-Vss vss 0 0
+{supplies}
 Xbias vdda vss pd vbn yl_bias
 Vpd pdin 0 0
 Xpd pdin vss vss vddd vddd pd sky130_fd_sc_hd__buf_2
@@ -175,8 +173,7 @@ Vm0 m0 0 0
 Vm1 m1 0 {{vdd}}
 Vm2 m2 0 0
 Vm3 m3 0 {{vdd}}
-Vdrst drst 0 {{vdd}}
-Cw_div div vss 5f
+{divider}
 .options method=trap
 .control
 set num_threads=1
@@ -185,41 +182,22 @@ set num_threads=1
 .end
 """
 
-DCO_CHAR_LOOP = """dco_char_loop: yl_dco on yl_bias at one code in loop conditions: the package and the product's decoupling on
-* every supply pin, the code in force from the operating point, the divider running at M = 10 into the PFD's input
-* and the output buffer loaded by 50 fF
-{header}
-.include {root}/blocks/yl_dco.spice
-.include {root}/blocks/yl_div.spice
-{supplies}
-{decaps}
-Xbias vdda vss pd vbn yl_bias
-Vpd pdin 0 0
-Xpd pdin vss vss vddd vddd pd sky130_fd_sc_hd__buf_2
-Cw_vbn vbn vss 3f
-{code_sources}
-Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 en dco yl_dco
-Cw_dco dco vss 5f
-Xobuf vddd vss dco clk_out yl_obuf
-Cout clk_out vss 50f
-Xdiv vddd vss dco m0 m1 m2 m3 drst div yl_div
-Vm0 m0 0 0
-Vm1 m1 0 {{vdd}}
-Vm2 m2 0 0
-Vm3 m3 0 {{vdd}}
-* the divider is held through the operating point (a running TSPC divider has no DC state: the operating point
-* fails at ff, -40 C) and released at 5 ns
-Vdrst drsts 0 pwl(0 {{vdd}} 5n {{vdd}} 5.1n 0)
-Xdrst drsts vss vss vddd vddd drst sky130_fd_sc_hd__buf_2
-Cw_div div vss 5f
-Xldiv div vss vss vddd vddd divl sky130_fd_sc_hd__inv_1
-.options method=trap
-.control
-set num_threads=1
-{runs}
-.endc
-.end
-"""
+# the range and band choice: plain supplies, the divider held
+CHAR_PLAIN = {
+    "title": "dco_char: yl_dco on yl_bias at listed codes, for the range and band choice: on plain supplies, the divider held",
+    "supplies": "Vdda vdda 0 {vdd}\nVddd vddd 0 {vdd}\nVss vss 0 0",
+    "divider": "Vdrst drst 0 {vdd}\nCw_div div vss 5f"}
+# loop conditions (R12)
+CHAR_LOOP = {
+    "title": "dco_char_loop: yl_dco on yl_bias at one code in loop conditions: the package and the product's decoupling on\n"
+             "* every supply pin, the code in force from the operating point, the divider running at M = 10 into the PFD's input\n"
+             "* and the output buffer loaded by 50 fF",
+    "divider": "* the divider is held through the operating point (a running TSPC divider has no DC state: the operating point\n"
+               "* fails at ff, -40 C) and released at 5 ns\n"
+               "Vdrst drsts 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)\n"
+               "Xdrst drsts vss vss vddd vddd drst sky130_fd_sc_hd__buf_2\n"
+               "Cw_div div vss 5f\n"
+               "Xldiv div vss vss vddd vddd divl sky130_fd_sc_hd__inv_1"}
 
 CODE_NAMES = ["r0", "r1", "f0", "f1", "f2", "f3", "f4", "f5", "f6", "b0", "b1", "b2", "b3", "en"]
 
@@ -250,9 +228,10 @@ def product_decaps():
 def dco_deck(env, runs, loop_conditions=False):
     vdd = float(env["SIGNOFF_VDD"])
     if loop_conditions:
-        return DCO_CHAR_LOOP.format(header=header(env), root=ROOT, supplies=SUPPLIES.format(vdd=vdd),
-                                    decaps=product_decaps(), code_sources=code_sources(vdd), runs=runs)
-    return DCO_CHAR.format(header=header(env), root=ROOT, code_sources=code_sources(vdd), runs=runs)
+        parts = dict(CHAR_LOOP, supplies=SUPPLIES.format(vdd=vdd) + "\n" + product_decaps())
+    else:
+        parts = CHAR_PLAIN
+    return DCO_CHAR.format(header=header(env), root=ROOT, code_sources=code_sources(vdd), runs=runs, **parts)
 
 
 def dco_char(env, rundir, codes, name):
