@@ -75,11 +75,11 @@ signoff:
 # lock-transient plots from a loop run folder (RUN=...); needs matplotlib, which this target installs
 RUN ?= build/signoff/yerlock.sim.loop/spec/loop/$(CORNER)
 plots:
-	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m pip install --quiet matplotlib numpy
 	$(PYTHON) benches/plot_loop.py $(RUN)/settle.raw docs/plots/lock_settle_$(CORNER).png \
 	  "settling run, $(CORNER): behavioural oscillator and dividers; PFD, gated ring and counter on transistors"
 	$(PYTHON) benches/plot_loop.py $(RUN)/loop.raw docs/plots/lock_transistor_$(CORNER).png \
-	  "transistor run, $(CORNER): every analog block on transistors, started from the settled codes"
+	  "transistor run, $(CORNER): every analog block on transistors, started in lock with a stated 5 LSB phase error"
 
 clean:
 	rm -rf $(BUILD)

@@ -634,7 +634,9 @@ SETTLE_DECK = """yerlock loop, settling run ({corner}): behavioural oscillator a
 .include {root}/blocks/yl_tdc.spice
 .include {dcodiv}
 {supplies}
-{decaps}
+* no decoupling here: vdda feeds nothing in this run (the oscillator is behavioural), and with the product's damped
+* decoupling on the supplies the operating point failed at tt and ff in the CI run (docs/design-notes.md); the
+* transistor run has the product's network
 {ref}
 Xref vddd vss ref_in refo yl_refbuf
 Cw_ref refo vss 6f
@@ -746,7 +748,6 @@ def settle_deck(env, vvp, preset, dcodiv):
     vdd = float(env["SIGNOFF_VDD"])
     return SETTLE_DECK.format(
         corner=env["SIGNOFF_CORNER"], header=header(env), root=ROOT, dcodiv=dcodiv, supplies=SUPPLIES.format(vdd=vdd),
-        decaps=product_decaps(),
         ref=stepped_ref(vdd), edge=logic_edge(vdd, vvp, preset),
         tran=TRAN.format(tstep=SETTLE_STEP, tstop=f"{T_REF_START + N_SETTLE * T_REF:.6e}", uic="",
                          saves=saves_for(False)),
@@ -816,8 +817,10 @@ def to_lock_figures(plot, vdd, ev, div_name, out_name=None):
     ks = min(int(np.searchsorted(ref, t_sw)), len(ref) - 1)
     if ks < 41:
         raise BenchError(f"the window's end at {t_sw:.4g} s has {ks} reference edges before it")
-    kc = min(64, ks - 1)                               # cycles over which the edges are counted
     res["lock_cycle"] = int(round((t_lock - ref[0]) / T_REF))
+    # cycles over which the edges are counted: up to 64, from the first of the 32 cycles that the lock detector
+    # judged before it rose (not the restart's cycles, whose dividers are held)
+    kc = min(64, ks - res["lock_cycle"] + 32, ks - 1)
     res["step_cycle"] = ks
     fell = edges.edge_times(t, plot.vector("v(lock_o)"), vth, "falling")
     held = not any(t_lock < f < t_sw for f in fell)

@@ -257,3 +257,15 @@ def test_loop_events_needed_keys():
     assert ev["shift_ns"] == pytest.approx(-0.75)
     with pytest.raises(loop.BenchError):
         loop.loop_events("loop_event first_div_s=8.1e-08", ("first_div_s", "shift_ns"))
+
+
+def test_settled_window_leaves_out_the_restart(tmp_path):
+    """A settling run that locks at cycle 43 and ends 16 cycles later: the dividers were held over the first cycles
+    (no edge there), and the count covers only the 32 cycles the detector judged and the 16 after (the CI run that
+    found this counted 54 of 57 edges over cycles 1 to 57 and read a locked loop as not locked)."""
+    n = 60
+    p = write_loop(tmp_path / "r.raw", n, lock_at=loop.T_REF_START + 43 * loop.T_REF + 2e-9, drop_div=2)
+    ks_t = loop.T_REF_START + 59 * loop.T_REF - 5e-9
+    ev = {"lock_s": loop.T_REF_START + 43 * loop.T_REF + 2e-9, "switch_s": ks_t, "end_s": ks_t + 10e-9}
+    res, _ = loop.to_lock_figures(p, VDD, ev, "v(div)")
+    assert res["locked"] == 1 and res["div_count"] == 59 - 43 + 32

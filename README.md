@@ -29,55 +29,76 @@ synthesisable SystemVerilog, run in ngspice's d_cosim (Icarus) in the loop bench
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) unless it says model; none from an extracted
-layout. "CI run" is `.ci/run` on a clean clone of commit 07750e2 on 2026-12-20 (11:06 to 11:49 UTC, 43 minutes on
-8 cores); "session runs" are `signoff sim` runs of the named bench at one corner during the same session.
+layout. "CI run" is `.ci/run` on a clean clone of commit 864c21d with an empty HOME on 2026-12-20 (17:55 to
+18:53 UTC on 8 cores; 395 minutes of CPU time, user + sys, as .ci/run prints it); "session runs" are runs of the named
+bench at one corner in the same session (`signoff sim`, or the bench's script with the corner's models), before
+the CI run, on the leaves of that time.
 
 | figure (row) | limit | value | where | run | state |
 |---|---|---|---|---|---|
-| lowest frequency any code reaches (dco_range_low) | ≤ 600 MHz | 518.5 MHz | ff, 27 °C (worst of 9 points) | dco bench, CI run | met |
-| highest frequency any code reaches (dco_range_high) | ≥ 1000 MHz | 1034.1 MHz | ss, −40 °C | dco bench, CI run | met |
-| adjacent band overlap (dco_band_overlap) | ≥ 3 % | 3.16 % | ss, 125 °C | dco bench, CI run | met |
-| band overlap, 8 mismatch samples (dco_band_overlap_mismatch) | ≥ 3 % | 4.82 % | tt, sample 7 | dco bench, CI run | met |
-| TDC 16-cycle mean error (tdc_mean16_error) | ≤ 12 ps at ss after extraction | 3.23 ps (LSB 66 ps from long pulses; fitted step 82.8 ps over the 63 ps sweep) | ss, schematic (not extracted: the gated ring is not drawn yet) | tdc bench, session run after the CI run (commit 7ee0af3) | met on the schematic; the extracted figure waits for the layout (pending) |
-| TDC mean error, 8 mismatch samples (tdc_mean16_error_mismatch) | ≤ 12 ps | samples 1, 2, 5, 7, 8: 2.28, 2.39, 2.32, 3.17, 1.55 ps; samples 3 and 6: a latched phase with a bubble (no figure); sample 4: 18.3 ps, 112 torn readings; nominal 2.83 ps | tt | tdc bench, session run (commit 7ee0af3) | not met, pending |
-| closed loop locks at tt (lock_typical) | locked = 1 | 0 | tt | loop bench (settling run locks at cycle 51; transistor run counts 158 of 160 output edges) | not met, pending |
-| closed loop locks at every corner (lock_corners) | locked = 1 | 0 at tt; ff and ss below | tt, ss, ff | loop bench | not met, pending |
-| reference spur, deterministic jitter, power (reference_spur, deterministic_jitter, power) | ≤ −32 dBc, ≤ 50 ps, ≤ 22 mW | no figure: the transistor run gives none when its count is wrong | tt | loop bench | pending |
+| lowest frequency any code reaches (dco_range_low) | ≤ 600 MHz | 470.5 MHz | ff, 27 °C (worst of 9 points) | dco bench, CI run | met |
+| highest frequency any code reaches (dco_range_high) | ≥ 1000 MHz | 1034.8 MHz | ss, −40 °C | dco bench, CI run | met |
+| adjacent band overlap (dco_band_overlap) | ≥ 3 % | 6.40 % | ss, 125 °C | dco bench, CI run | met |
+| band overlap, 8 mismatch samples (dco_band_overlap_mismatch) | ≥ 3 % | 6.48 % (sample 5; samples 6.48 to 13.7 %) | tt | dco bench, CI run | met |
+| TDC 16-cycle mean error, trimmed from two intervals outside the sweep (tdc_mean16_error) | ≤ 12 ps at ss after extraction | 10.30 ps (the local fit on the sweep's own points: 6.86 ps; step near the lock pulse 66.0 ps) | ss, schematic (not extracted: the gated ring is not drawn yet) | tdc bench, CI run | met on the schematic; the extracted figure waits for the layout (pending) |
+| TDC mean error, 8 mismatch samples (tdc_mean16_error_mismatch) | ≤ 12 ps | 3.57 to 7.38 ps (worst sample 3; the local fit 1.45 to 3.42 ps), no torn reading, no reset error | tt | tdc bench, CI run | met |
+| closed loop locks at tt (lock_typical) | locked = 1 | @@LOCK_TT@@ | tt | loop bench, CI run (settling and transistor runs) | @@LOCK_TT_STATE@@ |
+| closed loop locks at every corner (lock_corners) | locked = 1 | @@LOCK_ALL@@ | tt, ss, ff | loop bench, CI run | @@LOCK_ALL_STATE@@ |
+| reference spur at 50 MHz (reference_spur) | ≤ −32 dBc | @@SPUR@@ | 40 cycles in lock | loop bench, CI run (transistor run) | @@SPUR_STATE@@ |
+| peak-to-peak TIE in lock (deterministic_jitter) | ≤ 50 ps | @@TIE@@ | 40 cycles in lock | loop bench, CI run (transistor run) | @@TIE_STATE@@ |
+| power at 1.0 GHz (power) | ≤ 22 mW | @@POWER@@ | tt, 40 cycles in lock | loop bench, CI run (transistor run; the logic's own supply not included) | @@POWER_STATE@@ |
 | bandwidth, peaking, cold lock, integrated jitter, model agreement | spec | not built (model) | | | pending |
 | logic bench, reset unknowns, bring-up, flow rows | spec | not built | | | pending |
-| coarse ranges overlap (own_dco_range_gap) | ≥ 0 % | 47.3 % | ff, 27 °C | dco bench, CI run | met |
-| divider at 1.2 × the DCO's top (own_div_fmax, _count, _first_edge) | 1 | 1, 1, 1 | tt 2.0 GHz, ss 1.7 GHz, ff 2.6 GHz | div bench, CI run | met |
-| clk_out duty into 50 fF (own_obuf_duty) | 45 to 55 % | 46.3 to 49.8 % | 9 points | obuf bench, CI run | met |
-| bias start after a 10 µs ramp (own_bias_start) | ≤ 1 µs | 0.43 µs | ss, −40 °C | bias bench, CI run | met |
-| DAC settling (own_idac_settle) | ≤ 2 ns | 2.3 to 6.4 ns | tt, ss, ff | idac bench, CI run | not met, pending |
-| largest fine step (own_dco_fine_lsb) | ≤ 0.1 % | 0.133 to 0.184 % | 9 points | dco bench, CI run | not met, pending |
-| smallest fine span (own_dco_fine_span) | ≥ 12.5 % | 9.05 to 14.15 % | 9 points | dco bench, CI run | not met, pending |
-| TDC torn readings, reset errors, st after en (own_tdc_*) | 0, 0, ≥ 2.5 ns | 0, 0, 4.87 ns | ss | tdc bench, session run (commit 7ee0af3) | met |
+| coarse ranges overlap (own_dco_range_gap) | ≥ 0 % | 50.9 % | ff, 27 °C | dco bench, CI run | met |
+| largest fine step (own_dco_fine_lsb) | ≤ 0.1 % | 0.16 to 0.25 % | 9 points | dco bench, CI run | not met, pending (out of reach as written: docs/design-notes.md) |
+| smallest fine span (own_dco_fine_span) | ≥ 12.5 % | 12.38 % at ss, 125 °C; 13.3 to 15.1 % elsewhere | 9 points | dco bench, CI run | not met, pending |
+| DAC settling after a fine step (own_idac_settle) | ≤ 2 ns | 1.37 ns tt, 2.36 ns ss, 1.12 ns ff | tt, ss, ff | idac bench, CI run | not met at ss, pending |
+| DCO within 0.1 % after a range step (own_idac_range_settle) | ≤ 200 ns | 44.1 ns tt, 48.2 ns ss, no figure at ff | tt, ss, ff | idac bench, CI run | not met at ff (no figure), pending |
+| DCO within 0.1 % after a band step (own_idac_band_settle) | ≤ 200 ns | 9.1 ns tt, 12.7 ns ss, no figure at ff (the bench stops after the range step) | tt, ss, ff | idac bench, CI run | no figure at ff, pending |
+| TDC torn readings, reset errors (own_tdc_torn, own_tdc_reset_errors) | 0, 0 | 0, 0 at ss and ff | ss, ff | tdc bench, CI run | met |
+| TDC torn readings over the mismatch samples (own_tdc_torn_mismatch) | 0 | 0 in every sample | tt, 8 samples | tdc bench, CI run | met |
+| st after en (own_tdc_st_delay) | ≥ 2.5 ns | 4.84 ns | ss | tdc bench, CI run | met (at ff 2.38 to 2.41 ns in a session run: pending, tdc-st-ff) |
+| divider at 1.2 × the DCO's top (own_div_fmax, _count, _first_edge) | 1 | 1, 1, 1 at each corner | tt, ss, ff | div bench, CI run | met |
+| clk_out duty into 50 fF (own_obuf_duty) | 45 to 55 % | 50.8 to 52.9 % | 9 points | obuf bench, CI run | met (from the ring itself: 46.1 to 46.9 % at tt, pending obuf-from-ring) |
+| bias start after a 10 µs ramp (own_bias_start) | ≤ 1 µs | 0.41 µs worst (ss, −40 °C) | 9 points | bias bench, CI run | met |
+| supply resonance Q in 0.5 to 1.2 GHz (own_supply_q); on-chip C (own_supply_c_vdda, _vddd) | ≤ 2; ≥ 10 pF, ≥ 5 pF | Q 0.67 tt, 0.52 ss, 0.85 ff (resonance 331 to 349 MHz); 73.8 to 92.6 pF on vdda, 72.1 to 90.3 pF on vddd | tt, ss, ff | supply bench, CI run | met |
 
-Loop bench runs (CI run and session runs, schematic): at tt the characterisation found range 2, band 5, fine 79 for
-1.0 GHz, K_DCO 0.982 MHz a fine LSB, TDC LSB 46.7 ps, loop gain G = 0.421 (Kp 97/256, Ki 997/65536); the settling
-run locked at cycle 51 and took 787 s; the transistor run of 22 cycles took 437 s (session run, continued from the
-CI run's settling run, because the CI run's bench stopped on a fault since fixed: docs/design-notes.md). At ff:
-range 1, band 7, fine 54, K_DCO 1.219 MHz, LSB 35.4 ps, G = 0.689; the settling run locked at cycle 77 in 952 s.
-Its transistor run did not finish within the session. At ss the CI run stopped in the DCO characterisation (fixed since; not run again to the end in this session).
-The whole loop on transistors (`make loop-full`) was not run to the end: a 240 ns piece of it took 7.5 minutes.
+@@LOOP_TEXT@@
 
-Lock transient at tt (schematic, made by `benches/plot_loop.py` from the session runs above): the settling run, whose
-PFD, gated ring and counter are transistors, shows the ring's held state stepping about 10 states a cycle and the
-decoded pulse length D settling at PHOFF = 10 (first-order shaped: the held phase walks through every state):
-`docs/plots/lock_settle_tt.png`; the transistor run: `docs/plots/lock_transistor_tt.png`.
+The TDC's second set of 8 fixed seeds (`make tdc-seeds2`, seeds 20001 to 20008 at tt, not in CI; session run of
+the final leaves): the row's figure (trimmed from the outer intervals) 3.78 to 6.96 ps, the local fit 1.39 to 3.12
+ps; no torn reading and no reset error in any sample; no miss.
 
 How the loop is judged. The whole loop on transistors, run until lock, 80 cycles and a step, takes one to two hours
-a corner on this machine (about 600 MOSFETs at 50 time points a DCO cycle; docs/design-notes.md), so, as the
+a corner on this machine (about 700 MOSFETs at 50 time points a DCO cycle; docs/design-notes.md), so, as the
 specification allows where that run would take over 30 minutes, the `loop` bench makes two runs in its place and
-each figure names its run: a **settling run** (`settle_*`) with the oscillator and dividers behavioural
-(behav/yl_dcodiv_behav.spice, fitted at the corner to the transistor DCO and divider) and the reference buffer, PFD,
-gated ring, counter and the logic's edge cells on transistors; then a **transistor run** (`tr_*`) of every analog
-block on transistors, started from the settled codes, whose logic restarts the TDC and dividers and which shows the
-counts and a correction of the right sign over 22 reference cycles. TIE, spur and power come from the transistor
-run's last 8 cycles, which may still hold the end of the restart's correction: they are pessimistic. The whole run
-stays as `make loop-full` (not in CI). Random jitter and phase noise are not given here: ngspice's devices are silent
-in transient, and the estimate from the ring's impulse sensitivity and .noise comes with the model (next issue).
+each figure names its run (benches/loop.py). The DCO's code for 1.0 GHz and its gain come from runs in loop
+conditions (the package, the product's decoupling, the divider running, read after the code has settled: R12). A
+**settling run** (`settle_*`) has the oscillator and dividers behavioural (behav/yl_dcodiv_behav.spice, fitted to
+those runs) and the reference buffer, PFD, gated ring, counter and the logic's edge cells on transistors; it starts
+from preset codes with a 2 LSB fine error and a phase error, runs to lock (the detector's 32 cycles) and 16 cycles
+more. A **transistor run** (`tr_*`) of every analog block then starts in lock: the settled codes are the logic's
+MANUAL presets, in force from the start (R9); it starts from stated initial conditions (the whole deck's operating
+point does not converge at ff, −40 °C: docs/design-notes.md); the logic releases the dividers and the TDC from
+reset, and once the dividers' first edge has come the bench shifts the reference once, while it is high and before
+any reading acts, so that the divider starts 5 TDC LSB late of the settling run's locked place: the stated phase
+error. It runs 52 reference cycles and reads its counts, TIE, spur and power over the last 40, which must all be in
+lock (every reading within the lock detector's 4 LSB: R16). The whole run stays as `make loop-full` (not in CI,
+not run to the end). Random jitter and phase noise are not given here: ngspice's devices are silent in transient,
+and the estimate from the ring's impulse sensitivity and .noise comes with the model.
+
+Lock transients (schematic, made by `make plots` from the CI run's loop folders): `docs/plots/lock_settle_CORNER.png`
+and `docs/plots/lock_transistor_CORNER.png` for tt, ss and ff: fine code, e, the decoded pulse length D and the
+gated ring's held state s a reference cycle (the held phase walks through every state: first-order shaping).
+
+Bench run times in the CI run (wall time a run, from its files; every run single-threaded, 8 at a time on 8 cores):
+dco 11.5 to 15.6 minutes a run (17 runs: 223 run-minutes); tdc 6.9 to 12.4 (10 runs: 86); div 7.3 to 7.6 (3: 22);
+obuf 1.2 to 1.9 (9: 12); idac 2.7 to 3.7 (3: 9); supply 0.3 to 1.5 (3: 3); bias 0.2 to 0.3 (9: 2); loop: see above
+(the CI run's loop bench stopped in its settling run at tt and ff, so its minutes there are not a whole bench). The
+whole CI run took 58 minutes of wall time and 395 CPU-minutes (user + sys, /usr/bin/time), of which make test about
+3.
+CI's CPU time, 395 minutes, is over the 200 minutes that keep a 2-core machine within 120 minutes: the dco bench alone
+takes about 210 CPU-minutes (signoff/pending: ci-cpu-budget).
 
 ## Using it
 
@@ -90,17 +111,18 @@ is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 | command | what it runs |
 |---|---|
 | `make test` | the project's tests: measurement code (pytest), the logic's unit benches in Icarus, Verilator lint, Yosys synthesis (the test command CI runs) |
-| `make loop CORNER=tt` | the loop bench at 1.0 GHz (N = 20), logic in d_cosim: characterisation, settling run and transistor run (`signoff sim ... loop`; 25 to 45 minutes) |
+| `make loop CORNER=tt` | the loop bench at 1.0 GHz (N = 20), logic in d_cosim: characterisation, settling run and transistor run (`signoff sim ... loop`; 40 to 55 minutes) |
 | `make loop-full CORNER=tt` | the whole loop on transistors to lock, 80 cycles and a +300 ps step (one to two hours a corner; not in CI) |
 | `make plots RUN=<loop run folder>` | the lock-transient PNGs of docs/plots from a loop run (installs matplotlib) |
 | `make dco-bench CORNER=ff` | the DCO bench: every range and band at fine 0 and 127, fine curves |
 | `make tdc-bench CORNER=tt` | the TDC bench: mean-of-16 error, LSB, torn and reset readings |
-| `make div-bench`, `make obuf-bench`, `make bias-bench`, `make idac-bench` | the other block benches |
+| `make div-bench`, `make obuf-bench`, `make bias-bench`, `make idac-bench`, `make supply-bench` | the other block benches (supply: the supplies' impedance with the package, R13) |
+| `make tdc-seeds2` | the TDC bench on a second set of 8 fixed seeds at tt (recorded above, not in CI) |
 | `make tables` | the gm/ID and delay tables the circuits are sized from (benches/tables/) |
 | `make signoff` | `signoff run signoff/yerlock.toml`, whole (minutes; CI runs it) |
 
-CI (`.ci/run`) installs what it uses, runs `make test`, prints `signoff/pending` and runs `signoff run` whole on
-each configuration in `signoff/`.
+CI (`.ci/run`) installs what it uses, runs `make test`, prints `signoff/pending`, runs `signoff run` whole on each
+configuration in `signoff/` and prints its own CPU time (user + sys).
 
 ## Files
 
