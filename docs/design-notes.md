@@ -578,3 +578,21 @@ otherwise.
 - Fix: mean16_err_ps (the row's figure) is now trimmed from two other intervals, 60 and 460 ps, 16 readings each;
   the local fit is printed as mean16_err_local_ps. At ss, session run with the new leaves: 10.30 ps (local fit
   6.86 ps), lsb_lock_ps 66.0; tt 4.67, ff 4.93 ps; the first leaves read 19.8 ps at ss by the new trim.
+
+## The settling run's operating point failed with the damped decoupling
+- Symptom: the CI run of commit 864c21d: the loop bench's settling run stopped at tt ("Transient op failed,
+  timestep too small", trouble at a dac_bridge output) and at ff it sat in ngspice's transient operating point for
+  over 20 minutes (stopped by the session); ss converged.
+- What was run: the tt settling deck's operating point alone: with both decoupling cells it fails; without them it
+  converges by true gmin stepping; with vddd's alone it converges (scratch runs, tt).
+- Fix: the settling run has no decoupling: its vdda feeds nothing (the oscillator is behavioural) and its figure is
+  lock and the settled codes, not a supply effect; the transistor run, which starts from stated initial conditions,
+  keeps the product's network. Why the damped cells hurt the operating point is not found.
+
+## The settling run's count read a locked loop as not locked
+- Symptom: the CI run at ss: the settling run locked at cycle 43 and ran 16 cycles more, and the bench printed
+  settle_locked = 0 with 54 divider edges counted.
+- Cause: with the hold cut from 40 to 16 cycles, the 64-cycle count window (cut to the run's length, 57 cycles)
+  reached back into the restart, whose dividers are held: the missing edges were those cycles'.
+- Fix: the count covers the 32 cycles that the lock detector judged before it rose and the cycles after it, at most
+  64 (tests/test_loop_figures.py, the restart case).
