@@ -43,9 +43,9 @@ the CI run, on the leaves of that time.
 | TDC 16-cycle mean error, trimmed from two intervals outside the sweep (tdc_mean16_error) | ≤ 12 ps at ss after extraction | 10.30 ps (the local fit on the sweep's own points: 6.86 ps; step near the lock pulse 66.0 ps) | ss, schematic (not extracted: the gated ring is not drawn yet) | tdc bench, CI run | met on the schematic; the extracted figure waits for the layout (pending) |
 | TDC mean error, 8 mismatch samples (tdc_mean16_error_mismatch) | ≤ 12 ps | 3.57 to 7.38 ps (worst sample 3; the local fit 1.45 to 3.42 ps), no torn reading, no reset error | tt | tdc bench, CI run | met |
 | closed loop locks at tt (lock_typical) | locked = 1 | 1: settling run locks at cycle 44; transistor run 40 and 800 edges in its last 40 cycles, every reading within 2 LSB, the lock detector high, correction of the right sign | tt | loop bench, session run of the final commit's bench (the CI run's settling run failed its operating point at tt, fixed since) | met |
-| closed loop locks at every corner (lock_corners) | locked = 1 | tt 1, ss 1 (settling run locks at cycle 45; transistor run in lock, within 2 LSB), ff @@FF_LOCK@@ | tt, ss, ff | loop bench, session runs | @@LOCK_ALL_STATE@@ |
-| reference spur at 50 MHz (reference_spur) | ≤ −32 dBc | −49.7 dBc tt, −46.5 dBc ss, @@FF_SPUR@@ ff | 40 cycles in lock | loop bench, transistor run, session runs | @@SPUR_STATE@@ |
-| peak-to-peak TIE in lock (deterministic_jitter) | ≤ 50 ps | 94.6 ps tt, 214.7 ps ss, @@FF_TIE@@ ff (within each reference cycle 5 to 10 ps at ss: the window still holds the correction of the stated 5 LSB start and its integral tail) | 40 cycles in lock | loop bench, transistor run, session runs | not met, pending |
+| closed loop locks at every corner (lock_corners) | locked = 1 | tt 1, ss 1 (settling run locks at cycle 45; transistor run in lock, within 2 LSB), ff 0 (settling run locks at cycle 81; the transistor run counts right with a correction of the right sign, but reads |e| up to 8 LSB in its last 40 cycles) | tt, ss, ff | loop bench, session runs | not met at ff, pending |
+| reference spur at 50 MHz (reference_spur) | ≤ −32 dBc | −49.7 dBc tt, −46.5 dBc ss, −53.2 dBc ff | 40 cycles in lock | loop bench, transistor run, session runs | met |
+| peak-to-peak TIE in lock (deterministic_jitter) | ≤ 50 ps | 94.6 ps tt, 214.7 ps ss, 82.4 ps ff (within each reference cycle 5 to 10 ps at ss: the window still holds the correction of the stated 5 LSB start and its integral tail) | 40 cycles in lock | loop bench, transistor run, session runs | not met, pending |
 | power at 1.0 GHz (power) | ≤ 22 mW | 3.10 mW (ss 2.68 mW) | tt, 40 cycles in lock | loop bench, transistor run, session run (the logic's own supply not included) | met |
 | bandwidth, peaking, cold lock, integrated jitter, model agreement | spec | not built (model) | | | pending |
 | logic bench, reset unknowns, bring-up, flow rows | spec | not built | | | pending |
@@ -72,7 +72,7 @@ the last 40 of 52 cycles; wall minutes of the settling run, the transistor run a
 |---|---|---|---|---|---|---|---|---|
 | tt | range 3, band 8, fine 61 | 1.145 MHz | 47.6 ps | 0.481 | lock at cycle 44, fine 60.44 | −0.74 ns | e first +5, then within 2 LSB; 40 / 800 edges; TIE 94.6 ps; spur −49.7 dBc (largest at 1.25 MHz, −22.0 dBc); 3.10 mW | 13.2, 32.9, 54.4 |
 | ss | range 3, band 1, fine 72 | 0.860 MHz | 61.5 ps | 0.280 | lock at cycle 45, fine 71.75 | −0.87 ns | e first +6, then within 2 LSB; 40 / 800 edges; TIE 214.7 ps; spur −46.5 dBc (1.25 MHz: −13.4 dBc); 2.68 mW | 13.9, 27.4, 48.7 |
-| ff | range 1, band 6, fine 86 | 1.277 MHz | 36.3 ps | 0.704 | @@FF_SETTLE@@ | −0.49 ns | @@FF_TR@@ | @@FF_MIN@@ |
+| ff | range 1, band 6, fine 86 | 1.277 MHz | 36.3 ps | 0.704 | lock at cycle 81, fine 85.0 | −0.49 ns | e first +8, then up to 8 LSB in the window: not in lock; 40 / 800 edges; TIE 82.4 ps; spur −53.2 dBc (1.25 MHz: −21.0 dBc); 2.49 mW | 21.6, 32.5, 63.4 |
 
 The CI run's own loop bench (commit 864c21d) stopped in its settling runs' operating points at tt and ff, and at ss
 its count of the settled window reached back into the restart (settle_locked = 0 with the loop locked): both are
