@@ -31,8 +31,8 @@ synthesisable SystemVerilog, run in ngspice's d_cosim (Icarus) in the loop bench
 Every figure below comes from the schematic (no block is drawn yet) unless it says model; none from an extracted
 layout. "CI run" is `.ci/run` on a clean clone of commit 864c21d with an empty HOME on 2026-12-20 (17:55 to
 18:53 UTC on 8 cores; 395 minutes of CPU time, user + sys, as .ci/run prints it); "session runs" are runs of the named
-bench at one corner in the same session (`signoff sim`, or the bench's script with the corner's models), before
-the CI run, on the leaves of that time.
+bench at one corner in the same session (`signoff sim`, or the bench's script with the corner's models and
+signoff's start-up file); the loop's session runs came after the CI run, on the final commit's leaves and bench.
 
 | figure (row) | limit | value | where | run | state |
 |---|---|---|---|---|---|
