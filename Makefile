@@ -6,15 +6,20 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
 
-.PHONY: all loop loop-full dco-bench tdc-bench tdc-seeds2 div-bench obuf-bench bias-bench idac-bench supply-bench tables test \
+.PHONY: all loop loop-full loop-settle plots-settle dco-bench tdc-bench tdc-seeds2 div-bench obuf-bench bias-bench idac-bench supply-bench tables test \
         test-py test-rtl lint synth signoff plots clean
 
 all: test
 
-# the loop bench at 1.0 GHz (N = 20), logic in d_cosim: a settling run with the behavioural oscillator and dividers,
-# then the whole loop on transistors from the settled codes (benches/loop.py)
+# the loop bench at 1.0 GHz (N = 20), logic in d_cosim: the characterisation's code for 1.0 GHz and the TDC's locked
+# interval, then the whole loop on transistors started in lock from them (benches/loop.py)
 loop:
 	$(SIM) loop --corner $(CORNER)
+
+# the same, with a settling run (behavioural oscillator and dividers, from a fine-code error to lock) before the
+# transistor run, which then starts from the settled codes (not in CI)
+loop-settle:
+	$(SIM) loop_settle --corner $(CORNER)
 
 # the whole loop on transistors to lock, 80 cycles and a step (hours a corner; recorded in the README, not in CI)
 loop-full:
@@ -76,10 +81,14 @@ signoff:
 RUN ?= build/signoff/yerlock.sim.loop/spec/loop/$(CORNER)
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib numpy
+	$(PYTHON) benches/plot_loop.py $(RUN)/loop.raw docs/plots/lock_transistor_$(CORNER).png \
+	  "transistor run, $(CORNER): every analog block on transistors, started in lock with a stated 4 LSB phase error"
+
+# the settling run's plot, from a loop-settle run folder
+plots-settle:
+	$(PYTHON) -m pip install --quiet matplotlib numpy
 	$(PYTHON) benches/plot_loop.py $(RUN)/settle.raw docs/plots/lock_settle_$(CORNER).png \
 	  "settling run, $(CORNER): behavioural oscillator and dividers; PFD, gated ring and counter on transistors"
-	$(PYTHON) benches/plot_loop.py $(RUN)/loop.raw docs/plots/lock_transistor_$(CORNER).png \
-	  "transistor run, $(CORNER): every analog block on transistors, started in lock with a stated 5 LSB phase error"
 
 clean:
 	rm -rf $(BUILD)

@@ -1,18 +1,30 @@
 yerlock dco bench: every range and band at fine 0 and 127, fine curves of two bands, power at the 1 GHz code
-* The DCO (yl_dco = yl_idac + yl_ring) biased by yl_bias, vdda through 1 nH + 1 ohm with its yl_decap, code bits
-* through kit buf_2 cells on vddd (the logic's drivers), out loaded as yl_div2's clk and yl_obuf's in.
+* The DCO (yl_dco = yl_idac + yl_ring) biased by yl_bias, vdda through 1 nH + 1 ohm with its yl_decap, en through a
+* kit buf_2 on vddd, code bits and pd from ideal sources through 1 kohm (about the output resistance of the logic's
+* buf_2 drivers; with the kit cells in their place f differed by under 1e-5, scratch A/B runs at two codes), out
+* loaded as yl_div2's clk and yl_obuf's in.
 * Prints: f_min_mhz f_max_mhz overlap_min_pct (with its range and band) range_gap_pct fine_span_pct (with its range
 *         and band) kdco_lsb_pct f_1g_range f_1g_band f_1g_fine f_1g_mhz kdco_1g_mhz power_mw, and the fine code's
 *         linear range about the 1 GHz code: f_1g_margin_codes (codes to the nearer end), kdco_m16_pct and
 *         kdco_p16_pct (slope of the 8-code curve segment 16 codes below and above, against the segment that holds
-*         the 1 GHz code, in %).
-* Frequency of out from rising crossings of vdd/2: 3 cycles after 1 ns and 1.5 cycles of settling in the sweep,
-* 12 cycles around mid-scale and at the 1 GHz code; trap with the maximum step 1/50 of the expected period.
-* The fine curves: the band that holds 1.0 GHz with most margin, and the band with the widest fine span (codes
-* 0, 8, ..., 120, 127 and 62 to 65). Power: supply current of vdda (bias, DAC, ring and its buffer) x vdd.
-* A ring that does not oscillate leaves a measure failed: the run is void and prints no figure.
+*         the 1 GHz code, in %). A mismatch run (judged on the band overlap) runs the sweep alone and prints the
+*         sweep's figures only (f_min_mhz to fine_span_min_band).
+* Sweep: per range a probe of its fastest code, then a transient for each four bands stepping the code in it (fine
+*   127 on the four bands, then fine 0 back): each code read over 2 periods (1 in a mismatch run) once it has
+*   settled, trap with the maximum step 1/40 (1/32) of the period of the transient's fastest code.
+* Fine curves and the 1 GHz code: each code a transient of its own from the operating point, read over 3 cycles (12
+*   around mid-scale and at the 1 GHz code) from the second rising crossing after 1 ns and half a cycle, maximum
+*   step 1/50 of 1.1 x the expected period (those first cycles run up to 0.7 % fast, alike for a curve's codes).
+*   The curves: the band that holds 1.0 GHz with most margin, and the band with the widest fine span (codes 0, 8,
+*   ..., 120, 127 and 62 to 65). Power: supply current of vdda (bias, DAC, ring and its buffer) x vdd over the 1 GHz
+*   code's window.
+* Frequency of out from rising crossings of vdd/2 (each timed by the cubic through the samples either side).
+* The step reads f low by about 4.8 (step / period)^2: 0.3 % at 1/40, 0.47 % at 1/32 (scratch runs at tt).
+* A ring that does not oscillate leaves its code unread: the run prints no figure.
 .include $ROOT/blocks/yl_dco.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* KLU: the same figures as Sparse in a scratch A/B run, 10 % less CPU
+.option klu
 
 * --- supplies: ideal sources behind the package (1 nH + 1 ohm), on-chip decoupling on each
 Vsupa sa 0 {vdd}
@@ -24,14 +36,15 @@ Lsupd sd sd1 1n
 Rsupd sd1 vddd 1
 Xdecd vddd 0 yl_decap c_pf=80
 
-* --- bias: yl_bias on vdda, powered up (pd low through its buf_2)
+* --- bias: yl_bias on vdda, powered up (pd held low, through 1 kohm as the code bits below)
 Vpd pds 0 0
-Rpd pds pdi 50
-Xbpd pdi 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
+Rpd pds pd 1k
 Xbias vdda 0 pd vbn yl_bias
 
-* --- code bits: sources (altered between runs) through 50 ohm into kit buf_2 cells on vddd
-Vr0 r0s 0 0
+* --- code bits: sources (altered between measurements) through 1 kohm, a kit buf_2's output resistance (0.73 kohm
+* low, 2.1 kohm high at tt): the logic's drivers hold each code static while it is measured. Vr0's AC magnitude
+* carries signoff's mismatch switch into the .control block (no AC analysis runs here).
+Vr0 r0s 0 dc 0 ac {MC_MM_SWITCH}
 Vr1 r1s 0 0
 Vf0 f0s 0 0
 Vf1 f1s 0 0
@@ -44,32 +57,19 @@ Vb0 b0s 0 0
 Vb1 b1s 0 0
 Vb2 b2s 0 0
 Vb3 b3s 0 0
-Rr0 r0s r0i 50
-Rr1 r1s r1i 50
-Rf0 f0s f0i 50
-Rf1 f1s f1i 50
-Rf2 f2s f2i 50
-Rf3 f3s f3i 50
-Rf4 f4s f4i 50
-Rf5 f5s f5i 50
-Rf6 f6s f6i 50
-Rb0 b0s b0i 50
-Rb1 b1s b1i 50
-Rb2 b2s b2i 50
-Rb3 b3s b3i 50
-Xdr0 r0i 0 0 vddd vddd r0 sky130_fd_sc_hd__buf_2
-Xdr1 r1i 0 0 vddd vddd r1 sky130_fd_sc_hd__buf_2
-Xdf0 f0i 0 0 vddd vddd f0 sky130_fd_sc_hd__buf_2
-Xdf1 f1i 0 0 vddd vddd f1 sky130_fd_sc_hd__buf_2
-Xdf2 f2i 0 0 vddd vddd f2 sky130_fd_sc_hd__buf_2
-Xdf3 f3i 0 0 vddd vddd f3 sky130_fd_sc_hd__buf_2
-Xdf4 f4i 0 0 vddd vddd f4 sky130_fd_sc_hd__buf_2
-Xdf5 f5i 0 0 vddd vddd f5 sky130_fd_sc_hd__buf_2
-Xdf6 f6i 0 0 vddd vddd f6 sky130_fd_sc_hd__buf_2
-Xdb0 b0i 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
-Xdb1 b1i 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
-Xdb2 b2i 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
-Xdb3 b3i 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
+Rr0 r0s r0 1k
+Rr1 r1s r1 1k
+Rf0 f0s f0 1k
+Rf1 f1s f1 1k
+Rf2 f2s f2 1k
+Rf3 f3s f3 1k
+Rf4 f4s f4 1k
+Rf5 f5s f5 1k
+Rf6 f6s f6 1k
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+Rb3 b3s b3 1k
 * en rises at 0.2 ns with a 50 ps edge: the ring starts from its held state (y0 high)
 Ven ens 0 pwl(0 0 0.2n 0 0.25n {vdd})
 Ren ens eni 50
@@ -103,36 +103,21 @@ Cl_lo lo 0 3f
 
 .control
 set num_threads=1
+save v(out) i(vsupa)
 let vsup = @vsupa[dc]
 let vmid = vsup/2
+* a mismatch run (MC_MM_SWITCH = 1 in signoff's header, carried as Vr0's AC magnitude) is judged on the band
+* overlap only: it runs the sweep alone (1 period a code, steps of 1/32 of a period) and prints the sweep's figures
+let mmrun = @vr0[acmag]
 setplot const
-* job list: range, band, fine, periods measured, period estimate; 128 sweep jobs, then 2 x 21 curve jobs and 1
-let nj = 171
-let jr = vector(171)*0
-let jb = vector(171)*0
-let jf = vector(171)*0
-let jn = vector(171)*0 + 3
-let jp = vector(171)*0
-let jfr = vector(171)*0
-let jpw = vector(171)*0
-let fz = vector(64)*0
-let ft = vector(64)*0
-let j = 0
-let rc = 0
-while rc < 4
-  let bc = 0
-  while bc < 16
-    let jr[j] = rc
-    let jb[j] = bc
-    let jf[j] = 0
-    let jr[j+1] = rc
-    let jb[j+1] = bc
-    let jf[j+1] = 127
-    let j = j + 2
-    let bc = bc + 1
-  end
-  let rc = rc + 1
-end
+* the sweep's transients: nstep steps a period of the transient's fastest code; a transient's first code read from
+* at least tst + 1 period after its start (en at 0.2 ns), a code after a fine step from tset + 1 period after the
+* step, after a band step from 1 period after it (scratch runs at tt and ss 125 C, range 0: within 0.09 % of the
+* settled frequency, 0.02 % after the fine step)
+let nstep = 40 - 8*mmrun
+let tst = 6e-9
+let tset = 1e-9
+let tsb = 0
 * fine-curve codes: every 8th, 127, and each code around mid-scale (measured over 12 periods)
 let cc = vector(20)*0
 let cc[1] = 8
@@ -155,25 +140,99 @@ let cc[17] = 112
 let cc[18] = 120
 let cc[19] = 127
 let ncc = length(cc)
+* the queue, in the order run: kind (0 probe, 1 sweep, 2 curve of the 1 GHz band, 3 power at the 1 GHz code,
+* 4 curve of the widest band), range, band, fine, periods measured, index in its curve, and its transient
+let qk = vector(173)*0
+let qr = vector(173)*0
+let qb = vector(173)*0
+let qf = vector(173)*0
+let qn = vector(173)*0 + 2 - mmrun
+let qi = vector(173)*0
+let qg = vector(173)*0
+let fz = vector(64)*0
+let ft = vector(64)*0
+let fp = vector(4)*0
+let c1f = vector(20)*0
+let c2f = vector(20)*0
+let c1g = 0
+let pwf = 0
+let pw = 0
+* per range: a probe of its fastest code (the step of its first transient), then a transient for each four bands
+* b..b+3 through their eight codes: fine 127 on b, b+1, b+2, b+3, then fine 0 on b+3, b+2, b+1, b
+let j = 0
+let tg = 0
+let rc = 0
+while rc < 4
+  let qr[j] = rc
+  let qf[j] = 127
+  let qg[j] = tg
+  let tg = tg + 1
+  let j = j + 1
+  let g = 0
+  while g < 4
+    let k = 0
+    while k < 8
+      let qk[j] = 1
+      let qr[j] = rc
+      let qb[j] = 4*g + k
+      let qf[j] = 127
+      if k > 3
+        let qb[j] = 4*g + 7 - k
+        let qf[j] = 0
+      end
+      let qg[j] = tg
+      let j = j + 1
+      let k = k + 1
+    end
+    let tg = tg + 1
+    let g = g + 1
+  end
+  let rc = rc + 1
+end
+let nrun = j
+let nsweep = j
 let bad = 0
-let nrun = 128
+let gcur = -1
+let fprev = 1e9
+let haveplot = 0
+let tnow = 0
 let j = 0
 while j < nrun
-  let rc = jr[j]
-  let bc = jb[j]
-  let fc = jf[j]
-* period estimate: the same fine code one band faster (bands step <= 7%), else range 0 from 300 MHz
-  if j < 128
-    if bc > 0
-      let jp[j] = 1.1/jfr[j-2]
+  let kind = qk[j]
+  let rc = qr[j]
+  let bc = qb[j]
+  let fc = qf[j]
+  let nper = qn[j]
+  let ri = rc*16 + bc
+* frequency estimate fe: in the sweep the previous code's, scaled by the step (fine 0 <-> 127 about 16 %, a band
+* about 6 %), or at a transient's first code its probe or the band one faster; a curve code: the line between its
+* band's fine 0 and 127 over 1.1 (a period estimate 1.1 x the expected, as the first bench used)
+  let fe = 1e9
+  if kind = 1
+    if qg[j] = gcur
+      let fe = fprev/1.06
+      if fc = 0
+        let fe = fprev*1.06
+      end
+      if qb[j] = qb[j-1]
+        let fe = fprev/1.16
+      end
     else
-      if rc > 0
-        let jp[j] = 1.1/jfr[j-32]
+      if bc = 0
+        let fe = fp[rc]
       else
-        let jp[j] = 1/300e6
+        let fe = ft[ri - 1]
       end
     end
   end
+  if kind = 2 | kind = 4
+    let fe = (fz[ri] + (ft[ri] - fz[ri])*fc/127)/1.1
+  end
+  if kind = 3
+    let fe = 1/1.1e-9
+  end
+  let te = 1/fe
+* the code
   let v0 = vsup*(rc - 2*floor(rc/2))
   let v1 = vsup*floor(rc/2)
   alter vr0 dc = $&v0
@@ -211,129 +270,254 @@ while j < nrun
   alter vf4 dc = $&v4
   alter vf5 dc = $&v5
   alter vf6 dc = $&v6
-* settle 1 ns + 1.5 periods, then n periods; 50 points a period of the estimate
-  let pe = jp[j]
-  let nper = jn[j]
-* (ngspice interpolates a crossing just after td from the sample before td: the first crossing after td is
-*  skipped, so td lies at least a cycle before the crossings used)
-  let tm = 1e-9 + 0.5*pe
-  let tstop = tm + (nper + 2.2)*pe
-  let tstep = pe/50
-  let rlast = nper + 2
-  tran $&tstep $&tstop 0 $&tstep
-  let ta = -1
-  let tb = -1
-  let ia = 0
-  meas tran ta when v(out)=$&vmid rise=2 td=$&tm
-  meas tran tb when v(out)=$&vmid rise=$&rlast td=$&tm
-  meas tran ia avg i(vsupa) from=$&ta to=$&tb
-  set thisplot = $curplot
-  setplot const
-  let ta = {$thisplot}.ta
-  let tb = {$thisplot}.tb
-  let ia = {$thisplot}.ia
-  destroy $thisplot
-  if ta < 0
-    let bad = bad + 1
-  end
-  if tb > ta
-    let jfr[j] = nper/(tb - ta)
+* the next code in the running transient, or a new transient from the operating point (en rises at 0.2 ns); the
+* probe: 25 ps steps, from 1 ns; a curve or power code: a transient of its own, as the first bench ran every code
+* (steps of 1/50 of the estimate, from 1 ns + half of it)
+  let running = 0
+  let istart = 0
+  if qg[j] = gcur
+    let running = 1
+    let istart = nlast - 2
+    let tdd = tnow + tsb
+    if qf[j] <> qf[j-1]
+      let tdd = tnow + tset
+    end
   else
-    let jfr[j] = 1e9
-    let bad = bad + 1
+    if haveplot = 1
+      destroy $tplot
+      let haveplot = 0
+    end
+    let hs = te/nstep
+    let tdd = tst
+    if kind = 0
+      let hs = 25e-12
+      let tdd = 1e-9
+    end
+    if kind > 1
+      let hs = te/50
+      let tdd = 1e-9 + 0.5*te
+    end
+    let gcur = qg[j]
   end
-  let jpw[j] = -ia*vsup
-  if j < 128
-    let ri = rc*16 + bc
-    if fc = 0
-      let fz[ri] = jfr[j]
+* run on until nper + 2 rising crossings of vdd/2 lie after tdd (both samples of each after it); the window runs
+* from the second to the last (the first, and tdd before it, leave the ring time to settle); a ring that does
+* not run leaves the job failed. Each crossing's time: the cubic through the two samples either side of it (on a
+* tanh-shaped edge at 40 steps a period a straight line reads up to 2e-4 of a period off, the cubic 5e-5)
+  let need = nper + 2
+  let tnext = tdd + (nper + 1.6)*te
+  if running = 1
+* (the first stop: the crossings go on from the previous code's last one at about te apart)
+    let tnext = tlast + (floor((tdd - tlast)/te) + need + 0.25)*te
+  end
+  let cnt = 0
+  let dead = 0
+  while cnt < need
+* (a new transient stops after a count of points: 'stop when time' would check the time of the one before it)
+    delete all
+    if running = 0
+      let npt = floor(tnext/hs)
+      stop after $&npt
+      tran $&hs 1e-6 0 $&hs
+      set tplot = $curplot
+      let haveplot = 1
+      let running = 1
     else
-      let ft[ri] = jfr[j]
+      stop when time > $&tnext
+      setplot $tplot
+      resume
+    end
+    let nt = length(time)
+    let i3 = nt - 1
+    let i2 = nt - 2
+    let i1 = nt - 3
+    let i0 = nt - 4
+    let ka = istart
+    let kb = istart + 1
+    let kc = istart + 2
+    let kd = istart + 3
+    let xa = time[$&ka,$&i0]
+    let xb = time[$&kb,$&i1]
+    let xc = time[$&kc,$&i2]
+    let xd = time[$&kd,$&i3]
+    let ya = v(out)[$&ka,$&i0] - vmid
+    let yb = v(out)[$&kb,$&i1] - vmid
+    let yc = v(out)[$&kc,$&i2] - vmid
+    let yd = v(out)[$&kd,$&i3] - vmid
+    let ok = (yb lt 0)*(yc ge 0)*(xb gt tdd)
+    let sl = (xc - xb)/(abs(yc - yb) + 1e-12)
+    let xs = xb - yb*sl
+    let it = 0
+    while it < 3
+      let pa = (xs - xb)*(xs - xc)*(xs - xd)/((xa - xb)*(xa - xc)*(xa - xd))
+      let pb = (xs - xa)*(xs - xc)*(xs - xd)/((xb - xa)*(xb - xc)*(xb - xd))
+      let pc = (xs - xa)*(xs - xb)*(xs - xd)/((xc - xa)*(xc - xb)*(xc - xd))
+      let pd = (xs - xa)*(xs - xb)*(xs - xc)/((xd - xa)*(xd - xb)*(xd - xc))
+      let xs = xs - (ya*pa + yb*pb + yc*pc + yd*pd)*sl
+      let it = it + 1
+    end
+    let ccnt = mean(ok)*length(ok)
+    let cfirst = vecmin(ok*xs + (1 - ok))
+    let ok2 = ok*(xs gt cfirst)
+    let csecond = vecmin(ok2*xs + (1 - ok2))
+    let clast = vecmax(ok*xs)
+    let cnow = time[i3]
+    setplot const
+    let cnt = {$tplot}.ccnt
+    let tlast = {$tplot}.clast
+    let tnow = {$tplot}.cnow
+    let nlast = {$tplot}.nt
+    if cnt < need
+      if tnow - tdd > 3*need*te + 5e-9
+        let dead = 1
+        break
+      end
+      let tnext = tnow + te
+      if cnt > 0
+        let tnext = tlast + (need - cnt + 0.3)*te
+      end
+      if tnext < tnow + 0.3*te
+        let tnext = tnow + 0.3*te
+      end
     end
   end
-* after the sweep: choose the two bands for the fine curves and queue their jobs
-  if j = 127
-    let best = -1
-    let ibest = 0
-    let wide = -1
-    let iwide = 0
-    let i = 0
-    while i < 64
-      let lo = (1e9 - fz[i])/fz[i]
-      let hi = (ft[i] - 1e9)/ft[i]
-      let m = lo
-      if hi < lo
-        let m = hi
-      end
-      if m > best
-        let best = m
-        let ibest = i
-      end
-      let sp = ft[i]/fz[i]
-      if sp > wide
-        let wide = sp
-        let iwide = i
-      end
-      let i = i + 1
+  let fm = 0
+  if dead = 1
+    let bad = bad + 1
+  else
+    let ta = {$tplot}.csecond
+    let tb = tlast
+    if tb > ta
+      let fm = (cnt - 2)/(tb - ta)
+      let fprev = fm
+    else
+      let bad = bad + 1
     end
-    let q = 0
-    while q < 2
-      let i = ibest
-      if q = 1
-        let i = iwide
+    if kind = 3
+      setplot $tplot
+      meas tran ia avg i(vsupa) from=$&ta to=$&tb
+      setplot const
+      let ia = {$tplot}.ia
+      let pw = -ia*vsup
+    end
+  end
+  if kind = 0
+    let fp[rc] = fm
+  end
+  if kind = 1
+    if fc = 0
+      let fz[ri] = fm
+    else
+      let ft[ri] = fm
+    end
+  end
+  let n = qi[j]
+  if kind = 2
+    let c1f[n] = fm
+  end
+  if kind = 3
+    let pwf = fm
+  end
+  if kind = 4
+    let c2f[n] = fm
+  end
+* after the sweep (not in a mismatch run): the band that holds 1.0 GHz with most margin and the band with the
+* widest fine span; queue their curves, the power code after the first
+  if j = nsweep - 1
+    if mmrun < 0.5
+      let best = -1
+      let ibest = 0
+      let wide = -1
+      let iwide = 0
+      let i = 0
+      while i < 64
+        let lo = (1e9 - fz[i])/fz[i]
+        let hi = (ft[i] - 1e9)/ft[i]
+        let m = lo
+        if hi < lo
+          let m = hi
+        end
+        if m > best
+          let best = m
+          let ibest = i
+        end
+        let sp = ft[i]/fz[i]
+        if sp > wide
+          let wide = sp
+          let iwide = i
+        end
+        let i = i + 1
       end
+      let jj = nsweep
+      let q = 0
+      while q < 2
+        let i = ibest
+        if q = 1
+          let i = iwide
+        end
+        let n = 0
+        while n < ncc
+          let qk[jj] = 2 + 2*q
+          let qr[jj] = floor(i/16)
+          let qb[jj] = i - 16*floor(i/16)
+          let qf[jj] = cc[n]
+          let qi[jj] = n
+          let qg[jj] = tg
+          let tg = tg + 1
+          let qn[jj] = 3
+          if cc[n] > 61
+            if cc[n] < 66
+              let qn[jj] = 12
+            end
+          end
+          let jj = jj + 1
+          let n = n + 1
+        end
+        if q = 0
+          let qk[jj] = 3
+          let qr[jj] = floor(i/16)
+          let qb[jj] = i - 16*floor(i/16)
+          let qg[jj] = tg
+          let tg = tg + 1
+          let qn[jj] = 12
+          let jp = jj
+          let jj = jj + 1
+        end
+        let q = q + 1
+      end
+      let nrun = jj
+    end
+  end
+* after the 1 GHz band's curve: the code nearest 1.0 GHz (linear between curve points) for power
+  if kind = 2
+    if qi[j] = ncc - 1
       let n = 0
-      while n < ncc
-        let jj = 128 + q*ncc + n
-        let jr[jj] = floor(i/16)
-        let jb[jj] = i - 16*floor(i/16)
-        let jf[jj] = cc[n]
-        let jp[jj] = 1.1/(fz[i] + (ft[i] - fz[i])*cc[n]/127)
-        if cc[n] > 61
-          if cc[n] < 66
-            let jn[jj] = 12
+      let c1g = 0
+      while n < ncc - 1
+        let fa = c1f[n]
+        let fb = c1f[n+1]
+        if fa <= 1e9
+          if fb > 1e9
+            let c1g = cc[n] + floor((cc[n+1] - cc[n])*(1e9 - fa)/(fb - fa) + 0.5)
           end
         end
         let n = n + 1
       end
-      let q = q + 1
-    end
-    let nrun = 128 + 2*ncc
-  end
-* after the 1 GHz band's curve: queue the code nearest 1.0 GHz (linear between curve points) for power
-  if j = 127 + ncc
-    let n = 0
-    let c1g = 0
-    while n < ncc - 1
-      let fa = jfr[128 + n]
-      let fb = jfr[129 + n]
-      if fa <= 1e9
-        if fb > 1e9
-          let c1g = cc[n] + floor((cc[n+1] - cc[n])*(1e9 - fa)/(fb - fa) + 0.5)
-        end
+      if c1f[0] > 1e9
+        let c1g = 0
       end
-      let n = n + 1
+      if c1f[ncc-1] <= 1e9
+        let c1g = 127
+      end
+      let qf[jp] = c1g
     end
-    if jfr[128] > 1e9
-      let c1g = 0
-    end
-    if jfr[127 + ncc] <= 1e9
-      let c1g = 127
-    end
-    let jj = 128 + 2*ncc
-    let jr[jj] = jr[128]
-    let jb[jj] = jb[128]
-    let jf[jj] = c1g
-    let jp[jj] = 1.1e-9
-    let jn[jj] = 12
-  end
-  if j = 127 + 2*ncc
-    let nrun = nrun + 1
   end
   let j = j + 1
 end
+if haveplot = 1
+  destroy $tplot
+end
 
-* ---- figures
+* ---- figures of the sweep
 let fmin = vecmin(fz)
 let fmax = vecmax(ft)
 let ovl = 1e9
@@ -368,73 +552,74 @@ while rc < 4
   end
   let rc = rc + 1
 end
-* fine LSB in % of f, largest step over both curves (each step divided by its number of codes)
+* ---- figures of the curves (nominal runs)
 let lsb = 0
-let q = 0
-while q < 2
+let kd = 0
+let km16 = 0
+let kc16 = 0
+let kp16 = 0
+let lin_ok = 0
+let c1 = c1g
+if mmrun < 0.5
+* fine LSB in % of f, largest step over both curves (each step divided by its number of codes)
   let n = 0
   while n < ncc - 1
-    let ja = 128 + q*ncc + n
-    let l = (jfr[ja+1] - jfr[ja])/(jf[ja+1] - jf[ja])/jfr[ja]
+    let l = (c1f[n+1] - c1f[n])/(cc[n+1] - cc[n])/c1f[n]
+    if l > lsb
+      let lsb = l
+    end
+    let l = (c2f[n+1] - c2f[n])/(cc[n+1] - cc[n])/c2f[n]
     if l > lsb
       let lsb = l
     end
     let n = n + 1
   end
-  let q = q + 1
-end
-* K_DCO at the 1 GHz code: slope of the curve across the 8-code step that holds it
-let j1 = 128 + 2*ncc
-let kd = 0
-let n = 0
-while n < ncc - 1
-  if jf[128 + n] <= jf[j1]
-    if jf[129 + n] > jf[j1]
-      let kd = (jfr[129 + n] - jfr[128 + n])/(jf[129 + n] - jf[128 + n])
+* K_DCO at the 1 GHz code: slope of the curve across the curve step that holds it
+  let n = 0
+  while n < ncc - 1
+    if cc[n] <= c1
+      if cc[n+1] > c1
+        let kd = (c1f[n+1] - c1f[n])/(cc[n+1] - cc[n])
+      end
     end
+    let n = n + 1
   end
-  let n = n + 1
-end
-if jf[j1] = 127
-  let kd = (jfr[127 + ncc] - jfr[126 + ncc])/(jf[127 + ncc] - jf[126 + ncc])
-end
+  if c1 = 127
+    let kd = (c1f[ncc-1] - c1f[ncc-2])/(cc[ncc-1] - cc[ncc-2])
+  end
 * linear range around the 1 GHz code: the slopes of the curve's 8-code segments (its codes 0, 8, ..., 120, 127;
 * the codes 62, 63 and 65 are skipped: one code is too short a base for a slope to 1%) that hold the code 16 below
 * it, the code itself and the code 16 above it (printed when 16 <= code <= 111)
-let c1 = jf[j1]
-let km16 = 0
-let kc16 = 0
-let kp16 = 0
-let lin_ok = 0
-if c1 >= 16
-  if c1 <= 111
-    let lin_ok = 1
+  if c1 >= 16
+    if c1 <= 111
+      let lin_ok = 1
+    end
   end
-end
-let n = 0
-let na = 0
-while n < ncc - 1
-  let n = n + 1
-  let cn = jf[128 + n]
-  if cn - 8*floor(cn/8) = 0 | cn = 127
-    let ca = jf[128 + na]
-    let ks = (jfr[128 + n] - jfr[128 + na])/(cn - ca)
-    if ca <= c1 - 16
-      if cn > c1 - 16
-        let km16 = ks
+  let n = 0
+  let na = 0
+  while n < ncc - 1
+    let n = n + 1
+    let cn = cc[n]
+    if cn - 8*floor(cn/8) = 0 | cn = 127
+      let ca = cc[na]
+      let ks = (c1f[n] - c1f[na])/(cn - ca)
+      if ca <= c1 - 16
+        if cn > c1 - 16
+          let km16 = ks
+        end
       end
-    end
-    if ca <= c1
-      if cn > c1
-        let kc16 = ks
+      if ca <= c1
+        if cn > c1
+          let kc16 = ks
+        end
       end
-    end
-    if ca <= c1 + 16
-      if cn > c1 + 16
-        let kp16 = ks
+      if ca <= c1 + 16
+        if cn > c1 + 16
+          let kp16 = ks
+        end
       end
+      let na = n
     end
-    let na = n
   end
 end
 * the sweep itself, in MHz, for the datasheet's tuning curves (not figures: no '=')
@@ -452,13 +637,6 @@ else
   let out_ovl = 100*ovl
   let out_gap = 100*gap
   let out_span = 100*span
-  let out_lsb = 100*lsb
-  let out_r = jr[j1]
-  let out_b = jb[j1]
-  let out_f = jf[j1]
-  let out_f1g = jfr[j1]/1e6
-  let out_kd = kd/1e6
-  let out_pw = jpw[j1]*1e3
   echo "f_min_mhz = $&out_fmin"
   echo "f_max_mhz = $&out_fmax"
   echo "overlap_min_pct = $&out_ovl"
@@ -472,28 +650,39 @@ else
   let out_sb = ispan - 16*out_sr
   echo "fine_span_min_range = $&out_sr"
   echo "fine_span_min_band = $&out_sb"
-  echo "kdco_lsb_pct = $&out_lsb"
-  echo "f_1g_range = $&out_r"
-  echo "f_1g_band = $&out_b"
-  echo "f_1g_fine = $&out_f"
-  echo "f_1g_mhz = $&out_f1g"
-  echo "kdco_1g_mhz = $&out_kd"
-  echo "power_mw = $&out_pw"
-  let out_marg = c1
-  if 127 - c1 < c1
-    let out_marg = 127 - c1
-  end
-  echo "f_1g_margin_codes = $&out_marg"
-  if lin_ok = 0
-    echo "dco: the 1 GHz code lies within 16 codes of an end of the fine range: no kdco_m16_pct, kdco_p16_pct"
+  if mmrun > 0.5
+    echo "dco: mismatch run: the sweep's figures only (no fine curve, no power)"
   else
-    if kc16 <= 0
-      echo "dco: no slope at the 1 GHz code: no kdco_m16_pct, kdco_p16_pct"
+    let out_lsb = 100*lsb
+    let out_r = floor(ibest/16)
+    let out_b = ibest - 16*out_r
+    let out_f = c1
+    let out_f1g = pwf/1e6
+    let out_kd = kd/1e6
+    let out_pw = pw*1e3
+    echo "kdco_lsb_pct = $&out_lsb"
+    echo "f_1g_range = $&out_r"
+    echo "f_1g_band = $&out_b"
+    echo "f_1g_fine = $&out_f"
+    echo "f_1g_mhz = $&out_f1g"
+    echo "kdco_1g_mhz = $&out_kd"
+    echo "power_mw = $&out_pw"
+    let out_marg = c1
+    if 127 - c1 < c1
+      let out_marg = 127 - c1
+    end
+    echo "f_1g_margin_codes = $&out_marg"
+    if lin_ok = 0
+      echo "dco: the 1 GHz code lies within 16 codes of an end of the fine range: no kdco_m16_pct, kdco_p16_pct"
     else
-      let out_km = 100*(km16/kc16 - 1)
-      let out_kp = 100*(kp16/kc16 - 1)
-      echo "kdco_m16_pct = $&out_km"
-      echo "kdco_p16_pct = $&out_kp"
+      if kc16 <= 0
+        echo "dco: no slope at the 1 GHz code: no kdco_m16_pct, kdco_p16_pct"
+      else
+        let out_km = 100*(km16/kc16 - 1)
+        let out_kp = 100*(kp16/kc16 - 1)
+        echo "kdco_m16_pct = $&out_km"
+        echo "kdco_p16_pct = $&out_kp"
+      end
     end
   end
 end

@@ -4,6 +4,8 @@ div: yl_div (yl_div2 then yl_divn) counting, first edge after reset, delay and t
 * half-way between two clk edges, and checks the first five out rising edges: out edge j must follow clk rising
 * edge 2 M - 1 + 2 M (j - 1) after rst falls, with the same delay each time (within T/4), and exactly five out rising
 * edges may lie between rst falling and M clk periods after the fifth. A measure that fails voids the run.
+* Each run ends two or more clk periods after that window (a window that the run does not cover fails the count);
+* trap with a 20 ps maximum step. The clk source and clk_out's 50 fF return to vss, as the ring and the SoC's load do.
 * Prints fmax_ok (fast runs), count_ok and first_edge_ok (1 GHz runs), delay_ns (worst steady clk-to-out delay of
 * the 1 GHz runs), delay_spread_ps (its spread over M), f_fast_ghz and power_mw (yl_div alone, 1 GHz, M = 10).
 .include $ROOT/blocks/yl_div.spice
@@ -30,8 +32,11 @@ rsups vsl vss 1
 vmeter vddd vddd_d 0                                 ; meter for yl_div's own supply current
 
 * clk, the ring's out: a source (through 50 ohm, 60 ps edges) into a copy of yl_ring's output stage on vdda, the
-* two inverters that drive clk in the IP, with their sizes (yl_ring XBP0/XBN0, XBP1/XBN1) and node loads
-vclk cs 0 pulse(0 {vdd} 0.5n 60p 60p {per/2-60p} {per})
+* two inverters that drive clk in the IP, with their sizes (yl_ring XBP0/XBN0, XBP1/XBN1) and node loads. The source
+* stands in for the ring node, on the die: it is referenced to vss, so its edge current does not return through the
+* package (from ground it rang the three pins' 1 nH against the bench's ground-referenced loads at about 45 GHz,
+* up to 20 mV on every rail after each edge, a mode the die does not have, and the run took 2.3 x the CPU time)
+vclk cs vss pulse(0 {vdd} 0.5n 60p 60p {per/2-60p} {per})
 rclk cs y2 50
 cy2 y2 vss 6f                                        ; the ring node's wire (yl_ring Cy2)
 XBP0 o1 y2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98     ; yl_ring's first buffer
@@ -40,9 +45,9 @@ co1 o1 vss 2f                                        ; yl_ring Co1
 XBP1 clk o1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; yl_ring's out driver
 XBN1 clk o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; yl_ring's out driver
 cclk clk vss 8f                                      ; out: 15 um in yl_ring (3 fF) and 40 um to the divider and the output buffer (yl_analog, 5 fF)
-* clk's other load in the IP: yl_obuf, driving the SoC's 50 fF
+* clk's other load in the IP: yl_obuf, driving the SoC's 50 fF (to vss, as in the loop bench)
 xob vddd vss clk clk_out yl_obuf
-cob clk_out 0 50f
+cob clk_out vss 50f
 
 * m and rst from the logic: sources through 50 ohm into kit buf_2 cells on vddd, as in the IP
 vm0 am0 0 {mb0*vdd}
@@ -77,6 +82,12 @@ xpfd vddd vss pref out pen pst psign trst yl_pfd
 set num_threads=1
 * runs 1 and 2: fast clock with M = 6 and 10; runs 3, 4, 5: 1 GHz with M = 6, 8 and 10. Each run makes its own
 * plot (tran1 .. tran5), so a measure that fails leaves its name undefined there and the figures below can't form.
+* Run length (per read from vclk): rst falls at 0.5 ns + 8.5 per, the window ends at the (11 M - 1)-th clk rising
+* edge after it, about 0.5 ns + (11 M + 7) per; a divider by 2 M + 2 would give its fifth out edge near
+* 0.5 ns + (10 M + 15) per + its delay. Each run stops at 0.5 ns + per times the larger of 11 M + 9 and 10 M + 17, so
+* the window lies inside the run and such a miscount reads as count_ok = 0, not as a void run.
+* Maximum step 20 ps in every run: 50 points a 1 GHz cycle, the 1 GHz delays within about 2 ps of a 10 ps step (25
+* points a cycle at 2 GHz, 19 at 2.6 GHz, for the fast runs' count and first edge).
 foreach run 1 2 3 4 5
   if $run = 1
     alterparam fsel=1
@@ -85,8 +96,6 @@ foreach run 1 2 3 4 5
     alterparam mb2=1
     alterparam mb3=0
     set mm = 6
-    set tstop = 45n
-    set tmax = 10p
   end
   if $run = 2
     alterparam fsel=1
@@ -95,8 +104,6 @@ foreach run 1 2 3 4 5
     alterparam mb2=0
     alterparam mb3=1
     set mm = 10
-    set tstop = 72n
-    set tmax = 10p
   end
   if $run = 3
     alterparam fsel=0
@@ -105,8 +112,6 @@ foreach run 1 2 3 4 5
     alterparam mb2=1
     alterparam mb3=0
     set mm = 6
-    set tstop = 78n
-    set tmax = 20p
   end
   if $run = 4
     alterparam fsel=0
@@ -115,8 +120,6 @@ foreach run 1 2 3 4 5
     alterparam mb2=0
     alterparam mb3=1
     set mm = 8
-    set tstop = 100n
-    set tmax = 20p
   end
   if $run = 5
     alterparam fsel=0
@@ -125,11 +128,11 @@ foreach run 1 2 3 4 5
     alterparam mb2=0
     alterparam mb3=1
     set mm = 10
-    set tstop = 120n
-    set tmax = 20p
   end
   reset
-  tran 1p $tstop 0 $tmax
+  let pv = @vclk[pulse]
+  let tstop = pv[2] + max(11*$mm + 9, 10*$mm + 17)*pv[6]
+  tran 1p $&tstop 0 20p
   let vh = v(vs)[0]/2
   let m = $mm
   meas tran trf when v(rst)=$&vh fall=1
@@ -166,7 +169,7 @@ foreach run 1 2 3 4 5
   let win = (tp gt trf) and (tp lt tw)
   let nedge = mean(up*win)*length(up)
   let same = (abs(d2-d1) lt t/4) and (abs(d3-d1) lt t/4) and (abs(d4-d1) lt t/4) and (abs(d5-d1) lt t/4)
-  let okc = (abs(nedge - 5) lt 0.5) and same
+  let okc = (abs(nedge - 5) lt 0.5) and same and (tw lt tp[np-2])
   let okf = (d1 gt 0) and (d1 lt 2*t) and okc
   * yl_div's own supply power over two whole output periods
   meas tran iavg avg i(vmeter) from=$&tk2 to=$&tk4

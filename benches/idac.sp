@@ -1,7 +1,8 @@
 yerlock idac bench: settling of the DCO frequency after fine, range and band steps, the DAC loaded by the ring
-* yl_bias -> yl_dco (yl_idac driving yl_ring), code bits through kit buf_2 cells on vddd, vdda and vddd through
-* 1 nH + 1 ohm, out loaded as in the dco bench. Every code bit is a PWL from its 'before' to its 'after' level at
-* tsw with a 50 ps edge (set between runs).
+* yl_bias -> yl_dco (yl_idac driving yl_ring), code bits through kit buf_2 cells on vddd; the product's supply
+* network (vdda, vddd and vss each through 1 nH + 1 ohm, yl_decap c_pf=80 on vdda and on vddd, as yl_analog), out
+* loaded as in the dco bench. Every code bit is a PWL from its 'before' to its 'after' level at tsw with a 50 ps
+* edge (set between runs).
 * Fine steps (range 2, band 2, near 1 GHz at tt): fine 0 -> 127 and 63 -> 64 (every bit switches), the code changing
 * at 15 ns. The frequency of each ring cycle comes from the rising crossings of out at vdd/2 (24 crossings from
 * 5 ns, a run of 40 ns; trap, 10 ps maximum step: 100 points a cycle at 1 GHz). The step time t0 is the crossing of the switching
@@ -10,29 +11,36 @@ yerlock idac bench: settling of the DCO frequency after fine, range and band ste
 * the run ends; the time is from t0 to the end of the last cycle outside that band. Prints settle_mid_ns, settle_full_ns and settle_ns (the worst), step_full_pct.
 * Range and band steps (R9; fine 64): range 0 -> 2 and 2 -> 3 at band 4, band 8 -> 4 at range 2, the code changing
 * at tsw = 10 ns; t0 is the middle of the code's edge at the buf_2 inputs, so the drivers' delay counts as settling.
-* The final frequency is that of the 'after' code started from its operating point (a reference run of 40 ns, the
-* mean of the cycles after 12 ns): the operating point is the state the step relaxes to (vbf = vbn, every node at
-* rest), which a run of several of the filter's 0.5 us time constants would otherwise have to reach. Step runs:
-* the maximum step 1/50 of the final period; the mean frequency of each window of 8 cycles from the first crossing
-* after t0. Settled: every later window within 0.1% of the final frequency, and at least 4 such windows (32 cycles)
-* before the run ends, else no figure. The time is from t0 to the end of the last window outside that band.
+* Each step is read against a reference run of its 'after' code started from its operating point, over the same
+* times (range 2 at band 4: 170 ns, for range 0 -> 2 in 170 ns and band 8 -> 4 in 80 ns; range 3: 120 ns, for
+* range 2 -> 3 in 120 ns): the operating point is the state the step relaxes to (vbf = vbn, every node at rest),
+* which a run of several of the filter's 0.5 us time constants would otherwise have to reach. Every run: trap, the
+* maximum step 1/50 of the 'after' code's period (from a 10 ns run of the reference's code), the same in a step and
+* its reference. The mean frequency of each window of 8 cycles from the second crossing after t0, against the
+* reference's at the window's mid-time (interpolated between its windows). Settled: every later window within 0.1%
+* of it, and at least 4 such windows (32 cycles) before the run ends, else no figure. The time is from t0 to the end
+* of the last window outside that band.
 * Prints range02_settle_ns, range23_settle_ns, range_settle_ns (the worse), band_settle_ns.
 .include $ROOT/blocks/yl_dco.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* supplies: ideal sources behind the package, 1 nH + 1 ohm on each pin (vdda, vddd and vss), and the product's
+* decoupling (blocks/yl_analog.spice: yl_decap c_pf=80 on vdda and on vddd, to vss); the code sources are off chip
 Vsupa sa 0 {vdd}
 Lsupa sa sa1 1n
 Rsupa sa1 vdda 1
-Xdeca vdda 0 yl_decap c_pf=10
 Vsupd sd 0 {vdd}
 Lsupd sd sd1 1n
 Rsupd sd1 vddd 1
-Xdecd vddd 0 yl_decap c_pf=5
+Lsups 0 ss1 1n
+Rsups ss1 vss 1
+Xdeca vdda vss yl_decap c_pf=80
+Xdecd vddd vss yl_decap c_pf=80
 
 Vpd pds 0 0
 Rpd pds pdi 50
-Xbpd pdi 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
-Xbias vdda 0 pd vbn yl_bias
+Xbpd pdi vss vss vddd vddd pd sky130_fd_sc_hd__buf_2
+Xbias vdda vss pd vbn yl_bias
 
 * code bits: each a PWL from its 'before' level (fa, ra, ba) to its 'after' level (fb, rz, bz) at tsw with a 50 ps
 * edge (set between runs), through 50 ohm into buf_2 cells on vddd
@@ -53,12 +61,12 @@ Rb0 b0s b0i 50
 Rb1 b1s b1i 50
 Rb2 b2s b2i 50
 Rb3 b3s b3i 50
-Xdr0 r0i 0 0 vddd vddd r0 sky130_fd_sc_hd__buf_2
-Xdr1 r1i 0 0 vddd vddd r1 sky130_fd_sc_hd__buf_2
-Xdb0 b0i 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
-Xdb1 b1i 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
-Xdb2 b2i 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
-Xdb3 b3i 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
+Xdr0 r0i vss vss vddd vddd r0 sky130_fd_sc_hd__buf_2
+Xdr1 r1i vss vss vddd vddd r1 sky130_fd_sc_hd__buf_2
+Xdb0 b0i vss vss vddd vddd b0 sky130_fd_sc_hd__buf_2
+Xdb1 b1i vss vss vddd vddd b1 sky130_fd_sc_hd__buf_2
+Xdb2 b2i vss vss vddd vddd b2 sky130_fd_sc_hd__buf_2
+Xdb3 b3i vss vss vddd vddd b3 sky130_fd_sc_hd__buf_2
 Vf0 f0s 0 pwl(0 {vdd*fa0} {tsw} {vdd*fa0} {tsw+50p} {vdd*fb0})
 Vf1 f1s 0 pwl(0 {vdd*fa1} {tsw} {vdd*fa1} {tsw+50p} {vdd*fb1})
 Vf2 f2s 0 pwl(0 {vdd*fa2} {tsw} {vdd*fa2} {tsw+50p} {vdd*fb2})
@@ -73,40 +81,40 @@ Rf3 f3s f3i 50
 Rf4 f4s f4i 50
 Rf5 f5s f5i 50
 Rf6 f6s f6i 50
-Xdf0 f0i 0 0 vddd vddd f0 sky130_fd_sc_hd__buf_2
-Xdf1 f1i 0 0 vddd vddd f1 sky130_fd_sc_hd__buf_2
-Xdf2 f2i 0 0 vddd vddd f2 sky130_fd_sc_hd__buf_2
-Xdf3 f3i 0 0 vddd vddd f3 sky130_fd_sc_hd__buf_2
-Xdf4 f4i 0 0 vddd vddd f4 sky130_fd_sc_hd__buf_2
-Xdf5 f5i 0 0 vddd vddd f5 sky130_fd_sc_hd__buf_2
-Xdf6 f6i 0 0 vddd vddd f6 sky130_fd_sc_hd__buf_2
+Xdf0 f0i vss vss vddd vddd f0 sky130_fd_sc_hd__buf_2
+Xdf1 f1i vss vss vddd vddd f1 sky130_fd_sc_hd__buf_2
+Xdf2 f2i vss vss vddd vddd f2 sky130_fd_sc_hd__buf_2
+Xdf3 f3i vss vss vddd vddd f3 sky130_fd_sc_hd__buf_2
+Xdf4 f4i vss vss vddd vddd f4 sky130_fd_sc_hd__buf_2
+Xdf5 f5i vss vss vddd vddd f5 sky130_fd_sc_hd__buf_2
+Xdf6 f6i vss vss vddd vddd f6 sky130_fd_sc_hd__buf_2
 Ven ens 0 pwl(0 0 0.2n 0 0.25n {vdd})
 Ren ens eni 50
-Xden eni 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
-Cw_r0 r0 0 2f ; each code net: 10 um from its driver to the DCO, estimated
-Cw_r1 r1 0 2f
-Cw_f0 f0 0 2f
-Cw_f1 f1 0 2f
-Cw_f2 f2 0 2f
-Cw_f3 f3 0 2f
-Cw_f4 f4 0 2f
-Cw_f5 f5 0 2f
-Cw_f6 f6 0 2f
-Cw_b0 b0 0 2f
-Cw_b1 b1 0 2f
-Cw_b2 b2 0 2f
-Cw_b3 b3 0 2f
-Cw_en en 0 2f
-Cw_pd pd 0 2f
-Cw_vbn vbn 0 5f ; vbn from yl_bias to the DAC: 40 um, estimated
+Xden eni vss vss vddd vddd en sky130_fd_sc_hd__buf_2
+Cw_r0 r0 vss 2f ; each code net: 10 um from its driver to the DCO, estimated
+Cw_r1 r1 vss 2f
+Cw_f0 f0 vss 2f
+Cw_f1 f1 vss 2f
+Cw_f2 f2 vss 2f
+Cw_f3 f3 vss 2f
+Cw_f4 f4 vss 2f
+Cw_f5 f5 vss 2f
+Cw_f6 f6 vss 2f
+Cw_b0 b0 vss 2f
+Cw_b1 b1 vss 2f
+Cw_b2 b2 vss 2f
+Cw_b3 b3 vss 2f
+Cw_en en vss 2f
+Cw_pd pd vss 2f
+Cw_vbn vbn vss 5f ; vbn from yl_bias to the DAC: 40 um, estimated
 
-Xdco vdda 0 vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 en out yl_dco
+Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 en out yl_dco
 
-Cl_tspc out 0 6f
-Cl_wire out 0 5f
-XLn lo2 out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cl_tspc out vss 6f
+Cl_wire out vss 5f
+XLn lo2 out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLp lo2 out vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cl_lo lo2 0 3f
+Cl_lo lo2 vss 3f
 
 .control
 set num_threads=1
@@ -238,14 +246,20 @@ else
   echo "step_full_pct = $&step_full_pct"
 end
 * ---- range and band steps (R9), fine code 64. Each step is read against a reference run of its 'after' code from
-*      the operating point, over the same times: the ring's own slow start-up drift (its off band-bit nodes pump
-*      up over microseconds after the ring starts) is then common to both and cancels, and what remains is the
-*      settling that the code change causes. Jobs 0 and 1 are the references (range 2 and 3 at band 4), jobs 2 to 4
-*      the steps: range 0 -> 2 (reference 0), range 2 -> 3 (reference 1), band 8 -> 4 at range 2 (reference 0).
+*      the operating point, over the same times: whatever slow start-up drift the ring keeps (its off band-bit
+*      nodes pumped up over microseconds before their ties: yl_ring) is then common to both and cancels, and what
+*      remains is the settling that the code change causes. Jobs 0 and 1 are the references (range 2 and 3 at
+*      band 4), jobs 2 to 4 the steps: range 0 -> 2 (reference 0), range 2 -> 3 (reference 1), band 8 -> 4 at
+*      range 2 (reference 0).
 *      Runs of 170 ns (range 0 -> 2 and reference 0), 120 ns (range 2 -> 3 and reference 1) and 80 ns (band): a
 *      range step settles in under 100 ns and needs 4 windows (32 cycles) after it. Every run: the code changes at
-*      tsw = 10 ns; trap with a 32 ps maximum step (25 points a cycle at 1.25 GHz), the same in a step and its
-*      reference, so its error is common to both and cancels in the comparison; frequencies are means over 8 cycles.
+*      tsw = 10 ns; trap with the maximum step 1/50 of the 'after' code's period (npc), the same in a step and its
+*      reference, so that its error is common to both; frequencies are means over 8 cycles. What does not cancel
+*      depends on how the time steps fall in the cycle, and it falls fast with the points a cycle: at ff, -40 C,
+*      range 3 (scratch runs of 45 ns, the spread of single periods about their trend) 0.21% at 33 points, 0.11 to
+*      0.13% at 36, 0.03 to 0.05% at 38 to 45, 0.016% at 50; at 50 a run whose steps lock to its cycle and one whose
+*      steps drift through it agree within 0.001%. A fixed 32 ps step (1/18 of the cycle there) left the range 2 -> 3
+*      step 0.11% below its reference up to 200 ns, every bias node equal (docs/design-notes.md)
 let njb = 5
 let jra = vector(5)*0
 let jrz = vector(5)*0
@@ -273,6 +287,9 @@ let rfm = vector(128)*0
 let rff = vector(128)*0
 let rfn = vector(2)*0
 let pfin = vector(2)*0 - 1
+* maximum steps of the references (s); points a cycle
+let jh = vector(2)*0 - 1
+let npc = 50
 let sstl = vector(5)*0 - 1
 let bad2 = 0
 let badb = 0
@@ -328,8 +345,37 @@ while j < njb
   alterparam bz2 = $&v2
   alterparam bz3 = $&v3
   reset
+* the maximum step: 1/npc of the 'after' code's period, the same in a step and its reference. A reference takes it
+* from a short run of its code (10 ns at 20 ps; 3 periods from the second rising crossing after 3 ns), a step from
+* its reference
+  let hstep = -1
+  if j < 2
+    tran 20p 10n 0 20p
+    let qa = -1
+    let qb = -1
+    meas tran qa when v(out)=$&vmid rise=2 td=3n
+    meas tran qb when v(out)=$&vmid rise=5 td=3n
+    set thisplot = $curplot
+    setplot const
+    let qa = {$thisplot}.qa
+    let qb = {$thisplot}.qb
+    destroy $thisplot
+    if qa > 0
+      if qb > qa
+        let jh[j] = (qb - qa)/(3*npc)
+      end
+    end
+    let hstep = jh[j]
+  else
+    let ir = jrf[j]
+    let hstep = jh[ir]
+  end
+  if hstep <= 0
+    let bad2 = bad2 + 1
+    let hstep = 20e-12
+  end
   let tstop = jts[j]
-  tran 32p $&tstop 0 32p
+  tran $&hstep $&tstop 0 $&hstep
 * the period near the start (2nd to 10th crossing after t0; the first after td is not read reliably), then the
 * window edges: every 8th rising crossing from the second after t0. A reference fills 9/10 of its run with
 * windows at its own period, a step 4/5 of it at its reference's period (a step starts slower or faster)

@@ -3,37 +3,38 @@
 
 Run by signoff as the command bench `loop` (signoff/yerlock.toml), once a corner, in $SIGNOFF_DIR, with the corner's
 models in $SIGNOFF_HEADER and the leaves in $SIGNOFF_NETLIST. The whole loop on transistors, run until lock, 80
-cycles and a step, takes far over 30 minutes a corner here (docs/design-notes.md), so the specification's two runs
-serve in its place, each figure naming its run:
+cycles and a step, takes far over 30 minutes a corner here (docs/design-notes.md), so a characterisation and a
+transistor run started in lock serve in its place, each figure naming its run:
 
 1. Characterisation on transistors, each a plain ngspice run in the run folder: dco_char (yl_dco on yl_bias, loaded
    as in the loop, short runs on plain supplies: the range and band for 1.0 GHz), dco_char_loop (two runs in loop
    conditions, R12: the package and the product's decoupling, the divider running, the code in force from the
-   operating point, read from 40 ns on: the fine code for 1.0 GHz and K_DCO there), tdc_char (yl_tdc at two constant
-   intervals: its LSB), div_char (yl_div's delay and first edge after a restart).
-2. Settling run (settle_*): the oscillator and dividers behavioural (behav/yl_dcodiv_behav.spice, fitted to step 1
-   at this corner); reference buffer, PFD, gated ring, counter and the logic's edge cells on transistors; the logic
-   in MANUAL from the measured codes with a fine-code error of FINE_ERROR LSB, Kp = alpha / G, Ki = rho / G
-   (G = T_ref (df/f per fine LSB) / LSB); the dividers restart from a reference edge. It runs to lock and
-   SETTLE_HOLD cycles more; settle_locked when the detector rose and held and the divider counted one edge a cycle
-   over the last 64 cycles.
-3. Transistor run (tr_*): every analog block on transistors (yl_analog), started in lock: the settled codes (the
-   fine code's mean over the SETTLE_HOLD cycles after lock, as the integrator with its fraction) are the logic's
-   MANUAL presets, so no code changes when the logic starts (R9). It starts from stated initial conditions (uic:
-   the whole deck's operating point does not converge at ff, -40 C): the bias, DAC, ring and decoupling nodes and
-   the supplies as the loop-condition run at this corner left them, the code nets at the preset; every other node
-   from 0 V under the logic's reset. The logic releases the dividers on a reference edge and the TDC half a cycle
-   later, from its reset state (ring and counter consistent), and nothing restarts after that. The dividers' first
-   edge lands wherever the ring's phase puts it (up to a DCO period from its place); the bench then shifts the
-   reference once, while it is high and before any reading acts, so that the following edges meet the divider
-   TR_PHASE_ERROR_LSB TDC LSB late of the settling run's locked place: the stated phase error
-   (tr_ref_shift_ns is the shift). The run goes on TR_CYCLES reference cycles: tr_count_ok when divider and output
-   count 40 and 800 edges over the last TR_MEAS = 40 cycles, tr_correction_ok when the phase error shrinks and the
-   fine code first moves with its sign, tr_in_lock when every reading over those cycles is within the lock
-   detector's |e| <= 4. tie_pp_ps, spur_dbc, spur_max_dbc and power_mw come from those 40 cycles in lock (R16).
+   operating point, read from 40 ns on: the fine code for 1.0 GHz with its fraction, and K_DCO there), tdc_char
+   (yl_tdc at two constant intervals near the locked one, R15: its LSB there, and the interval at which its mean
+   reading D equals PHOFF, where the loop locks).
+2. Transistor run (tr_*): every analog block on transistors (yl_analog), started in lock: the characterisation's code
+   for 1.0 GHz (fine with its fraction, as the integrator) is the logic's MANUAL preset, so no code changes when the
+   logic starts (R9). It starts from stated initial conditions (uic: the whole deck's operating point does not
+   converge at ff, -40 C): the bias, DAC, ring and decoupling nodes and the supplies as the loop-condition run at
+   this corner left them, the code nets at the preset; every other node from 0 V under the logic's reset. The logic
+   releases the dividers on a reference edge and the TDC half a cycle later, from its reset state (ring and counter
+   consistent), and nothing restarts after that. The dividers' first edge lands wherever the ring's phase puts it (up
+   to a DCO period from its place); the bench then shifts the reference once, while it is high and before any reading
+   acts, so that the following edges meet the divider TR_PHASE_ERROR_LSB TDC LSB late of the locked interval: the
+   stated phase error (tr_ref_shift_ns is the shift). The run goes on TR_CYCLES reference cycles: tr_count_ok when
+   divider and output count 40 and 800 edges over the last TR_MEAS = 40 cycles, tr_correction_ok when the phase
+   error shrinks and, for a first reading of |e| >= MOVES_E, the fine code first moves with its sign,
+   tr_in_lock when every reading over those cycles is within the lock detector's |e| <= 4, tr_lock_detector when the
+   detector is high at the end and has held since it rose. tie_pp_ps, spur_dbc, spur_max_dbc and power_mw come
+   from those 40 cycles in lock (R16).
 
-locked = settle_locked and tr_count_ok and tr_correction_ok and tr_in_lock. With --full (make loop-full, not in
-CI) the whole loop on transistors runs to lock, 80 cycles and a step, and its figures come from the 40 cycles
+locked = tr_count_ok and tr_correction_ok and tr_in_lock and tr_lock_detector. With --settle (make loop-settle, not
+in CI) a settling run comes before the transistor run: the oscillator and dividers behavioural
+(behav/yl_dcodiv_behav.spice, fitted to step 1), reference buffer, PFD, gated ring, counter and the logic's edge
+cells on transistors, from a fine-code error of FINE_ERROR LSB to lock and SETTLE_HOLD cycles more (settle_locked
+when the detector rose and held and the divider counted one edge a cycle over the last 64 cycles); the transistor
+run then starts from its settled codes and place, and locked needs settle_locked too. With --full (make loop-full,
+not in CI) the whole loop on transistors runs to lock, 80 cycles and a step, and its figures come from the 40 cycles
 before the step.
 A step that fails (an ngspice error, a measure that finds nothing, a missing file) ends the script with a non-zero
 exit and prints no figure but the run times; a loop that does not lock prints locked = 0.
@@ -71,10 +72,12 @@ T_REF_START = 1e-9    # the first reference edge
 SETTLE_STEP = "40p"   # the settling run's largest step: no 1 GHz node is left; 1 TDC LSB
 SETTLE_HOLD = 16      # the settling run goes on 16 cycles after lock, over which the settled codes are averaged
 N_SETTLE = 165        # the settling run's length when it does not lock: lock must come by cycle 123
-TR_CYCLES = 52        # the transistor run: 7 cycles of restart, 5 to correct the stated phase error, then
+TR_CYCLES = 56        # the transistor run: 7 cycles of restart, 9 to correct the stated phase error, then
 TR_MEAS = 40          # the last 40 cycles, in lock, over which counts, TIE, spur and power are read (R16)
 LOCK_E = 4            # TDC LSB: the lock detector's |e| bound (rtl/yl_lockdet.sv); in lock over the window
-TR_PHASE_ERROR_LSB = 5  # the transistor run's stated start: the divider this many TDC LSB late of its settled place
+TR_PHASE_ERROR_LSB = 4  # the transistor run's stated start: the divider this many TDC LSB late of its locked place
+MOVES_E = 3           # a first reading of at least this |e| must move the fine code with its sign (Kp |e| is 0.7 to
+                      # 1.7 fine LSB at the three corners; the mean of 4 first-order sigma-delta outputs is within 1/4)
 TR_RELEASE_PS = 5000  # the transistor run holds the logic in reset for 5 ns: its stated start settles (the first
                       # picoseconds move every node), and no glitch on clk counts as an edge of the start sequence
 TR_ALIGN_AT = 87e-9   # the reference's shift is applied here: reference high (81-91 ns), after the dividers' first
@@ -83,7 +86,7 @@ CHAR_SPAN = 12        # fine LSB either side of the estimated 1.0 GHz code, wher
 CHAR_SETTLE_S = 40e-9  # loop-condition runs read the frequency from this time on (the code is in force from the
                        # operating point; the first half of the window differs from the second by 0.01 to 0.04% in
                        # scratch runs at tt and ff: printed as char_drift_pct)
-CHAR_CYCLES = 80      # ... over this many cycles
+CHAR_CYCLES = 48      # ... over this many cycles (the mean period over 48 ns: crossings to about 1 ps, 2e-5 of it)
 
 
 class BenchError(RuntimeError):
@@ -234,19 +237,25 @@ def dco_deck(env, runs, loop_conditions=False):
     return DCO_CHAR.format(header=header(env), root=ROOT, code_sources=code_sources(vdd), runs=runs, **parts)
 
 
-def dco_char(env, rundir, codes, name):
-    """Frequency (Hz) of the ring's output at each (range, band, fine) in codes, for the range and band choice: 44 ns
-    runs at 40 ps steps (25 points a cycle at 1 GHz, crossings interpolated: a choice of range and band, not a
-    frequency that the loop uses), the mean period over 4 cycles after the first (down to about
-    150 MHz: the slowest range and band at ss, 125 C run near 200 MHz; 34 ns was too short there). Read this early, the DAC and the supplies
-    have not settled (0.5% at tt, up to about 1.5%: the review's R12): the loop's code comes from dco_char_loop."""
+CHAR_STOP_S = {0: 44e-9, 1: 34e-9, 2: 28e-9, 3: 28e-9}  # short runs' length by range: 6 rising edges down to
+                      # about 150, 200 and 240 MHz (range 0's slowest band at ss, 125 C runs near 200 MHz, and 34 ns was
+                      # too short there; each range up is about 1.4x faster)
+CHAR_STOP_1G_S = 18e-9  # ... and for codes near 1.0 GHz (the band choice): 6 rising edges down to about 450 MHz
+
+
+def dco_char(env, rundir, codes, name, t_stop=None):
+    """Frequency (Hz) of the ring's output at each (range, band, fine) in codes, for the range and band choice: short
+    runs (CHAR_STOP_S by range, or t_stop) at 40 ps steps (25 points a cycle at 1 GHz, crossings interpolated: a
+    choice of range and band, not a frequency that the loop uses), the mean period over 4 cycles after the first.
+    Read this early, the DAC and the supplies have not settled (0.5% at tt, up to about 1.5%: the review's R12): the
+    loop's code comes from dco_char_loop. A run too short for its 6 edges leaves a measure failed: an error."""
     runs = []
     vdd = float(env["SIGNOFF_VDD"])
     vth = vdd / 2
     for i, (rng, band, fine) in enumerate(codes):
         for n, v in code_vector(rng, band, fine).items():
             runs.append(f"alter V{n} dc = {vdd * v}")
-        runs.append("tran 40p 44n 0 40p")
+        runs.append(f"tran 40p {t_stop or CHAR_STOP_S[rng]:.3e} 0 40p")
         runs.append(f"meas tran ta{i} when v(dco)={vth:.4f} rise=2")
         runs.append(f"meas tran tb{i} when v(dco)={vth:.4f} rise=6")
         runs.append(f"let fhz = 4/(tb{i}-ta{i})")
@@ -339,7 +348,7 @@ def find_code(env, rundir):
     b_est = round(15 * (1 / F_TARGET - inv0) / (inv15 - inv0))
     near = sorted({min(15, max(0, b_est + d)) for d in (-1, 0, 1)})
     f2 = dco_char(env, rundir, [(rng, b, 64) for b in near] + [(rng, near[len(near) // 2], 64 + CHAR_SPAN)],
-                  "dco_char_bands")
+                  "dco_char_bands", CHAR_STOP_1G_S)
     f2.update({k: v for k, v in f1.items() if k[0] == rng})
     band = min(near, key=lambda b: abs(f2[(rng, b, 64)] - F_TARGET))
     mid = near[len(near) // 2]             # K from the middle band, scaled to the chosen one (K ~ f)
@@ -357,17 +366,18 @@ def find_code(env, rundir):
     k_hz = (f_hi - f_lo) / (hi - lo)
     if k_hz <= 0:
         raise BenchError(f"fine code does not raise the frequency: K = {k_hz:.4g} Hz/LSB (loop conditions)")
-    fine = round(lo + (F_TARGET - f_lo) / k_hz)
+    fine_x = lo + (F_TARGET - f_lo) / k_hz     # the code for 1.0 GHz with its fraction: the integrator's preset
+    fine = round(fine_x)
     if not 8 <= fine <= 119:
         raise BenchError(f"1.0 GHz needs fine {fine} in range {rng} band {band}: too near the end")
-    return {"range": rng, "band": band, "fine": fine, "kdco_hz": k_hz, "f_lo_hz": f_lo, "fine_lo": lo,
+    return {"range": rng, "band": band, "fine": fine, "fine_x": fine_x, "kdco_hz": k_hz, "f_lo_hz": f_lo, "fine_lo": lo,
             "short_error_pct": 100 * (f2[(rng, band, 64)] + k_hz * (lo - 64) - f_lo) / f_lo,
             "drift_pct": max(abs(d_lo), abs(d_hi)), "state": state,
             "band_span_hz": (f1[(rng, 0, 64)], f1[(rng, 15, 64)]), "ranges_hz": [f1[(r, 0, 64)] for r in range(4)]}
 
 
-TDC_CHAR = """tdc_char: yl_tdc with constant intervals, ref through yl_refbuf from the crystal's 1 ns edges, div through a kit
-* buf_2 (a stage like the divider's output flop), loaded by the logic's input cells
+TDC_CHAR = """tdc_char: yl_tdc with constant intervals near the locked one, ref through yl_refbuf from the crystal's 1 ns edges,
+* div through a kit buf_2 (a stage like the divider's output flop), loaded by the logic's input cells
 {header}
 .include {root}/blocks/yl_tdc.spice
 Vddd vddd 0 {{vdd}}
@@ -394,13 +404,21 @@ run
 """
 
 TDC_OUTS = ["sign"] + [f"ph{i}" for i in range(7)] + [f"c{i}" for i in range(6)] + ["h"]
+TDC_CHAR_A = 0.75e-9  # s, div source edge after the reference source's edge (1 ns edges: the reference buffer
+                      # switches about 0.5 ns into it): about 0.2 ns at the TDC's inputs, near the locked 0.1-0.3 ns
+TDC_CHAR_B = 1.75e-9  # s, 1 ns longer (about 20 to 28 LSB more)
+TDC_CHAR_N = 4        # pulses read at each: the mean of N first-order shaped readings is within 1/N LSB
 
 
 def tdc_char(env, rundir):
-    """TDC LSB (s): the gated ring's decoded pulse length at two constant intervals, 2 ns and 8 ns (two readings
-    each, after a first one), read 19 ns after each reference edge; LSB = 6 ns / (D(8 ns) - D(2 ns))."""
+    """The TDC near the locked pulse length (R15), from yl_tdc at two constant intervals: N pulses at A, then N at B
+    (a first reading before them is the phase they start from). The intervals are measured where the loop's reference
+    shift reads them (crossings of vdd/2 at the TDC's inputs ref and div); D is the decoded pulse length (measure.tdc:
+    the phase advance of the gated ring, first-order shaped, so the mean of N pulses is within 1/N LSB). Returns
+    (LSB in s, the interval at which the mean D equals PHOFF: where the loop locks, e = D - PHOFF = 0, in s, figures)."""
     from measure import tdc as tdcdec
-    intervals = [2e-9, 2e-9, 2e-9, 8e-9, 8e-9]
+    intervals = [TDC_CHAR_A] * (TDC_CHAR_N + 1) + [TDC_CHAR_B] * TDC_CHAR_N
+    vth = float(env["SIGNOFF_VDD"]) / 2
     pwl = ["0 0"]
     for k, dt in enumerate(intervals):
         t = 1e-9 + k * T_REF + dt
@@ -411,10 +429,15 @@ def tdc_char(env, rundir):
         t = 1e-9 + k * T_REF + 19e-9
         for n in TDC_OUTS:
             reads.append(f"meas tran m{k}_{n} find v({n}) at={t:.4e}")   # one name a reading: none reused
-        reads.append(f"echo \"tdcread k={k} " + " ".join(f"{n}=$&m{k}_{n}" for n in TDC_OUTS) + "\"")
+        reads.append(f"meas tran tr{k} when v(ref)={vth:.4f} rise={k + 1}")
+        reads.append(f"meas tran tv{k} when v(div)={vth:.4f} rise={k + 1}")
+        reads.append(f"let iv{k} = tv{k} - tr{k}")
+        reads.append(f"echo \"tdcread k={k} iv=$&iv{k} " + " ".join(f"{n}=$&m{k}_{n}" for n in TDC_OUTS) + "\"")
     deck = TDC_CHAR.format(header=header(env), root=ROOT, div_pwl=" ".join(pwl), loads=loads,
                            tstop=f"{1e-9 + len(intervals) * T_REF:.4e}", reads="\n".join(reads))
     rows = parse_values(run_ngspice(deck, rundir, "tdc_char", 1200), "tdcread")
+    if len(rows) != len(intervals):
+        raise BenchError(f"tdc_char: {len(rows)} readings, not {len(intervals)}")
     vdd = float(env["SIGNOFF_VDD"])
     phases = []
     for row in rows:
@@ -425,11 +448,23 @@ def tdc_char(env, rundir):
             phases.append(tdcdec.phase([b[f"ph{i}"] for i in range(7)], [b[f"c{i}"] for i in range(6)], b["h"]))
         except tdcdec.TdcError as exc:
             raise BenchError(f"tdc_char: reading {int(row['k'])} does not decode: {exc}") from exc
-    d = tdcdec.pulse_lengths(phases)     # D[k - 1] is the pulse of cycle k, k = 1..4
-    d_short, d_long = (d[0] + d[1]) / 2, (d[2] + d[3]) / 2
-    if not d_long > d_short > 0:
-        raise BenchError(f"tdc_char: pulse lengths {list(d)} do not grow with the interval")
-    return (intervals[3] - intervals[1]) / (d_long - d_short)
+    return tdc_lock_point([row["iv"] for row in rows], tdcdec.pulse_lengths(phases), TDC_CHAR_N)
+
+
+def tdc_lock_point(iv, d, n, phoff=PHOFF):
+    """From 2n + 1 readings (the first the phase they start from; n at interval A, then n at B): iv[k] the interval of
+    cycle k (s), d[k - 1] the decoded pulse length of cycle k (LSB). Returns (LSB in s, the interval at which the mean
+    D equals phoff, figures). Intervals and lengths must both grow from A to B."""
+    if len(iv) != 2 * n + 1 or len(d) != 2 * n:
+        raise BenchError(f"tdc_char: {len(iv)} intervals and {len(d)} pulse lengths for n = {n}")
+    t_a, t_b = float(np.mean(iv[1:n + 1])), float(np.mean(iv[n + 1:]))
+    d_a, d_b = float(np.mean(d[:n])), float(np.mean(d[n:2 * n]))
+    if not (t_b > t_a > 0 and d_b > d_a > 0):
+        raise BenchError(f"tdc_char: intervals {t_a:.4g}, {t_b:.4g} s and pulse lengths {list(d)} out of order")
+    lsb = (t_b - t_a) / (d_b - d_a)
+    lock = t_a + (phoff - d_a) * lsb
+    return lsb, lock, {"tdc_char_a_ps": t_a * 1e12, "tdc_char_d_a": d_a, "tdc_char_b_ps": t_b * 1e12,
+                       "tdc_char_d_b": d_b}
 
 
 # ------------------------------------------------------------------------------------------------------ divider
@@ -875,7 +910,7 @@ def settled_offset(plot, vdd, ref, ks, div_name="v(div)"):
     return float(np.mean(off))
 
 
-def transistor_figures(plot, vdd, n_cycles, n_meas):
+def transistor_figures(plot, vdd, n_cycles, n_meas, preset_x):
     """The fallback's transistor run: it starts in lock (settled codes, a stated phase error after the reference's
     shift), so it shows the right counts and a correction of the right sign; TIE, spur and power over its last
     n_meas cycles. (Its start error is the shift the deck echoed, tr_ref_shift_ns: the first divider edge in the raw
@@ -904,11 +939,11 @@ def transistor_figures(plot, vdd, n_cycles, n_meas):
     res["tr_e_first"] = float(ev[0])
     res["tr_e_last_mean_abs"] = last
     shrinks = last < first or last <= 4
-    k1 = int(np.argmax(valid))                  # the first valid reading; the code before it is the preset
-    preset = float(fine[k1 - 1]) if k1 > 0 else float(fv[0])
     moves = True
-    if abs(ev[0]) > 4:                          # the code moves with e: up for a late divider, down for an early one
-        moves = np.sign(float(np.mean(fv[1:4])) - preset) == np.sign(ev[0])
+    if abs(ev[0]) >= MOVES_E:                   # the code moves with e: up for a late divider, down for an early one;
+        # the fine code read after a reading holds its correction (same clk edge): the mean over the first four against
+        # the preset (fine with its fraction)
+        moves = np.sign(float(np.mean(fv[0:4])) - preset_x) == np.sign(ev[0])
     res["tr_correction_ok"] = int(bool(shrinks and moves))
     res["tr_count_ok"] = int(bool(lc.passed))
     # in lock over the window: every valid reading read in its cycles within the lock detector's |e| <= 4
@@ -917,7 +952,11 @@ def transistor_figures(plot, vdd, n_cycles, n_meas):
         raise BenchError("transistor run: no valid reading in its last cycles")
     res["tr_e_window_max_abs"] = int(np.max(np.abs(e[in_win])))
     res["tr_in_lock"] = int(res["tr_e_window_max_abs"] <= LOCK_E)
-    res["tr_lock_detector"] = int(plot.vector("v(lock_o)")[-1] > vth)
+    # the lock detector: high at the end and holding since it rose (R8: armed in lock only)
+    lock_v = plot.vector("v(lock_o)")
+    rose = edges.edge_times(t, lock_v, vth, "rising")
+    fell = edges.edge_times(t, lock_v, vth, "falling")
+    res["tr_lock_detector"] = int(bool(lock_v[-1] > vth and len(rose) > 0 and not np.any(fell > rose[0])))
     if not lc.passed:                           # not locked: a measured result (locked = 0), with no TIE, spur, power
         return res
     w0 = ref[k0] - 0.5e-9
@@ -943,8 +982,10 @@ def characterise(env, rundir, with_div):
         tdc_job = pool.submit(tdc_char, env, rundir)
         div_job = pool.submit(div_char, env, rundir) if with_div else None
         code = find_code(env, rundir)
-        lsb = tdc_job.result()
+        lsb, lock_s, tdc_fig = tdc_job.result()
         t_div = div_job.result() if div_job else None
+    code["tdc_lock_s"] = lock_s
+    code["tdc_fig"] = tdc_fig
     g = T_REF * (code["kdco_hz"] / F_TARGET) / lsb           # TDC LSB per cycle per fine LSB
     kp = round(ALPHA / g * 256)
     ki = round(RHO / g * 65536)
@@ -963,6 +1004,9 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--full", action="store_true",
                     help="the whole loop on transistors to lock, 80 cycles and a step (make loop-full)")
+    ap.add_argument("--settle", action="store_true",
+                    help="before the transistor run, a settling run with the behavioural oscillator and dividers, "
+                         "whose settled codes and place start it (make loop-settle)")
     args = ap.parse_args()
     t0 = time.time()
     out = {}
@@ -971,9 +1015,11 @@ def main():
         env = corner_env()
         rundir = pathlib.Path(env["SIGNOFF_DIR"])
         vdd = float(env["SIGNOFF_VDD"])
-        code, lsb, g, kp, ki, t_div = characterise(env, rundir, not args.full)
+        code, lsb, g, kp, ki, t_div = characterise(env, rundir, args.settle)
         out.update({"kdco_mhz": code["kdco_hz"] / 1e6, "tdc_lsb_ps": lsb * 1e12, "loop_gain": g,
-                    "char_short_error_pct": code["short_error_pct"], "char_drift_pct": code["drift_pct"]})
+                    "char_short_error_pct": code["short_error_pct"], "char_drift_pct": code["drift_pct"],
+                    "char_fine": code["fine_x"], "tdc_lock_offset_ps": code["tdc_lock_s"] * 1e12})
+        out.update(code["tdc_fig"])
         vvp = compile_logic(rundir)
         if args.full:
             t1 = time.time()
@@ -984,27 +1030,20 @@ def main():
             out.update(res)
             out["loop_minutes"] = (time.time() - t1) / 60
         else:
-            # run 1: settling, behavioural oscillator and dividers fitted at this corner
-            dcodiv, fit = dcodiv_file(rundir, code, t_div, vdd)
-            out["div_delay_ns"] = t_div * 1e9
-            t1 = time.time()
-            log = run_ngspice(settle_deck(env, vvp, preset_args(code, code["fine"] + FINE_ERROR, 0, kp, ki),
-                                          dcodiv), rundir, "settle", 3600)
-            (rundir / "loop.raw").rename(rundir / "settle.raw")
-            splot = raw.read_raw(rundir / "settle.raw")
-            sres, sref = to_lock_figures(splot, vdd, loop_events(log), "v(div)")
-            out["settle_minutes"] = (time.time() - t1) / 60
-            out.update({"settle_" + k: v for k, v in sres.items()})
-            if not sres["locked"]:
-                out["locked"] = 0                 # measured, not a failure to run: printed as the figure
-                out["bench_minutes"] = (time.time() - t0) / 60
-                print_figures(out)
-                return 0
-            fine, frac, mean = settled_codes(splot, vdd, sref, sres["step_cycle"])
-            offset = settled_offset(splot, vdd, sref, sres["step_cycle"])
-            out["settle_fine_mean"] = mean
-            out["settle_offset_ps"] = offset * 1e12
-            # run 2: the whole loop on transistors from the settled codes
+            if args.settle:
+                settled = settle(env, rundir, vvp, code, kp, ki, t_div, out)
+                if settled is None:
+                    out["locked"] = 0                 # measured, not a failure to run: printed as the figure
+                    out["bench_minutes"] = (time.time() - t0) / 60
+                    print_figures(out)
+                    return 0
+                fine, frac, offset = settled
+            else:
+                # the characterisation's code for 1.0 GHz with its fraction, and the TDC's locked interval
+                fine = int(math.floor(code["fine_x"]))
+                frac = min(65535, int(round((code["fine_x"] - fine) * 65535)))
+                offset = code["tdc_lock_s"]
+            # the whole loop on transistors, started in lock from those codes and that place
             t2 = time.time()
             log = run_ngspice(full_deck(env, vvp, preset_args(code, fine, frac, kp, ki, TR_RELEASE_PS), TR_CYCLES,
                                         code["state"], offset + TR_PHASE_ERROR_LSB * lsb), rundir, "loop", 3600)
@@ -1012,11 +1051,11 @@ def main():
             if "bad_shift_ns" in ev:
                 raise BenchError(f"transistor run: the dividers' first edge asked a shift of {ev['bad_shift_ns']:.3g} ns")
             out["tr_ref_shift_ns"] = ev["shift_ns"]
-            tres = transistor_figures(raw.read_raw(rundir / "loop.raw"), vdd, TR_CYCLES, TR_MEAS)
+            tres = transistor_figures(raw.read_raw(rundir / "loop.raw"), vdd, TR_CYCLES, TR_MEAS, fine + frac / 65536)
             out["tr_minutes"] = (time.time() - t2) / 60
             out.update(tres)
-            out["locked"] = int(bool(sres["locked"] and tres["tr_count_ok"] and tres["tr_correction_ok"]
-                                     and tres["tr_in_lock"]))
+            out["locked"] = int(bool(out.get("settle_locked", 1) and tres["tr_count_ok"] and tres["tr_correction_ok"]
+                                     and tres["tr_in_lock"] and tres["tr_lock_detector"]))
     except BenchError as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         print_figures({k: v for k, v in out.items() if k == "locked" or k.endswith("_minutes")})
@@ -1024,6 +1063,32 @@ def main():
     out["bench_minutes"] = (time.time() - t0) / 60
     print_figures(out)
     return 0
+
+
+def settle(env, rundir, vvp, code, kp, ki, t_div, out):
+    """make loop-settle: the settling run (behavioural oscillator and dividers fitted at this corner) from a fine-code
+    error of FINE_ERROR LSB to lock and SETTLE_HOLD cycles more; returns its settled (fine, frac, offset), or None
+    when it does not lock (its figures go into out)."""
+    from measure import raw
+    vdd = float(env["SIGNOFF_VDD"])
+    # run 1: settling, behavioural oscillator and dividers fitted at this corner
+    dcodiv, fit = dcodiv_file(rundir, code, t_div, vdd)
+    out["div_delay_ns"] = t_div * 1e9
+    t1 = time.time()
+    log = run_ngspice(settle_deck(env, vvp, preset_args(code, code["fine"] + FINE_ERROR, 0, kp, ki),
+                                  dcodiv), rundir, "settle", 3600)
+    (rundir / "loop.raw").rename(rundir / "settle.raw")
+    splot = raw.read_raw(rundir / "settle.raw")
+    sres, sref = to_lock_figures(splot, vdd, loop_events(log), "v(div)")
+    out["settle_minutes"] = (time.time() - t1) / 60
+    out.update({"settle_" + k: v for k, v in sres.items()})
+    if not sres["locked"]:
+        return None
+    fine, frac, mean = settled_codes(splot, vdd, sref, sres["step_cycle"])
+    offset = settled_offset(splot, vdd, sref, sres["step_cycle"])
+    out["settle_fine_mean"] = mean
+    out["settle_offset_ps"] = offset * 1e12
+    return fine, frac, offset
 
 
 if __name__ == "__main__":

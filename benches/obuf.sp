@@ -9,7 +9,9 @@ obuf: yl_obuf into 50 fF at 1 GHz from the ring's output stage, and yl_refbuf at
 * Supplies as in the loop bench: 1 nH + 1 ohm on vdda, vddd and the shared vss, the IP's decoupling on each.
 * Prints duty_pct, rise_ps, fall_ps (10 to 90%) and power_mw of yl_obuf, in_duty_pct at its input, and refbuf_delay_ns
 * (the slower edge), refbuf_rise_ps, refbuf_fall_ps, refbuf_duty_pct and refbuf_power_uw of yl_refbuf. yl_obuf is
-* measured on its 21st cycle (after 20 ns of settling), yl_refbuf on its second reference cycle.
+* measured on its 21st cycle (after 20 ns of settling), its power over the 10 ns from there; yl_refbuf on its second
+* reference cycle (25.5 to 45.5 ns), its power over that whole cycle. One run of 46 ns, trap, 10 ps maximum step; a
+* power window that the run does not cover voids that figure.
 .include $ROOT/blocks/yl_div.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -65,8 +67,9 @@ clclk lclk 0 5f
 .option method=trap
 .control
 set num_threads=1
-* 5 ps steps: 200 a 1 GHz cycle
-tran 1p 43n 0 5p
+* 10 ps maximum step: 100 points a 1 GHz cycle, 6 to 9 on a 10-90% edge (against 5 ps at tt 27 C and ff -40 C: duty
+* within 0.02 points, edges up to 1 ps slower, powers within 0.2%); 46 ns: to the end of the reference's second cycle
+tran 1p 46n 0 10p
 let vh = v(vsd)[0]/2
 let vlo = 0.2*vh
 let vhi = 1.8*vh
@@ -83,11 +86,12 @@ meas tran f90 when v(clk_out)=$&vhi fall=1 td=$&or2
 meas tran f10 when v(clk_out)=$&vlo fall=1 td=$&f90
 let oend = or1 + 10n
 meas tran io avg i(vmo) from=$&or1 to=$&oend
+meas tran oin find v(clk_out) at=$&oend
 let duty_pct = 100*(of1 - or1)/(or2 - or1)
 let in_duty_pct = 100*(if1 - ir1)/(ir2 - ir1)
 let rise_ps = (r90 - r10)*1e12
 let fall_ps = (f10 - f90)*1e12
-let power_mw = 2*vh*io*1e3
+let power_mw = 2*vh*io*1e3 + 0*oin
 * yl_refbuf, second reference cycle (rising at 25 ns, falling at 35 ns)
 meas tran tir when v(refin)=$&vh rise=2
 meas tran tor when v(ref)=$&vh rise=1 td=$&tir
@@ -103,7 +107,8 @@ let refbuf_fall_ps = (c10 - c90)*1e12
 let refbuf_duty_pct = 100*(tof - tor)/20n
 let rend = tir + 20n
 meas tran ir avg i(vmr) from=$&tir to=$&rend
-let refbuf_power_uw = 2*vh*ir*1e6
+meas tran rin find v(ref) at=$&rend
+let refbuf_power_uw = 2*vh*ir*1e6 + 0*rin
 echo "duty_pct = $&duty_pct"
 echo "in_duty_pct = $&in_duty_pct"
 echo "rise_ps = $&rise_ps"

@@ -2,14 +2,16 @@ tdc: the TDC (yl_pfd, yl_gro, yl_gcnt) on ref and div at 50 MHz: 16-cycle mean e
 * What it runs (the schedule is SCHEDULE in benches/tdc_post.py, which writes the div and rst PWL below and checks
 * every measured interval against it): 1 cycle under rst from power-up; twice: 2 pulses of odd lengths (0.33 to
 * 1.17 ns) that leave the ring, count and h anywhere, one cycle under rst, 3 readings (one with div first); then
-* the sweep: div - ref = 180 to 243 ps in 9 ps steps (one LSB at ss; about 4 LSB of offset as in lock), 16 cycles
-* each, in which the held phase moves 4 to 5 states a cycle across every turn boundary; then 16 readings at 60 ps and
-* 16 at 460 ps, which trim gain and offset apart from the swept points (review R15).
-* 173 reference cycles, 3.46 us.
-* Sources: ref and div through 50 ohm with 100 ps edges (the reference buffer's and divider's), rst from the logic
-* through a kit buf_2. Loads: every output on a kit buf_1 (the logic's input cell). Supply: an ideal source behind
-* 1 ohm (the package's resistance; its 1 nH is left out: this row is not a supply test, and its ringing after every
-* edge cost a third of the run's time points) with the IP's vddd decoupling; the TDC's own current through a meter.
+* the sweep: div - ref = 180 to 234 ps in 18 ps steps (about one LSB at ss; about 4 LSB of offset as in lock), 16
+* cycles each, in which the held phase moves 4 to 5 states a cycle across every turn boundary; then 16 readings at
+* 60 ps and 16 at 460 ps, which trim gain and offset apart from the swept points (review R15).
+* 109 reference cycles, 2.18 us (173 with the first 8-point sweep: docs/design-notes.md, CI's CPU budget).
+* Sources: ref and div through 50 ohm with 100 ps edges (the reference buffer's and divider's), div falling with ref
+* (the PFD acts on rising edges only; the two falls at once cost one burst of small steps, not two), rst from the
+* logic through a kit buf_2. Loads: every output on a kit buf_1 (the logic's input cell). Supply: an ideal source
+* behind 1 ohm (the package's resistance; its 1 nH is left out: this row is not a supply test, and its ringing after
+* every edge cost a third of the run's time points) with the IP's vddd decoupling; the TDC's own current through a
+* meter.
 * Writes tdc.raw; benches/tdc_post.py (run after the deck, in the run folder) decodes the readings with
 * measure/tdc.py and prints mean16_err_ps (trimmed from the two outer intervals, R15), mean16_err_local_ps,
 * lsb_ps, lsb_lock_ps, torn, reset_errors and the rest.
@@ -25,91 +27,59 @@ vmeter vddd vddd_t 0                                   ; meter for the TDC's own
 * ref: 50 MHz, 50 % at 2 ns + 20 ns k, 100 ps edges, through 50 ohm
 vref aref 0 pulse(0 {vdd} 1.95n 100p 100p 9.9n 20n)
 rref aref ref 50
-* div: one rising edge a cycle at ref + the scheduled interval (tdc_post.py --pwl), high for 10 ns, through 50 ohm
-vdiv adiv 0 pwl(0 0 2150p 0 2250p {vdd} 12150p {vdd} 12250p 0 22380p 0 22480p {vdd} 32380p {vdd} 32480p 0
-+ 43120p 0 43220p {vdd} 53120p {vdd} 53220p 0 62150p 0 62250p {vdd} 72150p {vdd} 72250p 0 82570p 0 82670p {vdd}
-+ 92570p {vdd} 92670p 0 101640p 0 101740p {vdd} 111640p {vdd} 111740p 0 122430p 0 122530p {vdd} 132430p {vdd}
-+ 132530p 0 142840p 0 142940p {vdd} 152840p {vdd} 152940p 0 162280p 0 162380p {vdd} 172280p {vdd} 172380p 0
-+ 182150p 0 182250p {vdd} 192150p {vdd} 192250p 0 201410p 0 201510p {vdd} 211410p {vdd} 211510p 0 222710p 0
-+ 222810p {vdd} 232710p {vdd} 232810p 0 243000p 0 243100p {vdd} 253000p {vdd} 253100p 0 262130p 0 262230p {vdd}
-+ 272130p {vdd} 272230p 0 282130p 0 282230p {vdd} 292130p {vdd} 292230p 0 302130p 0 302230p {vdd} 312130p {vdd}
-+ 312230p 0 322130p 0 322230p {vdd} 332130p {vdd} 332230p 0 342130p 0 342230p {vdd} 352130p {vdd} 352230p 0
-+ 362130p 0 362230p {vdd} 372130p {vdd} 372230p 0 382130p 0 382230p {vdd} 392130p {vdd} 392230p 0 402130p 0
-+ 402230p {vdd} 412130p {vdd} 412230p 0 422130p 0 422230p {vdd} 432130p {vdd} 432230p 0 442130p 0 442230p {vdd}
-+ 452130p {vdd} 452230p 0 462130p 0 462230p {vdd} 472130p {vdd} 472230p 0 482130p 0 482230p {vdd} 492130p {vdd}
-+ 492230p 0 502130p 0 502230p {vdd} 512130p {vdd} 512230p 0 522130p 0 522230p {vdd} 532130p {vdd} 532230p 0
-+ 542130p 0 542230p {vdd} 552130p {vdd} 552230p 0 562130p 0 562230p {vdd} 572130p {vdd} 572230p 0 582139p 0
-+ 582239p {vdd} 592139p {vdd} 592239p 0 602139p 0 602239p {vdd} 612139p {vdd} 612239p 0 622139p 0 622239p {vdd}
-+ 632139p {vdd} 632239p 0 642139p 0 642239p {vdd} 652139p {vdd} 652239p 0 662139p 0 662239p {vdd} 672139p {vdd}
-+ 672239p 0 682139p 0 682239p {vdd} 692139p {vdd} 692239p 0 702139p 0 702239p {vdd} 712139p {vdd} 712239p 0
-+ 722139p 0 722239p {vdd} 732139p {vdd} 732239p 0 742139p 0 742239p {vdd} 752139p {vdd} 752239p 0 762139p 0
-+ 762239p {vdd} 772139p {vdd} 772239p 0 782139p 0 782239p {vdd} 792139p {vdd} 792239p 0 802139p 0 802239p {vdd}
-+ 812139p {vdd} 812239p 0 822139p 0 822239p {vdd} 832139p {vdd} 832239p 0 842139p 0 842239p {vdd} 852139p {vdd}
-+ 852239p 0 862139p 0 862239p {vdd} 872139p {vdd} 872239p 0 882139p 0 882239p {vdd} 892139p {vdd} 892239p 0
-+ 902148p 0 902248p {vdd} 912148p {vdd} 912248p 0 922148p 0 922248p {vdd} 932148p {vdd} 932248p 0 942148p 0
-+ 942248p {vdd} 952148p {vdd} 952248p 0 962148p 0 962248p {vdd} 972148p {vdd} 972248p 0 982148p 0 982248p {vdd}
-+ 992148p {vdd} 992248p 0 1002148p 0 1002248p {vdd} 1012148p {vdd} 1012248p 0 1022148p 0 1022248p {vdd}
-+ 1032148p {vdd} 1032248p 0 1042148p 0 1042248p {vdd} 1052148p {vdd} 1052248p 0 1062148p 0 1062248p {vdd}
-+ 1072148p {vdd} 1072248p 0 1082148p 0 1082248p {vdd} 1092148p {vdd} 1092248p 0 1102148p 0 1102248p {vdd}
-+ 1112148p {vdd} 1112248p 0 1122148p 0 1122248p {vdd} 1132148p {vdd} 1132248p 0 1142148p 0 1142248p {vdd}
-+ 1152148p {vdd} 1152248p 0 1162148p 0 1162248p {vdd} 1172148p {vdd} 1172248p 0 1182148p 0 1182248p {vdd}
-+ 1192148p {vdd} 1192248p 0 1202148p 0 1202248p {vdd} 1212148p {vdd} 1212248p 0 1222157p 0 1222257p {vdd}
-+ 1232157p {vdd} 1232257p 0 1242157p 0 1242257p {vdd} 1252157p {vdd} 1252257p 0 1262157p 0 1262257p {vdd}
-+ 1272157p {vdd} 1272257p 0 1282157p 0 1282257p {vdd} 1292157p {vdd} 1292257p 0 1302157p 0 1302257p {vdd}
-+ 1312157p {vdd} 1312257p 0 1322157p 0 1322257p {vdd} 1332157p {vdd} 1332257p 0 1342157p 0 1342257p {vdd}
-+ 1352157p {vdd} 1352257p 0 1362157p 0 1362257p {vdd} 1372157p {vdd} 1372257p 0 1382157p 0 1382257p {vdd}
-+ 1392157p {vdd} 1392257p 0 1402157p 0 1402257p {vdd} 1412157p {vdd} 1412257p 0 1422157p 0 1422257p {vdd}
-+ 1432157p {vdd} 1432257p 0 1442157p 0 1442257p {vdd} 1452157p {vdd} 1452257p 0 1462157p 0 1462257p {vdd}
-+ 1472157p {vdd} 1472257p 0 1482157p 0 1482257p {vdd} 1492157p {vdd} 1492257p 0 1502157p 0 1502257p {vdd}
-+ 1512157p {vdd} 1512257p 0 1522157p 0 1522257p {vdd} 1532157p {vdd} 1532257p 0 1542166p 0 1542266p {vdd}
-+ 1552166p {vdd} 1552266p 0 1562166p 0 1562266p {vdd} 1572166p {vdd} 1572266p 0 1582166p 0 1582266p {vdd}
-+ 1592166p {vdd} 1592266p 0 1602166p 0 1602266p {vdd} 1612166p {vdd} 1612266p 0 1622166p 0 1622266p {vdd}
-+ 1632166p {vdd} 1632266p 0 1642166p 0 1642266p {vdd} 1652166p {vdd} 1652266p 0 1662166p 0 1662266p {vdd}
-+ 1672166p {vdd} 1672266p 0 1682166p 0 1682266p {vdd} 1692166p {vdd} 1692266p 0 1702166p 0 1702266p {vdd}
-+ 1712166p {vdd} 1712266p 0 1722166p 0 1722266p {vdd} 1732166p {vdd} 1732266p 0 1742166p 0 1742266p {vdd}
-+ 1752166p {vdd} 1752266p 0 1762166p 0 1762266p {vdd} 1772166p {vdd} 1772266p 0 1782166p 0 1782266p {vdd}
-+ 1792166p {vdd} 1792266p 0 1802166p 0 1802266p {vdd} 1812166p {vdd} 1812266p 0 1822166p 0 1822266p {vdd}
-+ 1832166p {vdd} 1832266p 0 1842166p 0 1842266p {vdd} 1852166p {vdd} 1852266p 0 1862175p 0 1862275p {vdd}
-+ 1872175p {vdd} 1872275p 0 1882175p 0 1882275p {vdd} 1892175p {vdd} 1892275p 0 1902175p 0 1902275p {vdd}
-+ 1912175p {vdd} 1912275p 0 1922175p 0 1922275p {vdd} 1932175p {vdd} 1932275p 0 1942175p 0 1942275p {vdd}
-+ 1952175p {vdd} 1952275p 0 1962175p 0 1962275p {vdd} 1972175p {vdd} 1972275p 0 1982175p 0 1982275p {vdd}
-+ 1992175p {vdd} 1992275p 0 2002175p 0 2002275p {vdd} 2012175p {vdd} 2012275p 0 2022175p 0 2022275p {vdd}
-+ 2032175p {vdd} 2032275p 0 2042175p 0 2042275p {vdd} 2052175p {vdd} 2052275p 0 2062175p 0 2062275p {vdd}
-+ 2072175p {vdd} 2072275p 0 2082175p 0 2082275p {vdd} 2092175p {vdd} 2092275p 0 2102175p 0 2102275p {vdd}
-+ 2112175p {vdd} 2112275p 0 2122175p 0 2122275p {vdd} 2132175p {vdd} 2132275p 0 2142175p 0 2142275p {vdd}
-+ 2152175p {vdd} 2152275p 0 2162175p 0 2162275p {vdd} 2172175p {vdd} 2172275p 0 2182184p 0 2182284p {vdd}
-+ 2192184p {vdd} 2192284p 0 2202184p 0 2202284p {vdd} 2212184p {vdd} 2212284p 0 2222184p 0 2222284p {vdd}
-+ 2232184p {vdd} 2232284p 0 2242184p 0 2242284p {vdd} 2252184p {vdd} 2252284p 0 2262184p 0 2262284p {vdd}
-+ 2272184p {vdd} 2272284p 0 2282184p 0 2282284p {vdd} 2292184p {vdd} 2292284p 0 2302184p 0 2302284p {vdd}
-+ 2312184p {vdd} 2312284p 0 2322184p 0 2322284p {vdd} 2332184p {vdd} 2332284p 0 2342184p 0 2342284p {vdd}
-+ 2352184p {vdd} 2352284p 0 2362184p 0 2362284p {vdd} 2372184p {vdd} 2372284p 0 2382184p 0 2382284p {vdd}
-+ 2392184p {vdd} 2392284p 0 2402184p 0 2402284p {vdd} 2412184p {vdd} 2412284p 0 2422184p 0 2422284p {vdd}
-+ 2432184p {vdd} 2432284p 0 2442184p 0 2442284p {vdd} 2452184p {vdd} 2452284p 0 2462184p 0 2462284p {vdd}
-+ 2472184p {vdd} 2472284p 0 2482184p 0 2482284p {vdd} 2492184p {vdd} 2492284p 0 2502193p 0 2502293p {vdd}
-+ 2512193p {vdd} 2512293p 0 2522193p 0 2522293p {vdd} 2532193p {vdd} 2532293p 0 2542193p 0 2542293p {vdd}
-+ 2552193p {vdd} 2552293p 0 2562193p 0 2562293p {vdd} 2572193p {vdd} 2572293p 0 2582193p 0 2582293p {vdd}
-+ 2592193p {vdd} 2592293p 0 2602193p 0 2602293p {vdd} 2612193p {vdd} 2612293p 0 2622193p 0 2622293p {vdd}
-+ 2632193p {vdd} 2632293p 0 2642193p 0 2642293p {vdd} 2652193p {vdd} 2652293p 0 2662193p 0 2662293p {vdd}
-+ 2672193p {vdd} 2672293p 0 2682193p 0 2682293p {vdd} 2692193p {vdd} 2692293p 0 2702193p 0 2702293p {vdd}
-+ 2712193p {vdd} 2712293p 0 2722193p 0 2722293p {vdd} 2732193p {vdd} 2732293p 0 2742193p 0 2742293p {vdd}
-+ 2752193p {vdd} 2752293p 0 2762193p 0 2762293p {vdd} 2772193p {vdd} 2772293p 0 2782193p 0 2782293p {vdd}
-+ 2792193p {vdd} 2792293p 0 2802193p 0 2802293p {vdd} 2812193p {vdd} 2812293p 0 2822010p 0 2822110p {vdd}
-+ 2832010p {vdd} 2832110p 0 2842010p 0 2842110p {vdd} 2852010p {vdd} 2852110p 0 2862010p 0 2862110p {vdd}
-+ 2872010p {vdd} 2872110p 0 2882010p 0 2882110p {vdd} 2892010p {vdd} 2892110p 0 2902010p 0 2902110p {vdd}
-+ 2912010p {vdd} 2912110p 0 2922010p 0 2922110p {vdd} 2932010p {vdd} 2932110p 0 2942010p 0 2942110p {vdd}
-+ 2952010p {vdd} 2952110p 0 2962010p 0 2962110p {vdd} 2972010p {vdd} 2972110p 0 2982010p 0 2982110p {vdd}
-+ 2992010p {vdd} 2992110p 0 3002010p 0 3002110p {vdd} 3012010p {vdd} 3012110p 0 3022010p 0 3022110p {vdd}
-+ 3032010p {vdd} 3032110p 0 3042010p 0 3042110p {vdd} 3052010p {vdd} 3052110p 0 3062010p 0 3062110p {vdd}
-+ 3072010p {vdd} 3072110p 0 3082010p 0 3082110p {vdd} 3092010p {vdd} 3092110p 0 3102010p 0 3102110p {vdd}
-+ 3112010p {vdd} 3112110p 0 3122010p 0 3122110p {vdd} 3132010p {vdd} 3132110p 0 3142410p 0 3142510p {vdd}
-+ 3152410p {vdd} 3152510p 0 3162410p 0 3162510p {vdd} 3172410p {vdd} 3172510p 0 3182410p 0 3182510p {vdd}
-+ 3192410p {vdd} 3192510p 0 3202410p 0 3202510p {vdd} 3212410p {vdd} 3212510p 0 3222410p 0 3222510p {vdd}
-+ 3232410p {vdd} 3232510p 0 3242410p 0 3242510p {vdd} 3252410p {vdd} 3252510p 0 3262410p 0 3262510p {vdd}
-+ 3272410p {vdd} 3272510p 0 3282410p 0 3282510p {vdd} 3292410p {vdd} 3292510p 0 3302410p 0 3302510p {vdd}
-+ 3312410p {vdd} 3312510p 0 3322410p 0 3322510p {vdd} 3332410p {vdd} 3332510p 0 3342410p 0 3342510p {vdd}
-+ 3352410p {vdd} 3352510p 0 3362410p 0 3362510p {vdd} 3372410p {vdd} 3372510p 0 3382410p 0 3382510p {vdd}
-+ 3392410p {vdd} 3392510p 0 3402410p 0 3402510p {vdd} 3412410p {vdd} 3412510p 0 3422410p 0 3422510p {vdd}
-+ 3432410p {vdd} 3432510p 0 3442410p 0 3442510p {vdd} 3452410p {vdd} 3452510p 0)
+* div: one rising edge a cycle at ref + the scheduled interval (tdc_post.py --pwl), falling with ref, through 50 ohm
+vdiv adiv 0 pwl(0 0 2150p 0 2250p {vdd} 11950p {vdd} 12050p 0 22380p 0 22480p {vdd} 31950p {vdd} 32050p 0
++ 43120p 0 43220p {vdd} 51950p {vdd} 52050p 0 62150p 0 62250p {vdd} 71950p {vdd} 72050p 0 82570p 0 82670p {vdd}
++ 91950p {vdd} 92050p 0 101640p 0 101740p {vdd} 111950p {vdd} 112050p 0 122430p 0 122530p {vdd} 131950p {vdd}
++ 132050p 0 142840p 0 142940p {vdd} 151950p {vdd} 152050p 0 162280p 0 162380p {vdd} 171950p {vdd} 172050p 0
++ 182150p 0 182250p {vdd} 191950p {vdd} 192050p 0 201410p 0 201510p {vdd} 211950p {vdd} 212050p 0 222710p 0
++ 222810p {vdd} 231950p {vdd} 232050p 0 243000p 0 243100p {vdd} 251950p {vdd} 252050p 0 262130p 0 262230p {vdd}
++ 271950p {vdd} 272050p 0 282130p 0 282230p {vdd} 291950p {vdd} 292050p 0 302130p 0 302230p {vdd} 311950p {vdd}
++ 312050p 0 322130p 0 322230p {vdd} 331950p {vdd} 332050p 0 342130p 0 342230p {vdd} 351950p {vdd} 352050p 0
++ 362130p 0 362230p {vdd} 371950p {vdd} 372050p 0 382130p 0 382230p {vdd} 391950p {vdd} 392050p 0 402130p 0
++ 402230p {vdd} 411950p {vdd} 412050p 0 422130p 0 422230p {vdd} 431950p {vdd} 432050p 0 442130p 0 442230p {vdd}
++ 451950p {vdd} 452050p 0 462130p 0 462230p {vdd} 471950p {vdd} 472050p 0 482130p 0 482230p {vdd} 491950p {vdd}
++ 492050p 0 502130p 0 502230p {vdd} 511950p {vdd} 512050p 0 522130p 0 522230p {vdd} 531950p {vdd} 532050p 0
++ 542130p 0 542230p {vdd} 551950p {vdd} 552050p 0 562130p 0 562230p {vdd} 571950p {vdd} 572050p 0 582148p 0
++ 582248p {vdd} 591950p {vdd} 592050p 0 602148p 0 602248p {vdd} 611950p {vdd} 612050p 0 622148p 0 622248p {vdd}
++ 631950p {vdd} 632050p 0 642148p 0 642248p {vdd} 651950p {vdd} 652050p 0 662148p 0 662248p {vdd} 671950p {vdd}
++ 672050p 0 682148p 0 682248p {vdd} 691950p {vdd} 692050p 0 702148p 0 702248p {vdd} 711950p {vdd} 712050p 0
++ 722148p 0 722248p {vdd} 731950p {vdd} 732050p 0 742148p 0 742248p {vdd} 751950p {vdd} 752050p 0 762148p 0
++ 762248p {vdd} 771950p {vdd} 772050p 0 782148p 0 782248p {vdd} 791950p {vdd} 792050p 0 802148p 0 802248p {vdd}
++ 811950p {vdd} 812050p 0 822148p 0 822248p {vdd} 831950p {vdd} 832050p 0 842148p 0 842248p {vdd} 851950p {vdd}
++ 852050p 0 862148p 0 862248p {vdd} 871950p {vdd} 872050p 0 882148p 0 882248p {vdd} 891950p {vdd} 892050p 0
++ 902166p 0 902266p {vdd} 911950p {vdd} 912050p 0 922166p 0 922266p {vdd} 931950p {vdd} 932050p 0 942166p 0
++ 942266p {vdd} 951950p {vdd} 952050p 0 962166p 0 962266p {vdd} 971950p {vdd} 972050p 0 982166p 0 982266p {vdd}
++ 991950p {vdd} 992050p 0 1002166p 0 1002266p {vdd} 1011950p {vdd} 1012050p 0 1022166p 0 1022266p {vdd}
++ 1031950p {vdd} 1032050p 0 1042166p 0 1042266p {vdd} 1051950p {vdd} 1052050p 0 1062166p 0 1062266p {vdd}
++ 1071950p {vdd} 1072050p 0 1082166p 0 1082266p {vdd} 1091950p {vdd} 1092050p 0 1102166p 0 1102266p {vdd}
++ 1111950p {vdd} 1112050p 0 1122166p 0 1122266p {vdd} 1131950p {vdd} 1132050p 0 1142166p 0 1142266p {vdd}
++ 1151950p {vdd} 1152050p 0 1162166p 0 1162266p {vdd} 1171950p {vdd} 1172050p 0 1182166p 0 1182266p {vdd}
++ 1191950p {vdd} 1192050p 0 1202166p 0 1202266p {vdd} 1211950p {vdd} 1212050p 0 1222184p 0 1222284p {vdd}
++ 1231950p {vdd} 1232050p 0 1242184p 0 1242284p {vdd} 1251950p {vdd} 1252050p 0 1262184p 0 1262284p {vdd}
++ 1271950p {vdd} 1272050p 0 1282184p 0 1282284p {vdd} 1291950p {vdd} 1292050p 0 1302184p 0 1302284p {vdd}
++ 1311950p {vdd} 1312050p 0 1322184p 0 1322284p {vdd} 1331950p {vdd} 1332050p 0 1342184p 0 1342284p {vdd}
++ 1351950p {vdd} 1352050p 0 1362184p 0 1362284p {vdd} 1371950p {vdd} 1372050p 0 1382184p 0 1382284p {vdd}
++ 1391950p {vdd} 1392050p 0 1402184p 0 1402284p {vdd} 1411950p {vdd} 1412050p 0 1422184p 0 1422284p {vdd}
++ 1431950p {vdd} 1432050p 0 1442184p 0 1442284p {vdd} 1451950p {vdd} 1452050p 0 1462184p 0 1462284p {vdd}
++ 1471950p {vdd} 1472050p 0 1482184p 0 1482284p {vdd} 1491950p {vdd} 1492050p 0 1502184p 0 1502284p {vdd}
++ 1511950p {vdd} 1512050p 0 1522184p 0 1522284p {vdd} 1531950p {vdd} 1532050p 0 1542010p 0 1542110p {vdd}
++ 1551950p {vdd} 1552050p 0 1562010p 0 1562110p {vdd} 1571950p {vdd} 1572050p 0 1582010p 0 1582110p {vdd}
++ 1591950p {vdd} 1592050p 0 1602010p 0 1602110p {vdd} 1611950p {vdd} 1612050p 0 1622010p 0 1622110p {vdd}
++ 1631950p {vdd} 1632050p 0 1642010p 0 1642110p {vdd} 1651950p {vdd} 1652050p 0 1662010p 0 1662110p {vdd}
++ 1671950p {vdd} 1672050p 0 1682010p 0 1682110p {vdd} 1691950p {vdd} 1692050p 0 1702010p 0 1702110p {vdd}
++ 1711950p {vdd} 1712050p 0 1722010p 0 1722110p {vdd} 1731950p {vdd} 1732050p 0 1742010p 0 1742110p {vdd}
++ 1751950p {vdd} 1752050p 0 1762010p 0 1762110p {vdd} 1771950p {vdd} 1772050p 0 1782010p 0 1782110p {vdd}
++ 1791950p {vdd} 1792050p 0 1802010p 0 1802110p {vdd} 1811950p {vdd} 1812050p 0 1822010p 0 1822110p {vdd}
++ 1831950p {vdd} 1832050p 0 1842010p 0 1842110p {vdd} 1851950p {vdd} 1852050p 0 1862410p 0 1862510p {vdd}
++ 1871950p {vdd} 1872050p 0 1882410p 0 1882510p {vdd} 1891950p {vdd} 1892050p 0 1902410p 0 1902510p {vdd}
++ 1911950p {vdd} 1912050p 0 1922410p 0 1922510p {vdd} 1931950p {vdd} 1932050p 0 1942410p 0 1942510p {vdd}
++ 1951950p {vdd} 1952050p 0 1962410p 0 1962510p {vdd} 1971950p {vdd} 1972050p 0 1982410p 0 1982510p {vdd}
++ 1991950p {vdd} 1992050p 0 2002410p 0 2002510p {vdd} 2011950p {vdd} 2012050p 0 2022410p 0 2022510p {vdd}
++ 2031950p {vdd} 2032050p 0 2042410p 0 2042510p {vdd} 2051950p {vdd} 2052050p 0 2062410p 0 2062510p {vdd}
++ 2071950p {vdd} 2072050p 0 2082410p 0 2082510p {vdd} 2091950p {vdd} 2092050p 0 2102410p 0 2102510p {vdd}
++ 2111950p {vdd} 2112050p 0 2122410p 0 2122510p {vdd} 2131950p {vdd} 2132050p 0 2142410p 0 2142510p {vdd}
++ 2151950p {vdd} 2152050p 0 2162410p 0 2162510p {vdd} 2171950p {vdd} 2172050p 0)
 rdiv adiv div 50
 * rst: from the logic, changing on its clock (10 ns after ref), through 50 ohm into a kit buf_2 on vddd
 vrst arst 0 pwl(0 {vdd} 11950p {vdd} 12050p 0 51950p 0 52050p {vdd} 71950p {vdd} 72050p 0 171950p 0
@@ -156,13 +126,19 @@ cref ref 0 5f
 cdiv div 0 5f
 crst rst 0 3f
 
-.option method=trap
+* bypass: a device whose terminal voltages moved less than the tolerances since its last evaluation keeps it (SPICE's
+* bypass, off by default in ngspice); most of the 390 MOSFETs sit still most of a cycle. The same readings as without
+* it (ss, 173-cycle schedule; st within 7 ps), 16 % less load time. trtol = 1, not ngspice's default 7: at 7 en ended
+* 9 ps late and the ring advanced 2 to 3 % fewer states, unevenly over the sweep, and the ss row read 11.1 ps where
+* the converged reading is 19.7 (trtol = 0.3: 18.4); it costs about 2.2 times the CPU (docs/design-notes.md)
+.option method=trap bypass=1 trtol=1
 .control
 set num_threads=1
 * max step 500 ps (printed step 0.5 ns): the solver's error control takes steps of a few ps on every edge and while
 * the ring runs; between events only the st one-shot's RC ramps move, and 500 ps keeps st's timing within about
-* 0.1 ns (st_delay). The earlier 200 ps cap with the package's 1 nH took 236 points a cycle at ss, this 118
-tran 0.5n 3462n 0 500p
+* 0.1 ns (st_delay; 1 ns widened its spread by 0.3 ns). 110 to 125 points and 540 to 760 Newton iterations a
+* cycle (ss, tt, ff)
+tran 0.5n 2182n 0 500p
 write tdc.raw v(ref) v(div) v(en) v(st) v(rst) v(bph0) v(bph1) v(bph2) v(bph3) v(bph4) v(bph5) v(bph6) v(bc0) v(bc1) v(bc2) v(bc3) v(bc4) v(bc5) v(bh) v(bsign) i(vmeter) v(vddd_t)
 .endc
 .end

@@ -9,7 +9,7 @@ samples at 10 ns). measure/tdc.py decodes them. Prints, as `name = number`:
     mean16_err_ps   rms over the sweep of the error of the 16-reading mean, with offset and gain trimmed from two
                     other intervals, one below and one above the sweep (EXT_PS, 16 readings each), not from the swept
                     points (review R15): the figure the specification's row reads (ps)
-    mean16_err_local_ps  as mean16_err_ps with offset and gain fitted to the sweep's own 8 points (a local fit, which
+    mean16_err_local_ps  as mean16_err_ps with offset and gain fitted to the sweep's own 4 points (a local fit, which
                     hides a gain error over the step: the figure the rows read before R15) (ps)
     lsb_ps          the step fitted to the sweep (ps per ring state)
     offset_states   the fitted mean D at a zero interval: the gating offset (en and the ring's gate stretch the pulse)
@@ -60,7 +60,11 @@ for pre, after in (((430, 1170), (620, -310, 480)),
                    ((890, 330), (-540, 760, 1050))):
     SCHEDULE += [("pre", float(t), False) for t in pre] + [("reset", 200.0, True)]
     SCHEDULE += [("after", float(t), False) for t in after]
-SWEEP_PS = [180.0 + 9.0 * i for i in range(8)]  # 63 ps: one LSB at ss, 1.4 at tt, 1.8 at ff
+# the sweep: every other point of the first 8-point sweep (180 to 243 ps in 9 ps steps), so 4 points 18 ps apart that
+# sample a 72 ps span evenly, as the 8 did: about one LSB at ss (64 to 80 ps), 1.6 at tt, 2 at ff. 16 readings a
+# point: the figure is the mean of 16. Why 4 and not 8: the run's CPU, and the rms over half the points read within
+# 1.7 ps of all 8 on the 8-point runs (docs/design-notes.md, "benches/tdc.sp: ten runs over CI's CPU budget")
+SWEEP_PS = [180.0 + 18.0 * i for i in range(4)]
 EXT_PS = (60.0, 460.0)  # trim points outside the sweep (R15): pulses of about 8 and 14 states at ss, 8 and 16 at tt
 PER_POINT = 16
 for t in SWEEP_PS:
@@ -82,7 +86,8 @@ def pwl_lines() -> str:
     div, rst = ["0 0"], []
     for k, (_, t_ps, _) in enumerate(SCHEDULE):
         rise = (T_REF0_NS + PERIOD_NS * k) * 1e3 + t_ps
-        fall = rise + PERIOD_NS * 1e3 / 2
+        fall = (T_REF0_NS + PERIOD_NS * (k + 0.5)) * 1e3  # with ref's fall: the PFD acts on rising edges only, and
+        #                                                   the two falls at once cost one burst of small steps, not two
         div += [f"{rise - half:.0f}p 0", f"{rise + half:.0f}p {{vdd}}", f"{fall - half:.0f}p {{vdd}}",
                 f"{fall + half:.0f}p 0"]
     level = None

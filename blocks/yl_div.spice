@@ -6,7 +6,7 @@
 * rst must fall at least 0.2 ns (tt) before a clk rising edge for it to count as the first; otherwise the count
 * starts from the next one (clk edge 2 M), and within a few ps of that point it may start either way.
 * clk rising to out rising: 0.38 ns at tt with this level's wire loads, clk from the ring's output stage and out
-* into yl_pfd (benches/div.sp delay_ns, 0.377 ns, the same for every M within 0.1 ps); from the runs before those
+* into yl_pfd (benches/div.sp delay_ns, 0.375 ns at tt, the same for every M within 0.1 ps); from the runs before those
 * loads: 0.47 ns at ss, 0.29 ns at ff (0.36 to 0.38 ns at tt from -40 to 125 C, 0.47 at ss -40 C, 0.31 at ff 125 C).
 .subckt yl_div vddd vss clk m0 m1 m2 m3 rst out
 Xd2 vddd vss clk rst q yl_div2

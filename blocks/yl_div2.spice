@@ -1,7 +1,7 @@
 * yl_div2: TSPC divide by 2 (Yuan-Svensson true single-phase flip-flop with its inverted output fed back).
 * Ports: vddd vss, clk (yl_ring's buffered out, rail to rail), rst (kit buf_2 from the logic; 1 holds q low),
 * q (to yl_divn's clk: the clocked devices of its three TSPC flops, about 16 fF of gate, and 3 fF of wire).
-* Meets: toggles to 1.2 x the DCO's highest frequency (2.0 GHz at tt and ff, 1.7 GHz at ss), benches/div.sp fmax_ok.
+* Meets: toggles to 1.2 x the DCO's highest frequency (2.0 GHz at tt, 2.6 GHz at ff, 1.7 GHz at ss), benches/div.sp fmax_ok.
 * Operation: x = !z while clk is low; on clk rising y = !x and z = !y, so z (= D) toggles each rising edge; q = !z.
 * Reset: rstb = 0 forces x and z high (no path fights it: x = 1 discharges y, which cuts stage 3's pull-down), so
 * q = 0 statically, even with the ring stopped. After rst falls, the first clk rising edge takes q high.

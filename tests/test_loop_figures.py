@@ -118,7 +118,7 @@ def test_settled_codes_mean(tmp_path):
 def correction_run(tmp_path, name, fine, e):
     n = loop.TR_CYCLES
     p = write_loop(tmp_path / name, n, fine=fine, e=e)
-    return loop.transistor_figures(p, VDD, n, loop.TR_MEAS)
+    return loop.transistor_figures(p, VDD, n, loop.TR_MEAS, 64.0)
 
 
 def settling(n, e0, tail):
@@ -148,6 +148,48 @@ def test_not_in_lock_over_the_window(tmp_path, late):
     assert res["tr_in_lock"] == 1 and res["tr_e_window_max_abs"] == 4
 
 
+@pytest.mark.parametrize("e0", [3, -3])
+def test_small_stated_error_moves_with_its_sign(tmp_path, e0):
+    """A first reading of |e| = MOVES_E: the mean of the first four fine codes (sigma-delta outputs about a preset of
+    64.4) must lie on e's side of the preset; the same codes with the opposite e fail."""
+    n = loop.TR_CYCLES
+    e = [0] * 7 + [e0, e0, e0 // 2 if e0 > 0 else -((-e0) // 2)] + [0] * (n - 9)
+    up = [65, 64, 65, 65]                    # mean 64.75 > 64.4: a correction upwards
+    down = [64, 64, 63, 64]                  # mean 63.75 < 64.4
+    tail = [64, 65, 64, 65, 64] * n
+    good = up if e0 > 0 else down
+    bad = down if e0 > 0 else up
+    p = write_loop(tmp_path / "s1.raw", n, fine=[64] * 7 + good + tail[:n - 10], e=e)
+    assert loop.transistor_figures(p, VDD, n, loop.TR_MEAS, 64.4)["tr_correction_ok"] == 1
+    p = write_loop(tmp_path / "s2.raw", n, fine=[64] * 7 + bad + tail[:n - 10], e=e)
+    assert loop.transistor_figures(p, VDD, n, loop.TR_MEAS, 64.4)["tr_correction_ok"] == 0
+
+
+def test_tdc_lock_point_known_answer():
+    """LSB 50 ps and D = 4 + (T - 100 ps) / LSB: D = PHOFF = 10 at T = 400 ps; a factor of 2 in either shows."""
+    n = 4
+    iv = [200e-12] * (n + 1) + [1200e-12] * n
+    d = [4 + (x - 100e-12) / 50e-12 for x in iv[1:]]
+    lsb, lock, fig = loop.tdc_lock_point(iv, d, n, phoff=10)
+    assert lsb == pytest.approx(50e-12, rel=1e-9) and lock == pytest.approx(400e-12, rel=1e-9)
+    # the mean over each group: dithered readings 5 and 6 at A (mean 5.5) move the lock point by half an LSB
+    d2 = [5, 6, 5, 6] + d[n:]
+    _, lock2, _ = loop.tdc_lock_point(iv, d2, n, phoff=10)
+    assert lock2 == pytest.approx(200e-12 + (10 - 5.5) * (1000e-12 / (d[n] - 5.5)), rel=1e-9)
+
+
+def test_tdc_lock_point_refuses_swapped_or_missing():
+    n = 4
+    iv = [200e-12] * (n + 1) + [1200e-12] * n
+    d = [6.0] * n + [26.0] * n
+    with pytest.raises(loop.BenchError):
+        loop.tdc_lock_point(iv[::-1], d, n)           # B before A
+    with pytest.raises(loop.BenchError):
+        loop.tdc_lock_point(iv, d[::-1], n)           # lengths fall as intervals grow
+    with pytest.raises(loop.BenchError):
+        loop.tdc_lock_point(iv[:-1], d, n)            # a reading missing
+
+
 def test_correction_wrong_sign_fails(tmp_path):
     n = loop.TR_CYCLES
     e = settling(n, -20, [])
@@ -168,7 +210,7 @@ def test_missing_vector_fails(tmp_path):
     vec["time"] = p.time
     raw.write_raw(tmp_path / "i.raw", vec, binary=True)
     with pytest.raises(raw.RawError):
-        loop.transistor_figures(raw.read_raw(tmp_path / "i.raw"), VDD, 20, 8)
+        loop.transistor_figures(raw.read_raw(tmp_path / "i.raw"), VDD, 20, 8, 64.0)
 
 
 def test_run_that_ends_with_its_window(tmp_path):
@@ -186,7 +228,7 @@ def test_wrong_count_gives_figures_not_an_error(tmp_path):
     """A transistor run whose output misses edges is a loop that is not locked: counted, with no TIE or spur."""
     n = loop.TR_CYCLES
     p = write_loop(tmp_path / "k.raw", n, drop_div=n - 3)
-    res = loop.transistor_figures(p, VDD, n, loop.TR_MEAS)
+    res = loop.transistor_figures(p, VDD, n, loop.TR_MEAS, 64.0)
     assert res["tr_count_ok"] == 0 and res["tr_div_count"] == loop.TR_MEAS - 1
     assert "tie_pp_ps" not in res and "spur_dbc" not in res
 

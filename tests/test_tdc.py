@@ -210,6 +210,16 @@ def test_deck_pwl_follows_the_schedule():
         assert " ".join(text.split("pwl(", 1)[1].split()) == points
 
 
+def test_deck_runs_the_whole_schedule():
+    """benches/tdc.sp's tran stops at the end of the schedule's last cycle: no cycle cut off, none run for nothing."""
+    import re
+    from pathlib import Path
+    post = _post()
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "tdc.sp").read_text()
+    stop = re.search(r"^tran \S+ (\d+(?:\.\d+)?)n ", deck, flags=re.M)
+    assert stop and post.T_STOP_NS <= float(stop.group(1)) < post.T_STOP_NS + post.PERIOD_NS
+
+
 def test_post_fails_without_data(tmp_path, monkeypatch, capsys):
     post = _post()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -264,7 +274,7 @@ def _bench_run(folder, post, lsb_ps=45.0, offset_ps=90.0, flip_h=False, ext_extr
         td = t0 + t_ps * 1e-12
         first, last = min(t0, td), max(t0, td)
         ref_t += [(t0, 1.8), (t0 + 10e-9, 0.0)]
-        div_t += [(td, 1.8), (td + 10e-9, 0.0)]
+        div_t += [(td, 1.8), (t0 + 10e-9, 0.0)]  # div falls with ref, as in the deck
         en_on, en_off = first + 270e-12, last + 360e-12
         en_t += [(en_on, 1.8), (en_off, 0.0)]
         st_t += [(en_off + 3.5e-9, 1.8), (en_off + 5.4e-9, 0.0)]

@@ -63,24 +63,25 @@ signoff's start-up file); the loop's session runs came after the CI run, on the 
 | bias start after a 10 µs ramp (own_bias_start) | ≤ 1 µs | 0.41 µs worst (ss, −40 °C) | 9 points | bias bench, CI run | met |
 | supply resonance Q in 0.5 to 1.2 GHz (own_supply_q); on-chip C (own_supply_c_vdda, _vddd) | ≤ 2; ≥ 10 pF, ≥ 5 pF | Q 0.67 tt, 0.52 ss, 0.85 ff (resonance 331 to 349 MHz); 73.8 to 92.6 pF on vdda, 72.1 to 90.3 pF on vddd | tt, ss, ff | supply bench, CI run | met |
 
-Loop bench runs (schematic; session runs of the final commit's benches/loop.py at each corner with signoff's
-headers and start-up file, after the CI run): code for 1.0 GHz, K_DCO, TDC LSB, loop gain G; the settling run's lock
-cycle and settled fine code; the transistor run's reference shift after the dividers' first edge; its figures over
-the last 40 of 52 cycles; wall minutes of the settling run, the transistor run and the whole bench.
+Loop bench runs (schematic; session runs of this commit's benches/loop.py at each corner with signoff's headers and
+start-up file; at tt and ff tdc_char still read its two intervals at 1.37 and 2.37 ns at the TDC's inputs, since
+moved to about 0.2 and 1.2 ns, as the ss run has them): code for 1.0 GHz, K_DCO, the TDC LSB and loop gain G, the
+preset fine code (the loop-condition runs' code for 1.0 GHz with its fraction) and the TDC's locked interval; the
+transistor run's reference shift after the dividers' first edge and its figures over the last 40 of 56 cycles; wall
+minutes of the transistor run and of the whole bench.
 
-| corner | code | K_DCO | TDC LSB | G | settling run | shift | transistor run (last 40 cycles) | minutes |
+| corner | code | K_DCO | TDC LSB | G | preset fine, locked interval | shift | transistor run (last 40 cycles) | minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | range 3, band 8, fine 61 | 1.145 MHz | 47.6 ps | 0.481 | lock at cycle 44, fine 60.44 | −0.74 ns | e first +5, then within 2 LSB; 40 / 800 edges; TIE 94.6 ps; spur −49.7 dBc (largest at 1.25 MHz, −22.0 dBc); 3.10 mW | 13.2, 32.9, 54.4 |
-| ss | range 3, band 1, fine 72 | 0.860 MHz | 61.5 ps | 0.280 | lock at cycle 45, fine 71.75 | −0.87 ns | e first +6, then within 2 LSB; 40 / 800 edges; TIE 214.7 ps; spur −46.5 dBc (1.25 MHz: −13.4 dBc); 2.68 mW | 13.9, 27.4, 48.7 |
-| ff | range 1, band 6, fine 86 | 1.277 MHz | 36.3 ps | 0.704 | lock at cycle 81, fine 85.0 | −0.49 ns | e first +8, then up to 8 LSB in the window: not in lock; 40 / 800 edges; TIE 82.4 ps; spur −53.2 dBc (1.25 MHz: −21.0 dBc); 2.49 mW | 21.6, 32.5, 63.4 |
+| tt | range 3, band 8 | 1.145 MHz | 47.6 ps | 0.481 | 61.31, 145.3 ps | −0.64 ns | e first +2, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 70.0 ps; spur −49.4 dBc (largest below 25 MHz at 1.25 MHz, −28.6 dBc); 3.10 mW | 26.9, 30.8 |
+| ss | range 3, band 1 | 0.861 MHz | 59.7 ps | 0.288 | 71.77, 224.1 ps | −0.74 ns | e first +3, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 89.3 ps; spur −50.3 dBc (1.25 MHz: −21.9 dBc); 2.68 mW | 22.6, 26.1 |
+| ff | range 1, band 6 | 1.277 MHz | 36.0 ps | 0.709 | 86.23, 95.9 ps | −0.44 ns | e first +5, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 48.7 ps; spur −53.4 dBc (1.25 MHz: −28.3 dBc); 2.48 mW | 28.9, 33.9 |
 
-The CI run's own loop bench (commit 864c21d) stopped in its settling runs' operating points at tt and ff, and at ss
-its count of the settled window reached back into the restart (settle_locked = 0 with the loop locked): both are
-fixed in the final commit (docs/design-notes.md) and the runs above are of that bench. The TIE misses its row: the
-40-cycle window still holds the correction of the stated 5 LSB start error and the integrator's tail (the divider's
-place wanders by about 200 ps at ss over the window while every reading stays within 2 LSB), which also makes the
-largest spur below 25 MHz sit on the window's first bin (1.25 MHz); a longer run, or a smaller stated error, is next.
-
+The TIE misses its row at tt and ss: the 40-cycle window still holds the end of the correction of the stated start
+and the integrator taking up the preset's error (the transistor run needs about 0.4 to 0.5 fine LSB more or less
+than the loop-condition runs put at 1.0 GHz: tt −0.5, ff +0.4; the divider's place wanders by 60 ps at tt over the
+window while every reading stays within 2 LSB); this also puts the largest spur below 25 MHz on the window's first
+bin (1.25 MHz). The plots of the settling run (`make loop-settle`, not in CI) are from session runs of the earlier
+bench (commit 4be34f6).
 
 The TDC's second set of 8 fixed seeds (`make tdc-seeds2`, seeds 20001 to 20008 at tt, not in CI; session run of
 the final leaves): the row's figure (trimmed from the outer intervals) 3.78 to 6.96 ps, the local fit 1.39 to 3.12
@@ -88,24 +89,25 @@ ps; no torn reading and no reset error in any sample; no miss.
 
 How the loop is judged. The whole loop on transistors, run until lock, 80 cycles and a step, takes one to two hours
 a corner on this machine (about 700 MOSFETs at 50 time points a DCO cycle; docs/design-notes.md), so, as the
-specification allows where that run would take over 30 minutes, the `loop` bench makes two runs in its place and
-each figure names its run (benches/loop.py). The DCO's code for 1.0 GHz and its gain come from runs in loop
-conditions (the package, the product's decoupling, the divider running, read after the code has settled: R12). A
-**settling run** (`settle_*`) has the oscillator and dividers behavioural (behav/yl_dcodiv_behav.spice, fitted to
-those runs) and the reference buffer, PFD, gated ring, counter and the logic's edge cells on transistors; it starts
-from preset codes with a 2 LSB fine error and a phase error, runs to lock (the detector's 32 cycles) and 16 cycles
-more. A **transistor run** (`tr_*`) of every analog block then starts in lock: the settled codes are the logic's
-MANUAL presets, in force from the start (R9); it starts from stated initial conditions (the whole deck's operating
-point does not converge at ff, −40 °C: docs/design-notes.md); the logic releases the dividers and the TDC from
-reset, and once the dividers' first edge has come the bench shifts the reference once, while it is high and before
-any reading acts, so that the divider starts 5 TDC LSB late of the settling run's locked place: the stated phase
-error. It runs 52 reference cycles and reads its counts, TIE, spur and power over the last 40, which must all be in
-lock (every reading within the lock detector's 4 LSB: R16). The whole run stays as `make loop-full` (not in CI,
-not run to the end). Random jitter and phase noise are not given here: ngspice's devices are silent in transient,
-and the estimate from the ring's impulse sensitivity and .noise comes with the model.
+specification allows where that run would take over 30 minutes, the `loop` bench makes a characterisation and a
+transistor run started in lock in its place, and each figure names its run (benches/loop.py). The DCO's code for
+1.0 GHz (with its fraction) and its gain come from runs in loop conditions (the package, the product's decoupling,
+the divider running, read after the code has settled: R12); the TDC's LSB and the interval at which its mean
+reading equals PHOFF (where the loop locks) from yl_tdc at two intervals near the locked one (R15). A **transistor
+run** (`tr_*`) of every analog block then starts in lock: that code is the logic's MANUAL preset, in force from the
+start (R9); it starts from stated initial conditions (the whole deck's operating point does not converge at ff,
+−40 °C: docs/design-notes.md); the logic releases the dividers and the TDC from reset, and once the dividers' first
+edge has come the bench shifts the reference once, while it is high and before any reading acts, so that the
+divider starts 4 TDC LSB late of the locked interval: the stated phase error. It runs 56 reference cycles and reads
+its counts, TIE, spur and power over the last 40, which must all be in lock (every reading within the lock
+detector's 4 LSB, and the detector high and holding: R16). `make loop-settle` (not in CI) puts a settling run
+with the oscillator and dividers behavioural (behav/yl_dcodiv_behav.spice) before it, from a 2 LSB fine error to
+lock; the whole run stays as `make loop-full` (not in CI, not run to the end). Random jitter and phase noise are not
+given here: ngspice's devices are silent in transient, and the estimate from the ring's impulse sensitivity and
+.noise comes with the model.
 
-Lock transients (schematic, made by `make plots` from the CI run's loop folders): `docs/plots/lock_settle_CORNER.png`
-and `docs/plots/lock_transistor_CORNER.png` for tt, ss and ff: fine code, e, the decoded pulse length D and the
+Lock transients (schematic, made by `make plots` from the session runs above; `make plots-settle` from the earlier
+settling runs): `docs/plots/lock_transistor_CORNER.png` and `docs/plots/lock_settle_CORNER.png` for tt, ss and ff: fine code, e, the decoded pulse length D and the
 gated ring's held state s a reference cycle (the held phase walks through every state: first-order shaping).
 
 Bench run times in the CI run (wall time a run, from its files; every run single-threaded, 8 at a time on 8 cores):

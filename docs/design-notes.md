@@ -596,3 +596,160 @@ otherwise.
   reached back into the restart, whose dividers are held: the missing edges were those cycles'.
 - Fix: the count covers the 32 cycles that the lock detector judged before it rose and the cycles after it, at most
   64 (tests/test_loop_figures.py, the restart case).
+
+## The transistor run at ff started off its frequency, and the settling run cost a third of the bench
+- Symptom: the loop bench at ff (session run of commit 4be34f6): the transistor run's first reading was +8 LSB
+  (stated 5) and its last 40 cycles read |e| up to 8: the divider's place fell from 424 to 132 ps over 45 cycles
+  at an almost constant fine code 87, not in lock (locked = 0). At tt and ss it locked, with TIE 94.6 and 214.7 ps.
+- What was read (the run's raw file): the settling run had locked at fine 85.0 (the mean of 16 settled cycles),
+  but the transistor run needed about 86.8 (its window's mean): a preset 1.8 fine LSB low. With Kp = 0.227 at ff a
+  frequency error of 1.5 LSB holds e near 1.5 / 0.227 = 6.6 LSB until the integrator takes it up with Kp / Ki = 25
+  cycles, which is the slow, nearly linear fall seen. The loop-condition runs put the code for 1.0 GHz at 86.23
+  (tt 61.31, ss 71.77) where the transistor runs needed about 86.5 to 86.8 (tt 60.8, ss 71.4): the behavioural
+  fit added an error of its own at ff. The settled place was also off by up to 2 LSB (ss: 285 ps settled, about
+  225 ps in the transistor run's lock).
+- Fix (benches/loop.py): the transistor run starts from the characterisation itself: the fine code for 1.0 GHz
+  with its fraction (the integrator's preset) from the two loop-condition runs, and the locked interval from
+  tdc_char, which now reads yl_tdc at two intervals near the locked one (about 0.2 and 1.2 ns at the TDC's inputs,
+  4 pulses each, the intervals measured at the TDC's inputs where the reference shift reads them): the interval at
+  which the mean reading D equals PHOFF, and the LSB there (R15: G near the locked pulse length). The stated error
+  is 4 LSB and the run 56 cycles, 9 readings before the 40-cycle window; a first reading of |e| >= 3 must move the
+  fine code's mean over four readings to its side of the preset. The settling run stays as `make loop-settle`
+  (not in CI). Session runs (schematic; at tt and ff tdc_char still read 1.37 and 2.37 ns at the TDC's inputs,
+  at ss 0.19 and 1.19 ns): ff locked, first reading +5, every reading in the window within 2 LSB, TIE 48.7 ps; tt
+  locked, first reading +2, TIE 70.0 ps; ss locked, first reading +3, TIE 89.3 ps; each bench 26 to 34 minutes of
+  wall time where it took 49 to 63. The locked intervals from tdc_char (tt 145, ss 224, ff 96 ps) agree with the
+  transistor runs' places at e = 0 within about 1 LSB.
+- Left: the preset still differs from what the transistor run needs by 0.4 to 0.5 fine LSB (tt low, ff high), which
+  the integrator takes up over the window and which sets most of tt's TIE; the cause is not found.
+
+## benches/div.sp, obuf.sp, idac.sp: over CI's budget
+- Symptom: div took 7 CPU-minutes a corner in CI (scratch: 276 s at tt, 283 s at ff); idac 2 to 3, obuf about 1 (x 9).
+- Cause, div (rusage by run, time steps from a raw file): after each clk edge vss, vddd and vdda rang together at
+  about 45 GHz (up to 20 mV): the clk source (standing in for the ring node) and clk_out's 50 fF sat on ground, so
+  their edge currents closed through the three pins' 1 nH, a mode the die does not have. It forced 3 ps steps and a
+  quarter of them rejected (1 GHz, M = 6: 10,736 points; with both on vss 4,865, 13 rejected). Runs also lasted 5 to
+  26 ns past the counting window.
+- Fix, div: source and load on vss (the loop bench's load already was); each run stops two or more clk periods after
+  its window (long enough that a divider by 2 M + 2 reads count_ok = 0; a window outside the run fails the count);
+  20 ps maximum step in all five runs. CPU-s before / after (scratch, schematic): tt 276 / 110 (signoff sim 101), ff
+  283 / 114, ss - / 104. Flags all 1 as before; f_fast_ghz within 0.01%; delay_ns 0.3767 / 0.3754 (tt), 0.2971 /
+  0.2979 (ff), 0.3735 with a 10 ps step; delay_spread_ps 0.07 / 0.01 (tt), 0.95 / 0.02 (ff): the ringing's; power_mw
+  within 0.15%.
+- Fix, obuf: refbuf_power_uw averaged 25.5 to 43 ns (the run's end: ngspice cut the window silently), not its 20 ns
+  cycle: 6.18 uW at tt 27 C for 5.32. Now 46 ns, a window outside the run voids the figure, 10 ps maximum step (was
+  5): iterations 39.1k / 33.8k at tt 27 C; duty within 0.01 points, edges up to 1 ps slower, powers within 0.2% (tt
+  27 C, ff -40 C). Its source and load stay on ground: on vss the transient operating point had not finished in 2 min.
+- idac: every run is bound by its maximum step; nothing cut (shorter range runs would cover less of the sequencer's
+  200 ns). Its header described an older reference run: corrected.
+- Open then (fixed: next entry), idac at ff: range 2 -> 3 reads 0.11% off at 120 ns, so range_settle_ns and
+  band_settle_ns print nothing.
+  Probe (ff, -40 C, step and reference 200 ns at 32 ps): from 84 ns on the step's frequency sits 0.11% below the
+  reference's, constant to 200 ns, with vbf, vsn, vsp, vcas, vpr, vpf, vbn and vdda equal within 0.1 mV and still.
+  It is the integration: the step run's time steps locked to its cycle (20 points, period 578.52 ps every cycle),
+  the reference's drifted through it (20 or 21 points, 576.7 to 579.2 ps, mean 577.89). 32 ps is 1/18 of the cycle
+  at ff; the read needs a finer step there, or one that does not depend on the step pattern.
+
+## benches/idac.sp: no range or band figure at ff (the time-step pattern); the product's supply network
+- Symptom: at ff, -40 C range_settle_ns and band_settle_ns printed nothing (range 2 -> 3 read 0.11% low to 200 ns).
+- Cause: with a fixed maximum step the period's integration error depends on where the steps fall in the cycle.
+  Spread of single periods about their trend (ff, -40 C, range 3, trap, 45 ns scratch runs): 0.21% at 33 points a
+  cycle, 0.11 to 0.13% at 36, 0.03 to 0.05% at 38 to 45, 0.016% at 50; 32 ps was 18 points there. At 50 (and 40)
+  a run whose steps lock to its cycle and one whose steps drift through it agree within 0.002%.
+- Fix: every range and band run steps at most 1/50 of its 'after' code's period (a reference from a 10 ns run of
+  its code, a step at its reference's step). At tt, ss and ff each step now closes on its reference smoothly, to
+  0.016% or less by the run's end, and the band step's windows stay within 0.003% once settled. With it, R13:
+  vdda, vddd and vss each through 1 nH + 1 ohm, yl_decap 80 pF on vdda and on vddd (was 10 / 5 pF and no vss
+  pin; the operating point holds at all three corners; out is still read against ground: vss sits within 3 mV of
+  it at out's crossings).
+- Figures (idac bench, schematic; before: CI, after: scratch runs, ff also signoff sim), tt / ss / ff: settle_ns
+  1.37 / 2.36 / 1.12 -> 1.38 / 1.32 / 1.42; range_settle_ns 44.1 / 48.2 / none -> 44.0 / 48.2 / 49.0;
+  band_settle_ns 9.1 / 12.7 / none -> 9.06 / 12.7 / 6.69. The fine steps' figures move with the network alone: at
+  ss the second cycle after fine 0 -> 127 was 1.13 x the 1% band off and is 0.77 x now, so settle_full_ns drops by
+  one cycle (2.36 -> 1.22 ns): a threshold, not a faster DAC. The network alone at 32 ps (ss) moved
+  range23_settle_ns 40.1 -> 30.6 and band_settle_ns 12.7 -> 1.9; at 1/50 they read 40.0 and 12.7 again.
+- Cost: 298 / 233 / 409 CPU-s at tt / ss / ff (was 199 at tt, 193 at ss): above the 4 min aim at tt and ff. At 40
+  points a cycle the range runs would take about 20% less; 36 points is already on the spread's steep side.
+
+## benches/tdc.sp: ten runs over CI's CPU budget
+- Symptom: CI runs the tdc bench 10 times (ss, ff and 8 mismatch samples at tt), about 80 of its 200 CPU-minutes.
+  Scratch (ngspice alone, the signoff header and leaves, schematic): 319 s at ss, 463 s at ff -40 C, 350 s at tt
+  sample 20001.
+- Where the time went (rusage; points from the raw file; iterations by place in the cycle from `stop when` and
+  rusage over cycles 20 to 25): 120 points and 580 Newton iterations a cycle at ss, 137 and 890 at ff; load 71 %,
+  factor 15 %. At ff: ref and div rising and the PFD 130 iterations, the ring and the count ripple 240, the st window
+  150 (9 iterations a point, 11 rejected points a cycle: the latch clock lk rang under trap at 250 to 350 ps steps),
+  the ref and div falls 125 (every PWL corner restarts the step at a tenth of the last one, 3 to 10 ps, then
+  doubling), idle 45 at the 500 ps cap. Not the supply (an ideal source for 1 ohm and yl_decap: the same
+  iterations), nor the sources' 50 ohm, nor itl4; gear took 1.4 times the points; a 2 ns cap saved 7 % of the
+  iterations but widened st_delay's spread at ss from 0.14 to 0.6 ns (1 ns: 5 % saved, 0.3 ns wider at tt).
+- Fix: (1) bypass=1: the same readings (ss, 173 cycles; st within 7 ps), 16 % less load time. (2) div falls with
+  ref, one burst of small steps instead of two: 6 % of the iterations; with trtol = 1 at ss the readings are the
+  same with and without it. (3) The sweep keeps every other point of the 8 (180 to 234 ps, 18 ps apart), so 109
+  cycles, not 173: on the 8-point runs the rms over either half of the points read within 1.7 ps of all 8 (ss 11.74
+  and 8.63 for 10.30, tt 5.73 and 6.78 for 6.28, ff 5.62 and 4.13 for 4.93); the trim intervals (16 readings each,
+  R15) and the reset cases are unchanged. The torn count now covers 96 readings, not 160: every held state 2 (ss) to
+  4 (ff) times or more, the count edge crossed 69 to 85 times (was 114 to 145).
+- Runs, before / after (scratch, schematic; ss also through signoff sim: the same figures, 181 CPU-s with its
+  overhead). Tolerance: a 16-reading mean moves by one reading (1/16 state: 4 ps at ss, 3 at tt, 2 at ff) under any
+  change of the step pattern, so mean16_err_ps within 1.2 ps, lsb_lock_ps within 1.2 %, lsb_ps (a local slope over
+  54 ps) within 7 %; counts equal; st within 0.03 ns, en_stretch within 1 ps, power within 0.3 %:
+
+  | run | CPU s | mean16_err_ps | local | lsb_ps | lsb_lock_ps | torn, reset_errors | st_delay_min, max ns | en_stretch_ps | power_uw |
+  |---|---|---|---|---|---|---|---|---|---|
+  | ss | 319 / 151 | 10.30 / 11.07 | 6.86 / 6.11 | 82.3 / 77.9 | 66.0 / 65.3 | 0, 0 / 0, 0 | 4.84, 4.98 / 4.85, 4.99 | 361.6 / 362.5 | 160.1 / 160.0 |
+  | tt, sample 20001 | 350 / 185 | 6.28 / 5.15 | 3.12 / 1.50 | 40.8 / 43.6 | 50.39 / 50.39 | 0, 0 / 0, 0 | 3.47, 3.68 / 3.47, 3.68 | 275.1 / 274.6 | 171.5 / 171.6 |
+  | ff, -40 C | 463 / 241 | 4.93 / 4.30 | 2.63 / 2.26 | 34.4 / 36.0 | 38.1 / 37.6 | 0, 0 / 0, 0 | 2.32, 2.63 / 2.34, 2.62 | 217.5 / 218.0 | 189.2 / 189.6 |
+
+  The 10 CI runs (tt: sample 20001's time for each): 3,582 CPU-s before, 1,872 after on this machine (1.9 times
+  less; CI's 80 minutes scale to about 42, above the 35 aimed at). Not taken: a 1 ns cap (5 %, st spread), dropping
+  the buf_1 loads (the logic's input cells).
+- Found, open: the ss figure rests on the solver's step tolerance. With trtol = 1 (ngspice's default, used so far,
+  is 7) the readings have converged (trtol = 0.3 reads the trim intervals' means the same to 4 digits), and
+  mean16_err_ps at ss reads 19.66 (18.43 at trtol = 0.3) on the new schedule and 17.10 on the 173-cycle one, for
+  11.07 and 10.30 at trtol = 7: over the row's 12 ps. At trtol = 7 en ends 9 ps late (en_stretch 362.5 for 353.8) and
+  the ring advances 2 to 3 % fewer states, not alike at every interval: the trim intervals' means read 0.25 states low, the
+  sweep's 0 to 0.19. At tt (sample 20001) the figure moves little (5.81 for 5.15). trtol = 1 costs 2.2 to 2.35
+  times the CPU (ss 355 s, tt 408 s on the new schedule). Fix of the measurement: the bench runs at trtol = 1, the
+  converged reading; tdc_mean16_error at ss is then over its 12 ps on the schematic and stands on the pending list
+  with that figure, and the TDC's error at ss is a design item (the gated ring's layout comes next, and its row is
+  judged extracted); the bench's CPU goes back up by about 2.2 times (signoff/pending: ci-cpu-budget).
+
+## benches/dco.sp: over CI's budget
+- Symptom: 169 transients a run, each from the operating point (1 ns and 5.7 expected periods at 1/50 of 1.1 x the
+  expected period): 536 and 626 CPU-s at tt 27 C (two scratch runs on the shared machine), 583 CPU-s for mismatch
+  sample 1; 17 runs in CI.
+- Measured on the way (scratch runs, tt 27 C, schematic): (1) the step: range 0 band 0 fine 0 / 127 read 661.6 /
+  756.4, 665.5 / 765.0, 668.7 / 770.3, 669.9 / 772.0 MHz at 1/25, 1/50, 1/100, 1/200 of the first job's period
+  estimate (from 300 MHz, 2.2 x the period): the old sweep read that band at 1/22 and 1/20 of a period, about 0.8 %
+  low and its fine span 0.3 to 0.5 points low, and band 0 of ranges 1 to 3 at 1/34 to 1/39. In one long run of that
+  code the settled ring reads 662.5, 665.1, 666.4, 667.8 MHz at 1/25, 1/35, 1/45, 1/100 of a period (trap: about
+  -4.8 (step / period)^2; at 1/25 the readings alternate by 0.5 % from period to period). (2) The start: after en
+  the ring runs fast at range 0 (that code: +3.5, +1.4, +0.56, +0.28 % in periods 1 to 4, within 0.06 % after about
+  8 ns), not at range 3; the old window (periods 2 to 4) read part of it. (3) In a running transient a band step
+  settles to within 0.09 % from its second crossing on, a fine 0 <-> 127 step to 0.02 % after 1 ns and a period
+  (range 0, tt and ss 125 C, the slowest). (4) The 14 kit buf_2 drivers of code and pd were 84 of the bench's 312
+  MOSFETs and about 30 % of its CPU; ideal sources through 1 kohm read the same f within 1e-5 (two codes).
+- Fix: the sweep steps the code inside a running transient: per range a probe of its fastest code, then one
+  transient for each four bands (fine 127 on the four, then fine 0 back), each code read over 2 periods once
+  settled, at 1/40 of the transient's fastest period; the curves and the 1 GHz code run as before, a transient each;
+  code and pd from sources through 1 kohm; KLU; crossing times from the cubic through the samples either side. A
+  mismatch run (judged on the overlap) runs the sweep alone, 1 period a code at 1/32.
+- Result: tt 27 C 286 CPU-s (46,144 time points, 191,432 iterations; the old bench 60,932 and 261,614), mismatch
+  sample 1 143 CPU-s (80,606 iterations). Against the old bench at tt 27 C: sweep codes -0.56 to +0.77 % (the old
+  band 0 readings of range 0 low by its step), f_min_mhz 331.854 (331.945), f_max_mhz 1493.36 (1495.32),
+  overlap_min_pct 8.71 at range 0 band 0 (8.92 at band 1; with the old step's low band 0 its band-0 overlap read
+  0.96 points high), range_gap_pct 68.14 (66.98), fine_span_pct 15.06 at range 3 band 0 (14.77 at range 0 band 0,
+  the band read at 1/22), the curve figures within their reading noise (kdco_lsb_pct 0.2150 for 0.2159, f_1g 2/4/62
+  and 1000.32 MHz for 1000.36, kdco_1g_mhz 1.2792 for 1.2766, power_mw 1.9362 for 1.9363, kdco_m16_pct 24.7 for
+  26.4, kdco_p16_pct 5.8 for 4.8).
+- Mismatch samples are other draws now: signoff draws each device's mismatch in netlist order, and the 14 buf_2
+  cells came before the DCO's devices. With the cells kept (scratch run, same draw), sample 1's overlap_min_pct read
+  8.12 for the old bench's 8.26; without them sample 1 is another sample (overlap_min_pct 6.25).
+- Also run once through signoff at the extremes, every figure printed: ss 125 C (246 s wall) f_min_mhz 251.47,
+  f_max_mhz 1094.8, overlap_min_pct 6.48, fine_span_pct 12.42 (range 3 band 0), kdco_lsb_pct 0.159; ff -40 C (264 s
+  wall) f_min_mhz 462.86, f_max_mhz 2128.9, overlap_min_pct 9.80, fine_span_pct 15.41, kdco_lsb_pct 0.250.
+- Left: 17 runs take about 58 CPU-minutes on this machine (9 x about 260 s, 8 x about 143 s) against about 166, over
+  the 50 planned. The curves, run as before, are 40 % of a nominal run. Measured, not taken (tt 27 C): 2 and 8
+  periods for the curves' 3 and 12 save 7 % of a nominal run (kdco_m16_pct 28.9, kdco_p16_pct 9.8 for 24.7 and 5.8);
+  1/36 for the sweep's 1/40 saves 6 % (f_min_mhz 331.65 for 331.85).

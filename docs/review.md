@@ -23,11 +23,11 @@ yet" with the part that will carry it. "Runs in CI" means that `.ci/run` runs it
 | R9 | a range change kicks the DAC's filtered bias | yl_idac: cascoded segments that always conduct, steered into the diode or vdda (docs/design-notes.md); idac bench own rows `own_idac_range_settle` and `own_idac_band_settle` (within 0.1 % of the final frequency by the sequencer's 200 ns wait); yl_ctrl's MANUAL codes in force from reset (tb/yl_ctrl_tb.sv, part 3); the loop's transistor run starts with the settled codes in force | runs in CI; the range row gives no figure at ff (pending) |
 | R10 | stage 4 of the gated ring differs from the others | every stage alike (yl_gro); the tdc bench's mismatch rows `tdc_mean16_error_mismatch` and `own_tdc_torn_mismatch` on 8 fixed seeds, and a second set of 8 seeds by `make tdc-seeds2` (README) | runs in CI (the second set is a make target) |
 | R11 | count bits race their clear and hold dynamic nodes by leakage | static count bits 1 to 5 (yl_gcnt), a Schmitt stage on the tap (yl_gro); own rows `own_tdc_torn` and `own_tdc_reset_errors` at ss and ff, `own_tdc_torn_mismatch` | runs in CI |
-| R12 | the loop's DCO characterisation is not in loop conditions | benches/loop.py: the fine code and K_DCO from two runs with the package, the product's decoupling and the divider running, read after the code has settled (`char_drift_pct`, `char_short_error_pct`); the transistor run's first phase error against the settling run's locked place (`tr_ref_shift_ns`) | runs in CI |
+| R12 | the loop's DCO characterisation is not in loop conditions | benches/loop.py: the fine code and K_DCO from two runs with the package, the product's decoupling and the divider running, read after the code has settled (`char_drift_pct`, `char_short_error_pct`); the transistor run starts from that code with its fraction and from the TDC's locked interval (tdc_char), and its first reading (`tr_e_first`) shows the start against the stated 4 LSB | runs in CI |
 | R13 | the supply network resonates inside the DCO band | yl_decap 80 pF a supply, three quarters damped; benches/supply.sp with own rows `own_supply_q` (Q at most 2 in 0.5-1.2 GHz), `own_supply_c_vdda`, `own_supply_c_vddd` at every corner; the loop, div, obuf, bias, supply and dco benches use the product's decoupling | runs in CI; the idac and tdc benches differ as signoff/pending says (bench-network) |
 | R14 | the fine DAC's steering switches are sized for range 0 | switches sized for their bit's current, a matched dump diode, make-before-break NOR drivers on vdda (yl_idac); `own_idac_settle`, `own_dco_fine_lsb`, `own_dco_fine_span`; the headroom table at range 3, fine 127 in docs/design-notes.md | runs in CI; the three rows stay pending with their attempts |
-| R15 | the TDC's error is trimmed on its own sweep | benches/tdc_post.py: the row's `mean16_err_ps` trimmed from two other intervals, the local fit printed beside it (`mean16_err_local_ps`), the step near the lock pulse (`lsb_lock_ps`); tests/test_tdc.py (outer-trim cases) | runs in CI |
-| R16 | TIE, spur and power from 8 cycles just after a restart | the transistor run reads them over its last 40 cycles, required in lock (`tr_in_lock`: every reading within the lock detector's 4 LSB) after a stated 5 LSB start error; tests/test_loop_figures.py | runs in CI |
+| R15 | the TDC's error is trimmed on its own sweep | benches/tdc_post.py: the row's `mean16_err_ps` trimmed from two other intervals, the local fit printed beside it (`mean16_err_local_ps`), the step near the lock pulse (`lsb_lock_ps`); tests/test_tdc.py (outer-trim cases); the loop's G from tdc_char at two intervals near the locked one (benches/loop.py, `tdc_char_a_ps`, `tdc_char_b_ps`; tests/test_loop_figures.py, the lock-point cases) | runs in CI |
+| R16 | TIE, spur and power from 8 cycles just after a restart | the transistor run reads them over its last 40 cycles, required in lock (`tr_in_lock`: every reading within the lock detector's 4 LSB) after a stated 4 LSB start error, 9 readings before the window; tests/test_loop_figures.py | runs in CI |
 | ring drift | an off band bit's switch node floated and the ring's frequency crept (found while repairing R9) | a current-limited tie on each switch node (yl_ring); the idac bench's `own_idac_band_settle` at ss | runs in CI |
 | also read | a measure name reused in a deck; no wire load on the range and fine nets; benches driving ref, div and clk from ideal sources; the obuf bench's copy of the ring's output stage | the loop's tdc_char reads one name a reading; yl_dco, yl_div and yl_analog carry the code and control nets' wire loads; the div and obuf benches drive clk through the ring's own output stage and load a yl_pfd, the loop's tdc_char drives ref through yl_refbuf; the obuf row read from the ring itself is open (signoff/pending: obuf-from-ring) | done, except as listed |
 
