@@ -7,7 +7,7 @@ SIM := signoff sim $(CONFIG)
 BUILD := build
 
 .PHONY: all loop loop-full loop-settle plots-settle dco-bench tdc-bench tdc-seeds2 div-bench obuf-bench bias-bench idac-bench supply-bench tables test \
-        test-py test-rtl lint synth signoff plots clean
+        test-py test-rtl test-model lint synth signoff plots clean model sim
 
 all: test
 
@@ -59,11 +59,26 @@ tables:
 	mkdir -p $(BUILD)/tables
 	cp build/signoff/yerlock.sim.gmid/spec/gmid/tt/gmid_*.txt build/signoff/yerlock.sim.delay/spec/delay/tt/*.csv $(BUILD)/tables/
 
+# the event-driven model of the loop (model/: C++ around the Verilated logic), built into build/model/
+model:
+	$(MAKE) -C model
+
+# the model in MANUAL from the corner's preset codes (model/params/$(CORNER).txt): to lock, a reference phase step,
+# the step response, and the closed-loop bandwidth and peaking from a swept phase modulation of the reference
+N ?= 20
+PHASE_STEP ?= 300p
+sim: model
+	$(BUILD)/model/yl_model sim --params model/params/$(CORNER).txt --n $(N) --phase-step $(PHASE_STEP)
+
 # the project's own tests: measurement code (pytest) and the logic's unit benches (Icarus), lint and synthesis
 test: test-py test-rtl lint synth
 
+# (tests/test_model.py builds and runs the model: its known-answer tests are part of test-py)
 test-py:
 	$(PYTHON) -m pytest -q tests
+
+test-model:
+	$(PYTHON) -m pytest -q tests/test_model.py
 
 test-rtl:
 	$(MAKE) -C tb test

@@ -1,0 +1,355 @@
+// yl_model: the yerlock loop's event-driven model, first cut (noiseless), around the Verilated logic.
+//
+//   yl_model sim --params FILE [--n 20] [--phase-step 300p] [--alpha 0.16] [--rho alpha^2/4] [--no-bw]
+//       MANUAL start from the preset codes, run to lock (the logic's lock detector), HOLD cycles more, a reference
+//       phase step, the step response; then the closed-loop transfer from a swept phase modulation of the reference.
+//   yl_model bw --params FILE [--n 20] [--alpha A] [--rho R] [--pm-amp-lsb 1]
+//       the bandwidth and peaking only
+//   yl_model dco --params FILE --fine F [--m 10] [--edges 4] [--fine2 F2 --t-change T] [--lag-hz D]
+//       the DCO and divider alone: the DCO edges that make divider edges, for a constant code, one change, or a
+//       DAC lag D at t = 0 that decays with the DAC's settling
+// Figures print as "name = value"; anything that fails exits non-zero with a message and prints no figure.
+#include <array>
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "loop.h"
+#include "verilated.h"
+
+namespace {
+
+constexpr double kPi = 3.14159265358979323846;
+constexpr long kMaxLockCycles = 3000;  // a start that has not locked by then fails
+constexpr long kHold = 80;             // cycles from lock to the step (the loop bench's 80, R6)
+constexpr long kOffsetCycles = 40;     // the locked place of the divider edge: mean over the last 40 of them
+constexpr long kAfter = 40;            // cycles of step response printed
+constexpr long kPmWindow = 2000;       // swept modulation: DFT window, cycles (25 kHz bins at 50 MHz)
+constexpr long kPmSettle = 200;        // cycles before each window (the integral's tail, about 25 cycles)
+
+double parse_si(const std::string& s) {
+  static const std::map<char, double> suf = {{'f', 1e-15}, {'p', 1e-12}, {'n', 1e-9}, {'u', 1e-6},
+                                             {'m', 1e-3}, {'k', 1e3}, {'M', 1e6}, {'G', 1e9}};
+  char* end = nullptr;
+  double v = std::strtod(s.c_str(), &end);
+  if (end == s.c_str()) throw std::runtime_error("not a number: \"" + s + "\"");
+  std::string rest(end);
+  if (!rest.empty() && suf.count(rest[0])) {
+    v *= suf.at(rest[0]);
+    rest = rest.substr(1);
+  }
+  if (rest == "s") rest.clear();
+  if (!rest.empty() || !std::isfinite(v)) throw std::runtime_error("not a number: \"" + s + "\"");
+  return v;
+}
+
+struct Args {
+  std::map<std::string, std::string> kv;
+  bool has(const std::string& k) const { return kv.count(k) > 0; }
+  double num(const std::string& k, double dflt) const { return has(k) ? parse_si(kv.at(k)) : dflt; }
+  std::string str(const std::string& k) const {
+    if (!has(k)) throw std::runtime_error("--" + k + " is needed");
+    return kv.at(k);
+  }
+};
+
+Args parse_args(int argc, char** argv) {
+  Args a;
+  for (int i = 2; i < argc; ++i) {
+    std::string k = argv[i];
+    if (k.rfind("--", 0) != 0) throw std::runtime_error("unexpected argument \"" + k + "\"");
+    k = k.substr(2);
+    if (k == "no-bw") {
+      a.kv[k] = "1";
+      continue;
+    }
+    if (i + 1 >= argc) throw std::runtime_error("--" + k + " needs a value");
+    a.kv[k] = argv[++i];
+  }
+  return a;
+}
+
+// The loop's set-up at N: codes for N f_ref, gains for alpha and rho (benches/loop.py's rule)
+struct Setup {
+  Preset pre;
+  double f_target, fine_x, g, alpha, rho;
+  bool scaled;  // the table holds no band for the target: the locked band's law scaled to it
+};
+
+Setup setup(const Params& p, Dco& dco, int n, double alpha, double rho) {
+  if (n % 2 || n < 12 || n > 20) throw std::runtime_error("N = " + std::to_string(n) + ": even, 12..20");
+  Setup s{};
+  s.f_target = n * p.f_ref_hz;
+  s.alpha = alpha;
+  s.rho = rho;
+  s.fine_x = p.dco_fine0 + (s.f_target - p.dco_f0_hz) / p.kdco_hz;
+  s.scaled = !(s.fine_x >= 8 && s.fine_x <= 119);  // loop.py's bound on the locked code
+  if (s.scaled) {
+    dco.scale = s.f_target / p.dco_f0_hz;  // K / f kept (K ~ f across bands, as loop.py scales it)
+    s.fine_x = p.dco_fine0;
+  }
+  const double k_eff = dco.scale * p.kdco_hz;
+  s.g = p.t_ref() * (k_eff / s.f_target) / p.tdc_lsb_s;  // TDC LSB of drift per cycle per fine LSB
+  const int fine = static_cast<int>(std::floor(s.fine_x));
+  const int frac = std::min(65535, static_cast<int>(std::lround((s.fine_x - fine) * 65536)));
+  const int kp = static_cast<int>(std::lround(alpha / s.g * 256));
+  const int ki = static_cast<int>(std::lround(rho / s.g * 65536));
+  if (kp < 0 || kp > 4095 || ki < 0 || ki > 65535)
+    throw std::runtime_error("Kp " + std::to_string(kp) + " or Ki " + std::to_string(ki) + " outside the ports");
+  s.pre = Preset{p.dco_range, p.dco_band, fine, frac, 0, 1, kp, ki, p.phoff, n / 2};
+  return s;
+}
+
+void describe(const Params& p, const Setup& s, int n) {
+  std::printf("# yerlock model, first cut: event-driven, noiseless; parameters %s\n", p.path.c_str());
+  std::printf("# N = %d, f = %.1f MHz; preset range %d band %d fine %d + %d/65536 (the integrator), sdm 0\n", n,
+              s.f_target / 1e6, s.pre.range, s.pre.band, s.pre.fine, s.pre.frac);
+  if (s.scaled)
+    std::printf("# DCO: the first cut's table (range %d band %d near %.0f MHz) holds no band for %.0f MHz: the "
+                "locked band's law is scaled to it (K/f kept); not a measured band\n",
+                p.dco_range, p.dco_band, p.dco_f0_hz / 1e6, s.f_target / 1e6);
+  std::printf("# G = %.4f TDC LSB/cycle/fine LSB; alpha %.4g rho %.4g: Kp %d/256, Ki %d/65536; PHOFF %d; "
+              "PFD stretch %.1f ps (PHOFF x LSB - lock offset)\n",
+              s.g, s.alpha, s.rho, s.pre.kp, s.pre.ki, s.pre.phoff, p.pfd_stretch_s() * 1e12);
+}
+
+// Run from the MANUAL start until the lock detector rises; the cycle, or -1
+long run_to_lock(Loop& loop) {
+  for (long k = 0; k < kMaxLockCycles; ++k) {
+    loop.run_to(k);
+    if (loop.log()[k].lock) return k;
+  }
+  return -1;
+}
+
+double locked_offset(const Loop& loop, long k_end) {  // mean t_div - t_ref over kOffsetCycles before k_end
+  double sum = 0;
+  for (long k = k_end - kOffsetCycles; k < k_end; ++k) {
+    const auto& c = loop.log()[k];
+    if (!c.has_div || c.div_edges != 1)
+      throw std::runtime_error("no single divider edge in cycle " + std::to_string(k));
+    sum += c.t_div - c.t_ref;
+  }
+  return sum / kOffsetCycles;
+}
+
+// Closed-loop transfer H = divider phase / reference phase at fm = j f_ref / kPmWindow, from a sinusoidal phase
+// modulation of the reference (amplitude amp), read by a DFT over kPmWindow cycles after kPmSettle cycles.
+std::complex<double> pm_point(Loop& loop, long j, double amp, double base, int* min_sign_margin_ps) {
+  const double T = loop.p.t_ref();
+  const long k0 = loop.cycle() + 1;
+  const double w = 2 * kPi * j / kPmWindow;
+  loop.phi = [=](long k) { return k < k0 ? base : base + amp * std::sin(w * (k - k0)); };
+  const long ka = k0 + kPmSettle, kb = ka + kPmWindow;
+  loop.run_to(kb + 1);
+  std::complex<double> xd = 0, xr = 0;
+  for (long k = ka; k < kb; ++k) {
+    const auto& c = loop.log()[k];
+    if (!c.has_div || c.div_edges != 1) throw std::runtime_error("cycle slip under phase modulation");
+    const std::complex<double> rot = std::polar(1.0, -w * (k - ka));
+    xd += (c.t_div - (loop.t0() + k * T)) * rot;
+    xr += (c.t_ref - (loop.t0() + k * T)) * rot;
+    const int margin = static_cast<int>(std::floor((c.t_div - c.t_ref) * 1e12));
+    if (margin < *min_sign_margin_ps) *min_sign_margin_ps = margin;
+  }
+  return xd / xr;
+}
+
+struct Bw {
+  double bw_mhz, peaking_db, peak_mhz;
+  int min_interval_ps;
+};
+
+// Least-squares parabola y = c0 + c1 u + c2 u^2 through the points (u, y)
+std::array<double, 3> parabola(const std::vector<std::pair<double, double>>& pts) {
+  double s[5] = {0, 0, 0, 0, 0}, r[3] = {0, 0, 0};
+  for (auto [u, y] : pts) {
+    double up = 1;
+    for (int i = 0; i < 5; ++i) {
+      if (i < 3) r[i] += up * y;
+      s[i] += up;
+      up *= u;
+    }
+  }
+  // solve the 3 x 3 normal equations by Cramer's rule
+  const double a[3][3] = {{s[0], s[1], s[2]}, {s[1], s[2], s[3]}, {s[2], s[3], s[4]}};
+  auto det = [](const double m[3][3]) {
+    return m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0]) +
+           m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]);
+  };
+  const double d = det(a);
+  if (pts.size() < 3 || d == 0) throw std::runtime_error("too few points for a fit");
+  std::array<double, 3> c{};
+  for (int k = 0; k < 3; ++k) {
+    double m[3][3];
+    for (int i = 0; i < 3; ++i)
+      for (int j = 0; j < 3; ++j) m[i][j] = j == k ? r[i] : a[i][j];
+    c[k] = det(m) / d;
+  }
+  return c;
+}
+
+// The closed-loop gain over a grid 4 % apart from 0.1 to 7 MHz (each on its nearest DFT bin); the peak and the -3 dB
+// point each from a parabola fitted (dB against ln f) to the grid points within a factor 1.25 of them, which
+// averages the quantisation's residue out of single points.
+Bw sweep(Loop& loop, double amp, bool print) {
+  const double fbin = loop.p.f_ref_hz / kPmWindow;
+  const double base = loop.phi(loop.cycle() + 1);
+  std::map<long, double> db;  // bin -> |H| in dB
+  int min_iv = 1 << 30;
+  for (double f = 0.1e6; f <= 7e6; f *= 1.04) {
+    const long j = std::lround(f / fbin);
+    if (!db.count(j)) db[j] = 20 * std::log10(std::abs(pm_point(loop, j, amp, base, &min_iv)));
+  }
+  long pk = db.begin()->first;
+  for (auto& [j, g] : db) if (g > db[pk]) pk = j;
+  long jc = -1;  // first grid point above the peak below -3 dB
+  for (auto& [j, g] : db) if (j > pk && g < -3.0103) { jc = j; break; }
+  if (jc < 0) throw std::runtime_error("the closed-loop gain does not fall below -3 dB by 7 MHz");
+  auto near = [&](double f0) {
+    std::vector<std::pair<double, double>> pts;
+    for (auto& [j, g] : db)
+      if (j * fbin > f0 / 1.25 && j * fbin < f0 * 1.25) pts.emplace_back(std::log(j * fbin / f0), g);
+    return pts;
+  };
+  // -3 dB: the fitted parabola's root nearest the grid crossing
+  const double fc = jc * fbin;
+  const auto c = parabola(near(fc));
+  const double disc = c[1] * c[1] - 4 * c[2] * (c[0] + 3.0103);
+  if (disc < 0) throw std::runtime_error("the fit near -3 dB does not cross it");
+  const double u1 = (-c[1] + std::sqrt(disc)) / (2 * c[2]), u2 = (-c[1] - std::sqrt(disc)) / (2 * c[2]);
+  const double u = std::fabs(u1) < std::fabs(u2) ? u1 : u2;
+  if (std::fabs(u) > std::log(1.25)) throw std::runtime_error("the fit near -3 dB crosses outside its points");
+  // peak: the fitted parabola's top
+  const double fp = pk * fbin;
+  const auto q = parabola(near(fp));
+  double peak_db = db[pk], peak_f = fp;
+  if (q[2] < 0) {
+    const double up = -q[1] / (2 * q[2]);
+    if (std::fabs(up) < std::log(1.25)) {
+      peak_db = q[0] + q[1] * up + q[2] * up * up;
+      peak_f = fp * std::exp(up);
+    }
+  }
+  if (print)
+    for (auto& [j, g] : db) std::printf("pm f_mhz=%.3f gain_db=%.3f\n", j * fbin / 1e6, g);
+  return Bw{fc * std::exp(u) / 1e6, std::max(0.0, peak_db), peak_f / 1e6, min_iv};
+}
+
+// Figures are collected and printed together at the end, so that a run that fails prints none.
+int cmd_sim(const Args& a, bool bw_only) {
+  const Params p = read_params(a.str("params"));
+  const int n = static_cast<int>(a.num("n", 20));
+  const double alpha = a.num("alpha", 0.16);
+  const double rho = a.num("rho", alpha * alpha / 4);
+  const double step = a.num("phase-step", 300e-12);
+  const double amp = a.num("pm-amp-lsb", 1.0) * p.tdc_lsb_s;
+  Dco probe(p);
+  const Setup s = setup(p, probe, n, alpha, rho);
+  describe(p, s, n);
+  std::vector<std::pair<std::string, std::string>> fig;
+  auto put = [&](const char* name, double v, const char* fmt = "%.4f") {
+    char buf[64];
+    std::snprintf(buf, sizeof buf, fmt, v);
+    fig.emplace_back(name, buf);
+  };
+
+  Loop loop(p, s.pre, a.num("theta0", 0.5), probe.scale);
+  const long k_lock = run_to_lock(loop);
+  if (k_lock < 0) throw std::runtime_error("no lock within " + std::to_string(kMaxLockCycles) + " cycles");
+  std::printf("lock at cycle %ld (reference cycles from the first, the logic's lock detector)\n", k_lock);
+  put("model.lock_cycle", k_lock, "%.0f");
+  const long ks = k_lock + kHold;
+  loop.run_to(ks - 1);
+  const double off = locked_offset(loop, ks);
+  put("model.locked_offset_ps", off * 1e12, "%.2f");
+  if (!bw_only) {
+    loop.phi = [=](long k) { return k >= ks ? step : 0.0; };
+    loop.run_to(ks + kAfter);
+    std::printf("# step response: reference edges %+.0f ps from cycle %ld on; err = t_div - t_ref - %.1f ps (the "
+                "locked place of the divider edge), e = the logic's reading (TDC LSB), fine = the code\n",
+                step * 1e12, ks, off * 1e12);
+    for (long k = ks; k < ks + kAfter; ++k) {
+      const auto& c = loop.log()[k];
+      if (!c.has_div || c.div_edges != 1) throw std::runtime_error("no single divider edge after the step");
+      std::printf("step k=%ld err_ps=%.2f e=%d fine=%d\n", k - ks, (c.t_div - c.t_ref - off) * 1e12, c.e, c.fine);
+    }
+  }
+  if (a.has("no-bw")) {
+    std::printf("# bandwidth not run (--no-bw)\n");
+  } else {
+    std::printf("# bandwidth: closed-loop -3 dB of divider phase over reference phase, from a swept sinusoidal phase "
+                "modulation of the reference (%.1f ps; DFT over %ld cycles at each point, 0.1 to 7 MHz, 4 %% apart; "
+                "peak and -3 dB from parabolas fitted near them), not from the step\n", amp * 1e12, kPmWindow);
+    const Bw bw = sweep(loop, amp, !bw_only);
+    if (bw.min_interval_ps <= 0)  // the PFD's sign flipped: the swept transfer is not the small-signal loop's
+      throw std::runtime_error("the PFD's interval changed sign under the modulation: bandwidth and peaking void");
+    put("model.bw_mhz", bw.bw_mhz);
+    put("model.peaking_db", bw.peaking_db);
+    put("model.peak_mhz", bw.peak_mhz);
+    put("model.pm_min_interval_ps", bw.min_interval_ps, "%.0f");
+  }
+  put("model.kp", s.pre.kp, "%.0f");
+  put("model.ki", s.pre.ki, "%.0f");
+  put("model.loop_gain", s.g, "%.5f");
+  put("model.dco_scaled", s.scaled ? 1 : 0, "%.0f");
+  for (const auto& [name, value] : fig) std::printf("%s = %s\n", name.c_str(), value.c_str());
+  std::printf("# no model.lock_us: cold lock needs the sequencer (range, band, FLL, gain), not yet in the logic; "
+              "model.lock_cycle is the MANUAL start's, from the preset codes\n");
+  std::printf("# no jitter figure: this first cut is noiseless (no DCO, reference, TDC or DAC noise sources yet); the "
+              "TDC's and the sigma-delta's quantisation alone are not the random jitter\n");
+  return 0;
+}
+
+int cmd_dco(const Args& a) {
+  const Params p = read_params(a.str("params"));
+  Dco dco(p);
+  Divider div(p);
+  div.m = static_cast<int>(a.num("m", 10));
+  const int edges = static_cast<int>(a.num("edges", 4));
+  dco.set_code(0.0, p.dco_range, p.dco_band, a.num("fine", p.dco_fine0));
+  dco.theta0 = a.num("theta0", 0.0);
+  dco.d0 = a.num("lag-hz", 0.0);  // a DAC lag at t = 0, as a range or band step leaves it
+  div.release(dco.phase(0.0));
+  const bool change = a.has("fine2");
+  const double t_change = a.num("t-change", kNever);
+  bool changed = false;
+  std::printf("dco f_hz=%.9e\n", dco.freq(0.0));
+  for (int i = 0; i < edges; ++i) {
+    double t = dco.time_of_phase(div.next_theta);
+    if (change && !changed && t > t_change) {
+      dco.set_code(t_change, p.dco_range, p.dco_band, a.num("fine2", 0));
+      changed = true;
+      std::printf("dco change t=%.15e theta=%.12f f_hz=%.9e\n", t_change, dco.phase(t_change), dco.freq(t_change));
+      t = dco.time_of_phase(div.next_theta);
+    }
+    std::printf("dco edge i=%d theta=%.1f t=%.15e\n", i, div.next_theta, t);
+    div.fire();
+  }
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc < 2) {
+    std::fprintf(stderr, "usage: yl_model sim|bw|dco --params FILE [options] (see model/src/main.cpp)\n");
+    return 2;
+  }
+  try {
+    const std::string cmd = argv[1];
+    const Args a = parse_args(argc, argv);
+    if (cmd == "sim") return cmd_sim(a, false);
+    if (cmd == "bw") return cmd_sim(a, true);
+    if (cmd == "dco") return cmd_dco(a);
+    throw std::runtime_error("unknown command \"" + cmd + "\"");
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "yl_model: %s\n", e.what());
+    return 1;
+  }
+}

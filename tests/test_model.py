@@ -1,0 +1,260 @@
+"""The event-driven model (model/): known-answer tests.
+
+The model is built with `make -C model` (build/model/, about 30 s with two jobs) if it is not there or is stale.
+- R1 (design review): the closed-loop -3 dB and peaking that the model measures (a swept phase modulation of the
+  reference through the Verilated logic) against the discrete-time transfer function of the loop computed here,
+  for alpha = 0.16 and for twice that; each must match its own alpha and not the other.
+- DCO and divider: a constant code gives divider-making DCO edges exactly 2M/f apart, the first on the (2M - 1)-th
+  DCO edge; a code change between two edges splits the phase at the change.
+- TDC: the mean of 16 readings of a constant interval is within 1/16 LSB of (interval + stretch) / LSB (first-order
+  shaping: a quantiser that drops the fraction fails by up to a whole LSB), every reading is a state of the ring with
+  a consistent turn bit (measure.tdc), and the Verilated yl_tdc_decode decodes the same D as the model.
+- Parameters: a missing, unknown, repeated or garbled key fails with a non-zero exit and a message.
+"""
+
+import math
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from measure import tdc as tdcdec
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BIN = ROOT / "build" / "model" / "yl_model"
+TDC_BIN = ROOT / "build" / "model" / "yl_tdc_check"
+PARAMS = ROOT / "model" / "params"
+F_REF = 50e6
+
+
+@pytest.fixture(scope="module", autouse=True)
+def built():
+    proc = subprocess.run(["make", "-C", str(ROOT / "model")], capture_output=True, text=True, timeout=300)
+    assert proc.returncode == 0, proc.stdout[-3000:] + proc.stderr[-3000:]
+    assert BIN.exists() and TDC_BIN.exists()
+
+
+def run(args, binary=BIN, ok=True):
+    proc = subprocess.run([str(binary)] + [str(a) for a in args], capture_output=True, text=True, timeout=120)
+    if ok:
+        assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
+    return proc
+
+
+def figures(text):
+    """The `name = value` lines; a figure printed twice fails."""
+    out = {}
+    for ln in text.splitlines():
+        m = re.match(r"^([a-z_][a-z0-9_.]*) = (\S+)$", ln)
+        if m:
+            assert m.group(1) not in out, f"{m.group(1)} printed twice"
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def read_params(path):
+    vals = {}
+    for ln in path.read_text().splitlines():
+        ln = ln.split("#")[0].strip()
+        if ln:
+            k, v = (s.strip() for s in ln.split("="))
+            vals[k] = float(v)
+    return vals
+
+
+# ------------------------------------------------------------------------------------------------------- R1
+def closed_loop(alpha, rho, f):
+    """H = divider phase / reference phase of the loop in discrete time (one sample a reference cycle):
+    e[k] = x_div[k] - x_ref[k] (TDC LSB); u[k] = alpha e[k] + rho sum_{j<k} e[j] (yl_pi: the integral reaches u a
+    cycle after the proportional term), in units of G; the code u[k] acts from the clk edge half a cycle after the
+    reading, so the DCO phase over cycle k -> k+1 carries u[k-1] for its first half and u[k] for its second:
+    x_div[k+1] = x_div[k] - (u[k] + u[k-1]) / 2."""
+    z = np.exp(2j * np.pi * np.asarray(f) / F_REF)
+    c = alpha + rho / (z - 1)
+    loop = c * (1 + 1 / z) / 2 / (z - 1)
+    return loop / (1 + loop)
+
+
+def bw_peaking(alpha, rho):
+    f = np.linspace(1e3, 20e6, 400001)
+    g = 20 * np.log10(np.abs(closed_loop(alpha, rho, f)))
+    pk = int(np.argmax(g))
+    above = np.nonzero(g[pk:] < -10 * math.log10(2))[0]
+    assert above.size, "no -3 dB point below 20 MHz"
+    return f[pk + above[0]] / 1e6, float(g[pk])
+
+
+def test_theory_known_points():
+    """The transfer function itself: unity at low frequency; the plan's alpha = 0.16, rho = alpha^2/4 inside the
+    bandwidth row (1.5 to 2.5 MHz, peaking <= 2 dB); R1's failing case alpha = 0.25 above 2.5 MHz."""
+    assert abs(closed_loop(0.16, 0.0064, [1e3])[0] - 1) < 1e-3
+    bw, pk = bw_peaking(0.16, 0.16 ** 2 / 4)
+    assert 1.5 < bw < 2.5 and 0 < pk < 2
+    assert bw_peaking(0.25, 0.25 ** 2 / 4)[0] > 2.5
+
+
+@pytest.mark.parametrize("alpha", [0.16, 0.32])
+def test_bandwidth_against_theory(alpha):
+    rho = alpha ** 2 / 4
+    fig = figures(run(["bw", "--params", PARAMS / "tt.txt", "--alpha", alpha, "--rho", rho]).stdout)
+    g = fig["model.loop_gain"]
+    a_eff, r_eff = fig["model.kp"] / 256 * g, fig["model.ki"] / 65536 * g  # the gains as the ports hold them
+    assert abs(a_eff / alpha - 1) < 0.01 and abs(r_eff / rho - 1) < 0.01
+    bw, pk = bw_peaking(a_eff, r_eff)
+    assert fig["model.bw_mhz"] == pytest.approx(bw, rel=0.03)
+    assert fig["model.peaking_db"] == pytest.approx(pk, abs=0.25)
+    # a factor of 2 in alpha shows: the other alpha's answer is far outside the tolerance
+    other = alpha * 2 if alpha < 0.2 else alpha / 2
+    assert abs(fig["model.bw_mhz"] / bw_peaking(other, other ** 2 / 4)[0] - 1) > 0.3
+    assert fig["model.pm_min_interval_ps"] > 0  # the modulation never flipped the PFD's sign
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_sim_locks_and_follows_the_step(corner):
+    """make sim's run: locks, follows a +300 ps reference step (the first error is the step, the last within one
+    TDC LSB), and prints no jitter figure."""
+    proc = run(["sim", "--params", PARAMS / f"{corner}.txt", "--n", 20, "--phase-step", "300p", "--no-bw"])
+    fig = figures(proc.stdout)
+    assert 0 < fig["model.lock_cycle"] < 3000
+    err = [float(m) for m in re.findall(r"^step k=\d+ err_ps=(\S+)", proc.stdout, re.M)]
+    assert len(err) == 40
+    lsb = read_params(PARAMS / f"{corner}.txt")["tdc_lsb_ps"]
+    assert err[0] == pytest.approx(-300, abs=lsb)
+    assert abs(err[-1]) < lsb
+    # in lock the mean reading is PHOFF, so the divider sits at the lock offset that the TDC's runs measured
+    assert fig["model.locked_offset_ps"] == pytest.approx(read_params(PARAMS / f"{corner}.txt")["lock_offset_ps"],
+                                                          abs=0.25 * lsb)
+    assert not any("jitter" in k for k in fig) and "model.lock_us" not in fig
+
+
+# ------------------------------------------------------------------------------------------------ DCO, divider
+def law(p, fine):
+    return (p["dco_f0_mhz"] + p["kdco_mhz"] * (fine - p["dco_fine0"])) * 1e6
+
+
+def dco_edges(text):
+    return [float(t) for t in re.findall(r"^dco edge i=\d+ theta=\S+ t=(\S+)$", text, re.M)]
+
+
+@pytest.mark.parametrize("m", [10, 7])
+def test_dco_constant_code(m):
+    p = read_params(PARAMS / "tt.txt")
+    fine = 50.0
+    f = law(p, fine)
+    t = dco_edges(run(["dco", "--params", PARAMS / "tt.txt", "--fine", fine, "--m", m, "--edges", 6]).stdout)
+    assert len(t) == 6
+    assert t[0] == pytest.approx((2 * m - 1) / f, rel=1e-12)      # the (2M - 1)-th DCO edge after release
+    assert np.allclose(np.diff(t), 2 * m / f, rtol=1e-12, atol=0)  # then every 2M DCO edges
+
+
+def test_dco_code_change_splits_the_phase():
+    p = read_params(PARAMS / "tt.txt")
+    f1, f2 = law(p, 50), law(p, 100)
+    t = dco_edges(run(["dco", "--params", PARAMS / "tt.txt", "--fine", 50, "--m", 10, "--edges", 4]).stdout)
+    t_c = t[1] + 0.3 * (t[2] - t[1])                   # between the second and third edge
+    t2 = dco_edges(run(["dco", "--params", PARAMS / "tt.txt", "--fine", 50, "--m", 10, "--edges", 4,
+                        "--fine2", 100, "--t-change", repr(t_c)]).stdout)
+    assert t2[:2] == pytest.approx(t[:2], rel=1e-12)
+    # 20 DCO cycles between edges 1 and 2: f1 (t_c - t1) + f2 (t2 - t_c) = 20
+    expect = t_c + (20 - f1 * (t_c - t[1])) / f2
+    assert t2[2] == pytest.approx(expect, rel=1e-12)
+    assert t2[3] - t2[2] == pytest.approx(20 / f2, rel=1e-12)
+    assert abs(t2[2] - t[2]) > 0.1e-9                   # the change moved the edge (not a no-op)
+
+
+def test_dco_lag_after_a_coarse_step():
+    """A lag d0 at t = 0 (what a range or band step leaves): f(t) = f + d0 exp(-t / tau), tau = dac_settle / ln 1000;
+    each edge where the phase f t + d0 tau (1 - exp(-t / tau)) reaches 19, 39, ... (solved here by bisection)."""
+    p = read_params(PARAMS / "tt.txt")
+    f = law(p, 50)
+    tau = p["dac_settle_ns"] * 1e-9 / math.log(1000)
+    d0 = 0.02 * f
+    t = dco_edges(run(["dco", "--params", PARAMS / "tt.txt", "--fine", 50, "--m", 10, "--edges", 5,
+                       "--lag-hz", d0]).stdout)
+
+    def phase(x):
+        return f * x + d0 * tau * (1 - math.exp(-x / tau))
+
+    for i, ti in enumerate(t):
+        lo, hi = 0.0, 1e-6
+        for _ in range(200):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if phase(mid) < 19 + 20 * i else (lo, mid)
+        assert ti == pytest.approx(lo, rel=1e-10)
+    assert t[1] - t[0] < 20 / f                     # faster while the lag lasts, and the edges show it
+
+
+# ---------------------------------------------------------------------------------------------------------- TDC
+def tdc_run(corner, interval, readings=16):
+    proc = run(["--params", PARAMS / f"{corner}.txt", "--interval", repr(interval), "--readings", readings],
+               binary=TDC_BIN)
+    rows = [dict((k, int(v)) for k, v in re.findall(r"(\w+)=(-?\d+)", ln))
+            for ln in proc.stdout.splitlines() if ln.startswith("tdc k=")]
+    assert len(rows) == readings
+    return rows, figures(proc.stdout)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_tdc_mean_of_16_and_decode(corner):
+    p = read_params(PARAMS / f"{corner}.txt")
+    lsb, stretch = p["tdc_lsb_ps"] * 1e-12, p["phoff"] * p["tdc_lsb_ps"] * 1e-12 - p["lock_offset_ps"] * 1e-12
+    # intervals across one LSB near the locked one (fractions of the reading 0 .. 7/8), and one with the divider first
+    intervals = [p["lock_offset_ps"] * 1e-12 + (i / 8 + 0.03) * lsb for i in range(8)] + [-0.7 * lsb]
+    for iv in intervals:
+        rows, fig = tdc_run(corner, iv)
+        expected = (abs(iv) + stretch) / lsb
+        assert fig["tdc.expected_d"] == pytest.approx(expected, rel=1e-9)
+        d = np.array([r["d_model"] for r in rows])
+        assert abs(d.mean() - expected) <= 1 / 16 + 1e-9
+        for r in rows:
+            assert r["d_rtl"] == r["d_model"] and r["valid"] == 1
+            assert r["sign"] == (1 if iv > 0 else 0)
+            e = (r["d_model"] if r["sign"] else -r["d_model"]) - p["phoff"]
+            assert r["e_rtl"] == max(-64, min(64, e))
+            ph = [(r["ph"] >> k) & 1 for k in range(7)]
+            s = tdcdec.state(ph)                        # a state of the ring (docs/blocks.md)
+            assert tdcdec.parity_ok(s, r["c"], r["h"])  # the turn bit agrees with the count
+
+
+def test_tdc_counter_wraps():
+    """Long pulses (about 50 states a reading): the count wraps every 896 states and the decode follows."""
+    rows, fig = tdc_run("tt", 2.0e-9, readings=200)
+    d = np.array([r["d_model"] for r in rows])
+    assert all(r["d_rtl"] == r["d_model"] for r in rows)
+    assert abs(d.mean() - fig["tdc.expected_d"]) <= 1 / 200 + 1e-9
+    assert len({r["c"] for r in rows}) > 32             # the count went round
+
+
+# --------------------------------------------------------------------------------------------------- parameters
+def bad_file(tmp_path, edit):
+    text = (PARAMS / "tt.txt").read_text()
+    path = tmp_path / "bad.txt"
+    path.write_text(edit(text))
+    return path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: re.sub(r"^tdc_lsb_ps.*$", "", t, flags=re.M), "missing key \"tdc_lsb_ps\""),
+    (lambda t: re.sub(r"^(kdco_mhz = )\S+", r"\g<1>1.145MHz", t, flags=re.M), "not a number"),
+    (lambda t: re.sub(r"^(phoff = )\S+", r"\g<1>", t, flags=re.M), "not a number"),
+    (lambda t: t + "\nkdco_mhz = 1.2\n", "given twice"),
+    (lambda t: t + "\nkdco = 1.2\n", "unknown key"),
+    (lambda t: t + "\nstray words\n", "no '='"),
+    (lambda t: re.sub(r"^(dco_band = )\S+", r"\g<1>8.5", t, flags=re.M), "not an integer"),
+    (lambda t: re.sub(r"^(lock_offset_ps = )\S+", r"\g<1>900", t, flags=re.M), "stretch"),
+])
+def test_bad_parameter_file_fails(tmp_path, edit, message):
+    path = bad_file(tmp_path, edit)
+    for args, binary in ((["sim", "--params", path, "--no-bw"], BIN), (["--params", path, "--interval", "1e-10"],
+                                                                       TDC_BIN)):
+        proc = run(args, binary=binary, ok=False)
+        assert proc.returncode != 0
+        assert message in proc.stderr and str(path) in proc.stderr
+        assert not figures(proc.stdout)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    proc = run(["sim", "--params", tmp_path / "none.txt"], ok=False)
+    assert proc.returncode != 0 and "cannot be read" in proc.stderr

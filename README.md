@@ -5,7 +5,8 @@ yerlock is an all-digital PLL for a low-cost SoC on SKY130 (sky130A): a 50 MHz c
 gated-ring-oscillator TDC whose held phase shapes its quantisation error to first order; a PI filter with a
 first-order ΣΔ on the fine code drives a three-stage current-starved ring DCO with a 4-bit MIM band bank and a
 7-bit current DAC with a 2-bit coarse range. Circuits are hand-written SPICE on the kit's devices; the logic is
-synthesisable SystemVerilog, run in ngspice's d_cosim (Icarus) in the loop bench.
+synthesisable SystemVerilog, run in ngspice's d_cosim (Icarus) in the loop bench and Verilated inside the
+event-driven C++ model of the loop (model/).
 
 ```
  ref_in ─[yl_refbuf]─ ref ──┬──────────────────────────────► clk = ref inverted: the logic's 50 MHz clock
@@ -122,7 +123,7 @@ takes about 210 CPU-minutes (signoff/pending: ci-cpu-budget).
 ## Using it
 
 Tools the project needs: ngspice 45 (with XSPICE and d_cosim's Icarus shim), Icarus Verilog, Verilator, Yosys,
-Python 3 with numpy and pytest, GNU make, the sky130A kit under `$PDK_ROOT`, and **`signoff`**, the project's
+Python 3 with numpy and pytest, a C++17 compiler, GNU make, the sky130A kit under `$PDK_ROOT`, and **`signoff`**, the project's
 sign-off command (`signoff help`). `signoff run signoff/yerlock.toml` judges the whole configuration; its last line
 is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure is on the pending list
 `signoff/pending`, which CI prints.
@@ -130,9 +131,11 @@ is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 | command | what it runs |
 |---|---|
 | `make test` | the project's tests: measurement code (pytest), the logic's unit benches in Icarus, Verilator lint, Yosys synthesis (the test command CI runs) |
-| `make loop CORNER=tt` | the loop bench at 1.0 GHz (N = 20), logic in d_cosim: characterisation, settling run and transistor run (`signoff sim ... loop`; 40 to 55 minutes) |
+| `make loop CORNER=tt` | the loop bench at 1.0 GHz (N = 20), logic in d_cosim: characterisation and the transistor run started in lock (`signoff sim ... loop`; 26 to 34 minutes) |
+| `make loop-settle CORNER=tt` | the same with a settling run (behavioural oscillator and dividers, from a fine-code error to lock) before the transistor run (not in CI) |
 | `make loop-full CORNER=tt` | the whole loop on transistors to lock, 80 cycles and a +300 ps step (one to two hours a corner; not in CI) |
-| `make plots RUN=<loop run folder>` | the lock-transient PNGs of docs/plots from a loop run (installs matplotlib) |
+| `make plots RUN=<loop run folder>` | the lock-transient PNGs of docs/plots from a loop run (installs matplotlib); `make plots-settle` from a loop-settle run |
+| `make sim CORNER=ss N=14 PHASE_STEP=200p` | the event-driven model (model/, first cut, noiseless): MANUAL start to lock, a reference phase step and its response, the closed-loop bandwidth and peaking from a swept phase modulation (`make model` builds it; its known-answer tests run in `make test`) |
 | `make dco-bench CORNER=ff` | the DCO bench: every range and band at fine 0 and 127, fine curves |
 | `make tdc-bench CORNER=tt` | the TDC bench: mean-of-16 error, LSB, torn and reset readings |
 | `make div-bench`, `make obuf-bench`, `make bias-bench`, `make idac-bench`, `make supply-bench` | the other block benches (supply: the supplies' impedance with the package, R13) |
@@ -145,7 +148,8 @@ configuration in `signoff/` and prints its own CPU time (user + sys).
 
 ## Files
 
-blocks/ (one leaf a file, and the levels yl_dco, yl_tdc, yl_div, yl_analog that only connect them), behav/ (the
+model/ (the event-driven C++ model around the Verilated logic; params/ holds each corner's parameters with their
+sources), blocks/ (one leaf a file, and the levels yl_dco, yl_tdc, yl_div, yl_analog that only connect them), behav/ (the
 behavioural stand-ins of the fallback run, never the product), benches/ (decks, the loop script, tables/), rtl/,
 tb/ (unit benches, the co-simulation top), measure/ (edges, TIE, spur, lock count, power, TDC decode) with tests in
 tests/ (cases/ holds inputs the project wrote), docs/ (blocks.md: the ports and the TDC code; design-notes.md;

@@ -753,3 +753,14 @@ otherwise.
   the 50 planned. The curves, run as before, are 40 % of a nominal run. Measured, not taken (tt 27 C): 2 and 8
   periods for the curves' 3 and 12 save 7 % of a nominal run (kdco_m16_pct 28.9, kdco_p16_pct 9.8 for 24.7 and 5.8);
   1/36 for the sweep's 1/40 saves 6 % (f_min_mhz 331.65 for 331.85).
+
+## The model: the plan's bandwidth assumed the integrator in the same cycle
+- Found by the model's first cut (model/, tests/test_model.py): yl_pi adds a reading to the integral a cycle after
+  the proportional term uses it (u[k] = Kp e[k] + Ki sum of e up to k-1), and with the half-cycle update alpha = 0.16,
+  rho = alpha^2/4 give a closed-loop -3 dB bandwidth of 1.853 MHz and 1.48 dB of peaking in discrete time (the
+  model: 1.85 to 1.89 MHz at tt, ss and ff), not the plan's 2.0 MHz; over +-20 % of loop gain 1.49 to 2.24 MHz, the
+  low end under the row's 1.5 MHz (inside it over the budgeted +-8 % of G). alpha = 0.171 would centre 2.0 MHz.
+- Not changed yet: the loop bench keeps alpha = 0.16 (its CI run and session runs are at it); the model and loop
+  bench, which judges the bandwidth row, sets the final alpha.
+- Also found: a Verilated yl_ctrl held in reset from time 0 never sees rst_ni fall, so its registers start at 0, not
+  their reset values (a first reading of +64 and a cycle slip): the model pulses the reset; the logic bench must too.

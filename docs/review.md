@@ -7,7 +7,7 @@ yet" with the part that will carry it. "Runs in CI" means that `.ci/run` runs it
 
 | # | finding | guarded by | state |
 |---|---|---|---|
-| R1 | PI gains set the crossover, not the −3 dB bandwidth | rtl/yl_pi.sv takes α ≈ 0.16, ρ = α²/4 (benches/loop.py sets Kp = α/G, Ki = ρ/G); the discrete-time −3 dB test and the `model` bench's bandwidth row need the model | not yet: the model (next issue) carries the known-answer test and `loop_bandwidth` |
+| R1 | PI gains set the crossover, not the −3 dB bandwidth | rtl/yl_pi.sv takes α ≈ 0.16, ρ = α²/4 (benches/loop.py sets Kp = α/G, Ki = ρ/G); tests/test_model.py: the model's closed-loop −3 dB and peaking against the discrete-time transfer function for α = 0.16 and 0.32 (within 3 % and 0.25 dB, each more than 30 % from the other's answer) | the known-answer test runs in make test; the `loop_bandwidth` row waits for the model and loop bench (pending) |
 | R2 | a binary 4-bit bank with a 7-bit DAC can't span the range with 3% overlap | the `dco` bench: `dco_band_overlap` at nine process × temperature points and `dco_band_overlap_mismatch`; own row `own_dco_range_gap` (coarse ranges overlap) | runs in CI |
 | R3 | the DCO window sized on the wrong corners | the `dco` rows at −40, 27 and 125 °C at every corner; own row `own_div_fmax` (the divider at 1.2 × the DCO's highest frequency at each corner: 2.6 GHz at ff) | runs in CI |
 | R4 | the band search keeps the bracketing band, not the nearest | logic-bench cases with the target in the lower and upper quarter of a band step | not yet: the band search and the logic bench (next issue) |
