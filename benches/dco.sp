@@ -1,4 +1,4 @@
-yerlock dco bench: every range and band at fine 0 and 127, fine curves of two bands, power at the 1 GHz code
+yerlock dco bench: every range and band at fine 0 and 127, fine curves of two bands, the 1 GHz code's power and drift
 * The DCO (yl_dco = yl_idac + yl_ring) biased by yl_bias, vdda through 1 nH + 1 ohm with its yl_decap, en through a
 * kit buf_2 on vddd, code bits and pd from ideal sources through 1 kohm (about the output resistance of the logic's
 * buf_2 drivers; with the kit cells in their place f differed by under 1e-5, scratch A/B runs at two codes), out
@@ -7,8 +7,9 @@ yerlock dco bench: every range and band at fine 0 and 127, fine curves of two ba
 *         and band) kdco_lsb_pct f_1g_range f_1g_band f_1g_fine f_1g_mhz kdco_1g_mhz power_mw, and the fine code's
 *         linear range about the 1 GHz code: f_1g_margin_codes (codes to the nearer end), kdco_m16_pct and
 *         kdco_p16_pct (slope of the 8-code curve segment 16 codes below and above, against the segment that holds
-*         the 1 GHz code, in %). A mismatch run (judged on the band overlap) runs the sweep alone and prints the
-*         sweep's figures only (f_min_mhz to fine_span_min_band).
+*         the 1 GHz code, in %), and that code's drift over temperature: f_1g_m40_mhz f_1g_125_mhz drift_m40_pct
+*         drift_125_pct drift_m40_codes drift_125_codes. A mismatch run (judged on the band overlap) runs the sweep
+*         alone and prints the sweep's figures only (f_min_mhz to fine_span_min_band).
 * Sweep: per range a probe of its fastest code, then a transient for each four bands stepping the code in it (fine
 *   127 on the four bands, then fine 0 back): each code read over 2 periods (1 in a mismatch run) once it has
 *   settled, trap with the maximum step 1/40 (1/32) of the period of the transient's fastest code.
@@ -18,9 +19,17 @@ yerlock dco bench: every range and band at fine 0 and 127, fine curves of two ba
 *   The curves: the band that holds 1.0 GHz with most margin, and the band with the widest fine span (codes 0, 8,
 *   ..., 120, 127 and 62 to 65). Power: supply current of vdda (bias, DAC, ring and its buffer) x vdd over the 1 GHz
 *   code's window.
+* Drift: the 1 GHz code (its range, band and fine) run again with the circuit at -40 C and at 125 C ('option temp'
+*   before the transient; the log's "Doing analysis at TEMP" line shows each), each a transient of its own from the
+*   operating point at that temperature, read as the 1 GHz code's own (12 cycles, the same step and window), then
+*   the run's own temperature set back. drift_T_pct = 100 (f_T / f_1g - 1); drift_T_codes = (f_T - f_1g) / kdco_1g,
+*   the same change in fine LSB as sized at the run's temperature: what a tracking current (not built yet) has to
+*   span from this temperature.
+*   At the run's own temperature the job is the 1 GHz code's own, its drift 0 by construction (a -40 C run reads
+*   0 at -40 C); no signoff row judges these figures yet.
 * Frequency of out from rising crossings of vdd/2 (each timed by the cubic through the samples either side).
 * The step reads f low by about 4.8 (step / period)^2: 0.3 % at 1/40, 0.47 % at 1/32 (scratch runs at tt).
-* A ring that does not oscillate leaves its code unread: the run prints no figure.
+* A ring that does not oscillate (at any code or temperature) leaves its code unread: the run prints no figure.
 .include $ROOT/blocks/yl_dco.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * KLU: the same figures as Sparse in a scratch A/B run, 10 % less CPU
@@ -109,6 +118,14 @@ let vmid = vsup/2
 * a mismatch run (MC_MM_SWITCH = 1 in signoff's header, carried as Vr0's AC magnitude) is judged on the band
 * overlap only: it runs the sweep alone (1 period a code, steps of 1/32 of a period) and prints the sweep's figures
 let mmrun = @vr0[acmag]
+* the run's own temperature (the header's .temp; ngspice's 27 C without one), set back after each drift job
+let trun = 27
+if $?temp
+  let trun = $temp
+end
+let tdrift = vector(2)
+let tdrift[0] = -40
+let tdrift[1] = 125
 setplot const
 * the sweep's transients: nstep steps a period of the transient's fastest code; a transient's first code read from
 * at least tst + 1 period after its start (en at 0.2 ns), a code after a fine step from tset + 1 period after the
@@ -141,17 +158,19 @@ let cc[18] = 120
 let cc[19] = 127
 let ncc = length(cc)
 * the queue, in the order run: kind (0 probe, 1 sweep, 2 curve of the 1 GHz band, 3 power at the 1 GHz code,
-* 4 curve of the widest band), range, band, fine, periods measured, index in its curve, and its transient
-let qk = vector(173)*0
-let qr = vector(173)*0
-let qb = vector(173)*0
-let qf = vector(173)*0
-let qn = vector(173)*0 + 2 - mmrun
-let qi = vector(173)*0
-let qg = vector(173)*0
+* 4 curve of the widest band, 5 and 6 the 1 GHz code at -40 and 125 C), range, band, fine, periods measured, index
+* in its curve, and its transient
+let qk = vector(175)*0
+let qr = vector(175)*0
+let qb = vector(175)*0
+let qf = vector(175)*0
+let qn = vector(175)*0 + 2 - mmrun
+let qi = vector(175)*0
+let qg = vector(175)*0
 let fz = vector(64)*0
 let ft = vector(64)*0
 let fp = vector(4)*0
+let tf = vector(2)*0
 let c1f = vector(20)*0
 let c2f = vector(20)*0
 let c1g = 0
@@ -228,7 +247,7 @@ while j < nrun
   if kind = 2 | kind = 4
     let fe = (fz[ri] + (ft[ri] - fz[ri])*fc/127)/1.1
   end
-  if kind = 3
+  if kind = 3 | kind > 4
     let fe = 1/1.1e-9
   end
   let te = 1/fe
@@ -271,8 +290,8 @@ while j < nrun
   alter vf5 dc = $&v5
   alter vf6 dc = $&v6
 * the next code in the running transient, or a new transient from the operating point (en rises at 0.2 ns); the
-* probe: 25 ps steps, from 1 ns; a curve or power code: a transient of its own, as the first bench ran every code
-* (steps of 1/50 of the estimate, from 1 ns + half of it)
+* probe: 25 ps steps, from 1 ns; a curve, power or drift code: a transient of its own, as the first bench ran every
+* code (steps of 1/50 of the estimate, from 1 ns + half of it); a drift code's with the circuit at its temperature
   let running = 0
   let istart = 0
   if qg[j] = gcur
@@ -296,6 +315,11 @@ while j < nrun
     if kind > 1
       let hs = te/50
       let tdd = 1e-9 + 0.5*te
+    end
+    if kind > 4
+      let tj = tdrift[kind-5]
+      echo "dco: the 1 GHz code at $&tj C"
+      option temp=$&tj
     end
     let gcur = qg[j]
   end
@@ -420,6 +444,11 @@ while j < nrun
   if kind = 4
     let c2f[n] = fm
   end
+  if kind > 4
+    let n = kind - 5
+    let tf[n] = fm
+    option temp=$&trun
+  end
 * after the sweep (not in a mismatch run): the band that holds 1.0 GHz with most margin and the band with the
 * widest fine span; queue their curves, the power code after the first
   if j = nsweep - 1
@@ -484,6 +513,19 @@ while j < nrun
         end
         let q = q + 1
       end
+* then the 1 GHz code at -40 and at 125 C, last (the rest all at the run's temperature)
+      let jt = jj
+      let q = 0
+      while q < 2
+        let qk[jj] = 5 + q
+        let qr[jj] = floor(ibest/16)
+        let qb[jj] = ibest - 16*floor(ibest/16)
+        let qg[jj] = tg
+        let tg = tg + 1
+        let qn[jj] = 12
+        let jj = jj + 1
+        let q = q + 1
+      end
       let nrun = jj
     end
   end
@@ -509,12 +551,17 @@ while j < nrun
         let c1g = 127
       end
       let qf[jp] = c1g
+      let qf[jt] = c1g
+      let qf[jt+1] = c1g
     end
   end
   let j = j + 1
 end
 if haveplot = 1
   destroy $tplot
+end
+if $?temp
+  echo "dco: the circuit's temperature set back to $temp C (the run's)"
 end
 
 * ---- figures of the sweep
@@ -683,6 +730,22 @@ else
         echo "kdco_m16_pct = $&out_km"
         echo "kdco_p16_pct = $&out_kp"
       end
+    end
+    let out_fm40 = tf[0]/1e6
+    let out_f125 = tf[1]/1e6
+    let out_dm40 = 100*(tf[0]/pwf - 1)
+    let out_d125 = 100*(tf[1]/pwf - 1)
+    echo "f_1g_m40_mhz = $&out_fm40"
+    echo "f_1g_125_mhz = $&out_f125"
+    echo "drift_m40_pct = $&out_dm40"
+    echo "drift_125_pct = $&out_d125"
+    if kd <= 0
+      echo "dco: no slope at the 1 GHz code: no drift_m40_codes, drift_125_codes"
+    else
+      let out_cm40 = (tf[0] - pwf)/kd
+      let out_c125 = (tf[1] - pwf)/kd
+      echo "drift_m40_codes = $&out_cm40"
+      echo "drift_125_codes = $&out_c125"
     end
   end
 end

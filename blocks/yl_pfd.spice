@@ -1,7 +1,7 @@
 * yl_pfd: phase-frequency detector of the TDC: two true single-phase-clock (TSPC) flip-flops with a delayed reset,
 *   en = UP or DN, the strobe st (an RC one-shot on kit resistors and MIM) and the sign (a TSPC flip-flop).
 * Ports: ref (from yl_refbuf), div (from yl_divn), en (to yl_gro: the ring runs while en = 1), st (to yl_gro and
-*   yl_gcnt: a pulse of 1.4 to 1.6 ns rising 3.3 ns after en falls at tt, 3.9 at ss, 3.0 at ff), sign (to the
+*   yl_gcnt: a pulse of 1.4 to 1.6 ns rising 5.26 ns after en falls at ss, 2.56 at ff, -40 C), sign (to the
 *   logic: 1 when ref came first, valid when st rises; loaded by a sky130_fd_sc_hd__buf_1), rst (from the logic,
 *   with the ring's reset: 1 holds both flip-flops cleared and en low); vddd vss.
 * Meets: no dead zone (the reset waits for UP and DN at the rails), the 4-LSB lock pulse passed to the ring, st after
@@ -19,8 +19,9 @@ XM3 x rp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XM4 y x vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; reset: Y rises (q falls) in about 30 ps into 8 fF
 XM5 y ck b vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    ; clock at the output: Y falls at once on ck rising
 XM6 b x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; 2-stack pull-down, 1.5 um: about 25 ps into 8 fF
-XM7 q y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; q drives the xor, the reset nand and the sign
-XM8 q y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ;   flip-flop (about 8 fF): 2x the nfet for equal edges
+XM7 q y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; q drives the en nor, the reset nand and the sign
+XM8 q y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58       ;   flip-flop (about 15 fF); 3 um: up is near the rail
+*                                                                 when dn rises 60 ps later (ss); 2x the nfet for equal edges
 C1 a vss 2f                                                     ; wire load, estimated: stack joint, 2 um
 C2 x vss 2f                                                     ; wire load, estimated: 5 um
 C3 y vss 3f                                                     ; wire load, estimated: 12 um to the xor and q
@@ -36,23 +37,30 @@ C2 div vss 3f                                                   ; wire load, est
 C3 rp vss 4f                                                    ; wire load, estimated: 20 um to both flip-flops and the one-shot
 * en = UP or DN: enb = nor (up, dn), then a strong inverter into yl_gro's gating nor (9.5 um) and 8 fF of wire.
 *   en rises with the first q and falls when both q have been reset: the interval plus the reset (rp and the
-*   flip-flops: 275 ps at tt, 360 ps at ss, 215 ps at ff, the tdc bench's en_stretch_ps), a fixed stretch of 5.4 to
-*   7.4 states (offset_states) that the decode's PHOFF must exceed. The stretch keeps every pulse,
+*   flip-flops: 350 ps at ss, 213 ps at ff, the tdc bench's en_stretch_ps), a fixed stretch of 6.5 to 6.8
+*   states (offset_states, ss and ff) that the decode's PHOFF must exceed. The stretch keeps every pulse,
 *   down to a zero interval, wider than the shortest that the ring's gating passes (no dead zone in the ring), where
 *   UP xor DN ends at the later edge and a 110 ps interval never reached the ring at ss (docs/design-notes.md).
-XM1 enb up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; nor: enb falls in about 20 ps into 6 um
-XM2 enb dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; partner: same W
-XM5 xc up vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; series pull-ups, 4x the nfets (2 for the stack,
-XM7 enb dn xc vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        ;   2 for the mobility): equal edges
-XM34 en enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; en driver: 9.5 um of gate + 8 fF (about 25 fF):
-XM35 en enb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     ;   edges of about 25 ps (delay table)
+*   The stretch must not depend on the interval (it did by 17 ps from 60 to 180 ps at ss): each stack is ordered
+*   so that its joint sits at its rail from up's edge on (ref comes first in lock), so no joint's charge depends on
+*   the interval, and enb has fallen before a dn 60 ps later can speed it up (docs/design-notes.md).
+XM1 enb up vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; nor, 2 um: enb falls 55 ps after up (ss), before a
+*                                                                 dn 60 ps later can add its drive (1 um: 107 ps, en 29 ps early at 60 ps)
+XM2 enb dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; partner: same W
+XM5 xc dn vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; series pull-ups, 4 um: dn (the later edge in lock)
+XM7 enb up xc vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        ;   at the rail, up at the output: up cuts xc off enb,
+*                                                                 so xc stays at vddd and no charge depends on the interval
+XM34 en enb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58       ; en driver: 9.5 um of gate + 8 fF (about 25 fF),
+XM35 en enb vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     ;   3/3 um: the fast enb fall would add 35 ps to the
+*                                                                 stretch; the low threshold takes it back (lock point kept)
 C4 en vss 8f                                                    ; wire load, estimated: 40 um to yl_gro
 C22 enb vss 2f                                                  ; wire load, estimated: 5 um
 C7 xc vss 2f                                                    ; wire load, estimated: stack joint, 2 um
 * delayed reset: rp = up and dn (nand, inverter): two gates after both q are at the rails, about 60 ps (tt), so the
 *   shortest UP or DN pulse is a full-swing pulse of about 120 ps (no dead zone)
-XM9 rpb up na vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; nand, 2-stack: 1 um
-XM10 na dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; partner: same W
+XM9 rpb dn na vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; nand, 2-stack: dn at the output, up at the rail:
+XM10 na up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     ;   na sits at 0 from up's edge on (was charged from
+*                                                                 rpb for a time set by the interval); 3 um: a rising up counts little
 XM11 rpb up pr vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; parallel pull-ups: 1 um (rpb rising ends rp)
 XM12 rpb dn pr vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; partner: same W
 * rst (from the logic, with the ring's reset) holds rp high: both flip-flops cleared, en low, so that the first edges
@@ -85,12 +93,13 @@ C13 sb vss 2f                                                   ; wire load, est
 C14 so vss 2f                                                   ; wire load, estimated: 4 um
 C15 sc vss 2f                                                   ; wire load, estimated: stack joint, 2 um
 C16 sign vss 6f                                                 ; wire load, estimated: 30 um to the logic's input cell
-* st one-shot: rp discharges A (MIM) at once; A recharges through 100 kohm of res_high_po, so ab = not A stays high
-*   for about 3.3 ns (0.59 R C to the inverter's 0.8 V threshold: RC sets it, +-25 % over the corners, not the
-*   MOSFETs). While ab is high E is held at 0; after ab falls E recharges through the second resistor. st = nor (ab, E)
+* st one-shot: rp discharges A (MIM) at once; A recharges through about 110 kohm of res_high_po, so ab = not A
+*   stays high until st (0.59 R C to the inverter's 0.8 V threshold: RC sets it, +-25 % over the corners, not
+*   the MOSFETs). While ab is high E is held at 0; after ab falls E recharges through the second resistor. st = nor (ab, E)
 *   is the window between: it rises as ab falls and falls as E reaches the nor's threshold, about 1.6 ns later.
 XM26 sta rp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     ; empties 55 fF within the 120 ps rp pulse (ss)
-XRA vddd sta vss sky130_fd_pr__res_high_po_0p35 l=64                  ; 0.35 x 64 um: sets the st delay (R C)
+XRA vddd sta vss sky130_fd_pr__res_high_po_0p35 l=70                  ; 0.35 x 70 um: sets the st delay (R C); 64 um gave
+*                                                                 2.37 ns at ff, -40 C (at least 2.5 ns); 70 um: 2.56 ns
 XCA sta vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85                 ; 50 fF (2 fF/um2 on 5 x 5 um)
 XM27 stab sta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; threshold inverter, minimum: light load on A
 XM28 stab sta vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x: threshold near vddd / 2

@@ -2,8 +2,8 @@
 
 The block runs unchanged against a behavioural stand-in for the DCO whose frequency law is known:
 f(r, b, c) = F0 * R[r] * (1 + S[r] * c / 127) / (1 + D * b), with r, b, c read from the bench's own code
-sources. The expected figures follow from the law by the bench's definitions. The stand-in is a test fixture,
-written here; it is not the DCO.
+sources, times (1 + TC (T - 27)) at the circuit's temperature T where a test says. The expected figures follow from
+the law by the bench's definitions. The stand-in is a test fixture, written here; it is not the DCO.
 """
 import math
 import re
@@ -34,8 +34,9 @@ def bit(name, k):
     return "(v({}{}s) > {})".format(name, k, VDD / 2)
 
 
-def law(spans, dead=None, q=0.0):
-    """B-source expression of the frequency law; dead = (r, b, c) gives 0 Hz (a ring that does not run)."""
+def law(spans, dead=None, q=0.0, tc=0.0, dead_below=None):
+    """B-source expression of the frequency law; dead = (r, b, c) gives 0 Hz (a ring that does not run), as does
+    every code with the circuit below dead_below (C); tc: the law's temperature coefficient (1/K) about 27 C."""
     r = "({} + 2*{})".format(bit("r", 0), bit("r", 1))
     b = "(" + " + ".join("{}*{}".format(2 ** k, bit("b", k)) for k in range(4)) + ")"
     c = "(" + " + ".join("{}*{}".format(2 ** k, bit("f", k)) for k in range(7)) + ")"
@@ -44,19 +45,25 @@ def law(spans, dead=None, q=0.0):
     span = "({}*({}<0.5) + {}*({}>0.5)*({}<1.5) + {}*({}>1.5)*({}<2.5) + {}*({}>2.5))".format(
         spans[0], r, spans[1], r, r, spans[2], r, r, spans[3], r)
     f = "{}*{}*(1 + {}*{}/127 + {}*({}/127)*({}/127))/(1 + {}*{})".format(F0, gain, span, c, q, c, c, D, b)
+    if tc:
+        f += "*(1 + {}*(temper - 27))".format(tc)
+    if dead_below is not None:
+        f += "*(temper > {})".format(dead_below)
     if dead is not None:
         f += "*(1 - (abs({} - {}) < 0.5)*(abs({} - {}) < 0.5)*(abs({} - {}) < 0.5))".format(
             r, dead[0], b, dead[1], c, dead[2])
     return f
 
 
-def fixture_deck(spans, dead=None, q=0.0):
+def fixture_deck(spans, dead=None, q=0.0, tc=0.0, temp=None, dead_below=None):
     lines = ["dco measurement test: behavioural frequency law", "Vsupa sa 0 {}".format(VDD), "Rload sa 0 1800"]
+    if temp is not None:
+        lines.append(".temp {}".format(temp))
     for name, n in (("r", 2), ("f", 7), ("b", 4)):
         for k in range(n):
             lines.append("V{0}{1} {0}{1}s 0 0".format(name, k))
             lines.append("R{0}{1} {0}{1}s 0 1meg".format(name, k))
-    lines.append("Bfreq fhz 0 V = {}".format(law(spans, dead, q)))
+    lines.append("Bfreq fhz 0 V = {}".format(law(spans, dead, q, tc, dead_below)))
     lines.append("Rfreq fhz 0 1meg")
     # out: a square-ish wave of the law's frequency, rising through vdd/2 at whole cycles of f * time
     # soft edges (tanh of 3 sin) so that the bench's 50 points a cycle resolve them; no law, no wave (0.2 V)
@@ -136,6 +143,32 @@ def test_known_law(spans, tmp_path):
             assert figs[name] == pytest.approx(value, abs=0.02), name
         else:
             assert figs[name] == pytest.approx(value, rel=2e-3), name
+    # a law without temperature: the 1 GHz code reads the same at -40 and 125 C, and the run ends at 27 C
+    for name in ("drift_m40_pct", "drift_125_pct", "drift_m40_codes", "drift_125_codes"):
+        assert figs[name] == pytest.approx(0, abs=1e-9), name
+    assert "set back to 27 C" in out
+
+
+# drift of the 1 GHz code over temperature, in a run at 125 C: the law's 1 GHz code read at -40 C (and at 125 C,
+# the run's own, by construction the same), the circuit set back to 125 C
+def test_drift_over_temperature(tmp_path):
+    spans, tc, trun = [0.13, 0.14, 0.15, 0.16], -1e-3, 125
+    figs, out = run(fixture_deck(spans, tc=tc, temp=trun), tmp_path)
+    assert "drift_m40_codes" in figs, out[-2000:]
+    assert re.search(r"Doing analysis at TEMP = -40\.0", out)
+    assert "set back to 125 C" in out
+    f1g, kd = figs["f_1g_mhz"], figs["kdco_1g_mhz"]
+    ratio = (1 + tc * (-40 - 27)) / (1 + tc * (trun - 27))
+    assert figs["f_1g_m40_mhz"] == pytest.approx(f1g * ratio, rel=1e-3)
+    assert figs["f_1g_125_mhz"] == f1g
+    assert figs["drift_m40_pct"] == pytest.approx(100 * (ratio - 1), abs=0.1)
+    assert figs["drift_125_pct"] == 0
+    assert figs["drift_125_codes"] == 0
+    assert figs["drift_m40_codes"] == pytest.approx((figs["f_1g_m40_mhz"] - f1g) / kd, rel=1e-4)
+    # against the law: the code's slope at 125 C, the bench's 1 GHz code and band
+    r, b = int(figs["f_1g_range"]), int(figs["f_1g_band"])
+    kd_law = freq(r, b, 0, spans) * spans[r] / 127 * (1 + tc * (trun - 27))
+    assert figs["drift_m40_codes"] == pytest.approx(f1g * 1e6 * (ratio - 1) / kd_law, rel=0.02)
 
 
 # the linear range about the 1 GHz code: a curve that bends up (q > 0) or down (q < 0)
@@ -163,4 +196,11 @@ def test_dead_code_prints_no_figure(tmp_path):
     figs, out = run(fixture_deck([0.13, 0.14, 0.15, 0.16], dead=(2, 7, 127)), tmp_path)
     for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "range_gap_pct", "power_mw"):
         assert name not in figs
+    assert "no figures" in out
+
+
+def test_dead_when_cold_prints_no_figure(tmp_path):
+    # every code stops below -20 C: the 1 GHz code's -40 C reading fails, and the run prints no figure
+    figs, out = run(fixture_deck([0.13, 0.14, 0.15, 0.16], dead_below=-20), tmp_path)
+    assert not figs, sorted(figs)
     assert "no figures" in out

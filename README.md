@@ -30,56 +30,62 @@ event-driven C++ model of the loop (model/).
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) unless it says model; none from an extracted
-layout. "CI run" is `.ci/run` on a clean clone of commit 864c21d with an empty HOME on 2026-12-20 (17:55 to
-18:53 UTC on 8 cores; 395 minutes of CPU time, user + sys, as .ci/run prints it); "session runs" are runs of the named
-bench at one corner in the same session (`signoff sim`, or the bench's script with the corner's models and
-signoff's start-up file); the loop's session runs came after the CI run, on the final commit's leaves and bench.
+layout. "CI run" is `.ci/run` on a clean clone of commit 04b353d with an empty HOME on 2026-12-20/21 (23:17 to 00:26
+UTC on 8 cores, with other simulations beside it; 297.2 minutes of CPU time, user + sys, as .ci/run prints it;
+SIGNOFF OPEN: every failure on the pending list); "session runs" are runs of the named bench at one corner in the
+same session (`signoff sim`, or the bench's script with the corner's models and signoff's start-up file). yl_pfd
+changed after that CI run (its en stretch no longer depends on the interval: docs/design-notes.md), so the TDC rows
+give the session runs after the change beside the CI run's figure.
 
 | figure (row) | limit | value | where | run | state |
 |---|---|---|---|---|---|
-| lowest frequency any code reaches (dco_range_low) | ≤ 600 MHz | 470.5 MHz | ff, 27 °C (worst of 9 points) | dco bench, CI run | met |
-| highest frequency any code reaches (dco_range_high) | ≥ 1000 MHz | 1034.8 MHz | ss, −40 °C | dco bench, CI run | met |
-| adjacent band overlap (dco_band_overlap) | ≥ 3 % | 6.40 % | ss, 125 °C | dco bench, CI run | met |
-| band overlap, 8 mismatch samples (dco_band_overlap_mismatch) | ≥ 3 % | 6.48 % (sample 5; samples 6.48 to 13.7 %) | tt | dco bench, CI run | met |
-| TDC 16-cycle mean error, trimmed from two intervals outside the sweep (tdc_mean16_error) | ≤ 12 ps at ss after extraction | 10.30 ps (the local fit on the sweep's own points: 6.86 ps; step near the lock pulse 66.0 ps) | ss, schematic (not extracted: the gated ring is not drawn yet) | tdc bench, CI run | met on the schematic; the extracted figure waits for the layout (pending) |
-| TDC mean error, 8 mismatch samples (tdc_mean16_error_mismatch) | ≤ 12 ps | 3.57 to 7.38 ps (worst sample 3; the local fit 1.45 to 3.42 ps), no torn reading, no reset error | tt | tdc bench, CI run | met |
-| closed loop locks at tt (lock_typical) | locked = 1 | 1: settling run locks at cycle 44; transistor run 40 and 800 edges in its last 40 cycles, every reading within 2 LSB, the lock detector high, correction of the right sign | tt | loop bench, session run of the final commit's bench (the CI run's settling run failed its operating point at tt, fixed since) | met |
-| closed loop locks at every corner (lock_corners) | locked = 1 | tt 1, ss 1 (settling run locks at cycle 45; transistor run in lock, within 2 LSB), ff 0 (settling run locks at cycle 81; the transistor run counts right with a correction of the right sign, but reads |e| up to 8 LSB in its last 40 cycles) | tt, ss, ff | loop bench, session runs | not met at ff, pending |
-| reference spur at 50 MHz (reference_spur) | ≤ −32 dBc | −49.7 dBc tt, −46.5 dBc ss, −53.2 dBc ff | 40 cycles in lock | loop bench, transistor run, session runs | met |
-| peak-to-peak TIE in lock (deterministic_jitter) | ≤ 50 ps | 94.6 ps tt, 214.7 ps ss, 82.4 ps ff (within each reference cycle 5 to 10 ps at ss: the window still holds the correction of the stated 5 LSB start and its integral tail) | 40 cycles in lock | loop bench, transistor run, session runs | not met, pending |
-| power at 1.0 GHz (power) | ≤ 22 mW | 3.10 mW (ss 2.68 mW) | tt, 40 cycles in lock | loop bench, transistor run, session run (the logic's own supply not included) | met |
-| bandwidth, peaking, cold lock, integrated jitter, model agreement | spec | not built (model) | | | pending |
+| lowest frequency any code reaches (dco_range_low) | ≤ 600 MHz | 470.9 MHz | ff, 27 °C (worst of 9 points) | dco bench, CI run | met |
+| highest frequency any code reaches (dco_range_high) | ≥ 1000 MHz | 1032.5 MHz | ss, −40 °C | dco bench, CI run | met |
+| adjacent band overlap (dco_band_overlap) | ≥ 3 % | 6.48 % | ss, 125 °C | dco bench, CI run | met |
+| band overlap, 8 mismatch samples (dco_band_overlap_mismatch) | ≥ 3 % | 6.25 % (sample 1; samples 6.25 to 9.68 %) | tt | dco bench, CI run (new draws: the bench's code drivers changed, and signoff draws mismatch in netlist order) | met |
+| TDC 16-cycle mean error, trimmed from two intervals outside the sweep (tdc_mean16_error) | ≤ 12 ps at ss after extraction | 5.84 ps (local fit 3.61 ps) after the yl_pfd change; 19.66 ps before it (CI run; local fit 1.92 ps) | ss, schematic (the gated ring is not drawn yet) | tdc bench at trtol = 1, session run (signoff sim, ss) | met on the schematic; the extracted figure waits for the layout (pending) |
+| TDC mean error, 8 mismatch samples (tdc_mean16_error_mismatch) | ≤ 12 ps | 1.39 to 9.07 ps (worst sample 7) after the yl_pfd change; 2.26 to 5.56 ps before it (CI run); no torn reading, no reset error | tt | tdc bench, session run (signoff sim, tt, 8 samples) | met |
+| closed loop locks at tt (lock_typical) | locked = 1 | 1: first reading +3 (stated 4), then every reading within 2 LSB over the last 40 of 56 cycles; 40 and 800 edges; the lock detector high and holding | tt | loop bench, CI run | met |
+| closed loop locks at every corner (lock_corners) | locked = 1 | 1 at tt, ss and ff (first readings +3, +3, +5; within 2 LSB over the window) | tt, ss, ff | loop bench, CI run | met |
+| reference spur at 50 MHz (reference_spur) | ≤ −32 dBc | −48.8 dBc tt, −50.3 dBc ss, −53.4 dBc ff | 40 cycles in lock | loop bench, transistor run, CI run | met |
+| peak-to-peak TIE in lock (deterministic_jitter) | ≤ 50 ps | 65.5 ps tt, 89.3 ps ss, 63.0 ps ff (the window holds the end of the stated start's correction and the integrator taking up the preset's error) | 40 cycles in lock | loop bench, transistor run, CI run | not met, pending |
+| power at 1.0 GHz (power) | ≤ 22 mW | 3.10 mW (ss 2.68, ff 2.49 mW) | tt, 40 cycles in lock | loop bench, transistor run, CI run (the logic's own supply not included) | met |
+| closed-loop bandwidth, peaking (loop_bandwidth, loop_peaking) | 1.5 to 2.5 MHz, ≤ 2 dB | 1.894 / 1.848 / 1.876 MHz and 1.50 / 1.49 / 1.50 dB at tt / ss / ff (model, first cut, noiseless, parameters typed in from the loop bench's session runs) | N = 20 | `make sim` (model); no bench judges the rows yet | pending |
+| cold lock, integrated jitter, model agreement | spec | not built (the sequencer, the model's noise, the model and loop script) | | | pending |
 | logic bench, reset unknowns, bring-up, flow rows | spec | not built | | | pending |
-| coarse ranges overlap (own_dco_range_gap) | ≥ 0 % | 50.9 % | ff, 27 °C | dco bench, CI run | met |
-| largest fine step (own_dco_fine_lsb) | ≤ 0.1 % | 0.16 to 0.25 % | 9 points | dco bench, CI run | not met, pending (out of reach as written: docs/design-notes.md) |
-| smallest fine span (own_dco_fine_span) | ≥ 12.5 % | 12.38 % at ss, 125 °C; 13.3 to 15.1 % elsewhere | 9 points | dco bench, CI run | not met, pending |
-| DAC settling after a fine step (own_idac_settle) | ≤ 2 ns | 1.37 ns tt, 2.36 ns ss, 1.12 ns ff | tt, ss, ff | idac bench, CI run | not met at ss, pending |
-| DCO within 0.1 % after a range step (own_idac_range_settle) | ≤ 200 ns | 44.1 ns tt, 48.2 ns ss, no figure at ff | tt, ss, ff | idac bench, CI run | not met at ff (no figure), pending |
-| DCO within 0.1 % after a band step (own_idac_band_settle) | ≤ 200 ns | 9.1 ns tt, 12.7 ns ss, no figure at ff (the bench stops after the range step) | tt, ss, ff | idac bench, CI run | no figure at ff, pending |
-| TDC torn readings, reset errors (own_tdc_torn, own_tdc_reset_errors) | 0, 0 | 0, 0 at ss and ff | ss, ff | tdc bench, CI run | met |
-| TDC torn readings over the mismatch samples (own_tdc_torn_mismatch) | 0 | 0 in every sample | tt, 8 samples | tdc bench, CI run | met |
-| st after en (own_tdc_st_delay) | ≥ 2.5 ns | 4.84 ns | ss | tdc bench, CI run | met (at ff 2.38 to 2.41 ns in a session run: pending, tdc-st-ff) |
+| coarse ranges overlap (own_dco_range_gap) | ≥ 0 % | 53.6 % | ff, 27 °C | dco bench, CI run | met |
+| largest fine step (own_dco_fine_lsb) | ≤ 0.1 % | 0.159 to 0.250 % | 9 points | dco bench, CI run | not met, pending (out of reach as written: docs/design-notes.md) |
+| smallest fine span (own_dco_fine_span) | ≥ 12.5 % | 12.42 % at ss, 125 °C; 13.3 to 15.8 % elsewhere | 9 points | dco bench, CI run | not met, pending |
+| fine gain 16 codes below / above the 1 GHz code (own_dco_kdco_below, _above) | within ±10 % | −14.6 to +24.7 % / −38.8 to +5.8 % | 9 points | dco bench, CI run (the rows came after it) | not met, pending |
+| 1 GHz code's drift to −40 / 125 °C (no row; case C2) | | −25.6 / +14.4 fine codes tt, −32.3 / +28.3 ss, −10.1 / −5.4 ff (from 27 °C) | 27 °C runs | dco bench, session runs | for the tracking current (not built) |
+| DAC settling after a fine step (own_idac_settle) | ≤ 2 ns | 1.38 ns tt, 1.32 ns ss, 1.42 ns ff | tt, ss, ff | idac bench, CI run | met |
+| DCO within 0.1 % after a range step (own_idac_range_settle) | ≤ 200 ns | 44.0 ns tt, 48.2 ns ss, 49.0 ns ff | tt, ss, ff | idac bench, CI run | met |
+| DCO within 0.1 % after a band step (own_idac_band_settle) | ≤ 200 ns | 9.1 ns tt, 12.7 ns ss, 6.7 ns ff | tt, ss, ff | idac bench, CI run | met |
+| TDC torn readings, reset errors (own_tdc_torn, own_tdc_reset_errors) | 0, 0 | 0, 0 at ss and ff (CI run; the same after the yl_pfd change, session runs) | ss, ff | tdc bench | met |
+| TDC torn readings over the mismatch samples (own_tdc_torn_mismatch) | 0 | 0 in every sample (CI run and after the yl_pfd change) | tt, 8 samples | tdc bench | met |
+| st after en (own_tdc_st_delay) | ≥ 2.5 ns | 5.26 ns ss, 2.56 ns ff (−40 °C) after the yl_pfd change (one-shot resistor 64 to 70 µm); 4.86 ns ss before it (CI run; ff was 2.37 and not judged) | ss, ff | tdc bench, session runs | met (the row now judges ff too) |
 | divider at 1.2 × the DCO's top (own_div_fmax, _count, _first_edge) | 1 | 1, 1, 1 at each corner | tt, ss, ff | div bench, CI run | met |
-| clk_out duty into 50 fF (own_obuf_duty) | 45 to 55 % | 50.8 to 52.9 % | 9 points | obuf bench, CI run | met (from the ring itself: 46.1 to 46.9 % at tt, pending obuf-from-ring) |
+| clk_out duty into 50 fF (own_obuf_duty) | 45 to 55 % | 50.8 to 52.8 % | 9 points | obuf bench, CI run | met (from the ring itself: 46.1 to 46.9 % at tt, pending obuf-from-ring) |
 | bias start after a 10 µs ramp (own_bias_start) | ≤ 1 µs | 0.41 µs worst (ss, −40 °C) | 9 points | bias bench, CI run | met |
-| supply resonance Q in 0.5 to 1.2 GHz (own_supply_q); on-chip C (own_supply_c_vdda, _vddd) | ≤ 2; ≥ 10 pF, ≥ 5 pF | Q 0.67 tt, 0.52 ss, 0.85 ff (resonance 331 to 349 MHz); 73.8 to 92.6 pF on vdda, 72.1 to 90.3 pF on vddd | tt, ss, ff | supply bench, CI run | met |
+| supply resonance Q in 0.5 to 1.2 GHz (own_supply_q); on-chip C (own_supply_c_vdda, _vddd) | ≤ 2; ≥ 10 pF, ≥ 5 pF | Q 0.52 to 0.85; 73.8 to 92.6 pF on vdda, 72.1 to 90.3 pF on vddd | tt, ss, ff | supply bench, CI run | met |
 
-Loop bench runs (schematic; session runs of this commit's benches/loop.py at each corner with signoff's headers and
-start-up file; at tt and ff tdc_char still read its two intervals at 1.37 and 2.37 ns at the TDC's inputs, since
-moved to about 0.2 and 1.2 ns, as the ss run has them): code for 1.0 GHz, K_DCO, the TDC LSB and loop gain G, the
-preset fine code (the loop-condition runs' code for 1.0 GHz with its fraction) and the TDC's locked interval; the
-transistor run's reference shift after the dividers' first edge and its figures over the last 40 of 56 cycles; wall
-minutes of the transistor run and of the whole bench.
+Loop bench runs (schematic; the CI run above, before the yl_pfd change): code for 1.0 GHz, K_DCO, the TDC LSB and
+loop gain G, the preset fine code (the loop-condition runs' code for 1.0 GHz with its fraction) and the TDC's locked
+interval (tdc_char: two intervals near it, about 0.2 and 1.2 ns at the TDC's inputs); the transistor run's reference
+shift after the dividers' first edge and its figures over the last 40 of 56 cycles; minutes of the transistor run
+and of the whole bench (wall time in the CI run, 8 runs at a time beside other simulations).
 
 | corner | code | K_DCO | TDC LSB | G | preset fine, locked interval | shift | transistor run (last 40 cycles) | minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | range 3, band 8 | 1.145 MHz | 47.6 ps | 0.481 | 61.31, 145.3 ps | −0.64 ns | e first +2, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 70.0 ps; spur −49.4 dBc (largest below 25 MHz at 1.25 MHz, −28.6 dBc); 3.10 mW | 26.9, 30.8 |
-| ss | range 3, band 1 | 0.861 MHz | 59.7 ps | 0.288 | 71.77, 224.1 ps | −0.74 ns | e first +3, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 89.3 ps; spur −50.3 dBc (1.25 MHz: −21.9 dBc); 2.68 mW | 22.6, 26.1 |
-| ff | range 1, band 6 | 1.277 MHz | 36.0 ps | 0.709 | 86.23, 95.9 ps | −0.44 ns | e first +5, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 48.7 ps; spur −53.4 dBc (1.25 MHz: −28.3 dBc); 2.48 mW | 28.9, 33.9 |
+| tt | range 3, band 8 | 1.145 MHz | 47.6 ps | 0.481 | 61.31, 150.1 ps | −0.65 ns | e first +3, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 65.5 ps; spur −48.8 dBc (largest below 25 MHz at 1.25 MHz, −25.7 dBc); 3.10 mW | 37.8, 47.8 |
+| ss | range 3, band 1 | 0.861 MHz | 59.7 ps | 0.288 | 71.77, 224.1 ps | −0.74 ns | e first +3, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 89.3 ps; spur −50.3 dBc (1.25 MHz: −21.9 dBc); 2.68 mW | 32.9, 42.4 |
+| ff | range 1, band 6 | 1.277 MHz | 36.7 ps | 0.696 | 86.23, 86.7 ps | −0.43 ns | e first +5, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 63.0 ps; spur −53.4 dBc (1.25 MHz: −26.8 dBc); 2.49 mW | 38.8, 50.8 |
 
-The TIE misses its row at tt and ss: the 40-cycle window still holds the end of the correction of the stated start
-and the integrator taking up the preset's error (the transistor run needs about 0.4 to 0.5 fine LSB more or less
-than the loop-condition runs put at 1.0 GHz: tt −0.5, ff +0.4; the divider's place wanders by 60 ps at tt over the
+Session runs of the same bench on an otherwise quiet machine took 23 to 29 minutes for the transistor run and 26 to
+34 for the bench (tdc_char then read 1.37 and 2.37 ns at tt and ff: TIE 70.0, 89.3 and 48.7 ps at tt, ss and ff).
+The TIE misses its row: the 40-cycle window still holds the end of the correction of the stated start and the
+integrator taking up the preset's error (the transistor run needs about 0.4 to 0.5 fine LSB more or less than the
+loop-condition runs put at 1.0 GHz: tt −0.5, ff +0.4; the divider's place wanders by about 60 ps at tt over the
 window while every reading stays within 2 LSB); this also puts the largest spur below 25 MHz on the window's first
 bin (1.25 MHz). The plots of the settling run (`make loop-settle`, not in CI) are from session runs of the earlier
 bench (commit 4be34f6).
@@ -111,14 +117,12 @@ Lock transients (schematic, made by `make plots` from the session runs above; `m
 settling runs): `docs/plots/lock_transistor_CORNER.png` and `docs/plots/lock_settle_CORNER.png` for tt, ss and ff: fine code, e, the decoded pulse length D and the
 gated ring's held state s a reference cycle (the held phase walks through every state: first-order shaping).
 
-Bench run times in the CI run (wall time a run, from its files; every run single-threaded, 8 at a time on 8 cores):
-dco 11.5 to 15.6 minutes a run (17 runs: 223 run-minutes); tdc 6.9 to 12.4 (10 runs: 86); div 7.3 to 7.6 (3: 22);
-obuf 1.2 to 1.9 (9: 12); idac 2.7 to 3.7 (3: 9); supply 0.3 to 1.5 (3: 3); bias 0.2 to 0.3 (9: 2); loop: see above
-(the CI run's loop bench stopped in its settling run at tt and ff, so its minutes there are not a whole bench). The
-whole CI run took 58 minutes of wall time and 395 CPU-minutes (user + sys, /usr/bin/time), of which make test about
-3.
-CI's CPU time, 395 minutes, is over the 200 minutes that keep a 2-core machine within 120 minutes: the dco bench alone
-takes about 210 CPU-minutes (signoff/pending: ci-cpu-budget).
+Bench run times in the CI run (wall time a run, from its files; every run single-threaded, 8 at a time on 8 cores
+with other simulations beside them, so each reads about a third above its CPU time): dco 2.5 to 6.0 minutes a run
+(17 runs: 71.5 run-minutes); tdc 7.1 to 18.2 (10: 103.7); loop 42.4 to 50.8 (3: 141.0); idac 7.2 to 12.1 (3: 28.4);
+obuf 1.9 to 3.9 (9: 21.8); div 4.3 to 6.0 (3: 15.1); supply 0.4 to 2.5 (3: 5.1); bias 0.3 to 0.4 (9: 3.1). The whole
+CI run took 68 minutes of wall time and 297.2 CPU-minutes (user + sys), over the 200 minutes that keep a 2-core
+machine within 120 minutes (signoff/pending: ci-cpu-budget); the earlier CI run of 864c21d took 395.
 
 ## Using it
 

@@ -764,3 +764,47 @@ otherwise.
   bench, which judges the bandwidth row, sets the final alpha.
 - Also found: a Verilated yl_ctrl held in reset from time 0 never sees rst_ni fall, so its registers start at 0, not
   their reset values (a first reading of +64 and a cycle slip): the model pulses the reset; the logic bench must too.
+
+## benches/dco.sp: no figure for the 1 GHz code's drift over temperature (the review's C2)
+- Symptom: C2's tracking current has to span the fine code's drift in lock, and no bench printed it: each dco run is
+  at one temperature and finds its own 1 GHz code there.
+- Fix: each nominal run reads its 1 GHz code again at -40 C and at 125 C ('option temp' before the transient, the
+  run's own temperature set back after each) as that code's own job (12 cycles, same step and window), and prints
+  f_1g_m40_mhz, f_1g_125_mhz, drift_m40_pct, drift_125_pct, drift_m40_codes, drift_125_codes (in fine LSB at the
+  run's kdco_1g). At the run's own temperature the drift is 0 by construction. No row judges them yet.
+- Checked: at tt, code 2/4/62, one transient with '.temp 27' and 'option temp=-40' (125) and one with '.temp -40'
+  (125) read the same to 11 digits (967.412, 1018.370 MHz, scratch); the kit's fets and high-po resistors take the
+  temperature at each analysis, not at parse time.
+- Result (signoff sim, schematic, 27 C, code range/band/fine): tt 2/4/62 1000.32 MHz: -40 C 967.60 (-3.27 %,
+  -25.6 codes), 125 C 1018.7 (+1.84 %, +14.4 codes); ss 3/0/42 997.59: 962.09 (-3.56 %, -32.3 codes), 1028.7
+  (+3.12 %, +28.3 codes); ff 2/15/54 1000.2: 983.21 (-1.70 %, -10.1 codes), 991.19 (-0.90 %, -5.4 codes). At ss a
+  lock taken at 27 C that cools to -40 C wants code 10, below the 16 that C5 counts as saturated; -40 to 125 C
+  spans 60 of the 127 codes at ss, 40 at tt. The two jobs cost about 10 CPU-s a run (scratch A/B of the 1 GHz job
+  alone, 6.6 CPU-s, and with the two, 16.7). Also tt -40 C (code 2/3/48, 998.55 MHz): 125 C 1055.9 (+5.75 %,
+  +36.8 codes), its -40 C drift 0; tt 125 C (2/4/45, 998.10): -40 C 942.64 (-5.56 %, -43.1 codes), its 125 C drift 0.
+- Left: ss and ff at -40 and 125 C not run with this bench; the tracking current and the model's temperature ramp
+  stay in signoff/pending.
+
+## yl_pfd: en lasted 17 ps longer at a 60 ps interval, so the trimmed TDC error read 19.7 ps at ss
+- Symptom: tdc bench at ss: mean16_err_ps 19.66 (row: at most 12), the local fit 1.92 ps. A probed scratch run at ss
+  (one reset, then 6 cycles at each of 60, 90, 120, 180, 234, 340 and 460 ps, trtol = 1): en width minus the
+  interval 372 ps at 60 ps, 365 at 90, 361 at 120, 353 to 355 from 180 to 460 ps. The trim line through the
+  60 and 460 ps points carried the extra width into the sweep.
+- Cause: at short intervals up's edge (10 to 90 % in 108 ps at ss) still runs when dn rises, and both series stacks
+  remembered the interval. In the nor's pull-up up's pfet sat at the rail: from up's edge the joint xc hung on the
+  falling enb until dn rose, which slowed enb and left on xc a charge set by the interval (enb's rise at the
+  reset and dn's gate load followed it). In the reset nand up's nfet sat at the output: na charged from rpb for
+  the interval. enb (1 um nfets) fell 107 ps after up, so a dn 60 ps later added its drive: en rose 29 ps early.
+- Fix: each stack ordered so that its joint sits at its rail from up's edge on (ref comes first in lock): the nor's
+  up pfet at the output, the nand's up nfet at the rail (3 um); nor nfets 2 um (enb 55 ps after up); flip-flop
+  output inverter 3/1.5 um; en driver 3/3 um, whose low threshold takes back the 35 ps that the fast enb added to
+  the stretch (the lock point stays). Scratch runs of four candidates; the one kept: stretch against 180 ps
+  +5.6 ps at 60, +2.8 at 90, -1.3 at 460 (was +17.4, +9.8, -1.3).
+- Also: XRA 64 -> 70 um, so that st comes at least 2.5 ns after en at ff, -40 C (2.37 ns before).
+- Result, tdc bench through signoff, schematic, before (CI's run of the earlier leaves) -> after (session run): ss
+  mean16_err_ps 19.66 -> 5.84, mean16_err_local_ps 1.92 -> 3.61 (one reading in 16 is 4.4 ps), torn 0, reset_errors 0, sign_errors 0, st_delay_min_ns 4.86 -> 5.26,
+  en_stretch_ps 353.8 -> 350.4, offset_states 7.09 -> 6.79, power_uw 158.8 -> 160.1; ff, -40 C mean16_err_ps 5.05 ->
+  2.74, torn 0, reset_errors 0, st_delay_min_ns 2.37 -> 2.56, en_stretch_ps 216.2 -> 212.6. tt not run.
+- Left: at 60 ps en is still 5.6 ps long (ss): rp 3.8 ps late after dn (up not yet at its rail) and dn 1 ps slow
+  (the sign flip-flop's first stage and the nor's Miller load). With div first the nor's joint follows the
+  interval again (not met in lock).

@@ -16,7 +16,7 @@ yet" with the part that will carry it. "Runs in CI" means that `.ci/run` runs it
 | R7 | the transistor loop overran CI's 30 minutes a corner | measured: the whole loop on transistors takes one to two hours a corner here (docs/design-notes.md), so the `loop` bench runs the specification's two runs (settling run with the behavioural oscillator and dividers, then every block on transistors from the settled codes); each run's wall time is printed (`settle_minutes`, `tr_minutes`, `bench_minutes`) and recorded in the README | runs in CI |
 | R8 | a legal DIVN write or a relock could leave the IP stuck or falsely FAILed | logic-bench cases (DIVN write while enabled, forced loss of lock with a 10% jump, no lol during acquisition) and the bring-up cases; tb/yl_lockdet_tb.sv shows lol armed only in lock | partly: the lock detector's arming is tested; the registers, sequencer and bring-up cases are not built yet |
 | C1 | the turn bit h has the wrong parity after about half of power-ups | yl_gro has a reset that forces state s = 4, held while yl_gcnt is reset; the `tdc` bench's own row `own_tdc_reset_errors` (zero) after resets from several earlier ring states | runs in CI |
-| C2 | the fine DAC can't follow temperature in lock | a slow tracking current that recentres fine during lock, and a model case that ramps temperature in lock | not yet: needs a DAC change and the model; listed in signoff/pending |
+| C2 | the fine DAC can't follow temperature in lock | a slow tracking current that recentres fine during lock, and a model case that ramps temperature in lock; the dco bench prints the 1 GHz code's drift to −40 and 125 °C (`drift_m40_codes`, `drift_125_codes`: up to about 60 codes at ss) | partly: the drift is measured (dco bench, no row judges it); the tracking current, its logic and the model case are not built; listed in signoff/pending |
 | C3 | gain trim at an uncontrolled phase can give a wrong or negative G | the dividers restart from a reference edge (div_rst registered on the reference's rising edge) and the PFD is held in reset with the ring until half a cycle after it (yl_pfd's rst, rtl/yl_ctrl.sv; tb/yl_ctrl_tb.sv checks the order); the starting-phase sweep in the logic bench | partly: the restart is built and used by the loop bench; GAIN is not built yet |
 | C4 | relock never repeats the range search | a saturated FLL after LOST falls back to RANGE; a logic-bench case with the DCO table changed 1.9× between lock and relock | not yet: the sequencer (next issue); listed in signoff/pending |
 | C5 | gain trim steps past the end of the fine DAC | after FLL, fine below 16 or above 111 counts as saturated; a relock case that lands there | not yet: the sequencer (next issue); listed in signoff/pending |
