@@ -893,7 +893,12 @@ def settled_codes(plot, vdd, ref, ks):
     fine, _, _ = read_codes(plot, clk_t, vdd / 2)
     mean = float(np.mean(fine))
     whole = int(np.floor(mean))
-    return whole, int(round((mean - whole) * 65535)), mean
+    return whole, preset_fraction(mean - whole), mean
+
+
+def preset_fraction(x):
+    """The integrator's preset fraction port (16 bits, x / 65536 of a fine LSB) for a fraction 0 <= x < 1."""
+    return min(65535, int(round(x * 65536)))
 
 
 def settled_offset(plot, vdd, ref, ks, div_name="v(div)"):
@@ -911,8 +916,8 @@ def settled_offset(plot, vdd, ref, ks, div_name="v(div)"):
 
 
 def transistor_figures(plot, vdd, n_cycles, n_meas, preset_x):
-    """The fallback's transistor run: it starts in lock (settled codes, a stated phase error after the reference's
-    shift), so it shows the right counts and a correction of the right sign; TIE, spur and power over its last
+    """The fallback's transistor run: it starts in lock (the preset codes, preset_x the fine code with its fraction; a
+    stated phase error after the reference's shift), so it shows the right counts and a correction of the right sign; TIE, spur and power over its last
     n_meas cycles. (Its start error is the shift the deck echoed, tr_ref_shift_ns: the first divider edge in the raw
     file can be a glitch of the stated start, so no figure is taken from it.)"""
     from measure import edges, tie, spur, lockcount, power
@@ -1041,7 +1046,7 @@ def main():
             else:
                 # the characterisation's code for 1.0 GHz with its fraction, and the TDC's locked interval
                 fine = int(math.floor(code["fine_x"]))
-                frac = min(65535, int(round((code["fine_x"] - fine) * 65535)))
+                frac = preset_fraction(code["fine_x"] - fine)
                 offset = code["tdc_lock_s"]
             # the whole loop on transistors, started in lock from those codes and that place
             t2 = time.time()
@@ -1054,8 +1059,9 @@ def main():
             tres = transistor_figures(raw.read_raw(rundir / "loop.raw"), vdd, TR_CYCLES, TR_MEAS, fine + frac / 65536)
             out["tr_minutes"] = (time.time() - t2) / 60
             out.update(tres)
-            out["locked"] = int(bool(out.get("settle_locked", 1) and tres["tr_count_ok"] and tres["tr_correction_ok"]
-                                     and tres["tr_in_lock"] and tres["tr_lock_detector"]))
+            # (with --settle the run only comes here when the settling run locked)
+            out["locked"] = int(bool(tres["tr_count_ok"] and tres["tr_correction_ok"] and tres["tr_in_lock"]
+                                     and tres["tr_lock_detector"]))
     except BenchError as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         print_figures({k: v for k, v in out.items() if k == "locked" or k.endswith("_minutes")})
@@ -1071,8 +1077,7 @@ def settle(env, rundir, vvp, code, kp, ki, t_div, out):
     when it does not lock (its figures go into out)."""
     from measure import raw
     vdd = float(env["SIGNOFF_VDD"])
-    # run 1: settling, behavioural oscillator and dividers fitted at this corner
-    dcodiv, fit = dcodiv_file(rundir, code, t_div, vdd)
+    dcodiv, _ = dcodiv_file(rundir, code, t_div, vdd)
     out["div_delay_ns"] = t_div * 1e9
     t1 = time.time()
     log = run_ngspice(settle_deck(env, vvp, preset_args(code, code["fine"] + FINE_ERROR, 0, kp, ki),

@@ -24,7 +24,7 @@ XM8 q y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.
 *                                                                 when dn rises 60 ps later (ss); 2x the nfet for equal edges
 C1 a vss 2f                                                     ; wire load, estimated: stack joint, 2 um
 C2 x vss 2f                                                     ; wire load, estimated: 5 um
-C3 y vss 3f                                                     ; wire load, estimated: 12 um to the xor and q
+C3 y vss 3f                                                     ; wire load, estimated: 12 um to q's inverter
 C4 b vss 2f                                                     ; wire load, estimated: stack joint, 2 um
 C5 q vss 3f                                                     ; wire load, estimated: 12 um
 .ends yl_pfd_ff

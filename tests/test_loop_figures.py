@@ -311,3 +311,11 @@ def test_settled_window_leaves_out_the_restart(tmp_path):
     ev = {"lock_s": loop.T_REF_START + 43 * loop.T_REF + 2e-9, "switch_s": ks_t, "end_s": ks_t + 10e-9}
     res, _ = loop.to_lock_figures(p, VDD, ev, "v(div)")
     assert res["locked"] == 1 and res["div_count"] == 59 - 43 + 32
+
+
+def test_preset_fraction_in_units_of_1_over_65536():
+    """The preset port holds the fraction in units of 1/65536 of a fine LSB (tb/yl_cosim.sv, rtl/yl_ctrl.sv)."""
+    assert loop.preset_fraction(0.5) == 32768
+    assert loop.preset_fraction(0.3) == 19661             # 0.3 x 65536 = 19660.8 (x 65535 would give 19660)
+    assert loop.preset_fraction(0.0) == 0
+    assert loop.preset_fraction(0.99999) == 65535         # 65535.3 rounds within the port's 16 bits

@@ -32,7 +32,9 @@ event-driven C++ model of the loop (model/).
 Every figure below comes from the schematic (no block is drawn yet) unless it says model; none from an extracted
 layout. "CI run" is `.ci/run` on a clean clone of commit 04b353d with an empty HOME on 2026-12-20/21 (23:17 to 00:26
 UTC on 8 cores, with other simulations beside it; 297.2 minutes of CPU time, user + sys, as .ci/run prints it;
-SIGNOFF OPEN: every failure on the pending list); "session runs" are runs of the named bench at one corner in the
+SIGNOFF OPEN: every failure on the pending list); "final CI run" is the same on commit 81a3fcf (00:29 to 01:27 UTC,
+320.3 CPU-minutes, 57.6 minutes of wall time, SIGNOFF OPEN), which has the yl_pfd change below and gives the loop's
+figures; "session runs" are runs of the named bench at one corner in the
 same session (`signoff sim`, or the bench's script with the corner's models and signoff's start-up file). yl_pfd
 changed after that CI run (its en stretch no longer depends on the interval: docs/design-notes.md), so the TDC rows
 give the session runs after the change beside the CI run's figure.
@@ -45,16 +47,16 @@ give the session runs after the change beside the CI run's figure.
 | band overlap, 8 mismatch samples (dco_band_overlap_mismatch) | ≥ 3 % | 6.25 % (sample 1; samples 6.25 to 9.68 %) | tt | dco bench, CI run (new draws: the bench's code drivers changed, and signoff draws mismatch in netlist order) | met |
 | TDC 16-cycle mean error, trimmed from two intervals outside the sweep (tdc_mean16_error) | ≤ 12 ps at ss after extraction | 5.84 ps (local fit 3.61 ps) after the yl_pfd change; 19.66 ps before it (CI run; local fit 1.92 ps) | ss, schematic (the gated ring is not drawn yet) | tdc bench at trtol = 1, session run (signoff sim, ss) | met on the schematic; the extracted figure waits for the layout (pending) |
 | TDC mean error, 8 mismatch samples (tdc_mean16_error_mismatch) | ≤ 12 ps | 1.39 to 9.07 ps (worst sample 7) after the yl_pfd change; 2.26 to 5.56 ps before it (CI run); no torn reading, no reset error | tt | tdc bench, session run (signoff sim, tt, 8 samples) | met |
-| closed loop locks at tt (lock_typical) | locked = 1 | 1: first reading +3 (stated 4), then every reading within 2 LSB over the last 40 of 56 cycles; 40 and 800 edges; the lock detector high and holding | tt | loop bench, CI run | met |
-| closed loop locks at every corner (lock_corners) | locked = 1 | 1 at tt, ss and ff (first readings +3, +3, +5; within 2 LSB over the window) | tt, ss, ff | loop bench, CI run | met |
-| reference spur at 50 MHz (reference_spur) | ≤ −32 dBc | −48.8 dBc tt, −50.3 dBc ss, −53.4 dBc ff | 40 cycles in lock | loop bench, transistor run, CI run | met |
-| peak-to-peak TIE in lock (deterministic_jitter) | ≤ 50 ps | 65.5 ps tt, 89.3 ps ss, 63.0 ps ff (the window holds the end of the stated start's correction and the integrator taking up the preset's error) | 40 cycles in lock | loop bench, transistor run, CI run | not met, pending |
-| power at 1.0 GHz (power) | ≤ 22 mW | 3.10 mW (ss 2.68, ff 2.49 mW) | tt, 40 cycles in lock | loop bench, transistor run, CI run (the logic's own supply not included) | met |
+| closed loop locks at tt (lock_typical) | locked = 1 | 1: first reading +3 (stated 4), then every reading within 2 LSB over the last 40 of 56 cycles; 40 and 800 edges; the lock detector high and holding | tt | loop bench, final CI run | met |
+| closed loop locks at every corner (lock_corners) | locked = 1 | 1 at tt, ss and ff (first readings +3, +4, +4; within 2 LSB over the window) | tt, ss, ff | loop bench, final CI run | met |
+| reference spur at 50 MHz (reference_spur) | ≤ −32 dBc | −49.4 dBc tt, −51.9 dBc ss, −53.8 dBc ff | 40 cycles in lock | loop bench, transistor run, final CI run | met |
+| peak-to-peak TIE in lock (deterministic_jitter) | ≤ 50 ps | 57.5 ps tt, 68.0 ps ss, 65.9 ps ff (the window holds the end of the stated start's correction and the integrator taking up the preset's error) | 40 cycles in lock | loop bench, transistor run, final CI run | not met, pending |
+| power at 1.0 GHz (power) | ≤ 22 mW | 3.10 mW (ss 2.68, ff 2.48 mW) | tt, 40 cycles in lock | loop bench, transistor run, final CI run (the logic's own supply not included) | met |
 | closed-loop bandwidth, peaking (loop_bandwidth, loop_peaking) | 1.5 to 2.5 MHz, ≤ 2 dB | 1.894 / 1.848 / 1.876 MHz and 1.50 / 1.49 / 1.50 dB at tt / ss / ff (model, first cut, noiseless, parameters typed in from the loop bench's session runs) | N = 20 | `make sim` (model); no bench judges the rows yet | pending |
 | cold lock, integrated jitter, model agreement | spec | not built (the sequencer, the model's noise, the model and loop script) | | | pending |
 | logic bench, reset unknowns, bring-up, flow rows | spec | not built | | | pending |
 | coarse ranges overlap (own_dco_range_gap) | ≥ 0 % | 53.6 % | ff, 27 °C | dco bench, CI run | met |
-| largest fine step (own_dco_fine_lsb) | ≤ 0.1 % | 0.159 to 0.250 % | 9 points | dco bench, CI run | not met, pending (out of reach as written: docs/design-notes.md) |
+| largest fine step (own_dco_fine_lsb) | ≤ 0.1 % | 0.159 to 0.250 % (the same in the final CI run) | 9 points | dco bench, CI run | not met, pending (out of reach as written: docs/design-notes.md) |
 | smallest fine span (own_dco_fine_span) | ≥ 12.5 % | 12.42 % at ss, 125 °C; 13.3 to 15.8 % elsewhere | 9 points | dco bench, CI run | not met, pending |
 | fine gain 16 codes below / above the 1 GHz code (own_dco_kdco_below, _above) | within ±10 % | −14.6 to +24.7 % / −38.8 to +5.8 % | 9 points | dco bench, CI run (the rows came after it) | not met, pending |
 | 1 GHz code's drift to −40 / 125 °C (no row; case C2) | | −25.6 / +14.4 fine codes tt, −32.3 / +28.3 ss, −10.1 / −5.4 ff (from 27 °C) | 27 °C runs | dco bench, session runs | for the tracking current (not built) |
@@ -69,17 +71,18 @@ give the session runs after the change beside the CI run's figure.
 | bias start after a 10 µs ramp (own_bias_start) | ≤ 1 µs | 0.41 µs worst (ss, −40 °C) | 9 points | bias bench, CI run | met |
 | supply resonance Q in 0.5 to 1.2 GHz (own_supply_q); on-chip C (own_supply_c_vdda, _vddd) | ≤ 2; ≥ 10 pF, ≥ 5 pF | Q 0.52 to 0.85; 73.8 to 92.6 pF on vdda, 72.1 to 90.3 pF on vddd | tt, ss, ff | supply bench, CI run | met |
 
-Loop bench runs (schematic; the CI run above, before the yl_pfd change): code for 1.0 GHz, K_DCO, the TDC LSB and
-loop gain G, the preset fine code (the loop-condition runs' code for 1.0 GHz with its fraction) and the TDC's locked
-interval (tdc_char: two intervals near it, about 0.2 and 1.2 ns at the TDC's inputs); the transistor run's reference
-shift after the dividers' first edge and its figures over the last 40 of 56 cycles; minutes of the transistor run
-and of the whole bench (wall time in the CI run, 8 runs at a time beside other simulations).
+Loop bench runs (schematic; the final CI run): code for 1.0 GHz, K_DCO, the TDC LSB and loop gain G, the preset fine
+code (the loop-condition runs' code for 1.0 GHz with its fraction) and the TDC's locked interval (tdc_char: two
+intervals near it, about 0.2 and 1.2 ns at the TDC's inputs); the transistor run's reference shift after the
+dividers' first edge and its figures over the last 40 of 56 cycles; minutes of the transistor run and of the whole
+bench (wall time in the CI run, 8 runs at a time). The CI run of 04b353d (before the yl_pfd change) read TIE 65.5,
+89.3 and 63.0 ps, spur −48.8, −50.3 and −53.4 dBc, and locked at every corner.
 
 | corner | code | K_DCO | TDC LSB | G | preset fine, locked interval | shift | transistor run (last 40 cycles) | minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | range 3, band 8 | 1.145 MHz | 47.6 ps | 0.481 | 61.31, 150.1 ps | −0.65 ns | e first +3, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 65.5 ps; spur −48.8 dBc (largest below 25 MHz at 1.25 MHz, −25.7 dBc); 3.10 mW | 37.8, 47.8 |
-| ss | range 3, band 1 | 0.861 MHz | 59.7 ps | 0.288 | 71.77, 224.1 ps | −0.74 ns | e first +3, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 89.3 ps; spur −50.3 dBc (1.25 MHz: −21.9 dBc); 2.68 mW | 32.9, 42.4 |
-| ff | range 1, band 6 | 1.277 MHz | 36.7 ps | 0.696 | 86.23, 86.7 ps | −0.43 ns | e first +5, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 63.0 ps; spur −53.4 dBc (1.25 MHz: −26.8 dBc); 2.49 mW | 38.8, 50.8 |
+| tt | range 3, band 8 | 1.145 MHz | 47.6 ps | 0.481 | 61.31, 162.0 ps | −0.66 ns | e first +3, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 57.5 ps; spur −49.4 dBc (largest below 25 MHz at 1.25 MHz, −28.2 dBc); 3.10 mW | 29.8, 37.1 |
+| ss | range 3, band 1 | 0.861 MHz | 62.5 ps | 0.275 | 71.77, 209.9 ps | −0.75 ns | e first +4, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 68.0 ps; spur −51.9 dBc (1.25 MHz: −23.7 dBc); 2.68 mW | 26.7, 33.7 |
+| ff | range 1, band 6 | 1.277 MHz | 36.0 ps | 0.709 | 86.23, 108.2 ps | −0.46 ns | e first +4, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 65.9 ps; spur −53.8 dBc (1.25 MHz: −24.6 dBc); 2.48 mW | 32.0, 40.2 |
 
 Session runs of the same bench on an otherwise quiet machine took 23 to 29 minutes for the transistor run and 26 to
 34 for the bench (tdc_char then read 1.37 and 2.37 ns at tt and ff: TIE 70.0, 89.3 and 48.7 ps at tt, ss and ff).
@@ -113,16 +116,18 @@ lock; the whole run stays as `make loop-full` (not in CI, not run to the end). R
 given here: ngspice's devices are silent in transient, and the estimate from the ring's impulse sensitivity and
 .noise comes with the model.
 
-Lock transients (schematic, made by `make plots` from the session runs above; `make plots-settle` from the earlier
-settling runs): `docs/plots/lock_transistor_CORNER.png` and `docs/plots/lock_settle_CORNER.png` for tt, ss and ff: fine code, e, the decoded pulse length D and the
+Lock transients (schematic, made by `make plots` from the session runs named above, of 04b353d's bench before the
+yl_pfd change; `make plots-settle` from the earlier settling runs): `docs/plots/lock_transistor_CORNER.png` and `docs/plots/lock_settle_CORNER.png` for tt, ss and ff: fine code, e, the decoded pulse length D and the
 gated ring's held state s a reference cycle (the held phase walks through every state: first-order shaping).
 
 Bench run times in the CI run (wall time a run, from its files; every run single-threaded, 8 at a time on 8 cores
 with other simulations beside them, so each reads about a third above its CPU time): dco 2.5 to 6.0 minutes a run
 (17 runs: 71.5 run-minutes); tdc 7.1 to 18.2 (10: 103.7); loop 42.4 to 50.8 (3: 141.0); idac 7.2 to 12.1 (3: 28.4);
 obuf 1.9 to 3.9 (9: 21.8); div 4.3 to 6.0 (3: 15.1); supply 0.4 to 2.5 (3: 5.1); bias 0.3 to 0.4 (9: 3.1). The whole
-CI run took 68 minutes of wall time and 297.2 CPU-minutes (user + sys), over the 200 minutes that keep a 2-core
-machine within 120 minutes (signoff/pending: ci-cpu-budget); the earlier CI run of 864c21d took 395.
+CI run took 68 minutes of wall time and 297.2 CPU-minutes (user + sys); the final CI run 57.6 minutes and 320.3
+CPU-minutes (the model's build in make test and the dco bench's drift jobs came after 04b353d; CPU time on this
+shared machine moves by about 15 % with its load), over the 200 minutes that keep a 2-core machine
+within 120 minutes (signoff/pending: ci-cpu-budget); the earlier CI run of 864c21d took 395.
 
 ## Using it
 
