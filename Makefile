@@ -6,8 +6,8 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
 
-.PHONY: all loop loop-full loop-settle plots-settle dco-bench tdc-bench tdc-seeds2 div-bench obuf-bench bias-bench idac-bench supply-bench tables test \
-        test-py test-rtl test-model lint synth signoff plots clean model sim
+.PHONY: all loop loop-full loop-settle model-bench gro-gds gro-layout gro-plot flow plots-settle dco-bench tdc-bench tdc-seeds2 div-bench obuf-bench bias-bench idac-bench supply-bench tables test \
+        test-py test-rtl test-model lint synth signoff plots clean model sim logic bringup
 
 all: test
 
@@ -24,6 +24,11 @@ loop-settle:
 # the whole loop on transistors to lock, 80 cycles and a step (hours a corner; recorded in the README, not in CI)
 loop-full:
 	$(SIM) loop_full --corner $(CORNER)
+
+# the model bench: the blocks characterised at the corner, the ring's noise inputs, the model's parameters written in
+# the run folder and the model run on them (bw, peaking, cold lock, jitter; benches/loop.py --model)
+model-bench:
+	$(SIM) model --corner $(CORNER)
 
 dco-bench:
 	$(SIM) dco --corner $(CORNER)
@@ -59,9 +64,30 @@ tables:
 	mkdir -p $(BUILD)/tables
 	cp build/signoff/yerlock.sim.gmid/spec/gmid/tt/gmid_*.txt build/signoff/yerlock.sim.delay/spec/delay/tt/*.csv $(BUILD)/tables/
 
+# the gated ring drawn (layout/yl_gro.py, gdstk from PyPI) into build/ (never committed), and judged on its own:
+# signoff/gro.toml (drc, lvs, pex, the TDC rows on the extraction at ss and over 8 mismatch samples)
+GRO_GDS := $(BUILD)/layout/yl_gro.gds
+gro-gds:
+	$(PYTHON) -m pip install --quiet gdstk
+	$(PYTHON) layout/yl_gro.py $(GRO_GDS)
+
+gro-layout: gro-gds
+	signoff run signoff/gro.toml
+
+# the layout plot (docs/plots/yl_gro_layout.png) needs the klayout module, which $PYTHON_EXE has
+gro-plot: gro-gds
+	$$PYTHON_EXE layout/plot_gro.py $(GRO_GDS) docs/plots/yl_gro_layout.png
+
+# the logic (rtl/, top yl_ctrl) through the kit's stock OpenROAD flow on sky130hd (flow/run.sh): routed, extracted,
+# timed at the slow and fast corners with the 5 % derate; prints the flow rows' figures. Works in build/flow/. Not in
+# CI yet: on today's RTL, which misses setup by about 30 ns, one run costs about 91 CPU-minutes (signoff/pending)
+NUM_CORES ?= 2
+flow:
+	NUM_CORES=$(NUM_CORES) bash flow/run.sh
+
 # the event-driven model of the loop (model/: C++ around the Verilated logic), built into build/model/
 model:
-	$(MAKE) -C model
+	$(MAKE) -C model all logic bringup
 
 # the model in MANUAL from the corner's preset codes (model/params/$(CORNER).txt): to lock, a reference phase step,
 # the step response, and the closed-loop bandwidth and peaking from a swept phase modulation of the reference
@@ -69,6 +95,15 @@ N ?= 20
 PHASE_STEP ?= 300p
 sim: model
 	$(BUILD)/model/yl_model sim --params model/params/$(CORNER).txt --n $(N) --phase-step $(PHASE_STEP)
+
+# the logic's bench around the model (plant sets in tests/cases/logic_*.txt) and the reset test in Icarus: the rows
+# logic_bench, logic_cases and logic_reset_unknowns
+logic:
+	sh tb/logic_bench.sh
+
+# the C bring-up code (sw/) against the model: the cases of tests/cases/bringup_cases.txt
+bringup:
+	sh sw/bringup.sh
 
 # the project's own tests: measurement code (pytest) and the logic's unit benches (Icarus), lint and synthesis
 test: test-py test-rtl lint synth

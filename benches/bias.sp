@@ -1,7 +1,7 @@
 yerlock bias bench: yl_bias start-up on a 10 us supply ramp, its current, and power-down
 * vdda and vddd ramp from 0 to vdd in 10 us (from 1 us to 11 us) behind the package as in the loop bench (1 nH +
 * 1 ohm on vdda, vddd and the shared vss) with the IP's decoupling (yl_analog's: 80 pF on each); pd is low through
-* its kit buf_2 until 30 us, then high. yl_bias feeds yl_idac (its next stage, codes at 0) and a probe: a copy of the DAC's
+* its kit buf_2 until 30 us, then high. yl_bias feeds yl_idac (its next stage, codes at 0, tracking at its start code 4) and a probe: a copy of the DAC's
 * input unit (2 um x 16 / 1 um nfet_01v8 on vbn) whose drain current, sensed by a 0 V source, is the reference.
 * Prints ibias_ua (at 29 us), start_us (from vdda at 90% of vdd to the current staying within 5% of its final
 * value), vbn_pd_mv (vbn 8 us after pd rises). A reference that does not start prints no figure.
@@ -27,8 +27,8 @@ Xbpd pdi vss vss vddd vddd pd sky130_fd_sc_hd__buf_2
 Cw_pd pd vss 3f ; pd: 30 um from the IP's edge to the bias (yl_analog's Cw_pd)
 Xbias vdda vss pd vbn yl_bias
 Cw_vbn vbn vss 3f ; vbn to the DAC: 30 um (yl_analog's Cw_vbn)
-* next stage: the DAC, codes at 0 (tied to vss), its outputs into its own diodes
-Xdac vdda vss vbn vss vss vss vss vss vss vss vss vss vsn vsp yl_idac
+* next stage: the DAC, codes at 0 (tied to vss), tracking code 4 (t2 tied to vdda), its outputs into its own diodes
+Xdac vdda vss vbn vss vss vss vss vss vss vss vss vss vss vss vdda vsn vsp yl_idac
 Cw_vsn vsn vss 5f ; vsn: 40 um, estimated
 Cw_vsp vsp vss 5f ; vsp: 40 um, estimated
 

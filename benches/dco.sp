@@ -1,4 +1,4 @@
-yerlock dco bench: every range and band at fine 0 and 127, fine curves of two bands, the 1 GHz code's power and drift
+yerlock dco bench: every range and band at fine 0 and 127, fine curves of two bands, the 1 GHz code's power, drift and tracking
 * The DCO (yl_dco = yl_idac + yl_ring) biased by yl_bias, vdda through 1 nH + 1 ohm with its yl_decap, en through a
 * kit buf_2 on vddd, code bits and pd from ideal sources through 1 kohm (about the output resistance of the logic's
 * buf_2 drivers; with the kit cells in their place f differed by under 1e-5, scratch A/B runs at two codes), out
@@ -7,26 +7,35 @@ yerlock dco bench: every range and band at fine 0 and 127, fine curves of two ba
 *         and band) kdco_lsb_pct f_1g_range f_1g_band f_1g_fine f_1g_mhz kdco_1g_mhz power_mw, and the fine code's
 *         linear range about the 1 GHz code: f_1g_margin_codes (codes to the nearer end), kdco_m16_pct and
 *         kdco_p16_pct (slope of the 8-code curve segment 16 codes below and above, against the segment that holds
-*         the 1 GHz code, in %), and that code's drift over temperature: f_1g_m40_mhz f_1g_125_mhz drift_m40_pct
-*         drift_125_pct drift_m40_codes drift_125_codes. A mismatch run (judged on the band overlap) runs the sweep
-*         alone and prints the sweep's figures only (f_min_mhz to fine_span_min_band).
+*         the 1 GHz code, in %), that code's drift over temperature: f_1g_m40_mhz f_1g_125_mhz drift_m40_pct
+*         drift_125_pct drift_m40_codes drift_125_codes drift_span_codes, and the tracking current at it:
+*         tstep_codes tstep_down_codes tstep_pct track_up_codes track_down_codes track_span_codes
+*         track_cover_codes. A mismatch run (judged on the band overlap) runs the sweep alone and prints the
+*         sweep's figures only (f_min_mhz to fine_span_min_band).
+* Every code at the tracking code t = 4 (the logic's start) but the tracking jobs'.
 * Sweep: per range a probe of its fastest code, then a transient for each four bands stepping the code in it (fine
 *   127 on the four bands, then fine 0 back): each code read over 2 periods (1 in a mismatch run) once it has
 *   settled, trap with the maximum step 1/40 (1/32) of the period of the transient's fastest code.
-* Fine curves and the 1 GHz code: each code a transient of its own from the operating point, read over 3 cycles (12
-*   around mid-scale and at the 1 GHz code) from the second rising crossing after 1 ns and half a cycle, maximum
-*   step 1/50 of 1.1 x the expected period (those first cycles run up to 0.7 % fast, alike for a curve's codes).
-*   The curves: the band that holds 1.0 GHz with most margin, and the band with the widest fine span (codes 0, 8,
-*   ..., 120, 127 and 62 to 65). Power: supply current of vdda (bias, DAC, ring and its buffer) x vdd over the 1 GHz
-*   code's window.
+* Fine curves: the band that holds 1.0 GHz with most margin, and the band with the widest fine span, codes 0, 8,
+*   ..., 120, 127 and 62 to 65 (the widest band's: 0 to 24, 62 to 65, 120 and 127), each curve one transient
+*   stepping up through its codes: the first read from 10 ns (the ring's start-up), each next from 2 ns after its
+*   step, over 3 cycles (4 at 62 to 65), maximum step 1/50 of 1.1 x the period expected at code 0. A transient of its own from the operating point for each code
+*   (the first bench) read its first cycles, up to 0.7 % fast and not alike to 0.1 % from code to code: an 8-code
+*   segment is about 1 % of f, so its slope read 10 to 25 % off (scratch A/B at ss and tt 27 C, docs/design-notes).
+* The 1 GHz code and power: a transient of its own from the operating point, 12 cycles from the second rising
+*   crossing after 1 ns and half a cycle, maximum step 1/50 of 1.1 ns; power: supply current of vdda (bias, DAC,
+*   ring and its buffer) x vdd over that window. The tracking current in the same transient: t = 4 read again,
+*   then 5, 3, 0 and 7, each from 20 ns (a reference cycle) after its step over 4 cycles. tstep_codes = (f_5 - f_4) / kdco_1g,
+*   tstep_down_codes = (f_4 - f_3) / kdco_1g (3 -> 4: all three bits switch), tstep_pct = 100 (f_5 / f_4 - 1),
+*   track_up_codes = (f_7 - f_4) / kdco_1g, track_down_codes = (f_4 - f_0) / kdco_1g, track_span_codes their sum.
 * Drift: the 1 GHz code (its range, band and fine) run again with the circuit at -40 C and at 125 C ('option temp'
 *   before the transient; the log's "Doing analysis at TEMP" line shows each), each a transient of its own from the
 *   operating point at that temperature, read as the 1 GHz code's own (12 cycles, the same step and window), then
 *   the run's own temperature set back. drift_T_pct = 100 (f_T / f_1g - 1); drift_T_codes = (f_T - f_1g) / kdco_1g,
-*   the same change in fine LSB as sized at the run's temperature: what a tracking current (not built yet) has to
-*   span from this temperature.
-*   At the run's own temperature the job is the 1 GHz code's own, its drift 0 by construction (a -40 C run reads
-*   0 at -40 C); no signoff row judges these figures yet.
+*   the same change in fine LSB as sized at the run's temperature: what the tracking current has to span from this
+*   temperature. At the run's own temperature the job is the 1 GHz code's own, its drift 0 by construction (a
+*   -40 C run reads 0 at -40 C). drift_span_codes: the largest less the smallest of 0 and the two drifts;
+*   track_cover_codes = track_span_codes - drift_span_codes (the tracking steps span the drift when >= 0).
 * Frequency of out from rising crossings of vdd/2 (each timed by the cubic through the samples either side).
 * The step reads f low by about 4.8 (step / period)^2: 0.3 % at 1/40, 0.47 % at 1/32 (scratch runs at tt).
 * A ring that does not oscillate (at any code or temperature) leaves its code unread: the run prints no figure.
@@ -66,6 +75,9 @@ Vb0 b0s 0 0
 Vb1 b1s 0 0
 Vb2 b2s 0 0
 Vb3 b3s 0 0
+Vt0 t0s 0 0
+Vt1 t1s 0 0
+Vt2 t2s 0 {vdd}
 Rr0 r0s r0 1k
 Rr1 r1s r1 1k
 Rf0 f0s f0 1k
@@ -79,6 +91,9 @@ Rb0 b0s b0 1k
 Rb1 b1s b1 1k
 Rb2 b2s b2 1k
 Rb3 b3s b3 1k
+Rt0 t0s t0 1k
+Rt1 t1s t1 1k
+Rt2 t2s t2 1k
 * en rises at 0.2 ns with a 50 ps edge: the ring starts from its held state (y0 high)
 Ven ens 0 pwl(0 0 0.2n 0 0.25n {vdd})
 Ren ens eni 50
@@ -96,12 +111,15 @@ Cw_b0 b0 0 2f
 Cw_b1 b1 0 2f
 Cw_b2 b2 0 2f
 Cw_b3 b3 0 2f
+Cw_t0 t0 0 2f
+Cw_t1 t1 0 2f
+Cw_t2 t2 0 2f
 Cw_en en 0 2f
 Cw_pd pd 0 2f
 Cw_vbn vbn 0 5f ; vbn from yl_bias to the DAC: 40 um, estimated
 
 * --- the DCO
-Xdco vdda 0 vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 en out yl_dco
+Xdco vdda 0 vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 en out yl_dco
 
 * --- load on out: yl_div2's TSPC clock input (about 6 fF) and yl_obuf's first inverter (1 um / 2 um), 5 fF wire
 Cl_tspc out 0 6f
@@ -133,9 +151,19 @@ setplot const
 * settled frequency, 0.02 % after the fine step)
 let nstep = 40 - 8*mmrun
 let tst = 6e-9
+* a fine curve's first code is read from 10 ns (the ring's start-up: within 0.06 % after about 8 ns at range 0)
+let tcu = 10e-9
+* a curve's next code from 2 ns after its step, read over 3 cycles (4 at 62 to 65) at 1/50 of a period: 1 ns and
+* 2 cycles read kdco_m16_pct 11.0, 2 ns and 2 cycles at 1/40 7.2 and kdco_p16_pct -12.2, where a run of 12 cycles
+* a code at 10 ps steps gives 8.7 and -8.2 (tt 27 C, scratch)
+let tsc = 2e-9
+* a tracking step passes through vpr's mirror: read from 20 ns (a reference cycle) after it (read from 1 ns, the
+* steps at ss, 125 C read 5.9 and 1.3 fine LSB where operating points give 11.6 and 11.8; the idac bench's
+* tracking step settles in 11.3 ns at ss)
+let ttr = 20e-9
 let tset = 1e-9
 let tsb = 0
-* fine-curve codes: every 8th, 127, and each code around mid-scale (measured over 12 periods)
+* fine-curve codes: every 8th, 127, and each code around mid-scale (measured over 4 periods, the others over 2)
 let cc = vector(20)*0
 let cc[1] = 8
 let cc[2] = 16
@@ -160,17 +188,25 @@ let ncc = length(cc)
 * the queue, in the order run: kind (0 probe, 1 sweep, 2 curve of the 1 GHz band, 3 power at the 1 GHz code,
 * 4 curve of the widest band, 5 and 6 the 1 GHz code at -40 and 125 C), range, band, fine, periods measured, index
 * in its curve, and its transient
-let qk = vector(175)*0
-let qr = vector(175)*0
-let qb = vector(175)*0
-let qf = vector(175)*0
-let qn = vector(175)*0 + 2 - mmrun
-let qi = vector(175)*0
-let qg = vector(175)*0
+let qk = vector(190)*0
+let qr = vector(190)*0
+let qb = vector(190)*0
+let qf = vector(190)*0
+let qn = vector(190)*0 + 2 - mmrun
+let qt = vector(190)*0 + 4
+let qi = vector(190)*0
+let qg = vector(190)*0
 let fz = vector(64)*0
 let ft = vector(64)*0
 let fp = vector(4)*0
 let tf = vector(2)*0
+let trf = vector(5)*0
+let trc = vector(5)*0
+let trc[0] = 4
+let trc[1] = 5
+let trc[2] = 3
+let trc[3] = 0
+let trc[4] = 7
 let c1f = vector(20)*0
 let c2f = vector(20)*0
 let c1g = 0
@@ -250,6 +286,9 @@ while j < nrun
   if kind = 3 | kind > 4
     let fe = 1/1.1e-9
   end
+  if kind = 7
+    let fe = fprev
+  end
   let te = 1/fe
 * the code
   let v0 = vsup*(rc - 2*floor(rc/2))
@@ -289,6 +328,15 @@ while j < nrun
   alter vf4 dc = $&v4
   alter vf5 dc = $&v5
   alter vf6 dc = $&v6
+  let x = qt[j]
+  let v0 = vsup*(x - 2*floor(x/2))
+  let x = floor(x/2)
+  let v1 = vsup*(x - 2*floor(x/2))
+  let x = floor(x/2)
+  let v2 = vsup*(x - 2*floor(x/2))
+  alter vt0 dc = $&v0
+  alter vt1 dc = $&v1
+  alter vt2 dc = $&v2
 * the next code in the running transient, or a new transient from the operating point (en rises at 0.2 ns); the
 * probe: 25 ps steps, from 1 ns; a curve, power or drift code: a transient of its own, as the first bench ran every
 * code (steps of 1/50 of the estimate, from 1 ns + half of it); a drift code's with the circuit at its temperature
@@ -298,8 +346,14 @@ while j < nrun
     let running = 1
     let istart = nlast - 2
     let tdd = tnow + tsb
-    if qf[j] <> qf[j-1]
+    if qf[j] <> qf[j-1] | qt[j] <> qt[j-1]
       let tdd = tnow + tset
+      if kind = 2 | kind = 4
+        let tdd = tnow + tsc
+      end
+      if kind = 7
+        let tdd = tnow + ttr
+      end
     end
   else
     if haveplot = 1
@@ -316,7 +370,10 @@ while j < nrun
       let hs = te/50
       let tdd = 1e-9 + 0.5*te
     end
-    if kind > 4
+    if kind = 2 | kind = 4
+      let tdd = tcu
+    end
+    if kind = 5 | kind = 6
       let tj = tdrift[kind-5]
       echo "dco: the 1 GHz code at $&tj C"
       option temp=$&tj
@@ -444,10 +501,14 @@ while j < nrun
   if kind = 4
     let c2f[n] = fm
   end
-  if kind > 4
+  if kind = 5 | kind = 6
     let n = kind - 5
     let tf[n] = fm
     option temp=$&trun
+  end
+  if kind = 7
+    let n = qi[j]
+    let trf[n] = fm
   end
 * after the sweep (not in a mismatch run): the band that holds 1.0 GHz with most margin and the band with the
 * widest fine span; queue their curves, the power code after the first
@@ -491,25 +552,57 @@ while j < nrun
           let qf[jj] = cc[n]
           let qi[jj] = n
           let qg[jj] = tg
-          let tg = tg + 1
           let qn[jj] = 3
           if cc[n] > 61
             if cc[n] < 66
-              let qn[jj] = 12
+              let qn[jj] = 4
             end
           end
           let jj = jj + 1
+* the widest band's curve serves the largest step only: it skips 32 to 56 and 72 to 112, where its slope is
+* smaller than at its ends (the curve bends down) and no carry of the top bits lies
+          if q = 1
+* (comparisons inside if only: in a let, ngspice's shell reads < and > as redirections)
+            let skip = 0
+            if cc[n] > 31
+              if cc[n] < 57
+                let skip = 1
+              end
+            end
+            if cc[n] > 71
+              if cc[n] < 113
+                let skip = 1
+              end
+            end
+            if skip > 0
+              let jj = jj - 1
+            end
+          end
           let n = n + 1
         end
+        let tg = tg + 1
         if q = 0
           let qk[jj] = 3
           let qr[jj] = floor(i/16)
           let qb[jj] = i - 16*floor(i/16)
           let qg[jj] = tg
-          let tg = tg + 1
           let qn[jj] = 12
           let jp = jj
           let jj = jj + 1
+* the tracking current at the 1 GHz code, in the power job's transient: t = 4 read again, then 5, 3, 0, 7
+          let m = 0
+          while m < 5
+            let qk[jj] = 7
+            let qr[jj] = floor(i/16)
+            let qb[jj] = i - 16*floor(i/16)
+            let qg[jj] = tg
+            let qt[jj] = trc[m]
+            let qi[jj] = m
+            let qn[jj] = 4
+            let jj = jj + 1
+            let m = m + 1
+          end
+          let tg = tg + 1
         end
         let q = q + 1
       end
@@ -551,6 +644,11 @@ while j < nrun
         let c1g = 127
       end
       let qf[jp] = c1g
+      let m = 1
+      while m < 6
+        let qf[jp+m] = c1g
+        let m = m + 1
+      end
       let qf[jt] = c1g
       let qf[jt+1] = c1g
     end
@@ -610,18 +708,23 @@ let c1 = c1g
 if mmrun < 0.5
 * fine LSB in % of f, largest step over both curves (each step divided by its number of codes)
   let n = 0
+  let na = 0
   while n < ncc - 1
     let l = (c1f[n+1] - c1f[n])/(cc[n+1] - cc[n])/c1f[n]
     if l > lsb
       let lsb = l
     end
-    let l = (c2f[n+1] - c2f[n])/(cc[n+1] - cc[n])/c2f[n]
-    if l > lsb
-      let lsb = l
+* the widest band's curve: from its last code read (na) to the next read (skipped codes stay 0)
+    if c2f[n+1] > 0
+      let l = (c2f[n+1] - c2f[na])/(cc[n+1] - cc[na])/c2f[na]
+      if l > lsb
+        let lsb = l
+      end
+      let na = n + 1
     end
     let n = n + 1
   end
-* K_DCO at the 1 GHz code: slope of the curve across the curve step that holds it
+* K_DCO at the 1 GHz code: slope of the curve across the curve step that holds it (below: the 8-code segment's)
   let n = 0
   while n < ncc - 1
     if cc[n] <= c1
@@ -667,6 +770,11 @@ if mmrun < 0.5
       end
       let na = n
     end
+  end
+* K_DCO at the 1 GHz code from its 8-code segment (the one kdco_m16_pct and kdco_p16_pct compare with): a 1-code
+* step at 62 to 65 read from 4 cycles is too short a base
+  if kc16 > 0
+    let kd = kc16
   end
 end
 * the sweep itself, in MHz, for the datasheet's tuning curves (not figures: no '=')
@@ -746,6 +854,38 @@ else
       let out_c125 = (tf[1] - pwf)/kd
       echo "drift_m40_codes = $&out_cm40"
       echo "drift_125_codes = $&out_c125"
+* the tracking current at the 1 GHz code: a step (4 -> 5 up, 3 -> 4 the carry of all three bits) and its reach
+* from the start code 4, in fine LSB at the 1 GHz code's gain, against the drift span over -40, 27 and 125 C
+      let out_ts = (trf[1] - trf[0])/kd
+      let out_tsd = (trf[0] - trf[2])/kd
+      let out_tsp = 100*(trf[1]/trf[0] - 1)
+      let out_tup = (trf[4] - trf[0])/kd
+      let out_tdn = (trf[0] - trf[3])/kd
+      let out_tsn = (trf[4] - trf[3])/kd
+      let dmax = 0
+      let dmin = 0
+      if out_cm40 > dmax
+        let dmax = out_cm40
+      end
+      if out_c125 > dmax
+        let dmax = out_c125
+      end
+      if out_cm40 < dmin
+        let dmin = out_cm40
+      end
+      if out_c125 < dmin
+        let dmin = out_c125
+      end
+      let out_dsn = dmax - dmin
+      let out_tcv = out_tsn - out_dsn
+      echo "tstep_codes = $&out_ts"
+      echo "tstep_down_codes = $&out_tsd"
+      echo "tstep_pct = $&out_tsp"
+      echo "track_up_codes = $&out_tup"
+      echo "track_down_codes = $&out_tdn"
+      echo "track_span_codes = $&out_tsn"
+      echo "drift_span_codes = $&out_dsn"
+      echo "track_cover_codes = $&out_tcv"
     end
   end
 end

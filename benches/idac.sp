@@ -1,4 +1,4 @@
-yerlock idac bench: settling of the DCO frequency after fine, range and band steps, the DAC loaded by the ring
+yerlock idac bench: settling of the DCO frequency after fine, tracking, range and band steps, the DAC loaded by the ring
 * yl_bias -> yl_dco (yl_idac driving yl_ring), code bits through kit buf_2 cells on vddd; the product's supply
 * network (vdda, vddd and vss each through 1 nH + 1 ohm, yl_decap c_pf=80 on vdda and on vddd, as yl_analog), out
 * loaded as in the dco bench. Every code bit is a PWL from its 'before' to its 'after' level at tsw with a 50 ps
@@ -9,6 +9,12 @@ yerlock idac bench: settling of the DCO frequency after fine, range and band ste
 * buf_2 output (f6 for 63 -> 64, f0 for 0 -> 127). Settled: every later cycle's period within 1% of the 0 -> 127
 * step (about 1.3 fine LSB) of the final period (mean of the last 5 cycles), and at least 6 settled crossings before
 * the run ends; the time is from t0 to the end of the last cycle outside that band. Prints settle_mid_ns, settle_full_ns and settle_ns (the worst), step_full_pct.
+* Tracking step (C2; the t bits through kit buf_2 cells as the other code bits, t = 4 in every other run): 3 -> 4
+* at fine 64 (all three t bits switch), read as the fine steps, t0 the crossing of t2's driver output. Prints
+* track_settle_ns (same 1% band), track_step_pct (period before over period after, less 1), track_step_codes (its
+* period change over the 0 -> 127 step's, times 127: fine LSB against the band's mean LSB) and track_vbf_uv, the
+* step the tracking change leaves on the filtered bias vbf (against vss; mean over 30 to 40 ns less the mean over
+* 9 to 14 ns; R9).
 * Range and band steps (R9; fine 64): range 0 -> 2 and 2 -> 3 at band 4, band 8 -> 4 at range 2, the code changing
 * at tsw = 10 ns; t0 is the middle of the code's edge at the buf_2 inputs, so the drivers' delay counts as settling.
 * Each step is read against a reference run of its 'after' code started from its operating point, over the same
@@ -49,6 +55,7 @@ Xbias vdda vss pd vbn yl_bias
 .param ba0=0 ba1=1 ba2=0 ba3=0 bz0=0 bz1=1 bz2=0 bz3=0
 .param fa0=1 fa1=1 fa2=1 fa3=1 fa4=1 fa5=1 fa6=0
 .param fb0=0 fb1=0 fb2=0 fb3=0 fb4=0 fb5=0 fb6=1
+.param ta0=0 ta1=0 ta2=1 tz0=0 tz1=0 tz2=1
 Vr0 r0s 0 pwl(0 {vdd*ra0} {tsw} {vdd*ra0} {tsw+50p} {vdd*rz0})
 Vr1 r1s 0 pwl(0 {vdd*ra1} {tsw} {vdd*ra1} {tsw+50p} {vdd*rz1})
 Vb0 b0s 0 pwl(0 {vdd*ba0} {tsw} {vdd*ba0} {tsw+50p} {vdd*bz0})
@@ -88,6 +95,15 @@ Xdf3 f3i vss vss vddd vddd f3 sky130_fd_sc_hd__buf_2
 Xdf4 f4i vss vss vddd vddd f4 sky130_fd_sc_hd__buf_2
 Xdf5 f5i vss vss vddd vddd f5 sky130_fd_sc_hd__buf_2
 Xdf6 f6i vss vss vddd vddd f6 sky130_fd_sc_hd__buf_2
+Vt0 t0s 0 pwl(0 {vdd*ta0} {tsw} {vdd*ta0} {tsw+50p} {vdd*tz0})
+Vt1 t1s 0 pwl(0 {vdd*ta1} {tsw} {vdd*ta1} {tsw+50p} {vdd*tz1})
+Vt2 t2s 0 pwl(0 {vdd*ta2} {tsw} {vdd*ta2} {tsw+50p} {vdd*tz2})
+Rt0 t0s t0i 50
+Rt1 t1s t1i 50
+Rt2 t2s t2i 50
+Xdt0 t0i vss vss vddd vddd t0 sky130_fd_sc_hd__buf_2
+Xdt1 t1i vss vss vddd vddd t1 sky130_fd_sc_hd__buf_2
+Xdt2 t2i vss vss vddd vddd t2 sky130_fd_sc_hd__buf_2
 Ven ens 0 pwl(0 0 0.2n 0 0.25n {vdd})
 Ren ens eni 50
 Xden eni vss vss vddd vddd en sky130_fd_sc_hd__buf_2
@@ -100,6 +116,9 @@ Cw_f3 f3 vss 2f
 Cw_f4 f4 vss 2f
 Cw_f5 f5 vss 2f
 Cw_f6 f6 vss 2f
+Cw_t0 t0 vss 2f
+Cw_t1 t1 vss 2f
+Cw_t2 t2 vss 2f
 Cw_b0 b0 vss 2f
 Cw_b1 b1 vss 2f
 Cw_b2 b2 vss 2f
@@ -108,7 +127,7 @@ Cw_en en vss 2f
 Cw_pd pd vss 2f
 Cw_vbn vbn vss 5f ; vbn from yl_bias to the DAC: 40 um, estimated
 
-Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 en out yl_dco
+Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 en out yl_dco
 
 Cl_tspc out vss 6f
 Cl_wire out vss 5f
@@ -122,13 +141,17 @@ let vsup = @vsupd[dc]
 let vmid = vsup/2
 setplot const
 let nc = 24
-let stl = vector(2)*0
+let stl = vector(3)*0
+let track_step_pct = 0
+let track_step_codes = 0
+let track_vbf_uv = 0
 let band = 0
 let bad = 0
 let step_full_pct = 0
-* run 0: fine 0 -> 127 (sets the band); run 1: 63 -> 64
+* run 0: fine 0 -> 127 (sets the band); run 1: 63 -> 64; run 2: the tracking current 3 -> 4 at fine 64 (all three
+* t bits switch; t = 4, the start code, in runs 0 and 1)
 let q = 0
-while q < 2
+while q < 3
   if q = 0
     alterparam fa0 = 0
     alterparam fa1 = 0
@@ -160,13 +183,37 @@ while q < 2
     alterparam fb5 = 0
     alterparam fb6 = 1
   end
+  if q = 2
+    alterparam fa0 = 0
+    alterparam fa1 = 0
+    alterparam fa2 = 0
+    alterparam fa3 = 0
+    alterparam fa4 = 0
+    alterparam fa5 = 0
+    alterparam fa6 = 1
+    alterparam ta0 = 1
+    alterparam ta1 = 1
+    alterparam ta2 = 0
+  end
   reset
   tran 10p 40n 0 10p
   let t0 = -1
   if q = 0
     meas tran t0 when v(f0)=$&vmid rise=1 td=14n
-  else
+  end
+  if q = 1
     meas tran t0 when v(f6)=$&vmid rise=1 td=14n
+  end
+* the tracking step: timed from t2's driver output; the filtered bias vbf (against the DAC's vss: the package
+* bounces vss at each code edge) over 30 to 40 ns less over 9 to 14 ns: what a step leaves on it (R9: vbf relaxes
+* over 0.5 us, so a kick stays for many reference cycles)
+  let vk0 = 0
+  let vkx = 0
+  if q = 2
+    meas tran t0 when v(t2)=$&vmid rise=1 td=14n
+    let vbfs = v(xdco.xdac.vbf) - v(vss)
+    meas tran vk0 avg vbfs from=9n to=14n
+    meas tran vkx avg vbfs from=30n to=40n
   end
 * rising crossings of out from 5 ns on
   let tc = vector(24)*0 - 1
@@ -181,6 +228,8 @@ while q < 2
   setplot const
   let t0 = {$thisplot}.t0
   let tc = {$thisplot}.tc
+  let vk0 = {$thisplot}.vk0
+  let vkx = {$thisplot}.vkx
   destroy $thisplot
   if t0 < 0
     let bad = bad + 1
@@ -216,6 +265,15 @@ while q < 2
   if q = 0
     let band = 0.01*abs(pf - pa)
     let step_full_pct = 100*abs(pf - pa)/pf
+    let pstep = pa - pf
+  end
+  if q = 2
+    let track_step_pct = 100*(pa - pf)/pf
+    let track_step_codes = 127*(pa - pf)/pstep
+    let track_vbf_uv = 1e6*(vkx - vk0)
+    if vk0 <= 0
+      let bad = bad + 1
+    end
   end
 * the end of the last cycle after t0 whose period lies outside the band
   let tlast = t0
@@ -239,11 +297,19 @@ if bad > 0
 else
   let settle_full_ns = stl[0]*1e9
   let settle_mid_ns = stl[1]*1e9
-  let settle_ns = vecmax(stl)*1e9
+  let settle_ns = settle_full_ns
+  if settle_mid_ns > settle_full_ns
+    let settle_ns = settle_mid_ns
+  end
+  let track_settle_ns = stl[2]*1e9
   echo "settle_mid_ns = $&settle_mid_ns"
   echo "settle_full_ns = $&settle_full_ns"
   echo "settle_ns = $&settle_ns"
   echo "step_full_pct = $&step_full_pct"
+  echo "track_settle_ns = $&track_settle_ns"
+  echo "track_step_pct = $&track_step_pct"
+  echo "track_step_codes = $&track_step_codes"
+  echo "track_vbf_uv = $&track_vbf_uv"
 end
 * ---- range and band steps (R9), fine code 64. Each step is read against a reference run of its 'after' code from
 *      the operating point, over the same times: whatever slow start-up drift the ring keeps (its off band-bit
@@ -309,6 +375,9 @@ alterparam fb3 = 0
 alterparam fb4 = 0
 alterparam fb5 = 0
 alterparam fb6 = 1
+alterparam ta0 = 0
+alterparam ta1 = 0
+alterparam ta2 = 1
 alterparam tsw = 10n
 let j = 0
 while j < njb

@@ -86,7 +86,8 @@ CHAR_SPAN = 12        # fine LSB either side of the estimated 1.0 GHz code, wher
 CHAR_SETTLE_S = 40e-9  # loop-condition runs read the frequency from this time on (the code is in force from the
                        # operating point; the first half of the window differs from the second by 0.01 to 0.04% in
                        # scratch runs at tt and ff: printed as char_drift_pct)
-CHAR_CYCLES = 48      # ... over this many cycles (the mean period over 48 ns: crossings to about 1 ps, 2e-5 of it)
+CHAR_CYCLES = 24      # ... over this many cycles (the mean period over 24 ns: crossings to about 1 ps, 4e-5 of it,
+                      # 0.04 fine LSB at tt's K_DCO, 0.12 at ss's)
 
 
 class BenchError(RuntimeError):
@@ -101,17 +102,17 @@ def corner_env():
     return {k: os.environ[k] for k in need}
 
 
-def run_ngspice(deck, rundir, name, timeout_s):
-    """Write and run one deck in batch mode; return its log text. Any ngspice error fails the bench."""
+def run_ngspice(deck, rundir, name):
+    """Write and run one deck in batch mode; return its log text. Any ngspice error fails the bench. No wall-clock
+    limit here: each deck's length is set by its stop time and step, and signoff's `minutes` for the bench ends a run
+    that hangs (a time-out fails the bench); a limit in seconds would fail a sound run on a loaded or slower machine.
+    (Runs go side by side in threads, so no CPU time is told a run; the bench prints its whole CPU time.)"""
     path = rundir / f"{name}.sp"
     path.write_text(deck)
     log = rundir / f"{name}.log"
     t0 = time.time()
-    try:
-        proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=rundir,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{name}: ngspice ran past {timeout_s} s") from exc
+    proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=rundir,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace") if log.exists() else ""
     text += proc.stdout.decode(errors="replace")
     if proc.returncode != 0:
@@ -167,7 +168,7 @@ Vpd pdin 0 0
 Xpd pdin vss vss vddd vddd pd sky130_fd_sc_hd__buf_2
 Cw_vbn vbn vss 3f
 {code_sources}
-Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 en dco yl_dco
+Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 en dco yl_dco
 Cw_dco dco vss 5f
 Xobuf vddd vss dco clk_out yl_obuf
 Cout clk_out vss 50f
@@ -202,11 +203,12 @@ CHAR_LOOP = {
                "Cw_div div vss 5f\n"
                "Xldiv div vss vss vddd vddd divl sky130_fd_sc_hd__inv_1"}
 
-CODE_NAMES = ["r0", "r1", "f0", "f1", "f2", "f3", "f4", "f5", "f6", "b0", "b1", "b2", "b3", "en"]
+CODE_NAMES = ["r0", "r1", "f0", "f1", "f2", "f3", "f4", "f5", "f6", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "en"]
+TRACK_START = 4       # the DAC's tracking code at the start, in MANUAL and through the loop runs (rtl/yl_seq.sv)
 
 
 def code_vector(rng, band, fine):
-    return dict(zip(CODE_NAMES, bits(rng, 2) + bits(fine, 7) + bits(band, 4) + [1]))
+    return dict(zip(CODE_NAMES, bits(rng, 2) + bits(fine, 7) + bits(band, 4) + bits(TRACK_START, 3) + [1]))
 
 
 def code_sources(vdd):
@@ -261,7 +263,7 @@ def dco_char(env, rundir, codes, name, t_stop=None):
         runs.append(f"let fhz = 4/(tb{i}-ta{i})")
         runs.append(f"echo \"fdco i={i} r={rng} b={band} f={fine} hz=$&fhz\"")
         runs.append("destroy all")
-    rows = parse_values(run_ngspice(dco_deck(env, "\n".join(runs)), rundir, name, 1200), "fdco")
+    rows = parse_values(run_ngspice(dco_deck(env, "\n".join(runs)), rundir, name), "fdco")
     return freq_rows(rows, codes, name)
 
 
@@ -296,7 +298,7 @@ def dco_char_loop(env, rundir, code, name, state=False):
              f"echo \"fdco i=0 r={rng} b={band} f={fine} hz=$&fhz drift=$&drift\""]
     if state:
         runs += ["set filetype=binary", f"write {name}.raw"]
-    rows = parse_values(run_ngspice(dco_deck(env, "\n".join(runs), True), rundir, name, 1800), "fdco")
+    rows = parse_values(run_ngspice(dco_deck(env, "\n".join(runs), True), rundir, name), "fdco")
     if not state:
         return freq_rows(rows, [code], name)[code], rows[0]["drift"]
     return freq_rows(rows, [code], name)[code], rows[0]["drift"], run_state(rundir / f"{name}.raw")
@@ -393,8 +395,10 @@ Vrst rsts 0 pwl(0 {{vdd}} 0.1n {{vdd}} 0.2n 0)
 Xrst rsts 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 Xtdc vddd 0 ref div rst en st sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_tdc
 {loads}
+* trap; steps of at most 500 ps, as the tdc bench: the solver's error control takes steps of a few ps on every edge
+* and while the ring runs, and between the events only the strobe's one-shot moves (20 ps steps throughout cost 4x)
 .options method=trap
-.tran 20p {tstop}
+.tran 0.5n {tstop} 0 500p
 .control
 set num_threads=1
 run
@@ -435,7 +439,7 @@ def tdc_char(env, rundir):
         reads.append(f"echo \"tdcread k={k} iv=$&iv{k} " + " ".join(f"{n}=$&m{k}_{n}" for n in TDC_OUTS) + "\"")
     deck = TDC_CHAR.format(header=header(env), root=ROOT, div_pwl=" ".join(pwl), loads=loads,
                            tstop=f"{1e-9 + len(intervals) * T_REF:.4e}", reads="\n".join(reads))
-    rows = parse_values(run_ngspice(deck, rundir, "tdc_char", 1200), "tdcread")
+    rows = parse_values(run_ngspice(deck, rundir, "tdc_char"), "tdcread")
     if len(rows) != len(intervals):
         raise BenchError(f"tdc_char: {len(rows)} readings, not {len(intervals)}")
     vdd = float(env["SIGNOFF_VDD"])
@@ -501,7 +505,7 @@ def div_char(env, rundir):
     on clock edge 2 M - 1 and the next 2 M later (blocks/yl_div.spice): both are measured and must agree."""
     vth = float(env["SIGNOFF_VDD"]) / 2
     deck = DIV_CHAR.format(header=header(env), root=ROOT, vth=f"{vth:.4f}")
-    row = parse_values(run_ngspice(deck, rundir, "div_char", 900), "divchar")[0]
+    row = parse_values(run_ngspice(deck, rundir, "div_char"), "divchar")[0]
     td1, td2 = row["td1"], row["td2"]
     if not (0 < td1 < 1.5e-9 and abs(td2 - td1) < 20e-12):
         raise BenchError(f"div_char: delays {td1:.4g} s and {td2:.4g} s: the first edge is not on clock edge 19")
@@ -538,6 +542,12 @@ def logic_edge(vdd, vvp, preset):
              "Cw_clk clk vss 5f                 ; wire: 40 um to the logic's clock pin"]
     lines += [f"Xi_{n} {n} vss vss vddd vddd {n}_k sky130_fd_sc_hd__inv_1" for n in FROM_ANALOG]
     lines += [f"Xo_{n} {n}_l vss vss vddd vddd {n} sky130_fd_sc_hd__inv_1" for n in TO_ANALOG]
+    # the tracking code t: the logic holds it at TRACK_START in MANUAL (it moves only in LOCKED), and the
+    # co-simulation's output vector is full (32 bits), so a kit tie cell on vddd stands for those constant outputs
+    assert bits(TRACK_START, 3) == [0, 0, 1]
+    lines += ["Xtie1 vss vss vddd vddd t2 t1 sky130_fd_sc_hd__conb_1     ; HI: t2 = 1, LO: t1 = 0",
+              "Xtie0 vss vss vddd vddd t_nc t0 sky130_fd_sc_hd__conb_1   ; LO: t0 = 0 (t = 4)",
+              "Cw_t_nc t_nc vss 1f"]
     adc_in = ["clk"] + [f"{n}_k" for n in FROM_ANALOG]
     adc_out = ["d_clk"] + [f"dn_{n}" for n in FROM_ANALOG]
     lines.append(f"aadc [{' '.join(adc_in)}] [{' '.join(adc_out)}] adc_in")
@@ -654,7 +664,7 @@ FULL_DECK = """yerlock loop: the whole PLL on transistors at N = {n_div} ({corne
 {supplies}
 {ref}
 * the IP; clk_out drives the SoC's 50 fF
-Xip vdda vddd vss ref_in clk_out refo pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 m0 m1 m2 m3 tdc_rst div_rst
+Xip vdda vddd vss ref_in clk_out refo pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 m3 tdc_rst div_rst
 + sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_analog
 Cload clk_out 0 50f
 {edge}
@@ -1000,7 +1010,173 @@ def characterise(env, rundir, with_div):
     return code, lsb, g, kp, ki, t_div
 
 
+# --------------------------------------------------------------------------------------------------- model bench
+MODEL_DAC_SETTLE_NS = 200   # the DAC's settling after a range or band step that the model's table lags by: the bound
+                            # that the idac bench's own_idac_range_settle and own_idac_band_settle rows hold (within
+                            # 0.1 % by the sequencer's 200 ns wait); not measured in this bench
+MODEL_ST_DELAY_NS = 2.75    # en falling to st in the model: the plan's 2.5 to 3 ns (architecture.md), not measured here
+MODEL_REF_JITTER_PS = 1.0   # the reference's edge jitter (crystal and yl_refbuf): the plan's budget, not measured
+MODEL_FIGURES = ("bw_mhz", "peaking_db", "lock_us", "jitter_ps")
+
+
+def model_params(code, lsb, t_div, corner, noise=True):
+    """The model's parameter file (model/src/params.cpp's keys) from this run's characterisation, each with its source.
+    noise=False writes a noiseless set (noise = 0; the reference jitter and seed left out): the step comparison."""
+    lines = [
+        f"# yerlock model parameters, corner {corner}: written by benches/loop.py --model from this run's characterisation",
+        "# (schematic, at the corner's models, supply and temperature); the source of each figure beside it",
+        f"f_ref_mhz = {F_REF / 1e6:g}            # the crystal (specification)",
+        f"dco_range = {code['range']}             # dco_char: the range for 1.0 GHz",
+        f"dco_band = {code['band']}              # dco_char: the band for 1.0 GHz",
+        f"dco_fine0 = {code['fine_x']:.4f}       # dco_char_loop: the fine code for 1.0 GHz with its fraction",
+        f"dco_f0_mhz = {F_TARGET / 1e6:g}        # the target at which fine0 was measured (N = 20)",
+        f"kdco_mhz = {code['kdco_hz'] / 1e6:.5f}        # dco_char_loop: K_DCO there, MHz per fine LSB",
+        f"dac_settle_ns = {MODEL_DAC_SETTLE_NS:g}      # the idac bench's rows' bound (not measured here)",
+        f"div_delay_ns = {t_div * 1e9:.4f}     # div_char: DCO edge to divider edge",
+        f"tdc_lsb_ps = {lsb * 1e12:.3f}        # tdc_char: the LSB near the locked interval",
+        f"lock_offset_ps = {code['tdc_lock_s'] * 1e12:.2f}   # tdc_char: the interval at which the mean reading equals PHOFF",
+        f"phoff = {PHOFF}                  # PHOFF (benches/loop.py)",
+        f"st_delay_ns = {MODEL_ST_DELAY_NS:g}          # the plan's 2.5 to 3 ns (not measured here)"]
+    if noise:
+        lines += [f"ref_jitter_ps = {MODEL_REF_JITTER_PS:g}        # the plan's budget for the crystal and yl_refbuf (not measured)",
+                  "noise_seed = 1                 # the model's noise generators"]
+    else:
+        lines += ["noise = 0                      # noiseless: the step comparison"]
+    return "\n".join(lines) + "\n"
+
+
+def build_model():
+    """The model's program (model/, built into build/model once at a time: the logic and bring-up benches build there
+    too); returns its path."""
+    out = ROOT / "build" / "model"
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / ".build.lock", "w") as lock:
+        import fcntl
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        proc = subprocess.run(["make", "-s", "-C", str(ROOT / "model"), f"OUT={out}", "all"],
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if proc.returncode != 0:
+        raise BenchError("the model does not build: " + proc.stdout.decode(errors="replace")[-2000:])
+    return out / "yl_model"
+
+
+def run_model(program, args, rundir, name):
+    """Run the model; return its `model.NAME = value` figures (a failed run or no figure fails the bench)."""
+    proc = subprocess.run([str(program)] + args, cwd=rundir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    text = proc.stdout.decode(errors="replace")
+    (rundir / f"{name}.log").write_text(text)
+    if proc.returncode != 0:
+        raise BenchError(f"{name}: the model exited {proc.returncode}: {text.strip().splitlines()[-1:] or ['']}")
+    figs = {}
+    for ln in text.splitlines():
+        m = re.match(r"^model\.([a-z0-9_]+) = (\S+)$", ln.strip())
+        if m:
+            try:
+                figs[m.group(1)] = float(m.group(2))
+            except ValueError as exc:
+                raise BenchError(f"{name}: unparsed figure line: {ln!r}") from exc
+    if not figs:
+        raise BenchError(f"{name}: the model printed no figure")
+    return figs
+
+
+def model_bench(env, rundir, out):
+    """The `model` bench: the blocks characterised at this corner (the same runs as the loop bench's), the ring's noise
+    inputs (benches/ring_pn.py: ISF and .noise, estimates), the model's parameters written in the run folder, and the
+    model run on them: bw_mhz, peaking_db (the closed-loop response to a swept phase modulation of the reference),
+    lock_us (a cold start through the whole sequencer) and jitter_ps (10 kHz to 25 MHz, an estimate)."""
+    code, lsb, g, kp, ki, t_div = characterise(env, rundir, True)
+    out.update({"kdco_mhz": code["kdco_hz"] / 1e6, "tdc_lsb_ps": lsb * 1e12, "loop_gain": g,
+                "char_fine": code["fine_x"], "tdc_lock_offset_ps": code["tdc_lock_s"] * 1e12,
+                "div_delay_ns": t_div * 1e9})
+    params = rundir / "model_params.txt"
+    params.write_text(model_params(code, lsb, t_div, env["SIGNOFF_CORNER"]))
+    # the ring's noise at the code for 1.0 GHz: the model's two noise keys
+    keys = rundir / "noise_keys.txt"
+    t1 = time.time()
+    proc = subprocess.run([sys.executable, str(ROOT / "benches" / "ring_pn.py"), "--corner", env["SIGNOFF_CORNER"],
+                           "--params", str(params), "--rundir", str(rundir), "--keys-out", str(keys)],
+                          cwd=rundir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (rundir / "ring_pn.out").write_text(proc.stdout.decode(errors="replace"))
+    if proc.returncode != 0 or not keys.exists():
+        raise BenchError(f"ring_pn.py failed (exit {proc.returncode}); see {rundir / 'ring_pn.out'}")
+    print(f"# ring_pn: {time.time() - t1:.0f} s", flush=True)
+    with open(params, "a") as f:
+        f.write("# the ring's noise (benches/ring_pn.py in this run folder; estimates)\n" + keys.read_text())
+    program = build_model()
+    figs = run_model(program, ["sim", "--params", str(params), "--n", str(N_DIV)], rundir, "model_sim")
+    figs.update(run_model(program, ["jitter", "--params", str(params), "--n", str(N_DIV)], rundir, "model_jitter"))
+    missing = [k for k in MODEL_FIGURES if k not in figs]
+    if missing:
+        raise BenchError("the model printed no " + ", ".join(missing))
+    out.update(figs)
+
+
+STEP_CYCLES = 16             # cycles of the step response compared with the model (architecture.md: model_agreement)
+
+
+def divider_errors(ref, div, k1, n, offset_s):
+    """Divider-edge error of cycles k1 .. k1 + n - 1: the divider edge nearest each reference edge, less the
+    reference edge and the locked interval offset_s (s). Fails when a cycle has no divider edge within a quarter of
+    the reference period."""
+    ref, div = np.asarray(ref, float), np.asarray(div, float)
+    if k1 < 0 or k1 + n > len(ref) or len(div) == 0:
+        raise BenchError(f"step comparison: cycles {k1} to {k1 + n - 1} of {len(ref)} reference edges")
+    err = []
+    for k in range(k1, k1 + n):
+        j = int(np.argmin(np.abs(div - ref[k])))
+        if abs(div[j] - ref[k]) > T_REF / 4:
+            raise BenchError(f"step comparison: no divider edge near reference edge {k}")
+        err.append(div[j] - ref[k] - offset_s)
+    return np.array(err)
+
+
+def step_error_pct(transistor_s, model_s):
+    """Model agreement on a phase step (architecture.md): the rms of transistor minus model divider-edge error over
+    the compared cycles, over the rms of the model's, in %."""
+    a, b = np.asarray(transistor_s, float), np.asarray(model_s, float)
+    if a.shape != b.shape or a.size == 0 or not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise BenchError(f"step comparison: {a.size} transistor and {b.size} model errors")
+    ref = float(np.sqrt(np.mean(b ** 2)))
+    if ref <= 0:
+        raise BenchError("step comparison: the model's response is zero")
+    return 100 * float(np.sqrt(np.mean((a - b) ** 2))) / ref
+
+
+def transistor_step_errors(plot, vdd, offset_s):
+    """The transistor run's divider-edge errors over STEP_CYCLES cycles from its first valid reading (the first that
+    drives the loop)."""
+    from measure import edges
+    vth = vdd / 2
+    ref = edges.edge_times(plot.time, plot.vector("v(refo)"), vth, "rising", hysteresis=0.2 * vdd)
+    div = edges.edge_times(plot.time, plot.vector("v(xip.div)"), vth, "rising", hysteresis=0.2 * vdd)
+    clk_t = np.array(ref[:-1]) + 0.5 * T_REF + 2e-9
+    _, _, valid = read_codes(plot, clk_t, vth)
+    if not np.any(valid):
+        raise BenchError("step comparison: no valid reading in the transistor run")
+    return divider_errors(ref, div, int(np.argmax(valid)), STEP_CYCLES, offset_s)
+
+
+def model_step(code, lsb, t_div, corner, step_s, rundir):
+    """The model's response to the transistor run's start, from lock: a reference phase step of step_s (s,
+    negative: the reference earlier, so the divider lies late by -step_s, as the stated start puts it), with the
+    transistor run's gains (Kp = alpha/G, Ki = rho/G: --no-cold); noiseless (noise = 0). Returns the divider-edge
+    errors of the first STEP_CYCLES cycles (s) and the model's Kp, Ki."""
+    params = rundir / "model_params_step.txt"
+    params.write_text(model_params(code, lsb, t_div, corner, noise=False))
+    program = build_model()
+    figs = run_model(program, ["sim", "--params", str(params), "--n", str(N_DIV), "--phase-step", f"{step_s:.6e}",
+                               "--no-bw", "--no-cold"], rundir, "model_step")
+    text = (rundir / "model_step.log").read_text()
+    err = [float(v) * 1e-12 for v in re.findall(r"^step k=\d+ err_ps=(\S+)", text, re.M)]
+    if len(err) < STEP_CYCLES:
+        raise BenchError(f"model_step: {len(err)} step lines, fewer than {STEP_CYCLES}")
+    return np.array(err[:STEP_CYCLES]), int(figs["kp"]), int(figs["ki"])
+
+
 def print_figures(res):
+    c = os.times()
+    res["bench_cpu_minutes"] = (c.user + c.system + c.children_user + c.children_system) / 60   # this script and its runs
     for k, v in res.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
 
@@ -1009,6 +1185,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--full", action="store_true",
                     help="the whole loop on transistors to lock, 80 cycles and a step (make loop-full)")
+    ap.add_argument("--model", action="store_true",
+                    help="the model bench: characterisation, the ring's noise, the model's parameters and the model")
     ap.add_argument("--settle", action="store_true",
                     help="before the transistor run, a settling run with the behavioural oscillator and dividers, "
                          "whose settled codes and place start it (make loop-settle)")
@@ -1020,7 +1198,12 @@ def main():
         env = corner_env()
         rundir = pathlib.Path(env["SIGNOFF_DIR"])
         vdd = float(env["SIGNOFF_VDD"])
-        code, lsb, g, kp, ki, t_div = characterise(env, rundir, args.settle)
+        if args.model:
+            model_bench(env, rundir, out)
+            out["bench_minutes"] = (time.time() - t0) / 60
+            print_figures(out)
+            return 0
+        code, lsb, g, kp, ki, t_div = characterise(env, rundir, True)
         out.update({"kdco_mhz": code["kdco_hz"] / 1e6, "tdc_lsb_ps": lsb * 1e12, "loop_gain": g,
                     "char_short_error_pct": code["short_error_pct"], "char_drift_pct": code["drift_pct"],
                     "char_fine": code["fine_x"], "tdc_lock_offset_ps": code["tdc_lock_s"] * 1e12})
@@ -1029,7 +1212,7 @@ def main():
         if args.full:
             t1 = time.time()
             log = run_ngspice(full_deck(env, vvp, preset_args(code, code["fine"] + FINE_ERROR, 0, kp, ki)),
-                              rundir, "loop", 6 * 3600)
+                              rundir, "loop")
             res, _ = to_lock_figures(raw.read_raw(rundir / "loop.raw"), vdd, loop_events(log), "v(xip.div)",
                                      "v(clk_out)")
             out.update(res)
@@ -1051,14 +1234,30 @@ def main():
             # the whole loop on transistors, started in lock from those codes and that place
             t2 = time.time()
             log = run_ngspice(full_deck(env, vvp, preset_args(code, fine, frac, kp, ki, TR_RELEASE_PS), TR_CYCLES,
-                                        code["state"], offset + TR_PHASE_ERROR_LSB * lsb), rundir, "loop", 3600)
+                                        code["state"], offset + TR_PHASE_ERROR_LSB * lsb), rundir, "loop")
             ev = loop_events(log, ("first_div_s", "ref_s", "shift_ns"))
             if "bad_shift_ns" in ev:
                 raise BenchError(f"transistor run: the dividers' first edge asked a shift of {ev['bad_shift_ns']:.3g} ns")
             out["tr_ref_shift_ns"] = ev["shift_ns"]
-            tres = transistor_figures(raw.read_raw(rundir / "loop.raw"), vdd, TR_CYCLES, TR_MEAS, fine + frac / 65536)
+            plot = raw.read_raw(rundir / "loop.raw")
+            tres = transistor_figures(plot, vdd, TR_CYCLES, TR_MEAS, fine + frac / 65536)
             out["tr_minutes"] = (time.time() - t2) / 60
             out.update(tres)
+            # model agreement: the transistor run's start (the divider about TR_PHASE_ERROR_LSB late of its locked
+            # place) is a phase step from lock; the model (this run's characterisation, noiseless, the same gains)
+            # takes the same step; the divider-edge errors over the STEP_CYCLES cycles from the first reading that acts
+            if not args.settle:
+                err_tr = transistor_step_errors(plot, vdd, code["tdc_lock_s"])
+                # the model's step: the transistor run's own first error (the stated 4 LSB, as the reference's
+                # shift and the first divider edge placed it), so that the two responses start alike
+                err_m, kp_m, ki_m = model_step(code, lsb, t_div, env["SIGNOFF_CORNER"], -err_tr[0], rundir)
+                if (kp_m, ki_m) != (kp, ki):
+                    raise BenchError(f"model_step: the model's gains {kp_m}, {ki_m} differ from the run's {kp}, {ki}")
+                out["step_error_pct"] = step_error_pct(err_tr, err_m)
+                out["step_tr_first_ps"] = err_tr[0] * 1e12
+                out["step_model_first_ps"] = err_m[0] * 1e12
+                print("# step comparison (ps), cycle: transistor, model: " + ", ".join(
+                    f"{k}: {a * 1e12:.1f} {b * 1e12:.1f}" for k, (a, b) in enumerate(zip(err_tr, err_m))), flush=True)
             # (with --settle the run only comes here when the settling run locked)
             out["locked"] = int(bool(tres["tr_count_ok"] and tres["tr_correction_ok"] and tres["tr_in_lock"]
                                      and tres["tr_lock_detector"]))
@@ -1081,7 +1280,7 @@ def settle(env, rundir, vvp, code, kp, ki, t_div, out):
     out["div_delay_ns"] = t_div * 1e9
     t1 = time.time()
     log = run_ngspice(settle_deck(env, vvp, preset_args(code, code["fine"] + FINE_ERROR, 0, kp, ki),
-                                  dcodiv), rundir, "settle", 3600)
+                                  dcodiv), rundir, "settle")
     (rundir / "loop.raw").rename(rundir / "settle.raw")
     splot = raw.read_raw(rundir / "settle.raw")
     sres, sref = to_lock_figures(splot, vdd, loop_events(log), "v(div)")

@@ -1,17 +1,21 @@
 obuf: yl_obuf into 50 fF at 1 GHz from the ring's output stage, and yl_refbuf at 50 MHz from a 1 ns edge
 * yl_obuf's input is the ring's out: a copy of yl_ring's output stage (its two inverters on vdda, XBP0/XBN0 and
 * XBP1/XBN1, with their sizes and node loads) whose first inverter takes a 1 GHz source through 50 ohm with 80 ps
-* edges in place of the ring node y2; that net also clocks yl_div (running, M = 10), as in the IP, and carries the
-* level's 40 um of wire. yl_obuf drives the 50 fF pad wire.
+* edges in place of the ring node y2; that net also clocks yl_div (running, M = 10, its reset from a kit buf_2 held
+* through the operating point and released at 0.2 ns: a running TSPC divider has no DC state, and its operating point
+* fell back to a transient one that cost two thirds of the run), as in the IP, and carries the level's 40 um of wire.
+* yl_obuf drives the 50 fF pad wire.
 * yl_refbuf takes the 50 MHz reference from 50 ohm with 1 ns edges (the crystal oscillator's clock, as in the loop
 * bench) and drives yl_pfd's ref (the PFD itself, held in reset, with yl_analog's 60 um of wire) and the logic's
 * clock inverter (kit inv_2).
 * Supplies as in the loop bench: 1 nH + 1 ohm on vdda, vddd and the shared vss, the IP's decoupling on each.
 * Prints duty_pct, rise_ps, fall_ps (10 to 90%) and power_mw of yl_obuf, in_duty_pct at its input, and refbuf_delay_ns
 * (the slower edge), refbuf_rise_ps, refbuf_fall_ps, refbuf_duty_pct and refbuf_power_uw of yl_refbuf. yl_obuf is
-* measured on its 21st cycle (after 20 ns of settling), its power over the 10 ns from there; yl_refbuf on its second
-* reference cycle (25.5 to 45.5 ns), its power over that whole cycle. One run of 46 ns, trap, 10 ps maximum step; a
-* power window that the run does not cover voids that figure.
+* measured on its 11th cycle (after 10 ns of settling), its power over the 10 ns from there; yl_refbuf on its first
+* reference cycle (5.5 to 25.5 ns), its power over that whole cycle. One run of 26 ns, trap, 10 ps maximum step; a
+* power window that the run does not cover voids that figure. Against the 46 ns run that read cycle 21 and the second
+* reference cycle (tt, 27 C, session scratch runs): duty 51.84 and 51.83 %, edges within 0.6 ps, power within 0.9 %,
+* the reference buffer's figures within 0.5 ps; 37 against 65 CPU seconds.
 .include $ROOT/blocks/yl_div.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -47,7 +51,12 @@ rlo los lo 50
 rhi his hi 50
 xblo lo vss vss vddd vddd dlo sky130_fd_sc_hd__buf_2
 xbhi hi vss vss vddd vddd dhi sky130_fd_sc_hd__buf_2
-xdiv vddd vss ring dlo dhi dlo dhi dlo dout yl_div
+* its rst from the logic's buf_2, high through the operating point (a running TSPC divider has no DC state) and
+* released at 0.2 ns, before the ring's first edge
+vrst rsts 0 pwl(0 {vdd} 0.15n {vdd} 0.2n 0)
+rrst rsts rsti 50
+xbrst rsti vss vss vddd vddd drst sky130_fd_sc_hd__buf_2
+xdiv vddd vss ring dlo dhi dlo dhi drst dout yl_div
 cdout dout vss 5f
 
 * the block and its load: the pad wire of clk_out
@@ -68,16 +77,16 @@ clclk lclk 0 5f
 .control
 set num_threads=1
 * 10 ps maximum step: 100 points a 1 GHz cycle, 6 to 9 on a 10-90% edge (against 5 ps at tt 27 C and ff -40 C: duty
-* within 0.02 points, edges up to 1 ps slower, powers within 0.2%); 46 ns: to the end of the reference's second cycle
-tran 1p 46n 0 10p
+* within 0.02 points, edges up to 1 ps slower, powers within 0.2%); 26 ns: to the end of the reference's first cycle
+tran 1p 26n 0 10p
 let vh = v(vsd)[0]/2
 let vlo = 0.2*vh
 let vhi = 1.8*vh
-* yl_obuf, cycle 21
-meas tran or1 when v(clk_out)=$&vh rise=21
+* yl_obuf, cycle 11
+meas tran or1 when v(clk_out)=$&vh rise=11
 meas tran of1 when v(clk_out)=$&vh fall=1 td=$&or1
 meas tran or2 when v(clk_out)=$&vh rise=1 td=$&of1
-meas tran ir1 when v(ring)=$&vh rise=21
+meas tran ir1 when v(ring)=$&vh rise=11
 meas tran if1 when v(ring)=$&vh fall=1 td=$&ir1
 meas tran ir2 when v(ring)=$&vh rise=1 td=$&if1
 meas tran r10 when v(clk_out)=$&vlo rise=1 td=$&of1
@@ -92,8 +101,8 @@ let in_duty_pct = 100*(if1 - ir1)/(ir2 - ir1)
 let rise_ps = (r90 - r10)*1e12
 let fall_ps = (f10 - f90)*1e12
 let power_mw = 2*vh*io*1e3 + 0*oin
-* yl_refbuf, second reference cycle (rising at 25 ns, falling at 35 ns)
-meas tran tir when v(refin)=$&vh rise=2
+* yl_refbuf, first reference cycle (rising at 5 ns, falling at 15 ns)
+meas tran tir when v(refin)=$&vh rise=1
 meas tran tor when v(ref)=$&vh rise=1 td=$&tir
 meas tran tif when v(refin)=$&vh fall=1 td=$&tir
 meas tran tof when v(ref)=$&vh fall=1 td=$&tif

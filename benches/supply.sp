@@ -50,6 +50,9 @@ Rb0 los b0 50
 Rb1 his b1 50
 Rb2 los b2 50
 Rb3 los b3 50
+Rt0 los t0 50
+Rt1 los t1 50
+Rt2 his t2 50
 Rm0 los m0 50
 Rm1 his m1 50
 Rm2 los m2 50
@@ -59,7 +62,7 @@ Rdr his div_rst 50
 Rref los ref_in 50
 
 * the IP
-Xip vdda vddd vss ref_in clk_out refo pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 m0 m1 m2 m3 tdc_rst div_rst
+Xip vdda vddd vss ref_in clk_out refo pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 m3 tdc_rst div_rst
 + sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_analog
 Cload clk_out 0 50f
 Crefo refo 0 2f

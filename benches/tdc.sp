@@ -129,8 +129,9 @@ crst rst 0 3f
 * bypass: a device whose terminal voltages moved less than the tolerances since its last evaluation keeps it (SPICE's
 * bypass, off by default in ngspice); most of the 390 MOSFETs sit still most of a cycle. The same readings as without
 * it (ss, 173-cycle schedule; st within 7 ps), 16 % less load time. trtol = 1, not ngspice's default 7: at 7 en ended
-* 9 ps late and the ring advanced 2 to 3 % fewer states, unevenly over the sweep, and the ss row read 11.1 ps where
-* the converged reading is 19.7 (trtol = 0.3: 18.4); it costs about 2.2 times the CPU (docs/design-notes.md)
+* 9 ps late and the ring advanced 2 to 3 % fewer states, unevenly over the sweep; it costs about 2.2 times the CPU.
+* The figure is not converged at 1: on today's schematic at ss it reads 4.70 ps at trtol 7, 5.84 at 1 and 8.74 at 0.3
+* (lsb_ps 64.0, 70.3, 72.0; trtol 0.1 did not finish in 30 minutes): docs/design-notes.md, session runs
 .option method=trap bypass=1 trtol=1
 .control
 set num_threads=1

@@ -2,11 +2,12 @@
 * yl_div (docs/blocks.md). Decks .include it with the levels; the leaves come from the configuration.
 * Ports: supplies vdda vddd vss; ref_in (50 MHz from the crystal oscillator); clk_out (to the SoC, 50 fF);
 * refo (the squared reference, to the logic's clock inverter); from the logic: pd, ring_en, r0 r1 (range),
-* f0..f6 (fine), b0..b3 (band), m0..m3 (M = N/2), tdc_rst, div_rst; to the logic: sign, ph0..ph6, c0..c5, h.
+* f0..f6 (fine), b0..b3 (band), t0..t2 (the DAC's tracking code), m0..m3 (M = N/2), tdc_rst, div_rst; to the logic:
+* sign, ph0..ph6, c0..c5, h.
 * Nets between blocks carry estimated wire loads until the IP is drawn (lengths from a floorplan of about
 * 150 x 100 um: bias and DAC beside the ring, dividers and TDC on the other side of the ring's output).
 .subckt yl_analog vdda vddd vss ref_in clk_out refo
-+ pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 m0 m1 m2 m3 tdc_rst div_rst
++ pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 m3 tdc_rst div_rst
 + sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h
 * reference buffer: drives the PFD's ref and the logic's clock inverter
 Xref vddd vss ref_in refo yl_refbuf
@@ -15,7 +16,7 @@ Cw_ref refo vss 6f            ; wire: 60 um from the reference pad side to the P
 Xbias vdda vss pd vbn yl_bias
 Cw_pd pd vss 3f               ; wire: 30 um from the IP's edge (the logic's kit cell) to the bias
 Cw_vbn vbn vss 3f             ; wire: 30 um from the bias to the DAC's filter
-Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 ring_en dco yl_dco
+Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 ring_en dco yl_dco
 Cw_dco dco vss 5f             ; wire: 40 um from the ring's buffer to the divider and the output buffer
 * output buffer and feedback divider on vddd
 Xobuf vddd vss dco clk_out yl_obuf

@@ -1,21 +1,26 @@
-* yl_idac: the DCO's current DAC: 2-bit coarse range (x1, x1.5, x2.25, x3.375) times a base current, plus a
-* 7-bit binary fine DAC; it sets the ring's starving gates.
+* yl_idac: the DCO's current DAC: 2-bit coarse range (base plus tracking at its mid code: x1, x1.50, x2.23, x3.30)
+* times a base current, a 7-bit binary fine DAC and a 3-bit tracking current; it sets the ring's starving gates.
 * Ports: vdda vss, vbn (from yl_bias: gate of its 20 uA diode, 2 um x 16 / 1 um nfet_01v8), r0 r1 (range), f0..f6
-*        (fine, f0 the LSB; more code = more current = higher frequency), all from kit buf_2 cells on vddd;
-*        vsn, vsp (to yl_ring: gates of its starving nfets and pfets, never filtered).
+*        (fine, f0 the LSB; more code = more current = higher frequency), t0 t1 t2 (tracking, t0 the LSB, 12 fine
+*        LSB a step; the logic starts it at 4 and steps it in lock: the architecture's C2), all from kit buf_2 cells
+*        on vddd; vsn, vsp (to yl_ring: gates of its starving nfets and pfets, never filtered).
 * Meets: fine span >= 12.5% at the most compressed points, vsn/vsp settling within 2 ns of a fine-code change, the
 *        frequency within 0.1% of final within 200 ns of a range step (benches/idac.sp); coarse ranges that cover
-*        the nine process x temperature points (benches/dco.sp).
+*        the nine process x temperature points (benches/dco.sp); a tracking step of 12 fine LSB that settles within
+*        a reference cycle and leaves vbf still (benches/idac.sp), and 7 steps that span the 1 GHz code's drift from
+*        -40 to 125 C (benches/dco.sp).
 * Path: vbn -> RC filter (res_high_po, MIM) -> vbf -> range segments (nfet, cascoded, steered) -> vpr (pfet diode,
-*       I_r = 16, 24, 36, 54 units of 1.25 uA) -> base pfet (28/8 I_r) into vsn; vbf -> the fine reference's own
+*       I_r = 14.5, 21.5, 29.5, 37 units of 1.25 uA) -> base pfet (28/8 of vpr's current) into vsn; vbf -> the fine reference's own
 *       range segments (I_q = 6, 11, 29, 75 units) -> vpf (diode of 61 fine units) -> fine pfets (2^k units,
 *       steered to vsn or to the dump diode vsd) into vsn; vsn (nfet_01v8_lvt diode, 1/2 of the ring's starving
 *       nfet) -> vsp (pfet diode fed by a copy of vsn, 1/2 of the ring's starving pfet). Fine LSB = I_q / 61
-*       into the 1:2 diode, the same share of the ring's current as I_q / 122 into the former 1:4 diode.
+*       into the 1:2 diode, the same share of the ring's current as I_q / 122 into the former 1:4 diode. The
+*       tracking current: 2, 4, 8 fine units on vpf steered into an nfet diode whose 12:7 mirror sinks from vpr:
+*       12 fine units of base a step; 48 at t = 4, which I_r gives up (16, 24, 36, 54 before the tracking current).
 * The fine share of the base current grows with the range (0.22, 0.27, 0.48, 0.83 of the base at full scale)
 * because the ring's f(I) compresses at high current (f ~ I^0.7 in range 0, I^0.4 in range 3): it holds the fine
 * span near 12.5% of f where the ring is most compressed (ss, 125 C) and lets it grow where it is linear.
-.subckt yl_idac vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 vsn vsp
+.subckt yl_idac vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 vsn vsp
 
 * --- bias filter: 100 kohm and 5 pF, corner 0.32 MHz, below the loop's 2 MHz bandwidth; no DC current flows
 XRF vbn vbf vss sky130_fd_pr__res_high_po_0p35 l=108 ; 108 um x 0.35 um high-po: about 100 kohm at tt
@@ -48,25 +53,27 @@ XKD vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 
 *     drain a make-before-break pair steers into the diode vpr or into vdda. The segments' drains, the only nodes
 *     that reach vbf through Cgd, then hold still when the range changes and when vpr moves with it (R9: switched
 *     segments that left triode, and vpr's 0.1 V steps on the always-on segment's drain, kicked vbf)
-XNR sr vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 units: x1 (20 uA), always on
-XCR vpr vcas sr vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; its cascode: weak inversion, VGS about 0.5 V
-XNA sa vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 8 units: +0.5 with r0
-XCA ra vcas sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode
+XNR sr vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 14 units and XNRh's half, always on: I_r = 14.5, 21.5, 29.5, 37 units for r = 0..3, the former 16, 24, 36, 54 less the tracking current's share at t = 4 (13.7 fine units x I_q / 61 into vpr: 14.65, 21.53, 29.48, 37.14 wanted)
+XCR vpr vcas sr vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; its cascode: weak inversion, VGS about 0.5 V
+XNRh sr vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half a unit (same L, half W), always on: with whole units range 0 and 2 ran 2.4 and 1.4 % over their former base
+XCRh vpr vcas sr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; its cascode's half
+XNA sa vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 7 units with r0
+XCA ra vcas sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode
 XSA vpr r0t ra vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; range switch: drops < 50 mV at 10 uA
 XSAd vdda r0b ra vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; its pair: into vdda when r0 = 0
-XNB sb vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 units: +1.25 with r1
-XCB rb vcas sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode
-XSB vpr r1t rb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; range switch, 25 uA
+XNB sb vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 15 units with r1
+XCB rb vcas sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode
+XSB vpr r1t rb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; range switch, 19 uA
 XSBd vdda r1b rb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; its pair: into vdda when r1 = 0
-XNC sc vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 units: +0.625 with r0 and r1 (total 3.375)
-XCC rc vcas sc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode
-XSC1 vpr r0t rc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; r0 and r1 in series: an AND
-XSC2 rc1 r1t rc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; second of the pair
-XSC3 vdda r0b rc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; into vdda when r0 = 0 (or r1 = 0: XSC4)
-XSC4 vdda r1b rc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; in parallel with XSC3: the OR of the complements
-XPR vpr vpr vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode for I_r = 20..68 uA: 8 units
-* --- base: 28 units of the diode's 8 = 3.5 I_r into vsn (strong inversion, table gmid pfet_01v8 L=1)
-XPB vsn vpr vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 28 units: 3.5 I_r (70 uA in range 0) into the 1:2 vsn diode, i.e. 1.75 I_r a ring-quarter as before: range 0, band 0 near 690 MHz at tt and f_max >= 1050 MHz at ss, -40 C
+XNC sc vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half a unit with r0 and r1 (range 3: 14.5 + 7 + 15 + 0.5 = 37)
+XCC rc vcas sc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode
+XSC1 vpr r0t rc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; r0 and r1 in series: an AND (0.6 uA: minimum)
+XSC2 rc1 r1t rc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second of the pair
+XSC3 vdda r0b rc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; into vdda when r0 = 0 (or r1 = 0: XSC4)
+XSC4 vdda r1b rc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; in parallel with XSC3: the OR of the complements
+XPR vpr vpr vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode for I_r plus the tracking mirror, 20..68 uA at t = 4: 8 units
+* --- base: 28 units of the diode's 8 = 3.5 x (I_r + tracking) into vsn (strong inversion, table gmid pfet_01v8 L=1)
+XPB vsn vpr vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 28 units: 3.5 x the vpr diode's current (70 uA in range 0 at t = 4) into the 1:2 vsn diode, i.e. 1.75 I_r a ring-quarter as before: range 0, band 0 near 690 MHz at tt and f_max >= 1050 MHz at ss, -40 C
 * --- fine reference: its own range segments on vbf (1.25 uA units) into vpf, a diode of mf fine units. The ring's
 *     f(I) compresses at high current (f ~ I^0.7 at range 0, ~I^0.4 at range 3), so the fine share of the base
 *     current grows with the range to hold the fine span in % of f: I_q = 6, 11, 29, 75 units for r = 0..3.
@@ -118,6 +125,29 @@ XU3 d3 gu3 vsd vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 XU4 d4 gu4 vsd vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; to vsd when f4 = 0: as XT4
 XU5 d5 gu5 vsd vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 ; to vsd when f5 = 0: as XT5
 XU6 d6 gu6 vsd vdda sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 ; to vsd when f6 = 0: as XT6
+* --- tracking current (the architecture's C2): 2, 4 and 8 fine units on vpf (t0, t1, t2; code t, 0..7, mid 4 at
+*     start), steered by make-before-break pairs into the nfet diode vtn or its dump copy vtd; vtn's mirror (12:7)
+*     sinks from vpr, so the base (3.5 x the vpr diode's current, on vsn and on vsd alike) grows by
+*     3.5 x 12/7 x 2 = 12 fine units a step at every range, corner and temperature (ratios of like devices). Nothing
+*     is added on vsn or vsd: the arrays steered straight to vsn (first cut) put their drains on it and the fine
+*     step's settling at ss went from 1.14 to 2.29 ns. At t = 4 the tracking current is 48 fine units of the base:
+*     I_r (14.5, 21.5, 29.5, 37 units) is the former 16, 24, 36, 54 less that share, so the vpr diode carries
+*     within 1 % of its former current. 7 steps =
+*     84 fine LSB against the 1 GHz code's drift from -40 to 125 C (up to 80 codes at ss, 125 C); a step (12)
+*     stays under the quarter span (32) that sets it off. A step moves vtn and vpr (tau about 2 to 3 ns on vpr's
+*     48 gate units), not vpf or vbf (R9)
+XA0 e0 vpf vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; t0: 2 fine units
+XA1 e1 vpf vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; t1: 4 fine units
+XA2 e2 vpf vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; t2: 8 fine units
+XTA0 e0 gv0 vtn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to vtn when t0 = 1: 2.7 uA at range 3, tt, minimum
+XTA1 e1 gv1 vtn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to vtn when t1 = 1: 5.4 uA, minimum: 13 uA a um
+XTA2 e2 gv2 vtn vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; to vtn when t2 = 1: 10.8 uA: 13 uA a um
+XUA0 e0 gw0 vtd vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to vtd when t0 = 0: as XTA0
+XUA1 e1 gw1 vtd vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to vtd when t1 = 0: as XTA1
+XUA2 e2 gw2 vtd vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; to vtd when t2 = 0: as XTA2
+XTN vtn vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tracking diode: 7 units of the range segments' 2 / 1 um nfet (0.2 to 3 uA a unit over ranges and corners)
+XTM vpr vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; its mirror, 12:7, sinks from vpr beside the range segments: drain at vpr (about 0.5 V), saturated
+XTD vtd vtd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; dump: a copy of XTN, so a t bit's array drain stays put when it switches
 XDD vsd vsd vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; dump diode: a copy of XDN
 XPD vsd vpr vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a copy of XPB: vsd carries the base current plus the dumped bits, vsn the base plus the steered bits
 * --- switch drivers on vdda (one supply for both gates of a pair): a cross-coupled NOR pair per bit, gt = NOR(f, gu)
@@ -195,6 +225,37 @@ XHA6 gu6 nb6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 XHB6 gu6 gt6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XGB6
 XHC6 hp6 nb6 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; as XGC6
 XHD6 gu6 gt6 hp6 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; as XGD6: gu rises only once gt is low
+* --- tracking switch drivers: bit 4's cross-coupled NOR pair (minimum) for t0, t1 and t2
+XBPT0 nv0 t0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; as XBP4 (bit 4's driver)
+XBNT0 nv0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XBN4 (bit 4's driver)
+XGAT0 gv0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XGA4 (bit 4's driver)
+XGBT0 gv0 gw0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XGB4 (bit 4's driver)
+XGCT0 gq0 t0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XGC4 (bit 4's driver)
+XGDT0 gv0 gw0 gq0 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XGD4 (bit 4's driver)
+XHAT0 gw0 nv0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XHA4 (bit 4's driver)
+XHBT0 gw0 gv0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XHB4 (bit 4's driver)
+XHCT0 hq0 nv0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XHC4 (bit 4's driver)
+XHDT0 gw0 gv0 hq0 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XHD4 (bit 4's driver)
+XBPT1 nv1 t1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; as XBP4 (bit 4's driver)
+XBNT1 nv1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XBN4 (bit 4's driver)
+XGAT1 gv1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XGA4 (bit 4's driver)
+XGBT1 gv1 gw1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XGB4 (bit 4's driver)
+XGCT1 gq1 t1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XGC4 (bit 4's driver)
+XGDT1 gv1 gw1 gq1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XGD4 (bit 4's driver)
+XHAT1 gw1 nv1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XHA4 (bit 4's driver)
+XHBT1 gw1 gv1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XHB4 (bit 4's driver)
+XHCT1 hq1 nv1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XHC4 (bit 4's driver)
+XHDT1 gw1 gv1 hq1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XHD4 (bit 4's driver)
+XBPT2 nv2 t2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; as XBP4 (bit 4's driver)
+XBNT2 nv2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XBN4 (bit 4's driver)
+XGAT2 gv2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XGA4 (bit 4's driver)
+XGBT2 gv2 gw2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XGB4 (bit 4's driver)
+XGCT2 gq2 t2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XGC4 (bit 4's driver)
+XGDT2 gv2 gw2 gq2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XGD4 (bit 4's driver)
+XHAT2 gw2 nv2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XHA4 (bit 4's driver)
+XHBT2 gw2 gv2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as XHB4 (bit 4's driver)
+XHCT2 hq2 nv2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XHC4 (bit 4's driver)
+XHDT2 gw2 gv2 hq2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as XHD4 (bit 4's driver)
 * --- outputs: vsn diode (1/M of a ring starving nfet), and its copy into the vsp diode (1/M of a ring pfet)
 XDN vsn vsn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1/2 of the ring's XSN (6 um): same L and type; twice the gm of the old 1:4 diode (settling of a fine step was 2.3 to 6.4 ns)
 XCN vsp vsn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; copy of XDN for vsp
@@ -211,14 +272,14 @@ C_vsn vsn vss 3f   ; 20 um inside the DAC
 C_vsp vsp vss 3f   ; 20 um inside the DAC
 C_ra ra vss 2f     ; 5 um
 C_rb rb vss 2f     ; 5 um
-C_rc rc vss 2f     ; 5 um
-C_rc1 rc1 vss 2f   ; 5 um
 C_vcas vcas vss 5f ; 40 um to every cascode gate
 C_kp kp vss 2f     ; 5 um
 C_sr sr vss 2f     ; 5 um
 C_sa sa vss 2f     ; 5 um
 C_sb sb vss 2f     ; 5 um
 C_sc sc vss 2f     ; 5 um
+C_rc rc vss 2f     ; 5 um
+C_rc1 rc1 vss 2f   ; 5 um
 C_sq0 sq0 vss 2f   ; 5 um
 C_sq1 sq1 vss 2f   ; 5 um
 C_sq2 sq2 vss 2f   ; 5 um
@@ -272,4 +333,24 @@ C_hp5 hp5 vss 2f   ; 2 um
 C_gp6 gp6 vss 2f   ; 2 um
 C_hp6 hp6 vss 2f   ; 2 um
 C_vsd vsd vss 3f   ; 20 um along the switch row
+C_e0 e0 vss 2f     ; 5 um
+C_e1 e1 vss 2f     ; 5 um
+C_e2 e2 vss 2f     ; 10 um
+C_vtn vtn vss 3f   ; 20 um from the switches to the tracking diode and its mirror
+C_vtd vtd vss 2f   ; 10 um
+C_gv0 gv0 vss 2f   ; 5 um
+C_gw0 gw0 vss 2f   ; 5 um
+C_nv0 nv0 vss 2f   ; 5 um
+C_gv1 gv1 vss 2f   ; 5 um
+C_gw1 gw1 vss 2f   ; 5 um
+C_nv1 nv1 vss 2f   ; 5 um
+C_gv2 gv2 vss 2f   ; 5 um
+C_gw2 gw2 vss 2f   ; 5 um
+C_nv2 nv2 vss 2f   ; 5 um
+C_gq0 gq0 vss 2f   ; 2 um
+C_hq0 hq0 vss 2f   ; 2 um
+C_gq1 gq1 vss 2f   ; 2 um
+C_hq1 hq1 vss 2f   ; 2 um
+C_gq2 gq2 vss 2f   ; 2 um
+C_hq2 hq2 vss 2f   ; 2 um
 .ends yl_idac

@@ -2,15 +2,17 @@
 # Called from the top Makefile as `make -C tb TARGET`; paths are relative to tb/.
 ROOT   := ..
 BUILD  := $(ROOT)/build/rtl
-RTL    := $(addprefix $(ROOT)/rtl/,yl_tdc_decode.sv yl_pi.sv yl_sdm.sv yl_lockdet.sv yl_ctrl.sv)
+# one module a file; yl_ctrl is the product's top (APB registers over yl_core), yl_core the loop's logic below them
+RTL    := $(addprefix $(ROOT)/rtl/,yl_tdc_decode.sv yl_pi.sv yl_sdm.sv yl_lockdet.sv yl_divcnt.sv yl_seq.sv \
+          yl_core.sv yl_regs.sv yl_ctrl.sv)
 IVL    := iverilog -g2012 -Wall -Wno-timescale
 # a bench passes when its last line is "N passed, 0 failed" with N > 0
 CHECK  = tail -n 1 $(BUILD)/$(1).log | grep -Eq '^[1-9][0-9]* passed, 0 failed$$' || \
          { echo "$(1): FAILED"; tail -n 20 $(BUILD)/$(1).log; exit 1; }
 
-BENCHES := yl_tdc_decode_tb yl_pi_sdm_tb yl_lockdet_tb yl_ctrl_tb yl_ctrl_tb_pipe yl_ctrl_reset_tb
+BENCHES := yl_tdc_decode_tb yl_pi_sdm_tb yl_lockdet_tb yl_core_tb yl_core_tb_pipe yl_seq_tb yl_regs_tb yl_ctrl_reset_tb
 
-.PHONY: test reset-test lint synth cosim smoke $(BENCHES)
+.PHONY: test reset-test lint synth cosim smoke yl_seq_tb_pipe $(BENCHES)
 
 test: $(BENCHES)
 
@@ -32,18 +34,38 @@ yl_lockdet_tb: | $(BUILD)
 	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
 	@tail -n 1 $(BUILD)/$@.log
 
-yl_ctrl_tb: | $(BUILD)
-	$(IVL) -o $(BUILD)/$@.vvp -s yl_ctrl_tb yl_ctrl_tb.sv $(RTL)
+# the core in MANUAL: restart sequence, closed loop around a plant in TDC LSB, presets in force from reset
+yl_core_tb: | $(BUILD)
+	$(IVL) -o $(BUILD)/$@.vvp -s yl_core_tb yl_core_tb.sv $(RTL)
 	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
 	@tail -n 2 $(BUILD)/$@.log
 
-# the same bench with the TDC reading registered first (yl_ctrl's TDC_PIPE = 1)
-yl_ctrl_tb_pipe: | $(BUILD)
-	$(IVL) -P yl_ctrl_tb.PIPE=1 -o $(BUILD)/$@.vvp -s yl_ctrl_tb yl_ctrl_tb.sv $(RTL)
+# the same bench with the TDC reading registered first (yl_core's TDC_PIPE = 1)
+yl_core_tb_pipe: | $(BUILD)
+	$(IVL) -P yl_core_tb.PIPE=1 -o $(BUILD)/$@.vvp -s yl_core_tb yl_core_tb.sv $(RTL)
 	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
 	@tail -n 2 $(BUILD)/$@.log
 
-# the reset test: fails on any unknown output
+# the automatic sequence around a behavioural DCO, divider, PFD and gated ring (cold lock, R4, C2-C5, R8, R9, FAIL)
+yl_seq_tb: | $(BUILD)
+	$(IVL) -o $(BUILD)/$@.vvp -s yl_seq_tb yl_seq_tb.sv $(RTL)
+	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
+	@grep -E '^[A-Z][0-9]? ' $(BUILD)/$@.log; tail -n 1 $(BUILD)/$@.log
+
+# the same with the TDC reading registered first (TDC_PIPE = 1); not in `test` (2.3 s of CPU): run it when the flow
+# takes TDC_PIPE = 1
+yl_seq_tb_pipe: | $(BUILD)
+	$(IVL) -P yl_seq_tb.PIPE=1 -o $(BUILD)/$@.vvp -s yl_seq_tb yl_seq_tb.sv $(RTL)
+	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
+	@tail -n 1 $(BUILD)/$@.log
+
+# the register map through the product's top: every pslverr case, reset values, write-1-to-clear, start
+yl_regs_tb: | $(BUILD)
+	$(IVL) -o $(BUILD)/$@.vvp -s yl_regs_tb yl_regs_tb.sv $(RTL)
+	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
+	@tail -n 1 $(BUILD)/$@.log
+
+# the reset test on the product's top: fails on any unknown output
 yl_ctrl_reset_tb: | $(BUILD)
 	$(IVL) -o $(BUILD)/$@.vvp -s $@ $@.sv $(RTL)
 	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)

@@ -1,4 +1,6 @@
-// yl_cosim: yl_ctrl wrapped for ngspice's d_cosim (Icarus through ivlng). Not synthesised.
+// yl_cosim: the logic's core (rtl/yl_core.sv, below the registers) wrapped for ngspice's d_cosim (Icarus through
+// ivlng), in MANUAL with the presets in force from reset. Not synthesised. The core's tracking code t is held at its
+// mid code 4 and is not on out_o (the 32-bit map is full): a deck whose DAC has the tracking pins ties them to 4.
 //
 // One input vector and one output vector (Verilator's vlnggen reorders ports; Icarus keeps them). The ivlng shim
 // maps a vector big-endian: the first node in the instance's bracket is the vector's MSB. So list the nodes from
@@ -37,7 +39,7 @@
 `timescale 1ps / 1ps
 
 module yl_cosim #(
-  parameter bit TDC_PIPE = 1'b0  // yl_ctrl's TDC_PIPE (iverilog -P yl_cosim.TDC_PIPE=1)
+  parameter bit TDC_PIPE = 1'b0  // yl_core's TDC_PIPE (iverilog -P yl_cosim.TDC_PIPE=1)
 ) (
   input  logic [15:0] in_i,   // from the analog part through adc_bridge (bit order above)
   output logic [31:0] out_o   // to the analog part through dac_bridge (bit order above)
@@ -120,45 +122,69 @@ module yl_cosim #(
 
   logic [1:0]        r;
   logic [3:0]        b;
+  logic [2:0]        t;
   logic [6:0]        f;
   logic [3:0]        m;
   logic              pd, ring_en, tdc_rst, div_rst, lock, lol, e_valid;
   logic signed [7:0] e;
   logic [3:0]        state;
+  logic              cal_done, cal_fail, trk_limit;
+  logic [11:0]       g;
+  logic [11:0]       kp;
+  logic [15:0]       ki;
+  logic [22:0]       integ;
 
-  yl_ctrl #(.TDC_PIPE(TDC_PIPE)) u_ctrl (
-    .clk_i    (clk),
-    .rst_ni   (rst_n),
-    .en_i     (1'b1),
-    .start_i  (start),
-    .lol_clr_i(1'b0),
-    .manual_i (1'b1),     // MANUAL: the presets are the codes from reset on (in force at the operating point)
-    .ph_i     (in_i[14:8]),
-    .c_i      (in_i[7:2]),
-    .h_i      (in_i[1]),
-    .sign_i   (in_i[0]),
-    .range_i  (range_p),
-    .band_i   (band_p),
-    .integ_i  ({fine_p, frac_p}),
-    .sdm_acc_i(sdm_p),
-    .sdm_en_i (sdm_en_p),
-    .kp_i     (kp_p),
-    .ki_i     (ki_p),
-    .phoff_i  (phoff_p),
-    .m_i      (m_p),
-    .r_o      (r),
-    .b_o      (b),
-    .f_o      (f),
-    .m_o      (m),
-    .pd_o     (pd),
-    .ring_en_o(ring_en),
-    .tdc_rst_o(tdc_rst),
-    .div_rst_o(div_rst),
-    .lock_o   (lock),
-    .lol_o    (lol),
-    .e_o      (e),
-    .e_valid_o(e_valid),
-    .state_o  (state)
+  yl_core #(.TDC_PIPE(TDC_PIPE)) u_core (
+    .clk_i         (clk),
+    .rst_ni        (rst_n),
+    .en_i          (1'b1),
+    .start_i       (start),
+    .lol_clr_i     (1'b0),
+    .manual_i      (1'b1),     // MANUAL: the presets are the codes from reset on (in force at the operating point)
+    .auto_relock_i (1'b0),
+    .ph_i          (in_i[14:8]),
+    .c_i           (in_i[7:2]),
+    .h_i           (in_i[1]),
+    .sign_i        (in_i[0]),
+    .div_i         (1'b0),     // MANUAL counts no divider edges
+    .range_i       (range_p),
+    .band_i        (band_p),
+    .trk_i         (3'd4),     // the tracking code's mid code
+    .integ_i       ({fine_p, frac_p}),
+    .sdm_acc_i     (sdm_p),
+    .sdm_en_i      (sdm_en_p),
+    .kp_i          (kp_p),
+    .ki_i          (ki_p),
+    .phoff_i       (phoff_p),
+    .m_i           (m_p),
+    .settle_i      (8'd10),
+    .trkstep_i     (16'h2000),
+    .fllk_i        (8'd32),
+    .lock_tol_i    (4'd4),
+    .lock_cyc_i    (7'd32),
+    .lol_tol_i     (5'd16),
+    .lol_cyc_i     (4'd4),
+    .r_o           (r),
+    .b_o           (b),
+    .t_o           (t),
+    .f_o           (f),
+    .m_o           (m),
+    .pd_o          (pd),
+    .ring_en_o     (ring_en),
+    .tdc_rst_o     (tdc_rst),
+    .div_rst_o     (div_rst),
+    .lock_o        (lock),
+    .lol_o         (lol),
+    .cal_done_o    (cal_done),
+    .cal_fail_o    (cal_fail),
+    .trk_limit_o   (trk_limit),
+    .g_o           (g),
+    .kp_o          (kp),
+    .ki_o          (ki),
+    .integ_o       (integ),
+    .e_o           (e),
+    .e_valid_o     (e_valid),
+    .state_o       (state)
   );
 
   assign out_o = {r, b, f, m, pd, ring_en, tdc_rst, div_rst, lock, lol, e_valid, e};

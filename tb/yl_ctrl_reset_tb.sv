@@ -1,37 +1,33 @@
-// yl_ctrl_reset_tb: the reset test. Every output of yl_ctrl must be known (no x or z) from the moment reset is
-// asserted, through reset and the idle cycles after it while the TDC inputs and the presets are still unknown
-// (x, as the analog part gives before it settles), and after start once they are known. Any unknown bit fails.
+// yl_ctrl_reset_tb: the reset test, on the product's top (rtl/yl_ctrl.sv). Every output must be known (no x or z)
+// from the moment reset is asserted, through reset and the idle cycles after it while the analog inputs (TDC
+// latches, divider) and the bus's address and data are still unknown (x, as the analog part and an idle bus give
+// them), and after a MANUAL start over the bus once they are known, then again through an automatic start (BIAS,
+// RANGE) and a second reset with the inputs unknown again. Any unknown bit fails. The bus's psel is known (the SoC
+// holds it low in reset).
 // Last line: "N passed, N failed".
 `timescale 1ns / 1ps
 
 module yl_ctrl_reset_tb;
 
-  logic              clk;
-  logic              rst_n;
-  logic              en;
-  logic              start;
-  logic              lol_clr;
-  logic [6:0]        ph;
-  logic [5:0]        c;
-  logic              h;
-  logic              sign;
-  logic [1:0]        range_p;
-  logic [3:0]        band_p;
-  logic [22:0]       integ_p;
-  logic [7:0]        acc_p;
-  logic              sdm_en;
-  logic [11:0]       kp;
-  logic [15:0]       ki;
-  logic [5:0]        phoff;
-  logic [3:0]        m_p;
+  logic        clk;
+  logic        rst_n;
+  logic        psel, penable, pwrite;
+  logic [7:0]  paddr;
+  logic [31:0] pwdata;
+  logic [6:0]  ph;
+  logic [5:0]  c;
+  logic        h;
+  logic        sign;
+  logic        div;
 
-  logic [1:0]        r;
-  logic [3:0]        b;
-  logic [6:0]        f;
-  logic [3:0]        m;
-  logic              pd, ring_en, tdc_rst, div_rst, lock, lol, e_valid;
-  logic signed [7:0] e;
-  logic [3:0]        state;
+  logic [31:0] prdata;
+  logic        pready, pslverr;
+  logic [1:0]  r;
+  logic [3:0]  b;
+  logic [2:0]  t;
+  logic [6:0]  f;
+  logic [3:0]  m;
+  logic        pd, ring_en, tdc_rst, div_rst, clk50, lock, lol;
 
   int n_pass = 0;
   int n_fail = 0;
@@ -39,48 +35,43 @@ module yl_ctrl_reset_tb;
   yl_ctrl dut (
     .clk_i    (clk),
     .rst_ni   (rst_n),
-    .en_i     (en),
-    .start_i  (start),
-    .lol_clr_i(lol_clr),
-    .manual_i (1'b0),
+    .psel_i   (psel),
+    .penable_i(penable),
+    .pwrite_i (pwrite),
+    .paddr_i  (paddr),
+    .pwdata_i (pwdata),
+    .prdata_o (prdata),
+    .pready_o (pready),
+    .pslverr_o(pslverr),
     .ph_i     (ph),
     .c_i      (c),
     .h_i      (h),
     .sign_i   (sign),
-    .range_i  (range_p),
-    .band_i   (band_p),
-    .integ_i  (integ_p),
-    .sdm_acc_i(acc_p),
-    .sdm_en_i (sdm_en),
-    .kp_i     (kp),
-    .ki_i     (ki),
-    .phoff_i  (phoff),
-    .m_i      (m_p),
+    .div_i    (div),
     .r_o      (r),
     .b_o      (b),
+    .t_o      (t),
     .f_o      (f),
     .m_o      (m),
     .pd_o     (pd),
     .ring_en_o(ring_en),
     .tdc_rst_o(tdc_rst),
     .div_rst_o(div_rst),
+    .clk50_o  (clk50),
     .lock_o   (lock),
-    .lol_o    (lol),
-    .e_o      (e),
-    .e_valid_o(e_valid),
-    .state_o  (state)
+    .lol_o    (lol)
   );
 
-  logic [41:0] outs;
-  assign outs = {r, b, f, m, pd, ring_en, tdc_rst, div_rst, lock, lol, e_valid, e, state};
+  logic [63:0] outs;
+  assign outs = {prdata, pready, pslverr, r, b, t, f, m, pd, ring_en, tdc_rst, div_rst, clk50, lock, lol};
 
   task automatic check_known(input string when);
     if (!$isunknown(outs)) begin
       n_pass++;
     end else begin
       n_fail++;
-      $display("FAIL: unknown output %s: r=%b b=%b f=%b m=%b pd=%b ring_en=%b tdc_rst=%b div_rst=%b lock=%b lol=%b e_valid=%b e=%b state=%b",
-               when, r, b, f, m, pd, ring_en, tdc_rst, div_rst, lock, lol, e_valid, e, state);
+      $display("FAIL: unknown output %s: prdata=%h pready=%b pslverr=%b r=%b b=%b t=%b f=%b m=%b pd=%b ring_en=%b tdc_rst=%b div_rst=%b clk50=%b lock=%b lol=%b",
+               when, prdata, pready, pslverr, r, b, t, f, m, pd, ring_en, tdc_rst, div_rst, clk50, lock, lol);
     end
   endtask
 
@@ -92,29 +83,43 @@ module yl_ctrl_reset_tb;
     end
   endtask
 
+  // one write: setup and access over four half cycles (clk rises at the second and fourth)
+  task automatic write(input logic [7:0] a, input logic [31:0] d, input string when);
+    psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = a; pwdata = d;
+    half_cycles(2, when);
+    penable = 1'b1;
+    half_cycles(2, when);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0; paddr = 'x; pwdata = 'x;
+  endtask
+
   initial begin
-    clk = 0; rst_n = 1'bx; en = 1; start = 0; lol_clr = 0;
-    ph = 'x; c = 'x; h = 'x; sign = 'x;
-    range_p = 'x; band_p = 'x; integ_p = 'x; acc_p = 'x; sdm_en = 'x; kp = 'x; ki = 'x; phoff = 'x; m_p = 'x;
+    clk = 0; rst_n = 1'bx;
+    psel = 0; penable = 'x; pwrite = 'x; paddr = 'x; pwdata = 'x;
+    ph = 'x; c = 'x; h = 'x; sign = 'x; div = 'x;
     #1 rst_n = 0;
     #1 check_known("as reset is asserted");
     half_cycles(8, "in reset, inputs unknown");
     rst_n = 1;
     #1 check_known("at reset release");
-    half_cycles(20, "idle after reset, inputs unknown");
-    // presets and TDC inputs become known; start
-    ph = 7'b0100101; c = '0; h = 0; sign = 1;
-    range_p = 2'd1; band_p = 4'd7; integ_p = 23'(70 * 65536); acc_p = 8'd3; sdm_en = 1; kp = 12'd82;
-    ki = 16'd839; phoff = 6'd4; m_p = 4'd10;
+    penable = 0; pwrite = 0;
+    half_cycles(20, "idle after reset, analog inputs and bus data unknown");
+    // the analog inputs become known; a MANUAL start over the bus
+    ph = 7'b0100101; c = '0; h = 0; sign = 1; div = 0;
     half_cycles(2, "idle, inputs known");
-    start = 1;
-    half_cycles(2, "start");
-    start = 0;
+    write(8'h00, 32'h0000_000C, "CTRL manual");
+    write(8'h0C, {13'd0, 3'd4, 2'd0, 2'd1, 4'd7, 1'b0, 7'd70}, "CODES");
+    write(8'h10, {16'd839, 4'd0, 12'd82}, "GAIN");
+    write(8'h20, 32'h0003_0000, "INTEG");
+    write(8'h00, 32'h0000_000F, "CTRL enable, start");
     half_cycles(40, "restart and tracking");
-    // reset again in the middle of tracking, with the inputs unknown again
-    ph = 'x; c = 'x; h = 'x; sign = 'x;
+    // an automatic start
+    write(8'h00, 32'h0000_0018, "CTRL disable, auto");
+    write(8'h00, 32'h0000_001B, "CTRL enable, start, auto");
+    half_cycles(240, "bias and range search");
+    // reset again in the middle of the search, with the inputs unknown again
+    ph = 'x; c = 'x; h = 'x; sign = 'x; div = 'x;
     rst_n = 0;
-    #1 check_known("reset asserted while tracking");
+    #1 check_known("reset asserted while running");
     half_cycles(4, "in reset again");
 
     $display("%0d passed, %0d failed", n_pass, n_fail);

@@ -18,6 +18,7 @@ module yl_lockdet_tb;
   logic              valid;
   logic              lock;
   logic              lol;
+  logic              slip = 1'b0;
 
   int n_pass = 0;
   int n_fail = 0;
@@ -28,6 +29,11 @@ module yl_lockdet_tb;
     .en_i     (en),
     .clr_i    (clr),
     .lol_clr_i(lol_clr),
+    .slip_i   (slip),
+    .lock_tol_i(4'd4),
+    .lock_cyc_i(7'd32),
+    .lol_tol_i(5'd16),
+    .lol_cyc_i(4'd4),
     .e_i      (e),
     .valid_i  (valid),
     .lock_o   (lock),

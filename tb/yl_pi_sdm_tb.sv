@@ -1,10 +1,12 @@
-// yl_pi_sdm_tb: self-checking Icarus bench of the PI filter and the sigma-delta, chained as in yl_ctrl.
+// yl_pi_sdm_tb: self-checking Icarus bench of the PI filter and the sigma-delta, chained as in yl_core.
 // - a constant e gives the integrator's known ramp, I[k] = I[0] + k Ki e, exactly, rising and falling;
 // - u[k] = I[k-1] + Kp e[k] exactly (the integral reaches u one cycle after the proportional term), and an
 //   invalid reading leaves I and drops the proportional term;
 // - the mean of fine over 256 cycles is u within 1/256 LSB, for several fractions and accumulator starts;
 // - with the sigma-delta off, fine is u rounded;
-// - saturation: I and u pinned at 0 and at 127.0, fine at 0 and 127, and no wind-up past either end.
+// - saturation: I and u pinned at 0 and at 127.0, fine at 0 and 127, and no wind-up past either end;
+// - the tracking give-back a (C2): at the edge it is applied, u, I and the fine code registered there all move by a,
+//   with e acting as usual; a = 0 on every other edge.
 // Last line: "N passed, N failed".
 `timescale 1ns / 1ps
 
@@ -24,6 +26,7 @@ module yl_pi_sdm_tb;
   logic [7:0]        acc_p;
   logic [6:0]        fine;
   logic [7:0]        acc;
+  logic signed [16:0] adj;
 
   int n_pass = 0;
   int n_fail = 0;
@@ -37,6 +40,7 @@ module yl_pi_sdm_tb;
     .valid_i(valid),
     .kp_i   (kp),
     .ki_i   (ki),
+    .adj_i  (adj),
     .u_o    (u),
     .integ_o(integ)
   );
@@ -80,6 +84,7 @@ module yl_pi_sdm_tb;
 
   initial begin
     clk = 0; rst_n = 0; load = 0; integ_p = '0; e = '0; valid = 0; kp = '0; ki = '0; sdm_en = 1; acc_p = '0;
+    adj = '0;
     #2;
     check(integ == 23'(64 * 65536) && fine == 7'd64 && acc == 8'd0, "reset: I = 64.0, fine = 64, acc = 0");
     rst_n = 1;
@@ -188,6 +193,27 @@ module yl_pi_sdm_tb;
       sum += fine;
     end
     check(sum == 127 * 256, $sformatf("u = 127.0: fine = 127 throughout (sum=%0d)", sum));
+
+    // ---- the tracking give-back: a = -32.0 fine LSB (8 fraction bits) at one edge, with Kp e and Ki e ------
+    preset(96 * 65536 + 4096, 0);
+    kp = 12'd100; ki = 16'd1000; e = 8'sd2; sdm_en = 0;
+    adj = -17'sd8192;
+    #1;
+    check(u == 15'((96 * 65536 + 4096) / 256 + 200 - 8192),
+          $sformatf("give-back: u = I + Kp e + a (u=%0d)", u));
+    tick;
+    adj = '0;
+    check(integ == 23'(96 * 65536 + 4096 + 2000 - 32 * 65536),
+          $sformatf("give-back: I = I + Ki e + a 256 (I=%0d)", integ));
+    check(fine == 7'd65, $sformatf("give-back: the fine code of that edge carries it, 64.84 rounded (fine=%0d)", fine));
+    adj = 17'sd8192;
+    #1;
+    check(u == 15'((96 * 65536 + 4096 + 2000 - 32 * 65536) / 256 + 200 + 8192),
+          $sformatf("give-back +32: u (u=%0d)", u));
+    tick;
+    adj = '0;
+    check(integ == 23'(96 * 65536 + 4096 + 4000), $sformatf("give-back +32: I back (I=%0d)", integ));
+    sdm_en = 1;
 
     $display("%0d passed, %0d failed", n_pass, n_fail);
     $finish(0);

@@ -2,7 +2,8 @@
 
 The block runs unchanged against a behavioural stand-in for the DCO whose frequency law is known:
 f(r, b, c) = F0 * R[r] * (1 + S[r] * c / 127) / (1 + D * b), with r, b, c read from the bench's own code
-sources, times (1 + TC (T - 27)) at the circuit's temperature T where a test says. The expected figures follow from
+sources, times (1 + TC (T - 27)) at the circuit's temperature T where a test says, and times (1 + TS (t - 4)) at
+the tracking code t where a test says. The expected figures follow from
 the law by the bench's definitions. The stand-in is a test fixture, written here; it is not the DCO.
 """
 import math
@@ -34,7 +35,7 @@ def bit(name, k):
     return "(v({}{}s) > {})".format(name, k, VDD / 2)
 
 
-def law(spans, dead=None, q=0.0, tc=0.0, dead_below=None):
+def law(spans, dead=None, q=0.0, tc=0.0, dead_below=None, ts=0.0):
     """B-source expression of the frequency law; dead = (r, b, c) gives 0 Hz (a ring that does not run), as does
     every code with the circuit below dead_below (C); tc: the law's temperature coefficient (1/K) about 27 C."""
     r = "({} + 2*{})".format(bit("r", 0), bit("r", 1))
@@ -47,6 +48,9 @@ def law(spans, dead=None, q=0.0, tc=0.0, dead_below=None):
     f = "{}*{}*(1 + {}*{}/127 + {}*({}/127)*({}/127))/(1 + {}*{})".format(F0, gain, span, c, q, c, c, D, b)
     if tc:
         f += "*(1 + {}*(temper - 27))".format(tc)
+    if ts:
+        t = "(" + " + ".join("{}*{}".format(2 ** k, bit("t", k)) for k in range(3)) + ")"
+        f += "*(1 + {}*({} - 4))".format(ts, t)
     if dead_below is not None:
         f += "*(temper > {})".format(dead_below)
     if dead is not None:
@@ -55,15 +59,15 @@ def law(spans, dead=None, q=0.0, tc=0.0, dead_below=None):
     return f
 
 
-def fixture_deck(spans, dead=None, q=0.0, tc=0.0, temp=None, dead_below=None):
+def fixture_deck(spans, dead=None, q=0.0, tc=0.0, temp=None, dead_below=None, ts=0.0):
     lines = ["dco measurement test: behavioural frequency law", "Vsupa sa 0 {}".format(VDD), "Rload sa 0 1800"]
     if temp is not None:
         lines.append(".temp {}".format(temp))
-    for name, n in (("r", 2), ("f", 7), ("b", 4)):
+    for name, n in (("r", 2), ("f", 7), ("b", 4), ("t", 3)):
         for k in range(n):
             lines.append("V{0}{1} {0}{1}s 0 0".format(name, k))
             lines.append("R{0}{1} {0}{1}s 0 1meg".format(name, k))
-    lines.append("Bfreq fhz 0 V = {}".format(law(spans, dead, q, tc, dead_below)))
+    lines.append("Bfreq fhz 0 V = {}".format(law(spans, dead, q, tc, dead_below, ts)))
     lines.append("Rfreq fhz 0 1meg")
     # out: a square-ish wave of the law's frequency, rising through vdd/2 at whole cycles of f * time
     # soft edges (tanh of 3 sin) so that the bench's 50 points a cycle resolve them; no law, no wave (0.2 V)
@@ -144,8 +148,13 @@ def test_known_law(spans, tmp_path):
         else:
             assert figs[name] == pytest.approx(value, rel=2e-3), name
     # a law without temperature: the 1 GHz code reads the same at -40 and 125 C, and the run ends at 27 C
-    for name in ("drift_m40_pct", "drift_125_pct", "drift_m40_codes", "drift_125_codes"):
+    for name in ("drift_m40_pct", "drift_125_pct", "drift_m40_codes", "drift_125_codes", "drift_span_codes"):
         assert figs[name] == pytest.approx(0, abs=1e-9), name
+    # a law without tracking: every tracking code reads the 1 GHz code's frequency (4-cycle readings: within
+    # 0.05 LSB, 0.005 %)
+    for name in ("tstep_codes", "tstep_down_codes", "track_span_codes"):
+        assert figs[name] == pytest.approx(0, abs=0.05), name
+    assert figs["tstep_pct"] == pytest.approx(0, abs=0.005)
     assert "set back to 27 C" in out
 
 
@@ -204,3 +213,24 @@ def test_dead_when_cold_prints_no_figure(tmp_path):
     figs, out = run(fixture_deck([0.13, 0.14, 0.15, 0.16], dead_below=-20), tmp_path)
     assert not figs, sorted(figs)
     assert "no figures" in out
+
+
+# the tracking current: a law whose frequency moves by TS a tracking step, in a run at 125 C with a temperature
+# coefficient: each step, the reach up (4 -> 7) and down (4 -> 0) in fine LSB at the 1 GHz code's gain, and the
+# cover against the drift span over -40, 27 and 125 C
+def test_tracking_step_and_span(tmp_path):
+    spans, tc, ts, trun = [0.13, 0.14, 0.15, 0.16], -1e-3, 0.012, 125
+    figs, out = run(fixture_deck(spans, tc=tc, temp=trun, ts=ts), tmp_path)
+    assert "tstep_codes" in figs, out[-2000:]
+    f1g, kd = figs["f_1g_mhz"], figs["kdco_1g_mhz"]
+    r, b, c1 = int(figs["f_1g_range"]), int(figs["f_1g_band"]), int(figs["f_1g_fine"])
+    f4 = freq(r, b, c1, spans) * (1 + tc * (trun - 27)) / 1e6
+    assert figs["tstep_codes"] == pytest.approx(f4 * ts / kd, rel=2e-3)
+    assert figs["tstep_down_codes"] == pytest.approx(f4 * ts / kd, rel=2e-3)
+    assert figs["tstep_pct"] == pytest.approx(100 * ts, rel=2e-3)
+    assert figs["track_up_codes"] == pytest.approx(3 * f4 * ts / kd, rel=2e-3)
+    assert figs["track_down_codes"] == pytest.approx(4 * f4 * ts / kd, rel=2e-3)
+    assert figs["track_span_codes"] == pytest.approx(7 * f4 * ts / kd, rel=2e-3)
+    # drift: -40 C reads higher (tc < 0), 125 C is the run's own (0): the span is the -40 C drift
+    assert figs["drift_span_codes"] == pytest.approx(figs["drift_m40_codes"], rel=1e-6)
+    assert figs["track_cover_codes"] == pytest.approx(figs["track_span_codes"] - figs["drift_span_codes"], abs=1e-3)

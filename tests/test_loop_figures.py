@@ -319,3 +319,42 @@ def test_preset_fraction_in_units_of_1_over_65536():
     assert loop.preset_fraction(0.3) == 19661             # 0.3 x 65536 = 19660.8 (x 65535 would give 19660)
     assert loop.preset_fraction(0.0) == 0
     assert loop.preset_fraction(0.99999) == 65535         # 65535.3 rounds within the port's 16 bits
+
+
+# ------------------------------------------------------------------------------ model agreement on a phase step
+def test_step_error_known_answer_and_order():
+    """rms(transistor - model) / rms(model): a transistor response 10 % larger reads 10 %; the model's rms is the
+    denominator, so the two orders differ as the definition says (10 % against 1/11 = 9.09 %)."""
+    model = np.array([200, 120, 60, 20, -5, -10, -5, 0]) * 1e-12
+    assert loop.step_error_pct(1.1 * model, model) == pytest.approx(10.0, rel=1e-9)
+    assert loop.step_error_pct(model, 1.1 * model) == pytest.approx(100 / 11, rel=1e-9)
+    assert loop.step_error_pct(model, model) == 0
+    # a factor of 2 shows: 100 %
+    assert loop.step_error_pct(2 * model, model) == pytest.approx(100.0)
+    # a response of the wrong sign: 200 %
+    assert loop.step_error_pct(-model, model) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("tr, model", [
+    (np.ones(4), np.ones(5)),            # lengths differ
+    (np.array([]), np.array([])),        # nothing compared
+    (np.array([1.0, np.nan]), np.ones(2)),
+    (np.ones(3), np.zeros(3)),           # the model's response is zero
+])
+def test_step_error_garbled_fails(tr, model):
+    with pytest.raises(loop.BenchError):
+        loop.step_error_pct(tr, model)
+
+
+def test_divider_errors_nearest_edge_and_offset():
+    """Each cycle's divider edge is the one nearest its reference edge, less the reference edge and the offset; an
+    edge early of its reference (negative error) is found as well as a late one."""
+    ref = 1e-9 + np.arange(6) * loop.T_REF
+    lag = np.array([300, 250, -100, 150, 160, 170]) * 1e-12
+    div = np.sort(np.concatenate([ref + lag, ref[:3] + 0.5 * loop.T_REF]))    # extra edges half a cycle away
+    err = loop.divider_errors(ref, div, 1, 4, 150e-12)
+    assert err * 1e12 == pytest.approx([100, -250, 0, 10], abs=1e-6)
+    with pytest.raises(loop.BenchError):                 # more cycles than the run holds
+        loop.divider_errors(ref, div, 3, 4, 0)
+    with pytest.raises(loop.BenchError):                 # a cycle with no divider edge near its reference edge
+        loop.divider_errors(ref, (ref + lag)[[0, 1, 3, 4, 5]], 0, 6, 0)

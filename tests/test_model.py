@@ -98,7 +98,8 @@ def test_theory_known_points():
 @pytest.mark.parametrize("alpha", [0.16, 0.32])
 def test_bandwidth_against_theory(alpha):
     rho = alpha ** 2 / 4
-    fig = figures(run(["bw", "--params", PARAMS / "tt.txt", "--alpha", alpha, "--rho", rho]).stdout)
+    # --no-cold: Kp = alpha/G, Ki = rho/G from the parameters (the cold start's own trim would replace them)
+    fig = figures(run(["bw", "--params", PARAMS / "tt.txt", "--alpha", alpha, "--rho", rho, "--no-cold"]).stdout)
     g = fig["model.loop_gain"]
     a_eff, r_eff = fig["model.kp"] / 256 * g, fig["model.ki"] / 65536 * g  # the gains as the ports hold them
     assert abs(a_eff / alpha - 1) < 0.01 and abs(r_eff / rho - 1) < 0.01
@@ -113,8 +114,9 @@ def test_bandwidth_against_theory(alpha):
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_sim_locks_and_follows_the_step(corner):
-    """make sim's run: locks, follows a +300 ps reference step (the first error is the step, the last within one
-    TDC LSB), and prints no jitter figure."""
+    """make sim's run: a cold start through the sequencer locks within the specification's 20 us with GAIN's G
+    within 8 % of the table's; the MANUAL loop locks, follows a +300 ps reference step (the first error is the step,
+    the last within one TDC LSB), and prints no jitter figure."""
     proc = run(["sim", "--params", PARAMS / f"{corner}.txt", "--n", 20, "--phase-step", "300p", "--no-bw"])
     fig = figures(proc.stdout)
     assert 0 < fig["model.lock_cycle"] < 3000
@@ -126,7 +128,9 @@ def test_sim_locks_and_follows_the_step(corner):
     # in lock the mean reading is PHOFF, so the divider sits at the lock offset that the TDC's runs measured
     assert fig["model.locked_offset_ps"] == pytest.approx(read_params(PARAMS / f"{corner}.txt")["lock_offset_ps"],
                                                           abs=0.25 * lsb)
-    assert not any("jitter" in k for k in fig) and "model.lock_us" not in fig
+    assert not any("jitter" in k for k in fig)
+    assert 0 < fig["model.lock_us"] <= 20            # the specification's cold lock
+    assert fig["model.cold_g"] == pytest.approx(fig["model.cold_g_table"], rel=0.08)  # GAIN's trim within 8 %
 
 
 # ------------------------------------------------------------------------------------------------ DCO, divider
@@ -258,3 +262,47 @@ def test_bad_parameter_file_fails(tmp_path, edit, message):
 def test_missing_parameter_file_fails(tmp_path):
     proc = run(["sim", "--params", tmp_path / "none.txt"], ok=False)
     assert proc.returncode != 0 and "cannot be read" in proc.stderr
+
+
+# ------------------------------------------------------------------------------------- a noiseless parameter set
+def _noiseless(tmp_path, text):
+    path = tmp_path / "quiet.txt"
+    path.write_text(text)
+    return path
+
+
+def _strip_noise(text):
+    keys = ("dco_pn_white_dbc_1mhz", "dco_pn_flicker_corner_hz", "ref_jitter_ps", "noise_seed")
+    return "\n".join(ln for ln in text.splitlines() if not ln.startswith(keys)) + "\n"
+
+
+def test_noise_off_runs_sim_and_refuses_jitter(tmp_path):
+    """noise = 0 (the loop bench's step comparison): sim runs with no noise key and gives the same step response as
+    the full set; jitter and pn refuse it."""
+    full = PARAMS / "tt.txt"
+    quiet = _noiseless(tmp_path, _strip_noise(full.read_text()) + "noise = 0\n")
+    s1 = run(["sim", "--params", full, "--no-bw", "--no-cold"]).stdout
+    s2 = run(["sim", "--params", quiet, "--no-bw", "--no-cold"]).stdout
+    steps = re.findall(r"^step .*$", s2, re.M)
+    assert len(steps) == 40 and steps == re.findall(r"^step .*$", s1, re.M)
+    for cmd in ("jitter", "pn"):
+        proc = run([cmd, "--params", quiet], ok=False)
+        assert proc.returncode != 0 and "noise = 0" in proc.stderr and not figures(proc.stdout)
+
+
+@pytest.mark.parametrize("tail, message", [
+    ("noise = 0\n", None),                       # with the noise keys still there: refused
+    ("noise = 2\n", "noise must be 0 or 1"),
+    ("noise = off\n", "not a number"),
+])
+def test_noise_key_garbled_fails(tmp_path, tail, message):
+    text = (PARAMS / "tt.txt").read_text() + tail
+    proc = run(["sim", "--params", _noiseless(tmp_path, text), "--no-bw"], ok=False)
+    assert proc.returncode != 0 and not figures(proc.stdout)
+    assert (message or "given with noise = 0") in proc.stderr
+
+
+def test_noise_on_without_its_keys_fails(tmp_path):
+    proc = run(["sim", "--params", _noiseless(tmp_path, _strip_noise((PARAMS / "tt.txt").read_text())), "--no-bw"],
+               ok=False)
+    assert proc.returncode != 0 and "missing key" in proc.stderr

@@ -1,8 +1,23 @@
 #include "blocks.h"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 #include <string>
+
+namespace {
+constexpr double kPi = 3.14159265358979323846;
+
+// splitmix64: a counter-based generator, so that reference edge k has one jitter value however often it is read
+uint64_t splitmix64(uint64_t x) {
+  x += 0x9E3779B97F4A7C15ULL;
+  x = (x ^ (x >> 30)) * 0xBF58476D1CE4E5B9ULL;
+  x = (x ^ (x >> 27)) * 0x94D049BB133111EBULL;
+  return x ^ (x >> 31);
+}
+
+double unit(uint64_t x) { return (static_cast<double>(x >> 11) + 0.5) * (1.0 / 9007199254740992.0); }  // (0, 1)
+}  // namespace
 
 // ---------------------------------------------------------------------------------------------------------- DCO
 Dco::Dco(const Params& pp) : p(pp), tau(pp.dac_settle_s / std::log(1000.0)) {}
@@ -128,4 +143,56 @@ void Tdc::pulse(double t_en, double t_fall, bool ref_first) {
 void Tdc::strobe() {
   latched = ring_encode(x, sign);
   t_st = kNever;
+}
+
+// -------------------------------------------------------------------------------------------------------- noise
+void Noise::configure(const Params& p, uint64_t seed_) {
+  on = true;
+  seed = seed_;
+  rng.seed(seed_);
+  const double fm = 1e6;  // L_w is given at 1 MHz
+  const double l_w = std::pow(10.0, p.dco_pn_white_dbc_1mhz / 10);
+  white_cyc2_per_s = l_w * fm * fm;
+  ref_sigma_s = p.ref_jitter_s;
+  pole_hz.clear();
+  flick_y.clear();
+  flick_sd.clear();
+  if (p.dco_pn_flicker_corner_hz > 0) {
+    const double r = std::sqrt(10.0);  // two poles a decade
+    const double s_w = 2 * l_w * fm * fm;                                     // white FM PSD, Hz^2/Hz
+    const double c = s_w * p.dco_pn_flicker_corner_hz * 2 * std::log(r) / kPi;  // sum of c/p_i/(1+(f/p_i)^2) = S_w f_c / f
+    // the 1/f law holds from 1 kHz to p_hi: ten times the corner (the flicker FM is a tenth of the white there), at
+    // least 1 MHz, at most 5 MHz (the trapezoid's integral of a pole stays good for 2 pi p dt < 0.7 at 20 ns a step)
+    const double p_hi = std::min(std::max(10 * p.dco_pn_flicker_corner_hz, 1e6), 5e6);
+    for (double pk = 1e3; pk <= p_hi * 1.0001; pk *= r) {
+      pole_hz.push_back(pk);
+      flick_sd.push_back(std::sqrt(c * kPi / 2));  // stationary variance of one: A p pi / 2 with A = c / p
+      flick_y.push_back(0);
+    }
+    for (size_t i = 0; i < flick_y.size(); ++i) flick_y[i] = flick_sd[i] * gauss();  // start stationary
+  }
+}
+
+double Noise::gauss() {
+  const double u1 = unit(rng()), u2 = unit(rng());
+  return std::sqrt(-2 * std::log(u1)) * std::cos(2 * kPi * u2);
+}
+
+double Noise::dco_phase(double dt) {
+  if (!on || dt <= 0) return 0.0;
+  double dtheta = std::sqrt(white_cyc2_per_s * dt) * gauss();  // white FM: a random walk of the phase
+  for (size_t i = 0; i < pole_hz.size(); ++i) {                 // flicker FM: the Ornstein-Uhlenbeck sum
+    const double a = std::exp(-2 * kPi * pole_hz[i] * dt);
+    const double y_new = a * flick_y[i] + flick_sd[i] * std::sqrt(1 - a * a) * gauss();
+    dtheta += 0.5 * (flick_y[i] + y_new) * dt;
+    flick_y[i] = y_new;
+  }
+  return dtheta;
+}
+
+double Noise::ref_edge(long k) {
+  if (!on || ref_sigma_s == 0) return 0.0;
+  const uint64_t h = splitmix64(seed ^ splitmix64(static_cast<uint64_t>(k) + 0x5DEECE66DULL));
+  const double u1 = unit(h), u2 = unit(splitmix64(h));
+  return ref_sigma_s * std::sqrt(-2 * std::log(u1)) * std::cos(2 * kPi * u2);
 }

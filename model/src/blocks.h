@@ -2,20 +2,46 @@
 // One short struct a block; times in s, DCO phase in DCO cycles (a rising DCO edge at every integer phase), TDC
 // phase in ring states (TDC LSB).
 //
-// Noise: none in this first cut. Each block has one hook (Noise below) where its source goes later: the ring DCO's
-// phase noise (ISF and flicker), the reference's jitter, the TDC's gating noise. They return 0 now.
+// Noise (struct Noise): the random sources, seeded and fixed, added at the blocks' events. The DCO's phase noise is an
+// estimate from the ring's impulse sensitivity function and .noise (benches/ring_pn.py); the reference's jitter is the
+// plan's budget; the TDC's quantisation is the event model's own (Tdc below), with no added gating noise.
 #pragma once
 #include <cstdint>
 #include <limits>
+#include <random>
+#include <vector>
 
 #include "params.h"
 
 constexpr double kNever = std::numeric_limits<double>::infinity();
 
-// Noise hooks (first cut: noiseless). Each returns a deviation that the block adds at its event.
+// Noise hooks. A Noise is silent until configure() (noiseless runs: the bandwidth sweep, the step); configured, it
+// adds, from seeded generators (a given seed gives the same run):
+//  - DCO phase (free-running, Hajimiri's model as benches/ring_pn.py fits it): L(f) = L_w (f_m / f)^2 (1 + f_c / f),
+//    L_w = L(f_m = 1 MHz) of the white part, f_c the 1/f^3 corner. In DCO cycles (Brandonisio and Kennedy, ch. 7):
+//      white part: frequency noise of one-sided PSD S_w = 2 L_w f_m^2 (Hz^2/Hz), so the phase walks with
+//        var(dtheta) = L_w f_m^2 dt over dt (cycles^2);
+//      flicker part: frequency noise of PSD S_w f_c / f, as a sum of first-order (Ornstein-Uhlenbeck) processes y_i
+//        with poles p_i two a decade (ratio r) from 1 kHz to min(max(10 f_c, 1 MHz), 5 MHz), each of PSD (c / p_i) / (1 +
+//        (f / p_i)^2): their sum is c pi / (2 ln r) / f, so c = S_w f_c 2 ln r / pi; each y_i steps exactly over dt
+//        and its integral over dt is taken by the trapezoid: dtheta += (y_old + y_new) / 2 dt.
+//  - reference edge k: white jitter of ref_jitter_ps rms, a function of (seed, k) alone (the loop reads an edge's
+//    time more than once).
+//  - TDC pulse: 0. The gated ring's own jitter over a locked pulse (about 0.5 ns of a 7-stage ring) is not modelled.
+// The DCO's noise acts where src/loop.cpp calls dco_phase: at each DCO edge that makes a divider edge (2M DCO cycles
+// apart), so the model's DCO phase is sampled at f_ref, as the divider samples the transistors'.
 struct Noise {
-  double dco_phase(double /*dt*/) { return 0.0; }   // DCO cycles of random phase over dt
-  double ref_edge(long /*k*/) { return 0.0; }       // s of jitter on reference edge k
+  bool on = false;
+  double white_cyc2_per_s = 0;      // L_w f_m^2: var(dtheta) per second of the white part, cycles^2 / s
+  double ref_sigma_s = 0;           // reference edge jitter, rms
+  uint64_t seed = 0;
+  std::vector<double> pole_hz, flick_y, flick_sd;  // flicker: poles, states (Hz), stationary rms (Hz)
+  std::mt19937_64 rng;
+
+  void configure(const Params& p, uint64_t seed_);
+  double gauss();                                   // N(0, 1) from rng (Box-Muller)
+  double dco_phase(double dt);                      // DCO cycles of random phase over dt
+  double ref_edge(long k);                          // s of jitter on reference edge k
   double tdc_pulse() { return 0.0; }                // ring states of gating error on one pulse
 };
 

@@ -6,23 +6,26 @@
 #include "Vyl_ctrl.h"
 #include "verilated.h"
 
-Loop::Loop(const Params& pp, const Preset& pre, double theta0, double dco_scale)
-    : p(pp), dco(pp), div(pp), pfd(pp), tdc(pp, noise), ctx_(new VerilatedContext), top_(new Vyl_ctrl(ctx_.get())) {
+namespace {
+// register map (rtl/yl_regs.sv, docs/blocks.md)
+constexpr uint8_t kCtrl = 0x00, kDivn = 0x04, kStatus = 0x08, kCodes = 0x0C, kGain = 0x10, kPhoff = 0x14,
+                  kInteg = 0x20, kSettle = 0x24, kTrkstep = 0x28, kCalcfg = 0x2C, kGmeas = 0x30, kObs = 0x34;
+constexpr uint32_t kEnable = 1u << 0, kStart = 1u << 1, kManual = 1u << 2, kSdmEn = 1u << 3, kRelock = 1u << 4;
+constexpr double kRangeMul[4] = {1.0, 1.5, 2.25, 3.4};
+constexpr int kFail = 12;  // the sequencer's FAIL state (STATUS[11:8])
+}  // namespace
+
+Loop::Loop(const Params& pp, const Preset& pre, double theta0, double dco_scale, const ColdStart& cold)
+    : p(pp), dco(pp), div(pp), pfd(pp), tdc(pp, noise), ctx_(new VerilatedContext), top_(new Vyl_ctrl(ctx_.get())),
+      cold_(cold) {
   auto& v = *top_;
   v.clk_i = 1;  // the reference is low before its first edge
-  v.en_i = 1;
-  v.start_i = 1;  // until the first clk rising edge after reset (tb/yl_cosim.sv, +boot=1)
-  v.lol_clr_i = 0;
-  v.manual_i = 1;
-  v.range_i = pre.range;
-  v.band_i = pre.band;
-  v.integ_i = (static_cast<uint32_t>(pre.fine) << 16) | static_cast<uint32_t>(pre.frac);
-  v.sdm_acc_i = pre.sdm;
-  v.sdm_en_i = pre.sdm_en;
-  v.kp_i = pre.kp;
-  v.ki_i = pre.ki;
-  v.phoff_i = pre.phoff;
-  v.m_i = pre.m;
+  v.psel_i = 0;
+  v.penable_i = 0;
+  v.pwrite_i = 0;
+  v.paddr_i = 0;
+  v.pwdata_i = 0;
+  v.div_i = 0;
   v.ph_i = tdc.latched.ph;
   v.c_i = tdc.latched.c;
   v.h_i = tdc.latched.h;
@@ -33,9 +36,129 @@ Loop::Loop(const Params& pp, const Preset& pre, double theta0, double dco_scale)
   v.eval();
   v.rst_ni = 1;
   v.eval();
+  tick();  // the reset synchroniser's two edges
+  tick();
   dco.theta0 = theta0;
   dco.scale = dco_scale;
+  const uint32_t sdm = pre.sdm_en ? kSdmEn : 0;
+  if (cold_.configure) {
+    write(kDivn, 2 * pre.m);
+    write(kPhoff, pre.phoff);
+  }
+  if (!cold_.on) {
+    write(kCtrl, kManual | sdm);
+    write(kCodes, pre.fine | pre.band << 8 | pre.range << 12 | 4u << 16);  // tracking code at its mid code
+    write(kInteg, pre.frac | pre.sdm << 16);
+    write(kGain, pre.kp | pre.ki << 16);
+    write(kCtrl, kEnable | kManual | sdm);
+    write(kCtrl, kEnable | kManual | sdm | kStart);  // taken at the first clk rising edge
+  } else if (cold_.configure) {
+    const int trk = cold_.trkstep >= 0 ? cold_.trkstep
+                                       : static_cast<int>(std::lround(cold_.kt * p.dco_f0_hz / p.kdco_hz * 256));
+    write(kSettle, cold_.settle);
+    write(kTrkstep, trk);
+    write(kCalcfg, cold_.fllk);
+    write(kCtrl, kRelock | sdm);
+    write(kCtrl, kEnable | kRelock | sdm | kStart);
+  }
   apply_codes(0.0);  // MANUAL, IDLE: the preset codes are in force from reset on
+}
+
+void Loop::tick() {
+  auto& v = *top_;
+  v.clk_i = 0;
+  v.eval();
+  v.clk_i = 1;
+  v.eval();
+}
+
+bool Loop::try_write(uint8_t addr, uint32_t data) {
+  auto& v = *top_;
+  v.psel_i = 1;
+  v.penable_i = 0;
+  v.pwrite_i = 1;
+  v.paddr_i = addr;
+  v.pwdata_i = data;
+  tick();  // setup
+  v.penable_i = 1;
+  v.eval();
+  const bool refused = v.pslverr_o;
+  tick();  // access: the write takes effect here unless refused
+  v.psel_i = 0;
+  v.penable_i = 0;
+  v.pwrite_i = 0;
+  v.eval();
+  return refused;
+}
+
+void Loop::write(uint8_t addr, uint32_t data) {
+  if (try_write(addr, data))
+    throw std::runtime_error("loop: the logic refused a write of " + std::to_string(data) + " to register " +
+                             std::to_string(addr));
+}
+
+uint32_t Loop::read(uint8_t addr) {
+  auto& v = *top_;
+  const uint8_t psel = v.psel_i, penable = v.penable_i, pwrite = v.pwrite_i, paddr = v.paddr_i;
+  v.psel_i = 1;
+  v.penable_i = 1;
+  v.pwrite_i = 0;
+  v.paddr_i = addr;
+  v.eval();
+  const uint32_t d = v.prdata_o;
+  v.psel_i = psel;  // the bus as it was (a transfer of bus_write or bus_read may be in its setup phase)
+  v.penable_i = penable;
+  v.pwrite_i = pwrite;
+  v.paddr_i = paddr;
+  v.eval();
+  return d;
+}
+
+bool Loop::bus_write(uint8_t addr, uint32_t data) {
+  auto& v = *top_;
+  v.psel_i = 1;
+  v.penable_i = 0;
+  v.pwrite_i = 1;
+  v.paddr_i = addr;
+  v.pwdata_i = data;
+  v.eval();
+  run_to(cycle() + 1);  // setup
+  v.penable_i = 1;
+  v.eval();
+  const bool refused = v.pslverr_o;
+  run_to(cycle() + 1);  // access: the write takes effect here unless refused
+  v.psel_i = 0;
+  v.penable_i = 0;
+  v.pwrite_i = 0;
+  v.eval();
+  return refused;
+}
+
+bool Loop::bus_read(uint8_t addr, uint32_t* data) {
+  auto& v = *top_;
+  v.psel_i = 1;
+  v.penable_i = 0;
+  v.pwrite_i = 0;
+  v.paddr_i = addr;
+  v.eval();
+  run_to(cycle() + 1);  // setup
+  v.penable_i = 1;
+  v.eval();
+  *data = v.prdata_o;
+  const bool refused = v.pslverr_o;
+  run_to(cycle() + 1);  // access
+  v.psel_i = 0;
+  v.penable_i = 0;
+  v.eval();
+  return refused;
+}
+
+int Loop::state() { return static_cast<int>((read(kStatus) >> 8) & 0xF); }
+
+double Loop::table(int r, int b, int t, int f) const {
+  const int r0 = p.dco_range, b0 = p.dco_band;
+  return dco.law(r0, b0, f) * kRangeMul[r] / kRangeMul[r0] * (1 + cold_.kb * b0) / (1 + cold_.kb * b) *
+         (1 + cold_.kt * (t - 4));
 }
 
 Loop::~Loop() { top_->final(); }
@@ -48,7 +171,21 @@ Cycle& Loop::at(long k) {
 
 void Loop::apply_codes(double t) {
   const auto& v = *top_;
-  dco.set_code(t, v.r_o, v.b_o, v.f_o);
+  if (!cold_.on) {
+    dco.set_code(t, v.r_o, v.b_o, v.f_o);
+  } else if (v.r_o != r_ || v.b_o != b_ || v.t_o != t_ || v.f_o != f_) {
+    // the table's frequency as the law's equivalent fine code; a range or band step lags as Dco::set_code's does
+    const double f_new = table(v.r_o, v.b_o, v.t_o, v.f_o);
+    if (r_ >= 0 && (v.r_o != r_ || v.b_o != b_)) {
+      dco.advance(t);
+      dco.d0 += dco.f_code - table(v.r_o, v.b_o, t_, f_);
+    }
+    dco.set_code(t, p.dco_range, p.dco_band, p.dco_fine0 + (f_new / dco.scale - p.dco_f0_hz) / p.kdco_hz);
+    r_ = v.r_o;
+    b_ = v.b_o;
+    t_ = v.t_o;
+    f_ = v.f_o;
+  }
   if (div.held) div.m = v.m_o;
   const bool rst = v.tdc_rst_o;  // PFD, ring and counter
   if (rst != tdc.rst) {
@@ -82,21 +219,30 @@ void Loop::on_clk(double t, long k) {
   v.eval();
   v.clk_i = 1;
   v.eval();
-  if (!started_) {
-    started_ = true;
-    v.start_i = 0;
-    v.eval();
-  }
   Cycle& c = at(k);
-  c.e = static_cast<int8_t>(v.e_o);
-  c.valid = v.e_valid_o;
+  const uint32_t obs = read(kObs);  // e of this edge and its valid bit
+  c.e = static_cast<int8_t>(obs & 0xFF);
+  c.valid = (obs >> 8) & 1;
   c.fine = v.f_o;
   c.lock = v.lock_o;
+  c.lol = v.lol_o;
+  t_clk_ = t;
   apply_codes(t);
+}
+
+void Loop::jump(double factor) {
+  dco.advance(t_clk_);
+  dco.scale *= factor;
+  dco.f_code *= factor;
+  dco.d0 *= factor;
 }
 
 // divider output rising: the PFD sees it; it is logged against the nearest reference edge of the grid
 void Loop::on_div(double t) {
+  auto& v = *top_;
+  v.div_i = 1;  // the logic counts divider edges in the divider's own domain (yl_divcnt): a rising edge
+  v.eval();
+  v.div_i = 0;  // falls before the next event's evaluation (nothing acts on the falling edge)
   pfd.edge(t, false);
   const long k = std::lround((t - t0_) / p.t_ref());
   Cycle& c = at(k);
@@ -136,4 +282,34 @@ void Loop::run_to(long k_end) {
       on_clk(t, kc_++);
     }
   }
+}
+
+ColdResult cold_start(const Params& p, int n, double dco_scale, const ColdStart& cs, long max_cycles) {
+  ColdStart c = cs;
+  c.on = true;
+  const Preset pre{0, 0, 0, 0, 0, 1, 0, 0, p.phoff, n / 2};
+  Loop loop(p, pre, 0.5, dco_scale, c);
+  ColdResult r;
+  for (long k = 0; k < max_cycles; ++k) {
+    loop.run_to(k);
+    const int st = loop.state();
+    if (loop.log()[k].lock) {
+      r.lock_cycle = k;
+      break;
+    }
+    if (st == kFail) break;
+  }
+  r.state = loop.state();
+  const uint32_t codes = loop.read(kCodes), gain = loop.read(kGain);
+  r.range = (codes >> 12) & 3;
+  r.band = (codes >> 8) & 15;
+  r.trk = (codes >> 16) & 7;
+  r.fine = codes & 127;
+  r.kp = gain & 0xFFF;
+  r.ki = gain >> 16;
+  r.g = (loop.read(kGmeas) & 0xFFF) / 256.0;
+  r.g_table = p.t_ref() *
+              (loop.table(r.range, r.band, r.trk, r.fine + 1) - loop.table(r.range, r.band, r.trk, r.fine)) /
+              (n * p.f_ref_hz) / p.tdc_lsb_s;
+  return r;
 }

@@ -1,4 +1,11 @@
-// loop: the PLL's loop around the Verilated logic (rtl/yl_ctrl.sv, MANUAL), event by event.
+// loop: the PLL's loop around the Verilated logic (rtl/yl_ctrl.sv, the product's top: APB registers over yl_core),
+// event by event.
+//
+// Before the first reference edge the logic is reset and configured over its APB port (clock edges of their own, no
+// analog event): MANUAL writes the preset codes, integrator, sigma-delta state, gains and PHOFF (tb/yl_cosim.sv's
+// plusargs) and enables, so that the codes are in force from reset; the start's write is the last, so the logic takes
+// the start at the first clk rising edge, as tb/yl_cosim.sv's +boot=1. A cold start (ColdStart.on) writes N, PHOFF and
+// the sequencer's settings instead and starts the automatic sequence (BIAS, RANGE, BAND, FLL, GAIN, TRACK).
 //
 // The reference rises at t_k = t0 + k T + phi(k); clk (the logic's clock, the reference inverted) falls there and
 // rises at t_k + T/2. At clk rising the logic reads the TDC's latched pins (ph, c, h, sign) and its codes take
@@ -16,12 +23,29 @@
 class Vyl_ctrl;
 class VerilatedContext;
 
-struct Preset {      // the MANUAL preset ports as tb/yl_cosim.sv drives them
+struct Preset {      // the MANUAL presets as tb/yl_cosim.sv drives them (CODES, INTEG, GAIN, PHOFF, DIVN, CTRL)
   int range, band;
-  int fine, frac;    // integ_i = {fine, frac}: the integrator, fine with 16 fraction bits
+  int fine, frac;    // the integrator, fine with 16 fraction bits
   int sdm, sdm_en;
   int kp, ki;        // 1/256 and 1/65536 fine LSB per TDC LSB (per cycle)
   int phoff, m;
+};
+
+// A cold start through the sequencer. The model's DCO is the locked band's local law f(fine) (Dco::law); the search
+// needs every range, band and tracking code, so this table extends it by the plan's nominal ratios (a stated table,
+// not a measured one):
+//   f(r, b, t, fine) = f_law(fine) RM[r] / RM[r0] (1 + kb b0) / (1 + kb b) (1 + kt (t - 4)),  RM = 1, 1.5, 2.25, 3.4
+// with (r0, b0) the parameter file's locked range and band. A range or band step lags as Dco::set_code makes it lag
+// (dac_settle); fine and tracking steps act at once.
+struct ColdStart {
+  bool on = false;
+  double kb = 0.06;   // band step: 6 % at band 0, 3.9 % at band 15 (the plan: at most 7 %)
+  double kt = 0.03;   // tracking step, relative (about 30 fine LSB at 0.1 % a LSB)
+  int settle = 10;    // SETTLE register, reference cycles
+  int fllk = 32;      // CALCFG: 16 / G0
+  int trkstep = -1;   // TRKSTEP register (fine LSB x 256); -1: kt f / K_DCO at the law's f0
+  bool configure = true;  // false: the logic is left reset and idle, and its bus is driven during the run
+                          // (bus_write, bus_read: the bring-up code through model/src/apb_c.h)
 };
 
 struct Cycle {       // one reference cycle's record
@@ -33,16 +57,29 @@ struct Cycle {       // one reference cycle's record
   bool valid = false;
   int fine = 0;
   bool lock = false;
+  bool lol = false;      // the logic's loss-of-lock pin after this cycle's clk rising edge
 };
 
 class Loop {
  public:
-  Loop(const Params& p, const Preset& pre, double theta0 = 0.0, double dco_scale = 1.0);
+  Loop(const Params& p, const Preset& pre, double theta0 = 0.0, double dco_scale = 1.0, const ColdStart& cold = {});
   ~Loop();
   std::function<double(long)> phi = [](long) { return 0.0; };  // reference phase modulation, s, by cycle
   void run_to(long k);             // run until cycle k's clk rising edge is processed
   long cycle() const { return kc_ - 1; }
   const std::vector<Cycle>& log() const { return log_; }
+  int state();                     // the sequencer's state (STATUS[11:8]; 10 LOCKED, 12 FAIL)
+  uint32_t read(uint8_t addr);     // an APB read between clk edges (no side effect)
+  bool try_write(uint8_t addr, uint32_t data);  // an APB write over two clock edges of its own: true when refused
+                                                // (pslverr). Before the run, or in a loop that is not run further
+  // The bus during the run: an APB transfer takes two clk rising edges of the loop (setup, then access; the write
+  // takes effect at the access edge, prdata and pslverr are sampled before it). Each returns true when refused.
+  bool bus_write(uint8_t addr, uint32_t data);
+  bool bus_read(uint8_t addr, uint32_t* data);
+  void wait(long cycles) { run_to(cycle() + cycles); }  // cycles clk rising edges more
+  double table(int r, int b, int t, int f) const;  // the cold start's DCO table, Hz
+  void jump(double factor);        // the DCO's whole table times factor from the last clk edge on (a step of
+                                   // temperature or supply; the logic bench's relock and drift cases)
   double t0() const { return t0_; }
 
   const Params& p;
@@ -59,13 +96,30 @@ class Loop {
   void on_clk(double t, long k);
   void on_div(double t);
   void apply_codes(double t);
+  void tick();                                // one clk cycle before the first reference edge (configuration)
+  void write(uint8_t addr, uint32_t data);    // an APB write over two configuration cycles; pslverr throws
 
   std::unique_ptr<VerilatedContext> ctx_;
   std::unique_ptr<Vyl_ctrl> top_;
   double t0_ = 1e-9;               // the first reference edge
   long kr_ = 0, kc_ = 0;           // next reference rise, next clk rise
-  bool started_ = false;
+  ColdStart cold_;
+  int r_ = -1, b_ = -1, t_ = -1, f_ = -1;  // the codes last applied (cold start)
   double t_dco_last_ = 0;          // the last DCO edge that made a divider edge
+  double t_clk_ = 0;               // the last clk rising edge processed
   std::deque<double> div_out_;     // pending divider output edges
   std::vector<Cycle> log_;
 };
+
+// A cold start: the automatic sequence from the start write (taken at the first clk rising edge, cycle 0) until the
+// logic's lock pin rises; lock_cycle -1 when it did not lock within max_cycles or the sequencer FAILed. The DCO table
+// is ColdStart's; dco_scale as Loop's.
+struct ColdResult {
+  long lock_cycle = -1;
+  int state = 0;               // the sequencer's state at the end (10 LOCKED, 12 FAIL; 9 TRACK when the pin rose)
+  int range = 0, band = 0, trk = 0, fine = 0;
+  int kp = 0, ki = 0;
+  double g = 0;                // G measured by GAIN, TDC LSB a cycle a fine LSB
+  double g_table = 0;          // the table's G at the calibrated code: T_ref (df / dfine) / (N f_ref) / LSB
+};
+ColdResult cold_start(const Params& p, int n, double dco_scale, const ColdStart& cs = {}, long max_cycles = 4000);

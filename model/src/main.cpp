@@ -1,8 +1,17 @@
-// yl_model: the yerlock loop's event-driven model, first cut (noiseless), around the Verilated logic.
+// yl_model: the yerlock loop's event-driven model around the Verilated logic.
 //
-//   yl_model sim --params FILE [--n 20] [--phase-step 300p] [--alpha 0.16] [--rho alpha^2/4] [--no-bw]
-//       MANUAL start from the preset codes, run to lock (the logic's lock detector), HOLD cycles more, a reference
-//       phase step, the step response; then the closed-loop transfer from a swept phase modulation of the reference.
+//   yl_model sim --params FILE [--n 20] [--phase-step 300p] [--alpha 0.16] [--rho alpha^2/4] [--no-bw] [--no-cold]
+//       a cold start through the whole sequencer (model.lock_us; its GAIN state's Kp and Ki, the logic's own gain
+//       trim, become the gains below; --no-cold keeps Kp = alpha/G, Ki = rho/G from the parameters' G); then a MANUAL
+//       start from the preset codes, run to lock (the logic's lock detector), HOLD cycles more, a reference phase
+//       step, the step response; then the closed-loop transfer from a swept phase modulation of the reference.
+//       Noiseless.
+//   yl_model jitter --params FILE [--n 20] [--alpha A] [--rho R] [--seed S] [--cycles 262144]
+//       the same start with the noise sources on (class Noise), to lock, 1000 cycles, and a long locked run whose
+//       divider edges give the integrated jitter 10 kHz to 25 MHz (model.jitter_ps, an estimate)
+//   yl_model pn --params FILE [--cycles 1048576] [--seed S] [--m 10]
+//       the DCO and divider alone, free-running at fine0 with the DCO's noise: integrated jitter and L(1 MHz) from the
+//       divider edges (the known-answer check of the noise and of the jitter measurement)
 //   yl_model bw --params FILE [--n 20] [--alpha A] [--rho R] [--pm-amp-lsb 1]
 //       the bandwidth and peaking only
 //   yl_model dco --params FILE --fine F [--m 10] [--edges 4] [--fine2 F2 --t-change T] [--lag-hz D]
@@ -31,6 +40,10 @@ constexpr long kOffsetCycles = 40;     // the locked place of the divider edge: 
 constexpr long kAfter = 40;            // cycles of step response printed
 constexpr long kPmWindow = 2000;       // swept modulation: DFT window, cycles (25 kHz bins at 50 MHz)
 constexpr long kPmSettle = 200;        // cycles before each window (the integral's tail, about 25 cycles)
+constexpr size_t kPsdSegment = 65536;  // jitter: Welch segment, samples (763 Hz bins at 50 MHz)
+constexpr long kJitterSettle = 1000;   // jitter: cycles after the lock detector rises before the record (20 us; the
+                                       // loop's slowest pole, about 2 MHz / (2 zeta^2) ... a few us)
+constexpr double kJitterF1 = 10e3, kJitterF2 = 25e6;  // the specification's band
 
 double parse_si(const std::string& s) {
   static const std::map<char, double> suf = {{'f', 1e-15}, {'p', 1e-12}, {'n', 1e-9}, {'u', 1e-6},
@@ -64,7 +77,7 @@ Args parse_args(int argc, char** argv) {
     std::string k = argv[i];
     if (k.rfind("--", 0) != 0) throw std::runtime_error("unexpected argument \"" + k + "\"");
     k = k.substr(2);
-    if (k == "no-bw") {
+    if (k == "no-bw" || k == "no-cold") {
       a.kv[k] = "1";
       continue;
     }
@@ -241,6 +254,134 @@ Bw sweep(Loop& loop, double amp, bool print) {
   return Bw{fc * std::exp(u) / 1e6, std::max(0.0, peak_db), peak_f / 1e6, min_iv};
 }
 
+
+// ---------------------------------------------------------------------------------------------------- jitter
+// The integrated jitter of a sampled time error x_k (s; one sample a divider edge, fs = f_ref): its one-sided PSD by
+// Welch's method (Hann window, segments of kPsdSegment samples, half overlap) taken on the first difference
+// d_k = x_(k+1) - x_k with each segment's mean removed (a free-running phase walks; differencing whitens it), then
+//   S_x(f) = S_d(f) / (4 sin^2(pi f / fs))          (exact for sampled data)
+// and sigma^2 = integral of S_x from f1 to f2, the trapezoid in log-log between bins (the PSD is a power law
+// between them), the ends on the segment that holds them. Sampling at fs folds the DCO's noise above fs / 2 into the
+// band: for a loop of 2 MHz bandwidth that reads the integrated jitter about 4 % high (pessimistic).
+struct Psd {
+  std::vector<double> f, s;  // Hz, s^2/Hz (bins 1 .. L/2)
+};
+
+void fft(std::vector<std::complex<double>>& a) {  // in place, radix 2, forward (e^-j)
+  const size_t n = a.size();
+  for (size_t i = 1, j = 0; i < n; ++i) {
+    size_t bit = n >> 1;
+    for (; j & bit; bit >>= 1) j ^= bit;
+    j ^= bit;
+    if (i < j) std::swap(a[i], a[j]);
+  }
+  for (size_t len = 2; len <= n; len <<= 1) {
+    const std::complex<double> wl = std::polar(1.0, -2 * kPi / static_cast<double>(len));
+    for (size_t i = 0; i < n; i += len) {
+      std::complex<double> w = 1;
+      for (size_t k = 0; k < len / 2; ++k) {
+        const auto u = a[i + k], v = a[i + k + len / 2] * w;
+        a[i + k] = u + v;
+        a[i + k + len / 2] = u - v;
+        w *= wl;
+      }
+    }
+  }
+}
+
+Psd time_error_psd(const std::vector<double>& x, double fs, size_t seg = kPsdSegment) {
+  if (x.size() < seg + 1) throw std::runtime_error("jitter: " + std::to_string(x.size()) + " samples, fewer than one "
+                                                   "segment of " + std::to_string(seg + 1));
+  std::vector<double> d(x.size() - 1);
+  for (size_t k = 0; k + 1 < x.size(); ++k) d[k] = x[k + 1] - x[k];
+  std::vector<double> w(seg);
+  double w2 = 0;
+  for (size_t i = 0; i < seg; ++i) {
+    w[i] = 0.5 - 0.5 * std::cos(2 * kPi * static_cast<double>(i) / static_cast<double>(seg));  // Hann (periodic)
+    w2 += w[i] * w[i];
+  }
+  std::vector<double> acc(seg / 2 + 1, 0.0);
+  int n_seg = 0;
+  for (size_t s0 = 0; s0 + seg <= d.size(); s0 += seg / 2, ++n_seg) {
+    double mean = 0;
+    for (size_t i = 0; i < seg; ++i) mean += d[s0 + i];
+    mean /= static_cast<double>(seg);
+    std::vector<std::complex<double>> a(seg);
+    for (size_t i = 0; i < seg; ++i) a[i] = (d[s0 + i] - mean) * w[i];
+    fft(a);
+    for (size_t k = 0; k <= seg / 2; ++k) acc[k] += std::norm(a[k]);
+  }
+  Psd p;
+  for (size_t k = 1; k <= seg / 2; ++k) {
+    const double f = fs * static_cast<double>(k) / static_cast<double>(seg);
+    const double sd = (k == seg / 2 ? 1.0 : 2.0) * acc[k] / n_seg / (fs * w2);  // one-sided PSD of d
+    const double sn = std::sin(kPi * f / fs);
+    p.f.push_back(f);
+    p.s.push_back(sd / (4 * sn * sn));
+  }
+  return p;
+}
+
+double integrate_psd(const Psd& p, double f1, double f2) {  // log-log trapezoid from f1 to f2
+  if (f1 < p.f.front() || f2 > p.f.back() * (1 + 1e-12))
+    throw std::runtime_error("jitter: the band is not inside the PSD's bins");
+  double sum = 0;
+  for (size_t i = 0; i + 1 < p.f.size(); ++i) {
+    const double fa = p.f[i], fb = p.f[i + 1];
+    const double lo = std::max(fa, f1), hi = std::min(fb, f2);
+    if (hi <= lo) continue;
+    if (p.s[i] <= 0 || p.s[i + 1] <= 0) throw std::runtime_error("jitter: a PSD bin is not positive");
+    const double b = std::log(p.s[i + 1] / p.s[i]) / std::log(fb / fa);  // S = s_a (f / f_a)^b on this segment
+    const double u = hi / fa, v = lo / fa;                                  // ratios near 1: no overflow
+    sum += std::fabs(b + 1) < 1e-9 ? p.s[i] * fa * std::log(u / v)
+                                   : p.s[i] * fa / (b + 1) * (std::pow(u, b + 1) - std::pow(v, b + 1));
+  }
+  if (!std::isfinite(sum) || sum <= 0) throw std::runtime_error("jitter: the integral is not a positive number");
+  return sum;
+}
+
+// L(f) of the output at f (dBc/Hz) from the time error's PSD: S_phi = (2 pi f0)^2 S_x, L = S_phi / 2; the bins
+// within 0.8 f .. 1.25 f, each scaled by (f_k / f)^2 (the free-running slope), averaged
+double l_at(const Psd& p, double f, double f0) {
+  double sum = 0;
+  int n = 0;
+  for (size_t k = 0; k < p.f.size(); ++k)
+    if (p.f[k] >= 0.8 * f && p.f[k] <= 1.25 * f) {
+      sum += p.s[k] * (p.f[k] / f) * (p.f[k] / f);
+      ++n;
+    }
+  if (!n) throw std::runtime_error("jitter: no PSD bin near the offset");
+  return 10 * std::log10(0.5 * (2 * kPi * f0) * (2 * kPi * f0) * sum / n);
+}
+
+struct Jitter {
+  double rms_s;
+  long cycles;
+  double l_1mhz_dbc;
+};
+
+// The locked loop with its noise on: a second MANUAL start (the noiseless figures above are not disturbed), to lock,
+// kJitterSettle cycles, then `cycles` reference cycles whose divider edges give x_k = t_div,k - (t0 + k T): the
+// output's time error against an ideal reference grid (the reference's own jitter is in it, as the output carries it).
+Jitter locked_jitter(const Params& p, const Setup& s, double dco_scale, uint64_t seed, long cycles) {
+  Loop loop(p, s.pre, 0.5, dco_scale);
+  loop.noise.configure(p, seed);
+  const long k_lock = run_to_lock(loop);
+  if (k_lock < 0) throw std::runtime_error("jitter run: no lock within " + std::to_string(kMaxLockCycles) + " cycles");
+  const long ka = k_lock + kJitterSettle, kb = ka + cycles;
+  loop.run_to(kb + 1);
+  std::vector<double> x;
+  x.reserve(cycles);
+  for (long k = ka; k < kb; ++k) {
+    const auto& c = loop.log()[k];
+    if (!c.has_div || c.div_edges != 1) throw std::runtime_error("jitter run: no single divider edge in cycle " +
+                                                                 std::to_string(k) + " (a slip)");
+    x.push_back(c.t_div - (loop.t0() + k * p.t_ref()));
+  }
+  const Psd psd = time_error_psd(x, p.f_ref_hz);
+  return Jitter{std::sqrt(integrate_psd(psd, kJitterF1, kJitterF2)), cycles, l_at(psd, 1e6, s.f_target)};
+}
+
 // Figures are collected and printed together at the end, so that a run that fails prints none.
 int cmd_sim(const Args& a, bool bw_only) {
   const Params p = read_params(a.str("params"));
@@ -250,7 +391,7 @@ int cmd_sim(const Args& a, bool bw_only) {
   const double step = a.num("phase-step", 300e-12);
   const double amp = a.num("pm-amp-lsb", 1.0) * p.tdc_lsb_s;
   Dco probe(p);
-  const Setup s = setup(p, probe, n, alpha, rho);
+  Setup s = setup(p, probe, n, alpha, rho);
   describe(p, s, n);
   std::vector<std::pair<std::string, std::string>> fig;
   auto put = [&](const char* name, double v, const char* fmt = "%.4f") {
@@ -258,6 +399,26 @@ int cmd_sim(const Args& a, bool bw_only) {
     std::snprintf(buf, sizeof buf, fmt, v);
     fig.emplace_back(name, buf);
   };
+
+  // cold start: the automatic sequence from the start write (cycle 0) to the logic's lock pin, on the cold start's
+  // DCO table (loop.h, ColdStart: the locked band's law extended by the plan's nominal range, band and tracking
+  // ratios; a stated table, not a measured one). Its GAIN state's Kp and Ki (the logic's own gain trim) are the
+  // gains of the MANUAL loop below, whose step response and bandwidth are then those after the logic's trim.
+  if (!a.has("no-cold")) {
+    const ColdResult cr = cold_start(p, n, probe.scale);
+    if (cr.lock_cycle < 0)
+      throw std::runtime_error("cold start: no lock (sequencer state " + std::to_string(cr.state) + ")");
+    std::printf("# cold start: locked at cycle %ld in range %d band %d tracking %d fine %d; G measured %.4f, Kp %d/256, "
+                "Ki %d/65536 (the DCO table is ColdStart's, not measured); the MANUAL loop below takes these gains "
+                "in place of alpha/G and rho/G (Kp %d, Ki %d)\n",
+                cr.lock_cycle, cr.range, cr.band, cr.trk, cr.fine, cr.g, cr.kp, cr.ki, s.pre.kp, s.pre.ki);
+    put("model.lock_us", cr.lock_cycle * p.t_ref() * 1e6, "%.2f");
+    put("model.cold_g", cr.g, "%.4f");              // G that GAIN measured
+    put("model.cold_g_table", cr.g_table, "%.4f");  // the table's G at the calibrated code
+    put("model.cold_band", cr.band, "%.0f");
+    s.pre.kp = cr.kp;
+    s.pre.ki = cr.ki;
+  }
 
   Loop loop(p, s.pre, a.num("theta0", 0.5), probe.scale);
   const long k_lock = run_to_lock(loop);
@@ -299,10 +460,7 @@ int cmd_sim(const Args& a, bool bw_only) {
   put("model.loop_gain", s.g, "%.5f");
   put("model.dco_scaled", s.scaled ? 1 : 0, "%.0f");
   for (const auto& [name, value] : fig) std::printf("%s = %s\n", name.c_str(), value.c_str());
-  std::printf("# no model.lock_us: cold lock needs the sequencer (range, band, FLL, gain), not yet in the logic; "
-              "model.lock_cycle is the MANUAL start's, from the preset codes\n");
-  std::printf("# no jitter figure: this first cut is noiseless (no DCO, reference, TDC or DAC noise sources yet); the "
-              "TDC's and the sigma-delta's quantisation alone are not the random jitter\n");
+  std::printf("# no jitter figure here: this run is noiseless; `yl_model jitter` gives model.jitter_ps (an estimate)\n");
   return 0;
 }
 
@@ -334,11 +492,75 @@ int cmd_dco(const Args& a) {
   return 0;
 }
 
+
+// yl_model jitter: the loop from the MANUAL start with its noise sources on, to lock, kJitterSettle cycles, and a long
+// locked run: model.jitter_ps, integrated 10 kHz to 25 MHz (an estimate: the DCO's noise is ring_pn.py's estimate).
+int cmd_jitter(const Args& a) {
+  const Params p = read_params(a.str("params"));
+  if (!p.noise_on) throw std::runtime_error(p.path + ": noise = 0 (a noiseless parameter set): no jitter from it");
+  const int n = static_cast<int>(a.num("n", 20));
+  const double alpha = a.num("alpha", 0.16);
+  const double rho = a.num("rho", alpha * alpha / 4);
+  Dco probe(p);
+  const Setup s = setup(p, probe, n, alpha, rho);
+  describe(p, s, n);
+  const long cycles = static_cast<long>(a.num("cycles", 4.0 * kPsdSegment));
+  const auto seed = static_cast<uint64_t>(a.num("seed", static_cast<double>(p.noise_seed)));
+  const Jitter j = locked_jitter(p, s, probe.scale, seed, cycles);
+  std::printf("# jitter (estimate): the noise on (DCO free-running L(1 MHz) %.2f dBc/Hz white, 1/f^3 corner %.0f kHz, "
+              "benches/ring_pn.py's estimates; reference %.2f ps rms white, the plan's budget; TDC and sigma-delta "
+              "quantisation as the event model makes them), seed %llu; integrated 10 kHz to 25 MHz from the PSD of the "
+              "divider edges' time error against an ideal grid over %ld locked cycles after %ld settling ones (Welch, "
+              "Hann, %zu-sample segments, half overlap, on the first difference)\n",
+              p.dco_pn_white_dbc_1mhz, p.dco_pn_flicker_corner_hz / 1e3, p.ref_jitter_s * 1e12,
+              static_cast<unsigned long long>(seed), j.cycles, kJitterSettle, kPsdSegment);
+  std::printf("model.jitter_ps = %.4f\n", j.rms_s * 1e12);
+  std::printf("model.jitter_l_1mhz_dbc = %.2f\n", j.l_1mhz_dbc);
+  return 0;
+}
+
+// The DCO and divider alone, free-running at fine0 with the DCO's noise (no reference, no loop): the divider edges'
+// time error against the ideal 2M / f0 grid, its PSD, the integrated jitter 10 kHz to 25 MHz and L(1 MHz).
+int cmd_pn(const Args& a) {
+  const Params p = read_params(a.str("params"));
+  if (!p.noise_on) throw std::runtime_error(p.path + ": noise = 0 (a noiseless parameter set): no jitter from it");
+  Dco dco(p);
+  Divider div(p);
+  Noise noise;
+  noise.configure(p, static_cast<uint64_t>(a.num("seed", static_cast<double>(p.noise_seed))));
+  div.m = static_cast<int>(a.num("m", 10));
+  const long cycles = static_cast<long>(a.num("cycles", 16.0 * kPsdSegment));
+  dco.set_code(0.0, p.dco_range, p.dco_band, p.dco_fine0);
+  div.release(dco.phase(0.0));
+  const double period = 2 * div.m / dco.freq(0.0);
+  std::vector<double> x;
+  x.reserve(cycles);
+  double t_last = 0, t_first = 0;
+  for (long i = 0; i < cycles; ++i) {
+    const double t = dco.time_of_phase(div.next_theta);
+    dco.advance(t);
+    dco.theta0 += noise.dco_phase(t - t_last);  // as the loop adds it (src/loop.cpp)
+    t_last = t;
+    if (i == 0) t_first = t;
+    x.push_back(t - t_first - i * period);
+    div.fire();
+  }
+  const Psd psd = time_error_psd(x, 1 / period);
+  std::printf("# free-running DCO at fine0 (%.6g MHz), divider 2M = %d: noise from %s, seed %llu; %ld divider edges; "
+              "PSD of their time error (Welch, Hann, %zu-sample segments, half overlap, first difference)\n",
+              dco.freq(0.0) / 1e6, 2 * div.m, p.path.c_str(), static_cast<unsigned long long>(noise.seed), cycles,
+              kPsdSegment);
+  std::printf("model.free_jitter_ps = %.4f\n", std::sqrt(integrate_psd(psd, kJitterF1, kJitterF2)) * 1e12);
+  std::printf("model.free_l_1mhz_dbc = %.3f\n", l_at(psd, 1e6, dco.freq(0.0)));
+  std::printf("model.free_l_100khz_dbc = %.3f\n", l_at(psd, 1e5, dco.freq(0.0)));
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: yl_model sim|bw|dco --params FILE [options] (see model/src/main.cpp)\n");
+    std::fprintf(stderr, "usage: yl_model sim|bw|dco|jitter|pn --params FILE [options] (see model/src/main.cpp)\n");
     return 2;
   }
   try {
@@ -347,6 +569,8 @@ int main(int argc, char** argv) {
     if (cmd == "sim") return cmd_sim(a, false);
     if (cmd == "bw") return cmd_sim(a, true);
     if (cmd == "dco") return cmd_dco(a);
+    if (cmd == "pn") return cmd_pn(a);
+    if (cmd == "jitter") return cmd_jitter(a);
     throw std::runtime_error("unknown command \"" + cmd + "\"");
   } catch (const std::exception& e) {
     std::fprintf(stderr, "yl_model: %s\n", e.what());

@@ -29,7 +29,7 @@ Params read_params(const std::string& path) {
   // key, unit scale to SI, target
   Params p{};
   p.path = path;
-  double dco_range = NAN, dco_band = NAN, phoff = NAN;
+  double dco_range = NAN, dco_band = NAN, phoff = NAN, noise_seed = NAN, noise = 1;
   struct Key { const char* name; double scale; double* dst; bool integer; };
   const Key keys[] = {
       {"f_ref_mhz", 1e6, &p.f_ref_hz, false},
@@ -44,7 +44,14 @@ Params read_params(const std::string& path) {
       {"lock_offset_ps", 1e-12, &p.lock_offset_s, false},
       {"phoff", 1, &phoff, true},
       {"st_delay_ns", 1e-9, &p.st_delay_s, false},
+      {"dco_pn_white_dbc_1mhz", 1, &p.dco_pn_white_dbc_1mhz, false},
+      {"dco_pn_flicker_corner_hz", 1, &p.dco_pn_flicker_corner_hz, false},
+      {"ref_jitter_ps", 1e-12, &p.ref_jitter_s, false},
+      {"noise_seed", 1, &noise_seed, true},
+      {"noise", 1, &noise, true},  // optional: 0 for a noiseless parameter set (no noise key then; jitter refuses it)
   };
+  const std::set<std::string> noise_keys = {"dco_pn_white_dbc_1mhz", "dco_pn_flicker_corner_hz", "ref_jitter_ps",
+                                            "noise_seed"};
   std::ifstream in(path);
   if (!in) fail(path, 0, "cannot be read");
   std::set<std::string> seen;
@@ -71,8 +78,15 @@ Params read_params(const std::string& path) {
     *k->dst = v * k->scale;
     seen.insert(key);
   }
-  for (const auto& c : keys)
-    if (!seen.count(c.name)) fail(path, 0, std::string("missing key \"") + c.name + "\"");
+  if (noise != 0 && noise != 1) fail(path, 0, "noise must be 0 or 1");
+  p.noise_on = noise == 1;
+  for (const auto& c : keys) {
+    const std::string name = c.name;
+    if (name == "noise") continue;
+    const bool needed = p.noise_on || !noise_keys.count(name);
+    if (needed && !seen.count(name)) fail(path, 0, "missing key \"" + name + "\"");
+    if (!needed && seen.count(name)) fail(path, 0, "key \"" + name + "\" given with noise = 0");
+  }
   p.dco_range = static_cast<int>(dco_range);
   p.dco_band = static_cast<int>(dco_band);
   p.phoff = static_cast<int>(phoff);
@@ -87,6 +101,16 @@ Params read_params(const std::string& path) {
   need(p.div_delay_s >= 0 && p.st_delay_s > 0, "div_delay_ns must be >= 0, st_delay_ns > 0");
   need(p.tdc_lsb_s > 0, "tdc_lsb_ps must be positive");
   need(p.phoff >= 0 && p.phoff <= 63, "phoff must be 0..63");
+  if (!p.noise_on) {
+    need(p.pfd_stretch_s() > 0, "phoff x tdc_lsb_ps - lock_offset_ps (the PFD's stretch) must be positive");
+    return p;
+  }
+  need(p.dco_pn_white_dbc_1mhz > -200 && p.dco_pn_white_dbc_1mhz < -40,
+       "dco_pn_white_dbc_1mhz must lie in -200..-40 dBc/Hz");
+  need(p.dco_pn_flicker_corner_hz >= 0 && p.dco_pn_flicker_corner_hz < 1e9, "dco_pn_flicker_corner_hz must be 0..1e9");
+  need(p.ref_jitter_s >= 0 && p.ref_jitter_s < 1e-9, "ref_jitter_ps must be 0..1000");
+  need(noise_seed >= 0 && noise_seed < 9.0e15, "noise_seed must be a non-negative integer");
+  p.noise_seed = static_cast<long>(noise_seed);
   need(p.pfd_stretch_s() > 0, "phoff x tdc_lsb_ps - lock_offset_ps (the PFD's stretch) must be positive");
   return p;
 }

@@ -27,6 +27,12 @@ struct Params {
   double lock_offset_s;   // locked interval t_div - t_ref at which the mean reading D equals PHOFF
   int phoff;              // PHOFF register, TDC LSB
   double st_delay_s;      // en falling to the latch strobe st
+  // noise (estimates; model/params/*.txt names each one's source run)
+  double dco_pn_white_dbc_1mhz;     // free-running DCO: L(1 MHz) of the white (1/f^2) part, dBc/Hz
+  double dco_pn_flicker_corner_hz;  // free-running DCO: the 1/f^3 corner (flicker equals white), 0 for none
+  double ref_jitter_s;              // reference edge jitter, rms, white
+  long noise_seed;                  // the noise generators' seed
+  bool noise_on = true;             // false: a noiseless set (key noise = 0), which jitter and pn refuse
 
   // derived: the PFD's stretch, so that the locked interval plus the stretch is PHOFF LSB
   double pfd_stretch_s() const { return phoff * tdc_lsb_s - lock_offset_s; }

@@ -1,20 +1,21 @@
-// yl_ctrl_tb: self-checking Icarus bench of yl_ctrl in MANUAL.
+// yl_core_tb: self-checking Icarus bench of yl_core (the logic below the registers) in MANUAL.
 // 1. The restart sequence, counted in clk rising edges from the start edge k0: presets on the outputs at k0,
 //    div_rst falls at the clk falling edge after k0+2, tdc_rst at k0+3, the first valid e at k0+7 (k0+8 with
-//    PIPE = 1, run with iverilog -P yl_ctrl_tb.PIPE=1); div_rst changes
+//    PIPE = 1, run with iverilog -P yl_core_tb.PIPE=1); div_rst changes
 //    only on clk falling edges, every other output only on clk rising edges; en = 0 returns to IDLE.
 // 2. A closed loop around a behavioural plant in TDC LSB (not the project's model): the divider edge sits x
 //    after the reference edge; x[k+1] = x[k] - G ((f[k-1] + f[k]) / 2 - f0), the code updated half a cycle after
 //    the reference edge; the PFD pulse |x| advances the gated ring, read through the latches, the counter and h
 //    as docs/blocks.md gives them. It must lock, settle at x = PHOFF with the mean code at f0, and raise lol
 //    after a phase step only once locked.
+// 1 and 2 run in MANUAL (manual = 1; the automatic sequence has its own bench, yl_seq_tb).
 // 3. MANUAL from reset (manual = 1): while IDLE the codes are the preset ports' values, and the start changes none of
 //    range, band and M, and fine by at most the sigma-delta's one LSB, up to the first reading that acts.
 // Last line: "N passed, N failed".
 `timescale 1ns / 1ps
 
-module yl_ctrl_tb #(
-  parameter bit PIPE = 1'b0  // yl_ctrl's TDC_PIPE: the reading registered, codes one cycle later
+module yl_core_tb #(
+  parameter bit PIPE = 1'b0  // yl_core's TDC_PIPE: the reading registered, codes one cycle later
 );
 
   logic              clk;
@@ -44,43 +45,66 @@ module yl_ctrl_tb #(
   logic              pd, ring_en, tdc_rst, div_rst, lock, lol, e_valid;
   logic signed [7:0] e;
   logic [3:0]        state;
+  logic [2:0]        t;
+  logic              cal_done, cal_fail, trk_limit;
+  logic [11:0]       g, kp_o;
+  logic [15:0]       ki_o;
+  logic [22:0]       integ;
 
   int n_pass = 0;
   int n_fail = 0;
 
-  yl_ctrl #(.TDC_PIPE(PIPE)) dut (
-    .clk_i    (clk),
-    .rst_ni   (rst_n),
-    .en_i     (en),
-    .start_i  (start),
-    .lol_clr_i(lol_clr),
-    .manual_i (manual),
-    .ph_i     (ph),
-    .c_i      (c),
-    .h_i      (h),
-    .sign_i   (sign),
-    .range_i  (range_p),
-    .band_i   (band_p),
-    .integ_i  (integ_p),
-    .sdm_acc_i(acc_p),
-    .sdm_en_i (sdm_en),
-    .kp_i     (kp),
-    .ki_i     (ki),
-    .phoff_i  (phoff),
-    .m_i      (m_p),
-    .r_o      (r),
-    .b_o      (b),
-    .f_o      (f),
-    .m_o      (m),
-    .pd_o     (pd),
-    .ring_en_o(ring_en),
-    .tdc_rst_o(tdc_rst),
-    .div_rst_o(div_rst),
-    .lock_o   (lock),
-    .lol_o    (lol),
-    .e_o      (e),
-    .e_valid_o(e_valid),
-    .state_o  (state)
+  yl_core #(.TDC_PIPE(PIPE)) dut (
+    .clk_i         (clk),
+    .rst_ni        (rst_n),
+    .en_i          (en),
+    .start_i       (start),
+    .lol_clr_i     (lol_clr),
+    .manual_i      (manual),
+    .auto_relock_i (1'b0),
+    .ph_i          (ph),
+    .c_i           (c),
+    .h_i           (h),
+    .sign_i        (sign),
+    .div_i         (1'b0),
+    .range_i       (range_p),
+    .band_i        (band_p),
+    .trk_i         (3'd4),
+    .integ_i       (integ_p),
+    .sdm_acc_i     (acc_p),
+    .sdm_en_i      (sdm_en),
+    .kp_i          (kp),
+    .ki_i          (ki),
+    .phoff_i       (phoff),
+    .m_i           (m_p),
+    .settle_i      (8'd10),
+    .trkstep_i     (16'h2000),
+    .fllk_i        (8'd32),
+    .lock_tol_i    (4'd4),
+    .lock_cyc_i    (7'd32),
+    .lol_tol_i     (5'd16),
+    .lol_cyc_i     (4'd4),
+    .r_o           (r),
+    .b_o           (b),
+    .t_o           (t),
+    .f_o           (f),
+    .m_o           (m),
+    .pd_o          (pd),
+    .ring_en_o     (ring_en),
+    .tdc_rst_o     (tdc_rst),
+    .div_rst_o     (div_rst),
+    .lock_o        (lock),
+    .lol_o         (lol),
+    .cal_done_o    (cal_done),
+    .cal_fail_o    (cal_fail),
+    .trk_limit_o   (trk_limit),
+    .g_o           (g),
+    .kp_o          (kp_o),
+    .ki_o          (ki_o),
+    .integ_o       (integ),
+    .e_o           (e),
+    .e_valid_o     (e_valid),
+    .state_o       (state)
   );
 
   task automatic check(input bit ok, input string what);
@@ -107,7 +131,10 @@ module yl_ctrl_tb #(
   always @(negedge clk) begin
     rise_outs_d = rise_outs;
     #9;  // just before the next rising edge
-    if (rise_outs !== rise_outs_d) bad_rise++;
+    if (rise_outs !== rise_outs_d) begin
+      bad_rise++;
+      $display("an output changed between clk edges at %0t: %h -> %h", $time, rise_outs_d, rise_outs);
+    end
   end
   always @(posedge clk) begin
     div_rst_d = div_rst;
@@ -164,7 +191,7 @@ module yl_ctrl_tb #(
   real fsum, xs;
 
   initial begin
-    rst_n = 0; en = 1; start = 0; lol_clr = 0; manual = 0;
+    rst_n = 0; en = 1; start = 0; lol_clr = 0; manual = 1;
     ring_read(4); sign = 1;
     range_p = 2'd2; band_p = 4'd11; integ_p = 23'(64 * 65536 + 32768); acc_p = 8'd0; sdm_en = 1;
     kp = 12'd82; ki = 16'd839; phoff = 6'd4; m_p = 4'd9;  // alpha = 0.16, rho = 0.0064 at G = 0.5
@@ -209,7 +236,7 @@ module yl_ctrl_tb #(
     check(lock && !lol, "holds lock for 256 cycles");
     check(fsum / 256.0 > f0 - 0.05 && fsum / 256.0 < f0 + 0.05,
           $sformatf("mean code over 256 cycles %0.3f at f0 = %0.3f", fsum / 256.0, f0));
-    $display("yl_ctrl_tb (PIPE=%0d): lock at k0+%0d; over 256 cycles after it: mean code %0.3f (f0 %0.3f), rms x - PHOFF %0.3f LSB",
+    $display("yl_core_tb (PIPE=%0d): lock at k0+%0d; over 256 cycles after it: mean code %0.3f (f0 %0.3f), rms x - PHOFF %0.3f LSB",
              PIPE, t_lock, fsum / 256.0, f0, $sqrt(xs / 256.0));
     check($sqrt(xs / 256.0) < 1.0, $sformatf("rms of x - PHOFF over 256 cycles %0.3f LSB", $sqrt(xs / 256.0)));
 
@@ -232,7 +259,7 @@ module yl_ctrl_tb #(
     check(!lol, "lol_clr clears lol");
 
     // ---- en = 0: back to IDLE ----------------------------------------------------------------------------
-    @(posedge clk) #1 en = 0;  // the enable is a register: it changes just after clk rising
+    @(posedge clk) #1 begin en = 0; manual = 0; end  // registers: they change just after clk rising
     @(posedge clk); #1;
     check(state == 4'd0 && pd && !ring_en && tdc_rst && !lock, "en = 0: idle at the next rising edge");
     @(negedge clk); #1;

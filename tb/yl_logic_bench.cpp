@@ -1,0 +1,400 @@
+// yl_logic_bench: the logic's self-checking bench around the model (the `logic` bench's rows: logic.cases,
+// logic.failures).
+// The product's top (rtl/yl_ctrl.sv, Verilated) runs in the event-driven loop of model/src/loop.cpp: PFD, gated ring,
+// dividers and a DCO whose table is the parameter file's locked band's law extended by ColdStart's nominal range,
+// band and tracking ratios (loop.h; a stated table, not a measured one). Each case is a cold start (or a start and
+// then a disturbance) through the sequencer, judged on the logic's pins and registers.
+//
+// The plant sets are case files (tests/cases/logic_{tt,ss,ff}.txt), one a corner's table, '#' starting a comment:
+//   plant TAG params=PATH                  first: the corner's parameter file (relative to --root), the cases' prefix
+//   case NAME KIND key=value ...           then the cases; n=N (even, 12..20) in every one
+// KIND and its keys:
+//   cold          lock within 20 us, cal_done, no cal_fail, no lol before LOCKED, G within 8 % of the table's.
+//                 kdco=X (K_DCO times X: the loop gain, 1), theta0=X (the DCO's starting phase, cycles, 0.5),
+//                 band_q=Q (the target Q of a band step above a band at fine 64, R4: the band kept must be the one
+//                 nearer the target at fine 64 of the two that bracket it), table=X (the table times X as it is,
+//                 so N picks its range and band; without band_q or table the target sits on the law)
+//   no_band       table=X (the law's table times X: a DCO that cannot reach the target): FAIL, cal_fail, no lock
+//   relock        jump=X (from lock, the table times X at once; R8, C4): lol, LOCKED again within 20 us, lol sticky;
+//                 new_range=1: the relock must end in another range (C4)
+//   drift         total=X cycles=K (from lock, the table times X over K cycles; C2): the tracking code steps toward
+//                 the drift, no lol
+//   divn_enabled  write=N (DIVN written while enabled, R8): pslverr, DIVN unchanged
+//   and in any case miss=ROW: a listed miss (ROW: the signoff/pending row that says why): it runs and prints, and its
+//   failure counts in listed_misses, not failures.
+// An unknown kind or key, a repeated or missing key, a value that is not a number, a file that cannot be read, holds
+// no plant line or no case: the bench prints the file and line and exits 1, with no figure.
+//
+// Prints a line per case, then `cases = N`, `failures = M` and `listed_misses = L` (signoff reads them as the bench's
+// logic.cases, logic.failures, ...). Exit 0 when it ran (failures are a figure), 1 when it could not run.
+//   yl_logic --root DIR tests/cases/logic_tt.txt tests/cases/logic_ss.txt tests/cases/logic_ff.txt
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <memory>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "loop.h"
+
+namespace {
+
+constexpr int kLocked = 10, kFail = 12;
+constexpr uint8_t kDivn = 0x04, kStatus = 0x08, kCodes = 0x0C, kGmeas = 0x30;
+constexpr long kMaxCycles = 4000;
+
+struct Outcome {
+  bool ok = true;
+  std::string detail;
+  void need(bool cond, const std::string& what) {
+    if (!cond) {
+      ok = false;
+      detail += (detail.empty() ? "" : "; ") + what;
+    }
+  }
+};
+
+// the law's scale that puts the target at N f_ref on the law (main.cpp's setup rule for a target off the table)
+double law_scale(const Params& p, int n) {
+  const double ft = n * p.f_ref_hz;
+  const double fine_x = p.dco_fine0 + (ft - p.dco_f0_hz) / p.kdco_hz;
+  return (fine_x >= 8 && fine_x <= 119) ? 1.0 : ft / p.dco_f0_hz;
+}
+
+struct Run {
+  long lock = -1;      // cycle the lock pin rose
+  int state = 0;       // the sequencer's state at the end
+};
+
+// run until the lock pin rises (or FAIL, or max cycles) from cycle k0
+Run run_to_lock(Loop& loop, long k0, long max_cycles = kMaxCycles) {
+  Run r;
+  for (long k = k0; k < k0 + max_cycles; ++k) {
+    loop.run_to(k);
+    const auto& c = loop.log()[k];
+    if (c.lock) {
+      r.lock = k;
+      break;
+    }
+    if (loop.state() == kFail) break;
+  }
+  r.state = loop.state();
+  return r;
+}
+
+double table_g(Loop& loop, const Params& p, int n) {
+  const uint32_t codes = loop.read(kCodes);
+  const int rr = (codes >> 12) & 3, bb = (codes >> 8) & 15, tt = (codes >> 16) & 7, ff = codes & 127;
+  return p.t_ref() * (loop.table(rr, bb, tt, ff + 1) - loop.table(rr, bb, tt, ff)) / (n * p.f_ref_hz) / p.tdc_lsb_s;
+}
+
+double meas_g(Loop& loop) { return (loop.read(kGmeas) & 0xFFF) / 256.0; }
+
+// a cold start that must lock: the common checks, then the case's own (extra) on the locked loop
+using Extra = std::function<void(Loop&, Outcome&)>;
+Outcome cold(const Params& p, int n, double scale, double theta0, std::string* info, const Extra& extra = nullptr) {
+  ColdStart cs;
+  cs.on = true;
+  const Preset pre{0, 0, 0, 0, 0, 1, 0, 0, p.phoff, n / 2};
+  Loop loop(p, pre, theta0, scale, cs);
+  Outcome o;
+  const Run r = run_to_lock(loop, 0);
+  o.need(r.lock >= 0, "no lock (state " + std::to_string(r.state) + ")");
+  if (r.lock < 0) return o;
+  const double us = r.lock * p.t_ref() * 1e6;
+  o.need(us <= 20.0, "lock after " + std::to_string(us) + " us");
+  loop.run_to(r.lock + 2);
+  const uint32_t st = loop.read(kStatus);
+  o.need((st & 2) && !(st & 4), "cal_done without cal_fail");
+  bool lol_seen = false;
+  for (long k = 0; k <= r.lock; ++k) lol_seen |= loop.log()[k].lol;
+  o.need(!lol_seen, "lol during acquisition");
+  const double gm = meas_g(loop), gt = table_g(loop, p, n);
+  o.need(std::fabs(gm / gt - 1) <= 0.08, "G " + std::to_string(gm) + " against the table's " + std::to_string(gt));
+  const uint32_t codes = loop.read(kCodes);
+  char buf[160];
+  std::snprintf(buf, sizeof buf, "lock %.2f us, range %u band %u fine %u, G %.4f (table %.4f, %+.1f %%)", us,
+                (codes >> 12) & 3, (codes >> 8) & 15, codes & 127, gm, gt, 100 * (gm / gt - 1));
+  *info = buf;
+  if (extra) extra(loop, o);
+  return o;
+}
+
+// ---- the case files ------------------------------------------------------------------------------------------
+
+struct CaseSpec {
+  std::string plant, name, kind, where, miss;
+  std::map<std::string, double> v;   // the numeric keys
+  double get(const std::string& k, double dflt) const {
+    const auto it = v.find(k);
+    return it == v.end() ? dflt : it->second;
+  }
+};
+
+struct Plant {
+  std::string tag;
+  Params p;
+};
+
+[[noreturn]] void bad(const std::string& where, const std::string& what) {
+  throw std::runtime_error(where + ": " + what);
+}
+
+bool number(const std::string& s, double* d) {
+  char* end = nullptr;
+  *d = std::strtod(s.c_str(), &end);
+  return !s.empty() && end == s.c_str() + s.size() && std::isfinite(*d);
+}
+
+// kind -> its required and optional keys
+const std::map<std::string, std::pair<std::set<std::string>, std::set<std::string>>>& kinds() {
+  static const std::map<std::string, std::pair<std::set<std::string>, std::set<std::string>>> k = {
+      {"cold", {{"n"}, {"kdco", "theta0", "band_q", "table"}}},
+      {"no_band", {{"n", "table"}, {}}},
+      {"relock", {{"n", "jump"}, {"new_range"}}},
+      {"drift", {{"n", "total", "cycles"}, {}}},
+      {"divn_enabled", {{"n", "write"}, {}}},
+  };
+  return k;
+}
+
+// reads one plant file: its parameter file and its cases
+void read_plant(const std::string& root, const std::string& path, std::vector<std::unique_ptr<Plant>>* plants,
+                std::vector<CaseSpec>* specs) {
+  std::ifstream in(path);
+  if (!in) bad(path, "the case file cannot be read");
+  std::string raw;
+  int line = 0, found = 0;
+  Plant* plant = nullptr;
+  while (std::getline(in, raw)) {
+    ++line;
+    const std::string where = path + ":" + std::to_string(line);
+    std::istringstream ls(raw.substr(0, raw.find('#')));
+    std::string word;
+    if (!(ls >> word)) continue;
+    if (word == "plant") {
+      if (plant) bad(where, "a second plant line");
+      std::string tag, kv;
+      if (!(ls >> tag >> kv) || kv.rfind("params=", 0) != 0 || kv.size() == 7)
+        bad(where, "expected 'plant TAG params=PATH'");
+      if (ls >> word) bad(where, "'" + word + "' after the plant's parameter file");
+      auto pl = std::make_unique<Plant>();
+      pl->tag = tag;
+      try {
+        pl->p = read_params(root + "/" + kv.substr(7));
+      } catch (const std::exception& e) {
+        bad(where, e.what());
+      }
+      plant = pl.get();
+      plants->push_back(std::move(pl));
+      continue;
+    }
+    if (word != "case") bad(where, "expected 'plant ...' or 'case ...', found '" + word + "'");
+    if (!plant) bad(where, "a case before the plant line");
+    CaseSpec c;
+    c.plant = plant->tag;
+    c.where = where;
+    if (!(ls >> c.name >> c.kind) || c.name.find('=') != std::string::npos) bad(where, "expected 'case NAME KIND ...'");
+    const auto k = kinds().find(c.kind);
+    if (k == kinds().end()) bad(where, "unknown kind '" + c.kind + "'");
+    while (ls >> word) {
+      const auto eq = word.find('=');
+      if (eq == std::string::npos || eq == 0 || eq + 1 == word.size()) bad(where, "'" + word + "' is not key=value");
+      const std::string key = word.substr(0, eq), val = word.substr(eq + 1);
+      if (key == "miss") {
+        if (!c.miss.empty()) bad(where, "key 'miss' repeated");
+        c.miss = val;
+        continue;
+      }
+      if (!k->second.first.count(key) && !k->second.second.count(key))
+        bad(where, "key '" + key + "' is not one of kind " + c.kind + "'s");
+      if (c.v.count(key)) bad(where, "key '" + key + "' repeated");
+      double d;
+      if (!number(val, &d)) bad(where, "bad value '" + val + "' for '" + key + "'");
+      c.v[key] = d;
+    }
+    for (const auto& req : k->second.first)
+      if (!c.v.count(req)) bad(where, "case " + c.name + " needs '" + req + "'");
+    const double n = c.v["n"];
+    if (n != std::floor(n) || n < 12 || n > 20 || static_cast<int>(n) % 2) bad(where, "n must be even, 12..20");
+    for (const char* pos : {"kdco", "table", "jump", "total", "cycles"})
+      if (c.v.count(pos) && !(c.v[pos] > 0)) bad(where, std::string(pos) + " must be positive");
+    specs->push_back(c);
+    ++found;
+  }
+  if (!plant) bad(path, "no plant line");
+  if (!found) bad(path, "no case");
+}
+
+// ---- the cases ----------------------------------------------------------------------------------------------
+
+Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
+  const int n = static_cast<int>(c.get("n", 20));
+  const double sn = law_scale(p, n);
+  ColdStart cs;
+  cs.on = true;
+  const Preset pre{0, 0, 0, 0, 0, 1, 0, 0, p.phoff, n / 2};
+
+  if (c.kind == "cold") {
+    Params q = p;  // loop gain: K_DCO scaled, the law's f0 kept
+    q.kdco_hz *= c.get("kdco", 1.0);
+    const double theta0 = c.get("theta0", 0.5);
+    if (c.v.count("band_q") && c.v.count("table")) bad(c.where, "band_q and table exclude each other");
+    if (c.v.count("table")) return cold(q, n, c.get("table", 1.0), theta0, info);
+    if (!c.v.count("band_q")) return cold(q, n, law_scale(q, n), theta0, info);
+    // R4: the target at band b0 + q at fine 64 of the parameter file's range; the band kept must be the one nearer
+    // the target at fine 64 (the one the counts compare) of the two that bracket it
+    const double bq = c.get("band_q", 0.5), kb = ColdStart{}.kb;
+    const double f_law64 = q.dco_f0_hz + q.kdco_hz * (64 - q.dco_fine0);
+    const double s = n * q.f_ref_hz / (f_law64 * (1 + kb * q.dco_band) / (1 + kb * (q.dco_band + bq)));
+    return cold(q, n, s, theta0, info, [&](Loop& loop, Outcome& o) {
+      const uint32_t codes = loop.read(kCodes);
+      const int rr = (codes >> 12) & 3, bb = (codes >> 8) & 15;
+      const double ft = n * q.f_ref_hz, fb = loop.table(rr, bb, 4, 64);
+      const int other = fb > ft ? bb + 1 : bb - 1;  // the bracketing band on the target's other side
+      if (other >= 0 && other <= 15)
+        o.need(std::fabs(fb - ft) <= std::fabs(loop.table(rr, other, 4, 64) - ft),
+               "band " + std::to_string(bb) + " kept, band " + std::to_string(other) + " is nearer");
+    });
+  }
+
+  if (c.kind == "no_band") {
+    Loop loop(p, pre, 0.5, c.get("table", 1.0) * sn, cs);
+    Outcome o;
+    const Run r = run_to_lock(loop, 0);
+    const uint32_t st = loop.read(kStatus);
+    o.need(r.lock < 0 && r.state == kFail, "state " + std::to_string(r.state) + ", lock at " + std::to_string(r.lock));
+    o.need((st & 4) && !(st & 1), "cal_fail without lock");
+    *info = "FAIL after " + std::to_string(loop.cycle()) + " cycles";
+    return o;
+  }
+
+  if (c.kind == "relock") {  // from lock, the table times f at once: relock
+    const double f = c.get("jump", 1.0);
+    Loop loop(p, pre, 0.5, sn, cs);
+    Outcome o;
+    Run r = run_to_lock(loop, 0);
+    o.need(r.lock >= 0, "no first lock");
+    if (r.lock < 0) return o;
+    loop.run_to(r.lock + 100);
+    const uint32_t c0 = loop.read(kCodes);
+    const long kj = loop.cycle();
+    loop.jump(f);
+    long k = kj + 1;
+    for (; k < kj + 200; ++k) {  // lol
+      loop.run_to(k);
+      if (loop.log()[k].lol) break;
+    }
+    o.need(loop.log()[std::min(k, kj + 199)].lol, "no lol after the jump");
+    const Run r2 = run_to_lock(loop, k + 1);
+    o.need(r2.lock >= 0, "no relock (state " + std::to_string(r2.state) + ")");
+    if (r2.lock < 0) return o;
+    const double us = (r2.lock - kj) * p.t_ref() * 1e6;
+    o.need(us <= 20.0, "relock after " + std::to_string(us) + " us");
+    o.need(loop.log()[r2.lock].lol, "lol not sticky");
+    const uint32_t c1 = loop.read(kCodes);
+    if (c.get("new_range", 0) != 0)
+      o.need(((c1 >> 12) & 3) != ((c0 >> 12) & 3), "the same range after the jump");
+    char buf[120];
+    std::snprintf(buf, sizeof buf, "relock %.2f us, range %u band %u -> range %u band %u", us, (c0 >> 12) & 3,
+                  (c0 >> 8) & 15, (c1 >> 12) & 3, (c1 >> 8) & 15);
+    *info = buf;
+    return o;
+  }
+
+  if (c.kind == "drift") {  // from lock, the table times `total` over `cycles` cycles
+    Loop loop(p, pre, 0.5, sn, cs);
+    Outcome o;
+    const Run r = run_to_lock(loop, 0);
+    o.need(r.lock >= 0, "no lock");
+    if (r.lock < 0) return o;
+    loop.run_to(r.lock + 100);
+    const int t0 = (loop.read(kCodes) >> 16) & 7;
+    const long k0 = loop.cycle(), cycles = std::lround(c.get("cycles", 1));
+    const double total = c.get("total", 1.0), step = std::pow(total, 1.0 / cycles);
+    bool lol = false;
+    for (long k = k0 + 1; k <= k0 + cycles; ++k) {
+      loop.jump(step);
+      loop.run_to(k);
+      lol |= loop.log()[k].lol;
+    }
+    const int t1 = (loop.read(kCodes) >> 16) & 7;
+    // a slower table needs more tracking current: the code steps up; a faster one, down
+    o.need(total < 1 ? t1 > t0 : t1 < t0, "the tracking code did not step toward the drift");
+    o.need(!lol, "lol while drifting");
+    *info = "tracking code " + std::to_string(t0) + " -> " + std::to_string(t1) + ", fine at the end " +
+            std::to_string(loop.read(kCodes) & 127);
+    return o;
+  }
+
+  // divn_enabled. R8: DIVN written while enabled (the automatic start's configuration enables the logic; the write
+  // goes over clock edges of its own, and this loop is not run further)
+  Loop loop(p, pre, 0.5, sn, cs);
+  Outcome o;
+  const int w = static_cast<int>(c.get("write", 0));
+  o.need(loop.try_write(kDivn, w), "DIVN written while enabled was taken");
+  o.need(static_cast<int>(loop.read(kDivn) & 31) == n, "DIVN changed");
+  *info = "pslverr, DIVN stays " + std::to_string(n);
+  return o;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  std::string root;
+  std::vector<std::string> files;
+  for (int i = 1; i < argc; ++i) {
+    if (std::string(argv[i]) == "--root" && i + 1 < argc)
+      root = argv[++i];
+    else
+      files.push_back(argv[i]);
+  }
+  if (root.empty() || files.empty()) {
+    std::fprintf(stderr, "usage: yl_logic --root DIR CASEFILE...\n");
+    return 2;
+  }
+  try {
+    std::vector<std::unique_ptr<Plant>> plants;
+    std::vector<CaseSpec> specs;
+    for (const auto& f : files) read_plant(root, f, &plants, &specs);
+    std::map<std::string, const Params*> by_tag;
+    for (const auto& pl : plants) {
+      if (by_tag.count(pl->tag)) throw std::runtime_error("plant " + pl->tag + " given twice");
+      by_tag[pl->tag] = &pl->p;
+    }
+    std::set<std::string> names;
+    for (const auto& c : specs)
+      if (!names.insert(c.plant + "." + c.name).second) bad(c.where, "case " + c.name + " repeated");
+
+    int fails = 0, misses = 0;
+    for (const auto& c : specs) {
+      std::string info;
+      Outcome o;
+      try {
+        o = run_case(*by_tag[c.plant], c, &info);
+      } catch (const std::exception& e) {
+        o.ok = false;
+        o.detail = e.what();
+      }
+      if (!o.ok) ++(c.miss.empty() ? fails : misses);
+      std::printf("logic case %-16s %s  %s%s%s", (c.plant + "." + c.name).c_str(),
+                  o.ok ? "ok  " : (c.miss.empty() ? "FAIL" : "MISS"), info.c_str(), o.ok ? "" : "  -- ",
+                  o.detail.c_str());
+      if (!c.miss.empty()) std::printf("  (listed miss: %s)", c.miss.c_str());
+      std::printf("\n");
+    }
+    std::printf("cases = %zu\n", specs.size());
+    std::printf("failures = %d\n", fails);
+    std::printf("listed_misses = %d\n", misses);
+    return 0;
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "yl_logic: %s\n", e.what());
+    return 1;
+  }
+}

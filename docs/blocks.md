@@ -55,9 +55,62 @@ a change to every block that uses it.
   first-order shaped. e[k] = (sign ? D : -D) - PHOFF. With en = UP or DN, D is the interval plus the stretch, so
   PHOFF = stretch + 4 (10 in the loop bench) keeps the locked interval at about 4 LSB of one sign.
 
-## The logic's pins at the analog edge (tb/yl_cosim.sv packs them in one vector each way)
+## The logic (rtl/, one module a file)
+- yl_ctrl: the product's top (what the flow synthesises and the model Verilates): a two-flip-flop reset synchroniser,
+  yl_regs (the APB registers) and yl_core. yl_core: the loop's logic below the registers, with preset ports; the
+  loop bench's co-simulation top tb/yl_cosim.sv drives it directly, in MANUAL, presets in force from reset.
+- yl_core holds yl_tdc_decode, yl_pi, yl_sdm, yl_lockdet, yl_divcnt (divider edges counted in the divider's domain,
+  8-bit Gray, synchronised) and yl_seq (the sequencer: BIAS, RANGE, BAND, FLL, GAIN, CALC, TRACK, LOCKED, LOST,
+  CHECK, FAIL; MANUAL). State codes (STATUS[11:8]): 0 IDLE, 1 RESTART, 2 MANUAL tracking, 3 BIAS, 4 RANGE, 5 BAND,
+  6 FLL, 7 GAIN, 8 CALC, 9 TRACK, 10 LOCKED, 11 LOST, 12 FAIL, 13 CHECK.
+
+## The logic's pins (yl_ctrl)
+| pin | dir | meaning |
+|---|---|---|
+| clk_i | in | reference through a kit inverter: rises 10 ns after ref; the logic's only clock but div_i |
+| rst_ni | in | asynchronous reset, active low; released on clk inside (two flip-flops) |
+| psel_i, penable_i, pwrite_i, paddr_i[7:0], pwdata_i[31:0] | in | APB-style bus, synchronous to clk |
+| prdata_o[31:0], pready_o, pslverr_o | out | pready always 1; pslverr and prdata valid in the access phase |
+| ph_i[6:0], c_i[5:0], h_i, sign_i | in | the TDC's latched reading (yl_gro, yl_gcnt, yl_pfd) |
+| div_i | in | the divider's output (yl_divn out), a clock of its own up to about 250 MHz (f_max / 12): it clocks only the Gray counter in yl_divcnt |
+| r_o[1:0], b_o[3:0], t_o[2:0], f_o[6:0], m_o[3:0] | out | DAC range, ring band, DAC tracking code (0..7, mid 4; the DAC's tracking current, yl_idac), DAC fine, divider modulus M |
+| pd_o, ring_en_o, tdc_rst_o, div_rst_o | out | bias power-down, ring enable, TDC reset, dividers' reset (div_rst on clk falling) |
+| clk50_o, lock_o, lol_o | out | clk for the SoC's bus bridge, locked, loss of lock (sticky) |
+
+## Register map (yl_regs; 32-bit, byte addresses, pready always 1)
+A refused write answers pslverr and changes nothing: an unknown address; a wholly read-only register; a 1 in a
+read-only or reserved bit; DIVN odd, outside 12..20, or written while enabled (R8); CODES, GAIN or INTEG while
+CTRL.manual = 0; CTRL.manual changed while enabled; a LOCKCFG count of 0; FLLK = 0. A read of an unknown address
+answers pslverr and 0.
+
+| addr | name | fields (reset) |
+|---|---|---|
+| 0x00 | CTRL | [0] enable (0), [1] start (write 1: taken in IDLE; reads 0), [2] manual (0), [3] sdm_en (1), [4] auto_relock (1) |
+| 0x04 | DIVN | [4:0] N (20), even 12..20; M = N / 2 reaches the divider at the start |
+| 0x08 | STATUS | [0] locked, [1] cal_done, [2] cal_fail, [3] lol (write 1 to clear), [4] trk_limit, [11:8] state; all read-only but lol |
+| 0x0C | CODES | [6:0] fine (64), [11:8] band (8), [13:12] range (0), [18:16] tracking code t (4). Reads the codes in force; writes the MANUAL presets, in force while IDLE in MANUAL |
+| 0x10 | GAIN | [11:0] Kp (1/256 fine LSB per TDC LSB), [31:16] Ki (1/65536). Reads the gains in force (the presets while IDLE in MANUAL); writes the MANUAL presets: the override of the gains that GAIN measures |
+| 0x14 | PHOFF | [5:0] PHOFF, TDC LSB (10: stretch + 4 at tt); taken at the start |
+| 0x18 | LOCKCFG | [3:0] lock tolerance (4), [14:8] lock cycles (32), [20:16] lol tolerance (16), [27:24] lol cycles (4) |
+| 0x1C | ID | 0x594C0100 ("YL", version 1.0) |
+| 0x20 | INTEG | [15:0] the integrator's fraction below CODES.fine (0), [23:16] sigma-delta accumulator (0): MANUAL presets |
+| 0x24 | SETTLE | [7:0] the DAC's settling after a range or band step, reference cycles (10 = 200 ns; R9) |
+| 0x28 | TRKSTEP | [15:0] fine LSB with 8 fraction bits that one tracking step adds (0x2000 = 32.0, until the DAC's tracking step is measured; C2) |
+| 0x2C | CALCFG | [7:0] FLLK = 16 / G0, the FLL's fine LSB per TDC LSB a cycle, 4 fraction bits (32: G0 = 0.5) |
+| 0x30 | GMEAS | [11:0] G measured by GAIN, TDC LSB of drift a cycle a fine LSB, 8 fraction bits (read-only) |
+| 0x34 | OBS | [7:0] e of the last edge (two's complement), [8] e valid (read-only) |
+| 0x38 | INTEG_RD | [22:0] the integrator, fine with 16 fraction bits (read-only) |
+
+Start: write CTRL with enable (and manual as wanted) and start; to start again, clear enable first (a start is taken
+in IDLE only). MANUAL: write CTRL.manual while disabled, then CODES, INTEG, GAIN, PHOFF, DIVN, then CTRL enable, then
+start. Automatic: DIVN, PHOFF (and SETTLE, TRKSTEP, CALCFG if not the reset values), then CTRL enable and start;
+STATUS.cal_done with locked, or cal_fail.
+
+## The logic's pins at the analog edge in the loop bench (tb/yl_cosim.sv packs them in one vector each way)
 - in: clk (reference through a kit inverter: rises 10 ns after ref), ph[6:0], c[5:0], h, sign
-- out: r[1:0], b[3:0], f[6:0], m[3:0], pd, ring_en, tdc_rst, div_rst, lock, lol
+- out: r[1:0], b[3:0], f[6:0], m[3:0], pd, ring_en, tdc_rst, div_rst, lock, lol (unchanged: 32 bits, the ivlng
+  shim's limit). The co-simulation runs yl_core in MANUAL: div_i is tied low (no count is used) and the tracking code
+  is 4, which is not on the vector: a deck whose DAC has tracking pins ties them to code 4.
 - div_rst is registered on the falling edge of clk (the reference's rising edge), so the dividers restart from a
   reference edge; every other output changes on clk rising. The restart releases div_rst first and tdc_rst (PFD,
   ring, counter) half a cycle later, so that the PFD meets the first divider edge from its reset state.

@@ -234,7 +234,7 @@ otherwise.
 - Cause: pd_o and ring_en_o were registered from the start pulse, so from reset to the start edge (11 ns) the bias
   was off and the DAC's filtered gate restarted from zero.
 - Fix: pd_o = not en_i and ring_en_o = en_i: the bias and ring run while the IP is enabled (the enable register is a
-  flip-flop clocked on clk rising); tb/yl_ctrl_tb.sv checks them after reset.
+  flip-flop clocked on clk rising); tb/yl_ctrl_tb.sv (now tb/yl_core_tb.sv) checks them after reset.
 
 ## benches/dco.sp: a crossing just after the measure's td read up to one time step early
 - Symptom: tests/test_dco_measure.py (a behavioural DCO of known frequency) read 1511.6 MHz for 1525.5 MHz
@@ -358,7 +358,7 @@ otherwise.
 - Fix: yl_pfd takes the TDC's rst (rp = up and dn, or rst), and yl_ctrl releases the dividers first (k0+2.5, a
   reference edge) and the TDC half a cycle later (k0+3): the PFD meets the first divider edge from its reset state and
   reads the pair in their true order. The behavioural divider now counts only from a flip-flop armed by rst's fall
-  and taken on the oscillator's rising edge. tb/yl_ctrl_tb.sv checks the new order.
+  and taken on the oscillator's rising edge. tb/yl_ctrl_tb.sv (now tb/yl_core_tb.sv) checks the new order.
 
 ## The loop bench's DCO characterisation missed the slowest codes at ss
 - Symptom: the CI run's loop bench at ss stopped in dco_char_ranges: "measure tb when(WHEN): out of interval".
@@ -444,7 +444,7 @@ otherwise.
   charge and Cgd moved the filtered bias vbf from 631.9 to 637.3 mV, which relaxes with 100 kohm x 5 pF.
 - Fix, logic: yl_ctrl takes manual_i; in MANUAL, while IDLE, the codes follow the preset ports, so the preset
   codes are in force from reset on (at the operating point), and the start loads the same values: no code changes
-  when the loop starts (tb/yl_ctrl_tb.sv, part 3). The transistor run now starts in lock from the settled codes
+  when the loop starts (tb/yl_ctrl_tb.sv, part 3; now tb/yl_core_tb.sv). The transistor run now starts in lock from the settled codes
   with the dividers and TDC released in its first three reference cycles, and nothing restarts after that.
 - Found on the way (scratch runs of the loop deck, tt and ff): d_cosim's outputs are 0 at the operating point, not
   the logic's reset values: an op of the deck reads every code net, ring_en and tdc_rst at 0 V. So even with the
@@ -808,3 +808,368 @@ otherwise.
 - Left: at 60 ps en is still 5.6 ps long (ss): rp 3.8 ps late after dn (up not yet at its rail) and dn 1 ps slow
   (the sign flip-flop's first stage and the nor's Miller load). With div first the nor's joint follows the
   interval again (not met in lock).
+
+## yl_seq: the FLL's first window after a large jump crossed the PFD's range
+- Symptom: tb/yl_seq_tb.sv case E (from lock, the DCO 10 % fast at once): the FLL on the LOST path read a PFD
+  interval of -11.5 ns in its first window (the divider edge before the previous clk sample); the C3 monitor failed.
+  Case D (a DCO that cannot reach the target) did the same on the cold path: at band 0 of the top range, 14 % slow,
+  the FLL's windows saw intervals to +16.7 ns and a reference edge twice with no divider edge between.
+- Cause: an FLL window drifts from the dividers' release to its last reading: 2 ns a cycle at 10 %, over the 7
+  cycles that the MANUAL start's restart (readings from the seventh edge) and a 2-cycle window take. The FLL only
+  learns that the step was too large by saturating, after the window has crossed the range.
+- Fix: LOST goes to a new state CHECK, one 64-cycle divider count at the loop's last codes: the FLL starts only
+  within 3 counts of 64 (4.7 %), else RANGE (C4's fallback, taken before any window); BAND ends in FAIL at once when
+  the chosen end band (0 or 15) is more than 3 counts from 64 (its neighbour already failed as a trial); FLL and
+  GAIN windows read from the first strobe after the release (edge 5, not 7), so the first FLL pass spans about 5
+  cycles of drift. Cases D, E, E2, E3 now keep every interval inside -9.5 .. +6.5 ns. Test: yl_seq_tb's C3 monitor
+  in every case.
+
+## yl_seq: the FLL stopped short with a weak DCO gain, and C5 judged the short code
+- Symptom: tb/yl_seq_tb.sv case G (fine step 0.04 %, G = 0.2 against the FLL's nominal G0 = 0.5, the target 2.0 %
+  below band 8's code 64): the FLL stopped at fine 19 where the loop then locked at 14, so the C5 check (fine below
+  16 is saturated) passed on a code that was not the true one.
+- Cause: with G / G0 = 0.4 each pass corrects 40 % of the error, and the FLL stopped when one pass moved fine by 2
+  LSB or less, which leaves 2 / 0.4 = 5 LSB of error.
+- Fix: the FLL stops when a pass moves fine by at most 1 LSB (or after 10 passes). Test: yl_seq_tb case G (now
+  with the target half-way between two bands and a 3.8 % fine span: FAIL after the neighbour band was tried).
+
+## Logic bench: its figures were not in the form that signoff reads
+- Symptom: `signoff sim` of the `logic` bench (a scratch configuration over signoff/yerlock.toml) read no value for
+  logic_bench, logic_cases and logic_reset_unknowns: "no line 'failures = number' was printed", though the bench
+  printed `logic.failures = 0`.
+- Cause: signoff names a command bench's figures BENCH.NAME itself; the bench must print `NAME = number`. The bench
+  printed the prefixed name, which signoff does not read.
+- Fix: tb/yl_logic_bench.cpp and tb/logic_bench.sh print `cases`, `failures`, `listed_misses`, `reset_unknowns`;
+  sw/yl_bringup_bench.c does the same. Both rows met in `signoff sim` (logic: 51 cases, 0 failures; bringup: 10, 0).
+
+## Logic bench: the reset test's figure could come from an earlier run
+- Symptom: none seen; found on reading tb/logic_bench.sh.
+- Cause: the reset test's make ran with `|| true` and the figure was read from build/rtl/yl_ctrl_reset_tb.log, so a
+  run whose Icarus build failed would print the previous run's count.
+- Fix: the log is removed before the make; a missing last line fails the bench, as it did.
+
+## Logic and bring-up benches: two builds of the model in one folder
+- Symptom: none seen; signoff may start the two command benches together, and both run `make -C model` in
+  build/model (in a fault's copy the model is stale, so both would run Verilator in the same folder).
+- Fix: each script takes `flock build/model/.build.lock` around its make; `make model` should also build both
+  programs (make.snippet).
+
+# Design notes from helper "noise" (for docs/design-notes.md; the lead places them)
+
+## Integrated jitter misses 15 ps at ff: 35.4 ps (estimate)
+Symptom: `yl_model jitter` with ring_pn.py's DCO noise reads 10.4 ps at tt, 8.6 at ss and 35.4 at ff (seeds 1-3
+within 2 %). At ff the free-running DCO is at L(1 MHz) = -77.3 dBc/Hz, 12 to 14 dB above tt (-89.2) and ss (-91.0).
+Cause: at ff the loop bench's 1.0 GHz code is range 1 (band 6, fine 86), the DAC's second-lowest current: the ring is
+starved hardest there, its frequency moves 3.3 GHz per volt of vsn (0.54 at tt, range 3; 0.35 at ss, range 3) and the
+DAC's current sources carry least current. By source at 1 MHz, ff: DAC -81.4 dBc/Hz thermal class and -80.8 flicker,
+bias -88.8 / -89.1, starving devices -95.7 / -102.1. Largest devices: yl_idac's always-on range segment XNR -83.1, the
+r0 segment XNA -86.1, the vcas bias XKS -86.2 and XKD -88.2, yl_bias's XMNO -88.4, the range diode XPR -89.4.
+Fix (not made: the DAC and the band search are other helpers' blocks): about 9 dB at ff; the model gives 13.3 ps with a
+white L(1 MHz) of -90 dBc/Hz at ff's corner. Candidates, none run yet: (1) the band search prefers the highest range whose
+bands still reach 1.0 GHz (more current and more band capacitance: less sensitivity to vsn and less relative noise);
+(2) the DAC's current sources with more area (flicker goes as 1/(W L)) or source degeneration on kit resistors; (3)
+vcas decoupled (next note). No filter on vsn or vsp (a pole inside the loop's 2 MHz).
+
+## The DCO's phase noise is set by the DAC, not the ring (estimate, tt and ss; ff: above)
+Symptom: benches/ring_pn.py (ISF from 48 kicks x .noise at 24 bias points, schematic) puts the free-running DCO at
+L(1 MHz) = -89.2 dBc/Hz at tt and -91.0 at ss (all sources), against the plan's -90 for the ring. By source at
+1 MHz, tt: DAC -93.5 (thermal class) and -93.5 (flicker), bias -99.0 / -101.3, starving devices -101.9 / -107.5,
+inverters -105.1 / -110.2. The largest single devices are in yl_idac's cascode bias: XKS (the 2-unit source of
+vcas) -97.2 dBc/Hz and XKD (the vcas diode) -99.3, then yl_bias's XMNO -99.8, XNB -99.8, XDN -100.1, XNR -100.8.
+Cause: the range segments' drains sit at vcas minus a cascode's VGS, 0.13 to 0.21 V at range 3 (the DAC's own
+comment), near the edge of saturation: vcas's noise moves the segments' currents, and vcas is an unfiltered diode
+node. The bias's noise reaches vsn through the 0.32 MHz RC filter, so it is still -99 dBc/Hz at 1 MHz.
+Fix (not made: yl_idac belongs to its own helper): decouple vcas (it carries no signal: a MIM of a few pF against
+the diode's 1/gm puts its pole near 1 MHz or below), or give the segments' drains more headroom; the model's jitter
+budget holds at tt and ss without it (model.jitter_ps 10.4 ps at tt, 8.6 at ss, estimates; the stretch row's 12 ps
+has 1.6 ps of margin at tt), not at ff (above).
+
+## The model's jitter integral read NaN on the first run
+Symptom: `yl_model sim` printed model.jitter_ps = -nan (tt, first cut of the noise).
+Cause: the log-log trapezoid took S = c f^b between bins with c = s_a / f_a^b; beside the TDC's idle tones the slope
+b between two bins reaches hundreds, and f^(b+1) overflowed to inf - inf.
+Fix: the power law is integrated on the ratios f / f_a (near 1), and an integral that is not a positive finite
+number fails the run (no figure).
+
+## The jitter figure is its own command, not part of `sim`
+Symptom: tests/test_model.py::test_sim_locks_and_follows_the_step asserts that `yl_model sim` prints no jitter
+figure (the first cut's promise); printing model.jitter_ps from `sim` failed it at every corner.
+Cause: the noise run was added to `sim`.
+Fix: `sim` and `bw` stay noiseless; `yl_model jitter` runs a second start with the noise on and prints
+model.jitter_ps (tests/test_model_noise.py checks that `sim`'s step response does not move with the noise keys).
+
+## benches/tdc.sp: the 16-cycle mean error moves with the time-step tolerance
+- Symptom: CI's CPU budget asked whether the tdc bench (ten runs in CI) could go back to ngspice's default trtol = 7.
+  Session runs of the bench at ss on the committed schematic (yl_pfd after its stack fix), one thread each, CPU
+  user + sys on a loaded machine:
+
+  | method, trtol | mean16_err_ps | local fit | lsb_ps | lsb_lock_ps | CPU |
+  |---|---|---|---|---|---|
+  | trap, 7 | 4.70 | 2.45 | 64.0 | 64.0 | 3.7 min |
+  | trap, 3 | 4.05 | 3.18 | 66.9 | 62.1 | 5.9 min |
+  | trap, 1 (the bench) | 5.84 | 3.61 | 70.3 | 62.1 | 8.0 min |
+  | trap, 0.3 | 8.74 | 2.25 | 72.0 | 61.0 | 12.1 min |
+  | gear, 1 | 6.65 | 5.25 | 67.0 | 62.1 | 11.5 min |
+  | trap, 0.1 | none: ngspice had not finished in signoff's 30 minutes (16.6 CPU-minutes) | | | | |
+
+  (KLU at trtol 7, and trtol 3 on a yl_gro whose wire loads had just been taken out, read a mean D that falls with
+  the interval: not a tolerance effect; those runs are not in the table.)
+- Cause: the gain trimmed from the two outer intervals (lsb_ps) grows from 64 to 72 ps as the tolerance tightens: the
+  ring's stage delay during the long 460 ps pulses is integrated too fast at loose tolerances. The row's figure does
+  not converge monotonically: it depends on the held phase's walk, so a small change in the integration changes
+  which quantisation pattern each point meets; at trtol 0.3 it reads 8.74 ps.
+- What stands: the bench keeps trtol = 1 (no saving taken); the row is met at every tolerance run (limit 12 ps), and
+  the README gives the 0.3 figure beside the bench's. The converged figure is not known (trtol 0.1 did not finish).
+
+## benches/dco.sp: the fine curves' slopes were read from each code's first cycles (own_dco_kdco_below/above)
+- Symptom: kdco_m16_pct / kdco_p16_pct read +24.7 / +5.8 % at tt 27 C and +15.6 / -38.8 % at ss 27 C (CI run of
+  81a3fcf), and moved by about 4 points when the read cycles changed (design notes, dco bench over CI's budget).
+- Probed (scratch, schematic, ss 27 C, range 3, ring held, operating points at fine 0 to 127): the DAC's output
+  current is linear to 0.24 LSB (end-point line; 0.02 LSB at tt, range 2); bit 6's source keeps V_SD 0.42 to 0.47 V
+  against V_dsat 0.25 V; no switch drops more than 0.29 V. A running transient stepping the fine code (10 ps
+  steps, 12 cycles a code) gives a smooth curve, 8-code slopes 1.274, 1.187, 1.107, 1.035, 0.973 MHz a code from
+  code 24 to 64 (range 3, band 0): no step at the mid-scale carry.
+- Cause: each curve code was a transient of its own from the operating point, read over 3 cycles from 1 ns and
+  half a cycle, while the ring's first cycles run up to 0.7 % fast and not alike to 0.1 % from code to code; an
+  8-code segment is about 1 % of f, so a segment's slope read 10 to 25 % off. The -38.8 % at ss came from that.
+- Fix (bench): each curve is one transient stepping up through its codes, the first read from 10 ns, each next
+  from 1 ns after its step, 2 cycles a code (4 at 62 to 65), the crossings by the cubic as in the sweep.
+- Result (scratch runs of the bench, schematic): tt 27 C +8.0 / -7.5 % (before +24.7 / +5.8 on the same
+  circuit's curve), ss 27 C +15.6 / -12.5 %, matching the 10 ps stepped run's +15.1 / -12.2 %. Fewer cycles
+  did not hold: 1 ns and 2 cycles read kdco_m16_pct 11.0, 2 ns and 2 cycles at 1/40 of a period 7.2 and -12.2,
+  against 8.7 / -8.2 from a 12-cycle, 10 ps stepped run at tt 27 C. Installed: 2 ns after each step, 3 cycles (4
+  at 62 to 65), 1/50; K_DCO at the 1 GHz code from its 8-code segment; the widest band's curve reads only its ends
+  and 62 to 65. Installed bench and DAC at ss 125 C: +9.1 / -11.0 %. CPU (tt 27 C, same session, loaded machine):
+  437 CPU-s against 385 for the bench before (not yet at today's level).
+
+## yl_idac: at ss the 1 GHz code sits on the ring's knee; K_DCO changes 12 to 16 % over 16 codes (open)
+- Symptom: kdco_m16_pct / kdco_p16_pct at ss: +15.6 / -12.5 (27 C), +12.9 / -11.1 (125 C), +12.0 / -11.2 (-40 C)
+  with the curve read as above; tt and ff within 10 %.
+- Cause (probed, ss 27 C, range 3, ring held): vsp sits at 0.15 to 0.18 V: the vsn -> vsp copy XCN is in triode
+  (V_DS 0.157 V against V_dsat 0.327 V at fine 42; 128 uA against the 239 uA it copies), so the ring's starving
+  pfets are fully on and the pull-up no longer follows the code; only the nfet side does, and the ring's f(I)
+  bends toward its top: the 8-code slope falls by 6 to 7 % every 8 codes (above). The DAC's current is linear.
+- Tried: vsp held at 0 V (scratch DAC, range 3, ss 27 C): the ring runs 12 % faster at every code, but the curve
+  bends the same at a given code (8-code slopes 1.111, 0.945, 0.814 from code 24 to 64: +17.6 / -13.9 %): the
+  bend is the ring's, not the DAC's, at any band (the bend in % does not depend on the band's capacitance).
+- Not fixed: at a linear DAC, a 12.5 % fine span (own_dco_fine_span) on this bend and +-10 % of K_DCO over 16
+  codes exclude each other at ss. Open ways: a ring whose top (pull-up, node capacitance) puts ss's 1 GHz below
+  its knee (yl_ring, not this task's file), or a fine DAC whose step grows with the code (about 0.8 % a code).
+
+## yl_idac: no tracking current (the review's C2)
+- Symptom: the 1 GHz code's drift from -40 to 125 C spans 40 (tt, from 27 C) to 80 (ss, from 125 C, at its
+  smaller LSB) fine codes, and nothing recentres the fine code in lock.
+- Fix: a 3-bit tracking current t0 t1 t2 (start code 4). 2, 4 and 8 fine units of pfet on vpf are steered by the
+  fine bits' make-before-break NOR pairs into an nfet diode (vtn, 7 units of the range segments' 2 / 1 um nfet) or
+  its dump copy (vtd); vtn's 12-unit mirror sinks from vpr beside the range segments, so the base (3.5 x vpr's
+  current, on vsn and vsd alike) grows by 3.5 x 12/7 x 2 = 12 fine units a step; nothing is added on vsn, vsd or
+  vbf. At t = 4 the 48 units are part of the base: the range segments give them up (I_r = 14.5, 21.5, 29.5, 37
+  units for 16, 24, 36, 54, with half units of the same L), and the DAC's current at fine 0, t = 4 is within 1.2 %
+  of the former at every range (operating points, tt 27 and ss 125 C). Fine LSB a step (operating points): 11.45 to
+  12.25 over ranges 0 and 3 at tt 27, ss 125 and ff -40 C; t 0 -> 7 spans 80.5 to 86.1 LSB.
+- Failure on the way (first cut): 12, 24 and 48 fine units steered straight into vsn or vsd (48 on vsn at t = 4),
+  whole segment units (base plus tracking 1.4 to 2.4 % over the former at ranges 0 to 2). The idac bench at ss
+  read settle_full_ns 2.28 (1.22 before; own_idac_settle: 2 ns). Read from the periods (a short run of the 0 -> 127
+  step alone): the step's second cycle was 1.57 ps off against a 1.52 ps band (1.17 against 1.57 before), because
+  the ring ran 0.6 % faster at that code and its crossing fell 0.10 ns before the code edge instead of 0.01 ns,
+  leaving more of the same transient in the second cycle. Not the arrays' load on vsn, as first read from an A/B
+  with ideal sources: the mirror version (nothing on vsn) read 2.29 ns too until the half units put the range-2
+  current back (1.21 ns). Also tried: 0.5 / 1 um tracking units (half the width) carried 1.4 to 2.3 fine LSB each
+  over ranges and corners (the shorter L's threshold), not 1; a smaller base pfet (21 units) did not change it.
+- Found: own_idac_settle reads the cycle after the code edge, so it moves by a whole period (about 1.1 ns) with the
+  ring's phase at the edge; the fine step at ss sits within 0.4 ps of the band's edge whichever way. A reading at
+  a fixed phase (or the worst of several edge times) would make the row robust; not changed in this task.
+- Left: from the start code 4 the tracking reaches 3 steps up and 4 down. At ss a lock taken at 125 C that cools to
+  -40 C needs about 80 codes up: fine's own quarter (from the lock code to 96) and 3 steps (about 35 codes) leave it
+  short unless the logic moves t toward the side the drift will take. The 12:7 nfet mirror runs in weak inversion
+  at range 0 (0.2 uA a unit): its ratio error sets the step's spread between samples (no mismatch run made).
+
+## yl_idac: headroom at range 3, fine 127 (the R14 table, with the tracking current)
+Operating points, schematic, ring held, each corner at its nominal temperature (ss 125 C, tt 27 C, ff -40 C);
+t = 4 (start) / t = 7 (top of the tracking current). V_SD / V_dsat in V:
+
+| | ss | tt | ff |
+|---|---|---|---|
+| bit-6 source, t = 4 | 0.365 / 0.302 | 0.514 / 0.261 | 0.626 / 0.232 |
+| bit-6 source, t = 7 | 0.322 / 0.302 | 0.478 / 0.261 | 0.600 / 0.232 |
+| base pfet, t = 4 | 0.441 / 0.343 | 0.615 / 0.305 | 0.761 / 0.279 |
+| base pfet, t = 7 | 0.392 / 0.377 | 0.568 / 0.336 | 0.718 / 0.308 |
+| range segment (always on), V_DS / V_dsat | 0.204 / 0.104 | 0.164 / 0.083 | 0.139 / 0.068 |
+| drop across bit 6's on switch, t = 4 | 77 mV | 101 mV | 136 mV |
+| vpr, t = 4 / 7 | 0.515 / 0.474 | 0.495 / 0.458 | 0.513 / 0.479 |
+
+The earlier table (before the tracking current) read bit 6 at 0.318 / 0.317 at ss. At t = 7 and fine 127 (the
+corner of both codes) the base pfet keeps 15 mV at ss, 125 C: the tracking current's top step and the fine code's
+top do not meet in lock (fine is kept in its middle half), but the row's sweep never sets t = 7.
+
+## layout/yl_gro.py: DRC and LVS failures met while drawing the gated ring
+
+Each run is `signoff run` on a scratch configuration holding yl_gro alone (the same checks as signoff/gro.toml:
+the kit's KLayout deck and Magic's full rules for drc, Magic and netgen for lvs).
+
+- **via.5a (KLayout, 48) and via.5a-via.4a (Magic, 192).** Symptom: met1 enclosure of via1 under 0.085 um on two
+  adjacent edges at every strap's end. Cause: the met1 straps stopped 0.15 um past the track's centre, 0.075 past
+  the via's edge. Fix: straps run 0.2 um past their last via or contact.
+- **m2.2 / met2.2 (2 and 20).** Symptom: met2 spacing 0.10 um at the left edge. Cause: the first column's tracks
+  began at x = 0.05, against the vddd met2 strap that joins the rows' rails at x = -0.45 to -0.05. Fix: columns start
+  at x = 1.0.
+- **LVS: n0 and xs one net.** Symptom: 67 nets in the layout, 68 in the schematic; n0 merged with xs. Cause: in the
+  Schmitt column the li1 stripe of the xs region ran right to a strap slot beyond the poly spine that joined the n0
+  fingers, across the spine's li1 contact pad. Fix: strap slots stay left of a spine; later the spines went
+  altogether (every finger of a gate is contacted on its lane, the lane's strap joins them).
+- **poly.2 (27) and li.3 (27 KLayout, 54 Magic).** Symptom: poly 0.17 um and li1 0.09 um apart on the gate lanes.
+  Cause: two gates of one net a contacted region apart (0.44 um pitch) each had their own poly and li1 pad on the
+  lane. Fix: pads of one net closer than 0.6 um on a lane are drawn as one pad over both contacts.
+- **diff/tap.9 (Magic, 28).** Symptom: ndiff 0.10 um from the nwell. Cause: with the n-to-p diffusion gap cut from
+  1.2 to 0.7 um the nwell edge still sat 0.6 um below the lowest pdiff. Fix: the nwell edge 0.3 um below the pdiff
+  (0.4 um from the ndiff, rule 0.34).
+
+## yl_gro drawn: the first drawing's ring nodes carried 2 to 5 times the estimated wire
+
+- Symptom: the first drawing that passed DRC and LVS (stages with W along x unfolded, 8 um wide, in the order S0 S6
+  S1 S5 S2 S4 S3 with their resets beside them, latches in a separate row, all wiring in a channel of 11 met2 tracks
+  between the pfets and nfets) put 13.4 to 27.2 fF of wire on the ring nodes in Magic's extraction (n6 13.4, n1
+  18.1, n0 27.2), against the schematic's 5 fF estimate: by scaling (not run), an LSB near 100 ps at ss against
+  the 80 ps budget.
+- Cause: 14 um a stage (8 um devices and their contacts), so that a folded node ran 28 um of met2 beside its
+  neighbours (0.3 um apart) plus a met3 jumper to the latch row across its 11-track channel; the straps crossed the
+  whole channel.
+- Fix (the drawing now in layout/yl_gro.py): every stage device as two fingers mirrored about the output
+  (4 um wide strips, 7.0 um stage pitch); the latch and reset of node k in the row above stage k, reset first; the
+  ring rows' tracks run over the strips, not in a separate channel, with the nodes between the in-gate contacts and
+  1.5 tracks apart where they run side by side; the ring input takes the nearest gate lane. Magic's extraction
+  now: n1 to n6 6.7 to 8.9 fF, n0 10.5 fF (it also carries the Schmitt tap's gates and its track in the control
+  row); 232.6 fF of wiring in all.
+- Runs (the tdc bench on the extraction at ss; signoff sim signoff/gro.toml tdc --corner ss, then signoff run):
+
+  | drawing | ring-node wiring (Magic) | lsb_lock_ps | lsb_ps | mean16_err_ps | CPU s |
+  |---|---|---|---|---|---|
+  | folded stages, latches above, tracks in a channel between the strips | 10.9 to 11.9 fF, n0 15.3 | 82.1 | 80.0 | 1.52 | 528 |
+  | tracks over the strips, resets beside the latches | 6.7 to 8.9 fF, n0 10.8 | 71.9 | 77.9 | 6.85 | 593 |
+  | the drawing now (control row compacted) | 6.7 to 8.9 fF, n0 10.5 | 72.7 | 80.03 | 6.30 | about 570 |
+
+  The schematic with its estimated wire loads, on the same tree and deck, read lsb_lock_ps 62.1, lsb_ps 70.3 and
+  mean16_err_ps 5.84 at ss (316 CPU-s): the drawing costs the step 14 to 17 %. lsb_ps is the slope fitted over
+  the 54 ps sweep (within 7 % from run to run, above) and lsb_lock_ps the step between the two trim intervals.
+
+## signoff/gro.toml: the tdc bench on the extracted ring costs about 1.8 times the schematic's CPU
+
+- Symptom: one tdc run at ss took 528 and 593 CPU-s on the extracted yl_gro (ff: 573) against 316 on the
+  schematic with its estimated loads in the same session (151 in the design notes' run on a quieter machine), with
+  fewer time points (23,585 against 25,287). The whole configuration (ss and 8 samples at tt, drc, lvs, pex, the
+  fault) took 5,205 CPU-s (86.8 CPU-minutes; 53 minutes of wall time at -j 2).
+- Cause: Magic's extraction adds 453 capacitors (147 of them under 0.01 fF, 190 under 0.05 fF: 1.8 fF together)
+  among its 68 nets, which fill the circuit matrix; each time point costs about twice as much.
+- Tried: KLU as the solver (.option klu on the same deck) took 448 CPU-s, within this machine's spread, and one
+  reading came out undecodable (a latch output at 1.18 V at the sample, cycle 45), so it is not used.
+- Not fixed: the rows and the netlist are signoff's (cthresh 0); the deck is the lead's benches/tdc.sp.
+
+## blocks/yl_gro.spice without its wire loads: the tdc bench tears at ss (schematic only)
+
+- Symptom: once the drawn block's schematic lost its estimated wire loads (LVS refuses ideal elements), the models
+  configuration's tdc bench, which still simulates the schematic, fails at ss: "mean D does not rise with the
+  interval"; from the 22nd reading on the count steps by one turn a cycle while the latched phase stays put
+  (signoff sim signoff/yerlock.toml tdc --corner ss, 392 CPU-s). The extraction passes at ss, ff and in all 8 tt
+  samples (no torn reading, no reset error).
+- Cause (one probed run, 30 cycles at ss, 109 CPU-s): with no wire the stage delay falls to about 45 ps while the
+  gating still stops the ring at the ss pace: g falls over about 90 ps but gb rises over about 200 ps, both
+  starting some 170 ps after en falls. Two neighbours moving at once are cut off mid-swing (cycle 25: n0 held at 0.44 V, n1 at 0.47 V); n0 had
+  passed high long enough for the tap to count a turn, then fell back below the Schmitt stage's low threshold, so
+  the count and the latched phase disagree by a turn.
+- Fix: the drawn block is simulated from its extraction (signoff/gro.toml; the models configuration's layout key,
+  toml.snippet), where the stage is 73 ps at ss and 43 ps at ff and no reading tears. Not fixed: how fast a ring the
+  gating can stop cleanly (g and gb cut-off skew against the stage delay) is for the ring's next step.
+
+## rtl (yl_tdc_decode, yl_pi, yl_sdm, yl_seq): the paths from the TDC's reading miss the half cycle by about 30 ns
+- Symptom: flow/run.sh (the kit's stock OpenROAD flow, sky130hd, 5 % derate), routed and extracted. On the committed
+  RTL of 843a028 (TDC_PIPE = 0): worst setup slack -27.84 ns at the slow corner (ss_100C_1v60), -6.19 ns at the fast
+  one (ff_n40C_1v95); the worst path runs from ph_i[1] (in at 16.0 ns: the reference edge is clk's fall at 10 ns,
+  the reading settled 6.0 ns after it) through 170 cells to u_sdm.fine_o[0] (arrival 48.29 ns, required 20.45). On
+  the RTL with the sequencer and registers (rtl/ at 03:20 of this session): -29.76 ns slow, -6.88 ns fast, 205
+  endpoints failing at slow; ph_i[0] through 196 cells to u_core.u_sdm.fine_o[0] (arrival 50.79, required 21.03).
+  The same reading feeds, in the same half cycle, the integrator (u_pi.integ_o, -29.2 ns), the sigma-delta
+  accumulator (-28.6), the sequencer's state, band, range and fine registers (-28.0 to -27.4), its gain division
+  (quo, rem, num, g: -17.2 to -16.9), the lock detector (-18.4) and the registered e (-14.5); even the decode's own
+  stored reading (u_decode.s_adj_prev_q) misses by 2.95 ns. Hold, routing and the derate are clean (hold 0.63 ns
+  slow, 0.16 ns fast; 0 violations; 5 %).
+- Cause: the plan's half-cycle update leaves 4 ns at ss between the TDC's settled reading and clk; the logic needs
+  about 32 ns at ss (about 8 at ff) for it. TDC_PIPE = 1 (the reading registered first) leaves one 20 ns cycle, and
+  the register-to-register part is itself about 34 ns at ss before placement (synthesised netlist, no repair).
+- Fix: open, in the logic (not a constraint): register the TDC's pins raw at the sampling edge, nothing before the
+  register (s_adj_prev misses today); the products as shifts and adds of two powers of two (architecture.md, "Timing
+  closure"); decode, PI sum and sigma-delta split over registers, and the sequencer and lock detector fed from a
+  registered e; the latency carried into the model so that the bandwidth and peaking rows judge it.
+
+## rtl/yl_core.sv: the codes reach the analog pins 0.2 ns after their 6 ns budget at the slow corner
+- Symptom: the same routed run: f_o, t_o, r_o and b_o miss their output budget by 0.13 to 0.19 ns at slow; the path
+  runs from u_seq.state_o[2] through the decode of the state and the output select (idle_manual, seq_loop) to
+  f_o[2], 4.8 ns of logic after 1.34 ns of clock tree.
+- Cause: the codes to the analog part are chosen after the registers, by combinational logic on the state.
+- Fix: open, in the logic: each code to the analog part straight from a flip-flop (the select moved before it).
+
+## rtl/yl_divcnt.sv: the Gray counter's increment misses the divider's 4 ns period at the slow corner
+- Symptom: the flow's first look at the new top (synthesised netlist at the slow corner, before placement): the path
+  g_q -> gray2bin -> +1 -> bin2gray -> g_q in the divclk domain (div_i constrained at 250 MHz, f_max / 12) arrives
+  at 6.56 ns against 3.63 required (-2.93 ns); routed and extracted, -3.29 ns at slow (g_q[7] to g_q[6]), +1.73 ns
+  at fast.
+- Cause: the next Gray count is computed from the Gray count itself: an 8-bit xor chain (Gray to binary) in series
+  with the 8-bit increment and the xor back, all inside one divider period.
+- Fix: open, in the logic: keep the binary count in its own register beside the Gray register (b <= b + 1;
+  g <= (b + 1) ^ ((b + 1) >> 1)), so that the path is one 8-bit increment and one xor; the synchroniser and the clk
+  side stay as they are.
+
+## flow: the stock report gives one worst slack for both corners together
+- Symptom: with CORNERS = slow fast the flow's own report and metrics (6_finish.rpt, 6_report.json) hold the worst
+  setup and hold slack over both corners at once; the rows judge each corner apart.
+- Fix: flow/corners.tcl runs in the flow's final step (POST_FINAL_REPORT_TCL), after its extraction, and writes each
+  corner's worst setup and hold slack and worst paths to 6_corners.rpt; measure/flow_report.py reads it and fails
+  unless the worse of the two corners equals the flow's own figure within 1 ps (tests/test_flow_report.py).
+
+# Design notes from helper isf (for docs/design-notes.md): the ring's noise inputs cut for CI
+
+## benches/ring_isf.sp: 24 kicks on a fixed schedule left a third of the cycle unsampled at ff
+- Symptom: the first 24-kick cut (one kick every 4.618 ns, the 48-kick deck's golden-ratio places) read ff's ISF
+  with its pooled places u = x - o_k between 0.445 and 0.055 only: no sample over 0.39 cycle, Gamma_dc pooled
+  +0.87e12 rad/C against -0.86e12 from the 48 kicks (sign flipped). At tt and ss the same schedule left 0.04-cycle
+  steps that covered 0.83 to 1.0 cycle (ss: a 0.17-cycle gap on the ISF's steep rise).
+- Cause: the kicks fall where the ring's own phase has come to. Spacing g steps the pooled place by
+  frac(g / T) - 2/3 a kick (y1, y2 lag y0 by 2/3 and 1/3): 4.618 ns gives 0.04 a kick, so 24 kicks sweep about one
+  cycle once, and every kick's own phase step (up to 0.03 cycle at ff, where g reaches 45e12 rad/C) and a period
+  0.2 % off 1 ns shorten or lengthen the sweep. 48 kicks swept it twice; 24 have no second pass to fill the gap.
+- Fix: 5.04 ns (pooled step 0.38 cycle, the golden ratio's), chosen by modelling the places on the 48-kick runs'
+  ISFs (each kick's phase step included) over 4.25 to 5.3 ns and periods 0.2 % either side of each corner's: no
+  gap wider than 0.13 cycle, where most spacings reach 0.2 to 0.7 within 0.01 ns. ring_pn.py now prints
+  pn.kick_gap_cycle and fails above 0.15 cycle (tests/test_model_noise.py: test_isf_coverage_check_fails).
+  Runs: build/scratch-isf/{tt,ss,ff} (see the report's table).
+
+## benches/ring_isf.sp: the first kick at 12 ns read ss's ring still settling
+- Symptom: the drift check (new: a quadratic through out's unkicked edges, its curvature's error on a kick's step
+  against the kicks' rms step) read 2.6 % at tt and ff but 9.7 % at ss with the first kick at 12 ns.
+- Cause: after the ring starts, the starving lines settle to its running average current with a time constant of
+  about 3 ns (pair periods at ss 993.9, 996.7, 997.6, 998.0 ps at 3, 5, 7, 9 ns), slowest at 125 C.
+- Fix: first kick at 18 ns, the unkicked window 10.5 to 17.8 ns (limit 5 %: 5 % on every kick would be 0.4 dB on L).
+
+## benches/ring_isf.sp: the ring started from the solver's rounding, 5 to 6 ns into the run
+- Symptom: the 48-kick deck's first edge came at 6.1 ns at tt; 30 ns of the 325 ns run were start-up.
+- Cause: the operating point is the ring's metastable point; only rounding error starts it (y0 leaves 0.772 V at
+  about 3 ns and grows with a 0.16 ns time constant).
+- Fix: one 4 fC kick into y0 at 0.2 ns (Ist, a bench stimulus); the first edge comes at 0.8 to 1.0 ns at all
+  corners. The divider is released at 0.5 ns, before the first edge, so its load on out is the running one.
+
+## benches/ring_pn.py: the edge check asked for one edge more than the reading uses
+- Symptom: the last kick failed "too few edges about it" on a run that held its edge 4 after.
+- Cause: the check required index i + 4 (i the first edge after the kick) where the after line reads i + 1 to i + 3.
+- Fix: i - 1 + max(KICK_EDGES_AFTER) < len(edges); the deck's stop time is the last kick's edge 4 after.
+
+## benches/ring_isf.sp, ring_noise.sp: the decks stopped at yl_dco's new tracking pins
+- Symptom: ring_noise.sp at ff failed "Too few parameters for subcircuit type yl_dco" mid-session.
+- Cause: yl_dco and yl_idac gained the tracking current's code t0..t2 (the architecture's C2) while the runs went on;
+  the decks still instantiated the old port list.
+- Fix: t0..t2 from kit buf_2 cells at the code .param trk=4 (where the logic starts it and where the loop bench
+  characterises). The ss and ff noise keys in model/params were finished on the leaves of 843a028 (yl_idac before
+  the tracking current), as their ISF runs were; the tt run on the live leaves is in the report.
+
+## benches/ring_pn.py: a relative --header or --netlist broke the decks
+- Symptom: a scratch run with --header ../x.spice failed "Could not find include file".
+- Cause: the decks run in the run folder; the paths were written into them as given.
+- Fix: both resolved to absolute paths before they are written into the decks (signoff gives absolute ones).
