@@ -35,7 +35,8 @@ The logic sits on the SoC's digital supply; its outputs reach the analog blocks 
 - **MANUAL** (CTRL.manual): codes, integrator, ΣΔ state, gains and PHOFF from the registers, in force from reset; the
   transistor loop bench starts here.
 - **Tracking** (LOCKED): when the fine code passes 32 or 95 the tracking code steps and the integrator gives back
-  TRKSTEP at the same edge (the DAC's tracking current is not built yet: see below).
+  TRKSTEP at the same edge: 12 fine units of the DAC's base current a step, 9.9 to 12.1 fine codes at the 1 GHz
+  code (dco bench, CI run of eb0474c); its reach falls 2.5 codes short of the drift from −40 to 125 °C at ss.
 
 ## Registers (32-bit, byte addresses)
 
@@ -49,7 +50,7 @@ The logic sits on the SoC's digital supply; its outputs reach the analog blocks 
 | 0x14 | PHOFF | [5:0] locked offset, TDC LSB (10) |
 | 0x18 | LOCKCFG | lock tolerance (4), lock cycles (32), lol tolerance (16), lol cycles (4) |
 | 0x1C | ID | 0x594C0100 |
-| 0x20..0x38 | INTEG, SETTLE, TRKSTEP, CALCFG, GMEAS, OBS, INTEG_RD | docs/blocks.md |
+| 0x20..0x38 | INTEG, SETTLE, TRKSTEP, CALCFG, GMEAS, OBS, INTEG_RD | docs/blocks.md (TRKSTEP's reset value is a placeholder until the tracking step is trimmed: 9.9 to 12.1 fine LSB measured) |
 
 An unknown address or a write to a read-only field answers pslverr and changes nothing. The C header is
 sw/yl_regs.h (checked against rtl/yl_regs.sv by tests/test_bringup.py); sw/yl_bringup.c is the bring-up sequence.
@@ -62,17 +63,18 @@ written (the gated ring yl_gro is drawn: signoff/gro.toml).
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
-| output range | 600 MHz to 1.0 GHz | 470.9 to 1032.5 MHz | every corner, −40 to 125 °C | dco bench, CI run of 81a3fcf | schematic |
-| adjacent band overlap | ≥ 3 % | 6.48 % (worst) | ss, 125 °C | dco bench, CI run of 81a3fcf | schematic |
-| reference spur at 1.0 GHz | ≤ −32 dBc | −49.4 / −51.9 / −53.8 dBc | tt / ss / ff | loop bench, transistor run, CI run of 81a3fcf | schematic |
-| deterministic jitter (TIE p-p) | ≤ 50 ps | 57.5 / 68.0 / 65.9 ps: not met | tt / ss / ff | loop bench, CI run of 81a3fcf | schematic |
-| TDC 16-cycle mean error | ≤ 12 ps at ss after extraction | see README (extracted: signoff/gro.toml) | ss | tdc bench | extracted yl_gro |
-| bandwidth after gain trim | 2 MHz ±25 % | 1.83 MHz | tt | model bench, session run | model |
-| peaking | ≤ 2 dB | 1.53 dB | tt | model bench, session run | model |
-| lock from cold | ≤ 20 µs | 12.3 µs | tt | model bench, session run (cold start through the sequencer) | model |
-| integrated jitter 10 kHz to 25 MHz | ≤ 15 ps rms | 10.4 / 8.6 / 35.4 ps (estimate): not met at ff | tt / ss / ff | model with ring_pn's noise, session runs | model (estimate) |
-| power at 1.0 GHz | ≤ 22 mW | 3.10 mW (logic's own supply not included) | tt | loop bench, CI run of 81a3fcf | schematic |
-| model agreement on a phase step | ≤ 20 % | see README | every corner | loop bench | model and schematic |
+| output range | 600 MHz to 1.0 GHz | every code 206.9 to 2125.7 MHz; the lowest top 1029.7 MHz (ss, −40 °C), the highest bottom 468.1 MHz (ff, 27 °C) | every corner, −40 to 125 °C, 8 mismatch samples | dco bench, CI run of eb0474c | schematic |
+| adjacent band overlap | ≥ 3 % | 6.63 % (worst) | ss, 125 °C | dco bench, CI run of eb0474c | schematic |
+| reference spur at 1.0 GHz | ≤ −32 dBc | −50.5 / −50.2 / −52.4 dBc | tt / ss / ff | loop bench, transistor run, CI run of eb0474c | schematic, extracted yl_gro |
+| deterministic jitter (TIE p-p) | ≤ 50 ps | 56.7 / 87.2 / 55.7 ps: not met | tt / ss / ff | loop bench, CI run of eb0474c | schematic, extracted yl_gro |
+| TDC 16-cycle mean error | ≤ 12 ps at ss after extraction | 5.68 ps (6.30 ps on the drawn ring's own configuration); 1.27 to 3.12 ps over 8 mismatch samples | ss; tt samples | tdc bench, CI run of eb0474c | extracted yl_gro |
+| bandwidth after gain trim | 2 MHz ±25 % | 1.83 / 1.87 / 1.76 MHz | tt / ss / ff | model bench, CI run of eb0474c (cold start through the sequencer, its own gain trim) | model |
+| peaking | ≤ 2 dB | 1.55 / 1.49 / 1.46 dB | tt / ss / ff | model bench, CI run of eb0474c | model |
+| lock from cold | ≤ 20 µs | 11.9 / 14.0 / 11.9 µs | tt / ss / ff | model bench, CI run of eb0474c | model |
+| integrated jitter 10 kHz to 25 MHz | ≤ 15 ps rms | 11.7 / 9.5 / 37.7 ps (estimate): not met at ff | tt / ss / ff | model bench, CI run of eb0474c | model (estimate) |
+| power at 1.0 GHz | ≤ 22 mW | 3.12 / 2.70 / 2.45 mW (the logic's own supply not included) | tt / ss / ff | loop bench, CI run of eb0474c | schematic, extracted yl_gro |
+| model agreement on a phase step | ≤ 20 % | 49.1 / 16.8 / 27.8 %: not met at tt and ff | tt / ss / ff | loop bench, CI run of eb0474c | model and transistors |
+| the logic through the stock flow | setup and hold ≥ 0 at slow and fast corners, routed with no violation, 5 % derate | today's RTL: setup −29.76 / −6.88 ns (not met); hold, routing and derate met | ss_100C_1v60 / ff_n40C_1v95 | flow/run.sh, session run (not in CI yet) | flow |
 
 The README's table of results holds every row of the specification and the project's own rows with their runs.
 
@@ -82,10 +84,11 @@ The README's table of results holds every row of the specification and the proje
   _ss, _ff.
 - Phase noise of the free-running DCO by source (estimate): docs/plots/phase_noise_tt.png, _ss, _ff.
 - The drawn gated ring: docs/plots/yl_gro_layout.png.
-- Tuning curves: not made yet (the dco bench prints them; no plot is committed).
+- Tuning curves: not made yet (the dco bench prints every range and band at fine 0 and 127; no plot is committed).
 
 ## Not met or not built
 
 signoff/pending lists each with its reason and best figure: the deterministic jitter (TIE over the transistor run's
 window), the integrated jitter at ff (the DAC's noise in range 1), the fine DAC's linearity rows, the tracking current
-in yl_idac (C2), the logic's timing at the flow's slow corner, two circuit faults, and CI's CPU budget.
+short at ss (C2), the logic's timing at the flow's slow and fast corners (its fix is in hand), the model's agreement
+on a phase step at tt and ff, the DAC bench's settling figures at tt and ff (a regression), two circuit faults, and CI's CPU budget.

@@ -1173,3 +1173,22 @@ the kit's KLayout deck and Magic's full rules for drc, Magic and netgen for lvs)
 - Symptom: a scratch run with --header ../x.spice failed "Could not find include file".
 - Cause: the decks run in the run folder; the paths were written into them as given.
 - Fix: both resolved to absolute paths before they are written into the decks (signoff gives absolute ones).
+
+## benches/dco.sp: a comparison inside a let wrote a file and voided the sweep
+- Symptom: the dco bench with the DAC's tracking current failed at every ss temperature in a session run ("vector
+  skip is not available or has zero length"), and its run folder held a file named `31)*(cc[n]`.
+- Cause: `let skip = (cc[n] > 31)*(cc[n] < 57) + ...` in the .control block: ngspice's shell reads `>` and `<` in a
+  let as redirections, so the line wrote and read files and skip was never made.
+- Fix: the comparisons inside if statements only (nested ifs set skip); the dco bench ran at all 17 points in the CI
+  run of eb0474c.
+
+## benches/idac.sp: no settling figure at tt and ff with the tracking current (open)
+- Symptom: in the CI run of eb0474c the idac bench printed "1 measurements failed or did not settle within the run"
+  at tt and ff, so own_idac_settle (met in the CI run of 81a3fcf), own_idac_track_settle and own_idac_track_vbf have
+  no figure there; ss read 1.32 ns, 11.3 ns and -2.5 uV. The bench and the DAC had been run at ss only before CI.
+- Cause: not found yet. One of the three steps' (fine 0 -> 127, 63 -> 64, tracking 3 -> 4) last out-of-band period
+  falls after the run's 17th crossing, or its window before the step holds fewer than 3 periods; the 1 % band of a
+  small step's period change is a fraction of a ps, and the read jumps by a ring period with where the ring's edge
+  falls against the code edge.
+- Next: one probed run at tt to see which step and which test fails, then read the settling at a fixed phase of the
+  ring against the code edge. The three rows stay in signoff/pending until then.
