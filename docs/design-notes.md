@@ -1184,11 +1184,13 @@ the kit's KLayout deck and Magic's full rules for drc, Magic and netgen for lvs)
 
 ## benches/idac.sp: no settling figure at tt and ff with the tracking current (open)
 - Symptom: in the CI run of eb0474c the idac bench printed "1 measurements failed or did not settle within the run"
-  at tt and ff, so own_idac_settle (met in the CI run of 81a3fcf), own_idac_track_settle and own_idac_track_vbf have
-  no figure there; ss read 1.32 ns, 11.3 ns and -2.5 uV. The bench and the DAC had been run at ss only before CI.
-- Cause: not found yet. One of the three steps' (fine 0 -> 127, 63 -> 64, tracking 3 -> 4) last out-of-band period
-  falls after the run's 17th crossing, or its window before the step holds fewer than 3 periods; the 1 % band of a
-  small step's period change is a fraction of a ps, and the read jumps by a ring period with where the ring's edge
-  falls against the code edge.
-- Next: one probed run at tt to see which step and which test fails, then read the settling at a fixed phase of the
-  ring against the code edge. The three rows stay in signoff/pending until then.
+  at tt and ff, and a bench run with a bad measurement prints no figure, so own_idac_settle (met in the CI run of
+  81a3fcf), own_idac_track_settle and own_idac_track_vbf have none there; ss read 1.32 ns, 11.3 ns and -2.5 uV. The
+  bench and the DAC had been run at ss only before CI.
+- Found by reading the run's crossings (CI run folder, no new run): the fine steps settle as before (tt: 0 -> 127 from
+  1001.9 to 850.3 ps within two periods; 63 -> 64 within three), but the tracking step 3 -> 4 does not: at tt the
+  period moves from 920.4 ps to 908.0 ps over the eleven periods after the step and is still moving 0.4 ps a period
+  at the run's end; at ff from 665.6 to 658.0 ps, still moving 1 ps a period. The tracking current reaches the base
+  through its 12:7 mirror, whose gate node settles over several nanoseconds at tt and ff (at ss within 11.3 ns).
+- Next: a faster tracking mirror (or its steps into the fine reference, as the fine bits are), then the idac bench at
+  tt and ff; the three rows stay in signoff/pending until then.
