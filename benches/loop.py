@@ -28,7 +28,14 @@ transistor run started in lock serve in its place, each figure naming its run:
    detector is high at the end and has held since it rose. tie_pp_ps, spur_dbc, spur_max_dbc and power_mw come
    from those 40 cycles in lock (R16).
 
-locked = tr_count_ok and tr_correction_ok and tr_in_lock and tr_lock_detector. With --settle (make loop-settle, not
+locked = tr_count_ok and tr_correction_ok and tr_in_lock and tr_lock_detector. The run's start is also a phase step
+from lock: the model, built from the same characterisation (noiseless, the same gains), takes the run's own first
+divider error as its step, and step_error_pct compares the two over STEP_CYCLES cycles (model_agreement).
+
+With --model (the `model` bench) the script characterises the blocks as above, runs the ring's noise decks
+(benches/ring_pn.py), writes the model's parameters in the run folder and runs the model on them: bw_mhz,
+peaking_db and lock_us (`yl_model sim`: a cold start through the sequencer, whose gain trim sets the gains) and
+jitter_ps (`yl_model jitter`, an estimate); no transistor run. With --settle (make loop-settle, not
 in CI) a settling run comes before the transistor run: the oscillator and dividers behavioural
 (behav/yl_dcodiv_behav.spice, fitted to step 1), reference buffer, PFD, gated ring, counter and the logic's edge
 cells on transistors, from a fine-code error of FINE_ERROR LSB to lock and SETTLE_HOLD cycles more (settle_locked
@@ -989,16 +996,16 @@ def transistor_figures(plot, vdd, n_cycles, n_meas, preset_x):
 
 
 # ---------------------------------------------------------------------------------------------------------- main
-def characterise(env, rundir, with_div):
+def characterise(env, rundir):
     """Steps of the characterisation, the TDC's and divider's runs beside the DCO's (separate ngspice processes, one
     thread each)."""
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=2) as pool:
         tdc_job = pool.submit(tdc_char, env, rundir)
-        div_job = pool.submit(div_char, env, rundir) if with_div else None
+        div_job = pool.submit(div_char, env, rundir)
         code = find_code(env, rundir)
         lsb, lock_s, tdc_fig = tdc_job.result()
-        t_div = div_job.result() if div_job else None
+        t_div = div_job.result()
     code["tdc_lock_s"] = lock_s
     code["tdc_fig"] = tdc_fig
     g = T_REF * (code["kdco_hz"] / F_TARGET) / lsb           # TDC LSB per cycle per fine LSB
@@ -1023,8 +1030,8 @@ def model_params(code, lsb, t_div, corner, noise=True):
     """The model's parameter file (model/src/params.cpp's keys) from this run's characterisation, each with its source.
     noise=False writes a noiseless set (noise = 0; the reference jitter and seed left out): the step comparison."""
     lines = [
-        f"# yerlock model parameters, corner {corner}: written by benches/loop.py --model from this run's characterisation",
-        "# (schematic, at the corner's models, supply and temperature); the source of each figure beside it",
+        f"# yerlock model parameters, corner {corner}: written by benches/loop.py from this run's characterisation (the",
+        "# gated ring extracted, the rest schematic, at the corner's models, supply and temperature); each figure's source",
         f"f_ref_mhz = {F_REF / 1e6:g}            # the crystal (specification)",
         f"dco_range = {code['range']}             # dco_char: the range for 1.0 GHz",
         f"dco_band = {code['band']}              # dco_char: the band for 1.0 GHz",
@@ -1085,7 +1092,7 @@ def model_bench(env, rundir, out):
     inputs (benches/ring_pn.py: ISF and .noise, estimates), the model's parameters written in the run folder, and the
     model run on them: bw_mhz, peaking_db (the closed-loop response to a swept phase modulation of the reference),
     lock_us (a cold start through the whole sequencer) and jitter_ps (10 kHz to 25 MHz, an estimate)."""
-    code, lsb, g, kp, ki, t_div = characterise(env, rundir, True)
+    code, lsb, g, kp, ki, t_div = characterise(env, rundir)
     out.update({"kdco_mhz": code["kdco_hz"] / 1e6, "tdc_lsb_ps": lsb * 1e12, "loop_gain": g,
                 "char_fine": code["fine_x"], "tdc_lock_offset_ps": code["tdc_lock_s"] * 1e12,
                 "div_delay_ns": t_div * 1e9})
@@ -1203,7 +1210,7 @@ def main():
             out["bench_minutes"] = (time.time() - t0) / 60
             print_figures(out)
             return 0
-        code, lsb, g, kp, ki, t_div = characterise(env, rundir, True)
+        code, lsb, g, kp, ki, t_div = characterise(env, rundir)
         out.update({"kdco_mhz": code["kdco_hz"] / 1e6, "tdc_lsb_ps": lsb * 1e12, "loop_gain": g,
                     "char_short_error_pct": code["short_error_pct"], "char_drift_pct": code["drift_pct"],
                     "char_fine": code["fine_x"], "tdc_lock_offset_ps": code["tdc_lock_s"] * 1e12})

@@ -101,16 +101,15 @@ Params read_params(const std::string& path) {
   need(p.div_delay_s >= 0 && p.st_delay_s > 0, "div_delay_ns must be >= 0, st_delay_ns > 0");
   need(p.tdc_lsb_s > 0, "tdc_lsb_ps must be positive");
   need(p.phoff >= 0 && p.phoff <= 63, "phoff must be 0..63");
-  if (!p.noise_on) {
-    need(p.pfd_stretch_s() > 0, "phoff x tdc_lsb_ps - lock_offset_ps (the PFD's stretch) must be positive");
-    return p;
+  if (p.noise_on) {
+    need(p.dco_pn_white_dbc_1mhz > -200 && p.dco_pn_white_dbc_1mhz < -40,
+         "dco_pn_white_dbc_1mhz must lie in -200..-40 dBc/Hz");
+    need(p.dco_pn_flicker_corner_hz >= 0 && p.dco_pn_flicker_corner_hz < 1e9,
+         "dco_pn_flicker_corner_hz must be 0..1e9");
+    need(p.ref_jitter_s >= 0 && p.ref_jitter_s < 1e-9, "ref_jitter_ps must be 0..1000");
+    need(noise_seed >= 0 && noise_seed < 9.0e15, "noise_seed must be a non-negative integer");
+    p.noise_seed = static_cast<long>(noise_seed);
   }
-  need(p.dco_pn_white_dbc_1mhz > -200 && p.dco_pn_white_dbc_1mhz < -40,
-       "dco_pn_white_dbc_1mhz must lie in -200..-40 dBc/Hz");
-  need(p.dco_pn_flicker_corner_hz >= 0 && p.dco_pn_flicker_corner_hz < 1e9, "dco_pn_flicker_corner_hz must be 0..1e9");
-  need(p.ref_jitter_s >= 0 && p.ref_jitter_s < 1e-9, "ref_jitter_ps must be 0..1000");
-  need(noise_seed >= 0 && noise_seed < 9.0e15, "noise_seed must be a non-negative integer");
-  p.noise_seed = static_cast<long>(noise_seed);
   need(p.pfd_stretch_s() > 0, "phoff x tdc_lsb_ps - lock_offset_ps (the PFD's stretch) must be positive");
   return p;
 }
