@@ -2,63 +2,78 @@
 # the leaves); `signoff run` judges the whole configuration.
 CORNER ?= tt
 CONFIG := signoff/yerlock.toml
-PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
+.DEFAULT_GOAL := all
 
-.PHONY: all loop loop-full loop-settle model-bench gro-gds gro-layout gro-plot flow plots-settle dco-bench tdc-bench tdc-seeds2 div-bench obuf-bench bias-bench idac-bench supply-bench tables test \
+# ---- python: one venv under build/ with the packages the project imports (numpy, pytest, gdstk) -------------------
+VENV    := $(BUILD)/venv
+PYTHON  := $(abspath $(VENV))/bin/python3
+PY_BASE ?= $(firstword $(wildcard /usr/bin/python3) python3)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+PY_DEPS := $(VENV)/.installed
+GRO_GDS := $(BUILD)/layout/yl_gro.gds
+
+venv: $(PY_DEPS)
+
+$(PY_DEPS):
+	$(PY_BASE) -m venv $(VENV) || { echo "make: no venv (install Debian's python3-venv)" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
+	touch $@
+
+.PHONY: venv all loop loop-full loop-settle model-bench gro-gds gro-layout gro-plot flow plots-settle dco-bench tdc-bench tdc-seeds2 div-bench obuf-bench bias-bench idac-bench supply-bench tables test \
         test-py test-rtl test-model lint synth signoff plots clean model sim logic bringup
 
 all: test
 
 # the loop bench at 1.0 GHz (N = 20), logic in d_cosim: the characterisation's code for 1.0 GHz and the TDC's locked
 # interval, then the whole loop on transistors started in lock from them (benches/loop.py)
-loop:
+loop: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) loop --corner $(CORNER)
 
 # the same, with a settling run (behavioural oscillator and dividers, from a fine-code error to lock) before the
 # transistor run, which then starts from the settled codes (not in CI)
-loop-settle:
+loop-settle: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) loop_settle --corner $(CORNER)
 
 # the whole loop on transistors to lock, 80 cycles and a step (hours a corner; recorded in the README, not in CI)
-loop-full:
+loop-full: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) loop_full --corner $(CORNER)
 
 # the model bench: the blocks characterised at the corner, the ring's noise inputs, the model's parameters written in
 # the run folder and the model run on them (bw, peaking, cold lock, jitter; benches/loop.py --model)
-model-bench:
+model-bench: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) model --corner $(CORNER)
 
-dco-bench:
+dco-bench: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) dco --corner $(CORNER)
 
-tdc-bench:
+tdc-bench: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) tdc --corner $(CORNER)
 
 # the TDC's second set of 8 fixed-seed mismatch samples at tt, drawn apart from CI's (--seed 2), 3 runs at a time;
 # recorded in the README, not in CI
-tdc-seeds2:
+tdc-seeds2: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) tdc --corner tt --samples 8 --seed 2 -j 3 --out $(BUILD)/signoff/tdc-seeds2
 
-div-bench:
+div-bench: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) div --corner $(CORNER)
 
-obuf-bench:
+obuf-bench: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) obuf --corner $(CORNER)
 
-bias-bench:
+bias-bench: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) bias --corner $(CORNER)
 
-idac-bench:
+idac-bench: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) idac --corner $(CORNER)
 
 # the impedance of the supplies with the package and the product's decoupling, 10 MHz to 2 GHz (R13)
-supply-bench:
+supply-bench: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) supply --corner $(CORNER)
 
 # sizing tables: gm/ID of the devices and gate delays, swept by ngspice at tt
-tables:
+tables: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) gmid --corner tt
 	$(SIM) delay --corner tt
 	mkdir -p $(BUILD)/tables
@@ -66,9 +81,10 @@ tables:
 
 # the gated ring drawn (layout/yl_gro.py, gdstk from PyPI) into build/ (never committed), and judged on its own:
 # signoff/gro.toml (drc, lvs, pex, the TDC rows on the extraction at ss and over 8 mismatch samples)
-GRO_GDS := $(BUILD)/layout/yl_gro.gds
-gro-gds:
-	$(PYTHON) -m pip install --quiet gdstk
+gro-gds: $(PY_DEPS)
+	$(PYTHON) layout/yl_gro.py $(GRO_GDS)
+
+$(GRO_GDS): layout/yl_gro.py $(PY_DEPS)
 	$(PYTHON) layout/yl_gro.py $(GRO_GDS)
 
 gro-layout: gro-gds
@@ -82,7 +98,7 @@ gro-plot: gro-gds
 # timed at the slow and fast corners with the 5 % derate; prints the flow rows' figures. Works in build/flow/. Not in
 # CI yet: on today's RTL, which misses setup by about 30 ns, one run costs about 91 CPU-minutes (signoff/pending)
 NUM_CORES ?= 2
-flow:
+flow: $(PY_DEPS)
 	NUM_CORES=$(NUM_CORES) bash flow/run.sh
 
 # the event-driven model of the loop (model/: C++ around the Verilated logic), built into build/model/
@@ -109,10 +125,10 @@ bringup:
 test: test-py test-rtl lint synth
 
 # (tests/test_model.py builds and runs the model: its known-answer tests are part of test-py)
-test-py:
+test-py: $(PY_DEPS)
 	$(PYTHON) -m pytest -q tests
 
-test-model:
+test-model: $(PY_DEPS)
 	$(PYTHON) -m pytest -q tests/test_model.py
 
 test-rtl:
@@ -124,18 +140,18 @@ lint:
 synth:
 	$(MAKE) -C tb synth
 
-signoff:
+signoff: $(PY_DEPS) $(GRO_GDS)
 	signoff run $(CONFIG)
 
 # lock-transient plots from a loop run folder (RUN=...); needs matplotlib, which this target installs
 RUN ?= build/signoff/yerlock.sim.loop/spec/loop/$(CORNER)
-plots:
+plots: $(PY_DEPS)
 	$(PYTHON) -m pip install --quiet matplotlib numpy
 	$(PYTHON) benches/plot_loop.py $(RUN)/loop.raw docs/plots/lock_transistor_$(CORNER).png \
 	  "transistor run, $(CORNER): every analog block on transistors, started in lock with a stated 4 LSB phase error"
 
 # the settling run's plot, from a loop-settle run folder
-plots-settle:
+plots-settle: $(PY_DEPS)
 	$(PYTHON) -m pip install --quiet matplotlib numpy
 	$(PYTHON) benches/plot_loop.py $(RUN)/settle.raw docs/plots/lock_settle_$(CORNER).png \
 	  "settling run, $(CORNER): behavioural oscillator and dividers; PFD, gated ring and counter on transistors"
