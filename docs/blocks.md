@@ -1,10 +1,9 @@
 # yerlock blocks: ports, levels and conventions
 
-This is the contract between the leaves, the levels above them, the logic and the benches. The plan is
-`architecture.md` in the specification set; this file fixes the details that the plan leaves open. A change here is
-a change to every block that uses it.
+This file fixes the ports, levels and conventions that the leaves, the levels above them, the logic and the benches
+share. A change here is a change to every block that uses it.
 
-## Supplies, levels, loads
+## 1. Supplies, levels, loads
 - vdda: bias, DAC and ring. vddd: every other analog block and the kit cells at the logic's edge. One ground, vss.
 - Every signal between blocks swings rail to rail (0 V to its supply). Digital inputs of analog blocks are driven
   by kit cells on vddd, the logic's own output gates (`sky130_fd_sc_hd__inv_1` in the loop deck, `buf_2` in the
@@ -16,7 +15,9 @@ a change to every block that uses it.
 - Device models: the kit's (`sky130_fd_pr__...`), resistors `sky130_fd_pr__res_high_po_*`, capacitors
   `sky130_fd_pr__cap_mim_m3_1`. No ideal source, switch, delay or amplifier inside or between the blocks.
 
-## Leaves (blocks/NAME.spice, one .subckt each, ports in this order)
+## 2. Leaves (blocks/NAME.spice, one .subckt each, ports in this order)
+
+Each leaf is one subcircuit, and the table gives its ports in order.
 
 | cell | ports (in order) | notes |
 |---|---|---|
@@ -32,13 +33,13 @@ a change to every block that uses it.
 | yl_gcnt | vddd vss tap tapb st rst c0 c1 c2 c3 c4 c5 h | counts rising edges of tap (through a regenerating stage); h toggles on each rising edge of tapb; c and h latched on st rising; rst = 1 clears count, h and latches |
 | yl_decap | vdd vss | MIM decoupling; instanced at least 10 pF on vdda, 5 pF on vddd |
 
-## Levels (blocks/, they only connect leaves; decks .include them)
+## 3. Levels (blocks/, they only connect leaves; decks .include them)
 - yl_dco: vdda vss vbn r0 r1 f0..f6 b0..b3 en out (yl_idac and yl_ring)
 - yl_tdc: vddd vss ref div rst en st sign ph0..ph6 c0..c5 h (yl_pfd, yl_gro, yl_gcnt; rst to all three)
 - yl_div: vddd vss clk m0..m3 rst out (yl_div2 then yl_divn: N = 2 M)
 - yl_analog: the whole analog part, with yl_refbuf, yl_bias, yl_obuf and yl_decap
 
-## The gated ring's states and the TDC code (shared by yl_gro, yl_gcnt, the logic and the tdc bench)
+## 4. The gated ring's states and the TDC code (shared by yl_gro, yl_gcnt, the logic and the tdc bench)
 - Nodes n0..n6; stage k drives n(k) from n(k-1), stage 0 drives n0 from n6; every stage inverts; ph(k) is n(k)
   latched, not inverted.
 - A turn has 14 states. Normalise: q(k) = ph(k) xor (k odd). The state s in 1..14 is the number of ones of q
@@ -55,7 +56,7 @@ a change to every block that uses it.
   first-order shaped. e[k] = (sign ? D : -D) - PHOFF. With en = UP or DN, D is the interval plus the stretch, so
   PHOFF = stretch + 4 (10 in the loop bench) keeps the locked interval at about 4 LSB of one sign.
 
-## The logic (rtl/, one module a file)
+## 5. The logic (rtl/, one module a file)
 - yl_ctrl: the product's top (what the flow synthesises and the model Verilates): a two-flip-flop reset synchroniser,
   yl_regs (the APB registers) and yl_core. yl_core: the loop's logic below the registers, with preset ports; the
   loop bench's co-simulation top tb/yl_cosim.sv drives it directly, in MANUAL, presets in force from reset.
@@ -64,7 +65,9 @@ a change to every block that uses it.
   CHECK, FAIL; MANUAL). State codes (STATUS[11:8]): 0 IDLE, 1 RESTART, 2 MANUAL tracking, 3 BIAS, 4 RANGE, 5 BAND,
   6 FLL, 7 GAIN, 8 CALC, 9 TRACK, 10 LOCKED, 11 LOST, 12 FAIL, 13 CHECK.
 
-## The logic's pins (yl_ctrl)
+## 6. The logic's pins (yl_ctrl)
+
+The pins of yl_ctrl, the logic's top, are in the table below.
 | pin | dir | meaning |
 |---|---|---|
 | clk_i | in | reference through a kit inverter: rises 10 ns after ref; the logic's only clock but div_i |
@@ -77,11 +80,12 @@ a change to every block that uses it.
 | pd_o, ring_en_o, tdc_rst_o, div_rst_o | out | bias power-down, ring enable, TDC reset, dividers' reset (div_rst on clk falling) |
 | clk50_o, lock_o, lol_o | out | clk for the SoC's bus bridge, locked, loss of lock (sticky) |
 
-## Register map (yl_regs; 32-bit, byte addresses, pready always 1)
+## 7. Register map (yl_regs; 32-bit, byte addresses, pready always 1)
 A refused write answers pslverr and changes nothing: an unknown address; a wholly read-only register; a 1 in a
 read-only or reserved bit; DIVN odd, outside 12..20, or written while enabled (R8); CODES, GAIN or INTEG while
 CTRL.manual = 0; CTRL.manual changed while enabled; a LOCKCFG count of 0; FLLK = 0. A read of an unknown address
-answers pslverr and 0.
+answers pslverr and 0. The registers and their reset values are in the table below; docs/datasheet.md, section 4,
+gives the same map for the IP's user.
 
 | addr | name | fields (reset) |
 |---|---|---|
@@ -106,7 +110,7 @@ in IDLE only). MANUAL: write CTRL.manual while disabled, then CODES, INTEG, GAIN
 start. Automatic: DIVN, PHOFF (and SETTLE, TRKSTEP, CALCFG if not the reset values), then CTRL enable and start;
 STATUS.cal_done with locked, or cal_fail.
 
-## The logic's pins at the analog edge in the loop bench (tb/yl_cosim.sv packs them in one vector each way)
+## 8. The logic's pins at the analog edge in the loop bench (tb/yl_cosim.sv packs them in one vector each way)
 - in: clk (reference through a kit inverter: rises 10 ns after ref), ph[6:0], c[5:0], h, sign
 - out: r[1:0], b[3:0], f[6:0], m[3:0], pd, ring_en, tdc_rst, div_rst, lock, lol (unchanged: 32 bits, the ivlng
   shim's limit). The co-simulation runs yl_core in MANUAL: div_i is tied low (no count is used) and the tracking code
