@@ -23,6 +23,7 @@ double unit(uint64_t x) { return (static_cast<double>(x >> 11) + 0.5) * (1.0 / 9
 Dco::Dco(const Params& pp) : p(pp), tau(pp.dac_settle_s / std::log(1000.0)) {}
 
 double Dco::law(int r, int b, double fine_code) const {
+  if (p.dco_table.on) return scale * p.dco_table.f_hz(r, b, fine_code);
   if (r != p.dco_range || b != p.dco_band)
     throw std::runtime_error("DCO: range " + std::to_string(r) + " band " + std::to_string(b) +
                              " is not in the first cut's table (only range " + std::to_string(p.dco_range) +
@@ -42,6 +43,12 @@ void Dco::set_code(double t, int r, int b, double fine_code) {
   range = r;
   band = b;
   fine = fine_code;
+}
+
+void Dco::set_f(double t, double f_hz, double lag_hz) {
+  advance(t);
+  d0 += lag_hz;
+  f_code = f_hz;
 }
 
 double Dco::phase(double t) const {
@@ -134,7 +141,16 @@ void Tdc::reset(bool on) {
 
 void Tdc::pulse(double t_en, double t_fall, bool ref_first) {
   if (rst) return;
-  x += (t_fall - t_en) / p.tdc_lsb_s + noise.tdc_pulse();
+  double states;
+  if (p.tdc_table.on) {
+    const double interval = t_fall - t_en - p.pfd_stretch_s();
+    states = p.tdc_table.reading(interval);
+    if (interval > p.tdc_table.interval_s.back()) ++beyond;
+  } else {
+    states = (t_fall - t_en) / p.tdc_lsb_s;
+  }
+  ++pulses;
+  x += states + noise.tdc_pulse();
   if (x > 896 + 14) x -= 896;  // P modulo 896 with the count's parity kept (896 = 14 x 64)
   sign = ref_first;
   t_st = t_fall + p.st_delay_s;

@@ -45,7 +45,8 @@ struct Noise {
   double tdc_pulse() { return 0.0; }                // ring states of gating error on one pulse
 };
 
-// DCO: f(range, band, fine). The first cut's table is the locked band's local linear law
+// DCO: f(range, band, fine). With the measured table (Params::dco_table) f = s DcoTable::f_hz(range, band, fine) at
+// the tracking code 4, any range and band; without it, the first cut's table is the locked band's local linear law
 //   f = s (f0 + K (fine - fine0))
 // with s = 1, or, for a target outside the locked band's span, s = f_target / f0 (K/f kept: stated by the caller).
 // Fine steps act at once (the DAC settles within 2 ns); a range or band step leaves a lag d(t) that decays as
@@ -64,6 +65,7 @@ struct Dco {
   explicit Dco(const Params& pp);
   double law(int r, int b, double fine_code) const;  // the table
   void set_code(double t, int r, int b, double fine_code);
+  void set_f(double t, double f_hz, double lag_hz);   // the code's frequency from t on; lag_hz adds to the lag
   double phase(double t) const;
   double freq(double t) const;
   double time_of_phase(double theta) const;  // first t >= t0 with phase(t) = theta
@@ -101,7 +103,8 @@ struct Pfd {
 
 // Gated ring and counter (yl_gro, yl_gcnt): the ring turns while en is high and holds its phase X (ring states)
 // between pulses, so each reading carries the last one's fraction (first-order shaping):
-//   X += (t_fall - t_en) / LSB = (|t_div - t_ref| + stretch) / LSB
+//   X += (t_fall - t_en) / LSB = (|t_div - t_ref| + stretch) / LSB      one step for every pulse length, or
+//   X += D(|t_div - t_ref|)                                              the measured transfer (Params::tdc_table)
 // st, st_delay after en falls, latches s, c, h of floor(X) and the PFD's sign. rst holds the ring at s = 4
 // (X = 4.5, the middle of the state), the count and h at 0, and the latches at that state.
 struct TdcReading {
@@ -122,6 +125,7 @@ struct Tdc {
   double t_st = kNever;          // st rises
   bool sign = false;             // the PFD's sign, latched by st
   TdcReading latched;            // ph, c, h, sign at the logic's pins
+  long pulses = 0, beyond = 0;   // pulses read, and those beyond the measured transfer's last interval
   Tdc(const Params& pp, Noise& n) : p(pp), noise(n) { reset(true); }
   void reset(bool on);
   void pulse(double t_en, double t_fall, bool ref_first);  // the ring turns over one en pulse

@@ -47,14 +47,15 @@ Loop::Loop(const Params& pp, const Preset& pre, double theta0, double dco_scale,
   }
   if (!cold_.on) {
     write(kCtrl, kManual | sdm);
-    write(kCodes, pre.fine | pre.band << 8 | pre.range << 12 | 4u << 16);  // tracking code at its mid code
+    write(kCodes, pre.fine | pre.band << 8 | pre.range << 12 | pre.trk << 16);  // tracking code: 4, its mid code
     write(kInteg, pre.frac | pre.sdm << 16);
     write(kGain, pre.kp | pre.ki << 16);
     write(kCtrl, kEnable | kManual | sdm);
     write(kCtrl, kEnable | kManual | sdm | kStart);  // taken at the first clk rising edge
   } else if (cold_.configure) {
+    const double step = p.dco_table.on && p.dco_table.has_track() ? p.dco_table.track_ratio(5) - 1 : cold_.kt;
     const int trk = cold_.trkstep >= 0 ? cold_.trkstep
-                                       : static_cast<int>(std::lround(cold_.kt * p.dco_f0_hz / p.kdco_hz * 256));
+                                       : static_cast<int>(std::lround(step * p.dco_f0_hz / p.kdco_hz * 256));
     write(kSettle, cold_.settle);
     write(kTrkstep, trk);
     write(kCalcfg, cold_.fllk);
@@ -156,9 +157,21 @@ bool Loop::bus_read(uint8_t addr, uint32_t* data) {
 int Loop::state() { return static_cast<int>((read(kStatus) >> 8) & 0xF); }
 
 double Loop::table(int r, int b, int t, int f) const {
+  if (p.dco_table.on) {
+    const double trk = p.dco_table.has_track() ? p.dco_table.track_ratio(t) : 1 + cold_.kt * (t - 4);
+    return dco.scale * p.dco_table.f_hz(r, b, f) * trk;
+  }
   const int r0 = p.dco_range, b0 = p.dco_band;
   return dco.law(r0, b0, f) * kRangeMul[r] / kRangeMul[r0] * (1 + cold_.kb * b0) / (1 + cold_.kb * b) *
          (1 + cold_.kt * (t - 4));
+}
+
+double Loop::table_g(int n) {
+  const uint32_t codes = read(kCodes);
+  const int r = (codes >> 12) & 3, b = (codes >> 8) & 15, t = (codes >> 16) & 7;
+  int f = codes & 127;
+  if (p.dco_table.on && f == 127) f = 126;  // the measured table ends at 127
+  return p.t_ref() * (table(r, b, t, f + 1) - table(r, b, t, f)) / (n * p.f_ref_hz) / p.tdc_lsb_locked_s();
 }
 
 Loop::~Loop() { top_->final(); }
@@ -171,7 +184,20 @@ Cycle& Loop::at(long k) {
 
 void Loop::apply_codes(double t) {
   const auto& v = *top_;
-  if (!cold_.on) {
+  if (p.dco_table.on) {
+    // the measured table in MANUAL and in a cold start alike; a range or band step lags by the old code's f less the
+    // new band's f at the old fine and tracking codes
+    if (v.r_o != r_ || v.b_o != b_ || v.t_o != t_ || v.f_o != f_) {
+      const bool coarse = r_ >= 0 && (v.r_o != r_ || v.b_o != b_);
+      dco.advance(t);
+      const double lag = coarse ? dco.f_code - table(v.r_o, v.b_o, t_, f_) : 0.0;
+      dco.set_f(t, table(v.r_o, v.b_o, v.t_o, v.f_o), lag);
+      r_ = v.r_o;
+      b_ = v.b_o;
+      t_ = v.t_o;
+      f_ = v.f_o;
+    }
+  } else if (!cold_.on) {
     dco.set_code(t, v.r_o, v.b_o, v.f_o);
   } else if (v.r_o != r_ || v.b_o != b_ || v.t_o != t_ || v.f_o != f_) {
     // the table's frequency as the law's equivalent fine code; a range or band step lags as Dco::set_code's does
@@ -212,6 +238,7 @@ void Loop::on_ref(double t, long k) {
 // clk rising: the logic reads the TDC's pins; its new codes act from here
 void Loop::on_clk(double t, long k) {
   auto& v = *top_;
+  if (tdc.t_st != kNever) ++late_strobes;  // st still to come: the logic reads the last latch
   v.ph_i = tdc.latched.ph;
   v.c_i = tdc.latched.c;
   v.h_i = tdc.latched.h;
@@ -308,8 +335,9 @@ ColdResult cold_start(const Params& p, int n, double dco_scale, const ColdStart&
   r.kp = gain & 0xFFF;
   r.ki = gain >> 16;
   r.g = (loop.read(kGmeas) & 0xFFF) / 256.0;
-  r.g_table = p.t_ref() *
-              (loop.table(r.range, r.band, r.trk, r.fine + 1) - loop.table(r.range, r.band, r.trk, r.fine)) /
-              (n * p.f_ref_hz) / p.tdc_lsb_s;
+  r.g_table = loop.table_g(n);
+  r.tdc_pulses = loop.tdc.pulses;
+  r.tdc_beyond = loop.tdc.beyond;
+  r.late_strobes = loop.late_strobes;
   return r;
 }

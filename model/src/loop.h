@@ -29,21 +29,25 @@ struct Preset {      // the MANUAL presets as tb/yl_cosim.sv drives them (CODES,
   int sdm, sdm_en;
   int kp, ki;        // 1/256 and 1/65536 fine LSB per TDC LSB (per cycle)
   int phoff, m;
+  int trk = 4;       // the tracking code (the sequencer's start)
 };
 
-// A cold start through the sequencer. The model's DCO is the locked band's local law f(fine) (Dco::law); the search
-// needs every range, band and tracking code, so this table extends it by the plan's nominal ratios (a stated table,
-// not a measured one):
-//   f(r, b, t, fine) = f_law(fine) RM[r] / RM[r0] (1 + kb b0) / (1 + kb b) (1 + kt (t - 4)),  RM = 1, 1.5, 2.25, 3.4
-// with (r0, b0) the parameter file's locked range and band. A range or band step lags as Dco::set_code makes it lag
-// (dac_settle); fine and tracking steps act at once.
+// A cold start through the sequencer. The search needs every range, band and tracking code:
+//   - with the measured table (Params::dco_table): f(r, b, t, fine) = DcoTable::f_hz(r, b, fine) F(t) / F(4), the
+//     tracking ratio from table dco_track, or (1 + kt (t - 4)) where the table has none;
+//   - without it (the nominal plant) the locked band's local law f(fine) (Dco::law) extended by the plan's nominal
+//     ratios (a stated table, not a measured one):
+//       f(r, b, t, fine) = f_law(fine) RM[r] / RM[r0] (1 + kb b0) / (1 + kb b) (1 + kt (t - 4))
+//     with RM = 1, 1.5, 2.25, 3.4 and (r0, b0) the parameter file's locked range and band.
+// A range or band step lags as Dco::set_code makes it lag (dac_settle); fine and tracking steps act at once.
 struct ColdStart {
   bool on = false;
-  double kb = 0.06;   // band step: 6 % at band 0, 3.9 % at band 15 (the plan: at most 7 %)
-  double kt = 0.03;   // tracking step, relative (about 30 fine LSB at 0.1 % a LSB)
+  double kb = 0.06;   // nominal band step: 6 % at band 0, 3.9 % at band 15 (the plan: at most 7 %)
+  double kt = 0.03;   // nominal tracking step, relative (about 30 fine LSB at 0.1 % a LSB)
   int settle = 10;    // SETTLE register, reference cycles
   int fllk = 32;      // CALCFG: 16 / G0
-  int trkstep = -1;   // TRKSTEP register (fine LSB x 256); -1: kt f / K_DCO at the law's f0
+  int trkstep = -1;   // TRKSTEP register (fine LSB x 256); -1: the plant's own step at f0 over K_DCO (kt f0, or
+                      // f0 (F(5) / F(4) - 1) with table dco_track)
   bool configure = true;  // false: the logic is left reset and idle, and its bus is driven during the run
                           // (bus_write, bus_read: the bring-up code through model/src/apb_c.h)
 };
@@ -77,10 +81,13 @@ class Loop {
   bool bus_write(uint8_t addr, uint32_t data);
   bool bus_read(uint8_t addr, uint32_t* data);
   void wait(long cycles) { run_to(cycle() + cycles); }  // cycles clk rising edges more
-  double table(int r, int b, int t, int f) const;  // the cold start's DCO table, Hz
+  double table(int r, int b, int t, int f) const;  // the DCO's table, Hz (ColdStart's; the measured one in MANUAL too)
+  double table_g(int n);           // the loop gain at the logic's codes: T_ref (df / dfine) / (N f_ref) over the TDC's
+                                   // step at the locked interval (TDC LSB a cycle a fine LSB)
   void jump(double factor);        // the DCO's whole table times factor from the last clk edge on (a step of
                                    // temperature or supply; the logic bench's relock and drift cases)
   double t0() const { return t0_; }
+  long late_strobes = 0;           // clk rising edges that came before a pending strobe: read a cycle late
 
   const Params& p;
   Noise noise;
@@ -113,13 +120,16 @@ class Loop {
 
 // A cold start: the automatic sequence from the start write (taken at the first clk rising edge, cycle 0) until the
 // logic's lock pin rises; lock_cycle -1 when it did not lock within max_cycles or the sequencer FAILed. The DCO table
-// is ColdStart's; dco_scale as Loop's.
+// is ColdStart's (the measured one where the parameters hold it); dco_scale as Loop's.
 struct ColdResult {
   long lock_cycle = -1;
   int state = 0;               // the sequencer's state at the end (10 LOCKED, 12 FAIL; 9 TRACK when the pin rose)
   int range = 0, band = 0, trk = 0, fine = 0;
   int kp = 0, ki = 0;
   double g = 0;                // G measured by GAIN, TDC LSB a cycle a fine LSB
-  double g_table = 0;          // the table's G at the calibrated code: T_ref (df / dfine) / (N f_ref) / LSB
+  double g_table = 0;          // the table's G at the calibrated code: T_ref (df / dfine) / (N f_ref) / LSB, LSB the
+                               // TDC's step at the locked interval
+  long tdc_pulses = 0, tdc_beyond = 0;  // TDC pulses, and those beyond the measured transfer's last interval
+  long late_strobes = 0;       // readings that the logic took a cycle late (st after clk rising)
 };
 ColdResult cold_start(const Params& p, int n, double dco_scale, const ColdStart& cs = {}, long max_cycles = 4000);

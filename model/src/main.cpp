@@ -10,13 +10,21 @@
 //       the same start with the noise sources on (class Noise), to lock, 1000 cycles, and a long locked run whose
 //       divider edges give the integrated jitter 10 kHz to 25 MHz (model.jitter_ps, an estimate)
 //   yl_model pn --params FILE [--cycles 1048576] [--seed S] [--m 10]
-//       the DCO and divider alone, free-running at fine0 with the DCO's noise: integrated jitter and L(1 MHz) from the
-//       divider edges (the known-answer check of the noise and of the jitter measurement)
+//       the DCO and divider alone, free-running at f0 (fine0, or the measured table's code for f0) with the DCO's
+//       noise: integrated jitter and L(1 MHz) from the divider edges (the known-answer check of the noise and of the
+//       jitter measurement)
 //   yl_model bw --params FILE [--n 20] [--alpha A] [--rho R] [--pm-amp-lsb 1]
 //       the bandwidth and peaking only
 //   yl_model dco --params FILE --fine F [--m 10] [--edges 4] [--fine2 F2 --t-change T] [--lag-hz D]
 //       the DCO and divider alone: the DCO edges that make divider edges, for a constant code, one change, or a
 //       DAC lag D at t = 0 that decays with the DAC's settling
+//   yl_model table --params FILE [--trk T]
+//       the DCO's frequency at every range, band and fine code (tracking code T, 4), the tracking ratios, and the
+//       TDC's mean reading every picosecond of interval from 0 to 6 ns, as the model interpolates its tables
+//
+// With the measured DCO table (model/src/params.h) `sim` runs the cold start first and presets the MANUAL loop in
+// the range, band and tracking code that the calibration chose, at the table's fine code for N f_ref; without it, in
+// the parameters' locked band at the first cut's law.
 // Figures print as "name = value"; anything that fails exits non-zero with a message and prints no figure.
 #include <array>
 #include <cmath>
@@ -91,22 +99,75 @@ Args parse_args(int argc, char** argv) {
 struct Setup {
   Preset pre;
   double f_target, fine_x, g, alpha, rho;
-  bool scaled;  // the table holds no band for the target: the locked band's law scaled to it
+  bool scaled;     // the table holds no band for the target: the locked band's law scaled to it
+  bool k_scaled;   // measured table, a band other than the parameters' locked one: G's K_DCO scaled by f / f0
+  bool from_cold;  // measured table: the preset is in the cold start's range, band and tracking code
+  double g_table;  // measured table: the table's G at the preset (its fine step there, the TDC's locked step)
 };
 
-Setup setup(const Params& p, Dco& dco, int n, double alpha, double rho) {
+// The loop's set-up with the measured DCO table: the preset in the cold start's range, band and tracking code, or
+// without one the parameters' locked band, or else the band whose code for the target lies nearest mid code
+void setup_table(const Params& p, int n, const ColdResult* cold, Setup& s) {
+  const DcoTable& d = p.dco_table;
+  int r = p.dco_range, b = p.dco_band, t = 4;
+  if (cold) {
+    r = cold->range;
+    b = cold->band;
+    t = cold->trk;
+  }
+  auto ratio = [&](int trk) { return d.has_track() ? d.track_ratio(trk) : 1 + ColdStart{}.kt * (trk - 4); };
+  double x = d.solve(r, b, ratio(t), s.f_target, cold ? cold->fine : p.dco_fine0);
+  if (!cold && !(x >= 8 && x <= 119)) {
+    x = NAN;
+    for (int rr = 0; rr < 4; ++rr)
+      for (int bb = 0; bb < 16; ++bb) {
+        const double xx = d.solve(rr, bb, 1.0, s.f_target, 64);
+        if (xx >= 8 && xx <= 119 && !(std::fabs(xx - 64) >= std::fabs(x - 64))) {
+          x = xx;
+          r = rr;
+          b = bb;
+        }
+      }
+  }
+  if (!(x >= 8 && x <= 119))
+    throw std::runtime_error("the measured DCO table holds no fine code 8..119 for " +
+                             std::to_string(s.f_target / 1e6) + " MHz in range " + std::to_string(r) + " band " +
+                             std::to_string(b));
+  s.fine_x = x;
+  s.scaled = false;
+  s.from_cold = cold != nullptr;
+  s.k_scaled = r != p.dco_range || b != p.dco_band;
+  s.pre.range = r;
+  s.pre.band = b;
+  s.pre.trk = t;
+  const int f = std::min(126, static_cast<int>(std::floor(x)));
+  const double k_table = (d.f_hz(r, b, f + 1) - d.f_hz(r, b, f)) * ratio(t);
+  s.g_table = p.t_ref() * (k_table / s.f_target) / p.tdc_lsb_locked_s();
+}
+
+Setup setup(const Params& p, Dco& dco, int n, double alpha, double rho, const ColdResult* cold = nullptr) {
   if (n % 2 || n < 12 || n > 20) throw std::runtime_error("N = " + std::to_string(n) + ": even, 12..20");
   Setup s{};
   s.f_target = n * p.f_ref_hz;
   s.alpha = alpha;
   s.rho = rho;
-  s.fine_x = p.dco_fine0 + (s.f_target - p.dco_f0_hz) / p.kdco_hz;
-  s.scaled = !(s.fine_x >= 8 && s.fine_x <= 119);  // loop.py's bound on the locked code
-  if (s.scaled) {
-    dco.scale = s.f_target / p.dco_f0_hz;  // K / f kept (K ~ f across bands, as loop.py scales it)
-    s.fine_x = p.dco_fine0;
+  s.pre.range = p.dco_range;
+  s.pre.band = p.dco_band;
+  s.pre.trk = 4;
+  double k_eff;
+  if (p.dco_table.on) {
+    setup_table(p, n, cold, s);
+    k_eff = p.kdco_hz * (s.k_scaled ? s.f_target / p.dco_f0_hz : 1.0);  // K / f kept in another band
+  } else {
+    s.fine_x = p.dco_fine0 + (s.f_target - p.dco_f0_hz) / p.kdco_hz;
+    s.scaled = !(s.fine_x >= 8 && s.fine_x <= 119);  // loop.py's bound on the locked code
+    if (s.scaled) {
+      dco.scale = s.f_target / p.dco_f0_hz;  // K / f kept (K ~ f across bands, as loop.py scales it)
+      s.fine_x = p.dco_fine0;
+    }
+    k_eff = dco.scale * p.kdco_hz;
   }
-  const double k_eff = dco.scale * p.kdco_hz;
+  // the parameters' G (K_DCO and the TDC's LSB near the locked interval, as the loop bench computes its gains)
   s.g = p.t_ref() * (k_eff / s.f_target) / p.tdc_lsb_s;  // TDC LSB of drift per cycle per fine LSB
   const int fine = static_cast<int>(std::floor(s.fine_x));
   const int frac = std::min(65535, static_cast<int>(std::lround((s.fine_x - fine) * 65536)));
@@ -114,7 +175,7 @@ Setup setup(const Params& p, Dco& dco, int n, double alpha, double rho) {
   const int ki = static_cast<int>(std::lround(rho / s.g * 65536));
   if (kp < 0 || kp > 4095 || ki < 0 || ki > 65535)
     throw std::runtime_error("Kp " + std::to_string(kp) + " or Ki " + std::to_string(ki) + " outside the ports");
-  s.pre = Preset{p.dco_range, p.dco_band, fine, frac, 0, 1, kp, ki, p.phoff, n / 2};
+  s.pre = Preset{s.pre.range, s.pre.band, fine, frac, 0, 1, kp, ki, p.phoff, n / 2, s.pre.trk};
   return s;
 }
 
@@ -122,6 +183,25 @@ void describe(const Params& p, const Setup& s, int n) {
   std::printf("# yerlock model, first cut: event-driven, noiseless; parameters %s\n", p.path.c_str());
   std::printf("# N = %d, f = %.1f MHz; preset range %d band %d fine %d + %d/65536 (the integrator), sdm 0\n", n,
               s.f_target / 1e6, s.pre.range, s.pre.band, s.pre.fine, s.pre.frac);
+  if (p.dco_table.on)
+    std::printf("# DCO: the measured table (every range at bands 0 and 15, range %d's bands, the fine curve of band "
+                "%d at %zu codes, %s); the preset in %s, tracking code %d; the table's G there %.4f; G below is the "
+                "parameters' (K_DCO %.4g MHz%s and tdc_lsb_ps)\n",
+                p.dco_range, p.dco_band, p.dco_table.law_fine.size() - 2,
+                p.dco_table.has_track() ? "the tracking code's table" : "the tracking step nominal",
+                s.from_cold ? "the band that the cold start chose" : "the parameters' band", s.pre.trk, s.g_table,
+                p.kdco_hz / 1e6, s.k_scaled ? " times f / f0" : "");
+  else
+    std::printf("# DCO: no measured table: the locked band's law (kdco_mhz about dco_fine0); the cold start's other "
+                "ranges, bands and tracking codes from the plan's nominal ratios\n");
+  if (p.tdc_table.on)
+    std::printf("# TDC: the measured transfer (%zu intervals, %.3f to %.3f ns): the locked interval on it %.1f ps, "
+                "its step there %.2f ps\n",
+                p.tdc_table.d.size(), p.tdc_table.interval_s.front() * 1e9, p.tdc_table.interval_s.back() * 1e9,
+                p.tdc_table.locked_interval(p.phoff) * 1e12, p.tdc_lsb_locked_s() * 1e12);
+  else
+    std::printf("# TDC: no measured transfer: one step for every pulse length (tdc_lsb_ps %.2f)\n",
+                p.tdc_lsb_s * 1e12);
   if (s.scaled)
     std::printf("# DCO: the first cut's table (range %d band %d near %.0f MHz) holds no band for %.0f MHz: the "
                 "locked band's law is scaled to it (K/f kept); not a measured band\n",
@@ -391,7 +471,14 @@ int cmd_sim(const Args& a, bool bw_only) {
   const double step = a.num("phase-step", 300e-12);
   const double amp = a.num("pm-amp-lsb", 1.0) * p.tdc_lsb_s;
   Dco probe(p);
-  Setup s = setup(p, probe, n, alpha, rho);
+  const bool cold = !a.has("no-cold");
+  ColdResult cr;
+  if (cold && p.dco_table.on) {  // the measured table: the MANUAL loop is preset where the calibration locked
+    cr = cold_start(p, n, 1.0);
+    if (cr.lock_cycle < 0)
+      throw std::runtime_error("cold start: no lock (sequencer state " + std::to_string(cr.state) + ")");
+  }
+  Setup s = setup(p, probe, n, alpha, rho, cold && p.dco_table.on ? &cr : nullptr);
   describe(p, s, n);
   std::vector<std::pair<std::string, std::string>> fig;
   auto put = [&](const char* name, double v, const char* fmt = "%.4f") {
@@ -404,14 +491,22 @@ int cmd_sim(const Args& a, bool bw_only) {
   // DCO table (loop.h, ColdStart: the locked band's law extended by the plan's nominal range, band and tracking
   // ratios; a stated table, not a measured one). Its GAIN state's Kp and Ki (the logic's own gain trim) are the
   // gains of the MANUAL loop below, whose step response and bandwidth are then those after the logic's trim.
-  if (!a.has("no-cold")) {
-    const ColdResult cr = cold_start(p, n, probe.scale);
+  if (cold) {
+    if (!p.dco_table.on) cr = cold_start(p, n, probe.scale);
     if (cr.lock_cycle < 0)
       throw std::runtime_error("cold start: no lock (sequencer state " + std::to_string(cr.state) + ")");
     std::printf("# cold start: locked at cycle %ld in range %d band %d tracking %d fine %d; G measured %.4f, Kp %d/256, "
-                "Ki %d/65536 (the DCO table is ColdStart's, not measured); the MANUAL loop below takes these gains "
+                "Ki %d/65536 (the DCO table is %s); the MANUAL loop below takes these gains "
                 "in place of alpha/G and rho/G (Kp %d, Ki %d)\n",
-                cr.lock_cycle, cr.range, cr.band, cr.trk, cr.fine, cr.g, cr.kp, cr.ki, s.pre.kp, s.pre.ki);
+                cr.lock_cycle, cr.range, cr.band, cr.trk, cr.fine, cr.g, cr.kp, cr.ki,
+                p.dco_table.on ? "the measured one" : "ColdStart's, not measured", s.pre.kp, s.pre.ki);
+    if (cr.late_strobes)
+      std::printf("# cold start: %ld readings taken a cycle late (st %.2f ns after en falls came after clk rising)\n",
+                  cr.late_strobes, p.st_delay_s * 1e9);
+    if (p.tdc_table.on)
+      std::printf("# cold start: %ld of %ld TDC pulses beyond the measured transfer's last interval (%.3f ns), read "
+                  "on its last segment's line\n",
+                  cr.tdc_beyond, cr.tdc_pulses, p.tdc_table.interval_s.back() * 1e9);
     put("model.lock_us", cr.lock_cycle * p.t_ref() * 1e6, "%.2f");
     put("model.cold_g", cr.g, "%.4f");              // G that GAIN measured
     put("model.cold_g_table", cr.g_table, "%.4f");  // the table's G at the calibrated code
@@ -455,6 +550,12 @@ int cmd_sim(const Args& a, bool bw_only) {
     put("model.peak_mhz", bw.peak_mhz);
     put("model.pm_min_interval_ps", bw.min_interval_ps, "%.0f");
   }
+  if (p.tdc_table.on)
+    std::printf("# MANUAL loop: %ld of %ld TDC pulses beyond the measured transfer's last interval\n", loop.tdc.beyond,
+                loop.tdc.pulses);
+  if (loop.late_strobes)
+    std::printf("# MANUAL loop: %ld readings taken a cycle late (st %.2f ns after en falls came after clk rising)\n",
+                loop.late_strobes, p.st_delay_s * 1e9);
   put("model.kp", s.pre.kp, "%.0f");
   put("model.ki", s.pre.ki, "%.0f");
   put("model.loop_gain", s.g, "%.5f");
@@ -493,6 +594,43 @@ int cmd_dco(const Args& a) {
 }
 
 
+// yl_model table: the DCO's and the TDC's tables as the model interpolates them (the known-answer tests read them)
+int cmd_table(const Args& a) {
+  const Params p = read_params(a.str("params"));
+  const int trk = static_cast<int>(a.num("trk", 4));
+  if (trk < 0 || trk > 7) throw std::runtime_error("--trk must be 0..7");
+  const DcoTable& d = p.dco_table;
+  std::printf("# the model's tables, parameters %s: f_hz at tracking code %d, d the TDC's mean reading (states)\n",
+              p.path.c_str(), trk);
+  if (d.on) {
+    if (trk != 4 && !d.has_track()) throw std::runtime_error("--trk: the parameters have no dco_track table");
+    const double ratio = trk == 4 ? 1.0 : d.track_ratio(trk);
+    for (int r = 0; r < 4; ++r)
+      for (int b = 0; b < 16; ++b)
+        for (int f = 0; f < 128; ++f)
+          std::printf("dco range=%d band=%d fine=%d f_hz=%.10e%s\n", r, b, f, d.f_hz(r, b, f) * ratio,
+                      d.measured(r, b) ? "" : " interpolated_band");
+    if (d.has_track())
+      for (int t = 0; t < 8; ++t) std::printf("track trk=%d ratio=%.12f\n", t, d.track_ratio(t));
+  } else {
+    if (trk != 4) throw std::runtime_error("--trk: the parameters have no measured DCO table");
+    std::printf("# DCO: no measured table: the first cut's law in range %d band %d\n", p.dco_range, p.dco_band);
+    Dco dco(p);
+    for (int f = 0; f < 128; ++f)
+      std::printf("dco range=%d band=%d fine=%d f_hz=%.10e\n", p.dco_range, p.dco_band, f,
+                  dco.law(p.dco_range, p.dco_band, f));
+  }
+  for (int i = 0; i <= 6000; ++i) {
+    const double iv = i * 1e-12;
+    const double dd = p.tdc_table.on ? p.tdc_table.reading(iv) : (iv + p.pfd_stretch_s()) / p.tdc_lsb_s;
+    std::printf("tdc interval_ps=%d d=%.9f\n", i, dd);
+  }
+  std::printf("tdc.locked_interval_ps = %.4f\n",
+              (p.tdc_table.on ? p.tdc_table.locked_interval(p.phoff) : p.lock_offset_s) * 1e12);
+  std::printf("tdc.locked_lsb_ps = %.4f\n", p.tdc_lsb_locked_s() * 1e12);
+  return 0;
+}
+
 // yl_model jitter: the loop from the MANUAL start with its noise sources on, to lock, kJitterSettle cycles, and a long
 // locked run: model.jitter_ps, integrated 10 kHz to 25 MHz (an estimate: the DCO's noise is ring_pn.py's estimate).
 int cmd_jitter(const Args& a) {
@@ -519,7 +657,7 @@ int cmd_jitter(const Args& a) {
   return 0;
 }
 
-// The DCO and divider alone, free-running at fine0 with the DCO's noise (no reference, no loop): the divider edges'
+// The DCO and divider alone, free-running at f0 (fine0, or the measured table's code for f0) with the DCO's noise (no reference, no loop): the divider edges'
 // time error against the ideal 2M / f0 grid, its PSD, the integrated jitter 10 kHz to 25 MHz and L(1 MHz).
 int cmd_pn(const Args& a) {
   const Params p = read_params(a.str("params"));
@@ -530,7 +668,10 @@ int cmd_pn(const Args& a) {
   noise.configure(p, static_cast<uint64_t>(a.num("seed", static_cast<double>(p.noise_seed))));
   div.m = static_cast<int>(a.num("m", 10));
   const long cycles = static_cast<long>(a.num("cycles", 16.0 * kPsdSegment));
-  dco.set_code(0.0, p.dco_range, p.dco_band, p.dco_fine0);
+  // at f0: fine0 on the first cut's law, the table's own code for f0 in the locked band where it has one
+  const double fine0 = p.dco_table.on ? p.dco_table.solve(p.dco_range, p.dco_band, 1.0, p.dco_f0_hz, p.dco_fine0)
+                                      : p.dco_fine0;
+  dco.set_code(0.0, p.dco_range, p.dco_band, fine0);
   div.release(dco.phase(0.0));
   const double period = 2 * div.m / dco.freq(0.0);
   std::vector<double> x;
@@ -560,7 +701,7 @@ int cmd_pn(const Args& a) {
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: yl_model sim|bw|dco|jitter|pn --params FILE [options] (see model/src/main.cpp)\n");
+    std::fprintf(stderr, "usage: yl_model sim|bw|dco|jitter|pn|table --params FILE [options] (model/src/main.cpp)\n");
     return 2;
   }
   try {
@@ -571,6 +712,7 @@ int main(int argc, char** argv) {
     if (cmd == "dco") return cmd_dco(a);
     if (cmd == "pn") return cmd_pn(a);
     if (cmd == "jitter") return cmd_jitter(a);
+    if (cmd == "table") return cmd_table(a);
     throw std::runtime_error("unknown command \"" + cmd + "\"");
   } catch (const std::exception& e) {
     std::fprintf(stderr, "yl_model: %s\n", e.what());

@@ -1,10 +1,12 @@
 // yl_tdc_check: the model's PFD and gated ring read through the Verilated decode (rtl/yl_tdc_decode.sv).
 //
 //   yl_tdc_check --params FILE --interval T [--readings 16]
-// A constant interval T = t_div - t_ref (negative: the divider first) every reference cycle. The first reading
-// after reset only primes the decode; each later one prints the model's pins (ph, c, h, sign), the model's pulse
-// length D = (P[k] - P[k-1]) mod 896 and the decode's d_o, e_o and valid_o. Prints the mean of the model's D and
-// (|T| + stretch) / LSB as figures.
+// A constant interval T = t_div - t_ref (negative: the divider first) every reference cycle. The logic samples the
+// pins at clk rising, half a reference cycle after the reference edge; st latches them st_delay after en falls, so
+// a strobe later than the sample is read a cycle late (late=1). The first sample after reset only primes the
+// decode; each later one prints the pins it saw (ph, c, h, sign), the model's pulse length D = (P[k] - P[k-1]) mod
+// 896 of the phases sampled and the decode's d_o, e_o and valid_o. Prints the mean of the model's D and the
+// expected mean reading as figures: (|T| + stretch) / LSB, or the measured transfer D(|T|).
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -47,6 +49,7 @@ int main(int argc, char** argv) {
     tdc.reset(false);
     const double T = p.t_ref();
     int p_prev = ring_phase(tdc.x);
+    double x_latched = tdc.x;  // the ring's phase at the last strobe
     double sum = 0;
     for (int k = 0; k <= readings; ++k) {
       const double t_ref = 1e-9 + k * T, t_div = t_ref + interval;
@@ -59,8 +62,17 @@ int main(int argc, char** argv) {
       }
       tdc.pulse(pfd.t_en, pfd.t_fall, pfd.ref_first);
       pfd.clear();
-      tdc.strobe();
-      const auto& r = tdc.latched;
+      const bool late = tdc.t_st > t_ref + 0.5 * T;  // st after clk rising: the sample sees the last latch
+      if (!late) {
+        tdc.strobe();
+        x_latched = tdc.x;
+      }
+      const TdcReading r = tdc.latched;
+      const double x_sampled = x_latched;
+      if (late) {
+        tdc.strobe();
+        x_latched = tdc.x;
+      }
       dec->ph_i = r.ph;
       dec->c_i = r.c;
       dec->h_i = r.h;
@@ -71,16 +83,17 @@ int main(int argc, char** argv) {
       dec->eval();
       dec->clk_i = 0;
       dec->eval();
-      const int pk = ring_phase(tdc.x);
+      const int pk = ring_phase(x_sampled);
       const int d_model = ((pk - p_prev) % 896 + 896) % 896;
       p_prev = pk;
       if (k == 0) continue;  // primes the decode
       sum += d_model;
-      std::printf("tdc k=%d ph=%d c=%d h=%d sign=%d d_model=%d d_rtl=%d e_rtl=%d valid=%d\n", k, r.ph, r.c, r.h,
-                  r.sign, d_model, d_rtl, e_rtl, valid);
+      std::printf("tdc k=%d ph=%d c=%d h=%d sign=%d d_model=%d d_rtl=%d e_rtl=%d valid=%d late=%d\n", k, r.ph, r.c,
+                  r.h, r.sign, d_model, d_rtl, e_rtl, valid, late ? 1 : 0);
     }
-    std::printf("tdc.mean_d = %.9f\ntdc.expected_d = %.9f\n", sum / readings,
-                (std::fabs(interval) + p.pfd_stretch_s()) / p.tdc_lsb_s);
+    const double expected = p.tdc_table.on ? p.tdc_table.reading(interval)
+                                           : (std::fabs(interval) + p.pfd_stretch_s()) / p.tdc_lsb_s;
+    std::printf("tdc.mean_d = %.9f\ntdc.expected_d = %.9f\n", sum / readings, expected);
     dec->final();
     return 0;
   } catch (const std::exception& e) {

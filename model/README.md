@@ -6,27 +6,29 @@ them. Build output goes to build/model/ (`make model`, two parallel jobs); `make
 
 | file | what |
 |---|---|
-| src/params.{h,cpp} | a corner's parameters (`key = value`); a missing, unknown, repeated or garbled key fails |
+| src/params.{h,cpp} | a corner's parameters (`key = value`) and its measured tables (below), and their interpolation; a missing, unknown, repeated or garbled key or row fails |
 | src/blocks.{h,cpp} | one struct a block: Dco, Divider, Pfd, Tdc (gated ring and counter), and Noise (the random sources) |
 | src/loop.{h,cpp} | the event loop: reference, clk, DCO edges, divider edges, the PFD's reset, st |
-| src/main.cpp | `yl_model sim`, `bw`, `dco`, `jitter` and `pn`; the jitter measurement (Welch PSD of the divider edges' time error) |
-| src/tdc_check.cpp | `yl_tdc_check`: the model's PFD and ring read through the Verilated yl_tdc_decode |
-| params/{tt,ss,ff}.txt | figures from the loop bench's schematic runs at each corner, each with its source; the noise keys from benches/ring_pn.py |
+| src/main.cpp | `yl_model sim`, `bw`, `dco`, `jitter`, `pn` and `table`; the jitter measurement (Welch PSD of the divider edges' time error) |
+| src/tdc_check.cpp | `yl_tdc_check`: the model's PFD and ring read through the Verilated yl_tdc_decode, sampled at clk rising |
+| params/{tt,ss,ff}.txt | figures from the loop bench's schematic runs at each corner, each with its source; the noise keys from benches/ring_pn.py; st_delay_ns from the tdc bench at ss and ff; no measured table (the nominal plant) |
 
 ## Equations
 
 - Reference: t_k = t0 + k T + phi(k) (phi: the phase step or the swept modulation). clk falls at t_k and rises at
   t_k + T/2, where the logic reads the TDC's pins and its codes take effect (half a cycle of latency).
-- DCO: f = f0 + K (fine - fine0) in the locked band (first cut; the full range and band table comes from the dco
-  bench). theta(t) = theta0 + f_code (t - t0) + d0 tau (1 - exp(-(t - t0)/tau)): fine acts at once, a range or band
+- DCO: the measured table where the parameters hold one (below), else f = f0 + K (fine - fine0) in the locked band
+  (the first cut). theta(t) = theta0 + f_code (t - t0) + d0 tau (1 - exp(-(t - t0)/tau)): fine acts at once, a range or band
   step leaves a lag d that decays with tau = dac_settle / ln 1000 (tested with a stated lag through `yl_model dco
   --lag-hz`; a MANUAL run never steps range or band, and the first cut's table holds one band).
 - Divider: N = 2M; the first output edge on the (2M - 1)-th DCO edge after div_rst falls, then every 2M; plus
   div_delay.
 - PFD: en from the first edge to the second plus the stretch; stretch = PHOFF x LSB - lock offset (so that the mean
   reading D is PHOFF at the locked interval); sign = reference first.
-- TDC: X += (|t_div - t_ref| + stretch) / LSB while en is high, the fraction carried (first-order shaping); st
-  latches s, c and h of floor(X) (docs/blocks.md): the logic decodes them as the transistors' would be.
+- TDC: X += (|t_div - t_ref| + stretch) / LSB while en is high, or X += D(|t_div - t_ref|) with the measured transfer
+  (below), the fraction carried (first-order shaping); st, st_delay after en falls, latches s, c and h of floor(X)
+  (docs/blocks.md): the logic decodes them as the transistors' would be. The logic reads the pins at clk rising, so
+  a strobe that comes later is read a cycle late (`sim` prints how many readings were).
 - Noise (estimates; Brandonisio and Kennedy, ch. 7; silent in `sim` and `bw`, on in `jitter` and `pn`; seeded by
   noise_seed, so a run repeats exactly):
   - DCO: free-running L(f) = L_w (1 MHz / f)^2 (1 + f_c / f) with L_w = dco_pn_white_dbc_1mhz and f_c =
@@ -46,6 +48,67 @@ them. Build output goes to build/model/ (`make model`, two parallel jobs); `make
   `yl_model pn` runs the DCO and divider alone, free-running at fine0, through the same measurement: the known-answer
   check (tests/test_model_noise.py).
 
+## Measured tables
+
+A parameter file may hold, after its keys, the plant's measured tables, each a block that names its columns, one row
+of numbers a line, and `end`:
+
+```
+table dco_coarse range band fine f_mhz     # fine 0 and 127: every range at bands 0 and 15, range dco_range at all 16
+  0  0   0  <f_mhz>
+  0  0 127  <f_mhz>
+  ...
+end
+table dco_fine fine f_mhz                  # band dco_band of range dco_range about the code for dco_f0_mhz
+  <fine>  <f_mhz>
+  ...
+end
+table dco_track trk f_mhz                  # optional: the tracking codes (4 among them) in the locked band
+  4  <f_mhz>
+  5  <f_mhz>
+end
+table tdc_transfer interval_ns d_lsb       # the mean reading D against |t_div - t_ref|, from lock_offset_ps or
+  <interval_ns>  <d_lsb>                   # below up to 4.5 ns or beyond
+  ...
+end
+```
+
+A row with the wrong count of numbers, a code out of range, a repeated row, an unknown table or column list, a
+table given twice or without its end fails, and so does a set that lacks what the cold start reads: a range's band 0
+or 15, a band of the locked range, a fine curve that does not bracket dco_f0_mhz, a tracking table without code 4,
+a TDC table that does not reach down to lock_offset_ps and up to 4.5 ns (GAIN's windows see -4.2 to +3.1 ns at tt)
+or whose D does not rise with the interval. The DCO's rows are at tracking code 4.
+
+The model reads them so:
+
+- Locked band (dco_range, dco_band): L(fine), linear in the fine code between its measured codes (0, the fine curve's
+  codes, 127). Any other band: f(r, b, 0) + (f(r, b, 127) - f(r, b, 0)) S(fine), with S = (L - L(0)) / (L(127) -
+  L(0)) the locked band's fine shape, scaled. A band that the table does not hold (other ranges' bands 1 to 14,
+  where RANGE counts band 8): 1/f linear in the locked range's 1/f between the measured bands that bracket it (1/f is
+  near linear in the band's capacitance). Tracking code t: times F(t) / F(4), F linear between the measured codes and
+  on the end segments' lines beyond them; without dco_track, (1 + kt (t - 4)) with the nominal kt.
+- The measured table serves MANUAL and the cold start alike. `sim` runs the cold start first and presets the MANUAL
+  loop in the range, band and tracking code that the calibration chose, at the table's fine code for N f_ref, so the
+  step and the bandwidth are measured in the calibrated band with the gains trimmed there. `jitter` and `--no-cold`
+  preset the parameters' band (or, when it does not hold the target at fine 8 to 119, the band whose code lies
+  nearest 64). Kp = alpha/G with --no-cold uses the parameters' G (kdco_mhz, tdc_lsb_ps), as the loop bench's
+  transistor run does; `model.cold_g_table` is the table's own G at the calibrated code over the TDC's step at the
+  locked interval.
+- TDC: D(|interval|), linear between the measured intervals and on the end segments' lines beyond them (both signs
+  share it: the ring sees the pulse alone). The PFD's stretch (phoff x LSB - lock offset) still times en's fall and
+  st. A TDC whose step grows 20 % beyond 1.2 ns is three rows, s the stretch: (0, s / LSB), (1.2, (1.2 ns + s) /
+  LSB) and (4.5, D(1.2) + 3.3 ns / (1.2 LSB)).
+- `yl_model table --params FILE [--trk T]` prints the DCO at every range, band and fine code and the TDC's D every
+  picosecond to 6 ns as the model interpolates them (tests/test_model_tables.py reads them back).
+
+Without tables (model/params/*.txt today, and what the model bench writes today) the model runs the nominal plant,
+as before: the cold start's other ranges, bands and tracking codes come from the plan's ratios (1, 1.5, 2.25, 3.4 a
+range, 6 % a band, 3 % a tracking code) about the locked band's linear law, and the TDC has one step, tdc_lsb_ps, for
+every pulse length. Then `model.lock_us`, `model.cold_g`, `model.cold_g_table` and `model.cold_band` are the
+nominal plant's, and `model.bw_mhz` and `model.peaking_db` are measured with gains that GAIN trimmed on it (in the
+parameters' band, which at ff is not the band that the nominal search chose); `model.jitter_ps` is the parameters'
+band's, with the uniform TDC.
+
 ## Figures
 
 `model.bw_mhz` and `model.peaking_db` come from a swept sinusoidal phase modulation of the reference (one TDC LSB,
@@ -53,8 +116,35 @@ them. Build output goes to build/model/ (`make model`, two parallel jobs); `make
 divider phase over reference phase. The run is void (an error) if the PFD's interval changes sign under the
 modulation. Deterministic quantisation patterns scatter the figure by about ±2 % with the start phase. `sim` and
 `bw` are noiseless and print no jitter figure; `model.jitter_ps` comes from `yl_model jitter` (an estimate: the DCO's
-noise is ring_pn.py's estimate, the reference's the plan's budget). No `model.lock_us` (cold lock needs the sequencer,
-not yet in the logic); `model.lock_cycle` is the MANUAL start's.
+noise is ring_pn.py's estimate, the reference's the plan's budget). `model.lock_us` is the cold start's, from the
+start write through the sequencer to the lock pin; `model.lock_cycle` is the MANUAL start's.
+
+The model's figures at N = 20 on model/params/*.txt (no tables: the nominal plant), `yl_model sim` and `yl_model
+jitter` on f908047 plus the working tree; the same to the last digit as before the tables were added, and with
+st_delay_ns 5.24 at ss and 2.55 at ff as with 2.75 (no strobe comes after clk rising at either):
+
+| corner | model.lock_us | model.cold_g (table) | model.bw_mhz | model.peaking_db | model.jitter_ps |
+|---|---|---|---|---|---|
+| tt | 12.08 | 0.4883 (0.4811) | 1.8358 | 1.5371 | 10.58 |
+| ss | 14.02 | 0.2891 (0.2884) | 1.8351 | 1.4983 | 8.49 |
+| ff | 12.76 | 0.7539 (0.7422) | 1.7872 | 1.6115 | 35.93 |
+
+The nominal plant written as tables (every range and band at fine 0 and 127, the law's fine curve, tracking 3, 4
+and 5) runs the cold start to the same cycle, codes, G and gains at every corner; at ff the MANUAL loop then runs in
+band 5, where the calibration locked, and reads model.bw_mhz 1.8540 and model.peaking_db 1.5154, against 1.7872 and
+1.6115 in the parameters' band 6 (tests/test_model_tables.py).
+
+A TDC whose step grows or shrinks by 20 % beyond 1.2 ns (table tdc_transfer from each corner's tdc_lsb_ps and lock
+offset; the DCO nominal) moves GAIN's trim, which measures G on pulses of up to 4 ns:
+
+| corner | step beyond 1.2 ns | model.cold_g (table) | model.bw_mhz | model.peaking_db |
+|---|---|---|---|---|
+| tt | 1.2x | 0.4297 (0.4811), -10.7 % | 2.1021 | 1.3890 |
+| tt | 0.8x | 0.5820 (0.4811), +21.0 % | 1.5414 | 1.7236 |
+| ss | 1.2x | 0.2617 (0.2884), -9.3 % | 2.0320 | 1.3849 |
+| ss | 0.8x | 0.3320 (0.2884), +15.1 % | 1.6083 | 1.6609 |
+| ff | 1.2x | 0.6367 (0.7422), -14.2 % | 2.0886 | 1.4181 |
+| ff | 0.8x | 0.8828 (0.7422), +18.9 % | 1.5190 | 1.7804 |
 
 Jitter and phase noise at 1.0 GHz (estimates; the DCO's noise from benches/ring_pn.py's scratch runs on the schematic,
 24 kicks and 12 bias points, on the leaves of 843a028 (yl_idac before its tracking current; the 48-kick, 24-point
