@@ -1,13 +1,10 @@
 yerlock bias bench: yl_bias start-up on a 10 us supply ramp, its current, and power-down
-* vdda and vddd ramp from 0 to vdd in 10 us (from 1 us to 11 us) behind the package as in the loop bench (1 nH +
-* 1 ohm on vdda, vddd and the shared vss) with the IP's decoupling (yl_analog's: 80 pF on each); pd is low through
-* its kit buf_2 until 30 us, then high. yl_bias feeds yl_idac (its next stage, codes at 0, tracking at its start code 4) and a probe: a copy of the DAC's
-* input unit (2 um x 16 / 1 um nfet_01v8 on vbn) whose drain current, sensed by a 0 V source, is the reference.
-* Prints ibias_ua (at 29 us), start_us (from vdda at 90% of vdd to the current staying within 5% of its final
-* value), vbn_pd_mv (vbn 8 us after pd rises). A reference that does not start prints no figure.
-* Maximum step 20 ns (trap): the start-up and the DAC's filter settle over microseconds.
+* ------------------------------------------------------------------------------------------------------------------
+* bias.sp   yl_bias start-up, current and power-down
+* ------------------------------------------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* ---- supplies: 0 to vdd from 1 to 11 us behind the package, the IP's decoupling ----------------------------------
 Vsupa sa 0 pwl(0 0 1u 0 11u {vdd})
 Lsupa sa sa1 1n
 Rsupa sa1 vdda 1
@@ -18,20 +15,27 @@ Rsupd sd1 vddd 1
 Xdecd vddd vss yl_decap c_pf=80
 Lsups 0 ss1 1n
 Rsups ss1 vss 1
-* the probe: the DAC's input unit, its drain at vdda through a 0 V sense source
+
+* ---- probe: the DAC's input unit, its drain current sensed by a 0 V source ---------------------------------------
 Vsense vdda dm 0
-XMprobe dm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMprobe dm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the DAC's input unit, 2 um x 16 / 1 um
+
+* ---- pd: low until 30 us, then high, through a kit buf_2 ---------------------------------------------------------
 Vpd pds 0 pwl(0 0 30u 0 30.001u {vdd})
 Rpd pds pdi 50
 Xbpd pdi vss vss vddd vddd pd sky130_fd_sc_hd__buf_2
 Cw_pd pd vss 3f ; pd: 30 um from the IP's edge to the bias (yl_analog's Cw_pd)
+
+* ---- the block ---------------------------------------------------------------------------------------------------
 Xbias vdda vss pd vbn yl_bias
 Cw_vbn vbn vss 3f ; vbn to the DAC: 30 um (yl_analog's Cw_vbn)
-* next stage: the DAC, codes at 0 (tied to vss), tracking code 4 (t2 tied to vdda), its outputs into its own diodes
+
+* ---- next stage: the DAC, codes at 0, tracking code 4 (t2 at vdda), its outputs into its own diodes --------------
 Xdac vdda vss vbn vss vss vss vss vss vss vss vss vss vss vss vdda vsn vsp yl_idac
 Cw_vsn vsn vss 5f ; vsn: 40 um, estimated
 Cw_vsp vsp vss 5f ; vsp: 40 um, estimated
 
+* ---- run: trap, 20 ns maximum step; start-up and the DAC's filter settle over microseconds -----------------------
 .tran 20n 38u 0 20n
 .control
 set num_threads=1

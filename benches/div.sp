@@ -1,24 +1,18 @@
 div: yl_div (yl_div2 then yl_divn) counting, first edge after reset, delay and toggle limit
-* Five runs: the corner's fast clock with M = 6 and 10, then
-* 1.0 GHz (the loop's top) with M = 6, 8 and 10. Each run holds rst high over the first clk edges, releases it
-* half-way between two clk edges, and checks the first five out rising edges: out edge j must follow clk rising
-* edge 2 M - 1 + 2 M (j - 1) after rst falls, with the same delay each time (within T/4), and exactly five out rising
-* edges may lie between rst falling and M clk periods after the fifth. A measure that fails voids the run.
-* Each run ends two or more clk periods after that window (a window that the run does not cover fails the count);
-* trap with a 20 ps maximum step. The clk source and clk_out's 50 fF return to vss, as the ring and the SoC's load do.
-* Prints fmax_ok (fast runs), count_ok and first_edge_ok (1 GHz runs), delay_ns (worst steady clk-to-out delay of
-* the 1 GHz runs), delay_spread_ps (its spread over M), f_fast_ghz and power_mw (yl_div alone, 1 GHz, M = 10).
+* ------------------------------------------------------------------------------------------------------------------
+* div.sp   yl_div counting, first edge, delay and toggle limit
+* ------------------------------------------------------------------------------------------------------------------
 .include $ROOT/blocks/yl_div.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* ---- run parameters: fsel picks the fast clock, mb0..mb3 the code M ----------------------------------------------
+* Fast clock: 1.2 x the DCO's highest frequency at the corner's process (benches/dco.sp: 1.10 GHz at ss, 1.50 at tt,
+* 2.15 at ff), rounded up: 1.7 GHz at the ss supply, 2.6 GHz at the ff supply, 2.0 GHz at tt (R3).
 .param fsel=0 mb0=0 mb1=1 mb2=0 mb3=1
-* fast clock: 1.2 x the highest frequency the DCO reaches at the corner's process (benches/dco.sp: 1.10 GHz at ss,
-* 1.50 at tt, 2.15 at ff), rounded up: 1.7 GHz at the ss supply, 2.6 GHz at the ff supply, 2.0 GHz at tt (R3)
 .param per = {fsel > 0.5 ? (vdd < 1.75 ? 1/1.7e9 : (vdd > 1.85 ? 1/2.6e9 : 1/2.0e9)) : 1n}
 .param trst = {0.5n + 8.5*per - 0.15n}
 
-* supplies: ideal sources behind the package (1 nH + 1 ohm on vdda, vddd and the shared vss, as in the loop bench)
-* and the IP's decoupling on each (yl_analog's: 80 pF)
+* ---- supplies: ideal sources behind the package (1 nH + 1 ohm a pin), the IP's decoupling (80 pF) ----------------
 vsup vs 0 {vdd}
 lsup vs vl 1n
 rsup vl vddd 1
@@ -29,27 +23,26 @@ rsupa vla vdda 1
 Xdeca vdda vss yl_decap c_pf=80
 lsups 0 vsl 1n
 rsups vsl vss 1
-vmeter vddd vddd_d 0                                 ; meter for yl_div's own supply current
+vmeter vddd vddd_d 0 ; meter for yl_div's own supply current
 
-* clk, the ring's out: a source (through 50 ohm, 60 ps edges) into a copy of yl_ring's output stage on vdda, the
-* two inverters that drive clk in the IP, with their sizes (yl_ring XBP0/XBN0, XBP1/XBN1) and node loads. The source
-* stands in for the ring node, on the die: it is referenced to vss, so its edge current does not return through the
-* package (from ground it rang the three pins' 1 nH against the bench's ground-referenced loads at about 45 GHz,
-* up to 20 mV on every rail after each edge, a mode the die does not have, and the run took 2.3 x the CPU time)
+* ---- clk, the ring's out: 60 ps edges from 50 ohm into a copy of yl_ring's output stage on vdda ------------------
+* Reference the clk source to vss, as the ring node it stands for on the die: from ground its edge current rang the
+* three pins' 1 nH against the bench's ground-referenced loads at about 45 GHz, up to 20 mV on every rail after each
+* edge, a mode the die does not have, and the run took 2.3 x the CPU time.
 vclk cs vss pulse(0 {vdd} 0.5n 60p 60p {per/2-60p} {per})
 rclk cs y2 50
-cy2 y2 vss 6f                                        ; the ring node's wire (yl_ring Cy2)
-XBP0 o1 y2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98     ; yl_ring's first buffer
-XBN0 o1 y2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78   ; yl_ring's first buffer
-co1 o1 vss 2f                                        ; yl_ring Co1
-XBP1 clk o1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; yl_ring's out driver
-XBN1 clk o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; yl_ring's out driver
-cclk clk vss 8f                                      ; out: 15 um in yl_ring (3 fF) and 40 um to the divider and the output buffer (yl_analog, 5 fF)
+cy2 y2 vss 6f                                                                               ; the ring node's wire (yl_ring Cy2)
+XBP0 o1 y2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98   ; yl_ring's first buffer
+XBN0 o1 y2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 ; yl_ring's first buffer
+co1 o1 vss 2f                                                                               ; yl_ring Co1
+XBP1 clk o1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; yl_ring's out driver
+XBN1 clk o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; yl_ring's out driver
+cclk clk vss 8f                                                                             ; out: 15 um in yl_ring (3 fF) and 40 um to the divider and the output buffer (yl_analog, 5 fF)
 * clk's other load in the IP: yl_obuf, driving the SoC's 50 fF (to vss, as in the loop bench)
 xob vddd vss clk clk_out yl_obuf
 cob clk_out vss 50f
 
-* m and rst from the logic: sources through 50 ohm into kit buf_2 cells on vddd, as in the IP
+* ---- m and rst from the logic: 50 ohm sources into kit buf_2 cells on vddd ---------------------------------------
 vm0 am0 0 {mb0*vdd}
 vm1 am1 0 {mb1*vdd}
 vm2 am2 0 {mb2*vdd}
@@ -66,10 +59,10 @@ xbm2 bm2 vss vss vddd vddd m2 sky130_fd_sc_hd__buf_2
 xbm3 bm3 vss vss vddd vddd m3 sky130_fd_sc_hd__buf_2
 xbrs brs vss vss vddd vddd rst sky130_fd_sc_hd__buf_2
 
-* the divider (its level carries the m, rst and q wires)
+* ---- the divider; its level carries the m, rst and q wires -------------------------------------------------------
 xdut vddd_d vss clk m0 m1 m2 m3 rst out yl_div
 
-* its load: yl_pfd's div input (the PFD held in reset by its rst, ref low) and 50 um of wire (yl_analog's Cw_div)
+* ---- its load: yl_pfd's div (the PFD held in reset, ref low) and 50 um of wire (yl_analog's Cw_div) --------------
 cout out vss 5f
 vtr trs 0 {vdd}
 rtr trs trst 50
@@ -77,6 +70,7 @@ vpr prs 0 0
 rpr prs pref 50
 xpfd vddd vss pref out pen pst psign trst yl_pfd
 
+* ---- runs: trap, 20 ps maximum step, five runs in the .control block ---------------------------------------------
 .option method=trap
 .control
 set num_threads=1

@@ -1,37 +1,11 @@
 yerlock idac bench: settling of the DCO frequency after fine, tracking, range and band steps, the DAC loaded by the ring
-* yl_bias -> yl_dco (yl_idac driving yl_ring), code bits through kit buf_2 cells on vddd; the product's supply
-* network (vdda, vddd and vss each through 1 nH + 1 ohm, yl_decap c_pf=80 on vdda and on vddd, as yl_analog), out
-* loaded as in the dco bench. Every code bit is a PWL from its 'before' to its 'after' level at tsw with a 50 ps
-* edge (set between runs).
-* Fine steps (range 2, band 2, near 1 GHz at tt): fine 0 -> 127 and 63 -> 64 (every bit switches), the code changing
-* at 15 ns. The frequency of each ring cycle comes from the rising crossings of out at vdd/2 (24 crossings from
-* 5 ns, a run of 40 ns; trap, 10 ps maximum step: 100 points a cycle at 1 GHz). The step time t0 is the crossing of the switching
-* buf_2 output (f6 for 63 -> 64, f0 for 0 -> 127). Settled: every later cycle's period within 1% of the 0 -> 127
-* step (about 1.3 fine LSB) of the final period (mean of the last 5 cycles), and at least 6 settled crossings before
-* the run ends; the time is from t0 to the end of the last cycle outside that band. Prints settle_mid_ns, settle_full_ns and settle_ns (the worst), step_full_pct.
-* Tracking step (C2; the t bits through kit buf_2 cells as the other code bits, t = 4 in every other run): 3 -> 4
-* at fine 64 (all three t bits switch), read as the fine steps, t0 the crossing of t2's driver output. Prints
-* track_settle_ns (same 1% band), track_step_pct (period before over period after, less 1), track_step_codes (its
-* period change over the 0 -> 127 step's, times 127: fine LSB against the band's mean LSB) and track_vbf_uv, the
-* step the tracking change leaves on the filtered bias vbf (against vss; mean over 30 to 40 ns less the mean over
-* 9 to 14 ns; R9).
-* Range and band steps (R9; fine 64): range 0 -> 2 and 2 -> 3 at band 4, band 8 -> 4 at range 2, the code changing
-* at tsw = 10 ns; t0 is the middle of the code's edge at the buf_2 inputs, so the drivers' delay counts as settling.
-* Each step is read against a reference run of its 'after' code started from its operating point, over the same
-* times (range 2 at band 4: 170 ns, for range 0 -> 2 in 170 ns and band 8 -> 4 in 80 ns; range 3: 120 ns, for
-* range 2 -> 3 in 120 ns): the operating point is the state the step relaxes to (vbf = vbn, every node at rest),
-* which a run of several of the filter's 0.5 us time constants would otherwise have to reach. Every run: trap, the
-* maximum step 1/50 of the 'after' code's period (from a 10 ns run of the reference's code), the same in a step and
-* its reference. The mean frequency of each window of 8 cycles from the second crossing after t0, against the
-* reference's at the window's mid-time (interpolated between its windows). Settled: every later window within 0.1%
-* of it, and at least 4 such windows (32 cycles) before the run ends, else no figure. The time is from t0 to the end
-* of the last window outside that band.
-* Prints range02_settle_ns, range23_settle_ns, range_settle_ns (the worse), band_settle_ns.
+* ------------------------------------------------------------------------------------------------------------------
+* idac.sp   DCO settling after fine, tracking, range and band steps
+* ------------------------------------------------------------------------------------------------------------------
 .include $ROOT/blocks/yl_dco.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supplies: ideal sources behind the package, 1 nH + 1 ohm on each pin (vdda, vddd and vss), and the product's
-* decoupling (blocks/yl_analog.spice: yl_decap c_pf=80 on vdda and on vddd, to vss); the code sources are off chip
+* ---- supplies: ideal sources behind the package (1 nH + 1 ohm a pin), yl_analog's decoupling ---------------------
 Vsupa sa 0 {vdd}
 Lsupa sa sa1 1n
 Rsupa sa1 vdda 1
@@ -43,13 +17,14 @@ Rsups ss1 vss 1
 Xdeca vdda vss yl_decap c_pf=80
 Xdecd vddd vss yl_decap c_pf=80
 
+* ---- bias, powered up --------------------------------------------------------------------------------------------
 Vpd pds 0 0
 Rpd pds pdi 50
 Xbpd pdi vss vss vddd vddd pd sky130_fd_sc_hd__buf_2
 Xbias vdda vss pd vbn yl_bias
 
-* code bits: each a PWL from its 'before' level (fa, ra, ba) to its 'after' level (fb, rz, bz) at tsw with a 50 ps
-* edge (set between runs), through 50 ohm into buf_2 cells on vddd
+* ---- code bits: PWL from 'before' (fa, ra, ba, ta) to 'after' (fb, rz, bz, tz) at tsw, 50 ps edges ---------------
+* Each source drives a kit buf_2 on vddd through 50 ohm; the levels are set between runs.
 .param tsw=15n
 .param ra0=0 ra1=1 rz0=0 rz1=1
 .param ba0=0 ba1=1 ba2=0 ba3=0 bz0=0 bz1=1 bz2=0 bz3=0
@@ -127,14 +102,17 @@ Cw_en en vss 2f
 Cw_pd pd vss 2f
 Cw_vbn vbn vss 5f ; vbn from yl_bias to the DAC: 40 um, estimated
 
+* ---- the DCO -----------------------------------------------------------------------------------------------------
 Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 en out yl_dco
 
+* ---- out's load, as in the dco bench: yl_div2's TSPC clock, 5 fF of wire, yl_obuf's first inverter ---------------
 Cl_tspc out vss 6f
 Cl_wire out vss 5f
 XLn lo2 out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLp lo2 out vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cl_lo lo2 vss 3f
 
+* ---- runs: in the .control block, which sets each maximum step ---------------------------------------------------
 .control
 set num_threads=1
 let vsup = @vsupd[dc]
@@ -311,21 +289,15 @@ else
   echo "track_step_codes = $&track_step_codes"
   echo "track_vbf_uv = $&track_vbf_uv"
 end
-* ---- range and band steps (R9), fine code 64. Each step is read against a reference run of its 'after' code from
-*      the operating point, over the same times: whatever slow start-up drift the ring keeps (its off band-bit
-*      nodes pumped up over microseconds before their ties: yl_ring) is then common to both and cancels, and what
-*      remains is the settling that the code change causes. Jobs 0 and 1 are the references (range 2 and 3 at
-*      band 4), jobs 2 to 4 the steps: range 0 -> 2 (reference 0), range 2 -> 3 (reference 1), band 8 -> 4 at
-*      range 2 (reference 0).
-*      Runs of 170 ns (range 0 -> 2 and reference 0), 120 ns (range 2 -> 3 and reference 1) and 80 ns (band): a
-*      range step settles in under 100 ns and needs 4 windows (32 cycles) after it. Every run: the code changes at
-*      tsw = 10 ns; trap with the maximum step 1/50 of the 'after' code's period (npc), the same in a step and its
-*      reference, so that its error is common to both; frequencies are means over 8 cycles. What does not cancel
-*      depends on how the time steps fall in the cycle, and it falls fast with the points a cycle: at ff, -40 C,
-*      range 3 (scratch runs of 45 ns, the spread of single periods about their trend) 0.21% at 33 points, 0.11 to
-*      0.13% at 36, 0.03 to 0.05% at 38 to 45, 0.016% at 50; at 50 a run whose steps lock to its cycle and one whose
-*      steps drift through it agree within 0.001%. A fixed 32 ps step (1/18 of the cycle there) left the range 2 -> 3
-*      step 0.11% below its reference up to 200 ns, every bias node equal (docs/design-notes.md)
+* ---- range and band steps (R9), fine code 64 ---------------------------------------------------------------------
+* Read each step against a reference run of its 'after' code from the operating point, over the same times: the
+* ring's slow start-up drift (its off band-bit nodes pumped up over microseconds before their ties: yl_ring) is then
+* common to both and cancels.
+* Jobs 0 and 1 are the references (range 2 and 3 at band 4); jobs 2 to 4 the steps: range 0 -> 2 (reference 0),
+* range 2 -> 3 (reference 1), band 8 -> 4 at range 2 (reference 0). Runs of 170, 120 and 80 ns, the code changing at
+* tsw = 10 ns; frequencies are means over 8 cycles.
+* Keep the maximum step at 1/50 of the 'after' code's period, the same in a step and its reference: the error that
+* does not cancel falls fast with the points a cycle (docs/blocks.md, section 10.5; docs/design-notes.md).
 let njb = 5
 let jra = vector(5)*0
 let jrz = vector(5)*0

@@ -1,25 +1,11 @@
 obuf: yl_obuf into 50 fF at 1 GHz from the ring's output stage, and yl_refbuf at 50 MHz from a 1 ns edge
-* yl_obuf's input is the ring's out: a copy of yl_ring's output stage (its two inverters on vdda, XBP0/XBN0 and
-* XBP1/XBN1, with their sizes and node loads) whose first inverter takes a 1 GHz source through 50 ohm with 80 ps
-* edges in place of the ring node y2; that net also clocks yl_div (running, M = 10, its reset from a kit buf_2 held
-* through the operating point and released at 0.2 ns: a running TSPC divider has no DC state, and its operating point
-* fell back to a transient one that cost two thirds of the run), as in the IP, and carries the level's 40 um of wire.
-* yl_obuf drives the 50 fF pad wire.
-* yl_refbuf takes the 50 MHz reference from 50 ohm with 1 ns edges (the crystal oscillator's clock, as in the loop
-* bench) and drives yl_pfd's ref (the PFD itself, held in reset, with yl_analog's 60 um of wire) and the logic's
-* clock inverter (kit inv_2).
-* Supplies as in the loop bench: 1 nH + 1 ohm on vdda, vddd and the shared vss, the IP's decoupling on each.
-* Prints duty_pct, rise_ps, fall_ps (10 to 90%) and power_mw of yl_obuf, in_duty_pct at its input, and refbuf_delay_ns
-* (the slower edge), refbuf_rise_ps, refbuf_fall_ps, refbuf_duty_pct and refbuf_power_uw of yl_refbuf. yl_obuf is
-* measured on its 11th cycle (after 10 ns of settling), its power over the 10 ns from there; yl_refbuf on its first
-* reference cycle (5.5 to 25.5 ns), its power over that whole cycle. One run of 26 ns, trap, 10 ps maximum step; a
-* power window that the run does not cover voids that figure. Against the 46 ns run that read cycle 21 and the second
-* reference cycle (tt, 27 C, session scratch runs): duty 51.84 and 51.83 %, edges within 0.6 ps, power within 0.9 %,
-* the reference buffer's figures within 0.5 ps; 37 against 65 CPU seconds.
+* ------------------------------------------------------------------------------------------------------------------
+* obuf.sp   yl_obuf at 1 GHz and yl_refbuf at 50 MHz
+* ------------------------------------------------------------------------------------------------------------------
 .include $ROOT/blocks/yl_div.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supplies: ideal sources behind the package (1 nH, 1 ohm on each pin) and the IP's decoupling (yl_analog's: 80 pF)
+* ---- supplies: ideal sources behind the package (1 nH, 1 ohm a pin), the IP's decoupling (80 pF) -----------------
 vsupa vsa 0 {vdd}
 lsupa vsa vla 1n
 rsupa vla vdda 1
@@ -30,49 +16,51 @@ rsupd vld vddd 1
 Xdecd vddd vss yl_decap c_pf=80
 lsups 0 vsl 1n
 rsups vsl vss 1
-vmo vddd vddd_o 0                                  ; meter for yl_obuf's supply current
-vmr vddd vddd_r 0                                  ; meter for yl_refbuf's supply current
+vmo vddd vddd_o 0 ; meter for yl_obuf's supply current
+vmr vddd vddd_r 0 ; meter for yl_refbuf's supply current
 
-* the ring's out: 1 GHz through 50 ohm, 80 ps edges, into a copy of yl_ring's output stage on vdda
+* ---- the ring's out: 1 GHz, 80 ps edges, from 50 ohm into a copy of yl_ring's output stage on vdda ---------------
 vring rs 0 pulse(0 {vdd} 0.3n 80p 80p 420p 1n)
 rring rs rg 50
-crg rg vss 6f                                      ; the ring node's wire (yl_ring Cy2)
-XBP0 o1 rg vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98     ; yl_ring's first buffer
-XBN0 o1 rg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78   ; yl_ring's first buffer
-co1 o1 vss 2f                                      ; yl_ring Co1
-XBP1 ring o1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; yl_ring's out driver
-XBN1 ring o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; yl_ring's out driver
-cring ring vss 8f                                  ; out: 15 um in yl_ring (3 fF), 40 um to yl_div and yl_obuf (yl_analog, 5 fF)
-* the ring's out also clocks yl_div, running at M = 10 (m and rst static from the logic's buf_2 cells), its out
-* loaded by 50 um of wire to the PFD
+crg rg vss 6f                                                                               ; the ring node's wire (yl_ring Cy2)
+XBP0 o1 rg vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98   ; yl_ring's first buffer
+XBN0 o1 rg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 ; yl_ring's first buffer
+co1 o1 vss 2f                                                                               ; yl_ring Co1
+XBP1 ring o1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; yl_ring's out driver
+XBN1 ring o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; yl_ring's out driver
+cring ring vss 8f                                                                           ; out: 15 um in yl_ring (3 fF), 40 um to yl_div and yl_obuf (yl_analog, 5 fF)
+
+* ---- yl_div on the ring's out, running at M = 10; m static from the logic's buf_2 cells --------------------------
 vlo los 0 0
 vhi his 0 {vdd}
 rlo los lo 50
 rhi his hi 50
 xblo lo vss vss vddd vddd dlo sky130_fd_sc_hd__buf_2
 xbhi hi vss vss vddd vddd dhi sky130_fd_sc_hd__buf_2
-* its rst from the logic's buf_2, high through the operating point (a running TSPC divider has no DC state) and
-* released at 0.2 ns, before the ring's first edge
+* Hold the divider's rst high through the operating point and release it at 0.2 ns, before the ring's first edge: a
+* running TSPC divider has no DC state, and its operating point fell back to a transient one that cost two thirds of
+* the run.
 vrst rsts 0 pwl(0 {vdd} 0.15n {vdd} 0.2n 0)
 rrst rsts rsti 50
 xbrst rsti vss vss vddd vddd drst sky130_fd_sc_hd__buf_2
 xdiv vddd vss ring dlo dhi dlo dhi drst dout yl_div
-cdout dout vss 5f
+cdout dout vss 5f ; wire: 50 um to the PFD (yl_analog's Cw_div)
 
-* the block and its load: the pad wire of clk_out
+* ---- the block and its load, clk_out's pad wire ------------------------------------------------------------------
 xob vddd_o vss ring clk_out yl_obuf
-cload clk_out 0 50f
+cload clk_out 0 50f ; clk_out's pad wire
 
-* reference: 50 MHz, 1 ns edges, from 50 ohm
+* ---- reference: 50 MHz, 1 ns edges, from 50 ohm into yl_refbuf ---------------------------------------------------
 vref rfs 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
 rref rfs refin 50
 xrb vddd_r vss refin ref yl_refbuf
 * its loads: yl_pfd's ref (the PFD held in reset, div low) with 60 um of wire, and the logic's clock inverter
-cref ref vss 6f
+cref ref vss 6f ; wire: 60 um to the PFD and the clock inverter (yl_analog's Cw_ref)
 xpfd vddd vss ref dlo pen pst psign dhi yl_pfd
 xclkinv ref 0 0 vddd vddd lclk sky130_fd_sc_hd__inv_2
-clclk lclk 0 5f
+clclk lclk 0 5f ; the logic's clock net
 
+* ---- run: trap; the maximum step is set in the .control block ----------------------------------------------------
 .option method=trap
 .control
 set num_threads=1

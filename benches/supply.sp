@@ -1,25 +1,13 @@
 yerlock supply bench: the impedance of vdda and vddd seen by the blocks, with the package and the IP's own network
-* What it runs: the whole analog IP (yl_analog, every leaf on transistors, its decoupling as the product has it) at
-* its operating point, powered through the package: 1 nH + 1 ohm on each pin, vdda, vddd and the one vss, as in the
-* loop bench. Four ac runs, 10 MHz to 2 GHz, 200 points a decade, each with 1 A of ac current pushed into one supply
-* and out of vss at the IP's pins (the ring's and the DAC's supply nets are these nets: the levels carry no grid):
-*   1. into vdda: za = v(vdda) - v(vss), what the ring sees;  2. into vddd: zd, and zx = v(vdda) - v(vss), vddd's
-*   bursts as the ring sees them through the shared vss pin;  3 and 4. with the package's inductors altered to 1 H
-*   (the operating point is the same; the pins carry no ac current): the on-chip capacitance of vddd and vdda.
-* The operating point: bias on (pd low), the ring stopped (ring_en low: a running ring has no operating point; its
-* node capacitance is then that of a stopped ring), codes near 1.0 GHz at tt (range 2, band 2, fine 64), M = 10,
-* dividers and TDC held in reset, reference low. Logic inputs are static levels through 50 ohm in place of the kit
-* buf_2 cells that drive them on vddd (about 20 cells; their few fF each of supply capacitance is left out);
-* outputs to the logic are loaded as by its kit buf_1 (2 fF of pin, estimated); clk_out drives the SoC's 50 fF.
-* Writes supply_ac.txt; benches/supply_post.py (run after the deck, in the run folder) prints the resonance
-* frequencies, their Q, |Z| at 1.0 GHz and 50 MHz, q_band (the largest Q of a resonance in 0.5-1.2 GHz) and the
-* on-chip capacitance of each supply.
+* ------------------------------------------------------------------------------------------------------------------
+* supply.sp   supply impedance of vdda and vddd with the package
+* ------------------------------------------------------------------------------------------------------------------
 .include $ROOT/blocks/yl_dco.spice
 .include $ROOT/blocks/yl_tdc.spice
 .include $ROOT/blocks/yl_div.spice
 .include $ROOT/blocks/yl_analog.spice
 
-* supplies: ideal sources behind the package, 1 nH and 1 ohm on each pin (vdda, vddd, vss): the loop bench's
+* ---- supplies: ideal sources behind the package, 1 nH and 1 ohm a pin, as in the loop bench ----------------------
 Vdda_s vdda_s 0 {vdd}
 Lpa vdda_s vdda_p 1n
 Rpa vdda_p vdda 1
@@ -28,11 +16,16 @@ Lpd vddd_s vddd_p 1n
 Rpd vddd_p vddd 1
 Lps 0 vss_p 1n
 Rps vss_p vss 1
-* the ac probes: 1 A into a supply and out of vss at the IP's pins (altered between the runs)
+
+* ---- ac probes: 1 A into a supply and out of vss at the IP's pins, altered between the runs ----------------------
+* The ring's and the DAC's supply nets are these nets: the levels carry no grid.
 Ia vss vdda dc 0 ac 1
 Id vss vddd dc 0 ac 0
 
-* static logic levels through 50 ohm
+* ---- operating point: static logic levels through 50 ohm; codes near 1.0 GHz at tt -------------------------------
+* The levels stand in for the kit buf_2 cells on vddd (about 20 cells; their few fF each of supply capacitance is
+* left out). Hold ring_en low: a running ring has no operating point, and its node capacitance is then that of a
+* stopped ring. Range 2, band 2, fine 64, M = 10; dividers and TDC held in reset, reference low.
 Vlo los 0 0
 Vhi his 0 {vdd}
 Rpd_l los pd 50
@@ -61,9 +54,11 @@ Rtr his tdc_rst 50
 Rdr his div_rst 50
 Rref los ref_in 50
 
-* the IP
+* ---- the IP ------------------------------------------------------------------------------------------------------
 Xip vdda vddd vss ref_in clk_out refo pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 m3 tdc_rst div_rst
 + sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_analog
+
+* ---- loads: the SoC's 50 fF on clk_out, the logic's kit buf_1 pins (2 fF, estimated) -----------------------------
 Cload clk_out 0 50f
 Crefo refo 0 2f
 Csign sign 0 2f
@@ -82,6 +77,7 @@ Cc4 c4 0 2f
 Cc5 c5 0 2f
 Ch h 0 2f
 
+* ---- runs: operating point, then four ac sweeps of 200 points a decade -------------------------------------------
 .control
 set num_threads=1
 op

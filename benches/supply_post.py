@@ -1,33 +1,21 @@
 #!/usr/bin/env python3
-"""Figures of the supply bench (benches/supply.sp), from the run's supply_ac.txt, in the run folder ($SIGNOFF_DIR).
+# ------------------------------------------------------------------------------------------------------------------
+# supply_post.py   figures of the supply bench
+# ------------------------------------------------------------------------------------------------------------------
+"""Figures of the supply bench (docs/blocks.md, section 10.4) from supply_ac.txt in the run folder.
 
-The deck writes one table (ngspice wrdata, one frequency column and a header of names) of complex impedances,
-10 MHz to 2 GHz, with the package (1 nH + 1 ohm on vdda, vddd and vss) in place:
-  za  = v(vdda) - v(vss) per 1 A pushed into vdda and out of vss (what the ring and the DAC see),
-  zd  = v(vddd) - v(vss) per 1 A into vddd (dividers, TDC, reference and output buffers),
-  zx  = v(vdda) - v(vss) per 1 A into vddd: vddd's bursts seen by the ring through the shared vss pin,
-and, with the package's inductors opened (1 H: the operating point is unchanged, the pins carry no ac current),
-  zoa, zod: the on-chip capacitance between vdda (vddd) and vss, decoupling and blocks.
+A resonance is where the phase of Z falls through zero; its Q comes from the phase slope there,
 
-A resonance is where the phase of Z falls through zero (inductive below, capacitive above: a parallel resonance, a
-peak of |Z|). Its Q is read from the phase slope there, Q = -(f0/2) dphi/df, which for a parallel RLC is
-R sqrt(C/L), the same as f0 over the -3 dB width of the peak; it needs no peak, so a damped network still has a
-resonance and a Q. Figures (printed as name = number):
-  fres_vdda_mhz, q_vdda   the resonance of za with the largest |Z| (the main one), its Q
-  fres_vddd_mhz, q_vddd   the same for zd
-  z1g_vdda_ohm, z50m_vdda_ohm, z1g_vddd_ohm, z50m_vddd_ohm, zx1g_ohm, zx50m_ohm   |Z| at 1.0 GHz and 50 MHz
-  zmax_vdda_ohm, zmax_vddd_ohm   the largest |Z| over the sweep
-  q_band   the largest Q of a resonance of za or zd in 0.5-1.2 GHz; where none lies there, the largest Q of the
-           resonances nearest the band on either side, so the figure is always a measured Q, never a zero
-  c_vdda_pf, c_vddd_pf   the on-chip capacitance at 10 MHz
-A missing file, a missing column, a garbled number or no resonance in the sweep prints no figure and exits 1.
+    Q = -(f0 / 2) dphi/df,
+
+which for a parallel RLC is R sqrt(C / L) and needs no peak, so a damped network still has a resonance and a Q.
 """
 import math
 import os
 import sys
 from pathlib import Path
 
-BAND_HZ = (0.5e9, 1.2e9)
+BAND_HZ = (0.5e9, 1.2e9)  # q_band's band
 NAMES = ("za", "zd", "zx", "zoa", "zod")
 
 
@@ -35,6 +23,7 @@ class BenchError(Exception):
     pass
 
 
+# ---- table -------------------------------------------------------------------------------------------------------
 def read_table(path):
     """{name: (freqs, complex values)} from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -46,7 +35,7 @@ def read_table(path):
     head = lines[0]
     if head[0] != "frequency":
         raise BenchError(f"{path}: the first column is {head[0]}, not frequency")
-    # each complex vector gives two columns (real, imaginary) under its name written twice
+    # two columns a complex vector (real, imaginary), its name written twice
     names = head[1:]
     if len(names) % 2 or any(a != b for a, b in zip(names[::2], names[1::2])):
         raise BenchError(f"{path}: the header does not name complex vectors in pairs: {' '.join(names)}")
@@ -77,6 +66,7 @@ def read_table(path):
     return freqs, cols
 
 
+# ---- figures -----------------------------------------------------------------------------------------------------
 def at(freqs, vals, f):
     """|Z| at f, interpolated on a log frequency scale; f must lie inside the sweep."""
     if not freqs[0] <= f <= freqs[-1]:
@@ -149,6 +139,7 @@ def analyse(path):
     return fig, lines
 
 
+# ---- main --------------------------------------------------------------------------------------------------------
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(argv[1]) if len(argv) > 1 else folder / "supply_ac.txt"

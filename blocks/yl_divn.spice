@@ -1,58 +1,35 @@
-* yl_divn: static divide by M = m3..m0 (6 to 10): a 4-bit ripple counter of TSPC toggle flip-flops that counts up
-* from 2 and is cleared through a flop by its terminal flag, and one retiming TSPC flip-flop for the output edge.
-* Ports: vddd vss, clk (yl_div2's q), m0..m3 and rst (kit buf_2 cells from the logic), out (to yl_pfd's div: about
-* 10 fF plus an inverter of 1 um / 2 um).
-* Meets: one rising out edge per M clk rising edges; out high for 2 clk cycles (4 DCO cycles: 4 ns at 1 GHz, 2 ns at
-* the 2 GHz toggle limit); rst = 1 holds the counter and out low; the first rising out edge after rst falls comes on
-* the M-th clk rising edge. Clock to 1.0 GHz at tt and ff, 0.85 GHz at ss (benches/div.sp fmax_ok, count_ok,
-* first_edge_ok, at both temperature ends). Behind yl_div2 with M = 8 (the longest ripple), scratch runs of the
-* schematic count right to a 2.5 GHz DCO at tt, 1.92 GHz at ss -40 C and 3.0 GHz at ff (-40 and 125 C), and down to
-* 286 MHz at ff 125 C, where a dynamic node holds for up to 21 ns. 98 MOSFETs (flattened).
-* Count: u = u3..u0 counts up on clk rising edges, each bit a TSPC toggle clocked by the fall of the bit below (bit 0
-* by clk). The terminal flag D = (u has every 1 of m) = h0 h1, h0 = nor(!u0 m0, !u1 m1), h1 = nor(!u2 m2, !u3 m3),
-* first rises at u = M: counting up, no state before M holds all its ones, and the ripple's passing states only clear
-* bits. Flop cr registers D; while cr = 1 the counter is forced to u = 2 (every toggle's stage-1 node and output
-* forced high), and cr falls about 0.1 ns after the next clk edge, so that edge is lost: u = 2 after it, counting
-* resumes on the edge after, and D comes back on the (M - 1)-th: one terminal every M edges. In reset cr = 1, so the
-* first clk edge after rst falls is lost the same way: u = M after edge M - 1.
-* Retiming: flop r samples r_next = D + r cr on the same clk edge as cr: r rises on the edge after u = M (edge M
-* after reset) and holds over the next edge (cr = 1), so out is high for two clk cycles. D has a whole clk period to
-* settle after the ripple, and out rises on clk through r and two inverters alone: its delay does not depend on M or
-* on the ripple. Codes outside 6..10 (scratch, tt): M = 3 and 15 divide by M; M = 2 and 0 hold out high.
-* TSPC flop (the true single-phase flop of yl_div2): stage 1 x = !d while clk is low; on clk rising y = !x and
-* z = !y = x, held while clk is low. clk is low whenever rst = 1 (yl_div2 holds q low), so one device forces a
-* flop's output in reset. In flops cr and r the clock pfet of stage 1 sits next to x, so the logic's inner node
-* can't share charge into x while clk is high (docs/design-notes.md).
-* Sizes: unit inverter 0.42 / 0.84 (minimum nfet, pfet 2x for equal edges; benches/tables/delay.sp: 50 ps into
-* 5 fF at tt), stacks widened by their height on the paths that the clock period bounds; reset devices minimum
-* (static hold only) unless they must win over a driver.
+* ------------------------------------------------------------------------------------------------------------------
+* yl_divn.spice   static divide by M = 6 to 10, TSPC ripple counter
+* ------------------------------------------------------------------------------------------------------------------
+* Keep M within 6..10: M = 2 and 0 hold out high (scratch, tt); M = 3 and 15 divide by M.
 .subckt yl_divn vddd vss clk m0 m1 m2 m3 rst out
 
-* --- ripple bit: TSPC toggle (d = z), forced to z = 1 while crb = 0 --------------------------------------------------
-* Forcing x high as well makes the state stable under a clock edge in reset (y = !x = 0 holds z = 1), so an edge that
-* rises while crb = 0 is lost whatever the release time after it, and nothing fights the forcing devices.
+* ---- ripple bit: TSPC toggle (d = z), forced to z = 1 while crb = 0 ----------------------------------------------
+* Force x high as well as z: the forced state then holds through a clock edge (y = !x = 0 keeps z = 1), so an edge
+* that rises while crb = 0 is lost whatever the release time after it, and nothing fights the forcing devices.
 .subckt yl_divn_tff ck z crb vdd vss
-XM1D s z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      ; 2-stack pull-up of x: 2x unit, x rises within clk low
-XM1C x ck s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       ; clock pfet, the data pfet's partner
-XM1N x z n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; x falls in clk high, has until the next edge: minimum
-XM1R n1 crb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; reset cut-off, the same as its partner
-XM1S x crb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; reset pull-up of x: static, minimum
-XM2P y ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; precharge of y (3 fF) in half a cycle: minimum
-XM2X y x n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       ; y falls on the clock edge: the ripple path, 2-stack at 2x unit
-XM2C n2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; clock foot, the same as its partner
-XM3P z y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58          ; z rises into about 15 fF: the ripple path, 1.8x unit
-XM3C z ck n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      ; 2-stack pull-down of z: 2x unit
-XM3Y n3 y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; 2-stack pull-down of z: 2x unit
-XM3S z crb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; reset pull-up of z: static, minimum
-C1 s vss 2f                                                                                    ; series node, 2 um
-C2 x vss 2f                                                                                    ; 4 um
-C3 n1 vss 2f                                                                                   ; series node, 2 um
-C4 y vss 2f                                                                                    ; 4 um
-C5 n2 vss 2f                                                                                   ; series node, 2 um
-C6 n3 vss 2f                                                                                   ; series node, 2 um
+XM1D s z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; 2-stack pull-up of x: 2x unit, x rises within clk low
+XM1C x ck s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; clock pfet, the data pfet's partner
+XM1N x z n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; x falls in clk high, has until the next edge: minimum
+XM1R n1 crb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset cut-off, the same as its partner
+XM1S x crb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; reset pull-up of x: static, minimum
+XM2P y ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; precharge of y (3 fF) in half a cycle: minimum
+XM2X y x n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; y falls on the clock edge: the ripple path, 2-stack at 2x unit
+XM2C n2 ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; clock foot, the same as its partner
+XM3P z y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58       ; z rises into about 15 fF: the ripple path, 1.8x unit
+XM3C z ck n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; 2-stack pull-down of z: 2x unit
+XM3Y n3 y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 2-stack pull-down of z: 2x unit
+XM3S z crb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; reset pull-up of z: static, minimum
+C1 s vss 2f                                                                                   ; series node, 2 um
+C2 x vss 2f                                                                                   ; 4 um
+C3 n1 vss 2f                                                                                  ; series node, 2 um
+C4 y vss 2f                                                                                   ; 4 um
+C5 n2 vss 2f                                                                                  ; series node, 2 um
+C6 n3 vss 2f                                                                                  ; series node, 2 um
+
 .ends yl_divn_tff
 
-* --- counter: z0 = !u0, z1 = u1, z2 = !u2, z3 = !u3, so that the forced state z = 1111 is u = 2 ---------------------
+* ---- counter: z0 = !u0, z1 = u1, z2 = !u2, z3 = !u3; forced z = 1111 is u = 2 ------------------------------------
 Xb0 clk z0 crb vddd vss yl_divn_tff                                                             ; u0 toggles on clk rising
 Xb1 z0 z1 crb vddd vss yl_divn_tff                                                              ; u1 toggles when u0 falls (z0 rises)
 XMW1N w1 z1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; w1 = !u1 into about 12 fF, on the ripple path: 2x unit
@@ -60,102 +37,105 @@ XMW1P w1 z1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 Xb2 w1 z2 crb vddd vss yl_divn_tff                                                              ; u2 toggles when u1 falls (w1 rises)
 Xb3 z2 z3 crb vddd vss yl_divn_tff                                                              ; u3 toggles when u2 falls (z2 rises)
 
-* --- terminal flag: D = h0 h1 with h0 = nor(z0 m0, w1 m1), h1 = nor(z2 m2, z3 m3); 1 when u has every 1 of m ---
-* Two AOI22 with 2-stacks, and the nand in stage 1 of flop cr: a single AOI2222 (a 4-stack of pfets) rose in
-* 0.5 ns at tt, too slow behind the ripple at 1 GHz (docs/design-notes.md). The latest input of each pair next to h.
+* ---- terminal flag: D = h0 h1, 1 when u holds every 1 of m -------------------------------------------------------
+* h0 = nor(z0 m0, w1 m1), h1 = nor(z2 m2, z3 m3). Split the flag into two AOI22 and the nand in flop cr's stage 1: one
+* AOI2222 (a 4-stack of pfets) rose in 0.5 ns at tt, too slow behind the ripple at 1 GHz (docs/design-notes.md). The
+* latest input of each pair sits next to h.
 XMHA1 h0 z0 ha vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; 2-stack: 2x unit
-XMHA2 ha m0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 2-stack: 2x unit
+XMHA2 ha m0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; 2-stack: 2x unit
 XMHB1 h0 w1 hb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; 2-stack: 2x unit
-XMHB2 hb m1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 2-stack: 2x unit
+XMHB2 hb m1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; 2-stack: 2x unit
 XMHC1 hp0 z0 vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 2-stack of parallel pairs: 2x unit
 XMHC2 hp0 m0 vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 2-stack of parallel pairs: 2x unit
 XMHD1 h0 w1 hp0 vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   ; bit 1, the later, next to h0
 XMHD2 h0 m1 hp0 vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   ; 2-stack of parallel pairs: 2x unit
 XMHE1 h1 z2 he vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; 2-stack: 2x unit
-XMHE2 he m2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 2-stack: 2x unit
+XMHE2 he m2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; 2-stack: 2x unit
 XMHF1 h1 z3 hf vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; 2-stack: 2x unit
-XMHF2 hf m3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 2-stack: 2x unit
+XMHF2 hf m3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; 2-stack: 2x unit
 XMHG1 hp1 z2 vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 2-stack of parallel pairs: 2x unit
 XMHG2 hp1 m2 vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 2-stack of parallel pairs: 2x unit
 XMHH1 h1 z3 hp1 vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   ; bit 3, the last of the ripple, next to h1
 XMHH2 h1 m3 hp1 vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   ; 2-stack of parallel pairs: 2x unit
 
-* --- flop cr: crb = !D sampled on clk rising (stage 1 xc = nand(h0, h1) = !D while clk is low); rst = 1: crb = 0 --
-* Stage 2 precharges yc only when xc = 0 or crb = 0: a plain TSPC output that stays 1 dips on every clk edge while
-* yc discharges (0.7 V at ff 125 C), and crb = 1 holds the counter's reset pfets off (docs/design-notes.md).
+* ---- flop cr: crb = !D on clk rising, xc = nand(h0, h1) = !D while clk is low; rst = 1: crb = 0 ------------------
+* Precharge yc only when xc = 0 or crb = 0: a plain TSPC output that stays 1 dips on every clk edge (to 0.7 V at ff,
+* 125 C), and crb = 1 must hold the counter's reset pfets off (docs/design-notes.md).
 XMC1A sc h0 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 2-stack with the clock pfet: 2x unit
 XMC1B sc h1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 2-stack with the clock pfet: 2x unit
 XMC1C xc clk sc vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; clock pfet next to xc: sc can't share charge into it in clk high
-XMC1N xc h0 nc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; xc falls as D rises, on the ripple path: 2-stack, 2x unit
-XMC1M nc1 h1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 2-stack, 2x unit
+XMC1N xc h0 nc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; xc falls as D rises, on the ripple path: 2-stack, 2x unit
+XMC1M nc1 h1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 2-stack, 2x unit
 XMC2P sy clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge of yc, 2-stack: 2x unit
-XMC2Q yc xc sy vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; precharge if xc = 0 (crb falls next): 2-stack, 2x unit
-XMC2S yc crb sy vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; or if crb = 0: yc static while the counter is forced
-XMC2X yc xc nc2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   ; 2-stack evaluate: 1.5x unit
-XMC2C nc2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; clock foot, the same as its partner
-XMC3P crb yc vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; crb into 15 gates and 30 um (about 20 fF): 1.8x unit
-XMC3C crb clk nc3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2-stack pull-down of crb: 2x unit
-XMC3Y nc3 yc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 2-stack pull-down of crb: 2x unit
-XMCR crb rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; reset: pulls crb below XMC3P (1.5 um) to 0.6 V, yc precharges, crb = 0
+XMC2Q yc xc sy vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; precharge if xc = 0 (crb falls next): 2-stack, 2x unit
+XMC2S yc crb sy vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; or if crb = 0: yc static while the counter is forced
+XMC2X yc xc nc2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86    ; 2-stack evaluate: 1.5x unit
+XMC2C nc2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  ; clock foot, the same as its partner
+XMC3P crb yc vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    ; crb into 15 gates and 30 um (about 20 fF): 1.8x unit
+XMC3C crb clk nc3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 2-stack pull-down of crb: 2x unit
+XMC3Y nc3 yc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 2-stack pull-down of crb: 2x unit
+XMCR crb rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; reset: pulls crb below XMC3P (1.5 um) to 0.6 V, yc precharges, crb = 0
 
-* --- flop r, the one that times out: r_next = D + r cr = !(xc (rb + crb)); rst = 1 forces r = 0 ------------------
-* r = 1 dips on its one hold edge a period (to 1.3 V at ff 125 C); rb and out stay within 40 mV (scratch).
-XMR1A pr xc vddd vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   ; D's path, rises in clk low after D: 2-stack at 1.5x unit
+* ---- flop r, the one that times out: r_next = D + r cr = !(xc (rb + crb)); rst = 1: r = 0 ------------------------
+* r = 1 dips on its one hold edge a period (to 1.3 V at ff, 125 C); rb and out stay within 40 mV (scratch).
+XMR1A pr xc vddd vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1    ; D's path, rises in clk low after D: 2-stack at 1.5x unit
 XMR1B pq rb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; hold term, known half a cycle early: 3-stack at 2x unit
 XMR1E pr crb pq vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; hold term, known half a cycle early: 3-stack at 2x unit
 XMR1K xr clk pr vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1     ; clock pfet next to xr: pr can't share charge into it in clk high
-XMR1N xr xc nr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; 2-stack pull-down: 2x unit
-XMR1F nr rb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 2-stack pull-down: 2x unit
-XMR1G nr crb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 2-stack pull-down: 2x unit
+XMR1N xr xc nr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; 2-stack pull-down: 2x unit
+XMR1F nr rb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; 2-stack pull-down: 2x unit
+XMR1G nr crb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 2-stack pull-down: 2x unit
 XMR2P yr clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge of yr in half a cycle: minimum
-XMR2X yr xr nr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; yr falls on clk: the out delay path, 2x unit
-XMR2C nr2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; clock foot, the same as its partner
-XMR3P r yr vddd vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1    ; r rises into about 5 fF: the out delay path, 1.5x unit
-XMR3C r clk nr3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum: shallow dip of r = 1 on its hold edge, r falls untimed
-XMR3Y nr3 yr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, the same as its partner
-XMRR r rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; reset: r = 0 (clk is low, nothing fights): minimum
-* --- output: two inverters, the first also gives rb ---------------------------------------------------------------
-XMO1N rb r vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86    ; rb into about 10 fF: 1.5x unit, 60 ps
-XMO1P rb r vddd vddd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14  ; 2x the nfet: equal edges
-XMO2N out rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; drives yl_pfd's div (about 16 fF with wire): 2.4x unit, 60 ps
-XMO2P out rb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; 2x the nfet: equal edges
+XMR2X yr xr nr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; yr falls on clk: the out delay path, 2x unit
+XMR2C nr2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; clock foot, the same as its partner
+XMR3P r yr vddd vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1     ; r rises into about 5 fF: the out delay path, 1.5x unit
+XMR3C r clk nr3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum: shallow dip of r = 1 on its hold edge, r falls untimed
+XMR3Y nr3 yr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, the same as its partner
+XMRR r rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; reset: r = 0 (clk is low, nothing fights): minimum
 
-* --- wire loads, estimated --------------------------------------------------------------------------------------
-C1 clk vss 3f                                                                                  ; 15 um from yl_div2 to 3 flops
-C2 rst vss 2f                                                                                  ; 8 um
-C3 m0 vss 2f                                                                                   ; 8 um
-C4 m1 vss 2f                                                                                   ; 8 um
-C5 m2 vss 2f                                                                                   ; 8 um
-C6 m3 vss 2f                                                                                   ; 8 um
-C7 z0 vss 2f                                                                                   ; 8 um: 8 gates
-C8 z1 vss 2f                                                                                   ; 6 um: 4 gates
-C9 w1 vss 2f                                                                                   ; 8 um: 6 gates
-C10 z2 vss 2f                                                                                  ; 8 um: 8 gates
-C11 z3 vss 2f                                                                                  ; 8 um: 4 gates
-C12 crb vss 5f                                                                                 ; 30 um: along 4 bits and flop r
-C13 h0 vss 2f                                                                                  ; 6 um
-C14 h1 vss 2f                                                                                  ; 6 um
-C15 ha vss 2f                                                                                  ; series node, 2 um
-C16 hb vss 2f                                                                                  ; series node, 2 um
-C17 he vss 2f                                                                                  ; series node, 2 um
-C18 hf vss 2f                                                                                  ; series node, 2 um
-C19 hp0 vss 2f                                                                                 ; series node, 3 um
-C20 hp1 vss 2f                                                                                 ; series node, 3 um
-C21 sc vss 2f                                                                                  ; series node, 2 um
-C22 xc vss 2f                                                                                  ; 6 um: to flop r
-C23 nc1 vss 2f                                                                                 ; series node, 2 um
-C24 sy vss 2f                                                                                  ; series node, 2 um
-C25 yc vss 2f                                                                                  ; 4 um
-C26 nc2 vss 2f                                                                                 ; series node, 2 um
-C27 nc3 vss 2f                                                                                 ; series node, 2 um
-C28 pr vss 2f                                                                                  ; series node, 3 um
-C29 pq vss 2f                                                                                  ; series node, 2 um
-C30 xr vss 2f                                                                                  ; 4 um
-C31 nr vss 2f                                                                                  ; series node, 3 um
-C32 yr vss 2f                                                                                  ; 4 um
-C33 nr2 vss 2f                                                                                 ; series node, 2 um
-C34 nr3 vss 2f                                                                                 ; series node, 2 um
-C35 r vss 2f                                                                                   ; 4 um
-C36 rb vss 2f                                                                                  ; 8 um: 4 gates
-C37 out vss 3f                                                                                 ; 10 um inside the cell
+* ---- output: two inverters, the first also gives rb --------------------------------------------------------------
+XMO1N rb r vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   ; rb into about 10 fF: 1.5x unit, 60 ps
+XMO1P rb r vddd vddd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 ; 2x the nfet: equal edges
+XMO2N out rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; drives yl_pfd's div (about 16 fF with wire): 2.4x unit, 60 ps
+XMO2P out rb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 2x the nfet: equal edges
+
+* ---- wire loads, estimated ---------------------------------------------------------------------------------------
+C1 clk vss 3f  ; 15 um from yl_div2 to 3 flops
+C2 rst vss 2f  ; 8 um
+C3 m0 vss 2f   ; 8 um
+C4 m1 vss 2f   ; 8 um
+C5 m2 vss 2f   ; 8 um
+C6 m3 vss 2f   ; 8 um
+C7 z0 vss 2f   ; 8 um: 8 gates
+C8 z1 vss 2f   ; 6 um: 4 gates
+C9 w1 vss 2f   ; 8 um: 6 gates
+C10 z2 vss 2f  ; 8 um: 8 gates
+C11 z3 vss 2f  ; 8 um: 4 gates
+C12 crb vss 5f ; 30 um: along 4 bits and flop r
+C13 h0 vss 2f  ; 6 um
+C14 h1 vss 2f  ; 6 um
+C15 ha vss 2f  ; series node, 2 um
+C16 hb vss 2f  ; series node, 2 um
+C17 he vss 2f  ; series node, 2 um
+C18 hf vss 2f  ; series node, 2 um
+C19 hp0 vss 2f ; series node, 3 um
+C20 hp1 vss 2f ; series node, 3 um
+C21 sc vss 2f  ; series node, 2 um
+C22 xc vss 2f  ; 6 um: to flop r
+C23 nc1 vss 2f ; series node, 2 um
+C24 sy vss 2f  ; series node, 2 um
+C25 yc vss 2f  ; 4 um
+C26 nc2 vss 2f ; series node, 2 um
+C27 nc3 vss 2f ; series node, 2 um
+C28 pr vss 2f  ; series node, 3 um
+C29 pq vss 2f  ; series node, 2 um
+C30 xr vss 2f  ; 4 um
+C31 nr vss 2f  ; series node, 3 um
+C32 yr vss 2f  ; 4 um
+C33 nr2 vss 2f ; series node, 2 um
+C34 nr3 vss 2f ; series node, 2 um
+C35 r vss 2f   ; 4 um
+C36 rb vss 2f  ; 8 um: 4 gates
+C37 out vss 3f ; 10 um inside the cell
+
 .ends yl_divn

@@ -1,8 +1,6 @@
-"""yerlock measurements on simulated waveforms: raw files, edges, TIE, spurs, lock count, power.
-
-The loop bench (benches/loop.py) imports these; each has its tests in tests/test_measure_*.py.
-"""
-
+# ------------------------------------------------------------------------------------------------------------------
+# __init__.py   measurements on simulated waveforms
+# ------------------------------------------------------------------------------------------------------------------
 from .edges import edge_times
 from .lockcount import LockCount, lock_count
 from .power import average_power_mw, power_from_raw, supply_powers_mw

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------------
+# edges.py   threshold crossings of a sampled waveform
+# ------------------------------------------------------------------------------------------------------------------
 """Edge times of a sampled waveform: threshold crossings, linearly interpolated between samples.
 
 A sample counts as high when v >= threshold. A rising edge is a low sample followed by a high one, a falling edge
@@ -53,7 +56,7 @@ def edge_times(t_s, v, threshold: float, edge: str = "rising", hysteresis: float
     if hysteresis == 0:
         return t_cross
 
-    # Schmitt state: 1 at or above the upper level, 0 at or below the lower one, held in between (-1: unknown).
+    # Schmitt state: 1 at or above the upper level, 0 at or below the lower, held between (-1: unknown)
     upper, lower = threshold + hysteresis / 2, threshold - hysteresis / 2
     level = np.full(len(v), -1)
     level[v >= upper] = 1
@@ -62,6 +65,6 @@ def edge_times(t_s, v, threshold: float, edge: str = "rising", hysteresis: float
     state = np.where(last_known >= 0, level[np.maximum(last_known, 0)], -1)
     before, after = (0, 1) if edge == "rising" else (1, 0)
     arrive = np.flatnonzero((state[:-1] == before) & (state[1:] == after)) + 1  # first sample at the far level
-    # The swing crossed the threshold at least once after leaving the near level: take its last crossing.
+    # last threshold crossing of each swing
     last = np.searchsorted(k + 1, arrive, side="right") - 1
     return t_cross[last]

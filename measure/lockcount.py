@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------------
+# lockcount.py   lock count over K reference cycles
+# ------------------------------------------------------------------------------------------------------------------
 """Lock count: in a window of K reference cycles, K divider edges, N K output edges, and div near ref.
 
 The window is K reference periods long, from the first reference rising edge at or after start_s (ref_i) to

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------------
+# power.py   average supply power over a window
+# ------------------------------------------------------------------------------------------------------------------
 """Average power drawn from the supplies over a window, from ngspice's source voltages and currents.
 
 ngspice's current of a voltage source, i(vdd), flows into its + terminal from the circuit and through the

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------------
+# raw.py   ngspice raw files, read and write
+# ------------------------------------------------------------------------------------------------------------------
 """ngspice raw files: read (ascii and binary, real data) and write (used by the tests).
 
 A raw file holds one or more plots, each a text header and then its data, as ngspice's
@@ -34,6 +37,7 @@ _BYTES_PER_VALUE = 8  # float64
 _NOT_BLANK = re.compile(rb"\S")
 
 
+# ---- plot --------------------------------------------------------------------------------------------------------
 class RawError(ValueError):
     """A raw file or one of its vectors that cannot be read as asked."""
 
@@ -91,6 +95,7 @@ class RawPlot:
         return True
 
 
+# ---- reading -----------------------------------------------------------------------------------------------------
 def _lines(data: bytes, pos: int):
     """Yield (line text without its newline, position after it) from pos on."""
     while pos < len(data):
@@ -187,7 +192,7 @@ def _read_binary(path: str, data: bytes, pos: int, n_vars: int, n_points: int):
 
 
 def _read_ascii(path: str, data: bytes, pos: int, n_vars: int, n_points: int):
-    # The values run until the next plot's header (a line starting with a letter) or the end of the file.
+    # values up to the next plot's header (a line starting with a letter) or the end
     end = pos
     tokens: list[bytes] = []
     for line, nxt in _lines(data, pos):
@@ -257,6 +262,7 @@ def read_raw(path: str | Path, plot: int | str | None = None) -> RawPlot:
     return named[0]
 
 
+# ---- writing -----------------------------------------------------------------------------------------------------
 def _kind(name: str) -> str:
     low = name.lower()
     if low == "time":

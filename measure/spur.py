@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------------
+# spur.py   phase-modulation spurs from edge times
+# ------------------------------------------------------------------------------------------------------------------
 """Phase-modulation spurs of a clock, from its edge times.
 
 The TIE sequence x_n (s) at the edge times t_n, over a window of a whole number K of reference cycles, holds a
@@ -28,8 +31,8 @@ from .tie import edge_sequence, tie_fit
 
 __all__ = ["tone_amplitudes_s", "spur_dbc", "largest_spur", "F_REF_HZ"]
 
-F_REF_HZ = 50e6  # yerlock's crystal reference
-_WHOLE = 1e-6    # how close to a whole number a count of cycles or bins must be
+F_REF_HZ = 50e6   # yerlock's crystal reference
+_WHOLE = 1e-6     # how close to a whole number a count of cycles or bins must be
 _F0_MATCH = 0.01  # the fitted period must be 1 / f0 within 1 %
 
 

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------------
+# tie.py   time-interval error against an ideal clock
+# ------------------------------------------------------------------------------------------------------------------
 """Time-interval error (TIE) of a clock's edges against an ideal clock.
 
 The ideal clock puts edge n at phase + n * period. With both free, they come from the least-squares straight line
@@ -17,8 +20,8 @@ __all__ = ["Tie", "edge_sequence", "tie_fit", "tie_ideal", "tie_pp_s"]
 
 @dataclass(frozen=True)
 class Tie:
-    period_s: float   # the ideal clock's period (fitted, or given)
-    phase_s: float    # the ideal clock's edge 0
+    period_s: float    # the ideal clock's period (fitted, or given)
+    phase_s: float     # the ideal clock's edge 0
     tie_s: np.ndarray  # TIE_n = t_n - (phase + n * period), s
 
     @property

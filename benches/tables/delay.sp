@@ -1,13 +1,10 @@
 delay: gate delay tables at tt: inverter and gated-ring stage delay against width and load
-* Rows: an inverter (nfet_01v8 W, pfet_01v8 2 W, L = 0.15) and the gated ring's stage (yl_gro_stage's topology:
-* input nfet_01v8_lvt W and pfet_01v8 2 W at the output, standard-Vt rail switches of 2 W held on) against the
-* load capacitance. Each device under test is driven from the common 50 ps-edge source through its own 50 ohm and
-* loaded by its capacitor (the load stands for the next stage and wire). Delay = mean of the rising and falling
-* 50 % delays, input pin to output. Printed as inv_w<W>_c<C>_ps and gro_w<W>_c<C>_ps (W in um, 042 = 0.42;
-* C in fF), and written to delay_inv.csv and delay_gro.csv (columns: width, load, delay) for `make tables`.
-* Run: signoff sim signoff/yerlock.toml delay --corner tt (the sizing tables are made at tt only).
+* ------------------------------------------------------------------------------------------------------------------
+* delay.sp   inverter and gated-ring stage delay tables, tt
+* ------------------------------------------------------------------------------------------------------------------
 
-vsup vddd 0 {vdd}                ; ideal: a sizing table is taken at the nominal supply, every row alike
+* ---- rows: each device under test from the common 50 ps-edge source through its own 50 ohm -----------------------
+vsup vddd 0 {vdd} ; ideal: a sizing table is taken at the nominal supply, every row alike
 vin ain 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 ri042_5 ain in_i042_5 50
 Xni042_5 o_i042_5 in_i042_5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -146,6 +143,7 @@ cg3_25 o_g3_25 0 25f
 cxg3_25 xp_g3_25 0 2f
 cyg3_25 xn_g3_25 0 2f
 
+* ---- run: trap, 2 ps maximum step --------------------------------------------------------------------------------
 .option method=trap
 .control
 set num_threads=1

@@ -1,20 +1,20 @@
 yerlock sizing tables: gm/ID, ID/W and gm/gds against gm/ID for the devices the DCO, DAC and bias use
-* Devices (W = 2 um, one finger, junctions as in the blocks): nfet_01v8_lvt at L = 0.15 and 0.35 um (ring),
-* nfet_01v8 at L = 0.15 and 1 um (switches; bias and DAC mirrors), pfet_01v8 at L = 0.35 and 1 um (starving
-* pfets; mirrors). |VGS| swept 0 to vdd in 10 mV steps at |VDS| = vdd/2; gds from a second sweep 50 mV higher.
-* Writes gmid_<device>_l<L>.txt in the run folder (columns: vgs, gm/ID in 1/V, ID/W in A/um, gm/gds) and prints
-* the largest gm/ID and ID/W at vdd for each, as name = number.
+* ------------------------------------------------------------------------------------------------------------------
+* gmid.sp   gm/ID sizing tables of the DCO, DAC and bias devices
+* ------------------------------------------------------------------------------------------------------------------
+
+* ---- devices: W = 2 um, one finger, |VDS| = vdd/2 ----------------------------------------------------------------
 Vgn gn 0 0
 Vdn dn 0 {vdd/2}
 Vsp sp 0 {vdd}
 Vgp gp 0 {vdd}
 Vdp dp 0 {vdd/2}
-XA da gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB db gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC dc gn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD dd gn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE de gp sp sp sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF df gp sp sp sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA da gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ring: nfet_01v8_lvt, L = 0.15
+XB db gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ring: nfet_01v8_lvt, L = 0.35
+XC dc gn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; switches: nfet_01v8, L = 0.15
+XD dd gn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; bias and DAC mirrors: nfet_01v8, L = 1
+XE de gp sp sp sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; starving pfets: pfet_01v8, L = 0.35
+XF df gp sp sp sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; mirrors: pfet_01v8, L = 1
 * each drain through its own 0 V sense source
 VA dn da 0
 VB dn db 0
@@ -22,6 +22,8 @@ VC dn dc 0
 VD dn dd 0
 VE dp de 0
 VF dp df 0
+
+* ---- sweeps: |VGS| 0 to vdd in 10 mV steps, then 50 mV higher |VDS| for gds --------------------------------------
 .control
 set num_threads=1
 let vsup = @vsp[dc]
