@@ -14,7 +14,7 @@ VFLAGS := --cc --exe --build --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style \
 .PHONY: all clean logic bringup
 all: $(OUT)/yl_model $(OUT)/yl_tdc_check
 
-# the loop model: yl_ctrl, the product's top, as it is in rtl/ (TDC_PIPE = 0, the plan's half-cycle latency)
+# the loop model: yl_ctrl, the product's top, as it is in rtl/ (a reading's code acts 2.5 reference cycles after its edge)
 $(OUT)/yl_model: $(RTL) $(COMMON) $(SRC)/loop.cpp $(SRC)/main.cpp $(HDRS) Makefile
 	@mkdir -p $(OUT)/ctrl
 	$(VERILATOR) $(VFLAGS) --top-module yl_ctrl --Mdir $(OUT)/ctrl -o $@ $(RTL) \

@@ -1,13 +1,19 @@
-// yl_core: the logic that acts in the loop, below the registers (architecture.md, "Logic"; pins in docs/blocks.md).
+// ---------------------------------------------------------------------------------------------------------------
+// yl_core.sv   the loop's logic below the registers
+// ---------------------------------------------------------------------------------------------------------------
 // The product's top, rtl/yl_ctrl.sv, drives its preset and configuration ports from the APB registers; the loop
 // bench's co-simulation top, tb/yl_cosim.sv, drives them from plusargs (MANUAL, in force from reset).
 //
-// Clocked by the reference inverted (clk rises 10 ns after the reference edge). At each clk rising edge it reads
-// the TDC (ph, c, h, sign latched by st after the PFD pulse), decodes the phase error e[k] (yl_tdc_decode),
-// filters it (yl_pi: u[k] = Kp e[k] + Ki sum of e up to k-1) and registers the fine code through a first-order
-// sigma-delta (yl_sdm), all at that same edge: half a reference cycle of latency (TDC_PIPE = 0), or one cycle
-// more with the reading registered first (TDC_PIPE = 1). yl_lockdet watches e; yl_divcnt counts divider edges;
-// yl_seq sequences the calibration (range, band, FLL, gain) and the tracking step.
+// Clocked by the reference inverted (clk rises 10 ns after the reference edge). The reading of reference edge k
+// goes through three registers, one clk edge each, so that each stage has a whole cycle:
+//
+//   edge k    the TDC's pins (ph, c, h, sign, latched by st after the PFD pulse) registered
+//   edge k+1  decoded (yl_tdc_decode) into e[k], registered; the sequencer and the lock detector take it here
+//   edge k+2  filtered (yl_pi: u = Kp' e[k] + Ki' sum of e up to k-1) and the fine code registered through a
+//             first-order sigma-delta (yl_sdm): it acts 2.5 reference cycles after reference edge k
+//
+// yl_lockdet watches e; yl_divcnt counts divider edges; yl_seq sequences the calibration (range, band, FLL, gain)
+// and the tracking step.
 //
 // MANUAL (manual_i = 1): on start_i (while en_i is 1) it loads range, band, the tracking code, the integrator (fine
 // with 16 fraction bits), the sigma-delta state, Kp, Ki, PHOFF, sdm_en and M from the preset ports, releases the
@@ -21,24 +27,22 @@
 //               and reads the pair in their true order
 //   edges k0+1..k0+6: readings only set P[k-1] (e not valid): the latches hold the state of before the reset
 //               until the first strobe after it
-//   edge  k0+6  state MTRACK; edge k0+7 is the first reading that drives the PI and the lock detector (its code
-//               comes out at k0+7, or at k0+8 with TDC_PIPE = 1)
+//   edge  k0+6  state MTRACK; the reading of edge k0+7 is the first that drives the PI and the lock detector: its
+//               e is registered at k0+8 and its code comes out at k0+9
 //
 // Every FLL and GAIN window and the automatic TRACK start restart the same way (yl_seq).
 // pd_o and ring_en_o follow en_i (the enable register): the bias and the ring run while the IP is enabled, so that a
 // MANUAL start finds them settled. With manual_i = 1 the codes (range, band, tracking, fine, M) follow the preset
 // ports while IDLE, so that the preset codes are in force from reset on: the DAC and ring settle before the start,
-// and the start loads the same values, so no code changes when the loop starts (design review R9). With
-// manual_i = 0 IDLE holds the sequencer's values. Every other output changes on clk rising except div_rst_o (clk
-// falling). en_i = 0 returns to IDLE at once.
+// and the start loads the same values, so no code changes when the loop starts. With manual_i = 0 IDLE holds the
+// sequencer's values. Every other output changes on clk rising except div_rst_o (clk falling). en_i = 0 returns to
+// IDLE at once.
 module yl_core #(
   parameter int unsigned EW  = 8,   // width of e (signed), TDC LSB
   parameter int unsigned KPW = 12,  // width of Kp (1/256 fine LSB per TDC LSB)
   parameter int unsigned KIW = 16,  // width of Ki (1/65536 fine LSB per TDC LSB per cycle)
   parameter int unsigned FW  = 7,   // width of the fine code
-  // 0: the codes update at the clk edge that samples the TDC (half a reference cycle of latency, the plan);
-  // 1: the TDC reading is registered at that edge and the codes update one cycle later (1.5 cycles)
-  parameter bit          TDC_PIPE = 1'b0
+  parameter int unsigned LOCK_OFS = 4  // the locked interval, TDC LSB (PHOFF = the PFD's stretch + LOCK_OFS)
 ) (
   input  logic                 clk_i,          // reference inverted, 50 MHz
   input  logic                 rst_ni,         // asynchronous reset, active low (released synchronously outside)
@@ -71,7 +75,7 @@ module yl_core #(
   input  logic [7:0]           fllk_i,         // FLL gain 16 / G0
   input  logic [3:0]           lock_tol_i,     // lock detector (LOCKCFG)
   input  logic [6:0]           lock_cyc_i,
-  input  logic [4:0]           lol_tol_i,
+  input  logic [5:0]           lol_tol_i,
   input  logic [3:0]           lol_cyc_i,
   // codes and controls to the analog part
   output logic [1:0]           r_o,            // DAC coarse range (yl_idac r1..r0)
@@ -125,52 +129,37 @@ module yl_core #(
   assign meas     = seq_meas && en_i;
   assign tracking = seq_track && en_i;
 
-  // the reading the decode sees: straight from the pins, or registered one cycle (TDC_PIPE)
-  logic [6:0] rd_ph;
-  logic [5:0] rd_c;
-  logic       rd_h;
-  logic       rd_sign;
-  logic       rd_meas;   // the reading was taken while measuring
-  logic       rd_track;  // the reading was taken while tracking
+  // ---- edge k: the TDC's pins registered, with what the loop was doing when they were taken --------------
+  logic [6:0] rd_ph_q;
+  logic [5:0] rd_c_q;
+  logic       rd_h_q, rd_sign_q;
+  logic       rd_meas_q;   // taken while measuring
+  logic       rd_track_q;  // taken while tracking
+  logic       rd_meas, rd_track;
 
-  if (TDC_PIPE) begin : g_tdc_pipe
-    logic [6:0] ph_q;
-    logic [5:0] c_q;
-    logic       h_q, sign_q, meas_q, track_q;
-
-    always_ff @(posedge clk_i or negedge rst_ni) begin
-      if (!rst_ni) begin
-        ph_q    <= '0;
-        c_q     <= '0;
-        h_q     <= 1'b0;
-        sign_q  <= 1'b0;
-        meas_q  <= 1'b0;
-        track_q <= 1'b0;
-      end else begin
-        ph_q    <= ph_i;
-        c_q     <= c_i;
-        h_q     <= h_i;
-        sign_q  <= sign_i;
-        meas_q  <= meas;
-        track_q <= tracking;
-      end
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      rd_ph_q    <= '0;
+      rd_c_q     <= '0;
+      rd_h_q     <= 1'b0;
+      rd_sign_q  <= 1'b0;
+      rd_meas_q  <= 1'b0;
+      rd_track_q <= 1'b0;
+    end else begin
+      rd_ph_q    <= ph_i;
+      rd_c_q     <= c_i;
+      rd_h_q     <= h_i;
+      rd_sign_q  <= sign_i;
+      rd_meas_q  <= meas;
+      rd_track_q <= tracking;
     end
-
-    assign rd_ph    = ph_q;
-    assign rd_c     = c_q;
-    assign rd_h     = h_q;
-    assign rd_sign  = sign_q;
-    assign rd_meas  = meas_q && meas;
-    assign rd_track = track_q && tracking;
-  end else begin : g_tdc_direct
-    assign rd_ph    = ph_i;
-    assign rd_c     = c_i;
-    assign rd_h     = h_i;
-    assign rd_sign  = sign_i;
-    assign rd_meas  = meas;
-    assign rd_track = tracking;
   end
 
+  // a reading counts only while the state that took it still holds (a window's restart drops it)
+  assign rd_meas  = rd_meas_q && meas;
+  assign rd_track = rd_track_q && tracking;
+
+  // ---- edge k+1: decoded and registered ----------------------------------------------------------------------
   logic signed [EW-1:0] e;
   logic                 e_valid;
   logic [9:0]           d;
@@ -178,14 +167,15 @@ module yl_core #(
   logic [9:0]           unused_p;
 
   yl_tdc_decode #(
-    .EW     (EW)
+    .EW      (EW),
+    .LOCK_OFS(LOCK_OFS)
   ) u_decode (
     .clk_i    (clk_i),
     .rst_ni   (rst_ni),
-    .ph_i     (rd_ph),
-    .c_i      (rd_c),
-    .h_i      (rd_h),
-    .sign_i   (rd_sign),
+    .ph_i     (rd_ph_q),
+    .c_i      (rd_c_q),
+    .h_i      (rd_h_q),
+    .sign_i   (rd_sign_q),
     .phoff_i  (phoff_q),
     .restart_i(!rd_meas),
     .s_o      (unused_s),
@@ -194,6 +184,19 @@ module yl_core #(
     .e_o      (e),
     .valid_o  (e_valid)
   );
+
+  logic signed [EW-1:0] e_q;      // e[k] for the PI, the lock detector and OBS: 0 when not tracking
+  logic                 e_trk_q;  // e_q is valid and was taken while tracking
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      e_q     <= '0;
+      e_trk_q <= 1'b0;
+    end else begin
+      e_q     <= rd_track ? e : '0;
+      e_trk_q <= e_valid && rd_track;
+    end
+  end
 
   // ---- divider count ---------------------------------------------------------------------------------------
   logic [7:0] cnt;
@@ -218,9 +221,10 @@ module yl_core #(
   logic [2:0]           seq_t;
 
   yl_seq #(
-    .FW (FW),
-    .KPW(KPW),
-    .KIW(KIW)
+    .FW      (FW),
+    .KPW     (KPW),
+    .KIW     (KIW),
+    .LOCK_OFS(LOCK_OFS)
   ) u_seq (
     .clk_i        (clk_i),
     .rst_ni       (rst_ni),
@@ -238,7 +242,7 @@ module yl_core #(
     .fllk_i       (fllk_i),
     .phoff_i      (phoff_q),
     .d_i          (d),
-    .sign_i       (rd_sign),
+    .sign_i       (rd_sign_q),
     .valid_i      (e_valid),
     .cnt_i        (cnt),
     .lock_i       (lock),
@@ -277,8 +281,10 @@ module yl_core #(
     end
   end
 
-  // ---- PI, sigma-delta, lock detector ----------------------------------------------------------------------
-  logic [FW+7:0]  u;
+  // ---- edge k+2: PI, sigma-delta; the lock detector on e[k] ------------------------------------------------
+  logic [FW+7:0]      unused_u;  // u saturated (the sigma-delta takes it in carry-save form)
+  logic [FW+7:0]      us, uc;
+  logic               u_lo, u_hi;
   logic [FW-1:0]  fine_sdm;  // the sigma-delta's fine code
   logic [FW+15:0] load_integ;
   logic [7:0]     load_acc;
@@ -297,12 +303,17 @@ module yl_core #(
     .rst_ni (rst_ni),
     .load_i (load),
     .integ_i(load_integ),
-    .e_i    (e),
-    .valid_i(e_valid && rd_track),
-    .kp_i   (go ? kp_i : kp),
-    .ki_i   (go ? ki_i : ki),
+    .e_i    (e_q),
+    .valid_i(1'b1),     // e_q is 0 for a reading that is not valid or not taken while tracking, so it adds
+                        // nothing; when tracking stops, fine is the sequencer's and the PI is loaded before it acts
+    .kp_i   (kp),
+    .ki_i   (ki),
     .adj_i  (adj),
-    .u_o    (u),
+    .u_o    (unused_u),
+    .us_o   (us),
+    .uc_o   (uc),
+    .lo_o   (u_lo),
+    .hi_o   (u_hi),
     .integ_o(integ)
   );
 
@@ -314,7 +325,10 @@ module yl_core #(
     .en_i  (go ? sdm_en_i : sdm_en_q),
     .load_i(load),
     .acc_i (load_acc),
-    .u_i   (u),
+    .us_i  (us),
+    .uc_i  (uc),
+    .lo_i  (u_lo),
+    .hi_i  (u_hi),
     .fine_o(fine_sdm),
     .acc_o (unused_acc)
   );
@@ -324,7 +338,7 @@ module yl_core #(
   ) u_lockdet (
     .clk_i     (clk_i),
     .rst_ni    (rst_ni),
-    .en_i      (rd_track),
+    .en_i      (tracking),
     .clr_i     (!tracking),
     .lol_clr_i (lol_clr_i),
     .slip_i    (slip),
@@ -332,25 +346,11 @@ module yl_core #(
     .lock_cyc_i(lock_cyc_i),
     .lol_tol_i (lol_tol_i),
     .lol_cyc_i (lol_cyc_i),
-    .e_i       (e),
-    .valid_i   (e_valid),
+    .e_i       (e_q),
+    .valid_i   (e_trk_q),
     .lock_o    (lock),
     .lol_o     (lol_o)
   );
-
-  // ---- observation ---------------------------------------------------------------------------------------
-  logic signed [EW-1:0] e_q;
-  logic                 e_valid_q;
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      e_q       <= '0;
-      e_valid_q <= 1'b0;
-    end else begin
-      e_q       <= rd_track ? e : '0;
-      e_valid_q <= e_valid && rd_track;
-    end
-  end
 
   // while IDLE in MANUAL the preset codes drive the analog part directly (in force from reset); from the start on, the
   // registers loaded from the same ports
@@ -370,6 +370,6 @@ module yl_core #(
   assign ki_o      = ki;
   assign integ_o   = integ;
   assign e_o       = e_q;
-  assign e_valid_o = e_valid_q;
+  assign e_valid_o = e_trk_q;
 
 endmodule

@@ -1,12 +1,12 @@
-// yl_ctrl: the logic's top, the product's (architecture.md, "The IP's pins"; map and pins in docs/blocks.md).
-// What the flow synthesises and the model Verilates: the APB register block (yl_regs) over the core (yl_core,
-// which the loop bench's co-simulation drives directly through tb/yl_cosim.sv).
+// ---------------------------------------------------------------------------------------------------------------
+// yl_ctrl.sv   the logic's top: APB registers over the core
+// ---------------------------------------------------------------------------------------------------------------
+// What the flow synthesises and the model Verilates (map and pins in docs/blocks.md); the loop bench's
+// co-simulation drives the core directly through tb/yl_cosim.sv.
 //
 // rst_ni resets the logic asynchronously; its release is synchronised to clk here (two flip-flops), so that every
 // register leaves reset on the same clk edge. clk50_o is clk_i for the SoC's bus bridge: the bus is synchronous to it.
-module yl_ctrl #(
-  parameter bit TDC_PIPE = 1'b0  // yl_core's TDC_PIPE
-) (
+module yl_ctrl (
   input  logic        clk_i,      // reference inverted, 50 MHz
   input  logic        rst_ni,     // asynchronous reset, active low
   // APB-style bus, synchronous to clk
@@ -69,7 +69,7 @@ module yl_ctrl #(
   logic [15:0]       trkstep;
   logic [3:0]        lock_tol, lol_cyc;
   logic [6:0]        lock_cyc;
-  logic [4:0]        lol_tol;
+  logic [5:0]        lol_tol;
   logic              lock, lol, cal_done, cal_fail, trk_limit, e_valid;
   logic [3:0]        state;
   logic [11:0]       g;
@@ -128,9 +128,7 @@ module yl_ctrl #(
   );
 
   // ---- core -----------------------------------------------------------------------------------------------
-  yl_core #(
-    .TDC_PIPE(TDC_PIPE)
-  ) u_core (
+  yl_core u_core (
     .clk_i        (clk_i),
     .rst_ni       (rst_n),
     .en_i         (en),

@@ -1,11 +1,12 @@
-// yl_lockdet: lock and loss-of-lock from the phase error (architecture.md, "Lock detector").
-//
+// ---------------------------------------------------------------------------------------------------------------
+// yl_lockdet.sv   lock and loss of lock from the phase error
+// ---------------------------------------------------------------------------------------------------------------
 //   lock: |e| <= lock_tol for lock_cyc consecutive valid readings (lock_o rises at the edge of the lock_cyc-th)
-//   lol:  armed only while locked (the sequencer's LOCKED, design review R8); |e| > lol_tol for lol_cyc consecutive
+//   lol:  armed only while locked (the sequencer's LOCKED); |e| > lol_tol for lol_cyc consecutive
 //         readings, or a divider count slip (slip_i, from the sequencer's 64-cycle count) -> lol_o (sticky until
 //         lol_clr_i), and lock_o falls. Unarmed, lol never rises.
 // A reading that is not valid, or en_i = 0, restarts both counts. clr_i (a restart) clears lock_o, not lol_o.
-// The tolerances and counts come from the LOCKCFG register (defaults 4, 32, 16, 4: the plan's); a count of 0 is
+// The tolerances and counts come from the LOCKCFG register (defaults 4, 32, 40, 4); a count of 0 is
 // refused there.
 module yl_lockdet #(
   parameter int unsigned EW = 8  // width of e (signed)
@@ -18,7 +19,7 @@ module yl_lockdet #(
   input  logic                 slip_i,      // 1: the divider slipped a cycle (counted over 64 reference cycles)
   input  logic [3:0]           lock_tol_i,  // TDC LSB
   input  logic [6:0]           lock_cyc_i,  // reference cycles, 1..127
-  input  logic [4:0]           lol_tol_i,   // TDC LSB
+  input  logic [5:0]           lol_tol_i,   // TDC LSB
   input  logic [3:0]           lol_cyc_i,   // reference cycles, 1..15
   input  logic signed [EW-1:0] e_i,         // phase error e[k], TDC LSB
   input  logic                 valid_i,     // e_i holds a phase error

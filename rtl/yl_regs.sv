@@ -1,11 +1,12 @@
-// yl_regs: the APB-style register block (architecture.md, "Registers"; map in docs/blocks.md).
-//
+// ---------------------------------------------------------------------------------------------------------------
+// yl_regs.sv   APB-style register block (map in docs/blocks.md)
+// ---------------------------------------------------------------------------------------------------------------
 // 32-bit registers, byte addresses, pready always 1 (no wait states). A transfer is the APB pair: setup (psel,
 // penable = 0), then access (psel, penable = 1); a write takes effect at the clk rising edge of its access phase,
 // and pslverr and prdata are valid during it. A refused write changes nothing. It is refused (pslverr) when:
 //   - the address is not in the map below;
 //   - it writes a 1 to a read-only or reserved bit, or writes a wholly read-only register (ID, GMEAS, OBS, INTEG_RD);
-//   - DIVN: N odd, N outside 12..20, or written while enabled (design review R8);
+//   - DIVN: N odd, N outside 12..20, or written while enabled;
 //   - CODES, GAIN, INTEG: written while not in MANUAL (CTRL.manual = 0);
 //   - CTRL: the manual bit changed while enabled; LOCKCFG: a count of 0; CALCFG: FLLK = 0.
 // A read of an unknown address also answers pslverr (prdata 0).
@@ -19,12 +20,12 @@
 //   0x10 GAIN     [11:0] Kp (1/256 fine LSB per TDC LSB), [31:16] Ki (1/65536); reads the gains in force (the
 //                 presets while IDLE in MANUAL); writes the MANUAL presets (the override of the measured gains)
 //   0x14 PHOFF    [5:0] PHOFF, TDC LSB (taken at the start)
-//   0x18 LOCKCFG  [3:0] lock tolerance (4), [14:8] lock cycles (32), [20:16] lol tolerance (16), [27:24] lol cycles (4)
+//   0x18 LOCKCFG  [3:0] lock tolerance (4), [14:8] lock cycles (32), [21:16] lol tolerance (40), [27:24] lol cycles (4)
 //   0x1C ID       0x594C0100: "YL", version 1.0
 //   0x20 INTEG    [15:0] the integrator's fraction below CODES.fine, [23:16] sigma-delta accumulator (MANUAL presets)
-//   0x24 SETTLE   [7:0] the DAC's settling after a range or band step, reference cycles (10 = 200 ns; R9)
-//   0x28 TRKSTEP  [15:0] fine LSB, 8 fraction bits, that one tracking step adds (C2; 0x2000 = 32.0 until the
-//                 DAC's tracking step is measured)
+//   0x24 SETTLE   [7:0] the DAC's settling after a range or band step, reference cycles (10 = 200 ns)
+//   0x28 TRKSTEP  [15:0] fine LSB, 8 fraction bits, that one tracking step adds (0x0B00 = 11.0 at reset, the
+//                 DAC's measured step; the give-back must not exceed what a step moves)
 //   0x2C CALCFG   [7:0] FLLK = 16 / G0, the FLL's fine LSB per TDC LSB a cycle, 4 fraction bits (32: G0 = 0.5)
 //   0x30 GMEAS    [11:0] G measured by GAIN, TDC LSB a cycle a fine LSB, 8 fraction bits (read-only)
 //   0x34 OBS      [7:0] e of the last edge (two's complement), [8] e valid (read-only)
@@ -66,7 +67,7 @@ module yl_regs #(
   output logic [7:0]           fllk_o,
   output logic [3:0]           lock_tol_o,
   output logic [6:0]           lock_cyc_o,
-  output logic [4:0]           lol_tol_o,
+  output logic [5:0]           lol_tol_o,
   output logic [3:0]           lol_cyc_o,
   // from the core
   input  logic                 lock_i,
@@ -96,7 +97,7 @@ module yl_regs #(
   // writable bits of each register (a 1 elsewhere is refused)
   localparam logic [31:0] W_CTRL = 32'h0000_001F, W_DIVN = 32'h0000_001F, W_STATUS = 32'h0000_0008,
                           W_CODES = 32'h0007_3F7F, W_GAIN = 32'hFFFF_0FFF, W_PHOFF = 32'h0000_003F,
-                          W_LOCKCFG = 32'h0F1F_7F0F, W_INTEG = 32'h00FF_FFFF, W_SETTLE = 32'h0000_00FF,
+                          W_LOCKCFG = 32'h0F3F_7F0F, W_INTEG = 32'h00FF_FFFF, W_SETTLE = 32'h0000_00FF,
                           W_TRKSTEP = 32'h0000_FFFF, W_CALCFG = 32'h0000_00FF;
 
   // ---- registers ------------------------------------------------------------------------------------------
@@ -111,7 +112,7 @@ module yl_regs #(
   logic [5:0]      phoff_q;
   logic [3:0]      lock_tol_q;
   logic [6:0]      lock_cyc_q;
-  logic [4:0]      lol_tol_q;
+  logic [5:0]      lol_tol_q;
   logic [3:0]      lol_cyc_q;
   logic [15:0]     frac_q;
   logic [7:0]      acc_q;
@@ -190,12 +191,12 @@ module yl_regs #(
       phoff_q    <= 6'd10;   // stretch + 4 LSB at tt (docs/blocks.md)
       lock_tol_q <= 4'd4;
       lock_cyc_q <= 7'd32;
-      lol_tol_q  <= 5'd16;
+      lol_tol_q  <= 6'd40;    // a 6 fine-LSB frequency step in lock peaks at 32 TDC LSB at ff (13 at ss)
       lol_cyc_q  <= 4'd4;
       frac_q     <= '0;
       acc_q      <= '0;
       settle_q   <= 8'd10;   // 200 ns
-      trkstep_q  <= 16'h2000;
+      trkstep_q  <= 16'h0B00;  // 11.0 fine LSB: the DAC's tracking step, 9.9 to 12.1 over the dco bench's nine points
       fllk_q     <= 8'd32;   // G0 = 0.5
     end else begin
       start_q   <= wr && (paddr_i == A_CTRL) && pwdata_i[1] && pwdata_i[0];
@@ -223,7 +224,7 @@ module yl_regs #(
           A_LOCKCFG: begin
             lock_tol_q <= pwdata_i[3:0];
             lock_cyc_q <= pwdata_i[14:8];
-            lol_tol_q  <= pwdata_i[20:16];
+            lol_tol_q  <= pwdata_i[21:16];
             lol_cyc_q  <= pwdata_i[27:24];
           end
           A_INTEG: begin
@@ -253,7 +254,7 @@ module yl_regs #(
         A_CODES:    prdata_o = {13'd0, t_i, 2'd0, r_i, b_i, 1'b0, f_i};
         A_GAIN:     prdata_o = idle_manual ? {ki_q, 4'd0, kp_q} : {ki_i, 4'd0, kp_i};
         A_PHOFF:    prdata_o = {26'd0, phoff_q};
-        A_LOCKCFG:  prdata_o = {4'd0, lol_cyc_q, 3'd0, lol_tol_q, 1'b0, lock_cyc_q, 4'd0, lock_tol_q};
+        A_LOCKCFG:  prdata_o = {4'd0, lol_cyc_q, 2'd0, lol_tol_q, 1'b0, lock_cyc_q, 4'd0, lock_tol_q};
         A_ID:       prdata_o = ID;
         A_INTEG:    prdata_o = {8'd0, acc_q, frac_q};
         A_SETTLE:   prdata_o = {24'd0, settle_q};

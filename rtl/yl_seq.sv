@@ -1,8 +1,9 @@
-// yl_seq: the sequencer (architecture.md, "Sequencer"; design review R4, R8, R9 and C2 to C5).
-//
+// ---------------------------------------------------------------------------------------------------------------
+// yl_seq.sv   the sequencer: calibration, tracking, relock
+// ---------------------------------------------------------------------------------------------------------------
 //   IDLE -> BIAS (1 us) -> RANGE -> BAND -> FLL -> GAIN -> CALC -> RESTART -> TRACK -> LOCKED
 //   LOCKED -> LOST (lol) -> CHECK -> FLL -> GAIN -> CALC -> RESTART -> TRACK   (auto_relock; else LOST -> TRACK)
-//                                 CHECK -> RANGE -> ... (the count out of the fine code's reach: C4)
+//                                 CHECK -> RANGE -> ... (the count out of the fine code's reach)
 //   FAIL only after the neighbour band failed too; MANUAL: IDLE -> RESTART -> MTRACK, codes and gains from presets.
 //
 // RANGE  each coarse range r = 0, 1, 2, 3 at band 8, fine 64: divider edges counted over 16 reference cycles
@@ -11,39 +12,39 @@
 // BAND   binary search over the 4 band bits at fine 64 (more capacitance = lower frequency): a trial band is kept
 //        when its 64-cycle count is at least 64. The band kept last (count c_hi >= 64) and the trial that failed
 //        last (its band + 1, count c_lo < 64) bracket the target and were both counted; the nearer is kept:
-//        band + 1 when c_hi - 64 > 64 - c_lo (R4). Band 0 is counted only when no trial was kept. An end band
+//        band + 1 when c_hi - 64 > 64 - c_lo. Band 0 is counted only when no trial was kept. An end band
 //        beyond the target by more than REACH counts (band 0 short of it, band 15 past it; its neighbour failed as
-//        a trial) is FAIL at once: an FLL window there would cross the PFD's range (C3).
+//        a trial) is FAIL at once: an FLL window there would cross the PFD's range.
 // FLL    loop open, fine centred from the TDC's phase drift: x = signed interval t_div - t_ref in TDC LSB, from D
 //        and the PFD's sign with the stretch PHOFF - LOCK_OFS taken out; over a window of W cycles (2 in the first
 //        pass, 4 after) dx = x[end] - x[start], and fine += dx FLLK / (16 W) (FLLK = 16 / G0, G0 the nominal loop
-//        gain). Done when |step| <= 1 or after FLL_MAX passes. Saturated: the same rail twice, or (C5) a final fine
+//        gain). Done when |step| <= 1 or after FLL_MAX passes. Saturated: the same rail twice, or a final fine
 //        below 16 or above 111; then the band moves one step (band + 1 when fine sat low) and FLL runs once more;
-//        a second saturation is FAIL; a saturation on the LOST path falls back to RANGE (C4).
+//        a second saturation is FAIL; a saturation on the LOST path falls back to RANGE.
 // CHECK  (LOST) the dividers run on at the loop's last codes for one 64-cycle count: within REACH of 64 the FLL
 //        starts there, in the same band; else RANGE (a large step, such as a temperature swing or a 10 % jump,
-//        would make the FLL's first window cross the PFD's range before it saturates: C3, C4).
+//        would make the FLL's first window cross the PFD's range before it saturates).
 // GAIN   loop open, fine_c + 16 then fine_c - 16, 8-cycle windows: G (TDC LSB of drift a cycle a fine LSB, 8
 //        fraction bits) = (dx(-) - dx(+)) 256 / (8 x 32) = dx(-) - dx(+).
 // CALC   Kp = alpha / G and Ki = rho / G by shift-and-subtract division (NUM_KP = alpha 2^16 and NUM_KI = rho 2^24
 //        over G's 8 fraction bits give Kp in 1/256 and Ki in 1/65536).
 // TRACK  the PI from fine_c, after the restart; LOCKED when the lock detector locks; no lock within TRACK_MAX
-//        cycles: relock through FLL once, then FAIL.
-// LOCKED lol armed (R8). Tracking step (C2): when the integrator's fine passes a quarter of its span (below 32 or
-//        above 95) the tracking code t moves one step (up when fine is high) and the integrator gives back
-//        -+TRKSTEP at the same edge (adj_o, applied by yl_pi to u and I); then TRK_HOLD cycles without a step.
+//        cycles: relock through FLL once, then FAIL. Each lock renews the one relock.
+// LOCKED lol armed. Tracking step: when the integrator's fine passes a quarter of its span (below 32 or above 95)
+//        the step is decided, and at the next edge the tracking code t moves one step (up when fine is high) while
+//        the integrator gives back -+TRKSTEP (adj_o, applied by yl_pi to u and I); then TRK_HOLD cycles without a
+//        step.
 //        Divider edges counted over each 64 reference cycles: any count but 64 is a slip (slip_o -> lol).
 //
-// Windows (C3): every FLL and GAIN window starts with the PFD and the gated ring held in reset and the dividers
+// Windows: every FLL and GAIN window starts with the PFD and the gated ring held in reset and the dividers
 // held, then released as in the MANUAL start: the dividers at the reference edge after the window's second clk
 // edge, the TDC half a cycle later; the fourth edge's reading (the first strobe after the release) sets P[k-1] and
 // readings count from the fifth edge (the MANUAL start keeps its seventh); registered here, they close the window
 // one edge later, so that a window spans about 6 cycles of drift from the dividers' release (FLL, first pass) to
-// 12 (GAIN). Settling (R9): after every range or band
+// 12 (GAIN). Settling: after every range or band
 // change the count window (RANGE, BAND) or the FLL's first window waits settle_i + 2 cycles (the 2 cover the count's
 // synchroniser), 200 ns + 40 ns by default.
-// Every output is a register but adj_o (from registers only: the tracking step acts at the same edge) and load_o,
-// slip_o.
+// Every output is a register but load_o and slip_o.
 module yl_seq #(
   parameter int unsigned FW        = 7,       // fine code width
   parameter int unsigned KPW       = 12,      // Kp width
@@ -53,8 +54,9 @@ module yl_seq #(
   parameter int unsigned LOCK_OFS  = 4,       // the locked interval, TDC LSB (PHOFF = stretch + LOCK_OFS)
   parameter int unsigned TRACK_MAX = 1023,    // cycles in TRACK before a relock (20 us)
   parameter int unsigned TRK_HOLD  = 64,      // cycles between tracking steps
-  parameter int unsigned NUM_KP    = 10486,   // alpha 2^16, alpha = 0.16
-  parameter int unsigned NUM_KI    = 107374   // rho 2^24, rho = alpha^2 / 4 = 0.0064
+  parameter int unsigned NUM_KP    = 8389,    // alpha 2^16, alpha = 0.128: 2.0 MHz at the median G after the PI's
+                                              // rounding of Kp and Ki (1.96 MHz at alpha = 1/8)
+  parameter int unsigned NUM_KI    = 54976    // rho 2^24, rho = alpha^2 / 5 = 0.0032768
 ) (
   input  logic                 clk_i,          // logic clock (reference inverted)
   input  logic                 rst_ni,         // asynchronous reset, active low
@@ -131,7 +133,7 @@ module yl_seq #(
   localparam int unsigned DW         = 17;  // division width
   localparam int unsigned REACH      = 3;   // counts of 64 (1.6 % each) that an FLL may start from: with the
                                             // window's drift (about 5 cycles from the dividers' release) the
-                                            // interval stays inside -9.5 .. +6.5 ns (C3)
+                                            // interval stays inside -9.5 .. +6.5 ns
 
   // ---- state ------------------------------------------------------------------------------------------------
   state_e          state_q;
@@ -177,43 +179,52 @@ module yl_seq #(
   logic [3:0]         win_len;   // readings a window spans
   logic               win_end;   // this edge's reading closes the window
 
-  // The reading is registered here first (one cycle later than the PI's), so that no path from the TDC's pins runs
-  // through the sequencer's arithmetic: the windows need no speed, and the half cycle from the strobe to clk is
-  // the PI's alone.
-  logic [9:0] d_q;
-  logic       sign_q, valid_q;
+  // The reading is registered here twice: the signed interval x first, then x with its product by FLLK, so that
+  // no path from the TDC's pins runs through the sequencer's arithmetic and no decision of the machine waits on a
+  // multiplier. The windows need no speed: each closes two edges after its last reading.
+  logic signed [11:0] x_in;      // the interval of the reading at the ports
+  logic signed [11:0] x1_q, x_q;
+  logic signed [21:0] px_q;      // x FLLK
+  logic signed [21:0] pxa_q;     // first reading of the window, times FLLK
+  logic               valid1_q, valid_q;
+
+  assign stretch = $signed({6'd0, phoff_i}) - $signed(12'(LOCK_OFS));
+  assign x_in    = sign_i ? ($signed({2'b00, d_i}) - stretch) : (stretch - $signed({2'b00, d_i}));
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      d_q     <= '0;
-      sign_q  <= 1'b0;
-      valid_q <= 1'b0;
+      x1_q     <= '0;
+      valid1_q <= 1'b0;
+      x_q      <= '0;
+      px_q     <= '0;
+      valid_q  <= 1'b0;
     end else begin
-      d_q     <= d_i;
-      sign_q  <= sign_i;
-      valid_q <= valid_i;
+      x1_q     <= x_in;
+      valid1_q <= valid_i;
+      x_q      <= x1_q;
+      px_q     <= 22'(x1_q) * $signed({14'd0, fllk_i});
+      valid_q  <= valid1_q;
     end
   end
 
   logic rd_ok;  // a valid reading of the current window (meas_q was set when it was taken and still is)
 
   assign rd_ok   = valid_q && meas_q;
-  assign stretch = $signed({6'd0, phoff_i}) - 12'(LOCK_OFS);
-  assign x       = sign_q ? ($signed({2'b00, d_q}) - stretch) : (stretch - $signed({2'b00, d_q}));
+  assign x       = x_q;
   assign dx      = x - xa_q;
   assign win_len = (state_q == StGain) ? 4'(GAIN_CYC) : (iter_q == 4'd0) ? 4'd2 : 4'd4;
   assign win_end = rd_ok && (nrd_q == win_len);
 
   // ---- FLL step -----------------------------------------------------------------------------------------------
-  logic signed [20:0] fprod;     // dx FLLK
+  logic signed [21:0] fprod;     // dx FLLK
   logic signed [14:0] fdelta;    // fine step: dx FLLK / (16 W), rounded
   logic signed [15:0] fnew;
   logic [FW-1:0]      fclamp;
   logic [1:0]         rail_now;
   logic               fconv;
 
-  assign fprod    = dx * $signed({1'b0, fllk_i});
-  assign fdelta   = (iter_q == 4'd0) ? 15'((fprod + 21'sd16) >>> 5) : 15'((fprod + 21'sd32) >>> 6);
+  assign fprod    = px_q - pxa_q;
+  assign fdelta   = (iter_q == 4'd0) ? 15'((fprod + 22'sd16) >>> 5) : 15'((fprod + 22'sd32) >>> 6);
   assign fnew     = $signed({9'd0, fine_q}) + 16'(fdelta);
   assign rail_now = (fnew < 0) ? 2'b01 : (fnew > 16'sd127) ? 2'b10 : 2'b00;
   assign fclamp   = (rail_now == 2'b01) ? '0 : (rail_now == 2'b10) ? '1 : fnew[FW-1:0];
@@ -245,13 +256,30 @@ module yl_seq #(
   assign q_bit  = (rem_sh >= {1'b0, g_q});
 
   // ---- tracking step (LOCKED) ---------------------------------------------------------------------------------
-  logic [FW-1:0] fi;             // the integrator's fine
-  logic          trk_up, trk_dn;
+  // The step is decided at one edge and taken at the next: the tracking code moves there and the give-back comes
+  // from a register at that same edge, so that the PI's sum does not wait on the decision.
+  logic [FW-1:0]        fi;      // the integrator's fine
+  logic                 trk_up, trk_dn;
+  logic                 step_up_q, step_dn_q;
+  logic signed [FW+9:0] adj_q;
 
   assign fi     = fi_i;
   assign trk_up = (state_q == StLocked) && (hold_q == '0) && (fi > FW'(95)) && (t_q != 3'd7);
   assign trk_dn = (state_q == StLocked) && (hold_q == '0) && (fi < FW'(32)) && (t_q != 3'd0);
-  assign adj_o  = trk_up ? -$signed({1'b0, trkstep_i}) : trk_dn ? $signed({1'b0, trkstep_i}) : '0;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      step_up_q <= 1'b0;
+      step_dn_q <= 1'b0;
+      adj_q     <= '0;
+    end else begin
+      step_up_q <= en_i && trk_up;
+      step_dn_q <= en_i && trk_dn;
+      adj_q     <= !en_i ? '0 : trk_up ? -$signed({1'b0, trkstep_i}) : trk_dn ? $signed({1'b0, trkstep_i}) : '0;
+    end
+  end
+
+  assign adj_o = adj_q;
 
   // ---- the machine --------------------------------------------------------------------------------------------
   logic go;
@@ -292,6 +320,7 @@ module yl_seq #(
       norelock_q  <= 1'b0;
       nrd_q       <= '0;
       xa_q        <= '0;
+      pxa_q       <= '0;
       dxp_q       <= '0;
       g_q         <= '0;
       kp_q        <= '0;
@@ -325,9 +354,15 @@ module yl_seq #(
         if (cyc_q == 8'd2 && (state_q != StFll || ph_q)) tdc_rst_q <= 1'b0;
         if (cyc_q == 8'd3 && (state_q != StFll || ph_q) && state_q != StRestart) meas_q <= 1'b1;
       end
+      // the tracking step decided at the last edge (LOCKED): the code moves with the give-back (adj_o)
+      if (step_up_q) t_q <= t_q + 3'd1;
+      if (step_dn_q) t_q <= t_q - 3'd1;
       if (rd_ok) begin
         nrd_q <= nrd_q + 4'd1;
-        if (nrd_q == 4'd0) xa_q <= x;
+        if (nrd_q == 4'd0) begin
+          xa_q  <= x;
+          pxa_q <= px_q;
+        end
       end
 
       case (state_q)
@@ -473,12 +508,13 @@ module yl_seq #(
             meas_q    <= 1'b0;
             if ((rail_now != 2'b00 && rail_now == rail_q) ||
                 ((fconv || iter_q == 4'(FLL_MAX - 1)) && (fclamp < FW'(16) || fclamp > FW'(111)))) begin
-              // saturated (C5): fine low -> the DCO is fast -> one band up (more capacitance)
+              // saturated: fine low -> the DCO is fast -> one band up (more capacitance)
               if (lost_q) begin
                 lost_q    <= 1'b0;
-                state_q   <= StRange;   // C4
+                state_q   <= StRange;   // the whole search, from the tracking code's middle as at a start
                 r_q       <= 2'd0;
                 b_q       <= RANGE_BAND;
+                t_q       <= 3'd4;
                 fine_q    <= MID;
                 div_req_q <= 1'b0;
                 ph_q      <= 1'b0;
@@ -587,6 +623,7 @@ module yl_seq #(
           if (lock_i) begin
             state_q    <= StLocked;
             cal_done_q <= 1'b1;
+            retry_q    <= 1'b0;  // a later loss of lock gets its own relock
             hold_q     <= 7'(TRK_HOLD);
             win_q      <= '0;
             c0_q       <= cnt_i;
@@ -607,10 +644,7 @@ module yl_seq #(
           win_q <= win_q + 6'd1;
           if (win_q == 6'd63) c0_q <= cnt_i;
           if (hold_q != '0) hold_q <= hold_q - 7'd1;
-          if (trk_up || trk_dn) begin
-            t_q    <= trk_up ? t_q + 3'd1 : t_q - 3'd1;
-            hold_q <= 7'(TRK_HOLD);
-          end
+          if (trk_up || trk_dn) hold_q <= 7'(TRK_HOLD);
           trk_limit_q <= ((fi > FW'(95)) && (t_q == 3'd7)) || ((fi < FW'(32)) && (t_q == 3'd0));
           if (!lock_i) begin
             state_q <= StLost;
@@ -622,7 +656,7 @@ module yl_seq #(
           track_q <= 1'b0;
           meas_q  <= 1'b0;
           if (auto_relock_i || retry_q) begin
-            // the dividers run on at the loop's last codes: one count decides (C4)
+            // the dividers run on at the loop's last codes: one count decides
             state_q   <= StCheck;
             fine_q    <= fi;
             ph_q      <= 1'b0;
@@ -659,10 +693,11 @@ module yl_seq #(
               state_q <= StFll;
               lost_q  <= 1'b1;
             end else begin
-              state_q   <= StRange;   // out of the fine code's reach: the whole search (C4)
+              state_q   <= StRange;   // out of the fine code's reach: the whole search, from t = 4
               lost_q    <= 1'b0;
               r_q       <= 2'd0;
               b_q       <= RANGE_BAND;
+              t_q       <= 3'd4;
               fine_q    <= MID;
               div_req_q <= 1'b0;
               ph_q      <= 1'b0;

@@ -59,7 +59,7 @@ yl_config_t yl_default_config(unsigned n) {
   c.n = n;
   c.phoff = 10u;
   c.settle = 10u;
-  c.trkstep = 0x2000u;
+  c.trkstep = 0x0B00u;  /* 11.0 fine LSB: the DAC's measured tracking step */
   c.fllk = 32u;
   c.sdm_en = 1;
   return c;

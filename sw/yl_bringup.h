@@ -29,7 +29,7 @@ typedef struct {
   unsigned n;          /* feedback division, even, 12..20: f_out = n x 50 MHz */
   unsigned phoff;      /* PHOFF, TDC LSB: the locked PFD pulse (the part's trim; 10 at reset) */
   unsigned settle;     /* SETTLE, reference cycles after a range or band step (10 = 200 ns at reset) */
-  unsigned trkstep;    /* TRKSTEP, fine LSB x 256 that one tracking step adds (0x2000 at reset) */
+  unsigned trkstep;    /* TRKSTEP, fine LSB x 256 that one tracking step adds (0x0B00 = 11.0 at reset) */
   unsigned fllk;       /* CALCFG.FLLK = 16 / G0, 4 fraction bits (32 at reset: G0 = 0.5) */
   int sdm_en;          /* the fine code's sigma-delta (1 at reset) */
 } yl_config_t;

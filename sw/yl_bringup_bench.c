@@ -13,6 +13,11 @@
  *     after=E       with jump: lock (the code must relock, the default), or cal_fail (the table out of reach: the
  *                   code must see lol, clear it, restart the calibration once and report that no band was found)
  *     then_n=N      after lock (and the jump), the code programs N again and recalibrates
+ *     config=C      trims: the code's configuration takes PHOFF and TRKSTEP from the part's characterisation (the
+ *                   default), or defaults: yl_default_config(N) as it stands, nothing from the part
+ *     trk_lsb=X     the plant's tracking step, fine LSB at the law's f0 (the table's own ratio otherwise)
+ *     drift=X       after lock (and the jump), the table times X over 3000 cycles while the code watches: no lol,
+ *                   the tracking code steps toward the drift
  *     miss=ROW      a listed miss: the case runs and prints, its failure counts in listed_misses
  *                   (ROW: the signoff/pending row that says why), not in failures
  * An unknown or repeated key, a missing required key, a value that is not a number, a line that is not a case, a
@@ -46,7 +51,8 @@ typedef struct {
   int n, then_n;
   int expect_fail;   /* expect=cal_fail */
   int after_fail;    /* after=cal_fail */
-  double table, kdco, theta0, jump;
+  int defaults;      /* config=defaults */
+  double table, kdco, theta0, jump, trk_lsb, drift;
   char where[300];   /* file:line */
 } bcase_t;
 
@@ -120,7 +126,7 @@ static int read_cases(const char* path, bcase_t* cases, int* count) {
     strcpy(c.name, tok);
     while ((tok = strtok(NULL, " \t\r\n")) != NULL) {
       static const char* const keys[] = {"params", "n", "expect", "table", "kdco", "theta0", "jump", "then_n", "miss",
-                                         "after"};
+                                         "after", "config", "trk_lsb", "drift"};
       char* eq = strchr(tok, '=');
       const char* val;
       unsigned k;
@@ -171,6 +177,12 @@ static int read_cases(const char* path, bcase_t* cases, int* count) {
           good = strcmp(val, "lock") == 0 || strcmp(val, "cal_fail") == 0;
           c.after_fail = strcmp(val, "cal_fail") == 0;
           break;
+        case 10:
+          good = strcmp(val, "part") == 0 || strcmp(val, "defaults") == 0;
+          c.defaults = strcmp(val, "defaults") == 0;
+          break;
+        case 11: good = parse_number(val, &c.trk_lsb) && c.trk_lsb > 0; break;
+        case 12: good = parse_number(val, &c.drift) && c.drift > 0; break;
       }
       if (!good) {
         fprintf(stderr, "%s:%d: bad value '%s' for '%s'\n", path, lineno, val, tok);
@@ -183,10 +195,10 @@ static int read_cases(const char* path, bcase_t* cases, int* count) {
       fclose(f);
       return 1;
     }
-    if ((c.expect_fail && (c.jump > 0 || c.then_n)) || ((seen & (1u << 9)) && !(c.jump > 0)) ||
-        (c.after_fail && c.then_n)) {
-      fprintf(stderr, "%s:%d: case %s: jump and then_n need expect=lock, after needs jump, and then_n after=lock\n",
-              path, lineno, c.name);
+    if ((c.expect_fail && (c.jump > 0 || c.then_n || c.drift > 0)) || ((seen & (1u << 9)) && !(c.jump > 0)) ||
+        (c.after_fail && (c.then_n || c.drift > 0))) {
+      fprintf(stderr, "%s:%d: case %s: jump, then_n and drift need expect=lock, after needs jump, and then_n and "
+              "drift after=lock\n", path, lineno, c.name);
       fclose(f);
       return 1;
     }
@@ -240,11 +252,13 @@ static outcome_t run_case(const char* root, const bcase_t* c, char* info, size_t
   o.detail[0] = '\0';
   info[0] = '\0';
   snprintf(path, sizeof path, "%s/%s", root, c->params);
-  if (yl_model_open(path, c->table, c->kdco, c->theta0) != 0) return o;  /* the caller sees yl_model_error() */
+  if (yl_model_open(path, c->table, c->kdco, c->theta0, c->trk_lsb) != 0) return o;  /* see yl_model_error() */
 
   cfg = yl_default_config((unsigned)c->n);
-  cfg.phoff = yl_model_phoff();
-  cfg.trkstep = yl_model_trkstep();
+  if (!c->defaults) {
+    cfg.phoff = yl_model_phoff();
+    cfg.trkstep = yl_model_trkstep();
+  }
   err = yl_pll_configure(&cfg, &rep);
   snprintf(msg, sizeof msg, "configure: %s", yl_err_name(err));
   need(&o, err == YL_OK, msg);
@@ -319,6 +333,29 @@ static outcome_t run_case(const char* root, const bcase_t* c, char* info, size_t
     snprintf(info + used, info_len - used, "; N %d: lock %.2f us, %s", c->then_n,
              rep.lock_cycles * 1e6 / yl_model_f_ref(), codes);
     check_locked(&o, &rep, c->then_n, "after N again");
+  }
+
+  if (c->drift > 0) {  /* the table drifts by c->drift over 3000 cycles, in steps of 8, while the code watches */
+    const size_t used = strlen(info);
+    const unsigned lol0 = rep.lol_events;
+    const unsigned long t0 = YL_GET(CODES, TRK, yl_apb_read(YL_CODES));
+    const double step = pow(c->drift, 8.0 / 3000.0);
+    unsigned long t1;
+    int k;
+    for (k = 0; k < 375; ++k) {
+      yl_model_jump(step);
+      err = yl_pll_watch(&rep, 8);
+      if (err != YL_OK) break;
+    }
+    t1 = YL_GET(CODES, TRK, yl_apb_read(YL_CODES));
+    snprintf(msg, sizeof msg, "while drifting: %s, %u lol", yl_err_name(err), rep.lol_events - lol0);
+    need(&o, err == YL_OK && rep.lol_events == lol0, msg);
+    snprintf(msg, sizeof msg, "the tracking code went %lu -> %lu, not toward the drift", t0, t1);
+    need(&o, c->drift < 1 ? t1 > t0 : t1 < t0, msg);
+    snprintf(info + used, info_len - used, "; TRKSTEP %.1f, plant step %.1f LSB, table x%.2f over 3000 cycles: "
+             "tracking code %lu -> %lu, %u lol", YL_GET(TRKSTEP, TRKSTEP, yl_apb_read(YL_TRKSTEP)) / 256.0,
+             yl_model_trkstep() / 256.0, c->drift, t0, t1, rep.lol_events - lol0);
+    check_locked(&o, &rep, c->n, "after the drift");
   }
 
   {  /* held: 200 cycles of watch with no loss of lock */

@@ -10,9 +10,9 @@ IVL    := iverilog -g2012 -Wall -Wno-timescale
 CHECK  = tail -n 1 $(BUILD)/$(1).log | grep -Eq '^[1-9][0-9]* passed, 0 failed$$' || \
          { echo "$(1): FAILED"; tail -n 20 $(BUILD)/$(1).log; exit 1; }
 
-BENCHES := yl_tdc_decode_tb yl_pi_sdm_tb yl_lockdet_tb yl_core_tb yl_core_tb_pipe yl_seq_tb yl_regs_tb yl_ctrl_reset_tb
+BENCHES := yl_tdc_decode_tb yl_pi_sdm_tb yl_lockdet_tb yl_core_tb yl_seq_tb yl_regs_tb yl_ctrl_reset_tb
 
-.PHONY: test reset-test lint synth cosim smoke yl_seq_tb_pipe $(BENCHES)
+.PHONY: test reset-test lint synth cosim smoke $(BENCHES)
 
 test: $(BENCHES)
 
@@ -40,24 +40,11 @@ yl_core_tb: | $(BUILD)
 	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
 	@tail -n 2 $(BUILD)/$@.log
 
-# the same bench with the TDC reading registered first (yl_core's TDC_PIPE = 1)
-yl_core_tb_pipe: | $(BUILD)
-	$(IVL) -P yl_core_tb.PIPE=1 -o $(BUILD)/$@.vvp -s yl_core_tb yl_core_tb.sv $(RTL)
-	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
-	@tail -n 2 $(BUILD)/$@.log
-
-# the automatic sequence around a behavioural DCO, divider, PFD and gated ring (cold lock, R4, C2-C5, R8, R9, FAIL)
+# the automatic sequence around a behavioural DCO, divider, PFD and gated ring (cold lock, band choice, windows, settling, tracking, relock, FAIL)
 yl_seq_tb: | $(BUILD)
 	$(IVL) -o $(BUILD)/$@.vvp -s yl_seq_tb yl_seq_tb.sv $(RTL)
 	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
 	@grep -E '^[A-Z][0-9]? ' $(BUILD)/$@.log; tail -n 1 $(BUILD)/$@.log
-
-# the same with the TDC reading registered first (TDC_PIPE = 1); not in `test` (2.3 s of CPU): run it when the flow
-# takes TDC_PIPE = 1
-yl_seq_tb_pipe: | $(BUILD)
-	$(IVL) -P yl_seq_tb.PIPE=1 -o $(BUILD)/$@.vvp -s yl_seq_tb yl_seq_tb.sv $(RTL)
-	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
-	@tail -n 1 $(BUILD)/$@.log
 
 # the register map through the product's top: every pslverr case, reset values, write-1-to-clear, start
 yl_regs_tb: | $(BUILD)
@@ -75,7 +62,6 @@ reset-test: yl_ctrl_reset_tb
 
 lint:
 	verilator --lint-only -Wall --top-module yl_ctrl $(RTL)
-	verilator --lint-only -Wall --top-module yl_ctrl -GTDC_PIPE=1 $(RTL)
 
 # synthesis check: generic cells, no latch anywhere
 synth: | $(BUILD)

@@ -4,10 +4,11 @@ yl_cosim smoke: yl_ctrl in d_cosim (Icarus), a held TDC reading and one 14-state
 * The TDC inputs hold the ring's reset state (s = 4, c = 0, h = 0, sign = 1), so every valid reading has D = 0
 * and e = -PHOFF = -4; at 300 ns c steps to 1 (one reading of D = 14, e = +10). With Kp = 1 (256/256) and
 * Ki = 0.25 (16384/65536) fine LSB per TDC LSB, start at clk edge 1 (10 ns), the first valid reading is at
-* edge 8 (150 ns); u[k] = I[k-1] + Kp e[k] and the expected codes are (fine):
-*   before 150 ns: 64;  edge 8: I = 64, u = 60 -> 60;  edge 15 (290 ns): I = 57, u = 53 -> 53;
-*   edge 16 (310 ns): e = +10, I = 56, u = 66 -> 66;
-*   edge 17 (330 ns): e = -4, I = 58.5, u = 54.5 -> 54 (accumulator 128, no carry yet).
+* edge 8 (150 ns); its e is registered at edge 9 (170 ns) and its code at edge 10 (190 ns). u[k] = I[k-1] + Kp e[k]
+* and the expected codes are (fine):
+*   before 190 ns: 64;  edge 10: I = 64, u = 60 -> 60;  edge 17 (330 ns): I = 57, u = 53 -> 53;
+*   edge 18 (350 ns): the reading of edge 16, e = +10, I = 56, u = 66 -> 66;
+*   edge 19 (370 ns): e = -4, I = 58.5, u = 54.5 -> 54 (accumulator 128, no carry yet).
 * tdc_rst falls at edge 3 (50 ns) and div_rst at the clk falling edge 100 ns, each plus the d_cosim delay.
 
 .options method=trap
@@ -78,13 +79,13 @@ let evec = (-v(e7a)*128 + v(e6a)*64 + v(e5a)*32 + v(e4a)*16 + v(e3a)*8 + v(e2a)*
 let rvec = (v(r1a)*2 + v(r0a)) / 1.8
 let bvec = (v(b3a)*8 + v(b2a)*4 + v(b1a)*2 + v(b0a)) / 1.8
 let mvec = (v(m3a)*8 + v(m2a)*4 + v(m1a)*2 + v(m0a)) / 1.8
-meas tran fine_140ns find fvec at=140n
-meas tran fine_160ns find fvec at=160n
-meas tran fine_300ns find fvec at=300n
-meas tran fine_320ns find fvec at=320n
+meas tran fine_180ns find fvec at=180n
+meas tran fine_200ns find fvec at=200n
 meas tran fine_340ns find fvec at=340n
-meas tran e_160ns find evec at=160n
-meas tran e_320ns find evec at=320n
+meas tran fine_360ns find fvec at=360n
+meas tran fine_380ns find fvec at=380n
+meas tran e_180ns find evec at=180n
+meas tran e_340ns find evec at=340n
 meas tran range_code find rvec at=395n
 meas tran band_code find bvec at=395n
 meas tran m_code find mvec at=395n
@@ -97,9 +98,9 @@ let tdc_rst_fall_ns = t_tdc_rst_fall * 1e9
 let div_rst_fall_ns = t_div_rst_fall * 1e9
 let clk_to_out_ps = (t_tdc_rst_fall - 50n - 50p) * 1e12
 let clkn_to_div_rst_ps = (t_div_rst_fall - 100n - 50p) * 1e12
-let clk_to_fine_ps = (t_f_first - 150n - 50p) * 1e12
+let clk_to_fine_ps = (t_f_first - 190n - 50p) * 1e12
 echo "smoke figures (tb/cosim_smoke.sp, d_cosim with Icarus, no transistors):"
-print fine_140ns fine_160ns fine_300ns fine_320ns fine_340ns e_160ns e_320ns
+print fine_180ns fine_200ns fine_340ns fine_360ns fine_380ns e_180ns e_340ns
 print range_code band_code m_code pd_end ring_en_end
 print tdc_rst_fall_ns div_rst_fall_ns clk_to_out_ps clkn_to_div_rst_ps clk_to_fine_ps
 .endc

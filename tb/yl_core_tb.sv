@@ -1,8 +1,8 @@
 // yl_core_tb: self-checking Icarus bench of yl_core (the logic below the registers) in MANUAL.
 // 1. The restart sequence, counted in clk rising edges from the start edge k0: presets on the outputs at k0,
-//    div_rst falls at the clk falling edge after k0+2, tdc_rst at k0+3, the first valid e at k0+7 (k0+8 with
-//    PIPE = 1, run with iverilog -P yl_core_tb.PIPE=1); div_rst changes
-//    only on clk falling edges, every other output only on clk rising edges; en = 0 returns to IDLE.
+//    div_rst falls at the clk falling edge after k0+2, tdc_rst at k0+3, the first valid e at k0+8 (the reading of
+//    k0+7, registered and decoded), its code at k0+9; div_rst changes only on clk falling edges, every other output
+//    only on clk rising edges; en = 0 returns to IDLE.
 // 2. A closed loop around a behavioural plant in TDC LSB (not the project's model): the divider edge sits x
 //    after the reference edge; x[k+1] = x[k] - G ((f[k-1] + f[k]) / 2 - f0), the code updated half a cycle after
 //    the reference edge; the PFD pulse |x| advances the gated ring, read through the latches, the counter and h
@@ -14,9 +14,7 @@
 // Last line: "N passed, N failed".
 `timescale 1ns / 1ps
 
-module yl_core_tb #(
-  parameter bit PIPE = 1'b0  // yl_core's TDC_PIPE: the reading registered, codes one cycle later
-);
+module yl_core_tb;
 
   logic              clk;
   logic              rst_n;
@@ -54,7 +52,7 @@ module yl_core_tb #(
   int n_pass = 0;
   int n_fail = 0;
 
-  yl_core #(.TDC_PIPE(PIPE)) dut (
+  yl_core dut (
     .clk_i         (clk),
     .rst_ni        (rst_n),
     .en_i          (en),
@@ -82,7 +80,7 @@ module yl_core_tb #(
     .fllk_i        (8'd32),
     .lock_tol_i    (4'd4),
     .lock_cyc_i    (7'd32),
-    .lol_tol_i     (5'd16),
+    .lol_tol_i     (6'd40),
     .lol_cyc_i     (4'd4),
     .r_o           (r),
     .b_o           (b),
@@ -194,7 +192,7 @@ module yl_core_tb #(
     rst_n = 0; en = 1; start = 0; lol_clr = 0; manual = 1;
     ring_read(4); sign = 1;
     range_p = 2'd2; band_p = 4'd11; integ_p = 23'(64 * 65536 + 32768); acc_p = 8'd0; sdm_en = 1;
-    kp = 12'd82; ki = 16'd839; phoff = 6'd4; m_p = 4'd9;  // alpha = 0.16, rho = 0.0064 at G = 0.5
+    kp = 12'd64; ki = 16'd410; phoff = 6'd4; m_p = 4'd9;  // alpha = 1/8, rho = alpha^2 / 5 at G = 0.5
     @(negedge clk); @(negedge clk);
     rst_n = 1;
     @(negedge clk);
@@ -217,7 +215,7 @@ module yl_core_tb #(
     end
     check(t_tdc == 3, $sformatf("tdc_rst falls at k0+3 (got k0+%0d)", t_tdc));
     check(t_div == 2, $sformatf("div_rst falls at the falling edge after k0+2 (got after k0+%0d)", t_div));
-    check(t_valid == 7 + int'(PIPE), $sformatf("first valid e at k0+%0d (got k0+%0d)", 7 + int'(PIPE), t_valid));
+    check(t_valid == 8, $sformatf("first valid e at k0+8 (got k0+%0d)", t_valid));
 
     // ---- 2. closed loop: lock, settle, mean code ------------------------------------------------------------
     t_lock = -1;
@@ -236,8 +234,8 @@ module yl_core_tb #(
     check(lock && !lol, "holds lock for 256 cycles");
     check(fsum / 256.0 > f0 - 0.05 && fsum / 256.0 < f0 + 0.05,
           $sformatf("mean code over 256 cycles %0.3f at f0 = %0.3f", fsum / 256.0, f0));
-    $display("yl_core_tb (PIPE=%0d): lock at k0+%0d; over 256 cycles after it: mean code %0.3f (f0 %0.3f), rms x - PHOFF %0.3f LSB",
-             PIPE, t_lock, fsum / 256.0, f0, $sqrt(xs / 256.0));
+    $display("yl_core_tb: lock at k0+%0d; over 256 cycles after it: mean code %0.3f (f0 %0.3f), rms x - PHOFF %0.3f LSB",
+             t_lock, fsum / 256.0, f0, $sqrt(xs / 256.0));
     check($sqrt(xs / 256.0) < 1.0, $sformatf("rms of x - PHOFF over 256 cycles %0.3f LSB", $sqrt(xs / 256.0)));
 
     // ---- a phase step of 60 LSB: lol after 4 bad readings, then relock; lol sticky ------------------------
@@ -247,9 +245,9 @@ module yl_core_tb #(
       @(posedge clk); #2;
       if (k_lol < 0 && lol) k_lol = k;
     end
-    // k counts the readings after the step from 0: lol rises at the edge of the 4th (k = 3), one edge later
-    // when the reading is registered first
-    check(k_lol == 3 + int'(PIPE), $sformatf("lol at the 4th reading after a 60 LSB step (edge %0d after it)", k_lol + 1));
+    // k counts the edges after the step from 0: the 4th reading after it is taken at k = 3, decoded and registered
+    // at k = 4, and lol rises at the edge after that (k = 5)
+    check(k_lol == 5, $sformatf("lol from the 4th reading after a 60 LSB step (edge %0d after it)", k_lol + 1));
     check(!lock, "lock falls with lol");
     for (int k = 0; k < 300; k++) @(posedge clk);
     #2;
@@ -277,7 +275,7 @@ module yl_core_tb #(
     manual = 1;
     @(posedge clk) #1 start = 1;
     code_moves = 0;
-    for (int k = 0; k <= 6; k++) begin  // k0 to k0+6: up to the edge before the first reading that acts
+    for (int k = 0; k <= 8; k++) begin  // k0 to k0+8: up to the edge before the first code that a reading moves
       @(posedge clk); #1;
       start = 0;
       if (r != 2'd1 || b != 4'd5 || m != 4'd10 || f < 7'd77 || f > 7'd78) code_moves++;

@@ -31,16 +31,14 @@
 // Presets, read once at time 0 from plusargs (sim_args after the .vvp file), decimal; a missing one takes the
 // default shown and says so on stdout:
 //   +range= (0)  +band= (8)  +fine= (64)  +frac= (0: the integrator's 16 fraction bits below fine)
-//   +sdm= (0: sigma-delta accumulator)  +sdm_en= (1)  +kp= (82)  +ki= (839)  +phoff= (4)  +m= (10)
+//   +sdm= (0: sigma-delta accumulator)  +sdm_en= (1)  +kp= (66)  +ki= (429)  +phoff= (4)  +m= (10)
 //   +boot= (1: the clk rising edge, counted from 1 after reset, at which start is taken)
 //   +release= (1: the time in ps at which reset is released; a run that starts from stated initial conditions holds
 //   reset until its supplies and nets have settled, so that no start-up glitch on clk counts as an edge)
 // Reset is asserted at time 0 and released at +release; start is high until the boot-th clk rising edge after it.
 `timescale 1ps / 1ps
 
-module yl_cosim #(
-  parameter bit TDC_PIPE = 1'b0  // yl_core's TDC_PIPE (iverilog -P yl_cosim.TDC_PIPE=1)
-) (
+module yl_cosim (
   input  logic [15:0] in_i,   // from the analog part through adc_bridge (bit order above)
   output logic [31:0] out_o   // to the analog part through dac_bridge (bit order above)
 );
@@ -85,8 +83,8 @@ module yl_cosim #(
     frac_p   = 16'(arg("frac", 0, 65535));
     sdm_p    = 8'(arg("sdm", 0, 255));
     sdm_en_p = 1'(arg("sdm_en", 1, 1));
-    kp_p     = 12'(arg("kp", 82, 4095));
-    ki_p     = 16'(arg("ki", 839, 65535));
+    kp_p     = 12'(arg("kp", 66, 4095));   // alpha = 0.128 at G = 0.5
+    ki_p     = 16'(arg("ki", 429, 65535));  // rho = alpha^2 / 5
     phoff_p  = 6'(arg("phoff", 4, 63));
     m_p      = 4'(arg("m", 10, 15));
     boot_p   = 8'(arg("boot", 1, 255));
@@ -134,7 +132,7 @@ module yl_cosim #(
   logic [15:0]       ki;
   logic [22:0]       integ;
 
-  yl_core #(.TDC_PIPE(TDC_PIPE)) u_core (
+  yl_core u_core (
     .clk_i         (clk),
     .rst_ni        (rst_n),
     .en_i          (1'b1),
@@ -158,11 +156,11 @@ module yl_cosim #(
     .phoff_i       (phoff_p),
     .m_i           (m_p),
     .settle_i      (8'd10),
-    .trkstep_i     (16'h2000),
+    .trkstep_i     (16'h0B00),
     .fllk_i        (8'd32),
     .lock_tol_i    (4'd4),
     .lock_cyc_i    (7'd32),
-    .lol_tol_i     (5'd16),
+    .lol_tol_i     (6'd40),
     .lol_cyc_i     (4'd4),
     .r_o           (r),
     .b_o           (b),

@@ -32,7 +32,7 @@ module yl_lockdet_tb;
     .slip_i   (slip),
     .lock_tol_i(4'd4),
     .lock_cyc_i(7'd32),
-    .lol_tol_i(5'd16),
+    .lol_tol_i(6'd16),
     .lol_cyc_i(4'd4),
     .e_i      (e),
     .valid_i  (valid),

@@ -11,15 +11,26 @@
 // KIND and its keys:
 //   cold          lock within 20 us, cal_done, no cal_fail, no lol before LOCKED, G within 8 % of the table's.
 //                 kdco=X (K_DCO times X: the loop gain, 1), theta0=X (the DCO's starting phase, cycles, 0.5),
-//                 band_q=Q (the target Q of a band step above a band at fine 64, R4: the band kept must be the one
+//                 band_q=Q (the target Q of a band step above a band at fine 64: the band kept must be the one
 //                 nearer the target at fine 64 of the two that bracket it), table=X (the table times X as it is,
 //                 so N picks its range and band; without band_q or table the target sits on the law)
 //   no_band       table=X (the law's table times X: a DCO that cannot reach the target): FAIL, cal_fail, no lock
-//   relock        jump=X (from lock, the table times X at once; R8, C4): lol, LOCKED again within 20 us, lol sticky;
-//                 new_range=1: the relock must end in another range (C4)
-//   drift         total=X cycles=K (from lock, the table times X over K cycles; C2): the tracking code steps toward
-//                 the drift, no lol
-//   divn_enabled  write=N (DIVN written while enabled, R8): pslverr, DIVN unchanged
+//   relock        jump=X (from lock, the table times X at once): lol, LOCKED again within 20 us, lol sticky;
+//                 new_range=1: the relock must end in another range
+//   drift         total=X cycles=K (from lock, the table times X over K cycles): the tracking code steps toward
+//                 the drift, no lol. trk_lsb=X: the plant's tracking step in fine LSB at the law's f0 (the table's
+//                 own otherwise); reset_trkstep=1: TRKSTEP is left at its reset value (else written from the plant)
+//   fstep         lsb=X (from lock, the DCO's frequency stepped by X fine LSB at once, at the locked code's slope):
+//                 no lol over hold=K cycles (1000), locked at the end, and e continuous: no two successive readings
+//                 more than 10 TDC LSB apart (the drift a cycle is G X <= 4.5 LSB, 7 with the quantisation; a decode
+//                 that leaves the PFD's stretch in a divider-first reading jumps by twice it, 12 LSB, where the
+//                 divider starts to lead)
+//   retry         (lock detector held off by LOCKCFG: tolerance 0 over 127 readings, restored after each TRACK
+//                 timeout): a first calibration that times out in TRACK once and locks on its relock; from lock, a
+//                 4 % jump whose relock also times out once must relock again, not FAIL
+//   relock_trk    jump=X total=Y cycles=K (from lock, the table times Y over K cycles so that the tracking code
+//                 leaves 4, then times X at once): the relock's RANGE search starts at tracking code 4, lock again
+//   divn_enabled  write=N (DIVN written while enabled): pslverr, DIVN unchanged
 //   and in any case miss=ROW: a listed miss (ROW: the signoff/pending row that says why): it runs and prints, and its
 //   failure counts in listed_misses, not failures.
 // An unknown kind or key, a repeated or missing key, a value that is not a number, a file that cannot be read, holds
@@ -28,6 +39,7 @@
 // Prints a line per case, then `cases = N`, `failures = M` and `listed_misses = L` (signoff reads them as the bench's
 // logic.cases, logic.failures, ...). Exit 0 when it ran (failures are a figure), 1 when it could not run.
 //   yl_logic --root DIR tests/cases/logic_tt.txt tests/cases/logic_ss.txt tests/cases/logic_ff.txt
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -46,7 +58,10 @@
 namespace {
 
 constexpr int kLocked = 10, kFail = 12;
-constexpr uint8_t kDivn = 0x04, kStatus = 0x08, kCodes = 0x0C, kGmeas = 0x30;
+constexpr uint8_t kDivn = 0x04, kStatus = 0x08, kCodes = 0x0C, kLockcfg = 0x18, kGmeas = 0x30;
+constexpr int kTrack = 9, kLost = 11, kRange = 4;
+constexpr uint32_t kLockcfgDefault = 4u | 32u << 8 | 40u << 16 | 4u << 24;   // the reset values: 4, 32, 40, 4
+constexpr uint32_t kLockcfgNever = 0u | 127u << 8 | 40u << 16 | 4u << 24;    // |e| <= 0 for 127 readings
 constexpr long kMaxCycles = 4000;
 
 struct Outcome {
@@ -158,7 +173,10 @@ const std::map<std::string, std::pair<std::set<std::string>, std::set<std::strin
       {"cold", {{"n"}, {"kdco", "theta0", "band_q", "table"}}},
       {"no_band", {{"n", "table"}, {}}},
       {"relock", {{"n", "jump"}, {"new_range"}}},
-      {"drift", {{"n", "total", "cycles"}, {}}},
+      {"drift", {{"n", "total", "cycles"}, {"trk_lsb", "reset_trkstep"}}},
+      {"fstep", {{"n", "lsb"}, {"hold"}}},
+      {"retry", {{"n"}, {}}},
+      {"relock_trk", {{"n", "jump", "total", "cycles"}, {}}},
       {"divn_enabled", {{"n", "write"}, {}}},
   };
   return k;
@@ -223,7 +241,7 @@ void read_plant(const std::string& root, const std::string& path, std::vector<st
       if (!c.v.count(req)) bad(where, "case " + c.name + " needs '" + req + "'");
     const double n = c.v["n"];
     if (n != std::floor(n) || n < 12 || n > 20 || static_cast<int>(n) % 2) bad(where, "n must be even, 12..20");
-    for (const char* pos : {"kdco", "table", "jump", "total", "cycles"})
+    for (const char* pos : {"kdco", "table", "jump", "total", "cycles", "trk_lsb", "hold"})
       if (c.v.count(pos) && !(c.v[pos] > 0)) bad(where, std::string(pos) + " must be positive");
     specs->push_back(c);
     ++found;
@@ -248,7 +266,7 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
     if (c.v.count("band_q") && c.v.count("table")) bad(c.where, "band_q and table exclude each other");
     if (c.v.count("table")) return cold(q, n, c.get("table", 1.0), theta0, info);
     if (!c.v.count("band_q")) return cold(q, n, law_scale(q, n), theta0, info);
-    // R4: the target at band b0 + q at fine 64 of the parameter file's range; the band kept must be the one nearer
+    // the target at band b0 + q at fine 64 of the parameter file's range; the band kept must be the one nearer
     // the target at fine 64 (the one the counts compare) of the two that bracket it
     const double bq = c.get("band_q", 0.5), kb = ColdStart{}.kb;
     const double f_law64 = q.dco_f0_hz + q.kdco_hz * (64 - q.dco_fine0);
@@ -309,7 +327,10 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
   }
 
   if (c.kind == "drift") {  // from lock, the table times `total` over `cycles` cycles
-    Loop loop(p, pre, 0.5, sn, cs);
+    ColdStart cd = cs;
+    if (c.v.count("trk_lsb")) cd.kt = c.get("trk_lsb", 11) * p.kdco_hz / p.dco_f0_hz;
+    cd.trkstep_reset = c.get("reset_trkstep", 0) != 0;
+    Loop loop(p, pre, 0.5, sn, cd);
     Outcome o;
     const Run r = run_to_lock(loop, 0);
     o.need(r.lock >= 0, "no lock");
@@ -319,21 +340,136 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
     const long k0 = loop.cycle(), cycles = std::lround(c.get("cycles", 1));
     const double total = c.get("total", 1.0), step = std::pow(total, 1.0 / cycles);
     bool lol = false;
+    int e_max = 0;
     for (long k = k0 + 1; k <= k0 + cycles; ++k) {
       loop.jump(step);
       loop.run_to(k);
       lol |= loop.log()[k].lol;
+      if (loop.log()[k].valid) e_max = std::max(e_max, std::abs(loop.log()[k].e));
     }
     const int t1 = (loop.read(kCodes) >> 16) & 7;
     // a slower table needs more tracking current: the code steps up; a faster one, down
     o.need(total < 1 ? t1 > t0 : t1 < t0, "the tracking code did not step toward the drift");
     o.need(!lol, "lol while drifting");
-    *info = "tracking code " + std::to_string(t0) + " -> " + std::to_string(t1) + ", fine at the end " +
-            std::to_string(loop.read(kCodes) & 127);
+    char buf[200];
+    std::snprintf(buf, sizeof buf, "step %.1f LSB, TRKSTEP %.1f LSB: tracking code %d -> %d, max |e| %d, fine at the end %u",
+                  cd.kt * p.dco_f0_hz / p.kdco_hz, (loop.read(0x28) & 0xFFFF) / 256.0, t0, t1, e_max,
+                  loop.read(kCodes) & 127);
+    *info = buf;
     return o;
   }
 
-  // divn_enabled. R8: DIVN written while enabled (the automatic start's configuration enables the logic; the write
+  if (c.kind == "fstep") {  // from lock, the DCO's frequency stepped by lsb fine LSB at once
+    Loop loop(p, pre, 0.5, sn, cs);
+    Outcome o;
+    const Run r = run_to_lock(loop, 0);
+    o.need(r.lock >= 0, "no lock");
+    if (r.lock < 0) return o;
+    loop.run_to(r.lock + 200);
+    const uint32_t codes = loop.read(kCodes);
+    const int rr = (codes >> 12) & 3, bb = (codes >> 8) & 15, tt = (codes >> 16) & 7, ff = codes & 127;
+    const double f_now = loop.table(rr, bb, tt, ff), k_lsb = loop.table(rr, bb, tt, ff + 1) - f_now;
+    const double lsb = c.get("lsb", 0);
+    const long k0 = loop.cycle(), hold = std::lround(c.get("hold", 1000));
+    loop.jump(1 + lsb * k_lsb / f_now);
+    bool lol = false;
+    int e_min = 0, e_max = 0, jump = 0;
+    for (long k = k0 + 1; k <= k0 + hold; ++k) {
+      loop.run_to(k);
+      const auto& now = loop.log()[k];
+      const auto& before = loop.log()[k - 1];
+      lol |= now.lol;
+      if (now.valid) {
+        e_min = std::min(e_min, now.e);
+        e_max = std::max(e_max, now.e);
+        if (before.valid) jump = std::max(jump, std::abs(now.e - before.e));
+      }
+    }
+    o.need(!lol, "lol after the step");
+    o.need(jump <= 10, "e jumped by " + std::to_string(jump) + " TDC LSB between two readings");
+    o.need(loop.log()[k0 + hold].lock && loop.state() == kLocked, "not locked at the end");
+    char buf[160];
+    std::snprintf(buf, sizeof buf, "%+.0f fine LSB at fine %d: e from %d to %d over %ld cycles, largest step %d", lsb,
+                  ff, e_min, e_max, hold, jump);
+    *info = buf;
+    return o;
+  }
+
+  if (c.kind == "retry") {  // TRACK timeouts, each with its one relock
+    Loop loop(p, pre, 0.5, sn, cs);
+    Outcome o;
+    loop.bus_write(kLockcfg, kLockcfgNever);  // during BIAS: the lock detector cannot lock
+    int timeouts = 0, locks = 0, prev = loop.state();
+    bool failed = false, jumped = false;
+    long k_end = -1;
+    for (long k = loop.cycle() + 1; k < 12000 && k_end < 0; ++k) {
+      loop.run_to(k);
+      const int st = loop.state();
+      if (prev == kTrack && st == kLost) {  // a timeout: the relock may lock
+        ++timeouts;
+        loop.bus_write(kLockcfg, kLockcfgDefault);
+      }
+      if (prev != kLocked && st == kLocked) {
+        ++locks;
+        if (locks == 1) {  // from lock, hold the detector off again and jump: the relock must time out once more
+          loop.bus_write(kLockcfg, kLockcfgNever);
+          loop.jump(1.04);
+          jumped = true;
+        } else {
+          k_end = loop.cycle() + 100;
+        }
+      }
+      failed |= st == kFail;
+      if (failed) break;
+      prev = loop.state();
+    }
+    if (k_end > 0) loop.run_to(k_end);
+    o.need(jumped, "the first calibration did not lock");
+    o.need(timeouts == 2, std::to_string(timeouts) + " TRACK timeouts seen, not 2");
+    o.need(!failed, "FAIL after a TRACK timeout");
+    o.need(locks == 2 && loop.state() == kLocked, "not locked again after the second timeout");
+    *info = std::to_string(timeouts) + " TRACK timeouts, " + std::to_string(locks) + " locks, state " +
+            std::to_string(loop.state());
+    return o;
+  }
+
+  if (c.kind == "relock_trk") {  // the tracking code moved off 4, then a jump out of reach: RANGE from t = 4
+    Loop loop(p, pre, 0.5, sn, cs);
+    Outcome o;
+    const Run r = run_to_lock(loop, 0);
+    o.need(r.lock >= 0, "no lock");
+    if (r.lock < 0) return o;
+    loop.run_to(r.lock + 100);
+    const long k0 = loop.cycle(), cycles = std::lround(c.get("cycles", 1));
+    const double step = std::pow(c.get("total", 1.0), 1.0 / cycles);
+    for (long k = k0 + 1; k <= k0 + cycles; ++k) {
+      loop.jump(step);
+      loop.run_to(k);
+    }
+    const int t_before = (loop.read(kCodes) >> 16) & 7;
+    o.need(t_before != 4, "the drift left the tracking code at 4");
+    const long kj = loop.cycle();
+    loop.jump(c.get("jump", 1.0));
+    int t_range = -1;
+    long k_lock = -1;
+    for (long k = kj + 1; k < kj + 3000 && k_lock < 0; ++k) {
+      loop.run_to(k);
+      const int st = loop.state();
+      if (st == kRange && t_range < 0) t_range = (loop.read(kCodes) >> 16) & 7;
+      if (st == kLocked && t_range >= 0) k_lock = k;
+      if (st == kFail) break;
+    }
+    o.need(t_range >= 0, "the relock did not go through RANGE");
+    o.need(t_range == 4, "RANGE started at tracking code " + std::to_string(t_range) + ", not 4");
+    o.need(k_lock > 0 && (k_lock - kj) * p.t_ref() * 1e6 <= 20.0, "no relock within 20 us");
+    char buf[160];
+    std::snprintf(buf, sizeof buf, "tracking code %d before the jump, %d when RANGE starts; relock %.2f us", t_before,
+                  t_range, k_lock > 0 ? (k_lock - kj) * p.t_ref() * 1e6 : -1.0);
+    *info = buf;
+    return o;
+  }
+
+  // divn_enabled: DIVN written while enabled (the automatic start's configuration enables the logic; the write
   // goes over clock edges of its own, and this loop is not run further)
   Loop loop(p, pre, 0.5, sn, cs);
   Outcome o;

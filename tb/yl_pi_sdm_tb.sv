@@ -1,11 +1,15 @@
 // yl_pi_sdm_tb: self-checking Icarus bench of the PI filter and the sigma-delta, chained as in yl_core.
-// - a constant e gives the integrator's known ramp, I[k] = I[0] + k Ki e, exactly, rising and falling;
-// - u[k] = I[k-1] + Kp e[k] exactly (the integral reaches u one cycle after the proportional term), and an
+// - the gains as the filter applies them, known answers: Ki rounded to the nearest 2^a +- 2^b (1000 -> 1008, 426 ->
+//   448, 11 -> 10 on a tie, 65535 -> 65535), Kp with a third term +-2^c (85 -> 84, 43 -> 42, 45 -> 46, 300 -> 296,
+//   2752 -> 2688, the worst case at 1/43, 3000 -> 3008, 4095 -> 4095, 0 -> 0), read through u and I with e of both
+//   signs; a new gain takes effect from the fifth edge after it is written, not before;
+// - a constant e gives the integrator's known ramp, I[k] = I[0] + k Ki' e, exactly, rising and falling;
+// - u[k] = I[k-1] + Kp' e[k] exactly (the integral reaches u one cycle after the proportional term), and an
 //   invalid reading leaves I and drops the proportional term;
 // - the mean of fine over 256 cycles is u within 1/256 LSB, for several fractions and accumulator starts;
 // - with the sigma-delta off, fine is u rounded;
 // - saturation: I and u pinned at 0 and at 127.0, fine at 0 and 127, and no wind-up past either end;
-// - the tracking give-back a (C2): at the edge it is applied, u, I and the fine code registered there all move by a,
+// - the tracking give-back a: at the edge it is applied, u, I and the fine code registered there all move by a,
 //   with e acting as usual; a = 0 on every other edge.
 // Last line: "N passed, N failed".
 `timescale 1ns / 1ps
@@ -21,6 +25,8 @@ module yl_pi_sdm_tb;
   logic [11:0]       kp;
   logic [15:0]       ki;
   logic [14:0]       u;
+  logic [14:0]       us, uc;
+  logic              u_lo, u_hi;
   logic [22:0]       integ;
   logic              sdm_en;
   logic [7:0]        acc_p;
@@ -42,6 +48,10 @@ module yl_pi_sdm_tb;
     .ki_i   (ki),
     .adj_i  (adj),
     .u_o    (u),
+    .us_o   (us),
+    .uc_o   (uc),
+    .lo_o   (u_lo),
+    .hi_o   (u_hi),
     .integ_o(integ)
   );
 
@@ -51,7 +61,10 @@ module yl_pi_sdm_tb;
     .en_i  (sdm_en),
     .load_i(load),
     .acc_i (acc_p),
-    .u_i   (u),
+    .us_i  (us),
+    .uc_i  (uc),
+    .lo_i  (u_lo),
+    .hi_i  (u_hi),
     .fine_o(fine),
     .acc_o (acc)
   );
@@ -79,7 +92,22 @@ module yl_pi_sdm_tb;
     load = 1'b0;
   endtask
 
+  // new gains: written with no valid reading, in force after the conversion's five edges
+  task automatic gains(input int kp_v, input int ki_v);
+    logic v;
+    v = valid;
+    kp = 12'(kp_v);
+    ki = 16'(ki_v);
+    valid = 1'b0;
+    repeat (5) tick;
+    valid = v;
+  endtask
+
   int want_i, want_u, sum, k;
+  int kp_in[9]  = '{85, 43, 45, 300, 2752, 3000, 4095, 0, 1};
+  int kp_out[9] = '{84, 42, 46, 296, 2688, 3008, 4095, 0, 1};
+  int ki_in[5]  = '{1000, 426, 11, 65535, 4096};
+  int ki_out[5] = '{1008, 448, 10, 65535, 4096};
   int fracs[6] = '{0, 1, 77, 128, 200, 255};
 
   initial begin
@@ -89,10 +117,47 @@ module yl_pi_sdm_tb;
     check(integ == 23'(64 * 65536) && fine == 7'd64 && acc == 8'd0, "reset: I = 64.0, fine = 64, acc = 0");
     rst_n = 1;
 
+    // ---- the gains as applied: Kp' through u (e = +1, -2), Ki' through I (e = -3) -------------------------
+    foreach (kp_in[i]) begin
+      gains(kp_in[i], 0);
+      preset(40 * 65536, 0);
+      e = 8'sd1; valid = 1;
+      #1;
+      check(u == 15'(40 * 256 + kp_out[i]), $sformatf("Kp %0d: u = I + %0d e (u - I = %0d)", kp_in[i], kp_out[i],
+                                                       int'(u) - 40 * 256));
+      e = -8'sd2;
+      #1;
+      check(u == 15'(40 * 256 - 2 * kp_out[i]), $sformatf("Kp %0d, e = -2: u - I = %0d, want %0d", kp_in[i],
+                                                          int'(u) - 40 * 256, -2 * kp_out[i]));
+      valid = 0;
+    end
+    foreach (ki_in[i]) begin
+      gains(0, ki_in[i]);
+      preset(40 * 65536, 0);
+      e = -8'sd3; valid = 1;
+      tick;
+      check(integ == 23'(40 * 65536 - 3 * ki_out[i]), $sformatf("Ki %0d: I - I0 = %0d, want %0d", ki_in[i],
+                                                                int'(integ) - 40 * 65536, -3 * ki_out[i]));
+      valid = 0;
+    end
+    // a new Kp acts from the fifth edge after it is written, not before
+    gains(64, 0);
+    preset(40 * 65536, 0);
+    kp = 12'd32; e = 8'sd2; valid = 0;
+    for (k = 1; k <= 5; k++) begin
+      tick;
+      valid = 1;
+      #1;
+      check(u == 15'(40 * 256 + 2 * (k < 5 ? 64 : 32)), $sformatf("Kp 64 -> 32, edge %0d after: u - I = %0d", k,
+                                                                 int'(u) - 40 * 256));
+      valid = 0;
+    end
+
     // ---- the integrator's ramp, e = +3, Ki = 4096 (1/16): +3/16 LSB a cycle ----------------------------
+    gains(0, 4096);
     preset(40 * 65536, 0);
     check(integ == 23'(40 * 65536), "preset I = 40.0");
-    kp = 12'd0; ki = 16'd4096; e = 8'sd3; valid = 1;
+    e = 8'sd3; valid = 1;
     for (k = 1; k <= 40; k++) begin
       want_i = 40 * 65536 + k * 3 * 4096;
       want_u = (40 * 65536 + (k - 1) * 3 * 4096) / 256;  // u[k] carries I[k-1]
@@ -102,12 +167,13 @@ module yl_pi_sdm_tb;
       check(integ == 23'(want_i), $sformatf("ramp up k=%0d: I=%0d want %0d", k, integ, want_i));
     end
 
-    // ---- falling ramp, e = -5, Ki = 2000: -10000/65536 a cycle, with Kp = 100: u = I + 100 e / 256 -----
+    // ---- falling ramp, e = -5, Ki = 2000 (2016): -10080/65536 a cycle, with Kp = 100: u = I + 100 e / 256
+    gains(100, 2000);
     preset(90 * 65536 + 12345, 0);
-    kp = 12'd100; ki = 16'd2000; e = -8'sd5;
+    e = -8'sd5; valid = 1;
     for (k = 1; k <= 40; k++) begin
-      want_i = 90 * 65536 + 12345 - k * 10000;
-      want_u = (90 * 65536 + 12345 - (k - 1) * 10000) / 256 - 500;  // I[k-1] >> 8, then Kp e = -500/256
+      want_i = 90 * 65536 + 12345 - k * 10080;
+      want_u = (90 * 65536 + 12345 - (k - 1) * 10080) / 256 - 500;  // I[k-1] >> 8, then Kp' e = -500/256
       #1;
       check(u == 15'(want_u), $sformatf("ramp down k=%0d: u=%0d want %0d", k, u, want_u));
       tick;
@@ -115,8 +181,9 @@ module yl_pi_sdm_tb;
     end
 
     // ---- an invalid reading: I holds, no proportional term --------------------------------------------
+    gains(256, 65535);
     preset(50 * 65536, 0);
-    valid = 0; e = 8'sd40; kp = 12'd256; ki = 16'd65535;
+    valid = 0; e = 8'sd40;
     #1;
     check(u == 15'(50 * 256), $sformatf("invalid e: u = I (u=%0d)", u));
     tick;
@@ -124,7 +191,8 @@ module yl_pi_sdm_tb;
     valid = 1;
 
     // ---- mean of fine over 256 cycles = u within 1/256, several fractions and accumulator starts ---------
-    kp = 12'd0; ki = 16'd0; e = 8'sd0; sdm_en = 1;
+    gains(0, 0);
+    e = 8'sd0; sdm_en = 1;
     foreach (fracs[i]) begin
       for (int a0 = 0; a0 < 256; a0 += 85) begin
         preset((37 * 256 + fracs[i]) * 256, a0);  // u = 37 + frac/256; the load edge gives fine too
@@ -140,20 +208,22 @@ module yl_pi_sdm_tb;
       end
     end
 
-    // a non-zero Kp e with a constant e: u = I + Kp e, the mean follows u
+    // a non-zero Kp e with a constant e: u = I + Kp' e, the mean follows u
+    gains(300, 0);  // Kp' = 296
     preset(20 * 65536, 0);
-    kp = 12'd300; ki = 16'd0; e = 8'sd7;  // u = 20 + 2100/256 = 28 + 52/256
+    e = 8'sd7;  // u = 20 + 2072/256 = 28 + 24/256
     sum = 0;
     for (k = 0; k < 256; k++) begin
       #1;
-      check(u == 15'(20 * 256 + 2100), $sformatf("u = I + Kp e (u=%0d)", u));
+      check(u == 15'(20 * 256 + 2072), $sformatf("u = I + Kp' e (u=%0d)", u));
       tick;
       sum += fine;
     end
-    check(sum == 20 * 256 + 2100 || sum == 20 * 256 + 2100 - 1, $sformatf("mean with Kp e: sum=%0d want %0d", sum, 20 * 256 + 2100));
+    check(sum == 20 * 256 + 2072 || sum == 20 * 256 + 2072 - 1, $sformatf("mean with Kp' e: sum=%0d want %0d", sum, 20 * 256 + 2072));
 
     // ---- sigma-delta off: rounded --------------------------------------------------------------------
-    sdm_en = 0; kp = 12'd0; e = 8'sd0;
+    gains(0, 0);
+    sdm_en = 0; e = 8'sd0;
     preset((37 * 256 + 127) * 256, 0); tick;
     check(fine == 7'd37, $sformatf("off: 37 + 127/256 rounds to 37 (got %0d)", fine));
     preset((37 * 256 + 128) * 256, 0); tick;
@@ -161,19 +231,22 @@ module yl_pi_sdm_tb;
     sdm_en = 1;
 
     // ---- saturation -------------------------------------------------------------------------------------
+    gains(4095, 65535);
     preset(3 * 65536, 0);
-    kp = 12'd4095; ki = 16'd65535; e = -8'sd64;
+    e = -8'sd64;
     #1;
     check(u == 15'd0, $sformatf("large negative Kp e: u pinned at 0 (u=%0d)", u));
     for (k = 0; k < 8; k++) tick;
     check(integ == 23'd0 && fine == 7'd0 && u == 15'd0, $sformatf("low end: I=%0d fine=%0d u=%0d", integ, fine, u));
     // no wind-up below 0: one small positive step moves I off 0 at once
-    kp = 12'd0; ki = 16'd256; e = 8'sd1;
+    gains(0, 256);
+    e = 8'sd1;
     tick;
     check(integ == 23'd256, $sformatf("no wind-up at 0: I = 256 after one step (I=%0d)", integ));
 
+    gains(4095, 65535);
     preset(124 * 65536, 0);
-    kp = 12'd4095; ki = 16'd65535; e = 8'sd64;
+    e = 8'sd64;
     #1;
     check(u == 15'(127 * 256), $sformatf("large positive Kp e: u pinned at 127.0 (u=%0d)", u));
     for (k = 0; k < 8; k++) begin
@@ -181,12 +254,14 @@ module yl_pi_sdm_tb;
       check(fine <= 7'd127, "fine stays within 0..127");
     end
     check(integ == 23'(127 * 65536) && fine == 7'd127, $sformatf("high end: I=%0d fine=%0d", integ, fine));
-    kp = 12'd0; ki = 16'd256; e = -8'sd1;
+    gains(0, 256);
+    e = -8'sd1;
     tick;
     check(integ == 23'(127 * 65536 - 256), $sformatf("no wind-up at 127: I falls at once (I=%0d)", integ));
     // 256 cycles at u = 127.0: fine is 127 every cycle (no carry past the top)
+    gains(0, 0);
     preset(127 * 65536, 200);
-    kp = 12'd0; ki = 16'd0; e = 8'sd0;
+    e = 8'sd0;
     sum = fine;
     for (k = 1; k < 256; k++) begin
       tick;
@@ -195,24 +270,25 @@ module yl_pi_sdm_tb;
     check(sum == 127 * 256, $sformatf("u = 127.0: fine = 127 throughout (sum=%0d)", sum));
 
     // ---- the tracking give-back: a = -32.0 fine LSB (8 fraction bits) at one edge, with Kp e and Ki e ------
+    gains(96, 1024);
     preset(96 * 65536 + 4096, 0);
-    kp = 12'd100; ki = 16'd1000; e = 8'sd2; sdm_en = 0;
+    e = 8'sd2; sdm_en = 0;
     adj = -17'sd8192;
     #1;
-    check(u == 15'((96 * 65536 + 4096) / 256 + 200 - 8192),
+    check(u == 15'((96 * 65536 + 4096) / 256 + 192 - 8192),
           $sformatf("give-back: u = I + Kp e + a (u=%0d)", u));
     tick;
     adj = '0;
-    check(integ == 23'(96 * 65536 + 4096 + 2000 - 32 * 65536),
+    check(integ == 23'(96 * 65536 + 4096 + 2048 - 32 * 65536),
           $sformatf("give-back: I = I + Ki e + a 256 (I=%0d)", integ));
     check(fine == 7'd65, $sformatf("give-back: the fine code of that edge carries it, 64.84 rounded (fine=%0d)", fine));
     adj = 17'sd8192;
     #1;
-    check(u == 15'((96 * 65536 + 4096 + 2000 - 32 * 65536) / 256 + 200 + 8192),
+    check(u == 15'((96 * 65536 + 4096 + 2048 - 32 * 65536) / 256 + 192 + 8192),
           $sformatf("give-back +32: u (u=%0d)", u));
     tick;
     adj = '0;
-    check(integ == 23'(96 * 65536 + 4096 + 4000), $sformatf("give-back +32: I back (I=%0d)", integ));
+    check(integ == 23'(96 * 65536 + 4096 + 4096), $sformatf("give-back +32: I back (I=%0d)", integ));
     sdm_en = 1;
 
     $display("%0d passed, %0d failed", n_pass, n_fail);

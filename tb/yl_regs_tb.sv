@@ -3,7 +3,7 @@
 // - every refused write answers pslverr and changes nothing (all writable registers read back unchanged):
 //   an unknown address; a wholly read-only register (ID, GMEAS, OBS, INTEG_RD); a 1 in a read-only bit (STATUS
 //   locked, cal_done, cal_fail, trk_limit, state) or a reserved bit (CTRL, CODES, PHOFF); DIVN odd, below 12, above
-//   20, or written while enabled (R8); CODES, GAIN and INTEG while not in MANUAL; CTRL's manual bit changed while
+//   20, or written while enabled; CODES, GAIN and INTEG while not in MANUAL; CTRL's manual bit changed while
 //   enabled; LOCKCFG with a count of 0; CALCFG with FLLK = 0;
 // - a read of an unknown address answers pslverr;
 // - accepted writes read back; CODES and GAIN in MANUAL while IDLE read the presets, which drive the codes;
@@ -140,9 +140,9 @@ module yl_regs_tb;
     reads(A_STATUS, 32'h0000_0000, "STATUS reset");
     reads(A_CODES, {13'd0, 3'd4, 2'd0, 2'd0, 4'd8, 1'b0, 7'd64}, "CODES reset: t 4, range 0, band 8, fine 64");
     reads(A_PHOFF, 32'd10, "PHOFF reset: 10");
-    reads(A_LOCKCFG, 32'h0410_2004, "LOCKCFG reset: 4, 32, 16, 4");
+    reads(A_LOCKCFG, 32'h0428_2004, "LOCKCFG reset: 4, 32, 40, 4");
     reads(A_SETTLE, 32'd10, "SETTLE reset: 10 cycles");
-    reads(A_TRKSTEP, 32'h0000_2000, "TRKSTEP reset: 32.0");
+    reads(A_TRKSTEP, 32'h0000_0B00, "TRKSTEP reset: 11.0");
     reads(A_CALCFG, 32'd32, "CALCFG reset: FLLK 32");
     reads(A_GMEAS, 32'd0, "GMEAS reset");
     check(pd && !ring_en && tdc_rst && div_rst && !lock && !lol && clk50 === clk, "pins after reset");
@@ -196,6 +196,8 @@ module yl_regs_tb;
     refused(A_LOCKCFG, 32'h0010_2004, "LOCKCFG lol cycles 0");
     accepted(A_LOCKCFG, 32'h0312_3005, "LOCKCFG 5, 48, 18, 3");
     reads(A_LOCKCFG, 32'h0312_3005, "LOCKCFG reads back");
+    accepted(A_LOCKCFG, 32'h043F_2004, "LOCKCFG lol tolerance 63 (bit 21)");
+    reads(A_LOCKCFG, 32'h043F_2004, "LOCKCFG lol tolerance 63 reads back");
     refused(A_CALCFG, 32'h0, "CALCFG FLLK 0");
     accepted(A_CALCFG, 32'd24, "CALCFG 24");
     accepted(A_SETTLE, 32'd20, "SETTLE 20");
@@ -206,7 +208,7 @@ module yl_regs_tb;
     // ---- enabled: DIVN and the manual bit are refused ------------------------------------------------------------
     accepted(A_CTRL, 32'h0000_001D, "CTRL enable in MANUAL");
     check(!pd && ring_en, "enabled: bias and ring on");
-    refused(A_DIVN, 32'd18, "DIVN written while enabled (R8)");
+    refused(A_DIVN, 32'd18, "DIVN written while enabled");
     refused(A_DIVN, 32'd12, "DIVN written while enabled, same value");
     refused(A_CTRL, 32'h0000_0019, "CTRL manual cleared while enabled");
     reads(A_DIVN, 32'd12, "DIVN unchanged");

@@ -11,29 +11,27 @@
 // Cases (target 1.0 GHz, N = 20; G = 20 ns KF / LSB, 0.5 nominal):
 //   A  nominal: locks (cal_done, no cal_fail) within 20 us; G within 8 % of the plant's; no lol before LOCKED;
 //      holds lock 300 cycles
-//   B  the target a quarter and three quarters of a band step above band 8 (R4): locks, and keeps the nearer band
+//   B  the target a quarter and three quarters of a band step above band 8: locks, and keeps the nearer band
 //   C  loop gain 0.7x and 1.4x (LSB 28.6 and 66.7 ps: G = 0.7 and 0.3, about +-40 %): locks, G within 8 %
-//   P  the windows' starting phase (C3): the DCO's edges shifted by 1/4, 1/2, 3/4 of a cycle against the reference
+//   P  the windows' starting phase: the DCO's edges shifted by 1/4, 1/2, 3/4 of a cycle against the reference
 //      at every divider release: locks, G within 8 % each time
 //   D  a DCO that cannot reach the target: FAIL, cal_fail, no lock
-//   E  from lock, the DCO 10 % fast at once (a DIVN-sized jump; R8, C4): lol, the FLL saturates, back to RANGE,
+//   E  from lock, the DCO 10 % fast at once (a DIVN-sized jump): lol, the FLL saturates, back to RANGE,
 //      locks again; lol stays set
 //   E2 from lock, the DCO 2 % fast at once: lol, relock through FLL in the same band (no RANGE or BAND)
-//   E3 from lock, the DCO 1.9x fast at once (C4's table move): relock through RANGE in a lower range
+//   E3 from lock, the DCO 1.9x fast at once (a large table move): relock through RANGE in a lower range
 //   H  auto_relock = 0, from lock a 2 % jump: lol, LOST, TRACK, LOCKED again with no FLL or search
-//   F  from lock, the DCO drifts 8 % slow over 3000 cycles (temperature; C2): the tracking code steps up, each step
-//      gives back the fine code at the same edge (fine falls by TRKSTEP within 3 LSB), no lol
+//   F  from lock, the DCO drifts 8 % slow over 3000 cycles (temperature): the tracking code steps up, each step
+//      gives back the fine code at the edge where the code moves (fine falls by TRKSTEP within 3 LSB), no lol
 //   G  a fine DAC too weak to reach across half a band step (the target half-way between bands 8 and 9, fine span
 //      3.8 %): FAIL only after the neighbour band was tried
-// In every case: no PFD interval outside -9.5 .. +6.5 ns in any FLL or GAIN window (C3: none crosses the 10 ns
-// sample), every count and FLL start at least SETTLE + 2 cycles after a range or band change (R9), fine in
-// 16..111 whenever GAIN starts (C5), lol never rising outside LOCKED (R8).
+// In every case: no PFD interval outside -9.5 .. +6.5 ns in any FLL or GAIN window (none crosses the 10 ns
+// sample), every count and FLL start at least SETTLE + 2 cycles after a range or band change, fine in
+// 16..111 whenever GAIN starts, lol never rising outside LOCKED.
 // Last line: "N passed, N failed".
 `timescale 1ns / 1ps
 
-module yl_seq_tb #(
-  parameter bit PIPE = 1'b0  // yl_core's TDC_PIPE (iverilog -P yl_seq_tb.PIPE=1)
-);
+module yl_seq_tb;
 
   // ---- the core -------------------------------------------------------------------------------------------
   logic              clk = 1'b1;
@@ -62,7 +60,7 @@ module yl_seq_tb #(
   localparam logic [7:0]  SETTLE  = 8'd10;
   localparam logic [15:0] TRKSTEP = 16'h1E00;  // 30.0 fine LSB: the plant's tracking step (KT / KF)
 
-  yl_core #(.TDC_PIPE(PIPE)) dut (
+  yl_core dut (
     .clk_i        (clk),
     .rst_ni       (rst_n),
     .en_i         (en),
@@ -90,7 +88,7 @@ module yl_seq_tb #(
     .fllk_i       (8'd32),
     .lock_tol_i   (4'd4),
     .lock_cyc_i   (7'd32),
-    .lol_tol_i    (5'd16),
+    .lol_tol_i    (6'd40),
     .lol_cyc_i    (4'd4),
     .r_o          (r),
     .b_o          (b),
@@ -244,7 +242,7 @@ module yl_seq_tb #(
   always @(negedge clk) pfd(1'b1);
   always @(posedge div) pfd(1'b0);
 
-  // ---- monitors: R9, C5, R8 ----------------------------------------------------------------------------------
+  // ---- monitors: settling, GAIN's start, lol ----------------------------------------------------------------------------------
   longint last_code_cyc = 0;
   int     r9_bad = 0, c5_bad = 0, r8_bad = 0, gain_entries = 0, counts = 0;
   logic [3:0] state_d = 4'd0;
@@ -302,12 +300,12 @@ module yl_seq_tb #(
   task automatic common(input string name);
     $display("%s windows: PFD intervals in FLL and GAIN %.2f .. %.2f ns; %0d counts and FLL starts", name, x_min,
              x_max, counts);
-    check(viol == 0, $sformatf("%s: no PFD interval outside -9.5..6.5 ns in FLL or GAIN (C3): %0d (%.2f .. %.2f ns)",
+    check(viol == 0, $sformatf("%s: no PFD interval outside -9.5..6.5 ns in FLL or GAIN: %0d (%.2f .. %.2f ns)",
                                name, viol, x_min, x_max));
-    check(r9_bad == 0 && counts > 0, $sformatf("%s: every count and FLL start waits SETTLE + 2 cycles (R9): %0d of %0d early",
+    check(r9_bad == 0 && counts > 0, $sformatf("%s: every count and FLL start waits SETTLE + 2 cycles: %0d of %0d early",
                                                 name, r9_bad, counts));
-    check(c5_bad == 0, $sformatf("%s: fine in 16..111 at every GAIN start (C5)", name));
-    check(r8_bad == 0, $sformatf("%s: lol rises only in LOCKED (R8)", name));
+    check(c5_bad == 0, $sformatf("%s: fine in 16..111 at every GAIN start", name));
+    check(r8_bad == 0, $sformatf("%s: lol rises only in LOCKED", name));
   endtask
 
   task automatic locks(input string name);
@@ -326,6 +324,7 @@ module yl_seq_tb #(
   real fs;
   bit  pend_step;
   logic [22:0] i_before;
+  logic [2:0]  t_before;
 
   initial begin
     rst_n = 1'b0; en = 1'b0; start = 1'b0; lol_clr = 1'b0; STRETCH = 6.0 * LSB;
@@ -347,7 +346,7 @@ module yl_seq_tb #(
     end
     #1;
     check(lol, "E: lol after a 10 % jump, sticky");
-    check(seen_range, "E: the FLL after LOST saturated and fell back to RANGE (C4)");
+    check(seen_range, "E: the FLL after LOST saturated and fell back to RANGE");
     check(state == ST_LOCKED && !cal_fail, $sformatf("E: locked again after %0d cycles (%.2f us)", cyc - k_start,
                                                      real'(cyc - k_start) * 0.02));
     common("E");
@@ -367,13 +366,14 @@ module yl_seq_tb #(
       #1;
       if (pend_step) begin  // the edge just past stepped t: the integrator gave back TRKSTEP at it
         steps++;
-        if ($abs(real'(integ) - real'(i_before) + 30.0 * 65536.0) > 3.0 * 65536.0) step_bad++;
+        if ($abs(real'(integ) - real'(i_before) + 30.0 * 65536.0) > 3.0 * 65536.0 || t != t_before + 3'd1) step_bad++;
       end
-      pend_step = dut.u_seq.trk_up || dut.u_seq.trk_dn;
+      pend_step = dut.u_seq.step_up_q || dut.u_seq.step_dn_q;  // decided at this edge, taken at the next
       i_before  = integ;
+      t_before  = t;
       if (lol) lol_seen++;
     end
-    check(steps > 0 && step_bad == 0, $sformatf("F: each of %0d steps gave back 30 fine LSB within 3 at its edge (%0d off)",
+    check(steps > 0 && step_bad == 0, $sformatf("F: each of %0d steps moved t up and gave back 30 fine LSB within 3 at that edge (%0d off)",
                                                 steps, step_bad));
     check(t > t0, $sformatf("F: the tracking code stepped up (t %0d -> %0d) as the DCO slowed", t0, t));
     check(lol_seen == 0 && state == ST_LOCKED, "F: no lol while tracking");
@@ -397,7 +397,7 @@ module yl_seq_tb #(
     $display("E2 2 %% jump: relocked after %0d cycles = %.2f us at r %0d b %0d fine_c %0d", cyc - k_start,
              real'(cyc - k_start) * 0.02, r, b, dut.u_seq.fc_q);
 
-    // ---- E3: from lock, the DCO 1.9x fast at once (C4's table move): CHECK, RANGE, a lower range -------------
+    // ---- E3: from lock, the DCO 1.9x fast at once (a large table move): CHECK, RANGE, a lower range -------------
     F0 = F0 * 1.9;
     seen_range = 1'b0;
     k_start = cyc;
@@ -451,7 +451,7 @@ module yl_seq_tb #(
     locks("C G 0.3");
     common("C G 0.3");
 
-    // ---- P: the windows' starting phase (C3): the DCO's phase at each divider release a quarter cycle apart ------
+    // ---- P: the windows' starting phase: the DCO's phase at each divider release a quarter cycle apart ------
     for (int i = 1; i < 4; i++) begin
       phase_ofs = 0.25 * real'(i);
       cold_start(0.693, 0.001, 0.040);

@@ -2,7 +2,9 @@
 // The ring is modelled from the contract: a true phase T (states since the reset state, P = 4 at T = 0) gives
 // the latches ph, the true count c and the toggle bit h; a torn count (the counter one turn early for s in 12..14,
 // one turn late for s in 1..3) must decode to the true phase. Then D modulo 896 across the wrap, the sign both
-// ways, PHOFF, the saturation, and the first reading after reset and restart (not valid).
+// ways, PHOFF, the saturation, and the first reading after reset and restart (not valid). Through zero: with a
+// stretch S = PHOFF - 4 = 6, a signed interval x (reference first for x > 0) reads D = |x| + S, and e must be x - 4
+// on both sides, continuous and rising by one a step (e = -D - PHOFF would jump by -2 S = -12 as the divider leads).
 // Last line: "N passed, N failed".
 `timescale 1ns / 1ps
 
@@ -126,7 +128,7 @@ module yl_tdc_decode_tb;
       check(p == 10'(pa % 896), $sformatf("s=8 with h flipped pa=%0d: p=%0d", pa, p));
     end
 
-    // ---- D = P[k] - P[k-1] mod 896, e = sign ? D - PHOFF : -D - PHOFF, both orders and across the wrap ----
+    // ---- D = P[k] - P[k-1] mod 896 and e (PHOFF = 4: no stretch), both orders and across the wrap ----------
     begin
       foreach (pairs[i]) begin
         for (int sg = 0; sg < 2; sg++) begin
@@ -145,6 +147,20 @@ module yl_tdc_decode_tb;
                 $sformatf("D and e: %0d -> %0d sign=%0d: d=%0d e=%0d (want %0d %0d)",
                           pa, pb, sg, d, e, want_d, want_e));
         end
+      end
+    end
+
+    // ---- e through zero: PHOFF 10, stretch 6; x = -10 .. +10, both signs at x = 0 ---------------------------
+    phoff = 6'd10;
+    for (int x = -10; x <= 10; x++) begin
+      for (int sg = 0; sg < 2; sg++) begin
+        if ((x > 0 && sg == 0) || (x < 0 && sg == 1)) continue;
+        sign = sg[0];
+        ring(400, 0); tick;
+        ring(400 + (x < 0 ? -x : x) + 6, 0);  // D = |x| + S
+        #1;
+        check(valid && e == 8'(x - 4), $sformatf("through zero: x = %0d, sign %0d, D = %0d: e = %0d (want %0d)",
+                                                 x, sg, d, e, x - 4));
       end
     end
 

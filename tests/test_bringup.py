@@ -215,7 +215,7 @@ def test_header_matches_rtl():
     ("#define YL_CODES_BAND_SHIFT        8", "#define YL_CODES_BAND_SHIFT        9"),     # a field moved
     ("#define YL_STATUS_LOL_MASK         0x00000008u", "#define YL_STATUS_LOL_MASK         0x00000004u"),
     ("#define YL_GMEAS     0x30u", "#define YL_GMEAS     0x34u"),                          # an address
-    ("#define YL_LOCKCFG_WMASK           0x0F1F7F0Fu", "#define YL_LOCKCFG_WMASK           0x0F1F7F1Fu"),
+    ("#define YL_LOCKCFG_WMASK           0x0F3F7F0Fu", "#define YL_LOCKCFG_WMASK           0x0F3F7F1Fu"),
     ("#define YL_STATE_FAIL    12u", "#define YL_STATE_FAIL    11u"),
 ])
 def test_compare_catches_a_wrong_header(edit):

@@ -1,14 +1,18 @@
 """The event-driven model (model/): known-answer tests.
 
 The model is built with `make -C model` (build/model/, about 30 s with two jobs) if it is not there or is stale.
-- R1 (design review): the closed-loop -3 dB and peaking that the model measures (a swept phase modulation of the
-  reference through the Verilated logic) against the discrete-time transfer function of the loop computed here,
-  for alpha = 0.16 and for twice that; each must match its own alpha and not the other.
+- Bandwidth: the closed-loop -3 dB and peaking that the model measures (a swept phase modulation of the reference
+  through the Verilated logic) against the discrete-time transfer function of the loop computed here, with the
+  logic's latency (2.5 reference cycles) and its gains as it applies them (Ki rounded to 2^a +- 2^b, Kp to three
+  such terms), for
+  alpha = 0.128 and for twice that; each must match its own alpha and not the other, nor a loop without the
+  latency.
 - DCO and divider: a constant code gives divider-making DCO edges exactly 2M/f apart, the first on the (2M - 1)-th
   DCO edge; a code change between two edges splits the phase at the change.
 - TDC: the mean of 16 readings of a constant interval is within 1/16 LSB of (interval + stretch) / LSB (first-order
   shaping: a quantiser that drops the fraction fails by up to a whole LSB), every reading is a state of the ring with
-  a consistent turn bit (measure.tdc), and the Verilated yl_tdc_decode decodes the same D as the model.
+  a consistent turn bit (measure.tdc), the Verilated yl_tdc_decode decodes the same D as the model, and its e is
+  the signed reading less the stretch and the lock offset on either side of zero.
 - Parameters: a missing, unknown, repeated or garbled key fails with a non-zero exit and a message.
 """
 
@@ -64,51 +68,102 @@ def read_params(path):
     return vals
 
 
-# ------------------------------------------------------------------------------------------------------- R1
-def closed_loop(alpha, rho, f):
+# -------------------------------------------------------------------------------------------------- bandwidth
+ALPHA = 0.128          # rtl/yl_seq.sv's NUM_KP / 2^16
+RHO = ALPHA ** 2 / 5   # NUM_KI / 2^24
+LATENCY = 2            # cycles of the pipeline beyond the half cycle to clk (yl_core: pins, e, code registered)
+
+
+def closed_loop(alpha, rho, f, latency=LATENCY):
     """H = divider phase / reference phase of the loop in discrete time (one sample a reference cycle):
     e[k] = x_div[k] - x_ref[k] (TDC LSB); u[k] = alpha e[k] + rho sum_{j<k} e[j] (yl_pi: the integral reaches u a
-    cycle after the proportional term), in units of G; the code u[k] acts from the clk edge half a cycle after the
-    reading, so the DCO phase over cycle k -> k+1 carries u[k-1] for its first half and u[k] for its second:
-    x_div[k+1] = x_div[k] - (u[k] + u[k-1]) / 2."""
+    cycle after the proportional term), in units of G; the code computed from e[k] acts from the clk edge
+    latency + 1/2 cycles after reference edge k, so the DCO phase over cycle m -> m+1 carries u[m-1-latency] for its
+    first half and u[m-latency] for its second: x_div[m+1] = x_div[m] - (u[m-latency] + u[m-1-latency]) / 2."""
     z = np.exp(2j * np.pi * np.asarray(f) / F_REF)
     c = alpha + rho / (z - 1)
-    loop = c * (1 + 1 / z) / 2 / (z - 1)
+    loop = c * (1 + 1 / z) / 2 / (z - 1) * z ** (-latency)
     return loop / (1 + loop)
 
 
-def bw_peaking(alpha, rho):
+def bw_peaking(alpha, rho, latency=LATENCY):
     f = np.linspace(1e3, 20e6, 400001)
-    g = 20 * np.log10(np.abs(closed_loop(alpha, rho, f)))
+    g = 20 * np.log10(np.abs(closed_loop(alpha, rho, f, latency)))
     pk = int(np.argmax(g))
     above = np.nonzero(g[pk:] < -10 * math.log10(2))[0]
     assert above.size, "no -3 dB point below 20 MHz"
     return f[pk + above[0]] / 1e6, float(g[pk])
 
 
+def two_terms(x):
+    """Ki as yl_pi applies it: x rounded to the nearest 2^a + 2^b, 2^(a+1) - 2^b or 2^a (a the highest bit of x;
+    each remainder to its nearest power of two, a tie down; between the two forms, a tie takes the sum)."""
+    if x <= 0:
+        return 0
+    a = x.bit_length() - 1
+    ra, sb = x - (1 << a), (2 << a) - x
+    if ra == 0:
+        return x
+    qa, qb = _pow2_near(ra), _pow2_near(sb)
+    return (1 << a) + (1 << qa) if abs((1 << qa) - ra) <= abs((1 << qb) - sb) else (2 << a) - (1 << qb)
+
+
+def three_terms(x):
+    """Kp as yl_pi applies it: two_terms, plus what it leaves rounded to the nearest power of two."""
+    y = two_terms(x)
+    r = x - y
+    return y if r == 0 else y + (1 << _pow2_near(r)) if r > 0 else y - (1 << _pow2_near(-r))
+
+
+def _pow2_near(r):
+    p = r.bit_length() - 1
+    return p + 1 if (2 << p) - r < r - (1 << p) else p
+
+
+def test_gain_rounding_known_answers():
+    """The rounding rules against hand-worked values (as tb/yl_pi_sdm_tb.sv checks them in the logic)."""
+    for x, want in [(0, 0), (1, 1), (7, 7), (11, 10), (13, 12), (85, 80), (100, 96), (2000, 2016), (4095, 4095),
+                    (1000, 1008), (426, 448), (65535, 65535)]:
+        assert two_terms(x) == want, (x, two_terms(x), want)
+    for x, want in [(0, 0), (85, 84), (43, 42), (45, 46), (300, 296), (2752, 2688), (3000, 3008), (4095, 4095)]:
+        assert three_terms(x) == want, (x, three_terms(x), want)
+    assert max(abs(two_terms(x) / x - 1) for x in range(1, 65536)) == pytest.approx(1 / 11, abs=1e-9)
+    assert max(abs(three_terms(x) / x - 1) for x in range(1, 4096)) == pytest.approx(1 / 43, abs=1e-9)
+
+
 def test_theory_known_points():
-    """The transfer function itself: unity at low frequency; the plan's alpha = 0.16, rho = alpha^2/4 inside the
-    bandwidth row (1.5 to 2.5 MHz, peaking <= 2 dB); R1's failing case alpha = 0.25 above 2.5 MHz."""
-    assert abs(closed_loop(0.16, 0.0064, [1e3])[0] - 1) < 1e-3
-    bw, pk = bw_peaking(0.16, 0.16 ** 2 / 4)
+    """The transfer function itself: unity at low frequency; alpha = 1/8, rho = alpha^2/5 with the latency gives
+    1.96 MHz and 1.49 dB (worked by hand); alpha = 0.128 lies within the bandwidth row (1.5 to 2.5 MHz, peaking <=
+    2 dB); without the latency the same gains read 1.35 MHz, and alpha = 0.16, rho = alpha^2/4 (right for a half
+    cycle of latency) give 2.84 MHz and 2.2 dB with it, outside the row."""
+    assert abs(closed_loop(ALPHA, RHO, [1e3])[0] - 1) < 1e-3
+    bw, pk = bw_peaking(0.125, 0.125 ** 2 / 5)
+    assert bw == pytest.approx(1.96, abs=0.01) and pk == pytest.approx(1.49, abs=0.02)
+    bw, pk = bw_peaking(ALPHA, RHO)
     assert 1.5 < bw < 2.5 and 0 < pk < 2
-    assert bw_peaking(0.25, 0.25 ** 2 / 4)[0] > 2.5
+    assert bw_peaking(0.125, 0.125 ** 2 / 5, latency=0)[0] < 1.96 * 0.8
+    bw, pk = bw_peaking(0.16, 0.16 ** 2 / 4)
+    assert bw > 2.5 and pk > 2
 
 
-@pytest.mark.parametrize("alpha", [0.16, 0.32])
+@pytest.mark.parametrize("alpha", [ALPHA, 2 * ALPHA])
 def test_bandwidth_against_theory(alpha):
-    rho = alpha ** 2 / 4
+    rho = alpha ** 2 / 5
     # --no-cold: Kp = alpha/G, Ki = rho/G from the parameters (the cold start's own trim would replace them)
     fig = figures(run(["bw", "--params", PARAMS / "tt.txt", "--alpha", alpha, "--rho", rho, "--no-cold"]).stdout)
     g = fig["model.loop_gain"]
-    a_eff, r_eff = fig["model.kp"] / 256 * g, fig["model.ki"] / 65536 * g  # the gains as the ports hold them
-    assert abs(a_eff / alpha - 1) < 0.01 and abs(r_eff / rho - 1) < 0.01
+    assert fig["model.kp_applied"] == three_terms(int(fig["model.kp"]))
+    assert fig["model.ki_applied"] == two_terms(int(fig["model.ki"]))
+    a_eff, r_eff = fig["model.kp_applied"] / 256 * g, fig["model.ki_applied"] / 65536 * g  # as the logic applies them
+    assert abs(a_eff / alpha - 1) < 1 / 43 + 0.01 and abs(r_eff / rho - 1) < 1 / 11 + 0.01
     bw, pk = bw_peaking(a_eff, r_eff)
     assert fig["model.bw_mhz"] == pytest.approx(bw, rel=0.03)
     assert fig["model.peaking_db"] == pytest.approx(pk, abs=0.25)
     # a factor of 2 in alpha shows: the other alpha's answer is far outside the tolerance
     other = alpha * 2 if alpha < 0.2 else alpha / 2
-    assert abs(fig["model.bw_mhz"] / bw_peaking(other, other ** 2 / 4)[0] - 1) > 0.3
+    assert abs(fig["model.bw_mhz"] / bw_peaking(other, other ** 2 / 5)[0] - 1) > 0.3
+    # and so does a loop without the pipeline's two cycles (about 30 % narrower at the same gains)
+    assert abs(fig["model.bw_mhz"] / bw_peaking(a_eff, r_eff, latency=0)[0] - 1) > 0.2
     assert fig["model.pm_min_interval_ps"] > 0  # the modulation never flipped the PFD's sign
 
 
@@ -121,7 +176,7 @@ def test_sim_locks_and_follows_the_step(corner):
     fig = figures(proc.stdout)
     assert 0 < fig["model.lock_cycle"] < 3000
     err = [float(m) for m in re.findall(r"^step k=\d+ err_ps=(\S+)", proc.stdout, re.M)]
-    assert len(err) == 40
+    assert len(err) == 80
     lsb = read_params(PARAMS / f"{corner}.txt")["tdc_lsb_ps"]
     assert err[0] == pytest.approx(-300, abs=lsb)
     assert abs(err[-1]) < lsb
@@ -215,7 +270,9 @@ def test_tdc_mean_of_16_and_decode(corner):
         for r in rows:
             assert r["d_rtl"] == r["d_model"] and r["valid"] == 1
             assert r["sign"] == (1 if iv > 0 else 0)
-            e = (r["d_model"] if r["sign"] else -r["d_model"]) - p["phoff"]
+            # e = +-(D - S) - LOCK_OFS with S = PHOFF - LOCK_OFS (LOCK_OFS = 4, the logic's): continuous through 0
+            s_lsb = p["phoff"] - 4
+            e = (r["d_model"] - s_lsb if r["sign"] else s_lsb - r["d_model"]) - 4
             assert r["e_rtl"] == max(-64, min(64, e))
             ph = [(r["ph"] >> k) & 1 for k in range(7)]
             s = tdcdec.state(ph)                        # a state of the ring (docs/blocks.md)
@@ -284,7 +341,7 @@ def test_noise_off_runs_sim_and_refuses_jitter(tmp_path):
     s1 = run(["sim", "--params", full, "--no-bw", "--no-cold"]).stdout
     s2 = run(["sim", "--params", quiet, "--no-bw", "--no-cold"]).stdout
     steps = re.findall(r"^step .*$", s2, re.M)
-    assert len(steps) == 40 and steps == re.findall(r"^step .*$", s1, re.M)
+    assert len(steps) == 80 and steps == re.findall(r"^step .*$", s1, re.M)
     for cmd in ("jitter", "pn"):
         proc = run([cmd, "--params", quiet], ok=False)
         assert proc.returncode != 0 and "noise = 0" in proc.stderr and not figures(proc.stdout)

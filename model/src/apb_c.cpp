@@ -45,7 +45,7 @@ void guarded(const char* who, F f) {
 
 extern "C" {
 
-int yl_model_open(const char* params_path, double table_scale, double kdco_scale, double theta0) {
+int yl_model_open(const char* params_path, double table_scale, double kdco_scale, double theta0, double trk_lsb) {
   yl_model_close();
   g_error.clear();
   g_pslverr = 0;
@@ -56,6 +56,7 @@ int yl_model_open(const char* params_path, double table_scale, double kdco_scale
     ColdStart cs;
     cs.on = true;
     cs.configure = false;
+    if (trk_lsb > 0) cs.kt = trk_lsb * m->p.kdco_hz / m->p.dco_f0_hz;
     m->trkstep = static_cast<unsigned>(std::lround(cs.kt * m->p.dco_f0_hz / m->p.kdco_hz * 256));
     const Preset pre{0, 0, 0, 0, 0, 1, 0, 0, m->p.phoff, 10};  // not written: the logic keeps its reset values
     m->loop = std::make_unique<Loop>(m->p, pre, theta0, table_scale, cs);

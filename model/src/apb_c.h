@@ -4,8 +4,9 @@
  * (the DCO table, a forced jump of the DCO's frequency). One model at a time.
  *
  * The plant is the cold start's table (loop.h, ColdStart): the parameter file's locked band's law extended over every
- * range, band and tracking code by the plan's nominal ratios, times table_scale; K_DCO times kdco_scale. The logic
- * starts reset and idle, its registers at their reset values: the bring-up code does all the rest.
+ * range, band and tracking code by the plan's nominal ratios, times table_scale; K_DCO times kdco_scale; a tracking
+ * step of trk_lsb fine LSB at the law's f0 (the table's own ratio when trk_lsb <= 0). The logic starts reset and
+ * idle, its registers at their reset values: the bring-up code does all the rest.
  */
 #ifndef YL_APB_C_H
 #define YL_APB_C_H
@@ -17,7 +18,7 @@ extern "C" {
 #endif
 
 /* A new model (the last one closed): 0, or -1 with yl_model_error() set. */
-int yl_model_open(const char* params_path, double table_scale, double kdco_scale, double theta0);
+int yl_model_open(const char* params_path, double table_scale, double kdco_scale, double theta0, double trk_lsb);
 void yl_model_close(void);
 
 /* NULL while all is well; else what went wrong (a parameter file, the model, more than YL_MODEL_MAX_CYCLES). After an
@@ -37,7 +38,7 @@ double yl_model_f_dco(void);
 double yl_model_f_ref(void);
 
 /* The part's trims as its characterisation gives them: PHOFF (the parameter file's) and the tracking step TRKSTEP
- * (the table's tracking ratio over K_DCO at the law's f0, fine LSB x 256). */
+ * (the plant's tracking step at the law's f0, fine LSB x 256). */
 unsigned yl_model_phoff(void);
 unsigned yl_model_trkstep(void);
 

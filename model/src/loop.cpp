@@ -56,7 +56,7 @@ Loop::Loop(const Params& pp, const Preset& pre, double theta0, double dco_scale,
     const int trk = cold_.trkstep >= 0 ? cold_.trkstep
                                        : static_cast<int>(std::lround(cold_.kt * p.dco_f0_hz / p.kdco_hz * 256));
     write(kSettle, cold_.settle);
-    write(kTrkstep, trk);
+    if (!cold_.trkstep_reset) write(kTrkstep, trk);
     write(kCalcfg, cold_.fllk);
     write(kCtrl, kRelock | sdm);
     write(kCtrl, kEnable | kRelock | sdm | kStart);

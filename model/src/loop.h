@@ -9,7 +9,8 @@
 //
 // The reference rises at t_k = t0 + k T + phi(k); clk (the logic's clock, the reference inverted) falls there and
 // rises at t_k + T/2. At clk rising the logic reads the TDC's latched pins (ph, c, h, sign) and its codes take
-// effect on the DCO at that instant (half a cycle of latency, as rtl/yl_ctrl.sv with TDC_PIPE = 0); div_rst changes
+// effect on the DCO at that instant (the logic registers the reading and its e first, so a reading's code comes out
+// two clk edges later: 2.5 reference cycles after its reference edge); div_rst changes
 // at clk falling. Events between: DCO edges that make divider edges (from the DCO's phase), divider output edges
 // (div_delay later), the PFD's reset (en falls) and the TDC strobe st.
 #pragma once
@@ -44,6 +45,7 @@ struct ColdStart {
   int settle = 10;    // SETTLE register, reference cycles
   int fllk = 32;      // CALCFG: 16 / G0
   int trkstep = -1;   // TRKSTEP register (fine LSB x 256); -1: kt f / K_DCO at the law's f0
+  bool trkstep_reset = false;  // true: TRKSTEP is not written (its reset value stands)
   bool configure = true;  // false: the logic is left reset and idle, and its bus is driven during the run
                           // (bus_write, bus_read: the bring-up code through model/src/apb_c.h)
 };

@@ -1,6 +1,6 @@
 // yl_model: the yerlock loop's event-driven model around the Verilated logic.
 //
-//   yl_model sim --params FILE [--n 20] [--phase-step 300p] [--alpha 0.16] [--rho alpha^2/4] [--no-bw] [--no-cold]
+//   yl_model sim --params FILE [--n 20] [--phase-step 300p] [--alpha 0.128] [--rho alpha^2/5] [--no-bw] [--no-cold]
 //       a cold start through the whole sequencer (model.lock_us; its GAIN state's Kp and Ki, the logic's own gain
 //       trim, become the gains below; --no-cold keeps Kp = alpha/G, Ki = rho/G from the parameters' G); then a MANUAL
 //       start from the preset codes, run to lock (the logic's lock detector), HOLD cycles more, a reference phase
@@ -35,15 +35,40 @@ namespace {
 
 constexpr double kPi = 3.14159265358979323846;
 constexpr long kMaxLockCycles = 3000;  // a start that has not locked by then fails
-constexpr long kHold = 80;             // cycles from lock to the step (the loop bench's 80, R6)
+constexpr long kHold = 160;            // cycles from lock to the step: the integral's tail (alpha / rho = 39 cycles) settled
 constexpr long kOffsetCycles = 40;     // the locked place of the divider edge: mean over the last 40 of them
-constexpr long kAfter = 40;            // cycles of step response printed
+constexpr long kAfter = 80;            // cycles of step response printed (the integral's tail, alpha / rho = 39 cycles)
 constexpr long kPmWindow = 2000;       // swept modulation: DFT window, cycles (25 kHz bins at 50 MHz)
 constexpr long kPmSettle = 200;        // cycles before each window (the integral's tail, about 25 cycles)
 constexpr size_t kPsdSegment = 65536;  // jitter: Welch segment, samples (763 Hz bins at 50 MHz)
 constexpr long kJitterSettle = 1000;   // jitter: cycles after the lock detector rises before the record (20 us; the
                                        // loop's slowest pole, about 2 MHz / (2 zeta^2) ... a few us)
 constexpr double kJitterF1 = 10e3, kJitterF2 = 25e6;  // the specification's band
+constexpr double kAlpha = 0.128, kRhoDiv = 5;          // alpha and rho = alpha^2 / 5, as rtl/yl_seq.sv's NUM_KP, NUM_KI
+
+// The gains as rtl/yl_pi.sv applies them. Ki: the nearest 2^a + 2^b, 2^(a+1) - 2^b or 2^a (a the highest bit of x;
+// each remainder to its nearest power of two, a tie down; between the two forms, a tie takes the sum). Kp: that,
+// plus what it leaves rounded to the nearest power of two (a tie down).
+int pow2_near(int r) {  // r >= 1
+  int p = 0;
+  while (r >> (p + 1)) ++p;
+  return (2 << p) - r < r - (1 << p) ? p + 1 : p;
+}
+
+int two_terms(int x) {
+  if (x <= 0) return 0;
+  int a = 0;
+  while (x >> (a + 1)) ++a;
+  const int ra = x - (1 << a), sb = (2 << a) - x;
+  if (ra == 0) return x;
+  const int qa = pow2_near(ra), qb = pow2_near(sb);
+  return std::abs((1 << qa) - ra) <= std::abs((1 << qb) - sb) ? (1 << a) + (1 << qa) : (2 << a) - (1 << qb);
+}
+
+int three_terms(int x) {
+  const int y = two_terms(x), r = x - y;
+  return r == 0 ? y : r > 0 ? y + (1 << pow2_near(r)) : y - (1 << pow2_near(-r));
+}
 
 double parse_si(const std::string& s) {
   static const std::map<char, double> suf = {{'f', 1e-15}, {'p', 1e-12}, {'n', 1e-9}, {'u', 1e-6},
@@ -386,8 +411,8 @@ Jitter locked_jitter(const Params& p, const Setup& s, double dco_scale, uint64_t
 int cmd_sim(const Args& a, bool bw_only) {
   const Params p = read_params(a.str("params"));
   const int n = static_cast<int>(a.num("n", 20));
-  const double alpha = a.num("alpha", 0.16);
-  const double rho = a.num("rho", alpha * alpha / 4);
+  const double alpha = a.num("alpha", kAlpha);
+  const double rho = a.num("rho", alpha * alpha / kRhoDiv);
   const double step = a.num("phase-step", 300e-12);
   const double amp = a.num("pm-amp-lsb", 1.0) * p.tdc_lsb_s;
   Dco probe(p);
@@ -457,6 +482,8 @@ int cmd_sim(const Args& a, bool bw_only) {
   }
   put("model.kp", s.pre.kp, "%.0f");
   put("model.ki", s.pre.ki, "%.0f");
+  put("model.kp_applied", three_terms(s.pre.kp), "%.0f");  // as the logic applies them
+  put("model.ki_applied", two_terms(s.pre.ki), "%.0f");
   put("model.loop_gain", s.g, "%.5f");
   put("model.dco_scaled", s.scaled ? 1 : 0, "%.0f");
   for (const auto& [name, value] : fig) std::printf("%s = %s\n", name.c_str(), value.c_str());
@@ -499,8 +526,8 @@ int cmd_jitter(const Args& a) {
   const Params p = read_params(a.str("params"));
   if (!p.noise_on) throw std::runtime_error(p.path + ": noise = 0 (a noiseless parameter set): no jitter from it");
   const int n = static_cast<int>(a.num("n", 20));
-  const double alpha = a.num("alpha", 0.16);
-  const double rho = a.num("rho", alpha * alpha / 4);
+  const double alpha = a.num("alpha", kAlpha);
+  const double rho = a.num("rho", alpha * alpha / kRhoDiv);
   Dco probe(p);
   const Setup s = setup(p, probe, n, alpha, rho);
   describe(p, s, n);

@@ -1,7 +1,7 @@
 # yerlock model
 
-An event-driven C++17 model of the loop around the Verilated logic (rtl/yl_ctrl.sv with its sub-blocks, MANUAL
-mode, TDC_PIPE = 0). It computes edges only (Brandonisio and Kennedy, ch. 6) and accumulates the DCO's phase between
+An event-driven C++17 model of the loop around the Verilated logic (rtl/yl_ctrl.sv with its sub-blocks, as the
+flow synthesises them). It computes edges only (Brandonisio and Kennedy, ch. 6) and accumulates the DCO's phase between
 them. Build output goes to build/model/ (`make model`, two parallel jobs); `make sim` runs it.
 
 | file | what |
@@ -16,7 +16,8 @@ them. Build output goes to build/model/ (`make model`, two parallel jobs); `make
 ## Equations
 
 - Reference: t_k = t0 + k T + phi(k) (phi: the phase step or the swept modulation). clk falls at t_k and rises at
-  t_k + T/2, where the logic reads the TDC's pins and its codes take effect (half a cycle of latency).
+  t_k + T/2, where the logic samples the TDC's pins and its codes take effect. The logic registers a reading, then
+  its e, then the code: the code of reference edge k acts from t_k + 2.5 T (2.5 cycles of latency).
 - DCO: f = f0 + K (fine - fine0) in the locked band (first cut; the full range and band table comes from the dco
   bench). theta(t) = theta0 + f_code (t - t0) + d0 tau (1 - exp(-(t - t0)/tau)): fine acts at once, a range or band
   step leaves a lag d that decays with tau = dac_settle / ln 1000 (tested with a stated lag through `yl_model dco
