@@ -301,7 +301,7 @@ def test_strobe_after_the_sample_is_read_a_cycle_late(tmp_path, st_ns, interval,
 def first_reading_of_the_step(path):
     proc = run(["sim", "--params", path, "--no-bw", "--no-cold", "--phase-step", "300p"])
     e = [int(v) for v in re.findall(r"^step k=\d+ err_ps=\S+ e=(-?\d+)", proc.stdout, re.M)]
-    assert len(e) == 40
+    assert len(e) == 80   # the step's response: 80 cycles
     late = re.search(r"^# MANUAL loop: (\d+) readings taken a cycle late", proc.stdout, re.M)
     return next(k for k, v in enumerate(e) if v <= -4), int(late.group(1)) if late else 0  # +300 ps: 6.3 LSB less
 
