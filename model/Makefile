@@ -15,10 +15,10 @@ VFLAGS := --cc --exe --build --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style \
 all: $(OUT)/yl_model $(OUT)/yl_tdc_check
 
 # the loop model: yl_ctrl, the product's top, as it is in rtl/ (a reading's code acts 2.5 reference cycles after its edge)
-$(OUT)/yl_model: $(RTL) $(COMMON) $(SRC)/loop.cpp $(SRC)/main.cpp $(HDRS) Makefile
+$(OUT)/yl_model: $(RTL) $(COMMON) $(SRC)/loop.cpp $(SRC)/bw.cpp $(SRC)/main.cpp $(HDRS) Makefile
 	@mkdir -p $(OUT)/ctrl
 	$(VERILATOR) $(VFLAGS) --top-module yl_ctrl --Mdir $(OUT)/ctrl -o $@ $(RTL) \
-	  $(COMMON) $(SRC)/loop.cpp $(SRC)/main.cpp > $(OUT)/ctrl.log 2>&1 || { tail -n 30 $(OUT)/ctrl.log; exit 1; }
+	  $(COMMON) $(SRC)/loop.cpp $(SRC)/bw.cpp $(SRC)/main.cpp > $(OUT)/ctrl.log 2>&1 || { tail -n 30 $(OUT)/ctrl.log; exit 1; }
 
 # the logic's bench around the model (tb/yl_logic_bench.cpp; tb/logic_bench.sh runs it): linked from yl_model's
 # Verilated objects, its own source compiled with the flags the Verilated build gives user code (make -f
@@ -27,7 +27,7 @@ VROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 LCPP  := -I$(OUT)/ctrl -I$(VROOT)/include -I$(VROOT)/include/vltstd -DVERILATOR=1 -DVM_COVERAGE=0 -DVM_SC=0 \
          -DVM_TIMING=0 -DVM_TRACE=0 -DVM_TRACE_FST=0 -DVM_TRACE_VCD=0 -DVM_TRACE_SAIF=0 -faligned-new -std=c++17 -O2 \
          -I$(SRC)
-LOBJ  := $(addprefix $(OUT)/ctrl/,loop.o blocks.o params.o Vyl_ctrl__ALL.a verilated.o verilated_threads.o)
+LOBJ  := $(addprefix $(OUT)/ctrl/,loop.o bw.o blocks.o params.o Vyl_ctrl__ALL.a verilated.o verilated_threads.o)
 logic: $(OUT)/yl_logic
 $(OUT)/yl_logic: $(OUT)/yl_model $(ROOT)/tb/yl_logic_bench.cpp $(HDRS) Makefile
 	$(CXX) $(LCPP) -c -o $(OUT)/ctrl/yl_logic_bench.o $(ROOT)/tb/yl_logic_bench.cpp

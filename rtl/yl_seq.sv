@@ -24,8 +24,27 @@
 // CHECK  (LOST) the dividers run on at the loop's last codes for one 64-cycle count: within REACH of 64 the FLL
 //        starts there, in the same band; else RANGE (a large step, such as a temperature swing or a 10 % jump,
 //        would make the FLL's first window cross the PFD's range before it saturates).
-// GAIN   loop open, fine_c + 16 then fine_c - 16, 8-cycle windows: G (TDC LSB of drift a cycle a fine LSB, 8
-//        fraction bits) = (dx(-) - dx(+)) 256 / (8 x 32) = dx(-) - dx(+).
+// GAIN   loop open, one window in which the phase walks down and up near the locked interval, so that G is
+//        measured on pulses near the locked one (R20: the TDC's step varies with the pulse's length), and with the
+//        reference first, so that x does not change sign (x keeps the PFD's stretch less PHOFF - LOCK_OFS, a
+//        fraction of an LSB, as a step through zero: 1.9 LSB from side to side at tt; legs across zero read G 9 %
+//        high at tt and ff).
+//        Placing: up (fine_c - 8) until x crosses GAIN_FLOOR upward, or down (fine_c + 8) until it crosses it
+//        downward and then up. The code turns 3.5 cycles after the crossing reading, so an up placement
+//        overshoots the floor by 28 G to 36 G. A walk the wrong way (fine_c 8 codes or more off: an FLL that ran
+//        out of passes) moves fine_c by 8.
+//        A pair: a down leg (fine_c + 4) and an up leg (fine_c - 4) of 8 cycles each. A leg moves the phase by 32 G,
+//        so the down leg ends within 4 G of the floor whatever G is. In each leg the readings that follow its
+//        code's first half cycle, x1 .. x8, give L = (x5 + .. + x8) - (x1 + .. + x4) = 16 times its drift a cycle
+//        (each sum's quantisation telescopes to one LSB): L(up) - L(down) = 128 G (r cancels), and L(up) + L(down)
+//        = 32 r, r the drift a cycle at fine_c.
+//        After a pair: when |r| >= G / 2 (8 |L(up) + L(down)| >= L(up) - L(down)), fine_c moves by k = round(4 r
+//        / G) codes (counted one a cycle) and the phase is placed again; else the next pair follows at once while
+//        the drift since the last placement stays within 4 G, and is placed again otherwise. A pair counts when
+//        none of its readings lies at x <= 0 (from the fourth pair on, every pair); four give A = 512 G, and G
+//        (TDC LSB of drift a cycle a fine LSB, 8 fraction bits) = A / 2, rounded; fine_c takes the last pair's
+//        trim (one or two codes at |r| >= G / 2, 3 G / 2). The legs span about 0.2 to 1.2 ns at tt, ss and ff
+//        (GAIN_FLOOR - 4 G to GAIN_FLOOR + 36 G, and 12 |r|); GAIN takes 105 to 135 cycles (0.6 us before).
 // CALC   Kp = alpha / G and Ki = rho / G by shift-and-subtract division (NUM_KP = alpha 2^16 and NUM_KI = rho 2^24
 //        over G's 8 fraction bits give Kp in 1/256 and Ki in 1/65536).
 // TRACK  the PI from fine_c, after the restart; LOCKED when the lock detector locks; no lock within TRACK_MAX
@@ -40,8 +59,8 @@
 // held, then released as in the MANUAL start: the dividers at the reference edge after the window's second clk
 // edge, the TDC half a cycle later; the fourth edge's reading (the first strobe after the release) sets P[k-1] and
 // readings count from the fifth edge (the MANUAL start keeps its seventh); registered here, they close the window
-// one edge later, so that a window spans about 6 cycles of drift from the dividers' release (FLL, first pass) to
-// 12 (GAIN). Settling: after every range or band
+// one edge later, so that an FLL window spans about 6 cycles of drift from the dividers' release (first pass) to 8
+// (after); GAIN's window runs until its pairs are read. Settling: after every range or band
 // change the count window (RANGE, BAND) or the FLL's first window waits settle_i + 2 cycles (the 2 cover the count's
 // synchroniser), 200 ns + 40 ns by default.
 // Every output is a register but load_o and slip_o.
@@ -125,8 +144,17 @@ module yl_seq #(
 
   localparam int unsigned RANGE_CYC  = 16;  // RANGE count window, cycles
   localparam int unsigned BAND_CYC   = 64;  // BAND count window, cycles
-  localparam int unsigned GAIN_CYC   = 8;   // GAIN window
-  localparam int unsigned GAIN_STEP  = 16;  // fine step of GAIN (G = dx(-) - dx(+) needs GAIN_CYC 2 GAIN_STEP = 256)
+  localparam int unsigned GAIN_STEP  = 4;   // fine step of GAIN's legs (8 cycles each): a pair's L(up) - L(down)
+                                            // = 32 GAIN_STEP G = 128 G; a leg moves the phase by 32 G (0.37 ns at
+                                            // tt, 0.55 at ss, 0.85 at ff)
+  localparam int unsigned GAIN_PAIRS = 4;   // pairs counted (A = 512 G)
+  localparam int unsigned GAIN_PLACE = 8;   // fine step of GAIN's placement: 2 GAIN_STEP, so that its overshoot (3.5
+                                            // cycles of it) is about one leg and the first leg ends at the floor
+  localparam int unsigned GAIN_FLOOR = 10;  // TDC LSB: the placements' threshold; the walk's floor (less 4 G, the
+                                            // residual's 12 |r| and one LSB of quantisation) stays above x's step
+                                            // at zero (ff: 10 - 3 - 4.4 - 1 > 1.3 at |r| = G / 2)
+  localparam int unsigned GAIN_WAIT  = 255; // cycles that the placement may take (slowest: about 60 at ss, G 0.6x,
+                                            // N = 12)
   localparam int unsigned SYNC       = 2;   // yl_divcnt's synchroniser
   localparam logic [3:0]  RANGE_BAND = 4'd8;
   localparam logic [FW-1:0] MID      = FW'(2 ** (FW - 1));
@@ -152,14 +180,27 @@ module yl_seq #(
   logic [7:0]      chi_q, clo_q; // BAND: counts of the bracketing bands
   logic            hhi_q, hlo_q; // BAND: counted
   logic [3:0]      iter_q;       // FLL passes
+  logic            dmp_q;        // FLL: the step halved (a step against the last one seen)
+  logic [1:0]      lsg_q;        // FLL: the last step's sign (01 up, 10 down)
   logic [1:0]      rail_q;       // FLL: last pass clamped low (01) or high (10)
   logic            tried_q;      // FLL: the neighbour band is being tried
   logic            lost_q;       // FLL on the LOST path
   logic            retry_q;      // TRACK timed out once
   logic            norelock_q;   // TRACK entered from LOST without relock: no timeout
   logic [3:0]      nrd_q;        // readings in the window
-  logic signed [11:0] xa_q;      // first reading of the window
-  logic signed [11:0] dxp_q;     // GAIN: dx at fine_c + 16
+  logic [1:0]      gph_q;        // GAIN: placing up (0), placing down (1), a pair's legs (2), trimming (3)
+  logic [3:0]      kq_q;         // GAIN: the trim counted so far, codes
+  logic [15:0]     tq_q;         // GAIN: (2 kq + 1) (L(up) - L(down))
+  logic [2:0]      pr_q;         // GAIN: pairs done
+  logic [2:0]      pc_q;         // GAIN: readings of the placement, modulo 8
+  logic signed [11:0] xref_q;    // GAIN: the placement's fourth reading (of eight)
+  logic signed [11:0] xp_q;      // the reading before x
+  logic [2:0]      mc_q;         // GAIN: pairs measured
+  logic            torn_q;       // GAIN: a reading of the pair at x <= 0 (the walk crossed zero)
+  logic signed [12:0] dr_q;      // GAIN: 2 the drift since the last placement, TDC LSB (the pairs' L(up) + L(down))
+  logic [4:0]      gi_q;         // GAIN: the pair's reading index (29 .. 31: the readings of before its first leg)
+  logic signed [11:0] ld_q, lu_q; // GAIN: L(down), L(up) of the pair
+  logic signed [13:0] acc_q;     // GAIN: A, the measured pairs' L(up) - L(down)
   logic [11:0]     g_q;
   logic [KPW-1:0]  kp_q;
   logic [KIW-1:0]  ki_q;
@@ -175,7 +216,6 @@ module yl_seq #(
   // ---- readings: the signed interval x in TDC LSB -------------------------------------------------------------
   logic signed [11:0] stretch;   // PHOFF - LOCK_OFS
   logic signed [11:0] x;
-  logic signed [11:0] dx;
   logic [3:0]         win_len;   // readings a window spans
   logic               win_end;   // this edge's reading closes the window
 
@@ -211,24 +251,25 @@ module yl_seq #(
 
   assign rd_ok   = valid_q && meas_q;
   assign x       = x_q;
-  assign dx      = x - xa_q;
-  assign win_len = (state_q == StGain) ? 4'(GAIN_CYC) : (iter_q == 4'd0) ? 4'd2 : 4'd4;
+  assign win_len = (iter_q == 4'd0) ? 4'd2 : 4'd4;
   assign win_end = rd_ok && (nrd_q == win_len);
 
   // ---- FLL step -----------------------------------------------------------------------------------------------
   logic signed [21:0] fprod;     // dx FLLK
-  logic signed [14:0] fdelta;    // fine step: dx FLLK / (16 W), rounded
+  logic signed [14:0] fdelta0;   // fine step: dx FLLK / (16 W), rounded
+  logic signed [14:0] fdelta;    // the step applied: fdelta0, or half of it once damped (after the first pass)
   logic signed [15:0] fnew;
   logic [FW-1:0]      fclamp;
   logic [1:0]         rail_now;
   logic               fconv;
 
   assign fprod    = px_q - pxa_q;
-  assign fdelta   = (iter_q == 4'd0) ? 15'((fprod + 22'sd16) >>> 5) : 15'((fprod + 22'sd32) >>> 6);
+  assign fdelta0  = (iter_q == 4'd0) ? 15'((fprod + 22'sd16) >>> 5) : 15'((fprod + 22'sd32) >>> 6);
+  assign fdelta   = (iter_q == 4'd0 || !dmp_q) ? fdelta0 : 15'((fprod + 22'sd64) >>> 7);
   assign fnew     = $signed({9'd0, fine_q}) + 16'(fdelta);
   assign rail_now = (fnew < 0) ? 2'b01 : (fnew > 16'sd127) ? 2'b10 : 2'b00;
   assign fclamp   = (rail_now == 2'b01) ? '0 : (rail_now == 2'b10) ? '1 : fnew[FW-1:0];
-  assign fconv    = (fdelta >= -15'sd1) && (fdelta <= 15'sd1);
+  assign fconv    = (fdelta0 >= -15'sd1) && (fdelta0 <= 15'sd1);
 
   // ---- band search: the count just closed and the decision ----------------------------------------------------
   logic [7:0] cnt_win;          // divider edges in the window just closed
@@ -288,6 +329,50 @@ module yl_seq #(
   // state helpers: a settling wait before a count or the FLL's first window, and a window's restart
   logic settled;
   assign settled = ({1'b0, cyc_q} + 9'd1 >= {1'b0, settle_i} + 9'(SYNC));
+  logic restart_win;   // the window's restart runs (FLL's windows, GAIN's placement, RESTART)
+  assign restart_win = (state_q == StFll) ? ph_q : (state_q == StGain) ? !ph_q : 1'b1;
+
+  // GAIN: a pair's sums (registered; decided one edge after its last reading), the trim of fine_c and G = A / 2
+  logic signed [12:0] lsum, ldif;   // L(up) + L(down) = 32 r, L(up) - L(down) = 128 G
+  logic signed [16:0] lsum8;        // 8 |L(up) + L(down)|
+  logic               trim1, trim2; // |r| >= G / 2, |r| >= 3 G / 2
+  logic signed [2:0]  ktrim;        // fine_c's trim, codes (+ when the phase drifts up: the DCO is slow)
+  logic [FW-1:0]      fc_trim;
+  logic               trim_ok;      // the trimmed fine_c keeps GAIN's placement within the code (C5)
+  logic signed [12:0] g_acc;
+  assign lsum    = 13'(lu_q) + 13'(ld_q);
+  assign ldif    = 13'(lu_q) - 13'(ld_q);
+  assign lsum8   = (lsum < 0) ? -(17'(lsum) <<< 3) : (17'(lsum) <<< 3);
+  assign trim1   = (ldif > 0) && (lsum8 >= 17'(ldif));
+  assign trim2   = (ldif > 0) && (lsum8 >= 17'(ldif) + (17'(ldif) <<< 1));
+  assign ktrim   = !trim1 ? 3'sd0 : (lsum < 0) ? (trim2 ? -3'sd2 : -3'sd1) : (trim2 ? 3'sd2 : 3'sd1);
+  assign fc_trim = fc_q + FW'(ktrim);
+  assign trim_ok = ($signed({1'b0, fc_q}) + 9'(ktrim) >= 9'sd8) && ($signed({1'b0, fc_q}) + 9'(ktrim) <= 9'sd119);
+  // GAIN's placement: a crossing of the floor, a walk the wrong way, and fine_c moved by 8 toward the walk
+  logic               place_hit, wrong_way, coarse_ok;
+  logic [FW-1:0]      fc_coarse;
+  assign place_hit = gph_q[0] ? (x < $signed(12'(GAIN_FLOOR)) && xp_q >= $signed(12'(GAIN_FLOOR)) &&
+                                 x >= $signed(12'(GAIN_FLOOR)) - 12'sd64)
+                              : (x >= $signed(12'(GAIN_FLOOR)) && xp_q < $signed(12'(GAIN_FLOOR)) &&
+                                 x < $signed(12'(GAIN_FLOOR)) + 12'sd64);
+  assign wrong_way = gph_q[0] ? (x > xref_q && x - xref_q < 12'sd128) : (x < xref_q && xref_q - x < 12'sd128);
+  assign fc_coarse = gph_q[0] ? fc_q + FW'(GAIN_PLACE) : fc_q - FW'(GAIN_PLACE);
+  assign coarse_ok = gph_q[0] ? (fc_q <= FW'(111)) : (fc_q >= FW'(16));
+  // GAIN's trim by k codes: fine_c + k when the phase drifted up (the DCO slow), kept within 8 .. 119 (C5)
+  logic signed [8:0]  fc_kx;
+  logic [FW-1:0]      fc_k;
+  assign fc_kx = (lsum < 0) ? $signed({2'b00, fc_q}) - $signed({5'd0, kq_q})
+                            : $signed({2'b00, fc_q}) + $signed({5'd0, kq_q});
+  assign fc_k  = (fc_kx < 9'sd8) ? FW'(8) : (fc_kx > 9'sd119) ? FW'(119) : fc_kx[FW-1:0];
+  logic below;   // the last reading lies below the floor: the next placement walks up
+  assign below = (x < $signed(12'(GAIN_FLOOR)));
+  logic signed [12:0] dr_next;
+  logic               drift_ok;     // |drift| <= 4 G = L(up) - L(down) / 32 since the last placement
+  logic counted;   // the pair counts in A: its walk stayed on the reference-first side, or three pairs are done
+  assign counted  = !torn_q || pr_q >= 3'd3;
+  assign dr_next  = dr_q + lsum;
+  assign drift_ok = (ldif > 0) && (((dr_next < 0) ? -dr_next : dr_next) <= (ldif >>> 4));
+  assign g_acc   = 13'((acc_q + 14'sd1) >>> 1);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -313,15 +398,29 @@ module yl_seq #(
       hhi_q       <= 1'b0;
       hlo_q       <= 1'b0;
       iter_q      <= '0;
+      dmp_q       <= '0;
+      lsg_q       <= '0;
       rail_q      <= '0;
       tried_q     <= 1'b0;
       lost_q      <= 1'b0;
       retry_q     <= 1'b0;
       norelock_q  <= 1'b0;
       nrd_q       <= '0;
-      xa_q        <= '0;
       pxa_q       <= '0;
-      dxp_q       <= '0;
+      gph_q       <= '0;
+      pr_q        <= '0;
+      kq_q        <= '0;
+      tq_q        <= '0;
+      pc_q        <= '0;
+      xref_q      <= '0;
+      xp_q        <= '0;
+      mc_q        <= '0;
+      torn_q      <= 1'b0;
+      dr_q        <= '0;
+      gi_q        <= '0;
+      ld_q        <= '0;
+      lu_q        <= '0;
+      acc_q       <= '0;
       g_q         <= '0;
       kp_q        <= '0;
       ki_q        <= '0;
@@ -350,19 +449,17 @@ module yl_seq #(
       // TDC at the third; in FLL and GAIN windows the fourth edge's reading (the first strobe after the release)
       // sets P[k-1] and readings count from the fifth; RESTART keeps the MANUAL start's seventh
       if (state_q == StFll || state_q == StGain || state_q == StRestart) begin
-        if (cyc_q == 8'd1 && (state_q != StFll || ph_q)) div_req_q <= 1'b0;
-        if (cyc_q == 8'd2 && (state_q != StFll || ph_q)) tdc_rst_q <= 1'b0;
-        if (cyc_q == 8'd3 && (state_q != StFll || ph_q) && state_q != StRestart) meas_q <= 1'b1;
+        if (cyc_q == 8'd1 && restart_win) div_req_q <= 1'b0;
+        if (cyc_q == 8'd2 && restart_win) tdc_rst_q <= 1'b0;
+        if (cyc_q == 8'd3 && restart_win && state_q != StRestart) meas_q <= 1'b1;
       end
+      xp_q <= x;
       // the tracking step decided at the last edge (LOCKED): the code moves with the give-back (adj_o)
       if (step_up_q) t_q <= t_q + 3'd1;
       if (step_dn_q) t_q <= t_q - 3'd1;
       if (rd_ok) begin
         nrd_q <= nrd_q + 4'd1;
-        if (nrd_q == 4'd0) begin
-          xa_q  <= x;
-          pxa_q <= px_q;
-        end
+        if (nrd_q == 4'd0) pxa_q <= px_q;
       end
 
       case (state_q)
@@ -479,6 +576,8 @@ module yl_seq #(
             // the FLL that may follow starts afresh from mid-scale
             fine_q  <= MID;
             iter_q  <= '0;
+            dmp_q   <= '0;
+            lsg_q   <= '0;
             rail_q  <= '0;
             tried_q <= 1'b0;
             lost_q  <= 1'b0;
@@ -498,6 +597,11 @@ module yl_seq #(
             end
           end else if (win_end) begin
             iter_q <= iter_q + 4'd1;
+            // a step against the last one: the loop gain is past G0 (an FLL at 2 G0 oscillates and grows, as at ff
+            // with K_DCO 1.4x), so the next steps take half as much (once: more would slow the FLL where the sign
+            // only toggles on quantisation)
+            lsg_q <= (fdelta0 > 0) ? 2'b01 : (fdelta0 < 0) ? 2'b10 : 2'b00;
+            if (((fdelta0 > 0) && lsg_q == 2'b10) || ((fdelta0 < 0) && lsg_q == 2'b01)) dmp_q <= 1'b1;
             fine_q <= fclamp;
             rail_q <= rail_now;
             // the next window restarts
@@ -523,6 +627,8 @@ module yl_seq #(
                 b_q     <= b_q + 4'd1;
                 fine_q  <= MID;
                 iter_q  <= '0;
+                dmp_q   <= '0;
+                lsg_q   <= '0;
                 rail_q  <= '0;
                 ph_q    <= 1'b0;
               end else if (!tried_q && (fclamp > FW'(111)) && b_q != 4'd0) begin
@@ -530,6 +636,8 @@ module yl_seq #(
                 b_q     <= b_q - 4'd1;
                 fine_q  <= MID;
                 iter_q  <= '0;
+                dmp_q   <= '0;
+                lsg_q   <= '0;
                 rail_q  <= '0;
                 ph_q    <= 1'b0;
               end else begin
@@ -539,38 +647,135 @@ module yl_seq #(
             end else if (fconv || iter_q == 4'(FLL_MAX - 1)) begin
               state_q <= StGain;
               fc_q    <= fclamp;
-              fine_q  <= fclamp + FW'(GAIN_STEP);
+              fine_q  <= fclamp - FW'(GAIN_PLACE);  // the placement walks the phase up
               ph_q    <= 1'b0;
+              gph_q   <= 2'd0;
+              pc_q    <= '0;
+              pr_q    <= '0;
+              mc_q    <= '0;
+              dr_q    <= '0;
+              gi_q    <= '0;
+              acc_q   <= '0;
             end
           end
         end
 
         StGain: begin
-          if (win_end) begin
-            cyc_q     <= '0;
-            nrd_q     <= '0;
-            tdc_rst_q <= 1'b1;
-            div_req_q <= 1'b1;
-            meas_q    <= 1'b0;
-            if (!ph_q) begin
-              dxp_q  <= dx;
-              ph_q   <= 1'b1;
-              fine_q <= fc_q - FW'(GAIN_STEP);
-            end else begin
-              fine_q <= fc_q;
-              if (dx - dxp_q < 12'sd16) begin  // G below 1/16: no usable loop
-                state_q    <= StFail;
-                cal_fail_q <= 1'b1;
+          if (gph_q[1] == 1'b0) begin
+            // placing: up (fine_c - 8) until x crosses the floor upward, then the pair's down leg; down (fine_c
+            // + 8) until it crosses the floor downward, then up. A crossing is a reading on the floor's far side
+            // after one on its near side, within 64 LSB of the floor (not the ring's wrap). When the walk goes the
+            // wrong way, fine_c is 8 codes or more off (an FLL that ran out of passes): it moves by 8 toward the
+            // walk's direction. The walk is judged from the fourth reading to the eighth of each eight: the first
+            // three were taken before the code turned.
+            if (rd_ok && place_hit) begin
+              if (gph_q[0]) begin
+                gph_q  <= 2'd0;
+                fine_q <= fc_q - FW'(GAIN_PLACE);
+                cyc_q  <= '0;
+                pc_q   <= '0;
               end else begin
-                g_q     <= dx - dxp_q;
-                state_q <= StCalc;
-                num_q   <= DW'(NUM_KP);
-                quo_q   <= '0;
-                rem_q   <= '0;
-                dcnt_q  <= '0;
-                dki_q   <= 1'b0;
+                ph_q   <= 1'b1;
+                gph_q  <= 2'd2;
+                fine_q <= fc_q + FW'(GAIN_STEP);
+                gi_q   <= 5'd29;
+                ld_q   <= '0;
+                lu_q   <= '0;
+                torn_q <= 1'b0;
+              end
+            end else if (cyc_q == 8'(GAIN_WAIT) || (rd_ok && pc_q == 3'd7 && wrong_way && !coarse_ok)) begin
+              // the phase does not walk, or fine_c would leave the codes: no usable loop
+              fine_q     <= fc_q;
+              state_q    <= StFail;
+              cal_fail_q <= 1'b1;
+              tdc_rst_q  <= 1'b1;
+              div_req_q  <= 1'b1;
+              meas_q     <= 1'b0;
+            end else if (rd_ok) begin
+              pc_q <= pc_q + 3'd1;
+              if (pc_q == 3'd3) xref_q <= x;
+              if (pc_q == 3'd7 && wrong_way) begin
+                fc_q   <= fc_coarse;
+                fine_q <= gph_q[0] ? fc_coarse + FW'(GAIN_PLACE) : fc_coarse - FW'(GAIN_PLACE);
               end
             end
+          end else if (gph_q == 2'd3) begin
+            // trimming: k = round(4 r / G) codes, counted one a cycle (8 |L(up) + L(down)| >= (2k - 1) (L(up) -
+            // L(down))); meanwhile the phase walks down at the placement's code; then placed again, from below
+            // the floor when the walk ended there (a residual of several codes: both legs went down)
+            if (lsum8 >= $signed({1'b0, tq_q}) && kq_q != 4'd15) begin
+              kq_q <= kq_q + 4'd1;
+              tq_q <= tq_q + 16'(ldif <<< 1);
+            end else begin
+              fc_q   <= fc_k;
+              fine_q <= below ? fc_k - FW'(GAIN_PLACE) : fc_k + FW'(GAIN_PLACE);
+              gph_q  <= below ? 2'd0 : 2'd1;
+              pc_q   <= '0;
+              cyc_q  <= '0;
+              dr_q   <= '0;
+            end
+          end else if (gi_q == 5'd16) begin
+            // the pair read and counted (unless its walk crossed zero, in the first three pairs); then G, or the
+            // next pair straight on (fine_c within half a code, the drift since the last placement within 4 G),
+            // or fine_c trimmed and the phase placed again (each edge of a pair has a valid reading: the TDC is
+            // not restarted within the window)
+            pr_q <= pr_q + 3'd1;
+            if (counted) begin
+              acc_q <= acc_q + 14'(ldif);
+              mc_q  <= mc_q + 3'd1;
+            end
+            gi_q   <= 5'd29;
+            if (mc_q + (counted ? 3'd1 : 3'd0) == 3'(GAIN_PAIRS)) begin
+              gi_q      <= 5'd17;
+              if (trim_ok) fc_q <= fc_trim;
+              fine_q    <= trim_ok ? fc_trim : fc_q;
+              tdc_rst_q <= 1'b1;
+              div_req_q <= 1'b1;
+              meas_q    <= 1'b0;
+            end else if (!trim1 && drift_ok) begin
+              // straight on: the down leg runs from the last edge, and this edge's reading is its first
+              dr_q   <= dr_next;
+              gi_q   <= 5'd1;
+              ld_q   <= -x;
+              lu_q   <= '0;
+              torn_q <= (x <= 12'sd0);
+            end else if (!trim1) begin
+              dr_q   <= '0;
+              pc_q   <= '0;
+              gph_q  <= below ? 2'd0 : 2'd1;
+              fine_q <= below ? fc_q - FW'(GAIN_PLACE) : fc_q + FW'(GAIN_PLACE);
+              cyc_q  <= '0;
+            end else begin
+              gph_q  <= 2'd3;
+              kq_q   <= 4'd1;
+              tq_q   <= 16'(ldif) + 16'(ldif <<< 1);
+              fine_q <= fc_q + FW'(GAIN_PLACE);
+            end
+          end else if (gi_q == 5'd17) begin
+            // the last pair counted: G = A / 2, rounded
+            if (g_acc < 13'sd16) begin  // G below 1/16: no usable loop
+              state_q    <= StFail;
+              cal_fail_q <= 1'b1;
+            end else begin
+              g_q     <= g_acc[11:0];
+              state_q <= StCalc;
+              num_q   <= DW'(NUM_KP);
+              quo_q   <= '0;
+              rem_q   <= '0;
+              dcnt_q  <= '0;
+              dki_q   <= 1'b0;
+            end
+          end else if (rd_ok) begin
+            gi_q <= gi_q + 5'd1;
+            if (!gi_q[4] && !gi_q[3]) ld_q <= gi_q[2] ? ld_q + x : ld_q - x;
+            if (!gi_q[4] &&  gi_q[3]) lu_q <= gi_q[2] ? lu_q + x : lu_q - x;
+            // a reading reaches x three edges after its reference edge (the pins registered in yl_core, then x1
+            // and x here), so the edge that sees a leg's fifth reading is the leg's eighth: the up leg's code,
+            // and at the up leg's eighth the placement's (fine_c + 8), which act from there, half a cycle before
+            // the leg's last reading
+            if (!gi_q[4] && x <= 12'sd0) torn_q <= 1'b1;
+            if (gi_q == 5'd4)  fine_q <= fc_q - FW'(GAIN_STEP);
+            if (gi_q == 5'd12) fine_q <= fc_q + FW'(GAIN_STEP);  // the next pair's down leg or placement
           end
         end
 
@@ -685,6 +890,8 @@ module yl_seq #(
             cyc_q <= '0;
             nrd_q <= '0;
             iter_q    <= '0;
+            dmp_q     <= '0;
+            lsg_q     <= '0;
             rail_q    <= '0;
             tried_q   <= 1'b0;
             tdc_rst_q <= 1'b1;

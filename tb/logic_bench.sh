@@ -7,8 +7,8 @@
 #     checks (each half cycle through reset, idle, a MANUAL and an automatic start, and a second reset) that saw an
 #     unknown output.
 # Run from anywhere. Exit 1 and no figure when a part could not be built or run. CPU (measured, user + sys): about
-# 64 s to build the model from clean (`make model`, shared with the bring-up bench), then 0.7 s for the 75 cases and
-# the reset test together.
+# 64 s to build the model from clean (`make model`, shared with the bring-up bench), then 5.5 s for the 87 cases and
+# the reset test together (the 12 tdc_step cases' bandwidth sweeps take about 4.5 s of it).
 set -eu
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 LOG=${SIGNOFF_DIR:-$ROOT/build/rtl}

@@ -9,7 +9,8 @@
 //   plant TAG params=PATH                  first: the corner's parameter file (relative to --root), the cases' prefix
 //   case NAME KIND key=value ...           then the cases; n=N (even, 12..20) in every one
 // KIND and its keys:
-//   cold          lock within 20 us, cal_done, no cal_fail, no lol before LOCKED, G within 8 % of the table's.
+//   cold          lock within 20 us, cal_done, no cal_fail, no lol before LOCKED, G within 8 % of the table's
+//                 (Loop::table_g: the DCO's step at the calibrated code over the TDC's step at the locked interval).
 //                 kdco=X (K_DCO times X: the loop gain, 1), theta0=X (the DCO's starting phase, cycles, 0.5),
 //                 band_q=Q (the target Q of a band step above a band at fine 64: the band kept must be the one
 //                 nearer the target at fine 64 of the two that bracket it), table=X (the table times X as it is,
@@ -25,12 +26,18 @@
 //                 more than 10 TDC LSB apart (the drift a cycle is G X <= 4.5 LSB, 7 with the quantisation; a decode
 //                 that leaves the PFD's stretch in a divider-first reading jumps by twice it, 12 LSB, where the
 //                 divider starts to lead)
-//   retry         (lock detector held off by LOCKCFG: tolerance 0 over 127 readings, restored after each TRACK
-//                 timeout): a first calibration that times out in TRACK once and locks on its relock; from lock, a
-//                 4 % jump whose relock also times out once must relock again, not FAIL
+//   retry         (lock detector held off by LOCKCFG: tolerance 0 over 127 readings, and while tracking the
+//                 reference's phase stepped by one TDC LSB every 50 cycles; both lifted after each TRACK timeout):
+//                 a first calibration that times out in TRACK once and locks on its relock; from lock, a 4 % jump
+//                 whose relock also times out once must relock again, not FAIL
 //   relock_trk    jump=X total=Y cycles=K (from lock, the table times Y over K cycles so that the tracking code
 //                 leaves 4, then times X at once): the relock's RANGE search starts at tracking code 4, lock again
 //   divn_enabled  write=N (DIVN written while enabled): pslverr, DIVN unchanged
+//   tdc_step      step=X (the TDC's measured transfer, three rows: D = (|T| + stretch) / LSB up to 1.2 ns, then a
+//                 step X times the LSB up to 4.5 ns, model/README.md): a cold start as `cold` (G against the model's
+//                 table_g, which takes the TDC's step at the locked interval), then the closed-loop bandwidth with
+//                 the gains the logic trimmed (a swept phase modulation of one LSB, model/src/bw.h) within 1.5 to
+//                 2.5 MHz
 //   and in any case miss=ROW: a listed miss (ROW: the signoff/pending row that says why): it runs and prints, and its
 //   failure counts in listed_misses, not failures.
 // An unknown kind or key, a repeated or missing key, a value that is not a number, a file that cannot be read, holds
@@ -53,6 +60,7 @@
 #include <string>
 #include <vector>
 
+#include "bw.h"
 #include "loop.h"
 
 namespace {
@@ -63,6 +71,8 @@ constexpr int kTrack = 9, kLost = 11, kRange = 4;
 constexpr uint32_t kLockcfgDefault = 4u | 32u << 8 | 40u << 16 | 4u << 24;   // the reset values: 4, 32, 40, 4
 constexpr uint32_t kLockcfgNever = 0u | 127u << 8 | 40u << 16 | 4u << 24;    // |e| <= 0 for 127 readings
 constexpr long kMaxCycles = 4000;
+constexpr long kBwSettle = 200;                  // tdc_step: cycles from lock to the sweep (the integral's tail)
+constexpr double kBwMin = 1.5, kBwMax = 2.5;     // tdc_step: the specification's bandwidth row, MHz
 
 struct Outcome {
   bool ok = true;
@@ -103,12 +113,6 @@ Run run_to_lock(Loop& loop, long k0, long max_cycles = kMaxCycles) {
   return r;
 }
 
-double table_g(Loop& loop, const Params& p, int n) {
-  const uint32_t codes = loop.read(kCodes);
-  const int rr = (codes >> 12) & 3, bb = (codes >> 8) & 15, tt = (codes >> 16) & 7, ff = codes & 127;
-  return p.t_ref() * (loop.table(rr, bb, tt, ff + 1) - loop.table(rr, bb, tt, ff)) / (n * p.f_ref_hz) / p.tdc_lsb_s;
-}
-
 double meas_g(Loop& loop) { return (loop.read(kGmeas) & 0xFFF) / 256.0; }
 
 // a cold start that must lock: the common checks, then the case's own (extra) on the locked loop
@@ -130,7 +134,7 @@ Outcome cold(const Params& p, int n, double scale, double theta0, std::string* i
   bool lol_seen = false;
   for (long k = 0; k <= r.lock; ++k) lol_seen |= loop.log()[k].lol;
   o.need(!lol_seen, "lol during acquisition");
-  const double gm = meas_g(loop), gt = table_g(loop, p, n);
+  const double gm = meas_g(loop), gt = loop.table_g(n);
   o.need(std::fabs(gm / gt - 1) <= 0.08, "G " + std::to_string(gm) + " against the table's " + std::to_string(gt));
   const uint32_t codes = loop.read(kCodes);
   char buf[160];
@@ -178,6 +182,7 @@ const std::map<std::string, std::pair<std::set<std::string>, std::set<std::strin
       {"retry", {{"n"}, {}}},
       {"relock_trk", {{"n", "jump", "total", "cycles"}, {}}},
       {"divn_enabled", {{"n", "write"}, {}}},
+      {"tdc_step", {{"n", "step"}, {}}},
   };
   return k;
 }
@@ -241,7 +246,7 @@ void read_plant(const std::string& root, const std::string& path, std::vector<st
       if (!c.v.count(req)) bad(where, "case " + c.name + " needs '" + req + "'");
     const double n = c.v["n"];
     if (n != std::floor(n) || n < 12 || n > 20 || static_cast<int>(n) % 2) bad(where, "n must be even, 12..20");
-    for (const char* pos : {"kdco", "table", "jump", "total", "cycles", "trk_lsb", "hold"})
+    for (const char* pos : {"kdco", "table", "jump", "total", "cycles", "trk_lsb", "hold", "step"})
       if (c.v.count(pos) && !(c.v[pos] > 0)) bad(where, std::string(pos) + " must be positive");
     specs->push_back(c);
     ++found;
@@ -279,6 +284,30 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
       if (other >= 0 && other <= 15)
         o.need(std::fabs(fb - ft) <= std::fabs(loop.table(rr, other, 4, 64) - ft),
                "band " + std::to_string(bb) + " kept, band " + std::to_string(other) + " is nearer");
+    });
+  }
+
+  if (c.kind == "tdc_step") {  // the TDC's step times `step` beyond 1.2 ns: G and the bandwidth after the trim
+    Params q = p;
+    const double lsb = p.tdc_lsb_s, s = p.pfd_stretch_s(), d12 = (1.2e-9 + s) / lsb;
+    q.tdc_table.on = true;
+    q.tdc_table.interval_s = {0.0, 1.2e-9, 4.5e-9};
+    q.tdc_table.d = {s / lsb, d12, d12 + 3.3e-9 / (c.get("step", 1.0) * lsb)};
+    return cold(q, n, sn, 0.5, info, [&](Loop& loop, Outcome& o) {
+      loop.run_to(loop.cycle() + kBwSettle);
+      Bw bw{};
+      try {
+        bw = sweep(loop, lsb, false);
+      } catch (const std::exception& e) {
+        o.need(false, std::string("bandwidth: ") + e.what());
+        return;
+      }
+      o.need(bw.min_interval_ps > 0, "the PFD's interval changed sign under the modulation: bandwidth void");
+      o.need(bw.bw_mhz >= kBwMin && bw.bw_mhz <= kBwMax, "bandwidth " + std::to_string(bw.bw_mhz) + " MHz");
+      char buf[120];
+      std::snprintf(buf, sizeof buf, "; TDC rows %.3f %.3f %.3f; bw %.3f MHz, peaking %.2f dB", q.tdc_table.d[0],
+                    q.tdc_table.d[1], q.tdc_table.d[2], bw.bw_mhz, bw.peaking_db);
+      *info += buf;
     });
   }
 
@@ -398,21 +427,32 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
   if (c.kind == "retry") {  // TRACK timeouts, each with its one relock
     Loop loop(p, pre, 0.5, sn, cs);
     Outcome o;
-    loop.bus_write(kLockcfg, kLockcfgNever);  // during BIAS: the lock detector cannot lock
+    // the detector held off: LOCKCFG's tolerance 0 over 127 readings and, while the sequencer tracks, the reference's
+    // phase stepped by one TDC LSB every 50 cycles, so that a noiseless loop that settles to e = 0 exactly (the tt
+    // plant's relock does) cannot lock either; both lifted together
+    const double lsb = p.tdc_lsb_s;
+    bool held = false, tracking = false;
+    loop.phi = [&held, &tracking, lsb](long k) { return (held && tracking && (k / 50) % 2) ? lsb : 0.0; };
+    const auto hold_off = [&](bool on) {
+      loop.bus_write(kLockcfg, on ? kLockcfgNever : kLockcfgDefault);
+      held = on;
+    };
+    hold_off(true);  // during BIAS: the lock detector cannot lock
     int timeouts = 0, locks = 0, prev = loop.state();
     bool failed = false, jumped = false;
     long k_end = -1;
     for (long k = loop.cycle() + 1; k < 12000 && k_end < 0; ++k) {
       loop.run_to(k);
       const int st = loop.state();
+      tracking = st == kTrack;
       if (prev == kTrack && st == kLost) {  // a timeout: the relock may lock
         ++timeouts;
-        loop.bus_write(kLockcfg, kLockcfgDefault);
+        hold_off(false);
       }
       if (prev != kLocked && st == kLocked) {
         ++locks;
         if (locks == 1) {  // from lock, hold the detector off again and jump: the relock must time out once more
-          loop.bus_write(kLockcfg, kLockcfgNever);
+          hold_off(true);
           loop.jump(1.04);
           jumped = true;
         } else {

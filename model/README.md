@@ -10,6 +10,7 @@ them. Build output goes to build/model/ (`make model`, two parallel jobs); `make
 | src/blocks.{h,cpp} | one struct a block: Dco, Divider, Pfd, Tdc (gated ring and counter), and Noise (the random sources) |
 | src/loop.{h,cpp} | the event loop: reference, clk, DCO edges, divider edges, the PFD's reset, st |
 | src/main.cpp | `yl_model sim`, `bw`, `dco`, `jitter`, `pn` and `table`; the jitter measurement (Welch PSD of the divider edges' time error) |
+| src/bw.{h,cpp} | the bandwidth and peaking from a swept phase modulation of the reference (`sim`, `bw`, and the logic bench's tdc_step cases) |
 | src/tdc_check.cpp | `yl_tdc_check`: the model's PFD and ring read through the Verilated yl_tdc_decode, sampled at clk rising |
 | params/{tt,ss,ff}.txt | figures from the loop bench's schematic runs at each corner, each with its source; the noise keys from benches/ring_pn.py; st_delay_ns from the tdc bench at ss and ff; no measured table (the nominal plant) |
 
@@ -77,7 +78,8 @@ end
 A row with the wrong count of numbers, a code out of range, a repeated row, an unknown table or column list, a
 table given twice or without its end fails, and so does a set that lacks what the cold start reads: a range's band 0
 or 15, a band of the locked range, a fine curve that does not bracket dco_f0_mhz, a tracking table without code 4,
-a TDC table that does not reach down to lock_offset_ps and up to 4.5 ns (GAIN's windows see -4.2 to +3.1 ns at tt)
+a TDC table that does not reach down to lock_offset_ps and up to 4.5 ns (the sequencer's windows start 0.6 to 3.1 ns
+from the divider's restart; GAIN measures on 0.1 to 1.3 ns)
 or whose D does not rise with the interval. The DCO's rows are at tracking code 4.
 
 The model reads them so:
@@ -136,16 +138,24 @@ band 5, where the calibration locked, and reads model.bw_mhz 1.8540 and model.pe
 1.6115 in the parameters' band 6 (tests/test_model_tables.py).
 
 A TDC whose step grows or shrinks by 20 % beyond 1.2 ns (table tdc_transfer from each corner's tdc_lsb_ps and lock
-offset; the DCO nominal) moves GAIN's trim, which measures G on pulses of up to 4 ns:
+offset; the DCO nominal; `yl_model sim --n N`): GAIN as it was (e854ac6, ±16-code windows on pulses of up to 4 ns)
+against GAIN walking the phase on the reference-first side near the locked interval (rtl/yl_seq.sv, R20). G against
+the table's G at the locked step (tt 0.4811, ss 0.2884, ff 0.7422):
 
-| corner | step beyond 1.2 ns | model.cold_g (table) | model.bw_mhz | model.peaking_db |
-|---|---|---|---|---|
-| tt | 1.2x | 0.4297 (0.4811), -10.7 % | 2.1021 | 1.3890 |
-| tt | 0.8x | 0.5820 (0.4811), +21.0 % | 1.5414 | 1.7236 |
-| ss | 1.2x | 0.2617 (0.2884), -9.3 % | 2.0320 | 1.3849 |
-| ss | 0.8x | 0.3320 (0.2884), +15.1 % | 1.6083 | 1.6609 |
-| ff | 1.2x | 0.6367 (0.7422), -14.2 % | 2.0886 | 1.4181 |
-| ff | 0.8x | 0.8828 (0.7422), +18.9 % | 1.5190 | 1.7804 |
+| corner | step beyond 1.2 ns | N | before: G, bw MHz, peaking dB | after: G, bw MHz, peaking dB | lock us before, after |
+|---|---|---|---|---|---|
+| tt | 1.2x | 20 | -10.7 %, 2.400, 1.42 | -0.1 %, 2.049, 1.51 | 12.36, 14.70 |
+| tt | 1.2x | 12 | -9.1 %, 2.311, 1.47 | -0.1 %, 2.042, 1.50 | 12.88, 15.40 |
+| tt | 0.8x | 20 | +19.4 %, 1.591, 1.69 | +0.7 %, 1.999, 1.54 | 12.42, 14.34 |
+| tt | 0.8x | 12 | +17.7 %, 1.606, 1.69 | -0.9 %, 2.034, 1.52 | 13.10, 15.34 |
+| ss | 1.2x | 20 | -6.6 %, 2.221, 1.41 | +0.2 %, 2.019, 1.56 | 14.10, 16.00 |
+| ss | 1.2x | 12 | -6.6 %, 2.201, 1.43 | +1.6 %, 1.973, 1.61 | 13.56, 15.66 |
+| ss | 0.8x | 20 | +11.1 %, 1.695, 1.60 | +0.2 %, 2.019, 1.56 | 14.14, 16.06 |
+| ss | 0.8x | 12 | +16.5 %, 1.625, 1.68 | +1.6 %, 1.979, 1.62 | 13.32, 14.86 |
+| ff | 1.2x | 20 | -11.0 %, 2.203, 1.41 | -0.5 %, 1.890, 1.51 | 12.26, 14.32 |
+| ff | 1.2x | 12 | -9.5 %, 2.172, 1.45 | 0.0 %, 1.867, 1.50 | 12.86, 14.50 |
+| ff | 0.8x | 20 | +20.0 %, 1.445, 1.72 | -0.5 %, 1.890, 1.51 | 14.00, 14.54 |
+| ff | 0.8x | 12 | +16.8 %, 1.490, 1.67 | +0.5 %, 1.771, 1.65 | 14.52, 15.14 |
 
 Jitter and phase noise at 1.0 GHz (estimates; the DCO's noise from benches/ring_pn.py's scratch runs on the schematic,
 24 kicks and 12 bias points, on the leaves of 843a028 (yl_idac before its tracking current; the 48-kick, 24-point
