@@ -156,5 +156,15 @@ plots-settle: $(PY_DEPS)
 	$(PYTHON) benches/plot_loop.py $(RUN)/settle.raw docs/plots/lock_settle_$(CORNER).png \
 	  "settling run, $(CORNER): behavioural oscillator and dividers; PFD, gated ring and counter on transistors"
 
+# the DCO's tuning curves (docs/plots/dco_tuning.png) from dco bench run folders at tt, ss and ff (DCO_TT=..., DCO_SS=...,
+# DCO_FF=...; make dco-bench writes one a corner); needs matplotlib, which this target installs
+.PHONY: plots-dco
+DCO_TT ?= build/signoff/yerlock.sim.dco/spec/dco/tt_temp_27.0
+DCO_SS ?= build/signoff/yerlock.sim.dco/spec/dco/ss_temp_125.0
+DCO_FF ?= build/signoff/yerlock.sim.dco/spec/dco/ff_temp_-40.0
+plots-dco: $(PY_DEPS)
+	$(PYTHON) -m pip install --quiet matplotlib numpy
+	$(PYTHON) benches/plot_dco.py docs/plots/dco_tuning.png "tt 27 C=$(DCO_TT)" "ss 125 C=$(DCO_SS)" "ff -40 C=$(DCO_FF)"
+
 clean:
 	rm -rf $(BUILD)

@@ -4,33 +4,41 @@ yerlock dco bench: every range and band at fine 0 and 127, fine curves of two ba
 * buf_2 drivers; with the kit cells in their place f differed by under 1e-5, scratch A/B runs at two codes), out
 * loaded as yl_div2's clk and yl_obuf's in.
 * Prints: f_min_mhz f_max_mhz overlap_min_pct (with its range and band) range_gap_pct fine_span_pct (with its range
-*         and band) kdco_lsb_pct f_1g_range f_1g_band f_1g_fine f_1g_mhz kdco_1g_mhz power_mw, and the fine code's
+*         and band) band_step_min_pct (the smallest step from a band to the next, 100 (f_b / f_b+1 - 1) at fine 0
+*         and at fine 127, with the lower band and its range: negative when the band law is not monotonic)
+*         kdco_lsb_pct f_1g_range f_1g_band f_1g_fine f_1g_mhz kdco_1g_mhz power_mw, and the fine code's
 *         linear range about the 1 GHz code: f_1g_margin_codes (codes to the nearer end), kdco_m16_pct and
 *         kdco_p16_pct (slope of the 8-code curve segment 16 codes below and above, against the segment that holds
 *         the 1 GHz code, in %), that code's drift over temperature: f_1g_m40_mhz f_1g_125_mhz drift_m40_pct
 *         drift_125_pct drift_m40_codes drift_125_codes drift_span_codes, and the tracking current at it:
 *         tstep_codes tstep_down_codes tstep_pct track_up_codes track_down_codes track_span_codes
 *         track_cover_codes. A mismatch run (judged on the band overlap) runs the sweep alone and prints the
-*         sweep's figures only (f_min_mhz to fine_span_min_band).
+*         sweep's figures only (f_min_mhz to band_step_min_band).
 * Every code at the tracking code t = 4 (the logic's start) but the tracking jobs'.
 * Sweep: per range a probe of its fastest code, then a transient for each four bands stepping the code in it (fine
-*   127 on the four bands, then fine 0 back): each code read over 2 periods (1 in a mismatch run) once it has
-*   settled, trap with the maximum step 1/40 (1/32) of the period of the transient's fastest code.
+*   127 on the four bands, then fine 0 back): each code read over 1 period once it has settled (from its second
+*   crossing), trap with the maximum step 1/40 (1/32 in a mismatch run) of the period of the transient's fastest
+*   code. (Against 2 periods a code: ss 125 C, every code within -0.13 to +0.18 % and the figures within 0.02
+*   points, scratch A/B of the sweep, docs/design-notes.md.)
 * Fine curves: the band that holds 1.0 GHz with most margin, and the band with the widest fine span, codes 0, 8,
 *   ..., 120, 127 and 62 to 65 (the widest band's: 0 to 24, 62 to 65, 120 and 127), each curve one transient
 *   stepping up through its codes: the first read from 10 ns (the ring's start-up), each next from 2 ns after its
 *   step, over 3 cycles (4 at 62 to 65), maximum step 1/50 of 1.1 x the period expected at code 0. A transient of its own from the operating point for each code
 *   (the first bench) read its first cycles, up to 0.7 % fast and not alike to 0.1 % from code to code: an 8-code
 *   segment is about 1 % of f, so its slope read 10 to 25 % off (scratch A/B at ss and tt 27 C, docs/design-notes).
-* The 1 GHz code and power: a transient of its own from the operating point, 12 cycles from the second rising
-*   crossing after 1 ns and half a cycle, maximum step 1/50 of 1.1 ns; power: supply current of vdda (bias, DAC,
-*   ring and its buffer) x vdd over that window. The tracking current in the same transient: t = 4 read again,
-*   then 5, 3, 0 and 7, each from 20 ns (a reference cycle) after its step over 4 cycles. tstep_codes = (f_5 - f_4) / kdco_1g,
+* The 1 GHz code and power: a transient of its own from the operating point, 4 cycles from the second rising
+*   crossing after 8 ns (the ring's start-up: at range 2, tt, within 0.05 % after 6 ns; its first 12 cycles read
+*   0.1 % fast), maximum step 1/50 of 1.1 ns; power: supply current of vdda (bias, DAC, ring and its buffer) x vdd
+*   over that window. The tracking current: t = 4 is that job, then 5, 3, 0 and 7, each a transient of its own from
+*   its operating point, read the same way: a step within a running transient settles through vpr's mirror (tt,
+*   scratch: 4 -> 5 within 20 ns, 1014.8 MHz, where its operating point reads 1014.83 from 8 ns; 3 -> 0 read 940
+*   MHz 20 ns after the step and 934.4 after 78 ns, still falling, where its operating point reads 932.9).
+*   tstep_codes = (f_5 - f_4) / kdco_1g,
 *   tstep_down_codes = (f_4 - f_3) / kdco_1g (3 -> 4: all three bits switch), tstep_pct = 100 (f_5 / f_4 - 1),
 *   track_up_codes = (f_7 - f_4) / kdco_1g, track_down_codes = (f_4 - f_0) / kdco_1g, track_span_codes their sum.
 * Drift: the 1 GHz code (its range, band and fine) run again with the circuit at -40 C and at 125 C ('option temp'
 *   before the transient; the log's "Doing analysis at TEMP" line shows each), each a transient of its own from the
-*   operating point at that temperature, read as the 1 GHz code's own (12 cycles, the same step and window), then
+*   operating point at that temperature, read as the 1 GHz code's own (4 cycles, the same step and window), then
 *   the run's own temperature set back. drift_T_pct = 100 (f_T / f_1g - 1); drift_T_codes = (f_T - f_1g) / kdco_1g,
 *   the same change in fine LSB as sized at the run's temperature: what the tracking current has to span from this
 *   temperature. At the run's own temperature the job is the 1 GHz code's own, its drift 0 by construction (a
@@ -134,7 +142,7 @@ save v(out) i(vsupa)
 let vsup = @vsupa[dc]
 let vmid = vsup/2
 * a mismatch run (MC_MM_SWITCH = 1 in signoff's header, carried as Vr0's AC magnitude) is judged on the band
-* overlap only: it runs the sweep alone (1 period a code, steps of 1/32 of a period) and prints the sweep's figures
+* overlap only: it runs the sweep alone (steps of 1/32 of a period) and prints the sweep's figures
 let mmrun = @vr0[acmag]
 * the run's own temperature (the header's .temp; ngspice's 27 C without one), set back after each drift job
 let trun = 27
@@ -157,13 +165,13 @@ let tcu = 10e-9
 * 2 cycles read kdco_m16_pct 11.0, 2 ns and 2 cycles at 1/40 7.2 and kdco_p16_pct -12.2, where a run of 12 cycles
 * a code at 10 ps steps gives 8.7 and -8.2 (tt 27 C, scratch)
 let tsc = 2e-9
-* a tracking step passes through vpr's mirror: read from 20 ns (a reference cycle) after it (read from 1 ns, the
-* steps at ss, 125 C read 5.9 and 1.3 fine LSB where operating points give 11.6 and 11.8; the idac bench's
-* tracking step settles in 11.3 ns at ss)
-let ttr = 20e-9
+* the 1 GHz code's jobs (power, tracking, drift): each a transient of its own from its operating point, read from
+* 8 ns (the ring's start-up; a tracking step within a running transient settles through vpr's mirror over 20 ns
+* (4 -> 5) to more than 80 ns (3 -> 0): read 20 ns after it, track_down_codes was 3.3 to 5.1 codes short)
+let t1g = 8e-9
 let tset = 1e-9
 let tsb = 0
-* fine-curve codes: every 8th, 127, and each code around mid-scale (measured over 4 periods, the others over 2)
+* fine-curve codes: every 8th, 127, and each code around mid-scale (measured over 4 periods, the others over 3)
 let cc = vector(20)*0
 let cc[1] = 8
 let cc[2] = 16
@@ -185,14 +193,15 @@ let cc[17] = 112
 let cc[18] = 120
 let cc[19] = 127
 let ncc = length(cc)
-* the queue, in the order run: kind (0 probe, 1 sweep, 2 curve of the 1 GHz band, 3 power at the 1 GHz code,
-* 4 curve of the widest band, 5 and 6 the 1 GHz code at -40 and 125 C), range, band, fine, periods measured, index
-* in its curve, and its transient
+* the queue, in the order run: kind (0 probe, 1 sweep, 2 curve of the 1 GHz band, 3 the 1 GHz code at t = 4 and
+* its power, 7 the 1 GHz code at the other tracking codes, 4 curve of the widest band, 5 and 6 the 1 GHz code at
+* -40 and 125 C), range, band, fine, periods measured (the sweep's: 1 once settled), tracking code, index in its
+* curve or tracking list, and its transient
 let qk = vector(190)*0
 let qr = vector(190)*0
 let qb = vector(190)*0
 let qf = vector(190)*0
-let qn = vector(190)*0 + 2 - mmrun
+let qn = vector(190)*0 + 1
 let qt = vector(190)*0 + 4
 let qi = vector(190)*0
 let qg = vector(190)*0
@@ -286,9 +295,6 @@ while j < nrun
   if kind = 3 | kind > 4
     let fe = 1/1.1e-9
   end
-  if kind = 7
-    let fe = fprev
-  end
   let te = 1/fe
 * the code
   let v0 = vsup*(rc - 2*floor(rc/2))
@@ -338,8 +344,9 @@ while j < nrun
   alter vt1 dc = $&v1
   alter vt2 dc = $&v2
 * the next code in the running transient, or a new transient from the operating point (en rises at 0.2 ns); the
-* probe: 25 ps steps, from 1 ns; a curve, power or drift code: a transient of its own, as the first bench ran every
-* code (steps of 1/50 of the estimate, from 1 ns + half of it); a drift code's with the circuit at its temperature
+* probe: 25 ps steps, from 1 ns; a curve: steps of 1/50 of the estimate, from tcu; the 1 GHz code's power, tracking
+* and drift jobs: a transient each, steps of 1/50 of the estimate, from t1g; a drift job's with the circuit at its
+* temperature
   let running = 0
   let istart = 0
   if qg[j] = gcur
@@ -350,9 +357,6 @@ while j < nrun
       let tdd = tnow + tset
       if kind = 2 | kind = 4
         let tdd = tnow + tsc
-      end
-      if kind = 7
-        let tdd = tnow + ttr
       end
     end
   else
@@ -368,7 +372,7 @@ while j < nrun
     end
     if kind > 1
       let hs = te/50
-      let tdd = 1e-9 + 0.5*te
+      let tdd = t1g
     end
     if kind = 2 | kind = 4
       let tdd = tcu
@@ -497,6 +501,7 @@ while j < nrun
   end
   if kind = 3
     let pwf = fm
+    let trf[0] = fm
   end
   if kind = 4
     let c2f[n] = fm
@@ -586,23 +591,24 @@ while j < nrun
           let qr[jj] = floor(i/16)
           let qb[jj] = i - 16*floor(i/16)
           let qg[jj] = tg
-          let qn[jj] = 12
+          let tg = tg + 1
+          let qn[jj] = 4
           let jp = jj
           let jj = jj + 1
-* the tracking current at the 1 GHz code, in the power job's transient: t = 4 read again, then 5, 3, 0, 7
-          let m = 0
+* the tracking current at the 1 GHz code: t = 5, 3, 0, 7 (t = 4 is the power job), each a transient of its own
+          let m = 1
           while m < 5
             let qk[jj] = 7
             let qr[jj] = floor(i/16)
             let qb[jj] = i - 16*floor(i/16)
             let qg[jj] = tg
+            let tg = tg + 1
             let qt[jj] = trc[m]
             let qi[jj] = m
             let qn[jj] = 4
             let jj = jj + 1
             let m = m + 1
           end
-          let tg = tg + 1
         end
         let q = q + 1
       end
@@ -615,7 +621,7 @@ while j < nrun
         let qb[jj] = ibest - 16*floor(ibest/16)
         let qg[jj] = tg
         let tg = tg + 1
-        let qn[jj] = 12
+        let qn[jj] = 4
         let jj = jj + 1
         let q = q + 1
       end
@@ -645,7 +651,7 @@ while j < nrun
       end
       let qf[jp] = c1g
       let m = 1
-      while m < 6
+      while m < 5
         let qf[jp+m] = c1g
         let m = m + 1
       end
@@ -670,6 +676,8 @@ let iovl = 0
 let ispan = 0
 let span = 1e9
 let gap = 1e9
+let stp = 1e9
+let istp = 0
 let rc = 0
 while rc < 4
   let bc = 0
@@ -685,6 +693,17 @@ while rc < 4
       if o < ovl
         let ovl = o
         let iovl = i
+      end
+* the band step b -> b+1 (more capacitance, lower f) at fine 0 and at fine 127: the band search needs it > 0
+      let st = fz[i]/fz[i+1] - 1
+      if st < stp
+        let stp = st
+        let istp = i
+      end
+      let st = ft[i]/ft[i+1] - 1
+      if st < stp
+        let stp = st
+        let istp = i
       end
     end
     let bc = bc + 1
@@ -784,6 +803,11 @@ echo "sweep fine 0, range 0..3 x band 0..15, MHz:"
 print fzm
 echo "sweep fine 127, MHz:"
 print ftm
+if mmrun < 0.5
+  let c1m = c1f/1e6
+  echo "curve of the 1 GHz band, fine code and MHz:"
+  print cc c1m
+end
 if bad > 0
   echo "dco: $&bad measurements failed (a ring that did not oscillate): no figures"
 else
@@ -805,6 +829,12 @@ else
   let out_sb = ispan - 16*out_sr
   echo "fine_span_min_range = $&out_sr"
   echo "fine_span_min_band = $&out_sb"
+  let out_stp = 100*stp
+  let out_tr = floor(istp/16)
+  let out_tb = istp - 16*out_tr
+  echo "band_step_min_pct = $&out_stp"
+  echo "band_step_min_range = $&out_tr"
+  echo "band_step_min_band = $&out_tb"
   if mmrun > 0.5
     echo "dco: mismatch run: the sweep's figures only (no fine curve, no power)"
   else

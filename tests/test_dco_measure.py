@@ -35,9 +35,11 @@ def bit(name, k):
     return "(v({}{}s) > {})".format(name, k, VDD / 2)
 
 
-def law(spans, dead=None, q=0.0, tc=0.0, dead_below=None, ts=0.0):
+def law(spans, dead=None, q=0.0, tc=0.0, dead_below=None, ts=0.0, boost=None):
     """B-source expression of the frequency law; dead = (r, b, c) gives 0 Hz (a ring that does not run), as does
-    every code with the circuit below dead_below (C); tc: the law's temperature coefficient (1/K) about 27 C."""
+    every code with the circuit below dead_below (C); tc: the law's temperature coefficient (1/K) about 27 C;
+    boost = (r, x, c0): bands 8 to 15 of range r run (1 + x) times faster (a band bit 3 that adds too little), at
+    fine codes below 64 when c0 is 0, at 64 and above when it is 127."""
     r = "({} + 2*{})".format(bit("r", 0), bit("r", 1))
     b = "(" + " + ".join("{}*{}".format(2 ** k, bit("b", k)) for k in range(4)) + ")"
     c = "(" + " + ".join("{}*{}".format(2 ** k, bit("f", k)) for k in range(7)) + ")"
@@ -51,6 +53,9 @@ def law(spans, dead=None, q=0.0, tc=0.0, dead_below=None, ts=0.0):
     if ts:
         t = "(" + " + ".join("{}*{}".format(2 ** k, bit("t", k)) for k in range(3)) + ")"
         f += "*(1 + {}*({} - 4))".format(ts, t)
+    if boost is not None:
+        half = "({} < 63.5)".format(c) if boost[2] == 0 else "({} > 63.5)".format(c)
+        f += "*(1 + {}*({} > 7.5)*(abs({} - {}) < 0.5)*{})".format(boost[1], b, r, boost[0], half)
     if dead_below is not None:
         f += "*(temper > {})".format(dead_below)
     if dead is not None:
@@ -59,7 +64,7 @@ def law(spans, dead=None, q=0.0, tc=0.0, dead_below=None, ts=0.0):
     return f
 
 
-def fixture_deck(spans, dead=None, q=0.0, tc=0.0, temp=None, dead_below=None, ts=0.0):
+def fixture_deck(spans, dead=None, q=0.0, tc=0.0, temp=None, dead_below=None, ts=0.0, boost=None):
     lines = ["dco measurement test: behavioural frequency law", "Vsupa sa 0 {}".format(VDD), "Rload sa 0 1800"]
     if temp is not None:
         lines.append(".temp {}".format(temp))
@@ -67,7 +72,7 @@ def fixture_deck(spans, dead=None, q=0.0, tc=0.0, temp=None, dead_below=None, ts
         for k in range(n):
             lines.append("V{0}{1} {0}{1}s 0 0".format(name, k))
             lines.append("R{0}{1} {0}{1}s 0 1meg".format(name, k))
-    lines.append("Bfreq fhz 0 V = {}".format(law(spans, dead, q, tc, dead_below, ts)))
+    lines.append("Bfreq fhz 0 V = {}".format(law(spans, dead, q, tc, dead_below, ts, boost)))
     lines.append("Rfreq fhz 0 1meg")
     # out: a square-ish wave of the law's frequency, rising through vdd/2 at whole cycles of f * time
     # soft edges (tanh of 3 sin) so that the bench's 50 points a cycle resolve them; no law, no wave (0.2 V)
@@ -108,6 +113,7 @@ def expected(spans):
     ft = {(r, b): freq(r, b, 127, spans) for r in range(4) for b in range(16)}
     ovl = min((ft[r, b + 1] - fz[r, b]) / fz[r, b] for r in range(4) for b in range(15))
     gap = min((ft[r, 0] - fz[r + 1, 15]) / fz[r + 1, 15] for r in range(3))
+    step = min(min(fz[r, b] / fz[r, b + 1], ft[r, b] / ft[r, b + 1]) - 1 for r in range(4) for b in range(15))
     # the band that holds 1 GHz with most margin, and the code nearest 1 GHz on it
     best = max(fz, key=lambda k: min((1e9 - fz[k]) / fz[k], (ft[k] - 1e9) / ft[k]))
     code = round((1e9 / fz[best] - 1) * 127 / spans[best[0]])
@@ -117,6 +123,7 @@ def expected(spans):
         "overlap_min_pct": 100 * ovl,
         "range_gap_pct": 100 * gap,
         "fine_span_pct": 100 * min(spans),
+        "band_step_min_pct": 100 * step,
         "kdco_lsb_pct": 100 * max(spans) / 127,
         "f_1g_range": best[0],
         "f_1g_band": best[1],
@@ -225,12 +232,30 @@ def test_tracking_step_and_span(tmp_path):
     f1g, kd = figs["f_1g_mhz"], figs["kdco_1g_mhz"]
     r, b, c1 = int(figs["f_1g_range"]), int(figs["f_1g_band"]), int(figs["f_1g_fine"])
     f4 = freq(r, b, c1, spans) * (1 + tc * (trun - 27)) / 1e6
-    assert figs["tstep_codes"] == pytest.approx(f4 * ts / kd, rel=2e-3)
-    assert figs["tstep_down_codes"] == pytest.approx(f4 * ts / kd, rel=2e-3)
-    assert figs["tstep_pct"] == pytest.approx(100 * ts, rel=2e-3)
+    # one step from two 4-cycle readings, each a transient of its own: each reads within about 3e-5 of f, so a
+    # 1.2 % step within about 0.25 % of itself
+    assert figs["tstep_codes"] == pytest.approx(f4 * ts / kd, rel=5e-3)
+    assert figs["tstep_down_codes"] == pytest.approx(f4 * ts / kd, rel=5e-3)
+    assert figs["tstep_pct"] == pytest.approx(100 * ts, rel=5e-3)
     assert figs["track_up_codes"] == pytest.approx(3 * f4 * ts / kd, rel=2e-3)
     assert figs["track_down_codes"] == pytest.approx(4 * f4 * ts / kd, rel=2e-3)
     assert figs["track_span_codes"] == pytest.approx(7 * f4 * ts / kd, rel=2e-3)
     # drift: -40 C reads higher (tc < 0), 125 C is the run's own (0): the span is the -40 C drift
     assert figs["drift_span_codes"] == pytest.approx(figs["drift_m40_codes"], rel=1e-6)
     assert figs["track_cover_codes"] == pytest.approx(figs["track_span_codes"] - figs["drift_span_codes"], abs=1e-3)
+
+
+# the band step: bands 8 to 15 of one range (range 0, then range 3: the worst found in either order) 10 % faster
+# at one fine code (0, then 127), so that band 8 runs faster than band 7 there: the smallest step is 7 -> 8 of that
+# range, and negative
+@pytest.mark.parametrize("rb", [0, 3])
+@pytest.mark.parametrize("c0", [0, 127])
+def test_band_step_not_monotonic(rb, c0, tmp_path):
+    spans, x = [0.13, 0.14, 0.15, 0.16], 0.10
+    figs, out = run(fixture_deck(spans, boost=(rb, x, c0)), tmp_path)
+    assert "band_step_min_pct" in figs, out[-2000:]
+    step = (1 + D * 8) / (1 + D * 7) / (1 + x) - 1
+    assert figs["band_step_min_pct"] == pytest.approx(100 * step, abs=0.02)
+    assert figs["band_step_min_pct"] < 0
+    assert figs["band_step_min_range"] == rb
+    assert figs["band_step_min_band"] == 7
