@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 """Figures of the tdc bench (benches/tdc.sp), from the run's tdc.raw, in the run folder ($SIGNOFF_DIR).
 
-The bench's reference cycles follow SCHEDULE below; the deck's div source is written from it
-(`python3 benches/tdc_post.py --pwl` prints the PWL), and every measured interval is checked against it.
+The bench's reference cycles follow PLAN below, with the sweep's points spaced by the corner's TDC step
+(CORNER_LSB_PS, chosen by the supply); the deck's sweep step and its div and rst sources are written from it
+(`python3 benches/tdc_post.py --pwl` prints them), and every measured interval is checked against it.
 Each reading is the logic's view: the buf_1 outputs of ph, c, h and sign sampled 9.8 ns after ref rises (the logic
 samples at 10 ns). measure/tdc.py decodes them. Prints, as `name = number`:
 
     mean16_err_ps   rms over the sweep of the error of the 16-reading mean, with offset and gain trimmed from two
                     other intervals, one below and one above the sweep (EXT_PS, 16 readings each), not from the swept
                     points (review R15): the figure the specification's row reads (ps)
-    mean16_err_local_ps  as mean16_err_ps with offset and gain fitted to the sweep's own 4 points (a local fit, which
+    mean16_err_local_ps  as mean16_err_ps with offset and gain fitted to the sweep's own 8 points (a local fit, which
                     hides a gain error over the step: the figure the rows read before R15) (ps)
     lsb_ps          the step fitted to the sweep (ps per ring state)
     offset_states   the fitted mean D at a zero interval: the gating offset (en and the ring's gate stretch the pulse)
@@ -54,44 +55,81 @@ T_REF0_NS = 2.0  # first ref rising edge (50 % point)
 EDGE_PS = 100.0  # 0-100 % edge of the ref and div sources
 SAMPLE_NS = 9.8  # reading taken this long after ref rises
 
-# reference cycles: (section, interval div - ref in ps, rst high over this cycle's pulse)
-SCHEDULE: list[tuple[str, float, bool]] = [("power-up", 200.0, True)]
-for pre, after in (((430, 1170), (620, -310, 480)),
-                   ((890, 330), (-540, 760, 1050))):
-    SCHEDULE += [("pre", float(t), False) for t in pre] + [("reset", 200.0, True)]
-    SCHEDULE += [("after", float(t), False) for t in after]
-# the sweep: every other point of the first 8-point sweep (180 to 243 ps in 9 ps steps), so 4 points 18 ps apart that
-# sample a 72 ps span evenly, as the 8 did: about one LSB at ss (64 to 80 ps), 1.6 at tt, 2 at ff. 16 readings a
-# point: the figure is the mean of 16. Why 4 and not 8: the run's CPU, and the rms over half the points read within
-# 1.7 ps of all 8 on the 8-point runs (docs/design-notes.md, "benches/tdc.sp: ten runs over CI's CPU budget")
-SWEEP_PS = [180.0 + 18.0 * i for i in range(4)]
-EXT_PS = (60.0, 460.0)  # trim points outside the sweep (R15): pulses of about 8 and 14 states at ss, 8 and 16 at tt
-PER_POINT = 16
-for t in SWEEP_PS:
-    SCHEDULE += [("sweep", t, False)] * PER_POINT
-for t in EXT_PS:  # after the sweep, so that the sweep's readings follow the reset cases as they always have
-    SCHEDULE += [("ext", t, False)] * PER_POINT
-T_STOP_NS = T_REF0_NS + PERIOD_NS * len(SCHEDULE)
-
-OUTPUTS = [f"ph{k}" for k in range(7)] + [f"c{k}" for k in range(6)] + ["h", "sign"]
-
-
 class BenchError(RuntimeError):
     pass
 
 
+# The sweep spans one step of the TDC at the corner: SWEEP_POINTS intervals from SWEEP_START_PS, one eighth of the
+# corner's step apart (review R23: the row's figure must not depend on which points of the step are kept). The step
+# is the one this bench measures between its two trim intervals (lsb_lock_ps) on the extracted gated ring, as the
+# corner's supply names it (the deck sees its corner only as {vdd}): ss 1.71 V, tt 1.80 V, ff 1.89 V (runs of
+# base f908047 with the 4-point sweep: 71.12, 56.14 and 43.84 ps). A supply that is none of these has no step: the
+# deck runs the spacing of the nearest, and this script stops with no figure.
+CORNER_LSB_PS = ((1.71, 71.1), (1.80, 56.1), (1.89, 43.8))
+SWEEP_START_PS = 180.0
+SWEEP_POINTS = 8
+EXT_PS = (60.0, 460.0)  # trim points outside the sweep (R15): pulses of about 8 and 14 states at ss, 8 and 16 at tt
+PER_POINT = 16
+
+# reference cycles: (section, interval div - ref in ps at a zero sweep step, sweep steps, rst high over the pulse)
+PLAN: list[tuple[str, float, int, bool]] = [("power-up", 200.0, 0, True)]
+for pre, after in (((430, 1170), (620, -310, 480)),
+                   ((890, 330), (-540, 760, 1050))):
+    PLAN += [("pre", float(t), 0, False) for t in pre] + [("reset", 200.0, 0, True)]
+    PLAN += [("after", float(t), 0, False) for t in after]
+for i in range(SWEEP_POINTS):  # 16 readings a point: the figure is the mean of 16
+    PLAN += [("sweep", SWEEP_START_PS, i, False)] * PER_POINT
+for t in EXT_PS:  # after the sweep, so that the sweep's readings follow the reset cases as they always have
+    PLAN += [("ext", t, 0, False)] * PER_POINT
+T_STOP_NS = T_REF0_NS + PERIOD_NS * len(PLAN)
+
+
+def corner_lsb(vdd: float) -> float:
+    """The corner's TDC step (ps) that spaces the sweep, from the corner's supply (V)."""
+    for supply, lsb in CORNER_LSB_PS:
+        if abs(vdd - supply) < 0.02:
+            return lsb
+    raise BenchError(f"no corner of this bench has a {vdd:.3f} V supply: the sweep's step is not known")
+
+
+def sweep_ps(lsb_ps: float) -> list[float]:
+    return [SWEEP_START_PS + lsb_ps * i / SWEEP_POINTS for i in range(SWEEP_POINTS)]
+
+
+def schedule(lsb_ps: float) -> list[tuple[str, float, bool]]:
+    """The reference cycles at a corner whose step is lsb_ps: (section, interval div - ref in ps, rst high)."""
+    return [(section, t_ps + lsb_ps * i / SWEEP_POINTS, high) for section, t_ps, i, high in PLAN]
+
+
+OUTPUTS = [f"ph{k}" for k in range(7)] + [f"c{k}" for k in range(6)] + ["h", "sign"]
+
+
+def param_lines() -> str:
+    """The deck's sweep step: the corner's step (ps, chosen by {vdd} from CORNER_LSB_PS) over SWEEP_POINTS."""
+    cut = [(lo[0] + hi[0]) / 2 for lo, hi in zip(CORNER_LSB_PS, CORNER_LSB_PS[1:])]
+    choice = f"{CORNER_LSB_PS[-1][1]:g}"
+    for (_, lsb), supply in reversed(list(zip(CORNER_LSB_PS, cut))):
+        choice = f"vdd < {supply:g} ? {lsb:g} : ({choice})"
+    return f".param sweep_lsb_ps = {{{choice}}}\n.param sweep_step = {{sweep_lsb_ps * 1e-12 / {SWEEP_POINTS}}}"
+
+
 def pwl_lines() -> str:
-    """The div and rst sources' PWL points for the deck, from SCHEDULE (values in {vdd})."""
+    """The div and rst sources' PWL points for the deck, from PLAN (values in {vdd}; a swept point's times in
+    {sweep_step}, the deck's step at its corner)."""
     half = EDGE_PS / 2
+
+    def at(ps, steps):
+        return f"{ps:.0f}p" if steps == 0 else f"{{{ps:.0f}p+{steps}*sweep_step}}"
+
     div, rst = ["0 0"], []
-    for k, (_, t_ps, _) in enumerate(SCHEDULE):
+    for k, (_, t_ps, steps, _) in enumerate(PLAN):
         rise = (T_REF0_NS + PERIOD_NS * k) * 1e3 + t_ps
         fall = (T_REF0_NS + PERIOD_NS * (k + 0.5)) * 1e3  # with ref's fall: the PFD acts on rising edges only, and
         #                                                   the two falls at once cost one burst of small steps, not two
-        div += [f"{rise - half:.0f}p 0", f"{rise + half:.0f}p {{vdd}}", f"{fall - half:.0f}p {{vdd}}",
+        div += [f"{at(rise - half, steps)} 0", f"{at(rise + half, steps)} {{vdd}}", f"{fall - half:.0f}p {{vdd}}",
                 f"{fall + half:.0f}p 0"]
     level = None
-    for k, (_, _, high) in enumerate(SCHEDULE):
+    for k, (_, _, _, high) in enumerate(PLAN):
         edge = (T_REF0_NS + PERIOD_NS * (k - 0.5)) * 1e3  # the logic's clk rising before this cycle
         if level is None:
             rst.append(f"0 {'{vdd}' if high else '0'}")
@@ -146,13 +184,15 @@ def analyse(path: Path) -> dict:
     en_up = edge_times(t, v["en"], half, "rising", 0.2 * vdd)
     en_dn = edge_times(t, v["en"], half, "falling", 0.2 * vdd)
     st_up = edge_times(t, v["st"], half, "rising", 0.2 * vdd)
-    n = len(SCHEDULE)
+    lsb_sweep = corner_lsb(vdd)
+    sched = schedule(lsb_sweep)
+    n = len(sched)
     if len(ref_up) < n:
         raise BenchError(f"{len(ref_up)} ref edges for {n} scheduled cycles")
     ref_up = ref_up[:n]
 
     readings, intervals = [], []
-    for k, (section, t_ps, in_reset) in enumerate(SCHEDULE):
+    for k, (section, t_ps, in_reset) in enumerate(sched):
         t0 = ref_up[k]
         if abs(t0 - (T_REF0_NS + PERIOD_NS * k) * 1e-9) > 0.2e-9:
             raise BenchError(f"cycle {k}: ref at {t0 * 1e9:.3f} ns, off its schedule")
@@ -160,7 +200,7 @@ def analyse(path: Path) -> dict:
         if len(near) != 1:
             raise BenchError(f"cycle {k}: {len(near)} div edges within 5 ns of ref")
         interval = (near[0] - t0) * 1e12
-        if abs(interval - t_ps) > 5.0:
+        if abs(interval - t_ps) > 1.0:  # within 0.1 ps on the runs; the sweep's points lie 5.5 to 9 ps apart
             raise BenchError(f"cycle {k}: interval {interval:.1f} ps, scheduled {t_ps:.1f} ps")
         intervals.append(interval)
         at = t0 + SAMPLE_NS * 1e-9
@@ -193,12 +233,14 @@ def analyse(path: Path) -> dict:
         d[k] = (readings[k]["p"] - readings[k - 1]["p"]) % MODULUS
 
     # (1) the sweep: 16 readings at each interval, trimmed on its own points (the row's figure)
-    sweep = [k for k in range(n) if SCHEDULE[k][0] == "sweep"]
-    points = [[k for k in sweep if SCHEDULE[k][1] == t_ps] for t_ps in SWEEP_PS]
+    sweep = [k for k in range(n) if sched[k][0] == "sweep"]
+    points = [[k for k in sweep if sched[k][1] == t_ps] for t_ps in sweep_ps(lsb_sweep)]
+    if any(len(ks) != PER_POINT for ks in points):
+        raise BenchError(f"the sweep's points have {[len(ks) for ks in points]} readings, not {PER_POINT} each")
     fit = mean16_error([intervals[ks].mean() for ks in points], [d[ks] for ks in points], PER_POINT)
 
     # (1b) the same sweep trimmed from the two intervals outside it (R15): a line through their 16-reading means
-    ext = [[k for k in range(n) if SCHEDULE[k] == ("ext", t_ps, False)] for t_ps in EXT_PS]
+    ext = [[k for k in range(n) if sched[k] == ("ext", t_ps, False)] for t_ps in EXT_PS]
     if any(len(ks) != PER_POINT for ks in ext):
         raise BenchError(f"the trim intervals have {[len(ks) for ks in ext]} readings, not {PER_POINT} each")
     t_ext = [float(intervals[ks].mean()) for ks in ext]
@@ -214,7 +256,7 @@ def analyse(path: Path) -> dict:
         return offset + slope * abs(intervals[k])
 
     # (2) torn readings over the sweep and the trim intervals, the states they held and the count edges they crossed
-    judged = [k for k in range(n) if SCHEDULE[k][0] in ("sweep", "ext")]
+    judged = [k for k in range(n) if sched[k][0] in ("sweep", "ext")]
     err = np.array([d[k] - expected(k) for k in judged])
     torn = int(np.sum(np.abs(err) >= STATES))
     held = {readings[k]["s"] for k in sweep}
@@ -222,9 +264,9 @@ def analyse(path: Path) -> dict:
 
     # (3) after each reset
     reset_errors = 0
-    first_reset = next(k for k in range(n) if SCHEDULE[k][2])
+    first_reset = next(k for k in range(n) if sched[k][2])
     for k in range(n):
-        section = SCHEDULE[k][0]
+        section = sched[k][0]
         r = readings[k]
         if section == "after":
             reset_errors += abs(d[k] - expected(k)) >= STATES / 2
@@ -232,10 +274,10 @@ def analyse(path: Path) -> dict:
     parity_errors = sum(1 for k in range(first_reset, n)
                         if _far_from_edges(readings[k]["s"]) and not parity_ok(readings[k]["s"], readings[k]["c"],
                                                                                readings[k]["h"]))
-    sign_errors = sum(1 for k in range(n) if not SCHEDULE[k][2] and readings[k]["sign"] != (intervals[k] > 0))
+    sign_errors = sum(1 for k in range(n) if not sched[k][2] and readings[k]["sign"] != (intervals[k] > 0))
 
     st_delays = [r["st"] - r["en_end"] for r in readings[1:] if r["st"] is not None and r["en_end"] is not None]
-    strobed = sum(1 for k in range(1, n) if not SCHEDULE[k][2])      # cycles under rst have no pulse and no st
+    strobed = sum(1 for k in range(1, n) if not sched[k][2])      # cycles under rst have no pulse and no st
     if len(st_delays) < strobed:
         raise BenchError(f"st or the end of en was found in only {len(st_delays)} of {strobed} cycles")
     stretch = []
@@ -283,6 +325,7 @@ def _far_from_edges(s: int) -> bool:
 
 def main(argv):
     if argv[1:] == ["--pwl"]:
+        print(param_lines())
         print(pwl_lines())
         return 0
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -197,11 +197,17 @@ def _post():
     return module
 
 
-def test_deck_pwl_follows_the_schedule():
-    """benches/tdc.sp's div and rst sources are the PWL that the schedule writes, point for point."""
+def _deck():
     from pathlib import Path
+    return (Path(__file__).resolve().parent.parent / "benches" / "tdc.sp").read_text()
+
+
+def test_deck_pwl_follows_the_schedule():
+    """benches/tdc.sp's sweep step and its div and rst sources are what the schedule writes, point for point."""
     post = _post()
-    deck = (Path(__file__).resolve().parent.parent / "benches" / "tdc.sp").read_text()
+    deck = _deck()
+    for line in post.param_lines().split("\n"):
+        assert any(row.strip() == line for row in deck.splitlines())
     for block in post.pwl_lines().split("\nv"):
         name = block.split()[0].lstrip("v")
         points = " ".join(block.replace("\n+", " ").split("pwl(", 1)[1].rstrip(")").split())
@@ -210,13 +216,60 @@ def test_deck_pwl_follows_the_schedule():
         assert " ".join(text.split("pwl(", 1)[1].split()) == points
 
 
+def _deck_div_rises(vdd):
+    """div's rising edges (50 % points, ps) as ngspice reads the deck's PWL at supply vdd: each time either a number
+    in ps or {N p + i * sweep_step}, sweep_step from the deck's own .param table."""
+    import re
+    deck = _deck()
+    table = re.search(r"^\.param sweep_lsb_ps = \{(.*)\}$", deck, flags=re.M).group(1)
+    choices = [(float(a), float(b)) for a, b in re.findall(r"vdd < ([\d.]+) \? ([\d.]+)", table)]
+    lsb = next((b for a, b in choices if vdd < a), float(re.search(r"\(([\d.]+)\)+$", table).group(1)))
+    assert re.search(r"^\.param sweep_step = \{sweep_lsb_ps \* 1e-12 / 8\}$", deck, flags=re.M)
+    step_ps = lsb / 8
+    start = deck.index("vdiv adiv 0 pwl(")
+    text = deck[start:deck.index(")", start)].replace("\n+", " ").split("pwl(", 1)[1].split()
+    times = []
+    for token in text[0::2]:
+        m = re.fullmatch(r"\{(\d+)p\+(\d+)\*sweep_step\}", token)
+        times.append(float(m.group(1)) + int(m.group(2)) * step_ps if m else float(token.rstrip("p") or 0))
+    levels = text[1::2]
+    return [(times[j] + times[j + 1]) / 2 for j in range(len(levels) - 1)
+            if levels[j] == "0" and levels[j + 1] == "{vdd}"]
+
+
+@pytest.mark.parametrize("vdd, lsb", [(1.71, 71.1), (1.80, 56.1), (1.89, 43.8)])
+def test_deck_sweeps_one_step_of_the_corner(vdd, lsb):
+    """At each corner's supply the deck's div edges give the schedule's intervals, and the sweep is 8 points one
+    eighth of that corner's step apart from 180 ps (ss 71.1, tt 56.1, ff 43.8 ps: a neighbouring corner's step moves
+    the last point by 11 to 13 ps, a factor 2 by 38 ps or more)."""
+    post = _post()
+    assert post.corner_lsb(vdd) == lsb
+    sched = post.schedule(lsb)
+    rises = _deck_div_rises(vdd)
+    assert len(rises) == len(sched)
+    for k, (_, t_ps, _) in enumerate(sched):
+        assert rises[k] - (post.T_REF0_NS + post.PERIOD_NS * k) * 1e3 == pytest.approx(t_ps, abs=0.01)
+    points = post.sweep_ps(lsb)
+    assert len(points) == 8 and points[0] == 180.0
+    assert np.diff(points) == pytest.approx([lsb / 8] * 7)
+    assert [t for sec, t, _ in sched if sec == "sweep"] == [t for t in points for _ in range(16)]
+    judged = [k for k, (sec, _, _) in enumerate(sched) if sec in ("sweep", "ext")]
+    assert len(judged) == 160      # the torn count's readings: 8 points and the two trim intervals, 16 each
+
+
+def test_corner_step_needs_a_known_supply():
+    post = _post()
+    assert post.corner_lsb(1.715) == 71.1 and post.corner_lsb(1.885) == 43.8
+    for vdd in (1.5, 1.755, 2.0):
+        with pytest.raises(post.BenchError):
+            post.corner_lsb(vdd)
+
+
 def test_deck_runs_the_whole_schedule():
     """benches/tdc.sp's tran stops at the end of the schedule's last cycle: no cycle cut off, none run for nothing."""
     import re
-    from pathlib import Path
     post = _post()
-    deck = (Path(__file__).resolve().parent.parent / "benches" / "tdc.sp").read_text()
-    stop = re.search(r"^tran \S+ (\d+(?:\.\d+)?)n ", deck, flags=re.M)
+    stop = re.search(r"^tran \S+ (\d+(?:\.\d+)?)n ", _deck(), flags=re.M)
     assert stop and post.T_STOP_NS <= float(stop.group(1)) < post.T_STOP_NS + post.PERIOD_NS
 
 
@@ -249,12 +302,15 @@ def test_post_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-def _bench_run(folder, post, lsb_ps=45.0, offset_ps=90.0, flip_h=False, ext_extra_ps=(0.0, 0.0)):
+def _bench_run(folder, post, lsb_ps=45.0, offset_ps=90.0, flip_h=False, ext_extra_ps=(0.0, 0.0), sweep_lsb=56.1,
+               vdd=1.8):
     """A run of the tdc bench by an ideal gated ring: each pulse runs it |T| + offset, rst puts it at P = 4 (c = 0,
     h = 0); its readings appear on the outputs 0.3 ns after st. Written as tdc.raw on a 50 ps grid.
-    ext_extra_ps lengthens the pulses of the low and the high trim interval (EXT_PS) by that much."""
+    ext_extra_ps lengthens the pulses of the low and the high trim interval (EXT_PS) by that much. The sweep's
+    intervals are spaced for a corner step of sweep_lsb (the tt step, 56.1 ps, by default), the supply is vdd."""
     from measure.raw import write_raw
-    n = len(post.SCHEDULE)
+    sched = post.schedule(sweep_lsb)
+    n = len(sched)
     t = np.arange(0.0, post.T_STOP_NS * 1e-9 + 1e-12, 50e-12)
     ramp = 200e-12
 
@@ -269,16 +325,16 @@ def _bench_run(folder, post, lsb_ps=45.0, offset_ps=90.0, flip_h=False, ext_extr
     ref_t, div_t, en_t, st_t, out_t = [], [], [], [], []
     x = 4.0
     readings = []
-    for k, (_, t_ps, rst) in enumerate(post.SCHEDULE):
+    for k, (_, t_ps, rst) in enumerate(sched):
         t0 = (post.T_REF0_NS + post.PERIOD_NS * k) * 1e-9
         td = t0 + t_ps * 1e-12
         first, last = min(t0, td), max(t0, td)
-        ref_t += [(t0, 1.8), (t0 + 10e-9, 0.0)]
-        div_t += [(td, 1.8), (t0 + 10e-9, 0.0)]  # div falls with ref, as in the deck
+        ref_t += [(t0, vdd), (t0 + 10e-9, 0.0)]
+        div_t += [(td, vdd), (t0 + 10e-9, 0.0)]  # div falls with ref, as in the deck
         en_on, en_off = first + 270e-12, last + 360e-12
-        en_t += [(en_on, 1.8), (en_off, 0.0)]
-        st_t += [(en_off + 3.5e-9, 1.8), (en_off + 5.4e-9, 0.0)]
-        extra = ext_extra_ps[post.EXT_PS.index(t_ps)] if post.SCHEDULE[k][0] == "ext" else 0.0
+        en_t += [(en_on, vdd), (en_off, 0.0)]
+        st_t += [(en_off + 3.5e-9, vdd), (en_off + 5.4e-9, 0.0)]
+        extra = ext_extra_ps[post.EXT_PS.index(t_ps)] if sched[k][0] == "ext" else 0.0
         x = 4.0 if rst else x + (abs(t_ps) + offset_ps + extra) / lsb_ps
         p = int(np.floor(x))
         c_true, s = divmod(p - 1, 14)
@@ -293,9 +349,9 @@ def _bench_run(folder, post, lsb_ps=45.0, offset_ps=90.0, flip_h=False, ext_extr
     for name, events in (("ref", ref_t), ("div", div_t), ("en", en_t), ("st", st_t)):
         vectors[f"v({name})"] = step([e[0] for e in events], [e[1] for e in events], 0.0)
     for j, name in enumerate(post.OUTPUTS):
-        vectors[f"v(b{name})"] = step([e[0] for e in out_t], [1.8 * e[1][j] for e in out_t], 0.0)
+        vectors[f"v(b{name})"] = step([e[0] for e in out_t], [vdd * e[1][j] for e in out_t], 0.0)
     vectors["v(rst)"] = np.zeros_like(t)
-    vectors["v(vddd_t)"] = np.full_like(t, 1.8)
+    vectors["v(vddd_t)"] = np.full_like(t, vdd)
     vectors["i(vmeter)"] = np.full_like(t, 100e-6)
     write_raw(folder / "tdc.raw", vectors, binary=True)
 
@@ -305,8 +361,8 @@ def test_post_on_an_ideal_ring(tmp_path):
     post = _post()
     _bench_run(tmp_path, post)
     f = post.analyse(tmp_path / "tdc.raw")
-    assert f["lsb_ps"] == pytest.approx(45.0, rel=0.02)
-    assert f["offset_states"] == pytest.approx(2.0, abs=0.2)
+    assert f["lsb_ps"] == pytest.approx(45.0, rel=0.05)  # a local slope over 49 ps, each mean within 1/16 state
+    assert f["offset_states"] == pytest.approx(2.0, abs=0.3)
     assert f["mean16_err_local_ps"] < 45.0 / 16
     assert f["lsb_lock_ps"] == pytest.approx(45.0, rel=0.02)
     assert f["offset_ext_states"] == pytest.approx(2.0, abs=0.2)
@@ -335,7 +391,8 @@ def test_post_trims_from_the_outer_intervals(tmp_path):
     Only the high one 90 ps long: the outer step is 400 / (400 / 45 + 2) = 36.7 ps, and the sweep points read
     short by 0.5 to 1.2 states, growing towards the low end."""
     post = _post()
-    assert post.EXT_PS[0] < min(post.SWEEP_PS) and post.EXT_PS[1] > max(post.SWEEP_PS)
+    for _, lsb in post.CORNER_LSB_PS:
+        assert post.EXT_PS[0] < min(post.sweep_ps(lsb)) and post.EXT_PS[1] > max(post.sweep_ps(lsb))
     _bench_run(tmp_path, post, ext_extra_ps=(45.0, 45.0))
     f = post.analyse(tmp_path / "tdc.raw")
     assert f["mean16_err_local_ps"] < 45.0 / 16
@@ -354,6 +411,32 @@ def test_post_fails_without_the_trim_intervals(tmp_path, monkeypatch):
     """A schedule whose trim intervals are missing cannot give the outer-trim figure: it fails, not zero."""
     post = _post()
     _bench_run(tmp_path, post)
-    monkeypatch.setattr(post, "SCHEDULE", [(("x" if sec == "ext" else sec), t, r) for sec, t, r in post.SCHEDULE])
+    monkeypatch.setattr(post, "PLAN", [(("x" if sec == "ext" else sec), t, i, r) for sec, t, i, r in post.PLAN])
     with pytest.raises(post.BenchError):
         post.analyse(tmp_path / "tdc.raw")
+
+
+def test_post_refuses_a_sweep_at_another_corners_step(tmp_path):
+    """A run at tt (1.8 V) whose sweep is spaced for ss's step: the last point lies 13 ps off tt's schedule, so the
+    bench stops with no figure; so does the tt sweep run at ss's supply, and a run at a supply of no corner."""
+    post = _post()
+    _bench_run(tmp_path, post, sweep_lsb=71.1)
+    with pytest.raises(post.BenchError, match="interval"):
+        post.analyse(tmp_path / "tdc.raw")
+    _bench_run(tmp_path, post, vdd=1.71)
+    with pytest.raises(post.BenchError, match="interval"):
+        post.analyse(tmp_path / "tdc.raw")
+    _bench_run(tmp_path, post, vdd=1.6)
+    with pytest.raises(post.BenchError, match="supply"):
+        post.analyse(tmp_path / "tdc.raw")
+
+
+def test_post_on_an_ideal_ring_at_ss_and_ff(tmp_path):
+    """The ideal ring at ss's and ff's supplies with their own sweep spacing: the same figures as at tt."""
+    post = _post()
+    for vdd, lsb in ((1.71, 71.1), (1.89, 43.8)):
+        _bench_run(tmp_path, post, sweep_lsb=lsb, vdd=vdd)
+        f = post.analyse(tmp_path / "tdc.raw")
+        assert f["lsb_lock_ps"] == pytest.approx(45.0, rel=0.02)
+        assert f["mean16_err_ps"] < 45.0 / 8
+        assert f["torn"] == 0 and f["reset_errors"] == 0
