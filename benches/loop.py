@@ -6,17 +6,19 @@ models in $SIGNOFF_HEADER and the leaves in $SIGNOFF_NETLIST. The whole loop on 
 cycles and a step, takes far over 30 minutes a corner here (docs/design-notes.md), so a characterisation and a
 transistor run started in lock serve in its place, each figure naming its run:
 
-1. Characterisation on transistors, each a plain ngspice run in the run folder: dco_char (yl_dco on yl_bias, loaded
-   as in the loop, short runs on plain supplies: the range and band for 1.0 GHz), dco_char_loop (two runs in loop
-   conditions, R12: the package and the product's decoupling, the divider running, the code in force from the
-   operating point, read from 40 ns on: the fine code for 1.0 GHz with its fraction, and K_DCO there), tdc_char
-   (yl_tdc at two constant intervals near the locked one, R15: its LSB there, and the interval at which its mean
-   reading D equals PHOFF, where the loop locks).
+1. Characterisation on transistors, each a plain ngspice run in the run folder, one at a time: dco_char (yl_dco on
+   yl_bias, loaded as in the loop, short runs on plain supplies: the range and band for 1.0 GHz), dco_char_loop (one
+   run in loop conditions, R12: the package and the product's decoupling, the divider running, the first code in
+   force from the operating point and read from 40 ns on, each later one switched in and read 10 ns after: fine
+   f_est -+ 12 for K_DCO, then the two codes about 1.0 GHz that the sigma-delta toggles between, for the fine code
+   for 1.0 GHz with its fraction, R17), tdc_char (yl_tdc at two constant intervals near the locked one, R15: its LSB
+   there, and the interval at which its mean reading D equals PHOFF, where the loop locks), div_char.
 2. Transistor run (tr_*): every analog block on transistors (yl_analog), started in lock: the characterisation's code
    for 1.0 GHz (fine with its fraction, as the integrator) is the logic's MANUAL preset, so no code changes when the
    logic starts (R9). It starts from stated initial conditions (uic: the whole deck's operating point does not
-   converge at ff, -40 C): the bias, DAC, ring and decoupling nodes and the supplies as the loop-condition run at
-   this corner left them, the code nets at the preset; every other node from 0 V under the logic's reset. The logic
+   converge at ff, -40 C): the bias, DAC, ring and decoupling nodes and the supplies as the loop-condition run's
+   segment at the preset's whole part left them, the code nets at the preset; every other node from 0 V under the
+   logic's reset. The logic
    releases the dividers on a reference edge and the TDC half a cycle later, from its reset state (ring and counter
    consistent), and nothing restarts after that. The dividers' first edge lands wherever the ring's phase puts it (up
    to a DCO period from its place); the bench then shifts the reference once, while it is high and before any reading
@@ -26,7 +28,9 @@ transistor run started in lock serve in its place, each figure naming its run:
    error shrinks and, for a first reading of |e| >= MOVES_E, the fine code first moves with its sign,
    tr_in_lock when every reading over those cycles is within the lock detector's |e| <= 4, tr_lock_detector when the
    detector is high at the end and has held since it rose. tie_pp_ps, spur_dbc, spur_max_dbc and power_mw come
-   from those 40 cycles in lock (R16).
+   from those 40 cycles in lock (R16); tr_drift_ps_per_cycle is the slope of the divider-edge error over them (from
+   the TDC's locked interval), and model_window_tail_ps the model's largest |error| over the part of them that its
+   step response (below) holds: how far the window is from settled.
 
 locked = tr_count_ok and tr_correction_ok and tr_in_lock and tr_lock_detector. The run's start is also a phase step
 from lock: the model, built from the same characterisation (noiseless, the same gains), takes the run's own first
@@ -67,34 +71,42 @@ F_REF = 50e6          # Hz, the crystal
 T_REF = 1 / F_REF
 N_DIV = 20            # the loop runs at 1.0 GHz
 F_TARGET = N_DIV * F_REF
-ALPHA = 0.16          # normalised proportional gain (architecture.md, R1)
-RHO = ALPHA ** 2 / 4  # normalised integral gain
+ALPHA = 0.128         # normalised proportional gain: the logic's (rtl/yl_seq.sv NUM_KP; 2.5 reference cycles of latency)
+RHO = ALPHA ** 2 / 5  # normalised integral gain (rtl/yl_seq.sv NUM_KI)
 PHOFF = 10            # TDC LSB: the PFD's stretch (about 5.5 states, 7.4 at ss) plus 4 (docs/blocks.md)
 FINE_ERROR = 2        # fine LSB: the preset's error from the code measured for 1.0 GHz
 N_CYCLES = 220        # reference cycles of the sources; the run ends 20 cycles after the step
-SETTLE_CYCLES = 80    # cycles from the lock detector's rise to the +300 ps reference step (R6)
+SETTLE_CYCLES = 160   # cycles from the lock detector's rise to the +300 ps reference step (R6; the integral's tail,
+                      # alpha / rho = 39 cycles, settled)
 AFTER_CYCLES = 20     # cycles after the step
 STEP_PS = 300
 T_REF_START = 1e-9    # the first reference edge
 SETTLE_STEP = "40p"   # the settling run's largest step: no 1 GHz node is left; 1 TDC LSB
 SETTLE_HOLD = 16      # the settling run goes on 16 cycles after lock, over which the settled codes are averaged
 N_SETTLE = 165        # the settling run's length when it does not lock: lock must come by cycle 123
-TR_CYCLES = 56        # the transistor run: 7 cycles of restart, 9 to correct the stated phase error, then
+TR_CYCLES = 58        # the transistor run: 8 cycles of restart (the first valid e at cycle 8), 10 to correct the
+                      # stated phase error, then
 TR_MEAS = 40          # the last 40 cycles, in lock, over which counts, TIE, spur and power are read (R16)
 LOCK_E = 4            # TDC LSB: the lock detector's |e| bound (rtl/yl_lockdet.sv); in lock over the window
 TR_PHASE_ERROR_LSB = 4  # the transistor run's stated start: the divider this many TDC LSB late of its locked place
-MOVES_E = 3           # a first reading of at least this |e| must move the fine code with its sign (Kp |e| is 0.7 to
+MOVES_E = 3           # a first reading of at least this |e| must move the fine code with its sign (Kp |e| is 0.5 to
                       # 1.7 fine LSB at the three corners; the mean of 4 first-order sigma-delta outputs is within 1/4)
 TR_RELEASE_PS = 5000  # the transistor run holds the logic in reset for 5 ns: its stated start settles (the first
                       # picoseconds move every node), and no glitch on clk counts as an edge of the start sequence
 TR_ALIGN_AT = 87e-9   # the reference's shift is applied here: reference high (81-91 ns), after the dividers' first
-                      # edge (near 81 ns) and before any reading acts (151 ns)
+                      # edge (near 81 ns) and before any reading acts (191 ns)
 CHAR_SPAN = 12        # fine LSB either side of the estimated 1.0 GHz code, where K_DCO is measured
 CHAR_SETTLE_S = 40e-9  # loop-condition runs read the frequency from this time on (the code is in force from the
                        # operating point; the first half of the window differs from the second by 0.01 to 0.04% in
                        # scratch runs at tt and ff: printed as char_drift_pct)
 CHAR_CYCLES = 24      # ... over this many cycles (the mean period over 24 ns: crossings to about 1 ps, 4e-5 of it,
-                      # 0.04 fine LSB at tt's K_DCO, 0.12 at ss's)
+                      # 0.04 fine LSB at tt's K_DCO, 0.12 at ss's): the two codes about 1.0 GHz
+CHAR_SPAN_CYCLES = 12  # ... and at f_est -+ CHAR_SPAN, for K_DCO over 24 codes and the line's estimate, which
+                      # only picks the two codes about 1.0 GHz (crossings to about 1 ps over 12 ns: 8e-5, 0.1 fine LSB
+                      # at ss's K_DCO, 0.8 % of K over 24 codes)
+CHAR_STEP_SETTLE_S = 10e-9  # a loop-condition run steps its code: each code read from this long after its step
+                      # (a fine step settles within two or three periods in the idac bench; char_drift_pct shows
+                      # the rest)
 
 
 class BenchError(RuntimeError):
@@ -113,13 +125,16 @@ def run_ngspice(deck, rundir, name):
     """Write and run one deck in batch mode; return its log text. Any ngspice error fails the bench. No wall-clock
     limit here: each deck's length is set by its stop time and step, and signoff's `minutes` for the bench ends a run
     that hangs (a time-out fails the bench); a limit in seconds would fail a sound run on a loaded or slower machine.
-    (Runs go side by side in threads, so no CPU time is told a run; the bench prints its whole CPU time.)"""
+    The runs go one at a time, so the children's CPU time (user + sys) across the call is this run's.)"""
     path = rundir / f"{name}.sp"
     path.write_text(deck)
     log = rundir / f"{name}.log"
     t0 = time.time()
+    c0 = os.times()
     proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=rundir,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    c1 = os.times()
+    cpu = (c1.children_user + c1.children_system) - (c0.children_user + c0.children_system)
     text = log.read_text(errors="replace") if log.exists() else ""
     text += proc.stdout.decode(errors="replace")
     if proc.returncode != 0:
@@ -128,8 +143,21 @@ def run_ngspice(deck, rundir, name):
            if re.search(r"\berror\b", ln, re.I) and "simulation(s) aborted" not in ln]
     if bad:
         raise BenchError(f"{name}: ngspice reported: {bad[0].strip()}")
-    print(f"# {name}: {time.time() - t0:.0f} s", flush=True)
+    print(f"# {name}: {time.time() - t0:.0f} s, CPU {cpu:.0f} s{solver_counts(text)}", flush=True)
     return text
+
+
+def solver_counts(log_text):
+    """The solver's counts that a deck's `rusage all` printed last (time points, rejected points, iterations), as a
+    note for the run's line; empty where the deck printed none."""
+    keys = (("Transient timepoints", "points"), ("Rejected timepoints", "rejected"),
+            ("Transient iterations", "iterations"))
+    out = []
+    for key, short in keys:
+        found = re.findall(rf"^{key} = (\d+)", log_text, re.M)
+        if found:
+            out.append(f"{short} {found[-1]}")
+    return ("; " + ", ".join(out)) if out else ""
 
 
 def parse_values(text, key):
@@ -189,19 +217,23 @@ Vm3 m3 0 {{vdd}}
 .control
 set num_threads=1
 {runs}
+rusage all
 .endc
 .end
 """
 
-# the range and band choice: plain supplies, the divider held
+# the range and band choice: plain supplies, the divider held; one 4 fC kick into the ring's first stage at 0.2 ns
+# starts it at once (from its operating point, its metastable point, only the solver's rounding starts it)
 CHAR_PLAIN = {
     "title": "dco_char: yl_dco on yl_bias at listed codes, for the range and band choice: on plain supplies, the divider held",
     "supplies": "Vdda vdda 0 {vdd}\nVddd vddd 0 {vdd}\nVss vss 0 0",
-    "divider": "Vdrst drst 0 {vdd}\nCw_div div vss 5f"}
+    "divider": "Vdrst drst 0 {vdd}\nCw_div div vss 5f\n"
+               "Ist vss xdco.xring.y0 pwl(0 0 0.2n 0 0.205n 0.8m 0.21n 0)   ; the start kick (a bench stimulus)"}
 # loop conditions (R12)
 CHAR_LOOP = {
-    "title": "dco_char_loop: yl_dco on yl_bias at one code in loop conditions: the package and the product's decoupling on\n"
-             "* every supply pin, the code in force from the operating point, the divider running at M = 10 into the PFD's input\n"
+    "title": "dco_char_loop: yl_dco on yl_bias at one code and then the next in loop conditions: the package and the product's\n"
+             "* decoupling on every supply pin, the first code in force from the operating point and each later one switched in\n"
+             "* by its bits' sources, the divider running at M = 10 into the PFD's input\n"
              "* and the output buffer loaded by 50 fF",
     "divider": "* the divider is held through the operating point (a running TSPC divider has no DC state: the operating point\n"
                "* fails at ff, -40 C) and released at 5 ns\n"
@@ -246,18 +278,22 @@ def dco_deck(env, runs, loop_conditions=False):
     return DCO_CHAR.format(header=header(env), root=ROOT, code_sources=code_sources(vdd), runs=runs, **parts)
 
 
-CHAR_STOP_S = {0: 44e-9, 1: 34e-9, 2: 28e-9, 3: 28e-9}  # short runs' length by range: 6 rising edges down to
-                      # about 150, 200 and 240 MHz (range 0's slowest band at ss, 125 C runs near 200 MHz, and 34 ns was
-                      # too short there; each range up is about 1.4x faster)
-CHAR_STOP_1G_S = 18e-9  # ... and for codes near 1.0 GHz (the band choice): 6 rising edges down to about 450 MHz
-
-
+CHAR_READ_S = 6e-9    # short runs read 3 periods from the first rising edge after this (the ring started by a kick at
+                      # 0.2 ns, CHAR_PLAIN; from the operating point alone the runs at tt first rose 4 to 10 ns in, and
+                      # the DAC and supplies move on for tens of ns: reading from 6 ns keeps the reads near where the
+                      # runs from the operating point read them)
+CHAR_STOP_S = {0: 30e-9, 1: 22e-9, 2: 18e-9, 3: 18e-9}  # short runs' length by range: 4 rising edges after
+                      # CHAR_READ_S down to about 170, 250 and 330 MHz (range 0's slowest band at ss, 125 C runs near
+                      # 200 MHz; each range up is about 1.4x faster)
+CHAR_STOP_1G_S = 16e-9  # ... and for codes near 1.0 GHz (the band choice): down to about 400 MHz
 def dco_char(env, rundir, codes, name, t_stop=None):
     """Frequency (Hz) of the ring's output at each (range, band, fine) in codes, for the range and band choice: short
     runs (CHAR_STOP_S by range, or t_stop) at 40 ps steps (25 points a cycle at 1 GHz, crossings interpolated: a
-    choice of range and band, not a frequency that the loop uses), the mean period over 4 cycles after the first.
-    Read this early, the DAC and the supplies have not settled (0.5% at tt, up to about 1.5%: the review's R12): the
-    loop's code comes from dco_char_loop. A run too short for its 6 edges leaves a measure failed: an error."""
+    choice of range and band, not a frequency that the loop uses), the mean period over 3 cycles from the first
+    rising edge after CHAR_READ_S (crossings to about 1 ps: 0.1 % of a 1 ns period, below the DAC's unsettled 0.5 to
+    1.5 % here). Read this early, the DAC and the supplies have not settled (0.5% at tt, up to about 1.5%: the
+    review's R12): the loop's code comes from dco_char_loop. A run too short for its 4 edges leaves a measure
+    failed: an error."""
     runs = []
     vdd = float(env["SIGNOFF_VDD"])
     vth = vdd / 2
@@ -265,9 +301,9 @@ def dco_char(env, rundir, codes, name, t_stop=None):
         for n, v in code_vector(rng, band, fine).items():
             runs.append(f"alter V{n} dc = {vdd * v}")
         runs.append(f"tran 40p {t_stop or CHAR_STOP_S[rng]:.3e} 0 40p")
-        runs.append(f"meas tran ta{i} when v(dco)={vth:.4f} rise=2")
-        runs.append(f"meas tran tb{i} when v(dco)={vth:.4f} rise=6")
-        runs.append(f"let fhz = 4/(tb{i}-ta{i})")
+        runs.append(f"meas tran ta{i} when v(dco)={vth:.4f} rise=1 td={CHAR_READ_S:.3e}")
+        runs.append(f"meas tran tb{i} when v(dco)={vth:.4f} rise=4 td={CHAR_READ_S:.3e}")
+        runs.append(f"let fhz = 3/(tb{i}-ta{i})")
         runs.append(f"echo \"fdco i={i} r={rng} b={band} f={fine} hz=$&fhz\"")
         runs.append("destroy all")
     rows = parse_values(run_ngspice(dco_deck(env, "\n".join(runs)), rundir, name), "fdco")
@@ -285,30 +321,89 @@ def freq_rows(rows, codes, name):
     return out
 
 
-def dco_char_loop(env, rundir, code, name, state=False):
-    """Frequency (Hz) at one (range, band, fine) in loop conditions (R12): the code in force from the operating point,
-    the divider running, the package and decoupling; the mean over CHAR_CYCLES cycles that start CHAR_SETTLE_S after
-    the start, when the DAC, the bias filter and the supplies have settled; also the drift between the first and the
-    second half of those cycles, in % (trap, 20 ps steps, crossings interpolated)."""
+def char_segments(cycles):
+    """The segments of a stepped loop-condition run, one a code, each read over cycles[i] cycles: (code from, read
+    from, read to) in s. The first code is in force from the operating point and read from CHAR_SETTLE_S on; each
+    later one is switched in when the one before has been read and is read from CHAR_STEP_SETTLE_S after that; a
+    window is 1.15 x (its cycles + 2) at 1.0 GHz: the reading spans rising edges 2 to cycles + 2 after its start,
+    for a code up to 13 % slow."""
+    seg, t = [], 0.0
+    for i, n in enumerate(cycles):
+        t_read = t + (CHAR_SETTLE_S if i == 0 else CHAR_STEP_SETTLE_S)
+        t_end = t_read + 1.15 * (n + 2) / F_TARGET
+        seg.append((t, t_read, t_end))
+        t = t_end
+    return seg
+
+
+def code_alters(vdd, code):
+    return [f"alter V{n} dc = {vdd * v}" for n, v in code_vector(*code).items()]
+
+
+def fine_alters(vdd, var):
+    """Control lines that set the fine code's bit sources from the control vector var (a whole code 0..127)."""
+    out = []
+    for i in range(7):
+        out.append(f"let fb{i} = {vdd}*(floor({var}/{2 ** i}) - 2*floor({var}/{2 ** (i + 1)}))")
+        out.append(f"alter Vf{i} dc = $&fb{i}")
+    return out
+
+
+def seg_reads(vth, i, cycles, t_read, code_text):
+    half = cycles // 2
+    return [f"meas tran tca{i} when v(dco)={vth:.4f} rise=2 td={t_read:.4e}",
+            f"meas tran tcm{i} when v(dco)={vth:.4f} rise={half + 2} td={t_read:.4e}",
+            f"meas tran tcb{i} when v(dco)={vth:.4f} rise={2 * half + 2} td={t_read:.4e}",
+            f"let fhz{i} = {2 * half}/(tcb{i}-tca{i})",
+            f"let drift{i} = 100*((tcm{i}-tca{i})/(tcb{i}-tcm{i})-1)",
+            f"echo \"fdco i={i} {code_text} hz=$&fhz{i} drift=$&drift{i} tend=$&tcb{i}\""]
+
+
+def dco_char_loop(env, rundir, rng, band, lo, hi, name, pair=False):
+    """Frequencies (Hz) in loop conditions (R12), in one stepped run: the package and decoupling, the divider running;
+    fine lo in force from the operating point, then hi, each read over CHAR_SPAN_CYCLES; with pair, then the two codes
+    c0 + 1 and c0 (c0 = floor of the line's code for 1.0 GHz less 0.5, worked out in the run from lo's and hi's
+    frequencies: the line lies about half an LSB high), each read over CHAR_CYCLES. A code is switched in by its bits'
+    sources, in a stopped run, as the logic's cells switch them, when the one before has been read; each is read as
+    the mean over its cycles from its settling time (char_segments), with the drift between the first and the second
+    half of its cycles, in % (trap, 20 ps steps, crossings interpolated). Returns the rows (fine code, hz, drift) in
+    order; with pair also the node voltages at the end of c0 + 1's and c0's segments (run_state): the blocks as each
+    code left them."""
     vdd = float(env["SIGNOFF_VDD"])
     vth = vdd / 2
-    rng, band, fine = code
-    half = CHAR_CYCLES // 2
-    runs = [f"alter V{n} dc = {vdd * v}" for n, v in code_vector(rng, band, fine).items()]
-    t_end = CHAR_SETTLE_S + 1.15 * CHAR_CYCLES / F_TARGET
-    runs += [f"tran 20p {t_end:.4e}",
-             f"meas tran tca when v(dco)={vth:.4f} rise=2 td={CHAR_SETTLE_S:.4e}",
-             f"meas tran tcm when v(dco)={vth:.4f} rise={half + 2} td={CHAR_SETTLE_S:.4e}",
-             f"meas tran tcb when v(dco)={vth:.4f} rise={2 * half + 2} td={CHAR_SETTLE_S:.4e}",
-             f"let fhz = {2 * half}/(tcb-tca)",
-             "let drift = 100*((tcm-tca)/(tcb-tcm)-1)",
-             f"echo \"fdco i=0 r={rng} b={band} f={fine} hz=$&fhz drift=$&drift\""]
-    if state:
+    cycles = [CHAR_SPAN_CYCLES, CHAR_SPAN_CYCLES] + ([CHAR_CYCLES, CHAR_CYCLES] if pair else [])
+    seg = char_segments(cycles)
+    runs = code_alters(vdd, (rng, band, lo))
+    runs += [f"stop when time > {seg[1][0]:.4e}", f"tran 20p {seg[-1][2]:.4e}"]
+    runs += code_alters(vdd, (rng, band, hi)) + ["delete all"]
+    if pair:
+        runs += [f"stop when time > {seg[2][0]:.4e}", "resume"]
+        runs += seg_reads(vth, 0, cycles[0], seg[0][1], f"r={rng} b={band} f={lo}")
+        runs += seg_reads(vth, 1, cycles[1], seg[1][1], f"r={rng} b={band} f={hi}")
+        runs += [f"let cline = {lo} + ({F_TARGET:.6e} - fhz0)*{hi - lo}/(fhz1 - fhz0)",
+                 "let cpair = floor(cline - 0.5)", "let cpair1 = cpair + 1",
+                 "if cpair < 0", "  let cpair = 0", "  let cpair1 = 1", "end",
+                 "if cpair > 126", "  let cpair = 126", "  let cpair1 = 127", "end"]
+        runs += fine_alters(vdd, "cpair1") + ["delete all", f"stop when time > {seg[3][0]:.4e}", "resume"]
+        runs += fine_alters(vdd, "cpair") + ["delete all", "resume"]
+        runs += seg_reads(vth, 2, cycles[2], seg[2][1], f"r={rng} b={band} f=$&cpair1")
+        runs += seg_reads(vth, 3, cycles[3], seg[3][1], f"r={rng} b={band} f=$&cpair")
         runs += ["set filetype=binary", f"write {name}.raw"]
+    else:
+        runs += ["resume"]
+        runs += seg_reads(vth, 0, cycles[0], seg[0][1], f"r={rng} b={band} f={lo}")
+        runs += seg_reads(vth, 1, cycles[1], seg[1][1], f"r={rng} b={band} f={hi}")
     rows = parse_values(run_ngspice(dco_deck(env, "\n".join(runs), True), rundir, name), "fdco")
-    if not state:
-        return freq_rows(rows, [code], name)[code], rows[0]["drift"]
-    return freq_rows(rows, [code], name)[code], rows[0]["drift"], run_state(rundir / f"{name}.raw")
+    if len(rows) != len(cycles):
+        raise BenchError(f"{name}: {len(rows)} of {len(cycles)} frequencies measured")
+    for row, (_, _, t_end) in zip(rows, seg):
+        if not row["tend"] <= t_end:
+            raise BenchError(f"{name}: code {row} read past its segment's end {t_end:.4g} s")
+        if not (1e8 < row["hz"] < 5e9):
+            raise BenchError(f"{name}: implausible frequency {row['hz']:.4g} Hz at code {row}")
+    if not pair:
+        return rows
+    return rows, [run_state(rundir / f"{name}.raw", seg[i][2]) for i in (2, 3)]
 
 
 STATE_PREFIXES = ("xbias.", "xdco.", "xdeca.", "xdecd.")    # blocks whose state the transistor run starts from
@@ -316,11 +411,18 @@ STATE_TOP = ("vdda", "vddd", "vss", "vdda_p", "vddd_p", "vss_p")  # top-level no
 STATE_NETS = ("vbn",)                 # top-level in the characterisation deck, inside yl_analog in the loop deck
 
 
-def run_state(raw_path):
-    """The node voltages at the end of a loop-condition run, for the blocks that the transistor run starts from:
-    bias, DAC and ring (their filter's 0.5 us would otherwise take the run), decoupling and supplies."""
+def run_state(raw_path, t_at=None):
+    """The node voltages at the end of a loop-condition run (or at its last point at or before t_at: the end of a
+    code's segment), for the blocks that the transistor run starts from: bias, DAC and ring (their filter's 0.5 us
+    would otherwise take the run), decoupling and supplies."""
     from measure import raw
     plot = raw.read_raw(raw_path)
+    i_at = -1
+    if t_at is not None:
+        i_at = int(np.searchsorted(plot.time, t_at, side="right")) - 1
+        if i_at < 0 or plot.time[-1] < t_at - 1e-9:
+            raise BenchError(f"{raw_path}: no point near {t_at:.4g} s (the run spans {plot.time[0]:.4g} to "
+                             f"{plot.time[-1]:.4g} s)")
     state = {}
     for name in plot.names[1:]:
         node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
@@ -328,18 +430,22 @@ def run_state(raw_path):
         if "#" in node:
             continue
         if node.startswith(STATE_PREFIXES) or node in STATE_TOP or node in STATE_NETS:
-            state[node] = float(plot.vector(name)[-1])
+            state[node] = float(plot.vector(name)[i_at])
     missing = [n for n in ("xdco.xdac.vbf", "xdco.vsn", "vbn", "vdda") if n not in state]
     if missing:
         raise BenchError(f"{raw_path}: no final voltage of {', '.join(missing)}")
     return state
 
 
-def find_code(env, rundir):
+def find_code(env, rundir, preset=True):
     """Range, band and fine for 1.0 GHz, and K_DCO there; the logic's band search does this in a later issue. Range
-    and band from short runs (dco_char); the fine code and K_DCO from two runs in loop conditions (dco_char_loop)
-    CHAR_SPAN fine LSB either side of the estimate, run side by side (two ngspice processes, one thread each)."""
-    from concurrent.futures import ThreadPoolExecutor
+    and band from short runs (dco_char). K_DCO from a loop-condition run (dco_char_loop) stepped from f_est - CHAR_SPAN
+    to f_est + CHAR_SPAN; the straight line through those two puts 1.0 GHz about half a fine LSB high, since the fine
+    law curves (R17: its gain falls by about 0.6 % a code), so it only picks the two codes about 1.0 GHz. With preset
+    (the loop bench), the same run goes on to those two codes, c0 + 1 then c0, the two that the sigma-delta toggles
+    between: the code for 1.0 GHz with its fraction (interpolated between them, the integrator's preset), and the
+    transistor run's stated start, the blocks' node voltages as the segment at the preset's whole part left them.
+    Without preset (the model bench, whose model takes the law as a line), the line's estimate."""
     f1 = dco_char(env, rundir, [(r, b, 64) for r in range(4) for b in (0, 15)], "dco_char_ranges")
     # the range whose bands at mid fine bracket 1.0 GHz most centrally (geometric)
     best = None
@@ -368,21 +474,47 @@ def find_code(env, rundir):
     lo, hi = f_est - CHAR_SPAN, f_est + CHAR_SPAN
     if lo < 0 or hi > 127:
         raise BenchError(f"1.0 GHz needs fine near {f_est} in range {rng} band {band}: too near the end")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(dco_char_loop, env, rundir, (rng, band, lo), f"dco_char_loop_{lo}", True),
-                pool.submit(dco_char_loop, env, rundir, (rng, band, hi), f"dco_char_loop_{hi}")]
-        (f_lo, d_lo, state), (f_hi, d_hi) = (j.result() for j in jobs)
+    res = dco_char_loop(env, rundir, rng, band, lo, hi, "dco_char_loop", pair=preset)
+    rows, states = res if preset else (res, None)
+    f_lo, f_hi = rows[0]["hz"], rows[1]["hz"]
     k_hz = (f_hi - f_lo) / (hi - lo)
     if k_hz <= 0:
         raise BenchError(f"fine code does not raise the frequency: K = {k_hz:.4g} Hz/LSB (loop conditions)")
-    fine_x = lo + (F_TARGET - f_lo) / k_hz     # the code for 1.0 GHz with its fraction: the integrator's preset
+    fine_line = lo + (F_TARGET - f_lo) / k_hz   # the straight line's code for 1.0 GHz (about half an LSB high)
+    out = {"range": rng, "band": band, "kdco_hz": k_hz, "f_lo_hz": f_lo, "fine_lo": lo, "fine_line": fine_line,
+           "short_error_pct": 100 * (f2[(rng, band, 64)] + k_hz * (lo - 64) - f_lo) / f_lo,
+           "band_span_hz": (f1[(rng, 0, 64)], f1[(rng, 15, 64)]), "ranges_hz": [f1[(r, 0, 64)] for r in range(4)]}
+    state = None
+    fine_x = fine_line
+    if preset:
+        c1, c0 = int(rows[2]["f"]), int(rows[3]["f"])
+        if c1 != c0 + 1 or abs(c0 - math.floor(fine_line - 0.5)) > 1 or not 8 <= c0 <= 118:
+            raise BenchError(f"the loop-condition run measured fine {c1} and {c0}: not the pair below and above "
+                             f"{fine_line:.3f} - 0.5, or too near the end")
+        fine_x, floor_code = preset_code(c0, rows[3]["hz"], rows[2]["hz"])
+        state = states[1] if floor_code == c0 else states[0]
+        out.update({"f_c0_hz": rows[3]["hz"], "f_c1_hz": rows[2]["hz"], "fine_c0": c0, "state_code": floor_code})
     fine = round(fine_x)
     if not 8 <= fine <= 119:
         raise BenchError(f"1.0 GHz needs fine {fine} in range {rng} band {band}: too near the end")
-    return {"range": rng, "band": band, "fine": fine, "fine_x": fine_x, "kdco_hz": k_hz, "f_lo_hz": f_lo, "fine_lo": lo,
-            "short_error_pct": 100 * (f2[(rng, band, 64)] + k_hz * (lo - 64) - f_lo) / f_lo,
-            "drift_pct": max(abs(d_lo), abs(d_hi)), "state": state,
-            "band_span_hz": (f1[(rng, 0, 64)], f1[(rng, 15, 64)]), "ranges_hz": [f1[(r, 0, 64)] for r in range(4)]}
+    out.update({"fine": fine, "fine_x": fine_x, "state": state, "drift_pct": max(abs(r["drift"]) for r in rows)})
+    return out
+
+
+def preset_code(c0, f_c0, f_c1, f_target=F_TARGET):
+    """The fine code for f_target with its fraction, interpolated between the two adjacent codes c0 and c0 + 1 that
+    the loop-condition run measured (f_c0 and f_c1, Hz), and the code whose segment's state starts the transistor
+    run: the preset's whole part, c0 + 1 when the code is at or above it, else c0 (also below c0, the nearer measured
+    code). Outside the pair the local line is used up to half an LSB (the law's curvature moves that by under 0.01
+    LSB); further out, or a pair that does not rise, fails."""
+    step = f_c1 - f_c0
+    if not step > 0:
+        raise BenchError(f"fine {c0} to {c0 + 1}: the frequency does not rise ({f_c0:.6g} to {f_c1:.6g} Hz)")
+    x = c0 + (f_target - f_c0) / step
+    if not c0 - 0.5 <= x <= c0 + 1.5:
+        raise BenchError(f"the code for {f_target:.4g} Hz is {x:.3f}, more than half an LSB outside the measured "
+                         f"pair {c0}, {c0 + 1}")
+    return x, (c0 + 1 if x >= c0 + 1 else c0)
 
 
 TDC_CHAR = """tdc_char: yl_tdc with constant intervals near the locked one, ref through yl_refbuf from the crystal's 1 ns edges,
@@ -410,6 +542,7 @@ Xtdc vddd 0 ref div rst en st sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5
 set num_threads=1
 run
 {reads}
+rusage all
 .endc
 .end
 """
@@ -502,6 +635,7 @@ run
 meas tran td1 trig v(clk) val={vth} rise=19 targ v(out) val={vth} rise=1
 meas tran td2 trig v(clk) val={vth} rise=39 targ v(out) val={vth} rise=2
 echo "divchar td1=$&td1 td2=$&td2"
+rusage all
 .endc
 .end
 """
@@ -649,6 +783,7 @@ alter vsh dc = $&shv
 delete all
 resume
 write loop.raw
+rusage all
 .endc"""
 
 CONTROL_FIXED = """.control
@@ -670,10 +805,11 @@ FULL_DECK = """yerlock loop: the whole PLL on transistors at N = {n_div} ({corne
 {includes}
 {supplies}
 {ref}
-* the IP; clk_out drives the SoC's 50 fF
+* the IP; clk_out drives the SoC's 50 fF, on chip, so returned to the IP's vss (returned to the ideal ground, each
+* 1 GHz edge's current closed through the package's 1 nH and rang: 11 % more time points, twice the rejected ones)
 Xip vdda vddd vss ref_in clk_out refo pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 m3 tdc_rst div_rst
 + sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_analog
-Cload clk_out 0 50f
+Cload clk_out vss 50f
 {edge}
 {tran}
 {control}
@@ -963,9 +1099,9 @@ def transistor_figures(plot, vdd, n_cycles, n_meas, preset_x):
     shrinks = last < first or last <= 4
     moves = True
     if abs(ev[0]) >= MOVES_E:                   # the code moves with e: up for a late divider, down for an early one;
-        # the fine code read after a reading holds its correction (same clk edge): the mean over the first four against
-        # the preset (fine with its fraction)
-        moves = np.sign(float(np.mean(fv[0:4])) - preset_x) == np.sign(ev[0])
+        # the fine code moves one clk edge after the e that the logic shows (e, then the code, each registered): the
+        # mean of the four codes read from the edge after the first reading, against the preset (fine with its fraction)
+        moves = np.sign(float(np.mean(fv[1:5])) - preset_x) == np.sign(ev[0])
     res["tr_correction_ok"] = int(bool(shrinks and moves))
     res["tr_count_ok"] = int(bool(lc.passed))
     # in lock over the window: every valid reading read in its cycles within the lock detector's |e| <= 4
@@ -996,16 +1132,13 @@ def transistor_figures(plot, vdd, n_cycles, n_meas, preset_x):
 
 
 # ---------------------------------------------------------------------------------------------------------- main
-def characterise(env, rundir):
-    """Steps of the characterisation, the TDC's and divider's runs beside the DCO's (separate ngspice processes, one
-    thread each)."""
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        tdc_job = pool.submit(tdc_char, env, rundir)
-        div_job = pool.submit(div_char, env, rundir)
-        code = find_code(env, rundir)
-        lsb, lock_s, tdc_fig = tdc_job.result()
-        t_div = div_job.result()
+def characterise(env, rundir, preset=True):
+    """Steps of the characterisation, one ngspice process at a time (one thread each: CI runs benches side by side, so
+    a bench gains no CPU time from running its own side by side); preset: the loop bench's code for 1.0 GHz from the
+    two codes about it (find_code)."""
+    lsb, lock_s, tdc_fig = tdc_char(env, rundir)
+    t_div = div_char(env, rundir)
+    code = find_code(env, rundir, preset)
     code["tdc_lock_s"] = lock_s
     code["tdc_fig"] = tdc_fig
     g = T_REF * (code["kdco_hz"] / F_TARGET) / lsb           # TDC LSB per cycle per fine LSB
@@ -1035,7 +1168,9 @@ def model_params(code, lsb, t_div, corner, noise=True):
         f"f_ref_mhz = {F_REF / 1e6:g}            # the crystal (specification)",
         f"dco_range = {code['range']}             # dco_char: the range for 1.0 GHz",
         f"dco_band = {code['band']}              # dco_char: the band for 1.0 GHz",
-        f"dco_fine0 = {code['fine_x']:.4f}       # dco_char_loop: the fine code for 1.0 GHz with its fraction",
+        f"dco_fine0 = {code['fine_x']:.4f}       # dco_char_loop: the fine code for 1.0 GHz with its fraction, "
+        + ("between the two codes about it" if "fine_c0" in code else
+           "on the line through f_est -+ 12 (about half an LSB high; the model's law is that line)"),
         f"dco_f0_mhz = {F_TARGET / 1e6:g}        # the target at which fine0 was measured (N = 20)",
         f"kdco_mhz = {code['kdco_hz'] / 1e6:.5f}        # dco_char_loop: K_DCO there, MHz per fine LSB",
         f"dac_settle_ns = {MODEL_DAC_SETTLE_NS:g}      # the idac bench's rows' bound (not measured here)",
@@ -1092,7 +1227,7 @@ def model_bench(env, rundir, out):
     inputs (benches/ring_pn.py: ISF and .noise, estimates), the model's parameters written in the run folder, and the
     model run on them: bw_mhz, peaking_db (the closed-loop response to a swept phase modulation of the reference),
     lock_us (a cold start through the whole sequencer) and jitter_ps (10 kHz to 25 MHz, an estimate)."""
-    code, lsb, g, kp, ki, t_div = characterise(env, rundir)
+    code, lsb, g, kp, ki, t_div = characterise(env, rundir, preset=False)
     out.update({"kdco_mhz": code["kdco_hz"] / 1e6, "tdc_lsb_ps": lsb * 1e12, "loop_gain": g,
                 "char_fine": code["fine_x"], "tdc_lock_offset_ps": code["tdc_lock_s"] * 1e12,
                 "div_delay_ns": t_div * 1e9})
@@ -1111,8 +1246,9 @@ def model_bench(env, rundir, out):
     with open(params, "a") as f:
         f.write("# the ring's noise (benches/ring_pn.py in this run folder; estimates)\n" + keys.read_text())
     program = build_model()
-    figs = run_model(program, ["sim", "--params", str(params), "--n", str(N_DIV)], rundir, "model_sim")
-    figs.update(run_model(program, ["jitter", "--params", str(params), "--n", str(N_DIV)], rundir, "model_jitter"))
+    figs = run_model(program, ["sim", "--params", str(params), "--n", str(N_DIV)] + gain_args(), rundir, "model_sim")
+    figs.update(run_model(program, ["jitter", "--params", str(params), "--n", str(N_DIV)] + gain_args(), rundir,
+                          "model_jitter"))
     missing = [k for k in MODEL_FIGURES if k not in figs]
     if missing:
         raise BenchError("the model printed no " + ", ".join(missing))
@@ -1161,7 +1297,19 @@ def transistor_step_errors(plot, vdd, offset_s):
     _, _, valid = read_codes(plot, clk_t, vth)
     if not np.any(valid):
         raise BenchError("step comparison: no valid reading in the transistor run")
-    return divider_errors(ref, div, int(np.argmax(valid)), STEP_CYCLES, offset_s)
+    k1 = int(np.argmax(valid))
+    return k1, divider_errors(ref, div, k1, STEP_CYCLES, offset_s)
+
+
+def transistor_window_errors(plot, vdd, offset_s, n_meas):
+    """The transistor run's divider-edge errors over its last n_meas cycles (the window of transistor_figures: from
+    reference edge len(ref) - 1 - n_meas on) and that first cycle's index."""
+    from measure import edges
+    vth = vdd / 2
+    ref = edges.edge_times(plot.time, plot.vector("v(refo)"), vth, "rising", hysteresis=0.2 * vdd)
+    div = edges.edge_times(plot.time, plot.vector("v(xip.div)"), vth, "rising", hysteresis=0.2 * vdd)
+    k0 = len(ref) - 1 - n_meas
+    return k0, divider_errors(ref, div, k0, n_meas, offset_s)
 
 
 def model_step(code, lsb, t_div, corner, step_s, rundir):
@@ -1173,12 +1321,38 @@ def model_step(code, lsb, t_div, corner, step_s, rundir):
     params.write_text(model_params(code, lsb, t_div, corner, noise=False))
     program = build_model()
     figs = run_model(program, ["sim", "--params", str(params), "--n", str(N_DIV), "--phase-step", f"{step_s:.6e}",
-                               "--no-bw", "--no-cold"], rundir, "model_step")
+                               "--no-bw", "--no-cold"] + gain_args(), rundir, "model_step")
     text = (rundir / "model_step.log").read_text()
     err = [float(v) * 1e-12 for v in re.findall(r"^step k=\d+ err_ps=(\S+)", text, re.M)]
     if len(err) < STEP_CYCLES:
         raise BenchError(f"model_step: {len(err)} step lines, fewer than {STEP_CYCLES}")
-    return np.array(err[:STEP_CYCLES]), int(figs["kp"]), int(figs["ki"])
+    return np.array(err), int(figs["kp"]), int(figs["ki"])
+
+
+def gain_args():
+    """The model's normalised gains, the bench's own (Kp = ALPHA/G, Ki = RHO/G where the model sets them from G)."""
+    return ["--alpha", f"{ALPHA:.8g}", "--rho", f"{RHO:.8g}"]
+
+
+def window_drift(err_s):
+    """The divider-edge errors over a window of cycles (s): their drift per cycle (the slope of a least-squares line,
+    s a cycle), their mean and their peak to peak (s). Fewer than 8 cycles or a value that is not finite fails."""
+    e = np.asarray(err_s, float)
+    if e.size < 8 or not np.all(np.isfinite(e)):
+        raise BenchError(f"window drift: {e.size} errors, or one not finite")
+    slope = float(np.polyfit(np.arange(e.size, dtype=float), e, 1)[0])
+    return slope, float(np.mean(e)), float(np.ptp(e))
+
+
+def model_window_tail(err_model_s, k_from, n):
+    """The model's largest |divider-edge error| (s) over the n cycles of the window from cycle k_from of its step
+    response (k = 0 the first reading that acts), or the part of them that the response holds, and how many cycles
+    that is; none fails."""
+    e = np.asarray(err_model_s, float)
+    if k_from < 0 or k_from >= e.size or n < 1:
+        raise BenchError(f"model window: cycle {k_from} is outside the model's {e.size} cycles of step response")
+    w = e[k_from:k_from + n]
+    return float(np.max(np.abs(w))), int(w.size)
 
 
 def print_figures(res):
@@ -1213,7 +1387,10 @@ def main():
         code, lsb, g, kp, ki, t_div = characterise(env, rundir)
         out.update({"kdco_mhz": code["kdco_hz"] / 1e6, "tdc_lsb_ps": lsb * 1e12, "loop_gain": g,
                     "char_short_error_pct": code["short_error_pct"], "char_drift_pct": code["drift_pct"],
-                    "char_fine": code["fine_x"], "tdc_lock_offset_ps": code["tdc_lock_s"] * 1e12})
+                    "char_fine": code["fine_x"], "char_fine_line": code["fine_line"],
+                    "char_f_c0_mhz": code["f_c0_hz"] / 1e6, "char_f_c1_mhz": code["f_c1_hz"] / 1e6,
+                    "char_c0": code["fine_c0"], "char_state_code": code["state_code"],
+                    "tdc_lock_offset_ps": code["tdc_lock_s"] * 1e12})
         out.update(code["tdc_fig"])
         vvp = compile_logic(rundir)
         if args.full:
@@ -1253,13 +1430,24 @@ def main():
             # model agreement: the transistor run's start (the divider about TR_PHASE_ERROR_LSB late of its locked
             # place) is a phase step from lock; the model (this run's characterisation, noiseless, the same gains)
             # takes the same step; the divider-edge errors over the STEP_CYCLES cycles from the first reading that acts
+            # the window's drift: the divider-edge errors over the last TR_MEAS cycles (from the TDC's locked
+            # interval), their slope a cycle
+            k_win, err_win = transistor_window_errors(plot, vdd, code["tdc_lock_s"], TR_MEAS)
+            drift, mean, pp = window_drift(err_win)
+            out.update({"tr_drift_ps_per_cycle": drift * 1e12, "tr_window_err_mean_ps": mean * 1e12,
+                        "tr_window_err_pp_ps": pp * 1e12})
             if not args.settle:
-                err_tr = transistor_step_errors(plot, vdd, code["tdc_lock_s"])
+                k_first, err_tr = transistor_step_errors(plot, vdd, code["tdc_lock_s"])
                 # the model's step: the transistor run's own first error (the stated 4 LSB, as the reference's
                 # shift and the first divider edge placed it), so that the two responses start alike
-                err_m, kp_m, ki_m = model_step(code, lsb, t_div, env["SIGNOFF_CORNER"], -err_tr[0], rundir)
+                err_all, kp_m, ki_m = model_step(code, lsb, t_div, env["SIGNOFF_CORNER"], -err_tr[0], rundir)
+                err_m = err_all[:STEP_CYCLES]
                 if (kp_m, ki_m) != (kp, ki):
                     raise BenchError(f"model_step: the model's gains {kp_m}, {ki_m} differ from the run's {kp}, {ki}")
+                # the model's own error over the window, from the same start: how far the window is from settled
+                tail, n_cov = model_window_tail(err_all, k_win - k_first, TR_MEAS)
+                out.update({"model_window_tail_ps": tail * 1e12, "model_window_cycles": n_cov,
+                            "model_window_from_cycle": k_win - k_first})
                 out["step_error_pct"] = step_error_pct(err_tr, err_m)
                 out["step_tr_first_ps"] = err_tr[0] * 1e12
                 out["step_model_first_ps"] = err_m[0] * 1e12

@@ -90,11 +90,12 @@ BASE_GUARD = 0.2e-9       # s: ... less this before the first kick
 DRIFT_MAX_PCT = 5.0       # the drift check: the unkicked period's curvature may move a kick's step by at most this
                           # much of the kicks' rms step (5 % on every kick would be 0.4 dB on L; the drift decays
                           # after the first kick)
-GAP_MAX = 0.15            # cycle: the widest gap between the 24 kicks' places u (pooled) that the reading accepts;
+GAP_MAX = 0.15            # cycle: the widest gap between the kicks' places u (pooled) that the reading accepts;
                           # the ISF's steep rise spans about 0.2 cycle at every corner (48-kick runs)
 KICK_EDGES_BEFORE = 3      # edges of out before a kick for its baseline
 KICK_EDGES_AFTER = (2, 3, 4)     # edges after it (the first carries the amplitude's recovery)
 GROUPS = ("starving", "inverters", "ring_other", "dac", "bias", "other")
+MIN_KICKS = 20             # kicks the ISF reads at the least (the coverage check bounds their gaps)
 
 
 class BenchError(RuntimeError):
@@ -198,8 +199,8 @@ def kicks_from_deck(text):
             (t0, v0), (t1, v1), (t2, v2) = pts[i - 1], pts[i], pts[i + 1]
             if v1 > 0 and v0 == 0 and v2 == 0:
                 out.append((k, t1, 0.5 * v1 * (t2 - t0)))
-    if len(out) < 20:
-        raise BenchError(f"ring_isf.sp: {len(out)} kicks, fewer than 20")
+    if len(out) < MIN_KICKS:
+        raise BenchError(f"ring_isf.sp: {len(out)} kicks, fewer than {MIN_KICKS}")
     return sorted(out, key=lambda r: r[1])
 
 
@@ -506,6 +507,8 @@ def main():
     ap.add_argument("--plot-from", default=None, help="only plot a run's pn_curves.txt (no simulation)")
     ap.add_argument("--points", type=int, default=N_POINTS, help="bias points of the noise deck (default %(default)s)")
     ap.add_argument("--reuse", action="store_true", help="read a deck's outputs already in the run folder (scratch)")
+    ap.add_argument("--isf-deck", default=str(ROOT / "benches" / "ring_isf.sp"),
+                    help="the ISF deck (default %(default)s; another only for a comparison run)")
     a = ap.parse_args()
     if a.plot_from:
         if not a.plot:
@@ -524,7 +527,7 @@ def main():
     p = read_params(pfile)
     code = deck_code(p)
     vdd = header_vdd(header)
-    isf_text = fill(ROOT / "benches" / "ring_isf.sp", header, netlist, code)
+    isf_text = fill(a.isf_deck, header, netlist, code)
     kicks = kicks_from_deck(isf_text)
     cpu = {}
     reused = []

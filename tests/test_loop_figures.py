@@ -150,18 +150,21 @@ def test_not_in_lock_over_the_window(tmp_path, late):
 
 @pytest.mark.parametrize("e0", [3, -3])
 def test_small_stated_error_moves_with_its_sign(tmp_path, e0):
-    """A first reading of |e| = MOVES_E: the mean of the first four fine codes (sigma-delta outputs about a preset of
-    64.4) must lie on e's side of the preset; the same codes with the opposite e fail."""
+    """A first reading of |e| = MOVES_E: the fine code moves one clk edge after the e that the logic shows, so the mean
+    of the four codes from the edge after the first reading (sigma-delta outputs about a preset of 64.4) must lie on
+    e's side of the preset; the code at the reading's own edge (here on the other side) is not read, and the same
+    codes with the opposite e fail."""
     n = loop.TR_CYCLES
     e = [0] * 7 + [e0, e0, e0 // 2 if e0 > 0 else -((-e0) // 2)] + [0] * (n - 9)
-    up = [65, 64, 65, 65]                    # mean 64.75 > 64.4: a correction upwards
-    down = [64, 64, 63, 64]                  # mean 63.75 < 64.4
+    up = [65, 65, 65, 64]                    # mean 64.75 > 64.4: a correction upwards
+    down = [64, 63, 64, 64]                  # mean 63.75 < 64.4
     tail = [64, 65, 64, 65, 64] * n
     good = up if e0 > 0 else down
     bad = down if e0 > 0 else up
-    p = write_loop(tmp_path / "s1.raw", n, fine=[64] * 7 + good + tail[:n - 10], e=e)
+    at_reading = 62 if e0 > 0 else 67        # read with the four from the reading's own edge, the mean would flip
+    p = write_loop(tmp_path / "s1.raw", n, fine=[64] * 7 + [at_reading] + good + tail[:n - 11], e=e)
     assert loop.transistor_figures(p, VDD, n, loop.TR_MEAS, 64.4)["tr_correction_ok"] == 1
-    p = write_loop(tmp_path / "s2.raw", n, fine=[64] * 7 + bad + tail[:n - 10], e=e)
+    p = write_loop(tmp_path / "s2.raw", n, fine=[64] * 7 + [64] + bad + tail[:n - 11], e=e)
     assert loop.transistor_figures(p, VDD, n, loop.TR_MEAS, 64.4)["tr_correction_ok"] == 0
 
 
@@ -358,3 +361,100 @@ def test_divider_errors_nearest_edge_and_offset():
         loop.divider_errors(ref, div, 3, 4, 0)
     with pytest.raises(loop.BenchError):                 # a cycle with no divider edge near its reference edge
         loop.divider_errors(ref, (ref + lag)[[0, 1, 3, 4, 5]], 0, 6, 0)
+
+
+# ------------------------------------------------------------------------ the preset from the two codes about 1.0 GHz
+def test_preset_code_known_answer_and_state_code():
+    """Between the pair: f(62) = 999.0, f(63) = 1000.2 MHz put 1.0 GHz at 62 + 1.0 / 1.2; the state comes from the
+    run the preset's whole part sits on (62 here, 63 when the code is at or above 63)."""
+    x, code = loop.preset_code(62, 999.0e6, 1000.2e6)
+    assert x == pytest.approx(62 + 1.0 / 1.2) and code == 62
+    x, code = loop.preset_code(62, 999.5e6, 999.9e6)          # 1.0 GHz above the pair: the local line, 63.25
+    assert x == pytest.approx(63.25) and code == 63
+    x, code = loop.preset_code(62, 1000.4e6, 1001.6e6)        # below the pair: 61.667, the state from 62
+    assert x == pytest.approx(62 - 0.4 / 1.2) and code == 62
+
+
+def test_preset_code_catches_a_factor_of_two_and_the_pair_swapped():
+    x1, _ = loop.preset_code(62, 999.4e6, 1000.6e6)
+    x2, _ = loop.preset_code(62, 999.4e6, 1001.8e6)           # twice the step: half the fraction
+    assert x1 - 62 == pytest.approx(0.5) and x2 - 62 == pytest.approx(0.25)
+    with pytest.raises(loop.BenchError):                      # the pair swapped: the frequency does not rise
+        loop.preset_code(62, 1000.6e6, 999.4e6)
+    with pytest.raises(loop.BenchError):                      # 1.0 GHz two LSB away from the pair
+        loop.preset_code(62, 997.0e6, 998.0e6)
+
+
+def test_char_segments_first_from_the_operating_point():
+    """Each window holds rising edges 2 to cycles + 2 after its start for a code 13 % slow (the CI-like run at ss
+    that found this read a 12-cycle window's last edge at 990 MHz 0.18 ns past a window of 1.15 x 12 ns)."""
+    seg = loop.char_segments([12, 24])
+    assert seg[0][0] == 0 and seg[0][1] == pytest.approx(loop.CHAR_SETTLE_S)
+    assert seg[0][2] - seg[0][1] == pytest.approx(1.15 * 14 / loop.F_TARGET)
+    assert seg[0][2] - seg[0][1] > 14 / 0.99e9 + 1 / 0.99e9                  # 990 MHz: 14 periods after up to one
+    assert seg[1][0] == pytest.approx(seg[0][2])                              # the step when the first is read
+    assert seg[1][1] - seg[1][0] == pytest.approx(loop.CHAR_STEP_SETTLE_S)
+    assert seg[1][2] - seg[1][1] == pytest.approx(1.15 * 26 / loop.F_TARGET)
+
+
+def test_run_state_at_a_segment_end(tmp_path):
+    """run_state at t_at takes the last point at or before it (here the ramps' value at 60 % of the run), not the
+    run's end; a time past the run fails."""
+    final = state_raw(tmp_path / "m.raw")
+    t_end = 100e-9
+    st = loop.run_state(tmp_path / "m.raw", 0.65 * t_end)     # the points lie 10 ns apart: the one at 60 ns
+    assert st["xdco.xdac.vbf"] == pytest.approx(0.6 * final["xdco.xdac.vbf"], rel=1e-3)
+    with pytest.raises(loop.BenchError):
+        loop.run_state(tmp_path / "m.raw", 2 * t_end)
+
+
+# ------------------------------------------------------------------------------------------- the window's drift
+def test_window_drift_known_answer_both_signs():
+    k = np.arange(40)
+    err = (-3.0 * k + 20 + 5 * (-1.0) ** k) * 1e-12          # -3 ps a cycle under a limit cycle of +-5 ps
+    slope, mean, pp = loop.window_drift(err)
+    assert slope * 1e12 == pytest.approx(-3.0, abs=0.02)
+    assert mean * 1e12 == pytest.approx(20 - 3 * 19.5, abs=1e-6)
+    assert pp * 1e12 == pytest.approx(3 * 39 + 10, abs=1e-6)
+    slope2, _, _ = loop.window_drift(-err[::-1])              # reversed in time and sign: the same slope
+    assert slope2 * 1e12 == pytest.approx(-3.0, abs=0.02)
+    assert loop.window_drift(2 * err)[0] * 1e12 == pytest.approx(-6.0, abs=0.04)
+
+
+@pytest.mark.parametrize("err", [np.ones(5) * 1e-12, np.array([1e-12] * 20 + [np.nan])])
+def test_window_drift_short_or_garbled_fails(err):
+    with pytest.raises(loop.BenchError):
+        loop.window_drift(err)
+
+
+def test_model_window_tail_takes_the_window_part_only():
+    err = np.array([240, 120, 40, -30, -12, 6, -4, 3, 25]) * 1e-12
+    tail, n = loop.model_window_tail(err, 4, 4)
+    assert tail * 1e12 == pytest.approx(12) and n == 4           # neither the -30 before nor the 25 after is read
+    tail, n = loop.model_window_tail(err, 3, 3)
+    assert tail * 1e12 == pytest.approx(30) and n == 3
+    tail, n = loop.model_window_tail(err, 6, 40)                  # the response holds 3 of the window's 40 cycles
+    assert tail * 1e12 == pytest.approx(25) and n == 3
+    with pytest.raises(loop.BenchError):
+        loop.model_window_tail(err, 9, 4)
+    with pytest.raises(loop.BenchError):
+        loop.model_window_tail(err, -1, 4)
+
+
+def test_solver_counts_last_rusage_or_nothing():
+    log = ("Transient timepoints = 1196\nRejected timepoints = 52\nTransient iterations = 4545\n"
+           "Transient timepoints = 2000\n")
+    assert loop.solver_counts(log) == "; points 2000, rejected 52, iterations 4545"
+    assert loop.solver_counts("no counts here") == ""
+
+
+def test_fine_alters_set_each_bit_of_the_code():
+    """The control lines that switch the fine code in a stepped run: bit i of 73 = 1001001 (LSB first), at vdd."""
+    import math
+    lines = loop.fine_alters(1.8, "cpair")
+    lets = [ln for ln in lines if ln.startswith("let ")]
+    assert len(lets) == 7 and sum(ln.startswith("alter Vf") for ln in lines) == 7
+    got = [eval(ln.split("=", 1)[1].replace("floor", "math.floor"), {"math": math, "cpair": 73}) for ln in lets]
+    assert got == pytest.approx([1.8, 0, 0, 1.8, 0, 0, 1.8])
+    got = [eval(ln.split("=", 1)[1].replace("floor", "math.floor"), {"math": math, "cpair": 62}) for ln in lets]
+    assert got == pytest.approx([0, 1.8, 1.8, 1.8, 1.8, 1.8, 0])    # 62 = 0111110
