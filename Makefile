@@ -95,9 +95,10 @@ gro-plot: gro-gds
 	$$PYTHON_EXE layout/plot_gro.py $(GRO_GDS) docs/plots/yl_gro_layout.png
 
 # the logic (rtl/, top yl_ctrl) through the kit's stock OpenROAD flow on sky130hd (flow/run.sh): routed, extracted,
-# timed at the slow and fast corners with the 5 % derate; prints the flow rows' figures. Works in build/flow/. Not in
-# CI yet: on today's RTL, which misses setup by about 30 ns, one run costs about 91 CPU-minutes (signoff/pending)
-NUM_CORES ?= 2
+# timed at the slow and fast corners with the 5 % derate; prints the flow rows' figures and each step's CPU time.
+# Works in build/flow/. The same script is the `flow` bench in CI (signoff/yerlock.toml), on one thread: threads
+# shorten the wall time but add CPU time (flow/run.sh)
+NUM_CORES ?= 1
 flow: $(PY_DEPS)
 	NUM_CORES=$(NUM_CORES) bash flow/run.sh
 

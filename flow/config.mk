@@ -31,3 +31,12 @@ export SETUP_SLACK_MARGIN = 0
 # a small block: 40 % of the core in cells leaves the router room at the stock density
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
+# One site (0.46 um) kept free on each side of every cell, in global and detailed placement. Unpadded, the first
+# detailed routing pass left 4,854 violations (2,535 met1 shorts by the access vias of abutting cells' li1 pins) and
+# each pass cost about 10 CPU-minutes; pin access took 9.3 CPU-minutes in global routing and again in detailed
+# routing. Padded: 3,619 violations, 5.6 CPU-minutes a pass, pin access 2.6 CPU-minutes.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# global routing's layers: the platform's, with more of met1 held back for pin access (flow/fastroute.tcl)
+export FASTROUTE_TCL = $(ROOT)/flow/fastroute.tcl

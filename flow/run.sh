@@ -2,8 +2,8 @@
 # The logic through OpenROAD-flow-scripts' stock flow on sky130hd, RTL to routed and extracted layout, then its
 # figures as `name = number` lines (measure/flow_report.py reads the flow's own reports). Run from anywhere:
 #   flow/run.sh                      work in build/flow/ (or $SIGNOFF_DIR/orfs under signoff, the `flow` bench)
-#   NUM_CORES=2 flow/run.sh          threads for OpenROAD (default: nproc)
-#   TOP_PARAMS="TDC_PIPE 1" flow/run.sh   top-level parameters, name value pairs (default: none, the product's)
+#   NUM_CORES=2 flow/run.sh          threads for OpenROAD (default: 1, the least CPU; see below)
+#   TOP_PARAMS="NAME 1" flow/run.sh  top-level parameters, name value pairs (default: none; yl_ctrl has none)
 # Exit status non-zero when the flow fails or a report is missing or unparsed; no figure is printed then.
 set -euo pipefail
 
@@ -26,7 +26,10 @@ done
 : "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts/flow}"
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
 if [[ -n "${SIGNOFF_DIR:-}" ]]; then WORK="$SIGNOFF_DIR/orfs"; else WORK="${FLOW_WORK:-$ROOT/build/flow}"; fi
-NUM_CORES="${NUM_CORES:-$(nproc)}"
+# One thread by default: the CPU that CI counts is user + sys, and OpenROAD's threads add to it (on 2 threads the
+# clock-tree step took 50 CPU-seconds against 26 on one, global placement 137 against 91); CI runs other benches on
+# its other cores meanwhile
+NUM_CORES="${NUM_CORES:-1}"
 export TMPDIR=/tmp                                           # abc's temporary files
 
 PLATFORM=sky130hd

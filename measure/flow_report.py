@@ -14,6 +14,12 @@
   step (1_synth.sdc ... 6_final.sdc): the least of (1 - early) and (late - 1) over cell and net delays and over the
   steps. A step's SDC with no global derate for a delay type counts as 0 %.
 
+- Cost: each step's CPU time (user + sys, its tool and the threads it started) from the line that the flow's
+  time wrapper ends every step's log with,
+      Elapsed time: 0:43.83[h:]min:sec. CPU time: user 42.35 sys 1.07 (99%). Peak memory: 113480KB.
+  printed as comment lines (`# cpu <step> <s>`) ahead of the figures, and their sum; no row reads them. A step's log
+  with no such line, or with two, fails like a missing report.
+
 Any missing file, missing entry or line that starts like one of these but does not parse raises FlowReportError;
 the command line then exits 1 and prints no figure.
 """
@@ -29,7 +35,7 @@ import sys
 from pathlib import Path
 
 __all__ = ["FlowReportError", "corner_slacks", "route_violations", "derate_pct", "stage_derates", "figures",
-           "STAGE_SDCS", "CORNERS"]
+           "step_cpu", "step_costs", "STAGE_SDCS", "CORNERS"]
 
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
@@ -167,6 +173,32 @@ def derate_pct(sdc_texts: dict[str, str]) -> float:
     return max(0.0, min(margins))
 
 
+_CPU_LINE = re.compile(r"\bCPU time: user (\S+) sys (\S+) ")
+
+
+def step_cpu(log_text: str, name: str = "log") -> float:
+    """CPU seconds (user + sys) of one step, from the time wrapper's line at the end of its log."""
+    found = [line for line in log_text.splitlines() if "CPU time:" in line]
+    if len(found) != 1:
+        raise FlowReportError(f"{name}: {len(found)} lines with the step's CPU time, not 1")
+    match = _CPU_LINE.search(found[0])
+    if not match:
+        raise FlowReportError(f"{name}: cannot read {found[0]!r}")
+    user = _number(match.group(1), f"{name} (user)")
+    system = _number(match.group(2), f"{name} (sys)")
+    if user < 0 or system < 0:
+        raise FlowReportError(f"{name}: a negative CPU time in {found[0]!r}")
+    return user + system
+
+
+def step_costs(logs: Path) -> dict[str, float]:
+    """{step: CPU seconds} over every step's log in the flow's log folder, in the flow's order (their names)."""
+    paths = sorted(logs.glob("[0-9]_*.log"))
+    if not paths:
+        raise FlowReportError(f"no step log in {logs}")
+    return {path.stem: step_cpu(_read(path), path.name) for path in paths}
+
+
 def _read(path: Path) -> str:
     try:
         return path.read_text()
@@ -194,10 +226,14 @@ def main(argv=None) -> int:
     parser.add_argument("--results", type=Path, required=True, help="the flow's results/PLATFORM/DESIGN/VARIANT")
     args = parser.parse_args(argv)
     try:
+        costs = step_costs(args.logs)
         found = figures(args.reports, args.logs, args.results)
     except FlowReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
+    for step, seconds in costs.items():
+        print(f"# cpu {step} {seconds:.1f} s")
+    print(f"# cpu every step {sum(costs.values()):.1f} s")
     for name, value in found.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0

@@ -7,16 +7,19 @@ import pytest
 
 from measure import flow_report
 from measure.flow_report import (STAGE_SDCS, FlowReportError, corner_slacks, derate_pct, figures,
-                                 route_violations)
+                                 route_violations, step_costs, step_cpu)
 
 CASES = Path(__file__).parent / "cases"
 CORNERS_RPT = (CASES / "flow_corners.rpt").read_text()
 FINAL_JSON = (CASES / "flow_report.json").read_text()
 ROUTE_JSON = (CASES / "flow_route.json").read_text()
 STAGE_SDC = (CASES / "flow_stage.sdc").read_text()
+STEP_LOG = (CASES / "flow_step.log").read_text()
+# a second step's log, with other figures, so that a swapped user and sys or a lost step shows
+SYNTH_LOG = "Elapsed time: 0:43.83[h:]min:sec. CPU time: user 42.35 sys 1.07 (99%). Peak memory: 113480KB.\n"
 
 
-def run_folders(tmp_path, corners=CORNERS_RPT, final=FINAL_JSON, route=ROUTE_JSON, sdcs=None):
+def run_folders(tmp_path, corners=CORNERS_RPT, final=FINAL_JSON, route=ROUTE_JSON, sdcs=None, steps=None):
     """reports/, logs/ and results/ of one flow run, as flow/run.sh hands them to the parser."""
     reports, logs, results = (tmp_path / name for name in ("reports", "logs", "results"))
     for folder in (reports, logs, results):
@@ -29,6 +32,9 @@ def run_folders(tmp_path, corners=CORNERS_RPT, final=FINAL_JSON, route=ROUTE_JSO
         (logs / "5_2_route.json").write_text(route)
     for name, text in (sdcs if sdcs is not None else {n: STAGE_SDC for n in STAGE_SDCS}).items():
         (results / name).write_text(text)
+    for name, text in (steps if steps is not None else {"1_2_yosys.log": SYNTH_LOG,
+                                                        "5_2_route.log": STEP_LOG}).items():
+        (logs / name).write_text(text)
     return reports, logs, results
 
 
@@ -49,7 +55,8 @@ def test_command_line_prints_name_equals_number(tmp_path, capsys):
     reports, logs, results = run_folders(tmp_path)
     assert flow_report.main(["--reports", str(reports), "--logs", str(logs), "--results", str(results)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["setup_slow_ns = -1.2345", "hold_slow_ns = 0.2100", "setup_fast_ns = 8.5000",
+    assert lines[:3] == ["# cpu 1_2_yosys 43.4 s", "# cpu 5_2_route 739.8 s", "# cpu every step 783.2 s"]
+    assert lines[3:] == ["setup_slow_ns = -1.2345", "hold_slow_ns = 0.2100", "setup_fast_ns = 8.5000",
                      "hold_fast_ns = 0.0800", "route_violations = 4", "derate_pct = 5.0000"]
 
 
@@ -178,3 +185,41 @@ def test_command_line_fails_without_figures(tmp_path, capsys):
     assert flow_report.main(["--reports", str(reports), "--logs", str(logs), "--results", str(results)]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "5_2_route.json" in captured.err
+
+
+# ---- each step's CPU time (comment lines, no row) ---------------------------------------------------------------------
+def test_step_cpu_known_answer():
+    # user + sys: user alone would read 701.25, sys alone 38.50
+    assert step_cpu(STEP_LOG) == pytest.approx(739.75, abs=1e-9)
+    assert step_cpu(SYNTH_LOG) == pytest.approx(43.42, abs=1e-9)
+
+
+def test_step_costs_keep_each_step_apart(tmp_path):
+    _, logs, _ = run_folders(tmp_path)
+    assert step_costs(logs) == {"1_2_yosys": pytest.approx(43.42, abs=1e-9),
+                                "5_2_route": pytest.approx(739.75, abs=1e-9)}
+
+
+@pytest.mark.parametrize("text", [
+    "[INFO DRT-0198] Complete detail routing.\n",                                            # no CPU line
+    STEP_LOG + STEP_LOG,                                                                      # two of them
+    STEP_LOG.replace("user 701.25", "user 7O1.25"),                                           # not a number
+    STEP_LOG.replace("user 701.25 sys 38.50", "user 701.25 38.50"),                           # sys missing
+])
+def test_garbled_step_log_fails(text):
+    with pytest.raises(FlowReportError):
+        step_cpu(text)
+
+
+def test_command_line_fails_without_step_logs(tmp_path, capsys):
+    reports, logs, results = run_folders(tmp_path, steps={})
+    assert flow_report.main(["--reports", str(reports), "--logs", str(logs), "--results", str(results)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no step log" in captured.err
+
+
+def test_command_line_fails_on_a_garbled_step_log(tmp_path, capsys):
+    reports, logs, results = run_folders(tmp_path, steps={"4_1_cts.log": "CPU time: user x sys 1.0 (9%)\n"})
+    assert flow_report.main(["--reports", str(reports), "--logs", str(logs), "--results", str(results)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "4_1_cts.log" in captured.err
