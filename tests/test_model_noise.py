@@ -26,6 +26,8 @@ import subprocess
 
 import pytest
 
+import model_cli
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BIN = ROOT / "build" / "model" / "yl_model"
 PARAMS = ROOT / "model" / "params"
@@ -40,20 +42,10 @@ def built():
 
 
 def run(args, ok=True):
-    proc = subprocess.run([str(BIN)] + [str(a) for a in args], capture_output=True, text=True, timeout=120)
-    if ok:
-        assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
-    return proc
+    return model_cli.run(BIN, args, ok)
 
 
-def figures(text):
-    out = {}
-    for ln in text.splitlines():
-        m = re.match(r"^([a-z_][a-z0-9_.]*) = (\S+)$", ln)
-        if m:
-            assert m.group(1) not in out, f"{m.group(1)} printed twice"
-            out[m.group(1)] = float(m.group(2))
-    return out
+figures = model_cli.figures
 
 
 def params_with(tmp_path, name="p.txt", **keys):

@@ -28,6 +28,8 @@ import subprocess
 import numpy as np
 import pytest
 
+import model_cli
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = pathlib.Path(os.environ.get("YL_MODEL_OUT", ROOT / "build" / "model"))
 BIN = OUT / "yl_model"
@@ -45,20 +47,10 @@ def built():
 
 
 def run(args, binary=BIN, ok=True):
-    proc = subprocess.run([str(binary)] + [str(a) for a in args], capture_output=True, text=True, timeout=120)
-    if ok:
-        assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
-    return proc
+    return model_cli.run(binary, args, ok)
 
 
-def figures(text):
-    out = {}
-    for ln in text.splitlines():
-        m = re.match(r"^([a-z_][a-z0-9_.]*) = (\S+)$", ln)
-        if m:
-            assert m.group(1) not in out, f"{m.group(1)} printed twice"
-            out[m.group(1)] = float(m.group(2))
-    return out
+figures = model_cli.figures
 
 
 def base_keys(corner="tt", **repl):

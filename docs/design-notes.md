@@ -41,9 +41,12 @@ deck of one block. Findings R1 to R23 and cases C1 to C5 are listed in doc/desig
 - Cause: decode, Kp e, the integrator, the clamps, the sigma-delta, the sequencer and the lock detector all hang on
   the reading in one half cycle, which needs about 32 ns at ss. d_cosim gives the logic no delay, so no loop
   simulation shows it.
-- Fix so far: TDC_PIPE = 1 and the integral one cycle late shortened the path to 22.7 ns at ss (same estimate),
-  still over 19 ns. Open, in the logic: the pins registered raw, the products as shifts and adds of two powers of
-  two, decode, PI and sigma-delta split over registers, and that latency carried into the model.
+- Fix (commit ad6c1a7): the pins, e and the fine code each registered (2.5 reference cycles of latency), the gains
+  as shifted copies summed with the integrator and the sigma-delta's accumulator in carry-save rows, the FLL's
+  product and the tracking decision registered, a binary count beside the Gray one in yl_divcnt; alpha 0.128 and
+  rho alpha^2/5 (model: 2.00 / 2.02 / 1.91 MHz, 1.54 / 1.56 / 1.52 dB at tt / ss / ff). Flow bench run of ad6c1a7
+  (sim1): setup +0.19 / +2.94 ns, hold +0.53 / +0.12 ns at the slow / fast corner, no route violation. The model's
+  jitter rises with the latency (tt 10.6 -> 13.4 ps, estimate).
 
 ## rtl/yl_ctrl.sv: the first reading after the divider restart is the whole hold
 - Symptom: with tdc_rst released two cycles before the dividers, UP stays high until the first divider edge, so the
@@ -799,4 +802,143 @@ deck of one block. Findings R1 to R23 and cases C1 to C5 are listed in doc/desig
 - Cause (read from that run's crossings): the fine steps settle as before, but the tracking step 3 -> 4 does not: at
   tt the period moves from 920.4 to 908.0 ps over eleven periods and still 0.4 ps a period at the end, and at ff
   from 665.6 to 658.0 ps, still 1 ps a period. The 12:7 mirror's gate node settles over several nanoseconds.
-- Fix: next, a faster tracking mirror (or its steps into the fine reference), then the bench at tt and ff.
+- Fix (commit b6af5e2): the tracking mirror removed; three arrays of the fine bits' own pfet unit (12, 24 and 48
+  units) steered straight into vsn or the dump node. idac bench runs of 43371fe with the new yl_idac: track_settle
+  1.13 ns (tt), 0.75 ns (ff); track_vbf 2.1 / 1.3 uV; settle 1.39 / 1.42 ns.
+
+
+## rtl/yl_pi.sv: Kp rounded to two powers of two moved the bandwidth
+- Symptom: ff's Kp of 44 became 40 and the model's bandwidth read 1.67 MHz (a build of the timing fix with two terms).
+- Cause: the nearest 2^a +- 2^b can be 1/11 off.
+- Fix: Kp takes a third term (within 1/43), Ki keeps two (within 1/11); the rounding is registered over five edges, off
+  the path from e. ff reads 1.91 MHz (`yl_model sim`, ad6c1a7).
+
+## model: the integral's tail outlasted the model's hold before its step
+- Symptom: the locked offset at ss read 241.5 ps against 224.0 ps, 80 cycles after lock.
+- Cause: rho = alpha^2/5 leaves a tail of about 39 cycles.
+- Fix: the model's step comes 160 cycles after lock, with 80 cycles of response printed; ss reads 224.0 ps.
+
+## rtl/yl_tdc_decode.sv: e jumped by twice the PFD's stretch when the divider led (R19)
+- Symptom: logic-bench case fstep_p6 on the old decode: jumps of 17 / 14 / 19 LSB between readings at tt / ss / ff.
+- Cause: a divider-first reading kept the stretch S in D, so e = -D - PHOFF jumped by about -2S.
+- Fix: e = sign (D - S) - (PHOFF - S), continuous and monotonic through zero; yl_tdc_decode_tb's case across the sign
+  change and the logic bench's fstep_p6 and fstep_m6 at each plant guard it.
+
+## rtl/yl_regs.sv: a 6-LSB frequency step in lock tripped lol
+- Symptom: after +-6 fine LSB steps the model's |e| peaked at 21 / 13 / 32 LSB at tt / ss / ff against lol's 16.
+- Cause: with 2.5 cycles of latency the proportional path needs e of about 44 G until the integral catches up.
+- Fix: LOCKCFG's lol tolerance is 6 bits, resetting to 40; a real loss still saturates e at 64 within two readings.
+  Not taken: a count of 15 at 16 cannot ride through (runs of 18 and 34 readings); a tolerance of 55 G (scaled by the
+  trimmed gain) rides through and detects a 2 % jump earlier, and waits for a case that shows both.
+
+## rtl/yl_regs.sv: the tracking give-back exceeded the step (R18)
+- Symptom: with TRKSTEP at 32 fine LSB against plant steps of 8.8 to 13.2, 11 of 12 logic-bench drift cases lost lock.
+- Cause: the reset value was a placeholder; a step moves the DCO by 10 to 12 fine LSB (dco bench).
+- Fix: reset and bring-up default 0x0B00 (11 LSB); the drift cases (plant step +-20 % from it) hold, max |e| 3 to 18;
+  the bring-up cases defaults_tt, _ss, _ff run with the register defaults.
+
+## rtl/yl_seq.sv: a second tracking timeout went straight to FAIL
+- Symptom: logic-bench case retry ended in state FAIL; relock_trk started RANGE at t = 5 or 6.
+- Cause: retry_q was cleared only by a start, and LOST -> RANGE kept the tracking code.
+- Fix: retry_q clears on lock; t returns to 4 on both LOST -> RANGE paths.
+
+## rtl/yl_seq.sv: GAIN measured G on long pulses (R20)
+- Symptom: with the TDC's step 0.8x or 1.2x beyond 1.2 ns (model, tdc_transfer tables) G came out -11 to +20 % off and
+  the bandwidth 1.45 to 2.40 MHz (ff at 0.8x under the 1.5 MHz row).
+- Cause: the +-16-code windows read intervals of -4.2 to +3.1 ns.
+- Fix (commit b2ab868): the phase is placed at a floor near the locked interval and walked down and up in 8-cycle legs
+  at +-4 codes; G from half-sum slopes, which cancel the FLL's residual; the walk stays on the reference-first side (a
+  walk across zero read G 8 to 10 % high, since x keeps the stretch less PHOFF as a step there); the switch comes on a
+  leg's fifth reading (three edges from a reference edge to x); fine_c trimmed by round(4r/G) a pair. Logic-bench
+  tdc_hi and tdc_lo cases at N = 20 and 12: G within 1.6 %, bandwidth 1.77 to 2.06 MHz; cold lock 1.3 to 2.9 us longer
+  (worst 16.46 us, ss, gain 0.6x).
+- Also: the FLL diverged at twice the nominal gain (ff, K_DCO 1.4x: codes 58, 67, 56, 68 ...) and now halves its step
+  after a reversal (14.36 us against 18.64); a noiseless relock settled to e = 0 and beat the retry case's hold-off,
+  so that case now steps the reference by 1 LSB every 50 cycles while held off.
+
+## model: the cold start ran on a nominal plant, the TDC had one step, the strobe came at the plan's 2.75 ns
+- Symptom: lock_us, cold G and band came from the plan's range ratios and band steps; at ff the bandwidth was read in
+  band 6 with gains trimmed in band 5 (1.76 MHz, CI run of eb0474c); the tdc bench reads st 5.24 ns after en at ss.
+- Fix (commit 337d6c3): measured tables dco_coarse, dco_fine, dco_track and tdc_transfer, read strictly and
+  interpolated (model/README.md); `sim` presets MANUAL in the band the calibration chose (ff, the nominal plant as
+  tables: 1.854 MHz and 1.52 dB in band 5); st_delay_ns 5.24 at ss and 2.55 at ff; a reading strobed after clk is
+  counted and read a cycle late. Open: benches/loop.py does not write the tables yet (signoff/pending: model).
+
+## benches/dco.sp: a run's CPU and where it goes
+- Symptom: 17 runs a CI run, 314 to 412 CPU-s a nominal run (dco bench runs of f908047, loaded machine).
+- Profile (tt 27 C, rusage after each job, 341 CPU-s): 25 transients, 47,289 points; the sweep 30,139 points and
+  233 s, 4 periods a code at 1/40 of the period; every transient at its maximum step (vdda moved 1.2 mV: no ringing).
+- Fix (commit 990b04e): one period a code, read from the second crossing after the step (ss 125 C: every code within
+  -0.13 to +0.18 % of two periods, figures within 0.02 points); the 1 GHz code's seven jobs each from their own
+  operating point. tt 27 C 47,289 -> 38,353 points, 257.6 -> 217.0 CPU-s side by side; mismatch runs unchanged.
+- Not reached: about 1 CPU-minute a run; the sweep needs about 20,000 points at this precision. Tried, not taken: the
+  vss pin behind the package (12 % more a Newton iteration, range 3 -0.11 %), bypass (+0.25 % with twice the scatter).
+
+## benches/dco.sp: the tracking reach was read before the tracking current had settled
+- Symptom: track_down_codes 47.9 to 50.6; own_dco_track_cover -2.54 at ss 125 C and -1.10 at ss -40 C (CI run of
+  eb0474c).
+- Cause (probed, tt 27 C): t stepped 3 -> 0 read 940 MHz 20 ns later and 934.4 MHz 78 ns later, still falling; from
+  its own operating point t = 0 reads 932.9 MHz. The step went through vpr's mirror, which settled over 80 ns.
+- Fix: each tracking code from its own operating point (track_down_codes +1.8 to +5.1), and the mirror removed from
+  yl_idac (below).
+
+## yl_ring: a band switch at an eighth of its width leaves the overlap row met
+- Symptom: the band-switch fault (bit 3's switch at one of its eight units; a tenth is under the kit's minimum width)
+  moved every code 3 to 32 % and made range 3's band 8 faster than band 7, but dco_band_overlap stayed met (5.1 to
+  9.2 %): a smaller band step only adds overlap.
+- Fix: the dco bench prints band_step_min_pct, and the own row own_dco_band_step (at least 1 %; +2.2 to +3.3 % clean,
+  -1.4 to -17.9 % under the fault at the nine points) guards a monotonic band law; the fault fails it.
+
+## benches/tdc.sp: the 8-point sweep at the corner's step (R23)
+- Symptom: the sweep kept 4 of 8 points; on 8-point runs at ss the halves read 11.74 and 8.63 ps where all 8 read
+  10.30, and the torn count saw 96 readings. The points were fixed in ps: one step at ss, 1.3 at tt, 1.6 at ff.
+- Fix (commit e0cee95): 8 points from 180 ps, one eighth of the corner's own step apart (ss 71.1, tt 56.1, ff
+  43.8 ps), 173 cycles, 160 readings judged. tdc bench runs, extracted ring: ss 5.81 ps (halves 4.67 / 6.76), ff 2.92,
+  tt sample 1 1.78; gro.toml ss 5.81 ps.
+- Cost: 1.6 to 1.9x the 4-point run. Tried, not taken: trtol 7 with a pacer that holds the step fine only from the
+  PFD's first flip-flop to the ring's gate falling read the same (6.01 against 6.01 ps) at 0.6x the CPU, but st's
+  delay scattered -0.07 to +0.25 ns at ff (own_tdc_st_delay 2.4745 ns); cause open.
+
+## benches/loop.py: the preset sat half a fine LSB high (R17)
+- Symptom: the CI run of f908047 put the preset at 63.20 at tt; the divider drifted about -4 ps a cycle from the
+  7th compared cycle; step_error 49.1 %, TIE 56.7 ps.
+- Cause: the preset came from a straight line through f(f_est -+ 12); the fine gain falls about 0.6 % a code, so the
+  line lies 0.45 to 0.55 LSB below the curve at its middle.
+- Fix (commit f69a3c4): one stepped loop-condition run goes on to the two codes the sigma-delta toggles between; the
+  preset is interpolated between them and the stated start comes from the same run. Preset 62.63 / 72.62 / 57.45 at
+  tt / ss / ff (the line: 63.21 / 73.15 / 57.54). Drift over the window +0.18 / +0.02 / -1.25 ps a cycle; step error
+  14.5 / 20.7 / 43.1 % (loop bench runs on the new logic, before yl_idac's change).
+
+## benches/loop.py: the SoC's clock load on ideal ground made the package ring
+- Symptom: 62.3 points a ns and 6786 rejected steps in the tt transistor run.
+- Cause: each edge's current into the 50 fF load closed through vss's 1 nH.
+- Fix: the load on vss: 53.4 points a ns, 1674 rejected, 32.6 -> 26.3 CPU-minutes at tt; power and spur unchanged.
+  Also: a 12-cycle read window of 1.15 x cycles overran its segment at ss (990 MHz); it is now 1.15 x (cycles + 2).
+
+## benches/loop.py: the whole deck's operating point at ff, -40 C
+- Symptom: gmin and source stepping both fail.
+- Cause: at the operating point d_cosim's outputs are 0, so div_rst, tdc_rst and ring_en leave the dividers free and
+  the gated ring's joints cut from both rails.
+- Seen: with those three nets held at their reset levels by .ic for the operating point alone the operating point
+  converged (gmin stepping, 3381 iterations, 24 CPU-s). The bench still starts from stated initial conditions.
+
+## flow: the stock flow spent its CPU on repair it could not finish and on routing
+- Symptom: flow/run.sh on the RTL of e9e41a5 (2 threads): global routing 28.9 CPU-minutes, clock tree 10.7, detailed
+  routing stopped at 30.2 with 1,786 violations left.
+- Cause: timing repair on paths about 30 ns short; pin access run twice.
+- Fix: the RTL's timing fix. On it the stock placement did not converge in detailed routing either (met1 held the
+  rails, every li1 pin's access and 18,300 of 41,300 demand units): one site of padding on each side of every cell
+  and met1 held back 0.6 in global routing (flow/fastroute.tcl); 35.3 CPU-minutes on one thread (run sim1), threads
+  costing more CPU than they save (clock tree 50 against 26 CPU-s on two). Reusing global routing's pin access in
+  detailed routing crashed OpenROAD after the antenna repair (GuideProcessor::coverPins), so the stock arguments stay.
+
+## yl_idac: the DAC's noise at the ff 1 GHz code (integrated_jitter)
+- Symptom: model.jitter_ps 37.7 at ff (model bench, 43371fe); L(1 MHz) -77.0 dBc/Hz, the DAC -80.8 / -80.7 (thermal
+  / flicker).
+- Cause (per device through vsn and vsp): XNR -83.6, XNA -86.6, XKS -86.7, yl_bias's XMNO -88.2, XKD -88.7 dBc/Hz.
+  The 1 GHz code sits in range 1, the least current, where a weak-inversion mirror's relative noise goes as 1/I.
+- Fix (commit b6af5e2): range segments and the vpr diode 8x, fine reference 4x, vcas bias 8x, all at the same current
+  density; 21.9 ps at ff (ring_pn and the model on the ff characterisation, old logic), 7.7 tt, 6.9 ss (estimates).
+  Not met at ff. On the way: an RC on vcas left a 0.7 us tail on range steps (vcas 8 mV low at 400 ns), and the vcas
+  filter's bias current was first wired into the filtered node (found by an operating-point probe); both dropped.
+  Range 3 retrimmed (XQ3 184, XNC 1 unit): the exact tracking current had left its span 12.43 % at ss 125 C.
