@@ -13,8 +13,7 @@ fault of a bench, of CI's cost or of a document.
 
 In the state column, "runs in CI" means that ``.ci/run`` runs the guard on every landing, "make test" that the
 guard is one of the tests that ``make test`` runs (which CI also runs), and a make target that the guard is run by
-hand and its result recorded. "Being built" marks a guard that is being made now and has not yet had its CI run.
-Figures quoted there come from the CI run of eb0474c unless another run is named.
+hand and its result recorded. Figures quoted there come from the CI run of 6254e68 or eb0474c, as each names.
 
 .. list-table:: Findings R1 to R23 and cases C1 to C5
    :header-rows: 1
@@ -231,7 +230,9 @@ Figures quoted there come from the CI run of eb0474c unless another run is named
      - The preset from the two codes that the sigma-delta toggles between, measured in loop conditions (or a
        parabola through three runs), and the start and window chosen with the model so that the window holds lock.
      - The transistor run's drift per cycle over its window, printed, and ``deterministic_jitter`` and
-       ``model_agreement`` at every corner. Being built.
+       ``model_agreement`` at every corner. Runs in CI: the drift prints +0.21 / +0.42 / −0.72 ps a cycle (CI run of
+       6254e68); ``deterministic_jitter`` (76.1 / 83.5 / 50.8 ps) and ``model_agreement`` at ss and ff (20.0, 31.7 %)
+       are not met (signoff/pending).
    * - R18
      - TRKSTEP resets to 32 fine LSB while a tracking step moves the DCO by 10 to 12.
      - At each tracking step the DAC adds about 11 LSB and the integrator gives back 32: in the model, a 6 % drift
@@ -240,7 +241,9 @@ Figures quoted there come from the CI run of eb0474c unless another run is named
      - TRKSTEP's reset value and the bring-up default from the measured step, or the step measured by the
        sequencer in TRACK, so that the give-back cannot exceed what a step moves.
      - Logic-bench drift cases whose plant step differs from the register's default by ±20 %, with no lol, and a
-       bring-up case with the register defaults. Being built.
+       bring-up case with the register defaults. Runs in CI: logic-bench cases drift_hi_slow, drift_hi_fast,
+       drift_lo_slow, drift_lo_fast at each plant; bring-up cases defaults_tt, _ss, _ff (11 of the 12 drift cases
+       and two of the three bring-up cases fail on the old reset value, checked on a copy).
    * - R19
      - The phase error jumps by twice the PFD's stretch when the divider leads.
      - yl_tdc_decode keeps the stretch in D for a divider-first reading, so e jumps by about −12 LSB through zero;
@@ -248,7 +251,8 @@ Figures quoted there come from the CI run of eb0474c unless another run is named
      - high
      - The stretch removed for both signs, so that e is continuous and monotonic through zero.
      - A decode unit test with a known answer across the sign change, and logic-bench cases of ±6 fine-LSB
-       frequency steps in lock at each plant, with no lol. Being built.
+       frequency steps in lock at each plant, with no lol. Runs in make test (tb/yl_tdc_decode_tb.sv, the case across
+       the sign change) and in CI (logic-bench cases fstep_p6, fstep_m6 at each plant; both fail on the old decode).
    * - R20
      - The gain trim measures G on long pulses, while the model's TDC has one LSB for every length.
      - GAIN's windows see intervals of −4.2 to +3.1 ns, where the TDC's step differs from the locked pulse's; with
@@ -257,7 +261,9 @@ Figures quoted there come from the CI run of eb0474c unless another run is named
      - The TDC's reading measured against the interval over 0.2 to 4.5 ns at the corner and given to the model as a
        table; GAIN's pulses kept short or corrected; the bandwidth centred on 2.0 MHz.
      - The model bench's bandwidth on the measured TDC table, and a logic-bench case whose TDC step changes by 20 %
-       beyond 1.2 ns. Being built.
+       beyond 1.2 ns. The logic-bench cases tdc_hi and tdc_lo at N = 20 and 12 at each plant run in CI (G within 1.6 %,
+       bandwidth 1.77 to 2.06 MHz; 10 of the 12 fail on the old GAIN); the model bench does not write the measured
+       TDC table yet (signoff/pending: model).
    * - R21
      - The model's cold start runs on a nominal plant.
      - The coarse ranges are nominal ratios and every band follows the locked band, so the band search and the
@@ -267,7 +273,8 @@ Figures quoted there come from the CI run of eb0474c unless another run is named
        fine curve about the 1 GHz code), the model interpolates it, and the bandwidth is read in the band that the
        calibration chose.
      - A model test that reads a table back at its points, and the model bench's cold start at N = 12 and 20 on
-       the measured table. Being built.
+       the measured table. tests/test_model_tables.py reads tables back at their points and between them (make test);
+       the model bench's cold start at N = 12 and 20 on the measured table is not built yet (signoff/pending: model).
    * - R22
      - CI costs 1.4 to 2.4 times its budget.
      - 283 CPU-minutes on a clean clone of f908047, and 489.1 CPU-minutes in the CI run of eb0474c, against 200;
@@ -275,14 +282,16 @@ Figures quoted there come from the CI run of eb0474c unless another run is named
      - low
      - The locked gro limits hold one row (the extracted TDC error at ss), each bench is cut to what its rows read,
        and the faults are aimed at short benches.
-     - The CPU time that ``.ci/run`` prints, under 200 minutes with the flow and all four faults in. Being built.
+     - The CPU time that ``.ci/run`` prints, under 200 minutes with the flow and all four faults in. Not met: the CI
+       run of 6254e68 printed {CPU} CPU-minutes with the flow and three faults (signoff/pending: ci-cpu-budget).
    * - R23
      - The TDC row's sweep was halved to save CPU.
      - On the 8-point runs at ss (schematic) the two 4-point halves read 11.74 and 8.63 ps where all 8 read
        10.30 ps, so the row's figure moves by a quarter of its limit with the choice of points.
      - medium
      - 8 points across one step at the corner's own LSB, with the CPU found elsewhere.
-     - The tdc bench's rows on 8 points. Being built.
+     - The tdc bench's rows on 8 points at the corner's own step. Runs in CI (tests/test_tdc.py checks the schedule;
+       the CI run of 6254e68 reads 5.81 ps at ss).
 
 Other items read in the reviews
 -------------------------------
@@ -355,30 +364,31 @@ findings. The table below lists them with the same columns.
    * - The logic through the stock flow
      - The specification asks for no negative slack at slow and fast corners with a 5 % derate.
      - high
-     - flow/run.sh and measure/flow_report.py (tests/test_flow_report.py in make test). Setup is not met on today's
-       RTL (−29.76 and −6.88 ns), and the logic's timing fix is in hand.
-     - Not in CI yet (signoff/pending: flow). The figures come from a flow run of the RTL with the sequencer and
-       registers before it landed in eb0474c.
+     - The timing fix (the reading, e and the code registered, 2.5 cycles; gains as shifted copies); flow/run.sh
+       on one thread with padded placement.
+     - The ``flow`` bench runs in CI: setup +0.064 / +3.001 ns, hold +0.271 / +0.088 ns, no route violation (CI run
+       of 6254e68); measure/flow_report.py's tests in make test.
    * - A second TRACK timeout (third review)
      - In yl_seq retry_q is cleared only by a start, so a second TRACK timeout goes straight to FAIL.
      - medium
-     - Not made yet.
-     - No guard yet.
+     - retry_q clears on lock.
+     - Logic-bench case retry at each plant (fails on the old yl_seq), in CI.
    * - LOST → RANGE keeps the tracking code (third review)
      - A relock through RANGE keeps the tracking code instead of returning it to 4.
      - medium
-     - Not made yet.
-     - No guard yet.
+     - t returns to 4 on both LOST → RANGE paths.
+     - Logic-bench case relock_trk at each plant (fails on the old yl_seq), in CI.
    * - The transistor deck's operating point at ff, −40 °C (third review)
      - At the operating point d_cosim's outputs are 0, which leaves the dividers free on a stopped clock and the
        gated ring's joints cut from both rails; likely a bench cause.
      - low
-     - The transistor run starts from stated initial conditions (docs/design-notes.md); the probe with those nets
-       forced to their reset levels is not made.
+     - Probed: with div_rst, tdc_rst and ring_en held at their reset levels by .ic for the operating point alone,
+       it converges (docs/design-notes.md); the bench still starts from stated initial conditions.
      - No guard yet.
    * - The loop's tdc_char tolerance and the model's strobe delay (third review)
      - tdc_char runs at trtol 7, where the ring reads 2 to 3 % fewer states; the model's strobe delay is 2.75 ns
        where the tdc bench measures 5.24 ns at ss.
      - medium
-     - Not made yet.
-     - No guard yet.
+     - The model's st_delay_ns is the tdc bench's 5.24 ns at ss and 2.55 ns at ff, and a reading strobed after clk
+       is read a cycle late; tdc_char's tolerance is unchanged.
+     - tests/test_model_tables.py (a late strobe moves the loop's reading a cycle), in make test.

@@ -27,164 +27,145 @@ event-driven C++ model of the loop (model/).
                                    [yl_obuf] ── clk_out (drives 50 fF)
 ```
 
-## Results
+## 1. Results
 
-"CI run" is `.ci/run` on a clean clone of commit eb0474c with an empty HOME on 2026-12-21 (05:59 to 07:21 UTC on 8
-cores; 489.1 minutes of CPU time, user + sys, as .ci/run prints it; `signoff run signoff/gro.toml`: SIGNOFF PASS;
-`signoff run signoff/yerlock.toml`: SIGNOFF FAIL on three idac rows missing from signoff/pending (own_idac_settle, own_idac_track_settle, own_idac_track_vbf: no figure at tt and ff), every other failure on the list; the list now holds them). "Session run" is a run of the named bench at one corner in the
-session that wrote this (`signoff sim`, or the bench's script with the corner's models and signoff's start-up file),
-on the same commit's circuits unless it says otherwise. The gated ring yl_gro is drawn (layout/yl_gro.py): every
-figure that involves it (the TDC rows, the loop and model benches) comes from Magic's extraction of its layout
-(capacitance only), the rest of the IP from the schematic with estimated wire loads; model figures say model.
-Random jitter and phase noise are estimates from the ring's impulse sensitivity and .noise (benches/ring_pn.py).
+Each figure below names its run. "CI run" is `.ci/run` on a clean clone of commit 6254e68 with an empty HOME on
+2026-12-21, from 13:37 to 15:09 UTC on this machine's 8 cores, with nothing else running (437.9 CPU-minutes, user +
+sys, as .ci/run prints it; `signoff run signoff/gro.toml`: SIGNOFF PASS; `signoff run signoff/yerlock.toml`: SIGNOFF FAIL, on own_idac_settle alone, which read 2.38 ns at ss and was not on the pending list; the list now holds it, and every other failure was on it). The
+commits after 6254e68 change only documents, pending and tests' shared helper. The gated ring yl_gro is drawn
+(layout/yl_gro.py), so every figure that involves it (the TDC rows, the loop and model benches) comes from Magic's
+extraction of its layout with capacitance only; the rest of the IP is simulated from its schematic with junction
+areas and estimated wire loads ("schematic + extracted ring"). Model figures come from the event-driven model on
+that corner's characterisation. Random jitter and phase noise are estimates from the ring's impulse sensitivity and
+.noise (benches/ring_pn.py), not measurements.
 
-| figure (row) | limit | value | where | run | state |
-|---|---|---|---|---|---|
-| lowest frequency any code reaches (dco_range_low) | ≤ 600 MHz | 468.1 MHz (ff 27; 17 values from 206.9 to 468.1) | 9 points and 8 mismatch samples | dco bench, CI run | met |
-| highest frequency any code reaches (dco_range_high) | ≥ 1000 MHz | 1029.7 MHz (ss -40; 17 values from 1029.7 to 2125.7) | 9 points and 8 samples | dco bench, CI run | met |
-| adjacent band overlap (dco_band_overlap, _mismatch) | ≥ 3 % | 6.63 % (ss 125; 17 values from 6.63 to 11.02) | 9 points and 8 samples | dco bench, CI run | met |
-| TDC 16-cycle mean error, trimmed from two intervals outside the sweep (tdc_mean16_error) | ≤ 12 ps at ss after extraction | 5.68 ps (ss) | ss, extracted yl_gro | tdc bench (trtol 1), CI run; signoff/gro.toml reads 6.30 ps on the same deck | met |
-| TDC mean error, 8 mismatch samples (tdc_mean16_error_mismatch) | ≤ 12 ps | 3.12 ps (tt_sample_2; 8 values from 1.28 to 3.12) | tt, 8 samples, extracted yl_gro | tdc bench, CI run | met |
-| TDC error on the drawn ring alone (tdc_mean16_error_extracted; signoff/gro.toml) | ≤ 12 ps at ss | 6.30 ps (ss) | ss | gro configuration, CI run | met |
-| the same over 8 mismatch samples (tdc_mean16_error_extracted_mismatch) | ≤ 12 ps | 3.12 ps (tt_sample_2; 8 values from 1.27 to 3.12) | tt, 8 samples | gro configuration, CI run | met |
-| closed loop locks at tt and every corner (lock_typical, lock_corners) | locked = 1 | 1 ff, 1 ss, 1 tt | tt, ss, ff; started in lock with a stated 4 LSB phase error | loop bench, transistor run, CI run | met |
-| reference spur at 50 MHz (reference_spur) | ≤ −32 dBc | -52.4 ff, -50.2 ss, -50.5 tt | 40 cycles in lock | loop bench, transistor run, CI run | met |
-| peak-to-peak TIE in lock (deterministic_jitter) | ≤ 50 ps | 55.7 ff, 87.2 ss, 56.7 tt | the last 40 of 56 cycles | loop bench, transistor run, CI run | not met, pending |
-| power at 1.0 GHz (power; the row at tt) | ≤ 22 mW | 2.45 ff, 2.70 ss, 3.12 tt | 40 cycles in lock; the logic's own supply not included | loop bench, transistor run, CI run | met |
-| model against transistors on a phase step (model_agreement) | ≤ 20 % | 27.8 ff, 16.8 ss, 49.1 tt | 16 cycles from the first reading that acts | loop bench: transistor run and the model on the same characterisation, CI run | not met, pending |
-| closed-loop bandwidth after the logic's gain trim (loop_bandwidth) | 1.5 to 2.5 MHz | 1.76 ff, 1.87 ss, 1.83 tt | N = 20 | model bench (model), CI run | met |
-| peaking (loop_peaking) | ≤ 2 dB | 1.46 ff, 1.49 ss, 1.55 tt | N = 20 | model bench (model), CI run | met |
-| lock from cold start through the sequencer (cold_lock_time) | ≤ 20 µs | 11.9 ff, 14.0 ss, 11.9 tt | N = 20 | model bench (model; its cold-start DCO table extends the measured locked band by the plan's nominal ratios), CI run | met |
-| integrated jitter 10 kHz to 25 MHz (integrated_jitter; stretch 12 ps) | ≤ 15 ps | 37.7 ff, 9.5 ss, 11.7 tt | N = 20, an estimate | model bench: ring_pn.py's ISF and .noise, the model's noise, CI run | not met, pending |
-| logic bench failures (logic_bench); cases (logic_cases) | 0; ≥ 8 | 0 tt | 51 cases over the tt, ss and ff plant sets | logic bench (around the model), CI run | met |
-| unknown outputs after reset (logic_reset_unknowns) | 0 | 0 tt | Icarus | logic bench, CI run | met |
-| bring-up failures (bringup); cases (bringup_cases) | 0; ≥ 5 | 0 tt | 10 cases: N = 12, 16, 20, loss of lock, no band | bring-up bench (sw/ against the model), CI run | met |
-| setup and hold slack at the flow's slow and fast corners, route violations, derate (flow_*) | ≥ 0 ns; 0; ≥ 5 % | setup −29.76 / −6.88 ns, hold 0.63 / 0.16 ns, 0 violations, 5 % on today's RTL; with the logic's timing fix (not in the product yet): setup +0.32 / +3.00 ns, hold 0.26 / 0.09 ns | ss_100C_1v60 / ff_n40C_1v95 | flow/run.sh, session runs (not in CI: signoff/pending) | not met, pending |
-| coarse ranges overlap (own_dco_range_gap) | ≥ 0 % | 53.6 % (ff 27; 17 values from 53.6 to 84.4) | 9 points | dco bench, CI run | met |
-| largest fine step (own_dco_fine_lsb) | ≤ 0.1 % | 0.252 % (ff -40; 9 values from 0.162 to 0.252) | 9 points | dco bench, CI run | not met, pending |
-| smallest fine span (own_dco_fine_span) | ≥ 12.5 % | 12.58 % (ss 125; 17 values from 12.58 to 16.21) | 9 points and 8 samples | dco bench, CI run | met |
-| fine gain 16 codes below the 1 GHz code (own_dco_kdco_below) | within ±10 % | +13.7 % (ff 125; 9 values from +6.0 to +13.7) | 9 points | dco bench (stepped fine curves), CI run | not met, pending |
-| fine gain 16 codes above (own_dco_kdco_above) | within ±10 % | -11.8 % (ss -40; 9 values from -11.8 to -1.1) | 9 points | dco bench, CI run | not met, pending |
-| tracking span against the 1 GHz code's drift, −40 to 125 °C (own_dco_track_cover) | ≥ 0 codes | -2.5 codes (ss 125; 9 values from -2.5 to +76.5) | 9 points | dco bench, CI run | not met, pending |
-| one tracking step (own_dco_track_step) | 1 to 32 fine codes | 9.9 codes (ss -40; 9 values from 9.9 to 12.1) | 9 points | dco bench, CI run | met |
-| DAC settling after a fine step (own_idac_settle) | ≤ 2 ns | 1.32 ss | tt, ss, ff | idac bench, CI run | no figure at tt and ff (the bench did not settle within its run there), pending |
-| DCO within 0.1 % after a range step (own_idac_range_settle) | ≤ 200 ns | 49.2 ff, 49.2 ss, 45.0 tt | tt, ss, ff | idac bench, CI run | met |
-| DCO within 0.1 % after a band step (own_idac_band_settle) | ≤ 200 ns | 6.7 ff, 12.7 ss, 9.1 tt | tt, ss, ff | idac bench, CI run | met |
-| DCO settled after a tracking step (own_idac_track_settle) | ≤ 20 ns | 11.3 ss | tt, ss, ff | idac bench, CI run | no figure at tt and ff (the bench did not settle within its run there), pending |
-| a tracking step's kick on the DAC's filtered bias (own_idac_track_vbf) | within ±100 µV | -2.5 ss | tt, ss, ff | idac bench, CI run | no figure at tt and ff (the bench did not settle within its run there), pending |
-| TDC torn readings (own_tdc_torn, _mismatch) | 0 | 0 (ff; 10 values from 0 to 0) | ss, ff and 8 samples, extracted yl_gro | tdc bench, CI run | met |
-| TDC reset errors (own_tdc_reset_errors) | 0 | 0 (ff; 2 values from 0 to 0) | ss, ff | tdc bench, CI run | met |
-| st after en (own_tdc_st_delay) | ≥ 2.5 ns | 2.55 ff, 5.24 ss | ss, ff | tdc bench, CI run | met |
-| divider at 1.2 × the DCO's top, count, first edge (own_div_*) | 1 | 1 ff, 1 ss, 1 tt | tt, ss, ff | div bench, CI run | met |
-| clk_out duty into 50 fF (own_obuf_duty) | 45 to 55 % | 52.8 % (ff -40; 9 values from 50.6 to 52.8) | 9 points | obuf bench (26 ns run), CI run | met |
-| bias start after a 10 µs ramp (own_bias_start) | ≤ 1 µs | 0.41 µs (ss -40; 9 values from 0.00 to 0.41) | 9 points | bias bench, CI run | met |
-| supply resonance Q in 0.5 to 1.2 GHz (own_supply_q) | ≤ 2 | 0.85 ff, 0.52 ss, 0.67 tt | tt, ss, ff | supply bench, CI run | met |
+| figure (row) | limit | value | corner | run | source | state |
+|---|---|---|---|---|---|---|
+| lowest frequency any code reaches (dco_range_low) | ≤ 600 MHz | 466.1 MHz (ff 27 °C; 17 values from 207.3) | 9 points, 8 samples | dco bench, CI run | schematic | met |
+| highest frequency any code reaches (dco_range_high) | ≥ 1000 MHz | 1037.8 MHz (ss −40 °C; 17 values to 2142.5) | 9 points, 8 samples | dco bench, CI run | schematic | met |
+| adjacent band overlap (dco_band_overlap, _mismatch) | ≥ 3 % | 6.65 % (ss 125 °C) | 9 points, 8 samples | dco bench, CI run | schematic | met |
+| TDC 16-cycle mean error over 8 points across one step (tdc_mean16_error) | ≤ 12 ps at ss | 5.81 ps | ss | tdc bench, CI run | extracted ring | met |
+| the same over 8 mismatch samples (tdc_mean16_error_mismatch) | ≤ 12 ps | 2.63 ps (sample 7; 1.61 to 2.63) | tt, 8 samples | tdc bench, CI run | extracted ring | met |
+| the same on the drawn ring alone (gro.toml: tdc_mean16_error_extracted) | ≤ 12 ps at ss | 5.81 ps | ss | gro configuration, CI run | extracted ring | met |
+| closed loop locks (lock_typical, lock_corners) | locked = 1 | 1 tt, 1 ss, 1 ff | 58 cycles from a stated 4 LSB start | loop bench, transistor run, CI run | schematic + extracted ring | met |
+| reference spur at 50 MHz (reference_spur; stretch −35) | ≤ −32 dBc | −48.5 tt, −50.2 ss, −51.8 ff | the last 40 cycles | loop bench, transistor run, CI run | schematic + extracted ring | met |
+| peak-to-peak TIE in lock (deterministic_jitter) | ≤ 50 ps | 76.1 tt, 83.5 ss, 50.8 ff | the last 40 of 58 cycles | loop bench, transistor run, CI run | schematic + extracted ring | not met, pending |
+| power at 1.0 GHz (power) | ≤ 22 mW at tt | 4.14 tt (3.60 ss, 3.68 ff) | the last 40 cycles, the logic's own supply not included | loop bench, transistor run, CI run | schematic + extracted ring | met |
+| model against transistors on a phase step (model_agreement) | ≤ 20 % | 9.9 tt, 20.0 ss, 31.7 ff | 16 cycles from the first reading that acts | loop bench, CI run | model and transistor run | not met at ss and ff, pending |
+| closed-loop bandwidth after the gain trim (loop_bandwidth) | 1.5 to 2.5 MHz | 1.98 tt, 2.01 ss, 1.95 ff | N = 20, after a cold start | model bench, CI run | model | met |
+| peaking (loop_peaking) | ≤ 2 dB | 1.54 tt, 1.56 ss, 1.66 ff | N = 20 | model bench, CI run | model | met |
+| lock from cold start through the sequencer (cold_lock_time) | ≤ 20 µs | 15.2 tt, 14.2 ss, 13.7 ff | N = 20, nominal DCO table | model bench, CI run | model | met |
+| integrated jitter 10 kHz to 25 MHz (integrated_jitter; stretch 12) | ≤ 15 ps | 9.6 tt, 8.4 ss, 29.0 ff | N = 20 | model bench, CI run | model, an estimate | not met at ff, pending |
+| logic bench failures and cases (logic_bench, logic_cases) | 0; ≥ 8 | 0 of 87 | the tt, ss and ff plant sets | logic bench, CI run | the RTL in the model | met |
+| unknown outputs after reset (logic_reset_unknowns) | 0 | 0 | Icarus | logic bench, CI run | RTL | met |
+| bring-up failures and cases (bringup, bringup_cases) | 0; ≥ 5 | 0 of 13 | N = 12, 16, 20, loss of lock, no band, register defaults | bring-up bench, CI run | sw/ against the model | met |
+| setup slack, slow / fast corner (flow_setup_slow, _fast) | ≥ 0 ns | +0.064 / +3.001 ns | ss_100C_1v60 / ff_n40C_1v95, 5 % derate | flow bench, CI run | routed and extracted logic | met |
+| hold slack, slow / fast corner (flow_hold_slow, _fast) | ≥ 0 ns | +0.271 / +0.088 ns | the same | flow bench, CI run | routed and extracted logic | met |
+| route violations, derate (flow_route_violations, flow_derate) | 0; ≥ 5 % | 0; 5 % | | flow bench, CI run | routed logic | met |
+| smallest band step (own_dco_band_step) | ≥ 1 % | 2.21 % (ff 125 °C) | 9 points, 8 samples | dco bench, CI run | schematic | met |
+| coarse ranges overlap (own_dco_range_gap) | ≥ 0 % | 53.5 % (the least of 9 points) | 9 points | dco bench, CI run | schematic | met |
+| largest fine step (own_dco_fine_lsb) | ≤ 0.1 % | 0.250 % (ff −40 °C; 0.164 at best) | 9 points | dco bench, CI run | schematic | out of reach as budgeted, pending |
+| smallest fine span (own_dco_fine_span) | ≥ 12.5 % | 12.60 % (ss 125 °C) | 9 points, 8 samples | dco bench, CI run | schematic | met |
+| fine gain 16 codes below / above the 1 GHz code (own_dco_kdco_below, _above) | within ±10 % | +16.0 / −14.5 % (ss 27 °C) | 9 points | dco bench, CI run | schematic | not met, pending |
+| tracking span against the 1 GHz code's drift, −40 to 125 °C (own_dco_track_cover) | ≥ 0 codes | +13.6 codes (ss 125 °C) | 9 points | dco bench, CI run | schematic | met |
+| one tracking step (own_dco_track_step) | 1 to 32 codes | 11.4 to 11.9 codes | 9 points | dco bench, CI run | schematic | met |
+| DAC settling after a full-scale fine step (own_idac_settle) | ≤ 2 ns | 1.39 tt, 2.38 ss, 1.43 ff | | idac bench, CI run | schematic | not met at ss, pending |
+| DCO within 0.1 % after a range / band step (own_idac_range_settle, _band_settle) | ≤ 200 ns | 53.6 / 12.7 ns worst | tt, ss, ff | idac bench, CI run | schematic | met |
+| DCO settled after a tracking step; its kick on vbf (own_idac_track_settle, _vbf) | ≤ 20 ns; ±100 µV | 1.50 ns; 2.9 µV worst | tt, ss, ff | idac bench, CI run | schematic | met |
+| TDC torn readings, reset errors, strobe delay (own_tdc_torn, _mismatch, _reset_errors, _st_delay) | 0; 0; ≥ 2.5 ns | 0; 0; 2.55 ns (ff) | ss, ff, 8 samples | tdc bench, CI run | extracted ring | met |
+| divider at 1.2 × the DCO's top, count, first edge (own_div_*) | 1 | 1 at tt, ss, ff | | div bench, CI run | schematic | met |
+| clk_out duty into 50 fF (own_obuf_duty) | 45 to 55 % | 50.6 to 52.8 % | 9 points | obuf bench, CI run | schematic | met |
+| bias start after a 10 µs ramp (own_bias_start) | ≤ 1 µs | 0.65 µs (ss −40 °C) | 9 points | bias bench, CI run | schematic | met |
+| supply resonance Q in 0.5 to 1.2 GHz; on-chip C (own_supply_*) | ≤ 2; ≥ 10 / 5 pF | 0.83 ff; 76.9 / 71.9 pF | tt, ss, ff | supply bench, CI run | schematic | met |
 
-The stretch rows print and gate nothing: reference spur ≤ −35 dBc (met at every corner), integrated jitter ≤ 12 ps
-(met at tt and ss, not at ff).
+The TIE misses at tt and ss because the window still holds the loop's recovery from its stated 4 LSB start: the
+model, run on the same characterisation, leaves 54.6, 55.5 and 49.1 ps of that tail in the same window, while the
+preset's drift is gone (+0.21, +0.42 and −0.72 ps a cycle over the window at tt, ss and ff). docs/verification.md
+gives the loop bench's method, and signoff/pending gives every open row with its reason.
 
-Loop bench runs (CI run; the gated ring extracted, the rest schematic): code for 1.0 GHz, K_DCO, the TDC LSB and loop
-gain G, the preset fine code (the loop-condition runs' code for 1.0 GHz with its fraction) and the TDC's locked
-interval (tdc_char: two intervals near it); the transistor run's reference shift after the dividers' first edge and
-its figures over the last 40 of 56 cycles; the model's agreement on the run's start as a phase step; minutes of the
-transistor run and of the whole bench (wall time in the CI run).
+The loop bench's characterisation and transistor runs are listed next (CI run).
 
-| corner | code | K_DCO | TDC LSB | G | preset fine, locked interval | shift | transistor run (last 40 of 56 cycles) | step error | minutes (run, bench) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | range 3, band 8 | 1.143 MHz | 59.1 ps | 0.387 | 63.20, 228.0 ps | -0.90 ns | e first +3, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 56.7 ps; spur -50.5 dBc (largest below 25 MHz at 1.25 MHz, -26.0 dBc); 3.12 mW | 49.1 % | 33.1, 38.7 |
-| ss | range 3, band 1 | 0.875 MHz | 76.3 ps | 0.229 | 72.89, 327.8 ps | -0.96 ns | e first +4, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 87.2 ps; spur -50.2 dBc (largest below 25 MHz at 1.25 MHz, -22.4 dBc); 2.70 mW | 16.8 % | 28.3, 33.9 |
-| ff | range 1, band 6 | 1.256 MHz | 47.1 ps | 0.533 | 88.05, 162.8 ps | -0.58 ns | e first +4, then within 1 LSB; 40 / 800 edges; lock detector high; TIE 55.7 ps; spur -52.4 dBc (largest below 25 MHz at 1.25 MHz, -27.5 dBc); 2.45 mW | 27.8 % | 36.3, 43.5 |
+| corner | preset fine code | K_DCO | TDC LSB | loop gain G | first e, window | lock detector | transistor run |
+|---|---|---|---|---|---|---|---|
+| tt | 56.00 | 1.205 MHz | 59.1 ps | 0.408 | +4, then within 1 LSB | high | 23.9 minutes |
+| ss | 65.8 | 0.873 MHz | 76.3 ps | 0.229 | +4, then within 1 LSB | high | 23.6 minutes |
+| ff | 57.8 | 1.326 MHz | 47.1 ps | 0.563 | +5, then within 2 LSB | high | 25.3 minutes |
 
-The TIE misses its row, and the model's agreement misses at tt: over the compared cycles the transistor run's divider
-drifts by about −4 ps a cycle from its seventh cycle on (to −66 ps at the sixteenth at tt), the integrator taking up
-the preset's error of about 0.4 fine LSB against the code that the loop-condition runs put at 1.0 GHz; the model,
-started in lock, does not carry it (signoff/pending: deterministic_jitter, model_agreement). The drawn ring's larger
-LSB (59 ps at tt, 76 ps at ss, against 49 and 65 ps on the schematic with its estimated loads) makes the stated
-4 LSB start larger, and the TIE at ss grew from 70.6 ps (session run on the schematic ring) to 87.2 ps.
+Plots: the DCO's tuning curves (docs/plots/dco_tuning.png, from dco bench runs of f908047 with the cut bench at tt
+27 °C, ss 125 °C and ff −40 °C, schematic, before yl_idac's 8x segments, which leave the DAC's currents as they
+were), the lock transients (docs/plots/lock_transistor_CORNER.png, from loop bench runs of 04b353d), the phase
+noise by source (docs/plots/phase_noise_CORNER.png, estimates from benches/ring_pn.py runs of 843a028) and the drawn
+ring (docs/plots/yl_gro_layout.png).
 
-The TDC's second set of 8 fixed seeds (`make tdc-seeds2`, seeds 20001 to 20008 at tt, not in CI; a session run of the
-earlier session's schematic leaves, before the ring was drawn): the row's figure 3.78 to 6.96 ps, the local fit 1.39
-to 3.12 ps; no torn reading and no reset error in any sample; no miss. The tdc bench's figure depends on ngspice's
-time-step tolerance (trtol 7, 3, 1 and 0.3 read 4.70, 4.05, 5.84 and 8.74 ps at ss on the schematic ring; the bench
-uses 1): docs/design-notes.md.
+## 2. CI's cost
 
-How the loop is judged. The whole loop on transistors, run until lock, 80 cycles and a step, takes one to two hours
-a corner on this machine (about 700 MOSFETs at 50 time points a DCO cycle; docs/design-notes.md), so, as the
-specification allows where that run would take over 30 minutes, the `loop` bench makes a characterisation and a
-transistor run started in lock in its place, and each figure names its run (benches/loop.py). The DCO's code for
-1.0 GHz (with its fraction) and its gain come from runs in loop conditions (the package, the product's decoupling,
-the divider running, read after the code has settled: R12); the TDC's LSB and the interval at which its mean
-reading equals PHOFF (where the loop locks) from yl_tdc at two intervals near the locked one (R15). A **transistor
-run** (`tr_*`) of every analog block then starts in lock: that code is the logic's MANUAL preset, in force from the
-start (R9); it starts from stated initial conditions (the whole deck's operating point does not converge at ff,
-−40 °C: docs/design-notes.md); the logic releases the dividers and the TDC from reset, and once the dividers' first
-edge has come the bench shifts the reference once, while it is high and before any reading acts, so that the
-divider starts 4 TDC LSB late of the locked interval: the stated phase error. It runs 56 reference cycles and reads
-its counts, TIE, spur and power over the last 40, which must all be in lock (every reading within the lock
-detector's 4 LSB, and the detector high and holding: R16). That start is also a phase step from lock: the model,
-built from the same characterisation (noiseless, the same gains), takes the run's own first error as its step, and
-`step_error_pct` compares the divider-edge errors over 16 cycles (model_agreement). `make loop-settle` (not in CI) puts a settling run
-with the oscillator and dividers behavioural (behav/yl_dcodiv_behav.spice) before it, from a 2 LSB fine error to
-lock; the whole run stays as `make loop-full` (not in CI, not run to the end). Random jitter and phase noise are not
-given by the transistor run: ngspice's devices are silent in transient; the model bench's estimate comes from the
-ring's impulse sensitivity and .noise (benches/ring_pn.py).
+The CI run cost 437.9 CPU-minutes and 92 minutes of wall time, against the 200 that keep a 2-core machine within 120 minutes and the 155 planned
+with the band-switch fault in (signoff/pending: ci-cpu-budget). The table gives each bench's runs and minutes, read
+from its run folders (wall time a run; with up to 8 runs side by side on 8 cores a run's wall time is close to its
+CPU time, and the benches that print their own CPU agree: loop 28.7 to 31.9, model 11.5 to 14.1, flow 50.4).
 
-Lock transients (schematic, made by `make plots` from session runs of the earlier commit 04b353d's bench; `make
-plots-settle` from the earlier settling runs): `docs/plots/lock_transistor_CORNER.png` and
-`docs/plots/lock_settle_CORNER.png` for tt, ss and ff: fine code, e, the decoded pulse length D and the gated ring's
-held state s a reference cycle (the held phase walks through every state: first-order shaping). Phase noise of the
-free-running DCO by source (estimates, benches/ring_pn.py, session runs): `docs/plots/phase_noise_CORNER.png`. The
-drawn ring: `docs/plots/yl_gro_layout.png`.
+| bench | runs | minutes a run | run-minutes |
+|---|---|---|---|
+| tdc (yerlock) | 10 | 9.4 to 12.3 | 114.7 |
+| loop | 3 | 28.8 to 32.0 | 90.5 |
+| dco | 17 | 3.2 to 6.5 | 70.3 |
+| flow | 1 | 51.0 | 51.0 |
+| band-switch fault (dco) | 9 | 3.8 to 5.7 | 42.1 |
+| model | 3 | 11.6 to 14.2 | 37.9 |
+| idac | 3 | 4.8 to 8.3 | 19.1 |
+| tdc (gro) | 1 | 12.3 | 12.3 |
+| div, obuf, bias, supply | 24 | 0.1 to 1.7 | 11.2 |
+| logic, bring-up, the integrator-sign fault | 3 | 0.0 to 0.4 | 0.5 |
+| make test (pytest, unit benches, lint, synthesis) | 1 | 2.6 | 2.6 |
 
-Bench run times in the CI run (wall time a run from its files; every run single-threaded, the two configurations side
-by side on 8 cores, so a run reads up to twice its CPU time): dco 3.4 to 17.9 minutes a run (17 runs: 188 run-minutes);
-gro's tdc 11.3 to 21.6 (9: 180); loop 33.9 to 43.5 (3: 116, the transistor runs 28 to 37); tdc 8.6 to 10.2 (10: 97);
-model 14.6 to 17.8 (3: 48); idac 5.5 to 10.4 (3: 25); div 1.7 to 1.9 (3: 5.3); obuf 0.3 to 0.4 (9: 3.5); supply 0.5
-to 1.7 (3: 3.0); bias 0.2 (9: 2.0); logic and bring-up under a minute. The whole CI run took 82 minutes of wall time
-and 489.1 CPU-minutes (user + sys), far over the 200 that keep a 2-core machine within 120 minutes
-(signoff/pending: ci-cpu-budget).
+## 3. Using it
 
-## Using it
+yerlock needs ngspice 45 (with XSPICE and d_cosim's Icarus shim), Icarus Verilog, Verilator, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen and KLayout, Python 3 with the venv module, a C++17 and a C99
+compiler, GNU make, the sky130A kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off command (`signoff
+help`). `signoff run signoff/yerlock.toml` judges the whole configuration and `signoff run signoff/gro.toml` the
+drawn gated ring. The last line of each is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
+that every failure stands on the pending list `signoff/pending`, which CI prints.
 
-Tools the project needs: ngspice 45 (with XSPICE and d_cosim's Icarus shim), Icarus Verilog, Verilator, Yosys,
-OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the flow), Magic, netgen and KLayout (the drawn ring's
-checks), Python 3 with numpy, pytest and gdstk, a C++17 and a C99 compiler, GNU make, the sky130A kit under
-`$PDK_ROOT`, and **`signoff`**, the project's
-sign-off command (`signoff help`). `signoff run signoff/yerlock.toml` judges the whole configuration; its last line
-is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure is on the pending list
-`signoff/pending`, which CI prints.
+A newcomer needs two commands. `make test` makes (or reuses) one venv under build/venv with the packages that the
+project imports (numpy, pytest, gdstk) and runs the tests; `make loop CORNER=tt` runs the main job, the loop bench at
+1.0 GHz. Every make target that runs Python uses that venv. `make test` was run in a fresh clone of commit bc7a471
+with an empty HOME and the machine's plain PATH (/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin), with
+no other set-up step: 359 tests passed, then every unit bench, lint and synthesis.
+
+The make targets are listed below.
 
 | command | what it runs |
 |---|---|
-| `make test` | the project's tests: measurement code (pytest), the logic's unit benches in Icarus, Verilator lint, Yosys synthesis (the test command CI runs) |
-| `make loop CORNER=tt` | the loop bench at 1.0 GHz (N = 20), logic in d_cosim: characterisation and the transistor run started in lock (`signoff sim ... loop`; 26 to 34 minutes) |
-| `make loop-settle CORNER=tt` | the same with a settling run (behavioural oscillator and dividers, from a fine-code error to lock) before the transistor run (not in CI) |
-| `make loop-full CORNER=tt` | the whole loop on transistors to lock, 80 cycles and a +300 ps step (one to two hours a corner; not in CI) |
-| `make plots RUN=<loop run folder>` | the lock-transient PNGs of docs/plots from a loop run (installs matplotlib); `make plots-settle` from a loop-settle run |
-| `make sim CORNER=ss N=14 PHASE_STEP=200p` | the event-driven model (model/, on model/params/CORNER.txt): a cold start through the whole sequencer (lock time; its gain trim sets the gains), a MANUAL start to lock, a reference phase step and its response, the closed-loop bandwidth and peaking from a swept phase modulation, noiseless (`make model` builds it; its known-answer tests run in `make test`; `build/model/yl_model jitter --params ...` gives the jitter estimate) |
-| `make model-bench CORNER=tt` | the model bench: the blocks characterised at the corner, the ring's ISF and .noise (benches/ring_pn.py, estimates), the model's parameters written in the run folder and the model run on them (bandwidth, peaking, cold lock, jitter) |
-| `make logic` | the logic's bench around the model (plant sets in tests/cases/logic_*.txt, a case that cannot calibrate among them) and the reset test in Icarus |
-| `make bringup` | the C bring-up code (sw/) against the model through its APB port: N = 12, 16, 20, forced loss of lock, no band found |
-| `make gro-layout` | draws the gated ring (layout/yl_gro.py, gdstk) into build/layout/ and runs `signoff run signoff/gro.toml` (Magic and KLayout DRC, netgen LVS, extraction, the TDC rows on the extraction, the layout fault); `make gro-plot` draws docs/plots/yl_gro_layout.png |
-| `make flow` | the logic through the kit's stock OpenROAD flow (flow/run.sh; not in CI yet: signoff/pending) |
-| `make dco-bench CORNER=ff` | the DCO bench: every range and band at fine 0 and 127, fine curves |
-| `make tdc-bench CORNER=tt` | the TDC bench: mean-of-16 error, LSB, torn and reset readings |
-| `make div-bench`, `make obuf-bench`, `make bias-bench`, `make idac-bench`, `make supply-bench` | the other block benches (supply: the supplies' impedance with the package, R13) |
-| `make tdc-seeds2` | the TDC bench on a second set of 8 fixed seeds at tt (recorded above, not in CI) |
-| `make tables` | the gm/ID and delay tables the circuits are sized from (benches/tables/) |
-| `make signoff` | `signoff run signoff/yerlock.toml`, whole (minutes; CI runs it) |
+| `make test` | the measurement code's and the model's tests (pytest), the logic's unit benches in Icarus, Verilator lint, Yosys synthesis (the test command CI runs) |
+| `make loop CORNER=tt` | the loop bench at 1.0 GHz (N = 20), logic in d_cosim: the characterisation and the transistor run started in lock (about 30 CPU-minutes) |
+| `make loop-settle CORNER=tt`, `make loop-full CORNER=tt` | the loop bench with a settling run (behavioural oscillator and dividers) before the transistor run; the whole loop on transistors to lock and a step (hours; neither in CI) |
+| `make model-bench CORNER=tt` | the model bench: the blocks characterised at the corner, the ring's ISF and .noise, the model run on them |
+| `make sim CORNER=ss N=14 PHASE_STEP=200p` | the event-driven model on model/params/CORNER.txt: cold start, MANUAL lock, a phase step, bandwidth and peaking |
+| `make logic`, `make bringup` | the logic's bench around the model with the Icarus reset test; the C bring-up code against the model |
+| `make dco-bench CORNER=ff`, `make tdc-bench CORNER=tt` | the DCO and TDC benches; `make div-bench`, `obuf-bench`, `bias-bench`, `idac-bench`, `supply-bench` the other block benches |
+| `make gro-layout`, `make gro-plot` | the gated ring drawn (layout/yl_gro.py) and judged by `signoff run signoff/gro.toml`; its plot |
+| `make flow` | the logic through the kit's stock OpenROAD flow (flow/run.sh, one thread; also the `flow` bench in CI) |
+| `make plots RUN=<loop run folder>`, `make plots-dco` | the lock-transient plots and the DCO's tuning curves in docs/plots |
+| `make tdc-seeds2`, `make tables` | the TDC bench on a second set of 8 seeds; the gm/ID and delay tables the circuits are sized from |
+| `make signoff` | `signoff run signoff/yerlock.toml`, whole |
 
-CI (`.ci/run`) installs what it uses, runs `make test`, prints `signoff/pending`, runs `signoff run` whole on each
-configuration in `signoff/` and prints its own CPU time (user + sys).
+CI (`.ci/run`) installs Debian's python3-venv and g++ where missing, makes the venv, runs `make test`, prints
+`signoff/pending`, runs `signoff run` whole on each configuration in `signoff/` and prints its own CPU time (user +
+sys). How the loop is judged, the benches' methods and the earlier runs are in docs/verification.md.
 
-## Files
+## 4. Files
 
-docs/datasheet.md (the IP's datasheet), model/ (the event-driven C++ model around the Verilated logic; params/ holds
-each corner's parameters with their sources; src/apb_c.* the C port the bring-up code links against), sw/ (the C
-bring-up code and its register header), layout/ (the gated ring's drawing script and its plot), flow/ (the OpenROAD
-flow script, configuration and constraints), blocks/ (one leaf a file, and the levels yl_dco, yl_tdc, yl_div, yl_analog that only connect them), behav/ (the
-behavioural stand-ins of the fallback run, never the product), benches/ (decks, the loop script, tables/), rtl/,
-tb/ (unit benches, the co-simulation top), measure/ (edges, TIE, spur, lock count, power, TDC decode) with tests in
-tests/ (cases/ holds inputs the project wrote; faults/ the planted faults, each a patch applied to a copy), docs/ (blocks.md: the ports and the TDC code; design-notes.md;
-review.md, the review table; plots/), doc/design_review.rst (the second review's cases), signoff/ (the configuration,
-the locked limits copied unchanged, and pending).
+| folder | what it holds |
+|---|---|
+| blocks/ | one leaf a file, and the levels yl_dco, yl_tdc, yl_div and yl_analog that only connect them |
+| benches/ | the decks, the loop and model bench's script (loop.py), the ring's noise script (ring_pn.py), the sizing tables |
+| behav/ | the behavioural oscillator and dividers of the settling run (never the product) |
+| rtl/, tb/ | the logic (top yl_ctrl) and its unit benches, the logic bench and the co-simulation top |
+| model/ | the event-driven C++ model around the Verilated logic; params/ holds each corner's parameters with their sources |
+| sw/ | the C bring-up code and its register header |
+| layout/, flow/ | the gated ring's drawing script and plot; the OpenROAD flow script, configuration and constraints |
+| measure/, tests/ | edges, TIE, spur, lock count, power, TDC decode and flow reports, with their tests; tests/cases/ holds the inputs the project wrote and tests/faults/ the planted faults, each a patch applied to a copy |
+| docs/ | datasheet.md, blocks.md (ports, registers, the TDC code, each block and bench), design-notes.md, verification.md, plots/ |
+| doc/ | design_review.rst: every review finding with its severity, fix and guard |
+| signoff/ | the configurations, the locked limits copied unchanged, and pending |

@@ -95,11 +95,11 @@ gives the same map for the IP's user.
 | 0x0C | CODES | [6:0] fine (64), [11:8] band (8), [13:12] range (0), [18:16] tracking code t (4). Reads the codes in force; writes the MANUAL presets, in force while IDLE in MANUAL |
 | 0x10 | GAIN | [11:0] Kp (1/256 fine LSB per TDC LSB), [31:16] Ki (1/65536). Reads the gains in force (the presets while IDLE in MANUAL); writes the MANUAL presets: the override of the gains that GAIN measures |
 | 0x14 | PHOFF | [5:0] PHOFF, TDC LSB (10: stretch + 4 at tt); taken at the start |
-| 0x18 | LOCKCFG | [3:0] lock tolerance (4), [14:8] lock cycles (32), [20:16] lol tolerance (16), [27:24] lol cycles (4) |
+| 0x18 | LOCKCFG | [3:0] lock tolerance (4), [14:8] lock cycles (32), [21:16] lol tolerance (40), [27:24] lol cycles (4) |
 | 0x1C | ID | 0x594C0100 ("YL", version 1.0) |
 | 0x20 | INTEG | [15:0] the integrator's fraction below CODES.fine (0), [23:16] sigma-delta accumulator (0): MANUAL presets |
 | 0x24 | SETTLE | [7:0] the DAC's settling after a range or band step, reference cycles (10 = 200 ns; R9) |
-| 0x28 | TRKSTEP | [15:0] fine LSB with 8 fraction bits that one tracking step adds (0x2000 = 32.0, until the DAC's tracking step is measured; C2) |
+| 0x28 | TRKSTEP | [15:0] fine LSB with 8 fraction bits that one tracking step adds (0x0B00 = 11.0, the DAC's measured step; R18) |
 | 0x2C | CALCFG | [7:0] FLLK = 16 / G0, the FLL's fine LSB per TDC LSB a cycle, 4 fraction bits (32: G0 = 0.5) |
 | 0x30 | GMEAS | [11:0] G measured by GAIN, TDC LSB of drift a cycle a fine LSB, 8 fraction bits (read-only) |
 | 0x34 | OBS | [7:0] e of the last edge (two's complement), [8] e valid (read-only) |

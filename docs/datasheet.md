@@ -69,10 +69,9 @@ one sign, so the ring turns in every cycle and the quantisation stays shaped.
 In lock only the fine code moves, while the 1 GHz code drifts by 40 fine codes at tt and 60 at ss from −40 to
 125 °C (dco bench, commit 81a3fcf, schematic). When the
 fine code passes 32 or 95 the sequencer moves the tracking current one step toward the drift, and the integrator
-gives back TRKSTEP at the same edge. One tracking step moves the DCO by 9.9 to 12.1 fine codes at the 1 GHz code
-(dco bench, CI run of eb0474c, schematic). TRKSTEP resets to 32.0 fine LSB, which is a placeholder until the step is
-trimmed, so software should write the measured step before the start. At ss the tracking reach falls 2.5 codes short
-of the drift from −40 to 125 °C (section 5.3).
+gives back TRKSTEP at the same edge. One tracking step moves the DCO by 11.4 to 11.9 fine codes at the 1 GHz code
+(dco bench, CI run of 6254e68, schematic), and TRKSTEP resets to that measured step, 11.0 fine LSB. The tracking
+reach covers the drift from −40 to 125 °C with 13.6 codes to spare at the worst point (ss, 125 °C).
 
 ### 3.3 Manual mode
 
@@ -110,11 +109,11 @@ value in brackets.
 | 0x0C | CODES | [6:0] fine (64), [11:8] band (8), [13:12] range (0), [18:16] tracking code (4). Reads the codes in force and writes the manual presets |
 | 0x10 | GAIN | [11:0] Kp in 1/256 fine LSB per TDC LSB (0), [31:16] Ki in 1/65536 (0). Reads the gains in force and writes the manual presets |
 | 0x14 | PHOFF | [5:0] locked offset in TDC LSB (10), taken at the start |
-| 0x18 | LOCKCFG | [3:0] lock tolerance (4), [14:8] lock cycles (32), [20:16] lol tolerance (16), [27:24] lol cycles (4) |
+| 0x18 | LOCKCFG | [3:0] lock tolerance (4), [14:8] lock cycles (32), [21:16] lol tolerance (40), [27:24] lol cycles (4) |
 | 0x1C | ID | 0x594C0100, "YL" version 1.0 |
 | 0x20 | INTEG | [15:0] integrator fraction below CODES.fine (0), [23:16] sigma-delta accumulator (0), both manual presets |
 | 0x24 | SETTLE | [7:0] the DAC's settling after a range or band step in reference cycles (10, which is 200 ns) |
-| 0x28 | TRKSTEP | [15:0] the fine LSB, with 8 fraction bits, that one tracking step adds and the integrator gives back (0x2000, which is 32.0) |
+| 0x28 | TRKSTEP | [15:0] the fine LSB, with 8 fraction bits, that one tracking step adds and the integrator gives back (0x0B00, which is 11.0, the DAC's measured step) |
 | 0x2C | CALCFG | [7:0] FLLK = 16 / G0 with 4 fraction bits (32, for G0 = 0.5) |
 | 0x30 | GMEAS | [11:0] G measured by the gain trim with 8 fraction bits (read-only) |
 | 0x34 | OBS | [7:0] phase error of the last edge in two's complement, [8] valid (read-only) |
@@ -148,48 +147,49 @@ the project's resistor and capacitor corners moving with them.
 ### 5.2 Results
 
 The table gives each figure of the specification with its limit, its value, the run that made it and its source. "CI
-run of eb0474c" is `.ci/run` on a clean clone of commit eb0474c. The transistor figures come from the schematic with
+run of 6254e68" is `.ci/run` on a clean clone of commit 6254e68. The transistor figures come from the schematic with
 estimated wire loads, except that the gated ring yl_gro is read from Magic's extraction of its layout wherever it
 takes part. Values are listed as tt / ss / ff where three are given.
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
-| output range | 600 MHz to 1.0 GHz | every code spans 206.9 to 2125.7 MHz; the lowest top is 1029.7 MHz (ss, −40 °C) and the highest bottom 468.1 MHz (ff, 27 °C) | every corner at −40, 27 and 125 °C, 8 mismatch samples | dco bench, CI run of eb0474c | schematic |
-| adjacent band overlap | at least 3 % | 6.63 % at worst | ss, 125 °C | dco bench, CI run of eb0474c | schematic |
-| reference spur at 50 MHz offset | at most −32 dBc | −50.5 / −50.2 / −52.4 dBc | tt / ss / ff | loop bench transistor run, CI run of eb0474c | schematic, extracted yl_gro |
-| deterministic jitter (TIE, peak to peak) | at most 50 ps | 56.7 / 87.2 / 55.7 ps, not met | tt / ss / ff | loop bench transistor run, CI run of eb0474c | schematic, extracted yl_gro |
-| TDC error of the 16-cycle mean | at most 12 ps rms at ss after extraction | 5.68 ps (6.30 ps in the drawn ring's own configuration), 1.27 to 3.12 ps over 8 mismatch samples | ss, and tt for the samples | tdc bench, CI run of eb0474c | extracted yl_gro |
-| bandwidth after gain trim | 1.5 to 2.5 MHz | 1.83 / 1.87 / 1.76 MHz | tt / ss / ff, N = 20 | model bench (cold start through the sequencer and its own gain trim), CI run of eb0474c | model |
-| peaking | at most 2 dB | 1.55 / 1.49 / 1.46 dB | tt / ss / ff | model bench, CI run of eb0474c | model |
-| lock from cold start | within 20 µs | 11.9 / 14.0 / 11.9 µs | tt / ss / ff, N = 20 | model bench, CI run of eb0474c | model |
-| integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms | 11.7 / 9.5 / 37.7 ps, not met at ff | tt / ss / ff, N = 20 | model bench, CI run of eb0474c | model (estimate) |
-| power at 1.0 GHz | at most 22 mW at tt | 3.12 / 2.70 / 2.45 mW, the logic's own supply not included | tt / ss / ff | loop bench transistor run, CI run of eb0474c | schematic, extracted yl_gro |
-| lock on transistors | locked | locked at tt, ss and ff | tt / ss / ff, started in lock with a stated 4 LSB phase error | loop bench transistor run, CI run of eb0474c | schematic, extracted yl_gro |
-| model against transistors on a phase step | within 20 % | 49.1 / 16.8 / 27.8 %, not met at tt and ff | tt / ss / ff | loop bench, CI run of eb0474c | model and transistors |
-| the logic's bench and reset test | no failure in at least 8 cases, no unknown output after reset | 0 failures in 51 cases over the tt, ss and ff plant sets, 0 unknowns | rows at tt | logic bench, CI run of eb0474c | logic around the model, and Icarus |
-| bring-up code | no failure in at least 5 cases | 0 failures in 10 cases (N = 12, 16 and 20, loss of lock, no band) | rows at tt | bring-up bench, CI run of eb0474c | sw/ against the model |
-| the logic through the stock flow | no negative slack at the slow and fast corners, routed with no violation, 5 % derate | setup −29.76 / −6.88 ns, not met; hold 0.63 / 0.16 ns, no violation, 5 % derate | ss_100C_1v60 / ff_n40C_1v95 | flow/run.sh on the RTL with the sequencer and registers before it landed in eb0474c, not in CI yet | flow |
+| output range | 600 MHz to 1.0 GHz | the lowest top is 1037.8 MHz (ss, −40 °C) and the highest bottom 466.1 MHz (ff, 27 °C) | every corner at −40, 27 and 125 °C, and 8 mismatch samples | dco bench, CI run of 6254e68 | schematic |
+| adjacent band overlap | at least 3 % | 6.65 % at worst | ss, 125 °C | dco bench, CI run of 6254e68 | schematic |
+| reference spur at 50 MHz offset | at most −32 dBc | −48.5 / −50.2 / −51.8 dBc | tt / ss / ff | loop bench transistor run, CI run of 6254e68 | schematic, extracted yl_gro |
+| deterministic jitter (TIE, peak to peak) | at most 50 ps | 76.1 / 83.5 / 50.8 ps, not met | tt / ss / ff | loop bench transistor run, CI run of 6254e68 | schematic, extracted yl_gro |
+| TDC error of the 16-cycle mean, 8 points across one step | at most 12 ps rms at ss after extraction | 5.81 ps (5.81 ps in the drawn ring's own configuration), 1.61 to 2.63 ps over 8 mismatch samples | ss, and tt for the samples | tdc bench, CI run of 6254e68 | extracted yl_gro |
+| bandwidth after gain trim | 1.5 to 2.5 MHz | 1.98 / 2.01 / 1.95 MHz | tt / ss / ff, N = 20 | model bench (cold start through the sequencer and its own gain trim), CI run of 6254e68 | model |
+| peaking | at most 2 dB | 1.54 / 1.56 / 1.66 dB | tt / ss / ff | model bench, CI run of 6254e68 | model |
+| lock from cold start | within 20 µs | 15.2 / 14.2 / 13.7 µs | tt / ss / ff, N = 20 | model bench, CI run of 6254e68 | model |
+| integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms | 9.6 / 8.4 / 29.0 ps, not met at ff | tt / ss / ff, N = 20 | model bench, CI run of 6254e68 | model (estimate) |
+| power at 1.0 GHz | at most 22 mW at tt | 4.14 / 3.60 / 3.68 mW, the logic's own supply not included | tt / ss / ff | loop bench transistor run, CI run of 6254e68 | schematic, extracted yl_gro |
+| lock on transistors | locked | locked at tt, ss and ff | tt / ss / ff, started in lock with a stated 4 LSB phase error | loop bench transistor run, CI run of 6254e68 | schematic, extracted yl_gro |
+| model against transistors on a phase step | within 20 % | 9.9 / 20.0 / 31.7 %, not met at ss and ff | tt / ss / ff | loop bench, CI run of 6254e68 | model and transistors |
+| the logic's bench and reset test | no failure in at least 8 cases, no unknown output after reset | 0 failures in 87 cases over the tt, ss and ff plant sets, 0 unknowns | rows at tt | logic bench, CI run of 6254e68 | the RTL in the model, and Icarus |
+| bring-up code | no failure in at least 5 cases | 0 failures in 13 cases (N = 12, 16 and 20, loss of lock, no band, the register defaults) | rows at tt | bring-up bench, CI run of 6254e68 | sw/ against the model |
+| the logic through the stock flow | no negative slack at the slow and fast corners, routed with no violation, 5 % derate | setup +0.064 / +3.001 ns, hold +0.271 / +0.088 ns at the slow / fast corner, no violation, 5 % | sky130hd ss_100C_1v60 and ff_n40C_1v95 | flow bench, CI run of 6254e68 | routed and extracted logic |
 
 The stretch limits print and gate nothing. The reference spur meets its stretch of −35 dBc at every corner, and the
 integrated jitter meets its stretch of 12 ps at tt and ss but not at ff.
 
 The DCO's own figures are in the next table. They are the project's budgets for the fine DAC and the tracking
-current, read at the nine process and temperature points by the dco bench in the CI run of eb0474c, on the schematic.
-The fine span also covers the 8 mismatch samples.
+current, read at the nine process and temperature points by the dco bench in the CI run of 6254e68, on the schematic.
+The fine span and the band step also cover the 8 mismatch samples.
 
 | figure | budget | value | worst point |
 |---|---|---|---|
-| largest fine step | at most 0.1 % of f | 0.162 to 0.252 %, not met | ff, −40 °C |
-| smallest fine span | at least 12.5 % of f | 12.58 to 16.21 % | ss, 125 °C |
-| fine gain 16 codes below the 1 GHz code | within ±10 % | +6.0 to +13.7 %, not met | ff, 125 °C |
-| fine gain 16 codes above the 1 GHz code | within ±10 % | −11.8 to −1.1 %, not met | ss, −40 °C |
-| tracking reach against the drift from −40 to 125 °C | at least 0 codes | −2.5 to +76.5 codes, not met | ss, 125 °C |
-| one tracking step | 1 to 32 fine codes | 9.9 to 12.1 codes | ss, −40 °C |
-| coarse ranges' overlap | at least 0 % | 53.6 to 84.4 % | ff, 27 °C |
+| largest fine step | at most 0.1 % of f | 0.164 to 0.250 %, not met | ff, −40 °C |
+| smallest fine span | at least 12.5 % of f | 12.60 % at worst | ss, 125 °C |
+| smallest band step | at least 1 % | 2.21 % at worst | ff, 125 °C |
+| fine gain 16 codes below the 1 GHz code | within ±10 % | +5.5 to +16.0 %, not met | ss, 27 °C |
+| fine gain 16 codes above the 1 GHz code | within ±10 % | −14.5 to −1.8 %, not met | ss, 27 °C |
+| tracking reach against the drift from −40 to 125 °C | at least 0 codes | +13.6 codes at worst | ss, 125 °C |
+| one tracking step | 1 to 32 fine codes | 11.4 to 11.9 codes | ss, 125 °C |
+| coarse ranges' overlap | at least 0 % | 53.5 % at worst | ff |
 
-The fine step's budget of 0.1 % of f is out of reach as it is stated. Its best figure is 0.252 % at the worst of the
-nine points, and 0.162 % at the best. A 7-bit DAC whose step is 0.1 % spans at most 127 × 0.1 % = 12.7 %. That
-leaves 0.2 % for a span that must reach 12.5 % at the most compressed point, where the CI run reads 12.58 % at ss,
+The fine step's budget of 0.1 % of f is out of reach as it is stated. Its best figure is 0.250 % at the worst of the
+nine points, and 0.164 % at the best. A 7-bit DAC whose step is 0.1 % spans at most 127 × 0.1 % = 12.7 %. That
+leaves 0.2 % for a span that must reach 12.5 % at the most compressed point, where the CI run reads 12.60 % at ss,
 125 °C. The ring's f(I) also bends, so the steepest step is about 1.4 times the mean step. The three attempts on the
 DAC's span and settling are recorded in docs/design-notes.md, in the entry "yl_idac: slow fine steps and compressed
 top bits (R14)".
@@ -197,13 +197,12 @@ top bits (R14)".
 ### 5.3 Figures not met
 
 The rows that are not met stand in signoff/pending with their reasons and best figures. The deterministic jitter
-misses because the transistor run's preset sits about 0.4 fine LSB off the code that the loop needs, and the
-integrator still takes that up in the window. The same drift sets the model's disagreement at tt and ff. At ff the
+misses at tt and ss because the window still holds the loop's recovery from the transistor run's stated 4 LSB start:
+the model leaves about 50 ps of that tail in the same window. The model's disagreement at ss and ff is open. At ff the
 integrated jitter misses because the 1.0 GHz code sits in range 1, where the DAC's noise reaches the ring most
-strongly. The logic misses setup at both flow corners on today's RTL, and the fix is in hand. The fine DAC's step and
-linearity budgets miss as section 5.2 states. The tracking current falls short of the drift at ss, and the idac
-bench gives no settling figure at tt and ff since the tracking current was added. Two of the four planted faults are
-not built yet, and CI's CPU time is over its budget.
+strongly. The fine DAC's step and linearity budgets miss as section 5.2 states, and the DAC's full-scale fine step
+settles in 2.38 ns at ss against its 2 ns budget. One of the four planted faults is not built yet, and CI's CPU time
+is over its budget.
 
 ## 6. Plots
 
@@ -222,8 +221,9 @@ lock with a stated 4 LSB phase error. The held state walks through every state, 
   eb0474c (the ring's impulse sensitivity and .noise, schematic).
 - [The drawn gated ring yl_gro](plots/yl_gro_layout.png), from layout/yl_gro.py.
 
-The DCO's tuning curves are not plotted yet. The dco bench prints every range and band at fine codes 0 and 127 and
-the fine curves about the 1 GHz code, but no plot of them is committed.
+- [The DCO's tuning curves](plots/dco_tuning.png): every range and band at fine codes 0 and 127 and the fine curve
+  about the 1 GHz code at tt 27 °C, ss 125 °C and ff −40 °C, from dco bench runs of f908047 with the cut bench
+  (schematic, before yl_idac's 8x segments, which keep the DAC's currents), drawn by `make plots-dco`.
 
 ## 7. Verification
 

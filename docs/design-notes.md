@@ -942,3 +942,10 @@ deck of one block. Findings R1 to R23 and cases C1 to C5 are listed in doc/desig
   Not met at ff. On the way: an RC on vcas left a 0.7 us tail on range steps (vcas 8 mV low at 400 ns), and the vcas
   filter's bias current was first wired into the filtered node (found by an operating-point probe); both dropped.
   Range 3 retrimmed (XQ3 184, XNC 1 unit): the exact tracking current had left its span 12.43 % at ss 125 C.
+
+## yl_idac: the full-scale fine step settles in 2.38 ns at ss with the 4x fine reference (open)
+- Symptom: own_idac_settle 2.38 ns at ss against its 2 ns (idac bench, CI run of 6254e68; 1.39 tt, 1.43 ff; 1.32 ns
+  at ss in the CI run of eb0474c).
+- Cause: not probed yet; the change between the two runs is yl_idac's fine reference at 4x and its segments at 8x
+  (for the DAC's noise at ff), which load the fine path's bias nodes more at ss.
+- Fix: next, the fine switches' drivers or the vpf node's load at ss, found with a probed run first.
