@@ -78,7 +78,7 @@ set_input_delay $io_delay -clock clk $other_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 
 # The TDC's bits, from the reference edge (clk falling). Latest, 6.0 ns: at ss the strobe comes 5.26 ns after the
-# end of the PFD pulse (tdc bench, own_tdc_st_delay, session run), the pulse ends about 0.25 ns after the reference
+# end of the PFD pulse (tdc bench, own_tdc_st_delay, a bench run of 81a3fcf at ss), the pulse ends about 0.25 ns after the reference
 # edge in lock (PHOFF = 4 LSB of 62.5 ps), and the latch and the wire to the logic take about 0.5 ns. Earliest,
 # 2.5 ns: the strobe's least delay after the end of the pulse (2.56 ns at ff, -40 C, same runs), the pulse ending
 # no earlier than the edge. In acquisition a pulse may outlast the half cycle: the architecture reads such a pulse

@@ -196,7 +196,7 @@ module yl_regs #(
       frac_q     <= '0;
       acc_q      <= '0;
       settle_q   <= 8'd10;   // 200 ns
-      trkstep_q  <= 16'h0B00;  // 11.0 fine LSB: the DAC's tracking step, 9.9 to 12.1 over the dco bench's nine points
+      trkstep_q  <= 16'h0B00;  // 11.0 fine LSB: the DAC's tracking step (11.4 to 11.9 codes measured)
       fllk_q     <= 8'd32;   // G0 = 0.5
     end else begin
       start_q   <= wr && (paddr_i == A_CTRL) && pwdata_i[1] && pwdata_i[0];

@@ -326,7 +326,7 @@ module yl_seq #(
   logic go;
   assign go = (state_q == StIdle) && en_i && start_i;
 
-  // state helpers: a settling wait before a count or the FLL's first window, and a window's restart
+  // state tasks: a settling wait before a count or the FLL's first window, and a window's restart
   logic settled;
   assign settled = ({1'b0, cyc_q} + 9'd1 >= {1'b0, settle_i} + 9'(SYNC));
   logic restart_win;   // the window's restart runs (FLL's windows, GAIN's placement, RESTART)

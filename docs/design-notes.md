@@ -898,6 +898,9 @@ deck of one block. Findings R1 to R23 and cases C1 to C5 are listed in doc/desig
 - Cost: 1.6 to 1.9x the 4-point run. Tried, not taken: trtol 7 with a pacer that holds the step fine only from the
   PFD's first flip-flop to the ring's gate falling read the same (6.01 against 6.01 ps) at 0.6x the CPU, but st's
   delay scattered -0.07 to +0.25 ns at ff (own_tdc_st_delay 2.4745 ns); cause open.
+- Left: the sweep's step is typed into the deck from the 4-point runs (tdc.sp's sweep_lsb_ps, chosen by {vdd}); the
+  CI run of 6254e68 measured lsb_lock_ps 70.3 at ss and 55.2 to 56.6 at tt against 71.1 and 56.1, but no check ties
+  the two, so a change of the ring needs the step measured again.
 
 ## benches/loop.py: the preset sat half a fine LSB high (R17)
 - Symptom: the CI run of f908047 put the preset at 63.20 at tt; the divider drifted about -4 ps a cycle from the
