@@ -32,7 +32,7 @@ event-driven C++ model of the loop (model/).
 Each figure below names its run. "CI run" is `.ci/run` on a clean clone of commit 6254e68 with an empty HOME on
 2026-12-21, from 13:37 to 15:09 UTC on this machine's 8 cores, with nothing else running (437.9 CPU-minutes, user +
 sys, as .ci/run prints it; `signoff run signoff/gro.toml`: SIGNOFF PASS; `signoff run signoff/yerlock.toml`: SIGNOFF FAIL, on own_idac_settle alone, which read 2.38 ns at ss and was not on the pending list; the list now holds it, and every other failure was on it). The
-commits after 6254e68 change only documents, pending and the model tests' shared runner. The gated ring yl_gro is drawn
+commits after 6254e68 change only documents, pending, comments and the model tests' shared runner. The gated ring yl_gro is drawn
 (layout/yl_gro.py), so every figure that involves it (the TDC rows, the loop and model benches) comes from Magic's
 extraction of its layout with capacitance only; the rest of the IP is simulated from its schematic with junction
 areas and estimated wire loads ("schematic + extracted ring"). Model figures come from the event-driven model on
