@@ -1,5 +1,7 @@
-# yerlock: make targets. Every bench runs through `signoff sim` at one corner (it supplies the corner's models and
-# the leaves); `signoff run` judges the whole configuration.
+# ------------------------------------------------------------------------------------------------------------------
+# Makefile   yerlock's builds, tests and bench runs
+# ------------------------------------------------------------------------------------------------------------------
+# Benches run through `signoff sim` at one corner, which supplies the corner's models and the leaves.
 CORNER ?= tt
 CONFIG := signoff/yerlock.toml
 SIM := signoff sim $(CONFIG)
@@ -21,7 +23,7 @@ $(PY_DEPS):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 	touch $@
 
-.PHONY: venv all loop loop-full loop-settle model-bench gro-gds gro-layout gro-plot flow plots-settle dco-bench tdc-bench tdc-seeds2 div-bench obuf-bench bias-bench idac-bench supply-bench tables test \
+.PHONY: crossings venv all loop loop-full loop-settle model-bench gro-gds gro-layout gro-plot flow plots-settle dco-bench tdc-bench tdc-seeds2 div-bench obuf-bench bias-bench idac-bench supply-bench tables test \
         test-py test-rtl test-model lint synth signoff plots clean model sim logic bringup
 
 all: test
@@ -71,6 +73,11 @@ idac-bench: $(PY_DEPS) $(GRO_GDS)
 # the impedance of the supplies with the package and the product's decoupling, 10 MHz to 2 GHz (R13)
 supply-bench: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) supply --corner $(CORNER)
+
+# the block benches once at the crossings of the supply, temperature and process ranges (benches/crossings.toml);
+# not in CI, results recorded in docs/verification.md
+crossings: $(PY_DEPS) $(GRO_GDS)
+	sh benches/crossings.sh
 
 # sizing tables: gm/ID of the devices and gate delays, swept by ngspice at tt
 tables: $(PY_DEPS) $(GRO_GDS)

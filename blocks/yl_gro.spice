@@ -1,34 +1,10 @@
-* yl_gro: 7-stage gated ring oscillator of the TDC, its 7 phase latches and the count taps.
-* Ports: en (from yl_pfd: the ring runs while en = 1), st (from yl_pfd: the latches take the ring on its pulse),
-*   rst (from the logic: 1 holds the ring at state s = 4, which ph reads after the next st),
-*   ph0..ph6 (latched ring nodes, to the logic: each loaded by a sky130_fd_sc_hd__buf_1),
-*   tap (n0 buffered) and tapb (n0 inverted), both to yl_gcnt; vddd vss.
-* Meets: TDC LSB (one stage delay) 30 to 60 ps at tt on the schematic, <= 80 ps at ss (architecture.md, leaf table);
-*   the held phase between pulses gives first-order shaping; proven by the tdc bench.
-* MOSFETs: 103 (ring 28, reset 7 + its inverter 2, gating 12, latches 7 x 6, latch clock 4, taps 6 + 2 + 2).
-* Drawn: layout/yl_gro.py (the block is signed off on its extraction, signoff/gro.toml). Junctions (ad, as, pd, ps)
-*   are the drawn ones, summed over a device's fingers as Magic extracts them; the estimated wire loads are gone:
-*   the drawn wiring is in the extracted netlist, and nowhere in this file. Wide devices are drawn as fingers
-*   (stage: M2 2 x 4, M1 2 x 2, M3 2 x 2, M4 2 x 1; XM6 2 x 4, XM7 2 x 5, XM8 4 x 5, XM9 2 x 4, XM10 4 x 4,
-*   XM11 2 x 5, XM12 2 x 7); a stage's two fingers share its output and their stack joints are strapped, so
-*   the circuit is this one. With no wiring this file runs too fast a ring for its gating (at ss the tdc bench
-*   tears readings on it): benches read the block's extraction, where the step is 72.7 ps at ss and 43.5 ps at ff
-*   (lsb_lock_ps, tdc bench; signoff/gro.toml).
-* States (docs/blocks.md): stage k drives n(k) from n(k-1), stage 0 drives n0 from n6; every stage inverts.
-* Each stage is an inverter whose pull-up and pull-down reach the rails through switches (g, gb): with en = 0 the
-*   node is cut from both rails and holds its phase on its own capacitance (about 20 fF) for the 20 ns to the next
-*   pulse; it shares charge only with its own stage's stack joints. Stage sizes as the delay table's gro rows
-*   (benches/tables/delay.sp, tt): input nfet_01v8_lvt 2 um and pfet 4 um, rail switches 2x: one stage (the
-*   LSB, from pulses of 0.3 to 1.7 ns) 48 ps at tt, 66 ps at ss, 36 ps at ff.
-* Reset: rst = 1 holds the ring's switches off (g = en and not rst; the PFD also holds en low) and sets each node
-*   through one minimum device to its value in s = 4: n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 0, n5 = 1, n6 = 0 (pfets
-*   on rstb at n0, n2, n5; nfets on rst at the others). No stage drives in reset, so nothing fights, and when rst
-*   falls the ring is already off: it stays at s = 4. Every node carries one such device: all seven stages are alike
-*   (review R10). The counter (yl_gcnt, same rst) is cleared meanwhile.
-* Latches: each is a clocked inverter (C2MOS) and an inverter: transparent while st is 1, holding otherwise.
-*   st is a pulse of about 1.6 ns that comes about 3 ns after the ring stops, so the latch takes the held ring
-*   (the ring does not move during the pulse); ph = the node itself (two inversions). A node held mid-swing gives a
-*   clean level after the clocked inverter, the inverter and the logic's buf_1 (three gains in a row).
+* ---------------------------------------------------------------------------------------------------------------
+* yl_gro.spice   TDC gated ring, phase latches and count taps
+* ---------------------------------------------------------------------------------------------------------------
+* Drawn by layout/yl_gro.py and signed off on its extraction (signoff/gro.toml). Junctions are the drawn ones, summed
+* over a device's fingers as Magic extracts them; the wiring is only in the extracted netlist. Benches read the
+* extraction: with no wiring this file runs too fast a ring for its gating, and at ss the tdc bench tears readings.
+* Ports, states, reset and drawing: docs/blocks.md, sections 4 and 9.12.
 
 * One gated stage: out = not in while g = 1 (gb = 0); out cut from both rails while g = 0. Switches at the rails.
 .subckt yl_gro_stage in out g gb vdd vss

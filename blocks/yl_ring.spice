@@ -1,52 +1,34 @@
-* yl_ring: three-stage current-starved ring oscillator with a 4-bit MIM band bank on each stage node.
-* Ports: vdda vss, vsn vsp (starving gates from yl_idac), b0..b3 (band, binary, b0 the LSB, from kit buf_2 cells on
-*        vddd; more code = more capacitance = lower frequency), en (1 runs, 0 stops with y0 high),
-*        out (rail-to-rail copy of y2 on vdda, to yl_div2 clk and yl_obuf in).
-* Meets: the DCO window (some code <= 570 MHz and some >= 1050 MHz at the nine process x temperature points, with
-*        the DAC's coarse ranges), band step <= 7% and band overlap >= 5% (benches/dco.sp).
-* Stage k: starving pfet (vsp) - inverter pfet - node y(k) - inverter nfet - en nfet - starving nfet (vsn).
-* All nfets nfet_01v8_lvt (table gmid nfet_01v8_lvt). The starving devices, which set the current and most of the
-* flicker, are at L = 0.35 um (about 2x minimum); the inverter and en devices are at L = 0.15 um, since at 0.35 um
-* the ring did not reach 1 GHz even unstarved. Stage 0 is a NAND of en and y2; stages 1 and 2 carry the same
-* devices with en tied on, so the three nodes see equal loads.
+* ---------------------------------------------------------------------------------------------------------------
+* yl_ring.spice   three-stage current-starved ring with band banks
+* ---------------------------------------------------------------------------------------------------------------
+* Starving devices at L = 0.35 um set the current and most of the flicker; inverter and en devices stay at
+* 0.15 um, since at 0.35 um the ring did not reach 1 GHz even unstarved (docs/blocks.md, section 9.11).
 .subckt yl_ring vdda vss vsn vsp b0 b1 b2 b3 en out
-* --- stage 0: y2 -> y0, NAND with en
+* ---- stage 0: y2 -> y0, NAND with en --------------------------------------------------------------------------
 XSP0 p0 vsp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; starving pfet, 4x the DAC's vsp diode; 8 um, not wider: its drain node charges to vdda and dumps onto y0 (design notes), not narrower: range 3 reaches 1050 MHz at ss, -40 C
 XP0 y0 y2 p0 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; inverter pfet, 2x the nfet (mobility); unstarved the ring runs near 2.2 GHz at tt, band 0
 XN0 y0 y2 n0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; inverter nfet: 4 um so that it never limits the starving current
 XE0 n0 en m0 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; en switch, wide so it drops little
 XSN0 m0 vsn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; starving nfet, 4x the DAC's vsn diode: 160 uA at range 0, fine 0 (table gmid nfet_01v8_lvt L=0.35)
 XH0 y0 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en = 0 holds y0 high: minimum size, off when running
-* --- stage 1: y0 -> y1 (en devices tied on/off: equal loads)
+* ---- stage 1: y0 -> y1, en devices tied for equal loads -------------------------------------------------------
 XSP1 p1 vsp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XSP0
 XP1 y1 y0 p1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XP0
 XN1 y1 y0 n1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XN0
 XE1 n1 vdda m1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; dummy of XE0, on
 XSN1 m1 vsn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as XSN0
 XH1 y1 vdda vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; dummy of XH0, off
-* --- stage 2: y1 -> y2
+* ---- stage 2: y1 -> y2 ----------------------------------------------------------------------------------------
 XSP2 p2 vsp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XSP0
 XP2 y2 y1 p2 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XP0
 XN2 y2 y1 n2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XN0
 XE2 n2 vdda m2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; dummy of XE0, on
 XSN2 m2 vsn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as XSN0
 XH2 y2 vdda vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; dummy of XH0, off
-* --- band bank on each node: a fixed MIM plus 1, 2, 4, 8 switched cap_mim_m3_1 units (2 fF/um2 on (w + 0.15)^2),
-*     each bit on an nfet_01v8_lvt switch of 0.42 um per unit at L = 0.15 (R_on about 1.5 kohm: R_on C under 5 ps,
-*     far below the 150 ps stage delay). Off, a bit's MIM stays in series with its switch node (2 fF of wire plus
-*     about 0.5 fF of junction per unit), which keeps more of a small bit than of a large one: with equal units the
-*     7 -> 8 step was 8.6% and the 0 -> 1 step 3.3% (design notes). The units of b0..b2 are enlarged so that the
-*     steps (on minus off) are binary: 2.1, 4.1, 8.3, 16.5 fF. With about 45 fF of devices, wire and fixed MIM on
-*     the node every band step is 4.5-5.1% in f at tt (under the 7% budget); 15 steps span about 1.8x in f.
-*     Each switch node also carries a tie XTkb (lvt 0.42 / 0.5 um, gate on vt) to vss. Without it an off node floated
-*     (only junctions on it): it swung 1.4 V through its MIM, its drain junction rectified the negative peaks and
-*     its mean crept up over microseconds, and the ring's f with it (+0.19% over 0.9 us at constant code, tt; the
-*     DAC settled while the band step did not, at ss). The tie settles the node within a few cycles: above about
-*     0.1 V it sinks its 1/4 share of the vt branch (a current source, so it adds no conductance to the node);
-*     below vss its drain turns source at VGS = vt and it clamps the node at about -0.1 V, before the junction
-*     would conduct. An on bit holds its node at 0 V, where the tie carries nothing. Scratch runs, schematic, range 2,
-*     band 4, fine 64: f moves under 0.002% from 20 ns to 0.92 us at tt and at ss, 125 C; the idac bench's band step
-*     settles in 12.8 ns at ss; the dco bench at tt (-40, 27, 125 C) gives band steps of 2.8 to 6.8%.
+* ---- band bank on each node: a fixed MIM plus 1, 2, 4, 8 switched units on lvt switches -----------------------
+*      Tie each switch node to vss (XTkb): an off node left floating swung 1.4 V through its MIM, its junction
+*      rectified the peaks, and f crept up 0.19 % over 0.9 us. The tie sinks a quarter of the vt branch above about
+*      0.1 V and clamps the node near -0.1 V below vss; on, the node sits at 0 V and the tie carries nothing.
 XCF0 y0 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 ; fixed 5.4 fF: with devices (about 30 fF) and wire, about 45 fF on the node
 XC00 y0 c00 sky130_fd_pr__cap_mim_m3_1 w=1.18 l=1.18 m=1 ; b0: one 3.5 fF unit, larger than b3's 2.65 fF: its 2 fF switch node and 0.5 fF of switch junction leave 2.1 fF of step
 XS00 c00 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42 um per unit: R_on C about 4 ps
@@ -106,7 +88,7 @@ Cb1 b1 vss 5f  ; b1: 40 um
 Cb2 b2 vss 5f  ; b2: 40 um
 Cb3 b3 vss 5f  ; b3: 40 um
 
-* --- output: y2 through two inverters on vdda; y0 and y1 carry the same first inverter as a dummy (equal loads)
+* ---- output: y2 through two inverters; dummies on y0 and y1 ---------------------------------------------------
 XBP0 o1 y2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 ; first buffer, small: light load on the ring node
 XBN0 o1 y2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 ; first buffer nfet
 XBP1 out o1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives about 20 fF (TSPC clk, obuf in, wire) with 40 ps edges
@@ -115,7 +97,7 @@ XDP0 d0 y0 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.9
 XDN0 d0 y0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 ; dummy load on y0
 XDP1 d1 y1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 ; dummy load on y1
 XDN1 d1 y1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 ; dummy load on y1
-* --- estimated wire loads
+* ---- estimated wire loads -------------------------------------------------------------------------------------
 Cy0 y0 vss 6f  ; ring node: 30 um of routing, estimated
 Cy1 y1 vss 6f  ; ring node: 30 um, estimated
 Cy2 y2 vss 6f  ; ring node: 30 um, estimated

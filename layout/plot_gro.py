@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------------------------------------------
+# ---------------------------------------------------------------------------------------------------------------
 # plot_gro.py   the drawn yl_gro as a small PNG
-# ------------------------------------------------------------------------------------------------------------------
-"""The drawn yl_gro as docs/plots/yl_gro_layout.png, from the GDS that layout/yl_gro.py writes.
+# ---------------------------------------------------------------------------------------------------------------
+"""Usage: $PYTHON_EXE layout/plot_gro.py [build/layout/yl_gro.gds] [docs/plots/yl_gro_layout.png]
 
-Usage: $PYTHON_EXE layout/plot_gro.py [build/layout/yl_gro.gds] [docs/plots/yl_gro_layout.png]
 Needs the klayout Python module. Contacts and implants are left out so that the rows read at this size.
 """
 import sys

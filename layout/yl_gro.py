@@ -1,32 +1,11 @@
 #!/usr/bin/env python3
-"""yl_gro drawn: the gated ring of the TDC, its reset, gating, Schmitt tap and 7 phase latches (blocks/yl_gro.spice).
+# ---------------------------------------------------------------------------------------------------------------
+# yl_gro.py   yl_gro drawn: gated ring, gating, tap, latches
+# ---------------------------------------------------------------------------------------------------------------
+"""Usage: python3 layout/yl_gro.py [out.gds]   (default build/layout/yl_gro.gds; the GDS is never committed)
 
-Usage: python3 layout/yl_gro.py [out.gds]      (default build/layout/yl_gro.gds; the GDS is never committed)
-
-Placement by hand, in three rows, bottom to top:
-  row A (control): the Schmitt tap (under stage 0, whose node it reads), tap and tapb, the rstb inverter, the
-                   gating nand and the g/gb taper (gd, gc, g, pass gate);
-  row B (ring):    the 7 gated stages at a 7 um pitch in folded order S0 S6 S1 S5 S2 S4 S3, so that no ring node
-                   spans more than two stages;
-  row C (latches): above each stage its reset device and its phase latch; the latch clock (lkb, lk) at the right.
-Each stage device is two fingers mirrored about the stage's output (M2 2 x 4, M1 2 x 2 over one strip; M3 2 x 2,
-M4 2 x 1 lvt over the other); its two stack joints are strapped, so each stack is one joint as in the schematic.
-Each row: vss rail (met1, on a p-tap stripe) at the bottom, vddd rail (met1, on an n-tap stripe in the nwell) at the
-top; nfets stand on the bottom rail, pfets hang from the top one; met2 tracks run along the row over both.
-Every device is a vertical diffusion strip with horizontal gates (W along x); series devices share diffusion, and a
-stage's stack joints are contacted only to join its two fingers (junctions as small as the strip allows, review R10).
-Wiring is drawn by this script with fixed rules, no router:
-  li1  across each contacted region; a pad on each gate contact (poly contacts on lanes left of the strip);
-  met1 vertical only: one strap a net a column, from its contacts to its track, its rail, or (a net local to the
-       column) between its contacts;
-  met2 horizontal only: the tracks, one net a track span, numbered by hand in TRACKS (short straps: ring nodes
-       on tracks that lie between a stage's nfets and pfets);
-  met3 vertical only: one jumper for each net that two rows share, between their tracks.
-Lanes and strap slots are the first free ones, left to right; the script fails if two nets would touch.
-Rules used (sky130A periphery): poly 0.15 wide, 0.21 apart, 0.13 past diff; diff 0.25 past a gate (0.29 where
-contacted); licon 0.17, 0.055 from a gate, poly contacts 0.28 from diff inside npc; li1 0.17; met1/met2 0.26 at vias,
-0.085 past a via's end; nwell 0.18 round pdiff and 0.34 from ndiff; implants 0.125 round diff; lvtn 0.18 round the
-lvt gate. The same drawing passes the kit's KLayout deck and Magic's full rules (signoff/gro.toml).
+Placement by hand and wiring by fixed rules, with no router; the script fails if two nets would touch. The rows, the
+wiring and the rules used are in docs/blocks.md, section 9.12.
 """
 import os
 import sys

@@ -1,46 +1,41 @@
 // ---------------------------------------------------------------------------------------------------------------
-// yl_ctrl.sv   the logic's top: APB registers over the core
+// yl_ctrl.sv   logic top: APB registers over the core
 // ---------------------------------------------------------------------------------------------------------------
-// What the flow synthesises and the model Verilates (map and pins in docs/blocks.md); the loop bench's
-// co-simulation drives the core directly through tb/yl_cosim.sv.
-//
-// rst_ni resets the logic asynchronously; its release is synchronised to clk here (two flip-flops), so that every
-// register leaves reset on the same clk edge. clk50_o is clk_i for the SoC's bus bridge: the bus is synchronous to it.
 module yl_ctrl (
-  input  logic        clk_i,      // reference inverted, 50 MHz
-  input  logic        rst_ni,     // asynchronous reset, active low
-  // APB-style bus, synchronous to clk
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  // APB
   input  logic        psel_i,
   input  logic        penable_i,
   input  logic        pwrite_i,
   input  logic [7:0]  paddr_i,
   input  logic [31:0] pwdata_i,
   output logic [31:0] prdata_o,
-  output logic        pready_o,   // always 1
+  output logic        pready_o,
   output logic        pslverr_o,
   // from the analog part
-  input  logic [6:0]  ph_i,       // gated ring's phase latches (yl_gro)
-  input  logic [5:0]  c_i,        // turn count (yl_gcnt)
-  input  logic        h_i,        // half-turn toggle bit (yl_gcnt)
-  input  logic        sign_i,     // 1 when the reference came first (yl_pfd)
-  input  logic        div_i,      // divider output (yl_divn)
+  input  logic [6:0]  ph_i,
+  input  logic [5:0]  c_i,
+  input  logic        h_i,
+  input  logic        sign_i,
+  input  logic        div_i,
   // to the analog part
-  output logic [1:0]  r_o,        // DAC coarse range
-  output logic [3:0]  b_o,        // ring band
-  output logic [2:0]  t_o,        // DAC tracking code
-  output logic [6:0]  f_o,        // DAC fine code
-  output logic [3:0]  m_o,        // divider modulus M = N / 2
-  output logic        pd_o,       // 1: bias powered down
-  output logic        ring_en_o,  // 1: the ring runs
-  output logic        tdc_rst_o,  // 1: PFD, gated ring and counter held
-  output logic        div_rst_o,  // 1: dividers held (changes on clk falling)
+  output logic [1:0]  r_o,
+  output logic [3:0]  b_o,
+  output logic [2:0]  t_o,
+  output logic [6:0]  f_o,
+  output logic [3:0]  m_o,
+  output logic        pd_o,
+  output logic        ring_en_o,
+  output logic        tdc_rst_o,
+  output logic        div_rst_o,
   // to the SoC
-  output logic        clk50_o,    // the logic's clock
-  output logic        lock_o,     // locked
-  output logic        lol_o       // loss of lock, sticky (STATUS.lol, write 1 to clear)
+  output logic        clk50_o,
+  output logic        lock_o,
+  output logic        lol_o
 );
 
-  // ---- reset: asserted asynchronously, released on clk ---------------------------------------------------
+  // ---- reset: asserted asynchronously, released on clk --------------------------------------------------------
   logic [1:0] rst_sync_q;
   logic       rst_n;
 
@@ -54,7 +49,7 @@ module yl_ctrl (
 
   assign rst_n = rst_sync_q[1];
 
-  // ---- registers ------------------------------------------------------------------------------------------
+  // ---- registers ----------------------------------------------------------------------------------------------
   logic              en, start, manual, sdm_en, relock, lol_clr;
   logic [3:0]        m;
   logic [1:0]        range_p;
@@ -127,7 +122,7 @@ module yl_ctrl (
     .integ_i      (integ)
   );
 
-  // ---- core -----------------------------------------------------------------------------------------------
+  // ---- core ---------------------------------------------------------------------------------------------------
   yl_core u_core (
     .clk_i        (clk_i),
     .rst_ni       (rst_n),

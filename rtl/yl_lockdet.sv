@@ -1,34 +1,27 @@
 // ---------------------------------------------------------------------------------------------------------------
 // yl_lockdet.sv   lock and loss of lock from the phase error
 // ---------------------------------------------------------------------------------------------------------------
-//   lock: |e| <= lock_tol for lock_cyc consecutive valid readings (lock_o rises at the edge of the lock_cyc-th)
-//   lol:  armed only while locked (the sequencer's LOCKED); |e| > lol_tol for lol_cyc consecutive
-//         readings, or a divider count slip (slip_i, from the sequencer's 64-cycle count) -> lol_o (sticky until
-//         lol_clr_i), and lock_o falls. Unarmed, lol never rises.
-// A reading that is not valid, or en_i = 0, restarts both counts. clr_i (a restart) clears lock_o, not lol_o.
-// The tolerances and counts come from the LOCKCFG register (defaults 4, 32, 40, 4); a count of 0 is
-// refused there.
 module yl_lockdet #(
-  parameter int unsigned EW = 8  // width of e (signed)
+  parameter int unsigned EW = 8  // e width
 ) (
-  input  logic                 clk_i,       // logic clock (reference inverted)
-  input  logic                 rst_ni,      // asynchronous reset, active low
-  input  logic                 en_i,        // 1: the loop tracks, readings count
-  input  logic                 clr_i,       // 1: clear lock_o and both counts (restart)
-  input  logic                 lol_clr_i,   // 1: clear the sticky lol_o
-  input  logic                 slip_i,      // 1: the divider slipped a cycle (counted over 64 reference cycles)
-  input  logic [3:0]           lock_tol_i,  // TDC LSB
-  input  logic [6:0]           lock_cyc_i,  // reference cycles, 1..127
-  input  logic [5:0]           lol_tol_i,   // TDC LSB
-  input  logic [3:0]           lol_cyc_i,   // reference cycles, 1..15
-  input  logic signed [EW-1:0] e_i,         // phase error e[k], TDC LSB
-  input  logic                 valid_i,     // e_i holds a phase error
-  output logic                 lock_o,      // locked
-  output logic                 lol_o        // loss of lock, sticky
+  input  logic                 clk_i,
+  input  logic                 rst_ni,
+  input  logic                 en_i,
+  input  logic                 clr_i,
+  input  logic                 lol_clr_i,
+  input  logic                 slip_i,
+  input  logic [3:0]           lock_tol_i,
+  input  logic [6:0]           lock_cyc_i,
+  input  logic [5:0]           lol_tol_i,
+  input  logic [3:0]           lol_cyc_i,
+  input  logic signed [EW-1:0] e_i,
+  input  logic                 valid_i,
+  output logic                 lock_o,
+  output logic                 lol_o
 );
 
-  localparam int unsigned GW = 7;  // good-reading count, up to lock_cyc
-  localparam int unsigned BW = 4;  // bad-reading count, up to lol_cyc
+  localparam int unsigned GW = 7;  // good-run counter width
+  localparam int unsigned BW = 4;  // bad-run counter width
 
   logic [EW:0] e_abs;  // |e|, one bit wider so that |-2^(EW-1)| fits
   logic        good;   // |e| <= lock_tol
@@ -55,14 +48,14 @@ module yl_lockdet #(
       lock_q <= 1'b0;
       lol_q  <= 1'b0;
     end else begin
-      // consecutive good readings, saturating at lock_cyc
+      // good run, saturating
       if (!good || lol_fire) begin
         good_q <= '0;
       end else if (good_q < lock_cyc_i) begin
         good_q <= good_q + 1'b1;
       end
 
-      // consecutive bad readings, counted only while armed (locked)
+      // bad run, only while locked
       if (!bad || !lock_q || lol_fire) begin
         bad_q <= '0;
       end else begin

@@ -1,53 +1,41 @@
 // ---------------------------------------------------------------------------------------------------------------
 // yl_pi.sv   proportional-integral loop filter, shift-and-add gains
 // ---------------------------------------------------------------------------------------------------------------
-//   I[k] = sat(I[k-1] + Ki' e[k] + a[k])   integrator, 16 fraction bits, held in 0 .. FINE_MAX
-//   u[k] = sat(I[k-1] + Kp' e[k] + a[k])   control word, 8 fraction bits, 0 .. FINE_MAX
-//
-// e[k] comes from a register (yl_core), so u and I start from registers and have a whole clk cycle. No multiplier:
-// Ki' is Ki rounded to the nearest 2^a +- 2^b (within 1/11, 9.1 %, the worst case at 11 2^n), and Kp', which sets
-// the bandwidth, takes a third term, +-2^c, the nearest power of two to what is left (within 1/43, 2.3 %). Each
-// product is then shifted copies of e, added with I and a[k] in carry-save rows and one adder. The rounding is
-// registered from kp_i and ki_i over five edges, off the path from e: a new gain acts from the fifth edge after it
-// is written. Kp is in 1/256 fine LSB per TDC LSB, Ki in 1/65536 fine LSB per TDC LSB per cycle, as the ports give
-// them. The integral reaches u a cycle after the proportional term. a[k] is the tracking step's give-back (0 but at
-// a tracking step): u, I and the fine code registered from u move by it at the same edge. A reading that is not
-// valid adds nothing to either term.
 module yl_pi #(
-  parameter int unsigned EW  = 8,   // width of e (signed)
-  parameter int unsigned KPW = 12,  // width of Kp
-  parameter int unsigned KIW = 16,  // width of Ki
-  parameter int unsigned FW  = 7    // width of the fine code
+  parameter int unsigned EW  = 8,   // e width
+  parameter int unsigned KPW = 12,  // Kp width
+  parameter int unsigned KIW = 16,  // Ki width
+  parameter int unsigned FW  = 7    // fine code width
 ) (
-  input  logic                 clk_i,    // logic clock (reference inverted)
-  input  logic                 rst_ni,   // asynchronous reset, active low
-  input  logic                 load_i,   // 1: I takes integ_i at this edge, u follows it
-  input  logic [FW+15:0]       integ_i,  // preset of I: fine LSB with 16 fraction bits
-  input  logic signed [EW-1:0] e_i,      // phase error e[k], TDC LSB, from a register
-  input  logic                 valid_i,  // e_i holds a phase error
-  input  logic [KPW-1:0]       kp_i,     // Kp, 1/256 fine LSB per TDC LSB
-  input  logic [KIW-1:0]       ki_i,     // Ki, 1/65536 fine LSB per TDC LSB per cycle
-  input  logic signed [FW+9:0] adj_i,    // a[k]: fine LSB with 8 fraction bits, signed (tracking step), registered
-  output logic [FW+7:0]        u_o,      // u[k]: fine LSB with 8 fraction bits, 0 .. FINE_MAX
-  output logic [FW+7:0]        us_o,     // u[k] before saturation as two words, us + uc modulo 2^(FW+8) (the preset
-  output logic [FW+7:0]        uc_o,     //   while loading), for the sigma-delta to add its accumulator carry-save
-  output logic                 lo_o,     // u[k] saturates at 0
-  output logic                 hi_o,     // u[k] saturates at FINE_MAX
-  output logic [FW+15:0]       integ_o   // I[k-1], the integrator's register and u[k]'s integral term
+  input  logic                 clk_i,
+  input  logic                 rst_ni,
+  input  logic                 load_i,
+  input  logic [FW+15:0]       integ_i,
+  input  logic signed [EW-1:0] e_i,
+  input  logic                 valid_i,
+  input  logic [KPW-1:0]       kp_i,
+  input  logic [KIW-1:0]       ki_i,
+  input  logic signed [FW+9:0] adj_i,
+  output logic [FW+7:0]        u_o,
+  output logic [FW+7:0]        us_o,
+  output logic [FW+7:0]        uc_o,
+  output logic                 lo_o,
+  output logic                 hi_o,
+  output logic [FW+15:0]       integ_o
 );
 
   localparam int unsigned IW  = FW + 16;              // integrator width (7.16)
   localparam int unsigned UW  = FW + 8;               // u width (7.8)
-  localparam int unsigned IPW = KIW + EW + 3;         // the integrator's sum, signed
+  localparam int unsigned IPW = KIW + EW + 3;         // integrator sum, signed
   localparam int unsigned UPW = KPW + EW + 3;         // u's sum, signed
   localparam int unsigned SW  = 5;                    // shift amounts, 0 .. 17
-  localparam int unsigned XW  = KIW + 1;              // a gain with room for 2^(a+1)
+  localparam int unsigned XW  = KIW + 1;              // gain, room for 2^(a+1)
 
   // The top of the range is exactly FINE_MAX = 2^FW - 1 (fraction 0), so the mean of fine equals u up to it.
   localparam logic [IW-1:0] I_MAX = IW'((2 ** FW - 1) * 65536);
   localparam logic [UW-1:0] U_MAX = UW'((2 ** FW - 1) * 256);
 
-  // ---- gains rounded to sums of powers of two ---------------------------------------------------------------
+  // ---- gains rounded to sums of powers of two -----------------------------------------------------------------
   typedef struct packed {
     logic          on;   // the term is there
     logic          neg;  // 1: subtracted
@@ -60,7 +48,7 @@ module yl_pi #(
     logic [SW-1:0] a;    // its highest bit
     logic [XW-1:0] ra;   // x - 2^a, 0 .. 2^a - 1
     logic [XW-1:0] sb;   // 2^(a+1) - x, 1 .. 2^a
-    logic [SW-1:0] qa;   // ra and sb rounded to powers of two (the third step)
+    logic [SW-1:0] qa;   // ra, sb rounded to 2^n
     logic [SW-1:0] qb;
   } split_t;
 
@@ -69,7 +57,7 @@ module yl_pi #(
     term_t         t1, t2;
   } two_t;
 
-  // position of the highest set bit (0 for x = 0)
+  // highest set bit
   function automatic logic [SW-1:0] msb(input logic [XW-1:0] x);
     logic [SW-1:0] m;
     m = '0;
@@ -79,7 +67,7 @@ module yl_pi #(
     return m;
   endfunction
 
-  // r rounded to the nearest power of two (r >= 1; a tie goes down): its exponent
+  // nearest power of two, tie down
   function automatic logic [SW-1:0] pow2_near(input logic [XW-1:0] r);
     logic [SW-1:0]  p;
     logic [XW+1:0]  lo, hi;
@@ -89,7 +77,7 @@ module yl_pi #(
     return (hi < lo) ? p + 1'b1 : p;
   endfunction
 
-  // step 1: the highest bit and the two remainders
+  // step 1: top bit, remainders
   function automatic split_t split(input logic [XW-1:0] x);
     split_t         v;
     logic [XW+1:0]  top;
@@ -103,7 +91,7 @@ module yl_pi #(
     return v;
   endfunction
 
-  // step 2: the remainders rounded to powers of two
+  // step 2: remainders rounded
   function automatic split_t near(input split_t v);
     split_t n;
     n    = v;
@@ -112,7 +100,7 @@ module yl_pi #(
     return n;
   endfunction
 
-  // step 3: the nearer of 2^a + 2^qa and 2^(a+1) - 2^qb (a tie takes the sum), or 2^a alone
+  // step 3: nearer two-term sum
   function automatic two_t choose(input split_t n);
     two_t           g;
     logic [XW+1:0]  pa, pb, ea, eb;
@@ -140,7 +128,7 @@ module yl_pi #(
     return g;
   endfunction
 
-  // step 4 (Kp): what the two terms leave; step 5: rounded to the nearest power of two
+  // steps 4 and 5 (Kp): third term
   function automatic logic signed [XW+2:0] residue(input two_t g);
     logic signed [XW+2:0] v;
     v = (g.t1.on ? ((XW + 3)'(1) <<< g.t1.sh) : '0) +
@@ -162,10 +150,10 @@ module yl_pi #(
   split_t               kp_s1_q, kp_s2_q, ki_s1_q, ki_s2_q;
   two_t                 kp_two_q;
   /* verilator lint_off UNUSEDSIGNAL */
-  two_t                 ki_two_q;  // its gain (x) is needed only for Kp's third term
+  two_t                 ki_two_q;  // x, for Kp's third term
   /* verilator lint_on UNUSEDSIGNAL */
   logic signed [XW+2:0] kp_res_q;
-  term_t                kp_t1_d, kp_t2_d, ki_t1_d, ki_t2_d;           // step 4: the two terms wait for the third
+  term_t                kp_t1_d, kp_t2_d, ki_t1_d, ki_t2_d;           // step 4: wait for the third
   term_t                kp_t1_q, kp_t2_q, kp_t3_q, ki_t1_q, ki_t2_q;  // step 5: in force
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -206,7 +194,7 @@ module yl_pi #(
     end
   end
 
-  // ---- carry-save sums ------------------------------------------------------------------------------------
+  // ---- carry-save sums ----------------------------------------------------------------------------------------
   // A subtracted term enters as its complement and its +1 as a carry-in, in the free low bit of a carry word.
   // A reading that is not valid enters as e = 0 (its subtracted terms then sum to 0 with their carry-ins).
   function automatic logic signed [IPW-1:0] shifted_i(input term_t t, input logic signed [EW-1:0] e);
@@ -221,7 +209,7 @@ module yl_pi #(
     return (t.on && t.neg) ? ~v : v;
   endfunction
 
-  // one full-adder row: a + b + c = s + cy, with cin in cy's low bit
+  // full-adder row, cin in cy[0]
   task automatic csa_i(input logic signed [IPW-1:0] a, b, c, input logic cin,
                        output logic signed [IPW-1:0] s, cy);
     logic [IPW-2:0] mj;
@@ -243,7 +231,7 @@ module yl_pi #(
 
   assign e = valid_i ? e_i : '0;
 
-  // ---- I[k] = sat(I[k-1] + Ki' e[k] + a[k]) ----------------------------------------------------------------
+  // ---- I[k] = sat(I[k-1] + Ki' e[k] + a[k]) -------------------------------------------------------------------
   logic signed [IPW-1:0] i_reg, i_adj, i_ta, i_tb;  // the four operands
   logic signed [IPW-1:0] i_s1, i_c1, i_s2, i_c2;
   logic signed [IPW-1:0] i_sum;
@@ -263,7 +251,7 @@ module yl_pi #(
   assign i_next = (i_sum < 0) ? '0 :
                   (i_sum > $signed({{(IPW-IW){1'b0}}, I_MAX})) ? I_MAX : i_sum[IW-1:0];
 
-  // ---- u[k] = sat(I[k-1] + Kp' e[k] + a[k]) ----------------------------------------------------------------
+  // ---- u[k] = sat(I[k-1] + Kp' e[k] + a[k]) -------------------------------------------------------------------
   logic signed [UPW-1:0] u_reg, u_adj, u_ta, u_tb, u_tc;  // the five operands; |Kp' e| <= 2^KPW 2^(EW-1)
   logic signed [UPW-1:0] u_s1, u_c1, u_s2, u_c2, u_s3, u_c3;
   logic signed [UPW-1:0] u_sum;
@@ -289,7 +277,7 @@ module yl_pi #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      integ_q <= IW'((2 ** (FW - 1)) * 65536);  // mid-scale fine (64), the sequencer's starting point
+      integ_q <= IW'((2 ** (FW - 1)) * 65536);  // mid-scale, fine 64
     end else begin
       integ_q <= load_i ? integ_i : i_next;
     end

@@ -1,35 +1,6 @@
 // ---------------------------------------------------------------------------------------------------------------
-// yl_regs.sv   APB-style register block (map in docs/blocks.md)
+// yl_regs.sv   APB-style register block
 // ---------------------------------------------------------------------------------------------------------------
-// 32-bit registers, byte addresses, pready always 1 (no wait states). A transfer is the APB pair: setup (psel,
-// penable = 0), then access (psel, penable = 1); a write takes effect at the clk rising edge of its access phase,
-// and pslverr and prdata are valid during it. A refused write changes nothing. It is refused (pslverr) when:
-//   - the address is not in the map below;
-//   - it writes a 1 to a read-only or reserved bit, or writes a wholly read-only register (ID, GMEAS, OBS, INTEG_RD);
-//   - DIVN: N odd, N outside 12..20, or written while enabled;
-//   - CODES, GAIN, INTEG: written while not in MANUAL (CTRL.manual = 0);
-//   - CTRL: the manual bit changed while enabled; LOCKCFG: a count of 0; CALCFG: FLLK = 0.
-// A read of an unknown address also answers pslverr (prdata 0).
-//
-//   0x00 CTRL     [0] enable, [1] start (write 1: start in IDLE; reads 0), [2] manual, [3] sdm_en, [4] auto_relock
-//   0x04 DIVN     [4:0] N (even, 12..20; M = N / 2 goes to the divider at the start)
-//   0x08 STATUS   [0] locked, [1] cal_done, [2] cal_fail, [3] lol (write 1 to clear), [4] trk_limit,
-//                 [11:8] state (yl_seq); all but lol read-only
-//   0x0C CODES    [6:0] fine, [11:8] band, [13:12] range, [18:16] tracking code t; reads the codes in force;
-//                 writes the MANUAL presets (in force while IDLE in MANUAL)
-//   0x10 GAIN     [11:0] Kp (1/256 fine LSB per TDC LSB), [31:16] Ki (1/65536); reads the gains in force (the
-//                 presets while IDLE in MANUAL); writes the MANUAL presets (the override of the measured gains)
-//   0x14 PHOFF    [5:0] PHOFF, TDC LSB (taken at the start)
-//   0x18 LOCKCFG  [3:0] lock tolerance (4), [14:8] lock cycles (32), [21:16] lol tolerance (40), [27:24] lol cycles (4)
-//   0x1C ID       0x594C0100: "YL", version 1.0
-//   0x20 INTEG    [15:0] the integrator's fraction below CODES.fine, [23:16] sigma-delta accumulator (MANUAL presets)
-//   0x24 SETTLE   [7:0] the DAC's settling after a range or band step, reference cycles (10 = 200 ns)
-//   0x28 TRKSTEP  [15:0] fine LSB, 8 fraction bits, that one tracking step adds (0x0B00 = 11.0 at reset, the
-//                 DAC's measured step; the give-back must not exceed what a step moves)
-//   0x2C CALCFG   [7:0] FLLK = 16 / G0, the FLL's fine LSB per TDC LSB a cycle, 4 fraction bits (32: G0 = 0.5)
-//   0x30 GMEAS    [11:0] G measured by GAIN, TDC LSB a cycle a fine LSB, 8 fraction bits (read-only)
-//   0x34 OBS      [7:0] e of the last edge (two's complement), [8] e valid (read-only)
-//   0x38 INTEG_RD [22:0] the integrator: fine with 16 fraction bits (read-only)
 module yl_regs #(
   parameter int unsigned KPW = 12,
   parameter int unsigned KIW = 16,
@@ -48,11 +19,11 @@ module yl_regs #(
   output logic                 pslverr_o,
   // to the core
   output logic                 en_o,
-  output logic                 start_o,        // one cycle, registered
+  output logic                 start_o,        // one cycle
   output logic                 manual_o,
   output logic                 sdm_en_o,
   output logic                 auto_relock_o,
-  output logic                 lol_clr_o,      // one cycle, registered
+  output logic                 lol_clr_o,      // one cycle
   output logic [3:0]           m_o,
   output logic [1:0]           range_o,
   output logic [3:0]           band_o,
@@ -94,13 +65,13 @@ module yl_regs #(
                          A_PHOFF = 8'h14, A_LOCKCFG = 8'h18, A_ID = 8'h1C, A_INTEG = 8'h20, A_SETTLE = 8'h24,
                          A_TRKSTEP = 8'h28, A_CALCFG = 8'h2C, A_GMEAS = 8'h30, A_OBS = 8'h34, A_INTEG_RD = 8'h38;
 
-  // writable bits of each register (a 1 elsewhere is refused)
+  // writable bits
   localparam logic [31:0] W_CTRL = 32'h0000_001F, W_DIVN = 32'h0000_001F, W_STATUS = 32'h0000_0008,
                           W_CODES = 32'h0007_3F7F, W_GAIN = 32'hFFFF_0FFF, W_PHOFF = 32'h0000_003F,
                           W_LOCKCFG = 32'h0F3F_7F0F, W_INTEG = 32'h00FF_FFFF, W_SETTLE = 32'h0000_00FF,
                           W_TRKSTEP = 32'h0000_FFFF, W_CALCFG = 32'h0000_00FF;
 
-  // ---- registers ------------------------------------------------------------------------------------------
+  // ---- registers ----------------------------------------------------------------------------------------------
   logic            en_q, manual_q, sdm_en_q, relock_q, start_q, lol_clr_q;
   logic [4:0]      n_q;
   logic [6:0]      fine_q;
@@ -120,10 +91,10 @@ module yl_regs #(
   logic [15:0]     trkstep_q;
   logic [7:0]      fllk_q;
 
-  // ---- access decode --------------------------------------------------------------------------------------
+  // ---- access decode ------------------------------------------------------------------------------------------
   logic        access, wr;
-  logic        known;      // the address is in the map
-  logic [31:0] wmask;      // writable bits (0 for a read-only register)
+  logic        known;      // address in the map
+  logic [31:0] wmask;      // writable bits
   logic        bad_write;  // refused write
   logic [4:0]  n_new;
 
@@ -155,7 +126,7 @@ module yl_regs #(
     if (wmask == '0) begin
       bad_write = 1'b1;  // wholly read-only
     end else if ((pwdata_i & ~wmask) != '0) begin
-      bad_write = 1'b1;  // a 1 in a read-only or reserved bit
+      bad_write = 1'b1;  // read-only or reserved bit
     end else begin
       case (paddr_i)
         A_CTRL:    bad_write = en_q && (pwdata_i[2] != manual_q);
@@ -172,7 +143,7 @@ module yl_regs #(
   assign pready_o  = 1'b1;
   assign pslverr_o = access && (!known || (pwrite_i && bad_write));
 
-  // ---- writes ---------------------------------------------------------------------------------------------
+  // ---- writes -------------------------------------------------------------------------------------------------
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       en_q       <= 1'b0;
@@ -188,7 +159,7 @@ module yl_regs #(
       trk_q      <= 3'd4;
       kp_q       <= '0;
       ki_q       <= '0;
-      phoff_q    <= 6'd10;   // stretch + 4 LSB at tt (docs/blocks.md)
+      phoff_q    <= 6'd10;   // stretch + 4 LSB at tt
       lock_tol_q <= 4'd4;
       lock_cyc_q <= 7'd32;
       lol_tol_q  <= 6'd40;    // a 6 fine-LSB frequency step in lock peaks at 32 TDC LSB at ff (13 at ss)
@@ -196,7 +167,7 @@ module yl_regs #(
       frac_q     <= '0;
       acc_q      <= '0;
       settle_q   <= 8'd10;   // 200 ns
-      trkstep_q  <= 16'h0B00;  // 11.0 fine LSB: the DAC's tracking step (11.4 to 11.9 codes measured)
+      trkstep_q  <= 16'h0B00;  // 11.0 fine LSB: at most the DAC's step (11.4 to 11.9)
       fllk_q     <= 8'd32;   // G0 = 0.5
     end else begin
       start_q   <= wr && (paddr_i == A_CTRL) && pwdata_i[1] && pwdata_i[0];
@@ -240,7 +211,7 @@ module yl_regs #(
     end
   end
 
-  // ---- reads ----------------------------------------------------------------------------------------------
+  // ---- reads --------------------------------------------------------------------------------------------------
   logic idle_manual;
   assign idle_manual = manual_q && (state_i == 4'd0);
 
@@ -268,7 +239,7 @@ module yl_regs #(
     end
   end
 
-  // ---- to the core ----------------------------------------------------------------------------------------
+  // ---- to the core --------------------------------------------------------------------------------------------
   assign en_o          = en_q;
   assign start_o       = start_q;
   assign manual_o      = manual_q;

@@ -1,10 +1,7 @@
 #!/bin/sh
-# The bring-up bench (signoff command bench `bringup`, no corners; rows bringup, bringup_cases): sw/yl_bringup.c run
-# against the model (build/model/yl_bringup) on the cases of tests/cases/bringup_cases.txt. Prints a line per case,
-# then cases, failures and listed_misses (signoff names them bringup.cases, ...). Run from anywhere. Exit 1 and no
-# figure when it could not be built or a case could not run (a missing or garbled case file among them).
-# CPU (measured, user + sys): about 64 s to build the model from clean (`make model`, shared with the logic bench),
-# then 0.3 s for the 13 cases.
+# ---------------------------------------------------------------------------------------------------------------
+# bringup.sh   the bring-up code's bench around the model
+# ---------------------------------------------------------------------------------------------------------------
 set -eu
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 LOG=${SIGNOFF_DIR:-$ROOT/build/sw}

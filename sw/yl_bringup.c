@@ -1,4 +1,6 @@
-/* yl_bringup.c: yerlock's bring-up code (yl_bringup.h). C99, no library calls; the bus is yl_hal.h's. */
+/* ---------------------------------------------------------------------------------------------------------------
+ * yl_bringup.c   bring-up code
+ * --------------------------------------------------------------------------------------------------------------- */
 #include "yl_bringup.h"
 
 #include "yl_hal.h"
@@ -32,7 +34,7 @@ static uint32_t ctrl_run(void) {
   return YL_CTRL_ENABLE_MASK | YL_CTRL_AUTO_RELOCK_MASK | (g_cfg.sdm_en ? YL_CTRL_SDM_EN_MASK : 0u);
 }
 
-/* polls STATUS until locked, FAIL or `timeout` cycles; rep->status and, at the end, codes and gmeas are read */
+/* poll STATUS to lock, FAIL or timeout */
 static yl_err_t wait_lock(yl_report_t* rep, uint32_t timeout, uint32_t* elapsed) {
   for (;;) {
     rep->status = rd(YL_STATUS, elapsed);
@@ -110,7 +112,7 @@ yl_err_t yl_pll_watch(yl_report_t* rep, uint32_t cycles) {
   while (elapsed < cycles) {
     rep->status = rd(YL_STATUS, &elapsed);
     if (rep->status & YL_STATUS_LOL_MASK) {
-      /* lost: count it, clear it, and let the logic relock (auto_relock); else restart the calibration once */
+      /* lost: count, clear, wait for the relock */
       uint32_t t = 0;
       yl_err_t err;
       ++rep->lol_events;
@@ -129,7 +131,7 @@ yl_err_t yl_pll_watch(yl_report_t* rep, uint32_t cycles) {
         if (err != YL_OK) return finish(rep, err);
       }
     } else if (!(rep->status & YL_STATUS_LOCKED_MASK)) {
-      /* not locked and no loss of lock: still acquiring, or failed */
+      /* acquiring or failed */
       uint32_t t = 0;
       const yl_err_t err = wait_lock(rep, YL_LOCK_TIMEOUT, &t);
       elapsed += t;

@@ -1,16 +1,6 @@
-/* yl_bringup.h: yerlock's bring-up code (C99, no library calls): configure, calibrate from cold, watch the lock.
- *
- *   yl_config_t cfg = yl_default_config(20);        N = 20: 1.0 GHz from 50 MHz
- *   yl_report_t rep;
- *   if (yl_pll_configure(&cfg, &rep) == YL_OK && yl_pll_calibrate(&rep) == YL_OK)
- *     ... locked; call yl_pll_watch(&rep, cycles) from the SoC's housekeeping ...
- *
- * The calibration is the logic's own sequence (rtl/yl_seq.sv: BIAS, RANGE, BAND, FLL, GAIN, TRACK), started by one
- * write; the code polls STATUS. A loss of lock (STATUS.lol, sticky) is counted, cleared (write 1 to clear), and the
- * logic relocks by itself (CTRL.auto_relock); when that relock does not come in time, or ends in FAIL, the code
- * restarts the whole calibration once. A calibration that ends in FAIL (no band reaches the target) is reported as
- * YL_E_CAL_FAIL with the codes where it stopped.
- */
+/* ---------------------------------------------------------------------------------------------------------------
+ * yl_bringup.h   bring-up code: configure, calibrate, watch the lock
+ * --------------------------------------------------------------------------------------------------------------- */
 #ifndef YL_BRINGUP_H
 #define YL_BRINGUP_H
 
@@ -45,8 +35,7 @@ typedef struct {
   unsigned bus_errors;     /* writes refused */
 } yl_report_t;
 
-/* The poll period and the time allowed, in reference cycles (20 ns). The specification's lock is 20 us (1000
- * cycles); the code allows twice that before it gives up. */
+/* Poll and time out in reference cycles (20 ns): the timeout is twice the 20 us lock time. */
 #define YL_POLL_CYCLES    8u
 #define YL_LOCK_TIMEOUT   2000u
 

@@ -1,35 +1,6 @@
-/* yl_bringup_bench: the bring-up code (yl_bringup.c) against the model (model/src/apb_c.h), case by case.
- *
- *   yl_bringup --root DIR CASEFILE...      (sw/bringup.sh runs it on tests/cases/bringup_cases.txt)
- *
- * A case file holds one case a line, '#' starts a comment:
- *   case NAME key=value ...
- *     params=PATH   the plant's parameter file, relative to --root (required)
- *     n=N           the N that the code programs (required)
- *     expect=E      lock: the code must lock; cal_fail: it must report that no band was found (required)
- *     table=X       the DCO's whole table times X (1)         kdco=X    K_DCO times X (1)
- *     theta0=X      the DCO's starting phase, cycles (0.5)
- *     jump=X        after lock, the table times X at once: the code must see lol, clear it and relock
- *     after=E       with jump: lock (the code must relock, the default), or cal_fail (the table out of reach: the
- *                   code must see lol, clear it, restart the calibration once and report that no band was found)
- *     then_n=N      after lock (and the jump), the code programs N again and recalibrates
- *     config=C      trims: the code's configuration takes PHOFF and TRKSTEP from the part's characterisation (the
- *                   default), or defaults: yl_default_config(N) as it stands, nothing from the part
- *     trk_lsb=X     the plant's tracking step, fine LSB at the law's f0 (the table's own ratio otherwise)
- *     drift=X       after lock (and the jump), the table times X over 3000 cycles while the code watches: no lol,
- *                   the tracking code steps toward the drift
- *     miss=ROW      a listed miss: the case runs and prints, its failure counts in listed_misses
- *                   (ROW: the signoff/pending row that says why), not in failures
- * An unknown or repeated key, a missing required key, a value that is not a number, a line that is not a case, a
- * file that cannot be read or holds no case: the bench prints the file and line and exits 1, with no figure.
- *
- * Each case: the code configures and calibrates; on lock the STATUS bits, DIVN, the lock time (within 20 us plus
- * one poll: 1010 cycles) and the DCO's frequency (within 0.5 % of N f_ref) are checked, then 200 cycles of watch
- * must see no lol. A jump must give one lol, cleared (STATUS.lol reads 0), one relock by the logic and no restart.
- * Prints a line per case, then `cases = N`, `failures = M` and `listed_misses = L` (signoff reads them as the
- * bench's bringup.cases, bringup.failures, ...). Exit 0 when every case ran (failures are a figure), 1 when one could
- * not run.
- */
+/* ---------------------------------------------------------------------------------------------------------------
+ * yl_bringup_bench.c   bring-up code against the model, case by case
+ * --------------------------------------------------------------------------------------------------------------- */
 #include <errno.h>
 #include <math.h>
 #include <stdio.h>
@@ -82,7 +53,7 @@ static int parse_int(const char* s, int* v) {
   return 1;
 }
 
-/* reads one case file into cases[*count...]; 0 on success, else prints the reason */
+/* one case file; 0 on success */
 static int read_cases(const char* path, bcase_t* cases, int* count) {
   char line[1024];
   int lineno = 0, found = 0;
@@ -295,13 +266,13 @@ static outcome_t run_case(const char* root, const bcase_t* c, char* info, size_t
     err = yl_pll_watch(&rep, 3000);
     snprintf(msg, sizeof msg, "after the jump: %s, %u lol, %u relocks, %u restarts", yl_err_name(err),
              rep.lol_events, rep.relocks, rep.restarts);
-    if (c->after_fail) {  /* out of reach: one lol, the relock fails, one restart, the no-band report */
+    if (c->after_fail) {  /* out of reach */
       const uint32_t st = yl_apb_read(YL_STATUS);
       need(&o, err == YL_E_CAL_FAIL && rep.lol_events == 1 && rep.relocks == 0 && rep.restarts == 1, msg);
       need(&o, (st & YL_STATUS_CAL_FAIL_MASK) && !(st & YL_STATUS_LOCKED_MASK) &&
                    YL_GET(STATUS, STATE, st) == YL_STATE_FAIL,
            "STATUS is not cal_fail, unlocked, FAIL");
-      /* the restart's search ran again (its BIAS wait alone is 1 us, 50 cycles), not a FAIL read at once */
+      /* a real second search, not an instant FAIL: BIAS alone is 50 cycles */
       snprintf(msg, sizeof msg, "the restart's calibration ended after %.2f us",
                rep.lock_cycles * 1e6 / yl_model_f_ref());
       need(&o, rep.lock_cycles > 50u, msg);
@@ -335,7 +306,7 @@ static outcome_t run_case(const char* root, const bcase_t* c, char* info, size_t
     check_locked(&o, &rep, c->then_n, "after N again");
   }
 
-  if (c->drift > 0) {  /* the table drifts by c->drift over 3000 cycles, in steps of 8, while the code watches */
+  if (c->drift > 0) {  /* drift over 3000 cycles */
     const size_t used = strlen(info);
     const unsigned lol0 = rep.lol_events;
     const unsigned long t0 = YL_GET(CODES, TRK, yl_apb_read(YL_CODES));
@@ -358,7 +329,7 @@ static outcome_t run_case(const char* root, const bcase_t* c, char* info, size_t
     check_locked(&o, &rep, c->n, "after the drift");
   }
 
-  {  /* held: 200 cycles of watch with no loss of lock */
+  {  /* 200 cycles held */
     const unsigned lol0 = rep.lol_events;
     err = yl_pll_watch(&rep, 200);
     need(&o, err == YL_OK && rep.lol_events == lol0, "lol while held");

@@ -1,5 +1,6 @@
-/* yl_hal.h: the three functions that the SoC (or the model, model/src/apb_c.cpp) gives the bring-up code.
- * Addresses are byte offsets in yerlock's register block (yl_regs.h); the port adds the block's base. */
+/* ---------------------------------------------------------------------------------------------------------------
+ * yl_hal.h   the SoC's bus and wait functions
+ * --------------------------------------------------------------------------------------------------------------- */
 #ifndef YL_HAL_H
 #define YL_HAL_H
 

@@ -1,14 +1,6 @@
-/* yl_regs.h: the register map of yerlock's APB block (rtl/yl_regs.sv; docs/blocks.md), for C99 firmware.
- *
- * 32-bit registers at byte offsets from the block's base; pready is always 1. A write is refused (pslverr, nothing
- * changes) at an unknown address, with a 1 in a read-only or reserved bit, to a wholly read-only register, to DIVN
- * with N odd or outside 12..20 or while enabled, to CODES, GAIN or INTEG out of MANUAL, to CTRL changing manual while
- * enabled, to LOCKCFG with a count of 0, and to CALCFG with FLLK = 0.
- *
- * Each field is YL_<REG>_<FIELD>_SHIFT and _MASK (the mask in place); YL_<REG>_WMASK is the register's writable bits
- * (rtl/yl_regs.sv's W_<REG>). tests/test_bringup.py reads this file and the RTL and checks that every address, field
- * and writable mask here is the RTL's.
- */
+/* ---------------------------------------------------------------------------------------------------------------
+ * yl_regs.h   register map of the APB block
+ * --------------------------------------------------------------------------------------------------------------- */
 #ifndef YL_REGS_H
 #define YL_REGS_H
 

@@ -1,8 +1,10 @@
-# The logic's unit benches (Icarus, self-checking), lint, synthesis check and the d_cosim build and smoke run.
-# Called from the top Makefile as `make -C tb TARGET`; paths are relative to tb/.
+# ---------------------------------------------------------------------------------------------------------------
+# Makefile   the logic's unit benches, lint, synthesis and co-simulation
+# ---------------------------------------------------------------------------------------------------------------
+# Run from the top Makefile as `make -C tb TARGET`; paths are relative to tb/.
 ROOT   := ..
 BUILD  := $(ROOT)/build/rtl
-# one module a file; yl_ctrl is the product's top (APB registers over yl_core), yl_core the loop's logic below them
+# one module a file; yl_ctrl the top
 RTL    := $(addprefix $(ROOT)/rtl/,yl_tdc_decode.sv yl_pi.sv yl_sdm.sv yl_lockdet.sv yl_divcnt.sv yl_seq.sv \
           yl_core.sv yl_regs.sv yl_ctrl.sv)
 IVL    := iverilog -g2012 -Wall -Wno-timescale
@@ -34,25 +36,25 @@ yl_lockdet_tb: | $(BUILD)
 	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
 	@tail -n 1 $(BUILD)/$@.log
 
-# the core in MANUAL: restart sequence, closed loop around a plant in TDC LSB, presets in force from reset
+# yl_core in MANUAL
 yl_core_tb: | $(BUILD)
 	$(IVL) -o $(BUILD)/$@.vvp -s yl_core_tb yl_core_tb.sv $(RTL)
 	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
 	@tail -n 2 $(BUILD)/$@.log
 
-# the automatic sequence around a behavioural DCO, divider, PFD and gated ring (cold lock, band choice, windows, settling, tracking, relock, FAIL)
+# automatic sequence
 yl_seq_tb: | $(BUILD)
 	$(IVL) -o $(BUILD)/$@.vvp -s yl_seq_tb yl_seq_tb.sv $(RTL)
 	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
 	@grep -E '^[A-Z][0-9]? ' $(BUILD)/$@.log; tail -n 1 $(BUILD)/$@.log
 
-# the register map through the product's top: every pslverr case, reset values, write-1-to-clear, start
+# register map through yl_ctrl
 yl_regs_tb: | $(BUILD)
 	$(IVL) -o $(BUILD)/$@.vvp -s yl_regs_tb yl_regs_tb.sv $(RTL)
 	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
 	@tail -n 1 $(BUILD)/$@.log
 
-# the reset test on the product's top: fails on any unknown output
+# reset test: fails on any unknown output
 yl_ctrl_reset_tb: | $(BUILD)
 	$(IVL) -o $(BUILD)/$@.vvp -s $@ $@.sv $(RTL)
 	vvp -n $(BUILD)/$@.vvp > $(BUILD)/$@.log; $(call CHECK,$@)
@@ -63,17 +65,17 @@ reset-test: yl_ctrl_reset_tb
 lint:
 	verilator --lint-only -Wall --top-module yl_ctrl $(RTL)
 
-# synthesis check: generic cells, no latch anywhere
+# synthesis: generic cells, no latch
 synth: | $(BUILD)
 	yosys -q -l $(BUILD)/yosys.log -p "read_slang $(RTL) --top yl_ctrl; synth -top yl_ctrl; \
 	  select -assert-none t:\$$dlatch t:\$$_DLATCH_*; check -assert; stat"
 	@grep -A3 "Number of cells\|cells$$" $(BUILD)/yosys.log | head -n 4
 
-# the co-simulation top for ngspice's d_cosim (Icarus through ivlng)
+# co-simulation top for d_cosim
 cosim: | $(BUILD)
 	$(IVL) -o $(BUILD)/yl_cosim.vvp -s yl_cosim yl_cosim.sv $(RTL)
 
-# a tiny ngspice deck (no transistors) that runs yl_cosim and shows the codes change; from the project root
+# d_cosim smoke deck, no transistors; runs from the project root
 smoke: cosim
 	cd $(ROOT) && ngspice -b tb/cosim_smoke.sp > build/rtl/cosim_smoke.log 2>&1; \
 	  sed -n '/smoke figures/,$$p' build/rtl/cosim_smoke.log

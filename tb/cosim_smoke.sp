@@ -1,23 +1,16 @@
-yl_cosim smoke: yl_ctrl in d_cosim (Icarus), a held TDC reading and one 14-state step, the codes change
-* No transistors. Run from the project root after compiling build/rtl/yl_cosim.vvp:
-*   ngspice -b tb/cosim_smoke.sp
-* The TDC inputs hold the ring's reset state (s = 4, c = 0, h = 0, sign = 1), so every valid reading has D = 0
-* and e = -PHOFF = -4; at 300 ns c steps to 1 (one reading of D = 14, e = +10). With Kp = 1 (256/256) and
-* Ki = 0.25 (16384/65536) fine LSB per TDC LSB, start at clk edge 1 (10 ns), the first valid reading is at
-* edge 8 (150 ns); its e is registered at edge 9 (170 ns) and its code at edge 10 (190 ns). u[k] = I[k-1] + Kp e[k]
-* and the expected codes are (fine):
-*   before 190 ns: 64;  edge 10: I = 64, u = 60 -> 60;  edge 17 (330 ns): I = 57, u = 53 -> 53;
-*   edge 18 (350 ns): the reading of edge 16, e = +10, I = 56, u = 66 -> 66;
-*   edge 19 (370 ns): e = -4, I = 58.5, u = 54.5 -> 54 (accumulator 128, no carry yet).
-* tdc_rst falls at edge 3 (50 ns) and div_rst at the clk falling edge 100 ns, each plus the d_cosim delay.
+yl_cosim smoke: yl_core in d_cosim (Icarus), a held TDC reading and one 14-state step, the codes change
+* ---------------------------------------------------------------------------------------------------------------
+* cosim_smoke.sp   d_cosim smoke deck, no transistors
+* ---------------------------------------------------------------------------------------------------------------
+* Run from the project root after `make -C tb cosim`; expected codes in docs/blocks.md, section 5.6.
 
 .options method=trap
 
-* clk: the reference inverted; a 50 MHz square from 50 ohm with 100 ps edges, rising at 10 ns
+* clk: reference inverted, rising at 10 ns
 vclk clks 0 PULSE(0 1.8 10n 100p 100p 9.9n 20n)
 rclk clks clka 50
 cclk clka 0 5f
-* c0 steps at 300 ns, between the reference edge (300 ns) and the sampling edge (310 ns)
+* c0 steps at 300 ns, between the reference edge and the sampling edge
 vc0 c0s 0 PWL(0 0 300n 0 300.1n 1.8)
 rc0 c0s c0a 50
 cc0 c0a 0 5f
@@ -25,7 +18,7 @@ cc0 c0a 0 5f
 .model adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 aclk [clka c0a] [clk c0] adc
 
-* held TDC bits: ph6..ph0 = 0 1 0 0 1 0 1 (s = 4), c5..c1 = 0, h = 0, sign = 1
+* held TDC bits: s = 4, c5..c1 = 0, h = 0, sign = 1
 .model lo d_pulldown
 .model hi d_pullup
 alo1 ph6 lo
@@ -43,7 +36,7 @@ alo9 c1 lo
 alo10 h lo
 ahi4 sign hi
 
-* the logic: output event 400 ps after the clk edge (a flip-flop's clock to output)
+* logic: outputs 400 ps after the clk edge, a flip-flop's clock to output
 alogic [clk ph6 ph5 ph4 ph3 ph2 ph1 ph0 c5 c4 c3 c2 c1 c0 h sign]
 + [r1 r0 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 m3 m2 m1 m0 pd ring_en tdc_rst div_rst lock lol e_valid
 +  e7 e6 e5 e4 e3 e2 e1 e0] yl_logic
@@ -51,7 +44,7 @@ alogic [clk ph6 ph5 ph4 ph3 ph2 ph1 ph0 c5 c4 c3 c2 c1 c0 h sign]
 + sim_args=["build/rtl/yl_cosim.vvp" "+range=2" "+band=5" "+fine=64" "+frac=0" "+sdm=0" "+sdm_en=1"
 +           "+kp=256" "+ki=16384" "+phoff=4" "+m=10" "+boot=1"]
 
-* to analog, 20 ps edges, each loaded by a kit input's worth of capacitance
+* to analog: 20 ps edges, a kit input's load each
 .model dac dac_bridge out_low=0 out_high=1.8 t_rise=20p t_fall=20p
 adac [f6 f5 f4 f3 f2 f1 f0 e7 e6 e5 e4 e3 e2 e1 e0 tdc_rst div_rst pd ring_en r1 r0 b3 b2 b1 b0 m3 m2 m1 m0]
 + [f6a f5a f4a f3a f2a f1a f0a e7a e6a e5a e4a e3a e2a e1a e0a tdc_rsta div_rsta pda ring_ena r1a r0a
@@ -66,13 +59,13 @@ cf0 f0a 0 2f
 ctr tdc_rsta 0 2f
 cdr div_rsta 0 2f
 
-* 20 ps maximum step: the adc_bridge adds up to one step to an edge, so the delays below read within 20 ps
+* Hold the maximum step at 20 ps: the adc_bridge adds up to one step to an edge, so delays read within 20 ps.
 .tran 10p 400n 0 20p
 
 .control
 set num_threads=1
 run
-* fine code and e at a time t (ns), read from the analog copies
+* fine code and e from the analog copies
 define fcode(t) ( (v(f6a)*64 + v(f5a)*32 + v(f4a)*16 + v(f3a)*8 + v(f2a)*4 + v(f1a)*2 + v(f0a)) / 1.8 )
 let fvec = (v(f6a)*64 + v(f5a)*32 + v(f4a)*16 + v(f3a)*8 + v(f2a)*4 + v(f1a)*2 + v(f0a)) / 1.8
 let evec = (-v(e7a)*128 + v(e6a)*64 + v(e5a)*32 + v(e4a)*16 + v(e3a)*8 + v(e2a)*4 + v(e1a)*2 + v(e0a)) / 1.8

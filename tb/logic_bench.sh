@@ -1,14 +1,7 @@
 #!/bin/sh
-# The logic's bench (signoff command bench `logic`, no corners; rows logic_bench, logic_cases, logic_reset_unknowns):
-#   - tb/yl_logic_bench.cpp around the model (build/model/yl_logic) on the plant sets tests/cases/logic_{tt,ss,ff}.txt
-#     (each corner's parameter file as the base; a missing or garbled one fails the bench): prints a line per case,
-#     cases, failures and listed_misses (signoff names them logic.cases, ...);
-#   - the reset test on the product's top in Icarus (tb/yl_ctrl_reset_tb.sv): reset_unknowns = the number of
-#     checks (each half cycle through reset, idle, a MANUAL and an automatic start, and a second reset) that saw an
-#     unknown output.
-# Run from anywhere. Exit 1 and no figure when a part could not be built or run. CPU (measured, user + sys): about
-# 64 s to build the model from clean (`make model`, shared with the bring-up bench), then 5.5 s for the 87 cases and
-# the reset test together (the 12 tdc_step cases' bandwidth sweeps take about 4.5 s of it).
+# ---------------------------------------------------------------------------------------------------------------
+# logic_bench.sh   the logic's bench around the model, and the reset test
+# ---------------------------------------------------------------------------------------------------------------
 set -eu
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 LOG=${SIGNOFF_DIR:-$ROOT/build/rtl}

@@ -1,17 +1,6 @@
-// yl_core_tb: self-checking Icarus bench of yl_core (the logic below the registers) in MANUAL.
-// 1. The restart sequence, counted in clk rising edges from the start edge k0: presets on the outputs at k0,
-//    div_rst falls at the clk falling edge after k0+2, tdc_rst at k0+3, the first valid e at k0+8 (the reading of
-//    k0+7, registered and decoded), its code at k0+9; div_rst changes only on clk falling edges, every other output
-//    only on clk rising edges; en = 0 returns to IDLE.
-// 2. A closed loop around a behavioural plant in TDC LSB (not the project's model): the divider edge sits x
-//    after the reference edge; x[k+1] = x[k] - G ((f[k-1] + f[k]) / 2 - f0), the code updated half a cycle after
-//    the reference edge; the PFD pulse |x| advances the gated ring, read through the latches, the counter and h
-//    as docs/blocks.md gives them. It must lock, settle at x = PHOFF with the mean code at f0, and raise lol
-//    after a phase step only once locked.
-// 1 and 2 run in MANUAL (manual = 1; the automatic sequence has its own bench, yl_seq_tb).
-// 3. MANUAL from reset (manual = 1): while IDLE the codes are the preset ports' values, and the start changes none of
-//    range, band and M, and fine by at most the sigma-delta's one LSB, up to the first reading that acts.
-// Last line: "N passed, N failed".
+// ---------------------------------------------------------------------------------------------------------------
+// yl_core_tb.sv   yl_core in MANUAL: restart, closed loop, presets
+// ---------------------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module yl_core_tb;
@@ -114,13 +103,13 @@ module yl_core_tb;
     end
   endtask
 
-  // ---- clock: the reference rises at 20 k ns, clk (reference inverted) at 20 k + 10 ns ----------------------
+  // ---- clock: clk at 20 k + 10 ns -----------------------------------------------------------------------------
   int edge_n = 0;  // clk rising edges so far
   initial clk = 1'b1;
   always #10 clk = ~clk;
   always @(posedge clk) edge_n <= edge_n + 1;
 
-  // ---- which outputs change on which clk edge -------------------------------------------------------------
+  // ---- output edges -------------------------------------------------------------------------------------------
   logic [39:0] rise_outs, rise_outs_d;
   logic        div_rst_d;
   assign rise_outs = {r, b, f, m, pd, ring_en, tdc_rst, lock, lol, e_valid, e, state};
@@ -140,7 +129,7 @@ module yl_core_tb;
     if (div_rst !== div_rst_d) bad_fall++;
   end
 
-  // ---- the gated ring at absolute phase pa (docs/blocks.md) -----------------------------------------------
+  // ---- gated ring at phase pa ---------------------------------------------------------------------------------
   task automatic ring_read(input longint pa);
     longint cc, ss;
     logic [6:0] q;
@@ -157,15 +146,15 @@ module yl_core_tb;
     c  = 6'(cc % 64);
   endtask
 
-  // ---- the plant ----------------------------------------------------------------------------------------
-  real    g_lsb = 0.5;    // G: TDC LSB of divider drift per cycle per fine LSB
-  real    f0    = 70.3;   // the code that matches the reference
-  real    x;              // divider edge after the reference edge, TDC LSB
-  real    ring_ph;        // gated ring's phase since reset, states
-  real    f_prev;         // code during the first half of the cycle
+  // ---- plant --------------------------------------------------------------------------------------------------
+  real    g_lsb = 0.5;    // G, TDC LSB a cycle a fine LSB
+  real    f0    = 70.3;   // code at the target
+  real    x;              // divider edge lag, TDC LSB
+  real    ring_ph;        // ring phase, states
+  real    f_prev;         // code, first half cycle
   bit     plant_on = 0;
 
-  // at each reference edge (clk falling): the PFD pulse |x| runs the ring; the latches read 5 ns later
+  // reference edge: pulse |x|, latches 5 ns later
   always @(negedge clk) begin
     if (plant_on) begin
       ring_ph = ring_ph + ((x > 0.0) ? x : -x);
@@ -174,8 +163,7 @@ module yl_core_tb;
       sign = (x > 0.0);
     end
   end
-  // half a cycle after it (clk rising) the logic updates the code; the next divider edge moves by the mean
-  // code over the cycle
+  // clk rising: new code; the divider edge moves by the cycle's mean code
   always @(posedge clk) begin
     if (plant_on) begin
       #1;
@@ -184,7 +172,7 @@ module yl_core_tb;
     end
   end
 
-  // ---- the test ------------------------------------------------------------------------------------------
+  // ---- test ---------------------------------------------------------------------------------------------------
   int k0, t_tdc, t_div, t_valid, t_lock, k_lol, code_moves;
   real fsum, xs;
 
@@ -198,7 +186,7 @@ module yl_core_tb;
     @(negedge clk);
     check(state == 4'd0 && !pd && ring_en && tdc_rst && div_rst, "idle after reset: bias and ring on while enabled");
 
-    // ---- 1. restart sequence ------------------------------------------------------------------------------
+    // ---- 1. restart sequence ----------------------------------------------------------------------------------
     x = 12.0; ring_ph = 0.0; f_prev = 64.5; plant_on = 1;
     start = 1;
     @(posedge clk); k0 = edge_n + 1;  // the NBA of this edge has not run yet
@@ -217,7 +205,7 @@ module yl_core_tb;
     check(t_div == 2, $sformatf("div_rst falls at the falling edge after k0+2 (got after k0+%0d)", t_div));
     check(t_valid == 8, $sformatf("first valid e at k0+8 (got k0+%0d)", t_valid));
 
-    // ---- 2. closed loop: lock, settle, mean code ------------------------------------------------------------
+    // ---- 2. closed loop: lock, settle, mean code --------------------------------------------------------------
     t_lock = -1;
     for (int k = 0; k < 400 && t_lock < 0; k++) begin
       @(posedge clk); #2;
@@ -238,7 +226,7 @@ module yl_core_tb;
              t_lock, fsum / 256.0, f0, $sqrt(xs / 256.0));
     check($sqrt(xs / 256.0) < 1.0, $sformatf("rms of x - PHOFF over 256 cycles %0.3f LSB", $sqrt(xs / 256.0)));
 
-    // ---- a phase step of 60 LSB: lol after 4 bad readings, then relock; lol sticky ------------------------
+    // ---- phase step of 60 LSB ---------------------------------------------------------------------------------
     x = x + 60.0;
     k_lol = -1;
     for (int k = 0; k < 12; k++) begin
@@ -256,14 +244,14 @@ module yl_core_tb;
     @(negedge clk) lol_clr = 0;
     check(!lol, "lol_clr clears lol");
 
-    // ---- en = 0: back to IDLE ----------------------------------------------------------------------------
-    @(posedge clk) #1 begin en = 0; manual = 0; end  // registers: they change just after clk rising
+    // ---- en = 0: back to IDLE ---------------------------------------------------------------------------------
+    @(posedge clk) #1 begin en = 0; manual = 0; end  // just after clk rising
     @(posedge clk); #1;
     check(state == 4'd0 && pd && !ring_en && tdc_rst && !lock, "en = 0: idle at the next rising edge");
     @(negedge clk); #1;
     check(div_rst, "en = 0: div_rst at the next falling edge");
 
-    // ---- 3. MANUAL from reset: the preset codes in force while IDLE, unchanged by the start ------------------
+    // ---- 3. MANUAL from reset ---------------------------------------------------------------------------------
     plant_on = 0;
     range_p = 2'd1; band_p = 4'd5; integ_p = 23'(77 * 65536 + 40000); m_p = 4'd10;
     @(posedge clk) #1 begin en = 1; manual = 1; end
@@ -275,7 +263,7 @@ module yl_core_tb;
     manual = 1;
     @(posedge clk) #1 start = 1;
     code_moves = 0;
-    for (int k = 0; k <= 8; k++) begin  // k0 to k0+8: up to the edge before the first code that a reading moves
+    for (int k = 0; k <= 8; k++) begin  // k0 to k0 + 8
       @(posedge clk); #1;
       start = 0;
       if (r != 2'd1 || b != 4'd5 || m != 4'd10 || f < 7'd77 || f > 7'd78) code_moves++;

@@ -1,46 +1,12 @@
-// yl_cosim: the logic's core (rtl/yl_core.sv, below the registers) wrapped for ngspice's d_cosim (Icarus through
-// ivlng), in MANUAL with the presets in force from reset. Not synthesised. The core's tracking code t is held at its
-// mid code 4 and is not on out_o (the 32-bit map is full): a deck whose DAC has the tracking pins ties them to 4.
-//
-// One input vector and one output vector (Verilator's vlnggen reorders ports; Icarus keeps them). The ivlng shim
-// maps a vector big-endian: the first node in the instance's bracket is the vector's MSB. So list the nodes from
-// the top bit down, as below.
-//
-// in_i[15:0], in the bracket from first to last:
-//   [15]    clk      reference inverted through a kit cell (rises 10 ns after ref)
-//   [14:8]  ph6..ph0 gated ring's phase latches (yl_gro)
-//   [7:2]   c5..c0   turn count (yl_gcnt)
-//   [1]     h        half-turn toggle bit (yl_gcnt)
-//   [0]     sign     1 when ref came first (yl_pfd)
-//
-// out_o[31:0], in the bracket from first to last:
-//   [31:30] r1 r0          DAC coarse range
-//   [29:26] b3..b0         ring band
-//   [25:19] f6..f0         DAC fine code
-//   [18:15] m3..m0         divider modulus M = N / 2
-//   [14]    pd             1: bias powered down
-//   [13]    ring_en        1: DCO ring runs
-//   [12]    tdc_rst        1: gated ring and counter held in reset
-//   [11]    div_rst        1: dividers held (changes on clk falling, the reference's rising edge)
-//   [10]    lock
-//   [9]     lol            sticky
-//   [8]     e_valid        e holds a phase error
-//   [7:0]   e7..e0         phase error e[k] of the last edge, two's complement, TDC LSB
-// (32 bits: the ivlng shim carries at most 32 bits a port.)
-//
-// Presets, read once at time 0 from plusargs (sim_args after the .vvp file), decimal; a missing one takes the
-// default shown and says so on stdout:
-//   +range= (0)  +band= (8)  +fine= (64)  +frac= (0: the integrator's 16 fraction bits below fine)
-//   +sdm= (0: sigma-delta accumulator)  +sdm_en= (1)  +kp= (66)  +ki= (429)  +phoff= (4)  +m= (10)
-//   +boot= (1: the clk rising edge, counted from 1 after reset, at which start is taken)
-//   +release= (1: the time in ps at which reset is released; a run that starts from stated initial conditions holds
-//   reset until its supplies and nets have settled, so that no start-up glitch on clk counts as an edge)
-// Reset is asserted at time 0 and released at +release; start is high until the boot-th clk rising edge after it.
+// ---------------------------------------------------------------------------------------------------------------
+// yl_cosim.sv   yl_core wrapped for ngspice's d_cosim
+// ---------------------------------------------------------------------------------------------------------------
+// Not synthesised. The shim maps a vector big-endian: list the nodes from the top bit down.
 `timescale 1ps / 1ps
 
 module yl_cosim (
-  input  logic [15:0] in_i,   // from the analog part through adc_bridge (bit order above)
-  output logic [31:0] out_o   // to the analog part through dac_bridge (bit order above)
+  input  logic [15:0] in_i,   // adc_bridge (docs/blocks.md, section 8)
+  output logic [31:0] out_o   // dac_bridge (docs/blocks.md, section 8)
 );
 
   logic        clk;
@@ -138,7 +104,7 @@ module yl_cosim (
     .en_i          (1'b1),
     .start_i       (start),
     .lol_clr_i     (1'b0),
-    .manual_i      (1'b1),     // MANUAL: the presets are the codes from reset on (in force at the operating point)
+    .manual_i      (1'b1),     // presets in force from reset
     .auto_relock_i (1'b0),
     .ph_i          (in_i[14:8]),
     .c_i           (in_i[7:2]),

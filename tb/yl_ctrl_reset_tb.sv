@@ -1,10 +1,6 @@
-// yl_ctrl_reset_tb: the reset test, on the product's top (rtl/yl_ctrl.sv). Every output must be known (no x or z)
-// from the moment reset is asserted, through reset and the idle cycles after it while the analog inputs (TDC
-// latches, divider) and the bus's address and data are still unknown (x, as the analog part and an idle bus give
-// them), and after a MANUAL start over the bus once they are known, then again through an automatic start (BIAS,
-// RANGE) and a second reset with the inputs unknown again. Any unknown bit fails. The bus's psel is known (the SoC
-// holds it low in reset).
-// Last line: "N passed, N failed".
+// ---------------------------------------------------------------------------------------------------------------
+// yl_ctrl_reset_tb.sv   reset test: no unknown output on yl_ctrl
+// ---------------------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module yl_ctrl_reset_tb;
@@ -75,7 +71,7 @@ module yl_ctrl_reset_tb;
     end
   endtask
 
-  // check in the middle of each half cycle
+  // check mid half cycle
   task automatic half_cycles(input int n, input string when);
     for (int k = 0; k < n; k++) begin
       #5 clk = ~clk;
@@ -83,7 +79,7 @@ module yl_ctrl_reset_tb;
     end
   endtask
 
-  // one write: setup and access over four half cycles (clk rises at the second and fourth)
+  // one APB write, four half cycles
   task automatic write(input logic [7:0] a, input logic [31:0] d, input string when);
     psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = a; pwdata = d;
     half_cycles(2, when);
@@ -103,7 +99,7 @@ module yl_ctrl_reset_tb;
     #1 check_known("at reset release");
     penable = 0; pwrite = 0;
     half_cycles(20, "idle after reset, analog inputs and bus data unknown");
-    // the analog inputs become known; a MANUAL start over the bus
+    // inputs known, MANUAL start
     ph = 7'b0100101; c = '0; h = 0; sign = 1; div = 0;
     half_cycles(2, "idle, inputs known");
     write(8'h00, 32'h0000_000C, "CTRL manual");
@@ -116,7 +112,7 @@ module yl_ctrl_reset_tb;
     write(8'h00, 32'h0000_0018, "CTRL disable, auto");
     write(8'h00, 32'h0000_001B, "CTRL enable, start, auto");
     half_cycles(240, "bias and range search");
-    // reset again in the middle of the search, with the inputs unknown again
+    // reset mid-search, inputs unknown
     ph = 'x; c = 'x; h = 'x; sign = 'x; div = 'x;
     rst_n = 0;
     #1 check_known("reset asserted while running");

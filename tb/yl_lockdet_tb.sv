@@ -1,10 +1,6 @@
-// yl_lockdet_tb: self-checking Icarus bench of the lock detector.
-// - lock after exactly 32 consecutive readings with |e| <= 4 (both signs at the edge, 4 and -4), not after 31;
-//   a reading of |e| = 5 or an invalid one restarts the count;
-// - lol never rises while not locked, whatever e;
-// - once locked, lol after exactly 4 consecutive readings with |e| > 16 (17 and -17), not after 3, not for 16;
-//   lol is sticky, lock falls with it, lol_clr clears it; clr clears lock but not lol.
-// Last line: "N passed, N failed".
+// ---------------------------------------------------------------------------------------------------------------
+// yl_lockdet_tb.sv   lock detector: counts, tolerances, sticky lol
+// ---------------------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module yl_lockdet_tb;
@@ -54,7 +50,7 @@ module yl_lockdet_tb;
     #5 clk = 1'b0;
   endtask
 
-  // n readings of value v; lock and lol must not change on any but the last
+  // n readings of v; flags change on the last only
   task automatic feed(input int n, input int v);
     for (int k = 0; k < n; k++) begin
       e = 8'(v);
@@ -62,7 +58,7 @@ module yl_lockdet_tb;
     end
   endtask
 
-  // a fresh start: clear lock and counts, keep lol
+  // restart: clr
   task automatic restart;
     clr = 1; tick; clr = 0;
   endtask
@@ -75,7 +71,7 @@ module yl_lockdet_tb;
     check(!lock && !lol, "reset: lock and lol low");
     rst_n = 1;
 
-    // ---- exactly 32 good readings -------------------------------------------------------------------------
+    // ---- exactly 32 good readings -----------------------------------------------------------------------------
     for (k = 1; k <= 31; k++) begin
       e = (k % 2) ? 8'sd4 : -8'sd4;
       tick;
@@ -84,7 +80,7 @@ module yl_lockdet_tb;
     e = 8'sd0; tick;
     check(lock, "lock after the 32nd good reading");
 
-    // ---- a bad reading in the run restarts the count ------------------------------------------------------
+    // ---- a bad reading in the run restarts the count ----------------------------------------------------------
     restart;
     feed(31, 3);
     feed(1, 5);
@@ -101,7 +97,7 @@ module yl_lockdet_tb;
     feed(1, 1);
     check(lock, "32 good after an invalid reading: lock");
 
-    // ---- lol unarmed: never while not locked -----------------------------------------------------------
+    // ---- lol unarmed: never while not locked ------------------------------------------------------------------
     restart;
     check(!lock, "cleared");
     feed(40, 64);
@@ -109,7 +105,7 @@ module yl_lockdet_tb;
     feed(40, -64);
     check(!lol && !lock, "40 readings of -64 while not locked: no lol");
 
-    // ---- lol armed: exactly 4 bad readings ------------------------------------------------------------------
+    // ---- lol armed: exactly 4 bad readings --------------------------------------------------------------------
     feed(32, 0);
     check(lock && !lol, "locked again");
     feed(3, 17);
@@ -125,7 +121,7 @@ module yl_lockdet_tb;
     feed(1, -17);
     check(lol && !lock, "4th bad reading: lol, lock falls");
 
-    // ---- sticky, cleared by lol_clr, not by clr ------------------------------------------------------------
+    // ---- sticky, cleared by lol_clr, not by clr ---------------------------------------------------------------
     feed(40, 0);
     check(lol, "lol sticky through 40 good readings");
     check(lock, "relock after lol (32 good readings)");
@@ -134,7 +130,7 @@ module yl_lockdet_tb;
     lol_clr = 1; tick; lol_clr = 0;
     check(!lol, "lol_clr clears lol");
 
-    // ---- en = 0: nothing counts -----------------------------------------------------------------------------
+    // ---- en = 0: nothing counts -------------------------------------------------------------------------------
     en = 0;
     feed(40, 0);
     check(!lock, "en = 0: no lock");

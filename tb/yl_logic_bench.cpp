@@ -1,51 +1,6 @@
-// yl_logic_bench: the logic's self-checking bench around the model (the `logic` bench's rows: logic.cases,
-// logic.failures).
-// The product's top (rtl/yl_ctrl.sv, Verilated) runs in the event-driven loop of model/src/loop.cpp: PFD, gated ring,
-// dividers and a DCO whose table is the parameter file's locked band's law extended by ColdStart's nominal range,
-// band and tracking ratios (loop.h; a stated table, not a measured one). Each case is a cold start (or a start and
-// then a disturbance) through the sequencer, judged on the logic's pins and registers.
-//
-// The plant sets are case files (tests/cases/logic_{tt,ss,ff}.txt), one a corner's table, '#' starting a comment:
-//   plant TAG params=PATH                  first: the corner's parameter file (relative to --root), the cases' prefix
-//   case NAME KIND key=value ...           then the cases; n=N (even, 12..20) in every one
-// KIND and its keys:
-//   cold          lock within 20 us, cal_done, no cal_fail, no lol before LOCKED, G within 8 % of the table's
-//                 (Loop::table_g: the DCO's step at the calibrated code over the TDC's step at the locked interval).
-//                 kdco=X (K_DCO times X: the loop gain, 1), theta0=X (the DCO's starting phase, cycles, 0.5),
-//                 band_q=Q (the target Q of a band step above a band at fine 64: the band kept must be the one
-//                 nearer the target at fine 64 of the two that bracket it), table=X (the table times X as it is,
-//                 so N picks its range and band; without band_q or table the target sits on the law)
-//   no_band       table=X (the law's table times X: a DCO that cannot reach the target): FAIL, cal_fail, no lock
-//   relock        jump=X (from lock, the table times X at once): lol, LOCKED again within 20 us, lol sticky;
-//                 new_range=1: the relock must end in another range
-//   drift         total=X cycles=K (from lock, the table times X over K cycles): the tracking code steps toward
-//                 the drift, no lol. trk_lsb=X: the plant's tracking step in fine LSB at the law's f0 (the table's
-//                 own otherwise); reset_trkstep=1: TRKSTEP is left at its reset value (else written from the plant)
-//   fstep         lsb=X (from lock, the DCO's frequency stepped by X fine LSB at once, at the locked code's slope):
-//                 no lol over hold=K cycles (1000), locked at the end, and e continuous: no two successive readings
-//                 more than 10 TDC LSB apart (the drift a cycle is G X <= 4.5 LSB, 7 with the quantisation; a decode
-//                 that leaves the PFD's stretch in a divider-first reading jumps by twice it, 12 LSB, where the
-//                 divider starts to lead)
-//   retry         (lock detector held off by LOCKCFG: tolerance 0 over 127 readings, and while tracking the
-//                 reference's phase stepped by one TDC LSB every 50 cycles; both lifted after each TRACK timeout):
-//                 a first calibration that times out in TRACK once and locks on its relock; from lock, a 4 % jump
-//                 whose relock also times out once must relock again, not FAIL
-//   relock_trk    jump=X total=Y cycles=K (from lock, the table times Y over K cycles so that the tracking code
-//                 leaves 4, then times X at once): the relock's RANGE search starts at tracking code 4, lock again
-//   divn_enabled  write=N (DIVN written while enabled): pslverr, DIVN unchanged
-//   tdc_step      step=X (the TDC's measured transfer, three rows: D = (|T| + stretch) / LSB up to 1.2 ns, then a
-//                 step X times the LSB up to 4.5 ns, model/README.md): a cold start as `cold` (G against the model's
-//                 table_g, which takes the TDC's step at the locked interval), then the closed-loop bandwidth with
-//                 the gains the logic trimmed (a swept phase modulation of one LSB, model/src/bw.h) within 1.5 to
-//                 2.5 MHz
-//   and in any case miss=ROW: a listed miss (ROW: the signoff/pending row that says why): it runs and prints, and its
-//   failure counts in listed_misses, not failures.
-// An unknown kind or key, a repeated or missing key, a value that is not a number, a file that cannot be read, holds
-// no plant line or no case: the bench prints the file and line and exits 1, with no figure.
-//
-// Prints a line per case, then `cases = N`, `failures = M` and `listed_misses = L` (signoff reads them as the bench's
-// logic.cases, logic.failures, ...). Exit 0 when it ran (failures are a figure), 1 when it could not run.
-//   yl_logic --root DIR tests/cases/logic_tt.txt tests/cases/logic_ss.txt tests/cases/logic_ff.txt
+// ---------------------------------------------------------------------------------------------------------------
+// yl_logic_bench.cpp   the logic's cases around the model
+// ---------------------------------------------------------------------------------------------------------------
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -68,11 +23,11 @@ namespace {
 constexpr int kLocked = 10, kFail = 12;
 constexpr uint8_t kDivn = 0x04, kStatus = 0x08, kCodes = 0x0C, kLockcfg = 0x18, kGmeas = 0x30;
 constexpr int kTrack = 9, kLost = 11, kRange = 4;
-constexpr uint32_t kLockcfgDefault = 4u | 32u << 8 | 40u << 16 | 4u << 24;   // the reset values: 4, 32, 40, 4
+constexpr uint32_t kLockcfgDefault = 4u | 32u << 8 | 40u << 16 | 4u << 24;   // reset values
 constexpr uint32_t kLockcfgNever = 0u | 127u << 8 | 40u << 16 | 4u << 24;    // |e| <= 0 for 127 readings
 constexpr long kMaxCycles = 4000;
-constexpr long kBwSettle = 200;                  // tdc_step: cycles from lock to the sweep (the integral's tail)
-constexpr double kBwMin = 1.5, kBwMax = 2.5;     // tdc_step: the specification's bandwidth row, MHz
+constexpr long kBwSettle = 200;                  // tdc_step: lock to sweep, cycles
+constexpr double kBwMin = 1.5, kBwMax = 2.5;     // tdc_step: bandwidth limits, MHz
 
 struct Outcome {
   bool ok = true;
@@ -85,7 +40,7 @@ struct Outcome {
   }
 };
 
-// the law's scale that puts the target at N f_ref on the law (main.cpp's setup rule for a target off the table)
+// law scale for the target at N f_ref (main.cpp's rule)
 double law_scale(const Params& p, int n) {
   const double ft = n * p.f_ref_hz;
   const double fine_x = p.dco_fine0 + (ft - p.dco_f0_hz) / p.kdco_hz;
@@ -93,11 +48,11 @@ double law_scale(const Params& p, int n) {
 }
 
 struct Run {
-  long lock = -1;      // cycle the lock pin rose
-  int state = 0;       // the sequencer's state at the end
+  long lock = -1;      // lock pin's cycle
+  int state = 0;       // final state
 };
 
-// run until the lock pin rises (or FAIL, or max cycles) from cycle k0
+// run to lock, FAIL or the cycle limit
 Run run_to_lock(Loop& loop, long k0, long max_cycles = kMaxCycles) {
   Run r;
   for (long k = k0; k < k0 + max_cycles; ++k) {
@@ -115,7 +70,7 @@ Run run_to_lock(Loop& loop, long k0, long max_cycles = kMaxCycles) {
 
 double meas_g(Loop& loop) { return (loop.read(kGmeas) & 0xFFF) / 256.0; }
 
-// a cold start that must lock: the common checks, then the case's own (extra) on the locked loop
+// cold start that must lock
 using Extra = std::function<void(Loop&, Outcome&)>;
 Outcome cold(const Params& p, int n, double scale, double theta0, std::string* info, const Extra& extra = nullptr) {
   ColdStart cs;
@@ -145,7 +100,7 @@ Outcome cold(const Params& p, int n, double scale, double theta0, std::string* i
   return o;
 }
 
-// ---- the case files ------------------------------------------------------------------------------------------
+// ---- the case files -------------------------------------------------------------------------------------------
 
 struct CaseSpec {
   std::string plant, name, kind, where, miss;
@@ -171,7 +126,7 @@ bool number(const std::string& s, double* d) {
   return !s.empty() && end == s.c_str() + s.size() && std::isfinite(*d);
 }
 
-// kind -> its required and optional keys
+// keys of each kind
 const std::map<std::string, std::pair<std::set<std::string>, std::set<std::string>>>& kinds() {
   static const std::map<std::string, std::pair<std::set<std::string>, std::set<std::string>>> k = {
       {"cold", {{"n"}, {"kdco", "theta0", "band_q", "table"}}},
@@ -187,7 +142,7 @@ const std::map<std::string, std::pair<std::set<std::string>, std::set<std::strin
   return k;
 }
 
-// reads one plant file: its parameter file and its cases
+// one plant file
 void read_plant(const std::string& root, const std::string& path, std::vector<std::unique_ptr<Plant>>* plants,
                 std::vector<CaseSpec>* specs) {
   std::ifstream in(path);
@@ -255,7 +210,7 @@ void read_plant(const std::string& root, const std::string& path, std::vector<st
   if (!found) bad(path, "no case");
 }
 
-// ---- the cases ----------------------------------------------------------------------------------------------
+// ---- the cases ------------------------------------------------------------------------------------------------
 
 Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
   const int n = static_cast<int>(c.get("n", 20));
@@ -265,14 +220,13 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
   const Preset pre{0, 0, 0, 0, 0, 1, 0, 0, p.phoff, n / 2};
 
   if (c.kind == "cold") {
-    Params q = p;  // loop gain: K_DCO scaled, the law's f0 kept
+    Params q = p;  // K_DCO scaled, f0 kept
     q.kdco_hz *= c.get("kdco", 1.0);
     const double theta0 = c.get("theta0", 0.5);
     if (c.v.count("band_q") && c.v.count("table")) bad(c.where, "band_q and table exclude each other");
     if (c.v.count("table")) return cold(q, n, c.get("table", 1.0), theta0, info);
     if (!c.v.count("band_q")) return cold(q, n, law_scale(q, n), theta0, info);
-    // the target at band b0 + q at fine 64 of the parameter file's range; the band kept must be the one nearer
-    // the target at fine 64 (the one the counts compare) of the two that bracket it
+    // target at band b0 + q, fine 64; the nearer bracketing band must be kept
     const double bq = c.get("band_q", 0.5), kb = ColdStart{}.kb;
     const double f_law64 = q.dco_f0_hz + q.kdco_hz * (64 - q.dco_fine0);
     const double s = n * q.f_ref_hz / (f_law64 * (1 + kb * q.dco_band) / (1 + kb * (q.dco_band + bq)));
@@ -280,14 +234,14 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
       const uint32_t codes = loop.read(kCodes);
       const int rr = (codes >> 12) & 3, bb = (codes >> 8) & 15;
       const double ft = n * q.f_ref_hz, fb = loop.table(rr, bb, 4, 64);
-      const int other = fb > ft ? bb + 1 : bb - 1;  // the bracketing band on the target's other side
+      const int other = fb > ft ? bb + 1 : bb - 1;  // other bracketing band
       if (other >= 0 && other <= 15)
         o.need(std::fabs(fb - ft) <= std::fabs(loop.table(rr, other, 4, 64) - ft),
                "band " + std::to_string(bb) + " kept, band " + std::to_string(other) + " is nearer");
     });
   }
 
-  if (c.kind == "tdc_step") {  // the TDC's step times `step` beyond 1.2 ns: G and the bandwidth after the trim
+  if (c.kind == "tdc_step") {  // G and bandwidth, TDC step scaled beyond 1.2 ns
     Params q = p;
     const double lsb = p.tdc_lsb_s, s = p.pfd_stretch_s(), d12 = (1.2e-9 + s) / lsb;
     q.tdc_table.on = true;
@@ -322,7 +276,7 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
     return o;
   }
 
-  if (c.kind == "relock") {  // from lock, the table times f at once: relock
+  if (c.kind == "relock") {  // jump from lock
     const double f = c.get("jump", 1.0);
     Loop loop(p, pre, 0.5, sn, cs);
     Outcome o;
@@ -355,7 +309,7 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
     return o;
   }
 
-  if (c.kind == "drift") {  // from lock, the table times `total` over `cycles` cycles
+  if (c.kind == "drift") {  // drift from lock
     ColdStart cd = cs;
     if (c.v.count("trk_lsb")) cd.kt = c.get("trk_lsb", 11) * p.kdco_hz / p.dco_f0_hz;
     cd.trkstep_reset = c.get("reset_trkstep", 0) != 0;
@@ -377,7 +331,7 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
       if (loop.log()[k].valid) e_max = std::max(e_max, std::abs(loop.log()[k].e));
     }
     const int t1 = (loop.read(kCodes) >> 16) & 7;
-    // a slower table needs more tracking current: the code steps up; a faster one, down
+    // slower table: code steps up
     o.need(total < 1 ? t1 > t0 : t1 < t0, "the tracking code did not step toward the drift");
     o.need(!lol, "lol while drifting");
     char buf[200];
@@ -388,7 +342,7 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
     return o;
   }
 
-  if (c.kind == "fstep") {  // from lock, the DCO's frequency stepped by lsb fine LSB at once
+  if (c.kind == "fstep") {  // frequency step from lock
     Loop loop(p, pre, 0.5, sn, cs);
     Outcome o;
     const Run r = run_to_lock(loop, 0);
@@ -424,12 +378,11 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
     return o;
   }
 
-  if (c.kind == "retry") {  // TRACK timeouts, each with its one relock
+  if (c.kind == "retry") {  // TRACK timeouts
     Loop loop(p, pre, 0.5, sn, cs);
     Outcome o;
-    // the detector held off: LOCKCFG's tolerance 0 over 127 readings and, while the sequencer tracks, the reference's
-    // phase stepped by one TDC LSB every 50 cycles, so that a noiseless loop that settles to e = 0 exactly (the tt
-    // plant's relock does) cannot lock either; both lifted together
+    // Step the reference's phase as well as tightening LOCKCFG: a noiseless loop settles to e = 0 exactly (the tt
+    // plant's relock does) and would lock even at tolerance 0.
     const double lsb = p.tdc_lsb_s;
     bool held = false, tracking = false;
     loop.phi = [&held, &tracking, lsb](long k) { return (held && tracking && (k / 50) % 2) ? lsb : 0.0; };
@@ -437,7 +390,7 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
       loop.bus_write(kLockcfg, on ? kLockcfgNever : kLockcfgDefault);
       held = on;
     };
-    hold_off(true);  // during BIAS: the lock detector cannot lock
+    hold_off(true);  // from BIAS on
     int timeouts = 0, locks = 0, prev = loop.state();
     bool failed = false, jumped = false;
     long k_end = -1;
@@ -445,13 +398,13 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
       loop.run_to(k);
       const int st = loop.state();
       tracking = st == kTrack;
-      if (prev == kTrack && st == kLost) {  // a timeout: the relock may lock
+      if (prev == kTrack && st == kLost) {  // timeout
         ++timeouts;
         hold_off(false);
       }
       if (prev != kLocked && st == kLocked) {
         ++locks;
-        if (locks == 1) {  // from lock, hold the detector off again and jump: the relock must time out once more
+        if (locks == 1) {  // hold off again and jump
           hold_off(true);
           loop.jump(1.04);
           jumped = true;
@@ -473,7 +426,7 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
     return o;
   }
 
-  if (c.kind == "relock_trk") {  // the tracking code moved off 4, then a jump out of reach: RANGE from t = 4
+  if (c.kind == "relock_trk") {  // RANGE from t = 4
     Loop loop(p, pre, 0.5, sn, cs);
     Outcome o;
     const Run r = run_to_lock(loop, 0);
@@ -509,8 +462,7 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
     return o;
   }
 
-  // divn_enabled: DIVN written while enabled (the automatic start's configuration enables the logic; the write
-  // goes over clock edges of its own, and this loop is not run further)
+  // divn_enabled
   Loop loop(p, pre, 0.5, sn, cs);
   Outcome o;
   const int w = static_cast<int>(c.get("write", 0));

@@ -1,17 +1,6 @@
-// yl_pi_sdm_tb: self-checking Icarus bench of the PI filter and the sigma-delta, chained as in yl_core.
-// - the gains as the filter applies them, known answers: Ki rounded to the nearest 2^a +- 2^b (1000 -> 1008, 426 ->
-//   448, 11 -> 10 on a tie, 65535 -> 65535), Kp with a third term +-2^c (85 -> 84, 43 -> 42, 45 -> 46, 300 -> 296,
-//   2752 -> 2688, the worst case at 1/43, 3000 -> 3008, 4095 -> 4095, 0 -> 0), read through u and I with e of both
-//   signs; a new gain takes effect from the fifth edge after it is written, not before;
-// - a constant e gives the integrator's known ramp, I[k] = I[0] + k Ki' e, exactly, rising and falling;
-// - u[k] = I[k-1] + Kp' e[k] exactly (the integral reaches u one cycle after the proportional term), and an
-//   invalid reading leaves I and drops the proportional term;
-// - the mean of fine over 256 cycles is u within 1/256 LSB, for several fractions and accumulator starts;
-// - with the sigma-delta off, fine is u rounded;
-// - saturation: I and u pinned at 0 and at 127.0, fine at 0 and 127, and no wind-up past either end;
-// - the tracking give-back a: at the edge it is applied, u, I and the fine code registered there all move by a,
-//   with e acting as usual; a = 0 on every other edge.
-// Last line: "N passed, N failed".
+// ---------------------------------------------------------------------------------------------------------------
+// yl_pi_sdm_tb.sv   PI filter and sigma-delta, chained as in yl_core
+// ---------------------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module yl_pi_sdm_tb;
@@ -83,7 +72,7 @@ module yl_pi_sdm_tb;
     #5 clk = 1'b0;
   endtask
 
-  // load I (16 fraction bits) and the accumulator at one edge
+  // load I and the accumulator
   task automatic preset(input int i16, input int a);
     integ_p = 23'(i16);
     acc_p = 8'(a);
@@ -92,7 +81,7 @@ module yl_pi_sdm_tb;
     load = 1'b0;
   endtask
 
-  // new gains: written with no valid reading, in force after the conversion's five edges
+  // new gains, in force after five edges
   task automatic gains(input int kp_v, input int ki_v);
     logic v;
     v = valid;
@@ -117,7 +106,7 @@ module yl_pi_sdm_tb;
     check(integ == 23'(64 * 65536) && fine == 7'd64 && acc == 8'd0, "reset: I = 64.0, fine = 64, acc = 0");
     rst_n = 1;
 
-    // ---- the gains as applied: Kp' through u (e = +1, -2), Ki' through I (e = -3) -------------------------
+    // ---- gains as applied: Kp' through u, Ki' through I -------------------------------------------------------
     foreach (kp_in[i]) begin
       gains(kp_in[i], 0);
       preset(40 * 65536, 0);
@@ -140,7 +129,7 @@ module yl_pi_sdm_tb;
                                                                 int'(integ) - 40 * 65536, -3 * ki_out[i]));
       valid = 0;
     end
-    // a new Kp acts from the fifth edge after it is written, not before
+    // new Kp from the fifth edge, not before
     gains(64, 0);
     preset(40 * 65536, 0);
     kp = 12'd32; e = 8'sd2; valid = 0;
@@ -153,7 +142,7 @@ module yl_pi_sdm_tb;
       valid = 0;
     end
 
-    // ---- the integrator's ramp, e = +3, Ki = 4096 (1/16): +3/16 LSB a cycle ----------------------------
+    // ---- rising ramp, e = +3, Ki = 1/16 -----------------------------------------------------------------------
     gains(0, 4096);
     preset(40 * 65536, 0);
     check(integ == 23'(40 * 65536), "preset I = 40.0");
@@ -167,7 +156,7 @@ module yl_pi_sdm_tb;
       check(integ == 23'(want_i), $sformatf("ramp up k=%0d: I=%0d want %0d", k, integ, want_i));
     end
 
-    // ---- falling ramp, e = -5, Ki = 2000 (2016): -10080/65536 a cycle, with Kp = 100: u = I + 100 e / 256
+    // ---- falling ramp, e = -5, Ki = 2000 (2016), Kp = 100 -----------------------------------------------------
     gains(100, 2000);
     preset(90 * 65536 + 12345, 0);
     e = -8'sd5; valid = 1;
@@ -180,7 +169,7 @@ module yl_pi_sdm_tb;
       check(integ == 23'(want_i), $sformatf("ramp down k=%0d: I=%0d want %0d", k, integ, want_i));
     end
 
-    // ---- an invalid reading: I holds, no proportional term --------------------------------------------
+    // ---- an invalid reading: I holds, no proportional term ----------------------------------------------------
     gains(256, 65535);
     preset(50 * 65536, 0);
     valid = 0; e = 8'sd40;
@@ -190,7 +179,7 @@ module yl_pi_sdm_tb;
     check(integ == 23'(50 * 65536), "invalid e: I holds");
     valid = 1;
 
-    // ---- mean of fine over 256 cycles = u within 1/256, several fractions and accumulator starts ---------
+    // ---- mean of fine over 256 cycles -------------------------------------------------------------------------
     gains(0, 0);
     e = 8'sd0; sdm_en = 1;
     foreach (fracs[i]) begin
@@ -208,7 +197,7 @@ module yl_pi_sdm_tb;
       end
     end
 
-    // a non-zero Kp e with a constant e: u = I + Kp' e, the mean follows u
+    // non-zero Kp e: the mean follows u
     gains(300, 0);  // Kp' = 296
     preset(20 * 65536, 0);
     e = 8'sd7;  // u = 20 + 2072/256 = 28 + 24/256
@@ -221,7 +210,7 @@ module yl_pi_sdm_tb;
     end
     check(sum == 20 * 256 + 2072 || sum == 20 * 256 + 2072 - 1, $sformatf("mean with Kp' e: sum=%0d want %0d", sum, 20 * 256 + 2072));
 
-    // ---- sigma-delta off: rounded --------------------------------------------------------------------
+    // ---- sigma-delta off: rounded -----------------------------------------------------------------------------
     gains(0, 0);
     sdm_en = 0; e = 8'sd0;
     preset((37 * 256 + 127) * 256, 0); tick;
@@ -230,7 +219,7 @@ module yl_pi_sdm_tb;
     check(fine == 7'd38, $sformatf("off: 37 + 128/256 rounds to 38 (got %0d)", fine));
     sdm_en = 1;
 
-    // ---- saturation -------------------------------------------------------------------------------------
+    // ---- saturation -------------------------------------------------------------------------------------------
     gains(4095, 65535);
     preset(3 * 65536, 0);
     e = -8'sd64;
@@ -238,7 +227,7 @@ module yl_pi_sdm_tb;
     check(u == 15'd0, $sformatf("large negative Kp e: u pinned at 0 (u=%0d)", u));
     for (k = 0; k < 8; k++) tick;
     check(integ == 23'd0 && fine == 7'd0 && u == 15'd0, $sformatf("low end: I=%0d fine=%0d u=%0d", integ, fine, u));
-    // no wind-up below 0: one small positive step moves I off 0 at once
+    // no wind-up below 0
     gains(0, 256);
     e = 8'sd1;
     tick;
@@ -258,7 +247,7 @@ module yl_pi_sdm_tb;
     e = -8'sd1;
     tick;
     check(integ == 23'(127 * 65536 - 256), $sformatf("no wind-up at 127: I falls at once (I=%0d)", integ));
-    // 256 cycles at u = 127.0: fine is 127 every cycle (no carry past the top)
+    // u = 127.0: no carry past the top
     gains(0, 0);
     preset(127 * 65536, 200);
     e = 8'sd0;
@@ -269,7 +258,7 @@ module yl_pi_sdm_tb;
     end
     check(sum == 127 * 256, $sformatf("u = 127.0: fine = 127 throughout (sum=%0d)", sum));
 
-    // ---- the tracking give-back: a = -32.0 fine LSB (8 fraction bits) at one edge, with Kp e and Ki e ------
+    // ---- tracking give-back, a = -32.0 ------------------------------------------------------------------------
     gains(96, 1024);
     preset(96 * 65536 + 4096, 0);
     e = 8'sd2; sdm_en = 0;

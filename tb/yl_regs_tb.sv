@@ -1,15 +1,6 @@
-// yl_regs_tb: self-checking Icarus bench of the register map through the product's top, rtl/yl_ctrl.sv (APB).
-// - pready is 1 on every transfer; ID reads 0x594C0100; every register reads its reset value;
-// - every refused write answers pslverr and changes nothing (all writable registers read back unchanged):
-//   an unknown address; a wholly read-only register (ID, GMEAS, OBS, INTEG_RD); a 1 in a read-only bit (STATUS
-//   locked, cal_done, cal_fail, trk_limit, state) or a reserved bit (CTRL, CODES, PHOFF); DIVN odd, below 12, above
-//   20, or written while enabled; CODES, GAIN and INTEG while not in MANUAL; CTRL's manual bit changed while
-//   enabled; LOCKCFG with a count of 0; CALCFG with FLLK = 0;
-// - a read of an unknown address answers pslverr;
-// - accepted writes read back; CODES and GAIN in MANUAL while IDLE read the presets, which drive the codes;
-// - lol is write-1-to-clear: a write of 0 leaves it, a write of 1 clears it;
-// - start: CTRL enable, manual and start leaves IDLE (STATUS.state = RESTART), and the start bit reads 0.
-// Last line: "N passed, N failed".
+// ---------------------------------------------------------------------------------------------------------------
+// yl_regs_tb.sv   register map through yl_ctrl
+// ---------------------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module yl_regs_tb;
@@ -133,7 +124,7 @@ module yl_regs_tb;
     rst_n = 1'b1;
     repeat (3) @(negedge clk);
 
-    // ---- reset values --------------------------------------------------------------------------------------
+    // ---- reset values -----------------------------------------------------------------------------------------
     reads(A_ID, 32'h594C_0100, "ID");
     reads(A_CTRL, 32'h0000_0018, "CTRL reset: sdm_en, auto_relock");
     reads(A_DIVN, 32'd20, "DIVN reset: 20");
@@ -154,7 +145,7 @@ module yl_regs_tb;
     apb(1'b0, 8'h40, '0, rd, err);
     check(err === 1'b1 && rd === '0, "read of unknown 0x40: pslverr, 0");
 
-    // ---- read-only registers and bits ----------------------------------------------------------------------
+    // ---- read-only registers and bits -------------------------------------------------------------------------
     refused(A_ID, 32'h0, "write to ID");
     refused(A_GMEAS, 32'h10, "write to GMEAS");
     refused(A_OBS, 32'h0, "write to OBS");
@@ -167,7 +158,7 @@ module yl_regs_tb;
     refused(A_CTRL, 32'h20, "CTRL reserved bit 5");
     refused(A_PHOFF, 32'h40, "PHOFF reserved bit 6");
 
-    // ---- DIVN ---------------------------------------------------------------------------------------------------
+    // ---- DIVN -------------------------------------------------------------------------------------------------
     refused(A_DIVN, 32'd19, "DIVN odd (19)");
     refused(A_DIVN, 32'd10, "DIVN below 12 (10)");
     refused(A_DIVN, 32'd22, "DIVN above 20 (22)");
@@ -176,7 +167,7 @@ module yl_regs_tb;
     accepted(A_DIVN, 32'd12, "DIVN 12 while disabled");
     reads(A_DIVN, 32'd12, "DIVN reads 12");
 
-    // ---- MANUAL-only registers ---------------------------------------------------------------------------------
+    // ---- MANUAL-only registers --------------------------------------------------------------------------------
     refused(A_CODES, 32'h0004_2350, "CODES while not MANUAL");
     refused(A_GAIN, 32'h0347_0052, "GAIN while not MANUAL");
     refused(A_INTEG, 32'h0000_8000, "INTEG while not MANUAL");
@@ -191,7 +182,7 @@ module yl_regs_tb;
     refused(A_CODES, 32'h0000_0080, "CODES reserved bit 7");
     refused(A_GAIN, 32'h0000_1000, "GAIN reserved bit 12");
 
-    // ---- configuration registers -------------------------------------------------------------------------------
+    // ---- configuration registers ------------------------------------------------------------------------------
     refused(A_LOCKCFG, 32'h0410_0004, "LOCKCFG lock cycles 0");
     refused(A_LOCKCFG, 32'h0010_2004, "LOCKCFG lol cycles 0");
     accepted(A_LOCKCFG, 32'h0312_3005, "LOCKCFG 5, 48, 18, 3");
@@ -205,7 +196,7 @@ module yl_regs_tb;
     accepted(A_PHOFF, 32'd12, "PHOFF 12");
     reads(A_PHOFF, 32'd12, "PHOFF reads back");
 
-    // ---- enabled: DIVN and the manual bit are refused ------------------------------------------------------------
+    // ---- enabled: DIVN and the manual bit are refused ---------------------------------------------------------
     accepted(A_CTRL, 32'h0000_001D, "CTRL enable in MANUAL");
     check(!pd && ring_en, "enabled: bias and ring on");
     refused(A_DIVN, 32'd18, "DIVN written while enabled");
@@ -213,7 +204,7 @@ module yl_regs_tb;
     refused(A_CTRL, 32'h0000_0019, "CTRL manual cleared while enabled");
     reads(A_DIVN, 32'd12, "DIVN unchanged");
 
-    // ---- lol: write 1 to clear -------------------------------------------------------------------------------------
+    // ---- lol: write 1 to clear --------------------------------------------------------------------------------
     @(negedge clk) dut.u_core.u_lockdet.lol_q = 1'b1;
     reads(A_STATUS, 32'h0000_0008, "STATUS.lol set (forced)");
     check(lol, "lol pin set");
@@ -223,7 +214,7 @@ module yl_regs_tb;
     reads(A_STATUS, 32'h0000_0000, "lol cleared");
     check(!lol, "lol pin cleared");
 
-    // ---- start ---------------------------------------------------------------------------------------------------
+    // ---- start ------------------------------------------------------------------------------------------------
     accepted(A_CTRL, 32'h0000_001F, "CTRL start");
     apb(1'b0, A_STATUS, '0, rd, err);
     check(rd[11:8] != 4'd0, $sformatf("started: state %0d (not IDLE)", rd[11:8]));

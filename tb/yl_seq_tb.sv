@@ -1,39 +1,12 @@
-// yl_seq_tb: self-checking Icarus bench of the automatic sequence (yl_seq inside yl_core) around a behavioural
-// plant (this bench's, not the project's model). Times in ns, frequencies in GHz.
-//
-// Plant: reference edges at clk falling (20 ns period); DCO f = F0 RM[r] (1 + KF (fine - 64)) (1 + KT (t - 4)) /
-// (1 + KB b), RM = 1, 1.5, 2.25, 3.4, KB = 0.07 (band steps 4 to 7 %), held constant over each half cycle of clk and
-// lagging a range or band change with TAU = 30 ns (0.1 % after 207 ns, the DAC's budget); divider N = 2 M released at
-// the reference edge after div_rst falls, first output on the (2M - 1)-th DCO edge, then every 2M, 0.375 ns later;
-// PFD: en from the first edge to the second plus the stretch (PHOFF - 4) LSB, the gated ring turns (|interval| +
-// stretch) / LSB states, read through latches, counter and h (docs/blocks.md) 2.75 ns after en falls.
-//
-// Cases (target 1.0 GHz, N = 20; G = 20 ns KF / LSB, 0.5 nominal):
-//   A  nominal: locks (cal_done, no cal_fail) within 20 us; G within 8 % of the plant's; no lol before LOCKED;
-//      holds lock 300 cycles
-//   B  the target a quarter and three quarters of a band step above band 8: locks, and keeps the nearer band
-//   C  loop gain 0.7x and 1.4x (LSB 28.6 and 66.7 ps: G = 0.7 and 0.3, about +-40 %): locks, G within 8 %
-//   P  the windows' starting phase: the DCO's edges shifted by 1/4, 1/2, 3/4 of a cycle against the reference
-//      at every divider release: locks, G within 8 % each time
-//   D  a DCO that cannot reach the target: FAIL, cal_fail, no lock
-//   E  from lock, the DCO 10 % fast at once (a DIVN-sized jump): lol, the FLL saturates, back to RANGE,
-//      locks again; lol stays set
-//   E2 from lock, the DCO 2 % fast at once: lol, relock through FLL in the same band (no RANGE or BAND)
-//   E3 from lock, the DCO 1.9x fast at once (a large table move): relock through RANGE in a lower range
-//   H  auto_relock = 0, from lock a 2 % jump: lol, LOST, TRACK, LOCKED again with no FLL or search
-//   F  from lock, the DCO drifts 8 % slow over 3000 cycles (temperature): the tracking code steps up, each step
-//      gives back the fine code at the edge where the code moves (fine falls by TRKSTEP within 3 LSB), no lol
-//   G  a fine DAC too weak to reach across half a band step (the target half-way between bands 8 and 9, fine span
-//      3.8 %): FAIL only after the neighbour band was tried
-// In every case: no PFD interval outside -9.5 .. +6.5 ns in any FLL or GAIN window (none crosses the 10 ns
-// sample), every count and FLL start at least SETTLE + 2 cycles after a range or band change, fine in
-// 16..111 whenever GAIN starts, lol never rising outside LOCKED.
-// Last line: "N passed, N failed".
+// ---------------------------------------------------------------------------------------------------------------
+// yl_seq_tb.sv   automatic sequence around a behavioural plant
+// ---------------------------------------------------------------------------------------------------------------
+// Times in ns, frequencies in GHz.
 `timescale 1ns / 1ps
 
 module yl_seq_tb;
 
-  // ---- the core -------------------------------------------------------------------------------------------
+  // ---- core ---------------------------------------------------------------------------------------------------
   logic              clk = 1'b1;
   logic              rst_n;
   logic              en;
@@ -128,12 +101,12 @@ module yl_seq_tb;
     end
   endtask
 
-  // ---- clock and cycle count --------------------------------------------------------------------------------
+  // ---- clock and cycle count ----------------------------------------------------------------------------------
   longint cyc = 0;
   always #10 clk = ~clk;
   always @(posedge clk) cyc <= cyc + 1;
 
-  // ---- plant parameters -------------------------------------------------------------------------------------
+  // ---- plant parameters ---------------------------------------------------------------------------------------
   real F0 = 0.693, KF = 0.001, KT = 0.03, KB = 0.07, LSB = 0.040;
   real RM[4] = '{1.0, 1.5, 2.25, 3.4};
   real TAU = 30.0, DIV_DLY = 0.375, ST_DLY = 2.75;
@@ -185,7 +158,7 @@ module yl_seq_tb;
     end
   end
 
-  // ---- PFD, gated ring, counter, latches ------------------------------------------------------------------
+  // ---- PFD, gated ring, latches -------------------------------------------------------------------------------
   real ring = 4.5;
   bit  pend = 1'b0, first_ref = 1'b0;
   real t_first = 0.0;
@@ -242,7 +215,7 @@ module yl_seq_tb;
   always @(negedge clk) pfd(1'b1);
   always @(posedge div) pfd(1'b0);
 
-  // ---- monitors: settling, GAIN's start, lol ----------------------------------------------------------------------------------
+  // ---- monitors -----------------------------------------------------------------------------------------------
   longint last_code_cyc = 0;
   int     r9_bad = 0, c5_bad = 0, r8_bad = 0, gain_entries = 0, counts = 0;
   logic [3:0] state_d = 4'd0;
@@ -273,7 +246,7 @@ module yl_seq_tb;
     lol_d   = lol;
   end
 
-  // ---- cases ---------------------------------------------------------------------------------------------------
+  // ---- cases --------------------------------------------------------------------------------------------------
   longint k_start, k_lock;
   bit     seen_range;
 
@@ -329,14 +302,14 @@ module yl_seq_tb;
   initial begin
     rst_n = 1'b0; en = 1'b0; start = 1'b0; lol_clr = 1'b0; STRETCH = 6.0 * LSB;
 
-    // ---- A: nominal --------------------------------------------------------------------------------------------
+    // ---- A: nominal -------------------------------------------------------------------------------------------
     cold_start(0.693, 0.001, 0.040);
     locks("A nominal");
     common("A");
     repeat (300) @(posedge clk);
     #1 check(lock && !lol && state == ST_LOCKED, "A: holds lock 300 cycles");
 
-    // ---- E: from lock, the DCO 10 % fast at once -----------------------------------------------------------------
+    // ---- E: 10 % jump -----------------------------------------------------------------------------------------
     F0 = F0 * 1.10;
     seen_range = 1'b0;
     k_start = cyc;
@@ -356,7 +329,7 @@ module yl_seq_tb;
     @(posedge clk) #1 lol_clr = 1'b0;
     check(!lol, "E: lol cleared");
 
-    // ---- F: slow drift, tracking steps ---------------------------------------------------------------------------
+    // ---- F: slow drift ----------------------------------------------------------------------------------------
     t0 = t; steps = 0; step_bad = 0; lol_seen = 0;
     fs = F0;
     pend_step = 1'b0;
@@ -381,7 +354,7 @@ module yl_seq_tb;
           $sformatf("F: fine kept near its middle half (%0d)", integ[22:16]));
     $display("F drift 8 %%: t %0d -> %0d, fine at the end %0d", t0, t, integ[22:16]);
 
-    // ---- E2: from lock, the DCO 2 % fast at once: relock through FLL in the same band, no range search --------
+    // ---- E2: 2 % jump -----------------------------------------------------------------------------------------
     F0 = F0 * 1.02;
     seen_range = 1'b0;
     k_start = cyc;
@@ -397,7 +370,7 @@ module yl_seq_tb;
     $display("E2 2 %% jump: relocked after %0d cycles = %.2f us at r %0d b %0d fine_c %0d", cyc - k_start,
              real'(cyc - k_start) * 0.02, r, b, dut.u_seq.fc_q);
 
-    // ---- E3: from lock, the DCO 1.9x fast at once (a large table move): CHECK, RANGE, a lower range -------------
+    // ---- E3: 1.9x jump ----------------------------------------------------------------------------------------
     F0 = F0 * 1.9;
     seen_range = 1'b0;
     k_start = cyc;
@@ -415,7 +388,7 @@ module yl_seq_tb;
     $display("E3 1.9x jump: relocked after %0d cycles = %.2f us at r %0d b %0d fine_c %0d", cyc - k_start,
              real'(cyc - k_start) * 0.02, r, b, dut.u_seq.fc_q);
 
-    // ---- H: auto_relock = 0: after lol the PI keeps tracking (no FLL, no search) and the detector locks again ---
+    // ---- H: no auto relock ------------------------------------------------------------------------------------
     relock = 1'b0;
     @(posedge clk) #1 lol_clr = 1'b1;
     @(posedge clk) #1 lol_clr = 1'b0;
@@ -433,7 +406,7 @@ module yl_seq_tb;
                     cyc - k_start));
     relock = 1'b1;
 
-    // ---- B: the target in the lower and upper quarter of a band step ----------------------------------------------
+    // ---- B: target within a band step -------------------------------------------------------------------------
     cold_start((1.0 + 0.07 * 8.25) / 2.25, 0.001, 0.040);
     locks("B 8.25");
     common("B 8.25");
@@ -443,7 +416,7 @@ module yl_seq_tb;
     common("B 8.75");
     check(b == 4'd9, $sformatf("B 8.75: the nearer band 9 kept (got %0d)", b));
 
-    // ---- C: loop gain +-40 % -------------------------------------------------------------------------------------
+    // ---- C: loop gain -----------------------------------------------------------------------------------------
     cold_start(0.693, 0.001, 0.0286);
     locks("C G 0.7");
     common("C G 0.7");
@@ -451,7 +424,7 @@ module yl_seq_tb;
     locks("C G 0.3");
     common("C G 0.3");
 
-    // ---- P: the windows' starting phase: the DCO's phase at each divider release a quarter cycle apart ------
+    // ---- P: starting phase ------------------------------------------------------------------------------------
     for (int i = 1; i < 4; i++) begin
       phase_ofs = 0.25 * real'(i);
       cold_start(0.693, 0.001, 0.040);
@@ -460,13 +433,13 @@ module yl_seq_tb;
     end
     phase_ofs = 0.0;
 
-    // ---- D: a DCO that cannot reach the target -------------------------------------------------------------------
+    // ---- D: target out of reach -------------------------------------------------------------------------------
     cold_start(0.25, 0.001, 0.040);
     check(state == ST_FAIL && cal_fail && !lock && !cal_done, $sformatf("D: FAIL, no lock (state %0d)", state));
     check(r == 2'd3, "D: the fastest range was kept");
     common("D");
 
-    // ---- G: a fine DAC that cannot bridge half a band step -----------------------------------------------------
+    // ---- G: weak fine DAC -------------------------------------------------------------------------------------
     cold_start((1.0 + 0.07 * 8.5) / 2.25, 0.0003, 0.040);
     check(state == ST_FAIL && cal_fail && !lock, $sformatf("G: FAIL (state %0d)", state));
     check(dut.u_seq.tried_q, "G: FAIL only after the neighbour band was tried");

@@ -1,11 +1,6 @@
-// yl_tdc_decode_tb: self-checking Icarus bench of the TDC decode (docs/blocks.md, "The gated ring's states").
-// The ring is modelled from the contract: a true phase T (states since the reset state, P = 4 at T = 0) gives
-// the latches ph, the true count c and the toggle bit h; a torn count (the counter one turn early for s in 12..14,
-// one turn late for s in 1..3) must decode to the true phase. Then D modulo 896 across the wrap, the sign both
-// ways, PHOFF, the saturation, and the first reading after reset and restart (not valid). Through zero: with a
-// stretch S = PHOFF - 4 = 6, a signed interval x (reference first for x > 0) reads D = |x| + S, and e must be x - 4
-// on both sides, continuous and rising by one a step (e = -D - PHOFF would jump by -2 S = -12 as the divider leads).
-// Last line: "N passed, N failed".
+// ---------------------------------------------------------------------------------------------------------------
+// yl_tdc_decode_tb.sv   TDC decode against a modelled ring
+// ---------------------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module yl_tdc_decode_tb;
@@ -52,7 +47,7 @@ module yl_tdc_decode_tb;
     end
   endtask
 
-  // The ring at absolute phase pa (pa >= 1): s in 1..14, true count, latches and h per docs/blocks.md.
+  // ring at absolute phase pa >= 1 (docs/blocks.md, section 4)
   task automatic ring(input int pa, input int tear);
     int cc, ss, k;
     logic [6:0] q;
@@ -76,7 +71,7 @@ module yl_tdc_decode_tb;
 
   int pa, pb, t, want_s, want_p, want_d, want_e;
   int torn_s[6] = '{12, 13, 14, 1, 2, 3};
-  // (P[k-1], P[k]) as absolute phases: small steps both ways, across the 896 wrap, zero, and a long pulse
+  // (P[k-1], P[k]) pairs, absolute phases
   int pairs[8][2] = '{'{100, 108}, '{108, 100}, '{890, 6}, '{6, 890}, '{895, 896}, '{896, 897},
                       '{500, 500}, '{10, 70}};
 
@@ -92,7 +87,7 @@ module yl_tdc_decode_tb;
     tick;
     check(valid, "second reading after reset is valid");
 
-    // ---- every state of every turn, count not torn: P = 14 c + s, s from the latches ----------------------
+    // ---- every state, count not torn --------------------------------------------------------------------------
     for (pa = 1; pa <= 896; pa++) begin
       ring(pa, 0);
       #1;
@@ -100,7 +95,7 @@ module yl_tdc_decode_tb;
       check(s == 4'(want_s) && p == 10'(pa % 896), $sformatf("untorn pa=%0d: s=%0d p=%0d", pa, s, p));
     end
 
-    // ---- every count edge, torn on both sides: early count for s in 12..14, late count for s in 1..3 -------
+    // ---- every count edge, torn both ways ---------------------------------------------------------------------
     for (int turn = 0; turn < 64; turn++) begin
       foreach (torn_s[i]) begin
         pa = 14 * turn + torn_s[i];
@@ -116,7 +111,7 @@ module yl_tdc_decode_tb;
       end
     end
 
-    // ---- the half-turn edge (s 7 -> 8) trusts the count, whatever h --------------------------------------
+    // ---- half-turn edge trusts the count ----------------------------------------------------------------------
     for (int turn = 0; turn < 64; turn++) begin
       pa = 14 * turn + 7;
       ring(pa, 0); h = ~h;
@@ -128,7 +123,7 @@ module yl_tdc_decode_tb;
       check(p == 10'(pa % 896), $sformatf("s=8 with h flipped pa=%0d: p=%0d", pa, p));
     end
 
-    // ---- D = P[k] - P[k-1] mod 896 and e (PHOFF = 4: no stretch), both orders and across the wrap ----------
+    // ---- D mod 896 and e, both orders, across the wrap --------------------------------------------------------
     begin
       foreach (pairs[i]) begin
         for (int sg = 0; sg < 2; sg++) begin
@@ -150,7 +145,7 @@ module yl_tdc_decode_tb;
       end
     end
 
-    // ---- e through zero: PHOFF 10, stretch 6; x = -10 .. +10, both signs at x = 0 ---------------------------
+    // ---- e through zero, stretch 6 ----------------------------------------------------------------------------
     phoff = 6'd10;
     for (int x = -10; x <= 10; x++) begin
       for (int sg = 0; sg < 2; sg++) begin
@@ -164,7 +159,7 @@ module yl_tdc_decode_tb;
       end
     end
 
-    // ---- PHOFF and the saturation edges -----------------------------------------------------------------
+    // ---- PHOFF and the saturation edges -----------------------------------------------------------------------
     sign = 1; phoff = 6'd0;
     ring(200, 0); tick; ring(264, 0); #1;
     check(e == 8'sd64, $sformatf("D = 64, PHOFF = 0: e = +64 (got %0d)", e));
@@ -181,7 +176,7 @@ module yl_tdc_decode_tb;
     ring(200, 0); tick; ring(200, 0); #1;
     check(e == -8'sd63, $sformatf("D = 0, PHOFF 63: e = -63 (got %0d)", e));
 
-    // ---- restart: the reading only sets P[k-1] -------------------------------------------------------------
+    // ---- restart: only sets P[k-1] ----------------------------------------------------------------------------
     phoff = 6'd4; sign = 1;
     ring(300, 0); restart = 1; #1;
     check(!valid && e == 0, "restart: reading not valid, e = 0");

@@ -57,35 +57,393 @@ Each leaf is one subcircuit, and the table gives its ports in order. Section 9 g
   PHOFF = stretch + 4 (10 in the loop bench) keeps the locked interval at about 4 LSB of one sign.
 
 ## 5. The logic (rtl/, one module a file)
-- yl_ctrl: the product's top (what the flow synthesises and the model Verilates): a two-flip-flop reset synchroniser,
-  yl_regs (the APB registers) and yl_core. yl_core: the loop's logic below the registers, with preset ports; the
-  loop bench's co-simulation top tb/yl_cosim.sv drives it directly, in MANUAL, presets in force from reset.
-- yl_core holds yl_tdc_decode, yl_pi, yl_sdm, yl_lockdet, yl_divcnt (divider edges counted in the divider's domain,
-  8-bit Gray, synchronised) and yl_seq (the sequencer: BIAS, RANGE, BAND, FLL, GAIN, CALC, TRACK, LOCKED, LOST,
-  CHECK, FAIL; MANUAL). State codes (STATUS[11:8]): 0 IDLE, 1 RESTART, 2 MANUAL tracking, 3 BIAS, 4 RANGE, 5 BAND,
-  6 FLL, 7 GAIN, 8 CALC, 9 TRACK, 10 LOCKED, 11 LOST, 12 FAIL, 13 CHECK.
+
+The logic is synthesisable SystemVerilog in one clock domain, clk, the reference inverted through a kit cell (50
+MHz, rising 10 ns after the reference edge). Only the divider count in yl_divcnt runs on a clock of its own. The
+modules are in the table below, from the top down.
+
+| module | holds | role |
+|---|---|---|
+| yl_ctrl | yl_regs, yl_core | the product's top, which the flow synthesises and the model Verilates; a two-flip-flop reset synchroniser |
+| yl_regs | | the APB registers (section 7) |
+| yl_core | yl_tdc_decode, yl_divcnt, yl_seq, yl_pi, yl_sdm, yl_lockdet | the loop's logic below the registers, with preset ports; tb/yl_cosim.sv drives it directly in the loop bench, in MANUAL with the presets in force from reset |
+| yl_tdc_decode | | the gated ring's reading to the phase error e (section 4) |
+| yl_divcnt | | divider edges counted in the divider's domain, 8-bit Gray, synchronised to clk |
+| yl_seq | | the sequencer: calibration, tracking steps, relock |
+| yl_pi | | the proportional-integral loop filter |
+| yl_sdm | | the first-order sigma-delta on the fine code |
+| yl_lockdet | | lock and loss of lock from e |
+
+Every module takes clk_i, the logic's clock, and rst_ni, an asynchronous reset, active low, which yl_ctrl releases
+on clk. The port tables below leave these two out. The sequencer's state codes, read in STATUS[11:8], are in the
+table below.
+
+| code | state | code | state |
+|---|---|---|---|
+| 0 | IDLE | 7 | GAIN |
+| 1 | RESTART | 8 | CALC |
+| 2 | MANUAL tracking (MTRACK) | 9 | TRACK |
+| 3 | BIAS | 10 | LOCKED |
+| 4 | RANGE | 11 | LOST |
+| 5 | BAND | 12 | FAIL |
+| 6 | FLL | 13 | CHECK |
+
+### 5.1 yl_core
+
+yl_core takes a reading of reference edge k through three registers, one clk edge each, so that each stage has a
+whole cycle. The stages are in the table below.
+
+| clk edge | stage |
+|---|---|
+| k | the TDC's pins (ph, c, h, sign, latched by st after the PFD pulse) registered, with whether the loop was measuring and tracking |
+| k + 1 | decoded by yl_tdc_decode into e[k], registered; the sequencer and the lock detector take it here |
+| k + 2 | filtered by yl_pi (u = Kp' e[k] + Ki' times the sum of e up to k - 1) and the fine code registered through yl_sdm: it acts 2.5 reference cycles after reference edge k |
+
+A reading counts only while the state that took it still holds, so a window's restart drops it. In MANUAL
+(manual_i = 1) a start loads range, band, the tracking code, the integrator (fine with 16 fraction bits), the
+sigma-delta's state, Kp, Ki, PHOFF, sdm_en and M from the preset ports, releases the dividers on a reference edge
+and the TDC half a cycle later, then tracks. The steps are in the table below, counted in clk rising edges from the
+start edge k0.
+
+| clk edge | step |
+|---|---|
+| k0 | start seen: codes and gains loaded (RESTART) |
+| k0 + 2 | the divider release is requested; div_rst_o falls at the next clk falling edge (k0 + 2.5), the reference's rising edge, so that the dividers restart from a reference edge |
+| k0 + 3 | tdc_rst_o falls: PFD, ring and counter leave their reset state half a cycle after the dividers, so that the PFD meets the dividers' first edge from its reset state and reads the pair in their true order |
+| k0 + 1 to k0 + 6 | readings only set P[k-1] (e not valid): the latches hold the state of before the reset until the first strobe after it |
+| k0 + 6 | MANUAL tracking; the reading of edge k0 + 7 is the first that drives the PI and the lock detector: its e is registered at k0 + 8 and its code comes out at k0 + 9 |
+
+Every FLL and GAIN window and the automatic TRACK restart the same way (section 5.2). pd_o and ring_en_o follow
+en_i, so the bias and the ring run while the IP is enabled and a MANUAL start finds them settled. With manual_i = 1
+the codes (range, band, tracking, fine, M) follow the preset ports while IDLE, so the presets are in force from reset,
+the DAC and ring settle before the start, and no code changes when the loop starts. With manual_i = 0, IDLE holds
+the sequencer's codes. Every output changes on clk rising except div_rst_o, which changes on clk falling. en_i = 0
+returns to IDLE at once. The ports are in the table below.
+
+| port | dir | meaning |
+|---|---|---|
+| en_i | in | 1: enabled; 0: powered down, back to IDLE |
+| start_i | in | 1 in IDLE with en_i: start (MANUAL: load the presets) |
+| lol_clr_i | in | 1: clear the sticky loss-of-lock flag |
+| manual_i | in | 1: MANUAL; while IDLE the codes follow the preset ports |
+| auto_relock_i | in | 1: LOST relocks through FLL, GAIN and TRACK |
+| ph_i[6:0], c_i[5:0], h_i, sign_i | in | the TDC's reading: phase latches (yl_gro), turn count and half-turn bit (yl_gcnt), 1 when the reference came first (yl_pfd) |
+| div_i | in | the divider's output (yl_divn), counted in its own domain |
+| range_i[1:0], band_i[3:0], trk_i[2:0] | in | presets: DAC coarse range, ring band, DAC tracking code |
+| integ_i[FW+15:0] | in | preset of the integrator: fine code with 16 fraction bits |
+| sdm_acc_i[7:0], sdm_en_i | in | preset of the sigma-delta's accumulator; 1: sigma-delta on the fine code, 0: rounded |
+| kp_i[KPW-1:0], ki_i[KIW-1:0] | in | preset gains: Kp in 1/256 and Ki in 1/65536 fine LSB per TDC LSB |
+| phoff_i[5:0], m_i[3:0] | in | PHOFF (the locked divider offset, TDC LSB) and M = N / 2 (6 to 10), both taken on start |
+| settle_i[7:0], trkstep_i[15:0], fllk_i[7:0] | in | configuration: SETTLE, TRKSTEP and FLLK (section 7), read continuously |
+| lock_tol_i[3:0], lock_cyc_i[6:0], lol_tol_i[5:0], lol_cyc_i[3:0] | in | the lock detector's LOCKCFG fields |
+| r_o[1:0], b_o[3:0], t_o[2:0], f_o[FW-1:0], m_o[3:0] | out | DAC coarse range (yl_idac r1..r0), ring band (yl_ring b3..b0), DAC tracking code (t2..t0), DAC fine code (f6..f0), divider modulus M (yl_divn m3..m0) |
+| pd_o, ring_en_o | out | 1 while disabled: bias powered down (yl_bias); 1: the ring runs (yl_ring en) |
+| tdc_rst_o | out | 1: gated ring held at s = 4 and counter cleared (yl_gro, yl_gcnt), PFD held |
+| div_rst_o | out | 1: dividers held (yl_div2, yl_divn); changes on clk falling |
+| lock_o, lol_o | out | locked; loss of lock, sticky |
+| cal_done_o, cal_fail_o, trk_limit_o | out | the calibration reached LOCKED; FAIL; the tracking code at its end with fine past a quarter |
+| g_o[11:0], kp_o, ki_o | out | G measured by GAIN (8 fraction bits); Kp and Ki in force |
+| integ_o[FW+15:0] | out | the integrator |
+| e_o[EW-1:0], e_valid_o | out | e[k] of the last edge (signed, 0 when not valid); e_o holds a phase error |
+| state_o[3:0] | out | the sequencer's state |
+
+### 5.2 yl_seq
+
+yl_seq sequences the calibration, the tracking steps and the relock. The automatic start runs IDLE, BIAS (1 us),
+RANGE, BAND, FLL, GAIN, CALC, RESTART, TRACK and LOCKED. A loss of lock in LOCKED leads to LOST. With auto_relock,
+LOST leads to CHECK and then to FLL, GAIN, CALC, RESTART and TRACK, or to RANGE and the whole search when the count
+is beyond the fine code's reach. Without it, LOST returns to TRACK. FAIL comes only after the neighbour band has
+failed too. MANUAL runs IDLE, RESTART and MANUAL tracking, with the codes and gains from the presets. The states are
+in the table below.
+
+| state | what it does |
+|---|---|
+| RANGE | Each coarse range r = 0, 1, 2, 3 at band 8, fine 64 counts divider edges over 16 reference cycles (16 at the target). The first range that reaches 16 (count a) and the one below it (count b) bracket the target, and the one nearer it in ratio is kept: r if a / 16 <= 16 / b, that is a b <= 256. |
+| BAND | A binary search over the 4 band bits at fine 64 (more capacitance gives a lower frequency) keeps a trial band when its 64-cycle count is at least 64. The band kept last (count c_hi >= 64) and the trial that failed last (its band + 1, count c_lo < 64) bracket the target and were both counted. The nearer is kept: band + 1 when c_hi - 64 > 64 - c_lo. Band 0 is counted only when no trial was kept. An end band beyond the target by more than REACH counts (band 0 short of it, band 15 past it, its neighbour failed as a trial) is FAIL at once, since an FLL window there would cross the PFD's range. |
+| FLL | With the loop open, the fine code is centred from the TDC's phase drift. x is the signed interval t_div - t_ref in TDC LSB, from D and the PFD's sign, with the stretch PHOFF - LOCK_OFS taken out. Over a window of W cycles (2 in the first pass, 4 after), dx = x[end] - x[start] and fine += dx FLLK / (16 W), where FLLK = 16 / G0 and G0 is the nominal loop gain. A step against the last one halves the later steps, once. The FLL is done when the step is at most 1 or after FLL_MAX passes. It has saturated on the same rail twice, or with a final fine below 16 or above 111; the band then moves one step (band + 1 when fine sat low) and the FLL runs once more. A second saturation is FAIL, and a saturation on the LOST path falls back to RANGE. |
+| CHECK | After LOST, the dividers run on at the loop's last codes for one 64-cycle count. Within REACH of 64 the FLL starts there, in the same band; otherwise RANGE, since a large step such as a temperature swing or a 10 % jump would make the FLL's first window cross the PFD's range before it saturates. |
+| GAIN | With the loop open, G is measured in one window in which the phase walks down and up near the locked interval (the table below). |
+| CALC | Kp = alpha / G and Ki = rho / G by shift-and-subtract division, one quotient bit a cycle: NUM_KP = alpha 2^16 and NUM_KI = rho 2^24 over G's 8 fraction bits give Kp in 1/256 and Ki in 1/65536. |
+| TRACK | The PI runs from fine_c after the restart, and the lock detector's lock leads to LOCKED. With no lock within TRACK_MAX cycles the loop relocks through FLL once, and then fails. Each lock renews the one relock. |
+| LOCKED | lol is armed. When the integrator's fine passes a quarter of its span (below 32 or above 95) a tracking step is decided, and at the next edge the tracking code t moves one step (up when fine is high) while the integrator gives back -+TRKSTEP (adj_o, applied by yl_pi to u and I); TRK_HOLD cycles without a step follow. Divider edges are counted over each 64 reference cycles, and any count but 64 is a slip (slip_o, which raises lol). |
+
+GAIN measures G on pulses near the locked one, since the TDC's step varies with the pulse's length, and with the
+reference first, so that x does not change sign. x keeps the PFD's stretch less PHOFF - LOCK_OFS, a fraction of an
+LSB, as a step through zero: 1.9 LSB from side to side at tt, and legs across zero read G 9 % high at tt and ff.
+Its steps are in the table below.
+
+| step | what it does |
+|---|---|
+| placing | Up (fine_c - 8) until x crosses GAIN_FLOOR upward, or down (fine_c + 8) until it crosses it downward and then up. A crossing is a reading on the floor's far side after one on its near side, within 64 LSB of the floor (not the ring's wrap). The code turns 3.5 cycles after the crossing reading, so an up placement overshoots the floor by 28 G to 36 G. A walk the wrong way, judged from the fourth reading to the eighth of each eight, means fine_c is 8 codes or more off (an FLL that ran out of passes), and fine_c moves by 8 toward the walk. |
+| a pair | A down leg (fine_c + 4) and an up leg (fine_c - 4) of 8 cycles each. A leg moves the phase by 32 G, so the down leg ends within 4 G of the floor whatever G is. In each leg the readings that follow its code's first half cycle, x1 to x8, give L = (x5 + .. + x8) - (x1 + .. + x4), 16 times its drift a cycle (each sum's quantisation telescopes to one LSB). Then L(up) - L(down) = 128 G, in which r cancels, and L(up) + L(down) = 32 r, r being the drift a cycle at fine_c. |
+| after a pair | When \|r\| >= G / 2 (8 \|L(up) + L(down)\| >= L(up) - L(down)), fine_c moves by k = round(4 r / G) codes, counted one a cycle, and the phase is placed again. Otherwise the next pair follows at once while the drift since the last placement stays within 4 G, and the phase is placed again when it does not. |
+| G | A pair counts when none of its readings lies at x <= 0 (from the fourth pair on, every pair counts). Four pairs give A = 512 G, and G (TDC LSB of drift a cycle a fine LSB, 8 fraction bits) = A / 2, rounded. fine_c takes the last pair's trim, one or two codes at \|r\| >= G / 2 or 3 G / 2, kept within 8 to 119. G below 1/16 is FAIL. |
+
+The legs span about 0.2 to 1.2 ns at tt, ss and ff (GAIN_FLOOR - 4 G to GAIN_FLOOR + 36 G, and 12 \|r\|), and GAIN
+takes 105 to 135 cycles.
+
+Every FLL and GAIN window starts with the PFD and the gated ring held in reset and the dividers held, then released
+as in the MANUAL start: the dividers at the reference edge after the window's second clk edge, and the TDC half a
+cycle later. The fourth edge's reading, the first strobe after the release, sets P[k-1], and readings count from the
+fifth edge (the MANUAL start keeps its seventh). The readings are registered twice in yl_seq, so they close the
+window one edge later, and an FLL window spans about 6 cycles of drift from the dividers' release in the first pass
+and 8 after. GAIN's window runs until its pairs are read. After every range or band change, the count window (RANGE,
+BAND) or the FLL's first window waits settle_i + 2 cycles, the 2 covering the count's synchroniser: 200 ns + 40 ns by
+default. Every output is registered but load_o and slip_o. The parameters and constants are in the table below.
+
+| name | value | meaning |
+|---|---|---|
+| BIAS_CYC | 50 | BIAS, 1 us |
+| FLL_MAX | 10 | FLL passes |
+| LOCK_OFS | 4 | the locked interval, TDC LSB (PHOFF = stretch + LOCK_OFS) |
+| TRACK_MAX | 1023 | cycles in TRACK before a relock (20 us) |
+| TRK_HOLD | 64 | cycles between tracking steps |
+| NUM_KP | 8389 | alpha 2^16, alpha = 0.128: 2.0 MHz at the median G after the PI's rounding of Kp and Ki (1.96 MHz at alpha = 1/8) |
+| NUM_KI | 54976 | rho 2^24, rho = alpha^2 / 5 = 0.0032768 |
+| RANGE_CYC, BAND_CYC | 16, 64 | RANGE's and BAND's count windows, cycles |
+| GAIN_STEP | 4 | fine step of GAIN's legs: a leg moves the phase by 32 G (0.37 ns at tt, 0.55 ns at ss, 0.85 ns at ff) |
+| GAIN_PAIRS | 4 | pairs counted (A = 512 G) |
+| GAIN_PLACE | 8 | fine step of the placement, 2 GAIN_STEP, so that its overshoot is about one leg and the first leg ends at the floor |
+| GAIN_FLOOR | 10 | TDC LSB: the placement's threshold; the walk's floor (less 4 G, the residual's 12 \|r\| and one LSB) stays above x's step at zero (ff: 10 - 3 - 4.4 - 1 > 1.3 at \|r\| = G / 2) |
+| GAIN_WAIT | 255 | cycles that a placement may take (the slowest, about 60, at ss, G 0.6 times, N = 12) |
+| REACH | 3 | counts of 64 (1.6 % each) from which an FLL may start: with the window's drift the interval stays inside -9.5 to +6.5 ns |
+
+The ports are in the table below.
+
+| port | dir | meaning |
+|---|---|---|
+| en_i, start_i, manual_i, auto_relock_i | in | enabled (0 returns to IDLE at once); start, taken in IDLE; MANUAL; LOST relocks through FLL |
+| range_i, band_i, trk_i, kp_i, ki_i | in | MANUAL presets |
+| settle_i, trkstep_i, fllk_i, phoff_i | in | SETTLE, TRKSTEP, FLLK and the PHOFF in force |
+| d_i[9:0], sign_i, valid_i | in | D[k] in full (yl_tdc_decode), the PFD's sign of that reading, valid (only while meas_o); all three registered here |
+| cnt_i[7:0] | in | divider edges (yl_divcnt), clk domain |
+| lock_i | in | the lock detector's lock |
+| fi_i[FW-1:0] | in | the fine (integer) part of the PI's integrator I[k-1] |
+| r_o, b_o, t_o | out | coarse range, band, tracking code |
+| fine_o[FW-1:0] | out | open-loop fine code (loop_o = 0) |
+| loop_o | out | 1: fine from the PI and sigma-delta |
+| load_o, load_auto_o | out | 1: the PI and sigma-delta load their start values at this edge; with it, 1: the start value is fine_c, 0: the presets |
+| fine_c_o[FW-1:0] | out | the calibrated fine code |
+| adj_o[FW+9:0] | out | the tracking step's give-back to the PI, signed |
+| tdc_rst_o, div_req_o | out | PFD, ring and counter held; dividers held (yl_core retimes it to clk falling) |
+| meas_o, track_o | out | readings valid from the next edge (windows and tracking); the PI and the lock detector use the readings |
+| slip_o | out | a divider count slip in LOCKED |
+| kp_o, ki_o, g_o[11:0] | out | Kp and Ki in force; G measured, 8 fraction bits |
+| cal_done_o, cal_fail_o, trk_limit_o | out | the calibration reached LOCKED; FAIL; fine past a quarter with the tracking code at its end |
+| state_o[3:0] | out | the state (section 5) |
+
+### 5.3 yl_tdc_decode
+
+yl_tdc_decode turns the gated ring's latched reading into the phase error, by the rule of section 4. The steps are
+in the table below.
+
+| quantity | rule |
+|---|---|
+| q(k) | ph(k) xor (k odd): the latches normalised |
+| s | ones(q) if q(0) = 1, else 14 - ones(q): the state in the turn, 1 to 14 |
+| c' | c - 1 if s is in 12..14 and h != 1 - c(0) (counted early); c + 1 if s is in 1..3 and h != c(0) (not yet counted) |
+| P[k] | (14 c' + s) mod 896: the total ring phase, 14 states a turn, 64 turns |
+| D[k] | (P[k] - P[k-1]) mod 896: this reference cycle's pulse in ring states, first-order shaped |
+| e[k] | sat(+-(D - S) - LOCK_OFS), S = PHOFF - LOCK_OFS the PFD's stretch, + when the reference led, \|e\| <= E_SAT = 64 |
+
+D holds the stretch S whichever edge came first, so it comes off before the sign is applied. e is then the signed
+interval less the locked offset, continuous and monotonic through zero: D - PHOFF with the reference first, PHOFF -
+2 LOCK_OFS - D with the divider first. Taking -D - PHOFF for the divider first would jump by -2 S as the divider
+starts to lead. e needs D in value only up to 127; P and D in full are observation ports. The first reading after
+reset, and every reading taken while restart_i is 1, only sets P[k-1]: valid_o is then 0 and e_o is 0. The ports are
+in the table below.
+
+| port | dir | meaning |
+|---|---|---|
+| ph_i[6:0], c_i[5:0], h_i, sign_i | in | the registered TDC reading (yl_gro, yl_gcnt, yl_pfd) |
+| phoff_i[5:0] | in | PHOFF, the divider edge's locked offset, TDC LSB |
+| restart_i | in | 1: this reading only sets P[k-1] (ring or dividers restarting) |
+| s_o[3:0], p_o[9:0], d_o[9:0] | out | ring state s (1 to 14), total phase P[k] (0 to 895), pulse length D[k] (0 to 895 ring states) |
+| e_o[EW-1:0], valid_o | out | phase error e[k], TDC LSB, signed and saturated, 0 when not valid; e_o holds a phase error |
+
+### 5.4 yl_pi and yl_sdm
+
+yl_pi is the proportional-integral loop filter, and yl_sdm the first-order sigma-delta that turns its control word
+into the fine code. Their equations are in the table below, where a[k] is the tracking step's give-back (0 but at a
+tracking step).
+
+| quantity | equation | format |
+|---|---|---|
+| I[k] | sat(I[k-1] + Ki' e[k] + a[k]) | fine LSB with 16 fraction bits, 0 to FINE_MAX |
+| u[k] | sat(I[k-1] + Kp' e[k] + a[k]) | fine LSB with 8 fraction bits, 0 to FINE_MAX |
+| v[k] | u[k] + acc[k-1] | acc the 8-bit accumulator |
+| fine[k] | v[k] >> 8, acc[k] = v[k] mod 256 | registered; 0 and FINE_MAX when u saturates, the accumulator held |
+
+FINE_MAX is 2^FW - 1 with a zero fraction, so the mean of fine equals u up to the top of the range. yl_pi has no
+multiplier. Ki' is Ki rounded to the nearest 2^a +- 2^b (within 1/11, 9.1 %, the worst case at 11 times 2^n), and
+Kp', which sets the bandwidth, takes a third term +-2^c, the power of two nearest what is left (within 1/43, 2.3 %).
+Each product is then shifted copies of e, added with I and a[k] in carry-save rows and one adder. The rounding is
+registered from kp_i and ki_i over five edges, off the path from e, so a new gain acts from the fifth edge after it
+is written. The integral reaches u a cycle after the proportional term. At a tracking step u, I and the fine code
+registered from u move by a[k] at the same edge. A reading that is not valid adds nothing to either term.
+
+yl_sdm gives fine = int(u) + the carry of acc + frac(u). Over 256 cycles of a constant u the carries add up to
+frac(u) times 256 within one, so the mean of fine is u within 1/256 LSB, and the error is first-order shaped toward
+fref / 2, where the loop filters it. u comes as the PI's two carry-save words, so the accumulator joins them in one
+more full-adder row and a single adder follows. With en_i = 0 the code is u rounded (half up) and the accumulator
+holds; load_i starts the accumulator from acc_i. The ports of both are in the table below.
+
+| port | dir | meaning |
+|---|---|---|
+| yl_pi load_i, integ_i[FW+15:0] | in | 1: I takes integ_i (fine LSB with 16 fraction bits) at this edge, and u follows it |
+| yl_pi e_i[EW-1:0], valid_i | in | phase error e[k] from a register, TDC LSB, signed; e_i holds a phase error |
+| yl_pi kp_i[KPW-1:0], ki_i[KIW-1:0] | in | Kp in 1/256 fine LSB per TDC LSB, Ki in 1/65536 fine LSB per TDC LSB per cycle |
+| yl_pi adj_i[FW+9:0] | in | a[k], fine LSB with 8 fraction bits, signed, registered |
+| yl_pi u_o[FW+7:0] | out | u[k], saturated |
+| yl_pi us_o, uc_o[FW+7:0] | out | u[k] before saturation as two words, us + uc modulo 2^(FW+8) (the preset while loading) |
+| yl_pi lo_o, hi_o | out | u[k] saturates at 0; at FINE_MAX |
+| yl_pi integ_o[FW+15:0] | out | I[k-1], the integrator's register and u[k]'s integral term |
+| yl_sdm en_i, load_i, acc_i[7:0] | in | 1: sigma-delta on, 0: rounded; 1: the accumulator starts from acc_i at this edge |
+| yl_sdm us_i, uc_i, lo_i, hi_i | in | yl_pi's us_o, uc_o, lo_o and hi_o |
+| yl_sdm fine_o[FW-1:0], acc_o[7:0] | out | the fine code to the DAC, registered; the accumulator (observation) |
+
+### 5.5 yl_lockdet and yl_divcnt
+
+yl_lockdet raises lock_o at the edge of the lock_cyc-th consecutive valid reading with \|e\| <= lock_tol. Loss of
+lock is armed only while locked (the sequencer's LOCKED): lock_cyc consecutive readings with \|e\| > lol_tol, or a
+divider count slip (slip_i, from the sequencer's 64-cycle count), raise lol_o, which stays set until lol_clr_i, and
+lock_o falls. Unarmed, lol never rises. A reading that is not valid, or en_i = 0, restarts both counts, and clr_i (a
+restart) clears lock_o but not lol_o. The tolerances and counts come from LOCKCFG (section 7). Its ports are in the
+table below.
+
+| port | dir | meaning |
+|---|---|---|
+| en_i, clr_i, lol_clr_i | in | 1: the loop tracks and readings count; 1: clear lock_o and both counts; 1: clear the sticky lol_o |
+| slip_i | in | 1: the divider slipped a cycle (counted over 64 reference cycles) |
+| lock_tol_i[3:0], lock_cyc_i[6:0] | in | TDC LSB; reference cycles, 1 to 127 |
+| lol_tol_i[5:0], lol_cyc_i[3:0] | in | TDC LSB; reference cycles, 1 to 15 |
+| e_i[EW-1:0], valid_i | in | phase error e[k], TDC LSB, signed; e_i holds a phase error |
+| lock_o, lol_o | out | locked; loss of lock, sticky |
+
+yl_divcnt counts divider edges in binary and in Gray on every rising edge of div_i, and clk samples the Gray count
+through two flip-flops and turns it back into binary (cnt_o, modulo 256). Only one bit of the Gray count changes per
+divider edge, so a sample taken while it changes is the old or the new count, never a torn one. The binary count
+beside it keeps the increment off a Gray-to-binary chain: the divider's clock reaches f_max / 12, about 250 MHz at
+the fastest code (ff, 125 C), and the path b to b + 1 to Gray is one adder and one XOR. A window's count is the
+difference of two samples modulo 256, so the sampling latency cancels. A 64-cycle window at the target counts 64,
+and at most about 200 on the fastest band at N = 12. The dividers are held while yl_divcnt's reset is low.
+
+### 5.6 The logic's benches (tb/)
+
+The logic's unit benches are self-checking Icarus benches run by tb/Makefile; each ends with the line "N passed, M
+failed", and passes with N > 0 and M = 0. They are in the table below.
+
+| bench | checks |
+|---|---|
+| yl_tdc_decode_tb | a ring modelled from section 4 (a true phase T, P = 4 at T = 0, gives ph, the true count and h): a torn count, one turn early for s in 12..14 or late for s in 1..3, decodes to the true phase; D modulo 896 across the wrap; the sign both ways; PHOFF; the saturation; the first reading after reset and restart not valid; through zero, with a stretch of 6, e = x - 4 on both sides, rising by one a step |
+| yl_pi_sdm_tb | the PI and the sigma-delta chained as in yl_core: the rounded gains by known answers (Ki 1000 to 1008, 426 to 448, 11 to 10 on a tie, 65535 to 65535; Kp 85 to 84, 43 to 42, 45 to 46, 300 to 296, 2752 to 2688 at the worst case, 3000 to 3008, 4095 to 4095, 0 to 0) through u and I with e of both signs; a new gain from the fifth edge; the integrator's exact ramp, rising and falling; u[k] = I[k-1] + Kp' e[k] exactly; an invalid reading; the mean of fine over 256 cycles within 1/256 LSB; rounding with the sigma-delta off; saturation at both ends with no wind-up; the give-back moving u, I and the code at its edge only |
+| yl_lockdet_tb | lock after exactly 32 readings with \|e\| <= 4 (4 and -4), not after 31; \|e\| = 5 or an invalid reading restarts the count; no lol while not locked; once locked, lol after exactly 4 readings with \|e\| > 16 (17 and -17), not after 3, not at 16; lol sticky, lock falling with it, lol_clr clearing it; clr clearing lock but not lol |
+| yl_core_tb | in MANUAL: the restart sequence of section 5.1 edge by edge (div_rst only on clk falling, every other output on clk rising; en = 0 back to IDLE); a closed loop around a behavioural plant in TDC LSB (x[k+1] = x[k] - G ((f[k-1] + f[k]) / 2 - f0)) that must lock, settle at x = PHOFF with the mean code at f0, and raise lol after a phase step only once locked; from reset, the presets on the codes while IDLE, and a start that changes none of range, band and M, and fine by at most one LSB |
+| yl_seq_tb | the automatic sequence around a behavioural DCO, divider, PFD and gated ring (the table below) |
+| yl_regs_tb | the register map through yl_ctrl: pready, ID and every reset value; every refused write of section 7 answers pslverr and changes nothing; an unknown read answers pslverr; accepted writes read back; the MANUAL presets read back and drive the codes while IDLE; lol write-1-to-clear; start leaves IDLE and its bit reads 0 |
+| yl_ctrl_reset_tb | the reset test on yl_ctrl: every output known (no x or z) from reset on, through the idle cycles with the analog inputs and the bus's address and data unknown (psel known, low), a MANUAL start over the bus, an automatic start (BIAS, RANGE) and a second reset with the inputs unknown again |
+
+yl_seq_tb's plant has its reference edges at clk falling (20 ns period) and a DCO of f = F0 RM[r] (1 + KF (fine -
+64)) (1 + KT (t - 4)) / (1 + KB b), with RM = 1, 1.5, 2.25, 3.4 and KB = 0.07 (band steps of 4 to 7 %), held over each
+half cycle of clk and lagging a range or band change with TAU = 30 ns. Its divider N = 2 M is released at the
+reference edge after div_rst falls, with the first output on the (2 M - 1)-th DCO edge and then every 2 M, 0.375 ns
+later. Its PFD's pulse runs from the first edge to the second plus the stretch (PHOFF - 4) LSB, and the ring's
+reading comes through latches, counter and h 2.75 ns after the pulse. The target is 1.0 GHz, N = 20, G = 20 ns KF /
+LSB, 0.5 nominal. The cases are in the table below.
+
+| case | disturbance | pass |
+|---|---|---|
+| A | none | cal_done, no cal_fail, lock within 20 us; G within 8 % of the plant's; no lol before LOCKED; lock held 300 cycles |
+| B | the target a quarter and three quarters of a band step above band 8 | locks with the nearer band kept |
+| C | loop gain 0.7 and 1.4 times (LSB 28.6 and 66.7 ps) | locks, G within 8 % |
+| P | the DCO's edges shifted by 1/4, 1/2, 3/4 of a cycle at every divider release | locks, G within 8 % each time |
+| D | a DCO that cannot reach the target | FAIL, cal_fail, no lock |
+| E | from lock, the DCO 10 % fast at once | lol; the FLL saturates, back to RANGE, locked again; lol stays set |
+| E2 | from lock, 2 % fast at once | lol; relock through FLL in the same band, with no RANGE or BAND |
+| E3 | from lock, 1.9 times fast at once | relock through RANGE in a lower range |
+| H | auto_relock = 0, from lock a 2 % jump | lol, LOST, TRACK and LOCKED again with no FLL or search |
+| F | from lock, the DCO drifting 8 % slow over 3000 cycles | the tracking code steps up, each step giving back the fine code at the edge where the code moves (fine falls by TRKSTEP within 3 LSB); no lol |
+| G | a fine DAC too weak to reach across half a band step (the target half-way between bands 8 and 9, fine span 3.8 %) | FAIL only after the neighbour band was tried |
+
+In every case no PFD interval lies outside -9.5 to +6.5 ns in any FLL or GAIN window (none crosses the 10 ns
+sample), every count and FLL start comes at least SETTLE + 2 cycles after a range or band change, fine lies in 16 to
+111 whenever GAIN starts, and lol never rises outside LOCKED.
+
+tb/logic_bench.sh is signoff's command bench `logic`, with no corners, for the rows logic_bench, logic_cases and
+logic_reset_unknowns. It runs tb/yl_logic_bench.cpp around the model (build/model/yl_logic, or $YL_MODEL_OUT) on the
+plant sets tests/cases/logic_{tt,ss,ff}.txt, which print a line per case and then cases, failures and listed_misses
+(logic.cases and so on), and then the reset test yl_ctrl_reset_tb, whose count of checks that saw an unknown output
+it prints as reset_unknowns. It runs from anywhere, and exits 1 with no figure when a part could not be built or
+run. Its CPU time (user + sys) is about 64 s to build the model from clean, shared with the bring-up bench, then 5.5
+s for the 87 cases and the reset test together, of which the 12 tdc_step cases' bandwidth sweeps take about 4.5 s.
+
+yl_logic_bench runs the product's top (yl_ctrl, Verilated) in the model's event-driven loop (model/src/loop.cpp):
+PFD, gated ring, dividers and a DCO whose table is the parameter file's locked band's law extended by the nominal
+range, band and tracking ratios (model/src/loop.h, a stated table, not a measured one). Each case is a cold start, or
+a start and then a disturbance, through the sequencer, judged on the logic's pins and registers. A case file holds,
+first, `plant TAG params=PATH`, the corner's parameter file relative to --root and the cases' prefix, then one `case
+NAME KIND key=value ...` a line, with n=N (even, 12 to 20) in every case; `#` starts a comment. The kinds are in the
+table below.
+
+| kind | keys | pass |
+|---|---|---|
+| cold | kdco=X (K_DCO times X, 1), theta0=X (the DCO's starting phase in cycles, 0.5), band_q=Q (the target Q of a band step above a band at fine 64), table=X (the table times X, so that N picks its range and band); without band_q or table the target sits on the law | lock within 20 us, cal_done, no cal_fail, no lol before LOCKED, G within 8 % of the table's (Loop::table_g: the DCO's step at the calibrated code over the TDC's step at the locked interval); with band_q, the band kept is the nearer of the two that bracket the target at fine 64 |
+| no_band | table=X (a DCO that cannot reach the target) | FAIL, cal_fail, no lock |
+| relock | jump=X (from lock, the table times X at once); new_range=1 | lol, LOCKED again within 20 us, lol sticky; with new_range, the relock ends in another range |
+| drift | total=X cycles=K (from lock, the table times X over K cycles); trk_lsb=X (the plant's tracking step in fine LSB at the law's f0, the table's own otherwise); reset_trkstep=1 (TRKSTEP left at its reset value, else written from the plant) | the tracking code steps toward the drift, no lol |
+| fstep | lsb=X (from lock, the DCO's frequency stepped by X fine LSB at once, at the locked code's slope); hold=K (1000) | no lol over K cycles, locked at the end, and no two successive readings more than 10 TDC LSB apart: the drift a cycle is G X <= 4.5 LSB (7 with the quantisation), while a decode that leaves the stretch in a divider-first reading jumps by twice it, 12 LSB |
+| retry | none: the lock detector is held off by LOCKCFG (tolerance 0 over 127 readings) and the reference's phase stepped by one TDC LSB every 50 cycles while tracking, both lifted after each TRACK timeout | a first calibration that times out in TRACK once locks on its relock; from lock, a 4 % jump whose relock also times out once relocks again, with no FAIL |
+| relock_trk | jump=X total=Y cycles=K (from lock, the table times Y over K cycles so that the tracking code leaves 4, then times X at once) | the relock's RANGE search starts at tracking code 4, and locks again |
+| divn_enabled | write=N (DIVN written while enabled) | pslverr, DIVN unchanged |
+| tdc_step | step=X (the TDC's measured transfer in three rows: D = (\|T\| + stretch) / LSB up to 1.2 ns, then a step X times the LSB up to 4.5 ns, model/README.md) | a cold start as `cold`, with G against table_g at the locked interval, then the closed-loop bandwidth with the gains that the logic trimmed (a swept phase modulation of one LSB, model/src/bw.h) within 1.5 to 2.5 MHz |
+
+Any case may carry miss=ROW, a listed miss: it runs and prints, and its failure counts in listed_misses (ROW is the
+signoff/pending row that says why), not in failures. An unknown kind or key, a repeated or missing key, a value that
+is not a number, or a file that cannot be read or holds no plant line or no case makes the bench print the file and
+line and exit 1, with no figure. It exits 0 when it ran, since failures are a figure.
+
+tb/cosim_smoke.sp runs yl_cosim in ngspice's d_cosim with no transistors (`make -C tb smoke`, from the project root
+after `make -C tb cosim`). The TDC inputs hold the ring's reset state (s = 4, c = 0, h = 0, sign = 1), so every valid
+reading has D = 0 and e = -PHOFF = -4, and at 300 ns c steps to 1, giving one reading of D = 14 and e = +10. With Kp
+= 1 (256/256) and Ki = 0.25 (16384/65536) fine LSB per TDC LSB and the start at clk edge 1 (10 ns), the first valid
+reading is at edge 8 (150 ns), its e is registered at edge 9 (170 ns) and its code comes out at edge 10 (190 ns).
+With u[k] = I[k-1] + Kp e[k], the expected codes are in the table below. tdc_rst falls at edge 3 (50 ns) and div_rst
+at the clk falling edge at 100 ns, each plus the d_cosim delay.
+
+| time | reading | I | u | fine |
+|---|---|---|---|---|
+| before 190 ns | | | | 64 |
+| edge 10 (190 ns) | e = -4 | 64 | 60 | 60 |
+| edge 17 (330 ns) | e = -4 | 57 | 53 | 53 |
+| edge 18 (350 ns) | the reading of edge 16, e = +10 | 56 | 66 | 66 |
+| edge 19 (370 ns) | e = -4 | 58.5 | 54.5 | 54 (accumulator 128, no carry yet) |
 
 ## 6. The logic's pins (yl_ctrl)
 
 The pins of yl_ctrl, the logic's top, are in the table below.
+
 | pin | dir | meaning |
 |---|---|---|
 | clk_i | in | reference through a kit inverter: rises 10 ns after ref; the logic's only clock but div_i |
-| rst_ni | in | asynchronous reset, active low; released on clk inside (two flip-flops) |
+| rst_ni | in | asynchronous reset, active low; released on clk inside (two flip-flops), so that every register leaves reset on the same edge |
 | psel_i, penable_i, pwrite_i, paddr_i[7:0], pwdata_i[31:0] | in | APB-style bus, synchronous to clk |
 | prdata_o[31:0], pready_o, pslverr_o | out | pready always 1; pslverr and prdata valid in the access phase |
 | ph_i[6:0], c_i[5:0], h_i, sign_i | in | the TDC's latched reading (yl_gro, yl_gcnt, yl_pfd) |
 | div_i | in | the divider's output (yl_divn out), a clock of its own up to about 250 MHz (f_max / 12): it clocks only the Gray counter in yl_divcnt |
 | r_o[1:0], b_o[3:0], t_o[2:0], f_o[6:0], m_o[3:0] | out | DAC range, ring band, DAC tracking code (0..7, mid 4; the DAC's tracking current, yl_idac), DAC fine, divider modulus M |
 | pd_o, ring_en_o, tdc_rst_o, div_rst_o | out | bias power-down, ring enable, TDC reset, dividers' reset (div_rst on clk falling) |
-| clk50_o, lock_o, lol_o | out | clk for the SoC's bus bridge, locked, loss of lock (sticky) |
+| clk50_o, lock_o, lol_o | out | clk for the SoC's bus bridge, whose bus is synchronous to it; locked; loss of lock (sticky, STATUS.lol) |
 
-## 7. Register map (yl_regs; 32-bit, byte addresses, pready always 1)
-A refused write answers pslverr and changes nothing: an unknown address; a wholly read-only register; a 1 in a
-read-only or reserved bit; DIVN odd, outside 12..20, or written while enabled (R8); CODES, GAIN or INTEG while
-CTRL.manual = 0; CTRL.manual changed while enabled; a LOCKCFG count of 0; FLLK = 0. A read of an unknown address
-answers pslverr and 0. The registers and their reset values are in the table below; docs/datasheet.md, section 4,
-gives the same map for the IP's user.
+## 7. Register map (yl_regs)
+
+The registers are 32 bits wide at byte addresses, and pready is always 1. A transfer is the APB pair: setup (psel,
+penable = 0), then access (psel, penable = 1). A write takes effect at the clk rising edge of its access phase, and
+pslverr and prdata are valid during that phase. A refused write answers pslverr and changes nothing. It is refused
+at an unknown address, to a wholly read-only register (ID, GMEAS, OBS, INTEG_RD), with a 1 in a read-only or
+reserved bit, to DIVN with N odd, outside 12..20 or while enabled, to CODES, GAIN or INTEG while CTRL.manual = 0, to
+CTRL changing manual while enabled, to LOCKCFG with a count of 0, and to CALCFG with FLLK = 0. A read of an unknown
+address answers pslverr and 0. The registers and their reset values are in the table below; docs/datasheet.md,
+section 4, gives the same map for the IP's user.
 
 | addr | name | fields (reset) |
 |---|---|---|
@@ -98,26 +456,48 @@ gives the same map for the IP's user.
 | 0x18 | LOCKCFG | [3:0] lock tolerance (4), [14:8] lock cycles (32), [21:16] lol tolerance (40), [27:24] lol cycles (4) |
 | 0x1C | ID | 0x594C0100 ("YL", version 1.0) |
 | 0x20 | INTEG | [15:0] the integrator's fraction below CODES.fine (0), [23:16] sigma-delta accumulator (0): MANUAL presets |
-| 0x24 | SETTLE | [7:0] the DAC's settling after a range or band step, reference cycles (10 = 200 ns; R9) |
-| 0x28 | TRKSTEP | [15:0] fine LSB with 8 fraction bits that one tracking step adds (0x0B00 = 11.0, the DAC's measured step; R18) |
+| 0x24 | SETTLE | [7:0] the DAC's settling after a range or band step, reference cycles (10 = 200 ns) |
+| 0x28 | TRKSTEP | [15:0] fine LSB with 8 fraction bits that one tracking step adds (0x0B00 = 11.0, the DAC's measured step; the give-back must not exceed what a step moves) |
 | 0x2C | CALCFG | [7:0] FLLK = 16 / G0, the FLL's fine LSB per TDC LSB a cycle, 4 fraction bits (32: G0 = 0.5) |
 | 0x30 | GMEAS | [11:0] G measured by GAIN, TDC LSB of drift a cycle a fine LSB, 8 fraction bits (read-only) |
 | 0x34 | OBS | [7:0] e of the last edge (two's complement), [8] e valid (read-only) |
 | 0x38 | INTEG_RD | [22:0] the integrator, fine with 16 fraction bits (read-only) |
 
-Start: write CTRL with enable (and manual as wanted) and start; to start again, clear enable first (a start is taken
-in IDLE only). MANUAL: write CTRL.manual while disabled, then CODES, INTEG, GAIN, PHOFF, DIVN, then CTRL enable, then
-start. Automatic: DIVN, PHOFF (and SETTLE, TRKSTEP, CALCFG if not the reset values), then CTRL enable and start;
-STATUS.cal_done with locked, or cal_fail.
+To start, write CTRL with enable (and manual as wanted) and start. To start again, clear enable first, since a start
+is taken in IDLE only. In MANUAL, write CTRL.manual while disabled, then CODES, INTEG, GAIN, PHOFF and DIVN, then CTRL
+enable, then start. In the automatic mode, write DIVN and PHOFF (and SETTLE, TRKSTEP and CALCFG if not the reset
+values), then CTRL enable and start, and wait for STATUS.cal_done with locked, or cal_fail.
 
-## 8. The logic's pins at the analog edge in the loop bench (tb/yl_cosim.sv packs them in one vector each way)
-- in: clk (reference through a kit inverter: rises 10 ns after ref), ph[6:0], c[5:0], h, sign
-- out: r[1:0], b[3:0], f[6:0], m[3:0], pd, ring_en, tdc_rst, div_rst, lock, lol (unchanged: 32 bits, the ivlng
-  shim's limit). The co-simulation runs yl_core in MANUAL: div_i is tied low (no count is used) and the tracking code
-  is 4, which is not on the vector: a deck whose DAC has tracking pins ties them to code 4.
-- div_rst is registered on the falling edge of clk (the reference's rising edge), so the dividers restart from a
-  reference edge; every other output changes on clk rising. The restart releases div_rst first and tdc_rst (PFD,
-  ring, counter) half a cycle later, so that the PFD meets the first divider edge from its reset state.
+## 8. The logic's pins at the analog edge in the loop bench
+
+tb/yl_cosim.sv wraps yl_core for ngspice's d_cosim (Icarus through the ivlng shim), in MANUAL with the presets in
+force from reset, and packs its pins in one vector each way, as the table below gives. It is not synthesised. The
+shim maps a vector big-endian: the first node in the instance's bracket is the vector's most significant bit, so a
+deck lists the nodes from the top bit down.
+
+| vector | bits, from the top down | signals |
+|---|---|---|
+| in_i[15:0] | [15], [14:8], [7:2], [1], [0] | clk (reference through a kit inverter: rises 10 ns after ref), ph6..ph0, c5..c0, h, sign |
+| out_o[31:0] | [31:30], [29:26], [25:19], [18:15], [14], [13], [12], [11], [10], [9], [8], [7:0] | r1 r0, b3..b0, f6..f0, m3..m0, pd, ring_en, tdc_rst, div_rst, lock, lol (sticky), e_valid, e7..e0 (e[k] of the last edge, two's complement, TDC LSB) |
+
+The presets are read once at time 0 from plusargs (sim_args after the .vvp file), in decimal; a missing one takes
+its default and says so on stdout. They are in the table below.
+
+| plusarg | default | meaning |
+|---|---|---|
+| +range=, +band=, +fine= | 0, 8, 64 | coarse range, band, fine code |
+| +frac=, +sdm=, +sdm_en= | 0, 0, 1 | the integrator's 16 fraction bits below fine; the sigma-delta's accumulator; sigma-delta on |
+| +kp=, +ki=, +phoff=, +m= | 66, 429, 4, 10 | Kp, Ki, PHOFF, M |
+| +boot= | 1 | the clk rising edge, counted from 1 after reset, at which start is taken |
+| +release= | 1 | the time in ps at which reset is released: a run from stated initial conditions holds reset until its supplies and nets have settled, so that no start-up glitch on clk counts as an edge |
+
+Reset is asserted at time 0 and released at +release, and start is high until the boot-th clk rising edge after it.
+
+The out vector is full at 32 bits, the shim's limit. div_i is tied low (no count is used), and the tracking code is
+held at 4 and is not on the vector, so a deck whose DAC has tracking pins ties them to code 4. div_rst is registered
+on the falling edge of clk (the reference's rising edge), so the dividers restart from a reference edge; every other
+output changes on clk rising. The restart releases div_rst first and tdc_rst (PFD, ring, counter) half a cycle
+later, so that the PFD meets the first divider edge from its reset state.
 
 ## 9. Leaf and level details
 
@@ -532,6 +912,134 @@ configuration. Its ports connect as the table below gives.
 
 With 1 nH + 1 ohm on vdda, vddd and the shared vss, the two 80 pF decoupling cells make the supplies resonate near
 330 MHz with Q under 1 (benches/supply.sp).
+
+### 9.11 yl_ring
+
+yl_ring is the DCO's three-stage current-starved ring oscillator, with a 4-bit MIM band bank on each stage node.
+Its ports connect as the table below gives.
+
+| port | direction | connects to |
+|---|---|---|
+| vdda, vss | supply | |
+| vsn, vsp | in | yl_idac: the gates of the starving nfets and pfets |
+| b0..b3 | in | band, binary, b0 the LSB, from kit buf_2 cells on vddd; a higher code gives more capacitance and a lower frequency |
+| en | in | 1 runs the ring; 0 stops it with y0 high |
+| out | out | a rail-to-rail copy of y2 on vdda, to yl_div2's clk and yl_obuf's in |
+
+Stage k runs from the starving pfet (on vsp) through the inverter pfet to the node y(k), and from there through the
+inverter nfet and the en nfet to the starving nfet (on vsn). Every nfet is nfet_01v8_lvt (table gmid nfet_01v8_lvt).
+The starving devices, which set the current and most of the flicker, are at L = 0.35 um, about twice the minimum.
+The inverter and en devices are at L = 0.15 um, since at 0.35 um the ring did not reach 1 GHz even unstarved. Stage
+0 is a NAND of en and y2, and stages 1 and 2 carry the same devices with en tied on, so that the three nodes see
+equal loads.
+
+Each node's band bank is a fixed MIM plus 1, 2, 4 and 8 switched cap_mim_m3_1 units (2 fF/um2 on (w + 0.15)^2), each
+bit on an nfet_01v8_lvt switch of 0.42 um per unit at L = 0.15. Its R_on of about 1.5 kohm gives R_on C under 5 ps,
+far below the 150 ps stage delay. Off, a bit's MIM stays in series with its switch node (2 fF of wire plus about 0.5
+fF of junction per unit), which keeps more of a small bit than of a large one: with equal units the 7 -> 8 step was
+8.6 % and the 0 -> 1 step 3.3 % (docs/design-notes.md). The units of b0 to b2 are therefore enlarged so that the
+steps, on minus off, are binary: 2.1, 4.1, 8.3 and 16.5 fF. With about 45 fF of devices, wire and fixed MIM on the
+node, every band step is 4.5 to 5.1 % in f at tt, under the 7 % budget, and the 15 steps span about 1.8 times in f.
+
+Each switch node also carries a tie XTkb (lvt, 0.42 / 0.5 um, gate on vt) to vss. Without it an off node floated
+with only junctions on it: it swung 1.4 V through its MIM, its drain junction rectified the negative peaks, and its
+mean crept up over microseconds, and the ring's frequency with it (+0.19 % over 0.9 us at a constant code, tt; the
+DAC settled while the band step did not, at ss). The tie settles the node within a few cycles. Above about 0.1 V it
+sinks its quarter share of the vt branch, a current source that adds no conductance to the node. Below vss its drain
+turns source at VGS = vt, and it clamps the node at about -0.1 V before the junction would conduct. An on bit holds
+its node at 0 V, where the tie carries nothing. In runs of the schematic outside the benches (range 2, band 4, fine
+64), f moves under 0.002 % from 20 ns to 0.92 us at tt and at ss, 125 C. The idac bench's band step settles in 12.8
+ns at ss, and the dco bench at tt (-40, 27 and 125 C) gives band steps of 2.8 to 6.8 %.
+
+The block meets the figures below in benches/dco.sp.
+
+| figure | aim |
+|---|---|
+| DCO window | some code at or below 570 MHz and some at or above 1050 MHz at the nine process and temperature points, with the DAC's coarse ranges |
+| band step | at most 7 % |
+| band overlap | at least 5 % |
+
+### 9.12 yl_gro
+
+yl_gro is the TDC's 7-stage gated ring oscillator, with its 7 phase latches and the count taps. It holds 103 MOSFETs:
+ring 28, reset 7 and its inverter 2, gating 12, latches 7 x 6, latch clock 4, taps 6 + 2 + 2. Its ports connect as
+the table below gives.
+
+| port | direction | connects to |
+|---|---|---|
+| vddd, vss | supply | |
+| en | in | yl_pfd: the ring runs while en = 1 |
+| st | in | yl_pfd: the latches take the ring on its pulse |
+| rst | in | the logic: 1 holds the ring at state s = 4, which ph reads after the next st |
+| ph0..ph6 | out | the latched ring nodes, to the logic, each loaded by a sky130_fd_sc_hd__buf_1 |
+| tap, tapb | out | n0 buffered and n0 inverted, both to yl_gcnt |
+
+The block's aim is a TDC LSB, one stage delay, of 30 to 60 ps at tt on the schematic and at most 80 ps at ss. The
+held phase between pulses gives first-order shaping, which the tdc bench shows.
+
+Stage k drives n(k) from n(k-1), and stage 0 drives n0 from n6; every stage inverts (section 4). Each stage is an
+inverter whose pull-up and pull-down reach the rails through switches (g, gb). With en = 0 the node is cut from both
+rails and holds its phase on its own capacitance (about 20 fF) for the 20 ns to the next pulse, sharing charge only
+with its own stage's stack joints. The stage sizes follow the delay table's gro rows (benches/tables/delay.sp, tt):
+input nfet_01v8_lvt 2 um and pfet 4 um, and rail switches twice as wide. One stage, the LSB, is 48 ps at tt, 66 ps at
+ss and 36 ps at ff, from pulses of 0.3 to 1.7 ns.
+
+In reset (rst = 1) the ring's switches are held off (g = en and not rst, and the PFD also holds en low), and each node
+is set through one minimum device to its value in s = 4: n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 0, n5 = 1, n6 = 0
+(pfets on rstb at n0, n2 and n5, nfets on rst at the others). No stage drives in reset, so nothing fights, and when
+rst falls the ring is already off and stays at s = 4. Every node carries one such device, so all seven stages are
+alike. The counter (yl_gcnt, on the same rst) is cleared meanwhile.
+
+Each latch is a clocked inverter (C2MOS) and an inverter, transparent while st is 1 and holding otherwise. st is a
+pulse of about 1.6 ns that comes about 3 ns after the ring stops, so the latch takes the held ring, which does not
+move during the pulse, and ph is the node itself after two inversions. A node held mid-swing gives a clean level
+after the clocked inverter, the inverter and the logic's buf_1, three gains in a row.
+
+The block is drawn by layout/yl_gro.py and signed off on its extraction (signoff/gro.toml). Its junctions (ad, as,
+pd, ps) in blocks/yl_gro.spice are the drawn ones, summed over a device's fingers as Magic extracts them, and the
+drawn wiring is only in the extracted netlist. Wide devices are drawn as fingers: in a stage M2 2 x 4, M1 2 x 2, M3 2
+x 2 and M4 2 x 1, and in the gating XM6 2 x 4, XM7 2 x 5, XM8 4 x 5, XM9 2 x 4, XM10 4 x 4, XM11 2 x 5 and XM12 2 x
+7. A stage's two fingers share its output and their stack joints are strapped, so the circuit is the schematic's.
+The benches read the extraction, where the step is 72.7 ps at ss and 43.5 ps at ff (the tdc bench's lsb_lock_ps).
+
+The drawing is placed by hand in three rows, which the table below gives from the bottom up.
+
+| row | holds |
+|---|---|
+| A, control | the Schmitt tap (under stage 0, whose node it reads), tap and tapb, the rstb inverter, the gating nand and the g and gb taper (gd, gc, g, pass gate) |
+| B, ring | the 7 gated stages at a 7 um pitch in the folded order S0 S6 S1 S5 S2 S4 S3, so that no ring node spans more than two stages |
+| C, latches | above each stage its reset device and its phase latch; the latch clock (lkb, lk) at the right |
+
+Each stage device is two fingers mirrored about the stage's output (M2 2 x 4 and M1 2 x 2 over one strip, M3 2 x 2
+and M4 2 x 1 lvt over the other), and its two stack joints are strapped, so that each stack is one joint as in the
+schematic. Each row has a vss rail (met1, on a p-tap stripe) at the bottom and a vddd rail (met1, on an n-tap stripe
+in the nwell) at the top. The nfets stand on the bottom rail, the pfets hang from the top one, and met2 tracks run
+along the row over both. Every device is a vertical diffusion strip with horizontal gates (W along x). Series
+devices share diffusion, and a stage's stack joints are contacted only to join its two fingers, so that their
+junctions are as small as the strip allows. The script draws the wiring by the fixed rules of the table below, with
+no router; lanes and strap slots are the first free ones from left to right, and the script fails if two nets would
+touch.
+
+| layer | use |
+|---|---|
+| li1 | across each contacted region, and a pad on each gate contact (poly contacts on lanes left of the strip) |
+| met1 | vertical only: one strap a net a column, from its contacts to its track, its rail, or, for a net local to the column, between its contacts |
+| met2 | horizontal only: the tracks, one net a track span, numbered by hand in TRACKS (ring nodes run on short tracks between a stage's nfets and pfets) |
+| met3 | vertical only: one jumper for each net that two rows share, between their tracks |
+
+The drawing uses the sky130A periphery rules in the table below, and passes the kit's KLayout deck and Magic's full
+rules (signoff/gro.toml).
+
+| layer | rule, um |
+|---|---|
+| poly | 0.15 wide, 0.21 apart, 0.13 past diff |
+| diff | 0.25 past a gate, 0.29 where contacted |
+| licon | 0.17, 0.055 from a gate; poly contacts 0.28 from diff inside npc |
+| li1 | 0.17 |
+| met1, met2 | 0.26 at vias, 0.085 past a via's end |
+| nwell | 0.18 round pdiff, 0.34 from ndiff |
+| implants | 0.125 round diff |
+| lvtn | 0.18 round the lvt gate |
 
 ## 10. Block benches
 
