@@ -13,6 +13,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "bw.h"
@@ -138,6 +139,10 @@ const std::map<std::string, std::pair<std::set<std::string>, std::set<std::strin
       {"relock_trk", {{"n", "jump", "total", "cycles"}, {}}},
       {"divn_enabled", {{"n", "write"}, {}}},
       {"tdc_step", {{"n", "step"}, {}}},
+      {"temp_ramp",
+       {{"n", "from", "to", "cycles", "cal", "f_m40", "f_125", "kdco_mhz", "fine", "trk_up", "trk_dn", "trk_top",
+         "trk_bot"},
+        {"f_27", "hold"}}},
   };
   return k;
 }
@@ -201,8 +206,21 @@ void read_plant(const std::string& root, const std::string& path, std::vector<st
       if (!c.v.count(req)) bad(where, "case " + c.name + " needs '" + req + "'");
     const double n = c.v["n"];
     if (n != std::floor(n) || n < 12 || n > 20 || static_cast<int>(n) % 2) bad(where, "n must be even, 12..20");
-    for (const char* pos : {"kdco", "table", "jump", "total", "cycles", "trk_lsb", "hold", "step"})
+    for (const char* pos : {"kdco", "table", "jump", "total", "cycles", "trk_lsb", "hold", "step", "f_m40", "f_27",
+                            "f_125", "kdco_mhz", "trk_up", "trk_dn", "trk_top", "trk_bot"})
       if (c.v.count(pos) && !(c.v[pos] > 0)) bad(where, std::string(pos) + " must be positive");
+    if (c.kind == "temp_ramp") {
+      for (const char* t : {"from", "to"})
+        if (c.v[t] < -40 || c.v[t] > 125) bad(where, std::string(t) + " must lie in -40..125 C");
+      if (c.v["from"] == c.v["to"]) bad(where, "from and to must differ");
+      const double cal = c.v["cal"];
+      if (cal != -40 && cal != 125 && !(cal == 27 && c.v.count("f_27")))
+        bad(where, "cal must be -40, 125 or 27 (with f_27): a temperature whose frequency the case gives");
+      const double fine = c.v["fine"];
+      if (fine != std::floor(fine) || fine < 0 || fine > 127) bad(where, "fine must be a code, 0..127");
+      if (!(c.v["trk_top"] > c.v["trk_up"]) || !(c.v["trk_bot"] > c.v["trk_dn"]))
+        bad(where, "trk_top must exceed trk_up, and trk_bot trk_dn");
+    }
     specs->push_back(c);
     ++found;
   }
@@ -211,6 +229,130 @@ void read_plant(const std::string& root, const std::string& path, std::vector<st
 }
 
 // ---- the cases ------------------------------------------------------------------------------------------------
+
+// ---- temperature ramp (temp_ramp) -----------------------------------------------------------------------------
+constexpr uint8_t kIntegRd = 0x38;
+constexpr long kRampHold = 1000;  // cycles at the end temperature
+constexpr int kFineLow = 32, kFineHigh = 95;  // fine's middle half, yl_seq's tracking thresholds
+
+int trk_code(Loop& loop) { return (loop.read(kCodes) >> 16) & 7; }
+int integ_fine(Loop& loop) { return (loop.read(kIntegRd) >> 16) & 127; }  // the fine code the tracking compares
+
+Outcome temp_ramp(const Params& p, const CaseSpec& c, int n, std::string* info) {
+  const double from = c.get("from", 0), to = c.get("to", 0), cal = c.get("cal", 27);
+  const double f_m40 = c.get("f_m40", 0) * 1e6, f_125 = c.get("f_125", 0) * 1e6, f_27 = c.get("f_27", 0) * 1e6;
+  const bool has27 = c.v.count("f_27") != 0;
+  const auto f_of = [&](double temp) {  // the code's frequency at temp (C), piecewise linear
+    if (!has27) return f_m40 + (f_125 - f_m40) * (temp + 40) / 165;
+    return temp <= 27 ? f_m40 + (f_27 - f_m40) * (temp + 40) / 67 : f_27 + (f_125 - f_27) * (temp - 27) / 98;
+  };
+  // plant: the code's local law
+  Params q = p;
+  q.kdco_hz = c.get("kdco_mhz", 1) * 1e6;
+  q.dco_fine0 = c.get("fine", 64) + (q.dco_f0_hz - f_of(cal)) / q.kdco_hz;
+  const double k_rel = q.kdco_hz / q.dco_f0_hz;  // a fine LSB, relative
+  // tracking law, fine LSB from code 4
+  const double up = c.get("trk_up", 1), dn = c.get("trk_dn", 1), top = c.get("trk_top", 2), bot = c.get("trk_bot", 2);
+  const double track_lsb[8] = {-bot, -bot + (bot - dn) / 3, -bot + 2 * (bot - dn) / 3, -dn,
+                               0,    up,                     (up + top) / 2,             top};
+  ColdStart cd;
+  cd.on = true;
+  cd.kt = up * k_rel;
+  cd.trkstep_reset = true;
+  // The model's tracking law is a straight line (ColdStart::kt): bend it to the measured one by a jump of the whole
+  // table at each change of the code.
+  const auto bend = [&](int t) { return (1 + track_lsb[t] * k_rel) / (1 + cd.kt * (t - 4)); };
+  const Preset pre{0, 0, 0, 0, 0, 1, 0, 0, q.phoff, n / 2};
+  Loop loop(q, pre, 0.5, law_scale(q, n), cd);
+  Outcome o;
+  const Run r = run_to_lock(loop, 0);
+  o.need(r.lock >= 0, "no lock (state " + std::to_string(r.state) + ")");
+  if (r.lock < 0) return o;
+  loop.run_to(r.lock + 100);
+  o.need(trk_code(loop) == 4, "the tracking code left 4 before the ramp");
+
+  // ramp and hold
+
+  const long k0 = loop.cycle(), cycles = std::lround(c.get("cycles", 1)), hold = std::lround(c.get("hold", kRampHold));
+  const int t_start = trk_code(loop), fi_start = integ_fine(loop);
+  const double f_target = n * q.f_ref_hz;
+  int t_now = t_start, sign = 0, against = 0, downs = 0, ups = 0, e_max = 0;
+  int fi_min = fi_start, fi_max = fi_start, code_min = 127, code_max = 0;
+  double f_prev = f_of(from), alone_min = fi_start, alone_max = fi_start;
+  long lol_at = -1;
+  std::vector<std::pair<long, int>> outside;  // readings with fine outside its middle half
+  std::vector<long> step_at;                  // edges at which the tracking code moved
+  std::string path = std::to_string(t_start), temps;  // the codes, and the temperatures of their steps
+  for (long k = k0 + 1; k <= k0 + cycles + hold; ++k) {
+    const double temp = k <= k0 + cycles ? from + (to - from) * static_cast<double>(k - k0) / cycles : to;
+    const double f = f_of(temp);
+    if (f != f_prev) {
+      loop.jump(f / f_prev);
+      sign = f > f_prev ? 1 : -1;  // +1: the table runs faster
+      f_prev = f;
+    }
+    // fine without tracking
+    const double alone = fi_start - (f / f_of(from) - 1) * f_target / q.kdco_hz;
+    alone_min = std::min(alone_min, alone);
+    alone_max = std::max(alone_max, alone);
+    loop.run_to(k);
+    const auto& cy = loop.log()[k];
+    if (cy.lol && lol_at < 0) lol_at = k - k0;
+    if (cy.valid) e_max = std::max(e_max, std::abs(cy.e));
+    code_min = std::min(code_min, cy.fine);
+    code_max = std::max(code_max, cy.fine);
+    const int t = trk_code(loop);
+    if (t != t_now) {  // tracking step
+      loop.jump(bend(t) / bend(t_now));
+      (t > t_now ? ups : downs) += 1;
+      if ((t > t_now ? -1 : 1) != sign) ++against;  // a faster table needs a lower code
+      step_at.push_back(k);
+      path += " -> " + std::to_string(t);
+      char tb[24];
+      std::snprintf(tb, sizeof tb, "%s%.0f", temps.empty() ? "" : ", ", temp);
+      temps += tb;
+      t_now = t;
+    }
+    const int fi = integ_fine(loop);
+    fi_min = std::min(fi_min, fi);
+    fi_max = std::max(fi_max, fi);
+    if (fi < kFineLow || fi > kFineHigh) outside.emplace_back(k, fi);
+  }
+  // Allow a reading outside the middle half when a step ends it within two readings: yl_seq decides at one edge and
+  // steps at the next, so the trigger itself reads outside twice.
+  int unended = 0;
+  long first_unended = -1;
+  for (const auto& [k, fi] : outside) {
+    bool ended = false;
+    for (const long ks : step_at)
+      if (ks > k && ks <= k + 2) ended = true;
+    if (!ended && unended++ == 0) first_unended = k;
+  }
+  o.need(lol_at < 0, "lol " + std::to_string(lol_at) + " cycles into the ramp");
+  o.need(loop.log()[k0 + cycles + hold].lock && loop.state() == kLocked, "not locked at the end");
+  const auto temp_at = [&](long k) {
+    return std::to_string(std::lround(from + (to - from) * std::min(1.0, static_cast<double>(k - k0) / cycles)));
+  };
+  o.need(unended == 0, "the integrator's fine outside 32..95 at " + std::to_string(unended) +
+                           " readings that no tracking step ended (the first " + std::to_string(first_unended - k0) +
+                           " cycles into the ramp, at " + (unended ? temp_at(first_unended) : "") + " C)");
+  o.need(against == 0, std::to_string(against) + " tracking steps against the drift");
+  if (alone_min < kFineLow) o.need(downs > 0, "no tracking step down, while the drift takes fine below 32");
+  if (alone_max > kFineHigh) o.need(ups > 0, "no tracking step up, while the drift takes fine above 95");
+  path += temps.empty() ? ", no step" : " (steps at " + temps + " C)";
+  const bool limit = (loop.read(kStatus) >> 4) & 1;  // trk_limit
+  const double rate = std::fabs(to - from) / (cycles * q.t_ref() * 1e6);
+  char buf[512];
+  std::snprintf(buf, sizeof buf,
+                "%+.0f -> %+.0f C in %ld cycles (%.2f C/us), table x%.4f; fine %d at lock, %.1f to %.1f by the drift "
+                "alone; tracking code %s; integrator fine %d..%d (%zu readings outside 32..95, %d not ended by a "
+                "step), code fine %d..%d, max |e| %d%s",
+                from, to, cycles, rate, f_of(to) / f_of(from), fi_start, alone_min, alone_max, path.c_str(), fi_min,
+                fi_max, outside.size(), unended, code_min, code_max, e_max, limit ? ", trk_limit at the end" : "");
+  *info = buf;
+  return o;
+}
+
 
 Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
   const int n = static_cast<int>(c.get("n", 20));
@@ -240,6 +382,8 @@ Outcome run_case(const Params& p, const CaseSpec& c, std::string* info) {
                "band " + std::to_string(bb) + " kept, band " + std::to_string(other) + " is nearer");
     });
   }
+
+  if (c.kind == "temp_ramp") return temp_ramp(p, c, n, info);
 
   if (c.kind == "tdc_step") {  // G and bandwidth, TDC step scaled beyond 1.2 ns
     Params q = p;

@@ -374,8 +374,9 @@ logic_reset_unknowns. It runs tb/yl_logic_bench.cpp around the model (build/mode
 plant sets tests/cases/logic_{tt,ss,ff}.txt, which print a line per case and then cases, failures and listed_misses
 (logic.cases and so on), and then the reset test yl_ctrl_reset_tb, whose count of checks that saw an unknown output
 it prints as reset_unknowns. It runs from anywhere, and exits 1 with no figure when a part could not be built or
-run. Its CPU time (user + sys) is about 64 s to build the model from clean, shared with the bring-up bench, then 5.5
-s for the 87 cases and the reset test together, of which the 12 tdc_step cases' bandwidth sweeps take about 4.5 s.
+run. Its CPU time (user + sys) is about 64 s to build the model from clean, shared with the bring-up bench, then about
+5.2 s for the 99 cases and the reset test together, of which the 12 tdc_step cases' bandwidth sweeps take about
+4.5 s and the 12 temp_ramp cases 0.13 s.
 
 yl_logic_bench runs the product's top (yl_ctrl, Verilated) in the model's event-driven loop (model/src/loop.cpp):
 PFD, gated ring, dividers and a DCO whose table is the parameter file's locked band's law extended by the nominal
@@ -396,6 +397,7 @@ table below.
 | relock_trk | jump=X total=Y cycles=K (from lock, the table times Y over K cycles so that the tracking code leaves 4, then times X at once) | the relock's RANGE search starts at tracking code 4, and locks again |
 | divn_enabled | write=N (DIVN written while enabled) | pslverr, DIVN unchanged |
 | tdc_step | step=X (the TDC's measured transfer in three rows: D = (\|T\| + stretch) / LSB up to 1.2 ns, then a step X times the LSB up to 4.5 ns, model/README.md) | a cold start as `cold`, with G against table_g at the locked interval, then the closed-loop bandwidth with the gains that the logic trimmed (a swept phase modulation of one LSB, model/src/bw.h) within 1.5 to 2.5 MHz |
+| temp_ramp | from=T0 to=T1 cycles=K (from lock, the temperature ramped linearly in time from T0 to T1 C over K cycles, then held for hold=K2 cycles, 1000), TRKSTEP left at its reset value; the plant is the dco bench's 1 GHz code chosen at cal=T (-40, 27 or 125): f_m40, f_27 (optional) and f_125, its frequency in MHz at -40, 27 and 125 C (the table follows it, piecewise linear in temperature, relative to its value at T0); kdco_mhz and fine, its K_DCO and fine code (the law f = f0 + K (fine - fine0), fine0 = fine + (f0 - f_cal) / K); trk_up, trk_dn, trk_top and trk_bot, its tracking steps in fine LSB (f_5 - f_4, f_4 - f_3, f_7 - f_4, f_4 - f_0; codes 1, 2 and 6 on straight lines between), the model's straight tracking law bent by a jump of the table at each change of the code | no lol; locked at the end; the integrator's fine (INTEG_RD) inside 32..95 at every reading but those that a tracking step in their direction ends within two readings (yl_seq decides at one edge and steps at the next); every tracking step toward the drift of its moment (a table running faster, a lower code), and a step each way where the drift alone would take fine below 32 or above 95 |
 
 Any case may carry miss=ROW, a listed miss: it runs and prints, and its failure counts in listed_misses (ROW is the
 signoff/pending row that says why), not in failures. An unknown kind or key, a repeated or missing key, a value that
