@@ -952,3 +952,19 @@ deck of one block. Findings R1 to R23 and cases C1 to C5 are listed in doc/desig
 - Cause: not probed yet; the change between the two runs is yl_idac's fine reference at 4x and its segments at 8x
   (for the DAC's noise at ff), which load the fine path's bias nodes more at ss.
 - Fix: next, the fine switches' drivers or the vpf node's load at ss, found with a probed run first.
+
+## The tracking current does not reach a cold ss part locked hot
+- Symptom: in the logic bench's case ss.ramp_dn_125 (lock at 125 C, cooled to -40 C over 5000 cycles, register
+  defaults) the tracking code climbs 4 -> 7 (steps at 56, 32 and 12 C); the integrator's fine leaves 32..95 near
+  -8 C and reaches 113 at -40 C, with trk_limit set. No lol; the lock holds. Logic bench, commit 9552be9 plus the
+  case, plant from the dco bench's ss 125 C run in the CI run of 6254e68.
+- Cause: the tracking range is one-sided from a lock. Cooled from 125 C, the ss 1 GHz code (range 3, band 1, fine
+  64) falls 6.78 %, 77.0 fine LSB; upward there are about 31 LSB of fine room (64 to 95) and the tracking code's
+  upper half (4 to 7) at 31.5 LSB: 62.5 in all. The DAC's steps are uneven too (10 to 11.4 LSB up, 12.6 to 16.5
+  down). The dco bench's track_cover_codes (+13.6 at ss 125 C) compares the whole span, up and down, with the
+  drift span, so it does not see this.
+- Fix (open): the upward tracking from code 4 must reach about 46 LSB at ss 125 C. Model runs with every step and
+  TRKSTEP scaled together: fine peaked at 102 at x1.35, 100 at x1.4, 97 at x1.5, and stayed inside at x1.6 (TRKSTEP
+  17.6 LSB), where ss.ramp_up_27's largest |e| rises from 17 to 29 LSB (lol tolerance 40). Even steps of about 16 LSB
+  in yl_idac's tracking, or a fourth tracking bit, with TRKSTEP's reset at the new measured step; the dco bench
+  should print the cover in each direction.
