@@ -26,7 +26,7 @@ yerlock dco bench: every range and band at fine 0 and 127, fine curves of two ba
 *   step, over 3 cycles (4 at 62 to 65), maximum step 1/50 of 1.1 x the period expected at code 0. A transient of its own from the operating point for each code
 *   (the first bench) read its first cycles, up to 0.7 % fast and not alike to 0.1 % from code to code: an 8-code
 *   segment is about 1 % of f, so its slope read 10 to 25 % off (scratch A/B at ss and tt 27 C, docs/design-notes).
-* The 1 GHz code and power: a transient of its own from the operating point, 4 cycles from the second rising
+* The 1 GHz code and power: a transient of its own from the operating point, 2 cycles from the second rising
 *   crossing after 8 ns (the ring's start-up: at range 2, tt, within 0.05 % after 6 ns; its first 12 cycles read
 *   0.1 % fast), maximum step 1/50 of 1.1 ns; power: supply current of vdda (bias, DAC, ring and its buffer) x vdd
 *   over that window. The tracking current: t = 4 is that job, then 5, 3, 0 and 7, each a transient of its own from
@@ -38,12 +38,13 @@ yerlock dco bench: every range and band at fine 0 and 127, fine curves of two ba
 *   track_up_codes = (f_7 - f_4) / kdco_1g, track_down_codes = (f_4 - f_0) / kdco_1g, track_span_codes their sum.
 * Drift: the 1 GHz code (its range, band and fine) run again with the circuit at -40 C and at 125 C ('option temp'
 *   before the transient; the log's "Doing analysis at TEMP" line shows each), each a transient of its own from the
-*   operating point at that temperature, read as the 1 GHz code's own (4 cycles, the same step and window), then
+*   operating point at that temperature, read as the 1 GHz code's own (2 cycles, the same step and window), then
 *   the run's own temperature set back. drift_T_pct = 100 (f_T / f_1g - 1); drift_T_codes = (f_T - f_1g) / kdco_1g,
 *   the same change in fine LSB as sized at the run's temperature: what the tracking current has to span from this
-*   temperature. At the run's own temperature the job is the 1 GHz code's own, its drift 0 by construction (a
-*   -40 C run reads 0 at -40 C). drift_span_codes: the largest less the smallest of 0 and the two drifts;
-*   track_cover_codes = track_span_codes - drift_span_codes (the tracking steps span the drift when >= 0).
+*   temperature. At the run's own temperature the job is not run again: the 1 GHz code's own reading stands for it,
+*   its drift 0 by construction (a -40 C run reads 0 at -40 C). drift_span_codes: the largest less the smallest of
+*   0 and the two drifts; track_cover_codes = track_span_codes - drift_span_codes (the tracking steps span the drift
+*   when >= 0).
 * Frequency of out from rising crossings of vdd/2 (each timed by the cubic through the samples either side).
 * The step reads f low by about 4.8 (step / period)^2: 0.3 % at 1/40, 0.47 % at 1/32 (scratch runs at tt).
 * A ring that does not oscillate (at any code or temperature) leaves its code unread: the run prints no figure.
@@ -169,6 +170,9 @@ let tsc = 2e-9
 * 8 ns (the ring's start-up; a tracking step within a running transient settles through vpr's mirror over 20 ns
 * (4 -> 5) to more than 80 ns (3 -> 0): read 20 ns after it, track_down_codes was 3.3 to 5.1 codes short)
 let t1g = 8e-9
+* ... and read over 2 cycles (tt 27 C, range 2: its period still grows by 0.1 ps, 1e-4, over the 4 cycles after the
+* second crossing; 2 cycles read 2e-5 of f, 0.02 fine LSB, above 4, scratch)
+let n1g = 2
 let tset = 1e-9
 let tsb = 0
 * fine-curve codes: every 8th, 127, and each code around mid-scale (measured over 4 periods, the others over 3)
@@ -592,7 +596,7 @@ while j < nrun
           let qb[jj] = i - 16*floor(i/16)
           let qg[jj] = tg
           let tg = tg + 1
-          let qn[jj] = 4
+          let qn[jj] = n1g
           let jp = jj
           let jj = jj + 1
 * the tracking current at the 1 GHz code: t = 5, 3, 0, 7 (t = 4 is the power job), each a transient of its own
@@ -605,24 +609,27 @@ while j < nrun
             let tg = tg + 1
             let qt[jj] = trc[m]
             let qi[jj] = m
-            let qn[jj] = 4
+            let qn[jj] = n1g
             let jj = jj + 1
             let m = m + 1
           end
         end
         let q = q + 1
       end
-* then the 1 GHz code at -40 and at 125 C, last (the rest all at the run's temperature)
+* then the 1 GHz code at -40 and at 125 C, last (the rest all at the run's temperature); not at the run's own
+* temperature, where the 1 GHz code's own reading stands for it
       let jt = jj
       let q = 0
       while q < 2
-        let qk[jj] = 5 + q
-        let qr[jj] = floor(ibest/16)
-        let qb[jj] = ibest - 16*floor(ibest/16)
-        let qg[jj] = tg
-        let tg = tg + 1
-        let qn[jj] = 4
-        let jj = jj + 1
+        if tdrift[q] <> trun
+          let qk[jj] = 5 + q
+          let qr[jj] = floor(ibest/16)
+          let qb[jj] = ibest - 16*floor(ibest/16)
+          let qg[jj] = tg
+          let tg = tg + 1
+          let qn[jj] = n1g
+          let jj = jj + 1
+        end
         let q = q + 1
       end
       let nrun = jj
@@ -868,6 +875,13 @@ else
         echo "kdco_m16_pct = $&out_km"
         echo "kdco_p16_pct = $&out_kp"
       end
+    end
+    let q = 0
+    while q < 2
+      if tdrift[q] = trun
+        let tf[q] = pwf
+      end
+      let q = q + 1
     end
     let out_fm40 = tf[0]/1e6
     let out_f125 = tf[1]/1e6

@@ -174,7 +174,44 @@ while q < 3
     alterparam ta2 = 0
   end
   reset
-  tran 10p 40n 0 10p
+* runs 0 and 1 stop once out has passed the 25th rising crossing from 5 ns (the 24 read and one more), about 30 ns
+* at 1 GHz, by a count of points and then in steps of a period; run 2 runs 40 ns (vbf is read over 30 to 40 ns)
+  if q = 2
+    tran 10p 40n 0 10p
+  else
+    stop after 2400
+    tran 10p 40n 0 10p
+    let ncr = 0
+    let tnow = 0
+    while ncr < 25
+      set fplot = $curplot
+      let nt = length(time)
+      let i1 = nt - 2
+      let i2 = nt - 1
+      let ya = v(out)[0,$&i1] - vmid
+      let yb = v(out)[1,$&i2] - vmid
+      let xb = time[1,$&i2]
+      let cr = (ya lt 0)*(yb ge 0)*(xb gt 5e-9)
+      let ncr = mean(cr)*length(cr)
+      let tnow = time[i2]
+      let pe = (tnow - 5e-9)/(ncr + 1)
+      setplot const
+      let ncr = {$fplot}.ncr
+      let tnow = {$fplot}.tnow
+      let pe = {$fplot}.pe
+      setplot $fplot
+      if ncr < 25
+        if tnow > 39.9e-9
+          break
+        end
+        let tnext = tnow + (25 - ncr + 0.5)*pe
+        delete all
+        stop when time > $&tnext
+        resume
+      end
+    end
+    delete all
+  end
   let t0 = -1
   if q = 0
     meas tran t0 when v(f0)=$&vmid rise=1 td=14n

@@ -163,6 +163,8 @@ def test_known_law(spans, tmp_path):
         assert figs[name] == pytest.approx(0, abs=0.05), name
     assert figs["tstep_pct"] == pytest.approx(0, abs=0.005)
     assert "set back to 27 C" in out
+    # a 27 C run runs the 1 GHz code at both other temperatures
+    assert "the 1 GHz code at -40 C" in out and "the 1 GHz code at 125 C" in out
 
 
 # drift of the 1 GHz code over temperature, in a run at 125 C: the law's 1 GHz code read at -40 C (and at 125 C,
@@ -173,6 +175,8 @@ def test_drift_over_temperature(tmp_path):
     assert "drift_m40_codes" in figs, out[-2000:]
     assert re.search(r"Doing analysis at TEMP = -40\.0", out)
     assert "set back to 125 C" in out
+    # at the run's own temperature the 1 GHz code is not run again: its own reading stands for it
+    assert "the 1 GHz code at -40 C" in out and "the 1 GHz code at 125 C" not in out
     f1g, kd = figs["f_1g_mhz"], figs["kdco_1g_mhz"]
     ratio = (1 + tc * (-40 - 27)) / (1 + tc * (trun - 27))
     assert figs["f_1g_m40_mhz"] == pytest.approx(f1g * ratio, rel=1e-3)
