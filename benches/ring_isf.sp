@@ -13,30 +13,35 @@ yerlock ring_isf: the DCO's impulse sensitivity function from 24 charge kicks in
 *   start, slowest at ss (125 C): with the first kick at 12 ns ss read 9.7 %; the first kick is at 18 ns.
 * Kicks: 24 triangular current pulses of 10 ps and 4 fC each (0.8 mA peak; about 3 % of a node's charge swing,
 *   77 fF x 1.8 V at tt, the noise deck's small-signal C of y0), into y0, y1, y2 in turn, 8 a node, one every
-*   5.04 ns from 18 ns. 5.04 ns holds what each kick's reading needs at 1.0 GHz: its 3 edges before and edges 2
+*   4.13 ns from 18 ns. 4.13 ns holds what each kick's reading needs at 1.0 GHz: its 3 edges before and edges 2
 *   to 4 after span 4 cycles past the kick's own cycle, and the next kick's 3 edges before may be this kick's edges
 *   2 to 4 (ring_pn.py fails the reading if a baseline reaches back past the previous kick's second edge). The kicks
-*   fall where the ring's own phase has come to: at 1.0 GHz each 0.38 cycle (the golden ratio's 0.382) on from the
-*   last in the pooled place u = x - o_k, y1 and y2 being 2/3 and 1/3 of a cycle behind y0. The places are
-*   sensitive to the period (0.1 % moves the last kick 0.12 cycle): 5.04 ns was chosen among 4.25 to 5.3 ns as
-*   the spacing whose pooled places leave no gap wider than 0.13 cycle for a period 0.2 % either side of the three
-*   corners' (a model of the places on the 48-kick runs' ISFs, each kick's own phase step included); ring_pn.py
-*   fails the reading above 0.15 cycle. Node k's 8 kicks step by about 0.14 cycle, over its whole cycle.
+*   fall where the ring's own phase has come to: at 1.0 GHz each 0.13 cycle on from the last, in the pooled place
+*   u = x - o_k, y1 and y2 being 2/3 and 1/3 of a cycle behind y0. The places are sensitive to the period (0.1 %
+*   moves the last kick 0.1 cycle): 4.13 ns was chosen among 4.06 to 4.6 ns as the spacing whose pooled places
+*   leave no gap wider than 0.10 cycle for a period 0.2 % either side of the three corners' (a model of the places
+*   on tt's ISF, each kick's own phase step included); ring_pn.py fails the reading above 0.15 cycle.
 * Read by benches/ring_pn.py: the rising crossings of dco (the ring's out) at vdd/2, interpolated between samples
 *   (measure/edges.py); for each kick a line through the 3 edges before it and a line through edges 2 to 4 after
 *   it (the first edge after a kick carries the amplitude's recovery); the phase step dphi = -2 pi (t_after -
 *   t_before) / T at the kick, and Gamma'(x) = dphi / dq in rad/C at x, the kick's place in the cycle from node
 *   y0's last rising crossing.
-* trap, maximum step 5 ps: 200 points a cycle at 1 GHz (jitter resolution, notes/signoff-and-ngspice.md); one thread.
-* Runs (schematic, scratch headers, leaves of 843a028: yl_idac before its tracking current, the deck then without
-*   t0..t2; ngspice alone, /usr/bin/time user + sys, on a shared machine at load 10 on 8 cores): 446 s CPU at tt, 438 s
-*   at ss (the two side by side), 366 s at ff (alone); 27954 time points at tt. On the leaves with the tracking
-*   current (t = 4): 440 s at tt, 424 s at ss, 462 s at ff. The CPU a time point varies by a quarter with the
-*   machine's load: a 122.5 ns cut of this deck took 320 s at tt, the 325 ns 48-kick deck 1065 to 1164 s.
-*   Against the 48-kick deck (ring_pn.py, the same leaves): the kicks' dphi/dq on the 48-kick ISF interpolated at
-*   the new places within 1.4 % (tt), 1.3 % (ss), 1.8 % (ff) rms of its peak; drift check 0.42, 0.80, 0.11 %;
-*   widest gap between places 0.058, 0.073, 0.081 cycle; Gamma_rms pooled 1.926, 1.901, 3.063 (48 kicks: 1.923,
-*   1.914, 3.094), Gamma_dc pooled 0.27, 0.25, -0.18 (0.30, 0.30, -0.11).
+* trap, maximum step 20 ps: 50 points a cycle at 1 GHz. A kick's step is read from the edges before and after it
+*   at the same step, so the step's offset of the ring's frequency (0.1 %) drops out; checked against 5 ps (200
+*   points a cycle) on the same schedule: below. KLU solves the transient (the same points and figures as the
+*   default solver; 12 % less CPU at 10 ps, tt); device bypass is left off (it moved the kicks' steps by 3 % rms).
+* Runs (ring_pn.py; schematic, leaves of 8bf7952 plus the working tree, each corner's 1.0 GHz code from the model
+*   bench of 6254e68; /usr/bin/time user + sys on a shared machine at load 7 on 8 cores): time points, rejected,
+*   iterations, CPU; Gamma_rms pooled and the keys (white L(1 MHz), 1/f^3 corner) at 20 ps, then at 5 ps on the same
+*   schedule, then the 5.04 ns, 5 ps deck of 6254e68 (its CI run: 383, 375, 361 s CPU):
+*     tt  6340, 57, 24259, 102 s; 1.910, -95.41 dBc/Hz, 884 kHz. 5 ps: 23789 points, 225 s; 1.922, -95.41, 891 kHz.
+*         6254e68: 27969 points, 17 rejected, 85073 iterations; 1.921, -95.33, 891 kHz.
+*     ss  6360, 65, 23844, 102 s; 1.922, -95.58, 538 kHz. 5 ps: 23796 points, 258 s; 1.921, -95.54, 547 kHz.
+*         6254e68: 1.903, -95.57, 550 kHz.
+*     ff  6449, 139, 26245, 96 s; 3.339, -84.81, 970 kHz. 5 ps: 23780 points, 206 s; 3.310, -84.85, 968 kHz.
+*         6254e68: 3.297, -84.92, 966 kHz.
+*   Drift check 0.04, 0.67, 0.26 %; widest gap between places 0.065, 0.075, 0.081 cycle. Two thirds of the CPU is
+*   device evaluation (2797 equations); 3.8 Newton iterations a point at 20 ps, 3.0 at 5 ps.
 .include $ROOT/blocks/yl_dco.spice
 .include $ROOT/blocks/yl_div.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -119,26 +124,26 @@ Xldiv div vss vss vddd vddd divl sky130_fd_sc_hd__inv_1
 * --- the kicks: current into the stage nodes (a bench stimulus, not part of the IP); Ist starts the ring
 Ist vss xdco.xring.y0 pwl(0 0 0.2n 0 0.205n 0.8m 0.21n 0)
 Ik0 vss xdco.xring.y0 pwl(
-+ 0 0 18.0000n 0 18.0050n 0.8m 18.0100n 0 33.1200n 0 33.1250n 0.8m 33.1300n 0 48.2400n 0 48.2450n 0.8m 48.2500n 0 63.3600n 0 63.3650n 0.8m 63.3700n 0
-+ 78.4800n 0 78.4850n 0.8m 78.4900n 0 93.6000n 0 93.6050n 0.8m 93.6100n 0 108.7200n 0 108.7250n 0.8m 108.7300n 0 123.8400n 0 123.8450n 0.8m 123.8500n 0
++ 0 0 18.0000n 0 18.0050n 0.8m 18.0100n 0 30.3900n 0 30.3950n 0.8m 30.4000n 0 42.7800n 0 42.7850n 0.8m 42.7900n 0 55.1700n 0 55.1750n 0.8m 55.1800n 0
++ 67.5600n 0 67.5650n 0.8m 67.5700n 0 79.9500n 0 79.9550n 0.8m 79.9600n 0 92.3400n 0 92.3450n 0.8m 92.3500n 0 104.7300n 0 104.7350n 0.8m 104.7400n 0
 + )
 Ik1 vss xdco.xring.y1 pwl(
-+ 0 0 23.0400n 0 23.0450n 0.8m 23.0500n 0 38.1600n 0 38.1650n 0.8m 38.1700n 0 53.2800n 0 53.2850n 0.8m 53.2900n 0 68.4000n 0 68.4050n 0.8m 68.4100n 0
-+ 83.5200n 0 83.5250n 0.8m 83.5300n 0 98.6400n 0 98.6450n 0.8m 98.6500n 0 113.7600n 0 113.7650n 0.8m 113.7700n 0 128.8800n 0 128.8850n 0.8m 128.8900n 0
++ 0 0 22.1300n 0 22.1350n 0.8m 22.1400n 0 34.5200n 0 34.5250n 0.8m 34.5300n 0 46.9100n 0 46.9150n 0.8m 46.9200n 0 59.3000n 0 59.3050n 0.8m 59.3100n 0
++ 71.6900n 0 71.6950n 0.8m 71.7000n 0 84.0800n 0 84.0850n 0.8m 84.0900n 0 96.4700n 0 96.4750n 0.8m 96.4800n 0 108.8600n 0 108.8650n 0.8m 108.8700n 0
 + )
 Ik2 vss xdco.xring.y2 pwl(
-+ 0 0 28.0800n 0 28.0850n 0.8m 28.0900n 0 43.2000n 0 43.2050n 0.8m 43.2100n 0 58.3200n 0 58.3250n 0.8m 58.3300n 0 73.4400n 0 73.4450n 0.8m 73.4500n 0
-+ 88.5600n 0 88.5650n 0.8m 88.5700n 0 103.6800n 0 103.6850n 0.8m 103.6900n 0 118.8000n 0 118.8050n 0.8m 118.8100n 0 133.9200n 0 133.9250n 0.8m 133.9300n 0
++ 0 0 26.2600n 0 26.2650n 0.8m 26.2700n 0 38.6500n 0 38.6550n 0.8m 38.6600n 0 51.0400n 0 51.0450n 0.8m 51.0500n 0 63.4300n 0 63.4350n 0.8m 63.4400n 0
++ 75.8200n 0 75.8250n 0.8m 75.8300n 0 88.2100n 0 88.2150n 0.8m 88.2200n 0 100.6000n 0 100.6050n 0.8m 100.6100n 0 112.9900n 0 112.9950n 0.8m 113.0000n 0
 + )
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 save v(dco) v(xdco.xring.y0) v(xdco.xring.y1) v(xdco.xring.y2) v(vdda) v(vss)
-* to the last kick's edge 4 after: 133.9 ns + 4 cycles
-tran 5p 138.4n 0 5p
+* to the last kick's edge 4 after: 113.0 ns + 4 cycles
+tran 20p 117.5n 0 20p
 set filetype=binary
 write ring_isf.raw
-rusage cputime
+rusage all
 .endc
 .end

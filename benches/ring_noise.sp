@@ -6,22 +6,29 @@ yerlock ring_noise: the ring's noise currents at the cycle's bias points (.noise
 * point's place in the cycle from y0's rising crossing). The current a held node takes from its source is, to
 * first order, the current that the ring's devices, the DAC and the bias inject there: read through a
 * current-controlled source (H, noiseless) as 1 V per A.
-* At each bias point:
+* The three stages are alike (stage 0's en high), so the ring a third of a cycle on is the ring turned by one
+* stage: node k there is node k + 1 here (ring_pn.py's turn check holds the three nodes' waveforms of the ISF run to
+* this within 10 mV). The deck holds the first third of the cycle's points; ring_pn.py turns them for the rest.
+* At each held bias point:
 *   - three .noise analyses (the output v(nk) = the current into yk, 1 V per A), 10 kHz to 100 MHz, one point a
 *     decade, each device's contribution by component (thermal "id" and the rest, flicker "1overf"): written as
 *     noise_<point>_<node>.raw;
 *   - two ac analyses at 1 kHz, a 1 A ac current into vsn, then into vsp: the held currents' and the lines' responses
 *     (ring_pn.py solves them for d i_k / d vsn and d i_k / d vsp at that point, with their signs);
-*   - one ac analysis at 100 MHz, 1 V ac on y0's source: y0's small-signal capacitance (q_max = C Vdd, to state
-*     Gamma without units; no noise figure depends on it).
+*   - three ac analyses at 100 MHz, 1 V ac on y0's, y1's, then y2's source: each node's small-signal capacitance
+*     (q_max = C Vdd, to state Gamma without units; no noise figure depends on it).
 * Once, at the first bias point: .noise of v(vsn), v(vsp) and v(vsn, vsp), 1 kHz to 100 MHz, two points a decade:
 * the DAC's and bias's noise on the two lines and their correlation (noise_vsn.raw, noise_vsp.raw, noise_vnp.raw).
 * Default sparse solver: KLU breaks .noise (notes/signoff-and-ngspice.md). One thread.
-* Each .noise and ac analysis solves its own operating point. ring_pn.py fills in 12 bias points: at tt, on the
-* 48-kick ISF, 12 points read dco_pn_white_dbc_1mhz -91.60 and dco_pn_flicker_corner_hz 812266 against 24 points'
-* -91.77 and 821207 (0.17 dB, 1.1 %), in 73 s CPU against 147 s. Runs with 12 points (schematic, on the 24-kick ISF;
-* /usr/bin/time, user + sys, on a shared machine): 67 s CPU at tt, 43 s at ss, 122 s at ff
-* (leaves of 843a028, yl_idac before its tracking current); with it (t0..t2 here, t = 4): 107, 51 and 174 s.
+* Each .noise and ac analysis solves its own operating point (about 0.6 s at tt), which is most of the deck's CPU.
+* ring_pn.py uses 12 bias points over the cycle (24 read the same keys within 0.2 dB at tt), of which this deck
+* holds 4: 35 analyses where all 12 held took 75. Runs (schematic, leaves of 8bf7952 plus the working tree, tt's
+* 1.0 GHz code from the model bench of 6254e68; /usr/bin/time user + sys, shared machine), on one ISF (the 5 ps,
+* 5.04 ns deck of 6254e68): the first 4 points of the 12-point run turned, white -95.34 against -95.33 dBc/Hz held,
+* 1/f^3 corner 890 kHz against 891 kHz; each ring device's noise turned within 0.09 dB of its held figure (the output
+* buffer, the bank's shared tie and the cells outside the ring do not turn; their groups are 24 dB or more under the
+* total at every corner). CPU 32 s against 68 s; with noopiter 21, 23 and 37 s at tt, ss and ff (on each corner's
+* 20 ps ISF; 57, 42 and 129 s in the CI run of 6254e68 with all 12 held).
 .include $ROOT/blocks/yl_dco.spice
 .include $ROOT/blocks/yl_div.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -106,20 +113,26 @@ Xldiv div vss vss vddd vddd divl sky130_fd_sc_hd__inv_1
 Vh0 xdco.xring.y0 h0 dc 0 ac 0
 Vm0h h0 0 0
 H0 n0 0 Vm0h 1
-Vh1 xdco.xring.y1 h1 dc 0
+Vh1 xdco.xring.y1 h1 dc 0 ac 0
 Vm1h h1 0 0
 H1 n1 0 Vm1h 1
-Vh2 xdco.xring.y2 h2 dc 0
+Vh2 xdco.xring.y2 h2 dc 0 ac 0
 Vm2h h2 0 0
 H2 n2 0 Vm2h 1
 * --- ac injections into the starving lines (zero except in their ac analyses; 1 A ac, the response is linear)
 Iinjn vss xdco.vsn dc 0 ac 0
 Iinjp vss xdco.vsp dc 0 ac 0
 
+* --- the operating points go straight to gmin stepping: the direct Newton fails at ff in every analysis and at tt in
+*     about half, and its failed tries cost more than the stepping (at ff, 2 held points: 5592 Newton iterations
+*     against 7511; the same ac rows to ten digits and each device's noise within 5e-6)
+.options noopiter
+
 .control
 set num_threads=1
 set filetype=binary
-* bias points (filled in by benches/ring_pn.py from the ISF run; x in cycles from y0's rising crossing; tt here)
+* the held bias points, the first third of the cycle's (filled in by benches/ring_pn.py from the ISF run; x in
+* cycles from y0's rising crossing; tt here)
 compose px values 0.5
 compose vy0 values 0.9
 compose vy1 values 0.9
@@ -175,9 +188,22 @@ while j < length(px)
   alter vh0 acmag = 1
   ac lin 1 100meg 100meg
   let cy = -imag(i(vm0h))/(2*pi*1e8)
-  echo "cnode j=$&j c0=$&cy"
+  set c0 = "$&cy"
   destroy all
   alter vh0 acmag = 0
+  alter vh1 acmag = 1
+  ac lin 1 100meg 100meg
+  let cy = -imag(i(vm1h))/(2*pi*1e8)
+  set c1 = "$&cy"
+  destroy all
+  alter vh1 acmag = 0
+  alter vh2 acmag = 1
+  ac lin 1 100meg 100meg
+  let cy = -imag(i(vm2h))/(2*pi*1e8)
+  set c2 = "$&cy"
+  echo "cnode j=$&j c0=$c0 c1=$c1 c2=$c2"
+  destroy all
+  alter vh2 acmag = 0
   alter vdda_s acmag = 1
   let j = j + 1
 end

@@ -30,7 +30,11 @@ that is not a finite number fails the script.
 2. Noise. At P = 12 bias points x_j (--points), the ring held at that point, the current noise that each device
    injects into each held node k, P_dk(x_j, f) (A^2/Hz, thermal class: every component but flicker; flicker:
    "1overf"), and the lines' transfer to the node currents, a_k = d i_k / d vsn, b_k = d i_k / d vsp (A/V, signed,
-   1 kHz).
+   1 kHz). The three stages are alike, so the ring a third of a cycle on is the ring turned by one stage: the deck
+   holds only the first P/3 points, and point j + m P/3 is read as point j with node k + m for node k and stage
+   s + m's device for stage s's (the output buffer and everything outside the ring turn with nothing). The turn
+   check voids the reading when the ISF run's nodes a third of a cycle on differ from the next node's by more than
+   TURN_MAX_MV.
 3. Phase noise, L(f) = S_phi(f) / 2 with S_phi = S_w / (2 pi f)^2 and S_w the PSD of the phase's rate of change:
    - a device of the ring (or any device but the DAC's and the bias's): its noise i_d enters the held nodes with a
      fixed sign, so dphi/dt = G_d(x) i_d with G_d(x) = sum_k g_k(x) |h_dk(x)|; for its thermal class (white, up to
@@ -54,18 +58,27 @@ that is not a finite number fails the script.
 Everything here is an estimate (ngspice has no periodic noise analysis): the figures say so. A deck that fails, a
 measure that finds nothing or a file that is missing ends the script with a non-zero exit and no figure.
 
-Runs (schematic, scratch headers, leaves of 843a028: yl_idac before its tracking current; /usr/bin/time user + sys,
-on a shared machine), ISF from 24 kicks and .noise at 12 points, against the 48-kick, 24-point runs:
-    corner  dco_pn_white_dbc_1mhz      dco_pn_flicker_corner_hz   L(1 MHz), all    CPU: ISF + noise
-    tt      -91.59 (48/24: -91.77)     813989 (821207)            -89.00 (-89.16)  446 + 67 s (1164 + 147)
-    ss      -92.97 (-92.83)            518978 (520696)            -91.15 (-91.01)  438 + 43 s (1116 + 108)
-    ff      -80.33 (-80.51)            1081845 (1083847)          -77.14 (-77.32)  366 + 122 s (1065 + 262)
-and at tt the 48-kick ISF with 12 points against 24: -91.60 and 812266 (0.17 dB, 1.1 %), 73 s CPU against 147.
-On the leaves with yl_idac's tracking current (t = 4), the same codes, the whole script as CI runs it (CPU: the
-script with both decks; two scripts side by side):
-    tt      -90.82                     840156                     -88.17           583 s (ISF 440, noise 107)
-    ss      -92.31                     525128                     -90.48           512 s (ISF 424, noise 51)
-    ff      -80.18                     978214                     -77.22           670 s (ISF 462, noise 174)
+Runs (schematic, leaves of 8bf7952 plus the working tree, each corner's 1.0 GHz code and models from the model
+bench of 6254e68, signoff's start-up file; /usr/bin/time user + sys of the whole script, on a shared machine at load
+7 on 8 cores): the ISF deck at 20 ps, 4.13 ns apart, and 4 held bias points turned to 12, against the same schedule
+at 5 ps (200 points a cycle), and against the deck of 6254e68 (5 ps, 5.04 ns apart, 12 points held; its CI run).
+model.jitter_ps is `yl_model jitter` on that CI run's parameters with these keys (seeds 2 to 4 move it by 0.6 % at
+tt and ss, 0.8 % at ff, rms):
+    corner  run          white L(1 MHz)  1/f^3 corner  Gamma_rms  jitter_ps  ISF points  CPU: ISF, noise, script
+    tt      20 ps        -95.41          884 kHz       1.910      9.51       6340        102, 30, 144 s
+            5 ps         -95.41          891 kHz       1.922      9.52       23789       225, 30, 270 s
+            6254e68      -95.33          891 kHz       1.921      9.58       27952 (**)  383, 57, 461 s (CI)
+    ss      20 ps        -95.58          538 kHz       1.922      8.38       6360        102, 33, 149 s
+            5 ps         -95.54          547 kHz       1.921      8.44       23796       258, 19, 287 s
+            6254e68      -95.57          550 kHz       1.903      8.40       27949 (**)  375, 42, 442 s (CI)
+    ff      20 ps        -84.81          970 kHz       3.339      29.36      6449        96, 87, 198 s
+            5 ps         -84.85          968 kHz       3.310      29.25      23780       206, 66, 283 s
+            6254e68      -84.92          966 kHz       3.297      28.99      27954 (**)  361, 129, 518 s (CI)
+(**) accepted points (the CI deck printed no count). The noise deck's operating points straight to gmin stepping
+(noopiter, after these runs) read the same keys and take 21, 23 and 37 s at tt, ss and ff.
+On the ISF of 6254e68 at tt, its first 4 bias points turned read -95.34 dBc/Hz and 890 kHz against -95.33 and 891
+kHz with all 12 held; the 12 points themselves read the same keys within 0.17 dB and 1.1 % as 24 (48-kick ISF).
+About 10 s of a run's script is measure/raw.py reading the 15 noise raws (7028 vectors each).
 """
 import argparse
 import math
@@ -82,7 +95,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import edges, raw  # noqa: E402
 
-N_POINTS = 12              # bias points over one cycle (24 gave the same keys within 0.2 dB at tt: module doc)
+N_POINTS = 12              # bias points over one cycle (24 gave the same keys within 0.2 dB at tt: module doc);
+                           # the noise deck holds the first third of them, the rest are its stages turned
+TURN_MAX_MV = 10.0         # the turn check: a held node's voltage a third of a cycle on, against the next node's
+                           # (3 to 4 mV at the three corners; at tt, 3 mV, each ring device's noise turned is within
+                           # 0.09 dB of its held figure)
 OFFSETS = (1e4, 1e5, 1e6, 1e7)   # Hz: offsets read from the per-node .noise runs (10 kHz .. 100 MHz, a point a decade)
 F_HI = 1e8                 # Hz: the thermal class's folding is read here
 BASE_START = 10.5e-9      # s: the unkicked cycles from here to the first kick (the deck starts the ring at 0.2 ns)
@@ -183,6 +200,19 @@ def run_deck(text, rundir, name, timeout_s):
     cpu = float(m.group(1)) + float(m.group(2))
     print(f"# {name}: {time.time() - t0:.0f} s wall, {cpu:.1f} s CPU (user + sys)", flush=True)
     return out, cpu
+
+
+def solver_counts(log_text, name):
+    """The transient's time points, rejected points and iterations from the deck's `rusage all` (the last
+    printed); a missing count fails."""
+    out = {}
+    for label, key in (("Transient timepoints", "timepoints"), ("Rejected timepoints", "rejected"),
+                       ("Transient iterations", "iterations")):
+        found = re.findall(rf"^{label}\s*=\s*([0-9]+)\s*$", log_text, re.M)
+        if not found:
+            raise BenchError(f"{name}: no '{label}' in its log (rusage all)")
+        out[key] = int(found[-1])
+    return out
 
 
 # ------------------------------------------------------------------------------------------------------ ISF
@@ -337,6 +367,29 @@ def device_psd(path, freqs):
     return out
 
 
+def turn_device(dev, m):
+    """The ring device m stages on from dev (a stage's device, x<kind><stage> or x<kind><stage><bit>); any other
+    device (the output buffer, the bank's shared tie, everything outside the ring) is its own."""
+    head, sep, tail = dev.partition("xdco.xring.")
+    if not sep:
+        return dev
+    leaf, dot, rest = tail.partition(".")
+    mt = re.fullmatch(r"x(sp|p|n|e|sn|h|cf)([0-2])", leaf) or re.fullmatch(r"x(c|s|t)([0-2])([0-3])", leaf)
+    if not mt:
+        return dev
+    turned = f"x{mt.group(1)}{(int(mt.group(2)) + m) % 3}" + (mt.group(3) if mt.lastindex == 3 else "")
+    return f"{head}{sep}{turned}{dot}{rest}"
+
+
+def turn_check(vy):
+    """The largest difference (V) between node k a third of a cycle on and node k + 1 (vy: 3 x n points over a
+    cycle): how far the three stages are from alike."""
+    n = len(vy[0])
+    third = n // 3
+    return max(abs(vy[k][(j + m * third) % n] - vy[(k + m) % 3][j]) for j in range(third) for m in (1, 2)
+               for k in range(3))
+
+
 def parse_rows(text, key):
     rows = []
     for ln in text.splitlines():
@@ -353,13 +406,14 @@ def combine(isf, rundir, log_text, vdd):
     g_all = np.array([r["g"] for r in rows])
     xj = isf["xj"]
     n_pts = len(xj)
+    third = n_pts // 3
     gk = {k: periodic_interp(xj - isf["offs"][k], u_all, g_all) for k in range(3)}   # rad/C at the bias points
+    # the held points: the first third of the cycle; point j + m third is point j with the stages turned by m
+    # (node k there is node k + m at j, and stage s's device there is stage s + m's at j)
+    inj_n = turned_rows(parse_rows(log_text, "injn"), third)
+    inj_p = turned_rows(parse_rows(log_text, "injp"), third)
+    cn = list(turned_rows(parse_rows(log_text, "cnode"), third, "c").values())
     # the lines' transfer at each point: solve i = a vn + b vp from the two injections
-    inj_n = {int(r["j"]): r for r in parse_rows(log_text, "injn")}
-    inj_p = {int(r["j"]): r for r in parse_rows(log_text, "injp")}
-    cn = parse_rows(log_text, "cnode")
-    if len(inj_n) != n_pts or len(inj_p) != n_pts or len(cn) != n_pts:
-        raise BenchError("ring_noise: not every bias point has its ac rows")
     A, B = np.zeros(n_pts), np.zeros(n_pts)
     for j in range(n_pts):
         m = np.array([[inj_n[j]["vsn"], inj_n[j]["vsp"]], [inj_p[j]["vsn"], inj_p[j]["vsp"]]])
@@ -375,7 +429,8 @@ def combine(isf, rundir, log_text, vdd):
     by_dev = {}   # device: L at 1 MHz, thermal class plus flicker
     i1 = list(freqs).index(1e6)
     # ring (and other) devices, from the held nodes' currents
-    per = [[device_psd(rundir / f"noise_{j}_{k}.raw", freqs) for k in range(3)] for j in range(n_pts)]
+    held = [[device_psd(rundir / f"noise_{j}_{k}.raw", freqs) for k in range(3)] for j in range(third)]
+    per = turned_points(held)
     devs = set(per[0][0])
     # the current-noise PSDs into each node (every device, the cycle's mean; A^2/Hz): thermal class at 100 MHz,
     # flicker at 1 MHz
@@ -418,6 +473,36 @@ def combine(isf, rundir, log_text, vdd):
     lines_1mhz = {name: math.sqrt(sum(v[0][i1] + v[1][i1] for v in d.values())) for name, d in (("vsn", ln), ("vsp", lp))}
     return {"freqs": freqs, "lw": lw, "lf": lf, "gk": gk, "A": A, "B": B, "c_node": c_node, "by_dev": by_dev,
             "in_node": in_node, "lines_1mhz": lines_1mhz}
+
+
+def turned_points(held):
+    """Each device's noise into each node over the whole cycle from the held points (held[j][k]: {device: PSDs}
+    into node k at point j < third): at point j + m third, device d into node k is device d turned by m into node
+    k + m at j."""
+    third = len(held)
+    return [[{dev: held[j % third][(k + j // third) % 3][turn_device(dev, j // third)] for dev in held[j % third][k]}
+             for k in range(3)] for j in range(3 * third)]
+
+
+def turned_rows(rows, third, key="i"):
+    """The ac rows of the held points (j < third) for the whole cycle: at point j + m third, the value of node k
+    is node k + m's at j; a missing or repeated point fails."""
+    by_j = {}
+    for r in rows:
+        j = int(r["j"])
+        if j in by_j or not 0 <= j < third:
+            raise BenchError(f"ring_noise: ac row for point {j} repeated or out of 0..{third - 1}")
+        by_j[j] = r
+    if len(by_j) != third:
+        raise BenchError("ring_noise: not every held bias point has its ac rows")
+    out = {}
+    for j in range(3 * third):
+        r, m = by_j[j % third], j // third
+        row = {k: v for k, v in r.items() if not k.startswith(key)}
+        row.update({f"{key}{k}": r[f"{key}{(k + m) % 3}"] for k in range(3)})
+        row["j"] = j
+        out[j] = row
+    return out
 
 
 def gamma_stats(isf, q_max):
@@ -505,7 +590,8 @@ def main():
     ap.add_argument("--keys-out", default=None)
     ap.add_argument("--plot", default=None)
     ap.add_argument("--plot-from", default=None, help="only plot a run's pn_curves.txt (no simulation)")
-    ap.add_argument("--points", type=int, default=N_POINTS, help="bias points of the noise deck (default %(default)s)")
+    ap.add_argument("--points", type=int, default=N_POINTS,
+                    help="bias points over the cycle, a multiple of 3 from 6 (default %(default)s)")
     ap.add_argument("--reuse", action="store_true", help="read a deck's outputs already in the run folder (scratch)")
     ap.add_argument("--isf-deck", default=str(ROOT / "benches" / "ring_isf.sp"),
                     help="the ISF deck (default %(default)s; another only for a comparison run)")
@@ -518,6 +604,9 @@ def main():
         return 0
     if not a.corner:
         raise BenchError("no corner: give --corner (or run under signoff)")
+    if a.points < 6 or a.points % 3:
+        raise BenchError(f"--points {a.points}: a multiple of 3 from 6 (the noise deck holds the first third, and "
+                         "ngspice cannot index a vector of one value)")
     if not a.header or not a.netlist:
         raise BenchError("no models or leaves: give --header and --netlist (or run under signoff)")
     header, netlist = (str(pathlib.Path(x).resolve()) for x in (a.header, a.netlist))   # the decks run in rundir
@@ -535,8 +624,16 @@ def main():
         reused.append("ring_isf")
     else:
         _, cpu["ring_isf"] = run_deck(isf_text, rundir, "ring_isf", 3600)
+    counts = solver_counts((rundir / "ring_isf.log").read_text(errors="replace"), "ring_isf")
     isf = isf_analysis(rundir / "ring_isf.raw", kicks, vdd, a.points)
-    vec = {"px": isf["xj"], "vy0": isf["vy"][0], "vy1": isf["vy"][1], "vy2": isf["vy"][2]}
+    turn_v = turn_check(isf["vy"])
+    if not turn_v * 1e3 <= TURN_MAX_MV:
+        raise BenchError(f"ring_isf: the turn check: node k a third of a cycle on differs from node k + 1 by "
+                         f"{turn_v * 1e3:.1f} mV (at most {TURN_MAX_MV} mV): the stages are not alike enough to "
+                         "hold only the first third of the cycle")
+    third = a.points // 3
+    vec = {"px": isf["xj"][:third], "vy0": isf["vy"][0][:third], "vy1": isf["vy"][1][:third],
+           "vy2": isf["vy"][2][:third]}
     nz_text = fill(ROOT / "benches" / "ring_noise.sp", header, netlist, code, vec)
     if a.reuse and (rundir / "ring_noise.log").exists() and "cnode" in (rundir / "ring_noise.log").read_text():
         log = (rundir / "ring_noise.log").read_text()
@@ -560,6 +657,7 @@ def main():
     put("pn.drift_fs_per_cycle", isf["drift_fs"], "{:.2f}")
     put("pn.drift_step_error_pct", isf["drift_pct"], "{:.3f}")
     put("pn.kick_gap_cycle", isf["gap"], "{:.4f}")
+    put("pn.turn_mv", turn_v * 1e3, "{:.2f}")
     for k in (0, 1, 2, "pooled"):
         name = f"y{k}" if k != "pooled" else "pooled"
         put(f"pn.gamma_rms_{name}", gs[k][0], "{:.4f}")
@@ -583,13 +681,16 @@ def main():
     put("pn.l_1mhz_total_dbc", db(lw_tot[i1] + lf_tot[i1]), "{:.2f}")
     put("dco_pn_white_dbc_1mhz", keys["dco_pn_white_dbc_1mhz"], "{:.2f}")
     put("dco_pn_flicker_corner_hz", keys["dco_pn_flicker_corner_hz"], "{:.0f}")
+    for k, v in counts.items():
+        put(f"pn.isf_{k}", v, "{:.0f}")
     for k, v in cpu.items():
         put(f"pn.cpu_{k}_s", v, "{:.1f}")
     bad = [k for k, v, _ in fig if not math.isfinite(v)]
     if bad:
         raise BenchError("no finite figure for " + ", ".join(bad))
     print(f"# ring_pn, {a.corner}: estimates from the schematic (ISF from {len(isf['rows'])} kicks in one transient, "
-          f".noise at {len(isf['xj'])} bias points); code range {code[0]} band {code[1]} fine {code[2]}"
+          f".noise at {len(isf['xj'])} bias points, {third} held and the rest turned); code range {code[0]} band "
+          f"{code[1]} fine {code[2]}"
           + (f"; reused from the run folder: {', '.join(reused)}" if reused else ""))
     for k, v, fmt in fig:
         print(f"{k} = {fmt.format(v)}")

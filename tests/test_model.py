@@ -1,6 +1,7 @@
 """The event-driven model (model/): known-answer tests.
 
-The model is built with `make -C model` (build/model/, about 30 s with two jobs) if it is not there or is stale.
+The model is built with `make -C model` (build/model/, or $YL_MODEL_OUT; about 30 s with two jobs) if it is not
+there or is stale.
 - Bandwidth: the closed-loop -3 dB and peaking that the model measures (a swept phase modulation of the reference
   through the Verilated logic) against the discrete-time transfer function of the loop computed here, with the
   logic's latency (2.5 reference cycles) and its gains as it applies them (Ki rounded to 2^a +- 2^b, Kp to three
@@ -17,6 +18,7 @@ The model is built with `make -C model` (build/model/, about 30 s with two jobs)
 """
 
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -29,15 +31,17 @@ from measure import tdc as tdcdec
 import model_cli
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BIN = ROOT / "build" / "model" / "yl_model"
-TDC_BIN = ROOT / "build" / "model" / "yl_tdc_check"
+OUT = pathlib.Path(os.environ.get("YL_MODEL_OUT", ROOT / "build" / "model"))
+BIN = OUT / "yl_model"
+TDC_BIN = OUT / "yl_tdc_check"
 PARAMS = ROOT / "model" / "params"
 F_REF = 50e6
 
 
 @pytest.fixture(scope="module", autouse=True)
 def built():
-    proc = subprocess.run(["make", "-C", str(ROOT / "model")], capture_output=True, text=True, timeout=300)
+    proc = subprocess.run(["make", "-C", str(ROOT / "model"), f"OUT={OUT}"], capture_output=True, text=True,
+                          timeout=300)
     assert proc.returncode == 0, proc.stdout[-3000:] + proc.stderr[-3000:]
     assert BIN.exists() and TDC_BIN.exists()
 

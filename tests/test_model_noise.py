@@ -20,6 +20,7 @@
 """
 
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -29,14 +30,16 @@ import pytest
 import model_cli
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BIN = ROOT / "build" / "model" / "yl_model"
+OUT = pathlib.Path(os.environ.get("YL_MODEL_OUT", ROOT / "build" / "model"))
+BIN = OUT / "yl_model"
 PARAMS = ROOT / "model" / "params"
 F1, F2 = 10e3, 25e6
 
 
 @pytest.fixture(scope="module", autouse=True)
 def built():
-    proc = subprocess.run(["make", "-C", str(ROOT / "model")], capture_output=True, text=True, timeout=300)
+    proc = subprocess.run(["make", "-C", str(ROOT / "model"), f"OUT={OUT}"], capture_output=True, text=True,
+                          timeout=300)
     assert proc.returncode == 0, proc.stdout[-3000:] + proc.stderr[-3000:]
     assert BIN.exists()
 
@@ -177,16 +180,16 @@ def test_isf_known_answer(tmp_path):
 
 
 def test_isf_drift_check_fails(tmp_path):
-    """A ring whose frequency still moves by 0.3 % over the unkicked window (a period changing by 0.5 ps a cycle:
-    up to 2 ps on a step, 35 % of the synthetic kicks' 5.5 ps rms step) fails the drift check, with no reading."""
+    """A ring whose frequency still moves by 0.1 % over the unkicked window (a period changing by 0.15 ps a cycle:
+    up to 0.6 ps on a step, 12 % of the synthetic kicks' 5.1 ps rms step) fails the drift check, with no reading."""
     rp = _ring_pn()
     kicks = deck_kicks()
     with pytest.raises(rp.BenchError, match="drift check"):
-        rp.isf_analysis(synthetic_isf(tmp_path, kicks, drift=-5e-4), kicks, 1.8)
+        rp.isf_analysis(synthetic_isf(tmp_path, kicks, drift=-1.5e-4), kicks, 1.8)
 
 
 def test_isf_spacing_check_fails(tmp_path):
-    """At 0.75 GHz (a 1.33 ns cycle) the deck's 5.04 ns holds less than the 4 cycles after each kick that its reading
+    """At 0.75 GHz (a 1.33 ns cycle) the deck's 4.13 ns holds less than the 4 cycles after each kick that its reading
     and the next kick's baseline need: the reading fails rather than fit a baseline across a kick."""
     rp = _ring_pn()
     kicks = deck_kicks()
@@ -196,11 +199,98 @@ def test_isf_spacing_check_fails(tmp_path):
 
 def test_isf_coverage_check_fails(tmp_path):
     """The kicks' places follow the ring's own phase: at 1.005 GHz the deck's fixed schedule leaves a 0.2 cycle gap
-    between the pooled places (about 0.13 at 1.0 GHz): the reading fails rather than interpolate across it."""
+    between the pooled places (0.07 at 1.0 GHz): the reading fails rather than interpolate across it."""
     rp = _ring_pn()
     kicks = deck_kicks()
     with pytest.raises(rp.BenchError, match="leave a gap"):
         rp.isf_analysis(synthetic_isf(tmp_path, kicks, f0=1.005e9), kicks, 1.8)
+
+
+# ------------------------------------------------------------------------- benches/ring_pn.py's turned points
+# The noise deck holds the first third of the cycle's bias points; the rest are the ring turned by one or two stages.
+def test_turn_device_names():
+    """A stage's device turns to the next stage's (the stage is the first digit after its kind); the output buffer,
+    the shared tie and everything outside the ring stay."""
+    rp = _ring_pn()
+    m = "m.xdco.xring.{}.msky130_fd_pr__nfet_01v8_lvt"
+    for leaf, turns in (("xsn0", ("xsn1", "xsn2")), ("xp2", ("xp0", "xp1")), ("xs12", ("xs22", "xs02")),
+                        ("xt03", ("xt13", "xt23")), ("xe1", ("xe2", "xe0"))):
+        assert [rp.turn_device(m.format(leaf), k) for k in (1, 2)] == [m.format(x) for x in turns]
+        assert rp.turn_device(m.format(leaf), 0) == m.format(leaf)
+    for dev in (m.format("xbn0"), m.format("xtd"), m.format("xtp"), "m.xdco.xdac.xsn1.msky130_fd_pr__nfet_01v8",
+                "m.xb0.x1.msky130_fd_pr__pfet_01v8_hvt"):
+        assert rp.turn_device(dev, 1) == dev
+
+
+def test_turned_rows_known_answer():
+    """Point j + m third reads node k from node k + m at j (unequal values, so a turn the wrong way fails), and keeps
+    the line voltages; a missing, repeated or out-of-range point fails."""
+    rp = _ring_pn()
+    rows = [{"j": j, "vsn": 10.0 + j, "vsp": 20.0 + j, "i0": 100 + j, "i1": 200 + j, "i2": 300 + j} for j in range(4)]
+    out = rp.turned_rows(rows, 4)
+    assert sorted(out) == list(range(12))
+    assert [out[5][f"i{k}"] for k in range(3)] == [201, 301, 101]
+    assert [out[9][f"i{k}"] for k in range(3)] == [301, 101, 201]
+    assert out[9]["vsn"] == 11.0 and out[9]["vsp"] == 21.0 and out[9]["j"] == 9
+    assert rp.turned_rows(list(reversed(rows)), 4)[6]["i0"] == 202
+    c = rp.turned_rows([{"j": j, "c0": 1.0 + j, "c1": 2.0 + j, "c2": 3.0 + j} for j in range(2)], 2, "c")
+    assert [c[j]["c0"] for j in range(6)] == [1.0, 2.0, 2.0, 3.0, 3.0, 4.0]
+    for bad, msg in ((rows[:3], "not every"), (rows + [rows[0]], "repeated"),
+                     (rows[:3] + [dict(rows[3], j=4)], "out of")):
+        with pytest.raises(rp.BenchError, match=msg):
+            rp.turned_rows(bad, 4)
+
+
+def test_turned_points_known_answer():
+    """Device d's noise into node k at point j + m third is device d turned by m into node k + m at j (unequal values
+    everywhere, so a turn the wrong way fails); the output buffer keeps its name."""
+    rp = _ring_pn()
+    inv = "m.xdco.xring.xn{}.msky130_fd_pr__nfet_01v8_lvt"
+    buf = "m.xdco.xring.xbn0.msky130_fd_pr__nfet_01v8_lvt"
+    # held[j][k][dev] = 1000 j + 100 k + stage (the buffer: 9)
+    held = [[{**{inv.format(s): 1000 * j + 100 * k + s for s in range(3)}, buf: 1000 * j + 100 * k + 9}
+             for k in range(3)] for j in range(2)]
+    per = rp.turned_points(held)
+    assert len(per) == 6
+    assert per[1][2][inv.format(1)] == 1000 + 200 + 1                       # held points as they are
+    assert per[3][0][inv.format(2)] == 1000 + 100 + 0                       # m = 1: node 1, stage 0, at point 1
+    assert per[4][2][inv.format(1)] == 0 + 100 + 0                          # m = 2: node 1, stage 0, at point 0
+    assert per[5][1][buf] == 1000 + 0 + 9                                   # m = 2: node 0, the same buffer
+
+
+def test_turn_check():
+    """Three sine-wave nodes a third of a cycle apart turn onto each other (well under a millivolt); a node 20 mV off
+    at one point, or one whose phase is 0.02 cycle off, fails the 10 mV bound."""
+    import numpy as np
+    rp = _ring_pn()
+    x = (np.arange(12) + 0.5) / 12
+    offs = {0: 0.0, 1: 2 / 3, 2: 1 / 3}
+    vy = {k: 0.9 + 0.8 * np.sin(2 * np.pi * (x - offs[k])) for k in range(3)}
+    assert rp.turn_check(vy) < 1e-6
+    bent = {k: v.copy() for k, v in vy.items()}
+    bent[1][7] += 0.02
+    assert rp.turn_check(bent) == pytest.approx(0.02, rel=1e-6)
+    skew = {**vy, 2: 0.9 + 0.8 * np.sin(2 * np.pi * (x - offs[2] - 0.02))}
+    assert rp.turn_check(skew) * 1e3 > rp.TURN_MAX_MV
+
+
+def test_solver_counts():
+    """The ISF deck's time points, rejected points and iterations from its `rusage all`; a log without them fails."""
+    rp = _ring_pn()
+    log = ("Transient iterations = 24261\nTransient timepoints = 6340\nAccepted timepoints = 6283\n"
+           "Rejected timepoints = 57\n")
+    assert rp.solver_counts(log, "ring_isf") == {"timepoints": 6340, "rejected": 57, "iterations": 24261}
+    with pytest.raises(rp.BenchError, match="Rejected timepoints"):
+        rp.solver_counts(log.replace("Rejected", "Refused"), "ring_isf")
+
+
+def test_points_must_turn():
+    """Bias points that a third of a cycle does not divide, or a single held point, fail before any deck runs."""
+    import sys
+    for pts in ("3", "8", "0"):
+        proc = subprocess.run([sys.executable, str(ROOT / "benches" / "ring_pn.py"), "--corner", "tt", "--points", pts],
+                              capture_output=True, text=True, timeout=60)
+        assert proc.returncode == 1 and "a multiple of 3 from 6" in proc.stderr, proc.stderr
 
 
 def test_code_from_loop_params(tmp_path):

@@ -34,11 +34,12 @@ them. Build output goes to build/model/ (`make model`, two parallel jobs); `make
 - Noise (estimates; Brandonisio and Kennedy, ch. 7; silent in `sim` and `bw`, on in `jitter` and `pn`; seeded by
   noise_seed, so a run repeats exactly):
   - DCO: free-running L(f) = L_w (1 MHz / f)^2 (1 + f_c / f) with L_w = dco_pn_white_dbc_1mhz and f_c =
-    dco_pn_flicker_corner_hz, both from benches/ring_pn.py (the ring's ISF from 24 charge kicks, its devices' noise
-    from .noise at 12 bias points of the cycle, combined with Hajimiri's model). At each DCO edge that makes a
-    divider edge (dt apart) the phase takes theta += sqrt(L_w f_m^2 dt) g (white FM: a random walk, f_m = 1 MHz,
-    g ~ N(0, 1)) plus the integral over dt of a flicker FM y(t) = sum of first-order processes with poles two a
-    decade from 1 kHz to min(max(10 f_c, 1 MHz), 5 MHz), weighted so that their sum has the PSD 2 L_w f_m^2 f_c / f.
+    dco_pn_flicker_corner_hz, both from benches/ring_pn.py (the ring's ISF from 24 charge kicks, its devices' noise from
+    .noise at 12 bias points of the cycle, the first 4 held and the rest the ring turned by a stage, combined with
+    Hajimiri's model). At each DCO edge that makes a divider edge (dt apart) the phase takes theta += sqrt(L_w f_m^2 dt)
+    g (white FM: a random walk, f_m = 1 MHz, g ~ N(0, 1)) plus the integral over dt of a flicker FM y(t) = sum of
+    first-order processes with poles two a decade from 1 kHz to min(max(10 f_c, 1 MHz), 5 MHz), weighted so that their
+    sum has the PSD 2 L_w f_m^2 f_c / f.
   - Reference: edge k moves by ref_jitter_ps x g_k, g_k a function of (noise_seed, k) alone (white; ref_jitter_ps is
     the plan's budget for the crystal and yl_refbuf, 1 ps rms, not a measured figure).
   - TDC: its quantisation is the event model's own (above); no gating noise is added (the hook returns 0).
