@@ -26,6 +26,7 @@ from __future__ import annotations
 
 import re
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 from typing import Mapping, Sequence
 
@@ -69,9 +70,13 @@ class RawPlot:
                            f"of kind '{self.kinds[0]}', not time")
         return self.values[0]
 
+    @cached_property
+    def _where(self) -> dict:
+        return {n: i for i, n in enumerate(self.names)}
+
     def _index(self, name: str) -> int:
-        if name in self.names:
-            return self.names.index(name)
+        if name in self._where:
+            return self._where[name]
         folded = [i for i, n in enumerate(self.names) if n.lower() == name.lower()]
         if len(folded) == 1:  # ngspice lowers node names: V(OUT) is stored as v(out)
             return folded[0]
@@ -120,6 +125,7 @@ def _read_header(path: str, data: bytes, pos: int):
     """Parse one plot header from pos; returns (fields, names, kinds, data format, position after it)."""
     fields: dict[str, object] = {"title": "", "plotname": None, "flags": None, "n_vars": None, "n_points": None}
     names: list[str] = []
+    seen: set[str] = set()
     kinds: list[str] = []
     lines = _lines(data, pos)
     for line, nxt in lines:
@@ -173,8 +179,9 @@ def _read_header(path: str, data: bytes, pos: int):
                 parts = var_line.split()
                 if len(parts) < 3 or parts[0] != str(len(names)):
                     raise RawError(f"{path}: variable line {len(names)} does not parse: {var_line[:60]!r}")
-                if parts[1] in names:
+                if parts[1] in seen:
                     raise RawError(f"{path}: vector '{parts[1]}' listed twice")
+                seen.add(parts[1])
                 names.append(parts[1])
                 kinds.append(parts[2].lower())
         else:
