@@ -8,12 +8,12 @@ tdc: the TDC (yl_pfd, yl_gro, yl_gcnt) on ref and div at 50 MHz: 16-cycle mean e
 * 4 LSB of offset as in lock, 16 cycles each, in which the held phase moves 4 to 5 states a cycle across every turn
 * boundary; then 16 readings at 60 ps and 16 at 460 ps, which trim gain and offset apart from the swept points
 * (review R15). 173 reference cycles, 3.46 us; the torn count reads the 160 of the sweep and the trim intervals.
-* Sources: ref and div through 50 ohm with 100 ps edges (the reference buffer's and divider's), div falling with ref
-* (the PFD acts on rising edges only; the two falls at once cost one burst of small steps, not two), rst from the
-* logic through a kit buf_2. Loads: every output on a kit buf_1 (the logic's input cell). Supply: an ideal source
-* behind 1 ohm (the package's resistance; its 1 nH is left out: this row is not a supply test, and its ringing after
-* every edge cost a third of the run's time points) with the IP's vddd decoupling; the TDC's own current through a
-* meter.
+* Sources: ref and div straight at the PFD's pins with 100 ps edges (the reference buffer's and divider's), div
+* falling with ref (the PFD acts on rising edges only; the two falls at once cost one burst of small steps, not two),
+* rst from the logic through a kit buf_2. Loads: every output on a kit buf_1 (the logic's input cell). Supply: an
+* ideal source behind 1 ohm (the package's resistance; its 1 nH is left out: this row is not a supply test, and its
+* ringing after every edge cost a third of the run's time points) with the IP's vddd decoupling; the TDC's own
+* current through a meter.
 * Writes tdc.raw; benches/tdc_post.py (run after the deck, in the run folder) decodes the readings with
 * measure/tdc.py and prints mean16_err_ps (trimmed from the two outer intervals, R15), mean16_err_local_ps,
 * lsb_ps, lsb_lock_ps, torn, reset_errors and the rest.
@@ -26,13 +26,13 @@ rsup vs vddd 1
 xdec vddd 0 yl_decap
 vmeter vddd vddd_t 0                                   ; meter for the TDC's own supply current
 
-* ref: 50 MHz, 50 % at 2 ns + 20 ns k, 100 ps edges, through 50 ohm
-vref aref 0 pulse(0 {vdd} 1.95n 100p 100p 9.9n 20n)
-rref aref ref 50
-* div: one rising edge a cycle at ref + the scheduled interval (tdc_post.py --pwl), falling with ref, through 50 ohm
+* ref: 50 MHz, 50 % at 2 ns + 20 ns k, 100 ps edges, at the pin. Not through 50 ohm: into the pin's few fF that was an
+* RC under 1 ps, far below any time step, which trap carried as a +-1 mV sawtooth on ref and div through every pulse
+vref ref 0 pulse(0 {vdd} 1.95n 100p 100p 9.9n 20n)
+* div: one rising edge a cycle at ref + the scheduled interval (tdc_post.py --pwl), falling with ref, at the pin
 .param sweep_lsb_ps = {vdd < 1.755 ? 71.1 : (vdd < 1.845 ? 56.1 : (43.8))}
 .param sweep_step = {sweep_lsb_ps * 1e-12 / 8}
-vdiv adiv 0 pwl(0 0 2150p 0 2250p {vdd} 11950p {vdd} 12050p 0 22380p 0 22480p {vdd} 31950p {vdd} 32050p 0
+vdiv div 0 pwl(0 0 2150p 0 2250p {vdd} 11950p {vdd} 12050p 0 22380p 0 22480p {vdd} 31950p {vdd} 32050p 0
 + 43120p 0 43220p {vdd} 51950p {vdd} 52050p 0 62150p 0 62250p {vdd} 71950p {vdd} 72050p 0 82570p 0 82670p {vdd}
 + 91950p {vdd} 92050p 0 101640p 0 101740p {vdd} 111950p {vdd} 112050p 0 122430p 0 122530p {vdd} 131950p {vdd}
 + 132050p 0 142840p 0 142940p {vdd} 151950p {vdd} 152050p 0 162280p 0 162380p {vdd} 171950p {vdd} 172050p 0
@@ -168,11 +168,9 @@ vdiv adiv 0 pwl(0 0 2150p 0 2250p {vdd} 11950p {vdd} 12050p 0 22380p 0 22480p {v
 + 3362410p 0 3362510p {vdd} 3371950p {vdd} 3372050p 0 3382410p 0 3382510p {vdd} 3391950p {vdd} 3392050p 0
 + 3402410p 0 3402510p {vdd} 3411950p {vdd} 3412050p 0 3422410p 0 3422510p {vdd} 3431950p {vdd} 3432050p 0
 + 3442410p 0 3442510p {vdd} 3451950p {vdd} 3452050p 0)
-rdiv adiv div 50
-* rst: from the logic, changing on its clock (10 ns after ref), through 50 ohm into a kit buf_2 on vddd
-vrst arst 0 pwl(0 {vdd} 11950p {vdd} 12050p 0 51950p 0 52050p {vdd} 71950p {vdd} 72050p 0 171950p 0
+* rst: from the logic, changing on its clock (10 ns after ref), 100 ps edges into a kit buf_2 on vddd
+vrst brst 0 pwl(0 {vdd} 11950p {vdd} 12050p 0 51950p 0 52050p {vdd} 71950p {vdd} 72050p 0 171950p 0
 + 172050p {vdd} 191950p {vdd} 192050p 0)
-rrst arst brst 50
 xbrst brst 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 
 * the TDC
@@ -209,21 +207,26 @@ cb11 bc4 0 5f
 cb12 bc5 0 5f
 cb13 bh 0 5f
 cb14 bsign 0 5f
-* wire loads of the bench's nets at the TDC's pins
-cref ref 0 5f
-cdiv div 0 5f
+* wire load of the rst net at the TDC's pin
 crst rst 0 3f
 
 * bypass: a device whose terminal voltages moved less than the tolerances since its last evaluation keeps it (SPICE's
 * bypass, off by default in ngspice); most of the 390 MOSFETs sit still most of a cycle. The same readings as without
 * it (ss, 173-cycle schedule; st within 7 ps), 16 % less load time.
-* trtol = 1, not ngspice's default 7: at 7 en ended 9 ps late and the ring advanced 2 to 3 % fewer states, unevenly
-* over the sweep, and st's delay scattered by -0.07 to +0.25 ns at ff (own_tdc_st_delay reads its least); it costs
-* about 1.7 times the CPU. The readings' part of that (the stretch from the PFD's first flip-flop firing to the ring's
-* gate falling) can be held fine alone at trtol 7 and reads the same, but st's delay still scatters there
-* (docs/design-notes.md, the 8-point sweep at the corner's step). On the schematic at ss the figure reads 4.70 ps at
-* trtol 7, 5.84 at 1 and 8.74 at 0.3 (lsb_ps 64.0, 70.3, 72.0; trtol 0.1 did not finish in 30 minutes)
-.option method=trap bypass=1 trtol=1
+* trtol = 0.3, not ngspice's default 7 nor 1: at 7 en ended 9 ps late and the ring advanced 2 to 3 % fewer states,
+* unevenly over the sweep; at 1 the ring at ff could stop with n0 frozen at 0.96 to 1.05 V, inside the Schmitt band,
+* and the count's bit 0 toggle 2.5 ns later while st was open (a torn reading at ff in one schedule, none in another),
+* where at 0.3 and 0.1 n0 ends at the rail and the count settles in 2.3 ns. The row's figure rises as the step
+* tightens (ss 6.19 / 7.85 ps at 1 / 0.3; ff 2.92 / 3.27 / 3.98 at 1 / 0.3 / 0.1): the sweep's error is read at 0.3
+* klu: KLU, not ngspice's default here (Sparse 1.3): 2,400 equations factor in under half the time (ss: 0.34 for
+* 0.72 ms an iteration). vntol = 0.1 mV, not 1 uV: bypass keeps a device when each terminal voltage moved less than
+* reltol x |v| + vntol, and near 0 V (sources, and the three body nodes that the kit's rbodymod gives each MOSFET)
+* 1 uV held few back (0.1 mV cut the load time an iteration by 15 to 40 % in two pairs of 300 ns runs at ss); 0.1 mV
+* is under a thousandth of any swing here. With both and the sources at the pins a run at ss and trtol 1 took 452
+* CPU-s where the old deck took 740, side by side (175,782 Newton iterations, 188,015 before); at trtol 0.3, 733.
+* Against trtol 0.1 over the first 300 ns at ss, n0's edges read 9.5 / 11.1 ps rms late (rising / falling), en's
+* 0.5 / 1.9 ps and st's 2.5 ps at trtol 1, where the old settings read 10.1 / 11.5, 1.1 / 2.5 and 2.9 ps
+.option method=trap bypass=1 trtol=0.3 klu vntol=1e-4
 .control
 set num_threads=1
 * max step 500 ps (printed step 0.5 ns): the solver's error control takes steps of a few ps on every edge and while

@@ -138,8 +138,8 @@ def pwl_lines() -> str:
             rst += [f"{edge - half:.0f}p {a}", f"{edge + half:.0f}p {b}"]
         level = high
 
-    def wrap(name, points):
-        lines, line = [], f"v{name} a{name} 0 pwl("
+    def wrap(name, node, points):
+        lines, line = [], f"v{name} {node} 0 pwl("
         for point in points:
             if len(line) + len(point) > 110:
                 lines.append(line)
@@ -147,7 +147,7 @@ def pwl_lines() -> str:
             line += f" {point}" if not line.endswith("(") else point
         return "\n".join(lines + [line + ")"])
 
-    return wrap("div", div) + "\n" + wrap("rst", rst)
+    return wrap("div", "div", div) + "\n" + wrap("rst", "brst", rst)  # div at the PFD's pin, rst into the kit buf_2
 
 
 def _vector(plot, name):

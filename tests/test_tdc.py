@@ -209,9 +209,9 @@ def test_deck_pwl_follows_the_schedule():
     for line in post.param_lines().split("\n"):
         assert any(row.strip() == line for row in deck.splitlines())
     for block in post.pwl_lines().split("\nv"):
-        name = block.split()[0].lstrip("v")
+        head = "v" + block.lstrip("v").split("pwl(", 1)[0] + "pwl("
         points = " ".join(block.replace("\n+", " ").split("pwl(", 1)[1].rstrip(")").split())
-        start = deck.index(f"v{name} a{name} 0 pwl(")
+        start = deck.index(head)
         text = deck[start:deck.index(")", start)].replace("\n+", " ")
         assert " ".join(text.split("pwl(", 1)[1].split()) == points
 
@@ -226,7 +226,7 @@ def _deck_div_rises(vdd):
     lsb = next((b for a, b in choices if vdd < a), float(re.search(r"\(([\d.]+)\)+$", table).group(1)))
     assert re.search(r"^\.param sweep_step = \{sweep_lsb_ps \* 1e-12 / 8\}$", deck, flags=re.M)
     step_ps = lsb / 8
-    start = deck.index("vdiv adiv 0 pwl(")
+    start = deck.index("vdiv div 0 pwl(")
     text = deck[start:deck.index(")", start)].replace("\n+", " ").split("pwl(", 1)[1].split()
     times = []
     for token in text[0::2]:
