@@ -9,7 +9,7 @@ transistor run started in lock serve in its place, each figure naming its run:
 1. Characterisation on transistors, each a plain ngspice run in the run folder, one at a time: dco_char (yl_dco on
    yl_bias, loaded as in the loop, short runs on plain supplies: the range and band for 1.0 GHz), dco_char_loop (one
    run in loop conditions, R12: the package and the product's decoupling, the divider running, the first code in
-   force from the operating point and read from 40 ns on, each later one switched in and read 10 ns after: fine
+   force from the operating point and read from 20 ns on, each later one switched in and read 3 ns after: fine
    f_est -+ 12 for K_DCO, then the two codes about 1.0 GHz that the sigma-delta toggles between, for the fine code
    for 1.0 GHz with its fraction, R17), tdc_char (yl_tdc at two constant intervals near the locked one, R15: its LSB
    there, and the interval at which its mean reading D equals PHOFF, where the loop locks), div_char.
@@ -18,23 +18,25 @@ transistor run started in lock serve in its place, each figure naming its run:
    logic starts (R9). It starts from stated initial conditions (uic: the whole deck's operating point does not
    converge at ff, -40 C): the bias, DAC, ring and decoupling nodes and the supplies as the loop-condition run's
    segment at the preset's whole part left them, the code nets at the preset; every other node from 0 V under the
-   logic's reset. The logic
-   releases the dividers on a reference edge and the TDC half a cycle later, from its reset state (ring and counter
-   consistent), and nothing restarts after that. The dividers' first edge lands wherever the ring's phase puts it (up
-   to a DCO period from its place); the bench then shifts the reference once, while it is high and before any reading
-   acts, so that the following edges meet the divider TR_PHASE_ERROR_LSB TDC LSB late of the locked interval: the
-   stated phase error (tr_ref_shift_ns is the shift). The run goes on TR_CYCLES reference cycles: tr_count_ok when
-   divider and output count 40 and 800 edges over the last TR_MEAS = 40 cycles, tr_correction_ok when the phase
-   error shrinks and, for a first reading of |e| >= MOVES_E, the fine code first moves with its sign,
-   tr_in_lock when every reading over those cycles is within the lock detector's |e| <= 4, tr_lock_detector when the
-   detector is high at the end and has held since it rose. tie_pp_ps, spur_dbc, spur_max_dbc and power_mw come
-   from those 40 cycles in lock (R16); tr_drift_ps_per_cycle is the slope of the divider-edge error over them (from
-   the TDC's locked interval), and model_window_tail_ps the model's largest |error| over the part of them that its
-   step response (below) holds: how far the window is from settled.
+   logic's reset. The logic releases the dividers on a reference edge and the TDC half a cycle later, from its reset
+   state (ring and counter consistent), and nothing restarts after that. The dividers' first edge lands wherever the
+   ring's phase puts it (up to a DCO period from its place); the bench then shifts the reference once, while it is
+   high and before any reading acts, so that the following edges meet the divider at the TDC's locked interval: the
+   loop starts in lock (tr_ref_shift_ns is the shift). The window is the TR_MEAS = 40 cycles from the first reference
+   edge after that shift (cycles 5 to 44): tr_count_ok when divider and output count 40 and 800 edges there,
+   tr_in_lock when every valid reading there is within the lock detector's |e| <= 4; tie_pp_ps, spur_dbc,
+   spur_max_dbc and power_mw come from those 40 cycles in lock (R16); tr_drift_ps_per_cycle is the slope of the
+   divider-edge error over them (from the TDC's locked interval). Then the stated phase step: the reference edges
+   TR_PHASE_ERROR_LSB TDC LSB earlier from cycle 45 on (shifted while high, tr_step_ps), so that the divider lies
+   late; the run ends with the divider edge of the STEP_CYCLES-th cycle from it. tr_correction_ok when one of the
+   first readings after the step shows |e| >= MOVES_E, the fine code then moves with its sign, and the error
+   shrinks; tr_lock_detector when the detector is high at the end and has held since it rose.
 
-locked = tr_count_ok and tr_correction_ok and tr_in_lock and tr_lock_detector. The run's start is also a phase step
-from lock: the model, built from the same characterisation (noiseless, the same gains), takes the run's own first
-divider error as its step, and step_error_pct compares the two over STEP_CYCLES cycles (model_agreement).
+locked = tr_count_ok and tr_correction_ok and tr_in_lock and tr_lock_detector. The model, built from the same
+characterisation (noiseless, the same gains), takes the same step from its own lock, and step_error_pct compares the
+divider-edge errors of the two over the STEP_CYCLES cycles from the first shifted edge, each from its own locked
+place (the transistor run's: the window's mean) (model_agreement). model_window_tail_ps is the model's largest
+|error| over TR_MEAS cycles in lock without a step: how settled a window of the noiseless loop can be.
 
 With --model (the `model` bench) the script characterises the blocks as above, runs the ring's noise decks
 (benches/ring_pn.py), writes the model's parameters in the run folder and runs the model on them: bw_mhz,
@@ -84,29 +86,39 @@ T_REF_START = 1e-9    # the first reference edge
 SETTLE_STEP = "40p"   # the settling run's largest step: no 1 GHz node is left; 1 TDC LSB
 SETTLE_HOLD = 16      # the settling run goes on 16 cycles after lock, over which the settled codes are averaged
 N_SETTLE = 165        # the settling run's length when it does not lock: lock must come by cycle 123
-TR_CYCLES = 58        # the transistor run: 8 cycles of restart (the first valid e at cycle 8), 10 to correct the
-                      # stated phase error, then
-TR_MEAS = 40          # the last 40 cycles, in lock, over which counts, TIE, spur and power are read (R16)
+TR_MEAS = 40          # the window: 40 cycles in lock, from the first reference edge after the alignment (cycle 5),
+                      # over which counts, TIE, spur and power are read (R16)
+TR_STEP_CYCLE = 45    # the stated phase step: the first shifted reference edge, the one after the window's 40 cycles
+STEP_CYCLES = 16      # ... and the run ends with the divider edge of the 16th cycle from it: the cycles of the step
+                      # response compared with the model (model_agreement)
 LOCK_E = 4            # TDC LSB: the lock detector's |e| bound (rtl/yl_lockdet.sv); in lock over the window
-TR_PHASE_ERROR_LSB = 4  # the transistor run's stated start: the divider this many TDC LSB late of its locked place
-MOVES_E = 3           # a first reading of at least this |e| must move the fine code with its sign (Kp |e| is 0.5 to
-                      # 1.7 fine LSB at the three corners; the mean of 4 first-order sigma-delta outputs is within 1/4)
+TR_PHASE_ERROR_LSB = 4  # the stated phase step: the reference edges this many TDC LSB earlier, so the divider lies late
+MOVES_E = 3           # a reading of at least this |e| after the step must move the fine code with its sign (Kp |e| is
+                      # 0.5 to 1.7 fine LSB at the three corners; the mean of 4 first-order sigma-delta outputs is
+                      # within 1/4)
+STEP_SEEN = 3         # ... and one of the first 3 valid readings after the step must show it (|e| >= MOVES_E)
 TR_RELEASE_PS = 5000  # the transistor run holds the logic in reset for 5 ns: its stated start settles (the first
                       # picoseconds move every node), and no glitch on clk counts as an edge of the start sequence
 TR_ALIGN_AT = 87e-9   # the reference's shift is applied here: reference high (81-91 ns), after the dividers' first
                       # edge (near 81 ns) and before any reading acts (191 ns)
+TR_STEP_AT = T_REF_START + (TR_STEP_CYCLE - 1) * T_REF + 5e-9   # the step's shift: reference high (its edge at
+                      # 1 ns + 44 T + the alignment's shift, at most 2 ns either way), after the window's last edge
 CHAR_SPAN = 12        # fine LSB either side of the estimated 1.0 GHz code, where K_DCO is measured
-CHAR_SETTLE_S = 40e-9  # loop-condition runs read the frequency from this time on (the code is in force from the
-                       # operating point; the first half of the window differs from the second by 0.01 to 0.04% in
-                       # scratch runs at tt and ff: printed as char_drift_pct)
-CHAR_CYCLES = 24      # ... over this many cycles (the mean period over 24 ns: crossings to about 1 ps, 4e-5 of it,
-                      # 0.04 fine LSB at tt's K_DCO, 0.12 at ss's): the two codes about 1.0 GHz
+CHAR_SETTLE_S = 20e-9  # loop-condition runs read the frequency from this time on (the code is in force from the
+                       # operating point and the ring kicked into oscillation at 0.2 ns; read from 20 ns, the codes
+                       # also read from 40 ns in the CI run of 6254e68 (all four at tt, the pair at ff) agree within
+                       # 0.01 MHz, and the first half of each window differs from the second by 0.001 to 0.013 %:
+                       # char_drift_pct prints it for every run)
+CHAR_CYCLES = 20      # ... over this many cycles: the two codes about 1.0 GHz (20 DCO cycles are one period of the
+                      # divider at N = 20, so its load's pattern repeats whole within the reading; two runs of the
+                      # pair at tt with different histories read 1000.00 and 1000.01 MHz: about 1e-5, 0.01 fine LSB)
+CHAR_PAIR_SLOW = 1.03  # ... whose windows hold a code up to 3 % slow (the pair lies within a fine LSB of 1.0 GHz, 0.15 %)
 CHAR_SPAN_CYCLES = 12  # ... and at f_est -+ CHAR_SPAN, for K_DCO over 24 codes and the line's estimate, which
                       # only picks the two codes about 1.0 GHz (crossings to about 1 ps over 12 ns: 8e-5, 0.1 fine LSB
                       # at ss's K_DCO, 0.8 % of K over 24 codes)
-CHAR_STEP_SETTLE_S = 10e-9  # a loop-condition run steps its code: each code read from this long after its step
-                      # (a fine step settles within two or three periods in the idac bench; char_drift_pct shows
-                      # the rest)
+CHAR_STEP_SETTLE_S = 3e-9  # a loop-condition run steps its code: each code read from this long after its step,
+                      # and from its second rising edge after that (a fine step settles within two or three periods
+                      # in the idac bench; char_drift_pct shows the rest)
 
 
 class BenchError(RuntimeError):
@@ -240,7 +252,8 @@ CHAR_LOOP = {
                "Vdrst drsts 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)\n"
                "Xdrst drsts vss vss vddd vddd drst sky130_fd_sc_hd__buf_2\n"
                "Cw_div div vss 5f\n"
-               "Xldiv div vss vss vddd vddd divl sky130_fd_sc_hd__inv_1"}
+               "Xldiv div vss vss vddd vddd divl sky130_fd_sc_hd__inv_1\n"
+               "Ist vss xdco.xring.y0 pwl(0 0 0.2n 0 0.205n 0.8m 0.21n 0)   ; the start kick (a bench stimulus)"}
 
 CODE_NAMES = ["r0", "r1", "f0", "f1", "f2", "f3", "f4", "f5", "f6", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "en"]
 TRACK_START = 4       # the DAC's tracking code at the start, in MANUAL and through the loop runs (rtl/yl_seq.sv)
@@ -282,31 +295,69 @@ CHAR_READ_S = 6e-9    # short runs read 3 periods from the first rising edge aft
                       # 0.2 ns, CHAR_PLAIN; from the operating point alone the runs at tt first rose 4 to 10 ns in, and
                       # the DAC and supplies move on for tens of ns: reading from 6 ns keeps the reads near where the
                       # runs from the operating point read them)
-CHAR_STOP_S = {0: 30e-9, 1: 22e-9, 2: 18e-9, 3: 18e-9}  # short runs' length by range: 4 rising edges after
-                      # CHAR_READ_S down to about 170, 250 and 330 MHz (range 0's slowest band at ss, 125 C runs near
-                      # 200 MHz; each range up is about 1.4x faster)
-CHAR_STOP_1G_S = 16e-9  # ... and for codes near 1.0 GHz (the band choice): down to about 400 MHz
-def dco_char(env, rundir, codes, name, t_stop=None):
-    """Frequency (Hz) of the ring's output at each (range, band, fine) in codes, for the range and band choice: short
-    runs (CHAR_STOP_S by range, or t_stop) at 40 ps steps (25 points a cycle at 1 GHz, crossings interpolated: a
-    choice of range and band, not a frequency that the loop uses), the mean period over 3 cycles from the first
-    rising edge after CHAR_READ_S (crossings to about 1 ps: 0.1 % of a 1 ns period, below the DAC's unsettled 0.5 to
-    1.5 % here). Read this early, the DAC and the supplies have not settled (0.5% at tt, up to about 1.5%: the
-    review's R12): the loop's code comes from dco_char_loop. A run too short for its 4 edges leaves a measure
-    failed: an error."""
-    runs = []
+CHAR_STOP_S = {(0, 0): 15e-9, (0, 15): 25e-9, (1, 0): 13e-9, (1, 15): 20e-9,   # short runs' length by range and
+               (2, 0): 12e-9, (2, 15): 17e-9, (3, 0): 11e-9, (3, 15): 16e-9}   # band: 4 rising edges after
+                      # CHAR_READ_S down to 0.8 of the slowest of the three corners (band 0 and 15 at fine 64 read
+                      # 588/272, 760/369, 925/467 and 1052/544 MHz in ranges 0 to 3 at ss, 125 C, in the CI run of
+                      # 6254e68; tt and ff faster): 6 ns + 4 periods at 470/218, 608/295, 740/374 and 842/435 MHz
+CHAR_SWITCH_S = 3e-9  # ... and each later code of a stepped run (one range: band and fine switches) from this long
+                      # after its switch (the four band-choice codes read within 0.04 % at tt and 0.25 % at ff of runs
+                      # from the operating point, the CI run of 6254e68)
+CHAR_STOP_1G_S = 13e-9  # ... and for codes near 1.0 GHz (the band choice, read 944 to 1060 MHz there): down to about
+                        # 570 MHz
+def dco_char(env, rundir, codes, name, t_stop=None, stepped=False):
+    """Frequency (Hz) of the ring's output at each (range, band, fine) in codes, for the range and band choice, at 40
+    ps steps (25 points a cycle at 1 GHz, crossings interpolated: a choice of range and band, not a frequency that
+    the loop uses), each reading the mean period over 3 cycles from the first rising edge after its start (crossings
+    to about 1 ps: 0.1 % of a 1 ns period, below the DAC's unsettled 0.5 to 1.5 % here). Short runs, one a code, each
+    read from CHAR_READ_S after its operating point and CHAR_STOP_S by range and band (or t_stop) long; or, stepped,
+    one run: the first code in force from the operating point and read from CHAR_READ_S on, each later one switched
+    in by its bits' sources when the one before has been read and read from CHAR_SWITCH_S after its switch, for
+    codes of one range only (band and fine switches settle within that; a range switch moves the DAC's coarse
+    currents, and 3 ns after one the stepped ranges read 0.7 to 5.6 % low at tt against runs from the operating
+    point). Read this early, the DAC and the supplies have not settled (0.5% at tt, up to about 1.5%: the review's
+    R12): the loop's code comes from dco_char_loop. A run or segment too short for its 4 edges leaves a measure
+    failed, or reads past its segment's end: an error."""
     vdd = float(env["SIGNOFF_VDD"])
     vth = vdd / 2
-    for i, (rng, band, fine) in enumerate(codes):
-        for n, v in code_vector(rng, band, fine).items():
-            runs.append(f"alter V{n} dc = {vdd * v}")
-        runs.append(f"tran 40p {t_stop or CHAR_STOP_S[rng]:.3e} 0 40p")
-        runs.append(f"meas tran ta{i} when v(dco)={vth:.4f} rise=1 td={CHAR_READ_S:.3e}")
-        runs.append(f"meas tran tb{i} when v(dco)={vth:.4f} rise=4 td={CHAR_READ_S:.3e}")
-        runs.append(f"let fhz = 3/(tb{i}-ta{i})")
-        runs.append(f"echo \"fdco i={i} r={rng} b={band} f={fine} hz=$&fhz\"")
-        runs.append("destroy all")
+    if not stepped:
+        runs = []
+        for i, (rng, band, fine) in enumerate(codes):
+            runs += code_alters(vdd, (rng, band, fine))
+            runs.append(f"tran 40p {t_stop or CHAR_STOP_S[(rng, band)]:.3e} 0 40p")
+            runs.append(f"meas tran ta{i} when v(dco)={vth:.4f} rise=1 td={CHAR_READ_S:.3e}")
+            runs.append(f"meas tran tb{i} when v(dco)={vth:.4f} rise=4 td={CHAR_READ_S:.3e}")
+            runs.append(f"let fhz = 3/(tb{i}-ta{i})")
+            runs.append(f"echo \"fdco i={i} r={rng} b={band} f={fine} hz=$&fhz\"")
+            runs.append("destroy all")
+        rows = parse_values(run_ngspice(dco_deck(env, "\n".join(runs)), rundir, name), "fdco")
+        return freq_rows(rows, codes, name)
+    if len({c[0] for c in codes}) != 1:
+        raise BenchError(f"{name}: a stepped run of codes in more than one range: {codes}")
+    seg, t = [], 0.0
+    for i, (rng, band, _) in enumerate(codes):
+        t_read = t + (CHAR_READ_S if i == 0 else CHAR_SWITCH_S)
+        t_end = t_read + (t_stop or CHAR_STOP_S[(rng, band)]) - CHAR_READ_S
+        seg.append((t, t_read, t_end))
+        t = t_end
+    runs = code_alters(vdd, codes[0])
+    runs += [f"stop when time > {seg[0][2]:.4e}", f"tran 40p {seg[-1][2]:.4e} 0 40p"]
+    for i, code in enumerate(codes[1:], 1):
+        runs += code_alters(vdd, code) + ["delete all"]
+        if i + 1 < len(codes):
+            runs.append(f"stop when time > {seg[i][2]:.4e}")
+        runs.append("resume")
+    for i, ((rng, band, fine), (_, t_read, _)) in enumerate(zip(codes, seg)):
+        runs.append(f"meas tran ta{i} when v(dco)={vth:.4f} rise=1 td={t_read:.4e}")
+        runs.append(f"meas tran tb{i} when v(dco)={vth:.4f} rise=4 td={t_read:.4e}")
+        runs.append(f"let fhz{i} = 3/(tb{i}-ta{i})")
+        runs.append(f"echo \"fdco i={i} r={rng} b={band} f={fine} hz=$&fhz{i} tend=$&tb{i}\"")
     rows = parse_values(run_ngspice(dco_deck(env, "\n".join(runs)), rundir, name), "fdco")
+    if len(rows) != len(codes):
+        raise BenchError(f"{name}: {len(rows)} of {len(codes)} frequencies measured")
+    for row, (_, _, t_end) in zip(rows, seg):
+        if not row["tend"] <= t_end:
+            raise BenchError(f"{name}: code {row} read past its segment's end {t_end:.4g} s")
     return freq_rows(rows, codes, name)
 
 
@@ -321,16 +372,16 @@ def freq_rows(rows, codes, name):
     return out
 
 
-def char_segments(cycles):
+def char_segments(cycles, slow=None):
     """The segments of a stepped loop-condition run, one a code, each read over cycles[i] cycles: (code from, read
     from, read to) in s. The first code is in force from the operating point and read from CHAR_SETTLE_S on; each
     later one is switched in when the one before has been read and is read from CHAR_STEP_SETTLE_S after that; a
-    window is 1.15 x (its cycles + 2) at 1.0 GHz: the reading spans rising edges 2 to cycles + 2 after its start,
-    for a code up to 13 % slow."""
+    window is slow[i] x (its cycles + 2) at 1.0 GHz (slow 1.15 by default): the reading spans rising edges 2 to
+    cycles + 2 after its start, for a code up to 13 % slow (slow[i] - 1)."""
     seg, t = [], 0.0
     for i, n in enumerate(cycles):
         t_read = t + (CHAR_SETTLE_S if i == 0 else CHAR_STEP_SETTLE_S)
-        t_end = t_read + 1.15 * (n + 2) / F_TARGET
+        t_end = t_read + (1.15 if slow is None else slow[i]) * (n + 2) / F_TARGET
         seg.append((t, t_read, t_end))
         t = t_end
     return seg
@@ -363,7 +414,7 @@ def dco_char_loop(env, rundir, rng, band, lo, hi, name, pair=False):
     """Frequencies (Hz) in loop conditions (R12), in one stepped run: the package and decoupling, the divider running;
     fine lo in force from the operating point, then hi, each read over CHAR_SPAN_CYCLES; with pair, then the two codes
     c0 + 1 and c0 (c0 = floor of the line's code for 1.0 GHz less 0.5, worked out in the run from lo's and hi's
-    frequencies: the line lies about half an LSB high), each read over CHAR_CYCLES. A code is switched in by its bits'
+    frequencies: the line lies about half an LSB high), each read over CHAR_CYCLES (windows for CHAR_PAIR_SLOW). A code is switched in by its bits'
     sources, in a stopped run, as the logic's cells switch them, when the one before has been read; each is read as
     the mean over its cycles from its settling time (char_segments), with the drift between the first and the second
     half of its cycles, in % (trap, 20 ps steps, crossings interpolated). Returns the rows (fine code, hz, drift) in
@@ -372,7 +423,7 @@ def dco_char_loop(env, rundir, rng, band, lo, hi, name, pair=False):
     vdd = float(env["SIGNOFF_VDD"])
     vth = vdd / 2
     cycles = [CHAR_SPAN_CYCLES, CHAR_SPAN_CYCLES] + ([CHAR_CYCLES, CHAR_CYCLES] if pair else [])
-    seg = char_segments(cycles)
+    seg = char_segments(cycles, [1.15, 1.15] + ([CHAR_PAIR_SLOW] * 2 if pair else []))
     runs = code_alters(vdd, (rng, band, lo))
     runs += [f"stop when time > {seg[1][0]:.4e}", f"tran 20p {seg[-1][2]:.4e}"]
     runs += code_alters(vdd, (rng, band, hi)) + ["delete all"]
@@ -463,7 +514,7 @@ def find_code(env, rundir, preset=True):
     b_est = round(15 * (1 / F_TARGET - inv0) / (inv15 - inv0))
     near = sorted({min(15, max(0, b_est + d)) for d in (-1, 0, 1)})
     f2 = dco_char(env, rundir, [(rng, b, 64) for b in near] + [(rng, near[len(near) // 2], 64 + CHAR_SPAN)],
-                  "dco_char_bands", CHAR_STOP_1G_S)
+                  "dco_char_bands", CHAR_STOP_1G_S, stepped=True)
     f2.update({k: v for k, v in f1.items() if k[0] == rng})
     band = min(near, key=lambda b: abs(f2[(rng, b, 64)] - F_TARGET))
     mid = near[len(near) // 2]             # K from the middle band, scaled to the chosen one (K ~ f)
@@ -755,15 +806,16 @@ if tnow < {tstop_lock}
 .endc"""
 
 REF_ALIGNED = """* reference: the crystal oscillator's CMOS clock, 50 ohm, 1 ns edges, every edge at t0 + k T + v(sh) ns; the bench
-* sets sh once, while the reference is high and before any reading acts, so that the edges after it meet the divider
-* TR_PHASE_ERROR_LSB TDC LSB early of its settled place (see CONTROL_ALIGN)
+* sets sh while the reference is high: once before any reading acts, so that the edges after it meet the divider at
+* its locked place, and once after the window, the stated phase step (see CONTROL_ALIGN)
 Vsh sh 0 0
 Bref refs 0 V = {vdd} * u({x}) * max(0, min(1, min(({ph}) / 1n, (11n - ({ph})) / 1n)))
 Rref refs ref_in 50"""
 
 # the transistor run: to TR_ALIGN_AT; the dividers' first edge after their release (the first rising crossing after
 # 52 ns: the logic leaves reset at 5 ns, takes its start at the next clk edge near 11 ns and releases the dividers
-# at the reference edge near 61 ns) and the reference edge nearest it; the reference's shift; then to the end
+# at the reference edge near 61 ns) and the reference edge nearest it; the reference's shift; then to the step, the
+# reference TR_PHASE_ERROR_LSB TDC LSB earlier from the next edge on; then to the end
 CONTROL_ALIGN = """.control
 set num_threads=1
 set xtrtol=7
@@ -780,6 +832,12 @@ if abs(shv) > 2
   let shv = 0
 end
 alter vsh dc = $&shv
+delete all
+stop when time > {t_step}
+resume
+let shstep = shv - {step_ns}
+echo "loop_event step_s={t_step} step_ns={step_ns}"
+alter vsh dc = $&shstep
 delete all
 resume
 write loop.raw
@@ -905,22 +963,26 @@ def aligned_ref(vdd):
     return REF_ALIGNED.format(vdd=vdd, x=x, ph=ph)
 
 
-def full_deck(env, vvp, preset, n_cycles=None, state=None, target_s=None):
+def full_deck(env, vvp, preset, n_cycles=None, state=None, target_s=None, step_s=None):
     """The whole loop on transistors: to lock and on (n_cycles None), or a fixed number of reference cycles. With a
     state (run_state), the run starts from it (uic) instead of from an operating point: the operating point of the
     whole deck does not converge at ff, -40 C (gmin and source stepping fail; docs/design-notes.md). With target_s
-    (divider edge minus reference edge, s), the reference is shifted once after the dividers' first edge so that
-    the edges after it meet the divider at target_s (CONTROL_ALIGN)."""
+    (divider edge minus reference edge, s) and step_s (s), the reference is shifted once after the dividers' first
+    edge so that the edges after it meet the divider at target_s, and once more at TR_STEP_AT, step_s earlier (the
+    stated phase step); the run then ends with the divider edge of the STEP_CYCLES-th cycle from the step
+    (CONTROL_ALIGN; n_cycles is not read)."""
     vdd = float(env["SIGNOFF_VDD"])
     vth = f"{vdd / 2:.4f}"
     includes = "\n".join(f".include {ROOT}/blocks/{lv}.spice" for lv in ("yl_dco", "yl_tdc", "yl_div", "yl_analog"))
-    if n_cycles is None:
+    if target_s is None and n_cycles is None:
         ref, tstop = stepped_ref(vdd), T_REF_START + N_CYCLES * T_REF
         control = to_lock_control(vdd, SETTLE_CYCLES, AFTER_CYCLES, True)
     elif target_s is not None:
         ref = aligned_ref(vdd)
-        control = CONTROL_ALIGN.format(vth=vth, target=f"{target_s:.5e}", t_alter=f"{TR_ALIGN_AT:.4e}")
-        tstop = T_REF_START + n_cycles * T_REF + 15e-9
+        control = CONTROL_ALIGN.format(vth=vth, target=f"{target_s:.5e}", t_alter=f"{TR_ALIGN_AT:.4e}",
+                                       t_step=f"{TR_STEP_AT:.4e}", step_ns=f"{step_s * 1e9:.6f}")
+        # the last compared reference edge (at most 2 ns of alignment late), its divider edge (under 1 ns after it)
+        tstop = T_REF_START + (TR_STEP_CYCLE + STEP_CYCLES - 1) * T_REF + 5e-9
     else:
         ref, control = REF_PLAIN.format(ra=ref_pwl(vdd, n_cycles + 1)), CONTROL_FIXED
         tstop = T_REF_START + n_cycles * T_REF + 15e-9
@@ -1068,48 +1130,77 @@ def settled_offset(plot, vdd, ref, ks, div_name="v(div)"):
     return float(np.mean(off))
 
 
-def transistor_figures(plot, vdd, n_cycles, n_meas, preset_x):
-    """The fallback's transistor run: it starts in lock (the preset codes, preset_x the fine code with its fraction; a
-    stated phase error after the reference's shift), so it shows the right counts and a correction of the right sign; TIE, spur and power over its last
-    n_meas cycles. (Its start error is the shift the deck echoed, tr_ref_shift_ns: the first divider edge in the raw
-    file can be a glitch of the stated start, so no figure is taken from it.)"""
+def transistor_edges(plot, vdd):
+    """The transistor run's reference (refo), divider and output edges; the edges of the stated start's first
+    picoseconds (every node moves from its .ic value) are left out: none before the first reference edge's ramp."""
+    from measure import edges
+    vth = vdd / 2
+    got = []
+    for name in ("v(refo)", "v(xip.div)", "v(clk_out)"):
+        e = np.asarray(edges.edge_times(plot.time, plot.vector(name), vth, "rising", hysteresis=0.2 * vdd), float)
+        got.append(e[e > T_REF_START / 2])
+    return got
+
+
+def tr_cycles(ref, t_window, t_step, n_meas):
+    """The window's first reference edge (the first after t_window, where the alignment's shift is applied) and the
+    step's first shifted edge (the first after t_step), as indices into ref; the step must come n_meas cycles after
+    the window's start, and the run must hold STEP_CYCLES cycles from it."""
+    k_w = int(np.searchsorted(ref, t_window, side="right"))
+    k_s = int(np.searchsorted(ref, t_step, side="right"))
+    if k_s != k_w + n_meas or k_s + STEP_CYCLES > len(ref):
+        raise BenchError(f"transistor run: window from reference edge {k_w}, step at {k_s}, {len(ref)} edges: not "
+                         f"{n_meas} cycles of window and {STEP_CYCLES} after the step")
+    return k_w, k_s
+
+
+def transistor_figures(plot, vdd, n_meas, t_window, t_step):
+    """The transistor run, started in lock (the preset codes, the divider at its locked place after the reference's
+    alignment at t_window): counts, lock, TIE, spur and power over the window of n_meas cycles from the first
+    reference edge after t_window; then the stated phase step (the reference TR_PHASE_ERROR_LSB TDC LSB earlier from
+    the first edge after t_step): the correction. tr_correction_ok when one of the first STEP_SEEN valid readings
+    after the step shows |e| >= MOVES_E, the fine code then moves with its sign (the mean of the four codes from the
+    edge after that reading, against the window's mean code), and |e| shrinks (the last 8 readings' mean |e| below
+    that of the 3 from the step's reading, or at most LOCK_E). (tr_ref_shift_ns, the alignment, is the shift the deck
+    echoed: the first divider edge in the raw file can be a glitch of the stated start, so no figure is taken from
+    it.)"""
     from measure import edges, tie, spur, lockcount, power
     t = plot.time
     vth = vdd / 2
-    ref = edges.edge_times(t, plot.vector("v(refo)"), vth, "rising", hysteresis=0.2 * vdd)
-    div = edges.edge_times(t, plot.vector("v(xip.div)"), vth, "rising", hysteresis=0.2 * vdd)
-    out = edges.edge_times(t, plot.vector("v(clk_out)"), vth, "rising", hysteresis=0.2 * vdd)
-    if len(ref) < n_cycles or len(div) < 2:
+    ref, div, out = transistor_edges(plot, vdd)
+    if len(div) < 2:
         raise BenchError(f"transistor run: {len(ref)} reference and {len(div)} divider edges")
+    k_w, k_s = tr_cycles(ref, t_window, t_step, n_meas)
     res = {}
-    kend = len(ref) - 1
-    k0 = kend - n_meas
-    lc = lockcount.lock_count(ref[k0:kend + 1], div, out, N_DIV, n_meas)
+    lc = lockcount.lock_count(ref[k_w:k_s + 1], div, out, N_DIV, n_meas)
     res["tr_div_count"] = lc.div_count
     res["tr_out_count"] = lc.out_count
-    # correction: the logic's e over the valid readings: the error shrinks, and fine first moves with e's sign
-    clk_t = np.array(ref[:kend]) + 0.5 * T_REF + 2e-9
-    fine, e, valid = read_codes(plot, clk_t, vth)
-    ev, fv = e[valid], fine[valid]
-    if len(ev) < 10:
-        raise BenchError(f"transistor run: only {len(ev)} valid readings")
-    first, last = float(np.mean(np.abs(ev[:3]))), float(np.mean(np.abs(ev[-8:])))
-    res["tr_e_first"] = float(ev[0])
-    res["tr_e_last_mean_abs"] = last
-    shrinks = last < first or last <= 4
-    moves = True
-    if abs(ev[0]) >= MOVES_E:                   # the code moves with e: up for a late divider, down for an early one;
-        # the fine code moves one clk edge after the e that the logic shows (e, then the code, each registered): the
-        # mean of the four codes read from the edge after the first reading, against the preset (fine with its fraction)
-        moves = np.sign(float(np.mean(fv[1:5])) - preset_x) == np.sign(ev[0])
-    res["tr_correction_ok"] = int(bool(shrinks and moves))
     res["tr_count_ok"] = int(bool(lc.passed))
-    # in lock over the window: every valid reading read in its cycles within the lock detector's |e| <= 4
-    in_win = valid & (clk_t > ref[k0])
-    if not np.any(in_win):
-        raise BenchError("transistor run: no valid reading in its last cycles")
+    # the logic's fine code and e, read 2 ns after each clk edge (the reference's falling edge)
+    clk_t = ref[:-1] + 0.5 * T_REF + 2e-9
+    fine, e, valid = read_codes(plot, clk_t, vth)
+    if not np.any(valid):
+        raise BenchError("transistor run: no valid reading")
+    res["tr_e_first"] = int(e[np.argmax(valid)])
+    # in lock over the window: every valid reading in its cycles within the lock detector's |e| <= 4
+    in_win = valid & (clk_t > ref[k_w]) & (clk_t < ref[k_s])
+    if np.sum(in_win) < n_meas // 2:
+        raise BenchError(f"transistor run: {int(np.sum(in_win))} valid readings in the window's {n_meas} cycles")
     res["tr_e_window_max_abs"] = int(np.max(np.abs(e[in_win])))
     res["tr_in_lock"] = int(res["tr_e_window_max_abs"] <= LOCK_E)
+    locked_x = float(np.mean(fine[in_win]))
+    res["tr_window_fine_mean"] = locked_x
+    # the correction of the stated step: a reading that shows it, the code's first move with its sign, the shrinking
+    after = np.flatnonzero(valid & (clk_t > ref[k_s]))
+    if len(after) < 12 or np.any(np.diff(after[:8]) != 1):
+        raise BenchError(f"transistor run: {len(after)} valid readings after the step, or not one a cycle")
+    seen = [j for j in after[:STEP_SEEN] if abs(e[j]) >= MOVES_E]
+    j = seen[0] if seen else after[int(np.argmax(np.abs(e[after[:STEP_SEEN]])))]
+    res["tr_e_step"] = int(e[j])
+    moves = bool(seen) and np.sign(float(np.mean(fine[j + 1:j + 5])) - locked_x) == np.sign(e[j])
+    first, last = float(np.mean(np.abs(e[j:j + 3]))), float(np.mean(np.abs(e[after[-8:]])))
+    res["tr_e_last_mean_abs"] = last
+    res["tr_correction_ok"] = int(bool(moves and (last < first or last <= LOCK_E)))
     # the lock detector: high at the end and holding since it rose (R8: armed in lock only)
     lock_v = plot.vector("v(lock_o)")
     rose = edges.edge_times(t, lock_v, vth, "rising")
@@ -1117,11 +1208,11 @@ def transistor_figures(plot, vdd, n_cycles, n_meas, preset_x):
     res["tr_lock_detector"] = int(bool(lock_v[-1] > vth and len(rose) > 0 and not np.any(fell > rose[0])))
     if not lc.passed:                           # not locked: a measured result (locked = 0), with no TIE, spur, power
         return res
-    w0 = ref[k0] - 0.5e-9
+    w0 = ref[k_w] - 0.5e-9
     w1 = w0 + n_meas * T_REF
     win = out[(out >= w0) & (out < w1)]
     if len(win) != n_meas * N_DIV:
-        raise BenchError(f"transistor run: {len(win)} output edges in its last {n_meas} cycles")
+        raise BenchError(f"transistor run: {len(win)} output edges in its window's {n_meas} cycles")
     res["tie_pp_ps"] = tie.tie_fit(win, n_meas * N_DIV).tie_pp_s * 1e12
     res["spur_dbc"] = spur.spur_dbc(win, F_TARGET, F_REF)
     fm, level = spur.largest_spur(win, F_TARGET, 25e6)
@@ -1129,6 +1220,17 @@ def transistor_figures(plot, vdd, n_cycles, n_meas, preset_x):
     res["spur_max_mhz"] = fm / 1e6
     res["power_mw"] = power.power_from_raw(plot, [("v(vdda_s)", "i(vdda_s)"), ("v(vddd_s)", "i(vddd_s)")], w0, w1)
     return res
+
+
+def transistor_errors(plot, vdd, offset_s, t_window, t_step, n_meas):
+    """The transistor run's divider-edge errors (from offset_s, the TDC's locked interval) over the window's n_meas
+    cycles, and over the STEP_CYCLES cycles from the step's first shifted edge less the window's mean (the
+    run's own locked place, as the model takes its own: the mean over the 40 cycles before its step)."""
+    ref, div, _ = transistor_edges(plot, vdd)
+    k_w, k_s = tr_cycles(ref, t_window, t_step, n_meas)
+    err = divider_errors(ref, div, k_w, n_meas + STEP_CYCLES, offset_s)
+    win = err[:n_meas]
+    return win, err[n_meas:] - float(np.mean(win))
 
 
 # ---------------------------------------------------------------------------------------------------------- main
@@ -1255,8 +1357,6 @@ def model_bench(env, rundir, out):
     out.update(figs)
 
 
-STEP_CYCLES = 16             # cycles of the step response compared with the model (architecture.md: model_agreement)
-
 
 def divider_errors(ref, div, k1, n, offset_s):
     """Divider-edge error of cycles k1 .. k1 + n - 1: the divider edge nearest each reference edge, less the
@@ -1286,43 +1386,18 @@ def step_error_pct(transistor_s, model_s):
     return 100 * float(np.sqrt(np.mean((a - b) ** 2))) / ref
 
 
-def transistor_step_errors(plot, vdd, offset_s):
-    """The transistor run's divider-edge errors over STEP_CYCLES cycles from its first valid reading (the first that
-    drives the loop)."""
-    from measure import edges
-    vth = vdd / 2
-    ref = edges.edge_times(plot.time, plot.vector("v(refo)"), vth, "rising", hysteresis=0.2 * vdd)
-    div = edges.edge_times(plot.time, plot.vector("v(xip.div)"), vth, "rising", hysteresis=0.2 * vdd)
-    clk_t = np.array(ref[:-1]) + 0.5 * T_REF + 2e-9
-    _, _, valid = read_codes(plot, clk_t, vth)
-    if not np.any(valid):
-        raise BenchError("step comparison: no valid reading in the transistor run")
-    k1 = int(np.argmax(valid))
-    return k1, divider_errors(ref, div, k1, STEP_CYCLES, offset_s)
-
-
-def transistor_window_errors(plot, vdd, offset_s, n_meas):
-    """The transistor run's divider-edge errors over its last n_meas cycles (the window of transistor_figures: from
-    reference edge len(ref) - 1 - n_meas on) and that first cycle's index."""
-    from measure import edges
-    vth = vdd / 2
-    ref = edges.edge_times(plot.time, plot.vector("v(refo)"), vth, "rising", hysteresis=0.2 * vdd)
-    div = edges.edge_times(plot.time, plot.vector("v(xip.div)"), vth, "rising", hysteresis=0.2 * vdd)
-    k0 = len(ref) - 1 - n_meas
-    return k0, divider_errors(ref, div, k0, n_meas, offset_s)
-
-
-def model_step(code, lsb, t_div, corner, step_s, rundir):
-    """The model's response to the transistor run's start, from lock: a reference phase step of step_s (s,
-    negative: the reference earlier, so the divider lies late by -step_s, as the stated start puts it), with the
-    transistor run's gains (Kp = alpha/G, Ki = rho/G: --no-cold); noiseless (noise = 0). Returns the divider-edge
-    errors of the first STEP_CYCLES cycles (s) and the model's Kp, Ki."""
+def model_step(code, lsb, t_div, corner, step_s, rundir, name="model_step"):
+    """The model's response to the transistor run's stated step, from lock: a reference phase step of step_s (s,
+    negative: the reference earlier, so the divider lies late by -step_s, as the transistor run's step puts it; 0:
+    the model locked, its own wander), with the transistor run's gains (Kp = alpha/G, Ki = rho/G: --no-cold);
+    noiseless (noise = 0). Returns the divider-edge errors of the cycles it prints from the step on (s; at least
+    STEP_CYCLES) and the model's Kp, Ki."""
     params = rundir / "model_params_step.txt"
     params.write_text(model_params(code, lsb, t_div, corner, noise=False))
     program = build_model()
     figs = run_model(program, ["sim", "--params", str(params), "--n", str(N_DIV), "--phase-step", f"{step_s:.6e}",
-                               "--no-bw", "--no-cold"] + gain_args(), rundir, "model_step")
-    text = (rundir / "model_step.log").read_text()
+                               "--no-bw", "--no-cold"] + gain_args(), rundir, name)
+    text = (rundir / f"{name}.log").read_text()
     err = [float(v) * 1e-12 for v in re.findall(r"^step k=\d+ err_ps=(\S+)", text, re.M)]
     if len(err) < STEP_CYCLES:
         raise BenchError(f"model_step: {len(err)} step lines, fewer than {STEP_CYCLES}")
@@ -1415,39 +1490,38 @@ def main():
                 fine = int(math.floor(code["fine_x"]))
                 frac = preset_fraction(code["fine_x"] - fine)
                 offset = code["tdc_lock_s"]
-            # the whole loop on transistors, started in lock from those codes and that place
+            # the whole loop on transistors, started in lock from those codes and that place; the stated phase step
+            # after the window
             t2 = time.time()
-            log = run_ngspice(full_deck(env, vvp, preset_args(code, fine, frac, kp, ki, TR_RELEASE_PS), TR_CYCLES,
-                                        code["state"], offset + TR_PHASE_ERROR_LSB * lsb), rundir, "loop")
-            ev = loop_events(log, ("first_div_s", "ref_s", "shift_ns"))
+            step_ns = round(TR_PHASE_ERROR_LSB * lsb * 1e9, 6)        # the shift as the deck applies it
+            log = run_ngspice(full_deck(env, vvp, preset_args(code, fine, frac, kp, ki, TR_RELEASE_PS), None,
+                                        code["state"], offset, step_ns * 1e-9), rundir, "loop")
+            ev = loop_events(log, ("first_div_s", "ref_s", "shift_ns", "step_s", "step_ns"))
             if "bad_shift_ns" in ev:
                 raise BenchError(f"transistor run: the dividers' first edge asked a shift of {ev['bad_shift_ns']:.3g} ns")
             out["tr_ref_shift_ns"] = ev["shift_ns"]
+            out["tr_step_ps"] = ev["step_ns"] * 1e3
             plot = raw.read_raw(rundir / "loop.raw")
-            tres = transistor_figures(plot, vdd, TR_CYCLES, TR_MEAS, fine + frac / 65536)
+            tres = transistor_figures(plot, vdd, TR_MEAS, TR_ALIGN_AT, ev["step_s"])
             out["tr_minutes"] = (time.time() - t2) / 60
             out.update(tres)
-            # model agreement: the transistor run's start (the divider about TR_PHASE_ERROR_LSB late of its locked
-            # place) is a phase step from lock; the model (this run's characterisation, noiseless, the same gains)
-            # takes the same step; the divider-edge errors over the STEP_CYCLES cycles from the first reading that acts
-            # the window's drift: the divider-edge errors over the last TR_MEAS cycles (from the TDC's locked
-            # interval), their slope a cycle
-            k_win, err_win = transistor_window_errors(plot, vdd, code["tdc_lock_s"], TR_MEAS)
+            # the window's drift: the divider-edge errors over its TR_MEAS cycles (from the TDC's locked interval),
+            # their slope a cycle; the step's errors from the window's mean (the run's own locked place)
+            err_win, err_tr = transistor_errors(plot, vdd, code["tdc_lock_s"], TR_ALIGN_AT, ev["step_s"], TR_MEAS)
             drift, mean, pp = window_drift(err_win)
             out.update({"tr_drift_ps_per_cycle": drift * 1e12, "tr_window_err_mean_ps": mean * 1e12,
                         "tr_window_err_pp_ps": pp * 1e12})
             if not args.settle:
-                k_first, err_tr = transistor_step_errors(plot, vdd, code["tdc_lock_s"])
-                # the model's step: the transistor run's own first error (the stated 4 LSB, as the reference's
-                # shift and the first divider edge placed it), so that the two responses start alike
-                err_all, kp_m, ki_m = model_step(code, lsb, t_div, env["SIGNOFF_CORNER"], -err_tr[0], rundir)
+                # model agreement: the model (this run's characterisation, noiseless, the same gains) takes the same
+                # step from lock; the divider-edge errors over the STEP_CYCLES cycles from the first shifted edge
+                err_all, kp_m, ki_m = model_step(code, lsb, t_div, env["SIGNOFF_CORNER"], -step_ns * 1e-9, rundir)
                 err_m = err_all[:STEP_CYCLES]
                 if (kp_m, ki_m) != (kp, ki):
                     raise BenchError(f"model_step: the model's gains {kp_m}, {ki_m} differ from the run's {kp}, {ki}")
-                # the model's own error over the window, from the same start: how far the window is from settled
-                tail, n_cov = model_window_tail(err_all, k_win - k_first, TR_MEAS)
-                out.update({"model_window_tail_ps": tail * 1e12, "model_window_cycles": n_cov,
-                            "model_window_from_cycle": k_win - k_first})
+                # the model locked (no step) over a window as long: its own wander, how settled a window can be
+                err_lock, _, _ = model_step(code, lsb, t_div, env["SIGNOFF_CORNER"], 0.0, rundir, "model_lock")
+                tail, n_cov = model_window_tail(err_lock, 0, TR_MEAS)
+                out.update({"model_window_tail_ps": tail * 1e12, "model_window_cycles": n_cov})
                 out["step_error_pct"] = step_error_pct(err_tr, err_m)
                 out["step_tr_first_ps"] = err_tr[0] * 1e12
                 out["step_model_first_ps"] = err_m[0] * 1e12

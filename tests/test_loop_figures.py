@@ -115,57 +115,89 @@ def test_settled_codes_mean(tmp_path):
     assert whole == 70 and mean == pytest.approx(70.5) and frac == pytest.approx(32768, abs=1)
 
 
-def correction_run(tmp_path, name, fine, e):
-    n = loop.TR_CYCLES
-    p = write_loop(tmp_path / name, n, fine=fine, e=e)
-    return loop.transistor_figures(p, VDD, n, loop.TR_MEAS, 64.0)
+# the transistor run: in lock from the start, the window's 40 cycles from cycle 5, the stated step at cycle 45, 16
+# cycles after it (the synthetic run's reference edges at 1 ns + k T; readings valid from cycle 7)
+N_TR = loop.TR_STEP_CYCLE + loop.STEP_CYCLES - 1
 
 
-def settling(n, e0, tail):
-    """e from e0, halving each cycle towards 0, then `tail` for the last cycles (valid from cycle 7)."""
-    e = [0] * 7 + [int(e0 / 2 ** k) for k in range(n - 6)]
-    return e[:n + 1 - len(tail)] + list(tail)
+def tr_run(tmp_path, name, fine=None, e=None, **kw):
+    p = write_loop(tmp_path / name, N_TR, fine=fine, e=e, **kw)
+    return loop.transistor_figures(p, VDD, loop.TR_MEAS, loop.TR_ALIGN_AT, loop.TR_STEP_AT)
+
+
+def stepped(e_step, tail=None, window=None):
+    """e over the run: 0 in the window (or `window` from cycle 7), then e_step from the step's cycle on (padded with
+    0), the last 8 readings `tail` (default 0)."""
+    k_s = loop.TR_STEP_CYCLE
+    e = [0] * 7 + (list(window) if window is not None else [0] * (k_s - 7))
+    e = (e + [0] * k_s)[:k_s] + list(e_step)
+    e = (e + [0] * (N_TR + 1))[:N_TR + 1]
+    if tail is not None:
+        e[-8:] = list(tail)
+    return e
+
+
+def codes(after, at_reading=64, window=64):
+    """fine over the run: `window` up to the step, the reading's own edge (cycle 46) `at_reading`, then `after`."""
+    k = loop.TR_STEP_CYCLE + 1
+    f = [window] * k + [at_reading] + list(after)
+    return (f + [window] * (N_TR + 1))[:N_TR + 1]
+
+
+def test_tr_cycles_window_then_step():
+    """The window starts at the first reference edge after the alignment, the step at the first after TR_STEP_AT:
+    40 cycles apart; a step one cycle off, or a run too short for the comparison, fails."""
+    ref = loop.T_REF_START + 0.6e-9 + np.arange(N_TR + 1) * loop.T_REF
+    assert loop.tr_cycles(ref, loop.TR_ALIGN_AT, loop.TR_STEP_AT, loop.TR_MEAS) == (5, loop.TR_STEP_CYCLE)
+    with pytest.raises(loop.BenchError):
+        loop.tr_cycles(ref, loop.TR_ALIGN_AT, loop.TR_STEP_AT + loop.T_REF, loop.TR_MEAS)
+    with pytest.raises(loop.BenchError):
+        loop.tr_cycles(ref[:-1], loop.TR_ALIGN_AT, loop.TR_STEP_AT, loop.TR_MEAS)
 
 
 def test_correction_right_sign(tmp_path):
-    n = loop.TR_CYCLES
-    e = settling(n, -20, [])                                        # an early divider: e < 0, shrinking
-    fine = [64] * 7 + [60 - min(k, 8) // 4 for k in range(n - 6)]  # the code first moves down, with e
-    res = correction_run(tmp_path, "e.raw", fine, e)
+    e = stepped([0, 4, 4, 2, 1])                                      # a late divider after the step: e > 0
+    res = tr_run(tmp_path, "e.raw", fine=codes([65, 65, 65, 64, 64]), e=e)
     assert res["tr_correction_ok"] == 1 and res["tr_count_ok"] == 1 and res["tr_in_lock"] == 1
     assert res["tr_div_count"] == loop.TR_MEAS and res["tr_out_count"] == loop.TR_MEAS * loop.N_DIV
-    assert res["tr_e_window_max_abs"] == 0
+    assert res["tr_e_window_max_abs"] == 0 and res["tr_e_step"] == 4 and res["tr_e_first"] == 0
+    assert res["tr_window_fine_mean"] == pytest.approx(64.0)
+    assert res["tie_pp_ps"] < 1.0 and res["spur_dbc"] < -80                 # an ideal clock
+    assert res["power_mw"] == pytest.approx(VDD * 3.0, rel=1e-3)             # 1 mA and 2 mA from 1.8 V, not 2x
 
 
 @pytest.mark.parametrize("late", [5, -5])
 def test_not_in_lock_over_the_window(tmp_path, late):
-    """One reading of |e| = 5 (either sign) in the last cycles is out of lock; 4 is in."""
-    n = loop.TR_CYCLES
-    fine = [64] * 7 + [60] * (n - 6)
-    res = correction_run(tmp_path, "l.raw", fine, settling(n, -20, [0, late, 0]))
+    """One reading of |e| = 5 (either sign) in the window is out of lock; 4 is in; the step's own readings after the
+    window are not judged for lock."""
+    fine = codes([65, 65, 65, 64])
+    window = [0] * 30 + [late] + [0] * 7
+    res = tr_run(tmp_path, "l.raw", fine=fine, e=stepped([0, 6, 5, 2], window=window))
     assert res["tr_in_lock"] == 0 and res["tr_e_window_max_abs"] == 5
-    res = correction_run(tmp_path, "m.raw", fine, settling(n, -20, [0, 4 if late > 0 else -4, 0]))
+    window[30] = 4 if late > 0 else -4
+    res = tr_run(tmp_path, "m.raw", fine=fine, e=stepped([0, 6, 5, 2], window=window))
     assert res["tr_in_lock"] == 1 and res["tr_e_window_max_abs"] == 4
 
 
 @pytest.mark.parametrize("e0", [3, -3])
-def test_small_stated_error_moves_with_its_sign(tmp_path, e0):
-    """A first reading of |e| = MOVES_E: the fine code moves one clk edge after the e that the logic shows, so the mean
-    of the four codes from the edge after the first reading (sigma-delta outputs about a preset of 64.4) must lie on
-    e's side of the preset; the code at the reading's own edge (here on the other side) is not read, and the same
-    codes with the opposite e fail."""
-    n = loop.TR_CYCLES
-    e = [0] * 7 + [e0, e0, e0 // 2 if e0 > 0 else -((-e0) // 2)] + [0] * (n - 9)
-    up = [65, 65, 65, 64]                    # mean 64.75 > 64.4: a correction upwards
-    down = [64, 63, 64, 64]                  # mean 63.75 < 64.4
-    tail = [64, 65, 64, 65, 64] * n
-    good = up if e0 > 0 else down
-    bad = down if e0 > 0 else up
-    at_reading = 62 if e0 > 0 else 67        # read with the four from the reading's own edge, the mean would flip
-    p = write_loop(tmp_path / "s1.raw", n, fine=[64] * 7 + [at_reading] + good + tail[:n - 11], e=e)
-    assert loop.transistor_figures(p, VDD, n, loop.TR_MEAS, 64.4)["tr_correction_ok"] == 1
-    p = write_loop(tmp_path / "s2.raw", n, fine=[64] * 7 + [64] + bad + tail[:n - 11], e=e)
-    assert loop.transistor_figures(p, VDD, n, loop.TR_MEAS, 64.4)["tr_correction_ok"] == 0
+def test_small_step_reading_moves_with_its_sign(tmp_path, e0):
+    """A step reading of |e| = MOVES_E: the fine code moves one clk edge after the e that the logic shows, so the mean
+    of the four codes from the edge after that reading must lie on e's side of the window's mean code (64.4 here);
+    the code at the reading's own edge (here on the other side) is not read, and the same codes with the opposite
+    e fail."""
+    up, down = [65, 65, 65, 64], [64, 63, 64, 64]             # means 64.75 and 63.75 about 64.4
+    window = [64, 65, 64, 64, 65] * 10                        # mean 64.4
+    e = stepped([0, e0, e0, e0 // 2 if e0 > 0 else -((-e0) // 2)])
+    good, bad = (up, down) if e0 > 0 else (down, up)
+    at_reading = 62 if e0 > 0 else 67
+
+    def fine(after):
+        f = codes(after, at_reading)
+        f[:loop.TR_STEP_CYCLE + 1] = window[:loop.TR_STEP_CYCLE + 1]
+        return f
+    res = tr_run(tmp_path, "s1.raw", fine=fine(good), e=e)
+    assert res["tr_window_fine_mean"] == pytest.approx(64.4, abs=0.03) and res["tr_correction_ok"] == 1
+    assert tr_run(tmp_path, "s2.raw", fine=fine(bad), e=e)["tr_correction_ok"] == 0
 
 
 def test_tdc_lock_point_known_answer():
@@ -194,26 +226,42 @@ def test_tdc_lock_point_refuses_swapped_or_missing():
 
 
 def test_correction_wrong_sign_fails(tmp_path):
-    n = loop.TR_CYCLES
-    e = settling(n, -20, [])
-    fine = [64] * 7 + [68 + min(k, 8) // 4 for k in range(n - 6)]  # the code moves up while e says slow down
-    assert correction_run(tmp_path, "f.raw", fine, e)["tr_correction_ok"] == 0
+    e = stepped([0, -4, -4, -2, -1])                     # an early divider: e < 0
+    assert tr_run(tmp_path, "f.raw", fine=codes([66, 66, 67, 66]), e=e)["tr_correction_ok"] == 0  # moves up
 
 
 def test_correction_growing_error_fails(tmp_path):
-    n = loop.TR_CYCLES
-    e = [0] * 7 + [-6 - k for k in range(n - 6)]                   # the error grows
-    fine = [64] * 7 + [60] * (n - 6)
-    assert correction_run(tmp_path, "g.raw", fine, e)["tr_correction_ok"] == 0
+    e = stepped([0, -4, -5, -6], tail=[-6, -7, -8, -9, -10, -11, -12, -13])
+    assert tr_run(tmp_path, "g.raw", fine=codes([63, 62, 62, 62]), e=e)["tr_correction_ok"] == 0
+
+
+def test_step_not_seen_fails(tmp_path):
+    """A step that no reading of the first three after it shows (|e| < MOVES_E) is not a correction: it fails."""
+    e = stepped([0, 2, 2, 1])
+    res = tr_run(tmp_path, "n.raw", fine=codes([65, 65, 65, 64]), e=e)
+    assert res["tr_correction_ok"] == 0 and res["tr_e_step"] == 2
 
 
 def test_missing_vector_fails(tmp_path):
-    p = write_loop(tmp_path / "h.raw", 20)
+    p = write_loop(tmp_path / "h.raw", N_TR)
     vec = {k: p.vector(k) for k in p.names if k != "v(clk_out)"}
     vec["time"] = p.time
     raw.write_raw(tmp_path / "i.raw", vec, binary=True)
     with pytest.raises(raw.RawError):
-        loop.transistor_figures(raw.read_raw(tmp_path / "i.raw"), VDD, 20, 8, 64.0)
+        loop.transistor_figures(raw.read_raw(tmp_path / "i.raw"), VDD, loop.TR_MEAS, loop.TR_ALIGN_AT,
+                                loop.TR_STEP_AT)
+
+
+def test_transistor_errors_window_and_step(tmp_path):
+    """Divider 150 ps after the reference throughout, TDC locked interval 100 ps: the window reads +50 ps each cycle,
+    the step's errors are taken from the window's mean (0 here); a 2x or a swapped sign shows."""
+    p = write_loop(tmp_path / "w.raw", N_TR, div_shift=150e-12)
+    win, step = loop.transistor_errors(p, VDD, 100e-12, loop.TR_ALIGN_AT, loop.TR_STEP_AT, loop.TR_MEAS)
+    assert len(win) == loop.TR_MEAS and len(step) == loop.STEP_CYCLES
+    assert win * 1e12 == pytest.approx(np.full(loop.TR_MEAS, 50.0), abs=0.5)
+    assert step * 1e12 == pytest.approx(np.zeros(loop.STEP_CYCLES), abs=0.5)
+    win2, _ = loop.transistor_errors(p, VDD, 200e-12, loop.TR_ALIGN_AT, loop.TR_STEP_AT, loop.TR_MEAS)
+    assert win2 * 1e12 == pytest.approx(np.full(loop.TR_MEAS, -50.0), abs=0.5)
 
 
 def test_run_that_ends_with_its_window(tmp_path):
@@ -228,10 +276,10 @@ def test_run_that_ends_with_its_window(tmp_path):
 
 
 def test_wrong_count_gives_figures_not_an_error(tmp_path):
-    """A transistor run whose output misses edges is a loop that is not locked: counted, with no TIE or spur."""
-    n = loop.TR_CYCLES
-    p = write_loop(tmp_path / "k.raw", n, drop_div=n - 3)
-    res = loop.transistor_figures(p, VDD, n, loop.TR_MEAS, 64.0)
+    """A transistor run whose divider misses an edge in the window is a loop that is not locked: counted, with no
+    TIE or spur."""
+    e = stepped([0, 4, 4, 2, 1])
+    res = tr_run(tmp_path, "k.raw", fine=codes([65, 65, 65, 64]), e=e, drop_div=30)
     assert res["tr_count_ok"] == 0 and res["tr_div_count"] == loop.TR_MEAS - 1
     assert "tie_pp_ps" not in res and "spur_dbc" not in res
 
@@ -395,6 +443,17 @@ def test_char_segments_first_from_the_operating_point():
     assert seg[1][0] == pytest.approx(seg[0][2])                              # the step when the first is read
     assert seg[1][1] - seg[1][0] == pytest.approx(loop.CHAR_STEP_SETTLE_S)
     assert seg[1][2] - seg[1][1] == pytest.approx(1.15 * 26 / loop.F_TARGET)
+
+
+def test_char_segments_pair_windows():
+    """The pair's windows (CHAR_PAIR_SLOW) hold their rising edges 2 to CHAR_CYCLES + 2 for a code 2.5 % slow, and the
+    default ones stay 1.15 x; a slow list that is 2x too tight would not hold them."""
+    n = loop.CHAR_CYCLES
+    seg = loop.char_segments([12, n], [1.15, loop.CHAR_PAIR_SLOW])
+    f_slow = loop.F_TARGET / 1.025
+    assert seg[1][2] - seg[1][1] > (n + 2) / f_slow
+    assert seg[0][2] - seg[0][1] == pytest.approx(1.15 * 14 / loop.F_TARGET)
+    assert loop.char_segments([n], [loop.CHAR_PAIR_SLOW / 2])[0][2] - loop.CHAR_SETTLE_S < (n + 2) / f_slow
 
 
 def test_run_state_at_a_segment_end(tmp_path):
