@@ -1,4 +1,7 @@
 yerlock dco bench: every range and band at fine 0 and 127, fine curves of two bands, the 1 GHz code's power, drift and tracking
+* ------------------------------------------------------------------------------------------------------------------
+* dco.sp   DCO sweep, fine curves, 1 GHz code's jobs
+* ------------------------------------------------------------------------------------------------------------------
 * The DCO (yl_dco = yl_idac + yl_ring) biased by yl_bias, vdda through 1 nH + 1 ohm with its yl_decap, en through a
 * kit buf_2 on vddd, code bits and pd from ideal sources through 1 kohm (about the output resistance of the logic's
 * buf_2 drivers; with the kit cells in their place f differed by under 1e-5, scratch A/B runs at two codes), out

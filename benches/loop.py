@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------------------------
+# loop.py   loop and model benches: characterisation, runs, figures
+# ------------------------------------------------------------------------------------------------------------------
 """yerlock loop bench: the PLL's loop at N = 20 (1.0 GHz), with the logic (rtl/) in ngspice's d_cosim.
 
 Run by signoff as the command bench `loop` (signoff/yerlock.toml), once a corner, in $SIGNOFF_DIR, with the corner's

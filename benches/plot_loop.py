@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------------------------
+# plot_loop.py   lock-transient plots of a loop bench run
+# ------------------------------------------------------------------------------------------------------------------
 """Plot a loop run: fine code, phase error e, and the TDC's decoded pulse length D and held ring state s at each
 reference cycle, from a raw file of the loop bench (benches/loop.py writes settle.raw and loop.raw in its run folder).
 

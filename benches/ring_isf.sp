@@ -1,4 +1,7 @@
 yerlock ring_isf: the DCO's impulse sensitivity function from 24 charge kicks in one transient
+* ------------------------------------------------------------------------------------------------------------------
+* ring_isf.sp   the ring's impulse sensitivity from charge kicks
+* ------------------------------------------------------------------------------------------------------------------
 * The DCO (yl_dco = yl_idac + yl_ring) on yl_bias at its 1.0 GHz code, in loop conditions (benches/loop.py, R12): the
 * package (1 nH + 1 ohm on vdda, vddd and vss) and the product's decoupling (yl_analog's Xdeca, Xdecd), code bits and
 * en from kit buf_2 cells on vddd, the divider running at M = 10 and the output buffer into 50 fF.

@@ -1,4 +1,7 @@
 yerlock ring_noise: the ring's noise currents at the cycle's bias points (.noise), by device
+* ------------------------------------------------------------------------------------------------------------------
+* ring_noise.sp   the ring's noise by device, at its bias points
+* ------------------------------------------------------------------------------------------------------------------
 * The DCO as benches/ring_isf.sp runs it (yl_dco on yl_bias at its 1.0 GHz code, package, the product's decoupling,
 * code bits from kit buf_2 cells; the divider held in reset here), with the ring held at one bias point of its cycle
 * at a time: each stage node y0, y1, y2 forced by a source to the voltage that it has at that point of an unkicked

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------------------------
+# ring_pn.py   the ring's phase noise by source, an estimate
+# ------------------------------------------------------------------------------------------------------------------
 """yerlock ring_pn: the DCO's free-running phase noise by source, an estimate from its impulse sensitivity function
 (benches/ring_isf.sp) and its devices' noise at the cycle's bias points (benches/ring_noise.sp), with Hajimiri's model
 ("A general theory of phase noise in electrical oscillators", A. Hajimiri and T. H. Lee, IEEE JSSC 33(2), 1998).

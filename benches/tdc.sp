@@ -1,4 +1,7 @@
 tdc: the TDC (yl_pfd, yl_gro, yl_gcnt) on ref and div at 50 MHz: 16-cycle mean error, torn readings, reset
+* ------------------------------------------------------------------------------------------------------------------
+* tdc.sp   TDC mean error, torn readings and resets
+* ------------------------------------------------------------------------------------------------------------------
 * What it runs (the plan is PLAN in benches/tdc_post.py, which writes the sweep's step and the div and rst PWL below
 * and checks every measured interval against the schedule): 1 cycle under rst from power-up; twice: 2 pulses of odd
 * lengths (0.33 to 1.17 ns) that leave the ring, count and h anywhere, one cycle under rst, 3 readings (one with div

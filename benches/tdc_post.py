@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------------------------
+# tdc_post.py   the tdc bench's schedule and figures
+# ------------------------------------------------------------------------------------------------------------------
 """Figures of the tdc bench (benches/tdc.sp), from the run's tdc.raw, in the run folder ($SIGNOFF_DIR).
 
 The bench's reference cycles follow PLAN below, with the sweep's points spaced by the corner's TDC step

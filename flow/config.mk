@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------------
+# config.mk   yl_ctrl on the stock flow, sky130hd
+# ------------------------------------------------------------------------------------------------------------------
 # yl_ctrl through OpenROAD-flow-scripts' stock flow on sky130hd (flow/run.sh sets ROOT, RTL_FILES, TOP, TOP_PARAMS,
 # NUM_CORES and WORK_HOME, and calls $FLOW_HOME's Makefile with DESIGN_CONFIG pointing here). Nothing of ORFS is
 # copied: the platform, scripts and Liberty are read where they are installed.

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------------
+# constraint.sdc   yl_ctrl's timing constraints
+# ------------------------------------------------------------------------------------------------------------------
 # yl_ctrl's timing constraints for the stock flow (flow/run.sh). Units: ns, pF (sky130_fd_sc_hd Liberty).
 #
 # clk is the 50 MHz reference inverted: it rises 10 ns after the reference edge, so the reference edge is clk's

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------------
+# corners.tcl   each timing corner's worst slack and path
+# ------------------------------------------------------------------------------------------------------------------
 # The flow's final step runs this after its own report (POST_FINAL_REPORT_TCL, flow/run.sh): the design routed, its
 # parasitics extracted and read, both corners loaded. The stock report gives the worst slack over both corners at
 # once; this writes each corner's worst setup and hold slack, and each one's worst path, to 6_corners.rpt.

@@ -1,4 +1,7 @@
 #!/usr/bin/env bash
+# ------------------------------------------------------------------------------------------------------------------
+# run.sh   the logic through the stock flow, figures printed
+# ------------------------------------------------------------------------------------------------------------------
 # The logic through OpenROAD-flow-scripts' stock flow on sky130hd, RTL to routed and extracted layout, then its
 # figures as `name = number` lines (measure/flow_report.py reads the flow's own reports). Run from anywhere:
 #   flow/run.sh                      work in build/flow/ (or $SIGNOFF_DIR/orfs under signoff, the `flow` bench)

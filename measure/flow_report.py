@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------------
+# flow_report.py   the flow bench's figures from the flow's reports
+# ------------------------------------------------------------------------------------------------------------------
 """The stock flow's figures for the `flow` bench, read from the flow's own reports (flow/run.sh).
 
 - Slack: each corner's worst setup and hold slack after detailed routing and extraction, from 6_corners.rpt, which

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------------
+# tdc.py   TDC decode and the 16-cycle mean error
+# ------------------------------------------------------------------------------------------------------------------
 """The TDC code: decode of the latched gated-ring phase, counter and turn bit, and the error of the 16-cycle mean.
 
 The rule is docs/blocks.md, "The gated ring's states and the TDC code" (the logic implements the same rule):

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------------------------
+# Makefile   the event-driven model's programs
+# ------------------------------------------------------------------------------------------------------------------
 # yerlock model: the event-driven C++ model around the Verilated logic. Build output goes to build/model/ only.
 # Called from the top Makefile (make model, make sim) or as make -C model. C++17, -O2, two parallel jobs.
 ROOT  := $(abspath ..)

@@ -1,3 +1,6 @@
+// -----------------------------------------------------------------------------------------------------------------
+// apb_c.cpp   the model as the bring-up code's SoC
+// -----------------------------------------------------------------------------------------------------------------
 // apb_c: the model as the bring-up code's SoC (apb_c.h). No C++ exception leaves these functions: an error is kept
 // in yl_model_error() and the model stops stepping.
 #include "apb_c.h"

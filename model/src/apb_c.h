@@ -1,3 +1,6 @@
+// -----------------------------------------------------------------------------------------------------------------
+// apb_c.h   the model's C interface for the bring-up code
+// -----------------------------------------------------------------------------------------------------------------
 /* apb_c: the model as the bring-up code's SoC (C ABI). It gives sw/yl_hal.h's three functions, yl_apb_write,
  * yl_apb_read and yl_wait_cycles, on the Verilated yl_ctrl in the event-driven loop (model/src/loop.h: each APB
  * transfer takes two of the loop's clk rising edges, setup and access), and the plant's controls that a bench needs

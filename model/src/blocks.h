@@ -1,3 +1,6 @@
+// -----------------------------------------------------------------------------------------------------------------
+// blocks.h   the loop's analog blocks as event equations
+// -----------------------------------------------------------------------------------------------------------------
 // blocks: the loop's analog blocks as event-driven equations (Brandonisio and Kennedy, ch. 6: edges only).
 // One short struct a block; times in s, DCO phase in DCO cycles (a rising DCO edge at every integer phase), TDC
 // phase in ring states (TDC LSB).

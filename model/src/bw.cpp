@@ -1,3 +1,6 @@
+// -----------------------------------------------------------------------------------------------------------------
+// bw.cpp   closed-loop bandwidth and peaking from phase modulation
+// -----------------------------------------------------------------------------------------------------------------
 // bw: the loop's closed-loop bandwidth and peaking from a swept sinusoidal phase modulation of the reference (bw.h)
 #include "bw.h"
 

@@ -1,3 +1,6 @@
+// -----------------------------------------------------------------------------------------------------------------
+// bw.h   closed-loop bandwidth and peaking
+// -----------------------------------------------------------------------------------------------------------------
 // bw: the loop's closed-loop bandwidth and peaking, divider phase over reference phase, from a swept sinusoidal phase
 // modulation of the reference (amplitude amp, s) on a loop that runs locked: the gain at each point of a grid 4 %
 // apart from 0.1 to 7 MHz (a DFT over kPmWindow cycles after kPmSettle cycles, on its nearest bin), the peak and

@@ -1,3 +1,6 @@
+// -----------------------------------------------------------------------------------------------------------------
+// loop.h   the loop around the Verilated logic
+// -----------------------------------------------------------------------------------------------------------------
 // loop: the PLL's loop around the Verilated logic (rtl/yl_ctrl.sv, the product's top: APB registers over yl_core),
 // event by event.
 //

@@ -1,3 +1,6 @@
+// -----------------------------------------------------------------------------------------------------------------
+// main.cpp   yl_model: the model's command line
+// -----------------------------------------------------------------------------------------------------------------
 // yl_model: the yerlock loop's event-driven model around the Verilated logic.
 //
 //   yl_model sim --params FILE [--n 20] [--phase-step 300p] [--alpha 0.128] [--rho alpha^2/5] [--no-bw] [--no-cold]

@@ -1,3 +1,6 @@
+// -----------------------------------------------------------------------------------------------------------------
+// params.h   a corner's model parameters
+// -----------------------------------------------------------------------------------------------------------------
 // params: a corner's model parameters from a plain text file, one "key = value" a line, '#' starts a comment.
 // Every key the model needs must be there exactly once, with a number; an unknown key, a repeated key, a line
 // without '=' or a value that is not a number fails with a message that names the file and line.

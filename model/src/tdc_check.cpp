@@ -1,3 +1,6 @@
+// -----------------------------------------------------------------------------------------------------------------
+// tdc_check.cpp   the model's TDC read through the Verilated decode
+// -----------------------------------------------------------------------------------------------------------------
 // yl_tdc_check: the model's PFD and gated ring read through the Verilated decode (rtl/yl_tdc_decode.sv).
 //
 //   yl_tdc_check --params FILE --interval T [--readings 16]

@@ -968,3 +968,110 @@ deck of one block. Findings R1 to R23 and cases C1 to C5 are listed in doc/desig
   17.6 LSB), where ss.ramp_up_27's largest |e| rises from 17 to 29 LSB (lol tolerance 40). Even steps of about 16 LSB
   in yl_idac's tracking, or a fourth tracking bit, with TRKSTEP's reset at the new measured step; the dco bench
   should print the cover in each direction.
+
+## dco bench: a band step's first full cycle runs short at ff, -40 C
+- Symptom: reading each sweep code over the first full cycle after a band step (the step made on a rising edge of
+  out; 38,293 -> 33,440 time points at tt 27 C) moved codes by up to +0.25 % at ff -40 C and overlap_min_pct from
+  10.12 to 10.39 % (dco bench, commit 8bf7952 plus the bench change, ff -40 C, schematic).
+- Cause: after a band step the ring's first full cycle runs short while the switched capacitors' nodes settle: 0.47 %
+  at ff -40 C (range 0, band 0 -> 1, fine 127; the next cycle 0.03 %), 0.012 % at tt 27 C (range 2, band 4 -> 5);
+  one probed run each.
+- Fix: the sweep keeps reading from the second crossing after a band step; the cut was not kept.
+
+## dco bench: fewer fine-curve cycles and larger sweep transients move the figures
+- Symptom: 2 cycles a fine-curve code (3 at 62 to 65) saved 3.3 % of the time points at tt 27 C but moved
+  kdco_m16_pct from 10.29 to 12.94 and kdco_p16_pct from -8.35 to -5.89; 8 bands a sweep transient instead of 4
+  saved 0.9 % and moved codes by up to 0.31 % (dco bench, commit 8bf7952 plus the bench change, tt 27 C).
+- Cause: the 8-code slopes are read to about 1e-4 of f, where the step grid's alias and the DAC's tail move a
+  2-cycle reading; a larger transient runs its slower bands at a step finer than their own, which costs about as
+  many points as the start-ups it saves.
+- Fix: neither kept. A nominal dco run needs about 37,600 time points at tt 27 C (sweep 23,900, two fine curves
+  9,900, the 1 GHz code's transients 3,600), bound by the settling cycle after each band step, 2 ns of DAC settling
+  a curve code and 8 ns of ring start-up a transient.
+
+## benches/ring_pn.py: the model bench's noise runs took 7 to 9 CPU-minutes a corner
+- Symptom: ring_pn.py took 461, 442 and 518 s of CPU at tt, ss and ff in the CI run of 6254e68 (ring_isf.sp 383,
+  375, 361 s; ring_noise.sp 57, 42, 129 s; its own Python 20 to 35 s), most of the model bench's 11.6 to 14.2
+  CPU-minutes.
+- Cause: the ISF transient ran 138.4 ns at a 5 ps maximum step: 27,952 points, all at the step limit, 3.0 Newton
+  iterations a point on 2797 equations, two thirds of it device evaluation; its 24 kicks were 5.04 ns apart where a
+  reading needs a little over 4 cycles. The noise deck held all 12 bias points: 75 analyses, each solving its own
+  operating point (gmin stepping in 45 at tt and all 75 at ff). measure/raw.py parsed each 7028-vector noise raw in
+  quadratic time.
+- Fix: ring_isf.sp at 20 ps (50 points a cycle; a kick's step is read at the same step before and after it), kicks
+  4.13 ns apart (widest gap 0.065 / 0.075 / 0.081 cycle against 0.15), KLU: 6340 to 6449 points. The same schedule
+  at 5 ps reads white L(1 MHz) within 0.04 dB, the 1/f^3 corner within 1.7 %, and jitter_ps 9.52 / 8.44 / 29.25
+  against 9.51 / 8.38 / 29.36 (tt / ss / ff; seeds move it 0.6 to 0.8 %). ring_noise.sp holds the first 4 of 12
+  bias points and ring_pn.py turns them by a stage (turn check 10 mV, 3 to 4 mV read; on one ISF -95.34 dBc/Hz and
+  890 kHz turned against -95.33 and 891 kHz held), 35 analyses, with noopiter (5592 iterations against 7511 at ff);
+  raw.py looks names up in a dict. ring_pn.py: 120 / 108 / 138 s in model bench runs of 8bf7952 plus the change.
+  Tried and left: device bypass (the kicks' steps moved 3 % rms), 10 ps (no better than 20 ps).
+
+## tdc bench: 11 CPU-minutes a run, and a torn reading at ff that follows the step tolerance
+- Symptom: 664 CPU-s at ss and 761 at ff (tdc bench, commit 8bf7952, extracted yl_gro); 9.4 to 12.3 CPU-minutes a
+  run in the CI run of 6254e68, 127 of its CPU-minutes for 11 runs. With KLU, vntol 0.1 mV and the sources at the
+  pins (452 for 740 CPU-s at ss side by side), the ff run at trtol 1 read one torn count (cycle 38, sweep point
+  185.5 ps, D = 850: the count bits latched mid-ripple, c = 20 between 23 and 24), and its post printed no figure.
+- Cause: ngspice's counts at ss: 38,027 accepted and 12,645 rejected points, 188,015 Newton iterations on 2,403
+  equations; 67 % of the CPU in device loads and 20 % in Sparse 1.3's factorisation; with vntol 1 uV bypass held
+  back few devices with a terminal near 0 V (the kit's rbodymod gives each MOSFET three body nodes); the 50 ohm
+  sources into a few fF were a sub-picosecond RC that trap carried as a +-1 mV sawtooth. At ff and trtol 1 the ring
+  stopped with n0 frozen at 0.96 / 1.01 / 1.05 V (new settings / KLU only / old deck), inside the Schmitt band, and
+  bit 0 toggled 2.5 ns later while st was open (800 ns probes); at trtol 0.1 n0 ends at 1.48 V and the count settles
+  in 2.3 ns. The old deck's ff pass at trtol 1 depended on its step sequence.
+- Fix: KLU, vntol 0.1 mV, the sources at the pins, and trtol 0.3 (ss and ff read torn 0; st 2.5475 ns at ff; 733
+  CPU-s at ss, about the old deck's cost). The row's figure rises as the step tightens: ss 5.81 (old, trtol 1), 6.19
+  (new, 1), 7.85 (new, 0.3); ff 2.92 / 3.27 / 3.98 at 1 / 0.3 / 0.1; limit 12 ps. Tried and left: the logic's input
+  cells as 1.65 fF capacitors (the ring stopped with n6 at 0.88 V and a latch output sat at 0.67 V, which a buf_1
+  decides and a capacitor does not); trtol 7 with the step paced fine over the pulse (st 43 ps late); max step 2 ns;
+  Gear; fewer reset or trim cycles (reset_errors and torn read all of them).
+
+## flow: detailed routing's passes on met1 that global routing had filled
+- Symptom: flow bench in the CI run of 6254e68: 51.0 CPU-minutes on one thread, 38.8 in detailed routing: pin
+  access 3.3, passes 0 to 6 20.1 (the 0th 7.8 with 3,037 violations, 936 met1 shorts), a stubborn-tile pass of 7.3
+  for the last 6, and 4 nets over the antenna rule: diodes, then pin access (3.5) and routing (3.3) again.
+- Cause: global routing still put 16,800 demand units on met1 (70 % of the 40 % of its tracks left to it; met3
+  21 %), where every li1 pin's access via lands. Passes 0 to 2 reroute the whole block (4 to 8 CPU-minutes each,
+  nearly whatever the violation count); the tail follows the met1 conflicts left.
+- Fix: met1 held back 85 % (flow/fastroute.tcl): met1 7,300 units, met3 16,800, 0.9 % more global wire; first pass
+  2,161 (335 met1 shorts), 0 in the 5th pass with no stubborn pass: 16.4 CPU-minutes against 27.4. Flow 41.8
+  CPU-minutes (flow bench of 8bf7952 plus the change, loaded machine); setup +0.160 / +2.930 ns, hold +0.291 /
+  +0.098 ns (slow / fast), 0 violations, 5 %. Tried: -no_pin_access crashed again in GuideProcessor::coverPins after
+  the antenna repair; a second antenna repair after global routing with a 25 % margin still left 4 nets for detailed
+  routing; 50 % utilisation at density 0.70 left 2,475 first-pass violations and a worse setup estimate. Left: the
+  antenna repair's second routing (8 nets, 9.1 CPU-minutes) and passes 0 to 2 (about 15), which scale with the
+  logic's area (yl_seq 43 %, yl_pi 38 %: yl_pi's per-cycle rounding of the gains to sums of powers of two, yl_seq's
+  12 x 8 and 16 x 16 products).
+
+## Loop bench: the TIE window held the step's tail
+- Symptom: deterministic_jitter 76.1 / 83.5 / 50.8 ps over the last 40 of 58 cycles (CI run of 6254e68); the
+  window's divider error spanned 71 / 76 / 57 ps and its first spur bin read -24.5 dBc at 1.25 MHz at tt.
+- Cause: the run started 4 TDC LSB off lock and the window began 10 cycles later. The quantised PI loop takes tens
+  of cycles to give back what the integral took in: the model holds a 4 LSB start 29 to 53 ps off its locked place
+  from cycle 13 to 80 at tt, and no start within 80 cycles leaves a 40-cycle window under 13 ps (a 1 LSB start
+  still gives 13 to 21 ps; the model's own locked wander is 0 to 24 ps). The preset was already right (drift +0.2 /
+  +0.4 / -0.7 ps a cycle).
+- Fix: the run starts in lock (the reference aligned so the divider meets the TDC's locked interval); the window is
+  cycles 5 to 44; the stated 4 LSB step comes at cycle 45 with 16 cycles after it, and the model takes the same step
+  from its own lock, each response read from its own locked place. TIE 29.6 / 25.0 / 92.4 ps and step_error 11.5 /
+  3.6 / 25.5 % (loop bench runs of 8bf7952 plus the change at tt, ss, ff); ff stays open (next entry).
+
+## Loop bench at ff: the stated start runs the ring off frequency (open)
+- Symptom: at ff the window's divider error grows from 17 to 103 ps over cycles 5 to 14 (mean +71 ps) and the fine
+  code averages 58.19 against the preset 57.78; before the loop acts the ring runs at 995.8 / 998.8 / 999.8 MHz over
+  5-20, 20-40 and 40-59 ns (the same start error is 0.06 % at tt, less at ss). Loop bench, 8bf7952 plus the change.
+- Cause (not proven): 60 ns probes at ff. At t = 0+ every on-chip rail jumps together by +1.75 V and the ring reads
+  1000.2 -> 1003.1 MHz, so the start is not repeatable; with the code held at 57 the full deck reads 1002.9 ->
+  1001.7 MHz against 998.95 in the loop-condition deck from the same stated state (0.28 %); holding the logic's
+  drivers off the code nets for 2 ns changes nothing; an operating point with the stated nodes forced converges, but
+  the transient stops at 2e-17 s ("Timestep too small", xbias.xmp4's body). The DAC's filter node (100 kohm, about
+  1.2 us) is never settled in the characterisation, whose codes are read within 30 ns of a switch.
+- Fix: open; a start that converges through t = 0+, or a preset measured with the sigma-delta running long enough
+  for the filter to settle.
+
+## Loop bench: stepped range runs read low
+- Symptom: a stepped run of the eight range codes, each read 3 ns after its switch, read 3.7 to 5.6 % low at band
+  0 in ranges 1 to 3 at tt.
+- Cause: a range switch re-steers the DAC's coarse currents, which settle far more slowly than 3 ns.
+- Fix: the ranges keep one run a code from its operating point; the band-choice codes (one range) run stepped,
+  within 0.04 % at tt and 0.25 % at ff of runs from the operating point, choosing the same pair.
