@@ -13,7 +13,7 @@ fault of a bench, of CI's cost or of a document.
 
 In the state column, "runs in CI" means that ``.ci/run`` runs the guard on every landing, "make test" that the
 guard is one of the tests that ``make test`` runs (which CI also runs), and a make target that the guard is run by
-hand and its result recorded. Figures quoted there come from the CI run of 6254e68 or eb0474c, as each names.
+hand and its result recorded. Figures quoted there come from the CI run of 948c7da, 6254e68 or eb0474c, as each names.
 
 .. list-table:: Findings R1 to R23 and cases C1 to C5
    :header-rows: 1
@@ -229,10 +229,12 @@ hand and its result recorded. Figures quoted there come from the CI run of 6254e
      - medium
      - The preset from the two codes that the sigma-delta toggles between, measured in loop conditions (or a
        parabola through three runs), and the start and window chosen with the model so that the window holds lock.
-     - The transistor run's drift per cycle over its window, printed, and ``deterministic_jitter`` and
-       ``model_agreement`` at every corner. Runs in CI: the drift prints +0.21 / +0.42 / −0.72 ps a cycle (CI run of
-       6254e68); ``deterministic_jitter`` (76.1 / 83.5 / 50.8 ps) and ``model_agreement`` at ss and ff (20.0, 31.7 %)
-       are not met (signoff/pending).
+     - The transistor run's drift per cycle over its window and the model's tail over a window in lock, printed,
+       and ``deterministic_jitter`` and ``model_agreement`` at every corner. The run now starts in lock, reads its
+       window of 40 cycles there and then takes a stated 4 LSB step that the model takes too. Runs in CI (CI run of
+       948c7da): drift +0.80 / −0.19 / −0.15 ps a cycle, model tail 20.2 / 15.7 / 14.0 ps; ``deterministic_jitter``
+       29.6 / 25.0 / 92.4 ps and ``model_agreement`` 11.5 / 3.6 / 25.5 %, met at tt and ss and not at ff, where
+       the stated start runs the ring off frequency (signoff/pending).
    * - R18
      - TRKSTEP resets to 32 fine LSB while a tracking step moves the DCO by 10 to 12.
      - At each tracking step the DAC adds about 11 LSB and the integrator gives back 32: in the model, a 6 % drift
@@ -283,7 +285,8 @@ hand and its result recorded. Figures quoted there come from the CI run of 6254e
      - The locked gro limits hold one row (the extracted TDC error at ss), each bench is cut to what its rows read,
        and the faults are aimed at short benches.
      - The CPU time that ``.ci/run`` prints, under 200 minutes with the flow and all four faults in. Not met: the CI
-       run of 6254e68 printed {CPU} CPU-minutes with the flow and three faults (signoff/pending: ci-cpu-budget).
+       run of 948c7da printed 364.1 CPU-minutes with the flow and three faults (437.9 in the CI run of 6254e68;
+       signoff/pending: ci-cpu-budget, with each cut and each attempt not kept).
    * - R23
      - The TDC row's sweep was halved to save CPU.
      - On the 8-point runs at ss (schematic) the two 4-point halves read 11.74 and 8.63 ps where all 8 read
@@ -291,7 +294,8 @@ hand and its result recorded. Figures quoted there come from the CI run of 6254e
      - medium
      - 8 points across one step at the corner's own LSB, with the CPU found elsewhere.
      - The tdc bench's rows on 8 points at the corner's own step. Runs in CI (tests/test_tdc.py checks the schedule;
-       the CI run of 6254e68 reads 5.81 ps at ss).
+       the CI run of 948c7da reads 7.85 ps at ss at the bench's step tolerance of 0.3, where 5.81 ps at 1 in
+       the CI run of 6254e68).
 
 Other items read in the reviews
 -------------------------------

@@ -147,33 +147,33 @@ the project's resistor and capacitor corners moving with them.
 ### 5.2 Results
 
 The table gives each figure of the specification with its limit, its value, the run that made it and its source. "CI
-run of 6254e68" is `.ci/run` on a clean clone of commit 6254e68. The transistor figures come from the schematic with
+run of 948c7da" is `.ci/run` on a clean clone of commit 948c7da. The transistor figures come from the schematic with
 estimated wire loads, except that the gated ring yl_gro is read from Magic's extraction of its layout wherever it
 takes part. Values are listed as tt / ss / ff where three are given.
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
-| output range | 600 MHz to 1.0 GHz | the lowest top is 1037.8 MHz (ss, −40 °C) and the highest bottom 466.1 MHz (ff, 27 °C) | every corner at −40, 27 and 125 °C, and 8 mismatch samples | dco bench, CI run of 6254e68 | schematic |
-| adjacent band overlap | at least 3 % | 6.65 % at worst | ss, 125 °C | dco bench, CI run of 6254e68 | schematic |
-| reference spur at 50 MHz offset | at most −32 dBc | −48.5 / −50.2 / −51.8 dBc | tt / ss / ff | loop bench transistor run, CI run of 6254e68 | schematic, extracted yl_gro |
-| deterministic jitter (TIE, peak to peak) | at most 50 ps | 76.1 / 83.5 / 50.8 ps, not met | tt / ss / ff | loop bench transistor run, CI run of 6254e68 | schematic, extracted yl_gro |
-| TDC error of the 16-cycle mean, 8 points across one step | at most 12 ps rms at ss after extraction | 5.81 ps (5.81 ps in the drawn ring's own configuration), 1.61 to 2.63 ps over 8 mismatch samples | ss, and tt for the samples | tdc bench, CI run of 6254e68 | extracted yl_gro |
-| bandwidth after gain trim | 1.5 to 2.5 MHz | 1.98 / 2.01 / 1.95 MHz | tt / ss / ff, N = 20 | model bench (cold start through the sequencer and its own gain trim), CI run of 6254e68 | model |
-| peaking | at most 2 dB | 1.54 / 1.56 / 1.66 dB | tt / ss / ff | model bench, CI run of 6254e68 | model |
-| lock from cold start | within 20 µs | 15.2 / 14.2 / 13.7 µs | tt / ss / ff, N = 20 | model bench, CI run of 6254e68 | model |
-| integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms | 9.6 / 8.4 / 29.0 ps, not met at ff | tt / ss / ff, N = 20 | model bench, CI run of 6254e68 | model (estimate) |
-| power at 1.0 GHz | at most 22 mW at tt | 4.14 / 3.60 / 3.68 mW, the logic's own supply not included | tt / ss / ff | loop bench transistor run, CI run of 6254e68 | schematic, extracted yl_gro |
-| lock on transistors | locked | locked at tt, ss and ff | tt / ss / ff, started in lock with a stated 4 LSB phase error | loop bench transistor run, CI run of 6254e68 | schematic, extracted yl_gro |
-| model against transistors on a phase step | within 20 % | 9.9 / 20.0 / 31.7 %, not met at ss and ff | tt / ss / ff | loop bench, CI run of 6254e68 | model and transistors |
-| the logic's bench and reset test | no failure in at least 8 cases, no unknown output after reset | 0 failures in 87 cases over the tt, ss and ff plant sets, 0 unknowns | rows at tt | logic bench, CI run of 6254e68 | the RTL in the model, and Icarus |
-| bring-up code | no failure in at least 5 cases | 0 failures in 13 cases (N = 12, 16 and 20, loss of lock, no band, the register defaults) | rows at tt | bring-up bench, CI run of 6254e68 | sw/ against the model |
-| the logic through the stock flow | no negative slack at the slow and fast corners, routed with no violation, 5 % derate | setup +0.064 / +3.001 ns, hold +0.271 / +0.088 ns at the slow / fast corner, no violation, 5 % | sky130hd ss_100C_1v60 and ff_n40C_1v95 | flow bench, CI run of 6254e68 | routed and extracted logic |
+| output range | 600 MHz to 1.0 GHz | the lowest top is 1037.8 MHz (ss, −40 °C) and the highest bottom 466.1 MHz (ff, 27 °C) | every corner at −40, 27 and 125 °C, and 8 mismatch samples | dco bench, CI run of 948c7da | schematic |
+| adjacent band overlap | at least 3 % | 6.65 % at worst | ss, 125 °C | dco bench, CI run of 948c7da | schematic |
+| reference spur at 50 MHz offset | at most −32 dBc | −52.5 / −54.7 / −65.7 dBc | tt / ss / ff | loop bench transistor run, CI run of 948c7da | schematic, extracted yl_gro |
+| deterministic jitter (TIE, peak to peak) | at most 50 ps | 29.6 / 25.0 / 92.4 ps, not met at ff | tt / ss / ff | loop bench transistor run, CI run of 948c7da | schematic, extracted yl_gro |
+| TDC error of the 16-cycle mean, 8 points across one step | at most 12 ps rms at ss after extraction | 7.85 ps (7.85 ps in the drawn ring's own configuration), 1.82 to 3.22 ps over 8 mismatch samples | ss, and tt for the samples | tdc bench, CI run of 948c7da | extracted yl_gro |
+| bandwidth after gain trim | 1.5 to 2.5 MHz | 1.98 / 2.08 / 1.98 MHz | tt / ss / ff, N = 20 | model bench (cold start through the sequencer and its own gain trim), CI run of 948c7da | model |
+| peaking | at most 2 dB | 1.58 / 1.50 / 1.52 dB | tt / ss / ff | model bench, CI run of 948c7da | model |
+| lock from cold start | within 20 µs | 14.4 / 14.8 / 13.6 µs | tt / ss / ff, N = 20 | model bench, CI run of 948c7da | model |
+| integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms | 9.5 / 8.4 / 29.3 ps, not met at ff | tt / ss / ff, N = 20 | model bench, CI run of 948c7da | model (estimate) |
+| power at 1.0 GHz | at most 22 mW at tt | 4.15 / 3.60 / 3.68 mW, the logic's own supply not included | tt / ss / ff | loop bench transistor run, CI run of 948c7da | schematic, extracted yl_gro |
+| lock on transistors | locked | locked at tt, ss and ff | tt / ss / ff, started in lock, 40 cycles in lock, then a stated 4 LSB phase step | loop bench transistor run, CI run of 948c7da | schematic, extracted yl_gro |
+| model against transistors on a phase step | within 20 % | 11.5 / 3.6 / 25.5 %, not met at ff | tt / ss / ff | loop bench, CI run of 948c7da | model and transistors |
+| the logic's bench and reset test | no failure in at least 8 cases, no unknown output after reset | 0 failures in 99 cases over the tt, ss and ff plant sets (1 listed miss, the temperature ramp at ss), 0 unknowns | rows at tt | logic bench, CI run of 948c7da | the RTL in the model, and Icarus |
+| bring-up code | no failure in at least 5 cases | 0 failures in 13 cases (N = 12, 16 and 20, loss of lock, no band, the register defaults) | rows at tt | bring-up bench, CI run of 948c7da | sw/ against the model |
+| the logic through the stock flow | no negative slack at the slow and fast corners, routed with no violation, 5 % derate | setup +0.160 / +2.930 ns, hold +0.291 / +0.098 ns at the slow / fast corner, no violation, 5 % | sky130hd ss_100C_1v60 and ff_n40C_1v95 | flow bench, CI run of 948c7da | routed and extracted logic |
 
 The stretch limits print and gate nothing. The reference spur meets its stretch of −35 dBc at every corner, and the
 integrated jitter meets its stretch of 12 ps at tt and ss but not at ff.
 
 The DCO's own figures are in the next table. They are the project's budgets for the fine DAC and the tracking
-current, read at the nine process and temperature points by the dco bench in the CI run of 6254e68, on the schematic.
+current, read at the nine process and temperature points by the dco bench in the CI run of 948c7da, on the schematic.
 The fine span and the band step also cover the 8 mismatch samples.
 
 | figure | budget | value | worst point |
@@ -183,8 +183,8 @@ The fine span and the band step also cover the 8 mismatch samples.
 | smallest band step | at least 1 % | 2.21 % at worst | ff, 125 °C |
 | fine gain 16 codes below the 1 GHz code | within ±10 % | +5.5 to +16.0 %, not met | ss, 27 °C |
 | fine gain 16 codes above the 1 GHz code | within ±10 % | −14.5 to −1.8 %, not met | ss, 27 °C |
-| tracking reach against the drift from −40 to 125 °C | at least 0 codes | +13.6 codes at worst | ss, 125 °C |
-| one tracking step | 1 to 32 fine codes | 11.4 to 11.9 codes | ss, 125 °C |
+| tracking reach against the drift from −40 to 125 °C | at least 0 codes | +13.7 codes at worst | ss, 125 °C |
+| one tracking step | 1 to 32 fine codes | 11.3 to 11.9 codes | ss, 125 °C |
 | coarse ranges' overlap | at least 0 % | 53.5 % at worst | ff |
 
 The fine step's budget of 0.1 % of f is out of reach as it is stated. Its best figure is 0.250 % at the worst of the
@@ -197,12 +197,13 @@ top bits (R14)".
 ### 5.3 Figures not met
 
 The rows that are not met stand in signoff/pending with their reasons and best figures. The deterministic jitter
-misses at tt and ss because the window still holds the loop's recovery from the transistor run's stated 4 LSB start:
-the model leaves about 50 ps of that tail in the same window. The model's disagreement at ss and ff is open. At ff the
-integrated jitter misses because the 1.0 GHz code sits in range 1, where the DAC's noise reaches the ring most
-strongly. The fine DAC's step and linearity budgets miss as section 5.2 states, and the DAC's full-scale fine step
-settles in 2.38 ns at ss against its 2 ns budget. One of the four planted faults is not built yet, and CI's CPU time
-is over its budget.
+and the model's agreement miss at ff, where the transistor run's stated start runs the ring 0.3 to 0.5 % off
+frequency for its first 100 ns and the window holds the pull-in. At ff the integrated jitter misses because the
+1.0 GHz code sits in range 1, where the DAC's noise reaches the ring most strongly. The fine DAC's step and
+linearity budgets miss as section 5.2 states, and the DAC's full-scale fine step settles in 2.38 ns at ss against
+its 2 ns budget. The tracking current's upward span falls short for a part locked at 125 °C at ss and cooled to
+−40 °C (the logic bench's listed temperature-ramp case). One of the four planted faults is not built yet, and CI's
+CPU time, 364.1 minutes, is over its budget of 200.
 
 ## 6. Plots
 

@@ -11,9 +11,9 @@ ff, and signoff/gro.toml judges the drawn gated ring alone. The gated ring yl_gr
 involves it (the TDC rows, the loop bench and the model bench) reads Magic's extraction of its layout, with
 capacitance only. The rest of the IP is simulated from its schematic with junction areas and estimated wire loads.
 
-Runs named in this file are "the CI run of eb0474c", which is `.ci/run` on a clean clone of commit eb0474c with an
-empty HOME on 2026-12-21, or a bench run named by its bench, commit, corner and source. Each design review finding
-and the test or run that guards it is listed in doc/design_review.rst.
+Runs named in this file are "the CI run of 948c7da" (and of earlier commits), which is `.ci/run` on a clean clone of
+that commit with an empty HOME on 2026-12-21, or a bench run named by its bench, commit, corner and source. Each
+design review finding and the test or run that guards it is listed in doc/design_review.rst.
 
 ## 2. The loop bench's method
 
@@ -30,16 +30,16 @@ yl_tdc at two intervals near the locked one (R15).
 The transistor run (`tr_*`) then starts every analog block in lock. The code from the characterisation is the
 logic's MANUAL preset, in force from the start (R9). The run starts from stated initial conditions, because the
 whole deck's operating point does not converge at ff, −40 °C (docs/design-notes.md). The logic releases the dividers
-and the TDC from reset. Once the dividers' first edge has come, the bench shifts the reference once, while it is high
-and before any reading acts, so that the divider starts 4 TDC LSB late of the locked interval. That shift is the
-stated phase error.
+and the TDC from reset. Once the dividers' first edge has come, the bench shifts the reference once, while it is
+high, so that the divider meets the TDC's locked interval: the loop starts in lock.
 
-The transistor run lasts 56 reference cycles. It reads its counts, TIE, spur and power over the last 40, and all 40
-must be in lock, with every reading within the lock detector's 4 LSB and the detector high and holding (R16).
-
-The stated start is also a phase step from lock. The model, built from the same characterisation with the same gains
-and no noise, takes the run's own first error as its step, and `step_error_pct` compares the divider-edge errors of
-the two over 16 cycles (model_agreement).
+The window is the 40 reference cycles from the first edge after that alignment (cycles 5 to 44). The run reads its
+counts, TIE, spur and power there, and all 40 must be in lock, with every reading within the lock detector's 4 LSB
+and the detector high and holding (R16). At cycle 45 the bench shifts the reference once more, by the stated 4 TDC
+LSB, and the run goes on 16 cycles: one of the first 3 readings after the step must show it (|e| at least 3) and
+move the fine code with its sign. The model, built from the same characterisation with the same gains and no noise,
+takes the same step from its own lock, and `step_error_pct` compares the divider-edge errors of the two over the 16
+cycles, each read from its own locked place (model_agreement). The run is 61 cycles, 1.206 µs.
 
 `make loop-settle`, which is not in CI, puts a settling run before the transistor run, with the oscillator and
 dividers behavioural (behav/yl_dcodiv_behav.spice), from a 2 LSB fine error to lock. The whole run stays as
@@ -47,54 +47,28 @@ dividers behavioural (behav/yl_dcodiv_behav.spice), from a 2 LSB fine error to l
 phase noise, because ngspice's devices are silent in a transient. The model bench's estimate comes from the ring's
 impulse sensitivity and .noise (benches/ring_pn.py).
 
-The loop bench's figures in the CI run of eb0474c are in the table below, with the gated ring extracted and the
-rest schematic. The columns give the code for 1.0 GHz, K_DCO, the TDC LSB and the loop gain G, the preset fine code
-and the TDC's locked interval, the transistor run's reference shift after the dividers' first edge, its figures over
-the last 40 of 56 cycles, the model's agreement on the run's start as a phase step, and the wall minutes of the
-transistor run and of the whole bench.
+The loop bench's figures in the CI run of 948c7da are in the table below, with the gated ring extracted and the
+rest schematic: the preset fine code (the fraction between the two codes the sigma-delta toggles between, measured
+in loop conditions), K_DCO, the TDC LSB, the loop gain G, the TDC's locked interval, the window's figures and the
+step's agreement.
 
-| corner | code | K_DCO | TDC LSB | G | preset fine, locked interval | shift | transistor run, last 40 of 56 cycles | step error | minutes (run, bench) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | range 3, band 8 | 1.143 MHz | 59.1 ps | 0.387 | 63.20, 228.0 ps | −0.90 ns | e first +3, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 56.7 ps; spur −50.5 dBc (largest below 25 MHz at 1.25 MHz, −26.0 dBc); 3.12 mW | 49.1 % | 33.1, 38.7 |
-| ss | range 3, band 1 | 0.875 MHz | 76.3 ps | 0.229 | 72.89, 327.8 ps | −0.96 ns | e first +4, then within 2 LSB; 40 / 800 edges; lock detector high; TIE 87.2 ps; spur −50.2 dBc (largest below 25 MHz at 1.25 MHz, −22.4 dBc); 2.70 mW | 16.8 % | 28.3, 33.9 |
-| ff | range 1, band 6 | 1.256 MHz | 47.1 ps | 0.533 | 88.05, 162.8 ps | −0.58 ns | e first +4, then within 1 LSB; 40 / 800 edges; lock detector high; TIE 55.7 ps; spur −52.4 dBc (largest below 25 MHz at 1.25 MHz, −27.5 dBc); 2.45 mW | 27.8 % | 36.3, 43.5 |
+| corner | preset fine, locked interval | K_DCO | TDC LSB | G | window of 40 cycles in lock | step error | transistor run |
+|---|---|---|---|---|---|---|---|
+| tt | 55.99, 228.0 ps | 1.204 MHz | 59.1 ps | 0.408 | 40 / 800 edges; \|e\| within 1; detector high; TIE 29.6 ps; spur −52.5 dBc (largest below 25 MHz −32.9 dBc at 3.75 MHz); 4.15 mW; drift +0.80 ps a cycle | 11.5 % | 24.1 minutes |
+| ss | 65.82, 327.8 ps | 0.867 MHz | 76.3 ps | 0.227 | 40 / 800 edges; \|e\| within 1; detector high; TIE 25.0 ps; spur −54.7 dBc (−40.1 dBc at 5 MHz); 3.60 mW; drift −0.19 ps a cycle | 3.6 % | 23.1 minutes |
+| ff | 57.78, 162.8 ps | 1.333 MHz | 47.1 ps | 0.566 | 40 / 800 edges; \|e\| within 2; detector high; TIE 92.4 ps; spur −65.7 dBc (−21.4 dBc at 1.25 MHz); 3.68 mW; drift −0.15 ps a cycle | 25.5 % | 26.0 minutes |
 
-The TIE misses its row at every corner, and the model's agreement misses at tt and ff. Over the compared cycles the
-transistor run's divider drifts by about −4 ps a cycle from its seventh cycle on, to −66 ps at the sixteenth at tt.
-The integrator is taking up the preset's error of about 0.4 fine LSB against the code that the loop-condition runs
-put at 1.0 GHz, and the model, started in lock, does not carry that drift (signoff/pending: deterministic_jitter,
-model_agreement). R17 traces the preset's error to a straight line across a curved fine law. The drawn ring's larger
-LSB (59 ps at tt and 76 ps at ss, against 49 and 65 ps on the schematic with its estimated loads) makes the stated
-4 LSB start larger. The TIE at ss grew from 70.6 ps, in the loop bench run at ss made for commit eb0474c on the
-schematic ring, to 87.2 ps in the CI run of eb0474c.
+At ff the TIE and the step's agreement miss. Before the loop acts, the ring runs at 995.8, 998.8 and 999.8 MHz over
+5 to 20, 20 to 40 and 40 to 59 ns from the stated start, the window's divider error grows from 17 to 103 ps over
+cycles 5 to 14, and the fine code averages 58.19 in the window against the preset 57.78 (loop bench runs of 8bf7952
+with the start in lock). The design notes give the probes ("Loop bench at ff: the stated start runs the ring off
+frequency"); the row stays on signoff/pending.
 
-## 3. Run times in the CI run of eb0474c
+## 3. Run times
 
-The CI run of eb0474c ran from 05:59 to 07:21 UTC on 8 cores, 82 minutes of wall time, and took 489.1 minutes of CPU
-time (user and sys, as `.ci/run` prints it). `signoff run signoff/gro.toml` ended in SIGNOFF PASS.
-`signoff run signoff/yerlock.toml` ended in SIGNOFF FAIL on three idac rows missing from signoff/pending
-(own_idac_settle, own_idac_track_settle and own_idac_track_vbf, with no figure at tt and ff), and every other failure
-was on the list, which now holds those three as well.
-
-The table gives each bench's wall time a run, read from its files. Every run is single-threaded, and the two
-configurations ran side by side on 8 cores, so a run reads up to twice its CPU time.
-
-| bench | minutes a run | runs | run-minutes |
-|---|---|---|---|
-| dco | 3.4 to 17.9 | 17 | 188 |
-| tdc in signoff/gro.toml | 11.3 to 21.6 | 9 | 180 |
-| loop | 33.9 to 43.5 (the transistor runs 28 to 37) | 3 | 116 |
-| tdc | 8.6 to 10.2 | 10 | 97 |
-| model | 14.6 to 17.8 | 3 | 48 |
-| idac | 5.5 to 10.4 | 3 | 25 |
-| div | 1.7 to 1.9 | 3 | 5.3 |
-| obuf | 0.3 to 0.4 | 9 | 3.5 |
-| supply | 0.5 to 1.7 | 3 | 3.0 |
-| bias | 0.2 | 9 | 2.0 |
-| logic, bring-up | under 1 | 1 each | under 1 each |
-
-The 489.1 CPU-minutes are far over the 200 that keep a 2-core machine within 120 minutes (signoff/pending:
-ci-cpu-budget, and R22).
+README.md, section 2, gives each bench's runs and run-minutes in the CI run of 948c7da beside the CI run of 6254e68.
+The CI run of eb0474c took 489.1 CPU-minutes on a loaded machine, the CI run of 6254e68 437.9 with nothing else
+running, and the CI run of 948c7da 364.1 (signoff/pending: ci-cpu-budget, and R22).
 
 ## 4. The TDC's second seed set
 
@@ -106,10 +80,13 @@ schematic leaves before the ring was drawn. It read the row's figure at 3.78 to 
 ## 5. The TDC figure's step tolerance
 
 The tdc bench's figure depends on ngspice's time-step tolerance trtol. On the tdc bench at ss, on the schematic
-ring of 843a028, trtol 7, 3, 1 and 0.3 read 4.70, 4.05, 5.84 and 8.74 ps. The bench uses trtol 1. The figure does
-not converge monotonically, and trtol 0.1 did not finish within 30 minutes, so the converged figure is not known.
-The study and its cause are in docs/design-notes.md, in the entry "benches/tdc.sp: the 16-cycle mean error moves
-with the time-step tolerance". The row is met at every tolerance run (limit 12 ps).
+ring of 843a028, trtol 7, 3, 1 and 0.3 read 4.70, 4.05, 5.84 and 8.74 ps. On the extracted ring with KLU, vntol
+0.1 mV and the sources at the pins, trtol 1 and 0.3 read 6.19 and 7.85 ps at ss, and 2.92, 3.27 and 3.98 ps at ff at
+trtol 1, 0.3 and 0.1 (tdc bench runs of 8bf7952 with those settings). At trtol 1 the ff run read one torn count,
+because the ring stopped with a node inside the Schmitt band and a count bit toggled while st was open; at 0.3 and
+0.1 it did not. The bench therefore runs at trtol 0.3, and the CI run of 948c7da reads 7.85 ps at ss. The figure is
+not shown converged below 0.3; the row is met at every tolerance run (limit 12 ps). docs/design-notes.md has both
+studies.
 
 ## 6. Where the plots come from
 
@@ -125,5 +102,26 @@ the runs of benches/ring_pn.py made for commit eb0474c, and is an estimate from 
 .noise. The drawn ring, docs/plots/yl_gro_layout.png, is drawn by `make gro-plot` from the GDS that layout/yl_gro.py
 writes.
 
-None of these plots comes from the CI run of eb0474c. The lock transients in particular predate the drawn ring and the
+None of these plots comes from a CI run. The lock transients in particular predate the drawn ring and the
 tracking current, so their codes and errors differ from section 2's table.
+
+## 7. The specification's crossings
+
+`make crossings` runs the block benches once at the crossings of the specification's ranges, outside CI: slow
+process cold (ss, −40 °C) and fast process hot (ff, 125 °C), both at 1.71 V; the skewed processes sf and fs at 1.8 V
+and both temperature ends; and the passives against the transistors (res and cap high with ff at −40 °C and 1.89 V,
+low with ss at 125 °C and 1.71 V). The corners are in benches/crossings.toml, appended to a scratch copy of
+signoff/yerlock.toml, and each runs at its own temperature. Its recorded run is `make crossings` on the blocks and
+benches of commit dbe5f36 (schematic), with the bias, div, obuf, supply and idac benches. The dco and tdc benches
+have not been run at the crossings yet (signoff/pending: crossings).
+
+| bench | rows | result over the 8 crossings |
+|---|---|---|
+| bias | own_bias_start (≤ 1 µs) | met, 0 to 0.65 µs (ss −40 °C the slowest) |
+| div | own_div_fmax, own_div_count, own_div_first_edge | met at all 8 |
+| obuf | own_obuf_duty (45 to 55 %) | met, 50.2 to 53.6 % (sf −40 °C the widest) |
+| supply | own_supply_q (≤ 2), own_supply_c_vdda, own_supply_c_vddd | met: Q 0.53 to 0.82, 76.0 to 95.8 pF and 71.2 to 91.0 pF |
+| idac | own_idac_settle (≤ 2 ns) and the range, band and tracking settling rows | met at the 4 hot corners (settle 1.26 to 1.91 ns); at ss −40 °C, 1.71 V no figure: the range step's run ends before its 50th ring edge, because the bench sizes its runs for the nominal corners' temperatures and the ring is slower there; the other 3 cold corners met |
+
+The idac bench's miss at ss −40 °C is a bench fault, not a circuit one, and stays on signoff/pending (crossings)
+until the bench sizes its runs from the ring's measured period.
