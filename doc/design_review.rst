@@ -396,3 +396,8 @@ findings. The table below lists them with the same columns.
      - The model's st_delay_ns is the tdc bench's 5.24 ns at ss and 2.55 ns at ff, and a reading strobed after clk
        is read a cycle late; tdc_char's tolerance is unchanged.
      - tests/test_model_tables.py (a late strobe moves the loop's reading a cycle), in make test.
+   * - Cold start from power-down (runs after 948c7da)
+     - The cold-start figure holds only with the DCO settled at the start write.
+     - high
+     - Documents say it: RANGE counts on an unsettled DAC, and starts from power-down fail.
+     - None yet (signoff/pending: dac-start).

@@ -160,7 +160,7 @@ takes part. Values are listed as tt / ss / ff where three are given.
 | TDC error of the 16-cycle mean, 8 points across one step | at most 12 ps rms at ss after extraction | 7.85 ps (7.85 ps in the drawn ring's own configuration), 1.82 to 3.22 ps over 8 mismatch samples | ss, and tt for the samples | tdc bench, CI run of 948c7da | extracted yl_gro |
 | bandwidth after gain trim | 1.5 to 2.5 MHz | 1.98 / 2.08 / 1.98 MHz | tt / ss / ff, N = 20 | model bench (cold start through the sequencer and its own gain trim), CI run of 948c7da | model |
 | peaking | at most 2 dB | 1.58 / 1.50 / 1.52 dB | tt / ss / ff | model bench, CI run of 948c7da | model |
-| lock from cold start | within 20 µs | 14.4 / 14.8 / 13.6 µs | tt / ss / ff, N = 20 | model bench, CI run of 948c7da | model |
+| lock from cold start | within 20 µs | 14.4 / 14.8 / 13.6 µs with the DCO settled at the start; from power-down the range search counts before the DAC has settled and the calibration can end in FAIL (N = 12 at tt, N = 12 and 16 at ff) | tt / ss / ff, N = 20 | model bench, CI run of 948c7da | model |
 | integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms | 9.5 / 8.4 / 29.3 ps, not met at ff | tt / ss / ff, N = 20 | model bench, CI run of 948c7da | model (estimate) |
 | power at 1.0 GHz | at most 22 mW at tt | 4.15 / 3.60 / 3.68 mW, the logic's own supply not included | tt / ss / ff | loop bench transistor run, CI run of 948c7da | schematic, extracted yl_gro |
 | lock on transistors | locked | locked at tt, ss and ff | tt / ss / ff, started in lock, 40 cycles in lock, then a stated 4 LSB phase step | loop bench transistor run, CI run of 948c7da | schematic, extracted yl_gro |
@@ -199,11 +199,13 @@ top bits (R14)".
 The rows that are not met stand in signoff/pending with their reasons and best figures. The deterministic jitter
 and the model's agreement miss at ff, where the transistor run's stated start runs the ring 0.3 to 0.5 % off
 frequency for its first 100 ns and the window holds the pull-in. At ff the integrated jitter misses because the
-1.0 GHz code sits in range 1, where the DAC's noise reaches the ring most strongly. The fine DAC's step and
-linearity budgets miss as section 5.2 states, and the DAC's full-scale fine step settles in 2.38 ns at ss against
-its 2 ns budget. The tracking current's upward span falls short for a part locked at 125 °C at ss and cooled to
-−40 °C (the logic bench's listed temperature-ramp case). One of the four planted faults is not built yet, and CI's
-CPU time, 364.1 minutes, is over its budget of 200.
+1.0 GHz code sits in range 1, where the DAC's noise reaches the ring most strongly. Lock from a cold start is not
+met from power-down. The start write also powers the bias up, and RANGE then counts before the DAC has settled, so
+the calibration can end in FAIL (N = 12 at tt, N = 12 and 16 at ff). The figures of section 5.2 hold with the DCO
+settled at the start. The fine DAC's step and linearity budgets miss as section 5.2 states, and the DAC's
+full-scale fine step settles in 2.38 ns at ss against its 2 ns budget. The tracking current's upward span falls
+short for a part locked at 125 °C at ss and cooled to −40 °C (the logic bench's listed temperature-ramp case). One
+of the four planted faults is not built yet, and CI's CPU time, 364.1 minutes, is over its budget of 200.
 
 ## 6. Plots
 

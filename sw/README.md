@@ -52,6 +52,10 @@ file's locked band's law extended by the nominal range, band and tracking ratios
 | table 0.3x (no band) | `YL_E_CAL_FAIL` reported after 11.08 us, stopped at range 3 band 0 |
 | table 0.3x from lock | one lol, cleared; the logic's relock ends in FAIL, one restart, `YL_E_CAL_FAIL` reported |
 
+Every case runs on a DCO that is settled from the start write: the model does not start the bias and the DAC from
+power-down, and a cold start from power-down ends in FAIL at N = 12 at tt and at N = 12 and 16 at ff (signoff/pending:
+dac-start).
+
 Not run: a restart that succeeds (a relock by the logic that fails while a new calibration locks); no case of the
 model's table makes it.
 
