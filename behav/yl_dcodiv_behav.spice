@@ -6,8 +6,8 @@
 * transistor divider at the corner. No 1 GHz analog node is left, so the settling run's time step follows the TDC.
 *   f = fzero * rmul(r) * (1 + kf * fine) / (1 + kb * band), rmul = 1, rm1, rm2, rm3
 * Ports: vdda vss (unused by the law), r0 r1, f0..f6, b0..b3, en (1 runs), rst (1 holds the divider), out (div,
-* swinging to vhi, the supply).
-.subckt yl_dcodiv vdda vss r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 en rst out
+* swinging to vhi, the supply) and outl (its copy for the logic's div_i, as yl_div's).
+.subckt yl_dcodiv vdda vss r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 en rst out outl
 + fzero=420e6 kb=0.05 kf=0.0013 rm1=1.3 rm2=1.65 rm3=1.95 ndiv=20 tdiv=0.41n vhi=1.8
 * code values from the driven bit voltages (thresholds at 0.9 V)
 Br r vss V = (v(r0) > 0.9) + 2 * (v(r1) > 0.9)
@@ -38,6 +38,6 @@ agate [dq armed2] gclk and2
 .model and2 d_and(rise_delay=1p fall_delay=1p)
 adiv gclk dd fdiv
 .model fdiv d_fdiv(div_factor={ndiv} high_cycles=4 i_count=2 rise_delay={tdiv} fall_delay={tdiv})
-aout [dd] [out] bout
+aout [dd dd] [out outl] bout
 .model bout dac_bridge(out_low=0 out_high={vhi} t_rise=60p t_fall=60p)
 .ends yl_dcodiv

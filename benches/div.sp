@@ -1,4 +1,4 @@
-div: yl_div (yl_div2 then yl_divn) counting, first edge after reset, delay and toggle limit
+div: yl_div (yl_div2 then yl_divn) counting on out and outl, first edge after reset, delay and toggle limit
 * ------------------------------------------------------------------------------------------------------------------
 * div.sp   yl_div counting, first edge, delay and toggle limit
 * ------------------------------------------------------------------------------------------------------------------
@@ -60,7 +60,7 @@ xbm3 bm3 vss vss vddd vddd m3 sky130_fd_sc_hd__buf_2
 xbrs brs vss vss vddd vddd rst sky130_fd_sc_hd__buf_2
 
 * ---- the divider; its level carries the m, rst and q wires -------------------------------------------------------
-xdut vddd_d vss clk m0 m1 m2 m3 rst out yl_div
+xdut vddd_d vss clk m0 m1 m2 m3 rst out outl yl_div
 
 * ---- its load: yl_pfd's div (the PFD held in reset, ref low) and 50 um of wire (yl_analog's Cw_div) --------------
 cout out vss 5f
@@ -69,6 +69,9 @@ rtr trs trst 50
 vpr prs 0 0
 rpr prs pref 50
 xpfd vddd vss pref out pen pst psign trst yl_pfd
+
+* ---- outl's load: the logic's kit input cell (its 40 um of wire are in yl_div) -----------------------------------
+xlog outl vss vss vddd vddd outl_k sky130_fd_sc_hd__buf_1
 
 * ---- runs: trap, 20 ps maximum step, five runs in the .control block ---------------------------------------------
 .option method=trap
@@ -163,12 +166,19 @@ foreach run 1 2 3 4 5
   let win = (tp gt trf) and (tp lt tw)
   let nedge = mean(up*win)*length(up)
   let same = (abs(d2-d1) lt t/4) and (abs(d3-d1) lt t/4) and (abs(d4-d1) lt t/4) and (abs(d5-d1) lt t/4)
-  let okc = (abs(nedge - 5) lt 0.5) and same and (tw lt tp[np-2])
+  * outl, the logic's copy: as many rising edges in the window, its third within a quarter clk period of out's
+  meas tran tl3 when v(outl)=$&vh rise=3
+  let dl3 = tl3 - tk3
+  let doutl = v(outl) gt vh
+  let upl = doutl[1,np-1] gt doutl[0,np-2]
+  let nedgel = mean(upl*win)*length(upl)
+  let okl = (abs(nedgel - 5) lt 0.5) and (abs(dl3 - d3) lt t/4)
+  let okc = (abs(nedge - 5) lt 0.5) and same and (tw lt tp[np-2]) and okl
   let okf = (d1 gt 0) and (d1 lt 2*t) and okc
   * yl_div's own supply power over two whole output periods
   meas tran iavg avg i(vmeter) from=$&tk2 to=$&tk4
   let pmw = 2*vh*iavg*1e3
-  echo "run $run: M = $&m, T = $&t s, first delay $&d1 s, steady $&d3 s, edges in window $&nedge, $&pmw mW"
+  echo "run $run: M = $&m, T = $&t s, first delay $&d1 s, steady $&d3 s (outl $&dl3 s), edges in window $&nedge (outl $&nedgel), $&pmw mW"
 end
 * every figure rests on all five runs' out measures: where one failed, allrun can't form, and neither can they
 let allrun = 0*(tran1.okf + tran2.okf + tran3.okf + tran4.okf + tran5.okf)
@@ -180,6 +190,7 @@ let dmax = max(max(tran3.d3, tran4.d3), tran5.d3)
 let dmin = min(min(tran3.d3, tran4.d3), tran5.d3)
 let delay_ns = dmax*1e9 + allrun
 let delay_spread_ps = (dmax - dmin)*1e12 + allrun
+let outl_delay_ns = max(max(tran3.dl3, tran4.dl3), tran5.dl3)*1e9 + allrun
 let power_mw = tran5.pmw + allrun
 echo "fmax_ok = $&fmax_ok"
 echo "f_fast_ghz = $&f_fast_ghz"
@@ -187,6 +198,7 @@ echo "count_ok = $&count_ok"
 echo "first_edge_ok = $&first_edge_ok"
 echo "delay_ns = $&delay_ns"
 echo "delay_spread_ps = $&delay_spread_ps"
+echo "outl_delay_ns = $&outl_delay_ns"
 echo "power_mw = $&power_mw"
 .endc
 .end

@@ -27,6 +27,7 @@ transistor run started in lock serve in its place, each figure naming its run:
    high and before any reading acts, so that the following edges meet the divider at the TDC's locked interval: the
    loop starts in lock (tr_ref_shift_ns is the shift). The window is the TR_MEAS = 40 cycles from the first reference
    edge after that shift (cycles 5 to 44): tr_count_ok when divider and output count 40 and 800 edges there,
+   tr_div_i_ok when the logic's div_i pin (yl_analog's divo through the logic's input cell) rises once a cycle there,
    tr_in_lock when every valid reading there is within the lock detector's |e| <= 4; tie_pp_ps, spur_dbc,
    spur_max_dbc and power_mw come from those 40 cycles in lock (R16); tr_drift_ps_per_cycle is the slope of the
    divider-edge error over them (from the TDC's locked interval). Then the stated phase step: the reference edges
@@ -222,7 +223,8 @@ Xdco vdda vss vbn r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 en dco yl_dco
 Cw_dco dco vss 5f
 Xobuf vddd vss dco clk_out yl_obuf
 Cout clk_out vss 50f
-Xdiv vddd vss dco m0 m1 m2 m3 drst div yl_div
+Xdiv vddd vss dco m0 m1 m2 m3 drst div divo yl_div
+Xldivo divo vss vss vddd vddd divol sky130_fd_sc_hd__inv_1
 Vm0 m0 0 0
 Vm1 m1 0 {{vdd}}
 Vm2 m2 0 0
@@ -672,7 +674,7 @@ DIV_CHAR = """div_char: yl_div from a 1 GHz clock through 50 ohm, M = 10, releas
 Vddd vddd 0 {{vdd}}
 Vclk clks 0 pulse(0 {{vdd}} 2n 60p 60p 0.44n 1n)
 Rclk clks clk 50
-Xdiv vddd 0 clk m0 m1 m2 m3 rst out yl_div
+Xdiv vddd 0 clk m0 m1 m2 m3 rst out outl yl_div
 Vm0 m0 0 0
 Vm1 m1 0 {{vdd}}
 Vm2 m2 0 0
@@ -680,7 +682,8 @@ Vm3 m3 0 {{vdd}}
 Vrst rsts 0 pwl(0 {{vdd}} 1.4n {{vdd}} 1.5n 0)
 Xrst rsts 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 Cw_out out 0 5f
-Xl out 0 0 vddd vddd outl sky130_fd_sc_hd__inv_1
+Xl out 0 0 vddd vddd outk sky130_fd_sc_hd__inv_1
+Xll outl 0 0 vddd vddd outlk sky130_fd_sc_hd__inv_1
 .options method=trap
 .tran 20p 45n
 .control
@@ -709,7 +712,8 @@ def div_char(env, rundir):
 
 # ------------------------------------------------------------------------------------------------ the logic's edge
 # the logic's vectors (tb/yl_cosim.sv: the first node in a bracket is the vector's top bit)
-COS_IN = ["clk", "ph6", "ph5", "ph4", "ph3", "ph2", "ph1", "ph0", "c5", "c4", "c3", "c2", "c1", "c0", "h", "sign"]
+COS_IN = ["clk", "divo", "ph6", "ph5", "ph4", "ph3", "ph2", "ph1", "ph0", "c5", "c4", "c3", "c2", "c1", "c0", "h",
+          "sign"]
 COS_OUT = ["r1", "r0", "b3", "b2", "b1", "b0", "f6", "f5", "f4", "f3", "f2", "f1", "f0", "m3", "m2", "m1", "m0",
            "pd", "ring_en", "tdc_rst", "div_rst", "lock", "lol", "e_valid",
            "e7", "e6", "e5", "e4", "e3", "e2", "e1", "e0"]
@@ -868,8 +872,8 @@ FULL_DECK = """yerlock loop: the whole PLL on transistors at N = {n_div} ({corne
 {ref}
 * the IP; clk_out drives the SoC's 50 fF, on chip, so returned to the IP's vss (returned to the ideal ground, each
 * 1 GHz edge's current closed through the package's 1 nH and rang: 11 % more time points, twice the rejected ones)
-Xip vdda vddd vss ref_in clk_out refo pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 m3 tdc_rst div_rst
-+ sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_analog
+Xip vdda vddd vss ref_in clk_out refo divo pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 m3 tdc_rst
++ div_rst sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_analog
 Cload clk_out vss 50f
 {edge}
 {tran}
@@ -889,8 +893,9 @@ SETTLE_DECK = """yerlock loop, settling run ({corner}): behavioural oscillator a
 {ref}
 Xref vddd vss ref_in refo yl_refbuf
 Cw_ref refo vss 6f
-Xosc vdda vss r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 ring_en div_rst div yl_dcodiv
+Xosc vdda vss r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 ring_en div_rst div divo yl_dcodiv
 Cw_div div vss 5f
+Cw_divo divo vss 4f
 Xtdc vddd vss refo div tdc_rst en st sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_tdc
 * the bias and DAC inputs (pd, m) are driven as in the loop and load their kit cells only
 Cpd pd vss 2f
@@ -917,7 +922,7 @@ def saves_for(full):
     sv = ["v(ref_in)", "v(refo)", "v(div)" if not full else "v(xip.div)", "v(clk)", "v(vdda_s)", "v(vddd_s)",
           "i(vdda_s)", "i(vddd_s)", "v(vdda)", "v(vddd)"]
     sv += ["v(xip.en)", "v(xip.st)", "v(xip.dco)", "v(clk_out)"] if full else ["v(en)", "v(st)"]
-    sv += [f"v({n}_o)" for n in OBSERVED] + [f"v({n})" for n in TO_ANALOG[:13] + FROM_ANALOG]
+    sv += [f"v({n}_o)" for n in OBSERVED] + [f"v({n})" for n in TO_ANALOG[:13] + FROM_ANALOG] + ["v(divo_k)"]
     return " ".join(sv)
 
 
@@ -1179,6 +1184,7 @@ def transistor_figures(plot, vdd, n_meas, t_window, t_step):
     res["tr_div_count"] = lc.div_count
     res["tr_out_count"] = lc.out_count
     res["tr_count_ok"] = int(bool(lc.passed))
+    res.update(div_i_figures(plot, vdd, ref[k_w:k_s], div))
     # the logic's fine code and e, read 2 ns after each clk edge (the reference's falling edge)
     clk_t = ref[:-1] + 0.5 * T_REF + 2e-9
     fine, e, valid = read_codes(plot, clk_t, vth)
@@ -1222,6 +1228,29 @@ def transistor_figures(plot, vdd, n_meas, t_window, t_step):
     res["spur_max_dbc"] = level
     res["spur_max_mhz"] = fm / 1e6
     res["power_mw"] = power.power_from_raw(plot, [("v(vdda_s)", "i(vdda_s)"), ("v(vddd_s)", "i(vddd_s)")], w0, w1)
+    return res
+
+
+def edges_per_cycle(ref, edges_s):
+    """How many of edges_s lie within half a reference period of each reference edge in ref."""
+    e = np.asarray(edges_s, float)
+    return np.array([int(np.sum((e >= r - 0.5 * T_REF) & (e < r + 0.5 * T_REF))) for r in ref])
+
+
+def div_i_figures(plot, vdd, ref, div):
+    """The divided clock at the logic's div_i pin over the window's reference edges ref: the pin rises as the kit
+    input cell's output divo_k falls (docs/blocks.md, section 8). tr_div_i_ok when each cycle holds one such edge;
+    tr_div_i_lag_ps, the mean lag of those edges behind the PFD's divider edge nearest each (div, s)."""
+    from measure import edges
+    pin = edges.edge_times(plot.time, plot.vector("v(divo_k)"), vdd / 2, "falling", hysteresis=0.2 * vdd)
+    pin = np.asarray(pin, float)
+    pin = pin[pin > T_REF_START / 2]
+    per = edges_per_cycle(ref, pin)
+    res = {"tr_div_i_count": int(np.sum(per)), "tr_div_i_ok": int(bool(len(ref) > 0 and np.all(per == 1)))}
+    if res["tr_div_i_ok"]:
+        div = np.asarray(div, float)
+        win = pin[(pin >= ref[0] - 0.5 * T_REF) & (pin < ref[-1] + 0.5 * T_REF)]
+        res["tr_div_i_lag_ps"] = float(np.mean([p - div[np.argmin(np.abs(div - p))] for p in win])) * 1e12
     return res
 
 

@@ -43,8 +43,9 @@ xbhi hi vss vss vddd vddd dhi sky130_fd_sc_hd__buf_2
 vrst rsts 0 pwl(0 {vdd} 0.15n {vdd} 0.2n 0)
 rrst rsts rsti 50
 xbrst rsti vss vss vddd vddd drst sky130_fd_sc_hd__buf_2
-xdiv vddd vss ring dlo dhi dlo dhi drst dout yl_div
+xdiv vddd vss ring dlo dhi dlo dhi drst dout doutl yl_div
 cdout dout vss 5f ; wire: 50 um to the PFD (yl_analog's Cw_div)
+xdlog doutl vss vss vddd vddd doutl_k sky130_fd_sc_hd__buf_1 ; the logic's div_i pin (doutl's wire is in yl_div)
 
 * ---- the block and its load, clk_out's pad wire ------------------------------------------------------------------
 xob vddd_o vss ring clk_out yl_obuf

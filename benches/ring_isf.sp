@@ -120,9 +120,10 @@ Vm2 m2 0 0
 Vm3 m3 0 {vdd}
 Vdrst drsts 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 Xdrst drsts vss vss vddd vddd drst sky130_fd_sc_hd__buf_2
-Xdiv vddd vss dco m0 m1 m2 m3 drst div yl_div
+Xdiv vddd vss dco m0 m1 m2 m3 drst div divo yl_div
 Cw_div div vss 5f ; div to the PFD: 40 um, estimated
 Xldiv div vss vss vddd vddd divl sky130_fd_sc_hd__inv_1
+Xldivo divo vss vss vddd vddd divol sky130_fd_sc_hd__inv_1 ; the logic's div_i pin (divo's wire is in yl_div)
 
 * --- the kicks: current into the stage nodes (a bench stimulus, not part of the IP); Ist starts the ring
 Ist vss xdco.xring.y0 pwl(0 0 0.2n 0 0.205n 0.8m 0.21n 0)

@@ -107,9 +107,10 @@ Vm2 m2 0 0
 Vm3 m3 0 {vdd}
 Vdrst drsts 0 {vdd}
 Xdrst drsts vss vss vddd vddd drst sky130_fd_sc_hd__buf_2
-Xdiv vddd vss dco m0 m1 m2 m3 drst div yl_div
+Xdiv vddd vss dco m0 m1 m2 m3 drst div divo yl_div
 Cw_div div vss 5f ; div to the PFD: 40 um, estimated
 Xldiv div vss vss vddd vddd divl sky130_fd_sc_hd__inv_1
+Xldivo divo vss vss vddd vddd divol sky130_fd_sc_hd__inv_1 ; the logic's div_i pin (divo's wire is in yl_div)
 
 * --- the holds: yk forced through Vhk; Vmkh senses the current that the circuit pushes into yk (positive: into the
 *     node, as a kick's charge); Hk reads it as 1 V per A (noiseless)

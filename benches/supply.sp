@@ -55,12 +55,13 @@ Rdr his div_rst 50
 Rref los ref_in 50
 
 * ---- the IP ------------------------------------------------------------------------------------------------------
-Xip vdda vddd vss ref_in clk_out refo pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 m3 tdc_rst div_rst
+Xip vdda vddd vss ref_in clk_out refo divo pd ring_en r0 r1 f0 f1 f2 f3 f4 f5 f6 b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 m3 tdc_rst div_rst
 + sign ph0 ph1 ph2 ph3 ph4 ph5 ph6 c0 c1 c2 c3 c4 c5 h yl_analog
 
 * ---- loads: the SoC's 50 fF on clk_out, the logic's kit buf_1 pins (2 fF, estimated) -----------------------------
 Cload clk_out 0 50f
 Crefo refo 0 2f
+Cdivo divo 0 2f
 Csign sign 0 2f
 Cph0 ph0 0 2f
 Cph1 ph1 0 2f

@@ -2,7 +2,7 @@
 * yl_divn.spice   static divide by M = 6 to 10, TSPC ripple counter
 * ------------------------------------------------------------------------------------------------------------------
 * Keep M within 6..10: M = 2 and 0 hold out high (scratch, tt); M = 3 and 15 divide by M.
-.subckt yl_divn vddd vss clk m0 m1 m2 m3 rst out
+.subckt yl_divn vddd vss clk m0 m1 m2 m3 rst out outl
 
 * ---- ripple bit: TSPC toggle (d = z), forced to z = 1 while crb = 0 ----------------------------------------------
 * Force x high as well as z: the forced state then holds through a clock edge (y = !x = 0 keeps z = 1), so an edge
@@ -93,11 +93,13 @@ XMR3C r clk nr3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMR3Y nr3 yr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, the same as its partner
 XMRR r rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; reset: r = 0 (clk is low, nothing fights): minimum
 
-* ---- output: two inverters, the first also gives rb --------------------------------------------------------------
-XMO1N rb r vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   ; rb into about 10 fF: 1.5x unit, 60 ps
-XMO1P rb r vddd vddd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 ; 2x the nfet: equal edges
-XMO2N out rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; drives yl_pfd's div (about 16 fF with wire): 2.4x unit, 60 ps
-XMO2P out rb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 2x the nfet: equal edges
+* ---- outputs: out through two inverters, the first also gives rb; outl from rb by an inverter of its own ---------
+XMO1N rb r vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18         ; rb into about 12 fF with outl's inverter: 1.9x unit, out's delay as without it
+XMO1P rb r vddd vddd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78       ; 2x the nfet: equal edges
+XMO2N out rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; drives yl_pfd's div (about 16 fF with wire): 2.4x unit, 60 ps
+XMO2P out rb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; 2x the nfet: equal edges
+XMO3N outl rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; the logic's div_i, apart from out: a kit input and 50 um (about 9 fF) in 85 ps, 100 at ss: unit
+XMO3P outl rb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x the nfet: equal edges
 
 * ---- wire loads, estimated ---------------------------------------------------------------------------------------
 C1 clk vss 3f  ; 15 um from yl_div2 to 3 flops
@@ -135,7 +137,8 @@ C32 yr vss 2f  ; 4 um
 C33 nr2 vss 2f ; series node, 2 um
 C34 nr3 vss 2f ; series node, 2 um
 C35 r vss 2f   ; 4 um
-C36 rb vss 2f  ; 8 um: 4 gates
+C36 rb vss 2f  ; 8 um: 6 gates
 C37 out vss 3f ; 10 um inside the cell
+C38 outl vss 2f ; 8 um inside the cell
 
 .ends yl_divn

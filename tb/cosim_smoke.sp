@@ -14,9 +14,13 @@ cclk clka 0 5f
 vc0 c0s 0 PWL(0 0 300n 0 300.1n 1.8)
 rc0 c0s c0a 50
 cc0 c0a 0 5f
+* div: the divided clock, rising 0.3 ns after each reference edge (clk falling)
+vdiv divs 0 PULSE(0 1.8 20.3n 100p 100p 3.9n 20n)
+rdiv divs diva 50
+cdiv diva 0 5f
 
 .model adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
-aclk [clka c0a] [clk c0] adc
+aclk [clka c0a diva] [clk c0 div] adc
 
 * held TDC bits: s = 4, c5..c1 = 0, h = 0, sign = 1
 .model lo d_pulldown
@@ -37,7 +41,7 @@ alo10 h lo
 ahi4 sign hi
 
 * logic: outputs 400 ps after the clk edge, a flip-flop's clock to output
-alogic [clk ph6 ph5 ph4 ph3 ph2 ph1 ph0 c5 c4 c3 c2 c1 c0 h sign]
+alogic [clk div ph6 ph5 ph4 ph3 ph2 ph1 ph0 c5 c4 c3 c2 c1 c0 h sign]
 + [r1 r0 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 m3 m2 m1 m0 pd ring_en tdc_rst div_rst lock lol e_valid
 +  e7 e6 e5 e4 e3 e2 e1 e0] yl_logic
 .model yl_logic d_cosim simulation="ivlng" delay=400p

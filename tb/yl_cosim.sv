@@ -5,7 +5,7 @@
 `timescale 1ps / 1ps
 
 module yl_cosim (
-  input  logic [15:0] in_i,   // adc_bridge (docs/blocks.md, section 8)
+  input  logic [16:0] in_i,   // adc_bridge (docs/blocks.md, section 8)
   output logic [31:0] out_o   // dac_bridge (docs/blocks.md, section 8)
 );
 
@@ -72,7 +72,7 @@ module yl_cosim (
     #(release_ps) rst_n = 1'b1;
   end
 
-  assign clk = in_i[15];
+  assign clk = in_i[16];
 
   // clk rising edges after reset (the bridge's first value at time 0 is not an edge)
   initial edges_q = 8'd0;
@@ -110,7 +110,7 @@ module yl_cosim (
     .c_i           (in_i[7:2]),
     .h_i           (in_i[1]),
     .sign_i        (in_i[0]),
-    .div_i         (1'b0),     // MANUAL counts no divider edges
+    .div_i         (in_i[15]),
     .range_i       (range_p),
     .band_i        (band_p),
     .trk_i         (3'd4),     // the tracking code's mid code

@@ -44,7 +44,8 @@ def run(case, bench, tmp_path, params):
     return figures
 
 
-DIV_FIGURES = ("fmax_ok", "f_fast_ghz", "count_ok", "first_edge_ok", "delay_ns", "delay_spread_ps", "power_mw")
+DIV_FIGURES = ("fmax_ok", "f_fast_ghz", "count_ok", "first_edge_ok", "delay_ns", "delay_spread_ps", "outl_delay_ns",
+               "power_mw")
 
 
 def test_div_known_divider(tmp_path):
@@ -54,6 +55,7 @@ def test_div_known_divider(tmp_path):
     assert f["f_fast_ghz"] == pytest.approx(2.0, rel=1e-3)
     assert f["delay_ns"] == pytest.approx(0.4, abs=0.002)
     assert f["delay_spread_ps"] == pytest.approx(0.0, abs=2)
+    assert f["outl_delay_ns"] == pytest.approx(0.45, abs=0.002)
     assert f["power_mw"] == pytest.approx(0.324, rel=0.01)
 
 
@@ -66,6 +68,7 @@ def test_div_slow_supply_uses_ss_clock(tmp_path):
 def test_div_delay_doubled(tmp_path):
     f = run("div_synth.sp", "div.sp", tmp_path, {"dly": "0.8n"})
     assert f["delay_ns"] == pytest.approx(0.8, abs=0.002)
+    assert f["outl_delay_ns"] == pytest.approx(0.85, abs=0.002)
     assert f["count_ok"] == 1 and f["first_edge_ok"] == 1
 
 
@@ -97,6 +100,23 @@ def test_div_first_edge_one_cycle_off_fails(tmp_path, shift):
 def test_div_missing_output_gives_no_figure(tmp_path):
     f = run("div_synth.sp", "div.sp", tmp_path, {"flat": 1})
     assert not any(k in f for k in DIV_FIGURES), f
+
+
+def test_div_outl_missing_gives_no_figure(tmp_path):
+    f = run("div_synth.sp", "div.sp", tmp_path, {"flatl": 1})
+    assert not any(k in f for k in DIV_FIGURES), f
+
+
+def test_div_outl_wrong_ratio_fails_the_count(tmp_path):
+    f = run("div_synth.sp", "div.sp", tmp_path, {"extral": 2})
+    assert f["count_ok"] == 0 and f["fmax_ok"] == 0
+    assert f["delay_ns"] == pytest.approx(0.4, abs=0.002)
+
+
+def test_div_outl_a_clk_period_late_fails_the_count(tmp_path):
+    f = run("div_synth.sp", "div.sp", tmp_path, {"skewl": "1n"})
+    assert f["count_ok"] == 0
+    assert f["outl_delay_ns"] == pytest.approx(1.4, abs=0.002)
 
 
 OBUF_FIGURES = ("duty_pct", "rise_ps", "fall_ps", "power_mw", "refbuf_delay_ns", "refbuf_rise_ps", "refbuf_fall_ps",

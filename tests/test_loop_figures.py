@@ -34,7 +34,7 @@ def bits(values, width, t, t_change):
 
 
 def write_loop(path, n_cycles, div_shift=0.1e-9, lock_at=None, lock_off=None, drop_div=None,
-               fine=None, e=None, valid_from=7, i_ma=(1.0, 2.0)):
+               fine=None, e=None, valid_from=7, i_ma=(1.0, 2.0), div_i_lag=60e-12, drop_div_i=None, extra_div_i=None):
     t = np.arange(0, loop.T_REF_START + n_cycles * loop.T_REF + 15e-9, DT)
     vec = {"time": t, "v(refo)": clock(t, loop.T_REF_START, loop.T_REF, 10e-9)}
     div = clock(t, loop.T_REF_START + div_shift, loop.T_REF, 4e-9)
@@ -43,6 +43,16 @@ def write_loop(path, n_cycles, div_shift=0.1e-9, lock_at=None, lock_off=None, dr
         div = np.where((t > k0 - 1e-9) & (t < k0 + 5e-9), 0.0, div)
     vec["v(div)"] = div
     vec["v(xip.div)"] = div
+    # the logic's input cell on divo: the divided clock inverted, div_i_lag after div; a cycle's edge dropped, or a
+    # second edge 6 ns after a cycle's reference edge
+    divo_k = VDD - clock(t, loop.T_REF_START + div_shift + div_i_lag, loop.T_REF, 4e-9)
+    if drop_div_i is not None:
+        k0 = loop.T_REF_START + drop_div_i * loop.T_REF
+        divo_k = np.where((t > k0 - 1e-9) & (t < k0 + 5e-9), VDD, divo_k)
+    if extra_div_i is not None:
+        k0 = loop.T_REF_START + extra_div_i * loop.T_REF
+        divo_k = np.where((t > k0 + 6e-9) & (t < k0 + 7e-9), 0.0, divo_k)
+    vec["v(divo_k)"] = divo_k
     vec["v(clk_out)"] = clock(t, loop.T_REF_START + 0.05e-9, loop.T_REF / loop.N_DIV, 0.5e-9)
     lock = np.zeros_like(t)
     if lock_at is not None:
@@ -240,6 +250,41 @@ def test_step_not_seen_fails(tmp_path):
     e = stepped([0, 2, 2, 1])
     res = tr_run(tmp_path, "n.raw", fine=codes([65, 65, 65, 64]), e=e)
     assert res["tr_correction_ok"] == 0 and res["tr_e_step"] == 2
+
+
+def test_div_i_one_edge_a_cycle_and_its_lag(tmp_path):
+    res = tr_run(tmp_path, "di.raw", div_i_lag=60e-12)
+    assert (res["tr_div_i_ok"], res["tr_div_i_count"]) == (1, loop.TR_MEAS)
+    assert res["tr_div_i_lag_ps"] == pytest.approx(60, abs=1)     # the pin's rising edge, not its falling one
+
+
+@pytest.mark.parametrize("kw, count", [({"drop_div_i": 20}, loop.TR_MEAS - 1), ({"extra_div_i": 20}, loop.TR_MEAS + 1)])
+def test_div_i_missing_or_extra_edge_fails(tmp_path, kw, count):
+    res = tr_run(tmp_path, "dj.raw", **kw)
+    assert (res["tr_div_i_ok"], res["tr_div_i_count"]) == (0, count)
+    assert "tr_div_i_lag_ps" not in res
+    assert res["tr_count_ok"] == 1                                 # the PFD's div is whole: only the pin is short
+
+
+def test_div_i_edge_outside_the_window_not_counted(tmp_path):
+    res = tr_run(tmp_path, "dk.raw", drop_div_i=loop.TR_STEP_CYCLE + 2)
+    assert (res["tr_div_i_ok"], res["tr_div_i_count"]) == (1, loop.TR_MEAS)
+
+
+def test_edges_per_cycle_known_answer():
+    ref = loop.T_REF_START + loop.T_REF * np.arange(4)
+    e = [ref[0] + 1e-9, ref[1] - 9.9e-9, ref[1] + 2e-9, ref[3] + 9.99e-9]      # ref[1] - 9.9 ns is cycle 1's
+    assert list(loop.edges_per_cycle(ref, e)) == [1, 2, 0, 1]
+
+
+def test_missing_div_i_vector_fails(tmp_path):
+    p = write_loop(tmp_path / "dl.raw", N_TR)
+    vec = {k: p.vector(k) for k in p.names if k != "v(divo_k)"}
+    vec["time"] = p.time
+    raw.write_raw(tmp_path / "dm.raw", vec, binary=True)
+    with pytest.raises(raw.RawError):
+        loop.transistor_figures(raw.read_raw(tmp_path / "dm.raw"), VDD, loop.TR_MEAS, loop.TR_ALIGN_AT,
+                                loop.TR_STEP_AT)
 
 
 def test_missing_vector_fails(tmp_path):

@@ -87,3 +87,11 @@ def test_project_logic_inputs():
     assert need["clk_i"] == "refo" and need["div_i"] == "divo" and need["sign_i"] == "sign" and need["h_i"] == "h"
     assert [need[f"ph_i[{k}]"] for k in range(7)] == [f"ph{k}" for k in range(7)]
     assert [need[f"c_i[{k}]"] for k in range(6)] == [f"c{k}" for k in range(6)]
+
+
+def test_project_analog_part_feeds_every_input():
+    need = ports.analog_sources(ports.module_ports(ports.CTRL.read_text()))
+    text = ports.ANALOG.read_text()
+    assert ports.unfed(need, ports.subckt_ports(text)) == []
+    # the divided clock's port taken away: div_i alone is left without a source
+    assert ports.unfed(need, [p for p in ports.subckt_ports(text) if p != "divo"]) == [("div_i", "divo")]
