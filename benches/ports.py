@@ -12,10 +12,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CTRL = ROOT / "rtl" / "yl_ctrl.sv"
 ANALOG = ROOT / "blocks" / "yl_analog.spice"
 
-# ---- inputs from the SoC's pins (docs/datasheet.md, section 2) -----------------------------------------------------
+# ---- inputs from the SoC's pins (docs/datasheet.md, section 2) ---------------------------------------------------
 FROM_SOC = ("rst_ni", "psel_i", "penable_i", "pwrite_i", "paddr_i", "pwdata_i")
 
-# ---- clock inputs: the analog part's buffered copy of the clock (docs/blocks.md, sections 6 and 9.10) --------------
+# ---- clock inputs: the analog part's buffered copy of the clock (docs/blocks.md, sections 6 and 9.10) ------------
 CLOCKS = {"clk_i": "refo", "div_i": "divo"}
 
 PORT_LINE = re.compile(r"^(input|output|inout)\s+(?:logic\s+|wire\s+)?(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?(\w+)$")

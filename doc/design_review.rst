@@ -396,3 +396,8 @@ findings. The table below lists them with the same columns.
      - The model's st_delay_ns is the tdc bench's 5.24 ns at ss and 2.55 ns at ff, and a reading strobed after clk
        is read a cycle late; tdc_char's tolerance is unchanged.
      - tests/test_model_tables.py (a late strobe moves the loop's reading a cycle), in make test.
+   * - div_i without a source
+     - yl_analog kept the divided clock internal; a cold start ends in FAIL (model, tt).
+     - high
+     - Port divo from an inverter of its own in yl_divn.
+     - Ports bench (own_ports_unfed) and the loop bench's tr_div_i_ok (own_loop_div_i), in CI.

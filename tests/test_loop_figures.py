@@ -258,7 +258,8 @@ def test_div_i_one_edge_a_cycle_and_its_lag(tmp_path):
     assert res["tr_div_i_lag_ps"] == pytest.approx(60, abs=1)     # the pin's rising edge, not its falling one
 
 
-@pytest.mark.parametrize("kw, count", [({"drop_div_i": 20}, loop.TR_MEAS - 1), ({"extra_div_i": 20}, loop.TR_MEAS + 1)])
+@pytest.mark.parametrize("kw, count", [({"drop_div_i": 20}, loop.TR_MEAS - 1),
+                                       ({"extra_div_i": 20}, loop.TR_MEAS + 1)])
 def test_div_i_missing_or_extra_edge_fails(tmp_path, kw, count):
     res = tr_run(tmp_path, "dj.raw", **kw)
     assert (res["tr_div_i_ok"], res["tr_div_i_count"]) == (0, count)

@@ -27,7 +27,7 @@ Each leaf is one subcircuit, and the table gives its ports in order. Section 9 g
 | yl_ring | vdda vss vsn vsp b0 b1 b2 b3 en out | b: band, binary, b0 the LSB, higher code = more capacitance = lower frequency; en = 1 runs; out: buffered rail-to-rail on vdda |
 | yl_obuf | vddd vss in out | drives 50 fF, 45 to 55% duty |
 | yl_div2 | vddd vss clk rst q | TSPC divide by 2; rst = 1 holds q low |
-| yl_divn | vddd vss clk m0 m1 m2 m3 rst out | divide by M = m (6 to 10), one rising output edge per M clk edges; rst = 1 holds it; the first rising out edge after rst falls comes M clk rising edges later |
+| yl_divn | vddd vss clk m0 m1 m2 m3 rst out outl | divide by M = m (6 to 10), one rising output edge per M clk edges; rst = 1 holds it; the first rising out edge after rst falls comes M clk rising edges later; outl gives the same edges from a driver of its own, for the logic's div_i |
 | yl_pfd | vddd vss ref div en st sign rst | rst = 1 clears both flip-flops and holds en low (the logic releases it after the dividers' restart, so the first edges are read in their true order);  en = UP or DN: from the first edge to the PFD's reset, so that the ring turns for every interval, down to zero (an xor swallowed intervals under 110 ps at ss); the ring's reading is the interval plus a fixed stretch of about 5.5 states (7.4 at ss), which PHOFF takes out; st rises at least 2.5 ns after en falls (a pulse of at least 1 ns); sign = 1 when ref came first, valid when st rises |
 | yl_gro | vddd vss en st rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 tap tapb | 7-stage gated ring; rst = 1 forces the reset state (below); ph latched on st rising |
 | yl_gcnt | vddd vss tap tapb st rst c0 c1 c2 c3 c4 c5 h | counts rising edges of tap (through a regenerating stage); h toggles on each rising edge of tapb; c and h latched on st rising; rst = 1 clears count, h and latches |
@@ -36,8 +36,9 @@ Each leaf is one subcircuit, and the table gives its ports in order. Section 9 g
 ## 3. Levels (blocks/, they only connect leaves; decks .include them)
 - yl_dco: vdda vss vbn r0 r1 f0..f6 b0..b3 t0..t2 en out (yl_idac and yl_ring)
 - yl_tdc: vddd vss ref div rst en st sign ph0..ph6 c0..c5 h (yl_pfd, yl_gro, yl_gcnt; rst to all three)
-- yl_div: vddd vss clk m0..m3 rst out (yl_div2 then yl_divn: N = 2 M)
-- yl_analog: the whole analog part, with yl_refbuf, yl_bias, yl_obuf and yl_decap
+- yl_div: vddd vss clk m0..m3 rst out outl (yl_div2 then yl_divn: N = 2 M; out to the PFD, outl to the logic)
+- yl_analog: the whole analog part, with yl_refbuf, yl_bias, yl_obuf and yl_decap; its ports are in section 9.10,
+  and every input of yl_ctrl but the SoC's bus and reset comes from one of them (benches/ports.py)
 
 ## 4. The gated ring's states and the TDC code (shared by yl_gro, yl_gcnt, the logic and the tdc bench)
 - Nodes n0..n6; stage k drives n(k) from n(k-1), stage 0 drives n0 from n6; every stage inverts; ph(k) is n(k)
@@ -128,7 +129,7 @@ returns to IDLE at once. The ports are in the table below.
 | manual_i | in | 1: MANUAL; while IDLE the codes follow the preset ports |
 | auto_relock_i | in | 1: LOST relocks through FLL, GAIN and TRACK |
 | ph_i[6:0], c_i[5:0], h_i, sign_i | in | the TDC's reading: phase latches (yl_gro), turn count and half-turn bit (yl_gcnt), 1 when the reference came first (yl_pfd) |
-| div_i | in | the divider's output (yl_divn), counted in its own domain |
+| div_i | in | the divider's output (yl_divn outl, yl_analog divo), counted in its own domain |
 | range_i[1:0], band_i[3:0], trk_i[2:0] | in | presets: DAC coarse range, ring band, DAC tracking code |
 | integ_i[FW+15:0] | in | preset of the integrator: fine code with 16 fraction bits |
 | sdm_acc_i[7:0], sdm_en_i | in | preset of the sigma-delta's accumulator; 1: sigma-delta on the fine code, 0: rounded |
@@ -405,12 +406,13 @@ is not a number, or a file that cannot be read or holds no plant line or no case
 line and exit 1, with no figure. It exits 0 when it ran, since failures are a figure.
 
 tb/cosim_smoke.sp runs yl_cosim in ngspice's d_cosim with no transistors (`make -C tb smoke`, from the project root
-after `make -C tb cosim`). The TDC inputs hold the ring's reset state (s = 4, c = 0, h = 0, sign = 1), so every valid
-reading has D = 0 and e = -PHOFF = -4, and at 300 ns c steps to 1, giving one reading of D = 14 and e = +10. With Kp
-= 1 (256/256) and Ki = 0.25 (16384/65536) fine LSB per TDC LSB and the start at clk edge 1 (10 ns), the first valid
-reading is at edge 8 (150 ns), its e is registered at edge 9 (170 ns) and its code comes out at edge 10 (190 ns).
-With u[k] = I[k-1] + Kp e[k], the expected codes are in the table below. tdc_rst falls at edge 3 (50 ns) and div_rst
-at the clk falling edge at 100 ns, each plus the d_cosim delay.
+after `make -C tb cosim`). div_i gets a 50 MHz clock, whose count MANUAL does not use. The TDC inputs hold the
+ring's reset state (s = 4, c = 0, h = 0, sign = 1), so every valid reading has D = 0 and e = -PHOFF = -4, and at 300
+ns c steps to 1, giving one reading of D = 14 and e = +10. With Kp = 1 (256/256) and Ki = 0.25 (16384/65536) fine
+LSB per TDC LSB and the start at clk edge 1 (10 ns), the first valid reading is at edge 8 (150 ns), its e is
+registered at edge 9 (170 ns) and its code comes out at edge 10 (190 ns). With u[k] = I[k-1] + Kp e[k], the expected
+codes are in the table below. tdc_rst falls at edge 3 (50 ns) and div_rst at the clk falling edge at 100 ns, each
+plus the d_cosim delay.
 
 | time | reading | I | u | fine |
 |---|---|---|---|---|
@@ -431,7 +433,7 @@ The pins of yl_ctrl, the logic's top, are in the table below.
 | psel_i, penable_i, pwrite_i, paddr_i[7:0], pwdata_i[31:0] | in | APB-style bus, synchronous to clk |
 | prdata_o[31:0], pready_o, pslverr_o | out | pready always 1; pslverr and prdata valid in the access phase |
 | ph_i[6:0], c_i[5:0], h_i, sign_i | in | the TDC's latched reading (yl_gro, yl_gcnt, yl_pfd) |
-| div_i | in | the divider's output (yl_divn out), a clock of its own up to about 250 MHz (f_max / 12): it clocks only the Gray counter in yl_divcnt |
+| div_i | in | the divider's output (yl_analog divo, from yl_divn outl beside the PFD's div), a clock of its own up to about 250 MHz (f_max / 12): it clocks only the Gray counter in yl_divcnt |
 | r_o[1:0], b_o[3:0], t_o[2:0], f_o[6:0], m_o[3:0] | out | DAC range, ring band, DAC tracking code (0..7, mid 4; the DAC's tracking current, yl_idac), DAC fine, divider modulus M |
 | pd_o, ring_en_o, tdc_rst_o, div_rst_o | out | bias power-down, ring enable, TDC reset, dividers' reset (div_rst on clk falling) |
 | clk50_o, lock_o, lol_o | out | clk for the SoC's bus bridge, whose bus is synchronous to it; locked; loss of lock (sticky, STATUS.lol) |
@@ -479,7 +481,7 @@ deck lists the nodes from the top bit down.
 
 | vector | bits, from the top down | signals |
 |---|---|---|
-| in_i[15:0] | [15], [14:8], [7:2], [1], [0] | clk (reference through a kit inverter: rises 10 ns after ref), ph6..ph0, c5..c0, h, sign |
+| in_i[16:0] | [16], [15], [14:8], [7:2], [1], [0] | clk (reference through a kit inverter: rises 10 ns after ref), div (yl_analog divo through a kit inv_1), ph6..ph0, c5..c0, h, sign |
 | out_o[31:0] | [31:30], [29:26], [25:19], [18:15], [14], [13], [12], [11], [10], [9], [8], [7:0] | r1 r0, b3..b0, f6..f0, m3..m0, pd, ring_en, tdc_rst, div_rst, lock, lol (sticky), e_valid, e7..e0 (e[k] of the last edge, two's complement, TDC LSB) |
 
 The presets are read once at time 0 from plusargs (sim_args after the .vvp file), in decimal; a missing one takes
@@ -495,8 +497,9 @@ its default and says so on stdout. They are in the table below.
 
 Reset is asserted at time 0 and released at +release, and start is high until the boot-th clk rising edge after it.
 
-The out vector is full at 32 bits, the shim's limit. div_i is tied low (no count is used), and the tracking code is
-held at 4 and is not on the vector, so a deck whose DAC has tracking pins ties them to code 4. div_rst is registered
+The out vector is full at 32 bits, the shim's limit. The tracking code is held at 4 and is not on the vector, so a
+deck whose DAC has tracking pins ties them to code 4. div_i comes from yl_analog's divo like every other analog
+output, and MANUAL uses no count of it; the loop bench reads it at the pin (tr_div_i_ok). div_rst is registered
 on the falling edge of clk (the reference's rising edge), so the dividers restart from a reference edge; every other
 output changes on clk rising. The restart releases div_rst first and tdc_rst (PFD, ring, counter) half a cycle
 later, so that the PFD meets the first divider edge from its reset state.
@@ -675,7 +678,7 @@ which benches/div.sp prints as fmax_ok.
 
 yl_divn is a static divider by M = m3..m0 (6 to 10): a 4-bit ripple counter of TSPC toggle flip-flops that counts up
 from 2 and is cleared through a flip-flop by its terminal flag, and one retiming TSPC flip-flop for the output edge.
-Its 98 MOSFETs (flattened) connect through the ports in the table below.
+Its 100 MOSFETs (flattened) connect through the ports in the table below.
 
 | port | direction | connects to |
 |---|---|---|
@@ -684,6 +687,7 @@ Its 98 MOSFETs (flattened) connect through the ports in the table below.
 | m0..m3 | in | kit buf_2 cells from the logic: M |
 | rst | in | a kit buf_2 from the logic; 1 holds the counter and out low |
 | out | out | yl_pfd's div: about 10 fF plus an inverter of 1 um / 2 um |
+| outl | out | the logic's div_i, through yl_analog's divo: a kit input cell and 50 um of wire, about 9 fF |
 
 The counter and its retiming work in the steps below.
 
@@ -697,10 +701,13 @@ The counter and its retiming work in the steps below.
 | retiming | flip-flop r samples r_next = D + r cr on the same clk edge as cr: r rises on the edge after u = M (edge M after reset) and holds over the next edge (cr = 1), so out is high for two clk cycles |
 
 D has a whole clk period to settle after the ripple, and out rises on clk through r and two inverters alone, so its
-delay depends neither on M nor on the ripple. The TSPC flip-flop is the one of yl_div2: stage 1 gives x = not d while
-clk is low; on clk rising y = not x and z = not y = x, held while clk is low. clk is low whenever rst = 1 (yl_div2
-holds q low), so one device forces a flip-flop's output in reset. In flip-flops cr and r the clock pfet of stage 1
-sits next to x, so the logic's inner node cannot share charge into x while clk is high (docs/design-notes.md).
+delay depends neither on M nor on the ripple. outl comes from rb through an inverter of its own, beside out's second
+one, so the PFD's div keeps its load: outl's edges follow out's by about 15 ps (the div bench's outl_delay_ns
+against delay_ns), and rb's driver is sized for both inverters, so that outl's inverter moves out's delay by under 2
+ps at tt, ss and ff. The TSPC flip-flop is the one of yl_div2: stage 1 gives x = not d while clk is low; on clk
+rising y = not x and z = not y = x, held while clk is low. clk is low whenever rst = 1 (yl_div2 holds q low), so one
+device forces a flip-flop's output in reset. In flip-flops cr and r the clock pfet of stage 1 sits next to x, so the
+logic's inner node cannot share charge into x while clk is high (docs/design-notes.md).
 
 The unit inverter is 0.42 / 0.84 um (minimum nfet, pfet twice as wide for equal edges; benches/tables/delay.sp: 50 ps
 into 5 fF at tt). Stacks are widened by their height on the paths that the clock period bounds, and the reset
@@ -708,7 +715,7 @@ devices are minimum (static hold only) unless they must win over a driver. The b
 
 | figure | aim | bench figure |
 |---|---|---|
-| count | one rising out edge per M clk rising edges; out high for 2 clk cycles (4 DCO cycles: 4 ns at 1 GHz, 2 ns at the 2 GHz toggle limit) | benches/div.sp: count_ok |
+| count | one rising out edge per M clk rising edges; out high for 2 clk cycles (4 DCO cycles: 4 ns at 1 GHz, 2 ns at the 2 GHz toggle limit); outl the same edges | benches/div.sp: count_ok |
 | first edge | the first rising out edge after rst falls comes on the M-th clk rising edge | benches/div.sp: first_edge_ok |
 | clock rate | 1.0 GHz at tt and ff, 0.85 GHz at ss, at both temperature ends | benches/div.sp: fmax_ok |
 
@@ -881,6 +888,7 @@ table below gives.
 | m0..m3 | in | M = 6..10, from kit buf_2 cells |
 | rst | in | a kit buf_2; 1 holds both leaves |
 | out | out | yl_pfd's div |
+| outl | out | the logic's div_i (yl_analog's divo), with its 40 um of wire to the IP's edge |
 
 After rst falls, its edges come in the order of the table below. rst must fall at least 0.2 ns (tt) before a clk
 rising edge for that edge to count as the first; otherwise the count starts from the next one (clk edge 2 M), and
@@ -893,9 +901,9 @@ within a few ps of that point it may start either way.
 | later out rising edges | one every 2 M clk rising edges, each high for 4 clk cycles |
 
 The delay from clk rising to out rising is 0.38 ns at tt with this level's wire loads, clk from the ring's output
-stage and out into yl_pfd (benches/div.sp: delay_ns, 0.375 ns at tt, the same for every M within 0.1 ps). Runs
-before those loads gave 0.47 ns at ss and 0.29 ns at ff (0.36 to 0.38 ns at tt from -40 to 125 C, 0.47 ns at ss,
--40 C, 0.31 ns at ff, 125 C).
+stage and out into yl_pfd (benches/div.sp: delay_ns, 0.376 ns at tt, 0.487 ns at ss and 0.300 ns at ff, the same
+for every M within 0.1 ps; outl_delay_ns 0.390, 0.505 and 0.312 ns; div bench, commit 64b01d5, schematic). Runs
+before the wire loads gave 0.36 to 0.38 ns at tt from -40 to 125 C, 0.47 ns at ss, -40 C, and 0.31 ns at ff, 125 C.
 
 yl_analog is the whole analog part of yerlock. Decks .include it with the levels, and the leaves come from the
 configuration. Its ports connect as the table below gives.
@@ -910,6 +918,7 @@ configuration. Its ports connect as the table below gives.
 | tdc_rst, div_rst | in | the logic: the TDC's and the dividers' resets |
 | clk_out | out | the SoC, 50 fF |
 | refo | out | the squared reference, to the logic's clock inverter |
+| divo | out | the divided clock, to the logic's div_i (yl_div outl, apart from the PFD's div) |
 | sign, ph0..ph6, c0..c5, h | out | the logic: the TDC's reading |
 
 With 1 nH + 1 ohm on vdda, vddd and the shared vss, the two 80 pF decoupling cells make the supplies resonate near
@@ -1101,26 +1110,29 @@ ps, in 37 CPU seconds against 65.
 The div bench runs yl_div five times, as the table below gives. clk comes from a source through 50 ohm with 60 ps
 edges into a copy of yl_ring's output stage on vdda, and it also drives yl_obuf into the SoC's 50 fF; the clk source
 and clk_out's 50 fF return to vss, as the ring and the SoC's load do. out drives yl_pfd's div (held in reset) and 50
-um of wire. Every run is trap with a 20 ps maximum step.
+um of wire, and outl the logic's kit input cell (buf_1; its wire is in yl_div). Every run is trap with a 20 ps
+maximum step.
 
 | run | clk | M | figures it feeds |
 |---|---|---|---|
 | 1, 2 | the corner's fast clock: 1.7 GHz at the ss supply, 2.0 GHz at tt, 2.6 GHz at ff | 6, 10 | fmax_ok, f_fast_ghz |
-| 3, 4, 5 | 1.0 GHz, the loop's top | 6, 8, 10 | count_ok, first_edge_ok, delay_ns, delay_spread_ps; power_mw from run 5 |
+| 3, 4, 5 | 1.0 GHz, the loop's top | 6, 8, 10 | count_ok, first_edge_ok, delay_ns, delay_spread_ps, outl_delay_ns; power_mw from run 5 |
 
 Each run holds rst high over the first clk edges, releases it half-way between two clk edges and checks the first
 five rising out edges. Out edge j must follow clk rising edge 2 M - 1 + 2 M (j - 1) after rst falls, with the same
 delay each time (within T/4), and exactly five rising out edges may lie between rst falling and M clk periods after
-the fifth. Each run ends two or more clk periods after that window, so that a window the run does not cover fails
-the count. A measure that fails voids the run. The figures are defined in the table below.
+the fifth. outl must give five rising edges in the same window, its third within T/4 of out's. Each run ends two or
+more clk periods after that window, so that a window the run does not cover fails the count. A measure that fails
+voids the run. The figures are defined in the table below.
 
 | figure | definition |
 |---|---|
-| fmax_ok | both fast runs count right, with the first edge in place |
+| fmax_ok | both fast runs count right on out and outl, with the first edge in place |
 | f_fast_ghz | the fast clock's frequency |
-| count_ok, first_edge_ok | the 1 GHz runs count right; their first edges come where due |
+| count_ok, first_edge_ok | the 1 GHz runs count right on out and outl; their first edges come where due |
 | delay_ns | the worst steady clk-to-out delay of the 1 GHz runs |
 | delay_spread_ps | that delay's spread over M |
+| outl_delay_ns | the worst steady clk-to-outl delay of the 1 GHz runs |
 | power_mw | yl_div alone, 1 GHz, M = 10 |
 
 ### 10.4 benches/supply.sp and benches/supply_post.py

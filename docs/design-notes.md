@@ -1075,3 +1075,26 @@ deck of one block. Findings R1 to R23 and cases C1 to C5 are listed in doc/desig
 - Cause: a range switch re-steers the DAC's coarse currents, which settle far more slowly than 3 ns.
 - Fix: the ranges keep one run a code from its operating point; the band-choice codes (one range) run stepped,
   within 0.04 % at tt and 0.25 % at ff of runs from the operating point, choosing the same pair.
+
+## yl_analog: the logic's div_i had no source
+- Symptom: yl_ctrl's div_i, which clocks yl_divcnt and so every count of RANGE, BAND and CHECK and the slip check in
+  LOCKED, had no port on yl_analog to come from, so a part built from the views would leave it without a source.
+  The model with div_i held low (a scratch copy, model/params/tt.txt, N = 20) ends its cold start in FAIL at cycle
+  542, 10.84 us after the start write, where with div_i fed it locks in 14.78 us.
+- Cause: yl_analog kept the divider's output on its internal net div (Xdiv to Xtdc). No netlist joined yl_analog to
+  yl_ctrl: the model and the logic bench feed div_i from the model's divider, and the loop bench's transistor deck
+  ran the logic in MANUAL with div_i tied low in tb/yl_cosim.sv.
+- Fix: the ports bench (benches/ports.py, row own_ports_unfed) reads yl_ctrl's inputs against yl_analog's ports; it
+  found 1 unfed at aa8d686 and finds 0 now. yl_divn's outl comes from rb through an inverter of its own (0.42 / 0.84
+  um), so the PFD's div keeps its load, and yl_div brings it to yl_analog's port divo. That inverter alone moved the
+  div bench's delay_ns from 0.37543 to 0.38307 ns at tt (scratch run), and rb's driver at 0.80 / 1.60 um (from 0.64
+  / 1.28) holds it at 0.37591 ns, with 0.48732 at ss and 0.29972 at ff against 0.48798 and 0.29784 (div bench,
+  commits aa8d686 and 64b01d5). The loop bench's transistor deck feeds div_i from divo through an inv_1 and the adc
+  bridge: 40 rising edges at the pin in the window's 40 cycles, 27.6 ps behind the PFD's divider edge; locked, spur
+  -51.5 dBc, TIE 36.7 ps, 4.15 mW and step error 12.6 % against -52.5 dBc, 29.6 ps, 4.15 mW and 11.5 % (loop bench,
+  commits 64b01d5 and aa8d686, tt). The two runs read the same codes and divider errors within 0.4 ps to cycle 16;
+  there one TDC reading toggles a cycle apart, and the quantised loop takes another path of its locked wander. The
+  model bench at tt reads 2.05 MHz, 1.50 dB, 14.7 us and 9.51 ps against 1.98 MHz, 1.58 dB, 14.4 us and 9.51 ps
+  (commits 64b01d5 and aa8d686): its characterisation moved by under 0.01 % (K_DCO 1.20446 against 1.20437 MHz),
+  and the cold start's gain trim measured G 0.4023 against 0.4102 (the table's 0.4078 and 0.4077), so its gains
+  came out Kp 81, Ki 533 against 79, 523.

@@ -3,13 +3,15 @@
 ## 1. What is run
 
 yerlock is verified by block benches in ngspice, by the loop bench on transistors, by the event-driven model, by the
-logic's benches and by the C bring-up code against the model. CI (`.ci/run`) builds everything from source, runs
-`make test` (the measurement code's tests, the logic's unit benches in Icarus, Verilator lint and Yosys synthesis),
-prints signoff/pending, runs `signoff run` whole on each configuration in signoff/, and prints its own CPU time. The
-configuration signoff/yerlock.toml judges every row of the specification and the project's own rows at tt, ss and
-ff, and signoff/gro.toml judges the drawn gated ring alone. The gated ring yl_gro is drawn, so every figure that
-involves it (the TDC rows, the loop bench and the model bench) reads Magic's extraction of its layout, with
-capacitance only. The rest of the IP is simulated from its schematic with junction areas and estimated wire loads.
+logic's benches, by the C bring-up code against the model, and by a check of the port lists (benches/ports.py, the
+ports bench): every input of the logic but the SoC's bus and reset must have a port of yl_analog to come from. CI
+(`.ci/run`) builds everything from source, runs `make test` (the measurement code's tests, the logic's unit benches
+in Icarus, Verilator lint and Yosys synthesis), prints signoff/pending, runs `signoff run` whole on each
+configuration in signoff/, and prints its own CPU time. The configuration signoff/yerlock.toml judges every row of
+the specification and the project's own rows at tt, ss and ff, and signoff/gro.toml judges the drawn gated ring
+alone. The gated ring yl_gro is drawn, so every figure that involves it (the TDC rows, the loop bench and the model
+bench) reads Magic's extraction of its layout, with capacitance only. The rest of the IP is simulated from its
+schematic with junction areas and estimated wire loads.
 
 Runs named in this file are "the CI run of 948c7da" (and of earlier commits), which is `.ci/run` on a clean clone of
 that commit with an empty HOME on 2026-12-21, or a bench run named by its bench, commit, corner and source. Each
@@ -35,11 +37,13 @@ high, so that the divider meets the TDC's locked interval: the loop starts in lo
 
 The window is the 40 reference cycles from the first edge after that alignment (cycles 5 to 44). The run reads its
 counts, TIE, spur and power there, and all 40 must be in lock, with every reading within the lock detector's 4 LSB
-and the detector high and holding (R16). At cycle 45 the bench shifts the reference once more, by the stated 4 TDC
-LSB, and the run goes on 16 cycles: one of the first 3 readings after the step must show it (|e| at least 3) and
-move the fine code with its sign. The model, built from the same characterisation with the same gains and no noise,
-takes the same step from its own lock, and `step_error_pct` compares the divider-edge errors of the two over the 16
-cycles, each read from its own locked place (model_agreement). The run is 61 cycles, 1.206 µs.
+and the detector high and holding (R16). The divided clock at the logic's div_i pin, which comes from yl_analog's
+divo through the logic's input cell, must rise once in each of them (own_loop_div_i). At cycle 45 the bench shifts
+the reference once more, by the stated 4 TDC LSB, and the run goes on 16 cycles: one of the first 3 readings after
+the step must show it (|e| at least 3) and move the fine code with its sign. The model, built from the same
+characterisation with the same gains and no noise, takes the same step from its own lock, and `step_error_pct`
+compares the divider-edge errors of the two over the 16 cycles, each read from its own locked place
+(model_agreement). The run is 61 cycles, 1.206 µs.
 
 `make loop-settle`, which is not in CI, puts a settling run before the transistor run, with the oscillator and
 dividers behavioural (behav/yl_dcodiv_behav.spice), from a 2 LSB fine error to lock. The whole run stays as
