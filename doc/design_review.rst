@@ -401,3 +401,8 @@ findings. The table below lists them with the same columns.
      - high
      - Documents say it: RANGE counts on an unsettled DAC, and starts from power-down fail.
      - None yet (signoff/pending: dac-start).
+   * - div_i without a source
+     - yl_analog kept the divided clock internal; a cold start ends in FAIL (model, tt).
+     - high
+     - Port divo from an inverter of its own in yl_divn.
+     - Ports bench (own_ports_unfed) and the loop bench's tr_div_i_ok (own_loop_div_i), in CI.
