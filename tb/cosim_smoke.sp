@@ -93,8 +93,8 @@ meas tran t_div_rst_fall when v(div_rsta)=0.9 fall=1
 meas tran t_f_first when v(f6a)=0.9 fall=1
 let tdc_rst_fall_ns = t_tdc_rst_fall * 1e9
 let div_rst_fall_ns = t_div_rst_fall * 1e9
-let clk_to_out_ps = (t_tdc_rst_fall - 50n - 50p) * 1e12
-let clkn_to_div_rst_ps = (t_div_rst_fall - 100n - 50p) * 1e12
+let clk_to_out_ps = (t_tdc_rst_fall - 70n - 50p) * 1e12
+let clkn_to_div_rst_ps = (t_div_rst_fall - 60n - 50p) * 1e12
 let clk_to_fine_ps = (t_f_first - 190n - 50p) * 1e12
 echo "smoke figures (tb/cosim_smoke.sp, d_cosim with Icarus, no transistors):"
 print fine_180ns fine_200ns fine_340ns fine_360ns fine_380ns e_180ns e_340ns

@@ -411,8 +411,8 @@ ring's reset state (s = 4, c = 0, h = 0, sign = 1), so every valid reading has D
 ns c steps to 1, giving one reading of D = 14 and e = +10. With Kp = 1 (256/256) and Ki = 0.25 (16384/65536) fine
 LSB per TDC LSB and the start at clk edge 1 (10 ns), the first valid reading is at edge 8 (150 ns), its e is
 registered at edge 9 (170 ns) and its code comes out at edge 10 (190 ns). With u[k] = I[k-1] + Kp e[k], the expected
-codes are in the table below. tdc_rst falls at edge 3 (50 ns) and div_rst at the clk falling edge at 100 ns, each
-plus the d_cosim delay.
+codes are in the table below. div_rst falls at the clk falling edge at 60 ns and tdc_rst at edge 4 (70 ns), half a
+cycle later, each plus the d_cosim delay.
 
 | time | reading | I | u | fine |
 |---|---|---|---|---|
