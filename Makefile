@@ -23,7 +23,7 @@ $(PY_DEPS):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 	touch $@
 
-.PHONY: crossings venv all loop loop-full loop-settle model-bench gro-gds gro-layout gro-plot flow plots-settle dco-bench tdc-bench tdc-seeds2 div-bench obuf-bench bias-bench idac-bench supply-bench tables test \
+.PHONY: crossings venv all loop loop-full loop-settle model-bench gro-gds gro-layout gro-plot flow plots-settle dco-bench tdc-bench tdc-seeds2 gcnt-bench restart-bench div-bench obuf-bench bias-bench idac-bench supply-bench tables test \
         test-py test-rtl test-model lint synth signoff plots clean model sim logic bringup
 
 all: test
@@ -57,6 +57,15 @@ tdc-bench: $(PY_DEPS) $(GRO_GDS)
 # recorded in the README, not in CI
 tdc-seeds2: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) tdc --corner tt --samples 8 --seed 2 -j 3 --out $(BUILD)/signoff/tdc-seeds2
+
+# yl_gcnt alone at the ring's fastest turn (CORNER, and TEMP and VDD if given), and the ring and counter restarted
+# from all over the turn (docs/blocks.md, sections 10.7 and 10.8)
+AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
+gcnt-bench: $(PY_DEPS)
+	$(SIM) gcnt --corner $(CORNER) --samples 0 $(AT)
+
+restart-bench: $(PY_DEPS) $(GRO_GDS)
+	$(SIM) restart --corner $(CORNER) --samples 0
 
 div-bench: $(PY_DEPS) $(GRO_GDS)
 	$(SIM) div --corner $(CORNER)
