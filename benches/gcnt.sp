@@ -74,38 +74,45 @@ vtap stap 0 pwl(0 {vdd} 10470p {vdd} 10530p 0 10740p 0 10800p {vdd} 11010p {vdd}
 + 3167810p 0 3167870p {vdd} 3168080p {vdd} 3168140p 0 3168350p 0 3168410p {vdd} 3168620p {vdd} 3168680p 0
 + 3168890p 0 3168950p {vdd} 3169160p {vdd} 3169220p 0 3169430p 0 3169490p {vdd} 3169700p {vdd} 3169760p 0
 + 3169970p 0 3170030p {vdd} 3189470p {vdd} 3189530p 0 3190470p 0 3190530p {vdd} 3190770p {vdd} 3190830p 0
-+ 3196570p 0 3196630p {vdd} 3200770p {vdd} 3200830p 0 3201770p 0 3201830p {vdd} 3202050p {vdd} 3202110p 0
-+ 3207850p 0 3207910p {vdd} 3212050p {vdd} 3212110p 0 3213050p 0 3213110p {vdd} 3213310p {vdd} 3213370p 0
-+ 3219110p 0 3219170p {vdd} 3223310p {vdd} 3223370p 0 3224310p 0 3224370p {vdd} 3224550p {vdd} 3224610p 0
-+ 3230350p 0 3230410p {vdd} 3234550p {vdd} 3234610p 0 3235550p 0 3235610p {vdd} 3235770p {vdd} 3235830p 0
-+ 3241570p 0 3241630p {vdd} 3245770p {vdd} 3245830p 0 3246770p 0 3246830p {vdd} 3246970p {vdd} 3247030p 0
-+ 3252770p 0 3252830p {vdd} 3256970p {vdd} 3257030p 0 3257970p 0 3258030p {vdd} 3258150p {vdd} 3258210p 0
-+ 3263950p 0 3264010p {vdd} 3268150p {vdd} 3268210p 0 3269150p 0 3269210p {vdd} 3269310p {vdd} 3269370p 0
-+ 3275110p 0 3275170p {vdd} 3279310p {vdd} 3279370p 0 3280310p 0 3280370p {vdd} 3280450p {vdd} 3280510p 0
-+ 3286250p 0 3286310p {vdd} 3290450p {vdd} 3290510p 0 3291450p 0 3291510p {vdd} 3291570p {vdd} 3291630p 0
-+ 3297370p 0 3297430p {vdd} 3301570p {vdd} 3301630p 0 3302570p 0 3302630p {vdd} 3302670p {vdd} 3302730p 0
-+ 3308470p 0 3308530p {vdd} 3312670p {vdd} 3312730p 0 3313670p 0 3313730p {vdd} 3313750p {vdd} 3313810p 0
-+ 3319550p 0 3319610p {vdd} 3323750p {vdd} 3323810p 0 3324050p 0 3324110p {vdd} 3334050p {vdd} 3334110p 0
-+ 3334330p 0 3334390p {vdd} 3344330p {vdd} 3344390p 0 3344590p 0 3344650p {vdd} 3354590p {vdd} 3354650p 0
-+ 3354830p 0 3354890p {vdd} 3364830p {vdd} 3364890p 0 3365050p 0 3365110p {vdd} 3375050p {vdd} 3375110p 0
-+ 3375250p 0 3375310p {vdd} 3385250p {vdd} 3385310p 0 3385430p 0 3385490p {vdd} 3395430p {vdd} 3395490p 0
-+ 3395590p 0 3395650p {vdd} 3405590p {vdd} 3405650p 0 3405730p 0 3405790p {vdd} 3415730p {vdd} 3415790p 0
-+ 3415850p 0 3415910p {vdd} 3425850p {vdd} 3425910p 0 3425950p 0 3426010p {vdd} 3435950p {vdd} 3436010p 0
-+ 3436030p 0 3436090p {vdd})
++ 3196570p 0 3196630p {vdd} 3200770p {vdd} 3200830p 0 3201770p 0 3201830p {vdd} 3202030p {vdd} 3202090p 0
++ 3207830p 0 3207890p {vdd} 3212030p {vdd} 3212090p 0 3213030p 0 3213090p {vdd} 3213270p {vdd} 3213330p 0
++ 3219070p 0 3219130p {vdd} 3223270p {vdd} 3223330p 0 3224270p 0 3224330p {vdd} 3224500p {vdd} 3224560p 0
++ 3230300p 0 3230360p {vdd} 3234500p {vdd} 3234560p 0 3235500p 0 3235560p {vdd} 3235720p {vdd} 3235780p 0
++ 3241520p 0 3241580p {vdd} 3245720p {vdd} 3245780p 0 3246720p 0 3246780p {vdd} 3246930p {vdd} 3246990p 0
++ 3252730p 0 3252790p {vdd} 3256930p {vdd} 3256990p 0 3257930p 0 3257990p {vdd} 3258130p {vdd} 3258190p 0
++ 3263930p 0 3263990p {vdd} 3268130p {vdd} 3268190p 0 3269130p 0 3269190p {vdd} 3269320p {vdd} 3269380p 0
++ 3275120p 0 3275180p {vdd} 3279320p {vdd} 3279380p 0 3280320p 0 3280380p {vdd} 3280500p {vdd} 3280560p 0
++ 3286300p 0 3286360p {vdd} 3290500p {vdd} 3290560p 0 3291500p 0 3291560p {vdd} 3291670p {vdd} 3291730p 0
++ 3297470p 0 3297530p {vdd} 3301670p {vdd} 3301730p 0 3302670p 0 3302730p {vdd} 3302830p {vdd} 3302890p 0
++ 3308630p 0 3308690p {vdd} 3312830p {vdd} 3312890p 0 3313830p 0 3313890p {vdd} 3313970p {vdd} 3314030p 0
++ 3319770p 0 3319830p {vdd} 3323970p {vdd} 3324030p 0 3324970p 0 3325030p {vdd} 3325090p {vdd} 3325150p 0
++ 3330890p 0 3330950p {vdd} 3335090p {vdd} 3335150p 0 3336090p 0 3336150p {vdd} 3336190p {vdd} 3336250p 0
++ 3341990p 0 3342050p {vdd} 3346190p {vdd} 3346250p 0 3347190p 0 3347250p {vdd} 3347270p {vdd} 3347330p 0
++ 3353070p 0 3353130p {vdd} 3357270p {vdd} 3357330p 0 3357570p 0 3357630p {vdd} 3367570p {vdd} 3367630p 0
++ 3367830p 0 3367890p {vdd} 3377830p {vdd} 3377890p 0 3378070p 0 3378130p {vdd} 3388070p {vdd} 3388130p 0
++ 3388300p 0 3388360p {vdd} 3398300p {vdd} 3398360p 0 3398520p 0 3398580p {vdd} 3408520p {vdd} 3408580p 0
++ 3408730p 0 3408790p {vdd} 3418730p {vdd} 3418790p 0 3418930p 0 3418990p {vdd} 3428930p {vdd} 3428990p 0
++ 3429120p 0 3429180p {vdd} 3439120p {vdd} 3439180p 0 3439300p 0 3439360p {vdd} 3449300p {vdd} 3449360p 0
++ 3449470p 0 3449530p {vdd} 3459470p {vdd} 3459530p 0 3459630p 0 3459690p {vdd} 3469630p {vdd} 3469690p 0
++ 3469770p 0 3469830p {vdd} 3479770p {vdd} 3479830p 0 3479890p 0 3479950p {vdd} 3489890p {vdd} 3489950p 0
++ 3489990p 0 3490050p {vdd} 3499990p {vdd} 3500050p 0 3500070p 0 3500130p {vdd})
 vrst srst 0 pwl(0 {vdd} 4970p {vdd} 5030p 0 3121490p 0 3121550p {vdd} 3125490p {vdd} 3125550p 0 3175470p 0
 + 3175530p {vdd} 3179470p {vdd} 3179530p 0 3184970p 0 3185030p {vdd} 3188970p {vdd} 3189030p 0 3196270p 0
-+ 3196330p {vdd} 3200270p {vdd} 3200330p 0 3207550p 0 3207610p {vdd} 3211550p {vdd} 3211610p 0 3218810p 0
-+ 3218870p {vdd} 3222810p {vdd} 3222870p 0 3230050p 0 3230110p {vdd} 3234050p {vdd} 3234110p 0 3241270p 0
-+ 3241330p {vdd} 3245270p {vdd} 3245330p 0 3252470p 0 3252530p {vdd} 3256470p {vdd} 3256530p 0 3263650p 0
-+ 3263710p {vdd} 3267650p {vdd} 3267710p 0 3274810p 0 3274870p {vdd} 3278810p {vdd} 3278870p 0 3285950p 0
-+ 3286010p {vdd} 3289950p {vdd} 3290010p 0 3297070p 0 3297130p {vdd} 3301070p {vdd} 3301130p 0 3308170p 0
-+ 3308230p {vdd} 3312170p {vdd} 3312230p 0 3319250p 0 3319310p {vdd} 3323250p {vdd} 3323310p 0 3329550p 0
-+ 3329610p {vdd} 3333550p {vdd} 3333610p 0 3339830p 0 3339890p {vdd} 3343830p {vdd} 3343890p 0 3350090p 0
-+ 3350150p {vdd} 3354090p {vdd} 3354150p 0 3360330p 0 3360390p {vdd} 3364330p {vdd} 3364390p 0 3370550p 0
-+ 3370610p {vdd} 3374550p {vdd} 3374610p 0 3380750p 0 3380810p {vdd} 3384750p {vdd} 3384810p 0 3390930p 0
-+ 3390990p {vdd} 3394930p {vdd} 3394990p 0 3401090p 0 3401150p {vdd} 3405090p {vdd} 3405150p 0 3411230p 0
-+ 3411290p {vdd} 3415230p {vdd} 3415290p 0 3421350p 0 3421410p {vdd} 3425350p {vdd} 3425410p 0 3431450p 0
-+ 3431510p {vdd} 3435450p {vdd} 3435510p 0)
++ 3196330p {vdd} 3200270p {vdd} 3200330p 0 3207530p 0 3207590p {vdd} 3211530p {vdd} 3211590p 0 3218770p 0
++ 3218830p {vdd} 3222770p {vdd} 3222830p 0 3230000p 0 3230060p {vdd} 3234000p {vdd} 3234060p 0 3241220p 0
++ 3241280p {vdd} 3245220p {vdd} 3245280p 0 3252430p 0 3252490p {vdd} 3256430p {vdd} 3256490p 0 3263630p 0
++ 3263690p {vdd} 3267630p {vdd} 3267690p 0 3274820p 0 3274880p {vdd} 3278820p {vdd} 3278880p 0 3286000p 0
++ 3286060p {vdd} 3290000p {vdd} 3290060p 0 3297170p 0 3297230p {vdd} 3301170p {vdd} 3301230p 0 3308330p 0
++ 3308390p {vdd} 3312330p {vdd} 3312390p 0 3319470p 0 3319530p {vdd} 3323470p {vdd} 3323530p 0 3330590p 0
++ 3330650p {vdd} 3334590p {vdd} 3334650p 0 3341690p 0 3341750p {vdd} 3345690p {vdd} 3345750p 0 3352770p 0
++ 3352830p {vdd} 3356770p {vdd} 3356830p 0 3363070p 0 3363130p {vdd} 3367070p {vdd} 3367130p 0 3373330p 0
++ 3373390p {vdd} 3377330p {vdd} 3377390p 0 3383570p 0 3383630p {vdd} 3387570p {vdd} 3387630p 0 3393800p 0
++ 3393860p {vdd} 3397800p {vdd} 3397860p 0 3404020p 0 3404080p {vdd} 3408020p {vdd} 3408080p 0 3414230p 0
++ 3414290p {vdd} 3418230p {vdd} 3418290p 0 3424430p 0 3424490p {vdd} 3428430p {vdd} 3428490p 0 3434620p 0
++ 3434680p {vdd} 3438620p {vdd} 3438680p 0 3444800p 0 3444860p {vdd} 3448800p {vdd} 3448860p 0 3454970p 0
++ 3455030p {vdd} 3458970p {vdd} 3459030p 0 3465130p 0 3465190p {vdd} 3469130p {vdd} 3469190p 0 3475270p 0
++ 3475330p {vdd} 3479270p {vdd} 3479330p 0 3485390p 0 3485450p {vdd} 3489390p {vdd} 3489450p 0 3495490p 0
++ 3495550p {vdd} 3499490p {vdd} 3499550p 0)
 vst sst 0 pwl(0 0 7470p 0 7530p {vdd} 8970p {vdd} 9030p 0 13510p 0 13570p {vdd} 15010p {vdd} 15070p 0 19010p 0
 + 19070p {vdd} 20510p {vdd} 20570p 0 25050p 0 25110p {vdd} 26550p {vdd} 26610p 0 32170p 0 32230p {vdd}
 + 33670p {vdd} 33730p 0 38210p 0 38270p {vdd} 39710p {vdd} 39770p 0 46950p 0 47010p {vdd} 48450p {vdd} 48510p 0
@@ -115,22 +122,25 @@ vst sst 0 pwl(0 0 7470p 0 7530p {vdd} 8970p {vdd} 9030p 0 13510p 0 13570p {vdd} 
 + 3111850p 0 3118490p 0 3118550p {vdd} 3119990p {vdd} 3120050p 0 3127990p 0 3128050p {vdd} 3129490p {vdd}
 + 3129550p 0 3133760p 0 3133820p {vdd} 3135260p {vdd} 3135320p 0 3172470p 0 3172530p {vdd} 3173970p {vdd}
 + 3174030p 0 3181970p 0 3182030p {vdd} 3183470p {vdd} 3183530p 0 3193270p 0 3193330p {vdd} 3194770p {vdd}
-+ 3194830p 0 3204550p 0 3204610p {vdd} 3206050p {vdd} 3206110p 0 3215810p 0 3215870p {vdd} 3217310p {vdd}
-+ 3217370p 0 3227050p 0 3227110p {vdd} 3228550p {vdd} 3228610p 0 3238270p 0 3238330p {vdd} 3239770p {vdd}
-+ 3239830p 0 3249470p 0 3249530p {vdd} 3250970p {vdd} 3251030p 0 3260650p 0 3260710p {vdd} 3262150p {vdd}
-+ 3262210p 0 3271810p 0 3271870p {vdd} 3273310p {vdd} 3273370p 0 3282950p 0 3283010p {vdd} 3284450p {vdd}
-+ 3284510p 0 3294070p 0 3294130p {vdd} 3295570p {vdd} 3295630p 0 3305170p 0 3305230p {vdd} 3306670p {vdd}
-+ 3306730p 0 3316250p 0 3316310p {vdd} 3317750p {vdd} 3317810p 0 3326550p 0 3326610p {vdd} 3328050p {vdd}
-+ 3328110p 0 3336830p 0 3336890p {vdd} 3338330p {vdd} 3338390p 0 3347090p 0 3347150p {vdd} 3348590p {vdd}
-+ 3348650p 0 3357330p 0 3357390p {vdd} 3358830p {vdd} 3358890p 0 3367550p 0 3367610p {vdd} 3369050p {vdd}
-+ 3369110p 0 3377750p 0 3377810p {vdd} 3379250p {vdd} 3379310p 0 3387930p 0 3387990p {vdd} 3389430p {vdd}
-+ 3389490p 0 3398090p 0 3398150p {vdd} 3399590p {vdd} 3399650p 0 3408230p 0 3408290p {vdd} 3409730p {vdd}
-+ 3409790p 0 3418350p 0 3418410p {vdd} 3419850p {vdd} 3419910p 0 3428450p 0 3428510p {vdd} 3429950p {vdd}
-+ 3430010p 0 3438530p 0 3438590p {vdd} 3440030p {vdd} 3440090p 0)
-* the schedule ends at 3441.560 ns
++ 3194830p 0 3204530p 0 3204590p {vdd} 3206030p {vdd} 3206090p 0 3215770p 0 3215830p {vdd} 3217270p {vdd}
++ 3217330p 0 3227000p 0 3227060p {vdd} 3228500p {vdd} 3228560p 0 3238220p 0 3238280p {vdd} 3239720p {vdd}
++ 3239780p 0 3249430p 0 3249490p {vdd} 3250930p {vdd} 3250990p 0 3260630p 0 3260690p {vdd} 3262130p {vdd}
++ 3262190p 0 3271820p 0 3271880p {vdd} 3273320p {vdd} 3273380p 0 3283000p 0 3283060p {vdd} 3284500p {vdd}
++ 3284560p 0 3294170p 0 3294230p {vdd} 3295670p {vdd} 3295730p 0 3305330p 0 3305390p {vdd} 3306830p {vdd}
++ 3306890p 0 3316470p 0 3316530p {vdd} 3317970p {vdd} 3318030p 0 3327590p 0 3327650p {vdd} 3329090p {vdd}
++ 3329150p 0 3338690p 0 3338750p {vdd} 3340190p {vdd} 3340250p 0 3349770p 0 3349830p {vdd} 3351270p {vdd}
++ 3351330p 0 3360070p 0 3360130p {vdd} 3361570p {vdd} 3361630p 0 3370330p 0 3370390p {vdd} 3371830p {vdd}
++ 3371890p 0 3380570p 0 3380630p {vdd} 3382070p {vdd} 3382130p 0 3390800p 0 3390860p {vdd} 3392300p {vdd}
++ 3392360p 0 3401020p 0 3401080p {vdd} 3402520p {vdd} 3402580p 0 3411230p 0 3411290p {vdd} 3412730p {vdd}
++ 3412790p 0 3421430p 0 3421490p {vdd} 3422930p {vdd} 3422990p 0 3431620p 0 3431680p {vdd} 3433120p {vdd}
++ 3433180p 0 3441800p 0 3441860p {vdd} 3443300p {vdd} 3443360p 0 3451970p 0 3452030p {vdd} 3453470p {vdd}
++ 3453530p 0 3462130p 0 3462190p {vdd} 3463630p {vdd} 3463690p 0 3472270p 0 3472330p {vdd} 3473770p {vdd}
++ 3473830p 0 3482390p 0 3482450p {vdd} 3483890p {vdd} 3483950p 0 3492490p 0 3492550p {vdd} 3493990p {vdd}
++ 3494050p 0 3502570p 0 3502630p {vdd} 3504070p {vdd} 3504130p 0)
+* the schedule ends at 3505.600 ns
 
-xbtap stap 0 0 vddd vddd tap sky130_fd_sc_hd__buf_2
-xbtapb stap 0 0 vddd vddd tapb sky130_fd_sc_hd__inv_2
+xbtap stap 0 0 vddd vddd tap sky130_fd_sc_hd__clkbuf_2
+xbtapb stap 0 0 vddd vddd tapb sky130_fd_sc_hd__clkinv_2
 xbst sst 0 0 vddd vddd st sky130_fd_sc_hd__buf_2
 xbrst srst 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 ctap tap 0 2f   ; wire, about 5 um from yl_gro
@@ -160,8 +170,8 @@ cbh bh 0 5f
 .option method=trap klu bypass=1 vntol=1e-4
 .control
 set num_threads=1
-save v(tap) v(tapb) v(st) v(rst) v(xdut.k0) v(bc0) v(bc1) v(bc2) v(bc3) v(bc4) v(bc5) v(bh)
-tran 0.5n 3442n 0 2n
-write gcnt.raw v(tap) v(tapb) v(st) v(rst) v(xdut.k0) v(bc0) v(bc1) v(bc2) v(bc3) v(bc4) v(bc5) v(bh)
+save v(tap) v(tapb) v(st) v(rst) v(xdut.k0) v(xdut.kh) v(bc0) v(bc1) v(bc2) v(bc3) v(bc4) v(bc5) v(bh)
+tran 0.5n 3506n 0 2n
+write gcnt.raw v(tap) v(tapb) v(st) v(rst) v(xdut.k0) v(xdut.kh) v(bc0) v(bc1) v(bc2) v(bc3) v(bc4) v(bc5) v(bh)
 .endc
 .end

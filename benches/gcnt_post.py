@@ -37,8 +37,9 @@ RST_PS = 4000.0  # rst pulse of a reset step
 TAP_IN_RESET_PS = 300.0  # in a reset step tap rises this long after rst (the ring's reset forcing n0 = 1)
 HOLD_NS = 3000.0  # the hold: bit 5 (and 0, 2, 3) at 1 with the tap still
 LADDER_START_PS = 1000.0  # in a ladder step, tap falls, and this long after it the pulse starts
-LADDER_PS = [300.0 - 20.0 * k for k in range(12)]  # 300 down to 80 ps (the sources' edges are 60 ps)
-LADDER_STEP_PS = 20.0
+# 300 down to 80 ps (the sources' edges are 60 ps), 10 ps apart around the 200 ps budget of the clock rows
+LADDER_PS = [300.0, 260.0] + [240.0 - 10.0 * k for k in range(9)] + [140.0, 120.0, 100.0, 80.0]
+LADDER_STEP_PS = 20.0  # a need beyond the ladder reads as its longest pulse's time and this
 COUNT_BITS = 6
 MODULUS = 1 << COUNT_BITS
 
@@ -53,8 +54,8 @@ PLAN.append(("reset",))  # from 5, tap low: tap rises under rst
 for n, end in ((1, 1), (62, 1)):
     PLAN.append(("burst", n, end))  # to 1, 63
 PLAN.append(("reset",))  # from 63 and h = 1 (every bit at 1), tap high
-PLAN += [("pulse", w, 1) for w in LADDER_PS]  # tap high for w: k0 low for about w
-PLAN += [("pulse", w, 0) for w in LADDER_PS]  # tap low for w: k0 high for about w
+PLAN += [("pulse", w, 1) for w in LADDER_PS]  # tap high for w: k0 low and kh high for about w
+PLAN += [("pulse", w, 0) for w in LADDER_PS]  # tap low for w: k0 high and kh low for about w
 
 
 class BenchError(RuntimeError):
@@ -256,31 +257,36 @@ def analyse(path: Path) -> dict:
             raise BenchError(f"no tap rising edge near the scheduled {at * 1e9:.3f} ns")
     outs = {name: _vector(plot, f"v(b{name})") for name in OUTPUTS}
     k0 = _vector(plot, "v(xdut.k0)")
+    kh = _vector(plot, "v(xdut.kh)")
 
     figures = dict(count_errors=0, reset_errors=0, hold_errors=0)
-    trials = {1: [], 0: []}
+    bit0 = {1: [], 0: []}  # ladder level: (k0's phase, c right)
+    hbit = {1: [], 0: []}  # (kh's phase, h right)
     for r in sched.readings:
         at = r.t_ps * 1e-12
         levels = [float(np.interp(at, t, outs[name])) for name in OUTPUTS]
-        if any(0.3 * vdd <= v <= 0.7 * vdd for v in levels):
-            ok = False  # an output between the levels: no count at all
-        else:
-            bits = [int(v > 0.7 * vdd) for v in levels]
-            ok = sum(b << k for k, b in enumerate(bits[:COUNT_BITS])) == r.c and bits[COUNT_BITS] == r.h
+        bits = [1 if v > 0.7 * vdd else 0 if v < 0.3 * vdd else None for v in levels]  # None: between the levels
+        c_ok = None not in bits[:COUNT_BITS] and sum(b << k for k, b in enumerate(bits[:COUNT_BITS])) == r.c
+        h_ok = bits[COUNT_BITS] == r.h
+        ok = c_ok and h_ok
         if r.section == "ladder":
             width, level = r.pulse
             start = r.edges[0] * 1e-12 - 100e-12
             stop = start + (width + 1500.0) * 1e-12
-            low = _low_time(t, k0 if level else vdd - k0, half, start, stop)
-            trials[level].append((low, ok))
+            # tap high: k0 low and kh high for about the width; tap low: k0 high and kh low
+            bit0[level].append((_low_time(t, k0 if level else vdd - k0, half, start, stop), c_ok))
+            hbit[level].append((_low_time(t, vdd - kh if level else kh, half, start, stop), h_ok))
         elif r.section == "reset":
             figures["reset_errors"] += not ok
         else:
             figures["count_errors"] += not ok
             figures["hold_errors"] += (not ok) and r.section == "hold"
-    figures["k0_low_need_ps"] = need(trials[1])
-    figures["k0_high_need_ps"] = need(trials[0])
-    figures["k0_need_ps"] = max(figures["k0_low_need_ps"], figures["k0_high_need_ps"])
+    figures["k0_low_need_ps"] = need(bit0[1])
+    figures["k0_high_need_ps"] = need(bit0[0])
+    figures["kh_high_need_ps"] = need(hbit[1])
+    figures["kh_low_need_ps"] = need(hbit[0])
+    figures["clock_need_ps"] = max(figures[name] for name in ("k0_low_need_ps", "k0_high_need_ps", "kh_high_need_ps",
+                                                              "kh_low_need_ps"))
     return figures
 
 

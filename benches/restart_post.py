@@ -25,9 +25,9 @@ from measure.raw import RawError, read_raw  # noqa: E402
 from measure.tdc import MODULUS, STATES, TdcError, bits_from_levels, parity_ok, phase, state  # noqa: E402
 
 PERIOD_NS = 20.0  # from a pulse to the next, as the reference cycle
-TRIAL_NS = 66.0  # rst, then pulses A, B and C
-RST_NS = 2.0  # rst high from the trial's start
-A_AFTER_NS = 6.0  # pulse A this long after the trial starts
+TRIAL_NS = 72.0  # rst, then pulses A, B and C
+RST_NS = 8.0  # rst high from the trial's start: at ss, 125 C the ring's reset device takes n0 (and tap) up in 2 ns
+A_AFTER_NS = 12.0  # pulse A this long after the trial starts
 EDGE_PS = 60.0  # 0-100 % edge of the sources
 ST_AFTER_PS = 2500.0  # st rises this long after en falls: yl_pfd's least strobe delay
 ST_PS = 1500.0
@@ -224,22 +224,21 @@ def analyse(path: Path) -> dict:
     parity = sum(1 for r in decoded if _far_from_edges(r["s"]) and not parity_ok(r["s"], r["c"], r["h"]))
 
     k0 = _vector(plot, "v(xcnt.k0)")
+    kh = _vector(plot, "v(xcnt.kh)")
     begin = ups - 0.1e-9
     end = np.array([next_event_ns(i) for i in range(len(plan))]) * 1e-9 - 0.1e-9
-    lows = spans(t, k0, half, "falling", begin, end)
-    highs = spans(t, k0, half, "rising", begin, end)
-    if not lows or not highs:
-        raise BenchError("k0 made no complete low or high time within a pulse's cycle")
-    return {
-        "lost": int(np.sum(np.abs(err) >= STATES / 2)),
-        "parity_errors": int(parity),
-        "k0_low_min_ps": min(lows),
-        "k0_high_min_ps": min(highs),
-        "k0_min_ps": min(min(lows), min(highs)),
-        "half_turn_ps": float(np.median(lows)),
-        "held_states": len(held),
-        "restarts_edge": int(near),
-    }
+    phases = {"k0_low_min_ps": spans(t, k0, half, "falling", begin, end),
+              "k0_high_min_ps": spans(t, k0, half, "rising", begin, end),
+              "kh_high_min_ps": spans(t, kh, half, "rising", begin, end),
+              "kh_low_min_ps": spans(t, kh, half, "falling", begin, end)}
+    if not all(phases.values()):
+        raise BenchError("k0 or kh made no complete low or high time within a pulse's cycle")
+    figures = {"lost": int(np.sum(np.abs(err) >= STATES / 2)), "parity_errors": int(parity)}
+    figures.update({name: min(values) for name, values in phases.items()})
+    figures["clock_min_ps"] = min(figures[name] for name in phases)
+    figures["half_turn_ps"] = float(np.median(phases["k0_low_min_ps"]))
+    figures.update({"held_states": len(held), "restarts_edge": int(near)})
+    return figures
 
 
 def main(argv):

@@ -1,8 +1,9 @@
 """benches/gcnt_post.py: the gcnt bench's figures on synthetic runs of a counter with known needs.
 
-The synthetic run follows the bench's own schedule: tap as the deck's source gives it (60 ps edges), k0 its inverse,
-and outputs c and h from a counter that counts a tap rise only when tap was low for at least need_high before it and
-stays high for at least need_low after it, toggles h on every tap fall, and reads 0 under rst.
+The synthetic run follows the bench's own schedule: tap as the deck's source gives it (60 ps edges), k0 its inverse
+and kh a copy, 40 ps later, and outputs c and h from a counter that counts a tap rise only when tap was low for at
+least need_high before it and stays high for at least need_low after it, toggles h on a tap fall only when tap was
+high for at least h_high before it and stays low for at least h_low after it, and reads 0 under rst.
 """
 import pathlib
 import sys
@@ -18,7 +19,8 @@ from measure.raw import write_raw  # noqa: E402
 VDD = 1.8
 
 
-def synth(path, need_low=150.0, need_high=120.0, count_falls=False, drop=None, cut_ns=None, stuck_bit=None):
+def synth(path, need_low=150.0, need_high=120.0, h_high=0.0, h_low=0.0, count_falls=False, drop=None, cut_ns=None,
+          stuck_bit=None):
     s = g.schedule()
     half = g.EDGE_PS / 2
     taps = s.tap  # (t ps, level), first at 0
@@ -57,14 +59,14 @@ def synth(path, need_low=150.0, need_high=120.0, count_falls=False, drop=None, c
             if level == (0 if count_falls else 1):
                 if before >= need_high and after >= need_low:
                     c = (c + 1) % 64
-            else:
+            elif before >= h_high and after >= h_low:
                 h ^= 1
         snaps.append((at + 100.0, 0 if held else c, 0 if held else h))
     snap_t = np.array([x for x, _, _ in snaps])
     idx = np.searchsorted(snap_t, t, side="right") - 1
     bits = np.array([snaps[i][1:] for i in idx])
     out = {"time": t * 1e-12, "v(tap)": tap, "v(tapb)": VDD - tap, "v(st)": np.zeros_like(t), "v(rst)": rst_v,
-           "v(xdut.k0)": VDD - np.interp(t, t + 40.0, tap)}
+           "v(xdut.k0)": VDD - np.interp(t, t + 40.0, tap), "v(xdut.kh)": np.interp(t, t + 40.0, tap)}
     for k in range(6):
         level = ((bits[:, 0] >> k) & 1) * VDD
         if stuck_bit == k:
@@ -95,14 +97,25 @@ def test_needs_read_from_the_ladder(clean):
     # need_low 150 ps: the 160 ps pulse counts, the 140 ps one does not; need_high 120 ps: 120 counts, 100 not
     assert clean["k0_low_need_ps"] == pytest.approx(160.0, abs=2.0)
     assert clean["k0_high_need_ps"] == pytest.approx(120.0, abs=2.0)
-    assert clean["k0_need_ps"] == pytest.approx(160.0, abs=2.0)
+    assert clean["kh_high_need_ps"] == pytest.approx(80.0, abs=2.0)  # h needs nothing: the ladder's floor
+    assert clean["kh_low_need_ps"] == pytest.approx(80.0, abs=2.0)
+    assert clean["clock_need_ps"] == pytest.approx(160.0, abs=2.0)
 
 
 def test_worst_need_either_order(tmp_path):
     f = g.analyse(synth(tmp_path / "a.raw", need_low=100.0, need_high=230.0))
     assert f["k0_low_need_ps"] == pytest.approx(100.0, abs=2.0)
-    assert f["k0_high_need_ps"] == pytest.approx(240.0, abs=2.0)
-    assert f["k0_need_ps"] == pytest.approx(240.0, abs=2.0)
+    assert f["k0_high_need_ps"] == pytest.approx(230.0, abs=2.0)
+    assert f["clock_need_ps"] == pytest.approx(230.0, abs=2.0)
+    f = g.analyse(synth(tmp_path / "b.raw", need_low=100.0, need_high=100.0, h_high=185.0, h_low=125.0))
+    assert f["kh_high_need_ps"] == pytest.approx(190.0, abs=2.0)
+    assert f["kh_low_need_ps"] == pytest.approx(140.0, abs=2.0)
+    assert f["k0_low_need_ps"] == pytest.approx(100.0, abs=2.0)
+    assert f["clock_need_ps"] == pytest.approx(190.0, abs=2.0)
+    f = g.analyse(synth(tmp_path / "c.raw", need_low=100.0, need_high=100.0, h_high=125.0, h_low=185.0))
+    assert f["kh_high_need_ps"] == pytest.approx(140.0, abs=2.0)
+    assert f["kh_low_need_ps"] == pytest.approx(190.0, abs=2.0)
+    assert f["clock_need_ps"] == pytest.approx(190.0, abs=2.0)
 
 
 def test_need_beyond_the_ladder(tmp_path):
@@ -128,7 +141,7 @@ def test_a_stuck_bit_fails_count_and_reset(tmp_path):
     assert f["reset_errors"] > 5
 
 
-@pytest.mark.parametrize("name", ["v(xdut.k0)", "v(bc3)", "v(tap)"])
+@pytest.mark.parametrize("name", ["v(xdut.k0)", "v(xdut.kh)", "v(bc3)", "v(tap)"])
 def test_missing_vector_fails(tmp_path, name):
     with pytest.raises(g.BenchError):
         g.analyse(synth(tmp_path / "a.raw", drop=name))

@@ -1,10 +1,11 @@
 """benches/restart_post.py: the restart bench's figures on a synthetic gated ring and counter with known answers.
 
 The synthetic ring follows the bench's own trials at the ss step (72.7 ps, 1.71 V): rst puts it at s = 4 with the
-count at 0, and its phase runs at one state an LSB from en rising to a stretch after en falls, n0 rises where the phase crosses a multiple of 14 states (the count
-edge) and falls half a turn later; k0 is not n0. Outputs (ph, c, h) change 3 ns after each pulse, as the strobe
-gives them. A restart within a state of an edge may shorten the first phase of k0 after it by a known time,
-and the counter may drop a count at a chosen pulse.
+count at 0, and its phase runs at one state an LSB from en rising to a stretch after en falls. n0 rises where the
+phase crosses a multiple of 14 states (the count edge) and falls half a turn later; k0 is not n0, and kh follows n0
+30 ps later. Outputs (ph, c, h) change 3 ns after each pulse, as the strobe gives them. A restart within a state of
+an edge may shorten the first phase of k0 after it by a known time, and the counter may drop a count at a chosen
+pulse.
 """
 import pathlib
 import sys
@@ -27,6 +28,16 @@ def nodes(s):
     for j in range(s % 14):
         ph[j % 7] ^= 1
     return ph
+
+
+def alternating(edges, level=0):
+    """The edges in time order, each one a change of level (k0 starts low: n0 is high in reset)."""
+    out = []
+    for x, lv in sorted(edges):
+        if lv != level:
+            out.append((x, lv))
+            level = lv
+    return out
 
 
 def synth(path, vdd=VDD, lsb=LSB, cut_low=0.0, cut_high=0.0, lose_at=None, drop=None, cut_ns=None, still=False):
@@ -61,10 +72,11 @@ def synth(path, vdd=VDD, lsb=LSB, cut_low=0.0, cut_high=0.0, lose_at=None, drop=
             c -= 1
         s = int(np.floor(phi % 14)) + 1
         outs.append((t0 + w * lsb + 3000.0, nodes(s), c % 64, h))
+    k0_edges = alternating(k0_edges)
     t_end = r.t_stop_ns() * 1e3
     times = {0.0, t_end}
     for at, _ in k0_edges + en_edges:
-        times.update((at - 10.0, at + 10.0))
+        times.update((at - 10.0, at + 10.0, at + 20.0, at + 40.0))
     for at, *_ in outs[1:]:
         times.update((at - 1.0, at))
     times.update(np.arange(0.0, t_end, 1000.0))
@@ -78,7 +90,8 @@ def synth(path, vdd=VDD, lsb=LSB, cut_low=0.0, cut_high=0.0, lose_at=None, drop=
         return np.interp(t, xs, ys)
 
     vec = {"time": t * 1e-12, "v(vs)": np.full(len(t), vdd), "v(en)": wave(en_edges, 0),
-           "v(st)": np.zeros(len(t)), "v(xcnt.k0)": wave(sorted(k0_edges), 0)}
+           "v(st)": np.zeros(len(t)), "v(xcnt.k0)": wave(k0_edges, 0),
+           "v(xcnt.kh)": vdd - wave([(x + 30.0, lv) for x, lv in k0_edges], 0)}
     out_t = np.array([x for x, *_ in outs])
     idx = np.searchsorted(out_t, t, side="right") - 1
     for j in range(7):
@@ -108,6 +121,9 @@ def test_clean_ring(clean):
     assert clean["half_turn_ps"] == pytest.approx(7 * LSB, abs=2.0)
     assert clean["k0_low_min_ps"] == pytest.approx(7 * LSB, abs=2.0)
     assert clean["k0_high_min_ps"] == pytest.approx(7 * LSB, abs=2.0)
+    assert clean["kh_high_min_ps"] == pytest.approx(7 * LSB, abs=2.0)
+    assert clean["kh_low_min_ps"] == pytest.approx(7 * LSB, abs=2.0)
+    assert clean["clock_min_ps"] == pytest.approx(7 * LSB, abs=2.0)
 
 
 @pytest.mark.parametrize("cut_low,cut_high", [(200.0, 0.0), (0.0, 200.0), (150.0, 250.0), (250.0, 150.0)])
@@ -115,7 +131,9 @@ def test_shortest_phase_either_order(tmp_path, cut_low, cut_high):
     f = r.analyse(synth(tmp_path / "a.raw", cut_low=cut_low, cut_high=cut_high))
     assert f["k0_low_min_ps"] == pytest.approx(7 * LSB - cut_low, abs=2.0)
     assert f["k0_high_min_ps"] == pytest.approx(7 * LSB - cut_high, abs=2.0)
-    assert f["k0_min_ps"] == pytest.approx(7 * LSB - max(cut_low, cut_high), abs=2.0)
+    assert f["kh_high_min_ps"] == pytest.approx(7 * LSB - cut_low, abs=2.0)  # kh follows tap: high while k0 is low
+    assert f["kh_low_min_ps"] == pytest.approx(7 * LSB - cut_high, abs=2.0)
+    assert f["clock_min_ps"] == pytest.approx(7 * LSB - max(cut_low, cut_high), abs=2.0)
     assert f["half_turn_ps"] == pytest.approx(7 * LSB, abs=2.0)
     assert f["lost"] == 0
 
@@ -136,7 +154,7 @@ def test_a_ring_that_does_not_run_fails(tmp_path):
         r.analyse(synth(tmp_path / "a.raw", still=True))
 
 
-@pytest.mark.parametrize("name", ["v(xcnt.k0)", "v(bph3)", "v(en)", "v(vs)"])
+@pytest.mark.parametrize("name", ["v(xcnt.k0)", "v(xcnt.kh)", "v(bph3)", "v(en)", "v(vs)"])
 def test_missing_vector_fails(tmp_path, name):
     with pytest.raises(r.BenchError):
         r.analyse(synth(tmp_path / "a.raw", drop=name))

@@ -1232,11 +1232,12 @@ delays, from the input pin to the output.
 ### 10.7 benches/gcnt.sp and benches/gcnt_post.py
 
 The gcnt bench runs yl_gcnt alone, as yl_tdc wires it, from kit cells. One source with 60 ps edges drives tap
-through a kit buf_2 and tapb through a kit inv_2; st and rst each come through a kit buf_2. Every output drives a kit
-buf_1 and 5 fF, the supply is an ideal source behind 1 ohm with the IP's vddd decoupling, and the run is trap with a
-2 ns maximum step (KLU, device bypass, vntol 0.1 mV). benches/gcnt_post.py holds the schedule (PLAN), writes the
-deck's sources (`python3 benches/gcnt_post.py --pwl`) and reads gcnt.raw. The run has the parts of the table below,
-3.44 us in all.
+through a kit clkbuf_2 and tapb through a kit clkinv_2, whose phases lie within 11 ps of the source's 270 ps at ss,
+-40 C (a buf_2 and an inv_2 moved them by 26 and 60 ps there); st and rst each come through a kit buf_2. Every output
+drives a kit buf_1 and 5 fF, the supply is an ideal source behind 1 ohm with the IP's vddd decoupling, and the run is
+trap with a 2 ns maximum step (KLU, device bypass, vntol 0.1 mV). benches/gcnt_post.py holds the schedule (PLAN),
+writes the deck's sources (`python3 benches/gcnt_post.py --pwl`) and reads gcnt.raw. The run has the parts of the
+table below, 3.51 us in all.
 
 | part | what it does |
 |---|---|
@@ -1245,22 +1246,24 @@ deck's sources (`python3 benches/gcnt_post.py --pwl`) and reads gcnt.raw. The ru
 | hold | 3 us at 45 (bits 0, 2, 3 and 5 at 1) with tap still, then a reading |
 | bursts | to 63, 0 (every bit falls) and 5 |
 | resets | from 5 with tap low (tap rises under rst, as the ring's reset forces n0 high), and from 63 with h = 1 (every bit at 1); after counting to 1 and 63 again |
-| ladder, tap high | 12 trials: rst, tap falls, 1 ns later tap rises and stays high for 300, 280, ... 80 ps, then falls (c = 1, h = 0) |
-| ladder, tap low | 12 trials: rst, tap falls and stays low for 300, 280, ... 80 ps, then rises (c = 1, h = 1) |
+| ladder, tap high | 15 trials: rst, tap falls, 1 ns later tap rises and stays high for 300, 260, 240 down to 160 in 10 ps steps, 140, 120, 100 or 80 ps, then falls (c = 1, h = 0) |
+| ladder, tap low | 15 trials: rst, tap falls and stays low for the same times, then rises (c = 1, h = 1) |
 
 st rises 2.5 ns after a part's last tap edge (yl_pfd's least strobe delay) for 1.5 ns, and the reading is taken 1 ns
 after it falls; a reset step also reads the outputs under rst (4 ns long, read at 3.5 ns), when the latches are open.
 Each reading is judged against the count of tap rising edges and the parity of tap falling edges since the last
-reset. The figures are those of the table below.
+reset. A ladder trial is judged for bit 0 by c and for h by h, against the phase that each one's clock had: k0 (the
+Schmitt output of tap) or kh (that of tapb), measured at vdd/2. The figures are those of the table below.
 
 | figure | definition |
 |---|---|
 | count_errors | readings of the bursts and the hold with c or h wrong, or an output between 0.3 and 0.7 vdd |
 | hold_errors | of those, the reading after the hold |
 | reset_errors | readings under rst and just after it with c or h not 0 |
-| k0_low_need_ps | the low time of k0 (the Schmitt output of tap, measured at vdd/2) of the shortest tap-high trial above the longest one read wrong: what count bit 0 needs after its edge; with no trial wrong, the shortest trial's; with the longest wrong, its time plus 20 ps |
-| k0_high_need_ps | the same for the high time of k0 over the tap-low trials: what bit 0 needs before its edge (and h after its own) |
-| k0_need_ps | the larger of the two |
+| k0_low_need_ps | the low time of k0 in the shortest tap-high trial above the longest one whose c was wrong: what bit 0 needs after its edge; with no trial wrong, the shortest trial's; with the longest wrong, its time plus 20 ps |
+| k0_high_need_ps | the same for the high time of k0 over the tap-low trials: what bit 0 needs before its edge |
+| kh_high_need_ps, kh_low_need_ps | the same for kh over the tap-high and tap-low trials, judged by h |
+| clock_need_ps | the largest of the four |
 
 A tap edge more than 200 ps off its schedule, a missing vector or a short run prints no figure.
 
@@ -1270,12 +1273,12 @@ The restart bench runs the gated ring (yl_gro, from its extraction) and the coun
 from kit cells: en, st and rst each come through a kit buf_2, and the outputs and the supply are as in the gcnt
 bench. The run is trap with a 500 ps maximum step and the tdc bench's tolerances (trtol 0.3, KLU, device bypass,
 vntol 0.1 mV). benches/restart_post.py writes the sources (`python3 benches/restart_post.py --pwl`) and reads
-restart.raw. The run is 24 trials of 66 ns, 1.58 us, and each trial is as the table below gives.
+restart.raw. The run is 24 trials of 72 ns, 1.73 us, and each trial is as the table below gives.
 
 | step | what it does |
 |---|---|
-| rst | 2 ns from the trial's start: the ring at s = 4, the count and h at 0 |
-| pulse A, at 6 ns | en for 5.5 + 16 (j + 1/2) / 24 LSB of the corner in trial j: the trials' stops lie evenly over more than a turn, under a state apart, whatever the true step and the gating's stretch |
+| rst | 8 ns from the trial's start: the ring at s = 4, the count and h at 0 (at ss, 125 C the ring's minimum reset device takes 2 ns to raise n0, and tap with it) |
+| pulse A, at 12 ns | en for 5.5 + 16 (j + 1/2) / 24 LSB of the corner in trial j: the trials' stops lie evenly over more than a turn, under a state apart, whatever the true step and the gating's stretch |
 | pulses B and C, 20 and 40 ns after A | en for 7.5 to 10.5 LSB (spread by the fractional parts of multiples of sqrt 2 - 1): each restarts the ring from where the last pulse left it, with a whole phase of tap after a restart near an edge |
 
 The corner's LSB is the tdc bench's lsb_lock_ps on the extraction (72.7 ps at ss, 56.1 at tt, 43.5 at ff), chosen by
@@ -1286,14 +1289,14 @@ with the decode of section 4 (measure/tdc.py). The figures are those of the tabl
 |---|---|
 | lost | readings whose pulse length D lies half a turn or more off the straight line of D against the pulse's width (fitted, then refitted without such readings), or that do not decode: a turn lost or gained |
 | parity_errors | readings with c and h of the wrong parity in states 3 to 5 and 10 to 12 |
-| k0_low_min_ps | the shortest time k0 spends low within one pulse's cycle (a restart just before the count edge) |
-| k0_high_min_ps | the shortest time k0 spends high within one pulse's cycle (a restart just before the h edge) |
-| k0_min_ps | the smaller of the two: the shortest phase of k0 that the ring gives the counter |
+| k0_low_min_ps, k0_high_min_ps | the shortest time k0 spends low (a restart just before the count edge) or high (just before the h edge) within one pulse's cycle |
+| kh_high_min_ps, kh_low_min_ps | the same for kh |
+| clock_min_ps | the smallest of the four: the shortest phase of its clocks that the ring gives the counter |
 | half_turn_ps | the median time k0 spends low within a pulse's cycle |
 | held_states, restarts_edge | states restarted from (of 14), and restarts from states 13, 14, 6 and 7 |
 
 Fewer than 14 states restarted from, fewer than 4 restarts near the edges, a pulse off its schedule, a missing vector
 or a short run prints no figure.
 
-The two benches hold the ring and the counter on either side of one budget for the shortest phase of k0: the ring
-makes none under 200 ps (own_restart_k0_min) and the counter needs none over 200 ps (own_gcnt_k0_need).
+The two benches hold the ring and the counter on either side of one budget for the shortest phase of k0 and kh: the
+ring makes none under 200 ps (own_restart_clock_min) and the counter needs none over 200 ps (own_gcnt_clock_need).
