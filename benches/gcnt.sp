@@ -10,7 +10,8 @@ vsup vs 0 {vdd}
 rsup vs vddd 1
 xdec vddd 0 yl_decap
 
-* ---- sources: tap from a kit buf_2 and tapb from a kit inv_2 on one source, st and rst through kit buf_2 -----------
+* ---- sources: tap from a kit clkbuf_2 and tapb from a kit clkinv_2 on one source (phases within 11 ps of the
+* source's at ss, -40 C, where a buf_2 and an inv_2 moved them 26 and 60 ps), st and rst through kit buf_2 ---------
 vtap stap 0 pwl(0 {vdd} 10470p {vdd} 10530p 0 10740p 0 10800p {vdd} 11010p {vdd} 11070p 0 16510p 0 16570p {vdd}
 + 22010p {vdd} 22070p 0 22280p 0 22340p {vdd} 22550p {vdd} 22610p 0 28050p 0 28110p {vdd} 28320p {vdd} 28380p 0
 + 28590p 0 28650p {vdd} 28860p {vdd} 28920p 0 29130p 0 29190p {vdd} 29400p {vdd} 29460p 0 29670p 0 29730p {vdd}
@@ -167,6 +168,8 @@ cb4 bc4 0 5f
 cb5 bc5 0 5f
 cbh bh 0 5f
 
+* trap, KLU, device bypass and vntol 0.1 mV as the tdc bench; a 2 ns maximum step: every edge is a source's
+* breakpoint and the error control steps it in ps, and the 3 us hold then costs 1,500 points
 .option method=trap klu bypass=1 vntol=1e-4
 .control
 set num_threads=1

@@ -11,6 +11,7 @@ rsup vs vddd 1
 xdec vddd 0 yl_decap
 
 * ---- sources: en, st and rst as yl_pfd and the logic give them, each through a kit buf_2 ---------------------------
+* the corner's LSB on the extracted ring (the tdc bench's lsb_lock_ps), by the supply the deck sees
 .param lsb = {vdd < 1.755 ? 72.7p : (vdd < 1.845 ? 56.1p : (43.5p))}
 ven sen 0 pwl(0 0 11970p 0 12030p {vdd} {12000p+5.8333*lsb-30p} {vdd} {12000p+5.8333*lsb+30p} 0 31970p 0
 + 32030p {vdd} {32000p+8.7426*lsb-30p} {vdd} {32000p+8.7426*lsb+30p} 0 51970p 0 52030p {vdd}

@@ -19,10 +19,10 @@ C2 na vss 2f                                                                    
 * Master, open while cd = 1: m = z through a pass gate, mb = nor (m, rst), and m = not mb through a clocked inverter
 * while cd = 0. Slave, open while cd = 0: y = mb through a pass gate, zb = nand (y, rstb), and y = not zb through a
 * clocked inverter while cd = 1; z = not zb. As cd falls the slave takes mb = not z, so z toggles.
-* rst = 1 forces mb = 0 and zb = 1 in the loops' own gates: z = 0 at once, and the clocked inverters write m = 1 and
-* y = 0, which rst falling leaves as they are at either clock level (the first falling cd then sets z = 1).
-* cb = not cd comes one inverter after it; meanwhile both pass gates conduct a little, where a change must pass the
-* nand, the z inverter, the nor and both pass gates to run through both latches.
+* rst = 1 forces mb = 0 and zb = 1 in the loops' own gates, so z = 0 at once at either clock level and nothing
+* fights; rst falling leaves z at 0, and the first falling cd after it sets z = 1.
+* cb = not cd changes one inverter before cd; meanwhile both pass gates conduct a little, where a change must pass
+* the nand, the z inverter, the nor and both pass gates to run through both latches.
 .subckt yl_gcnt_tff cd cb rst rstb z zb vdd vss
 * master
 XM1 m cd z vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1        ; pass gate, open on cd = 1: 3x minimum into m's

@@ -396,3 +396,13 @@ findings. The table below lists them with the same columns.
      - The model's st_delay_ns is the tdc bench's 5.24 ns at ss and 2.55 ns at ff, and a reading strobed after clk
        is read a cycle late; tdc_char's tolerance is unchanged.
      - tests/test_model_tables.py (a late strobe moves the loop's reading a cycle), in make test.
+   * - Count bits stuck cold (yl_gcnt)
+     - Bits 1 to 5 (keeper-written) never toggled at tt −40 °C 1.71 V or ss −40 °C.
+     - high
+     - Static toggles, clocked feedback, reset in both loops.
+     - gcnt bench rows at 18 crossings; runs in CI, met in bench runs of 427d626.
+   * - A short tap phase (yl_gcnt)
+     - Bit 0's TSPC toggle dropped a count after a restart just before the count edge (ss, mismatch).
+     - high
+     - Bit 0 and h as the static toggles.
+     - ``own_gcnt_clock_need``, ``own_restart_clock_min`` (200 ps); runs in CI, met in runs of 427d626.

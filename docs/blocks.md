@@ -770,8 +770,8 @@ The block meets the figures below in the tdc bench; docs/design-notes.md names t
 ### 9.8 yl_gcnt
 
 yl_gcnt counts the gated ring's turns: a 6-bit ripple count of tap and a toggle bit h of tapb, both latched. It has
-176 MOSFETs: the Schmitt stages 2 x 6, bit 0 11, bits 1 to 5 5 x 19, h 10, the latches 7 x 6 and the latch clock 6.
-Its ports connect as the table below gives.
+224 MOSFETs: the Schmitt stages 2 x 6, their clock inverters 2 x 4, the rstb inverter 2, the seven bits (0 to 5 and
+h) 7 x 22, the latch clock 6 and the latches 7 x 6. Its ports connect as the table below gives.
 
 | port | direction | connects to |
 |---|---|---|
@@ -781,51 +781,66 @@ Its ports connect as the table below gives.
 | rst | in | the logic: 1 clears the count and h and opens the latches, so c and h read 0 |
 | c0..c5, h | out | the logic, each loaded by a `sky130_fd_sc_hd__buf_1` |
 
-Each tap passes a Schmitt trigger, the regenerating stage: a tap held anywhere between its thresholds leaves the
-flip-flop's clock where it was, so a ring stopped mid-swing of n0 is counted once, when it resumes. yl_gro freezes
-tap and tapb while the ring is held, so that the held level does not creep across a threshold. The bits are built
-as the table below gives.
+Each tap passes a Schmitt trigger, the regenerating stage, whose output k0 (of tap) or kh (of tapb) falls as its
+input rises. A tap held anywhere between its thresholds leaves the stage's output where it was, so a ring stopped
+mid-swing of n0 is counted once, when it resumes; yl_gro's own Schmitt stage on n0 already keeps tap and tapb at a
+rail while the ring is held. Each Schmitt stage drives one inverter, whose output is its bit's cb, and a second
+inverter gives the bit's cd. Its pull-up stack is 2.5 times its pull-down (2.1 and 0.84 um), so that at ss, -40 C
+the stage keeps each phase of a 540 ps turn within 26 ps (a 2:1 stage lost 49 ps of one phase there), with 5.9 um of
+gate on yl_gro's tap inverter.
 
-| bit | circuit | clock | hold |
+Every bit is the same static master-slave toggle flip-flop (yl_gcnt_tff), which toggles as its cd falls, and its
+clocks are as the table below gives.
+
+| bit | cd | cb | toggles as |
 |---|---|---|---|
-| 0 | falling-edge TSPC toggle flip-flop (yl_gcnt_bit), z is the bit | the Schmitt output of tap, which falls as tap rises | dynamic, at most the 20 ns between two pulses, since the clock toggles every turn |
-| h | as bit 0 (yl_gcnt_hbit) | the Schmitt output of tapb, which falls as tapb rises | dynamic, as bit 0 |
-| 1 to 5 | static master-slave toggle flip-flop (yl_gcnt_sbit) | z of bit k-1 through the bit's own two-inverter clock buffer: bit k toggles as bit k-1 goes from 1 to 0 | static: bit 5 may hold for 32 turns, about 1 us in lock, which no dynamic node would survive at 125 C |
+| 0 | k0 through two inverters | k0 through one inverter | tap rises (the count edge, s from 14 to 1) |
+| h | kh through two inverters | kh through one inverter | tapb rises (s from 7 to 8) |
+| 1 to 5 | z of bit k-1 | zb of bit k-1 | bit k-1 goes from 1 to 0 |
 
-A TSPC bit works as follows. While ck = 1, x = not z and y = 0; on ck falling, y = not x and z = not y, so z
-toggles, and z holds while ck = 1. A static bit works in the steps below.
+The flip-flop works in the steps below. Every storage node is driven at all times, by its pass gate while its
+latch is open and by its clocked inverter while it is shut, so no node holds on its capacitance and nothing fights
+a write: a bit holds for any time, and a write takes a pass gate and one gate at any corner.
 
 | step | what happens |
 |---|---|
-| clock buffer | cb = not a, cd = not cb: the ripple clock is regenerated in the bit, with full-swing edges whatever drives a |
-| master, transparent while a = 1 | m = d through a pass gate, mb = not m, and a weak inverter from mb keeps m |
-| slave, transparent while a = 0 | s = mb through a pass gate, z = not s, and a weak inverter from z keeps s |
-| toggle | d = not z (= s): as a falls the slave takes mb = not s, so z toggles; as a rises the master takes d |
+| master, open while cd = 1 | m = z through a pass gate (nfet on cd, pfet on cb); mb = nor (m, rst) |
+| master, shut while cd = 0 | a clocked inverter writes m = not mb |
+| slave, open while cd = 0 | y = mb through a pass gate (nfet on cb, pfet on cd); zb = nand (y, rstb); z = not zb |
+| slave, shut while cd = 1 | a clocked inverter writes y = not zb |
+| toggle | while cd = 1 the master takes z, so mb = not z; as cd falls the slave takes mb, and z toggles |
 
-At each clock edge the two pass gates of a static bit are both partly on for one inverter's delay (cb moves before
-cd), on the rising edge through their pfets only. The loop through the slave and back to the master's gate takes two
-inverters (z, d), and the loop through the master on to the slave's gate takes the mb inverter, while the slave's
-pfet passes a falling mb only down to its threshold, so neither loop runs round. Scratch unit runs of three bits
-counting 0 to 8 on 80 ps clock edges counted right at tt, ss and ff.
+cb changes one inverter before cd (the bit below's zb before its z, or the clock inverters' order), and for that
+delay both pass gates conduct a little. A change must pass the nand, the z inverter, the nor and both pass gates to
+run through both latches, so none does. The gcnt bench (section 10.7) gives what the bits need: k0 and kh must hold
+each level for 117 to 189 ps over the range, the most at ss, -40 C, 1.71 V, and 168 to 190 ps in the 8 samples at ss
+(clock_need_ps, gcnt bench runs of 427d626, schematic). The restart bench (section 10.8) gives what the ring makes: no
+phase of k0 or kh under 267 ps (ff), 351 ps (tt) or 389 ps (ss), and 371 ps in the samples at ss (clock_min_ps,
+restart bench runs of 427d626, extracted ring).
 
 Reset clears the counter as the table below gives. In the reset state (s = 4: n0 = 1, tap = 1, tapb = 0) bit 0's
-clock sits low and h's clock sits high.
+clock k0 sits low and h's clock kh sits high.
 
-| bit | how rst = 1 clears it |
+| rst = 1 | effect |
 |---|---|
-| 0 | x = 0 alone (x low makes y high, which pulls z low): an nfet on x and a pfet that cuts x's pull-up, so nothing fights |
-| h | an nfet on z alone, since its clock is high and nothing drives z |
-| 1 to 5 | an nfet holds the master's node m at 0 against its keeper only; the lower bits are cleared, so a = 0 and the master is opaque, and the slave follows mb = 1, so s = 1 and z = 0; the clocks fall as the bits below clear, and nothing races the clear |
+| in the loops' gates | mb = 0 (nor) and zb = 1 (nand, through rstb = not rst) in every bit at once, so z = 0 whatever the clock |
+| in the latches | the slave's y = 0 at either clock level (its clocked inverter from zb = 1, or its pass gate from mb = 0); the master's m = 1 while it is shut, m = z = 0 while it is open, and mb = 0 either way |
+| at its release | z stays 0 at either clock level, so no bit counts; the first falling cd after it sets z = 1 |
+| on the latches | lk = st or rst: the latches are open, so c and h read 0 |
 
-The block meets the figures below with the turn decode of section 4; the tdc bench proves them (torn = 0 and
-reset_errors = 0 at ss and ff, and in the mismatch samples).
+A count edge that comes as rst falls may count: in restart bench runs with 2 ns resets at ss, 125 C, tap rose 0.2 ns
+before rst fell (the ring's reset raises n0 about 2 ns after rst) and bit 0 counted it. The logic holds rst for at
+least a reference cycle.
+
+The block meets the figures below with the turn decode of section 4.
 
 | figure | aim | bench figure |
 |---|---|---|
-| held tap | a tap held mid-rail counts once (R5) | benches/tdc.sp: torn |
-| ripple | settles in well under 1 ns at ss, before st (R5) | benches/tdc.sp: torn |
-| hold | no count bit above bit 0 holds on a dynamic node; each regenerates its ripple clock (R11) | benches/tdc.sp |
-| reset | c and h read 0 after a reset | benches/tdc.sp: reset_errors |
+| count | every bit written and wrapped at the ring's fastest turn (540 ps), -40 to 125 C, 1.71 and 1.89 V, tt, ss, ff, and in the mismatch samples at ss | benches/gcnt.sp: count_errors |
+| hold | bit 5 and the others hold 3 us at 125 C | benches/gcnt.sp: hold_errors |
+| reset | c and h read 0 under rst and after it, from counts with every bit at 1 | benches/gcnt.sp: reset_errors; benches/tdc.sp: reset_errors |
+| clock phase | at most 200 ps of k0 or kh needed (the ring makes at least 200 ps) | benches/gcnt.sp: clock_need_ps; benches/restart.sp: clock_min_ps |
+| held tap, ripple | a tap held mid-rail counts once, and the ripple settles before st | benches/tdc.sp: torn; benches/restart.sp: lost |
 
 ### 9.9 yl_decap
 
@@ -860,7 +875,7 @@ connect as the table below gives; its code inputs come from kit buf_2 cells on v
 | en | in | ring enable |
 | out | out | yl_div2's clk and yl_obuf's in |
 
-yl_tdc holds 328 MOSFETs flattened (yl_pfd 49, yl_gro 103, yl_gcnt 176). Its ports connect as the table below gives;
+yl_tdc holds 376 MOSFETs flattened (yl_pfd 49, yl_gro 103, yl_gcnt 224). Its ports connect as the table below gives;
 the decode of ph, c, h and sign is that of section 4 (measure/tdc.py).
 
 | port | direction | connects to |

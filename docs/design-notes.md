@@ -1075,3 +1075,65 @@ deck of one block. Findings R1 to R23 and cases C1 to C5 are listed in doc/desig
 - Cause: a range switch re-steers the DAC's coarse currents, which settle far more slowly than 3 ns.
 - Fix: the ranges keep one run a code from its operating point; the band-choice codes (one range) run stepped,
   within 0.04 % at tt and 0.25 % at ff of runs from the operating point, choosing the same pair.
+
+## yl_gcnt: count bits 1 to 5 never toggled cold at a low supply
+- Symptom: in the gcnt bench (commits 7b19584 and 427d626 on the yl_gcnt of aa8d686, schematic) count bits 1 to 5
+  never toggled at tt, -40 C, 1.71 V and at ss, -40 C, 1.71 and 1.89 V: all 16 count readings wrong, and at 1.71 V
+  every reading under and after a reset (30 and 36 in the two benches). The tdc bench at ss, -40 C, 1.71 V (commit 427d626 on that yl_gcnt) read
+  torn = 160 of 160 and reset_errors = 6, and mean16_err_ps 46.4. At the ring's fastest turn (540 ps) bits 2 and 3
+  also missed edges at tt, -40 C, 1.89 V and at ff, -40 and -20 C, 1.71 V, and at 125 C bit 0 lost its 1 in a 3 us
+  hold. The tdc bench had run only at tt 27 C, ss 125 C and ff -40 C, 1.89 V.
+- Cause: yl_gcnt_sbit wrote its master through a pass gate from the d inverter against m's always-on keeper (an
+  nfet of 0.42 / 1 um, its gate on mb at the rail); cold and at a low supply the keeper won and m settled near 0.6 to
+  0.7 V, under mb's threshold. rst cleared only m, so bit 5's slave could sit at mid-rail from power-up. Bit 0 and h
+  were TSPC toggles, whose nodes are dynamic.
+- Fix (commit 427d626): every bit, 0 to 5 and h, is one static master-slave toggle (yl_gcnt_tff): each latch is
+  written through a pass gate and held by a clocked inverter, and rst acts in each loop's own gate (a nor in the
+  master, a nand in the slave), so nothing fights a write or a clear. gcnt bench runs of 427d626 at the 18
+  crossings and 8 samples at ss: count_errors, reset_errors and hold_errors 0; tdc bench at ss, -40 C, 1.71 V:
+  torn 0, reset_errors 0, mean16_err_ps 4.45.
+
+## yl_gcnt: bit 0 could drop a count on a short tap phase at ss with mismatch
+- Symptom: a run of yl_tdc (extracted ring) at ss, 1.71 V, 125 C with one of 8 fixed-seed mismatch samples, div
+  4.5 LSB after ref, dropped a count on the 16th pulse after reset: the ring restarted just before the count edge,
+  k0 stayed low 0.24 ns (0.31 ns on the turns before) and the TSPC bit 0's z stopped at 1.21 V; that sample's
+  16-cycle mean error read 2244 ps rms. Not reproduced here: the restart bench (commit 7b19584, old yl_gcnt) lost no
+  reading at tt, ss, ff or in 8 samples at ss, its shortest phase of k0 being 245 ps (ff) and 397 ps in the ss
+  samples, and a scratch deck of yl_tdc at 245 ps, 18 pulses from reset at ss and in 8 samples read k0 low times of
+  415 ps and more after every restart near the count edge. The samples of another netlist draw other devices.
+- Cause: a TSPC toggle needs a least phase of its clock, and the first phase after a restart just before the
+  count edge is shorter than a half turn. The gcnt bench's ladders read the old bits' need at 216 ps at ss, 125 C,
+  1.71 V (213 to 259 ps in the 8 samples at ss) and 376 ps at ss, -40 C, 1.71 V (gcnt bench of 427d626 on the old
+  yl_gcnt), against 245 ps for the ring's shortest phase at ff.
+- Fix (commit 427d626): bit 0 and h are the static toggles of the entry above, which need a pass gate and one gate
+  of either clock phase; the Schmitt stages on tap and tapb drive one inverter each and are sized 2.1 / 0.84 um, so
+  that each phase of a 540 ps turn passes within 26 ps. gcnt bench runs of 427d626: clock_need_ps 117 to 189 ps over
+  the 18 crossings, 168 to 190 ps in the samples at ss; restart bench runs of 427d626: clock_min_ps 267 ps (ff), 351
+  (tt), 389 (ss), 371 to 435 ps in the samples at ss, with no reading lost. Rows own_gcnt_clock_need and
+  own_restart_clock_min hold the two on either side of 200 ps.
+
+## yl_gcnt: a larger Schmitt stage on the taps lost short phases
+- Symptom: with the static bits, the gcnt bench at ss, -40 C, 1.71 V read 12 to 16 count errors: the Schmitt stage
+  (1.68 / 0.84 um) took 159 ps to raise k0 and 66 ps to lower it, so a 229 ps low phase of tap left k0 high for 136
+  ps. A stage of 4.2 / 2.1 um counted right, but in scratch runs at ss, 125 C it lost 49 to 68 ps of pulses of 180
+  to 200 ps where an inverter of its size lost 6 to 7.
+- Cause: the first stage drove the flip-flop's four clock gates and its clock inverter (about 12 fF); the larger
+  one loaded the tap with 12.6 um of gate, which slowed the tap's own edges, and the 2:1 stacks switch far from
+  mid-rail at ss.
+- Fix (commit 427d626): each Schmitt stage drives one inverter (the bit's cb, then cd through a second one), with
+  stacks of 2.1 and 0.84 um (5.9 um of gate on yl_gro's tap inverter, 5.0 before).
+
+## benches/gcnt.sp: kit buf_2 and inv_2 skewed the tap phases at ss, -40 C
+- Symptom: from a source of 270 ps phases, tap from a kit buf_2 was high 296 and low 244 ps, and tapb from an inv_2
+  high 210 and low 330 ps at ss, -40 C, 1.71 V (scratch runs into 12 fF).
+- Cause: the cells' rising and falling delays differ cold; the bench meant to give the counter the ring's fastest
+  turn, not a skewed one.
+- Fix (commit 427d626): a kit clkbuf_2 and clkinv_2 (high 268 / low 272 and 259 / 281 ps there).
+
+## benches/restart.sp: a 2 ns reset let the new bit 0 count the ring's reset edge
+- Symptom: the first restart runs of the new yl_gcnt lost 17 readings at ss and up to 18 in 6 of 8 samples,
+  always in trials whose previous pulse had left n0 low (restart bench with 2 ns resets, yl_gcnt of 427d626).
+- Cause: the ring's reset raises n0 through one minimum device, which at ss, 125 C took about 2 ns: tap rose 0.2
+  ns before rst fell, and bit 0's slave opened after its nor had let go, so it counted that edge. The old yl_gcnt
+  lost none in the same runs.
+- Fix (commit 427d626): rst lasts 8 ns in each trial; the product holds rst for at least a reference cycle.
