@@ -777,8 +777,8 @@ The block meets the figures below in the tdc bench; docs/design-notes.md names t
 ### 9.8 yl_gcnt
 
 yl_gcnt counts the gated ring's turns: a 6-bit ripple count of tap and a toggle bit h of tapb, both latched. It has
-176 MOSFETs: the Schmitt stages 2 x 6, bit 0 11, bits 1 to 5 5 x 19, h 10, the latches 7 x 6 and the latch clock 6.
-Its ports connect as the table below gives.
+224 MOSFETs: the Schmitt stages 2 x 6, their clock inverters 2 x 4, the rstb inverter 2, the seven bits (0 to 5 and
+h) 7 x 22, the latch clock 6 and the latches 7 x 6. Its ports connect as the table below gives.
 
 | port | direction | connects to |
 |---|---|---|
@@ -788,51 +788,66 @@ Its ports connect as the table below gives.
 | rst | in | the logic: 1 clears the count and h and opens the latches, so c and h read 0 |
 | c0..c5, h | out | the logic, each loaded by a `sky130_fd_sc_hd__buf_1` |
 
-Each tap passes a Schmitt trigger, the regenerating stage: a tap held anywhere between its thresholds leaves the
-flip-flop's clock where it was, so a ring stopped mid-swing of n0 is counted once, when it resumes. yl_gro freezes
-tap and tapb while the ring is held, so that the held level does not creep across a threshold. The bits are built
-as the table below gives.
+Each tap passes a Schmitt trigger, the regenerating stage, whose output k0 (of tap) or kh (of tapb) falls as its
+input rises. A tap held anywhere between its thresholds leaves the stage's output where it was, so a ring stopped
+mid-swing of n0 is counted once, when it resumes; yl_gro's own Schmitt stage on n0 already keeps tap and tapb at a
+rail while the ring is held. Each Schmitt stage drives one inverter, whose output is its bit's cb, and a second
+inverter gives the bit's cd. Its pull-up stack is 2.5 times its pull-down (2.1 and 0.84 um), so that at ss, -40 C
+the stage keeps each phase of a 540 ps turn within 26 ps (a 2:1 stage lost 49 ps of one phase there), with 5.9 um of
+gate on yl_gro's tap inverter.
 
-| bit | circuit | clock | hold |
+Every bit is the same static master-slave toggle flip-flop (yl_gcnt_tff), which toggles as its cd falls, and its
+clocks are as the table below gives.
+
+| bit | cd | cb | toggles as |
 |---|---|---|---|
-| 0 | falling-edge TSPC toggle flip-flop (yl_gcnt_bit), z is the bit | the Schmitt output of tap, which falls as tap rises | dynamic, at most the 20 ns between two pulses, since the clock toggles every turn |
-| h | as bit 0 (yl_gcnt_hbit) | the Schmitt output of tapb, which falls as tapb rises | dynamic, as bit 0 |
-| 1 to 5 | static master-slave toggle flip-flop (yl_gcnt_sbit) | z of bit k-1 through the bit's own two-inverter clock buffer: bit k toggles as bit k-1 goes from 1 to 0 | static: bit 5 may hold for 32 turns, about 1 us in lock, which no dynamic node would survive at 125 C |
+| 0 | k0 through two inverters | k0 through one inverter | tap rises (the count edge, s from 14 to 1) |
+| h | kh through two inverters | kh through one inverter | tapb rises (s from 7 to 8) |
+| 1 to 5 | z of bit k-1 | zb of bit k-1 | bit k-1 goes from 1 to 0 |
 
-A TSPC bit works as follows. While ck = 1, x = not z and y = 0; on ck falling, y = not x and z = not y, so z
-toggles, and z holds while ck = 1. A static bit works in the steps below.
+The flip-flop works in the steps below. Every storage node is driven at all times, by its pass gate while its
+latch is open and by its clocked inverter while it is shut, so no node holds on its capacitance and nothing fights
+a write: a bit holds for any time, and a write takes a pass gate and one gate at any corner.
 
 | step | what happens |
 |---|---|
-| clock buffer | cb = not a, cd = not cb: the ripple clock is regenerated in the bit, with full-swing edges whatever drives a |
-| master, transparent while a = 1 | m = d through a pass gate, mb = not m, and a weak inverter from mb keeps m |
-| slave, transparent while a = 0 | s = mb through a pass gate, z = not s, and a weak inverter from z keeps s |
-| toggle | d = not z (= s): as a falls the slave takes mb = not s, so z toggles; as a rises the master takes d |
+| master, open while cd = 1 | m = z through a pass gate (nfet on cd, pfet on cb); mb = nor (m, rst) |
+| master, shut while cd = 0 | a clocked inverter writes m = not mb |
+| slave, open while cd = 0 | y = mb through a pass gate (nfet on cb, pfet on cd); zb = nand (y, rstb); z = not zb |
+| slave, shut while cd = 1 | a clocked inverter writes y = not zb |
+| toggle | while cd = 1 the master takes z, so mb = not z; as cd falls the slave takes mb, and z toggles |
 
-At each clock edge the two pass gates of a static bit are both partly on for one inverter's delay (cb moves before
-cd), on the rising edge through their pfets only. The loop through the slave and back to the master's gate takes two
-inverters (z, d), and the loop through the master on to the slave's gate takes the mb inverter, while the slave's
-pfet passes a falling mb only down to its threshold, so neither loop runs round. Scratch unit runs of three bits
-counting 0 to 8 on 80 ps clock edges counted right at tt, ss and ff.
+cb changes one inverter before cd (the bit below's zb before its z, or the clock inverters' order), and for that
+delay both pass gates conduct a little. A change must pass the nand, the z inverter, the nor and both pass gates to
+run through both latches, so none does. The gcnt bench (section 10.7) gives what the bits need: k0 and kh must hold
+each level for 117 to 189 ps over the range, the most at ss, -40 C, 1.71 V, and 168 to 190 ps in the 8 samples at ss
+(clock_need_ps, gcnt bench runs of 427d626, schematic). The restart bench (section 10.8) gives what the ring makes: no
+phase of k0 or kh under 267 ps (ff), 351 ps (tt) or 389 ps (ss), and 371 ps in the samples at ss (clock_min_ps,
+restart bench runs of 427d626, extracted ring).
 
 Reset clears the counter as the table below gives. In the reset state (s = 4: n0 = 1, tap = 1, tapb = 0) bit 0's
-clock sits low and h's clock sits high.
+clock k0 sits low and h's clock kh sits high.
 
-| bit | how rst = 1 clears it |
+| rst = 1 | effect |
 |---|---|
-| 0 | x = 0 alone (x low makes y high, which pulls z low): an nfet on x and a pfet that cuts x's pull-up, so nothing fights |
-| h | an nfet on z alone, since its clock is high and nothing drives z |
-| 1 to 5 | an nfet holds the master's node m at 0 against its keeper only; the lower bits are cleared, so a = 0 and the master is opaque, and the slave follows mb = 1, so s = 1 and z = 0; the clocks fall as the bits below clear, and nothing races the clear |
+| in the loops' gates | mb = 0 (nor) and zb = 1 (nand, through rstb = not rst) in every bit at once, so z = 0 whatever the clock |
+| in the latches | the slave's y = 0 at either clock level (its clocked inverter from zb = 1, or its pass gate from mb = 0); the master's m = 1 while it is shut, m = z = 0 while it is open, and mb = 0 either way |
+| at its release | z stays 0 at either clock level, so no bit counts; the first falling cd after it sets z = 1 |
+| on the latches | lk = st or rst: the latches are open, so c and h read 0 |
 
-The block meets the figures below with the turn decode of section 4; the tdc bench proves them (torn = 0 and
-reset_errors = 0 at ss and ff, and in the mismatch samples).
+A count edge that comes as rst falls may count: in restart bench runs with 2 ns resets at ss, 125 C, tap rose 0.2 ns
+before rst fell (the ring's reset raises n0 about 2 ns after rst) and bit 0 counted it. The logic holds rst for at
+least a reference cycle.
+
+The block meets the figures below with the turn decode of section 4.
 
 | figure | aim | bench figure |
 |---|---|---|
-| held tap | a tap held mid-rail counts once (R5) | benches/tdc.sp: torn |
-| ripple | settles in well under 1 ns at ss, before st (R5) | benches/tdc.sp: torn |
-| hold | no count bit above bit 0 holds on a dynamic node; each regenerates its ripple clock (R11) | benches/tdc.sp |
-| reset | c and h read 0 after a reset | benches/tdc.sp: reset_errors |
+| count | every bit written and wrapped at the ring's fastest turn (540 ps), -40 to 125 C, 1.71 and 1.89 V, tt, ss, ff, and in the mismatch samples at ss | benches/gcnt.sp: count_errors |
+| hold | bit 5 and the others hold 3 us at 125 C | benches/gcnt.sp: hold_errors |
+| reset | c and h read 0 under rst and after it, from counts with every bit at 1 | benches/gcnt.sp: reset_errors; benches/tdc.sp: reset_errors |
+| clock phase | at most 200 ps of k0 or kh needed (the ring makes at least 200 ps) | benches/gcnt.sp: clock_need_ps; benches/restart.sp: clock_min_ps |
+| held tap, ripple | a tap held mid-rail counts once, and the ripple settles before st | benches/tdc.sp: torn; benches/restart.sp: lost |
 
 ### 9.9 yl_decap
 
@@ -867,7 +882,7 @@ connect as the table below gives; its code inputs come from kit buf_2 cells on v
 | en | in | ring enable |
 | out | out | yl_div2's clk and yl_obuf's in |
 
-yl_tdc holds 328 MOSFETs flattened (yl_pfd 49, yl_gro 103, yl_gcnt 176). Its ports connect as the table below gives;
+yl_tdc holds 376 MOSFETs flattened (yl_pfd 49, yl_gro 103, yl_gcnt 224). Its ports connect as the table below gives;
 the decode of ph, c, h and sign is that of section 4 (measure/tdc.py).
 
 | port | direction | connects to |
@@ -1240,3 +1255,75 @@ table below gives.
 In delay.sp each device under test is driven from the common 50 ps-edge source through its own 50 ohm and loaded by
 its capacitor, which stands for the next stage and its wire. The delay is the mean of the rising and falling 50 %
 delays, from the input pin to the output.
+
+### 10.7 benches/gcnt.sp and benches/gcnt_post.py
+
+The gcnt bench runs yl_gcnt alone, as yl_tdc wires it, from kit cells. One source with 60 ps edges drives tap
+through a kit clkbuf_2 and tapb through a kit clkinv_2, whose phases lie within 11 ps of the source's 270 ps at ss,
+-40 C (a buf_2 and an inv_2 moved them by 26 and 60 ps there); st and rst each come through a kit buf_2. Every output
+drives a kit buf_1 and 5 fF, the supply is an ideal source behind 1 ohm with the IP's vddd decoupling, and the run is
+trap with a 2 ns maximum step (KLU, device bypass, vntol 0.1 mV). benches/gcnt_post.py holds the schedule (PLAN),
+writes the deck's sources (`python3 benches/gcnt_post.py --pwl`) and reads gcnt.raw. The run has the parts of the
+table below, 3.51 us in all.
+
+| part | what it does |
+|---|---|
+| power-up | rst high from the start, released at 5 ns; tap high (the ring's reset state) |
+| bursts | tap rising edges 540 ps apart, the fastest turn the gated ring makes (ff, -40 C: 14 x 43.5 ps = 609 ps on the extraction, less 11 %), ending high or low: to counts 1, 2, 3, 7, 8, 15, 16, 31, 32 (a carry through every bit) and 45 |
+| hold | 3 us at 45 (bits 0, 2, 3 and 5 at 1) with tap still, then a reading |
+| bursts | to 63, 0 (every bit falls) and 5 |
+| resets | from 5 with tap low (tap rises under rst, as the ring's reset forces n0 high), and from 63 with h = 1 (every bit at 1); after counting to 1 and 63 again |
+| ladder, tap high | 15 trials: rst, tap falls, 1 ns later tap rises and stays high for 300, 260, 240 down to 160 in 10 ps steps, 140, 120, 100 or 80 ps, then falls (c = 1, h = 0) |
+| ladder, tap low | 15 trials: rst, tap falls and stays low for the same times, then rises (c = 1, h = 1) |
+
+st rises 2.5 ns after a part's last tap edge (yl_pfd's least strobe delay) for 1.5 ns, and the reading is taken 1 ns
+after it falls; a reset step also reads the outputs under rst (4 ns long, read at 3.5 ns), when the latches are open.
+Each reading is judged against the count of tap rising edges and the parity of tap falling edges since the last
+reset. A ladder trial is judged for bit 0 by c and for h by h, against the phase that each one's clock had: k0 (the
+Schmitt output of tap) or kh (that of tapb), measured at vdd/2. The figures are those of the table below.
+
+| figure | definition |
+|---|---|
+| count_errors | readings of the bursts and the hold with c or h wrong, or an output between 0.3 and 0.7 vdd |
+| hold_errors | of those, the reading after the hold |
+| reset_errors | readings under rst and just after it with c or h not 0 |
+| k0_low_need_ps | the low time of k0 in the shortest tap-high trial above the longest one whose c was wrong: what bit 0 needs after its edge; with no trial wrong, the shortest trial's; with the longest wrong, its time plus 20 ps |
+| k0_high_need_ps | the same for the high time of k0 over the tap-low trials: what bit 0 needs before its edge |
+| kh_high_need_ps, kh_low_need_ps | the same for kh over the tap-high and tap-low trials, judged by h |
+| clock_need_ps | the largest of the four |
+
+A tap edge more than 200 ps off its schedule, a missing vector or a short run prints no figure.
+
+### 10.8 benches/restart.sp and benches/restart_post.py
+
+The restart bench runs the gated ring (yl_gro, from its extraction) and the counter (yl_gcnt), wired as in yl_tdc,
+from kit cells: en, st and rst each come through a kit buf_2, and the outputs and the supply are as in the gcnt
+bench. The run is trap with a 500 ps maximum step and the tdc bench's tolerances (trtol 0.3, KLU, device bypass,
+vntol 0.1 mV). benches/restart_post.py writes the sources (`python3 benches/restart_post.py --pwl`) and reads
+restart.raw. The run is 24 trials of 72 ns, 1.73 us, and each trial is as the table below gives.
+
+| step | what it does |
+|---|---|
+| rst | 8 ns from the trial's start: the ring at s = 4, the count and h at 0 (at ss, 125 C the ring's minimum reset device takes 2 ns to raise n0, and tap with it) |
+| pulse A, at 12 ns | en for 5.5 + 16 (j + 1/2) / 24 LSB of the corner in trial j: the trials' stops lie evenly over more than a turn, under a state apart, whatever the true step and the gating's stretch |
+| pulses B and C, 20 and 40 ns after A | en for 7.5 to 10.5 LSB (spread by the fractional parts of multiples of sqrt 2 - 1): each restarts the ring from where the last pulse left it, with a whole phase of tap after a restart near an edge |
+
+The corner's LSB is the tdc bench's lsb_lock_ps on the extraction (72.7 ps at ss, 56.1 at tt, 43.5 at ff), chosen by
+the supply. Each pulse is strobed 2.5 ns after en falls, for 1.5 ns, and read just before the next pulse or reset
+with the decode of section 4 (measure/tdc.py). The figures are those of the table below.
+
+| figure | definition |
+|---|---|
+| lost | readings whose pulse length D lies half a turn or more off the straight line of D against the pulse's width (fitted, then refitted without such readings), or that do not decode: a turn lost or gained |
+| parity_errors | readings with c and h of the wrong parity in states 3 to 5 and 10 to 12 |
+| k0_low_min_ps, k0_high_min_ps | the shortest time k0 spends low (a restart just before the count edge) or high (just before the h edge) within one pulse's cycle |
+| kh_high_min_ps, kh_low_min_ps | the same for kh |
+| clock_min_ps | the smallest of the four: the shortest phase of its clocks that the ring gives the counter |
+| half_turn_ps | the median time k0 spends low within a pulse's cycle |
+| held_states, restarts_edge | states restarted from (of 14), and restarts from states 13, 14, 6 and 7 |
+
+Fewer than 14 states restarted from, fewer than 4 restarts near the edges, a pulse off its schedule, a missing vector
+or a short run prints no figure.
+
+The two benches hold the ring and the counter on either side of one budget for the shortest phase of k0 and kh: the
+ring makes none under 200 ps (own_restart_clock_min) and the counter needs none over 200 ps (own_gcnt_clock_need).
