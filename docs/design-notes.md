@@ -1098,6 +1098,7 @@ deck of one block. Findings R1 to R23 and cases C1 to C5 are listed in doc/desig
   (commits 64b01d5 and aa8d686): its characterisation moved by under 0.01 % (K_DCO 1.20446 against 1.20437 MHz),
   and the cold start's gain trim measured G 0.4023 against 0.4102 (the table's 0.4078 and 0.4077), so its gains
   came out Kp 81, Ki 533 against 79, 523.
+
 ## yl_gcnt: count bits 1 to 5 never toggled cold at a low supply
 - Symptom: in the gcnt bench (commits 7b19584 and 427d626 on the yl_gcnt of aa8d686, schematic) count bits 1 to 5
   never toggled at tt, -40 C, 1.71 V and at ss, -40 C, 1.71 and 1.89 V: all 16 count readings wrong, and at 1.71 V
